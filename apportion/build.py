@@ -1,0 +1,75 @@
+"""Layout stage: parameter set -> Magic Tcl -> Magic (batch) -> KLayout finish -> GDS.
+
+Magic paints what its technology knows (Activ, GatPoly, Cont, Metal1, NWell, the ptap
+ring with its Substrate marker, pins). The finish step adds what Magic cannot paint: the
+template's pSD shapes (Magic's own pSD is replaced, so the pSD edges are exactly the ones
+in rules.yaml) and the TEXT 63/0 `sub!` / `well` labels by which the kit's LVS deck
+recognises the rings as ptap1 / ntap1 devices. Output is written to a temporary folder
+and moved into place only when complete.
+"""
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .cells import load_cell
+from .layout import plan
+from .render import render
+from .template import ROOT, template
+
+BUILD = ROOT / "build"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+LAYERS = {"pSD": (14, 0), "TEXT": (63, 0)}
+DBU = 0.001
+
+
+def magic_script(cell_name, gds_path):
+    cell = load_cell(cell_name)
+    pl = plan(cell)
+    return pl, render("cell.tcl.j2", cell=cell.name, paint=pl.paint, pins=pl.pins,
+                      width=pl.width, height=template().height, gds=str(gds_path))
+
+
+def build_cell(cell_name, out_dir=None):
+    """Build one cell's GDS into out_dir (default build/gds); returns its path."""
+    out_dir = Path(out_dir or BUILD / "gds")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (BUILD / "tcl").mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"{cell_name}.", dir=BUILD) as tmp:
+        raw = Path(tmp) / f"{cell_name}.magic.gds"
+        pl, script = magic_script(cell_name, raw)
+        tcl = Path(tmp) / f"{cell_name}.tcl"
+        tcl.write_text(script)
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                             cwd=tmp, capture_output=True, text=True, timeout=300)
+        if run.returncode != 0 or not raw.exists():
+            raise RuntimeError(f"{cell_name}: Magic failed\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+        final = Path(tmp) / f"{cell_name}.gds"
+        finish(raw, final, pl)
+        shutil.copy(tcl, BUILD / "tcl" / tcl.name)
+        os.replace(final, out_dir / f"{cell_name}.gds")
+    return out_dir / f"{cell_name}.gds"
+
+
+def finish(raw, final, pl):
+    layout = kdb.Layout()
+    layout.read(str(raw))
+    layout.dbu = DBU
+    top = layout.cell(pl.cell)
+    psd = layout.layer(*LAYERS["pSD"])
+    text = layout.layer(*LAYERS["TEXT"])
+    top.shapes(psd).clear()
+    region = kdb.Region()
+    for x0, y0, x1, y1 in pl.psd:
+        region.insert(kdb.DBox(x0, y0, x1, y1).to_itype(DBU))
+    top.shapes(psd).insert(region.merged())
+    for label, x, y in pl.tap_labels:
+        top.shapes(text).insert(kdb.DText(label, kdb.DTrans(x, y)))
+    opts = kdb.SaveLayoutOptions()
+    opts.write_context_info = False
+    opts.gds2_write_timestamps = False   # same parameters, same bytes
+    layout.write(str(final), opts)

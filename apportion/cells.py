@@ -1,0 +1,134 @@
+"""Cell parameter sets (cells/*.yaml) and circuit topologies (topologies/*.yaml).
+
+A cell is one parameter file: its topology, the ring switch and, per transistor role,
+the finger width `w` (um) and finger count `nf`. load_cell() reads it into a Cell
+record and refuses a bad set with an error that names the cell and the parameter.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from .template import ROOT, template
+
+CELLS_DIR = ROOT / "cells"
+TOPOLOGY_DIR = ROOT / "topologies"
+PREFIX = "apc_"
+
+
+class CellError(ValueError):
+    """A parameter set that cannot become a cell."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    type: str        # nmos | pmos
+    role: str
+    d: str
+    g: str
+    s: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    topology: str
+    ring: bool
+    roles: dict          # role -> {"w": um, "nf": int}
+    sites: int           # fixed width in sites (tap/fill) or 0 = from devices
+    ports: dict          # port -> input|output|power|ground
+    function: dict
+    devices: tuple       # Device records, in file order
+    stages: tuple        # ((nmos name, pmos name), ...) left to right
+    drive: int = 1
+
+    @property
+    def signal_ports(self):
+        return [p for p, kind in self.ports.items() if kind in ("input", "output")]
+
+    def device(self, name):
+        return next(d for d in self.devices if d.name == name)
+
+
+def cell_names():
+    return sorted(p.stem for p in CELLS_DIR.glob("*.yaml"))
+
+
+def load_topology(name):
+    path = TOPOLOGY_DIR / f"{name}.yaml"
+    if not path.exists():
+        raise CellError(f"unknown topology '{name}'")
+    with open(path) as f:
+        return yaml.safe_load(f)
+
+
+def load_cell(name, path=None):
+    path = Path(path) if path else CELLS_DIR / f"{name}.yaml"
+    with open(path) as f:
+        data = yaml.safe_load(f)
+    cell = data.get("name", path.stem)
+    if cell != path.stem:
+        raise CellError(f"{path.name}: name '{cell}' differs from the file name")
+    if not cell.startswith(PREFIX):
+        raise CellError(f"{cell}: cell names carry the prefix '{PREFIX}'")
+    for key in data:
+        if key not in ("name", "topology", "ring", "roles", "sites", "drive"):
+            raise CellError(f"{cell}: unknown parameter '{key}'")
+    topo = load_topology(data["topology"])
+    devices = tuple(Device(name=n, **d) for n, d in (topo.get("devices") or {}).items())
+    topo_roles = {d.role for d in devices}
+    roles = data.get("roles") or {}
+    for role in roles:
+        if role not in topo_roles:
+            raise CellError(f"{cell}: role '{role}' is not in topology '{data['topology']}'"
+                            f" (its roles: {', '.join(sorted(topo_roles)) or 'none'})")
+    for role in sorted(topo_roles):
+        if role not in roles:
+            raise CellError(f"{cell}: role '{role}' has no width")
+    clean = {}
+    for role, spec in roles.items():
+        clean[role] = _check_role(cell, role, spec, _type_of(devices, role))
+    stages = tuple(tuple(s) for s in topo.get("stages") or [])
+    for n_name, p_name in stages:
+        n_role = next(d.role for d in devices if d.name == n_name)
+        p_role = next(d.role for d in devices if d.name == p_name)
+        if clean[n_role]["nf"] != clean[p_role]["nf"]:
+            raise CellError(f"{cell}: roles '{n_role}' and '{p_role}' share gate columns "
+                            f"and need the same nf ({clean[n_role]['nf']} != {clean[p_role]['nf']})")
+    sites = int(data.get("sites", 0))
+    if not stages and sites < 1:
+        raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
+    return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
+                roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
+                devices=devices, stages=stages, drive=int(data.get("drive", 1)))
+
+
+def _type_of(devices, role):
+    return next(d.type for d in devices if d.role == role)
+
+
+def _check_role(cell, role, spec, dev_type):
+    tpl = template()
+    if not isinstance(spec, dict) or set(spec) - {"w", "nf"} or "w" not in spec:
+        raise CellError(f"{cell}: role '{role}' needs exactly 'w' (um) and optionally 'nf'")
+    w, nf = spec["w"], spec.get("nf", 1)
+    if not isinstance(nf, int) or nf < 1:
+        raise CellError(f"{cell}: role '{role}' nf={nf!r} must be a whole number >= 1")
+    if not isinstance(w, (int, float)):
+        raise CellError(f"{cell}: role '{role}' w={w!r} is not a number")
+    if abs(round(w / 0.005) * 0.005 - w) > 1e-9:
+        raise CellError(f"{cell}: role '{role}' w={w} um is off the 5 nm grid")
+    w_min = tpl.r["Act.a"]
+    if w < w_min - 1e-9:
+        raise CellError(f"{cell}: role '{role}' w={w} um is below the minimum Activ width "
+                        f"Act.a = {w_min} um")
+    # A finger must fit its half of the row between the rings.
+    if dev_type == "nmos":
+        w_max = round(tpl.t["nmos_top"] - tpl.nmos_bottom_min, 3)
+    else:
+        w_max = round(tpl.pmos_top_max - tpl.pmos_bottom, 3)
+    if w > w_max + 1e-9:
+        raise CellError(f"{cell}: role '{role}' w={w} um does not fit the template "
+                        f"({dev_type} fingers are at most {w_max} um)")
+    return {"w": round(float(w), 3), "nf": nf}

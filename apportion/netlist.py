@@ -1,0 +1,42 @@
+"""CDL from the topology: devices, roles and finger counts, never the layout.
+
+Ring devices: with the ring on, the kit's LVS deck sees the ptap ring as a ptap1 device
+(VSS to the substrate net `sub!`) and the ntap ring as an ntap1 device (VDD to `well`);
+their area and perimeter are computed from the template's ring rectangles
+(layout.ring_rects), which the deck compares exactly. Without rings the bulks are the
+floating wells VPW/VNW, tied by a neighbouring tap cell.
+"""
+from .cells import load_cell
+from .layout import cell_width, columns, ring_rects
+from .render import render
+from .template import snap, template
+
+PININFO = {"input": "I", "output": "O", "power": "B", "ground": "B"}
+
+
+def ring_area_perimeter(ring):
+    """Area (um2) and perimeter (um) of a rectangle ring given as (outer, inner)."""
+    (ox0, oy0, ox1, oy1), (ix0, iy0, ix1, iy1) = ring
+    area = (ox1 - ox0) * (oy1 - oy0) - (ix1 - ix0) * (iy1 - iy0)
+    perim = 2 * ((ox1 - ox0) + (oy1 - oy0) + (ix1 - ix0) + (iy1 - iy0))
+    return round(area, 6), round(perim, 6)
+
+
+def cdl(cell_name):
+    cell = load_cell(cell_name)
+    bulk = {"nmos": "sub!" if cell.ring else "VPW", "pmos": "well" if cell.ring else "VNW"}
+    mos = []
+    for d in cell.devices:
+        role = cell.roles[d.role]
+        mos.append(dict(name=d.name, d=d.d, g=d.g, s=d.s, b=bulk[d.type], type=d.type,
+                        w=snap(role["w"] * role["nf"]), l=template().r["Gat.a"], ng=role["nf"]))
+    taps = []
+    if cell.ring:
+        ptap, ntap = ring_rects(cell_width(cell, columns(cell)))
+        for name, tie, well, model, ring in (("RPTAP", "VSS", "sub!", "ptap1", ptap),
+                                             ("RNTAP", "VDD", "well", "ntap1", ntap)):
+            area, perim = ring_area_perimeter(ring)
+            taps.append(dict(name=name, tie=tie, well=well, model=model, area=area, perim=perim))
+    pins = sorted(cell.ports)
+    return render("cell.cdl.j2", cell=cell.name, topology=cell.topology, pins=pins,
+                  pininfo={p: PININFO[cell.ports[p]] for p in pins}, mos=mos, taps=taps)

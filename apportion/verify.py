@@ -1,0 +1,86 @@
+"""Verification stage: the kit's own DRC and LVS runners, read for their real outcome.
+
+run_drc: $PYTHON_EXE run_drc.py --no_density (full rule set, no rule disabled); the error
+count is the number of <item> elements in the *_full.lyrdb, by category.
+run_lvs: $PYTHON_EXE run_lvs.py --run_mode=deep; it exits 0 on a mismatch, so the outcome
+is read from its log, and the extracted netlist is read for the ring devices.
+"""
+import collections
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech"
+RUN_DRC = KLAYOUT_TECH / "drc/run_drc.py"
+RUN_LVS = KLAYOUT_TECH / "lvs/run_lvs.py"
+
+
+def kit_python():
+    """The interpreter with the kit runners' dependencies (klayout, docopt, pandas)."""
+    return os.environ.get("PYTHON_EXE") or shutil.which("python3")
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    errors: int
+    by_rule: dict = field(default_factory=dict)
+    ran: bool = True
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    devices: dict = field(default_factory=dict)   # model -> count in the extracted netlist
+    log: str = ""
+
+
+def run_drc(gds, topcell, run_dir):
+    run_dir = Path(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    proc = subprocess.run([kit_python(), str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
+                           f"--run_dir={run_dir}", "--no_density"],
+                          capture_output=True, text=True)
+    reports = list(run_dir.glob("*_full.lyrdb"))
+    if not reports:
+        raise RuntimeError(f"{topcell}: DRC wrote no report (exit {proc.returncode})\n"
+                           f"{proc.stdout[-3000:]}{proc.stderr[-3000:]}")
+    text = reports[0].read_text()
+    cats = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", text, re.S)
+    by_rule = dict(sorted(collections.Counter(cats).items()))
+    result = DrcResult(topcell, len(cats), by_rule)
+    # The runner's exit code must agree with the report; a disagreement is a broken run.
+    if (proc.returncode != 0) != (result.errors > 0):
+        raise RuntimeError(f"{topcell}: DRC exit {proc.returncode} but {result.errors} items")
+    return result
+
+
+def run_lvs(gds, cdl, topcell, run_dir, mode="deep"):
+    run_dir = Path(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    proc = subprocess.run([kit_python(), str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                           f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={mode}"],
+                          capture_output=True, text=True)
+    log_file = run_dir / f"{topcell}.log"
+    log = log_file.read_text() if log_file.exists() else proc.stdout + proc.stderr
+    matched = "Congratulations! Netlists match." in log
+    mismatched = "Netlists don't match" in log
+    if matched == mismatched:
+        raise RuntimeError(f"{topcell}: LVS gave no comparison outcome\n{log[-3000:]}")
+    devices = collections.Counter()
+    extracted = run_dir / f"{topcell}_extracted.cir"
+    if extracted.exists():
+        for line in extracted.read_text().splitlines():
+            parts = line.split()
+            if parts and parts[0][0] in "MR":
+                model = next((p for p in parts if p.startswith(("sg13_", "ptap1", "ntap1"))), None)
+                if model:
+                    devices[model] += 1
+    return LvsResult(topcell, matched, dict(sorted(devices.items())), log)
