@@ -27,21 +27,25 @@ LAYERS = {"pSD": (14, 0), "TEXT": (63, 0)}
 DBU = 0.001
 
 
-def magic_script(cell_name, gds_path):
-    cell = load_cell(cell_name)
+def magic_script(cell_name, gds_path, path=None):
+    cell = load_cell(cell_name, path)
     pl = plan(cell)
     return pl, render("cell.tcl.j2", cell=cell.name, paint=pl.paint, pins=pl.pins,
                       width=pl.width, height=template().height, gds=str(gds_path))
 
 
-def build_cell(cell_name, out_dir=None):
-    """Build one cell's GDS into out_dir (default build/gds); returns its path."""
+def build_cell(cell_name, out_dir=None, path=None):
+    """Build one cell's GDS into out_dir (default build/gds); returns its path.
+
+    `path` reads the parameter set from another file than cells/<cell>.yaml. A bad set
+    raises CellError before anything is written."""
     out_dir = Path(out_dir or BUILD / "gds")
     out_dir.mkdir(parents=True, exist_ok=True)
-    (BUILD / "tcl").mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix=f"{cell_name}.", dir=BUILD) as tmp:
+    tcl_dir = out_dir.parent / "tcl"
+    tcl_dir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"{cell_name}.", dir=out_dir.parent) as tmp:
         raw = Path(tmp) / f"{cell_name}.magic.gds"
-        pl, script = magic_script(cell_name, raw)
+        pl, script = magic_script(cell_name, raw.name, path)  # Magic runs in tmp
         tcl = Path(tmp) / f"{cell_name}.tcl"
         tcl.write_text(script)
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
@@ -50,7 +54,7 @@ def build_cell(cell_name, out_dir=None):
             raise RuntimeError(f"{cell_name}: Magic failed\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
         final = Path(tmp) / f"{cell_name}.gds"
         finish(raw, final, pl)
-        shutil.copy(tcl, BUILD / "tcl" / tcl.name)
+        shutil.copy(tcl, tcl_dir / tcl.name)
         os.replace(final, out_dir / f"{cell_name}.gds")
     return out_dir / f"{cell_name}.gds"
 

@@ -132,9 +132,9 @@ class Template:
                 "edge_keepout": self.edge_keepout, "bridge_y": self.nwell_bottom}
 
 
-@lru_cache(maxsize=None)
-def template():
-    data = load_rules()
+def make_template(path=RULES_FILE):
+    """The template from a rule table; refuses a table whose recorded edges disagree."""
+    data = load_rules(path)
     tpl = Template(r={k: v["value"] for k, v in data["kit"].items()},
                    t={k: v["value"] for k, v in data["template"].items()},
                    e={k: v["value"] for k, v in data["edges"].items()})
@@ -143,5 +143,11 @@ def template():
     for name, value in {**tpl.derived_edges(), **tpl.derived_choices()}.items():
         recorded = tpl.e.get(name, tpl.t.get(name))
         if abs(recorded - value) > 1e-9:
-            raise ValueError(f"rules.yaml: {name} is recorded as {recorded} but derives to {value}")
+            raise ValueError(f"{Path(path).name}: {name} is recorded as {recorded} "
+                             f"but derives to {value}")
     return tpl
+
+
+@lru_cache(maxsize=None)
+def template():
+    return make_template(RULES_FILE)

@@ -1,0 +1,44 @@
+# apportion-cells: every target is a thin call into `python -m apportion` or pytest.
+# The kit's DRC/LVS runners run under $PYTHON_EXE (the machine's EDA Python).
+SHELL := /bin/bash
+VENV  := .venv
+PY    := $(VENV)/bin/python
+NPROC := $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: all help venv list build verify report test bench clean
+
+all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
+	$(PY) -m apportion all
+
+help: ## This list
+	@grep -E '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
+
+venv: $(VENV)/.done ## Create .venv from PyPI (requirements.txt)
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+list: venv ## Cell names, one a line
+	@$(PY) -m apportion list
+
+build: venv ## GDS and CDL of every cell into build/
+	$(PY) -m apportion build
+
+build-%: venv ## One cell, e.g. make build-apc_inv_1
+	$(PY) -m apportion build $*
+
+verify: venv ## Verify build/ and rewrite reports/cells.md
+	$(PY) -m apportion verify
+
+test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
+	$(PY) -m pytest tests
+
+bench: venv ## Time regenerating one cell (layout+DRC+LVS) against the kit's DRC alone
+	$(PY) -m apportion bench apc_inv_1
+
+clean: ## Remove build outputs (not the venv)
+	rm -rf build

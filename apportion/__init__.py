@@ -1,0 +1,1 @@
+"""apportion-cells: divider cells for IHP SG13G2, generated from parameter sets."""

@@ -1,0 +1,60 @@
+"""Command line: python -m apportion {list,build,verify,report,all,bench}."""
+import argparse
+import json
+import sys
+
+from . import library
+from .build import BUILD
+from .cells import CellError, cell_names
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="apportion", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("list", help="cell names, one a line")
+    b = sub.add_parser("build", help="GDS and CDL of cells into build/")
+    b.add_argument("cells", nargs="*")
+    sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
+    sub.add_parser("report", help="write reports/cells.md from build/results.json")
+    sub.add_parser("all", help="build, verify and report the whole library")
+    bench = sub.add_parser("bench", help="time regenerating one cell against the kit's DRC on it")
+    bench.add_argument("cell", nargs="?", default="apc_inv_1")
+    bench.add_argument("--runs", type=int, default=3)
+    args = ap.parse_args(argv)
+
+    try:
+        if args.cmd == "list":
+            print("\n".join(cell_names()))
+        elif args.cmd == "build":
+            for name, path in library.build_all(args.cells or None).items():
+                print(f"{name}: {path}")
+        elif args.cmd in ("verify", "all"):
+            if args.cmd == "all":
+                library.build_all()
+            results = library.verify_all()
+            library.write_report(results)
+            print(library.report_text(results))
+            if not all_clean(results):
+                print("library NOT clean: see build/results.json", file=sys.stderr)
+                return 1
+        elif args.cmd == "report":
+            results = json.loads((BUILD / "results.json").read_text())
+            library.write_report(results)
+        elif args.cmd == "bench":
+            from .bench import bench_cell
+            bench_cell(args.cell, args.runs)
+    except CellError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def all_clean(results):
+    cells_ok = all(r["drc_errors"] == 0 and r["lvs"] in ("match", "n/a (no devices)")
+                   and r["ring"] in ("closed", "none (tapless)") and r["layers"] == "ok"
+                   and not r["kit_equal"] for r in results["cells"])
+    return cells_ok and all(r["drc_errors"] == 0 for r in results["arrays"].values())
+
+
+if __name__ == "__main__":
+    sys.exit(main())

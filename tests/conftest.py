@@ -1,0 +1,21 @@
+"""Shared fixtures: the whole library rebuilt from source and verified once per run."""
+import pytest
+
+from apportion import library
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("library")
+    library.build_all(out=out)
+    return out
+
+
+@pytest.fixture(scope="session")
+def results(built):
+    return library.verify_all(built)
+
+
+@pytest.fixture(scope="session")
+def by_cell(results):
+    return {r["cell"]: r for r in results["cells"]}

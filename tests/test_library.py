@@ -1,0 +1,61 @@
+"""Every cell rebuilt from source and verified: the kit's DRC and LVS, our checks."""
+import pytest
+
+from apportion import library
+from apportion.cells import cell_names, load_cell
+
+CELLS = cell_names()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_drc_clean(by_cell, name):
+    r = by_cell[name]
+    assert r["drc_errors"] == 0, r["drc_rules"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_lvs_matches_topology(by_cell, name):
+    r = by_cell[name]
+    cell = load_cell(name)
+    if not library.has_devices(name):
+        assert r["lvs"] == "n/a (no devices)"
+        return
+    assert r["lvs"] == "match"
+    if cell.ring:
+        assert r["lvs_devices"].get("ptap1") == 1 and r["lvs_devices"].get("ntap1") == 1
+    else:
+        assert "ptap1" not in r["lvs_devices"] and "ntap1" not in r["lvs_devices"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rings_and_layers(by_cell, name):
+    r = by_cell[name]
+    assert r["ring"] == ("closed" if load_cell(name).ring else "none (tapless)")
+    assert r["layers"] == "ok"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_no_cell_equals_a_kit_cell(by_cell, name):
+    assert by_cell[name]["kit_equal"] == []
+
+
+def test_abutment_array_is_drc_clean(results):
+    r = results["arrays"]["apc_abut_array"]
+    n = 2 * len(CELLS)
+    assert r["pairs"] == n * n            # every (cell, orientation) beside every other
+    assert r["drc_errors"] == 0, r["drc_rules"]
+
+
+def test_tapless_between_taps_is_drc_clean(results):
+    r = results["arrays"]["apc_tapless_rows"]
+    assert r["drc_errors"] == 0, r["drc_rules"]
+
+
+def test_tapless_cells_alone_miss_only_their_ties(by_cell):
+    # Alone, a tapless cell has no tie by design: the kit flags latch-up distance only.
+    for name in library.tapless_names():
+        assert set(by_cell[name]["drc_alone"]) <= {"LU.a", "LU.b"}
+
+
+def test_committed_report_matches(results):
+    assert library.REPORT.read_text() == library.report_text(results)
