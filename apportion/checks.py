@@ -7,12 +7,16 @@ still extracts with matching area and perimeter.
 layer_check: a cell carries only the layers the template uses; nBuLay (32/0), which
 Magic's ntap type would write under the whole NWell, is never one of them.
 kit_likeness: XOR of Activ, GatPoly and Metal1 against every kit standard cell.
+pin_check: every signal pin is a Metal1 pad centred on a Metal1 (horizontal) track and a
+Metal2 (vertical) track, large enough to enclose a Via1, so a router reaches it.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
 import os
 
 import klayout.db as kdb
+
+from .template import template
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -124,3 +128,35 @@ def kit_likeness(gds, name, kit_gds=KIT_GDS, layers=("Activ", "GatPoly", "Metal1
         if all((_normalised(kit, kcell, l) ^ mine[l]).is_empty() for l in layers):
             equal.append(kcell.name)
     return CheckResult(name, not equal, [f"equals kit cell {k}" for k in equal])
+
+
+def pin_check(gds, name):
+    """Signal pins (Metal1.pin shapes labelled on Metal1.text, rails excepted) on tracks."""
+    tpl = template()
+    layout = _read(gds)
+    top = _top(layout, name)
+    pins = _region(layout, top, "Metal1.pin")
+    metal1 = _region(layout, top, "Metal1")
+    text_index = layout.find_layer(*LAYERS["Metal1.text"])
+    labels = [(s.text_string, s.text_dpos) for s in top.shapes(text_index).each() if s.is_text()]
+    need_w = tpl.r["V1.a"] + 2 * tpl.r["V1.c"]
+    need_h = tpl.r["V1.a"] + 2 * tpl.r["V1.c1"]
+    problems = []
+    for text, pos in labels:
+        if text in ("VDD", "VSS"):
+            continue
+        shape = next((p for p in pins.each() if p.bbox().to_dtype(layout.dbu).contains(pos)), None)
+        if shape is None:
+            problems.append(f"{text}: no pin shape under its label")
+            continue
+        box = shape.bbox().to_dtype(layout.dbu)
+        cx, cy = box.center().x, box.center().y
+        track_x = (cx - tpl.t["m2_offset"]) / tpl.t["site_width"]
+        track_y = cy / tpl.t["m1_pitch"]
+        if abs(track_x - round(track_x)) > 1e-6 or abs(track_y - round(track_y)) > 1e-6:
+            problems.append(f"{text}: pin centre ({cx:.3f}, {cy:.3f}) is off the tracks")
+        if box.width() < need_w - 1e-6 or box.height() < need_h - 1e-6:
+            problems.append(f"{text}: pin {box.width():.3f} x {box.height():.3f} cannot enclose a Via1")
+        if not (kdb.Region(shape) - metal1).is_empty():
+            problems.append(f"{text}: pin shape not covered by Metal1")
+    return CheckResult(name, not problems, problems)

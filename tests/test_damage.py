@@ -154,3 +154,15 @@ def test_xor_catches_a_kit_cell_under_our_name(tmp_path):
     planted.write(str(path))
     result = checks.kit_likeness(path, "apc_inv_1")
     assert not result.ok and result.problems == ["equals kit cell sg13g2_inv_1"]
+
+
+def test_pin_check_catches_a_pin_off_its_track(tmp_path):
+    def edit(layout, top):
+        index = layer(layout, "Metal1.pin")
+        for shape in list(top.shapes(index).each()):
+            shape.transform(kdb.DTrans(0.0, 0.05))     # every pin 50 nm up, off the track
+
+    good, bad = damaged(tmp_path, "apc_inv_1", edit)
+    assert checks.pin_check(good, "apc_inv_1").ok
+    result = checks.pin_check(bad, "apc_inv_1")
+    assert not result.ok and any("off the tracks" in p for p in result.problems)

@@ -35,6 +35,11 @@ def test_rings_and_layers(by_cell, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
+def test_pins_on_tracks(by_cell, name):
+    assert by_cell[name]["pins"] == "on tracks"
+
+
+@pytest.mark.parametrize("name", CELLS)
 def test_no_cell_equals_a_kit_cell(by_cell, name):
     assert by_cell[name]["kit_equal"] == []
 
