@@ -23,15 +23,16 @@ RAILS = {"VSS", "VDD"}
 class Plan:
     cell: str
     width: float
-    paint: list = field(default_factory=list)     # (magic type, x0, y0, x1, y1)
+    paint: list = field(default_factory=list)     # (magic type, x0, y0, x1, y1, what)
     pins: list = field(default_factory=list)      # (net, x0, y0, x1, y1, use, class)
     psd: list = field(default_factory=list)       # (x0, y0, x1, y1)
     tap_labels: list = field(default_factory=list)  # (text, x, y) on TEXT 63/0
     ptap_ring: tuple = None                       # ((outer), (inner)) rectangles
     ntap_ring: tuple = None
 
-    def add(self, layer, x0, y0, x1, y1):
-        self.paint.append((layer, snap(x0), snap(y0), snap(x1), snap(y1)))
+    def add(self, layer, x0, y0, x1, y1, what=""):
+        """Paint a rectangle; `what` becomes a comment in the Magic Tcl."""
+        self.paint.append((layer, snap(x0), snap(y0), snap(x1), snap(y1), what))
 
 
 @dataclass
@@ -100,12 +101,12 @@ def plan(cell: Cell) -> Plan:
 def _wells_and_rails(pl, cell, width, has_devices):
     tpl = template()
     nw0, nw1, over = tpl.nwell
-    pl.add("nwell", -over, nw0, width + over, nw1)
+    pl.add("nwell", -over, nw0, width + over, nw1, "NWell band")
     half = tpl.t["rail_width"] / 2
     pl.pins.append(("VSS", 0, -half, width, half, "ground", "inout"))
     pl.pins.append(("VDD", 0, tpl.height - half, width, tpl.height + half, "power", "inout"))
-    pl.add("m1", 0, -half, width, half)
-    pl.add("m1", 0, tpl.height - half, width, tpl.height + half)
+    pl.add("m1", 0, -half, width, half, "VSS rail")
+    pl.add("m1", 0, tpl.height - half, width, tpl.height + half, "VDD rail")
     if has_devices:
         y0, y1 = tpl.psd_pmos
         pl.psd.append((tpl.psd_side_inset, y0, snap(width - tpl.psd_side_inset), y1))
@@ -133,13 +134,13 @@ def _rings(pl, width):
     for (o, i), diff, cont, y_rail in ((ptap, "ptap", "ptapc", 0.0),
                                        (ntap, "nsd", "nsc", tpl.height)):
         # A ring is four rectangles: the edges between outer and inner.
-        pl.add(diff, o[0], o[1], o[2], i[1])
-        pl.add(diff, o[0], i[3], o[2], o[3])
-        pl.add(diff, o[0], o[1], i[0], o[3])
-        pl.add(diff, i[2], o[1], o[2], o[3])
+        pl.add(diff, o[0], o[1], o[2], i[1], f"{diff} ring, bottom edge")
+        pl.add(diff, o[0], i[3], o[2], o[3], f"{diff} ring, top edge")
+        pl.add(diff, o[0], o[1], i[0], o[3], f"{diff} ring, left edge")
+        pl.add(diff, i[2], o[1], o[2], o[3], f"{diff} ring, right edge")
         c = tpl.r["Cnt.a"] / 2
         for x in _rail_contact_xs(width):
-            pl.add(cont, x - c, y_rail - c, x + c, y_rail + c)
+            pl.add(cont, x - c, y_rail - c, x + c, y_rail + c, "ring contact to the rail")
     # pSD over the ptap ring; the ntap ring stays clear of it.
     pl.psd += _psd_ring_level(width)
     pl.tap_labels += [("sub!", tpl.t["m2_offset"], 0.0),
@@ -207,8 +208,8 @@ def _devices(pl, cell, cols):
     for k in stages:
         sc = [col for col in cols if col.stage == k and col.kind == "diff"]
         x0, x1 = sc[0].x - act, sc[-1].x + act
-        pl.add("ndiff", x0, a - wn(sc[0]), x1, a)
-        pl.add("pdiff", x0, pb, x1, pb + wp(sc[0]))
+        pl.add("ndiff", x0, a - wn(sc[0]), x1, a, f"stage {k} NMOS Activ")
+        pl.add("pdiff", x0, pb, x1, pb + wp(sc[0]), f"stage {k} PMOS Activ")
 
     # Gates: poly fingers, poly bars joining a stage's gates, one contact pair per stage.
     middle = {}                          # net -> x of its vertical strips in the middle zone
@@ -216,14 +217,14 @@ def _devices(pl, cell, cols):
         gates = [col for col in cols if col.stage == k and col.kind == "gate"]
         n_pad, p_pad = tpl.gate_pad_n, tpl.gate_pad_p
         for g in gates:
-            pl.add("poly", g.x - half_l, a - wn(g) - r["Gat.c"], g.x + half_l, n_pad[1] + r["Cnt.d"])
-            pl.add("poly", g.x - half_l, p_pad[0] - r["Cnt.d"], g.x + half_l, pb + wp(g) + r["Gat.c"])
+            pl.add("poly", g.x - half_l, a - wn(g) - r["Gat.c"], g.x + half_l, n_pad[1] + r["Cnt.d"], f"NMOS gate {g.n}")
+            pl.add("poly", g.x - half_l, p_pad[0] - r["Cnt.d"], g.x + half_l, pb + wp(g) + r["Gat.c"], f"PMOS gate {g.n}")
         gx0, gx1 = gates[0].x, gates[-1].x
-        pl.add("poly", gx0 - pad, n_pad[0] - r["Cnt.d"], gx1 + pad, n_pad[1] + r["Cnt.d"])
-        pl.add("poly", gx0 - pad, p_pad[0] - r["Cnt.d"], gx1 + pad, p_pad[1] + r["Cnt.d"])
-        pl.add("pc", gx0 - c, n_pad[0], gx0 + c, n_pad[1])
-        pl.add("pc", gx0 - c, p_pad[0], gx0 + c, p_pad[1])
-        pl.add("m1", gx0 - hs, mid_lo, gx0 + hs, mid_hi)
+        pl.add("poly", gx0 - pad, n_pad[0] - r["Cnt.d"], gx1 + pad, n_pad[1] + r["Cnt.d"], f"NMOS gate pad and bar, {gates[0].n}")
+        pl.add("poly", gx0 - pad, p_pad[0] - r["Cnt.d"], gx1 + pad, p_pad[1] + r["Cnt.d"], f"PMOS gate pad and bar, {gates[0].n}")
+        pl.add("pc", gx0 - c, n_pad[0], gx0 + c, n_pad[1], f"NMOS gate contact, {gates[0].n}")
+        pl.add("pc", gx0 - c, p_pad[0], gx0 + c, p_pad[1], f"PMOS gate contact, {gates[0].n}")
+        pl.add("m1", gx0 - hs, mid_lo, gx0 + hs, mid_hi, f"gate strip across the ring gap, {gates[0].n}")
         middle.setdefault(gates[0].n, []).append(gx0)
 
     # Diffusion columns: contacts, and a Metal1 strip to the rail or into the middle zone.
@@ -238,9 +239,9 @@ def _devices(pl, cell, cols):
         n_y = _contact_ys(a - wn(col), a)
         p_y = _contact_ys(pb, pb + wp(col))
         for y in n_y:
-            pl.add("ndc", col.x - c, y - c, col.x + c, y + c)
+            pl.add("ndc", col.x - c, y - c, col.x + c, y + c, f"NMOS diffusion contact, {col.n}")
         for y in p_y:
-            pl.add("pdc", col.x - c, y - c, col.x + c, y + c)
+            pl.add("pdc", col.x - c, y - c, col.x + c, y + c, f"PMOS diffusion contact, {col.p}")
         n0, n1 = n_y[0] - c - endcap, n_y[-1] + c + endcap
         p0, p1 = p_y[0] - c - endcap, p_y[-1] + c + endcap
         if col.n in RAILS:
@@ -249,7 +250,7 @@ def _devices(pl, cell, cols):
             p1 = tpl.height
         if col.n == col.p:
             # The same net on both rows (an output): one strip from N to P.
-            pl.add("m1", col.x - hs, n0, col.x + hs, p1)
+            pl.add("m1", col.x - hs, n0, col.x + hs, p1, f"output strip N to P, {col.n}")
             middle.setdefault(col.n, []).append(col.x)
             continue
         n_mid = col.n not in RAILS and (seen[col.n] > 1 or col.n in gate_nets)
@@ -263,8 +264,8 @@ def _devices(pl, cell, cols):
         if p_mid:
             p0 = bridge_y - hs
             middle.setdefault(col.p, []).append(col.x)
-        pl.add("m1", col.x - hs, n0, col.x + hs, n1)
-        pl.add("m1", col.x - hs, p0, col.x + hs, p1)
+        pl.add("m1", col.x - hs, n0, col.x + hs, n1, f"NMOS diffusion strip, {col.n}")
+        pl.add("m1", col.x - hs, p0, col.x + hs, p1, f"PMOS diffusion strip, {col.p}")
         if not n_mid and col.n not in RAILS:
             local[col.n] = (col.x, n0, n1, "n")
         if not p_mid and col.p not in RAILS:
@@ -277,7 +278,7 @@ def _devices(pl, cell, cols):
             for other, oxs in middle.items():
                 if other != net and any(x0 <= ox <= x1 for ox in oxs):
                     raise CellError(f"{cell.name}: bridge of {net} would cross {other}")
-            pl.add("m1", x0 - hs, bridge_y - hs, x1 + hs, bridge_y + hs)
+            pl.add("m1", x0 - hs, bridge_y - hs, x1 + hs, bridge_y + hs, f"bridge, {net}")
 
     # Pins: a Via1 landing pad centred on a Metal1 track and a Metal2 track.
     ph = tpl.t["pin_height"] / 2
@@ -293,10 +294,10 @@ def _devices(pl, cell, cols):
             # and the strip grows to reach the pad.
             x, s0, s1, row = local[port]
             y = _track_in(*zones[row], (s0 + s1) / 2, cell.name, port)
-            pl.add("m1", x - hs, min(s0, y - ph), x + hs, max(s1, y + ph))
+            pl.add("m1", x - hs, min(s0, y - ph), x + hs, max(s1, y + ph), f"strip reaching pin {port}")
         else:
             raise CellError(f"{cell.name}: port {port} is on no strip")
-        pl.add("m1", x - hs, y - ph, x + hs, y + ph)
+        pl.add("m1", x - hs, y - ph, x + hs, y + ph, f"pin {port}")
         pl.pins.append((port, snap(x - hs), snap(y - ph), snap(x + hs), snap(y + ph),
                         "signal", kind))
 

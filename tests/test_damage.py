@@ -78,7 +78,7 @@ def test_lvs_catches_the_only_gate_contact_removed(tmp_path):
     pc = next(p for p in plan(load_cell("apc_inv_1")).paint if p[0] == "pc")
 
     def edit(layout, top):
-        cut(layout, top, "Cont", box(*pc[1:]))
+        cut(layout, top, "Cont", box(*pc[1:5]))
 
     good, bad = damaged(tmp_path, "apc_inv_1", edit)
     assert _lvs(tmp_path, "apc_inv_1", good).match
@@ -92,7 +92,7 @@ def test_lvs_catches_the_buffers_inner_node_cut(tmp_path):
     bridges = [p for p in plan(load_cell("apc_buf_1")).paint
                if p[0] == "m1" and abs(p[2] - (tpl.t["bridge_y"] - hs)) < 1e-6 and p[3] - p[1] > 2 * hs]
     assert len(bridges) == 1
-    _, x0, y0, x1, y1 = bridges[0]
+    _, x0, y0, x1, y1, _ = bridges[0]
     mid = (x0 + x1) / 2
 
     def edit(layout, top):
