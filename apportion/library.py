@@ -21,7 +21,8 @@ TAP_CELL = "apc_tap"
 
 
 def workers():
-    return os.cpu_count() or 1
+    """The cores this process may use (what `nproc` reports), not the machine's total."""
+    return len(os.sched_getaffinity(0))
 
 
 def build_all(names=None, out=BUILD):
