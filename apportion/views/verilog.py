@@ -1,0 +1,74 @@
+"""Verilog models of the library in the kit's style (sg13g2_stdcell.v).
+
+Like the kit: `timescale 1ns/10ps, `celldefine, outputs then inputs in the port list,
+gate primitives for the function, and a specify block with one zero-delay path per input
+edge and output, written `(posedge A => (Y : A)) = (0.0,0.0);` for inverting and
+non-inverting paths alike (the kit never uses `-:`). Supply ports are left out, as the
+kit leaves them out of every module: tap and fill modules have no ports at all.
+"""
+from pathlib import Path
+
+from ..cells import cell_names, load_cell
+
+
+def primitive(cell, out, expr):
+    """The gate primitive for one output: the functions the topologies use."""
+    expr = expr.strip()
+    if expr in ("0", "1"):
+        return f"buf ({out}, 1'b{expr});"
+    inputs = [p for p, k in cell.ports.items() if k == "input"]
+    if expr in inputs:
+        return f"buf ({out}, {expr});"
+    if expr.startswith("!") and expr[1:].strip() in inputs:
+        return f"not ({out}, {expr[1:].strip()});"
+    raise ValueError(f"{cell.name}: function {out} = {expr!r} has no Verilog form here yet")
+
+
+def module_text(name):
+    cell = load_cell(name)
+    outputs = [p for p, k in cell.ports.items() if k == "output"]
+    inputs = [p for p, k in cell.ports.items() if k == "input"]
+    if set(outputs) != set(cell.function):
+        raise ValueError(f"{name}: outputs {outputs} and function {sorted(cell.function)} differ")
+    lines = [f"// type: {cell.topology}",
+             "`timescale 1ns/10ps",
+             "`celldefine",
+             "//*****************************************************************",
+             "//   technology       : SG13G2",
+             f"//   module name      : {name}",
+             f"//   cell_description : {cell.topology}, drive {cell.drive}",
+             "//*****************************************************************",
+             "",
+             f"module {name} ({', '.join(outputs + inputs)});",
+             ""]
+    if outputs:
+        lines.append(f"\toutput {', '.join(outputs)};")
+    if inputs:
+        lines.append(f"\tinput {', '.join(inputs)};")
+    if outputs:
+        lines += ["", "\t// Function", ""]
+        lines += [f"\t{primitive(cell, o, cell.function[o])}" for o in outputs]
+    lines += ["", "\t// Timing", "", "\tspecify"]
+    for o in outputs:
+        for i in inputs:
+            for edge in ("posedge", "negedge"):
+                lines.append(f"\t\t({edge} {i} => ({o} : {i})) = (0.0,0.0);")
+    lines += ["\tendspecify", "", "endmodule", "`endcelldefine", "", ""]
+    return "\n".join(lines)
+
+
+def verilog_text():
+    head = ["// apc_sg13g2 Verilog models: written by apportion-cells",
+            "// (apportion/views/verilog.py) from topologies/*.yaml -- do not edit.",
+            "// Functional models with zero-delay specify paths; no supply ports (as in",
+            "// the kit's sg13g2_stdcell.v).",
+            "", ""]
+    return "\n".join(head) + "".join(module_text(n) for n in cell_names())
+
+
+def write_verilog(path):
+    path = Path(path)
+    text = verilog_text()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
