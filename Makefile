@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build verify report test bench clean
+.PHONY: all help venv list build views verify report test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -30,6 +30,9 @@ build: venv ## GDS and CDL of every cell into build/
 
 build-%: venv ## One cell, e.g. make build-apc_inv_1
 	$(PY) -m apportion build $*
+
+views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs build/)
+	$(PY) -m apportion views
 
 verify: venv ## Verify build/ and rewrite reports/cells.md
 	$(PY) -m apportion verify

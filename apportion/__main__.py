@@ -6,6 +6,7 @@ import sys
 from . import library
 from .build import BUILD
 from .cells import CellError, cell_names
+from .views import write_views
 
 
 def main(argv=None):
@@ -14,6 +15,7 @@ def main(argv=None):
     sub.add_parser("list", help="cell names, one a line")
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
+    sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
     sub.add_parser("report", help="write reports/cells.md from build/results.json")
     sub.add_parser("all", help="build, verify and report the whole library")
@@ -28,9 +30,13 @@ def main(argv=None):
         elif args.cmd == "build":
             for name, path in library.build_all(args.cells or None).items():
                 print(f"{name}: {path}")
+        elif args.cmd == "views":
+            for path in write_views(BUILD):
+                print(path)
         elif args.cmd in ("verify", "all"):
             if args.cmd == "all":
                 library.build_all()
+                write_views(BUILD)
             results = library.verify_all()
             library.write_report(results)
             print(library.report_text(results))
