@@ -42,6 +42,8 @@ class Cell:
     devices: tuple       # Device records, in file order
     stages: tuple        # ((nmos name, pmos name), ...) left to right
     drive: int = 1
+    placement: list = None   # [{"n": [chain, ...], "p": [chain, ...]}, ...]: placed cells
+    sequential: str = ""     # what a sequential cell does, in words
 
     @property
     def signal_ports(self):
@@ -96,12 +98,38 @@ def load_cell(name, path=None):
         if clean[n_role]["nf"] != clean[p_role]["nf"]:
             raise CellError(f"{cell}: roles '{n_role}' and '{p_role}' share gate columns "
                             f"and need the same nf ({clean[n_role]['nf']} != {clean[p_role]['nf']})")
+    placement = topo.get("placement")
+    if placement:
+        _check_placement(cell, placement, devices, clean)
     sites = int(data.get("sites", 0))
-    if not stages and sites < 1:
+    if not stages and not placement and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
     return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
-                devices=devices, stages=stages, drive=int(data.get("drive", 1)))
+                devices=devices, stages=stages, drive=int(data.get("drive", 1)),
+                placement=placement, sequential=topo.get("sequential", ""))
+
+
+def _check_placement(cell, placement, devices, roles):
+    """Every device placed once, in the row of its type; one finger each."""
+    placed = {}
+    for block, row, kind in ((b, r, k) for b in placement for r, k in (("n", "nmos"), ("p", "pmos"))):
+        for chain in block.get(row, []):
+            if chain == "gap":
+                continue
+            for name in (n.rstrip("~") for n in chain):
+                dev = next((d for d in devices if d.name == name), None)
+                if dev is None:
+                    raise CellError(f"{cell}: placement names unknown device {name}")
+                if dev.type != kind:
+                    raise CellError(f"{cell}: {name} ({dev.type}) placed in the {row} row")
+                placed[name] = placed.get(name, 0) + 1
+    for d in devices:
+        if placed.get(d.name) != 1:
+            raise CellError(f"{cell}: device {d.name} is placed {placed.get(d.name, 0)} times")
+        if roles[d.role]["nf"] != 1:
+            raise CellError(f"{cell}: role '{d.role}' nf={roles[d.role]['nf']}: placed cells "
+                            "take one finger per device (add devices to the placement instead)")
 
 
 def _type_of(devices, role):

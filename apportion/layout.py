@@ -84,18 +84,25 @@ def cell_width(cell: Cell, cols):
 
 
 def plan(cell: Cell) -> Plan:
-    tpl = template()
+    if cell.placement:
+        from .layout_rows import plan_rows     # placed-and-routed (sequential) cells
+        return plan_rows(cell, Plan, frame)
     cols = columns(cell)
     width = cell_width(cell, cols)
     pl = Plan(cell=cell.name, width=width)
-    _wells_and_rails(pl, cell, width, bool(cols))
-    if cell.ring:
-        _rings(pl, width)
-    elif not cols:
-        _fill_psd(pl, width)
+    frame(pl, cell, width, bool(cols))
     if cols:
         _devices(pl, cell, cols)
     return pl
+
+
+def frame(pl, cell, width, has_devices=True):
+    """What every cell has on the template: NWell, rails, pSD band, rings or fill pSD."""
+    _wells_and_rails(pl, cell, width, has_devices)
+    if cell.ring:
+        _rings(pl, width)
+    elif not has_devices:
+        _fill_psd(pl, width)
 
 
 def _wells_and_rails(pl, cell, width, has_devices):
@@ -172,7 +179,7 @@ def _rail_contact_xs(width):
     return [snap(tpl.t["m2_offset"] + k * tpl.t["tap_contact_pitch"]) for k in range(n)]
 
 
-def _contact_ys(y0, y1):
+def contact_ys(y0, y1):
     """Centres of a Cont column filling Activ from y0 to y1 (Cnt.c clear at both ends)."""
     tpl = template()
     a, pitch = tpl.r["Cnt.a"], tpl.contact_run
@@ -236,8 +243,8 @@ def _devices(pl, cell, cols):
     gate_nets = set(middle)
     local = {}                           # net -> (x, y0, y1) of a strip that stays in its row
     for col in diffs:
-        n_y = _contact_ys(a - wn(col), a)
-        p_y = _contact_ys(pb, pb + wp(col))
+        n_y = contact_ys(a - wn(col), a)
+        p_y = contact_ys(pb, pb + wp(col))
         for y in n_y:
             pl.add("ndc", col.x - c, y - c, col.x + c, y + c, f"NMOS diffusion contact, {col.n}")
         for y in p_y:

@@ -7,7 +7,7 @@ their area and perimeter are computed from the template's ring rectangles
 floating wells VPW/VNW, tied by a neighbouring tap cell.
 """
 from .cells import load_cell
-from .layout import cell_width, columns, ring_rects
+from .layout import plan, ring_rects
 from .render import render
 from .template import snap, template
 
@@ -22,8 +22,8 @@ def ring_area_perimeter(ring):
     return round(area, 6), round(perim, 6)
 
 
-def cdl(cell_name):
-    cell = load_cell(cell_name)
+def cdl(cell_name, path=None):
+    cell = load_cell(cell_name, path)
     bulk = {"nmos": "sub!" if cell.ring else "VPW", "pmos": "well" if cell.ring else "VNW"}
     mos = []
     for d in cell.devices:
@@ -32,7 +32,7 @@ def cdl(cell_name):
                         w=snap(role["w"] * role["nf"]), l=template().r["Gat.a"], ng=role["nf"]))
     taps = []
     if cell.ring:
-        ptap, ntap = ring_rects(cell_width(cell, columns(cell)))
+        ptap, ntap = ring_rects(plan(cell).width)
         for name, tie, well, model, ring in (("RPTAP", "VSS", "sub!", "ptap1", ptap),
                                              ("RNTAP", "VDD", "well", "ntap1", ntap)):
             area, perim = ring_area_perimeter(ring)

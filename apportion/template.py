@@ -135,7 +135,7 @@ class Template:
 def make_template(path=RULES_FILE):
     """The template from a rule table; refuses a table whose recorded edges disagree."""
     data = load_rules(path)
-    tpl = Template(r={k: v["value"] for k, v in data["kit"].items()},
+    tpl = Template(r={k: v["value"] for k, v in {**data["kit"], **data["maximal"]}.items()},
                    t={k: v["value"] for k, v in data["template"].items()},
                    e={k: v["value"] for k, v in data["edges"].items()})
     # The recorded edges are the template's contract with its neighbours: refuse to

@@ -49,3 +49,16 @@ def test_a_kit_value_typed_wrong_is_caught():
     table = yaml.safe_load(RULES_FILE.read_text())["kit"]
     table["pSD.b"]["value"] = 0.30
     assert differences(table, kit_rules()) == {"pSD.b": (0.30, 0.31)}
+
+
+MAXIMAL = KIT_JSON.parent / "sg13g2_maximal.drc"
+
+
+def test_maximal_rules_are_the_decks():
+    import re
+    text = MAXIMAL.read_text()
+    table = yaml.safe_load(RULES_FILE.read_text())["maximal"]
+    for name, entry in table.items():
+        found = re.search(r'output\("%s", "[^"]*= ([0-9.]+)"\)' % re.escape(name), text)
+        assert found, name
+        assert float(found.group(1)) == entry["value"], name
