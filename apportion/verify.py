@@ -61,12 +61,15 @@ def run_drc(gds, topcell, run_dir):
     return result
 
 
-def run_lvs(gds, cdl, topcell, run_dir, mode="deep"):
+def run_lvs(gds, cdl, topcell, run_dir, mode="deep", options=()):
+    """options: further runner switches, e.g. --no_parallel_res (stricter: no tap device
+    is combined with another before the comparison)."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     proc = subprocess.run([kit_python(), str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
-                           f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={mode}"],
+                           f"--topcell={topcell}", f"--run_dir={run_dir}", f"--run_mode={mode}",
+                           *options],
                           capture_output=True, text=True)
     log_file = run_dir / f"{topcell}.log"
     log = log_file.read_text() if log_file.exists() else proc.stdout + proc.stderr

@@ -1,0 +1,633 @@
+"""A routed block of our cells: ORFS flow, merged GDS, block CDL, kit DRC and LVS.
+
+run_flow: OpenROAD through ORFS (`make -f $FLOW_HOME/Makefile`) on flow/designs/apc_block
+with the platform flow/platform/apc_sg13g2, NUM_CORES = the cores this process may use.
+ORFS's last step merges the routed DEF with GDS_FILES (our build/gds); check_merged_gds
+proves every placed cell in the result carries our cell's geometry, layer by layer.
+
+block_cdl: the block's CDL from its routed Verilog netlist (X-instances of our cells'
+subcircuits, taken from libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl) plus the ring devices
+as the kit's flat LVS sees them. Ring edges on cell boundaries merge with the
+neighbour's (and, under a shared rail, with the mirrored row's), so the layout holds
+one ptap1 per merged ptap ring and one ntap1 per merged ntap ring, not one per cell.
+Those devices are computed here from the placement (the routed DEF) and the template's
+ring rectangles (layout.ring_rects): the rectangles of every placed ringed cell are
+merged, and each merged polygon is one device, A its area and P its perimeter (holes
+included, as for a single ring). The MOS bulks are the wells they sit in: NWell bands
+(the template's NWell rectangle of every placed cell, merged) and the p-substrate (die
+minus NWell); the cell subcircuits get their bulk nets as ports (sub!/VPW -> VPW,
+well/VNW -> VNW), so a tapless cell's floating VPW/VNW is tied to the well it is
+placed in, and each ntap1 ties VDD to the NWell band it lies in. Nothing here reads
+the extracted layout.
+
+verify_block: the kit's DRC (--no_density, full rule set) on the merged GDS and its
+LVS (--run_mode=flat, strict ports) through apportion.verify, once as the deck runs by
+default (parallel tap devices combined, A and P summed) and once with
+--no_parallel_res, where every merged ring is compared as a device of its own. The LVS
+layout is the merged GDS without the cells' pin-name texts (lvs_layout says why); the
+LVS of the merged GDS as written is run and reported as well.
+"""
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import verify
+from .build import BUILD
+from .cells import load_cell
+from .layout import cell_width, columns, ring_rects
+from .library import workers
+from .template import ROOT, template
+from .views import LIB_DIR
+
+DESIGN = "apc_block"
+DESIGN_DIR = ROOT / "flow" / "designs" / DESIGN
+PLATFORM = "apc_sg13g2"
+PLATFORM_DIR = ROOT / "flow" / "platform" / PLATFORM
+WORK = BUILD / "flow"
+LIB_CDL = LIB_DIR / "cdl" / "apc_sg13g2.cdl"
+LIB_TYP = LIB_DIR / "lib" / "apc_sg13g2_typ_1p20V_25C.lib"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+DBU = 1000                              # DEF database units per um (checked on reading)
+BULK = {"sub!": "VPW", "VPW": "VPW", "well": "VNW", "VNW": "VNW"}
+TAP_MODELS = ("ptap1", "ntap1")
+
+
+class BlockError(RuntimeError):
+    """The flow, the merge or the netlist of the block went wrong."""
+
+
+# --------------------------------------------------------------------------- flow
+
+@dataclass
+class FlowResult:
+    results: Path
+    seconds: float
+    log: Path
+
+    @property
+    def gds(self):
+        return self.results / "6_final.gds"
+
+    @property
+    def def_file(self):
+        return self.results / "6_final.def"
+
+    @property
+    def verilog(self):
+        return self.results / "6_final.v"
+
+
+def results_dir(work=WORK):
+    return Path(work) / "results" / PLATFORM / DESIGN / "base"
+
+
+def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=None):
+    """Run ORFS from the netlist to the merged GDS; returns a FlowResult.
+
+    gds_dir: our cells' GDS (built beforehand); typ_lib: a Liberty file in place of
+    libs.ref/apc_sg13g2/lib/apc_sg13g2_typ_1p20V_25C.lib."""
+    work = Path(work).resolve()
+    gds_dir = Path(gds_dir).resolve()
+    missing = [p for p in (FLOW_HOME / "Makefile",) if not p.exists()]
+    if missing:
+        raise BlockError(f"ORFS not found: {missing[0]} (set FLOW_HOME)")
+    typ_lib = Path(typ_lib) if typ_lib else LIB_TYP
+    if not typ_lib.exists():
+        raise BlockError(f"no Liberty {typ_lib}: the flow needs the library's typical Liberty")
+    if not sorted(gds_dir.glob("apc_*.gds")):
+        raise BlockError(f"no cell GDS in {gds_dir}: run `python -m apportion build` first")
+    if clean:
+        for sub in ("logs", "objects", "reports", "results"):
+            shutil.rmtree(work / sub / PLATFORM / DESIGN, ignore_errors=True)
+    work.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["FLOW_HOME"] = str(FLOW_HOME)
+    env.setdefault("TMPDIR", "/tmp")       # Yosys's abc hangs on a long TMPDIR
+    cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
+           f"DESIGN_CONFIG={DESIGN_DIR / 'config.mk'}", f"WORK_HOME={work}",
+           f"NUM_CORES={cores or workers()}", f"APC_GDS_DIR={gds_dir}",
+           f"TYP_LIB_FILES={typ_lib.resolve()}"]
+    log = work / f"{DESIGN}_flow.log"
+    start = time.monotonic()
+    with open(log, "w") as out:
+        proc = subprocess.run(cmd, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    result = FlowResult(results_dir(work), seconds, log)
+    if proc.returncode != 0 or not result.gds.exists():
+        tail = log.read_text()[-4000:]
+        raise BlockError(f"ORFS exited {proc.returncode} after {seconds:.0f} s; log {log}\n{tail}")
+    return result
+
+
+# --------------------------------------------------------------------------- DEF
+
+@dataclass
+class Component:
+    name: str
+    master: str
+    x: int                 # DEF database units (nm), lower left of the placed outline
+    y: int
+    orient: str
+
+
+@dataclass
+class DefInfo:
+    die: tuple                                   # (x0, y0, x1, y1) in nm
+    components: list = field(default_factory=list)
+
+
+def read_def(path):
+    text = Path(path).read_text()
+    units = re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", text)
+    if not units or int(units.group(1)) != DBU:
+        raise BlockError(f"{path}: DEF units are not {DBU} per um")
+    die = re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text)
+    info = DefInfo(die=tuple(int(v) for v in die.groups()))
+    section = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", text, re.S | re.M)
+    for stmt in section.group(2).split(";"):
+        m = re.match(r"\s*-\s+(\S+)\s+(\S+)(.*)", stmt, re.S)
+        if not m:
+            continue
+        place = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", m.group(3))
+        if not place:
+            raise BlockError(f"{path}: component {m.group(1)} is not placed")
+        info.components.append(Component(m.group(1), m.group(2), int(place.group(1)),
+                                         int(place.group(2)), place.group(3)))
+    if len(info.components) != int(section.group(1)):
+        raise BlockError(f"{path}: {section.group(1)} components declared, "
+                         f"{len(info.components)} read")
+    return info
+
+
+def _nm(v):
+    return int(round(v * DBU))
+
+
+def placed_box(comp, width_nm, box_um):
+    """A cell-coordinate rectangle (um) of a component, in block coordinates (nm)."""
+    h = _nm(template().height)
+    x0, y0, x1, y1 = (_nm(v) for v in box_um)
+    if comp.orient == "N":
+        xs, ys = (comp.x + x0, comp.x + x1), (comp.y + y0, comp.y + y1)
+    elif comp.orient == "FS":
+        xs, ys = (comp.x + x0, comp.x + x1), (comp.y + h - y1, comp.y + h - y0)
+    elif comp.orient == "FN":
+        xs, ys = (comp.x + width_nm - x1, comp.x + width_nm - x0), (comp.y + y0, comp.y + y1)
+    elif comp.orient == "S":
+        xs, ys = (comp.x + width_nm - x1, comp.x + width_nm - x0), (comp.y + h - y1, comp.y + h - y0)
+    else:
+        raise BlockError(f"{comp.name}: orientation {comp.orient} is not a row orientation")
+    return kdb.Box(xs[0], ys[0], xs[1], ys[1])
+
+
+def placed_point(comp, width_nm, x_um, y_um):
+    return placed_box(comp, width_nm, (x_um, y_um, x_um, y_um)).center()
+
+
+# --------------------------------------------------------------------------- wells and rings
+
+@dataclass
+class Wells:
+    """Merged NWell bands, p-substrate regions and ring devices of a placed block."""
+    nwell: list                      # kdb.Polygon per NWell net, index = VNW_<i>
+    pwell: list                      # kdb.Polygon per substrate net, index = VPW_<i>
+    rings: list                      # dicts: model, tie, well (net), area (um2), perim (um)
+    bulk: dict                       # component name -> {"VPW": net, "VNW": net}
+
+
+def _width_nm(master):
+    cell = load_cell(master)
+    return _nm(cell_width(cell, columns(cell)))
+
+
+def _area_perimeter(poly):
+    """Area (um2) and perimeter (um), holes included, exact in nm then scaled."""
+    return poly.area() / DBU ** 2, poly.perimeter() / DBU
+
+
+def _index_of(polys, point, what):
+    hits = [i for i, p in enumerate(polys) if p.inside(point)]
+    if len(hits) != 1:
+        raise BlockError(f"{what} lies in {len(hits)} regions, not one")
+    return hits[0]
+
+
+def wells_and_rings(def_info):
+    tpl = template()
+    nw0, nw1, over = tpl.nwell
+    nwell, ptap, ntap = kdb.Region(), kdb.Region(), kdb.Region()
+    placed = []
+    for comp in def_info.components:
+        if not comp.master.startswith("apc_"):
+            raise BlockError(f"{comp.name}: {comp.master} is not a cell of ours")
+        cell = load_cell(comp.master)
+        w = _width_nm(comp.master)
+        placed.append((comp, cell, w))
+        nwell.insert(placed_box(comp, w, (-over, nw0, w / DBU + over, nw1)))
+        if cell.ring:
+            p_ring, n_ring = ring_rects(w / DBU)
+            for region, (outer, inner) in ((ptap, p_ring), (ntap, n_ring)):
+                region.insert(kdb.Region(placed_box(comp, w, outer))
+                              - kdb.Region(placed_box(comp, w, inner)))
+    nwell.merge()
+    ptap.merge()
+    ntap.merge()
+    nwells = sorted(nwell.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    die = kdb.Region(kdb.Box(*def_info.die))
+    pwells = sorted((die - nwell).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+
+    rings = []
+    for model, tie, region, wells, prefix in (("ptap1", "VSS", ptap, pwells, "VPW"),
+                                              ("ntap1", "VDD", ntap, nwells, "VNW")):
+        for poly in sorted(region.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+            well = _ring_well(poly, wells, f"{model} ring at {poly.bbox()}")
+            area, perim = _area_perimeter(poly)
+            rings.append(dict(model=model, tie=tie, well=f"{prefix}_{well}",
+                              area=area, perim=perim, bbox=poly.bbox()))
+
+    bulk = {}
+    h = tpl.height
+    for comp, cell, w in placed:
+        if not cell.stages:
+            continue
+        x = w / DBU / 2
+        n_pt = placed_point(comp, w, x, nw0 / 2)             # inside the NMOS zone
+        p_pt = placed_point(comp, w, x, (nw0 + h) / 2)       # inside the PMOS zone
+        bulk[comp.name] = {
+            "VPW": f"VPW_{_index_of(pwells, n_pt, f'{comp.name} NMOS zone')}",
+            "VNW": f"VNW_{_index_of(nwells, p_pt, f'{comp.name} PMOS zone')}"}
+    return Wells(nwells, pwells, rings, bulk)
+
+
+def _ring_well(poly, wells, what):
+    """Index of the well region that holds the whole ring polygon."""
+    ring = kdb.Region(poly)
+    hits = [i for i, w in enumerate(wells) if (ring - kdb.Region(w)).is_empty()]
+    if len(hits) != 1:
+        raise BlockError(f"{what} lies wholly in {len(hits)} well regions, not one")
+    return hits[0]
+
+
+# --------------------------------------------------------------------------- Verilog
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list                      # (bit name, direction) in header order, buses expanded
+    instances: list                  # (name, master, {pin: net})
+
+
+def _bits(name, rng):
+    if not rng:
+        return [name]
+    hi, lo = (int(v) for v in rng)
+    step = -1 if hi >= lo else 1
+    return [f"{name}[{i}]" for i in range(hi, lo + step, step)]
+
+
+def read_verilog(path, top=DESIGN):
+    """The structural netlist ORFS writes (6_final.v): ports and cell instances."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    mod = re.search(rf"\bmodule\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not mod:
+        raise BlockError(f"{path}: no module {top}")
+    header = [p.strip() for p in mod.group(1).split(",") if p.strip()]
+    body = mod.group(2)
+    decl = {}
+    for kind, rng, names in re.findall(
+            r"\b(input|output|inout)\s+(?:wire\s+)?(\[\s*\d+\s*:\s*\d+\s*\]\s*)?([^;]+);", body):
+        bounds = re.findall(r"\d+", rng) if rng else None
+        for n in names.split(","):
+            decl[n.strip()] = (kind, bounds)
+    ports = []
+    for p in header:
+        kind, bounds = decl[p]
+        ports += [(b, kind) for b in _bits(p, bounds)]
+    instances = []
+    for master, name, conns in re.findall(r"\b(apc_\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.S):
+        pins = {pin: " ".join(net.split()) for pin, net in
+                re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", conns)}
+        instances.append((name.lstrip("\\"), master, pins))
+    other = re.findall(r"^\s*(\w+)\s+\S+\s*\(", body, re.M)
+    foreign = sorted({m for m in other if not m.startswith("apc_")
+                      and m not in ("input", "output", "inout", "wire", "assign")})
+    if foreign:
+        raise BlockError(f"{path}: instances of cells not ours: {foreign}")
+    if re.search(r"\bassign\b", body):
+        raise BlockError(f"{path}: assign statements are not supported in the block CDL")
+    return Netlist(top, ports, instances)
+
+
+# --------------------------------------------------------------------------- CDL
+
+def library_subckts(path=LIB_CDL):
+    """{cell: (pins, device lines)} from the library CDL."""
+    subckts, current = {}, None
+    for raw in Path(path).read_text().splitlines():
+        line = raw.strip()
+        if line.upper().startswith(".SUBCKT"):
+            tok = line.split()
+            current = (tok[1], tok[2:], [])
+        elif line.upper().startswith(".ENDS"):
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif current and line and not line.startswith("*"):
+            current[2].append(line)
+    return subckts
+
+
+def block_subckt(cell, pins, devices):
+    """A library subcircuit for the block: its ring devices (ptap1/ntap1) lifted out to
+    the block, where the merged rings are stated, and its MOS bulks made ports VPW/VNW."""
+    mos, rings = [], []
+    for line in devices:
+        tok = line.split()
+        if tok[0][0].upper() == "R" and len(tok) > 3 and tok[3] in TAP_MODELS:
+            rings.append(line)
+            continue
+        if tok[0][0].upper() != "M":
+            raise BlockError(f"{cell}: unexpected card in the library CDL: {line}")
+        if tok[4] not in BULK:
+            raise BlockError(f"{cell}: bulk {tok[4]} of {tok[0]} is no well net")
+        tok[4] = BULK[tok[4]]
+        mos.append(" ".join(tok))
+    ports = list(pins) + (["VPW", "VNW"] if mos else [])
+    return ports, mos, rings
+
+
+def _um(v):
+    return f"{v:.6f}".rstrip("0").rstrip(".")
+
+
+def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
+    """The CDL text of the routed block (see the module docstring)."""
+    net = read_verilog(verilog)
+    info = read_def(def_file)
+    wells = wells_and_rings(info)
+    lib = library_subckts(lib_cdl)
+    placed = {c.name: c for c in info.components}
+    logical = {name for name, _, _ in net.instances}
+    missing = sorted(logical - set(placed))
+    if missing:
+        raise BlockError(f"instances of the netlist not in the DEF: {missing}")
+    physical = [c for c in info.components if c.name not in logical]
+    wrong = sorted({c.master for c in physical if load_cell(c.master).stages})
+    if wrong:
+        raise BlockError(f"DEF components with devices missing from the netlist: {wrong}")
+
+    used = sorted({m for _, m, _ in net.instances})
+    ports = [p for p, _ in net.ports] + ["VDD", "VSS"]
+    out = ["* apc_block: the routed block's CDL, written by apportion-cells (apportion/block.py)",
+           "* from the block's netlist (6_final.v) and placement (6_final.def).",
+           "* Subcircuits: the library's (libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl) with their",
+           "* ptap1/ntap1 ring devices lifted out and the MOS bulks as ports VPW/VNW; the",
+           "* rings merge across abutting cells and shared rails, so the block states one",
+           "* tap device per merged ring, A/P from the placed ring rectangles.", ""]
+    for cell in used:
+        pins, devices = lib[cell]
+        sub_ports, mos, rings = block_subckt(cell, pins, devices)
+        out.append(f".SUBCKT {cell} {' '.join(sub_ports)}")
+        out += [f"* ring device lifted to the block: {r}" for r in rings]
+        out += mos
+        out += [".ENDS", ""]
+    out.append(f".SUBCKT {DESIGN} {' '.join(ports)}")
+    for name, master, conns in net.instances:
+        pins, _ = lib[master]
+        sub_ports, mos, _ = block_subckt(master, pins, lib[master][1])
+        nets = []
+        for p in sub_ports:
+            if p in ("VDD", "VSS"):
+                nets.append(p)
+            elif p in ("VPW", "VNW"):
+                nets.append(wells.bulk[name][p])
+            elif p in conns:
+                nets.append(conns[p])
+            else:
+                raise BlockError(f"{name} ({master}): pin {p} is not connected")
+        out.append(f"X{name} {' '.join(nets)} {master}")
+    for i, ring in enumerate(wells.rings):
+        out.append(f"R{ring['model']}_{i} {ring['tie']} {ring['well']} {ring['model']} "
+                   f"A={_um(ring['area'])}p P={_um(ring['perim'])}u")
+    taps = sorted(c.name for c in physical if load_cell(c.master).ring)
+    out.append(f"* physical cells without devices: {len(physical)} "
+               f"({len(taps)} apc_tap, rings counted in the merged rings above)")
+    out += [".ENDS", ""]
+    return "\n".join(out)
+
+
+def write_block_cdl(verilog, def_file, path, lib_cdl=LIB_CDL):
+    path = Path(path)
+    text = block_cdl(verilog, def_file, lib_cdl)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# --------------------------------------------------------------------------- merged GDS
+
+def check_merged_gds(gds, def_file, gds_dir=BUILD / "gds", top=DESIGN):
+    """Problems of the merged GDS; empty when every placed master is a cell carrying,
+    layer by layer, exactly the geometry of our built cell GDS, and the top cell
+    instantiates each DEF component once."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    problems = []
+    top_cell = layout.cell(top)
+    if top_cell is None:
+        return [f"{gds}: no top cell {top}"]
+    info = read_def(def_file)
+    masters = sorted({c.master for c in info.components})
+    counts = {}
+    for inst in top_cell.each_inst():
+        name = inst.cell.name
+        counts[name] = counts.get(name, 0) + inst.size()
+    for m in masters:
+        want = sum(1 for c in info.components if c.master == m)
+        if counts.get(m, 0) != want:
+            problems.append(f"{m}: {counts.get(m, 0)} instances in the GDS, {want} in the DEF")
+        cell = layout.cell(m)
+        if cell is None:
+            problems.append(f"{m}: no such cell in the GDS")
+            continue
+        if cell.is_empty() or cell.bbox().empty():
+            problems.append(f"{m}: empty cell in the GDS")
+            continue
+        ref = kdb.Layout()
+        ref.read(str(Path(gds_dir) / f"{m}.gds"))
+        rcell = ref.cell(m)
+        layers = {(ref.get_info(i).layer, ref.get_info(i).datatype) for i in ref.layer_indexes()}
+        for li in layout.layer_indexes():
+            info_l = layout.get_info(li)
+            if not kdb.Region(cell.begin_shapes_rec(li)).is_empty():
+                layers.add((info_l.layer, info_l.datatype))
+        for ln, dt in sorted(layers):
+            a = _region(layout, cell, ln, dt)
+            b = _region(ref, rcell, ln, dt)
+            if not (a ^ b).is_empty():
+                problems.append(f"{m}: layer {ln}/{dt} differs from {gds_dir}/{m}.gds")
+            ta, tb = _texts(layout, cell, ln, dt), _texts(ref, rcell, ln, dt)
+            if ta != tb:
+                problems.append(f"{m}: labels on {ln}/{dt} differ from {gds_dir}/{m}.gds")
+    return problems
+
+
+def _region(layout, cell, ln, dt):
+    li = layout.find_layer(ln, dt)
+    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+
+
+def _texts(layout, cell, ln, dt):
+    li = layout.find_layer(ln, dt)
+    if li is None:
+        return []
+    out = []
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            out.append((t.string, t.x, t.y))
+        it.next()
+    return sorted(out)
+
+
+# --------------------------------------------------------------------------- verification
+
+PIN_TEXT_DATATYPE = 25              # the kit's pin-name text purpose (8/25, 10/25, ...)
+
+
+def lvs_layout(gds, path, top=DESIGN):
+    """The merged GDS for the flat LVS, with the pin-name texts (x/25) of the placed
+    cells removed; geometry, the top cell's labels and the cells' TEXT 63/0 tap labels
+    (sub!, well) are kept. Flattened, a cell's pin text lands on the block net it
+    touches, and KLayout names that net by all its texts ('A,a[0]'), so the deck's
+    strict port check (flag_missing_ports) could never find a block port named as in
+    the schematic; the block's ports are named by the block's own labels. Returns the
+    number of texts removed."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    removed = 0
+    for cell in layout.each_cell():
+        if cell.name == top:
+            continue
+        for li in layout.layer_indexes():
+            if layout.get_info(li).datatype != PIN_TEXT_DATATYPE:
+                continue
+            texts = [sh for sh in cell.shapes(li).each() if sh.is_text()]
+            for sh in texts:
+                cell.shapes(li).erase(sh)
+            removed += len(texts)
+    opts = kdb.SaveLayoutOptions()
+    opts.write_context_info = False
+    opts.gds2_write_timestamps = False
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), opts)
+    return removed
+
+
+@dataclass
+class LvsOutcome:
+    """What the deck said, read from its database: the netlist comparison of the top
+    circuit, and the errors it logged (port name mismatches among them)."""
+    match: bool
+    circuits_match: bool
+    errors: list
+    devices: dict
+
+
+def lvs_outcome(lvs_result, run_dir):
+    lvsdb = next(Path(run_dir).glob("*.lvsdb"))
+    db = kdb.LayoutVsSchematic()
+    db.read(str(lvsdb))
+    statuses = [pair.status() == kdb.NetlistCrossReference.Match
+                for pair in db.xref().each_circuit_pair()]
+    # Error entries of the cross reference, as the database stores them: M(E B('...')).
+    errors = [m.replace("\\'", "'") for m in re.findall(r"M\(E B\('(.*?)'\)\)", lvsdb.read_text())]
+    return LvsOutcome(lvs_result.match, bool(statuses) and all(statuses), errors,
+                      lvs_result.devices)
+
+
+def verify_block(gds, cdl, run_dir):
+    """The kit's DRC (--no_density) on the merged GDS as ORFS wrote it, and its flat LVS
+    (--run_mode=flat, strict ports) of lvs_layout(gds) against cdl. The LVS of the
+    merged GDS with the cells' pin texts in place is run too and reported (as_merged):
+    its netlist comparison, and the port-name errors the texts cause."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    # The kit's runners name their logs after the layout file: give it the top's name.
+    merged = run_dir / "merged" / f"{DESIGN}.gds"
+    merged.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(gds, merged)
+    drc = verify.run_drc(merged, DESIGN, run_dir / "drc")
+    lvs_gds = run_dir / f"{DESIGN}.gds"
+    lvs_layout(merged, lvs_gds)
+    lvs = verify.run_lvs(lvs_gds, cdl, DESIGN, run_dir / "lvs", mode="flat")
+    # Stricter: no parallel combination, so each merged ring is one device on each side
+    # and its own A and P are compared (not only their sum per well).
+    rings = verify.run_lvs(lvs_gds, cdl, DESIGN, run_dir / "lvs_rings", mode="flat",
+                           options=("--no_parallel_res",))
+    as_merged = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs_as_merged", mode="flat")
+    return (drc, lvs_outcome(lvs, run_dir / "lvs"), lvs_outcome(rings, run_dir / "lvs_rings"),
+            lvs_outcome(as_merged, run_dir / "lvs_as_merged"))
+
+
+@dataclass
+class BlockResult:
+    flow_seconds: float
+    merge_problems: list
+    drc: object
+    lvs: LvsOutcome
+    lvs_rings: LvsOutcome
+    lvs_as_merged: LvsOutcome
+    cdl: Path
+    gds: Path
+    rings: list
+
+
+def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None):
+    """Flow, merge check, block CDL, DRC and LVS; returns a BlockResult."""
+    flow = run_flow(work, gds_dir, typ_lib)
+    merge = check_merged_gds(flow.gds, flow.def_file, gds_dir)
+    check = Path(work) / "check"
+    cdl = write_block_cdl(flow.verilog, flow.def_file, check / f"{DESIGN}.cdl")
+    rings = wells_and_rings(read_def(flow.def_file)).rings
+    drc, lvs, lvs_rings, as_merged = verify_block(flow.gds, cdl, check)
+    return BlockResult(flow.seconds, merge, drc, lvs, lvs_rings, as_merged, cdl, flow.gds, rings)
+
+
+def main(argv=None):
+    """python -m apportion.block [--lib TYP.lib]: flow, merge check, DRC, LVS; summary."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m apportion.block", description=main.__doc__)
+    ap.add_argument("--lib", help="typical Liberty (default: libs.ref/apc_sg13g2/lib/...typ...)")
+    ap.add_argument("--work", default=str(WORK), help="ORFS WORK_HOME (default build/flow)")
+    args = ap.parse_args(argv)
+    res = build_and_verify(Path(args.work), BUILD / "gds", args.lib)
+    print(f"flow: {res.flow_seconds:.0f} s on {workers()} cores -> {res.gds}")
+    print(f"merged GDS: " + ("our cells' geometry in every placed cell" if not res.merge_problems
+                             else "; ".join(res.merge_problems)))
+    print(f"DRC (kit, --no_density): {res.drc.errors} errors {res.drc.by_rule or ''}")
+    print(f"LVS (kit, flat, strict ports) against {res.cdl}: "
+          f"{'match' if res.lvs.match else 'MISMATCH'} {res.lvs.devices}")
+    print(f"LVS, no tap combined (--no_parallel_res): "
+          f"{'match' if res.lvs_rings.match else 'MISMATCH'} {res.lvs_rings.devices}")
+    print(f"LVS of the merged GDS with the cells' pin texts: "
+          f"{'match' if res.lvs_as_merged.match else 'no match'}; netlists "
+          f"{'match' if res.lvs_as_merged.circuits_match else 'DIFFER'}; "
+          f"{len(res.lvs_as_merged.errors)} port-name errors")
+    print(f"merged rings: " + ", ".join(f"{r['model']} {r['well']} A={_um(r['area'])} P={_um(r['perim'])}"
+                                        for r in res.rings))
+    ok = (not res.merge_problems and res.drc.errors == 0 and res.lvs.match
+          and res.lvs_rings.match)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,49 @@
+// apc_block: a small structural block of apc_sg13g2 cells that uses every row cell
+// (inverters and buffers 1x/2x/4x, the tapless inverter and buffer, tie-high and
+// tie-low); apc_tap and apc_fill_* are inserted by the flow. Chains of stages run
+// from the input ports to the output ports; the ties drive outputs of their own.
+module apc_block (a, y, hi, lo);
+  input  [3:0] a;
+  output [5:0] y;
+  output hi, lo;
+
+  wire [3:0] c0, c1, c2, c3, c4, c5;
+
+  // y[0] = !a[0]: inverters 1x, 2x, 4x
+  apc_inv_1 u0_0 (.A(a[0]),  .Y(c0[0]));
+  apc_inv_2 u0_1 (.A(c0[0]), .Y(c0[1]));
+  apc_inv_4 u0_2 (.A(c0[1]), .Y(y[0]));
+
+  // y[1] = a[1]: buffers 1x, 2x, 4x
+  apc_buf_1 u1_0 (.A(a[1]),  .Y(c1[0]));
+  apc_buf_2 u1_1 (.A(c1[0]), .Y(c1[1]));
+  apc_buf_4 u1_2 (.A(c1[1]), .Y(y[1]));
+
+  // y[2] = a[2]: tapless cells only
+  apc_inv_1_tapless u2_0 (.A(a[2]),  .Y(c2[0]));
+  apc_buf_1_tapless u2_1 (.A(c2[0]), .Y(c2[1]));
+  apc_inv_1_tapless u2_2 (.A(c2[1]), .Y(c2[2]));
+  apc_buf_1_tapless u2_3 (.A(c2[2]), .Y(y[2]));
+
+  // y[3] = a[3]: from strong to weak
+  apc_buf_4 u3_0 (.A(a[3]),  .Y(c3[0]));
+  apc_inv_4 u3_1 (.A(c3[0]), .Y(c3[1]));
+  apc_inv_2 u3_2 (.A(c3[1]), .Y(c3[2]));
+  apc_inv_1 u3_3 (.A(c3[2]), .Y(y[3]));
+
+  // y[4] = a[0]: ringed and tapless cells mixed
+  apc_buf_1_tapless u4_0 (.A(a[0]),  .Y(c4[0]));
+  apc_inv_2         u4_1 (.A(c4[0]), .Y(c4[1]));
+  apc_buf_2         u4_2 (.A(c4[1]), .Y(c4[2]));
+  apc_inv_1_tapless u4_3 (.A(c4[2]), .Y(y[4]));
+
+  // y[5] = a[1]: four 1x stages
+  apc_inv_1 u5_0 (.A(a[1]),  .Y(c5[0]));
+  apc_buf_1 u5_1 (.A(c5[0]), .Y(c5[1]));
+  apc_inv_1 u5_2 (.A(c5[1]), .Y(c5[2]));
+  apc_buf_1 u5_3 (.A(c5[2]), .Y(y[5]));
+
+  // constants
+  apc_tiehi u_hi (.HI(hi));
+  apc_tielo u_lo (.LO(lo));
+endmodule

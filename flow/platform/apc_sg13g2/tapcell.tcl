@@ -1,0 +1,3 @@
+# apc_tap (CORE WELLTAP: closed ptap1 and ntap1 rings) in every row, for the tapless
+# cells; ringed cells tie their own wells. No endcaps: row ends need none.
+tapcell -distance $::env(APC_TAP_DISTANCE) -tapcell_master apc_tap
