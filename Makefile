@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views verify report test bench clean
+.PHONY: all help venv list build views verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -36,6 +36,9 @@ views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs buil
 
 verify: venv ## Verify build/ and rewrite reports/cells.md
 	$(PY) -m apportion verify
+
+block: venv build ## Place and route flow/designs/apc_block with ORFS, merge GDS, kit DRC and LVS
+	$(PY) -m apportion.block
 
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
 	$(PY) -m pytest tests
