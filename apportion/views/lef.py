@@ -14,7 +14,10 @@ from ..template import template
 
 SITE = "apc_site"
 GRID_DBU = 5                       # 5 nm manufacturing grid, in database units of 1 nm
-LAYERS = {"m1": (8, 0), "pin": (8, 2), "label": (8, 25), "boundary": (189, 4)}
+LAYERS = {"m1": (8, 0), "pin": (8, 2), "label": (8, 25), "boundary": (189, 4),
+          "m2": (10, 0), "via1": (19, 0)}
+# In-cell Metal2 and Via1 (placed sequential cells) are obstructions too.
+OBS_LAYERS = (("m1", "Metal1"), ("via1", "Via1"), ("m2", "Metal2"))
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT"}
 USE = {"input": "SIGNAL", "output": "SIGNAL", "power": "POWER", "ground": "GROUND"}
 
@@ -104,15 +107,16 @@ def read_gds_cell(gds, name):
         for r in rects:
             if any(v % GRID_DBU for v in r):
                 problems.append(f"pin {net} shape off the 5 nm grid")
-    return {"size": size, "pins": pins, "m1": m1}, problems
+    return {"size": size, "pins": pins, "m1": m1,
+            "m2": region("m2").merged(), "via1": region("via1").merged()}, problems
 
 
-def obs_rects(m1):
-    """Merged Metal1 cut into rectangles (horizontal slabs), sorted: a stable OBS."""
+def obs_rects(region):
+    """A merged layer cut into rectangles (horizontal slabs), sorted: a stable OBS."""
     rects = []
-    for poly in m1.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+    for poly in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
         if not poly.is_box():
-            raise ValueError(f"Metal1 is not Manhattan: {poly}")
+            raise ValueError(f"obstruction is not Manhattan: {poly}")
         b = poly.bbox()
         rects.append((b.left, b.bottom, b.right, b.top))
     return sorted(rects)
@@ -148,8 +152,11 @@ def macro_text(name, gds):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [_rect(r, "        ") for r in sorted(geo["pins"][port])]
         lines += ["    END", f"  END {port}"]
-    lines += ["  OBS", "    LAYER Metal1 ;"]
-    lines += [_rect(r, "      ") for r in obs_rects(geo["m1"])]
+    lines.append("  OBS")
+    for key, layer in OBS_LAYERS:
+        if key == "m1" or not geo[key].is_empty():
+            lines.append(f"    LAYER {layer} ;")
+            lines += [_rect(r, "      ") for r in obs_rects(geo[key])]
     lines += ["  END", f"END {name}", ""]
     return "\n".join(lines)
 
@@ -272,13 +279,14 @@ def check_lef_pins(lef_path, gds_dir):
             for r in sorted(gds_m1 - lef_m1):
                 problems.append(f"{name}: pin {pin} GDS pin shape {' '.join(um(v) for v in r)} "
                                 f"is missing from the LEF")
-        covered = kdb.Region()
-        for r in m["obs"] | {r for rects in m["pins"].values() for r in rects}:
-            if r[0] == "Metal1":
-                covered.insert(kdb.Box(*r[1:]))
-        uncovered = geo["m1"] - covered
-        if not uncovered.is_empty():
-            b = uncovered.bbox()
-            problems.append(f"{name}: drawn Metal1 not in any pin or OBS rect (within "
-                            f"{um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)})")
+        for key, layer in OBS_LAYERS:
+            covered = kdb.Region()
+            for r in m["obs"] | {r for rects in m["pins"].values() for r in rects}:
+                if r[0] == layer:
+                    covered.insert(kdb.Box(*r[1:]))
+            uncovered = geo[key] - covered
+            if not uncovered.is_empty():
+                b = uncovered.bbox()
+                problems.append(f"{name}: drawn {layer} not in any pin or OBS rect (within "
+                                f"{um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)})")
     return problems
