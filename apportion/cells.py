@@ -44,6 +44,8 @@ class Cell:
     drive: int = 1
     placement: list = None   # [{"n": [chain, ...], "p": [chain, ...]}, ...]: placed cells
     sequential: str = ""     # what a sequential cell does, in words
+    model: str = ""          # Verilog body of a sequential cell (topology `model`)
+    timing: str = ""         # its specify lines (topology `timing`)
 
     @property
     def signal_ports(self):
@@ -107,7 +109,8 @@ def load_cell(name, path=None):
     return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
                 devices=devices, stages=stages, drive=int(data.get("drive", 1)),
-                placement=placement, sequential=topo.get("sequential", ""))
+                placement=placement, sequential=topo.get("sequential", ""),
+                model=topo.get("model", ""), timing=topo.get("timing", ""))
 
 
 def _check_placement(cell, placement, devices, roles):

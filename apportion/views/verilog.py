@@ -28,7 +28,7 @@ def module_text(name):
     cell = load_cell(name)
     outputs = [p for p, k in cell.ports.items() if k == "output"]
     inputs = [p for p, k in cell.ports.items() if k == "input"]
-    if set(outputs) != set(cell.function):
+    if not cell.model and set(outputs) != set(cell.function):
         raise ValueError(f"{name}: outputs {outputs} and function {sorted(cell.function)} differ")
     lines = [f"// type: {cell.topology}",
              "`timescale 1ns/10ps",
@@ -45,14 +45,20 @@ def module_text(name):
         lines.append(f"\toutput {', '.join(outputs)};")
     if inputs:
         lines.append(f"\tinput {', '.join(inputs)};")
-    if outputs:
+    if cell.model:                       # a sequential cell: its model as the topology has it
+        lines += ["", "\t// Function", ""]
+        lines += [f"\t{line}" for line in cell.model.strip().splitlines()]
+    elif outputs:
         lines += ["", "\t// Function", ""]
         lines += [f"\t{primitive(cell, o, cell.function[o])}" for o in outputs]
     lines += ["", "\t// Timing", "", "\tspecify"]
-    for o in outputs:
-        for i in inputs:
-            for edge in ("posedge", "negedge"):
-                lines.append(f"\t\t({edge} {i} => ({o} : {i})) = (0.0,0.0);")
+    if cell.model:
+        lines += [f"\t\t{line}" for line in cell.timing.strip().splitlines()]
+    else:
+        for o in outputs:
+            for i in inputs:
+                for edge in ("posedge", "negedge"):
+                    lines.append(f"\t\t({edge} {i} => ({o} : {i})) = (0.0,0.0);")
     lines += ["\tendspecify", "", "endmodule", "`endcelldefine", "", ""]
     return "\n".join(lines)
 
