@@ -1,0 +1,172 @@
+"""Liberty view: one file per corner, libs.ref/apc_sg13g2/lib/apc_sg13g2_<corner>.lib.
+
+write_liberty(results) renders templates/liberty.lib.j2 from the characterization
+results (apportion.characterize.characterize_all). The library header (units, default
+attributes, measurement thresholds) is copied from the kit's own Liberty of the same
+corner, so our cells and sg13g2_stdcell time alike; operating conditions and nom_* are
+the corner's. Numbers are written with 6 significant digits and nothing in the file
+depends on the date or the machine, so regenerating gives identical bytes.
+
+read_liberty(text) is a small reader of Liberty groups and attributes (enough for the
+kit's files and ours), and table(...) / interpolate(...) look up an NLDM table.
+"""
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import LIB, LIB_DIR
+from ..characterize.decks import ENV
+
+LIB_OUT = LIB_DIR / "lib"
+
+
+def lib_name(corner):
+    return f"{LIB}_{corner}"
+
+
+def liberty_path(corner, out_dir=LIB_OUT):
+    return Path(out_dir) / f"{lib_name(corner)}.lib"
+
+
+def liberty_text(corner_results, corner, kit):
+    """The Liberty of one corner: corner_results = {cell: result}, kit = corners.kit_facts."""
+    cells = [corner_results[name] for name in sorted(corner_results)]
+    templates = {}
+    for r in cells:
+        for arc in r.get("arcs", []):
+            templates[arc["template"]] = (arc["slews"], arc["loads"])
+    return ENV.get_template("liberty.lib.j2").render(
+        lib=lib_name(corner), corner=corner, kit=kit, cells=cells,
+        templates=sorted(templates.items()))
+
+
+def write_liberty(results, out_dir=LIB_OUT):
+    """Write one Liberty per corner; results = {corner: {cell: result}} as
+    characterize_all returns them. Returns the paths."""
+    from ..characterize.corners import kit_facts
+    paths = []
+    for corner in sorted(results):
+        path = liberty_path(corner, out_dir)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty_text(results[corner], corner, kit_facts(corner)))
+        paths.append(path)
+    return paths
+
+
+# --- reading -----------------------------------------------------------------------
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)      # simple and complex attributes
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, *args):
+        """Child groups of `kind` (whose first args equal `args`, if given)."""
+        return [g for g in self.groups if g.kind == kind and g.args[:len(args)] == list(args)]
+
+    def one(self, kind, *args):
+        found = self.find(kind, *args)
+        if len(found) != 1:
+            raise KeyError(f"{self.kind}({', '.join(self.args)}): {len(found)} groups "
+                           f"{kind}({', '.join(args)})")
+        return found[0]
+
+
+_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\r?\n|[{}();:,]|[^\s{}();:,"\\]+', re.S)
+
+
+def _unquote(tok):
+    return tok[1:-1] if tok.startswith('"') else tok
+
+
+def read_liberty(text):
+    """The top group (library) of a Liberty text as a Group tree. Attribute values are
+    strings (quotes removed); complex attributes are lists of strings."""
+    toks = [t for t in _TOKEN.findall(text) if not t.startswith("/*") and not t.startswith("\\")]
+    pos = 0
+
+    def statement():
+        nonlocal pos
+        name = toks[pos]
+        pos += 1
+        if toks[pos] == ":":
+            value = []
+            pos += 1
+            while toks[pos] != ";" and toks[pos] != "}":
+                value.append(_unquote(toks[pos]))
+                pos += 1
+            if toks[pos] == ";":
+                pos += 1
+            return name, " ".join(value)
+        assert toks[pos] == "(", f"expected '(' after {name}"
+        pos += 1
+        args = []
+        while toks[pos] != ")":
+            if toks[pos] != ",":
+                args.append(_unquote(toks[pos]))
+            pos += 1
+        pos += 1
+        if pos < len(toks) and toks[pos] == "{":
+            pos += 1
+            g = Group(name, args)
+            while toks[pos] != "}":
+                child = statement()
+                if isinstance(child, Group):
+                    g.groups.append(child)
+                else:
+                    key, value = child
+                    g.attrs[key] = _merge(g.attrs[key], value) if key in g.attrs else value
+            pos += 1
+            return g
+        if pos < len(toks) and toks[pos] == ";":
+            pos += 1
+        return name, args
+
+    return statement()
+
+
+def _merge(old, new):
+    """Repeated complex attributes (fanout_length, voltage_map): kept as a list of lists."""
+    if old and isinstance(old, list) and isinstance(old[0], list):
+        return old + [new]
+    return [old, new]
+
+
+def numbers(value):
+    """A Liberty index / values attribute -> list of floats (or list of rows)."""
+    if isinstance(value, list):
+        rows = [[float(x) for x in v.replace(",", " ").split()] for v in value]
+        return rows if len(rows) > 1 else rows[0]
+    return [float(x) for x in value.replace(",", " ").split()]
+
+
+def table(lib, cell, pin, related, kind):
+    """(index_1, index_2, values) of the NLDM table `kind` (cell_rise, ...) of the arc
+    related -> pin of `cell` in a read_liberty() tree."""
+    c = lib.one("cell", cell)
+    p = c.one("pin", pin)
+    for t in p.find("timing"):
+        if t.attrs.get("related_pin") == related:
+            g = t.find(kind)[0]
+            vals = numbers(g.attrs["values"])
+            if vals and not isinstance(vals[0], list):
+                vals = [vals]
+            return numbers(g.attrs["index_1"]), numbers(g.attrs["index_2"]), vals
+    raise KeyError(f"{cell}: no arc {related} -> {pin}")
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear interpolation of a table at (x in index_1, y in index_2), inside it."""
+    def bracket(index, v):
+        if not index[0] <= v <= index[-1]:
+            raise ValueError(f"{v} outside the table index {index[0]}..{index[-1]}")
+        i = max(k for k in range(len(index) - 1) if index[k] <= v)
+        return i, (v - index[i]) / (index[i + 1] - index[i])
+    i, fx = bracket(index_1, x)
+    j, fy = bracket(index_2, y)
+    v00, v01 = values[i][j], values[i][j + 1]
+    v10, v11 = values[i + 1][j], values[i + 1][j + 1]
+    return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy
+            + v10 * fx * (1 - fy) + v11 * fx * fy)

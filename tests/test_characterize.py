@@ -1,0 +1,182 @@
+"""Extraction, characterization and Liberty: every cell rebuilt from source, extracted,
+characterized at the three corners; the committed Liberty files checked against that,
+against fresh ngspice runs, and against OpenSTA. Each checker is also shown failing on a
+damaged copy."""
+import re
+from pathlib import Path
+
+import pytest
+
+from apportion.cells import load_cell
+from apportion.characterize import characterize_all, row_cells
+from apportion.characterize.check import KINDS, interpolation_error, sta_check
+from apportion.characterize.corners import CORNERS
+from apportion.characterize.logic import arcs
+from apportion.characterize.circuit import context
+from apportion.characterize import tie
+from apportion.extract import check_netlist, parse_netlist
+from apportion.views.liberty import liberty_path, liberty_text, read_liberty, table
+from apportion.characterize.corners import kit_facts
+
+CELLS = row_cells()
+CORNER_NAMES = [c.name for c in CORNERS]
+TIMED = [n for n in CELLS if arcs(load_cell(n))]
+TIES = [n for n in CELLS if tie.tie_pin(load_cell(n))]
+TOLERANCE = 0.10            # the stated one: table vs fresh simulation
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def characterized(built):
+    """Every cell of the session's fresh build extracted and characterized."""
+    return characterize_all(built)
+
+
+# --- extraction --------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CELLS)
+def test_extracted_netlist_matches_cell_record(built, characterized, name):
+    net = parse_netlist((built / "pex" / f"{name}.spice").read_text())
+    assert check_netlist(net, name) == []
+    cell = load_cell(name)
+    assert len(net.devices) == sum(cell.roles[d.role]["nf"] for d in cell.devices)
+    # Bulks: on the rails in ringed cells; tapless cells expose VPW/VNW, which every
+    # deck ties to VSS/VDD.
+    bulks = {m.b for m in net.devices}
+    if cell.ring:
+        assert bulks <= {"VSS", "VDD"} and not {"VPW", "VNW"} & set(net.ports)
+    elif cell.devices:
+        assert bulks == {"VPW", "VNW"} and {"VPW", "VNW"} <= set(net.ports)
+    ctx = context(name, CORNER_NAMES[0], built)
+    for port, node in zip(net.ports, ctx["nodes"]):
+        if port in ("VSS", "VPW"):
+            assert node == "vss"
+        if port in ("VDD", "VNW"):
+            assert node == "vdd"
+
+
+def test_netlist_check_fails_on_damaged_netlists(built, characterized):
+    text = (built / "pex" / "apc_inv_2.spice").read_text()
+    lines = text.splitlines()
+    first_mos = next(i for i, l in enumerate(lines) if l.startswith("X"))
+    dropped = "\n".join(lines[:first_mos] + lines[first_mos + 1:])
+    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(dropped), "apc_inv_2"))
+    narrow = text.replace("w=0.74u", "w=0.5u", 1)
+    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(narrow), "apc_inv_2"))
+    floating = re.sub(r"^(X\S+ \S+ \S+ \S+) VSS (sg13_lv_nmos)", r"\1 sub \2", text, count=1, flags=re.M)
+    assert any("bulk sub" in p for p in check_netlist(parse_netlist(floating), "apc_inv_2"))
+    renamed = text.replace(" A ", " IN ")
+    assert any(p.startswith("ports") for p in check_netlist(parse_netlist(renamed), "apc_inv_2"))
+
+
+# --- (a) committed Liberty = regenerated ---------------------------------------------
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_committed_liberty_equals_regenerated(characterized, corner):
+    committed = liberty_path(corner).read_bytes()
+    regenerated = liberty_text(characterized[corner], corner, kit_facts(corner)).encode()
+    assert committed == regenerated, (f"{liberty_path(corner).name} differs from the one "
+                                      "regenerated from source: rerun the characterization")
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_liberty_has_every_cell_and_table(corner):
+    lib = read_liberty(liberty_path(corner).read_text())
+    assert sorted(c.args[0] for c in lib.find("cell")) == CELLS
+    for name in TIMED:
+        i1, i2, values = table(lib, name, "Y", "A", "cell_rise")
+        assert len(i1) >= 5 and len(i2) >= 5
+        assert len(values) == len(i1) and all(len(r) == len(i2) for r in values)
+        pin = lib.one("cell", name).one("pin", "A")
+        assert float(pin.attrs["capacitance"]) > 0
+    for name in CELLS:
+        assert "cell_leakage_power" in lib.one("cell", name).attrs
+
+
+# --- (b) table against fresh simulation ------------------------------------------------
+
+@pytest.mark.parametrize("name", TIMED)
+def test_table_matches_fresh_simulation(built, characterized, name):
+    for corner in CORNER_NAMES:
+        err = interpolation_error(liberty_path(corner), name, corner, built)
+        for kind in KINDS:
+            assert err[kind]["error"] <= TOLERANCE, (corner, kind, err[kind])
+
+
+def _halve_arc(text, cell, kind):
+    """The Liberty text with the `kind` values of `cell`'s first arc halved."""
+    start = text.index(f"  cell ({cell}) {{")
+    at = text.index(f"{kind} (", start)
+    v0 = text.index("values (", at)
+    v1 = text.index(");", v0)
+    block = re.sub(r"[-+0-9.]+(?:e[-+]?\d+)?",
+                   lambda m: f"{float(m.group(0)) / 2:.6g}", text[v0 + len("values ("):v1])
+    return text[:v0] + "values (" + block + text[v1:]
+
+
+def test_interpolation_check_fails_on_halved_delays(built, characterized, tmp_path):
+    corner = CORNER_NAMES[0]
+    damaged = tmp_path / "halved.lib"
+    damaged.write_text(_halve_arc(liberty_path(corner).read_text(), "apc_inv_1", "cell_rise"))
+    err = interpolation_error(damaged, "apc_inv_1", corner, built)
+    assert err["cell_rise"]["error"] > TOLERANCE
+    assert err["cell_fall"]["error"] <= TOLERANCE     # only the damaged table fails
+
+
+# --- (c) OpenSTA ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_and_times(corner):
+    r = sta_check([liberty_path(corner)], CASES / "chain.v", "apc_chain", ["in"], ["out"])
+    assert r["warnings"] == [], r["output"]
+    assert r["paths"] >= 1, r["output"]
+    assert "Startpoint: in" in r["output"] and "Endpoint: out" in r["output"]
+    for inst in ("u1/Y (apc_buf_1)", "u2/Y (apc_inv_2)", "u3/Y (apc_inv_4)"):
+        assert inst in r["output"], r["output"]
+
+
+def test_opensta_check_fails_on_damage(tmp_path):
+    corner = CORNER_NAMES[0]
+    text = liberty_path(corner).read_text()
+    bad = tmp_path / "bad.lib"
+    at = text.index("values ( \\\n", text.index("cell (apc_inv_2)"))
+    bad.write_text(text[:at] + 'values ( \\\n            "1, 2", \\\n' + text[at + len("values ( \\\n"):])
+    assert sta_check([bad], CASES / "chain.v", "apc_chain", ["in"], ["out"])["warnings"]
+    # A netlist with no path from the input to the output: the check sees no path.
+    nopath = tmp_path / "nopath.v"
+    nopath.write_text("module apc_nopath (in, out);\n  input in;\n  output out;\n"
+                      "  apc_tiehi u1 (.HI(out));\nendmodule\n")
+    r = sta_check([liberty_path(corner)], nopath, "apc_nopath", ["in"], ["out"])
+    assert r["paths"] == 0
+
+
+# --- (d) tie cells -------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", TIES)
+def test_tie_cell_holds_its_level_under_load(characterized, name):
+    for corner in CORNER_NAMES:
+        r = characterized[corner][name]["tie"]
+        assert r["load_A"] == tie.LOAD_A
+        assert r["ok"], (corner, r)
+        if r["level"] == "high":
+            assert r["v_loaded"] >= tie.HIGH_MIN * kit_facts(corner)["vdd"]
+        else:
+            assert r["v_loaded"] <= tie.LOW_MAX * kit_facts(corner)["vdd"]
+
+
+@pytest.mark.parametrize("name", TIES)
+def test_tie_check_fails_beyond_the_cell(built, characterized, name):
+    # 10 mA is far more than a minimum PMOS/NMOS can carry inside the level limit.
+    ctx = context(name, "slow_1p08V_125C", built)
+    assert not tie.check(ctx, load=10e-3)["ok"]
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_leakage_of_every_cell(characterized, corner):
+    for name in CELLS:
+        leak = characterized[corner][name]["leakage"]
+        if load_cell(name).devices:
+            assert leak["cell_leakage_power"] > 0
+            assert all(s["power"] > 0 for s in leak["states"])
+        else:
+            assert leak["cell_leakage_power"] == 0      # no device, nothing leaks
