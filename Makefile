@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views verify report block test bench clean
+.PHONY: all help venv list build views characterize datasheets verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -34,6 +34,12 @@ build-%: venv ## One cell, e.g. make build-apc_inv_1
 views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs build/)
 	$(PY) -m apportion views
 
+characterize: venv ## Extract, characterize at three corners (ngspice), write the Liberty files
+	$(PY) -m apportion characterize
+
+datasheets: venv ## One page per cell (PNG) into libs.ref/apc_sg13g2/doc/
+	$(PY) -m apportion datasheets
+
 verify: venv ## Verify build/ and rewrite reports/cells.md
 	$(PY) -m apportion verify
 
@@ -43,7 +49,7 @@ block: venv build ## Place and route flow/designs/apc_block with ORFS, merge GDS
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
 	$(PY) -m pytest tests
 
-bench: venv ## Time regenerating one cell (layout+DRC+LVS) against the kit's DRC alone
+bench: venv ## Regeneration vs the kit's DRC; characterization vs a kit-inverter ngspice run
 	$(PY) -m apportion bench apc_inv_1
 
 clean: ## Remove build outputs (not the venv)

@@ -7,6 +7,14 @@ from . import library
 from .build import BUILD
 from .cells import CellError, cell_names
 from .views import write_views
+from .views.datasheet import write_datasheets
+
+
+def characterize(build_dir):
+    """Extraction and ngspice characterization of every row cell; the Liberty files."""
+    from .characterize import characterize_all
+    from .views.liberty import write_liberty
+    return write_liberty(characterize_all(build_dir))
 
 
 def main(argv=None):
@@ -16,6 +24,8 @@ def main(argv=None):
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
     sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
+    sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
+    sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
     sub.add_parser("report", help="write reports/cells.md from build/results.json")
     sub.add_parser("all", help="build, verify and report the whole library")
@@ -33,10 +43,18 @@ def main(argv=None):
         elif args.cmd == "views":
             for path in write_views(BUILD):
                 print(path)
+        elif args.cmd == "characterize":
+            for path in characterize(BUILD):
+                print(path)
+        elif args.cmd == "datasheets":
+            for path in write_datasheets(BUILD / "gds"):
+                print(path)
         elif args.cmd in ("verify", "all"):
             if args.cmd == "all":
                 library.build_all()
                 write_views(BUILD)
+                characterize(BUILD)
+                write_datasheets(BUILD / "gds")
             results = library.verify_all()
             library.write_report(results)
             print(library.report_text(results))
@@ -48,7 +66,10 @@ def main(argv=None):
             library.write_report(results)
         elif args.cmd == "bench":
             from .bench import bench_cell
+            from .characterize.bench import bench as bench_characterization
             bench_cell(args.cell, args.runs)
+            library.build_all()
+            bench_characterization(BUILD)
     except CellError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2

@@ -177,3 +177,14 @@ def test_testbench_catches_wrong_model(tmp_path):
     assert "FAIL apc_inv_1 A=0 Y=0, expected 1" in out, out
     assert "FAIL apc_inv_1 A=1 Y=1, expected 0" in out, out
     assert f"DONE checks={checks} errors=2" in out, out
+
+
+def test_datasheets_are_committed_and_regenerate(built, tmp_path):
+    from apportion.cells import cell_names
+    from apportion.views import LIB_DIR
+    from apportion.views.datasheet import write_datasheets
+    for path in write_datasheets(built / "gds", tmp_path):
+        committed = LIB_DIR / "doc" / path.name
+        assert committed.exists(), f"no committed datasheet {committed.name}"
+        assert committed.read_bytes() == path.read_bytes(), f"{path.name} differs"
+    assert len(list(tmp_path.glob("*.png"))) == len(cell_names())

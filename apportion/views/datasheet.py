@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from ..cells import load_cell  # noqa: E402
 from . import LIB, LIB_DIR  # noqa: E402
-from . import liberty_read as lr  # noqa: E402
+from .liberty import numbers, read_liberty  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_LIB = "sg13g2_stdcell"
@@ -35,22 +35,48 @@ def kit_equivalent(name):
     return f"sg13g2_{base}"
 
 
-def _arc(cell):
-    """(output pin, timing group) of the first timed output, or (None, None)."""
-    for pin in cell.groups("pin"):
-        for timing in pin.groups("timing"):
-            return pin, timing
-    return None, None
+def _read(path):
+    return read_liberty(Path(path).read_text())
+
+
+def _lookup(lib, group, x, y):
+    """A table group's value at (x, y): bilinear, extrapolated past its edges; indices it
+    does not state come from its library template; a scalar table is its value."""
+    tmpl = next((g.attrs for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")
+                 and g.args[:1] == group.args[:1]), {})
+    i1 = group.attrs.get("index_1", tmpl.get("index_1"))
+    if i1 is None:
+        return numbers(group.attrs["values"])[0]
+    i1 = numbers(i1)
+    i2 = group.attrs.get("index_2", tmpl.get("index_2"))
+    values = numbers(group.attrs["values"])
+    rows = values if isinstance(values[0], list) else [values]
+    if i2 is None:                                   # one index: values along index_1
+        rows, i2 = [[v] for v in rows[0]], [0.0]
+    else:
+        i2 = numbers(i2)
+
+    def bracket(index, v):
+        if len(index) == 1:
+            return 0, 0.0
+        k = max([0] + [i for i in range(len(index) - 1) if index[i] <= v])
+        k = min(k, len(index) - 2)
+        return k, (v - index[k]) / (index[k + 1] - index[k])
+    a, fa = bracket(i1, x)
+    b, fb = bracket(i2, y)
+    b1 = min(b + 1, len(i2) - 1)
+    return (rows[a][b] * (1 - fa) * (1 - fb) + rows[a][b1] * (1 - fa) * fb
+            + rows[a + 1][b] * fa * (1 - fb) + rows[a + 1][b1] * fa * fb)
 
 
 def figures(lib, cell_name, related=None):
     """Delay, transition, energy and leakage of a cell at (SLEW_NS, LOAD_PF)."""
-    cell = lib.group("cell", cell_name)
+    cell = lib.one("cell", cell_name)
     out = {"area": float(cell.attrs["area"]),
            "leakage_pW": float(cell.attrs.get("cell_leakage_power", "nan"))}
     pin, timing = None, None
-    for p in cell.groups("pin"):
-        for t in p.groups("timing"):
+    for p in cell.find("pin"):
+        for t in p.find("timing"):
             if related is None or t.attrs.get("related_pin") == related:
                 pin, timing = p, t
                 break
@@ -60,12 +86,12 @@ def figures(lib, cell_name, related=None):
         return out
     out["arc"] = f"{timing.attrs.get('related_pin')} -> {pin.args[0]}"
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        out[key] = lr.interpolate(timing.group(key), SLEW_NS, LOAD_PF, lib)
+        out[key] = _lookup(lib, timing.one(key), SLEW_NS, LOAD_PF)
     energy = []
-    for power in pin.groups("internal_power"):
+    for power in pin.find("internal_power"):
         if power.attrs.get("related_pin") == timing.attrs.get("related_pin"):
-            energy += [lr.interpolate(power.group(k), SLEW_NS, LOAD_PF, lib)
-                       for k in ("rise_power", "fall_power") if power.groups(k)]
+            energy += [_lookup(lib, power.one(k), SLEW_NS, LOAD_PF)
+                       for k in ("rise_power", "fall_power") if power.find(k)]
     if energy:
         out["energy_fJ"] = 1000 * sum(energy) / len(energy)     # pJ per transition -> fJ
     return out
@@ -79,7 +105,7 @@ def _layout_png(gds, name, path):
                               "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 700, 800)
+    view.save_image(str(path), 560, 640)
 
 
 def _fmt(value, unit, scale=1.0):
@@ -90,10 +116,10 @@ def _fmt(value, unit, scale=1.0):
 
 def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib"):
     cell = load_cell(name)
-    ours = {c: lr.read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
-    kit = {c: lr.read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
+    ours = {c: _read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
+    kit = {c: _read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
     twin = kit_equivalent(name)
-    if twin and not kit[CORNERS[0]].groups("cell", twin):
+    if twin and not kit[CORNERS[0]].find("cell", twin):
         twin = None
 
     rows = []
@@ -112,10 +138,10 @@ def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "l
             [f"internal energy / transition ({tag})"] + [_fmt(c.get("energy_fJ"), "fJ") for c in cols],
             [f"leakage ({tag})"] + [_fmt(c.get("leakage_pW"), "pW") for c in cols],
         ]
-    areas = [float(ours[CORNERS[0]].group("cell", name).attrs["area"])]
+    areas = [float(ours[CORNERS[0]].one("cell", name).attrs["area"])]
     if twin:
-        areas.append(float(kit[CORNERS[0]].group("cell", twin).attrs["area"]))
-    areas.append(float(kit[CORNERS[0]].group("cell", KIT_FLOP).attrs["area"]))
+        areas.append(float(kit[CORNERS[0]].one("cell", twin).attrs["area"]))
+    areas.append(float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"]))
     rows.insert(0, ["area"] + [f"{a:.2f} um2" for a in areas])
 
     out_dir = Path(out_dir)
@@ -123,7 +149,7 @@ def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "l
     with tempfile.TemporaryDirectory() as tmp:
         picture = Path(tmp) / "layout.png"
         _layout_png(Path(gds_dir) / f"{name}.gds", name, picture)
-        fig = plt.figure(figsize=(8.27, 11.69), dpi=100)
+        fig = plt.figure(figsize=(8.27, 11.69), dpi=72)
         fig.text(0.06, 0.965, name, fontsize=18, weight="bold")
         pins = ", ".join(f"{p} ({k})" for p, k in cell.ports.items())
         function = "; ".join(f"{k} = {v}" for k, v in cell.function.items()) or "none (no logic)"
@@ -145,6 +171,22 @@ def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "l
         fig.text(0.06, 0.02, "Figures from Liberty: ours from our ngspice characterization of the "
                  "extracted layout; the kit's from its own sg13g2_stdcell Liberty.", fontsize=7)
         path = out_dir / f"{name}.png"
-        fig.savefig(path, metadata={"Software": None})
+        raw = Path(tmp) / "page.png"
+        fig.savefig(raw, metadata={"Software": None})
         plt.close(fig)
+        _small_png(raw, path)
     return path
+
+
+def _small_png(src, dst):
+    """A 64-colour palette PNG: a page stays small enough to commit."""
+    from PIL import Image
+    with Image.open(src) as img:
+        img.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE) \
+            .save(dst, optimize=True)
+
+
+def write_datasheets(gds_dir, out_dir=LIB_DIR / "doc", names=None):
+    """One page per library cell; returns the paths."""
+    from ..cells import cell_names
+    return [write_datasheet(n, gds_dir, out_dir) for n in (names or cell_names())]
