@@ -14,17 +14,22 @@ make          # build and verify the whole library; rewrites reports/cells.md
 make test     # the tests (what .ci/run calls)
 ```
 
-Both create `.venv` from PyPI first (`requirements.txt`: jinja2, PyYAML, klayout, pytest).
+Both create `.venv` from PyPI first (`requirements.txt`: jinja2, PyYAML, klayout,
+matplotlib, pytest).
 The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python, default
 `/opt/eda/bin/python`).
 
 | command | what it does | time here (8 cores) |
 |---|---|---|
-| `make` | builds every cell (GDS, CDL), runs the kit DRC and LVS per cell, our ring/layer/XOR checks, DRC on the abutment array and the tapless rows; writes `reports/cells.md` | about 50 s |
-| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above, plus damaged copies and bad parameter sets | about 80 s (about 3 CPU-minutes: under 3 minutes on 2 cores) |
+| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | about 3 minutes |
+| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views equal the regenerated ones byte for byte), one arc per cell re-simulated against its table, OpenSTA, the routed block (ORFS, DRC, LVS), damaged copies and bad parameter sets | about 6 minutes (15 CPU-minutes) |
 | `make list` | cell names, one a line | 1 s |
 | `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell |
-| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, as a ratio | about 50 s |
+| `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s |
+| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty | about 90 s |
+| `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
+| `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
+| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios | about 3 minutes |
 | `make help` | the targets | |
 
 Nothing under `build/` is committed; GDS is always rebuilt from source.
@@ -104,7 +109,50 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says
 `n/a` for them rather than a result.
 
-## Using the library
+## The library views
 
-Cell GDS in `build/gds/`, CDL in `build/cdl/`. LEF, Liberty, Verilog and datasheets are the
-next issue's views.
+`libs.ref/apc_sg13g2/` is laid out as the kit lays out `libs.ref/<lib>/`:
+
+| folder | what | made by |
+|---|---|---|
+| `lef/apc_sg13g2.lef` | SITE `apc_site` (0.48 x 5.04, CLASS CORE, SYMMETRY Y) and one MACRO a cell, pins equal to the GDS pin shapes, OBS for all other metal | `apportion/views/lef.py`, read from the built GDS |
+| `lib/apc_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | NLDM 7x7 (slews and loads of the kit's own tables), internal power, pin capacitance, leakage | `apportion/characterize/` on Magic-extracted netlists, `apportion/views/liberty.py` |
+| `verilog/apc_sg13g2.v` | functional models with specify blocks | `apportion/views/verilog.py` |
+| `cdl/apc_sg13g2.cdl` | the topology CDL of every cell | `apportion/views/cdl.py` |
+| `doc/<cell>.png` | one page: layout, pins, function, size, delay/transition/energy/leakage at typ and slow beside the kit's equivalent cell and sg13g2_dfrbp_1 | `apportion/views/datasheet.py` |
+
+### OpenSTA
+
+```
+read_liberty libs.ref/apc_sg13g2/lib/apc_sg13g2_typ_1p20V_25C.lib
+read_verilog my_netlist.v
+link_design top
+create_clock -period 2 [get_ports clk]
+report_checks
+```
+
+### ORFS
+
+The platform description `flow/platform/apc_sg13g2/` is ours (site `apc_site`, tracks at
+x = 0.24 + i x 0.48 and y = k x 0.42, Metal1 rails with Metal4 straps, `apc_tap` as the
+well tap, `apc_fill_1/2` as fill, `apc_tiehi/lo` as ties, `apc_buf_1` as the buffer). It
+reads the kit's technology LEF where it lies and our LEF, Liberty and GDS from this
+repository. A design points at it in its `config.mk`:
+
+```
+export PLATFORM     = apc_sg13g2
+export PLATFORM_DIR = <repo>/flow/platform/apc_sg13g2
+```
+
+and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<design>/config.mk WORK_HOME=<outside the
+repo>` after `make build` (the GDS is rebuilt from source, never committed). The core origin
+must sit on the site and track grid (a multiple of 0.48 in x and 5.04 in y): see
+`flow/designs/apc_block/config.mk`. The block test (`tests/test_block.py`) runs this flow on
+`apc_block`, which uses every row cell, merges the GDS and checks it with the kit's DRC and
+LVS. The block CDL (`apportion/block.py`) is written from the routed netlist; where rings of
+abutting cells merge, it states one ptap1/ntap1 device per merged ring, its area and
+perimeter computed from the placement and the template's ring rectangles; LVS runs with
+`--no_parallel_res` so that each merged ring is compared on its own. The LVS runs on a copy
+of the merged GDS without the cells' own pin-name labels: flat, those labels would name the
+block nets a second time (`A,a[0]`) and the deck's strict port check would fail on names
+alone; the unmodified GDS is also run and the test asserts its only errors are those names.
