@@ -80,7 +80,7 @@ def row_cells():
 
 
 def workers():
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0))   # the cores `nproc` reports
 
 
 def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True):
