@@ -179,6 +179,20 @@ def _rail_contact_xs(width):
     return [snap(tpl.t["m2_offset"] + k * tpl.t["tap_contact_pitch"]) for k in range(n)]
 
 
+def contact_activ(pl, row, x, lo, hi):
+    """A diffusion narrower than a contact (Cnt.a + 2 Cnt.c) widens around it, away from
+    the ring gap (a dog-bone); returns the (lo, hi) the contacts may use."""
+    tpl = template()
+    need = tpl.r["Cnt.a"] + 2 * tpl.r["Cnt.c"]
+    if hi - lo >= need - 1e-9:
+        return lo, hi
+    lo, hi = (hi - need, hi) if row == "n" else (lo, lo + need)
+    half = need / 2
+    pl.add("ndiff" if row == "n" else "pdiff", x - half, lo, x + half, hi,
+           "Activ widened around a contact")
+    return snap(lo), snap(hi)
+
+
 def contact_ys(y0, y1):
     """Centres of a Cont column filling Activ from y0 to y1 (Cnt.c clear at both ends)."""
     tpl = template()
@@ -243,8 +257,8 @@ def _devices(pl, cell, cols):
     gate_nets = set(middle)
     local = {}                           # net -> (x, y0, y1) of a strip that stays in its row
     for col in diffs:
-        n_y = contact_ys(a - wn(col), a)
-        p_y = contact_ys(pb, pb + wp(col))
+        n_y = contact_ys(*contact_activ(pl, "n", col.x, a - wn(col), a))
+        p_y = contact_ys(*contact_activ(pl, "p", col.x, pb, pb + wp(col)))
         for y in n_y:
             pl.add("ndc", col.x - c, y - c, col.x + c, y + c, f"NMOS diffusion contact, {col.n}")
         for y in p_y:

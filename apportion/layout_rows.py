@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 import math
 
 from .cells import Cell, CellError
-from .layout import contact_ys
+from .layout import contact_activ, contact_ys
 from .template import snap, template
 
 RAILS = {"VSS", "VDD"}
@@ -159,7 +159,7 @@ def plan_rows(cell: Cell, pl_cls, frame):
             if not needs_contact(s):
                 continue
             lo, hi = (a - s.width, a) if s.row == "n" else (pb, pb + s.width)
-            ys = contact_ys(lo, hi)
+            ys = contact_ys(*contact_activ(pl, s.row, xc, lo, hi))
             layer = "ndc" if s.row == "n" else "pdc"
             for y in ys:
                 pl.add(layer, xc - c, y - c, xc + c, y + c, f"diffusion contact, {s.net}")
@@ -214,16 +214,21 @@ def plan_rows(cell: Cell, pl_cls, frame):
                 found.append((round(cost, 3), k, y, seg, stubs))
         return sorted(found)
 
-    # Depth-first over the nets, cheapest track first: a later net may need an earlier
-    # one to take a dearer track.
-    chosen, budget, deepest = [], [50000], [0]
+    # Depth-first, the net with the fewest free tracks next (a later net may need an
+    # earlier one to take a dearer track), cheapest track first.
+    chosen, budget, stuck = [], [50000], [None]
 
-    def assign(i):
-        deepest[0] = max(deepest[0], i)
-        if i == len(spans):
+    def assign(left):
+        if not left:
             return True
-        net, by_col = spans[i]
-        for _, k, y, seg, stubs in options(net, by_col):
+        ranked = sorted((len(opts), i, opts) for i, opts in
+                        ((i, options(*spans[i])) for i in left))
+        count, i, opts = ranked[0]
+        if count == 0:
+            stuck[0] = spans[i][0]
+            return False
+        net = spans[i][0]
+        for _, k, y, seg, stubs in opts:
             budget[0] -= 1
             if budget[0] < 0:
                 return False
@@ -231,7 +236,7 @@ def plan_rows(cell: Cell, pl_cls, frame):
             for col, s0, s1 in stubs:
                 route.m1[col].append((s0, s1, net))
             chosen.append((net, k, y, seg, stubs))
-            if assign(i + 1):
+            if assign([j for j in left if j != i]):
                 return True
             chosen.pop()
             route.m2[k].pop()
@@ -239,9 +244,9 @@ def plan_rows(cell: Cell, pl_cls, frame):
                 route.m1[col].pop()
         return False
 
-    if not assign(0):
-        stuck = spans[min(deepest[0], len(spans) - 1)][0]
-        raise CellError(f"{cell.name}: no in-cell Metal2 track assignment routes net {stuck}")
+    if not assign(list(range(len(spans)))):
+        raise CellError(f"{cell.name}: no in-cell Metal2 track assignment routes net "
+                        f"{stuck[0] or spans[0][0]}")
     for net, k, y, seg, stubs in chosen:
         pl.add("m2", seg[0], y - m2h, seg[1], y + m2h, f"Metal2 track {k}, {net}")
         for col, s0, s1 in stubs:

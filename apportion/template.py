@@ -74,7 +74,10 @@ class Template:
 
     @property
     def nmos_bottom_min(self):
-        return snap(self.rail_tap + self.r["Gat.d"] + self.r["Gat.c"])
+        """Lowest NMOS Activ edge: its gate's end cap clear of the ptap rail (Gat.d) and
+        the gate clear of the rail's pSD (pSD.j)."""
+        return snap(max(self.rail_tap + self.r["Gat.d"] + self.r["Gat.c"],
+                        self.psd_rail_half + self.r["pSD.j"]))
 
     @property
     def psd_pmos(self):

@@ -113,6 +113,8 @@ def make_testbench():
     decl, body, checks = [], [], 0
     for name in cell_names():
         cell = load_cell(name)
+        if cell.model:                   # sequential: test_sequential_models_divide
+            continue
         ins = [p for p, k in cell.ports.items() if k == "input"]
         outs = [p for p, k in cell.ports.items() if k == "output"]
         for p in ins:
@@ -145,17 +147,23 @@ def _simulate(model, tmp_path):
     vvp = tmp_path / "tb.vvp"
     comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(model),
                            str(tmp_path / "tb.v")], capture_output=True, text=True, timeout=120)
-    assert comp.returncode == 0 and not (comp.stdout + comp.stderr).strip(), \
-        comp.stdout + comp.stderr
+    assert comp.returncode == 0 and not _unexpected(comp), comp.stdout + comp.stderr
     run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout, checks
 
 
+def _unexpected(run):
+    """Compiler output other than Icarus's note that it does not run timing checks
+    ($setuphold, $width of the flops: kept for simulators that do)."""
+    return [l for l in (run.stdout + run.stderr).splitlines()
+            if l.strip() and "warning: Timing checks are not supported" not in l]
+
+
 def test_iverilog_compiles_models(tmp_path):
     run = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "m.vvp"),
                           str(VERILOG)], capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0 and not (run.stdout + run.stderr).strip(), run.stdout + run.stderr
+    assert run.returncode == 0 and not _unexpected(run), run.stdout + run.stderr
 
 
 def test_models_follow_functions(tmp_path):
@@ -188,3 +196,90 @@ def test_datasheets_are_committed_and_regenerate(built, tmp_path):
         assert committed.exists(), f"no committed datasheet {committed.name}"
         assert committed.read_bytes() == path.read_bytes(), f"{path.name} differs"
     assert len(list(tmp_path.glob("*.png"))) == len(cell_names())
+
+
+SEQ_TB = """`timescale 1ns/10ps
+module tb;
+  reg CLK = 0, P = %(p)d, MODIN = %(modin)d, D = 0;
+  wire OUT, MODOUT, Q, QB, Q2;
+  integer rises = 0, k;
+  apc_tspc23 c23 (.OUT(OUT), .MODOUT(MODOUT), .CLK(CLK), .P(P), .MODIN(MODIN));
+  apc_tspc_div2 d2 (.Q(Q2), .CLK(CLK));
+  apc_tspc_dff ff (.Q(Q), .QB(QB), .CLK(CLK), .D(D));
+  always @(posedge OUT) if ($time > 0) rises = rises + 1;
+  initial begin
+    c23.qb1 = 0; c23.qb2 = 0; c23.modout = 0; d2.q = 0;
+    for (k = 0; k < 60; k = k + 1) begin
+      D = k %% 3 == 0;
+      #0.5 CLK = 1;
+      #0.01 if (Q !== D || QB !== !D) $display("FAIL dff k=%%0d", k);
+      if (Q2 !== (k %% 2 == 0)) $display("FAIL div2 k=%%0d", k);
+      #0.49 CLK = 0;
+    end
+    $display("RISES %%0d", rises);
+    $finish;
+  end
+endmodule
+"""
+
+# Two cells in a ripple chain: cell 1's MODOUT is cell 0's MODIN, cell 1's MODIN is 1.
+# The chain divides by 4 + P0 + 2 P1. `swap` wires cell 1's P and MODIN the wrong way.
+CHAIN_TB = """`timescale 1ns/10ps
+module tb;
+  reg CLK = 0;
+  wire OUT0, OUT1, MOD0, MOD1;
+  integer rises = 0, k;
+  apc_tspc23 c0 (.OUT(OUT0), .MODOUT(MOD0), .CLK(CLK), .P(1'b%(p0)d), .MODIN(MOD1));
+  apc_tspc23 c1 (.OUT(OUT1), .MODOUT(MOD1), .CLK(OUT0), %(c1)s);
+  always @(posedge OUT1) if ($time > 0) rises = rises + 1;
+  initial begin
+    c0.qb1 = 0; c0.qb2 = 0; c0.modout = 0; c1.qb1 = 0; c1.qb2 = 0; c1.modout = 0;
+    for (k = 0; k < 840; k = k + 1) begin
+      #0.5 CLK = 1;
+      #0.5 CLK = 0;
+    end
+    $display("RISES %%0d", rises);
+    $finish;
+  end
+endmodule
+"""
+
+
+def _run_tb(tmp_path, model, text, tag):
+    tb = tmp_path / f"{tag}.v"
+    tb.write_text(text)
+    vvp = tmp_path / f"{tag}.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(model), str(tb)],
+                          capture_output=True, text=True, timeout=120)
+    assert comp.returncode == 0, comp.stdout + comp.stderr
+    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120).stdout
+    assert "FAIL" not in out, out
+    return int(out.split("RISES")[1].split()[0])
+
+
+def _seq_rises(tmp_path, model, p, modin):
+    return _run_tb(tmp_path, model, SEQ_TB % {"p": p, "modin": modin}, f"seq_{p}{modin}")
+
+
+def chain_ratio(tmp_path, p0, p1, swap=False):
+    c1 = (".P(1'b1), .MODIN(1'b%d)" % p1) if swap else (".P(1'b%d), .MODIN(1'b1)" % p1)
+    rises = _run_tb(tmp_path, VERILOG, CHAIN_TB % {"p0": p0, "c1": c1}, f"chain{p0}{p1}{swap}")
+    return 840 / rises
+
+
+def test_sequential_models_divide(tmp_path):
+    # 60 input clocks: /3 gives 20 OUT rises, /2 gives 30; the DFF and div2 are checked
+    # at every clock inside the testbench.
+    assert _seq_rises(tmp_path, VERILOG, 1, 1) == 20
+    for p, modin in ((0, 1), (1, 0), (0, 0)):
+        assert _seq_rises(tmp_path, VERILOG, p, modin) == 30
+
+
+@pytest.mark.parametrize("p0,p1", [(0, 0), (1, 0), (0, 1), (1, 1)])
+def test_two_cell_chain_divides_by_4_to_7(tmp_path, p0, p1):
+    assert chain_ratio(tmp_path, p0, p1) == 4 + p0 + 2 * p1
+
+
+def test_p_and_modin_swapped_gives_the_wrong_ratio(tmp_path):
+    assert chain_ratio(tmp_path, 1, 0) == 5
+    assert chain_ratio(tmp_path, 1, 0, swap=True) != 5
