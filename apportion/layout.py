@@ -103,6 +103,11 @@ def frame(pl, cell, width, has_devices=True):
         _rings(pl, width)
     elif not has_devices:
         _fill_psd(pl, width)
+    else:
+        # The VSS rail band of pSD runs through tapless cells too: rows mirrored in Y
+        # share it, and a ringed cell above a tapless one, a site apart from a ringed
+        # cell below, would otherwise leave a pSD.b notch across the rail.
+        pl.psd.append(_psd_ring_level(width)[0])
 
 
 def _wells_and_rails(pl, cell, width, has_devices):
