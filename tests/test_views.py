@@ -257,29 +257,42 @@ def _run_tb(tmp_path, model, text, tag):
     return int(out.split("RISES")[1].split()[0])
 
 
+SEQ_CELLS = Path(__file__).resolve().parent.parent / "design" / "tspc" / "cells"
+
+
+@pytest.fixture
+def seq_models(tmp_path):
+    """The TSPC cells' models, written from their parameter sets in design/tspc/cells
+    (laid out and verified there; not yet in the library, which lacks their Liberty)."""
+    from apportion.views.verilog import module_text
+    path = tmp_path / "seq_models.v"
+    path.write_text("".join(module_text(p.stem, p) for p in sorted(SEQ_CELLS.glob("*.yaml"))))
+    return path
+
+
 def _seq_rises(tmp_path, model, p, modin):
     return _run_tb(tmp_path, model, SEQ_TB % {"p": p, "modin": modin}, f"seq_{p}{modin}")
 
 
-def chain_ratio(tmp_path, p0, p1, swap=False):
+def chain_ratio(tmp_path, model, p0, p1, swap=False):
     c1 = (".P(1'b1), .MODIN(1'b%d)" % p1) if swap else (".P(1'b%d), .MODIN(1'b1)" % p1)
-    rises = _run_tb(tmp_path, VERILOG, CHAIN_TB % {"p0": p0, "c1": c1}, f"chain{p0}{p1}{swap}")
+    rises = _run_tb(tmp_path, model, CHAIN_TB % {"p0": p0, "c1": c1}, f"chain{p0}{p1}{swap}")
     return 840 / rises
 
 
-def test_sequential_models_divide(tmp_path):
+def test_sequential_models_divide(tmp_path, seq_models):
     # 60 input clocks: /3 gives 20 OUT rises, /2 gives 30; the DFF and div2 are checked
     # at every clock inside the testbench.
-    assert _seq_rises(tmp_path, VERILOG, 1, 1) == 20
+    assert _seq_rises(tmp_path, seq_models, 1, 1) == 20
     for p, modin in ((0, 1), (1, 0), (0, 0)):
-        assert _seq_rises(tmp_path, VERILOG, p, modin) == 30
+        assert _seq_rises(tmp_path, seq_models, p, modin) == 30
 
 
 @pytest.mark.parametrize("p0,p1", [(0, 0), (1, 0), (0, 1), (1, 1)])
-def test_two_cell_chain_divides_by_4_to_7(tmp_path, p0, p1):
-    assert chain_ratio(tmp_path, p0, p1) == 4 + p0 + 2 * p1
+def test_two_cell_chain_divides_by_4_to_7(tmp_path, seq_models, p0, p1):
+    assert chain_ratio(tmp_path, seq_models, p0, p1) == 4 + p0 + 2 * p1
 
 
-def test_p_and_modin_swapped_gives_the_wrong_ratio(tmp_path):
-    assert chain_ratio(tmp_path, 1, 0) == 5
-    assert chain_ratio(tmp_path, 1, 0, swap=True) != 5
+def test_p_and_modin_swapped_gives_the_wrong_ratio(tmp_path, seq_models):
+    assert chain_ratio(tmp_path, seq_models, 1, 0) == 5
+    assert chain_ratio(tmp_path, seq_models, 1, 0, swap=True) != 5

@@ -24,8 +24,8 @@ def primitive(cell, out, expr):
     raise ValueError(f"{cell.name}: function {out} = {expr!r} has no Verilog form here yet")
 
 
-def module_text(name):
-    cell = load_cell(name)
+def module_text(name, path=None):
+    cell = load_cell(name, path)
     outputs = [p for p, k in cell.ports.items() if k == "output"]
     inputs = [p for p, k in cell.ports.items() if k == "input"]
     if not cell.model and set(outputs) != set(cell.function):
