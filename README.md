@@ -42,7 +42,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | coordinates of the row template, derived from that table | `apportion/template.py` |
 | circuits (ports, devices with roles, placement order) | `topologies/*.yaml` |
 | cells: one parameter set each (topology, ring on/off, `w` and `nf` per role) | `cells/*.yaml` |
-| parameter set -> rectangles on the template | `apportion/layout.py` |
+| parameter set -> rectangles on the template | `apportion/layout.py` (row cells: N/P gate columns); `apportion/layout_rows.py` (placed-and-routed cells: N and P chains from the topology's `placement`, nets joined on in-cell Metal2 tracks chosen by a depth-first search) |
+| the TSPC divider cells (DFF, divide-by-2, 2/3 and its first-stage variant): parameter sets waiting for their sequential Liberty before they join the library | `design/tspc/cells/*.yaml`, topologies `topologies/tspc_*.yaml`, tested by `tests/test_sequential_layout.py` and the model tests in `tests/test_views.py` |
 | rectangles -> Magic Tcl (`templates/cell.tcl.j2`) -> Magic batch -> KLayout finish -> GDS | `apportion/build.py` |
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
 | kit DRC / LVS runners, read for their real outcome | `apportion/verify.py` |
