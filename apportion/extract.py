@@ -148,11 +148,11 @@ def finish_netlist(text, cell):
     return "\n".join(head + [subckt] + body + [".ends"]) + "\n"
 
 
-def check_netlist(net, cell_name):
+def check_netlist(net, cell_name, path=None):
     """Problems (a list of strings, empty when right) of an extracted netlist against the
     cell record: port names, and per (type, gate net, finger width) the finger count;
-    every bulk on its rail or on VPW/VNW."""
-    cell = load_cell(cell_name)
+    every bulk on its rail or on VPW/VNW. `path`: the parameter set, if not cells/."""
+    cell = load_cell(cell_name, path)
     problems = []
     want_ports = set(cell.ports)
     got = set(net.ports) - {"VPW", "VNW"}
@@ -187,9 +187,10 @@ def check_netlist(net, cell_name):
     return problems
 
 
-def extract_cell(name, build_dir=BUILD):
+def extract_cell(name, build_dir=BUILD, path=None):
     """Extract build_dir/gds/<name>.gds into build_dir/pex/<name>.spice; returns the path.
 
+    `path` reads the cell record from another parameter file than cells/<name>.yaml.
     Raises ExtractError when Magic fails or the netlist does not match the cell record."""
     build_dir = Path(build_dir)
     gds = (build_dir / "gds" / f"{name}.gds").resolve()
@@ -205,7 +206,7 @@ def extract_cell(name, build_dir=BUILD):
             raise ExtractError(f"{name}: Magic extraction failed\n{run.stdout[-2000:]}\n"
                                f"{run.stderr[-2000:]}")
         text = finish_netlist(raw.read_text(), name)
-        problems = check_netlist(parse_netlist(text), name)
+        problems = check_netlist(parse_netlist(text), name, path)
         if problems:
             raise ExtractError(f"{name}: extracted netlist is wrong: " + "; ".join(problems))
         final = Path(tmp) / "final.spice"
@@ -214,11 +215,14 @@ def extract_cell(name, build_dir=BUILD):
     return out_dir / f"{name}.spice"
 
 
-def extract_all(build_dir=BUILD, names=None):
-    """Extract every cell (in parallel); returns {cell: path}."""
+def extract_all(build_dir=BUILD, names=None, paths=None):
+    """Extract every cell (in parallel); returns {cell: path}. `paths`: {cell: parameter
+    file} for cells not (yet) in cells/."""
     names = names or cell_names()
+    paths = paths or {}
     with ProcessPoolExecutor(os.cpu_count() or 1) as pool:
-        return dict(zip(names, pool.map(extract_cell, names, [build_dir] * len(names))))
+        return dict(zip(names, pool.map(extract_cell, names, [build_dir] * len(names),
+                                        [paths.get(n) for n in names])))
 
 
 def read_netlist(name, build_dir=BUILD):

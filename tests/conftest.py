@@ -19,3 +19,10 @@ def results(built):
 @pytest.fixture(scope="session")
 def by_cell(results):
     return {r["cell"]: r for r in results["cells"]}
+
+
+@pytest.fixture(scope="session")
+def characterized(built):
+    """Every cell of the session's fresh build extracted and characterized (three corners)."""
+    from apportion.characterize import characterize_all
+    return characterize_all(built)

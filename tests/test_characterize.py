@@ -1,14 +1,15 @@
 """Extraction, characterization and Liberty: every cell rebuilt from source, extracted,
 characterized at the three corners; the committed Liberty files checked against that,
 against fresh ngspice runs, and against OpenSTA. Each checker is also shown failing on a
-damaged copy."""
+damaged copy. (The characterization fixture is in conftest.py; the sequential cells'
+own checks are in test_characterize_seq.py.)"""
 import re
 from pathlib import Path
 
 import pytest
 
 from apportion.cells import load_cell
-from apportion.characterize import characterize_all, row_cells
+from apportion.characterize import row_cells, sequential_cells
 from apportion.characterize.check import KINDS, interpolation_error, sta_check
 from apportion.characterize.corners import CORNERS
 from apportion.characterize.logic import arcs
@@ -24,12 +25,6 @@ TIMED = [n for n in CELLS if arcs(load_cell(n))]
 TIES = [n for n in CELLS if tie.tie_pin(load_cell(n))]
 TOLERANCE = 0.10            # the stated one: table vs fresh simulation
 CASES = Path(__file__).parent / "cases"
-
-
-@pytest.fixture(scope="session")
-def characterized(built):
-    """Every cell of the session's fresh build extracted and characterized."""
-    return characterize_all(built)
 
 
 # --- extraction --------------------------------------------------------------------
@@ -82,7 +77,7 @@ def test_committed_liberty_equals_regenerated(characterized, corner):
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_liberty_has_every_cell_and_table(corner):
     lib = read_liberty(liberty_path(corner).read_text())
-    assert sorted(c.args[0] for c in lib.find("cell")) == CELLS
+    assert sorted(c.args[0] for c in lib.find("cell")) == sorted(CELLS + sequential_cells())
     for name in TIMED:
         i1, i2, values = table(lib, name, "Y", "A", "cell_rise")
         assert len(i1) >= 5 and len(i2) >= 5

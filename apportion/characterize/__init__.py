@@ -10,10 +10,19 @@ One module per measurement kind, each rendering its deck from templates/char_*.s
   circuit      what the decks of one (cell, corner) share; check: table vs fresh simulation,
                OpenSTA; bench: characterization time against a kit-inverter transient
 
-characterize_all(build_dir) extracts every row cell (apportion.extract; sequential
-cells are left out, see row_cells) and characterizes it at every corner, one
-(cell, corner) job per worker process over all cores; it returns {corner: {cell:
-result}} and writes build_dir/char/results.json. Units in the results:
+Sequential (TSPC) cells, on the same extracted netlists (characterize_sequential):
+  sequential   what the cell's Verilog model says (state, next state, outputs), the
+               stimulus plans, the storage nets found in the extracted netlist
+  seqdeck      clocked decks: many trials in one transient, each from a set state
+  clocked      CLK -> output NLDM arcs, clock energy per edge, CLK capacitance
+  bisection    the pass/fail searches (criterion there)
+  constraint   setup_rising / hold_rising of the data pins
+  pulse        minimum CLK pulse widths
+  capacitance, leakage   (their characterize_sequential) data pin capacitance, leakage
+
+characterize_all(build_dir) extracts every cell (apportion.extract) and characterizes it
+at every corner, one (cell, corner) job per worker process over all cores; it returns
+{corner: {cell: result}} and writes build_dir/char/results.json. Units in the results:
 ns, pF, pJ (internal energy), pW (leakage), um2, V, A.
 """
 import json
@@ -29,6 +38,7 @@ from ..template import template
 from . import capacitance, leakage, power, tie, timing
 from .corners import CORNERS, kit_facts
 from .circuit import context
+from .sequential import is_sequential
 
 
 def cell_width(gds, name):
@@ -44,11 +54,17 @@ def _cpu():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def characterize_cell(name, corner, build_dir=BUILD):
-    """Everything we measure of one cell at one corner (the cell must be extracted)."""
+def characterize_cell(name, corner, build_dir=BUILD, path=None):
+    """Everything we measure of one cell at one corner (the cell must be extracted).
+    `path`: the cell's parameter file, when it is not cells/<name>.yaml."""
     cpu0, wall0 = _cpu(), time.perf_counter()
-    ctx = context(name, corner, build_dir)
+    ctx = context(name, corner, build_dir, path)
     cell = ctx["record"]
+    if is_sequential(cell):
+        result = characterize_sequential(ctx)
+        result["cpu_s"] = _cpu() - cpu0
+        result["wall_s"] = time.perf_counter() - wall0
+        return result
     width = cell_width(Path(build_dir) / "gds" / f"{name}.gds", name)
     result = {"cell": name, "corner": corner, "width": width,
               "area": round(width * template().height, 6),
@@ -68,35 +84,81 @@ def characterize_cell(name, corner, build_dir=BUILD):
     return result
 
 
+def characterize_sequential(ctx):
+    """A sequential (TSPC) cell at one corner: clocked arcs, clock energy and CLK
+    capacitance (clocked), setup/hold (constraint), minimum pulse widths (pulse), data
+    pin capacitance and leakage per state (capacitance, leakage)."""
+    from . import capacitance, clocked, constraint, leakage, pulse
+    from .sequential import ff_var, liberty_expr, needs_statetable, statetable
+    from .seqdeck import bench
+    cell = ctx["record"]
+    b = bench(ctx)
+    m = b["machine"]
+    width = cell_width(Path(ctx["build_dir"]) / "gds" / f"{cell.name}.gds", cell.name)
+    clk = clocked.characterize(ctx)
+    mpw_points = pulse.points(b, ctx)
+    tables, found, _ = constraint.characterize(b, ctx, clk["arcs"], [p for *_, p in mpw_points])
+    pins = capacitance.characterize_sequential(ctx, b, constraint.slews_of(ctx))
+    pins[m.clock] = clk["clk_pin"]
+    table = statetable(m) if needs_statetable(m) else None
+    if table:       # outputs read the statetable's internal nodes
+        functions = {o: ("!" if inv else "") + ff_var(r) for o, (r, inv) in m.outputs.items()}
+    else:
+        functions = {o: ff_var(r) + ("N" if inv else "") for o, (r, inv) in m.outputs.items()}
+    return {"cell": cell.name, "corner": ctx["corner"]["corner"], "width": width,
+            "area": round(width * template().height, 6), "footprint": cell.topology,
+            "sequential": cell.sequential, "clock": m.clock,
+            "inputs": [p for p, k in cell.ports.items() if k == "input"],
+            "outputs": list(m.outputs), "data_pins": list(m.inputs),
+            "ff": [] if table else [{"var": ff_var(r), "next_state": liberty_expr(m, m.next_state[r])}
+                                    for r in m.regs],
+            "statetable": table,
+            "functions": functions, "dynamic_outputs": list(m.dynamic),
+            "arcs": clk["arcs"], "clock_power": clk["clock_power"],
+            "output_power": clk["output_power"], "constraints": tables,
+            "mpw": pulse.table(ctx, found, mpw_points), "pins": pins,
+            "leakage": leakage.characterize_sequential(ctx, b),
+            "clock_periods_ns": sorted(set(round(t, 6) for t in clk["periods"].values())),
+            "search_runs": sum(r["runs"] for r in found.values())}
+
+
 def _job(args):
     return characterize_cell(*args)
 
 
 def row_cells():
-    """The cells characterized here: every cell but sequential ones (those need clock,
-    setup/hold and state-dependent arcs, which this package does not measure)."""
+    """The combinational row cells (the sequential ones are characterized too, see
+    sequential_cells and characterize_sequential)."""
     from ..cells import load_cell
-    return [n for n in cell_names() if not getattr(load_cell(n), "sequential", "")]
+    return [n for n in cell_names() if not is_sequential(load_cell(n))]
+
+
+def sequential_cells():
+    from ..cells import load_cell
+    return [n for n in cell_names() if is_sequential(load_cell(n))]
 
 
 def workers():
     return len(os.sched_getaffinity(0))   # the cores `nproc` reports
 
 
-def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True):
+def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True, paths=None):
     """Extract and characterize every cell at every corner, in parallel.
 
+    `paths`: {cell: parameter file} for cells not (yet) in cells/ (named in `names`).
     Returns {corner: {cell: result}}; also written to build_dir/char/results.json."""
     from ..extract import extract_all
-    names = names or row_cells()
+    names = names or cell_names()
+    paths = paths or {}
     corners = corners or [c.name for c in CORNERS]
     if extract:
-        extract_all(build_dir, names)
+        extract_all(build_dir, names, paths)
     for corner in corners:
         kit_facts(corner)
-    # Longest jobs first (more devices, more arcs), so the pool ends together.
-    jobs = sorted(((n, c, build_dir) for c in corners for n in names),
-                  key=lambda j: (-_cost(j[0]), j[0], j[1]))
+    # Longest jobs first (sequential cells, then more devices, more arcs), so the pool
+    # ends together.
+    jobs = sorted(((n, c, build_dir, paths.get(n)) for c in corners for n in names),
+                  key=lambda j: (-_cost(j[0], j[3]), j[0], j[1]))
     with ProcessPoolExecutor(workers()) as pool:
         done = list(pool.map(_job, jobs))
     results = {c: {} for c in corners}
@@ -108,7 +170,11 @@ def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True):
     return results
 
 
-def _cost(name):
-    """A rough size of a cell's characterization: its fingers (0 for tap and fill)."""
+def _cost(name, path=None):
+    """A rough size of a cell's characterization: its fingers (0 for tap and fill), and
+    for a sequential cell a thousand per transistor, the clocked transients and
+    searches being many times longer than a combinational cell's arcs."""
     from ..cells import load_cell
-    return sum(r["nf"] for r in load_cell(name).roles.values())
+    cell = load_cell(name, path)
+    fingers = sum(r["nf"] for r in cell.roles.values())
+    return fingers + (1000 * len(cell.devices) if is_sequential(cell) else 0)

@@ -49,3 +49,53 @@ def characterize(ctx):
                        "rise_range": [min(rise.values()), max(rise.values())],
                        "fall_range": [min(fall.values()), max(fall.values())]}
     return result
+
+
+# --- sequential cells -------------------------------------------------------------------
+
+SEQ_HOLD = 0.4e-9       # s between a data pin's rising and falling edge (after the ramp)
+
+
+def characterize_sequential(ctx, b, slews):
+    """Input capacitance (pF) of the data pins of a sequential cell: the charge the pin's
+    source delivers over its rising edge (and takes back over its falling edge), / VDD,
+    with CLK low (when the data change) in the first state of the cell's arc scenario,
+    the other data pins as there, outputs at the smallest load; over `slews` (ns):
+    rise/fall capacitance at the middle one, the ranges over all. (The CLK pin's
+    capacitance comes from the clocked transients, apportion.characterize.clocked.)"""
+    from .clocked import ramp_of
+    from .seqdeck import T_START, TMAX_CHECK, clock_pwl, data_pwl, m_charge, run_trials
+    from .sequential import arc_scenario
+    m, vdd, th = b["machine"], b["vdd"], ctx["corner"]["thresholds"]
+    scen = arc_scenario(m)
+    loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
+    trials = []
+    for pin in m.inputs:
+        for i, s in enumerate(slews):
+            r = ramp_of(s, th)
+            t_r = T_START + r / 2
+            t_f = t_r + r + SEQ_HOLD
+            stop = t_f + r / 2 + SEQ_HOLD
+            sources = {m.clock: clock_pwl([], r, vdd)}
+            for p in m.inputs:
+                start = scen["data"][0][p]
+                if p == pin:
+                    sources[p] = data_pwl(0, [(t_r, 1), (t_f, 0)], r, vdd)
+                else:
+                    sources[p] = data_pwl(start, [], r, vdd)
+            mid = (t_r + t_f) / 2
+            trials.append({"key": f"c_{pin}_{i}".lower(), "sources": sources,
+                           "state": scen["state"], "loads": loads, "stop": stop,
+                           "tmax": TMAX_CHECK,
+                           "measures": [m_charge("q_rise", f"v{pin}", 0.0, mid),
+                                        m_charge("q_fall", f"v{pin}", mid, stop)]})
+    res = run_trials(b, trials, "capacitance")
+    out = {}
+    for pin in m.inputs:
+        rise = [-res[f"c_{pin}_{i}".lower()]["q_rise"] / vdd * 1e12 for i in range(len(slews))]
+        fall = [res[f"c_{pin}_{i}".lower()]["q_fall"] / vdd * 1e12 for i in range(len(slews))]
+        mid = len(slews) // 2
+        out[pin] = {"rise_capacitance": rise[mid], "fall_capacitance": fall[mid],
+                    "capacitance": (rise[mid] + fall[mid]) / 2,
+                    "rise_range": [min(rise), max(rise)], "fall_range": [min(fall), max(fall)]}
+    return out

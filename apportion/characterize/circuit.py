@@ -11,8 +11,9 @@ from .corners import kit_facts
 RAIL_NODES = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
 
 
-def context(name, corner, build_dir=BUILD):
-    cell = load_cell(name)
+def context(name, corner, build_dir=BUILD, path=None):
+    """`path`: the cell's parameter file, when it is not cells/<name>.yaml."""
+    cell = load_cell(name, path)
     net = read_netlist(name, build_dir)
     kit = kit_facts(corner)
     nodes = [RAIL_NODES.get(p, p.lower()) for p in net.ports]
@@ -20,4 +21,4 @@ def context(name, corner, build_dir=BUILD):
     slews, loads = kit["indices"][drive]
     return {"cell": name, "record": cell, "netlist": str((Path(build_dir) / "pex" / f"{name}.spice").resolve()),
             "nodes": nodes, "corner": kit, "slews": list(slews), "loads": list(loads),
-            "drive": drive}
+            "drive": drive, "build_dir": str(build_dir)}

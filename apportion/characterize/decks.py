@@ -4,6 +4,7 @@ An overlay of the project's one environment (apportion.render.ENV: same loader o
 templates/, StrictUndefined, trim/lstrip blocks) with number filters for ngspice and
 Liberty:
   si   a value in SI units for a SPICE deck, 7 significant digits (1.234560e-12)
+  ts   a time in a long transient, 10 significant digits
   g6   a number for Liberty, 6 significant digits, no '-0'
   row  a list of numbers as a Liberty index/values string ("0.1, 0.2")
 """
@@ -12,6 +13,10 @@ from ..render import ENV as BASE
 
 def si(value):
     return f"{float(value):.6e}"
+
+
+def ts(value):
+    return f"{float(value):.9e}"
 
 
 def g6(value):
@@ -24,7 +29,7 @@ def row(values):
 
 
 ENV = BASE.overlay()
-ENV.filters.update(si=si, g6=g6, row=row)
+ENV.filters.update(si=si, ts=ts, g6=g6, row=row)
 
 
 def render(name, **values):

@@ -77,6 +77,8 @@ def figures(lib, cell_name, related=None):
     pin, timing = None, None
     for p in cell.find("pin"):
         for t in p.find("timing"):
+            if not t.find("cell_rise"):      # constraints (setup, hold, pulse width)
+                continue
             if related is None or t.attrs.get("related_pin") == related:
                 pin, timing = p, t
                 break

@@ -33,11 +33,33 @@ def liberty_text(corner_results, corner, kit):
     cells = [corner_results[name] for name in sorted(corner_results)]
     templates = {}
     for r in cells:
+        if r.get("sequential"):
+            continue
         for arc in r.get("arcs", []):
             templates[arc["template"]] = (arc["slews"], arc["loads"])
     return ENV.get_template("liberty.lib.j2").render(
         lib=lib_name(corner), corner=corner, kit=kit, cells=cells,
-        templates=sorted(templates.items()))
+        templates=sorted(templates.items()), seq=seq_templates(cells))
+
+
+def seq_templates(cells):
+    """The table templates of the sequential cells, by kind, each sorted by name:
+    delay (CLK slew x load), power (CLK slew x load), passive (CLK slew),
+    constraint (data slew x CLK slew), mpw (CLK slew)."""
+    out = {k: {} for k in ("delay", "power", "passive", "constraint", "mpw")}
+    for r in cells:
+        if not r.get("sequential"):
+            continue
+        for a in r["arcs"]:
+            out["delay"][a["template"]] = (a["slews"], a["loads"])
+        for a in r["output_power"]:
+            out["power"][a["template"]] = (a["slews"], a["loads"])
+        for p in r["clock_power"]:
+            out["passive"][f"seq_{len(p['slews'])}"] = (p["slews"], None)
+        for t in r["constraints"]:
+            out["constraint"][f"seq_{len(t['slews'])}x{len(t['slews'])}"] = (t["slews"], t["slews"])
+        out["mpw"][f"seq_{len(r['mpw']['slews'])}"] = (r["mpw"]["slews"], None)
+    return {k: sorted(v.items()) for k, v in out.items()}
 
 
 def write_liberty(results, out_dir=LIB_OUT):

@@ -1,0 +1,389 @@
+"""What the characterization knows of a sequential (TSPC) cell, read from its topology.
+
+machine(cell) reads the topology's Verilog `model`: the state registers, the clock
+(`always @(posedge delayed_CLK)`), the next-state function of every register (its `<=`
+assignment, `delayed_X` read as pin X) and the outputs (`buf (Q, q)` / `not (QB, q)`).
+Expressions are kept in Liberty syntax (! & | ^), so apportion.characterize.logic
+evaluates them and the Liberty writer prints them with the registers renamed to the
+ff variables (I<REG>, I<REG>N).
+
+Every stimulus of the sequential decks is planned on this machine:
+  arc_scenario       a start state and the data values before each of K rising edges such
+                     that every output rises once and falls once (K as small as possible)
+  modes              per constant data vector, the cycle of states the cell settles into
+                     (the clock energy is measured over one such cycle)
+  constraint_scenario  for a data pin, a direction and setup/hold: a start state and the
+                     other pins' values under which the value captured at the edge shows
+                     at the outputs (the most outputs, then the most transitions)
+
+The decks set the state before every trial (apportion.characterize.seqdeck): the nets
+that hold it (STORAGE, per topology; dynamic while CLK is low) and every net the state
+drives to a rail while CLK is low (static_values, a switch-level evaluation of the
+topology) are held at their levels for a moment; match_nets finds those nets in the
+extracted netlist by matching it device by device to the topology. Liberty: ff groups
+when each register's next state reads only pins and itself, else a statetable (OpenSTA
+does not accept an ff group whose next_state names another ff's variable).
+"""
+import itertools
+import re
+from dataclasses import dataclass
+
+from ..template import snap
+from .logic import evaluate
+
+# Per topology: register -> (net holding it while CLK is low, True if the net holds the
+# register's complement). The TSPC stage-3 outputs: QB = !q in the flip-flop and the
+# divide-by-2; QB1, QB2 and MODOUT as they are in the 2/3 cell.
+STORAGE = {
+    "tspc_dff": {"q": ("QB", True)},
+    "tspc_div2": {"q": ("QB", True)},
+    "tspc_23": {"qb1": ("QB1", False), "qb2": ("QB2", False), "modout": ("MODOUT", False)},
+}
+# Outputs that are stage-3 nodes themselves (held dynamically while CLK is low): they get
+# the small load index (see clocked.py).
+DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": ("MODOUT",)}
+
+
+class SequentialError(ValueError):
+    """A sequential cell this package cannot plan stimuli for."""
+
+
+@dataclass(frozen=True)
+class Machine:
+    cell: str
+    clock: str
+    regs: tuple              # register names, in model order
+    next_state: dict         # reg -> Liberty expression over data pins and registers
+    outputs: dict            # output pin -> (reg, inverted)
+    inputs: tuple            # data pins (inputs other than the clock), in port order
+    storage: dict            # reg -> (net, inverted)
+    dynamic: tuple           # outputs that are dynamic nodes
+
+    def step(self, state, data):
+        """The state after one rising clock edge."""
+        values = {**state, **data}
+        return {r: evaluate(self.next_state[r], values) for r in self.regs}
+
+    def out(self, state):
+        """Output pin values in a state."""
+        return {o: state[r] ^ inv for o, (r, inv) in self.outputs.items()}
+
+    def states(self):
+        """Every state, as dicts, in a fixed order."""
+        return [dict(zip(self.regs, bits)) for bits in itertools.product((0, 1), repeat=len(self.regs))]
+
+    def vectors(self):
+        """Every data vector, as dicts, in a fixed order."""
+        return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
+
+
+def ff_var(reg):
+    return "I" + reg.upper()
+
+
+def liberty_expr(m, expr):
+    """A machine expression with the registers renamed to the Liberty ff variables."""
+    return re.sub(r"[A-Za-z_]\w*", lambda t: ff_var(t.group(0)) if t.group(0) in m.regs else t.group(0), expr)
+
+
+def _verilog_to_liberty(expr):
+    expr = re.sub(r"\bdelayed_(\w+)", r"\1", expr)
+    expr = expr.replace("~", "!").replace("&&", "&").replace("||", "|")
+    return re.sub(r"1'b([01])", r"\1", " ".join(expr.split()))
+
+
+def machine(cell):
+    """The state machine of a sequential cell record (apportion.cells.Cell)."""
+    if not cell.model:
+        raise SequentialError(f"{cell.name}: no Verilog model in topology {cell.topology}")
+    topo = cell.topology
+    if topo not in STORAGE:
+        raise SequentialError(f"{cell.name}: topology {topo} has no storage nodes listed in "
+                              "apportion.characterize.sequential.STORAGE")
+    model = cell.model
+    regs = tuple(n for decl in re.findall(r"^\s*reg\s+([^;]+);", model, re.M)
+                 for n in (x.strip() for x in decl.split(",")) if n != "notifier")
+    m = re.search(r"always\s*@\s*\(\s*posedge\s+(\w+)\s*\)\s*(begin\b(.*?)\bend\b|([^;]*;))",
+                  model, re.S)
+    if not m:
+        raise SequentialError(f"{cell.name}: no `always @(posedge ...)` block in the model")
+    clock = re.sub(r"^delayed_", "", m.group(1))
+    body = m.group(3) if m.group(3) is not None else m.group(4)
+    nxt = {}
+    for reg, expr in re.findall(r"(\w+)\s*<=\s*([^;]+);", body):
+        nxt[reg] = _verilog_to_liberty(expr)
+    if set(nxt) != set(regs):
+        raise SequentialError(f"{cell.name}: registers {regs} but next-state assignments "
+                              f"for {sorted(nxt)}")
+    outputs = {}
+    for gate, out, src in re.findall(r"\b(buf|not)\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)", model):
+        if src not in regs:
+            raise SequentialError(f"{cell.name}: output {out} from {src}, not a register")
+        outputs[out] = (src, gate == "not")
+    ports_out = [p for p, k in cell.ports.items() if k == "output"]
+    if sorted(outputs) != sorted(ports_out):
+        raise SequentialError(f"{cell.name}: model outputs {sorted(outputs)} != ports {ports_out}")
+    inputs = tuple(p for p, k in cell.ports.items() if k == "input" and p != clock)
+    if clock not in cell.ports:
+        raise SequentialError(f"{cell.name}: clock {clock} is not a port")
+    storage = STORAGE[topo]
+    if set(storage) != set(regs):
+        raise SequentialError(f"{cell.name}: STORAGE lists {sorted(storage)}, model has {regs}")
+    return Machine(cell=cell.name, clock=clock, regs=regs, next_state=nxt,
+                   outputs={o: outputs[o] for o in ports_out}, inputs=inputs,
+                   storage=storage, dynamic=DYNAMIC_OUTPUTS.get(topo, ()))
+
+
+def statetable(m):
+    """A Liberty statetable of the machine, for cells whose registers read each other
+    (an ff group's next_state may name only pins and its own variables):
+    {"inputs": [clock, data pins], "nodes": [ff variables], "rows": ["R L H : L H L : H L L",
+    ...]}, one row per data vector and state, and a last row for no rising edge."""
+    def lv(v):
+        return "H" if v else "L"
+    rows = []
+    for data in m.vectors():
+        for state in m.states():
+            nxt = m.step(state, data)
+            rows.append(" ".join(["R"] + [lv(data[p]) for p in m.inputs]) + " : "
+                        + " ".join(lv(state[r]) for r in m.regs) + " : "
+                        + " ".join(lv(nxt[r]) for r in m.regs))
+    rows.append(" ".join(["~R"] + ["-"] * len(m.inputs)) + " : " + " ".join("-" for _ in m.regs)
+                + " : " + " ".join("N" for _ in m.regs))
+    return {"inputs": [m.clock] + list(m.inputs), "nodes": [ff_var(r) for r in m.regs],
+            "rows": rows}
+
+
+def needs_statetable(m):
+    """True when a register's next state reads another register."""
+    return any(set(re.findall(r"[A-Za-z_]\w*", m.next_state[r])) & (set(m.regs) - {r})
+               for r in m.regs)
+
+
+def is_sequential(cell):
+    return bool(getattr(cell, "sequential", ""))
+
+
+# --- stimulus plans -------------------------------------------------------------------
+
+def _events(m, state, data_seq):
+    """Output events of a sequence of edges: [(edge index, output, 'rise'|'fall')] and
+    the states after each edge."""
+    events, states = [], []
+    for k, data in enumerate(data_seq):
+        new = m.step(state, data)
+        before, after = m.out(state), m.out(new)
+        for o in m.outputs:
+            if before[o] != after[o]:
+                events.append((k, o, "rise" if after[o] else "fall"))
+        states.append(new)
+        state = new
+    return events, states
+
+
+def arc_scenario(m, max_edges=4):
+    """The shortest edge sequence in which every output rises once and falls once (fewest
+    data changes, then a steady-state start: see the key below).
+
+    Returns {"state": start state, "data": [data vector before each edge], "states":
+    [state after each edge], "events": {(output, dir): edge index}} (first event of each)."""
+    steady = {(tuple(md["data"].items()), tuple(s.items())) for md in modes(m) for s in md["cycle"]}
+    for k in range(1, max_edges + 1):
+        best = None
+        for state in m.states():
+            for seq in itertools.product(m.vectors(), repeat=k):
+                events, states = _events(m, state, seq)
+                kinds = {(o, d) for _, o, d in events}
+                if len(kinds) < 2 * len(m.outputs):
+                    continue
+                # Fewest data changes; then a start state the cell reaches in steady
+                # operation with the first data vector.
+                key = (sum(seq[i] != seq[i - 1] for i in range(1, k)),
+                       (tuple(seq[0].items()), tuple(state.items())) not in steady)
+                if best is None or key < best[0]:
+                    first = {}
+                    for e, o, d in events:
+                        first.setdefault((o, d), e)
+                    best = (key, {"state": state, "data": list(seq), "states": states,
+                                      "events": first})
+        if best:
+            return best[1]
+    raise SequentialError(f"{m.cell}: no sequence of {max_edges} edges moves every output both ways")
+
+
+def modes(m):
+    """Per constant data vector, the cycle of states the machine settles into from the
+    all-zero state: [{"data": vector, "cycle": [state, ...]}] (cycle[0] first reached)."""
+    out = []
+    for data in m.vectors():
+        seen, state = [], {r: 0 for r in m.regs}
+        while state not in seen:
+            seen.append(state)
+            state = m.step(state, data)
+        out.append({"data": data, "cycle": seen[seen.index(state):]})
+    return out
+
+
+def constraint_scenario(m, pin, direction, kind):
+    """Start state and data for a setup (kind 'setup') or hold ('hold') test of `pin`
+    changing in `direction` ('rise': 0 -> 1) around one rising edge.
+
+    Setup: the pin takes its new value before the edge, which must be captured. Hold: it
+    keeps its old value through the edge, which must be captured, and changes after it.
+    Chosen: the state and other data under which the most outputs differ between the two
+    captures, then the most output transitions in the capture that must happen, then
+    the first in order. Returns {"state", "data" (old values), "new", "expect" (state
+    after the edge), "outputs_before", "outputs_after"}."""
+    old, new = (0, 1) if direction == "rise" else (1, 0)
+    best = None
+    for state in m.states():
+        for data in m.vectors():
+            if data[pin] != old:
+                continue
+            after_old = m.step(state, data)
+            after_new = m.step(state, {**data, pin: new})
+            o_old, o_new, o_before = m.out(after_old), m.out(after_new), m.out(state)
+            differ = sum(o_old[o] != o_new[o] for o in m.outputs)
+            if not differ:
+                continue
+            want = after_new if kind == "setup" else after_old
+            o_want = m.out(want)
+            moves = sum(o_want[o] != o_before[o] for o in m.outputs)
+            key = (-differ, -moves)
+            if best is None or key < best[0]:
+                best = (key, {"state": state, "data": data, "new": new, "expect": want,
+                              "outputs_before": o_before, "outputs_after": o_want})
+    if best is None:
+        raise SequentialError(f"{m.cell}: {pin} never changes what an edge captures")
+    return best[1]
+
+
+# --- storage nets in the extracted netlist ------------------------------------------------
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def match_nets(cell, net):
+    """Topology net -> extracted node name, by matching devices one to one (type, finger
+    width, gate net, source/drain nets either way round); ports map to themselves.
+    Raises SequentialError when no consistent matching exists."""
+    topo = [(d.type, snap(cell.roles[d.role]["w"]), d.d, d.g, d.s) for d in cell.devices]
+    ext = [(MODELS.get(x.model), snap(x.w), x.d, x.g, x.s) for x in net.devices]
+    if len(topo) != len(ext):
+        raise SequentialError(f"{cell.name}: {len(topo)} devices in the topology, "
+                              f"{len(ext)} extracted (placed cells have one finger each)")
+    fwd = {p: p for p in cell.ports if p in net.ports}
+    rev = dict(fwd)
+    used = [False] * len(ext)
+
+    def bind(a, b, undo):
+        if a in fwd:
+            return fwd[a] == b
+        if b in rev:
+            return False
+        fwd[a], rev[b] = b, a
+        undo.append(a)
+        return True
+
+    def unbind(undo):
+        for a in undo:
+            del rev[fwd.pop(a)]
+
+    def known(t):
+        return sum(n in fwd for n in (t[2], t[3], t[4]))
+
+    def solve(todo):
+        if not todo:
+            return True
+        i = max(todo, key=lambda k: (known(topo[k]), -k))
+        t = topo[i]
+        rest = [k for k in todo if k != i]
+        for j, e in enumerate(ext):
+            if used[j] or e[0] != t[0] or e[1] != t[1]:
+                continue
+            for d, s in ((e[2], e[4]), (e[4], e[2])):
+                undo = []
+                if bind(t[3], e[3], undo) and bind(t[2], d, undo) and bind(t[4], s, undo):
+                    used[j] = True
+                    if solve(rest):
+                        return True
+                    used[j] = False
+                unbind(undo)
+        return False
+
+    if not solve(list(range(len(topo)))):
+        raise SequentialError(f"{cell.name}: the extracted netlist does not match the topology")
+    return dict(fwd)
+
+
+def storage_nodes(cell, net, m):
+    """reg -> (node name inside the subcircuit, inverted) for the .ic of the decks."""
+    names = match_nets(cell, net)
+    return {r: (names[n], inv) for r, (n, inv) in m.storage.items()}
+
+
+def stage2_nets(cell, m):
+    """Storage net -> the net at the gate of the pmos that pulls it up from VDD (the
+    precharged stage-2 node of a TSPC stage 3, which is its complement while CLK is high)."""
+    out = {}
+    for reg, (net, inv) in m.storage.items():
+        for d in cell.devices:
+            if d.type == "pmos" and {d.d, d.s} == {"VDD", net} and d.g != m.clock:
+                out[net] = d.g
+    return out
+
+
+def static_values(cell, m, state, data, clock=0):
+    """Topology nets that are driven to a rail with CLK low (or, clock=1, high: then the
+    stage-2 nodes are taken as their stage-3 outputs' complements), in `state` with `data`:
+    {net: 0|1}. Switch-level: a net is 1 when a chain of pmos that are surely on joins it
+    to VDD and no chain of devices that may be on joins it to VSS (and the other way
+    round for 0); a device is surely on when its gate's value is known (nmos 1, pmos
+    0), and may be on unless its gate's value is known to turn it off. The storage nets
+    take the state. Repeated until nothing changes; nets left out (floating stack nodes,
+    nets between conducting chains) are not returned."""
+    val = {"VDD": 1, "VSS": 0, m.clock: clock, **data}
+    for reg, (net, inv) in m.storage.items():
+        val[net] = state[reg] ^ inv
+    if clock:       # stage 3 transparent: each stage-2 node is its output's complement
+        for net, b2 in stage2_nets(cell, m).items():
+            val[b2] = 1 - val[net]
+    devs = [(d.type, d.d, d.g, d.s) for d in cell.devices]
+
+    def reach(start, rail, ok):
+        seen, todo = {start}, [start]
+        while todo:
+            n = todo.pop()
+            if n == rail:
+                return True
+            if n in ("VDD", "VSS"):
+                continue
+            for t, dd, g, s in devs:
+                if ok(t, g) and n in (dd, s):
+                    other = s if n == dd else dd
+                    if other not in seen:
+                        seen.add(other)
+                        todo.append(other)
+        return False
+
+    def sure(t, g):
+        return g in val and val[g] == (1 if t == "nmos" else 0)
+
+    def maybe(t, g):
+        return g not in val or val[g] == (1 if t == "nmos" else 0)
+
+    nets = sorted({n for _, dd, g, s in devs for n in (dd, g, s)} - {"VDD", "VSS"})
+    changed = True
+    while changed:
+        changed = False
+        for n in nets:
+            if n in val:
+                continue
+            up = reach(n, "VDD", lambda t, g: t == "pmos" and sure(t, g))
+            down = reach(n, "VSS", lambda t, g: t == "nmos" and sure(t, g))
+            if up and not reach(n, "VSS", maybe):
+                val[n], changed = 1, True
+            elif down and not reach(n, "VDD", maybe):
+                val[n], changed = 0, True
+    ports = set(cell.ports)
+    return {n: v for n, v in val.items() if n not in ports or n in {s for s, _ in m.storage.values()}}

@@ -1,0 +1,230 @@
+"""Sequential (TSPC) cells in the Liberty: their groups and tables; the CLK -> Q arc
+against a fresh simulation (and the check failing on a halved table); the setup time
+against a fresh simulation (data just outside it captured, well inside it not); OpenSTA
+reading the Liberty and timing a small sequential netlist (and failing on a damaged
+copy).
+
+The cells are those of cells/ whose topology is sequential (characterized by the shared
+`characterized` fixture). While the TSPC cells still wait in design/tspc/cells (not yet
+in cells/), they are built and characterized from there, and the Liberty under test is
+the one generated in this session with them."""
+import re
+from pathlib import Path
+
+import pytest
+
+from apportion.build import build_cell
+from apportion.cells import load_cell
+from apportion.characterize import characterize_all, sequential_cells
+from apportion.characterize.check import KINDS, clocked_interpolation_error, setup_capture, sta_run
+from apportion.characterize.corners import CORNERS, kit_facts
+from apportion.characterize.sequential import machine
+from apportion.extract import check_netlist, parse_netlist
+from apportion.template import ROOT
+from apportion.views.liberty import lib_name, liberty_text, numbers, read_liberty, table
+
+PENDING = ROOT / "design" / "tspc" / "cells"
+CORNER_NAMES = [c.name for c in CORNERS]
+TYP = CORNER_NAMES[0]
+TOLERANCE = 0.10            # table vs fresh simulation, as for the combinational arcs
+OUTSIDE = 0.010             # ns before the setup value: the data must be captured
+INSIDE = 0.100              # ns after it (later data): it must not be
+
+
+def _names():
+    return sequential_cells() or sorted(p.stem for p in PENDING.glob("apc_*.yaml"))
+
+
+def _path(name):
+    return None if name in sequential_cells() else PENDING / f"{name}.yaml"
+
+
+NAMES = _names()
+
+
+@pytest.fixture(scope="session")
+def seq(built, characterized, tmp_path_factory):
+    """{"results": {corner: {cell: result}} with the sequential cells, "libs": {corner:
+    Liberty path}}."""
+    results = characterized
+    pending = {n: _path(n) for n in NAMES if _path(n)}
+    if pending:
+        for name, path in pending.items():
+            build_cell(name, built / "gds", path=path)
+        extra = characterize_all(built, names=list(pending), paths=pending)
+        results = {c: {**characterized[c], **extra[c]} for c in characterized}
+    out = tmp_path_factory.mktemp("seqlib")
+    libs = {}
+    for corner in CORNER_NAMES:
+        libs[corner] = out / f"{lib_name(corner)}.lib"
+        libs[corner].write_text(liberty_text(results[corner], corner, kit_facts(corner)))
+    return {"results": results, "libs": libs}
+
+
+def _cell(lib_path, name):
+    return read_liberty(Path(lib_path).read_text()).one("cell", name)
+
+
+# --- what the Liberty holds ------------------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_extracted_netlist_matches_topology(built, seq, name):
+    net = parse_netlist((built / "pex" / f"{name}.spice").read_text())
+    assert check_netlist(net, name, _path(name)) == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_sequential_groups_and_tables(seq, name):
+    m = machine(load_cell(name, _path(name)))
+    for corner in CORNER_NAMES:
+        cell = _cell(seq["libs"][corner], name)
+        state = cell.find("ff") + cell.find("statetable")
+        assert state, "no ff or statetable group"
+        clk = cell.one("pin", "CLK")
+        assert clk.attrs["clock"] == "true"
+        assert float(clk.attrs["capacitance"]) > 0
+        mpw = [t for t in clk.find("timing") if t.attrs["timing_type"] == "min_pulse_width"]
+        assert len(mpw) == 1
+        for kind in ("rise_constraint", "fall_constraint"):
+            assert all(v > 0 for v in numbers(mpw[0].one(kind).attrs["values"]))
+        assert clk.find("internal_power")
+        for out in m.outputs:
+            for kind in KINDS:
+                i1, i2, values = table(read_liberty(Path(seq["libs"][corner]).read_text()),
+                                       name, out, "CLK", kind)
+                assert len(i1) >= 5 and len(i2) >= 5
+                assert all(v > 0 for row in values for v in row)
+            timing = cell.one("pin", out).find("timing")
+            assert [t.attrs["timing_type"] for t in timing] == ["rising_edge"]
+        for pin in m.inputs:
+            p = cell.one("pin", pin)
+            assert float(p.attrs["capacitance"]) > 0
+            kinds = sorted(t.attrs["timing_type"] for t in p.find("timing"))
+            assert kinds == ["hold_rising", "setup_rising"]
+            for t in p.find("timing"):
+                assert t.attrs["related_pin"] == "CLK"
+                for kind in ("rise_constraint", "fall_constraint"):
+                    values = numbers(t.one(kind).attrs["values"])
+                    assert len(values) >= 3 and all(len(r) >= 3 for r in values)
+        assert float(cell.attrs["cell_leakage_power"]) > 0
+        assert all(float(g.attrs["value"]) > 0 for g in cell.find("leakage_power"))
+
+
+# --- CLK -> Q against a fresh simulation ---------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_clk_to_q_matches_fresh_simulation(built, seq, name):
+    for corner in CORNER_NAMES:
+        err = clocked_interpolation_error(seq["libs"][corner], name, corner, built, path=_path(name))
+        for kind in KINDS:
+            assert err[kind]["error"] <= TOLERANCE, (corner, kind, err[kind])
+
+
+def _halve(text, cell, kind):
+    """The Liberty text with the first `kind` table of `cell` (its first output's CLK arc)
+    halved."""
+    start = text.index(f"  cell ({cell}) {{")
+    at = text.index(f"{kind} (", start)
+    v0 = text.index("values (", at)
+    v1 = text.index(");", v0)
+    block = re.sub(r"[-+0-9.]+(?:e[-+]?\d+)?",
+                   lambda m: f"{float(m.group(0)) / 2:.6g}", text[v0 + len("values ("):v1])
+    return text[:v0] + "values (" + block + text[v1:]
+
+
+def test_clk_to_q_check_fails_on_halved_delay(built, seq, tmp_path):
+    name = NAMES[0]
+    damaged = tmp_path / "halved.lib"
+    damaged.write_text(_halve(seq["libs"][TYP].read_text(), name, "cell_rise"))
+    err = clocked_interpolation_error(damaged, name, TYP, built, path=_path(name))
+    assert err["cell_rise"]["error"] > TOLERANCE
+    assert err["cell_fall"]["error"] <= TOLERANCE       # only the damaged table fails
+
+
+# --- setup time against a fresh simulation ---------------------------------------------------
+
+SETUP_CASES = [(n, p, d) for n in NAMES
+               for p in machine(load_cell(n, _path(n))).inputs for d in ("rise", "fall")]
+
+
+@pytest.mark.parametrize("name,pin,direction", SETUP_CASES)
+def test_setup_time_by_simulation(built, seq, name, pin, direction):
+    """At typ, fastest data and CLK slews: the pin changing OUTSIDE ns before the Liberty's
+    setup value is captured (the pass criterion holds and every output ends at the
+    new-capture value); changing INSIDE ns after it (later), it is not (the criterion
+    fails; where the edge takes the old value cleanly, the outputs end at that)."""
+    cell = _cell(seq["libs"][TYP], name)
+    t = next(g for g in cell.one("pin", pin).find("timing") if g.attrs["timing_type"] == "setup_rising")
+    setup = numbers(t.one(f"{direction}_constraint").attrs["values"])[0][0]
+    arcs = seq["results"][TYP][name]["arcs"]
+    kw = dict(build_dir=built, path=_path(name), arcs=arcs)
+    early = setup_capture(name, TYP, pin, direction, setup + OUTSIDE, **kw)
+    vdd = early["vdd"]
+    assert early["margin"] <= 0, early
+    for o, v in early["new"].items():
+        assert abs(early["end"][o] - v * vdd) <= 0.1 * vdd, (o, early)
+    late = setup_capture(name, TYP, pin, direction, setup - INSIDE, **kw)
+    assert late["margin"] > 0, late
+    if name == "apc_tspc_dff":          # a flip-flop keeps the old value
+        for o, v in late["old"].items():
+            assert abs(late["end"][o] - v * vdd) <= 0.1 * vdd, (o, late)
+
+
+# --- OpenSTA ---------------------------------------------------------------------------
+
+NETLIST = """module apc_seq (clk, d, p, modin, q, out2);
+  input clk, d, p, modin;
+  output q, out2;
+  wire q1, q1b, n1, q2b, o23, mo23;
+  apc_tspc_dff r1 (.CLK(clk), .D(d), .Q(q1), .QB(q1b));
+  apc_buf_1 u1 (.A(q1), .Y(n1));
+  apc_tspc_dff r2 (.CLK(clk), .D(n1), .Q(q), .QB(q2b));
+  apc_tspc23 c1 (.CLK(clk), .P(p), .MODIN(modin), .OUT(o23), .MODOUT(mo23));
+  apc_tspc_div2 v1 (.CLK(o23), .Q(out2));
+endmodule
+"""
+
+
+def _sta(lib, netlist):
+    return sta_run([lib], [f"read_verilog {netlist}", "link_design apc_seq",
+                           "create_clock -name clk -period 1 [get_ports clk]",
+                           "set_input_delay 0.1 -clock clk [get_ports {d p modin}]",
+                           "set_input_transition 0.05 [all_inputs]",
+                           "set_load 0.005 [all_outputs]",
+                           "report_checks -path_delay max -to [get_pins r2/D]",
+                           "report_checks -path_delay min -to [get_pins r2/D]",
+                           "report_checks -path_delay max -to [get_pins c1/MODIN]"])
+
+
+@pytest.mark.parametrize("corner", CORNER_NAMES)
+def test_opensta_reads_and_times_sequential_netlist(seq, corner, tmp_path):
+    netlist = tmp_path / "seq.v"
+    netlist.write_text(NETLIST)
+    r = _sta(seq["libs"][corner], netlist)
+    assert r["warnings"] == [], r["output"]
+    text = r["output"]
+    assert "Startpoint: r1 (rising edge-triggered flip-flop clocked by clk)" in text, text
+    assert "Endpoint: r2 (rising edge-triggered flip-flop clocked by clk)" in text, text
+    assert "library setup time" in text and "library hold time" in text, text
+    assert "u1/Y (apc_buf_1)" in text and "r1/Q (apc_tspc_dff)" in text, text
+    assert "Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)" in text, text
+    assert len(re.findall(r"slack \((MET|VIOLATED)\)", text)) == 3, text
+
+
+def test_opensta_check_fails_on_damage(seq, tmp_path):
+    """The 2/3 cell's state as one ff group per register, whose next states read each
+    other (the reason its Liberty has a statetable): OpenSTA warns."""
+    netlist = tmp_path / "seq.v"
+    netlist.write_text(NETLIST)
+    text = seq["libs"][TYP].read_text()
+    start = text.index("  cell (apc_tspc23) {")
+    s0 = text.index("    statetable (", start)
+    s1 = text.index("    }\n", s0) + len("    }\n")
+    ffs = ('    ff (IQB1, IQB1N) {\n      clocked_on : "CLK";\n'
+           '      next_state : "!IQB1 | (IQB1 & !IQB2 & P & MODIN)";\n    }\n'
+           '    ff (IQB2, IQB2N) {\n      clocked_on : "CLK";\n'
+           '      next_state : "IQB1 & !IQB2";\n    }\n')
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:s0] + ffs + text[s1:])
+    warnings = _sta(bad, netlist)["warnings"]
+    assert any("next_state references unknown port" in w for w in warnings), warnings

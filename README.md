@@ -122,6 +122,22 @@ Device-less cells without rings (fill) have nothing for LVS to compare; the repo
 | `cdl/apc_sg13g2.cdl` | the topology CDL of every cell | `apportion/views/cdl.py` |
 | `doc/<cell>.png` | one page: layout, pins, function, size, delay/transition/energy/leakage at typ and slow beside the kit's equivalent cell and sg13g2_dfrbp_1 | `apportion/views/datasheet.py` |
 
+### Sequential (TSPC) cells in the Liberty
+
+Characterized on the same extracted netlists (`apportion/characterize/`, see its
+`__init__.py`): the state as `ff` groups (or a `statetable` where a register's next
+state reads another one, as in the 2/3 cell), read from the topology's Verilog model; a
+`clock : true` CLK pin with its capacitance, `min_pulse_width` (high and low, over CLK
+slew) and internal power per CLK edge per data mode (their sum: the energy per clock
+cycle); `rising_edge` arcs CLK -> every output, 5x5 over the kit's first five slews
+(to 0.6408 ns) and its first five loads (to 0.108 pF; outputs that are TSPC dynamic nodes,
+QB and MODOUT, 0.001 to 0.02 pF); `setup_rising` / `hold_rising` of every data pin, 3x3
+over data slew x CLK slew (0.0186, 0.174, 0.3294 ns). Clock periods from 1 ns (1 GHz) up
+to about 5 ns where a large load needs it to settle. Setup, hold and pulse widths are
+found by bisection: a value passes when every output ends at the value the model gives
+and a switching output's CLK -> output delay grows by at most 10 % (5 ps at least) over
+the data-long-stable delay, or a holding one stays within 20 % of VDD of its rail.
+
 ### OpenSTA
 
 ```
