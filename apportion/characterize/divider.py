@@ -1,0 +1,1044 @@
+"""Divider proofs of the TSPC cells on their Magic-extracted netlists (with parasitic C).
+
+What is simulated (ngspice, deck templates/char_divider.sp.j2)
+  apc_tspc_dff    as a divide-by-2: QB wired to D in the deck (outside the cell)
+  apc_tspc_div2   divide by 2
+  apc_tspc23,     divide by 3 when P = MODIN = 1, by 2 otherwise (all four (P, MODIN));
+  apc_tspc23_fs   MODOUT pulses once per OUT period when MODIN = 1, never when MODIN = 0
+  chain           two apc_tspc23 in a ripple chain: cell 0 takes the input clock, cell 0's
+                  OUT clocks cell 1, cell 1's MODOUT is cell 0's MODIN, cell 1's MODIN = 1;
+                  divides by 4 + P0 + 2 P1. `swap` wires cell 1's P and MODIN the wrong way
+                  round (the fault the check must catch).
+  sg13g2_dfrbp_1  the kit's flip-flop as a divide-by-2 (Q_N wired to D, RESET_B high), from
+                  the kit's own spice netlist (libs.ref/sg13g2_stdcell/spice: X-cards of
+                  sg13_lv_nmos/pmos as the models want; schematic level, no parasitics).
+
+Stimulus: an ideal pulse (EDGE rise/fall) through two kit sg13g2_inv_4 on their own
+supply gives the CLK pin kit-shaped edges; a 0 V source measures the CLK pin current.
+The cell has its own supply (its energy). Every output that leaves the cell is loaded by
+a kit sg13g2_inv_1 and 2 fF; nets that only feed back (dff QB -> D, dfrbp Q_N -> D) or
+run between chain cells (OUT0 -> CLK1, MODOUT1 -> MODIN0) carry just that load.
+
+Pass criterion of one run (`Run.ok`), at one corner and input frequency f = 1/T, with
+t_k the k-th rising crossing of VDD/2 at the CLK pin:
+  - settling: the first SETTLE input cycles (chain: CHAIN_SETTLE) are not judged;
+  - count: in the window of N = PERIODS x ratio input cycles [t_S, t_S+N) (chain:
+    CHAIN_PERIODS x ratio) each divided output has exactly N / ratio rising crossings of
+    VDD/2, and every interval between two consecutive ones holds exactly `ratio` CLK
+    rises; MODOUT of a single 2/3 cell has N / ratio rising crossings when MODIN = 1 and
+    none when MODIN = 0;
+  - levels: every probed output, sampled at t_k + SAMPLE x T for every cycle k of the
+    window (the middle of the CLK-low half, where the TSPC's dynamic nodes float), is
+    >= HIGH x VDD or <= LOW x VDD; a level between is an X and fails the run.
+So fmax is where the division stays exact *and* each output has settled by the middle of
+the CLK-low half; fmin is where a dynamic node has not yet lost its level there. In the
+chain, cell 1's OUT and MODOUT are sampled on cell 1's own clock instead: (1 - SAMPLE) x T
+before each rising OUT0 crossing, i.e. just before cell 1's next edge, and that sample is
+attributed to the input cycle before the edge that raised OUT0. `Run.count_ok` is the
+count part alone.
+
+Model agreement (`model_agrees`): Icarus (iverilog -g2012) runs the cell's model (written
+by apportion.views.verilog from the cell's topology into build_dir/verilog, see prepare)
+with CLK rising at k x T; its outputs are printed at k x T + SAMPLE x T, the same cycle
+positions as the spice samples. The model's state regs are set hierarchically just before
+the first window edge to the state the circuit settled into, read from the spice samples
+of the settling cycles: q = Q (dff, div2); qb1 = !OUT and modout = MODOUT (2/3 cells);
+qb2, not visible at a pin, follows from the OUT samples through the model's own next-state
+function qb2 <= qb1 & !qb2 (0 after any edge that found qb1 = 0). Every sample of the
+window must then be equal, output by output. The kit's flip-flop (a UDP model) is not
+compared.
+`model_agrees(run, logic=True)` reads the spice samples against VDD/2 instead of the
+margins (a sample between the margins is otherwise an X that never agrees).
+
+Sweeps (`find_fmax`, `find_fmin`): bisection on log f with fixed grids and step counts,
+so that the same simulator gives the same figures; see FMAX_GRID, FMIN_GRID, STEPS.
+Runs go to a thread pool (`Pool`) as wide as the cores this process may use
+(os.sched_getaffinity); each thread waits on one ngspice process.
+
+Report: write_divider_report(build_dir) builds and extracts the four cells under
+build_dir (prepare), measures everything (measure) and writes reports/dividers.md.
+"""
+import math
+import os
+import subprocess
+import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..build import BUILD
+from ..template import ROOT
+from .corners import PDK_ROOT, kit_facts
+from .decks import render
+from .ngspice import NgspiceError, run_deck
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+HIGH, LOW = 0.8, 0.2          # level margins, fractions of VDD
+SAMPLE = 0.75                 # sample point, fraction of the period after the CLK rise
+SETTLE = 8                    # input cycles not judged (single cells)
+CHAIN_SETTLE = 16             # input cycles not judged (chain)
+PERIODS = 8                   # output periods in the judged window
+CHAIN_PERIODS = 4             # output periods in the judged window of the chain (N up to 28)
+EDGE = 20e-12                 # 0-100 % edge of the ideal pulse before the two inverters
+POINTS = 100                  # largest simulator step: T / POINTS
+TSPC_CELLS = ("apc_tspc_dff", "apc_tspc_div2", "apc_tspc23", "apc_tspc23_fs")
+KIT_DFF = "sg13g2_dfrbp_1"
+KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+# The TSPC cells wait in design/tspc/cells until they join the library (cells/); a cell
+# found in cells/ is taken from there.
+TSPC_DIR = ROOT / "design" / "tspc" / "cells"
+CELL1_NODES = ("out1", "mod1")   # the chain's second cell, sampled on its own clock
+RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One divider circuit. kind: dff2 | div2 | c23 | chain | dfrbp."""
+    kind: str
+    cell: str
+    p: int = 0          # c23: P; chain: P0
+    modin: int = 1      # c23: MODIN
+    p1: int = 0         # chain: P1
+    swap: bool = False  # chain: cell 1's P and MODIN swapped
+
+    @property
+    def ratio(self):
+        """The ratio the circuit must divide by (the intended one, also when swapped)."""
+        if self.kind == "c23":
+            return 3 if self.p and self.modin else 2
+        if self.kind == "chain":
+            return 4 + self.p + 2 * self.p1
+        return 2
+
+    @property
+    def name(self):
+        if self.kind == "c23":
+            return f"{self.cell} P={self.p} MODIN={self.modin}"
+        if self.kind == "chain":
+            return (f"chain 2x{self.cell} P0={self.p} P1={self.p1}"
+                    + (" (P/MODIN swapped on cell 1)" if self.swap else ""))
+        if self.kind == "dff2":
+            return f"{self.cell} (QB->D)"
+        if self.kind == "dfrbp":
+            return f"{self.cell} (Q_N->D)"
+        return self.cell
+
+    @property
+    def settle(self):
+        return CHAIN_SETTLE if self.kind == "chain" else SETTLE
+
+    @property
+    def window(self):
+        return (CHAIN_PERIODS if self.kind == "chain" else PERIODS) * self.ratio
+
+    @property
+    def probes(self):
+        """Deck nodes sampled (and compared with the model), in order."""
+        return {"dff2": ["q", "qb"], "div2": ["q"], "c23": ["out", "modout"],
+                "chain": ["out0", "mod0", "out1", "mod1"], "dfrbp": ["q", "qn"]}[self.kind]
+
+    @property
+    def divided(self):
+        """Nodes that must divide by `ratio`; the first is the one timed (CLK -> it)."""
+        return {"dff2": ["q", "qb"], "div2": ["q"], "c23": ["out"], "chain": ["out1"],
+                "dfrbp": ["q", "qn"]}[self.kind]
+
+
+def cell_benches(cell):
+    """The benches that prove one cell (all modes); the first three of a 2/3 cell are
+    the ones the sweeps require to pass (MODIN = 0 with P = 0 is the P = 1 case with the
+    NAND's other input low)."""
+    if cell == "apc_tspc_dff":
+        return [Bench("dff2", cell)]
+    if cell == "apc_tspc_div2":
+        return [Bench("div2", cell)]
+    if cell == KIT_DFF:
+        return [Bench("dfrbp", cell)]
+    return [Bench("c23", cell, p, m) for p, m in ((1, 1), (0, 1), (1, 0), (0, 0))]
+
+
+def sweep_benches(cell):
+    return cell_benches(cell)[:3]
+
+
+def chain_benches(cell="apc_tspc23"):
+    return [Bench("chain", cell, p0, 1, p1) for p1 in (0, 1) for p0 in (0, 1)]
+
+
+def swapped_chain(cell="apc_tspc23"):
+    """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped: cell 1 then
+    has MODIN = 0 and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
+    return Bench("chain", cell, 1, 1, 0, swap=True)
+
+
+# --------------------------------------------------------------------------- decks
+
+def _ports(netlist):
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return line.split()[2:]
+    raise NgspiceError(f"{netlist}: no .subckt")
+
+
+def _instance(inst, cell, netlist, pins):
+    nodes = [RAILS.get(p) or pins[p] for p in _ports(netlist)]
+    return f"{inst} {' '.join(nodes)} {cell}"
+
+
+# Integration options, tried in turn when ngspice aborts a run ("timestep too small": at
+# a few frequencies, on a 20 ps edge late in a long run or on a source branch). The shunt
+# of the last (1e15 ohm, 1.2 fA at 1.2 V) is far below the leakage that sets fmin.
+METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
+
+
+def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
+    kit = kit_facts(corner)
+    vdd, T = kit["vdd"], 1.0 / freq
+    pex = Path(build_dir).resolve() / "pex"
+    net = pex / f"{bench.cell}.spice"
+    body, netlists, loads = [], [], []
+    if bench.kind != "dfrbp":
+        netlists.append(str(net))
+    if bench.kind == "dff2":
+        body.append(_instance("Xdut", bench.cell, net, {"CLK": "clk", "D": "qb", "Q": "q", "QB": "qb"}))
+        loads = ["q"]
+    elif bench.kind == "div2":
+        body.append(_instance("Xdut", bench.cell, net, {"CLK": "clk", "Q": "q"}))
+        loads = ["q"]
+    elif bench.kind == "c23":
+        body.append(_instance("Xdut", bench.cell, net, {"CLK": "clk", "P": "pp", "MODIN": "mi",
+                                                        "OUT": "out", "MODOUT": "modout"}))
+        body += [f"Vp pp vss {bench.p * vdd:.6g}", f"Vmi mi vss {bench.modin * vdd:.6g}"]
+        loads = ["out", "modout"]
+    elif bench.kind == "chain":
+        c1 = {"CLK": "out0", "P": "p1", "MODIN": "m1", "OUT": "out1", "MODOUT": "mod1"}
+        if bench.swap:
+            c1["P"], c1["MODIN"] = "m1", "p1"
+        body.append(_instance("Xc0", bench.cell, net, {"CLK": "clk", "P": "p0", "MODIN": "mod1",
+                                                       "OUT": "out0", "MODOUT": "mod0"}))
+        body.append(_instance("Xc1", bench.cell, net, c1))
+        body += [f"Vp0 p0 vss {bench.p * vdd:.6g}", f"Vp1 p1 vss {bench.p1 * vdd:.6g}",
+                 f"Vm1 m1 vss {vdd:.6g}"]
+        loads = ["out1", "mod0"]
+    elif bench.kind == "dfrbp":
+        body += [f"Xdut q qn clk qn rb vdd vss {KIT_DFF}", f"Vrb rb vss {vdd:.6g}"]
+        loads = ["q"]
+    cycles = bench.settle + bench.window + 2
+    delay = T / 4
+    return render("char_divider.sp.j2", title=f"{bench.name}: divider check", corner=kit,
+                  freq=freq, cycles=cycles, kit_spice=str(KIT_SPICE), netlists=netlists,
+                  delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
+                  loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
+                  data=str(data), probes=bench.probes, options=options)
+
+
+# --------------------------------------------------------------------------- analysis
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear interpolation between points)."""
+    a, b = v[:-1], v[1:]
+    idx = np.nonzero((a < level) & (b >= level) if rising else (a > level) & (b <= level))[0]
+    return t[idx] + (level - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def _integral(t, y, t0, t1):
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[m], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
+
+
+@dataclass
+class Run:
+    bench: Bench
+    corner: str
+    freq: float
+    ok: bool = False
+    count_ok: bool = False                         # the count part of the criterion alone
+    why: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)     # node -> "01X" per cycle from cycle 0
+    logic: dict = field(default_factory=dict)      # the same samples against VDD/2 only
+    counts: dict = field(default_factory=dict)     # node -> rising crossings in the window
+    energy: float = math.nan                       # J per input cycle, the cell's supply
+    clk_energy: float = math.nan                   # J per input cycle into the CLK pin
+    tcq_rise: float = math.nan                     # s, CLK -> first divided output rising
+    tcq_fall: float = math.nan
+    options: str = METHODS[0]                      # the integration options that ran
+    build_dir: str = ""                            # where the netlists and models are
+
+    @property
+    def tcq(self):
+        return 0.5 * (self.tcq_rise + self.tcq_fall)
+
+
+def analyse(bench, corner, freq, cols):
+    vdd, T = kit_facts(corner)["vdd"], 1.0 / freq
+    run = Run(bench, corner, freq)
+    t = cols["time"]
+    tc = crossings(t, cols["v(clk)"], vdd / 2)
+    S, N = bench.settle, bench.window
+    if len(tc) < S + N + 2:
+        run.why.append(f"only {len(tc)} CLK rises")
+        return run
+    t0, t1 = tc[S], tc[S + N]
+    def level(x):
+        return "1" if x >= HIGH * vdd else "0" if x <= LOW * vdd else "X"
+
+    def logic(x):
+        return "1" if x >= vdd / 2 else "0"
+    for node in bench.probes:
+        if node in CELL1_NODES:
+            continue
+        v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
+        run.levels[node] = "".join(level(x) for x in v)
+        run.logic[node] = "".join(logic(x) for x in v)
+    if bench.kind == "chain":
+        # cell 1's nodes: once per cell-1 clock cycle, (1 - SAMPLE) T before each rising
+        # OUT0 crossing, attributed to the input cycle before the edge that raised OUT0
+        rises = crossings(t, cols["v(out0)"], vdd / 2)
+        for node in CELL1_NODES:
+            lv, lg = ["-"] * (S + N + 1), ["-"] * (S + N + 1)
+            for r in rises:
+                k = int(np.searchsorted(tc, r)) - 2
+                if 0 <= k <= S + N:
+                    x = float(np.interp(r - (1 - SAMPLE) * T, t, cols[f"v({node})"]))
+                    lv[k], lg[k] = level(x), logic(x)
+            run.levels[node], run.logic[node] = "".join(lv), "".join(lg)
+    for node in bench.probes:
+        window = run.levels[node][S:S + N]
+        if "X" in window:
+            run.why.append(f"{node}: {window.count('X')} samples between the margins")
+    level_problems = len(run.why)
+    expect = {n: N // bench.ratio for n in bench.divided}
+    if bench.kind == "c23":
+        expect["modout"] = N // bench.ratio if bench.modin else 0
+    for node, want in expect.items():
+        ups = crossings(t, cols[f"v({node})"], vdd / 2)
+        inside = ups[(ups >= t0) & (ups < t1)]
+        run.counts[node] = len(inside)
+        if len(inside) != want:
+            run.why.append(f"{node}: {len(inside)} rising edges in {N} input cycles, want {want}")
+        if node in bench.divided:
+            per = [int(np.sum((tc > a) & (tc <= b))) for a, b in zip(inside, inside[1:])]
+            if any(p != bench.ratio for p in per):
+                run.why.append(f"{node}: CLK rises between output rises {sorted(set(per))}, "
+                               f"want {bench.ratio}")
+    run.ok = not run.why
+    run.count_ok = len(run.why) == level_problems
+    run.energy = -vdd * _integral(t, cols["i(vvdd)"], t0, t1) / N
+    run.clk_energy = vdd * _integral(t, np.maximum(cols["i(vclk)"], 0.0), t0, t1) / N
+    node = bench.divided[0]
+    for rising in (True, False):
+        outs = crossings(t, cols[f"v({node})"], vdd / 2, rising)
+        outs = outs[(outs > t0) & (outs < t1)]
+        d = [o - tc[np.searchsorted(tc, o) - 1] for o in outs]
+        value = float(np.mean(d)) if d else math.nan
+        if rising:
+            run.tcq_rise = value
+        else:
+            run.tcq_fall = value
+    return run
+
+
+def simulate(bench, corner, freq, build_dir=BUILD):
+    """One ngspice run of `bench` at `corner`, input frequency `freq` (Hz) -> Run. A run
+    that ngspice cannot finish counts as a failure (its message in Run.why)."""
+    errors = []
+    for options in METHODS:
+        with tempfile.TemporaryDirectory(prefix="apc-div.") as tmp:
+            data = Path(tmp) / "wave.txt"
+            text = deck(bench, corner, freq, build_dir, data, options)
+            try:
+                run_deck(text, f"{bench.kind}.{corner}")
+                raw = np.loadtxt(data, skiprows=1)
+            except (NgspiceError, OSError, ValueError, subprocess.TimeoutExpired) as e:
+                lines = str(e).splitlines()
+                errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
+                continue
+            names = data.read_text().split("\n", 1)[0].split()
+        cols = {n.lower(): raw[:, i] for i, n in enumerate(names)}
+        run = analyse(bench, corner, freq, cols)
+        run.options, run.build_dir = options, str(build_dir)
+        return run
+    run = Run(bench, corner, freq)
+    run.why.append("simulation failed: " + " / ".join(errors))
+    return run
+
+
+# --------------------------------------------------------------------------- model
+
+def _qb2(qb1, edges):
+    """qb2 after the last edge, from qb1 per cycle (None where unknown) and the cycles
+    with an edge of this cell's clock, by the model's qb2 <= qb1 & !qb2."""
+    qb2 = None
+    for k in range(1, len(qb1)):
+        if not edges[k]:
+            continue
+        a = qb1[k - 1]
+        qb2 = None if a is None else 0 if a == 0 else (None if qb2 is None else 1 - qb2)
+    return qb2
+
+
+def _bit(c):
+    return None if c in "X-" else int(c)
+
+
+def initial_state(run, logic=False):
+    """({hierarchical reg: 0/1}, j): the model state read from the spice samples of the
+    settling cycles, valid at the sample point of input cycle j (the last settling cycle;
+    in the chain the last settling cycle with a cell-1 sample, see analyse)."""
+    b, S = run.bench, run.bench.settle
+    levels = run.logic if logic else run.levels
+    lv = {n: [_bit(c) for c in s[:S]] for n, s in levels.items()}
+    j = S - 1
+    if b.kind in ("dff2", "div2"):
+        return {"dut.q": lv["q"][j]}, j
+    if b.kind == "c23":
+        qb1 = [None if x is None else 1 - x for x in lv["out"]]
+        return {"dut.qb1": qb1[j], "dut.qb2": _qb2(qb1, [True] * S),
+                "dut.modout": lv["modout"][j]}, j
+    if b.kind != "chain":
+        raise ValueError(f"{b.kind}: no model comparison")
+    marks = [k for k, c in enumerate(levels["out1"][:S]) if c != "-"]
+    if not marks:
+        return {"c1.qb1": None}, j
+    j = marks[-1]
+    qb1_0 = [None if x is None else 1 - x for x in lv["out0"][:j + 1]]
+    qb1_1 = [None if lv["out1"][k] is None else 1 - lv["out1"][k] for k in marks]
+    state = {"c0.qb1": qb1_0[j], "c0.qb2": _qb2(qb1_0, [True] * (j + 1)),
+             "c0.modout": lv["mod0"][j],
+             "c1.qb1": qb1_1[-1], "c1.qb2": _qb2(qb1_1, [True] * len(marks)),
+             "c1.modout": lv["mod1"][j]}
+    return state, j
+
+
+def _check_model_text(cell, model):
+    text = Path(model).read_text()
+    start = text.index(f"module {cell} (")
+    body = text[start:text.index("endmodule", start)]
+    if "qb2 <= qb1 & !qb2;" not in body:
+        raise ValueError(f"{cell}: the model's qb2 next-state function is not the one "
+                         "initial_state() assumes")
+
+
+def testbench(run, state, j, model):
+    b = run.bench
+    S, N = b.settle, b.window
+    lines = ["`timescale 1ns/1fs", "module tb;", "  reg CLK = 0;"]
+    if b.kind == "dff2":
+        wires = {"q": "Q", "qb": "QB"}
+        inst = [f"  {b.cell} dut (.CLK(CLK), .D(QB), .Q(Q), .QB(QB));"]
+    elif b.kind == "div2":
+        wires = {"q": "Q"}
+        inst = [f"  {b.cell} dut (.CLK(CLK), .Q(Q));"]
+    elif b.kind == "c23":
+        _check_model_text(b.cell, model)
+        wires = {"out": "OUT", "modout": "MODOUT"}
+        inst = [f"  {b.cell} dut (.CLK(CLK), .P(1'b{b.p}), .MODIN(1'b{b.modin}), "
+                ".OUT(OUT), .MODOUT(MODOUT));"]
+    else:   # chain: the model is wired as intended (never swapped)
+        _check_model_text(b.cell, model)
+        wires = {"out0": "OUT0", "mod0": "MOD0", "out1": "OUT1", "mod1": "MOD1"}
+        inst = [f"  {b.cell} c0 (.CLK(CLK), .P(1'b{b.p}), .MODIN(MOD1), .OUT(OUT0), .MODOUT(MOD0));",
+                f"  {b.cell} c1 (.CLK(OUT0), .P(1'b{b.p1}), .MODIN(1'b1), .OUT(OUT1), .MODOUT(MOD1));"]
+    lines += [f"  wire {w};" for w in wires.values()] + inst + ["  initial begin"]
+    period_fs = round(1e15 / run.freq)
+    events = []                          # (time fs, order, statement)
+    for k in range(S + N + 1):
+        t = k * period_fs
+        events.append((t, 0, "CLK = 1;"))
+        events.append((t + period_fs // 4, 0, "CLK = 0;"))
+        if k >= S:
+            fmt = " ".join("%b" for _ in wires)
+            events.append((t + round(SAMPLE * period_fs), 1,
+                           f'$display("@ {k} {fmt}", {", ".join(wires.values())});'))
+    init = j * period_fs + round(0.9 * period_fs)
+    # cell 1 after cell 0: setting cell 0's qb1 moves OUT0 out of x, which clocks cell 1
+    events += [(init + reg.startswith("c1."), 2, f"{reg} = 1'b{v};") for reg, v in state.items()]
+    now = 0
+    for t, _, stmt in sorted(events):
+        if t > now:
+            lines.append(f"    #{(t - now) / 1e6:.6f};")
+            now = t
+        lines.append(f"    {stmt}")
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines), list(wires)
+
+
+def model_levels(run, model=None, logic=False):
+    """Icarus on the model, initialised to the circuit's state: {node: "01x" per window
+    cycle}. Raises ValueError when the state cannot be read (an X in the settling
+    samples)."""
+    model = model or models_path(run.build_dir)
+    state, j = initial_state(run, logic)
+    unknown = [r for r, v in state.items() if v is None]
+    if unknown:
+        raise ValueError(f"{run.bench.name}: state {unknown} not readable from the settling "
+                         f"samples {run.levels}")
+    text, nodes = testbench(run, state, j, model)
+    with tempfile.TemporaryDirectory(prefix="apc-divv.") as tmp:
+        tb = Path(tmp) / "tb.v"
+        tb.write_text(text)
+        comp = subprocess.run(["iverilog", "-g2012", "-o", f"{tmp}/sim", str(tb), str(model)],
+                              capture_output=True, text=True, timeout=120)
+        if comp.returncode:
+            raise ValueError(f"{run.bench.name}: iverilog: {comp.stdout}{comp.stderr}")
+        out = subprocess.run(["vvp", "-n", f"{tmp}/sim"], check=True, capture_output=True,
+                             text=True, timeout=120).stdout
+    rows = [l.split()[2:] for l in out.splitlines() if l.startswith("@ ")]
+    levels = {n: "".join(r[i] for r in rows) for i, n in enumerate(nodes)}
+    if run.bench.kind == "chain":
+        # cell 1 sampled in the input cycle before each rise of OUT0, as in analyse
+        out0 = levels["out0"]
+        for node in CELL1_NODES:
+            levels[node] = "".join(levels[node][k] if out0[k] == "0" and out0[k + 1] == "1"
+                                   else "-" for k in range(len(out0) - 1))
+    return {n: v[:run.bench.window] for n, v in levels.items()}, state
+
+
+def model_agrees(run, model=None, logic=False):
+    """(agrees, {node: (spice window samples, model samples)}, model state set).
+    logic: compare the spice samples taken against VDD/2 instead of the margins."""
+    try:
+        model_lv, state = model_levels(run, model, logic)
+    except ValueError as e:
+        return False, {"error": str(e)}, {}
+    S = run.bench.settle
+    N = run.bench.window
+    levels = run.logic if logic else run.levels
+    pairs = {n: (levels[n][S:S + N], model_lv[n]) for n in model_lv}
+    return all(a == b for a, b in pairs.values()), pairs, state
+
+
+# --------------------------------------------------------------------------- pool
+
+class Pool:
+    """Simulations on a thread pool as wide as the usable cores, memoised per
+    (bench, corner, frequency)."""
+
+    def __init__(self, build_dir=BUILD, width=None):
+        self.build_dir = build_dir
+        self.sims = ThreadPoolExecutor(width or workers())
+        self.memo, self.lock = {}, threading.Lock()
+
+    def submit(self, bench, corner, freq):
+        key = (bench, corner, float(f"{freq:.9e}"))
+        with self.lock:
+            if key not in self.memo:
+                self.memo[key] = self.sims.submit(simulate, bench, corner, key[2], self.build_dir)
+            return self.memo[key]
+
+    def runs(self, items):
+        futs = [self.submit(*it) for it in items]
+        return [f.result() for f in futs]
+
+    def passes(self, cell, corner, freq):
+        return all(r.ok for r in self.runs([(b, corner, freq) for b in sweep_benches(cell)]))
+
+    def close(self):
+        self.sims.shutdown()
+
+
+# --------------------------------------------------------------------------- sweeps
+
+FMAX_GRID = tuple(0.5e9 * 2 ** i for i in range(7))        # 0.5 .. 32 GHz
+FMIN_GRID = tuple(10.0 ** e for e in range(9, 2, -1))      # 1 GHz .. 1 kHz
+STEPS = {"fmax": 6, "fmin": 7}     # bisections of log f: 2^(1/64) = 1.1 %, 10^(1/128) = 1.8 %
+
+
+def floor3(x):
+    e = math.floor(math.log10(x)) - 2
+    return math.floor(x / 10 ** e + 1e-9) * 10 ** e
+
+
+def ceil3(x):
+    e = math.floor(math.log10(x)) - 2
+    return math.ceil(x / 10 ** e - 1e-9) * 10 ** e
+
+
+def _parallel(pool, cell, corner, freqs):
+    with ThreadPoolExecutor(len(freqs)) as ex:
+        return list(ex.map(lambda f: pool.passes(cell, corner, f), freqs))
+
+
+def find_fmax(pool, cell, corner):
+    """Highest passing frequency: the grid from 0.5 GHz up, doubling, all points at once;
+    then STEPS["fmax"] bisections of log f between the last point of the passing run from
+    0.5 GHz and the first failing one. Returns {"f": rounded down to 3 digits or None,
+    "bound": "<" / ">" when outside the grid, "grid": {f: pass}, "above": passing grid
+    points above the first failure (a pass band the bisection does not count)}."""
+    res = _parallel(pool, cell, corner, FMAX_GRID)
+    grid = dict(zip(FMAX_GRID, res))
+    if not res[0]:
+        return {"f": None, "bound": "<", "limit": FMAX_GRID[0], "grid": grid, "above": []}
+    i = res.index(False) - 1 if False in res else len(res) - 1
+    above = [f for f in FMAX_GRID[i + 2:] if grid[f]]
+    if i == len(res) - 1:
+        return {"f": None, "bound": ">", "limit": FMAX_GRID[-1], "grid": grid, "above": []}
+    lo, hi = FMAX_GRID[i], FMAX_GRID[i + 1]
+    for _ in range(STEPS["fmax"]):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if pool.passes(cell, corner, mid) else (lo, mid)
+    return {"f": floor3(lo), "pass": lo, "fail": hi, "grid": grid, "above": above}
+
+
+def find_fmin(pool, cell, corner):
+    """Lowest passing frequency: the decade grid from 1 GHz down to 1 kHz, all at once;
+    from the highest passing grid point, down the passing run to the first failure, then
+    STEPS["fmin"] bisections of log f. {"f": rounded up to 3 digits, or None with
+    bound "<" when every grid point below passes (no lower limit down to 1 kHz)}."""
+    res = _parallel(pool, cell, corner, FMIN_GRID)
+    grid = dict(zip(FMIN_GRID, res))
+    if True not in res:
+        return {"f": None, "bound": "none", "grid": grid}
+    i = res.index(True)
+    while i + 1 < len(res) and res[i + 1]:
+        i += 1
+    if i == len(res) - 1:
+        return {"f": None, "bound": "<", "limit": FMIN_GRID[-1], "grid": grid}
+    hi, lo = FMIN_GRID[i], FMIN_GRID[i + 1]
+    for _ in range(STEPS["fmin"]):
+        mid = math.sqrt(lo * hi)
+        hi, lo = (mid, lo) if pool.passes(cell, corner, mid) else (hi, mid)
+    return {"f": ceil3(hi), "pass": hi, "fail": lo, "grid": grid}
+
+
+# --------------------------------------------------------------------------- report
+
+REPORT = Path(__file__).resolve().parents[2] / "reports" / "dividers.md"
+PROOF_FREQ = 1e9              # division proofs of the single cells (tests and report)
+CHAIN_FREQ = 0.7e9            # division proof of the two-cell chain (tests and report)
+CHAIN_GRID = (0.1e9, 0.25e9, 0.5e9, 0.7e9, 0.85e9, 1e9, 1.2e9)
+TABLE_FREQ = 2e9              # energy and CLK -> output delay
+THESIS_FREQ = 4.88e9          # the thesis's VCO band centre (4.804 .. 4.96 GHz)
+REPORT_CELLS = TSPC_CELLS + (KIT_DFF,)
+
+
+def cell_area(cell, build_dir=BUILD):
+    """um2: our cells from the GDS prBoundary width x the row height (5.04 um); the kit's
+    flip-flop from its LEF SIZE."""
+    if cell == KIT_DFF:
+        text = KIT_LEF.read_text()
+        block = text[text.index(f"MACRO {cell}\n"):]
+        w, h = block.split("SIZE", 1)[1].split(";")[0].split(" BY ")
+        return round(float(w) * float(h), 4)
+    from ..template import template
+    from . import cell_width
+    return round(cell_width(Path(build_dir) / "gds" / f"{cell}.gds", cell) * template().height, 4)
+
+
+def cell_path(cell):
+    """The parameter file of a TSPC cell: None (cells/) once it is in the library, else
+    design/tspc/cells/<cell>.yaml."""
+    return None if (ROOT / "cells" / f"{cell}.yaml").exists() else TSPC_DIR / f"{cell}.yaml"
+
+
+def models_path(build_dir):
+    """The TSPC cells' Verilog models, written from their parameter sets by prepare()."""
+    return Path(build_dir) / "verilog" / "apc_tspc_models.v"
+
+
+def extract(cell, build_dir=BUILD):
+    """apportion.extract.extract_cell for a cell that may live outside cells/."""
+    import inspect
+
+    from .. import extract as ex
+    path = cell_path(cell)
+    if path is None:
+        return ex.extract_cell(cell, build_dir)
+    if "path" in inspect.signature(ex.extract_cell).parameters:
+        return ex.extract_cell(cell, build_dir, path=path)
+    # an extract_cell that reads cells/ only: the same Magic run and canonical netlist,
+    # checked here against the cell record (ports, and device count per type)
+    from collections import Counter
+
+    from ..cells import load_cell
+    build_dir = Path(build_dir).resolve()
+    out = build_dir / "pex"
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"{cell}.pex.", dir=out) as tmp:
+        (Path(tmp) / "x.tcl").write_text(ex.MAGIC_SCRIPT.format(
+            cell=cell, gds=build_dir / "gds" / f"{cell}.gds", spice=f"{cell}.spice"))
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(ex.MAGICRC), "x.tcl"],
+                       cwd=tmp, capture_output=True, text=True, timeout=300, check=True)
+        text = ex.finish_netlist((Path(tmp) / f"{cell}.spice").read_text(), cell)
+    net, record = ex.parse_netlist(text), load_cell(cell, path)
+    have = Counter(ex.MODELS.get(m.model) for m in net.devices)
+    want = Counter(d.type for d in record.devices)
+    if set(net.ports) - {"VPW", "VNW"} != set(record.ports) or have != want:
+        raise ex.ExtractError(f"{cell}: extracted {sorted(net.ports)} {dict(have)}, "
+                              f"record {sorted(record.ports)} {dict(want)}")
+    (out / f"{cell}.spice").write_text(text)
+    return out / f"{cell}.spice"
+
+
+def prepare(build_dir=BUILD):
+    """The TSPC cells' GDS (rebuilt from their parameter sets), extracted netlists and
+    Verilog models under build_dir; returns build_dir (absolute)."""
+    from ..build import build_cell
+    from ..views.verilog import module_text
+    build_dir = Path(build_dir).resolve()
+    with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
+        list(ex.map(lambda c: build_cell(c, build_dir / "gds", path=cell_path(c)), TSPC_CELLS))
+        list(ex.map(lambda c: extract(c, build_dir), TSPC_CELLS))
+    models = models_path(build_dir)
+    models.parent.mkdir(parents=True, exist_ok=True)
+    models.write_text("".join(module_text(c, cell_path(c)) for c in TSPC_CELLS))
+    return build_dir
+
+
+def proof_items():
+    """(bench, corner, frequency) of the division proofs: every mode of every cell at
+    PROOF_FREQ, the chain (all four P0, P1) and the swapped chain at CHAIN_FREQ."""
+    items = []
+    for corner in CORNERS:
+        for cell in REPORT_CELLS:
+            items += [(b, corner, PROOF_FREQ) for b in cell_benches(cell)]
+        items += [(b, corner, CHAIN_FREQ) for b in chain_benches() + [swapped_chain()]]
+    return items
+
+
+def _verdicts(run):
+    """(model agrees at the margins, model agrees at VDD/2); None for the kit's cell."""
+    if run.bench.kind == "dfrbp":
+        return None, None
+    return model_agrees(run)[0], model_agrees(run, logic=True)[0]
+
+
+def measure(build_dir=BUILD):
+    """Every figure of the report (a plain dict)."""
+    build_dir = prepare(build_dir)
+    pool = Pool(build_dir)
+    try:
+        # everything that does not depend on a search result, queued first
+        for it in proof_items():
+            pool.submit(*it)
+        for f in CHAIN_GRID:
+            for c in CORNERS:
+                for b in chain_benches():
+                    pool.submit(b, c, f)
+        for cell in REPORT_CELLS:
+            for c in CORNERS:
+                for b in sweep_benches(cell):
+                    pool.submit(b, c, TABLE_FREQ)
+        for cell in ("apc_tspc23", "apc_tspc23_fs"):
+            for b in sweep_benches(cell):
+                pool.submit(b, CORNERS[0], THESIS_FREQ)
+        searches = [(cell, corner, kind) for cell in REPORT_CELLS for corner in CORNERS
+                    for kind in ("fmax", "fmin")]
+        with ThreadPoolExecutor(len(searches)) as ex:
+            found = list(ex.map(lambda s: (find_fmax if s[2] == "fmax" else find_fmin)(pool, *s[:2]),
+                                searches))
+        sweep = {f"{c}/{k}/{kind}": r for (c, k, kind), r in zip(searches, found)}
+        for (cell, corner, kind), r in zip(searches, found):
+            if "fail" in r:        # why the first failing point fails
+                runs = pool.runs([(b, corner, r["fail"]) for b in sweep_benches(cell)])
+                r["why"] = [f"{x.bench.name}: {'; '.join(x.why)}" for x in runs if not x.ok]
+        table = {}
+        for cell in REPORT_CELLS:
+            for corner in CORNERS:
+                for f in (TABLE_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"]):
+                    if f:
+                        table[(cell, corner, f)] = pool.runs([(b, corner, f) for b in sweep_benches(cell)])
+        thesis = {c: pool.runs([(b, CORNERS[0], THESIS_FREQ) for b in sweep_benches(c)])
+                  for c in ("apc_tspc23", "apc_tspc23_fs")}
+        proof_runs = pool.runs(proof_items())
+        grid_runs = pool.runs([(b, c, f) for f in CHAIN_GRID for c in CORNERS for b in chain_benches()])
+        with ThreadPoolExecutor(workers()) as ex:
+            proof = list(zip(proof_runs, ex.map(_verdicts, proof_runs)))
+            grid = list(zip(grid_runs, ex.map(_verdicts, grid_runs)))
+        fallbacks = sorted({(r.bench.name, r.corner, r.freq, r.options) for r in
+                            (f.result() for f in pool.memo.values()) if r.options != METHODS[0]},
+                           key=str)
+    finally:
+        pool.close()
+    return {"area": {c: cell_area(c, build_dir) for c in REPORT_CELLS}, "sweep": sweep,
+            "table": table, "thesis": thesis, "proofs": proof, "chain_grid": grid,
+            "fallbacks": fallbacks}
+
+
+def _f(x):
+    if x is None:
+        return "-"
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if x >= scale:
+            return f"{x / scale:.3g} {unit}"
+    return f"{x:.3g} Hz"
+
+
+def _r3(x):
+    return float(f"{x:.3g}")
+
+
+def _g(x, scale=1.0):
+    return "-" if x is None or math.isnan(x) else f"{x * scale:.3g}"
+
+
+def _fmax_text(r):
+    if r["f"] is not None:
+        return _f(r["f"])
+    return f"< {_f(r['limit'])}" if r["bound"] == "<" else f"> {_f(r['limit'])}"
+
+
+def _fmin_text(r):
+    if r["f"] is not None:
+        return _f(r["f"])
+    if r["bound"] == "<":
+        return f"none >= {_f(r['limit'])}"
+    return "fails at every grid point"
+
+
+def _c(corner):
+    return corner.split("_")[0]
+
+
+def _yn(x, yes="agrees", no="DIFFERS"):
+    return "n/a" if x is None else yes if x else no
+
+
+HEAD = """# Divider proofs: TSPC cells and sg13g2_dfrbp_1
+
+Generated by `apportion.characterize.divider.write_divider_report(build_dir)`; do not edit.
+Our cells are simulated on their Magic-extracted netlists (devices and parasitic C,
+`apportion.extract`), the kit's sg13g2_dfrbp_1 on the kit's own schematic spice netlist
+(libs.ref/sg13g2_stdcell/spice: no parasitics, which favours it). ngspice and the kit's
+PSP models at typ = mos_tt 1.20 V 25 C and slow = mos_ss 1.08 V 125 C.
+
+Reproducibility: frequencies come from fixed grids and a fixed number of bisection steps,
+and every figure is rounded to 3 significant digits, so the same ngspice on the same models
+regenerates this file byte for byte. Another ngspice build may move a last digit or a
+bisection end by one step: `tests/test_dividers.py` therefore re-simulates the claims and
+compares with a stated tolerance (1 %) instead of comparing bytes.
+
+## Method
+
+- Input clock: an ideal pulse (20 ps edges) through two kit sg13g2_inv_4 on their own
+  supply into the CLK pin. Each output that leaves a cell is loaded by a kit sg13g2_inv_1
+  and 2 fF; feedback nets (dff QB -> D, dfrbp Q_N -> D) and the nets between chain cells
+  (OUT0 -> CLK1, MODOUT1 -> MODIN0) carry only what they drive.
+- apc_tspc_dff is wired as a divide-by-2 in the deck (QB to D); apc_tspc_div2 divides by 2;
+  apc_tspc23 / apc_tspc23_fs divide by 3 when P = MODIN = 1 and by 2 otherwise; the chain
+  is two apc_tspc23 (cell 1's MODOUT into cell 0's MODIN, cell 1's MODIN = 1), dividing by
+  4 + P0 + 2 P1; sg13g2_dfrbp_1 is a divide-by-2 with Q_N to D and RESET_B high.
+- Pass criterion of one run: 8 settling input cycles (16 for the chain) are not judged;
+  over the next N = 8 x ratio input cycles (4 x ratio for the chain) every divided output has exactly N / ratio
+  rising VDD/2 crossings and exactly `ratio` CLK rises between any two of them (MODOUT of a
+  2/3 cell: N / ratio rising edges when MODIN = 1, none when MODIN = 0): the *count*; and
+  every probed output, sampled once per input cycle at 0.75 T after the CLK rise (the
+  middle of the CLK-low half, where the dynamic nodes float), is >= 0.8 VDD or <= 0.2 VDD:
+  the *levels*. In the chain, cell 1's OUT and MODOUT are sampled on cell 1's own clock,
+  0.25 T before each rise of OUT0 (just before cell 1's next edge). A 2/3 cell passes at a
+  frequency when its /3 (P = MODIN = 1), /2 (P = 0, MODIN = 1) and MODIN = 0 modes all pass.
+- Model agreement: Icarus (iverilog -g2012) runs the model apportion.views.verilog writes
+  from the cell's topology (the `model:` text) with CLK rising at k x T, sampled at the same point of every
+  cycle. Its state regs are set just before the first judged edge to the state the
+  circuit settled into, read from the spice samples of the settling cycles: q = Q (dff,
+  div2); qb1 = !OUT and modout = MODOUT (2/3 cells); qb2, at no pin, through the model's
+  own qb2 <= qb1 & !qb2 from the OUT history. Every judged sample must be equal.
+  "model (VDD/2)" repeats the comparison with the spice samples read against VDD/2
+  instead of the margins (a level between the margins is otherwise an X and never agrees).
+- fmax: the grid 0.5, 1, 2, ... 32 GHz, then 6 bisections of log f between the last passing
+  point of the run from 0.5 GHz and the first failing one (1.1 %); the passing end, rounded
+  down to 3 digits. fmin: the grid 1 GHz, 100 MHz, ... 1 kHz, then 7 bisections (1.8 %)
+  below the passing run; the passing end, rounded up. The lowest frequency tried is 1 kHz.
+- Energy per input cycle: the cell's own supply energy over the judged window / N (=
+  average supply power / f_in). E_CLK: the energy the clock driver delivers into the CLK
+  pin (VDD x the charge flowing in), per input cycle, not included in the former.
+  CLK -> out: VDD/2 at the CLK pin to VDD/2 at Q (OUT for a 2/3 cell), mean of rising and
+  falling outputs over the window. 2/3 cells: the /3 mode's figures.
+- Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
+  (13.92 x 3.78 um).
+- When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal
+  integration, then with gear and a 1e15 ohm shunt on every node (1.2 fA); the runs that
+  needed it are listed at the end.
+"""
+
+
+def report_text(m):
+    S = m["sweep"]
+    L = [HEAD, "## Results", "",
+         "| cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow "
+         "| E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ "
+         "| E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps "
+         "| CLK->out 2 GHz slow ps |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for cell in REPORT_CELLS:
+        row = [cell, f"{m['area'][cell]:.4g}"]
+        row += [_fmax_text(S[f"{cell}/{c}/fmax"]) for c in CORNERS]
+        row += [_fmin_text(S[f"{cell}/{c}/fmin"]) for c in CORNERS]
+
+        def first(corner, f):
+            runs = m["table"].get((cell, corner, f))
+            return (runs[0], all(r.ok for r in runs)) if runs else (None, False)
+        e2 = {c: first(c, TABLE_FREQ) for c in CORNERS}
+        ef = {c: first(c, S[f"{cell}/{c}/fmax"]["f"]) for c in CORNERS}
+
+        def mark(run_ok, value):
+            run, ok = run_ok
+            return "-" if run is None else _g(value(run)) + ("" if ok else " (fails)")
+        row += [mark(e2[c], lambda r: r.energy * 1e15) for c in CORNERS]
+        row += [mark(ef[c], lambda r: r.energy * 1e15) for c in CORNERS]
+        row.append(_g(e2[CORNERS[0]][0].clk_energy, 1e15))
+        row += [mark(e2[c], lambda r: r.tcq * 1e12) for c in CORNERS]
+        L.append("| " + " | ".join(row) + " |")
+        for c in CORNERS:
+            if not e2[c][1]:
+                bad = [f"{r.bench.name}: {'; '.join(r.why)}"
+                       for r in m["table"][(cell, c, TABLE_FREQ)] if not r.ok]
+                notes.append(f"- {cell} at 2 GHz {_c(c)}: " + " | ".join(bad))
+    L += ["", "(fails): the cell does not pass the criterion at that frequency and corner; the "
+          "figure is what was measured all the same."]
+    if notes:
+        L += ["", "### Cells that do not pass at 2 GHz", ""] + notes
+    L += ["", "### What fails at fmax (the first failing point of the bisection)", "",
+          "| cell | corner | fmax | fails at | what fails there |", "|---|---|---|---|---|"]
+    for cell in REPORT_CELLS:
+        for c in CORNERS:
+            r = S[f"{cell}/{c}/fmax"]
+            if "fail" in r:
+                L.append(f"| {cell} | {_c(c)} | {_fmax_text(r)} | {_f(_r3(r['fail']))} "
+                         f"| {' / '.join(r['why'])} |")
+            if r.get("above"):
+                L.append(f"| {cell} | {_c(c)} | | passes again at | "
+                         f"{', '.join(_f(x) for x in r['above'])} (not counted) |")
+    L += ["", "### What fails at fmin", "",
+          "| cell | corner | fmin | fails at | what fails there |", "|---|---|---|---|---|"]
+    for cell in REPORT_CELLS:
+        for c in CORNERS:
+            r = S[f"{cell}/{c}/fmin"]
+            if "fail" in r:
+                L.append(f"| {cell} | {_c(c)} | {_fmin_text(r)} | {_f(_r3(r['fail']))} "
+                         f"| {' / '.join(r['why'])} |")
+            else:
+                L.append(f"| {cell} | {_c(c)} | {_fmin_text(r)} | - | - |")
+    L += ["", "## Division proofs", "",
+          f"Single cells at {_f(PROOF_FREQ)}, the chain at {_f(CHAIN_FREQ)}, both corners. "
+          "Edges: rising edges of the divided output (chain: cell 1's OUT) in the judged "
+          "window / window input cycles. n/a: the kit's model (a UDP) is not compared.", "",
+          "| circuit | corner | f | ratio | edges | count | levels | model | model (VDD/2) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for run, (agree, agree_logic) in m["proofs"]:
+        b = run.bench
+        level_why = [w for w in run.why if "between the margins" in w]
+        L.append(f"| {b.name} | {_c(run.corner)} | {_f(run.freq)} | {b.ratio} "
+                 f"| {run.counts.get(b.divided[0], '-')} / {b.window} "
+                 f"| {'pass' if run.count_ok else 'FAIL'} "
+                 f"| {'pass' if not level_why else 'FAIL: ' + '; '.join(level_why)} "
+                 f"| {_yn(agree)} | {_yn(agree_logic)} |")
+    L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5) must "
+          "fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain "
+          "divides by 4.", "",
+          "### The chain over frequency", "",
+          "Count / model (VDD/2) per (P0, P1) = (0,0) (1,0) (0,1) (1,1); the level criterion "
+          "is not met by the chain at any of these points (column 'levels': the nodes with "
+          "samples between the margins).", "",
+          "| f | corner | count | model (VDD/2) | levels |", "|---|---|---|---|---|"]
+    by = {}
+    for run, (agree, agree_logic) in m["chain_grid"]:
+        by.setdefault((run.freq, run.corner), []).append((run, agree_logic))
+    for (f, c), rs in by.items():
+        bad = sorted({w.split(":")[0] for r, _ in rs for w in r.why if "between the margins" in w})
+        L.append(f"| {_f(f)} | {_c(c)} | {' '.join('pass' if r.count_ok else 'FAIL' for r, _ in rs)} "
+                 f"| {' '.join('agrees' if a else 'DIFFERS' for _, a in rs)} "
+                 f"| {', '.join(bad) or 'pass'} |")
+    L += ["", "## Against the thesis (another node: comparison only, never a pass mark)", "",
+          "The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency "
+          "Synthesizer*, reference 000_171882d107f46a4b) designs with 60 nm gates (note to "
+          "Fig. 3.4) at 1.2 V (900 uA for 1080 uW, sec. 7.3); SG13G2 is a 130 nm process.", "",
+          "| quantity | thesis | this library |", "|---|---|---|"]
+    th = m["thesis"]
+
+    def at_thesis(cell):
+        runs = th[cell]
+        ok = all(r.ok for r in runs)
+        return (f"{_g(runs[0].energy, 1e15)} fJ (/3 mode, typ; the cell "
+                f"{'passes' if ok else 'does not pass'} at {_f(THESIS_FREQ)})")
+    low = {}
+    for run, _ in m["chain_grid"]:
+        if run.freq < CHAIN_FREQ and not run.count_ok:
+            low[run.corner] = max(low.get(run.corner, 0), run.freq)
+    chain_low = " and ".join(f"{_f(low[c])} {_c(c)}" for c in CORNERS if c in low) or "no grid point"
+    chain_low += f" (the highest grid point below {_f(CHAIN_FREQ)} where a count fails)"
+    ft = {c: _fmax_text(S[f"{c}/{CORNERS[0]}/fmax"]) for c in REPORT_CELLS}
+    fs = {c: _fmax_text(S[f"{c}/{CORNERS[1]}/fmax"]) for c in REPORT_CELLS}
+    nt = {c: _fmin_text(S[f"{c}/{CORNERS[0]}/fmin"]) for c in REPORT_CELLS}
+    ns = {c: _fmin_text(S[f"{c}/{CORNERS[1]}/fmin"]) for c in REPORT_CELLS}
+    L += [f"| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) "
+          f"| fmax apc_tspc23_fs {ft['apc_tspc23_fs']} typ / {fs['apc_tspc23_fs']} slow; "
+          f"apc_tspc23 {ft['apc_tspc23']} / {fs['apc_tspc23']} |",
+          f"| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' "
+          f"(sec. 3.1.1; no figure of its own) | apc_tspc_div2 {ft['apc_tspc_div2']} typ / "
+          f"{fs['apc_tspc_div2']} slow; apc_tspc_dff {ft['apc_tspc_dff']} / {fs['apc_tspc_dff']} |",
+          f"| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below "
+          f"500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff {nt['apc_tspc_dff']} typ / "
+          f"{ns['apc_tspc_dff']} slow; apc_tspc23 {nt['apc_tspc23']} / {ns['apc_tspc23']}; "
+          f"the two-cell chain miscounts at {chain_low} |",
+          f"| energy per input cycle | the whole programmable divider (224-255): 150 uA x "
+          f"1.2 V / 4.88 GHz = {150e-6 * 1.2 / THESIS_FREQ * 1e15:.3g} fJ (Table 7.1) | one "
+          f"apc_tspc23_fs at {_f(THESIS_FREQ)}: {at_thesis('apc_tspc23_fs')}; one apc_tspc23: "
+          f"{at_thesis('apc_tspc23')} |",
+          f"| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um "
+          f"= 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = "
+          f"{2 * m['area']['apc_tspc23']:.4g} um2; two apc_tspc_dff = "
+          f"{2 * m['area']['apc_tspc_dff']:.4g} um2 |"]
+    L += ["", "## Runs that needed other integration options", ""]
+    L += [f"- {n}, {_c(c)}, {f:.6g} Hz: {o}" for n, c, f, o in m["fallbacks"]] or ["- none"]
+    return "\n".join(L) + "\n"
+
+
+def write_divider_report(build_dir=BUILD, path=REPORT):
+    """Measure everything (sweeps, energies, proofs) and write reports/dividers.md; returns
+    the measured figures. About 45 CPU-minutes (ngspice), spread over all usable cores."""
+    m = measure(build_dir)
+    Path(path).write_text(report_text(m))
+    return m
+
+
+def parse_frequency(text):
+    """'2.35 GHz' -> 2.35e9; anything else (a bound, '-') -> None."""
+    parts = text.split()
+    scale = {"GHz": 1e9, "MHz": 1e6, "kHz": 1e3, "Hz": 1.0}
+    if len(parts) == 2 and parts[1] in scale:
+        return float(parts[0]) * scale[parts[1]]
+    return None
+
+
+def read_report_table(path=REPORT):
+    """The results table of reports/dividers.md: {cell: {column header: cell text}}."""
+    lines = Path(path).read_text().splitlines()
+    start = next(i for i, l in enumerate(lines) if l.startswith("| cell | area um2 |"))
+    head = [h.strip() for h in lines[start].strip("|").split("|")]
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        rows[cells[0]] = dict(zip(head, cells))
+    return rows
+
+
+def read_limits(path=REPORT):
+    """The 'What fails at fmax / fmin' tables: {(cell, corner prefix, "fmax"|"fmin"):
+    [names of the benches that fail at the first failing point]}."""
+    out, kind = {}, None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("### What fails at"):
+            kind = line.split()[4]
+            continue
+        if line.startswith("#"):
+            kind = None
+        if kind and line.startswith("| ") and not line.startswith("| cell"):
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if len(cells) == 5 and cells[4] not in ("-", "") and ":" in cells[4]:
+                out[(cells[0], cells[1], kind)] = [w.split(":")[0].strip()
+                                                   for w in cells[4].split(" / ")]
+    return out
