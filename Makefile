@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views characterize datasheets verify report block test bench clean
+.PHONY: all help venv list build views characterize dividers unmet datasheets verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -39,6 +39,12 @@ characterize: venv ## Extract, characterize at three corners (ngspice), write th
 
 datasheets: venv ## One page per cell (PNG) into libs.ref/apc_sg13g2/doc/
 	$(PY) -m apportion datasheets
+
+dividers: venv ## Divider bench on the extracted cells: reports/dividers.md and .json (needs build/)
+	$(PY) -m apportion dividers
+
+unmet: venv ## reports/unmet.md: every target of targets.yaml not yet met
+	$(PY) -m apportion unmet
 
 verify: venv ## Verify build/ and rewrite reports/cells.md
 	$(PY) -m apportion verify

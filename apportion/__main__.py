@@ -5,7 +5,7 @@ import sys
 
 from . import library
 from .build import BUILD
-from .cells import CellError, cell_names
+from .cells import CellError, all_cells
 from .views import write_views
 from .views.datasheet import write_datasheets
 
@@ -20,12 +20,14 @@ def characterize(build_dir):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="apportion", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("list", help="cell names, one a line")
+    sub.add_parser("list", help="cell names, one a line (with the status of cells not ready)")
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
     sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
     sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
     sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
+    sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
+    sub.add_parser("unmet", help="reports/unmet.md from targets.yaml and the measurements")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
     sub.add_parser("report", help="write reports/cells.md from build/results.json")
     sub.add_parser("all", help="build, verify and report the whole library")
@@ -36,9 +38,12 @@ def main(argv=None):
 
     try:
         if args.cmd == "list":
-            print("\n".join(cell_names()))
+            # one line a cell: its name, and its status when it is not ready
+            print("\n".join(c.name + ("" if c.status == "ready" else f"\t{c.status}")
+                            for c in all_cells()))
         elif args.cmd == "build":
-            for name, path in library.build_all(args.cells or None).items():
+            from .cells import load_cell
+            for name, path in library.build_all([load_cell(n) for n in args.cells] or None).items():
                 print(f"{name}: {path}")
         elif args.cmd == "views":
             for path in write_views(BUILD):
@@ -46,6 +51,12 @@ def main(argv=None):
         elif args.cmd == "characterize":
             for path in characterize(BUILD):
                 print(path)
+        elif args.cmd == "dividers":
+            from .characterize.divider import write_divider_report
+            write_divider_report(BUILD)
+        elif args.cmd == "unmet":
+            from .targets import write_unmet
+            print(write_unmet().read_text())
         elif args.cmd == "datasheets":
             for path in write_datasheets(BUILD / "gds"):
                 print(path)
@@ -54,10 +65,15 @@ def main(argv=None):
                 library.build_all()
                 write_views(BUILD)
                 characterize(BUILD)
+                from .characterize.divider import write_divider_report
+                write_divider_report(BUILD)
                 write_datasheets(BUILD / "gds")
             results = library.verify_all()
             library.write_report(results)
             print(library.report_text(results))
+            if args.cmd == "all":
+                from .targets import write_unmet
+                print(write_unmet().read_text())
             if not all_clean(results):
                 print("library NOT clean: see build/results.json", file=sys.stderr)
                 return 1

@@ -27,6 +27,7 @@ default (parallel tap devices combined, A and P summed) and once with
 layout is the merged GDS without the cells' pin-name texts (lvs_layout says why); the
 LVS of the merged GDS as written is run and reported as well.
 """
+import functools
 import os
 import re
 import shutil
@@ -40,7 +41,7 @@ import klayout.db as kdb
 from . import verify
 from .build import BUILD
 from .cells import load_cell
-from .layout import cell_width, columns, ring_rects
+from .layout import plan, ring_rects
 from .library import workers
 from .template import ROOT, template
 from .views import LIB_DIR
@@ -202,9 +203,10 @@ class Wells:
     bulk: dict                       # component name -> {"VPW": net, "VNW": net}
 
 
+@functools.lru_cache(maxsize=None)
 def _width_nm(master):
-    cell = load_cell(master)
-    return _nm(cell_width(cell, columns(cell)))
+    """The cell's width as its layout plan draws it (the same figure the GDS carries)."""
+    return _nm(plan(load_cell(master)).width)
 
 
 def _area_perimeter(poly):
@@ -255,7 +257,7 @@ def wells_and_rings(def_info):
     bulk = {}
     h = tpl.height
     for comp, cell, w in placed:
-        if not cell.stages:
+        if not cell.devices:
             continue
         x = w / DBU / 2
         n_pt = placed_point(comp, w, x, nw0 / 2)             # inside the NMOS zone
@@ -378,7 +380,7 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
     if missing:
         raise BlockError(f"instances of the netlist not in the DEF: {missing}")
     physical = [c for c in info.components if c.name not in logical]
-    wrong = sorted({c.master for c in physical if load_cell(c.master).stages})
+    wrong = sorted({c.master for c in physical if load_cell(c.master).devices})
     if wrong:
         raise BlockError(f"DEF components with devices missing from the netlist: {wrong}")
 

@@ -15,7 +15,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .cells import load_cell
 from .layout import plan
 from .render import render
 from .template import ROOT, template
@@ -27,25 +26,23 @@ LAYERS = {"pSD": (14, 0), "TEXT": (63, 0)}
 DBU = 0.001
 
 
-def magic_script(cell_name, gds_path, path=None):
-    cell = load_cell(cell_name, path)
+def magic_script(cell, gds_path):
     pl = plan(cell)
     return pl, render("cell.tcl.j2", cell=cell.name, paint=pl.paint, pins=pl.pins,
                       width=pl.width, height=template().height, gds=str(gds_path))
 
 
-def build_cell(cell_name, out_dir=None, path=None):
-    """Build one cell's GDS into out_dir (default build/gds); returns its path.
-
-    `path` reads the parameter set from another file than cells/<cell>.yaml. A bad set
-    raises CellError before anything is written."""
+def build_cell(cell, out_dir=None):
+    """Build one cell (its record) into out_dir (default build/gds); returns the GDS path.
+    A set the layout cannot draw raises CellError before anything is written."""
+    cell_name = cell.name
     out_dir = Path(out_dir or BUILD / "gds")
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl_dir = out_dir.parent / "tcl"
     tcl_dir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"{cell_name}.", dir=out_dir.parent) as tmp:
         raw = Path(tmp) / f"{cell_name}.magic.gds"
-        pl, script = magic_script(cell_name, raw.name, path)  # Magic runs in tmp
+        pl, script = magic_script(cell, raw.name)  # Magic runs in tmp
         tcl = Path(tmp) / f"{cell_name}.tcl"
         tcl.write_text(script)
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],

@@ -1,8 +1,15 @@
 """Cell parameter sets (cells/*.yaml) and circuit topologies (topologies/*.yaml).
 
-A cell is one parameter file: its topology, the ring switch and, per transistor role,
-the finger width `w` (um) and finger count `nf`. load_cell() reads it into a Cell
-record and refuses a bad set with an error that names the cell and the parameter.
+A cell is one parameter file: its topology, the ring switch, its status and, per
+transistor role, the finger width `w` (um) and finger count `nf`. read_cell() reads it
+into a Cell record and refuses a bad set with an error that names the cell and the
+parameter. Every stage (layout, CDL, extraction, characterization, views) takes that
+record; only this module reads the files.
+
+The one cell list is cells/. A record's `status` says how far the cell is:
+  ready   drawn and verified: built, checked, characterized and shipped in every view
+  draft   circuit, model and sizing exist, the cell is not drawn or not verified yet:
+          listed, its model and parameters tested, but not built into the library views
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +21,7 @@ from .template import ROOT, template
 CELLS_DIR = ROOT / "cells"
 TOPOLOGY_DIR = ROOT / "topologies"
 PREFIX = "apc_"
+STATUSES = ("ready", "draft")
 
 
 class CellError(ValueError):
@@ -46,6 +54,9 @@ class Cell:
     sequential: str = ""     # what a sequential cell does, in words
     model: str = ""          # Verilog body of a sequential cell (topology `model`)
     timing: str = ""         # its specify lines (topology `timing`)
+    dynamic: dict = None     # dynamic net -> CLK edge that reads it (rise | fall)
+    status: str = "ready"    # ready | draft (see STATUSES)
+    source: str = ""         # the parameter file it was read from
 
     @property
     def signal_ports(self):
@@ -55,8 +66,19 @@ class Cell:
         return next(d for d in self.devices if d.name == name)
 
 
+def all_cells():
+    """Every record in cells/ (ready and draft), by name."""
+    return [read_cell(p) for p in sorted(CELLS_DIR.glob("*.yaml"))]
+
+
+def library():
+    """The ready cells: what is built, verified and shipped."""
+    return [c for c in all_cells() if c.status == "ready"]
+
+
 def cell_names():
-    return sorted(p.stem for p in CELLS_DIR.glob("*.yaml"))
+    """Names of the ready cells."""
+    return [c.name for c in library()]
 
 
 def load_topology(name):
@@ -67,8 +89,17 @@ def load_topology(name):
         return yaml.safe_load(f)
 
 
-def load_cell(name, path=None):
-    path = Path(path) if path else CELLS_DIR / f"{name}.yaml"
+def load_cell(name):
+    """The record of cells/<name>.yaml."""
+    path = CELLS_DIR / f"{name}.yaml"
+    if not path.exists():
+        raise CellError(f"{name}: no such cell in {CELLS_DIR.name}/")
+    return read_cell(path)
+
+
+def read_cell(path):
+    """The record of any parameter file (cells/ or a test case)."""
+    path = Path(path)
     with open(path) as f:
         data = yaml.safe_load(f)
     cell = data.get("name", path.stem)
@@ -77,8 +108,11 @@ def load_cell(name, path=None):
     if not cell.startswith(PREFIX):
         raise CellError(f"{cell}: cell names carry the prefix '{PREFIX}'")
     for key in data:
-        if key not in ("name", "topology", "ring", "roles", "sites", "drive"):
+        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status"):
             raise CellError(f"{cell}: unknown parameter '{key}'")
+    status = data.get("status", "ready")
+    if status not in STATUSES:
+        raise CellError(f"{cell}: status '{status}' is not one of {', '.join(STATUSES)}")
     topo = load_topology(data["topology"])
     devices = tuple(Device(name=n, **d) for n, d in (topo.get("devices") or {}).items())
     topo_roles = {d.role for d in devices}
@@ -103,6 +137,12 @@ def load_cell(name, path=None):
     placement = topo.get("placement")
     if placement:
         _check_placement(cell, placement, devices, clean)
+    dynamic = dict(topo.get("dynamic") or {})
+    nets = {n for d in devices for n in (d.d, d.g, d.s)}
+    for net, edge in dynamic.items():
+        if net not in nets or edge not in ("rise", "fall"):
+            raise CellError(f"{cell}: dynamic node {net}: {edge!r} (a net of the topology, "
+                            "read at the 'rise' or 'fall' CLK edge)")
     sites = int(data.get("sites", 0))
     if not stages and not placement and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
@@ -110,7 +150,8 @@ def load_cell(name, path=None):
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
                 devices=devices, stages=stages, drive=int(data.get("drive", 1)),
                 placement=placement, sequential=topo.get("sequential", ""),
-                model=topo.get("model", ""), timing=topo.get("timing", ""))
+                model=topo.get("model", ""), timing=topo.get("timing", ""),
+                dynamic=dynamic, status=status, source=str(path))
 
 
 def _check_placement(cell, placement, devices, roles):

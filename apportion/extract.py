@@ -27,7 +27,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .build import BUILD, MAGICRC
-from .cells import cell_names, load_cell
+from .cells import library
 from .template import snap
 
 BULK_PORTS = {"nmos": ("VSS", "VPW"), "pmos": ("VDD", "VNW")}
@@ -148,11 +148,11 @@ def finish_netlist(text, cell):
     return "\n".join(head + [subckt] + body + [".ends"]) + "\n"
 
 
-def check_netlist(net, cell_name, path=None):
+def check_netlist(net, cell):
     """Problems (a list of strings, empty when right) of an extracted netlist against the
     cell record: port names, and per (type, gate net, finger width) the finger count;
-    every bulk on its rail or on VPW/VNW. `path`: the parameter set, if not cells/."""
-    cell = load_cell(cell_name, path)
+    every bulk on its rail or on VPW/VNW."""
+    cell_name = cell.name
     problems = []
     want_ports = set(cell.ports)
     got = set(net.ports) - {"VPW", "VNW"}
@@ -187,11 +187,11 @@ def check_netlist(net, cell_name, path=None):
     return problems
 
 
-def extract_cell(name, build_dir=BUILD, path=None):
+def extract_cell(cell, build_dir=BUILD):
     """Extract build_dir/gds/<name>.gds into build_dir/pex/<name>.spice; returns the path.
 
-    `path` reads the cell record from another parameter file than cells/<name>.yaml.
     Raises ExtractError when Magic fails or the netlist does not match the cell record."""
+    name = cell.name
     build_dir = Path(build_dir)
     gds = (build_dir / "gds" / f"{name}.gds").resolve()
     out_dir = build_dir / "pex"
@@ -206,7 +206,7 @@ def extract_cell(name, build_dir=BUILD, path=None):
             raise ExtractError(f"{name}: Magic extraction failed\n{run.stdout[-2000:]}\n"
                                f"{run.stderr[-2000:]}")
         text = finish_netlist(raw.read_text(), name)
-        problems = check_netlist(parse_netlist(text), name, path)
+        problems = check_netlist(parse_netlist(text), cell)
         if problems:
             raise ExtractError(f"{name}: extracted netlist is wrong: " + "; ".join(problems))
         final = Path(tmp) / "final.spice"
@@ -215,15 +215,56 @@ def extract_cell(name, build_dir=BUILD, path=None):
     return out_dir / f"{name}.spice"
 
 
-def extract_all(build_dir=BUILD, names=None, paths=None):
-    """Extract every cell (in parallel); returns {cell: path}. `paths`: {cell: parameter
-    file} for cells not (yet) in cells/."""
-    names = names or cell_names()
-    paths = paths or {}
-    with ProcessPoolExecutor(os.cpu_count() or 1) as pool:
-        return dict(zip(names, pool.map(extract_cell, names, [build_dir] * len(names),
-                                        [paths.get(n) for n in names])))
+def extract_all(build_dir=BUILD, cells=None):
+    """Extract every cell record (in parallel); returns {cell name: path}."""
+    cells = cells or library()
+    with ProcessPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        return dict(zip((c.name for c in cells),
+                        pool.map(extract_cell, cells, [build_dir] * len(cells))))
 
 
 def read_netlist(name, build_dir=BUILD):
     return parse_netlist((Path(build_dir) / "pex" / f"{name}.spice").read_text())
+
+
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def kit_schematic(name):
+    """(ports, Counter of device types) of a kit cell in the kit's own spice netlist."""
+    text = KIT_SPICE.read_text()
+    m = re.search(rf"^\.subckt {re.escape(name)} (.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ExtractError(f"{name}: not in {KIT_SPICE}")
+    kinds = Counter(MODELS[t] for t in re.findall(r"\b(sg13_lv_[np]mos)\b", m.group(2)))
+    return m.group(1).split(), kinds
+
+
+def extract_kit_cell(name, build_dir=BUILD):
+    """A kit cell extracted from the kit's own GDS exactly as ours are (same Magic
+    script: devices and parasitic C) into build_dir/pex/kit/<name>.spice, for side-by-side
+    benches only: it is read, never placed in our library. Checked against the kit's
+    spice netlist: the same ports and the same number of devices of each type."""
+    out_dir = Path(build_dir) / "pex" / "kit"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix=f"{name}.pex.", dir=out_dir) as tmp:
+        (Path(tmp) / "x.tcl").write_text(MAGIC_SCRIPT.format(cell=name, gds=KIT_GDS,
+                                                              spice=f"{name}.spice"))
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "x.tcl"],
+                             cwd=tmp, capture_output=True, text=True, timeout=300)
+        raw = Path(tmp) / f"{name}.spice"
+        if run.returncode != 0 or not raw.exists():
+            raise ExtractError(f"{name}: Magic extraction failed\n{run.stdout[-2000:]}")
+        text = finish_netlist(raw.read_text(), name).replace(
+            f"from build/gds/{name}.gds", f"from the kit's {KIT_GDS.name}")
+        net = parse_netlist(text)
+        ports, kinds = kit_schematic(name)
+        have = Counter(MODELS.get(m.model) for m in net.devices)
+        if sorted(net.ports) != sorted(ports) or have != kinds:
+            raise ExtractError(f"{name}: extracted ports {net.ports} devices {dict(have)}; "
+                               f"kit spice {ports} {dict(kinds)}")
+        final = Path(tmp) / "final.spice"
+        final.write_text(text)
+        os.replace(final, out_dir / f"{name}.spice")
+    return out_dir / f"{name}.spice"

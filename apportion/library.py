@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import arrays, checks, verify
 from .build import BUILD, build_cell
-from .cells import cell_names, load_cell
+from .cells import library
 from .netlist import cdl
 from .template import ROOT, template
 
@@ -25,36 +25,35 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def build_all(names=None, out=BUILD):
-    """GDS and CDL of every cell, built in parallel."""
-    names = names or cell_names()
+def build_all(cells=None, out=BUILD):
+    """GDS and CDL of every cell record (default: the library), built in parallel."""
+    cells = cells or library()
     out = Path(out)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(workers()) as pool:
-        paths = dict(zip(names, pool.map(build_cell, names, [out / "gds"] * len(names))))
-    for name in names:
-        (out / "cdl" / f"{name}.cdl").write_text(cdl(name))
+        paths = dict(zip((c.name for c in cells), pool.map(build_cell, cells, [out / "gds"] * len(cells))))
+    for cell in cells:
+        (out / "cdl" / f"{cell.name}.cdl").write_text(cdl(cell))
     return paths
 
 
 def tapless_names():
-    return [n for n in cell_names() if not load_cell(n).ring and load_cell(n).stages]
+    return [c.name for c in library() if not c.ring and has_devices(c)]
 
 
-def has_devices(name):
-    cell = load_cell(name)
-    return bool(cell.stages) or cell.ring
+def has_devices(cell):
+    return bool(cell.devices) or cell.ring
 
 
-def verify_cell(name, out=BUILD):
+def verify_cell(cell, out=BUILD):
     out = Path(out)
+    name = cell.name
     gds = out / "gds" / f"{name}.gds"
     run = out / "runs" / name
-    cell = load_cell(name)
     result = {"cell": name}
     drc = verify.run_drc(gds, name, run / "drc")
     result["drc_alone"] = drc.by_rule
-    if cell.stages and not cell.ring:
+    if cell.devices and not cell.ring:
         framed = out / "runs" / name / f"{name}_framed.gds"
         top = arrays.tapless_rows({name: gds, TAP_CELL: out / "gds" / f"{TAP_CELL}.gds"},
                                   TAP_CELL, [name], framed, top_name=f"{name}_framed")
@@ -62,7 +61,7 @@ def verify_cell(name, out=BUILD):
         result["drc_context"] = "between apc_tap cells"
     result["drc_errors"] = drc.errors
     result["drc_rules"] = drc.by_rule
-    if has_devices(name):
+    if has_devices(cell):
         lvs = verify.run_lvs(gds, out / "cdl" / f"{name}.cdl", name, run / "lvs")
         result["lvs"] = "match" if lvs.match else "MISMATCH"
         result["lvs_devices"] = lvs.devices
@@ -89,7 +88,7 @@ def _width(gds, name):
 
 def verify_arrays(out=BUILD):
     out = Path(out)
-    gds = {n: out / "gds" / f"{n}.gds" for n in cell_names()}
+    gds = {c.name: out / "gds" / f"{c.name}.gds" for c in library()}
     results = {}
     top, cells, pairs = arrays.abutment_array(gds, out / "arrays" / "abut.gds")
     drc = verify.run_drc(out / "arrays" / "abut.gds", top, out / "runs" / top)
@@ -101,9 +100,9 @@ def verify_arrays(out=BUILD):
 
 
 def verify_all(out=BUILD):
-    names = cell_names()
+    records = library()
     with ProcessPoolExecutor(workers()) as pool:
-        cells = list(pool.map(verify_cell, names, [out] * len(names)))
+        cells = list(pool.map(verify_cell, records, [out] * len(records)))
         array_job = pool.submit(verify_arrays, out)
         array_results = array_job.result()
     results = {"cells": cells, "arrays": array_results}
@@ -142,6 +141,31 @@ def report_text(results):
     return "\n".join(lines)
 
 
+KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def kit_areas():
+    """{kit cell: area um2} from the kit's LEF SIZE lines."""
+    import re
+    text = KIT_LEF.read_text()
+    return {m.group(1): round(float(m.group(2)) * float(m.group(3)), 4) for m in
+            re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+)", text, re.M)}
+
+
+def figures(results):
+    """reports/cells.json: area per cell and, where the kit has a cell of the same
+    function and drive, the ratio of ours to its area (targets.yaml reads these)."""
+    from .views.datasheet import kit_equivalent
+    h = template().height
+    kit = kit_areas()
+    area = {r["cell"]: round(r["width"] * h, 4) for r in results["cells"]}
+    ratio = {c: round(a / kit[kit_equivalent(c)], 3) for c, a in area.items()
+             if kit_equivalent(c) in kit}
+    return {"area_um2": area, "area_ratio": ratio,
+            "kit_area_um2": {c: kit[kit_equivalent(c)] for c in ratio}}
+
+
 def write_report(results, path=REPORT):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(report_text(results))
+    Path(path).with_suffix(".json").write_text(json.dumps(figures(results), indent=1, sort_keys=True) + "\n")

@@ -6,7 +6,6 @@ their area and perimeter are computed from the template's ring rectangles
 (layout.ring_rects), which the deck compares exactly. Without rings the bulks are the
 floating wells VPW/VNW, tied by a neighbouring tap cell.
 """
-from .cells import load_cell
 from .layout import plan, ring_rects
 from .render import render
 from .template import snap, template
@@ -22,8 +21,8 @@ def ring_area_perimeter(ring):
     return round(area, 6), round(perim, 6)
 
 
-def cdl(cell_name, path=None):
-    cell = load_cell(cell_name, path)
+def cdl(cell):
+    """The topology CDL of one cell record."""
     bulk = {"nmos": "sub!" if cell.ring else "VPW", "pmos": "well" if cell.ring else "VNW"}
     mos = []
     for d in cell.devices:

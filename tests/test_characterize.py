@@ -32,8 +32,8 @@ CASES = Path(__file__).parent / "cases"
 @pytest.mark.parametrize("name", CELLS)
 def test_extracted_netlist_matches_cell_record(built, characterized, name):
     net = parse_netlist((built / "pex" / f"{name}.spice").read_text())
-    assert check_netlist(net, name) == []
     cell = load_cell(name)
+    assert check_netlist(net, cell) == []
     assert len(net.devices) == sum(cell.roles[d.role]["nf"] for d in cell.devices)
     # Bulks: on the rails in ringed cells; tapless cells expose VPW/VNW, which every
     # deck ties to VSS/VDD.
@@ -42,7 +42,7 @@ def test_extracted_netlist_matches_cell_record(built, characterized, name):
         assert bulks <= {"VSS", "VDD"} and not {"VPW", "VNW"} & set(net.ports)
     elif cell.devices:
         assert bulks == {"VPW", "VNW"} and {"VPW", "VNW"} <= set(net.ports)
-    ctx = context(name, CORNER_NAMES[0], built)
+    ctx = context(cell, CORNER_NAMES[0], built)
     for port, node in zip(net.ports, ctx["nodes"]):
         if port in ("VSS", "VPW"):
             assert node == "vss"
@@ -55,13 +55,13 @@ def test_netlist_check_fails_on_damaged_netlists(built, characterized):
     lines = text.splitlines()
     first_mos = next(i for i, l in enumerate(lines) if l.startswith("X"))
     dropped = "\n".join(lines[:first_mos] + lines[first_mos + 1:])
-    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(dropped), "apc_inv_2"))
+    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(dropped), load_cell("apc_inv_2")))
     narrow = text.replace("w=0.74u", "w=0.5u", 1)
-    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(narrow), "apc_inv_2"))
+    assert any("fingers extracted" in p for p in check_netlist(parse_netlist(narrow), load_cell("apc_inv_2")))
     floating = re.sub(r"^(X\S+ \S+ \S+ \S+) VSS (sg13_lv_nmos)", r"\1 sub \2", text, count=1, flags=re.M)
-    assert any("bulk sub" in p for p in check_netlist(parse_netlist(floating), "apc_inv_2"))
+    assert any("bulk sub" in p for p in check_netlist(parse_netlist(floating), load_cell("apc_inv_2")))
     renamed = text.replace(" A ", " IN ")
-    assert any(p.startswith("ports") for p in check_netlist(parse_netlist(renamed), "apc_inv_2"))
+    assert any(p.startswith("ports") for p in check_netlist(parse_netlist(renamed), load_cell("apc_inv_2")))
 
 
 # --- (a) committed Liberty = regenerated ---------------------------------------------
@@ -93,7 +93,7 @@ def test_liberty_has_every_cell_and_table(corner):
 @pytest.mark.parametrize("name", TIMED)
 def test_table_matches_fresh_simulation(built, characterized, name):
     for corner in CORNER_NAMES:
-        err = interpolation_error(liberty_path(corner), name, corner, built)
+        err = interpolation_error(liberty_path(corner), load_cell(name), corner, built)
         for kind in KINDS:
             assert err[kind]["error"] <= TOLERANCE, (corner, kind, err[kind])
 
@@ -113,7 +113,7 @@ def test_interpolation_check_fails_on_halved_delays(built, characterized, tmp_pa
     corner = CORNER_NAMES[0]
     damaged = tmp_path / "halved.lib"
     damaged.write_text(_halve_arc(liberty_path(corner).read_text(), "apc_inv_1", "cell_rise"))
-    err = interpolation_error(damaged, "apc_inv_1", corner, built)
+    err = interpolation_error(damaged, load_cell("apc_inv_1"), corner, built)
     assert err["cell_rise"]["error"] > TOLERANCE
     assert err["cell_fall"]["error"] <= TOLERANCE     # only the damaged table fails
 
@@ -162,7 +162,7 @@ def test_tie_cell_holds_its_level_under_load(characterized, name):
 @pytest.mark.parametrize("name", TIES)
 def test_tie_check_fails_beyond_the_cell(built, characterized, name):
     # 10 mA is far more than a minimum PMOS/NMOS can carry inside the level limit.
-    ctx = context(name, "slow_1p08V_125C", built)
+    ctx = context(load_cell(name), "slow_1p08V_125C", built)
     assert not tie.check(ctx, load=10e-3)["ok"]
 
 

@@ -4,26 +4,22 @@ against a fresh simulation (data just outside it captured, well inside it not); 
 reading the Liberty and timing a small sequential netlist (and failing on a damaged
 copy).
 
-The cells are those of cells/ whose topology is sequential (characterized by the shared
-`characterized` fixture). While the TSPC cells still wait in design/tspc/cells (not yet
-in cells/), they are built and characterized from there, and the Liberty under test is
-the one generated in this session with them."""
+The cells are those of the library whose topology is sequential (characterized by the
+shared `characterized` fixture); the Liberty under test is the one generated in this
+session from them."""
 import re
 from pathlib import Path
 
 import pytest
 
-from apportion.build import build_cell
 from apportion.cells import load_cell
-from apportion.characterize import characterize_all, sequential_cells
+from apportion.characterize import sequential_cells
 from apportion.characterize.check import KINDS, clocked_interpolation_error, setup_capture, sta_run
 from apportion.characterize.corners import CORNERS, kit_facts
 from apportion.characterize.sequential import machine
 from apportion.extract import check_netlist, parse_netlist
-from apportion.template import ROOT
 from apportion.views.liberty import lib_name, liberty_text, numbers, read_liberty, table
 
-PENDING = ROOT / "design" / "tspc" / "cells"
 CORNER_NAMES = [c.name for c in CORNERS]
 TYP = CORNER_NAMES[0]
 TOLERANCE = 0.10            # table vs fresh simulation, as for the combinational arcs
@@ -31,15 +27,7 @@ OUTSIDE = 0.010             # ns before the setup value: the data must be captur
 INSIDE = 0.100              # ns after it (later data): it must not be
 
 
-def _names():
-    return sequential_cells() or sorted(p.stem for p in PENDING.glob("apc_*.yaml"))
-
-
-def _path(name):
-    return None if name in sequential_cells() else PENDING / f"{name}.yaml"
-
-
-NAMES = _names()
+NAMES = sequential_cells()
 
 
 @pytest.fixture(scope="session")
@@ -47,12 +35,6 @@ def seq(built, characterized, tmp_path_factory):
     """{"results": {corner: {cell: result}} with the sequential cells, "libs": {corner:
     Liberty path}}."""
     results = characterized
-    pending = {n: _path(n) for n in NAMES if _path(n)}
-    if pending:
-        for name, path in pending.items():
-            build_cell(name, built / "gds", path=path)
-        extra = characterize_all(built, names=list(pending), paths=pending)
-        results = {c: {**characterized[c], **extra[c]} for c in characterized}
     out = tmp_path_factory.mktemp("seqlib")
     libs = {}
     for corner in CORNER_NAMES:
@@ -70,12 +52,12 @@ def _cell(lib_path, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_extracted_netlist_matches_topology(built, seq, name):
     net = parse_netlist((built / "pex" / f"{name}.spice").read_text())
-    assert check_netlist(net, name, _path(name)) == []
+    assert check_netlist(net, load_cell(name)) == []
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_sequential_groups_and_tables(seq, name):
-    m = machine(load_cell(name, _path(name)))
+    m = machine(load_cell(name))
     for corner in CORNER_NAMES:
         cell = _cell(seq["libs"][corner], name)
         state = cell.find("ff") + cell.find("statetable")
@@ -115,7 +97,7 @@ def test_sequential_groups_and_tables(seq, name):
 @pytest.mark.parametrize("name", NAMES)
 def test_clk_to_q_matches_fresh_simulation(built, seq, name):
     for corner in CORNER_NAMES:
-        err = clocked_interpolation_error(seq["libs"][corner], name, corner, built, path=_path(name))
+        err = clocked_interpolation_error(seq["libs"][corner], load_cell(name), corner, built)
         for kind in KINDS:
             assert err[kind]["error"] <= TOLERANCE, (corner, kind, err[kind])
 
@@ -136,7 +118,7 @@ def test_clk_to_q_check_fails_on_halved_delay(built, seq, tmp_path):
     name = NAMES[0]
     damaged = tmp_path / "halved.lib"
     damaged.write_text(_halve(seq["libs"][TYP].read_text(), name, "cell_rise"))
-    err = clocked_interpolation_error(damaged, name, TYP, built, path=_path(name))
+    err = clocked_interpolation_error(damaged, load_cell(name), TYP, built)
     assert err["cell_rise"]["error"] > TOLERANCE
     assert err["cell_fall"]["error"] <= TOLERANCE       # only the damaged table fails
 
@@ -144,7 +126,7 @@ def test_clk_to_q_check_fails_on_halved_delay(built, seq, tmp_path):
 # --- setup time against a fresh simulation ---------------------------------------------------
 
 SETUP_CASES = [(n, p, d) for n in NAMES
-               for p in machine(load_cell(n, _path(n))).inputs for d in ("rise", "fall")]
+               for p in machine(load_cell(n)).inputs for d in ("rise", "fall")]
 
 
 @pytest.mark.parametrize("name,pin,direction", SETUP_CASES)
@@ -157,13 +139,13 @@ def test_setup_time_by_simulation(built, seq, name, pin, direction):
     t = next(g for g in cell.one("pin", pin).find("timing") if g.attrs["timing_type"] == "setup_rising")
     setup = numbers(t.one(f"{direction}_constraint").attrs["values"])[0][0]
     arcs = seq["results"][TYP][name]["arcs"]
-    kw = dict(build_dir=built, path=_path(name), arcs=arcs)
-    early = setup_capture(name, TYP, pin, direction, setup + OUTSIDE, **kw)
+    kw = dict(build_dir=built, arcs=arcs)
+    early = setup_capture(load_cell(name), TYP, pin, direction, setup + OUTSIDE, **kw)
     vdd = early["vdd"]
     assert early["margin"] <= 0, early
     for o, v in early["new"].items():
         assert abs(early["end"][o] - v * vdd) <= 0.1 * vdd, (o, early)
-    late = setup_capture(name, TYP, pin, direction, setup - INSIDE, **kw)
+    late = setup_capture(load_cell(name), TYP, pin, direction, setup - INSIDE, **kw)
     assert late["margin"] > 0, late
     if name == "apc_tspc_dff":          # a flip-flop keeps the old value
         for o, v in late["old"].items():

@@ -21,7 +21,7 @@ DBU = 0.001
 
 def damaged(tmp_path, name, edit):
     """Build `name`, apply edit(layout, top) to a copy, return (good, damaged) paths."""
-    good = build_cell(name, tmp_path / "good")
+    good = build_cell(load_cell(name), tmp_path / "good")
     layout = kdb.Layout()
     layout.read(str(good))
     edit(layout, layout.cell(name))
@@ -69,7 +69,7 @@ def test_drc_catches_metal1_spacing_below_rule(tmp_path):
 
 def _lvs(tmp_path, name, gds):
     netlist = tmp_path / f"{name}.cdl"
-    netlist.write_text(cdl(name))
+    netlist.write_text(cdl(load_cell(name)))
     return verify.run_lvs(gds, netlist, name, tmp_path / f"lvs_{gds.parent.name}")
 
 

@@ -17,7 +17,7 @@ def test_kit_drc_clean(by_cell, name):
 def test_kit_lvs_matches_topology(by_cell, name):
     r = by_cell[name]
     cell = load_cell(name)
-    if not library.has_devices(name):
+    if not library.has_devices(cell):
         assert r["lvs"] == "n/a (no devices)"
         return
     assert r["lvs"] == "match"

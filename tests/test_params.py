@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from apportion.build import build_cell
-from apportion.cells import CellError, cell_names
+from apportion.cells import CellError, cell_names, load_cell, read_cell
 
 CASES = Path(__file__).parent / "cases"
 EXPECTED = {
@@ -20,7 +20,7 @@ EXPECTED = {
 def test_bad_set_is_refused_and_writes_nothing(name, tmp_path):
     out = tmp_path / "gds"
     with pytest.raises(CellError, match=EXPECTED[name]):
-        build_cell(name, out, path=CASES / f"{name}.yaml")
+        build_cell(read_cell(CASES / f"{name}.yaml"), out)
     leftovers = [p for p in tmp_path.rglob("*") if p.is_file()]
     assert leftovers == []
 
@@ -37,6 +37,6 @@ def test_library_holds_the_row_cells():
 
 
 def test_same_parameters_same_gds(tmp_path):
-    a = build_cell("apc_buf_2", tmp_path / "a")
-    b = build_cell("apc_buf_2", tmp_path / "b")
+    a = build_cell(load_cell("apc_buf_2"), tmp_path / "a")
+    b = build_cell(load_cell("apc_buf_2"), tmp_path / "b")
     assert a.read_bytes() == b.read_bytes()

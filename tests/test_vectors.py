@@ -18,14 +18,14 @@ LOGIC = [n for n in cell_names()
 @pytest.fixture(scope="module")
 def extracted(built):
     for name in LOGIC:
-        extract_cell(name, built)
+        extract_cell(load_cell(name), built)
     return built
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", LOGIC)
 def test_extracted_layout_matches_model(extracted, name, corner):
-    spice, model = compare(name, corner, extracted)
+    spice, model = compare(load_cell(name), corner, extracted)
     assert set(spice) == set(model) and spice
     for pin in spice:
         assert "X" not in spice[pin], f"{name} {pin}: level between the margins: {spice[pin]}"
@@ -40,5 +40,5 @@ def test_a_wrong_model_is_caught(extracted, tmp_path):
     assert damaged != text
     model = tmp_path / "damaged.v"
     model.write_text(damaged)
-    spice, wrong = compare("apc_inv_1", CORNERS[0], extracted, model=model)
+    spice, wrong = compare(load_cell("apc_inv_1"), CORNERS[0], extracted, model=model)
     assert spice["Y"] != wrong["Y"]

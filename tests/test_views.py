@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from apportion.cells import cell_names, load_cell
+from apportion.cells import cell_names, library, load_cell
 from apportion.views import LIB, LIB_DIR, write_views
 from apportion.views.lef import check_lef_pins
 
@@ -257,16 +257,12 @@ def _run_tb(tmp_path, model, text, tag):
     return int(out.split("RISES")[1].split()[0])
 
 
-SEQ_CELLS = Path(__file__).resolve().parent.parent / "design" / "tspc" / "cells"
-
-
 @pytest.fixture
 def seq_models(tmp_path):
-    """The TSPC cells' models, written from their parameter sets in design/tspc/cells
-    (laid out and verified there; not yet in the library, which lacks their Liberty)."""
+    """The TSPC cells' models, written from their records in cells/."""
     from apportion.views.verilog import module_text
     path = tmp_path / "seq_models.v"
-    path.write_text("".join(module_text(p.stem, p) for p in sorted(SEQ_CELLS.glob("*.yaml"))))
+    path.write_text("".join(module_text(c) for c in library() if c.name.startswith("apc_tspc")))
     return path
 
 

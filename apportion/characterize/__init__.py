@@ -33,7 +33,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..build import BUILD
-from ..cells import cell_names
+from ..cells import library
 from ..template import template
 from . import capacitance, leakage, power, tie, timing
 from .corners import CORNERS, kit_facts
@@ -54,12 +54,11 @@ def _cpu():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
-def characterize_cell(name, corner, build_dir=BUILD, path=None):
-    """Everything we measure of one cell at one corner (the cell must be extracted).
-    `path`: the cell's parameter file, when it is not cells/<name>.yaml."""
+def characterize_cell(cell, corner, build_dir=BUILD):
+    """Everything we measure of one cell record at one corner (it must be extracted)."""
     cpu0, wall0 = _cpu(), time.perf_counter()
-    ctx = context(name, corner, build_dir, path)
-    cell = ctx["record"]
+    name = cell.name
+    ctx = context(cell, corner, build_dir)
     if is_sequential(cell):
         result = characterize_sequential(ctx)
         result["cpu_s"] = _cpu() - cpu0
@@ -68,7 +67,7 @@ def characterize_cell(name, corner, build_dir=BUILD, path=None):
     width = cell_width(Path(build_dir) / "gds" / f"{name}.gds", name)
     result = {"cell": name, "corner": corner, "width": width,
               "area": round(width * template().height, 6),
-              "footprint": cell.topology + ("" if cell.ring or not cell.stages else "_tapless"),
+              "footprint": cell.topology + ("" if cell.ring or not cell.devices else "_tapless"),
               "function": dict(cell.function),
               "inputs": [p for p, k in cell.ports.items() if k == "input"],
               "outputs": [p for p, k in cell.ports.items() if k == "output"]}
@@ -129,36 +128,32 @@ def _job(args):
 def row_cells():
     """The combinational row cells (the sequential ones are characterized too, see
     sequential_cells and characterize_sequential)."""
-    from ..cells import load_cell
-    return [n for n in cell_names() if not is_sequential(load_cell(n))]
+    return [c.name for c in library() if not is_sequential(c)]
 
 
 def sequential_cells():
-    from ..cells import load_cell
-    return [n for n in cell_names() if is_sequential(load_cell(n))]
+    return [c.name for c in library() if is_sequential(c)]
 
 
 def workers():
     return len(os.sched_getaffinity(0))   # the cores `nproc` reports
 
 
-def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True, paths=None):
-    """Extract and characterize every cell at every corner, in parallel.
-
-    `paths`: {cell: parameter file} for cells not (yet) in cells/ (named in `names`).
-    Returns {corner: {cell: result}}; also written to build_dir/char/results.json."""
+def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True):
+    """Extract and characterize every cell record (default: the library) at every
+    corner, in parallel. Returns {corner: {cell: result}}; also written to
+    build_dir/char/results.json."""
     from ..extract import extract_all
-    names = names or cell_names()
-    paths = paths or {}
+    cells = cells or library()
     corners = corners or [c.name for c in CORNERS]
     if extract:
-        extract_all(build_dir, names, paths)
+        extract_all(build_dir, cells)
     for corner in corners:
         kit_facts(corner)
     # Longest jobs first (sequential cells, then more devices, more arcs), so the pool
     # ends together.
-    jobs = sorted(((n, c, build_dir, paths.get(n)) for c in corners for n in names),
-                  key=lambda j: (-_cost(j[0], j[3]), j[0], j[1]))
+    jobs = sorted(((cell, c, build_dir) for c in corners for cell in cells),
+                  key=lambda j: (-_cost(j[0]), j[0].name, j[1]))
     with ProcessPoolExecutor(workers()) as pool:
         done = list(pool.map(_job, jobs))
     results = {c: {} for c in corners}
@@ -170,11 +165,9 @@ def characterize_all(build_dir=BUILD, names=None, corners=None, extract=True, pa
     return results
 
 
-def _cost(name, path=None):
+def _cost(cell):
     """A rough size of a cell's characterization: its fingers (0 for tap and fill), and
     for a sequential cell a thousand per transistor, the clocked transients and
     searches being many times longer than a combinational cell's arcs."""
-    from ..cells import load_cell
-    cell = load_cell(name, path)
     fingers = sum(r["nf"] for r in cell.roles.values())
     return fingers + (1000 * len(cell.devices) if is_sequential(cell) else 0)

@@ -27,20 +27,20 @@ def midpoint(index, k):
 def interpolation_error(lib_path, cell, corner, build_dir=BUILD, related="A", pin="Y",
                         slew_k=None, load_k=None):
     """Relative error |table - simulated| / simulated per NLDM kind of the arc
-    related -> pin of `cell` in the Liberty at lib_path, at the point halfway between
+    related -> pin of the cell record `cell` in the Liberty at lib_path, at the point halfway between
     index k and k+1 of each axis (default: the middle interval), simulated now with
     ngspice on build_dir/pex/<cell>.spice at `corner`.
 
     Returns {"slew": ns, "load": pF, "cell_rise": {"table", "simulated", "error"}, ...}."""
     lib = read_liberty(Path(lib_path).read_text())
-    i1, i2, _ = table(lib, cell, pin, related, "cell_rise")
+    i1, i2, _ = table(lib, cell.name, pin, related, "cell_rise")
     sk = (len(i1) - 1) // 2 if slew_k is None else slew_k
     lk = (len(i2) - 1) // 2 if load_k is None else load_k
     slew, load = midpoint(i1, sk), midpoint(i2, lk)
     sim = simulate_point(context(cell, corner, build_dir), related, pin, slew, load)
     out = {"slew": slew, "load": load}
     for kind in KINDS:
-        x1, x2, values = table(lib, cell, pin, related, kind)
+        x1, x2, values = table(lib, cell.name, pin, related, kind)
         expected = interpolate(x1, x2, values, slew, load)
         out[kind] = {"table": expected, "simulated": sim[kind],
                      "error": abs(expected - sim[kind]) / abs(sim[kind])}
@@ -77,30 +77,30 @@ def sta_check(lib_paths, verilog, top, inputs, outputs, input_transition=0.1, lo
             "paths": len(re.findall(r"^Startpoint:", text, re.M))}
 
 
-def clocked_interpolation_error(lib_path, cell, corner, build_dir=BUILD, pin=None, path=None,
+def clocked_interpolation_error(lib_path, cell, corner, build_dir=BUILD, pin=None,
                                 slew_k=None, load_k=None):
     """As interpolation_error, for the CLK -> `pin` arc of a sequential cell (default: its
     first output): every output is loaded halfway between its own load indices k and
     k+1 (default: the middle interval), the CLK slew halfway between index k and k+1, and
     the cell's clocked transient (apportion.characterize.clocked) is run now."""
     from .clocked import simulate_point
-    ctx = context(cell, corner, build_dir, path)
+    ctx = context(cell, corner, build_dir)
     lib = read_liberty(Path(lib_path).read_text())
     outputs = [p for p, k in ctx["record"].ports.items() if k == "output"]
     pin = pin or outputs[0]
     clock = "CLK"
-    i1, _, _ = table(lib, cell, pin, clock, "cell_rise")
+    i1, _, _ = table(lib, cell.name, pin, clock, "cell_rise")
     sk = (len(i1) - 1) // 2 if slew_k is None else slew_k
     slew = midpoint(i1, sk)
     loads = {}
     for o in outputs:
-        _, i2, _ = table(lib, cell, o, clock, "cell_rise")
+        _, i2, _ = table(lib, cell.name, o, clock, "cell_rise")
         lk = (len(i2) - 1) // 2 if load_k is None else load_k
         loads[o] = midpoint(i2, lk)
     sim = simulate_point(ctx, slew, loads)[pin]
     out = {"slew": slew, "load": loads[pin]}
     for kind in KINDS:
-        x1, x2, values = table(lib, cell, pin, clock, kind)
+        x1, x2, values = table(lib, cell.name, pin, clock, kind)
         expected = interpolate(x1, x2, values, slew, loads[pin])
         out[kind] = {"table": expected, "simulated": sim[kind],
                      "error": abs(expected - sim[kind]) / abs(sim[kind])}
@@ -122,7 +122,7 @@ def sta_run(lib_paths, script_lines):
     return {"output": text, "warnings": warnings}
 
 
-def setup_capture(cell, corner, pin, direction, setup_ns, build_dir=BUILD, path=None,
+def setup_capture(cell, corner, pin, direction, setup_ns, build_dir=BUILD,
                   data_k=0, clock_k=0, arcs=None):
     """Simulate one rising edge of a sequential cell with `pin` changing (`direction`)
     setup_ns before the CLK crossing, in the state of its setup table point (data slew
@@ -135,7 +135,7 @@ def setup_capture(cell, corner, pin, direction, setup_ns, build_dir=BUILD, path=
     from .clocked import characterize as clocked_arcs
     from .constraint import points
     from .seqdeck import bench, run_trials
-    ctx = context(cell, corner, build_dir, path)
+    ctx = context(cell, corner, build_dir)
     b = bench(ctx)
     m = b["machine"]
     arcs = arcs or clocked_arcs(ctx)["arcs"]

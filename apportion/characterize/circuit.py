@@ -3,7 +3,6 @@ nodes in subcircuit port order, the corner, the index vectors for the cell's dri
 from pathlib import Path
 
 from ..build import BUILD
-from ..cells import load_cell
 from ..extract import read_netlist
 from .corners import kit_facts
 
@@ -11,9 +10,9 @@ from .corners import kit_facts
 RAIL_NODES = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
 
 
-def context(name, corner, build_dir=BUILD, path=None):
-    """`path`: the cell's parameter file, when it is not cells/<name>.yaml."""
-    cell = load_cell(name, path)
+def context(cell, corner, build_dir=BUILD):
+    """What the decks of one cell record at one corner share."""
+    name = cell.name
     net = read_netlist(name, build_dir)
     kit = kit_facts(corner)
     nodes = [RAIL_NODES.get(p, p.lower()) for p in net.ports]

@@ -58,8 +58,10 @@ Runs go to a thread pool (`Pool`) as wide as the cores this process may use
 Report: write_divider_report(build_dir) builds and extracts the four cells under
 build_dir (prepare), measures everything (measure) and writes reports/dividers.md.
 """
+import functools
 import math
 import os
+import re
 import subprocess
 import tempfile
 import threading
@@ -70,27 +72,34 @@ from pathlib import Path
 import numpy as np
 
 from ..build import BUILD
+from ..cells import load_cell
 from ..template import ROOT
 from .corners import PDK_ROOT, kit_facts
 from .decks import render
 from .ngspice import NgspiceError, run_deck
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-HIGH, LOW = 0.8, 0.2          # level margins, fractions of VDD
-SAMPLE = 0.75                 # sample point, fraction of the period after the CLK rise
+HIGH, LOW = 0.9, 0.1          # fmax: every output period reaches >= HIGH and <= LOW x VDD
+RAIL = 0.1                    # fmin: a dynamic node within RAIL x VDD of a rail ...
+BEFORE = 0.02                 # ... sampled BEFORE x T ahead of the CLK edge that reads it
+SAMPLE = 0.75                 # model-comparison sample point, fraction of T after CLK rise
 SETTLE = 8                    # input cycles not judged (single cells)
 CHAIN_SETTLE = 16             # input cycles not judged (chain)
-PERIODS = 8                   # output periods in the judged window
-CHAIN_PERIODS = 4             # output periods in the judged window of the chain (N up to 28)
+PERIODS = 16                  # output periods in the judged window
+CHAIN_PERIODS = 16            # output periods in the judged window of the chain
 EDGE = 20e-12                 # 0-100 % edge of the ideal pulse before the two inverters
 POINTS = 100                  # largest simulator step: T / POINTS
-TSPC_CELLS = ("apc_tspc_dff", "apc_tspc_div2", "apc_tspc23", "apc_tspc23_fs")
+def divider_cells():
+    """The library's clocked cells, each with the bench its ports call for."""
+    from ..cells import library
+    return tuple(c.name for c in library() if c.sequential)
+
+
+TSPC_CELLS = divider_cells()
 KIT_DFF = "sg13g2_dfrbp_1"
+KIT_DFF_PEX = "sg13g2_dfrbp_1_pex"   # the kit's flip-flop extracted from its GDS like ours
 KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-# The TSPC cells wait in design/tspc/cells until they join the library (cells/); a cell
-# found in cells/ is taken from there.
-TSPC_DIR = ROOT / "design" / "tspc" / "cells"
 CELL1_NODES = ("out1", "mod1")   # the chain's second cell, sampled on its own clock
 RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
 
@@ -108,6 +117,7 @@ class Bench:
     modin: int = 1      # c23: MODIN
     p1: int = 0         # chain: P1
     swap: bool = False  # chain: cell 1's P and MODIN swapped
+    extracted: bool = False   # dfrbp: the Magic-extracted kit cell, not its schematic
 
     @property
     def ratio(self):
@@ -128,7 +138,7 @@ class Bench:
         if self.kind == "dff2":
             return f"{self.cell} (QB->D)"
         if self.kind == "dfrbp":
-            return f"{self.cell} (Q_N->D)"
+            return f"{self.cell} (Q_N->D{', extracted' if self.extracted else ''})"
         return self.cell
 
     @property
@@ -156,13 +166,18 @@ def cell_benches(cell):
     """The benches that prove one cell (all modes); the first three of a 2/3 cell are
     the ones the sweeps require to pass (MODIN = 0 with P = 0 is the P = 1 case with the
     NAND's other input low)."""
-    if cell == "apc_tspc_dff":
-        return [Bench("dff2", cell)]
-    if cell == "apc_tspc_div2":
-        return [Bench("div2", cell)]
     if cell == KIT_DFF:
         return [Bench("dfrbp", cell)]
-    return [Bench("c23", cell, p, m) for p, m in ((1, 1), (0, 1), (1, 0), (0, 0))]
+    if cell == KIT_DFF_PEX:
+        return [Bench("dfrbp", KIT_DFF, extracted=True)]
+    ports = set(load_cell(cell).ports)
+    if {"P", "MODIN", "OUT", "MODOUT"} <= ports:          # a 2/3 cell
+        return [Bench("c23", cell, p, m) for p, m in ((1, 1), (0, 1), (1, 0), (0, 0))]
+    if {"D", "Q", "QB"} <= ports:                          # a flip-flop, QB -> D
+        return [Bench("dff2", cell)]
+    if "Q" in ports:                                       # a divide-by-2
+        return [Bench("div2", cell)]
+    raise ValueError(f"{cell}: no divider bench for ports {sorted(ports)}")
 
 
 def sweep_benches(cell):
@@ -228,6 +243,13 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
         body += [f"Vp0 p0 vss {bench.p * vdd:.6g}", f"Vp1 p1 vss {bench.p1 * vdd:.6g}",
                  f"Vm1 m1 vss {vdd:.6g}"]
         loads = ["out1", "mod0"]
+    elif bench.kind == "dfrbp" and bench.extracted:
+        kit_net = pex / "kit" / f"{KIT_DFF_PEX}.spice"
+        netlists.append(str(kit_net))
+        body += [_instance("Xdut", KIT_DFF_PEX, kit_net, {"CLK": "clk", "D": "qn", "Q": "q",
+                                                           "Q_N": "qn", "RESET_B": "rb"}),
+                 f"Vrb rb vss {vdd:.6g}"]
+        loads = ["q"]
     elif bench.kind == "dfrbp":
         body += [f"Xdut q qn clk qn rb vdd vss {KIT_DFF}", f"Vrb rb vss {vdd:.6g}"]
         loads = ["q"]
@@ -237,7 +259,8 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   freq=freq, cycles=cycles, kit_spice=str(KIT_SPICE), netlists=netlists,
                   delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
-                  data=str(data), probes=bench.probes, options=options)
+                  data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)],
+                  options=options)
 
 
 # --------------------------------------------------------------------------- analysis
@@ -256,14 +279,39 @@ def _integral(t, y, t0, t1):
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
+def dynamic_nodes(bench, build_dir):
+    return list(_dynamic_nodes(bench.kind, bench.cell, tuple(bench.probes), str(build_dir)))
+
+
+@functools.lru_cache(maxsize=None)
+def _dynamic_nodes(kind, cell_name, probes, build_dir):
+    """[(deck node, "rise" | "fall")]: the cell's dynamic nodes (topology `dynamic`) as
+    the extracted netlist names them, with the CLK edge that reads each. Single cells of
+    ours only (the kit's flip-flop is static; the chain is judged at its outputs)."""
+    if kind not in ("dff2", "div2", "c23"):
+        return ()
+    from ..extract import read_netlist
+    from .sequential import match_nets
+    cell = load_cell(cell_name)
+    names = match_nets(cell, read_netlist(cell.name, build_dir))
+    out = []
+    for net, edge in sorted(cell.dynamic.items()):
+        node = names[net]
+        out.append((node.lower() if net in cell.ports and node.lower() in probes
+                    else f"xdut.{node}".lower(), edge))
+    return tuple(out)
+
+
 @dataclass
 class Run:
     bench: Bench
     corner: str
     freq: float
-    ok: bool = False
-    count_ok: bool = False                         # the count part of the criterion alone
-    why: list = field(default_factory=list)
+    ok: bool = False                               # fmax criterion: count and swing
+    count_ok: bool = False                         # the count part alone
+    fmin_ok: bool = False                          # fmin criterion: count and dynamic nodes
+    why: list = field(default_factory=list)        # count and swing failures
+    dynamic_why: list = field(default_factory=list)   # dynamic nodes off their rails
     levels: dict = field(default_factory=dict)     # node -> "01X" per cycle from cycle 0
     logic: dict = field(default_factory=dict)      # the same samples against VDD/2 only
     counts: dict = field(default_factory=dict)     # node -> rising crossings in the window
@@ -279,9 +327,9 @@ class Run:
         return 0.5 * (self.tcq_rise + self.tcq_fall)
 
 
-def analyse(bench, corner, freq, cols):
+def analyse(bench, corner, freq, cols, build_dir=BUILD):
     vdd, T = kit_facts(corner)["vdd"], 1.0 / freq
-    run = Run(bench, corner, freq)
+    run = Run(bench, corner, freq, build_dir=str(build_dir))
     t = cols["time"]
     tc = crossings(t, cols["v(clk)"], vdd / 2)
     S, N = bench.settle, bench.window
@@ -313,9 +361,7 @@ def analyse(bench, corner, freq, cols):
                     lv[k], lg[k] = level(x), logic(x)
             run.levels[node], run.logic[node] = "".join(lv), "".join(lg)
     for node in bench.probes:
-        window = run.levels[node][S:S + N]
-        if "X" in window:
-            run.why.append(f"{node}: {window.count('X')} samples between the margins")
+        run.why += _swing(node, t, cols[f"v({node})"], t0, t1, vdd)
     level_problems = len(run.why)
     expect = {n: N // bench.ratio for n in bench.divided}
     if bench.kind == "c23":
@@ -333,6 +379,17 @@ def analyse(bench, corner, freq, cols):
                                f"want {bench.ratio}")
     run.ok = not run.why
     run.count_ok = len(run.why) == level_problems
+    tf = crossings(t, cols["v(clk)"], vdd / 2, rising=False)
+    for node, edge in dynamic_nodes(bench, build_dir):
+        edges = tc if edge == "rise" else tf
+        at = edges[(edges > t0) & (edges <= t1)] - BEFORE * T
+        v = np.interp(at, t, cols[f"v({node})"])
+        off = int(np.sum((v > RAIL * vdd) & (v < (1 - RAIL) * vdd)))
+        if off:
+            worst = float(v[np.argmin(np.minimum(np.abs(v - vdd / 2), vdd))])
+            run.dynamic_why.append(f"{node}: {off} of {len(at)} samples before CLK {edge} more "
+                                   f"than {RAIL:.0%} off a rail (e.g. {worst:.3f} V)")
+    run.fmin_ok = run.count_ok and not run.dynamic_why
     run.energy = -vdd * _integral(t, cols["i(vvdd)"], t0, t1) / N
     run.clk_energy = vdd * _integral(t, np.maximum(cols["i(vclk)"], 0.0), t0, t1) / N
     node = bench.divided[0]
@@ -346,6 +403,27 @@ def analyse(bench, corner, freq, cols):
         else:
             run.tcq_fall = value
     return run
+
+
+def _swing(node, t, v, t0, t1, vdd):
+    """Problems of one output in the window [t0, t1): between consecutive rising VDD/2
+    crossings (one output period) it must reach >= HIGH x VDD and <= LOW x VDD; an
+    output without two crossings in the window must stay at one rail band throughout."""
+    ups = crossings(t, v, vdd / 2)
+    ups = ups[(ups >= t0) & (ups < t1)]
+    if len(ups) < 2:
+        m = (t >= t0) & (t < t1)
+        if np.all(v[m] <= LOW * vdd) or np.all(v[m] >= HIGH * vdd):
+            return []
+        return [f"{node}: leaves the {LOW:.0%}/{HIGH:.0%} VDD bands while it should hold "
+                f"(min {v[m].min():.3f} V, max {v[m].max():.3f} V)"]
+    short = 0
+    for a, b in zip(ups, ups[1:]):
+        m = (t >= a) & (t <= b)
+        if v[m].max() < HIGH * vdd or v[m].min() > LOW * vdd:
+            short += 1
+    return [f"{node}: {short} of {len(ups) - 1} output periods do not swing to "
+            f">= {HIGH:.0%} and <= {LOW:.0%} VDD"] if short else []
 
 
 def simulate(bench, corner, freq, build_dir=BUILD):
@@ -365,7 +443,7 @@ def simulate(bench, corner, freq, build_dir=BUILD):
                 continue
             names = data.read_text().split("\n", 1)[0].split()
         cols = {n.lower(): raw[:, i] for i, n in enumerate(names)}
-        run = analyse(bench, corner, freq, cols)
+        run = analyse(bench, corner, freq, cols, build_dir)
         run.options, run.build_dir = options, str(build_dir)
         return run
     run = Run(bench, corner, freq)
@@ -391,7 +469,13 @@ def _bit(c):
     return None if c in "X-" else int(c)
 
 
-def initial_state(run, logic=False):
+def passed(run, kind):
+    """A run against the fmax criterion (count, swing) or the fmin one (count, dynamic
+    nodes)."""
+    return run.ok if kind == "fmax" else run.fmin_ok
+
+
+def initial_state(run, logic=True):
     """({hierarchical reg: 0/1}, j): the model state read from the spice samples of the
     settling cycles, valid at the sample point of input cycle j (the last settling cycle;
     in the chain the last settling cycle with a cell-1 sample, see analyse)."""
@@ -473,7 +557,7 @@ def testbench(run, state, j, model):
     return "\n".join(lines), list(wires)
 
 
-def model_levels(run, model=None, logic=False):
+def model_levels(run, model=None, logic=True):
     """Icarus on the model, initialised to the circuit's state: {node: "01x" per window
     cycle}. Raises ValueError when the state cannot be read (an X in the settling
     samples)."""
@@ -504,7 +588,7 @@ def model_levels(run, model=None, logic=False):
     return {n: v[:run.bench.window] for n, v in levels.items()}, state
 
 
-def model_agrees(run, model=None, logic=False):
+def model_agrees(run, model=None, logic=True):
     """(agrees, {node: (spice window samples, model samples)}, model state set).
     logic: compare the spice samples taken against VDD/2 instead of the margins."""
     try:
@@ -540,8 +624,10 @@ class Pool:
         futs = [self.submit(*it) for it in items]
         return [f.result() for f in futs]
 
-    def passes(self, cell, corner, freq):
-        return all(r.ok for r in self.runs([(b, corner, freq) for b in sweep_benches(cell)]))
+    def passes(self, cell, corner, freq, kind="fmax"):
+        """Every mode of `cell` meets the fmax criterion (or the fmin one) at freq."""
+        runs = self.runs([(b, corner, freq) for b in sweep_benches(cell)])
+        return all(passed(r, kind) for r in runs)
 
     def close(self):
         self.sims.shutdown()
@@ -564,9 +650,9 @@ def ceil3(x):
     return math.ceil(x / 10 ** e - 1e-9) * 10 ** e
 
 
-def _parallel(pool, cell, corner, freqs):
+def _parallel(pool, cell, corner, freqs, kind):
     with ThreadPoolExecutor(len(freqs)) as ex:
-        return list(ex.map(lambda f: pool.passes(cell, corner, f), freqs))
+        return list(ex.map(lambda f: pool.passes(cell, corner, f, kind), freqs))
 
 
 def find_fmax(pool, cell, corner):
@@ -575,7 +661,7 @@ def find_fmax(pool, cell, corner):
     0.5 GHz and the first failing one. Returns {"f": rounded down to 3 digits or None,
     "bound": "<" / ">" when outside the grid, "grid": {f: pass}, "above": passing grid
     points above the first failure (a pass band the bisection does not count)}."""
-    res = _parallel(pool, cell, corner, FMAX_GRID)
+    res = _parallel(pool, cell, corner, FMAX_GRID, "fmax")
     grid = dict(zip(FMAX_GRID, res))
     if not res[0]:
         return {"f": None, "bound": "<", "limit": FMAX_GRID[0], "grid": grid, "above": []}
@@ -586,7 +672,7 @@ def find_fmax(pool, cell, corner):
     lo, hi = FMAX_GRID[i], FMAX_GRID[i + 1]
     for _ in range(STEPS["fmax"]):
         mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if pool.passes(cell, corner, mid) else (lo, mid)
+        lo, hi = (mid, hi) if pool.passes(cell, corner, mid, "fmax") else (lo, mid)
     return {"f": floor3(lo), "pass": lo, "fail": hi, "grid": grid, "above": above}
 
 
@@ -595,7 +681,7 @@ def find_fmin(pool, cell, corner):
     from the highest passing grid point, down the passing run to the first failure, then
     STEPS["fmin"] bisections of log f. {"f": rounded up to 3 digits, or None with
     bound "<" when every grid point below passes (no lower limit down to 1 kHz)}."""
-    res = _parallel(pool, cell, corner, FMIN_GRID)
+    res = _parallel(pool, cell, corner, FMIN_GRID, "fmin")
     grid = dict(zip(FMIN_GRID, res))
     if True not in res:
         return {"f": None, "bound": "none", "grid": grid}
@@ -607,7 +693,7 @@ def find_fmin(pool, cell, corner):
     hi, lo = FMIN_GRID[i], FMIN_GRID[i + 1]
     for _ in range(STEPS["fmin"]):
         mid = math.sqrt(lo * hi)
-        hi, lo = (mid, lo) if pool.passes(cell, corner, mid) else (hi, mid)
+        hi, lo = (mid, lo) if pool.passes(cell, corner, mid, "fmin") else (hi, mid)
     return {"f": ceil3(hi), "pass": hi, "fail": lo, "grid": grid}
 
 
@@ -618,27 +704,22 @@ PROOF_FREQ = 1e9              # division proofs of the single cells (tests and r
 CHAIN_FREQ = 0.7e9            # division proof of the two-cell chain (tests and report)
 CHAIN_GRID = (0.1e9, 0.25e9, 0.5e9, 0.7e9, 0.85e9, 1e9, 1.2e9)
 TABLE_FREQ = 2e9              # energy and CLK -> output delay
+ENERGY_FREQ = 1e9             # energy per input cycle also here (static cells' target)
 THESIS_FREQ = 4.88e9          # the thesis's VCO band centre (4.804 .. 4.96 GHz)
-REPORT_CELLS = TSPC_CELLS + (KIT_DFF,)
+REPORT_CELLS = TSPC_CELLS + (KIT_DFF, KIT_DFF_PEX)
 
 
 def cell_area(cell, build_dir=BUILD):
     """um2: our cells from the GDS prBoundary width x the row height (5.04 um); the kit's
     flip-flop from its LEF SIZE."""
-    if cell == KIT_DFF:
+    if cell in (KIT_DFF, KIT_DFF_PEX):
         text = KIT_LEF.read_text()
-        block = text[text.index(f"MACRO {cell}\n"):]
+        block = text[text.index(f"MACRO {KIT_DFF}\n"):]
         w, h = block.split("SIZE", 1)[1].split(";")[0].split(" BY ")
         return round(float(w) * float(h), 4)
     from ..template import template
     from . import cell_width
     return round(cell_width(Path(build_dir) / "gds" / f"{cell}.gds", cell) * template().height, 4)
-
-
-def cell_path(cell):
-    """The parameter file of a TSPC cell: None (cells/) once it is in the library, else
-    design/tspc/cells/<cell>.yaml."""
-    return None if (ROOT / "cells" / f"{cell}.yaml").exists() else TSPC_DIR / f"{cell}.yaml"
 
 
 def models_path(build_dir):
@@ -647,37 +728,9 @@ def models_path(build_dir):
 
 
 def extract(cell, build_dir=BUILD):
-    """apportion.extract.extract_cell for a cell that may live outside cells/."""
-    import inspect
-
+    """The Magic-extracted netlist (with parasitic C) of a cell of ours."""
     from .. import extract as ex
-    path = cell_path(cell)
-    if path is None:
-        return ex.extract_cell(cell, build_dir)
-    if "path" in inspect.signature(ex.extract_cell).parameters:
-        return ex.extract_cell(cell, build_dir, path=path)
-    # an extract_cell that reads cells/ only: the same Magic run and canonical netlist,
-    # checked here against the cell record (ports, and device count per type)
-    from collections import Counter
-
-    from ..cells import load_cell
-    build_dir = Path(build_dir).resolve()
-    out = build_dir / "pex"
-    out.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix=f"{cell}.pex.", dir=out) as tmp:
-        (Path(tmp) / "x.tcl").write_text(ex.MAGIC_SCRIPT.format(
-            cell=cell, gds=build_dir / "gds" / f"{cell}.gds", spice=f"{cell}.spice"))
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(ex.MAGICRC), "x.tcl"],
-                       cwd=tmp, capture_output=True, text=True, timeout=300, check=True)
-        text = ex.finish_netlist((Path(tmp) / f"{cell}.spice").read_text(), cell)
-    net, record = ex.parse_netlist(text), load_cell(cell, path)
-    have = Counter(ex.MODELS.get(m.model) for m in net.devices)
-    want = Counter(d.type for d in record.devices)
-    if set(net.ports) - {"VPW", "VNW"} != set(record.ports) or have != want:
-        raise ex.ExtractError(f"{cell}: extracted {sorted(net.ports)} {dict(have)}, "
-                              f"record {sorted(record.ports)} {dict(want)}")
-    (out / f"{cell}.spice").write_text(text)
-    return out / f"{cell}.spice"
+    return ex.extract_cell(load_cell(cell), build_dir)
 
 
 def prepare(build_dir=BUILD):
@@ -687,11 +740,18 @@ def prepare(build_dir=BUILD):
     from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
     with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
-        list(ex.map(lambda c: build_cell(c, build_dir / "gds", path=cell_path(c)), TSPC_CELLS))
+        list(ex.map(lambda c: build_cell(load_cell(c), build_dir / "gds"), TSPC_CELLS))
         list(ex.map(lambda c: extract(c, build_dir), TSPC_CELLS))
+    # the kit's flip-flop from its own GDS, as ours (renamed: the kit's spice, included
+    # for the clock drivers and loads, defines the schematic under the kit's name)
+    from ..extract import extract_kit_cell
+    kit = extract_kit_cell(KIT_DFF, build_dir)
+    text = re.sub(rf"^(\.subckt|\.ends)\s+{KIT_DFF}\b", rf"\1 {KIT_DFF_PEX}",
+                  kit.read_text(), flags=re.M | re.I)
+    (kit.parent / f"{KIT_DFF_PEX}.spice").write_text(text)
     models = models_path(build_dir)
     models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text("".join(module_text(c, cell_path(c)) for c in TSPC_CELLS))
+    models.write_text("".join(module_text(load_cell(c)) for c in TSPC_CELLS))
     return build_dir
 
 
@@ -707,10 +767,17 @@ def proof_items():
 
 
 def _verdicts(run):
-    """(model agrees at the margins, model agrees at VDD/2); None for the kit's cell."""
+    """(model agrees (samples read against VDD/2), None); None for the kit's cell."""
     if run.bench.kind == "dfrbp":
         return None, None
-    return model_agrees(run)[0], model_agrees(run, logic=True)[0]
+    return model_agrees(run)[0], None
+
+
+def _why(run, kind):
+    """What fails in a run under the fmax criterion or the fmin one."""
+    if kind == "fmax":
+        return run.why
+    return [w for w in run.why if "rising edges" in w or "CLK rises" in w] + run.dynamic_why
 
 
 def measure(build_dir=BUILD):
@@ -741,11 +808,12 @@ def measure(build_dir=BUILD):
         for (cell, corner, kind), r in zip(searches, found):
             if "fail" in r:        # why the first failing point fails
                 runs = pool.runs([(b, corner, r["fail"]) for b in sweep_benches(cell)])
-                r["why"] = [f"{x.bench.name}: {'; '.join(x.why)}" for x in runs if not x.ok]
+                r["why"] = [f"{x.bench.name}: {'; '.join(_why(x, kind))}" for x in runs
+                            if not passed(x, kind)]
         table = {}
         for cell in REPORT_CELLS:
             for corner in CORNERS:
-                for f in (TABLE_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"]):
+                for f in (TABLE_FREQ, ENERGY_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"]):
                     if f:
                         table[(cell, corner, f)] = pool.runs([(b, corner, f) for b in sweep_benches(cell)])
         thesis = {c: pool.runs([(b, CORNERS[0], THESIS_FREQ) for b in sweep_benches(c)])
@@ -804,56 +872,64 @@ def _yn(x, yes="agrees", no="DIFFERS"):
     return "n/a" if x is None else yes if x else no
 
 
-HEAD = """# Divider proofs: TSPC cells and sg13g2_dfrbp_1
+HEAD = """# Divider bench: the library's clocked cells and sg13g2_dfrbp_1
 
-Generated by `apportion.characterize.divider.write_divider_report(build_dir)`; do not edit.
-Our cells are simulated on their Magic-extracted netlists (devices and parasitic C,
-`apportion.extract`), the kit's sg13g2_dfrbp_1 on the kit's own schematic spice netlist
-(libs.ref/sg13g2_stdcell/spice: no parasitics, which favours it). ngspice and the kit's
-PSP models at typ = mos_tt 1.20 V 25 C and slow = mos_ss 1.08 V 125 C.
+Generated by `apportion.characterize.divider.write_divider_report(build_dir)` (`make`);
+do not edit. The figures are also in `reports/dividers.json`, which `targets.yaml` reads
+for `reports/unmet.md`. Our cells are simulated on their Magic-extracted netlists
+(devices and parasitic C, `apportion.extract`); the kit's sg13g2_dfrbp_1 twice: on the
+kit's own schematic spice netlist (no parasitics, which favours it) and extracted from the
+kit's own GDS by the same Magic script as ours ("sg13g2_dfrbp_1_pex", the fair
+comparison; the kit cell is only read, never placed in our library). ngspice and the
+kit's PSP models at typ = mos_tt 1.20 V 25 C and slow = mos_ss 1.08 V 125 C.
 
 Reproducibility: frequencies come from fixed grids and a fixed number of bisection steps,
 and every figure is rounded to 3 significant digits, so the same ngspice on the same models
-regenerates this file byte for byte. Another ngspice build may move a last digit or a
-bisection end by one step: `tests/test_dividers.py` therefore re-simulates the claims and
-compares with a stated tolerance (1 %) instead of comparing bytes.
+regenerates this file. `tests/test_dividers.py` re-simulates the claims (pass at the
+claimed fmax / fmin, fail at the first failing point the search found).
 
-## Method
+## Method (the field's definitions)
 
 - Input clock: an ideal pulse (20 ps edges) through two kit sg13g2_inv_4 on their own
-  supply into the CLK pin. Each output that leaves a cell is loaded by a kit sg13g2_inv_1
-  and 2 fF; feedback nets (dff QB -> D, dfrbp Q_N -> D) and the nets between chain cells
-  (OUT0 -> CLK1, MODOUT1 -> MODIN0) carry only what they drive.
-- apc_tspc_dff is wired as a divide-by-2 in the deck (QB to D); apc_tspc_div2 divides by 2;
-  apc_tspc23 / apc_tspc23_fs divide by 3 when P = MODIN = 1 and by 2 otherwise; the chain
-  is two apc_tspc23 (cell 1's MODOUT into cell 0's MODIN, cell 1's MODIN = 1), dividing by
+  supply into the CLK pin; the same bench for every cell. Each output that leaves a cell
+  is loaded by a kit sg13g2_inv_1 and 2 fF; feedback nets (dff QB -> D, dfrbp Q_N -> D)
+  and the nets between chain cells (OUT0 -> CLK1, MODOUT1 -> MODIN0) carry only what they
+  drive.
+- Flip-flops are wired as a divide-by-2 in the deck (QB to D); a divide-by-2 cell divides
+  by 2; a 2/3 cell divides by 3 when P = MODIN = 1 and by 2 otherwise; the chain is two
+  apc_tspc23 (cell 1's MODOUT into cell 0's MODIN, cell 1's MODIN = 1), dividing by
   4 + P0 + 2 P1; sg13g2_dfrbp_1 is a divide-by-2 with Q_N to D and RESET_B high.
-- Pass criterion of one run: 8 settling input cycles (16 for the chain) are not judged;
-  over the next N = 8 x ratio input cycles (4 x ratio for the chain) every divided output has exactly N / ratio
-  rising VDD/2 crossings and exactly `ratio` CLK rises between any two of them (MODOUT of a
-  2/3 cell: N / ratio rising edges when MODIN = 1, none when MODIN = 0): the *count*; and
-  every probed output, sampled once per input cycle at 0.75 T after the CLK rise (the
-  middle of the CLK-low half, where the dynamic nodes float), is >= 0.8 VDD or <= 0.2 VDD:
-  the *levels*. In the chain, cell 1's OUT and MODOUT are sampled on cell 1's own clock,
-  0.25 T before each rise of OUT0 (just before cell 1's next edge). A 2/3 cell passes at a
-  frequency when its /3 (P = MODIN = 1), /2 (P = 0, MODIN = 1) and MODIN = 0 modes all pass.
-- Model agreement: Icarus (iverilog -g2012) runs the model apportion.views.verilog writes
-  from the cell's topology (the `model:` text) with CLK rising at k x T, sampled at the same point of every
-  cycle. Its state regs are set just before the first judged edge to the state the
-  circuit settled into, read from the spice samples of the settling cycles: q = Q (dff,
-  div2); qb1 = !OUT and modout = MODOUT (2/3 cells); qb2, at no pin, through the model's
-  own qb2 <= qb1 & !qb2 from the OUT history. Every judged sample must be equal.
-  "model (VDD/2)" repeats the comparison with the spice samples read against VDD/2
-  instead of the margins (a level between the margins is otherwise an X and never agrees).
-- fmax: the grid 0.5, 1, 2, ... 32 GHz, then 6 bisections of log f between the last passing
-  point of the run from 0.5 GHz and the first failing one (1.1 %); the passing end, rounded
-  down to 3 digits. fmin: the grid 1 GHz, 100 MHz, ... 1 kHz, then 7 bisections (1.8 %)
-  below the passing run; the passing end, rounded up. The lowest frequency tried is 1 kHz.
+- Count: 8 settling input cycles (16 for the chain) are not judged; over the next
+  N = 16 x ratio input cycles (16 output cycles) every divided output has exactly
+  N / ratio rising VDD/2 crossings and exactly `ratio` CLK rises between any two of them;
+  MODOUT of a 2/3 cell has N / ratio rising edges when MODIN = 1 and none when MODIN = 0.
+- Swing: every output probed (the divided outputs and MODOUT; in the chain both cells'
+  OUT and MODOUT) reaches >= 0.9 VDD and <= 0.1 VDD in every output period (between two
+  rising VDD/2 crossings) at the output pin; an output that must hold (MODOUT when
+  MODIN = 0) stays within one of those bands over the window.
+- fmax: the highest input frequency at which count and swing pass; a 2/3 cell must pass
+  in its /3 (P = MODIN = 1), /2 (P = 0, MODIN = 1) and MODIN = 0 modes, MODOUT included.
+  The grid 0.5, 1, 2, ... 32 GHz, then 6 bisections of log f between the last passing
+  point of the run from 0.5 GHz and the first failing one (1.1 %); the passing end,
+  rounded down to 3 digits.
+- fmin: the lowest input frequency at which the count passes and every dynamic node of the
+  cell (the topology's `dynamic:` list, found in the extracted netlist by matching it to
+  the topology), sampled 0.02 T before each CLK edge that reads it (rise or fall, as
+  the topology says), is within 10 % of VDD of a rail. The grid 1 GHz, 100 MHz, ... 1 kHz,
+  then 7 bisections (1.8 %) below the passing run; the passing end, rounded up. The
+  lowest frequency tried is 1 kHz. Static cells (dfrbp_1) have no dynamic node: their fmin
+  is bounded by the count alone.
+- CLK -> out (a separate column, not part of fmax): VDD/2 at the CLK pin to VDD/2 at Q
+  (OUT for a 2/3 cell), mean of rising and falling outputs over the window, at 2 GHz.
 - Energy per input cycle: the cell's own supply energy over the judged window / N (=
-  average supply power / f_in). E_CLK: the energy the clock driver delivers into the CLK
-  pin (VDD x the charge flowing in), per input cycle, not included in the former.
-  CLK -> out: VDD/2 at the CLK pin to VDD/2 at Q (OUT for a 2/3 cell), mean of rising and
-  falling outputs over the window. 2/3 cells: the /3 mode's figures.
+  average supply power / f_in), at 2 GHz and at fmax. E_CLK: the energy the clock driver
+  delivers into the CLK pin (VDD x the charge flowing in), per input cycle, not included
+  in the former. 2/3 cells: the /3 mode's figures.
+- Model agreement: Icarus (iverilog -g2012) runs the model apportion.views.verilog writes
+  from the cell's topology with CLK rising at k x T; its state regs are set just before
+  the first judged edge to the state the circuit settled into (read from the spice samples
+  of the settling cycles); every output sampled at 0.75 T after each CLK rise (spice read
+  against VDD/2) must then equal the model's, cycle by cycle.
 - Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
   (13.92 x 3.78 um).
 - When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal
@@ -923,30 +999,32 @@ def report_text(m):
     L += ["", "## Division proofs", "",
           f"Single cells at {_f(PROOF_FREQ)}, the chain at {_f(CHAIN_FREQ)}, both corners. "
           "Edges: rising edges of the divided output (chain: cell 1's OUT) in the judged "
-          "window / window input cycles. n/a: the kit's model (a UDP) is not compared.", "",
-          "| circuit | corner | f | ratio | edges | count | levels | model | model (VDD/2) |",
+          "window / window input cycles. Model: the Icarus model against the spice samples; "
+          "n/a: the kit's model (a UDP) is not compared.", "",
+          "| circuit | corner | f | ratio | edges | count | swing | dynamic nodes | model |",
           "|---|---|---|---|---|---|---|---|---|"]
-    for run, (agree, agree_logic) in m["proofs"]:
+    for run, (agree, _) in m["proofs"]:
         b = run.bench
-        level_why = [w for w in run.why if "between the margins" in w]
+        swing = [w for w in run.why if "swing" in w or "bands" in w]
+        dyn = ("n/a" if not dynamic_nodes(b, run.build_dir) else
+               "pass" if not run.dynamic_why else "FAIL: " + "; ".join(run.dynamic_why))
         L.append(f"| {b.name} | {_c(run.corner)} | {_f(run.freq)} | {b.ratio} "
                  f"| {run.counts.get(b.divided[0], '-')} / {b.window} "
                  f"| {'pass' if run.count_ok else 'FAIL'} "
-                 f"| {'pass' if not level_why else 'FAIL: ' + '; '.join(level_why)} "
-                 f"| {_yn(agree)} | {_yn(agree_logic)} |")
+                 f"| {'pass' if not swing else 'FAIL: ' + '; '.join(swing)} | {dyn} "
+                 f"| {_yn(agree)} |")
     L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5) must "
           "fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain "
           "divides by 4.", "",
           "### The chain over frequency", "",
-          "Count / model (VDD/2) per (P0, P1) = (0,0) (1,0) (0,1) (1,1); the level criterion "
-          "is not met by the chain at any of these points (column 'levels': the nodes with "
-          "samples between the margins).", "",
-          "| f | corner | count | model (VDD/2) | levels |", "|---|---|---|---|---|"]
+          "Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the "
+          "nodes that miss the 0.9/0.1 VDD swing in some run.", "",
+          "| f | corner | count | model | swing |", "|---|---|---|---|---|"]
     by = {}
-    for run, (agree, agree_logic) in m["chain_grid"]:
-        by.setdefault((run.freq, run.corner), []).append((run, agree_logic))
+    for run, (agree, _) in m["chain_grid"]:
+        by.setdefault((run.freq, run.corner), []).append((run, agree))
     for (f, c), rs in by.items():
-        bad = sorted({w.split(":")[0] for r, _ in rs for w in r.why if "between the margins" in w})
+        bad = sorted({w.split(":")[0] for r, _ in rs for w in r.why if "swing" in w or "bands" in w})
         L.append(f"| {_f(f)} | {_c(c)} | {' '.join('pass' if r.count_ok else 'FAIL' for r, _ in rs)} "
                  f"| {' '.join('agrees' if a else 'DIFFERS' for _, a in rs)} "
                  f"| {', '.join(bad) or 'pass'} |")
@@ -995,11 +1073,56 @@ def report_text(m):
     return "\n".join(L) + "\n"
 
 
+FIGURES = REPORT.with_suffix(".json")
+
+
+def figures(m):
+    """The report's figures as plain data (reports/dividers.json): per cell and corner
+    (typ, slow) fmax / fmin (rounded figure, the exact passing and first failing
+    frequencies of the search, the benches failing there), energy per input cycle at 2 GHz
+    and at fmax (fJ), E_CLK at 2 GHz (fJ), CLK -> out at 2 GHz (ps); the chain grid."""
+    S = m["sweep"]
+    out = {"cells": {}, "chain": {}}
+    for cell in REPORT_CELLS:
+        row = {"area_um2": m["area"][cell]}
+        for c in CORNERS:
+            fig = {}
+            for kind in ("fmax", "fmin"):
+                r = S[f"{cell}/{c}/{kind}"]
+                fig[kind] = {"f": r["f"], "bound": r.get("bound"), "limit": r.get("limit"),
+                             "pass": r.get("pass"), "fail": r.get("fail"),
+                             "failing": [w.split(":")[0] for w in r.get("why", [])]}
+            runs = m["table"].get((cell, c, TABLE_FREQ))
+            fig["ok_2ghz"] = bool(runs) and all(x.ok for x in runs)
+            fig["energy_2ghz_fJ"] = _r3(runs[0].energy * 1e15) if runs else None
+            fig["clk_energy_2ghz_fJ"] = _r3(runs[0].clk_energy * 1e15) if runs else None
+            fig["clk_to_out_2ghz_ps"] = (_r3(runs[0].tcq * 1e12) if runs and not math.isnan(runs[0].tcq)
+                                         else None)
+            at = m["table"].get((cell, c, S[f"{cell}/{c}/fmax"]["f"]))
+            fig["energy_fmax_fJ"] = _r3(at[0].energy * 1e15) if at else None
+            one = m["table"].get((cell, c, ENERGY_FREQ))
+            fig["energy_1ghz_fJ"] = _r3(one[0].energy * 1e15) if one else None
+            row[_c(c)] = fig
+        out["cells"][cell] = row
+    for run, (agree, _) in m["chain_grid"]:
+        key = f"{_c(run.corner)}/{run.freq:.6g}"
+        out["chain"].setdefault(key, []).append(
+            {"p0": run.bench.p, "p1": run.bench.p1, "count_ok": run.count_ok, "ok": run.ok,
+             "model_agrees": agree, "why": run.why})
+    # grid points (frequency, corner) from 100 MHz up where some ratio miscounts or misses
+    # the swing
+    out["chain_failures"] = sum(1 for runs in out["chain"].values() if not all(r["ok"] for r in runs))
+    return out
+
+
 def write_divider_report(build_dir=BUILD, path=REPORT):
-    """Measure everything (sweeps, energies, proofs) and write reports/dividers.md; returns
-    the measured figures. About 45 CPU-minutes (ngspice), spread over all usable cores."""
+    """Measure everything (sweeps, energies, proofs) and write reports/dividers.md and
+    reports/dividers.json; returns the measured figures. About 90 CPU-minutes (ngspice),
+    spread over all usable cores."""
+    import json
     m = measure(build_dir)
     Path(path).write_text(report_text(m))
+    Path(path).with_suffix(".json").write_text(json.dumps(figures(m), indent=1, sort_keys=True) + "\n")
     return m
 
 

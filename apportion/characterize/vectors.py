@@ -45,9 +45,9 @@ def _pwl(values, vdd):
     return " ".join(f"{t:g}n {v:g}" for t, v in points)
 
 
-def spice_samples(name, corner, build_dir):
-    ctx = context(name, corner, build_dir)
-    cell = ctx["record"]
+def spice_samples(cell, corner, build_dir):
+    name = cell.name
+    ctx = context(cell, corner, build_dir)
     inputs = [p for p, k in cell.ports.items() if k == "input"]
     outputs = [p for p, k in cell.ports.items() if k == "output"]
     vecs = vectors(inputs)
@@ -70,10 +70,9 @@ def spice_samples(name, corner, build_dir):
     return vecs, out
 
 
-def verilog_samples(name, vecs, model=None):
+def verilog_samples(cell, vecs, model=None):
     """Icarus on the model (default: the library's Verilog) with the same vectors."""
-    from ..cells import load_cell
-    cell = load_cell(name)
+    name = cell.name
     inputs = [p for p, k in cell.ports.items() if k == "input"]
     outputs = [p for p, k in cell.ports.items() if k == "output"]
     model = Path(model or LIB_DIR / "verilog" / f"{LIB}.v")
@@ -100,7 +99,7 @@ def verilog_samples(name, vecs, model=None):
     return {pin: "".join(r[i] for r in rows) for i, pin in enumerate(outputs)}
 
 
-def compare(name, corner, build_dir, model=None):
-    """(spice samples, model samples): equal strings per output when they agree."""
-    vecs, spice = spice_samples(name, corner, build_dir)
-    return spice, verilog_samples(name, vecs, model)
+def compare(cell, corner, build_dir, model=None):
+    """(spice samples, model samples) of a cell record: equal strings per output when they agree."""
+    vecs, spice = spice_samples(cell, corner, build_dir)
+    return spice, verilog_samples(cell, vecs, model)

@@ -2,7 +2,7 @@
 sg13g2_stdcell.cdl, so block LVS can read one netlist for all cells."""
 from pathlib import Path
 
-from ..cells import cell_names
+from ..cells import library
 from ..netlist import cdl
 
 HEADER = """************************************************************************
@@ -15,7 +15,7 @@ HEADER = """********************************************************************
 
 
 def cdl_text():
-    return HEADER + "\n".join(cdl(name) for name in cell_names())
+    return HEADER + "\n".join(cdl(cell) for cell in library())
 
 
 def write_cdl(path):

@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ..cells import load_cell  # noqa: E402
+from ..cells import library  # noqa: E402
 from . import LIB, LIB_DIR  # noqa: E402
 from .liberty import numbers, read_liberty  # noqa: E402
 
@@ -116,17 +116,71 @@ def _fmt(value, unit, scale=1.0):
     return f"{value * scale:.1f} {unit}"
 
 
-def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib"):
-    cell = load_cell(name)
+def setup_ns(lib, cell_name):
+    """{data pin: setup (ns) of a rising data edge at the smallest slews}."""
+    out = {}
+    for p in lib.one("cell", cell_name).find("pin"):
+        for t in p.find("timing"):
+            if t.attrs.get("timing_type") == "setup_rising" and t.find("rise_constraint"):
+                out[p.args[0]] = numbers(t.one("rise_constraint").attrs["values"])[0][0]
+    return out
+
+
+def divider_rows(name, figures_path=None):
+    """Rows from the divider bench (reports/dividers.json): ours, sg13g2_dfrbp_1 extracted
+    from its own GDS, and its schematic; same bench, same criteria."""
+    import json
+    from ..characterize.divider import FIGURES, KIT_DFF, KIT_DFF_PEX
+    fig = json.loads(Path(figures_path or FIGURES).read_text())["cells"]
+    cols = [fig.get(name), fig.get(KIT_DFF_PEX), fig.get(KIT_DFF)]
+
+    def f(x):
+        return "-" if x is None else f"{x / 1e9:.3g} GHz" if x >= 1e8 else f"{x / 1e3:.3g} kHz"
+
+    def g(x, unit):
+        return "-" if x is None else f"{x:.3g} {unit}"
+    rows = []
+    for c in ("typ", "slow"):
+        rows.append([f"divide-by-2 fmax, bench ({c})"] + ["-" if x is None else f(x[c]["fmax"]["f"]) for x in cols])
+        rows.append([f"fmin, bench ({c})"] + ["-" if x is None else f(x[c]["fmin"]["f"]) for x in cols])
+    rows.append(["energy / input cycle at 2 GHz (typ)"] + ["-" if x is None else g(x["typ"]["energy_2ghz_fJ"], "fJ") for x in cols])
+    rows.append(["CLK-pin energy / cycle at 2 GHz (typ)"] + ["-" if x is None else g(x["typ"]["clk_energy_2ghz_fJ"], "fJ") for x in cols])
+    rows.append(["CLK -> out at 2 GHz, bench (typ)"] + ["-" if x is None else g(x["typ"]["clk_to_out_2ghz_ps"], "ps") for x in cols])
+    return rows
+
+
+def _sequential_rows(cell, ours, kit):
+    """A clocked cell's page: CLK -> output and setup from the Liberty files, then the
+    divider bench beside sg13g2_dfrbp_1 (extracted, and its schematic)."""
+    name = cell.name
+    rows = []
+    for corner in CORNERS:
+        tag = corner.split("_")[0]
+        a, k = figures(ours[corner], name), figures(kit[corner], KIT_FLOP, related="CLK")
+        rows += [[f"CLK -> out rise, Liberty ({tag})", _fmt(a.get("cell_rise"), "ps", 1000), "-",
+                  _fmt(k.get("cell_rise"), "ps", 1000)],
+                 [f"CLK -> out fall, Liberty ({tag})", _fmt(a.get("cell_fall"), "ps", 1000), "-",
+                  _fmt(k.get("cell_fall"), "ps", 1000)]]
+        su, ks = setup_ns(ours[corner], name), setup_ns(kit[corner], KIT_FLOP)
+        rows.append([f"setup (rising data, {tag})", ", ".join(f"{p} {v * 1000:.0f} ps" for p, v in su.items()) or "-",
+                     "-", ", ".join(f"{p} {v * 1000:.0f} ps" for p, v in ks.items()) or "-"])
+    return rows + divider_rows(name)
+
+
+def write_datasheet(cell, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib"):
+    name = cell.name
     ours = {c: _read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
     kit = {c: _read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
-    twin = kit_equivalent(name)
+    twin = None if cell.sequential else kit_equivalent(name)
     if twin and not kit[CORNERS[0]].find("cell", twin):
         twin = None
 
     rows = []
     columns = [name] + ([twin] if twin else []) + [f"{KIT_FLOP} (CLK -> Q)"]
-    for corner in CORNERS:
+    if cell.sequential:
+        columns = [name, f"{KIT_FLOP} (extracted)", f"{KIT_FLOP} (schematic / Liberty)"]
+        rows = _sequential_rows(cell, ours, kit)
+    for corner in ([] if cell.sequential else CORNERS):
         cols = [figures(ours[corner], name)]
         if twin:
             cols.append(figures(kit[corner], twin))
@@ -143,6 +197,8 @@ def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "l
     areas = [float(ours[CORNERS[0]].one("cell", name).attrs["area"])]
     if twin:
         areas.append(float(kit[CORNERS[0]].one("cell", twin).attrs["area"]))
+    if cell.sequential:
+        areas.append(float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"]))
     areas.append(float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"]))
     rows.insert(0, ["area"] + [f"{a:.2f} um2" for a in areas])
 
@@ -170,8 +226,14 @@ def write_datasheet(name, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "l
         table.auto_set_font_size(False)
         table.set_fontsize(8)
         table.scale(1, 1.25)
-        fig.text(0.06, 0.02, "Figures from Liberty: ours from our ngspice characterization of the "
-                 "extracted layout; the kit's from its own sg13g2_stdcell Liberty.", fontsize=7)
+        note = ("Figures from Liberty: ours from our ngspice characterization of the "
+                "extracted layout; the kit's from its own sg13g2_stdcell Liberty.")
+        if cell.sequential:
+            note = ("Liberty rows: ours from the extracted layout, the kit's from its Liberty. "
+                    "Bench rows: reports/dividers.md (same bench and criteria for all columns;\n"
+                    "fmax: exact count and 0.9/0.1 VDD swing over 16 output cycles; a flip-flop "
+                    "wired QB -> D, a 2/3 cell in its slowest mode).")
+        fig.text(0.06, 0.02, note, fontsize=7)
         path = out_dir / f"{name}.png"
         raw = Path(tmp) / "page.png"
         fig.savefig(raw, metadata={"Software": None})
@@ -188,7 +250,6 @@ def _small_png(src, dst):
             .save(dst, optimize=True)
 
 
-def write_datasheets(gds_dir, out_dir=LIB_DIR / "doc", names=None):
-    """One page per library cell; returns the paths."""
-    from ..cells import cell_names
-    return [write_datasheet(n, gds_dir, out_dir) for n in (names or cell_names())]
+def write_datasheets(gds_dir, out_dir=LIB_DIR / "doc", cells=None):
+    """One page per cell record (default: the library); returns the paths."""
+    return [write_datasheet(c, gds_dir, out_dir) for c in (cells or library())]

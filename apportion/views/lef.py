@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..cells import cell_names, load_cell
+from ..cells import cell_names, library
 from ..template import template
 
 SITE = "apc_site"
@@ -126,8 +126,8 @@ def _rect(r, indent):
     return f"{indent}RECT {' '.join(um(v) for v in r)} ;"
 
 
-def macro_text(name, gds):
-    cell = load_cell(name)
+def macro_text(cell, gds):
+    name = cell.name
     geo, problems = read_gds_cell(gds, name)
     missing = [p for p in cell.ports if geo and p not in geo["pins"]]
     extra = [p for p in (geo["pins"] if geo else {}) if p not in cell.ports]
@@ -177,8 +177,8 @@ def lef_text(gds_dir):
              f"  SIZE {um(site_w)} BY {um(site_h)} ;",
              f"END {SITE}",
              ""]
-    for name in cell_names():
-        lines.append(macro_text(name, Path(gds_dir) / f"{name}.gds"))
+    for cell in library():
+        lines.append(macro_text(cell, Path(gds_dir) / f"{cell.name}.gds"))
     lines += ["END LIBRARY", ""]
     return "\n".join(lines)
 

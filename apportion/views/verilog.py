@@ -8,7 +8,7 @@ kit leaves them out of every module: tap and fill modules have no ports at all.
 """
 from pathlib import Path
 
-from ..cells import cell_names, load_cell
+from ..cells import library
 
 
 def primitive(cell, out, expr):
@@ -24,8 +24,8 @@ def primitive(cell, out, expr):
     raise ValueError(f"{cell.name}: function {out} = {expr!r} has no Verilog form here yet")
 
 
-def module_text(name, path=None):
-    cell = load_cell(name, path)
+def module_text(cell):
+    name = cell.name
     outputs = [p for p, k in cell.ports.items() if k == "output"]
     inputs = [p for p, k in cell.ports.items() if k == "input"]
     if not cell.model and set(outputs) != set(cell.function):
@@ -69,7 +69,7 @@ def verilog_text():
             "// Functional models with zero-delay specify paths; no supply ports (as in",
             "// the kit's sg13g2_stdcell.v).",
             "", ""]
-    return "\n".join(head) + "".join(module_text(n) for n in cell_names())
+    return "\n".join(head) + "".join(module_text(c) for c in library())
 
 
 def write_verilog(path):

@@ -1,11 +1,13 @@
-// apc_block: a small structural block of apc_sg13g2 cells that uses every row cell
+// apc_block: a small structural block of apc_sg13g2 cells that uses every cell
 // (inverters and buffers 1x/2x/4x, the tapless inverter and buffer, tie-high and
-// tie-low); apc_tap and apc_fill_* are inserted by the flow. Chains of stages run
-// from the input ports to the output ports; the ties drive outputs of their own.
-module apc_block (a, y, hi, lo);
+// tie-low, the TSPC divider cells); apc_tap and apc_fill_* are inserted by the flow.
+// Chains of stages run from the input ports to the output ports; the ties drive
+// outputs of their own; clk drives a divider chain.
+module apc_block (a, clk, y, hi, lo, div, mod);
   input  [3:0] a;
+  input  clk;
   output [5:0] y;
-  output hi, lo;
+  output hi, lo, div, mod;
 
   wire [3:0] c0, c1, c2, c3, c4, c5;
 
@@ -42,6 +44,15 @@ module apc_block (a, y, hi, lo);
   apc_buf_1 u5_1 (.A(c5[0]), .Y(c5[1]));
   apc_inv_1 u5_2 (.A(c5[1]), .Y(c5[2]));
   apc_buf_1 u5_3 (.A(c5[2]), .Y(y[5]));
+
+  // div = clk / (4 + a[2] + 2 a[3]) / 4: two 2/3 cells in a ripple chain (the
+  // first-stage variant first, cell 1's MODOUT into cell 0's MODIN, cell 1's MODIN
+  // high), then a divide-by-2 and a flip-flop wired as a divide-by-2.
+  wire o0, o1, m1, q2, qb3;
+  apc_tspc23_fs u6_0 (.CLK(clk), .P(a[2]), .MODIN(m1), .OUT(o0), .MODOUT(mod));
+  apc_tspc23    u6_1 (.CLK(o0),  .P(a[3]), .MODIN(hi), .OUT(o1), .MODOUT(m1));
+  apc_tspc_div2 u6_2 (.CLK(o1),  .Q(q2));
+  apc_tspc_dff  u6_3 (.CLK(q2),  .D(qb3), .Q(div), .QB(qb3));
 
   // constants
   apc_tiehi u_hi (.HI(hi));

@@ -337,3 +337,170 @@ module apc_tielo (LO);
 endmodule
 `endcelldefine
 
+// type: tspc_23
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_tspc23
+//   cell_description : tspc_23, drive 1
+//*****************************************************************
+
+module apc_tspc23 (OUT, MODOUT, CLK, P, MODIN);
+
+	output OUT, MODOUT;
+	input CLK, P, MODIN;
+
+	// Function
+
+	reg notifier;
+	wire delayed_CLK, delayed_P, delayed_MODIN;
+	reg qb1, qb2, modout;
+	always @(posedge delayed_CLK) begin
+	  qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
+	  qb2 <= qb1 & !qb2;
+	  modout <= qb1 & !qb2 & delayed_MODIN;
+	end
+	always @(notifier) begin
+	  qb1 <= 1'bx;
+	  qb2 <= 1'bx;
+	  modout <= 1'bx;
+	end
+	not (OUT, qb1);
+	buf (MODOUT, modout);
+
+	// Timing
+
+	specify
+		(posedge CLK => (OUT : CLK)) = (0.0,0.0);
+		(posedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, posedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$setuphold (posedge CLK, negedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: tspc_23
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_tspc23_fs
+//   cell_description : tspc_23, drive 1
+//*****************************************************************
+
+module apc_tspc23_fs (OUT, MODOUT, CLK, P, MODIN);
+
+	output OUT, MODOUT;
+	input CLK, P, MODIN;
+
+	// Function
+
+	reg notifier;
+	wire delayed_CLK, delayed_P, delayed_MODIN;
+	reg qb1, qb2, modout;
+	always @(posedge delayed_CLK) begin
+	  qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
+	  qb2 <= qb1 & !qb2;
+	  modout <= qb1 & !qb2 & delayed_MODIN;
+	end
+	always @(notifier) begin
+	  qb1 <= 1'bx;
+	  qb2 <= 1'bx;
+	  modout <= 1'bx;
+	end
+	not (OUT, qb1);
+	buf (MODOUT, modout);
+
+	// Timing
+
+	specify
+		(posedge CLK => (OUT : CLK)) = (0.0,0.0);
+		(posedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, posedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$setuphold (posedge CLK, negedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: tspc_dff
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_tspc_dff
+//   cell_description : tspc_dff, drive 1
+//*****************************************************************
+
+module apc_tspc_dff (Q, QB, CLK, D);
+
+	output Q, QB;
+	input CLK, D;
+
+	// Function
+
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	reg q;
+	always @(posedge delayed_CLK) q <= delayed_D;
+	always @(notifier) q <= 1'bx;
+	buf (Q, q);
+	not (QB, q);
+
+	// Timing
+
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		(posedge CLK => (QB : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: tspc_div2
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_tspc_div2
+//   cell_description : tspc_div2, drive 1
+//*****************************************************************
+
+module apc_tspc_div2 (Q, CLK);
+
+	output Q;
+	input CLK;
+
+	// Function
+
+	reg notifier;
+	reg q;
+	always @(posedge CLK) q <= !q;
+	always @(notifier) q <= 1'bx;
+	buf (Q, q);
+
+	// Timing
+
+	specify
+		(posedge CLK => (Q : CLK)) = (0.0,0.0);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+

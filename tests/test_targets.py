@@ -1,0 +1,60 @@
+"""The one list of figures not yet met: targets.yaml against the committed measurements.
+
+reports/unmet.md must be what targets.yaml and the committed reports/*.json give now; a
+target is listed exactly when its measurement misses it (checked on made-up measurement
+files in both directions) or does not exist."""
+import json
+
+import pytest
+
+from apportion import targets
+
+
+def test_committed_unmet_list_is_current():
+    assert targets.UNMET.read_text() == targets.unmet_text(targets.unmet_rows())
+
+
+def test_every_target_names_a_known_source():
+    for t in targets.load_targets():
+        for ref in (t["measure"], t.get("relative")):
+            if ref:
+                assert ref.partition(":")[0] in targets.SOURCES, t["id"]
+
+
+def _sources(tmp_path, fmax, base=30.0, energy=12.0):
+    f = tmp_path / "dividers.json"
+    f.write_text(json.dumps({"cells": {
+        "apc_x": {"typ": {"fmax": {"f": fmax}, "energy_2ghz_fJ": energy}},
+        "kit": {"typ": {"energy_2ghz_fJ": base}}}}))
+    return {"dividers": f}
+
+
+ROWS = [{"id": "x-fmax", "issue": 0, "cell": "apc_x", "measure": "dividers:cells/apc_x/typ/fmax/f",
+         "op": ">=", "value": 6.5e9, "unit": "Hz"},
+        {"id": "x-energy", "issue": 0, "cell": "apc_x", "measure": "dividers:cells/apc_x/typ/energy_2ghz_fJ",
+         "op": "<=", "relative": "dividers:cells/kit/typ/energy_2ghz_fJ", "factor": 1 / 3, "unit": "fJ"},
+        {"id": "y-fmax", "issue": 0, "cell": "apc_y", "measure": "dividers:cells/apc_y/typ/fmax/f",
+         "op": ">=", "value": 1e9, "unit": "Hz"}]
+
+
+def test_a_met_target_is_not_listed(tmp_path):
+    rows = targets.unmet_rows(ROWS, _sources(tmp_path, 7e9, base=30.0, energy=9.9))
+    assert [r["id"] for r in rows] == ["y-fmax"]          # apc_y is not measured
+    assert rows[0]["measured"] == "not measured"
+
+
+@pytest.mark.parametrize("fmax,energy,missing", [(6.4e9, 9.9, ["x-fmax"]), (7e9, 10.1, ["x-energy"]),
+                                                 (1e9, 11.0, ["x-fmax", "x-energy"])])
+def test_a_missed_target_is_listed(tmp_path, fmax, energy, missing):
+    rows = targets.unmet_rows(ROWS, _sources(tmp_path, fmax, base=30.0, energy=energy))
+    assert [r["id"] for r in rows] == missing + ["y-fmax"]
+
+
+def test_a_damaged_targets_file_is_refused(tmp_path):
+    bad = tmp_path / "targets.yaml"
+    bad.write_text("- {id: a, issue: 7, measure: 'dividers:x', op: '>', value: 1, unit: Hz}\n")
+    with pytest.raises(targets.TargetError):
+        targets.load_targets(bad)
+    bad.write_text("- {id: a, issue: 7, measure: 'dividers:x', op: '>=', value: fast, unit: Hz}\n")
+    with pytest.raises(targets.TargetError):
+        targets.load_targets(bad)
