@@ -13,8 +13,13 @@ from .views.datasheet import write_datasheets
 def characterize(build_dir):
     """Extraction and ngspice characterization of every row cell; the Liberty files."""
     from .characterize import characterize_all
+    from .characterize.check import write_sta_report
     from .views.liberty import write_liberty
-    return write_liberty(characterize_all(build_dir))
+    from .characterize.corners import CORNERS
+    from .views.liberty import liberty_path
+    paths = write_liberty(characterize_all(build_dir))
+    write_sta_report([liberty_path(c.name) for c in CORNERS])
+    return paths
 
 
 def main(argv=None):

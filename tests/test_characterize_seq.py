@@ -14,7 +14,8 @@ import pytest
 
 from apportion.cells import load_cell
 from apportion.characterize import sequential_cells
-from apportion.characterize.check import KINDS, clocked_interpolation_error, setup_capture, sta_run
+from apportion.characterize.check import (KINDS, SEQ_NETLIST, STA_REPORT, clocked_interpolation_error,
+                                         setup_capture, sta_report_text, sta_sequential)
 from apportion.characterize.corners import CORNERS, kit_facts
 from apportion.characterize.sequential import machine
 from apportion.extract import check_netlist, parse_netlist
@@ -152,30 +153,35 @@ def test_setup_time_by_simulation(built, seq, name, pin, direction):
             assert abs(late["end"][o] - v * vdd) <= 0.1 * vdd, (o, late)
 
 
+def _setup_table(lib_path, name, pin, direction):
+    cell = _cell(lib_path, name)
+    t = next(g for g in cell.one("pin", pin).find("timing") if g.attrs["timing_type"] == "setup_rising")
+    return numbers(t.one(f"{direction}_constraint").attrs["values"])
+
+
+def test_halved_setup_in_the_liberty_is_caught(built, seq, tmp_path):
+    """The check behind test_setup_time_by_simulation, on a damaged Liberty: every setup
+    value halved. At the table point with the largest setup (where half of it lies well
+    inside the real window), data changing OUTSIDE ns before the damaged value is no
+    longer captured, while the committed value still captures."""
+    name, pin, direction = "apc_tspc_dff", "D", "rise"
+    good = _setup_table(seq["libs"][TYP], name, pin, direction)
+    i, j = max(((i, j) for i in range(len(good)) for j in range(len(good[0]))),
+               key=lambda ij: good[ij[0]][ij[1]])
+    damaged = good[i][j] / 2
+    assert damaged + OUTSIDE < good[i][j]
+    kw = dict(build_dir=built, arcs=seq["results"][TYP][name]["arcs"], data_k=i, clock_k=j)
+    assert setup_capture(load_cell(name), TYP, pin, direction, good[i][j] + OUTSIDE, **kw)["margin"] <= 0
+    assert setup_capture(load_cell(name), TYP, pin, direction, damaged + OUTSIDE, **kw)["margin"] > 0
+
+
 # --- OpenSTA ---------------------------------------------------------------------------
 
-NETLIST = """module apc_seq (clk, d, p, modin, q, out2);
-  input clk, d, p, modin;
-  output q, out2;
-  wire q1, q1b, n1, q2b, o23, mo23;
-  apc_tspc_dff r1 (.CLK(clk), .D(d), .Q(q1), .QB(q1b));
-  apc_buf_1 u1 (.A(q1), .Y(n1));
-  apc_tspc_dff r2 (.CLK(clk), .D(n1), .Q(q), .QB(q2b));
-  apc_tspc23 c1 (.CLK(clk), .P(p), .MODIN(modin), .OUT(o23), .MODOUT(mo23));
-  apc_tspc_div2 v1 (.CLK(o23), .Q(out2));
-endmodule
-"""
+NETLIST = SEQ_NETLIST
 
 
 def _sta(lib, netlist):
-    return sta_run([lib], [f"read_verilog {netlist}", "link_design apc_seq",
-                           "create_clock -name clk -period 1 [get_ports clk]",
-                           "set_input_delay 0.1 -clock clk [get_ports {d p modin}]",
-                           "set_input_transition 0.05 [all_inputs]",
-                           "set_load 0.005 [all_outputs]",
-                           "report_checks -path_delay max -to [get_pins r2/D]",
-                           "report_checks -path_delay min -to [get_pins r2/D]",
-                           "report_checks -path_delay max -to [get_pins c1/MODIN]"])
+    return sta_sequential(lib, netlist)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -210,3 +216,12 @@ def test_opensta_check_fails_on_damage(seq, tmp_path):
     bad.write_text(text[:s0] + ffs + text[s1:])
     warnings = _sta(bad, netlist)["warnings"]
     assert any("next_state references unknown port" in w for w in warnings), warnings
+
+
+def test_committed_sta_report_is_current():
+    """reports/sta.md: the setup and hold checks OpenSTA reports on the committed Liberty."""
+    from apportion.views.liberty import liberty_path
+    text = sta_report_text([liberty_path(c) for c in CORNER_NAMES])
+    assert STA_REPORT.read_text() == text
+    assert text.count("library setup time") >= 2 * len(CORNER_NAMES)
+    assert text.count("library hold time") >= len(CORNER_NAMES)

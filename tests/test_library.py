@@ -1,4 +1,6 @@
 """Every cell rebuilt from source and verified: the kit's DRC and LVS, our checks."""
+import json
+
 import pytest
 
 from apportion import library
@@ -64,3 +66,5 @@ def test_tapless_cells_alone_miss_only_their_ties(by_cell):
 
 def test_committed_report_matches(results):
     assert library.REPORT.read_text() == library.report_text(results)
+    committed = json.loads(library.REPORT.with_suffix(".json").read_text())
+    assert committed == json.loads(json.dumps(library.figures(results)))

@@ -27,6 +27,8 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s |
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty | about 90 s |
+| `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
+| `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
 | `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios | about 3 minutes |
@@ -41,9 +43,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | the rule table: every kit rule value used (with its rule name) and every template dimension, NWell and pSD edges | `rules.yaml` |
 | coordinates of the row template, derived from that table | `apportion/template.py` |
 | circuits (ports, devices with roles, placement order) | `topologies/*.yaml` |
-| cells: one parameter set each (topology, ring on/off, `w` and `nf` per role) | `cells/*.yaml` |
+| cells: one parameter set each (topology, ring on/off, `w` and `nf` per role, `status`), the one cell list | `cells/*.yaml`, read only by `apportion/cells.py` into one record per cell that every stage takes |
+| the figures issues set, the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
 | parameter set -> rectangles on the template | `apportion/layout.py` (row cells: N/P gate columns); `apportion/layout_rows.py` (placed-and-routed cells: N and P chains from the topology's `placement`, nets joined on in-cell Metal2 tracks chosen by a depth-first search) |
-| the TSPC divider cells (DFF, divide-by-2, 2/3 and its first-stage variant): parameter sets waiting for their sequential Liberty before they join the library | `design/tspc/cells/*.yaml`, topologies `topologies/tspc_*.yaml`, tested by `tests/test_sequential_layout.py` and the model tests in `tests/test_views.py` |
+| the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them) | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
 | rectangles -> Magic Tcl (`templates/cell.tcl.j2`) -> Magic batch -> KLayout finish -> GDS | `apportion/build.py` |
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
 | kit DRC / LVS runners, read for their real outcome | `apportion/verify.py` |
@@ -90,10 +93,17 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 1. If the circuit is new, write `topologies/<name>.yaml`: ports, devices (type, role,
    d/g/s nets) and `stages`, the N/P device pairs that share gate columns, left to right.
 2. Write `cells/apc_<name>.yaml`: `topology`, `ring`, and `w` (um, per finger) and `nf` per
-   role. Cell names start with `apc_`, never `sg13g2_`.
+   role. Cell names start with `apc_`, never `sg13g2_`. While the cell is not drawn or not
+   verified, give it `status: draft`: `make list` shows it with its status, its model and
+   parameters are tested, and no view or library stage builds it. `status: ready` (the
+   default) puts it through every stage.
 3. `make build-apc_<name>` and look at `build/gds/apc_<name>.gds`; then `make` and `make
-   test`. The tests pick the new cell up by itself (DRC, LVS, rings, arrays, XOR); commit
-   the regenerated `reports/cells.md`.
+   test`. The tests pick the new cell up by itself (DRC, LVS, rings, arrays, XOR, Liberty,
+   the divider bench for a clocked cell, the block); commit the regenerated views and
+   reports. A clocked cell names its dynamic nodes and the CLK edge that reads each in its
+   topology (`dynamic:`), for the fmin criterion.
+4. Every figure the issue sets for the cell is a row of `targets.yaml` with the
+   measurement that answers it; `make` lists the ones not met in `reports/unmet.md`.
 
 ## Checks and what proves them
 
