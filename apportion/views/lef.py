@@ -2,13 +2,16 @@
 
 The LEF is what a router trusts, so it is taken from the GDS that was built (Metal1 pin
 shapes 8/2 named by their 8/25 labels, all drawn Metal1 8/0 as OBS, the prBoundary as
-SIZE), never from the layout plan. Coordinates are integers in database units (1 nm) and
+SIZE), never from the layout plan. Signal pins carry their antenna figures
+(ANTENNAGATEAREA, ANTENNADIFFAREA; apportion/antenna.py), read from the same GDS through
+its layer stack. Coordinates are integers in database units (1 nm) and
 are written with three fixed decimals, so the same GDS gives the same bytes.
 """
 from pathlib import Path
 
 import klayout.db as kdb
 
+from ..antenna import pin_antenna, um2
 from ..cells import cell_names, library
 from ..template import template
 
@@ -126,6 +129,18 @@ def _rect(r, indent):
     return f"{indent}RECT {' '.join(um(v) for v in r)} ;"
 
 
+def antenna_lines(area):
+    """A signal pin's antenna figures as the kit's LEF writes them (um2, LAYER Metal1,
+    the pin layer): the gate area under the oxide model, then the drain diffusion area."""
+    lines = []
+    if area["diff"]:
+        lines.append(f"    ANTENNADIFFAREA {um2(area['diff'])} LAYER Metal1 ;")
+    if area["gate"]:
+        lines += ["    ANTENNAMODEL OXIDE1 ;",
+                  f"      ANTENNAGATEAREA {um2(area['gate'])} LAYER Metal1 ;"]
+    return lines
+
+
 def macro_text(cell, gds):
     name = cell.name
     geo, problems = read_gds_cell(gds, name)
@@ -135,6 +150,7 @@ def macro_text(cell, gds):
     problems += [f"pin {p} is not a port of the cell" for p in extra]
     if problems:
         raise ValueError(f"{name}: cannot write LEF: " + "; ".join(problems))
+    antenna = pin_antenna(gds, name)
     w, h = geo["size"]
     lines = [f"MACRO {name}",
              f"  CLASS {macro_class(name)} ;",
@@ -149,6 +165,8 @@ def macro_text(cell, gds):
                   f"    USE {USE[kind]} ;"]
         if kind in ("power", "ground"):
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            lines += antenna_lines(antenna[port])
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [_rect(r, "        ") for r in sorted(geo["pins"][port])]
         lines += ["    END", f"  END {port}"]
@@ -192,9 +210,11 @@ def write_lef(gds_dir, path):
 
 
 def parse_lef(text):
-    """The macros of a cell LEF: {name: {"size": (w, h), "pins": {pin: set}, "obs": set}}.
+    """The macros of a cell LEF: {name: {"size": (w, h), "pins": {pin: set}, "obs": set,
+    "antenna": {pin: {"gate": nm2, "diff": nm2}}}}.
 
-    Only what check_lef_pins compares; rectangles in database units, keyed by layer."""
+    Only what check_lef_pins and the antenna test compare; rectangles in database units,
+    keyed by layer."""
     macros, macro, pin, section, layer = {}, None, None, None, None
     for raw in text.splitlines():
         tok = raw.split("#", 1)[0].replace(";", " ").split()
@@ -202,7 +222,8 @@ def parse_lef(text):
             continue
         key = tok[0]
         if key == "MACRO":
-            macro = macros.setdefault(tok[1], {"size": None, "pins": {}, "obs": set()})
+            macro = macros.setdefault(tok[1], {"size": None, "pins": {}, "obs": set(),
+                                               "antenna": {}})
             section = None
         elif macro is None:
             continue
@@ -211,6 +232,10 @@ def parse_lef(text):
         elif key == "PIN":
             pin = tok[1]
             macro["pins"].setdefault(pin, set())
+        elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+            kind = "gate" if key == "ANTENNAGATEAREA" else "diff"
+            area = macro["antenna"].setdefault(pin, {"gate": 0, "diff": 0})
+            area[kind] += int(round(float(tok[1]) * 10 ** 6))     # um2 -> nm2
         elif key == "PORT":
             section = "port"
         elif key == "OBS":

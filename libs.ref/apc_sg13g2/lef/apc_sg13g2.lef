@@ -21,6 +21,8 @@ MACRO apc_buf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -29,6 +31,7 @@ MACRO apc_buf_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -79,6 +82,8 @@ MACRO apc_buf_1_tapless
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -87,6 +92,7 @@ MACRO apc_buf_1_tapless
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -137,6 +143,8 @@ MACRO apc_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -145,6 +153,7 @@ MACRO apc_buf_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5438 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -197,6 +206,8 @@ MACRO apc_buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -205,6 +216,7 @@ MACRO apc_buf_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 3.0876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.450 1.950 4.670 2.250 ;
@@ -328,6 +340,8 @@ MACRO apc_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -336,6 +350,7 @@ MACRO apc_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -380,6 +395,8 @@ MACRO apc_inv_1_tapless
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -388,6 +405,7 @@ MACRO apc_inv_1_tapless
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -432,6 +450,8 @@ MACRO apc_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -440,6 +460,7 @@ MACRO apc_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5438 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -486,6 +507,8 @@ MACRO apc_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -494,6 +517,7 @@ MACRO apc_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 3.0876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -577,6 +601,7 @@ MACRO apc_tiehi
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4181 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 3.210 1.790 3.510 ;
@@ -624,6 +649,7 @@ MACRO apc_tielo
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2825 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 0.690 1.790 0.990 ;
