@@ -7,10 +7,13 @@ the ANTENNAGATEAREA / ANTENNADIFFAREA figures of the LEF (apportion/views/lef.py
 um2, exact (nm2 integers). The gate area is the oxide a router's metal charges on an
 input; the diffusion area the drains that drain that charge on an output.
 
-check_block_antennas: OpenROAD `check_antennas` on the routed block's database
-(ORFS's 6_final.odb), which reads the LEF's figures against the kit's technology LEF
-ratios (ANTENNAAREARATIO and the rest); its report and summary.
+check_block_antennas: OpenROAD `check_antennas -verbose` on the routed block's database
+(ORFS's 6_final.odb), which weighs the metal on every net against the gate areas of the
+LEF the flow read, by the kit's technology-LEF ratios (ANTENNAAREARATIO and the rest).
+The report lists a net only where its pins carry a gate area, so its net and pin counts
+show the check had data to work on; the gate areas in the database are returned too.
 """
+import json
 import os
 import re
 import subprocess
@@ -82,65 +85,84 @@ def um2(nm2):
 
 # --------------------------------------------------------------------------- block
 
+# Run under `openroad -python`: the gate areas of the masters in the database (the LEF
+# the flow read; getGateArea returns through an argument Tcl cannot pass), then the check.
+ANTENNA_PY = """\
+import json
+from openroad import Design, Tech
+tech = Tech()
+design = Design(tech)
+{read}
+areas = {{}}
+for lib in tech.getDB().getLibs():
+    for master in lib.getMasters():
+        for mterm in master.getMTerms():
+            if mterm.hasDefaultAntennaModel():
+                gate = sum(a for a, _ in mterm.getDefaultAntennaModel().getGateArea())
+                areas.setdefault(master.getName(), {{}})[mterm.getName()] = gate
+print("APC_GATE_AREAS " + json.dumps(areas, sort_keys=True))
+design.evalTclString("check_antennas -verbose -report_file {{{report}}}")
+"""
+
+
 @dataclass
 class AntennaCheck:
     report: Path
     log: Path
-    nets: int              # nets checked
+    nets: int              # nets the report lists
+    gate_nets: int         # of those, nets with a gate pin (checked layer by layer)
+    pins: int              # gate pins on those nets
     pin_violations: int
     net_violations: int
-    gate_pins: int         # cell input pins in the LEF read that carry ANTENNAGATEAREA
-    text: str
+    gate_areas: dict       # {master: {pin: um2}} as the database holds them
+    used: dict             # the same for the masters placed in the block
+
+    @property
+    def summary(self):
+        return (f"{self.gate_nets} of {self.nets} nets with gate pins ({self.pins} pins) "
+                f"checked; {self.net_violations} net and {self.pin_violations} pin violations")
 
 
-SUMMARY = re.compile(r"Found (\d+) pin violations?\.\s*Found (\d+) net violations?\.\s*"
-                     r"Checked (\d+) nets?\.", re.S)
-SUMMARY_ALT = re.compile(r"Found (\d+) net violations?\..*?Found (\d+) pin violations?\."
-                         r".*?Checked (\d+) nets?", re.S)
-
-
-def parse_summary(text):
-    """(nets checked, pin violations, net violations) from OpenROAD's ANT-0002 lines."""
-    nets = re.search(r"Checked (\d+) nets?", text)
-    pins = re.search(r"Found (\d+) pin violations?", text)
+def parse_check(text, report_text):
+    """(nets listed, nets with gate pins, gate pins, net violations, pin violations) from
+    the log and the -verbose report."""
     netv = re.search(r"Found (\d+) net violations?", text)
-    if not (nets and pins and netv):
-        raise RuntimeError("no check_antennas summary (Found .. violations / Checked .. nets) "
-                           "in the OpenROAD log")
-    return int(nets.group(1)), int(pins.group(1)), int(netv.group(1))
+    pinv = re.search(r"Found (\d+) pin violations?", text)
+    if not (netv and pinv):
+        raise RuntimeError("no check_antennas summary (Found .. net/pin violations) in the "
+                           "OpenROAD log")
+    blocks = re.split(r"^Net: ", report_text, flags=re.M)[1:]
+    pins = [len(re.findall(r"^\s+Pin: ", b, re.M)) for b in blocks]
+    return len(blocks), sum(1 for n in pins if n), sum(pins), int(netv.group(1)), int(pinv.group(1))
 
 
-def check_block_antennas(odb, out_dir, openroad=None):
-    """OpenROAD check_antennas on a routed database; writes out_dir/antenna.{tcl,rpt,log}.
-
-    Also counts, in the database's libraries (the LEF the flow read), the macro input
-    pins that carry a gate area: the check runs on real data only if that is non-zero."""
-    out_dir = Path(out_dir)
+def check_block_antennas(out_dir, odb=None, tech_lef=None, lef=None, def_file=None,
+                         openroad=None):
+    """OpenROAD check_antennas on the routed block: its database (odb: the LEF the flow
+    read) or tech_lef + lef + def_file. Writes out_dir/antenna.{py,log,rpt}."""
+    out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
-    report, log, tcl = out_dir / "antenna.rpt", out_dir / "antenna.log", out_dir / "antenna.tcl"
-    tcl.write_text(
-        f"read_db {{{Path(odb).resolve()}}}\n"
-        "set gate_pins 0\n"
-        "foreach lib [[ord::get_db] getLibs] {\n"
-        "  foreach master [$lib getMasters] {\n"
-        "    foreach mterm [$master getMTerms] {\n"
-        "      if {[$mterm getIoType] eq \"INPUT\" && [$mterm hasDefaultAntennaModel]} {\n"
-        "        if {[llength [[$mterm getDefaultAntennaModel] getGateArea]]} {incr gate_pins}\n"
-        "      }\n"
-        "    }\n"
-        "  }\n"
-        "}\n"
-        "puts \"APC gate pins with ANTENNAGATEAREA: $gate_pins\"\n"
-        f"check_antennas -verbose -report_file {{{report.resolve()}}}\n"
-        "exit\n")
-    cmd = [openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-no_init", "-no_splash",
-           "-exit", str(tcl)]
-    proc = subprocess.run(cmd, capture_output=True, text=True)
+    report, log, script = out_dir / "antenna.rpt", out_dir / "antenna.log", out_dir / "antenna.py"
+    if odb:
+        read = f"design.readDb({str(Path(odb).resolve())!r})"
+    else:
+        read = "\n".join(f"design.evalTclString({cmd!r})" for cmd in
+                         (f"read_lef {{{Path(tech_lef).resolve()}}}",
+                          f"read_lef {{{Path(lef).resolve()}}}",
+                          f"read_def {{{Path(def_file).resolve()}}}"))
+    script.write_text(ANTENNA_PY.format(read=read, report=report))
+    report.unlink(missing_ok=True)
+    cmd = [openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-python", "-no_splash",
+           "-exit", str(script)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir)
     text = proc.stdout + proc.stderr
     log.write_text(text)
-    if proc.returncode != 0:
-        raise RuntimeError(f"openroad check_antennas exited {proc.returncode}; log {log}\n"
-                           f"{text[-2000:]}")
-    m = re.search(r"APC gate pins with ANTENNAGATEAREA: (\d+)", text)
-    nets, pin_v, net_v = parse_summary(text)
-    return AntennaCheck(report, log, nets, pin_v, net_v, int(m.group(1)), text)
+    m = re.search(r"^APC_GATE_AREAS (.*)$", text, re.M)
+    if proc.returncode != 0 or m is None or not report.exists():
+        raise RuntimeError(f"openroad check_antennas failed (exit {proc.returncode}); log {log}"
+                           f"\n{text[-2000:]}")
+    areas = json.loads(m.group(1))
+    masters = set(re.findall(r"^\s+Pin:\s+\S+ \((\S+)\)", report.read_text(), re.M))
+    nets, gate_nets, pins, net_v, pin_v = parse_check(text, report.read_text())
+    return AntennaCheck(report, log, nets, gate_nets, pins, pin_v, net_v, areas,
+                        {k: v for k, v in areas.items() if k in masters})

@@ -39,6 +39,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import verify
+from .antenna import check_block_antennas
 from .build import BUILD
 from .cells import load_cell
 from .layout import plan, ring_rects
@@ -590,6 +591,7 @@ class BlockResult:
     cdl: Path
     gds: Path
     rings: list
+    antenna: object = None     # apportion.antenna.AntennaCheck on the routed database
 
 
 def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None):
@@ -600,7 +602,9 @@ def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None):
     cdl = write_block_cdl(flow.verilog, flow.def_file, check / f"{DESIGN}.cdl")
     rings = wells_and_rings(read_def(flow.def_file)).rings
     drc, lvs, lvs_rings, as_merged = verify_block(flow.gds, cdl, check)
-    return BlockResult(flow.seconds, merge, drc, lvs, lvs_rings, as_merged, cdl, flow.gds, rings)
+    antenna = check_block_antennas(check, odb=flow.results / "6_final.odb")
+    return BlockResult(flow.seconds, merge, drc, lvs, lvs_rings, as_merged, cdl, flow.gds, rings,
+                       antenna)
 
 
 def main(argv=None):
@@ -624,10 +628,12 @@ def main(argv=None):
           f"{'match' if res.lvs_as_merged.match else 'no match'}; netlists "
           f"{'match' if res.lvs_as_merged.circuits_match else 'DIFFER'}; "
           f"{len(res.lvs_as_merged.errors)} port-name errors")
+    print(f"antennas (OpenROAD check_antennas, {res.antenna.report}): {res.antenna.summary}")
     print(f"merged rings: " + ", ".join(f"{r['model']} {r['well']} A={_um(r['area'])} P={_um(r['perim'])}"
                                         for r in res.rings))
     ok = (not res.merge_problems and res.drc.errors == 0 and res.lvs.match
-          and res.lvs_rings.match)
+          and res.lvs_rings.match and res.antenna.pins
+          and not (res.antenna.net_violations or res.antenna.pin_violations))
     return 0 if ok else 1
 
 

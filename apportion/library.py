@@ -11,6 +11,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from . import arrays, checks, verify
+from .antenna import pin_antenna, um2
 from .build import BUILD, build_cell
 from .cells import library
 from .netlist import cdl
@@ -76,6 +77,9 @@ def verify_cell(cell, out=BUILD):
     result["layers"] = "ok" if layers.ok else "; ".join(layers.problems)
     result["kit_equal"] = kit.problems
     result["width"] = _width(gds, name)
+    area = pin_antenna(gds, name)
+    result["antenna_gate"] = {p: um2(area[p]["gate"]) for p, kind in cell.ports.items()
+                              if kind == "input"}
     return result
 
 
@@ -118,8 +122,9 @@ def report_text(results):
              "DRC is the kit's `run_drc.py --no_density`, LVS the kit's `run_lvs.py` "
              "against the topology CDL, the ring check our own.",
              "",
-             "| cell | W x H (um) | area (um2) | DRC errors | LVS | ring check |",
-             "|---|---|---|---|---|---|"]
+             "| cell | W x H (um) | area (um2) | antenna gate area per input (um2) | DRC errors "
+             "| LVS | ring check |",
+             "|---|---|---|---|---|---|---|"]
     for r in results["cells"]:
         drc = str(r["drc_errors"])
         if r.get("drc_context"):
@@ -129,8 +134,9 @@ def report_text(results):
         if r.get("lvs_devices"):
             lvs += " (" + ", ".join(f"{v} {k}" for k, v in r["lvs_devices"].items()) + ")"
         ring = r["ring"] if r["layers"] == "ok" else f"{r['ring']}; {r['layers']}"
+        gate = ", ".join(f"{p} {a}" for p, a in r.get("antenna_gate", {}).items()) or "-"
         lines.append(f"| {r['cell']} | {r['width']:.2f} x {h:.2f} | {r['width'] * h:.2f} | "
-                     f"{drc} | {lvs} | {ring} |")
+                     f"{gate} | {drc} | {lvs} | {ring} |")
     lines += ["", "| array | DRC errors |", "|---|---|"]
     for top, r in results["arrays"].items():
         extra = f" ({r['cells']} cells, {r['pairs']} distinct abutting pairs)" if "pairs" in r else ""

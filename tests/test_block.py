@@ -148,3 +148,60 @@ def test_rings_from_placement(routed):
     for model in total:
         merged = sum(r["area"] for r in res.rings if r["model"] == model)
         assert 0 < merged < total[model]
+
+
+# --------------------------------------------------------------------------- antennas
+
+def _input_pins(work):
+    info = block.read_def(block.results_dir(work) / "6_final.def")
+    return [(c.name, p) for c in info.components
+            for p, kind in load_cell(c.master).ports.items() if kind == "input"]
+
+
+def test_antenna_check_ran_on_real_data(routed):
+    """OpenROAD check_antennas on the routed database: every placed input pin is checked
+    with the gate area of the LEF the flow read (the committed LEF's figure), and the
+    block has no antenna violation."""
+    from apportion.views.lef import parse_lef
+    res, work = routed
+    ant = res.antenna
+    assert ant.pins == len(_input_pins(work)) > 0, ant.summary
+    lef = parse_lef((block.LIB_DIR / "lef" / "apc_sg13g2.lef").read_text())
+    assert ant.used
+    for master, pins in ant.used.items():
+        for pin, area in pins.items():
+            assert round(area * 1e6) == lef[master]["antenna"][pin]["gate"] > 0, (master, pin)
+    assert ant.net_violations == 0 and ant.pin_violations == 0, ant.report
+
+
+def _antenna_damaged_lef(tmp_path, res, work, edit):
+    from apportion.antenna import check_block_antennas
+    text = (block.LIB_DIR / "lef" / "apc_sg13g2.lef").read_text()
+    bad = edit(text)
+    assert bad != text
+    lef = tmp_path / "damaged.lef"
+    lef.write_text(bad)
+    tech = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+            / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    return check_block_antennas(tmp_path / "ant", tech_lef=tech, lef=lef,
+                                def_file=block.results_dir(work) / "6_final.def")
+
+
+def test_antenna_check_without_gate_areas_is_caught(routed, tmp_path):
+    """The routed DEF read with a LEF whose ANTENNAGATEAREA lines are removed: the check
+    then has no gate pin to work on, which the real-data assertion above refuses."""
+    res, work = routed
+    ant = _antenna_damaged_lef(tmp_path, res, work,
+                               lambda t: re.sub(r"\n\s+ANTENNAGATEAREA [^\n]*", "", t))
+    assert ant.pins == 0 and ant.used == {}
+    assert ant.pins != len(_input_pins(work))
+
+
+def test_antenna_check_flags_tiny_gates(routed, tmp_path):
+    """The same DEF with every gate area cut to 0.0001 um2: the metal on each input net
+    is then far beyond the kit's ratios, and check_antennas must count violations."""
+    res, work = routed
+    ant = _antenna_damaged_lef(tmp_path, res, work,
+                               lambda t: re.sub(r"ANTENNAGATEAREA [0-9.]+", "ANTENNAGATEAREA 0.0001", t))
+    assert ant.pins == len(_input_pins(work))
+    assert ant.net_violations > 0 and ant.pin_violations > 0, ant.summary
