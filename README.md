@@ -106,6 +106,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | XOR of Activ, GatPoly, Metal1 against every kit cell | the kit's sg13g2_inv_1 copied in under our name |
 | rule table against the kit's `sg13g2_tech_default.json`; recorded edges against their derivation | a value typed wrong; a rule changed under a recorded edge |
 | parameter validation | `tests/cases/apc_bad_*.yaml` |
+| LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
+| OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says
 `n/a` for them rather than a result.
@@ -116,7 +118,7 @@ Device-less cells without rings (fill) have nothing for LVS to compare; the repo
 
 | folder | what | made by |
 |---|---|---|
-| `lef/apc_sg13g2.lef` | SITE `apc_site` (0.48 x 5.04, CLASS CORE, SYMMETRY Y) and one MACRO a cell, pins equal to the GDS pin shapes, OBS for all other metal | `apportion/views/lef.py`, read from the built GDS |
+| `lef/apc_sg13g2.lef` | SITE `apc_site` (0.48 x 5.04, CLASS CORE, SYMMETRY Y) and one MACRO a cell, pins equal to the GDS pin shapes, OBS for all other metal; ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs (GatPoly over Activ / drain Activ on the pin's net, through Cont-Metal1-Via1-Metal2) | `apportion/views/lef.py` and `apportion/antenna.py`, read from the built GDS |
 | `lib/apc_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | NLDM 7x7 (slews and loads of the kit's own tables), internal power, pin capacitance, leakage | `apportion/characterize/` on Magic-extracted netlists, `apportion/views/liberty.py` |
 | `verilog/apc_sg13g2.v` | functional models with specify blocks | `apportion/views/verilog.py` |
 | `cdl/apc_sg13g2.cdl` | the topology CDL of every cell | `apportion/views/cdl.py` |
