@@ -697,6 +697,8 @@ MACRO apc_tspc23
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.57915 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 3.210 1.310 3.510 ;
@@ -705,6 +707,8 @@ MACRO apc_tspc23
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0429 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 3.630 7.070 3.930 ;
@@ -713,6 +717,8 @@ MACRO apc_tspc23
   PIN MODIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1001 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.810 3.630 8.030 3.930 ;
@@ -721,6 +727,7 @@ MACRO apc_tspc23
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2966 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 21.730 3.210 21.950 3.510 ;
@@ -729,6 +736,7 @@ MACRO apc_tspc23
   PIN MODOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.55935 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 3.210 5.630 3.510 ;
@@ -898,6 +906,8 @@ MACRO apc_tspc23_fs
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9594 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 3.210 1.310 3.510 ;
@@ -906,6 +916,8 @@ MACRO apc_tspc23_fs
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 3.630 7.070 3.930 ;
@@ -914,6 +926,8 @@ MACRO apc_tspc23_fs
   PIN MODIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1300 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.810 3.630 8.030 3.930 ;
@@ -922,6 +936,7 @@ MACRO apc_tspc23_fs
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 21.730 3.210 21.950 3.510 ;
@@ -930,6 +945,7 @@ MACRO apc_tspc23_fs
   PIN MODOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5650 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 3.210 5.630 3.510 ;
@@ -1099,6 +1115,8 @@ MACRO apc_tspc_dff
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 1.110 7.070 1.410 ;
@@ -1107,6 +1125,8 @@ MACRO apc_tspc_dff
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.530 1.310 1.830 ;
@@ -1115,6 +1135,7 @@ MACRO apc_tspc_dff
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.290 0.690 8.510 0.990 ;
@@ -1123,6 +1144,9 @@ MACRO apc_tspc_dff
   PIN QB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7345 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 0.690 5.630 0.990 ;
@@ -1205,6 +1229,8 @@ MACRO apc_tspc_div2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 1.110 7.070 1.410 ;
@@ -1213,6 +1239,7 @@ MACRO apc_tspc_div2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.290 0.690 8.510 0.990 ;
