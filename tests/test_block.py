@@ -158,19 +158,33 @@ def _input_pins(work):
             for p, kind in load_cell(c.master).ports.items() if kind == "input"]
 
 
-def test_antenna_check_ran_on_real_data(routed):
-    """OpenROAD check_antennas on the routed database: every placed input pin is checked
-    with the gate area of the LEF the flow read (the committed LEF's figure), and the
-    block has no antenna violation."""
+def _antenna_data_problems(ant, work):
+    """What keeps a check_antennas run from being one on real data: a placed input pin
+    missing from its report (no gate area to weigh), or a gate area in the database that
+    is not the committed LEF's."""
     from apportion.views.lef import parse_lef
+    listed = set(re.findall(r"^\s+Pin:\s+(\S+) \(", ant.report.read_text(), re.M))
+    inputs = {f"{inst}/{pin}" for inst, pin in _input_pins(work)}
+    problems = [f"input {p} not checked" for p in sorted(inputs - listed)]
+    if not inputs:
+        problems.append("no placed input pin")
+    lef = parse_lef((block.LIB_DIR / "lef" / "apc_sg13g2.lef").read_text())
+    for master, pins in sorted(ant.used.items()):
+        for pin, area in sorted(pins.items()):
+            want = lef[master]["antenna"].get(pin, {}).get("gate")
+            if round(area * 1e6) != want:
+                problems.append(f"{master}/{pin}: gate area {area} um2, LEF {want} nm2")
+    return problems
+
+
+def test_antenna_check_ran_on_real_data(routed):
+    """OpenROAD check_antennas on the routed database: every placed input pin is in its
+    report, weighed with the gate area of the LEF the flow read (the committed LEF's
+    figure); the block has no antenna violation."""
     res, work = routed
     ant = res.antenna
-    assert ant.pins == len(_input_pins(work)) > 0, ant.summary
-    lef = parse_lef((block.LIB_DIR / "lef" / "apc_sg13g2.lef").read_text())
-    assert ant.used
-    for master, pins in ant.used.items():
-        for pin, area in pins.items():
-            assert round(area * 1e6) == lef[master]["antenna"][pin]["gate"] > 0, (master, pin)
+    assert _antenna_data_problems(ant, work) == []
+    assert ant.pins >= len(_input_pins(work)) > 0, ant.summary    # outputs with gates (QB) add
     assert ant.net_violations == 0 and ant.pin_violations == 0, ant.report
 
 
@@ -194,7 +208,8 @@ def test_antenna_check_without_gate_areas_is_caught(routed, tmp_path):
     ant = _antenna_damaged_lef(tmp_path, res, work,
                                lambda t: re.sub(r"\n\s+ANTENNAGATEAREA [^\n]*", "", t))
     assert ant.pins == 0 and ant.used == {}
-    assert ant.pins != len(_input_pins(work))
+    problems = _antenna_data_problems(ant, work)
+    assert len(problems) == len(_input_pins(work)), problems
 
 
 def test_antenna_check_flags_tiny_gates(routed, tmp_path):
@@ -203,5 +218,5 @@ def test_antenna_check_flags_tiny_gates(routed, tmp_path):
     res, work = routed
     ant = _antenna_damaged_lef(tmp_path, res, work,
                                lambda t: re.sub(r"ANTENNAGATEAREA [0-9.]+", "ANTENNAGATEAREA 0.0001", t))
-    assert ant.pins == len(_input_pins(work))
+    assert ant.pins >= len(_input_pins(work))
     assert ant.net_violations > 0 and ant.pin_violations > 0, ant.summary
