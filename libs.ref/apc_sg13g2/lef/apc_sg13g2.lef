@@ -21,6 +21,8 @@ MACRO apc_buf_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -29,6 +31,7 @@ MACRO apc_buf_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -79,6 +82,8 @@ MACRO apc_buf_1_tapless
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1612 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -87,6 +92,7 @@ MACRO apc_buf_1_tapless
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -137,6 +143,8 @@ MACRO apc_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -145,6 +153,7 @@ MACRO apc_buf_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5438 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.490 1.950 3.710 2.250 ;
@@ -197,6 +206,8 @@ MACRO apc_buf_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -205,6 +216,7 @@ MACRO apc_buf_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 3.0876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 4.450 1.950 4.670 2.250 ;
@@ -328,6 +340,8 @@ MACRO apc_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -336,6 +350,7 @@ MACRO apc_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -380,6 +395,8 @@ MACRO apc_inv_1_tapless
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -388,6 +405,7 @@ MACRO apc_inv_1_tapless
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.0509 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -432,6 +450,8 @@ MACRO apc_inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -440,6 +460,7 @@ MACRO apc_inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.5438 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -486,6 +507,8 @@ MACRO apc_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.950 1.310 2.250 ;
@@ -494,6 +517,7 @@ MACRO apc_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 3.0876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 1.950 1.790 2.250 ;
@@ -577,6 +601,7 @@ MACRO apc_tiehi
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4181 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 3.210 1.790 3.510 ;
@@ -624,6 +649,7 @@ MACRO apc_tielo
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2825 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.570 0.690 1.790 0.990 ;
@@ -671,6 +697,8 @@ MACRO apc_tspc23
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.57915 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 3.210 1.310 3.510 ;
@@ -679,6 +707,8 @@ MACRO apc_tspc23
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0429 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 3.630 7.070 3.930 ;
@@ -687,6 +717,8 @@ MACRO apc_tspc23
   PIN MODIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1001 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.810 3.630 8.030 3.930 ;
@@ -695,6 +727,7 @@ MACRO apc_tspc23
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.2966 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 21.730 3.210 21.950 3.510 ;
@@ -703,6 +736,7 @@ MACRO apc_tspc23
   PIN MODOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.55935 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 3.210 5.630 3.510 ;
@@ -872,6 +906,8 @@ MACRO apc_tspc23_fs
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.9594 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 3.210 1.310 3.510 ;
@@ -880,6 +916,8 @@ MACRO apc_tspc23_fs
   PIN P
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 3.630 7.070 3.930 ;
@@ -888,6 +926,8 @@ MACRO apc_tspc23_fs
   PIN MODIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1300 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.810 3.630 8.030 3.930 ;
@@ -896,6 +936,7 @@ MACRO apc_tspc23_fs
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 21.730 3.210 21.950 3.510 ;
@@ -904,6 +945,7 @@ MACRO apc_tspc23_fs
   PIN MODOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.5650 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 3.210 5.630 3.510 ;
@@ -1073,6 +1115,8 @@ MACRO apc_tspc_dff
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 1.110 7.070 1.410 ;
@@ -1081,6 +1125,8 @@ MACRO apc_tspc_dff
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1560 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.090 1.530 1.310 1.830 ;
@@ -1089,6 +1135,7 @@ MACRO apc_tspc_dff
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.290 0.690 8.510 0.990 ;
@@ -1097,6 +1144,9 @@ MACRO apc_tspc_dff
   PIN QB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7345 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.410 0.690 5.630 0.990 ;
@@ -1179,6 +1229,8 @@ MACRO apc_tspc_div2
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 6.850 1.110 7.070 1.410 ;
@@ -1187,6 +1239,7 @@ MACRO apc_tspc_div2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 8.290 0.690 8.510 0.990 ;
