@@ -68,8 +68,13 @@ def lookup(ref, sources=None):
 
 
 def evaluate(target, sources=None):
-    """(met: bool, measured value or None, the figure it is held to or None)."""
+    """(met: bool, measured value or None, the figure it is held to or None). A figure
+    that is no number (a search that found no passing point) is shown by the `text` the
+    measurement file gives beside it."""
     measured = lookup(target["measure"], sources)
+    if measured is None:
+        parent = target["measure"].rsplit("/", 1)[0]
+        measured = lookup(parent + "/text", sources) if "/" in parent else None
     if "relative" in target:
         base = lookup(target["relative"], sources)
         figure = None if base is None else base * target.get("factor", 1.0)

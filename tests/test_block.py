@@ -138,11 +138,11 @@ def test_rings_from_placement(routed):
     ringed = [c for c in info.components if load_cell(c.master).ring]
     assert ringed
     from apportion.netlist import ring_area_perimeter
-    from apportion.layout import cell_width, columns, ring_rects
+    from apportion.layout import plan, ring_rects
     total = {"ptap1": 0.0, "ntap1": 0.0}
     for c in ringed:
         cell = load_cell(c.master)
-        p, n = ring_rects(cell_width(cell, columns(cell)))
+        p, n = ring_rects(plan(cell).width)
         total["ptap1"] += ring_area_perimeter(p)[0]
         total["ntap1"] += ring_area_perimeter(n)[0]
     for model in total:

@@ -683,8 +683,8 @@ def find_fmin(pool, cell, corner):
     bound "<" when every grid point below passes (no lower limit down to 1 kHz)}."""
     res = _parallel(pool, cell, corner, FMIN_GRID, "fmin")
     grid = dict(zip(FMIN_GRID, res))
-    if True not in res:
-        return {"f": None, "bound": "none", "grid": grid}
+    if True not in res:        # the top of the grid is the first failing point
+        return {"f": None, "bound": "none", "fail": FMIN_GRID[0], "grid": grid}
     i = res.index(True)
     while i + 1 < len(res) and res[i + 1]:
         i += 1
@@ -1090,6 +1090,7 @@ def figures(m):
             for kind in ("fmax", "fmin"):
                 r = S[f"{cell}/{c}/{kind}"]
                 fig[kind] = {"f": r["f"], "bound": r.get("bound"), "limit": r.get("limit"),
+                             "text": (_fmax_text if kind == "fmax" else _fmin_text)(r),
                              "pass": r.get("pass"), "fail": r.get("fail"),
                              "failing": [w.split(":")[0] for w in r.get("why", [])]}
             runs = m["table"].get((cell, c, TABLE_FREQ))
