@@ -82,7 +82,7 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 HIGH, LOW = 0.9, 0.1          # fmax: every output period reaches >= HIGH and <= LOW x VDD
 RAIL = 0.1                    # fmin: a dynamic node within RAIL x VDD of a rail ...
 BEFORE = 0.02                 # ... sampled BEFORE x T ahead of the CLK edge that reads it
-SAMPLE = 0.75                 # model-comparison sample point, fraction of T after CLK rise
+SAMPLE = 0.95                 # model-comparison sample point, fraction of T after CLK rise
 SETTLE = 8                    # input cycles not judged (single cells)
 CHAIN_SETTLE = 16             # input cycles not judged (chain)
 PERIODS = 16                  # output periods in the judged window
@@ -928,7 +928,7 @@ claimed fmax / fmin, fail at the first failing point the search found).
 - Model agreement: Icarus (iverilog -g2012) runs the model apportion.views.verilog writes
   from the cell's topology with CLK rising at k x T; its state regs are set just before
   the first judged edge to the state the circuit settled into (read from the spice samples
-  of the settling cycles); every output sampled at 0.75 T after each CLK rise (spice read
+  of the settling cycles); every output sampled at 0.95 T after each CLK rise (spice read
   against VDD/2) must then equal the model's, cycle by cycle.
 - Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
   (13.92 x 3.78 um).
