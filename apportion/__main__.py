@@ -101,7 +101,9 @@ def all_clean(results):
     cells_ok = all(r["drc_errors"] == 0 and r["lvs"] in ("match", "n/a (no devices)")
                    and r["ring"] in ("closed", "none (tapless)") and r["layers"] == "ok" and r["pins"] == "on tracks"
                    and not r["kit_equal"] for r in results["cells"])
-    return cells_ok and all(r["drc_errors"] == 0 for r in results["arrays"].values())
+    filled_ok = all(r["drc_errors"] == 0 for r in results["gaps"] if r["kind"] == "filled")
+    return (cells_ok and filled_ok
+            and all(r["drc_errors"] == 0 for r in results["arrays"].values()))
 
 
 if __name__ == "__main__":

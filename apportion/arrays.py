@@ -6,11 +6,14 @@ ordered pair of (cell, orientation) once (an Euler circuit of the complete graph
 loops); the sequence is folded into rows stacked with every other row mirrored in Y, so
 rows share their rails as in a placed block.
 tapless_rows: the tapless cells between tap cells, as they are meant to be placed.
+gap_rows: the abutment sequence of a set of cells with a gap of whole sites between
+neighbours, empty or filled with fill cells as the flow's filler fills it.
 """
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .checks import LAYERS
 from .template import template
 
 DBU = 0.001
@@ -42,11 +45,15 @@ def _load(cell_gds):
 
 
 def _place_rows(layout, top, rows, widths):
-    """rows: lists of (cell, mirrored_lr). Row k is mirrored in Y when k is odd."""
+    """rows: lists of (cell, mirrored_lr), or (None, width in um) for an empty gap. Row k
+    is mirrored in Y when k is odd."""
     h = template().height
     for k, row in enumerate(rows):
         x = 0.0
         for name, flip in row:
+            if name is None:                  # an empty gap: flip holds its width
+                x += flip
+                continue
             w = widths[name]
             mirrored_y = k % 2 == 1
             if flip and mirrored_y:
@@ -94,3 +101,50 @@ def tapless_rows(cell_gds, tap, tapless, path, top_name="apc_tapless_rows"):
     _place_rows(layout, top, [row, row], widths)
     _write(layout, path)
     return top_name
+
+
+def fill_for(gap_sites, fills):
+    """The fill cells for a gap of `gap_sites` sites, widest first, as the flow's filler
+    places them. fills: {cell: width in sites}."""
+    out, left = [], gap_sites
+    for name, w in sorted(fills.items(), key=lambda kv: -kv[1]):
+        while left >= w:
+            out.append(name)
+            left -= w
+    if left:
+        raise ValueError(f"a gap of {gap_sites} sites cannot be filled with {sorted(fills)}")
+    return out
+
+
+def gap_rows(cell_gds, cells, gap_sites, path, fills=None, top_name=None, per_row=40):
+    """The cells (every ordered pair, both orientations, an Euler sequence as in the
+    abutment array) with a gap of `gap_sites` sites between neighbours, empty, or filled
+    with the fill cells `fills` ({cell: width in sites}, their GDS in cell_gds); rows
+    stacked, every other one mirrored in Y. Each row edge carries a Metal1 rail over the
+    row's whole length, as the flow's power grid draws it (followpins), so an empty gap
+    does not cut VDD/VSS. Returns (top name, cells placed, pairs)."""
+    site = template().t["site_width"]
+    top_name = top_name or f"apc_gap{gap_sites}_{'filled' if fills else 'empty'}"
+    layout, widths = _load(cell_gds)
+    seq = euler_sequence([(n, flip) for n in sorted(cells) for flip in (False, True)])
+    rows = [seq[i:i + per_row + 1] for i in range(0, len(seq) - 1, per_row)]
+    gap = [(f, False) for f in fill_for(gap_sites, fills)] if fills else [(None, gap_sites * site)]
+    spaced = []
+    for row in rows:
+        out = []
+        for k, item in enumerate(row):
+            if k:
+                out += gap
+            out.append(item)
+        spaced.append(out)
+    top = layout.create_cell(top_name)
+    _place_rows(layout, top, spaced, widths)
+    tpl = template()
+    m1, half = layout.layer(*LAYERS["Metal1"]), tpl.t["rail_width"] / 2
+    for k, row in enumerate(spaced):
+        length = sum(w if name is None else widths[name] for name, w in row)
+        for y in (k * tpl.height, (k + 1) * tpl.height):
+            top.shapes(m1).insert(kdb.DBox(0, y - half, length, y + half))
+    _write(layout, path)
+    pairs = {(a, b) for row in rows for a, b in zip(row, row[1:])}
+    return top_name, sum(len(r) for r in rows), len(pairs)

@@ -5,27 +5,31 @@ with the platform flow/platform/apc_sg13g2, NUM_CORES = the cores this process m
 ORFS's last step merges the routed DEF with GDS_FILES (our build/gds); check_merged_gds
 proves every placed cell in the result carries our cell's geometry, layer by layer.
 
-block_cdl: the block's CDL from its routed Verilog netlist (X-instances of our cells'
-subcircuits, taken from libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl) plus the ring devices
-as the kit's flat LVS sees them. Ring edges on cell boundaries merge with the
-neighbour's (and, under a shared rail, with the mirrored row's), so the layout holds
-one ptap1 per merged ptap ring and one ntap1 per merged ntap ring, not one per cell.
-Those devices are computed here from the placement (the routed DEF) and the template's
-ring rectangles (layout.ring_rects): the rectangles of every placed ringed cell are
-merged, and each merged polygon is one device, A its area and P its perimeter (holes
-included, as for a single ring). The MOS bulks are the wells they sit in: NWell bands
-(the template's NWell rectangle of every placed cell, merged) and the p-substrate (die
-minus NWell); the cell subcircuits get their bulk nets as ports (sub!/VPW -> VPW,
-well/VNW -> VNW), so a tapless cell's floating VPW/VNW is tied to the well it is
-placed in, and each ntap1 ties VDD to the NWell band it lies in. Nothing here reads
-the extracted layout.
+block_cdl: the block's CDL, hierarchical as the kit's deep LVS extracts it, from its
+routed Verilog netlist (X-instances of our cells' subcircuits, taken from
+libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl) and its placement. Ring edges on cell
+boundaries merge with the neighbour's (and, under a shared rail, with the mirrored
+row's), so the layout holds one ptap1 per merged ptap ring and one ntap1 per merged
+ntap ring, not one per cell, and the deck extracts them in the top circuit;
+wells_and_rings says which ring devices it keeps in a cell instead. The merged devices
+are computed here from the placement (the routed DEF) and the template's ring
+rectangles (layout.ring_rects): the rectangles of every placed ringed cell are merged,
+and each merged polygon is one device, A its area and P its perimeter (holes included,
+as for a single ring). The MOS bulks are the wells they sit in: NWell bands (the
+template's NWell rectangle of every placed cell, merged) and the p-substrate (die minus
+NWell); the cell subcircuits get their bulk nets as ports (sub!/VPW -> VPW, well/VNW ->
+VNW), so a tapless cell's floating VPW/VNW is tied to the well it is placed in, and each
+ntap1 ties VDD to the NWell band it lies in. Nothing here reads the extracted layout.
 
-verify_block: the kit's DRC (--no_density, full rule set) on the merged GDS and its
-LVS (--run_mode=flat, strict ports) through apportion.verify, once as the deck runs by
-default (parallel tap devices combined, A and P summed) and once with
---no_parallel_res, where every merged ring is compared as a device of its own. The LVS
-layout is the merged GDS without the cells' pin-name texts (lvs_layout says why); the
-LVS of the merged GDS as written is run and reported as well.
+row_gaps: the row sites no placed cell covers; fill is mandatory, so a finished block
+has none.
+
+verify_block: the kit's DRC (--no_density, full rule set) on the merged GDS as ORFS
+wrote it, and on the same GDS without its fill cells (the block before fill); the
+kit's LVS (--run_mode=deep, strict ports) through apportion.verify on the merged GDS as
+written, once as the deck runs by default (parallel tap devices combined, A and P
+summed) and once with --no_parallel_res, where every merged ring is compared as a
+device of its own.
 """
 import functools
 import os
@@ -58,6 +62,17 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 DBU = 1000                              # DEF database units per um (checked on reading)
 BULK = {"sub!": "VPW", "VPW": "VPW", "well": "VNW", "VNW": "VNW"}
 TAP_MODELS = ("ptap1", "ntap1")
+
+
+def platform_fill_cells(config=PLATFORM_DIR / "config.mk"):
+    """The platform's FILL_CELLS (what ORFS's filler step places), read from its config.mk."""
+    m = re.search(r"^export\s+FILL_CELLS\s*\??=\s*(.+)$", Path(config).read_text(), re.M)
+    if not m:
+        raise BlockError(f"{config}: no FILL_CELLS")
+    return tuple(m.group(1).split())
+
+
+FILL_CELLS = platform_fill_cells()
 
 
 class BlockError(RuntimeError):
@@ -200,8 +215,10 @@ class Wells:
     """Merged NWell bands, p-substrate regions and ring devices of a placed block."""
     nwell: list                      # kdb.Polygon per NWell net, index = VNW_<i>
     pwell: list                      # kdb.Polygon per substrate net, index = VPW_<i>
-    rings: list                      # dicts: model, tie, well (net), area (um2), perim (um)
+    rings: list                      # top-level ring devices: dicts model, tie, well (net),
+                                     # area (um2), perim (um), bbox, members (component names)
     bulk: dict                       # component name -> {"VPW": net, "VNW": net}
+    local: dict                      # model -> masters whose ring device stays in the cell
 
 
 @functools.lru_cache(maxsize=None)
@@ -223,9 +240,23 @@ def _index_of(polys, point, what):
 
 
 def wells_and_rings(def_info):
+    """Wells, bulk nets and ring devices of the placed block.
+
+    Where the deck's hierarchical (deep) extraction puts a ring device (measured on
+    the lvsdb of apc_block): KLayout keeps a device in a cell's circuit only when no
+    instance of that cell joins the device's terminal shapes to shapes outside it. The
+    ptap1 terminals are the ring (p-Activ and its Substrate marker): a ptap ring that
+    touches another cell's ring merges with it into one device, extracted in the top
+    cell. The ntap1 well terminal is the NWell, which overlaps every neighbour's NWell:
+    a cell with any neighbour has its ntap1 at the top, one device per merged ntap ring.
+    So a master's ring device stays in its circuit when none of its placed instances
+    shares that terminal cluster with another cell; otherwise every instance's ring of
+    that kind is a top-level device (merged or alone)."""
     tpl = template()
     nw0, nw1, over = tpl.nwell
-    nwell, ptap, ntap = kdb.Region(), kdb.Region(), kdb.Region()
+    nwell = kdb.Region()
+    ring_boxes = {"ptap1": [], "ntap1": []}         # (component, kdb.Region of its ring)
+    well_boxes = []                                 # (component, kdb.Region of its NWell)
     placed = []
     for comp in def_info.components:
         if not comp.master.startswith("apc_"):
@@ -233,32 +264,50 @@ def wells_and_rings(def_info):
         cell = load_cell(comp.master)
         w = _width_nm(comp.master)
         placed.append((comp, cell, w))
-        nwell.insert(placed_box(comp, w, (-over, nw0, w / DBU + over, nw1)))
+        well_boxes.append((comp, kdb.Region(placed_box(comp, w, (-over, nw0, w / DBU + over, nw1)))))
+        nwell += well_boxes[-1][1]
         if cell.ring:
             p_ring, n_ring = ring_rects(w / DBU)
-            for region, (outer, inner) in ((ptap, p_ring), (ntap, n_ring)):
-                region.insert(kdb.Region(placed_box(comp, w, outer))
-                              - kdb.Region(placed_box(comp, w, inner)))
+            for model, (outer, inner) in (("ptap1", p_ring), ("ntap1", n_ring)):
+                ring_boxes[model].append((comp, kdb.Region(placed_box(comp, w, outer))
+                                          - kdb.Region(placed_box(comp, w, inner))))
     nwell.merge()
-    ptap.merge()
-    ntap.merge()
     nwells = sorted(nwell.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
     die = kdb.Region(kdb.Box(*def_info.die))
     pwells = sorted((die - nwell).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
 
-    rings = []
-    for model, tie, region, wells, prefix in (("ptap1", "VSS", ptap, pwells, "VPW"),
-                                              ("ntap1", "VDD", ntap, nwells, "VNW")):
-        for poly in sorted(region.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+    rings, local = [], {}
+    for model, tie, wells, prefix in (("ptap1", "VSS", pwells, "VPW"),
+                                      ("ntap1", "VDD", nwells, "VNW")):
+        region = kdb.Region()
+        for _, r in ring_boxes[model]:
+            region += r
+        merged = []
+        for poly in sorted(region.merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+            pr = kdb.Region(poly)
+            members = [c for c, r in ring_boxes[model] if not (r & pr).is_empty()]
+            merged.append((poly, members))
+        shared = {c.master for _, members in merged if len(members) > 1 for c in members}
+        if model == "ntap1":            # the well terminal: the merged NWell
+            for poly in nwells:
+                pr = kdb.Region(poly)
+                members = [c for c, r in well_boxes if not (r & pr).is_empty()]
+                if len(members) > 1:
+                    shared |= {c.master for c in members}
+        local[model] = sorted({c.master for c, _ in ring_boxes[model]} - shared)
+        for poly, members in merged:
+            if len(members) == 1 and members[0].master in local[model]:
+                continue                    # stated in the master's subcircuit
             well = _ring_well(poly, wells, f"{model} ring at {poly.bbox()}")
             area, perim = _area_perimeter(poly)
-            rings.append(dict(model=model, tie=tie, well=f"{prefix}_{well}",
-                              area=area, perim=perim, bbox=poly.bbox()))
+            rings.append(dict(model=model, tie=tie, well=f"{prefix}_{well}", area=area,
+                              perim=perim, bbox=poly.bbox(),
+                              members=[c.name for c in members]))
 
     bulk = {}
     h = tpl.height
     for comp, cell, w in placed:
-        if not cell.devices:
+        if not (cell.devices or cell.ring):
             continue
         x = w / DBU / 2
         n_pt = placed_point(comp, w, x, nw0 / 2)             # inside the NMOS zone
@@ -266,7 +315,7 @@ def wells_and_rings(def_info):
         bulk[comp.name] = {
             "VPW": f"VPW_{_index_of(pwells, n_pt, f'{comp.name} NMOS zone')}",
             "VNW": f"VNW_{_index_of(nwells, p_pt, f'{comp.name} PMOS zone')}"}
-    return Wells(nwells, pwells, rings, bulk)
+    return Wells(nwells, pwells, rings, bulk, local)
 
 
 def _ring_well(poly, wells, what):
@@ -276,6 +325,30 @@ def _ring_well(poly, wells, what):
     if len(hits) != 1:
         raise BlockError(f"{what} lies wholly in {len(hits)} well regions, not one")
     return hits[0]
+
+
+def row_gaps(def_file):
+    """Sites of the DEF's rows that no placed cell covers, as (row, x0, x1) in nm. Fill
+    is mandatory: the template leaves every whole-site gap to the filler (reports/cells.md
+    gives the kit DRC of empty and filled gaps), so a finished block has none."""
+    text = Path(def_file).read_text()
+    info = read_def(def_file)
+    gaps = []
+    for name, x, y, nx, ny, sx in re.findall(
+            r"^ROW\s+(\S+)\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\w+\s+DO\s+(\d+)\s+BY\s+(\d+)"
+            r"\s+STEP\s+(\d+)\s+\d+", text, re.M):
+        x, y, nx, ny, sx = (int(v) for v in (x, y, nx, ny, sx))
+        if ny != 1:
+            raise BlockError(f"{def_file}: row {name} is not one site high")
+        free = kdb.Region(kdb.Box(x, y, x + nx * sx, y + 1))
+        for c in info.components:
+            if c.y == y:
+                free -= kdb.Region(kdb.Box(c.x, y, c.x + _width_nm(c.master), y + 1))
+        gaps += [(name, b.left, b.right) for b in sorted(free.each(), key=lambda p: p.bbox().left)
+                 for b in [b.bbox()]]
+    if not re.search(r"^ROW\s", text, re.M):
+        raise BlockError(f"{def_file}: no ROW statements")
+    return gaps
 
 
 # --------------------------------------------------------------------------- Verilog
@@ -346,23 +419,30 @@ def library_subckts(path=LIB_CDL):
     return subckts
 
 
-def block_subckt(cell, pins, devices):
-    """A library subcircuit for the block: its ring devices (ptap1/ntap1) lifted out to
-    the block, where the merged rings are stated, and its MOS bulks made ports VPW/VNW."""
-    mos, rings = [], []
+def block_subckt(cell, pins, devices, keep_rings=()):
+    """A library subcircuit for the block: the ring devices (ptap1/ntap1) of the models
+    in keep_rings kept (the deck extracts them in the cell), the others lifted out to the
+    block, where the merged rings are stated; bulks and ring wells become ports VPW/VNW
+    (those used). Returns (ports, device lines, lifted ring lines)."""
+    kept, lifted = [], []
     for line in devices:
         tok = line.split()
         if tok[0][0].upper() == "R" and len(tok) > 3 and tok[3] in TAP_MODELS:
-            rings.append(line)
-            continue
-        if tok[0][0].upper() != "M":
+            if tok[3] not in keep_rings:
+                lifted.append(line)
+                continue
+            well = 2
+        elif tok[0][0].upper() == "M":
+            well = 4
+        else:
             raise BlockError(f"{cell}: unexpected card in the library CDL: {line}")
-        if tok[4] not in BULK:
-            raise BlockError(f"{cell}: bulk {tok[4]} of {tok[0]} is no well net")
-        tok[4] = BULK[tok[4]]
-        mos.append(" ".join(tok))
-    ports = list(pins) + (["VPW", "VNW"] if mos else [])
-    return ports, mos, rings
+        if tok[well] not in BULK:
+            raise BlockError(f"{cell}: bulk {tok[well]} of {tok[0]} is no well net")
+        tok[well] = BULK[tok[well]]
+        kept.append(" ".join(tok))
+    used = {line.split()[2 if line[0].upper() == "R" else 4] for line in kept}
+    ports = list(pins) + [p for p in ("VPW", "VNW") if p in used]
+    return ports, kept, lifted
 
 
 def _um(v):
@@ -370,7 +450,10 @@ def _um(v):
 
 
 def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
-    """The CDL text of the routed block (see the module docstring)."""
+    """The CDL text of the routed block, hierarchical as the deck's deep mode extracts
+    it: one subcircuit per master, from the library CDL (MOS bulks and the rings kept in
+    the cell on ports VPW/VNW), an X-instance per placed cell that holds a device, and
+    at the top one tap device per merged ring (see wells_and_rings)."""
     net = read_verilog(verilog)
     info = read_def(def_file)
     wells = wells_and_rings(info)
@@ -384,28 +467,40 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
     wrong = sorted({c.master for c in physical if load_cell(c.master).devices})
     if wrong:
         raise BlockError(f"DEF components with devices missing from the netlist: {wrong}")
+    unknown = sorted(m for m in {c.master for c in info.components} - set(lib)
+                     if load_cell(m).devices or load_cell(m).ring)
+    if unknown:
+        raise BlockError(f"cells placed but not in {lib_cdl}: {unknown}")
 
-    used = sorted({m for _, m, _ in net.instances})
+    subckts = {}
+    for master in sorted({c.master for c in info.components}):
+        if master not in lib:
+            continue
+        keep = [m for m in TAP_MODELS if master in wells.local[m]]
+        subckts[master] = block_subckt(master, *lib[master], keep_rings=keep)
+    # Physical cells (taps) appear only where the deck keeps their rings in the cell.
+    instances = [(name, master, conns) for name, master, conns in net.instances]
+    instances += [(c.name, c.master, {}) for c in physical
+                  if c.master in subckts and subckts[c.master][1]]
+    used = sorted({m for _, m, _ in instances})
+
     ports = [p for p, _ in net.ports] + ["VDD", "VSS"]
     out = ["* apc_block: the routed block's CDL, written by apportion-cells (apportion/block.py)",
-           "* from the block's netlist (6_final.v) and placement (6_final.def).",
-           "* Subcircuits: the library's (libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl) with their",
-           "* ptap1/ntap1 ring devices lifted out and the MOS bulks as ports VPW/VNW; the",
-           "* rings merge across abutting cells and shared rails, so the block states one",
-           "* tap device per merged ring, A/P from the placed ring rectangles.", ""]
+           "* from the block's netlist (6_final.v) and placement (6_final.def), hierarchical as",
+           "* the kit's deep LVS extracts it. Subcircuits: the library's",
+           "* (libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl), MOS bulks and ring wells as ports",
+           "* VPW/VNW; rings that merge across abutting cells are lifted to the top, one tap",
+           "* device per merged ring, A/P from the placed ring rectangles.", ""]
     for cell in used:
-        pins, devices = lib[cell]
-        sub_ports, mos, rings = block_subckt(cell, pins, devices)
+        sub_ports, kept, lifted = subckts[cell]
         out.append(f".SUBCKT {cell} {' '.join(sub_ports)}")
-        out += [f"* ring device lifted to the block: {r}" for r in rings]
-        out += mos
+        out += [f"* ring device lifted to the block: {r}" for r in lifted]
+        out += kept
         out += [".ENDS", ""]
     out.append(f".SUBCKT {DESIGN} {' '.join(ports)}")
-    for name, master, conns in net.instances:
-        pins, _ = lib[master]
-        sub_ports, mos, _ = block_subckt(master, pins, lib[master][1])
+    for name, master, conns in instances:
         nets = []
-        for p in sub_ports:
+        for p in subckts[master][0]:
             if p in ("VDD", "VSS"):
                 nets.append(p)
             elif p in ("VPW", "VNW"):
@@ -418,9 +513,8 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
     for i, ring in enumerate(wells.rings):
         out.append(f"R{ring['model']}_{i} {ring['tie']} {ring['well']} {ring['model']} "
                    f"A={_um(ring['area'])}p P={_um(ring['perim'])}u")
-    taps = sorted(c.name for c in physical if load_cell(c.master).ring)
-    out.append(f"* physical cells without devices: {len(physical)} "
-               f"({len(taps)} apc_tap, rings counted in the merged rings above)")
+    out.append(f"* physical cells: {len(physical)}; in the cell: "
+               + "; ".join(f"{m} {', '.join(wells.local[m]) or 'none'}" for m in TAP_MODELS))
     out += [".ENDS", ""]
     return "\n".join(out)
 
@@ -502,36 +596,21 @@ def _texts(layout, cell, ln, dt):
 
 # --------------------------------------------------------------------------- verification
 
-PIN_TEXT_DATATYPE = 25              # the kit's pin-name text purpose (8/25, 10/25, ...)
-
-
-def lvs_layout(gds, path, top=DESIGN):
-    """The merged GDS for the flat LVS, with the pin-name texts (x/25) of the placed
-    cells removed; geometry, the top cell's labels and the cells' TEXT 63/0 tap labels
-    (sub!, well) are kept. Flattened, a cell's pin text lands on the block net it
-    touches, and KLayout names that net by all its texts ('A,a[0]'), so the deck's
-    strict port check (flag_missing_ports) could never find a block port named as in
-    the schematic; the block's ports are named by the block's own labels. Returns the
-    number of texts removed."""
+def without_fill(gds, path, top=DESIGN, fills=FILL_CELLS):
+    """The merged GDS with every fill instance removed: the routed block as it stands
+    before the filler step. Returns the number of instances removed."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    removed = 0
-    for cell in layout.each_cell():
-        if cell.name == top:
-            continue
-        for li in layout.layer_indexes():
-            if layout.get_info(li).datatype != PIN_TEXT_DATATYPE:
-                continue
-            texts = [sh for sh in cell.shapes(li).each() if sh.is_text()]
-            for sh in texts:
-                cell.shapes(li).erase(sh)
-            removed += len(texts)
+    top_cell = layout.cell(top)
+    gone = [inst for inst in top_cell.each_inst() if inst.cell.name in fills]
+    for inst in gone:
+        inst.delete()
     opts = kdb.SaveLayoutOptions()
     opts.write_context_info = False
     opts.gds2_write_timestamps = False
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path), opts)
-    return removed
+    return len(gone)
 
 
 @dataclass
@@ -557,27 +636,27 @@ def lvs_outcome(lvs_result, run_dir):
 
 
 def verify_block(gds, cdl, run_dir):
-    """The kit's DRC (--no_density) on the merged GDS as ORFS wrote it, and its flat LVS
-    (--run_mode=flat, strict ports) of lvs_layout(gds) against cdl. The LVS of the
-    merged GDS with the cells' pin texts in place is run too and reported (as_merged):
-    its netlist comparison, and the port-name errors the texts cause."""
+    """The kit's DRC (--no_density) and its hierarchical LVS (--run_mode=deep, strict
+    ports) on the merged GDS exactly as ORFS wrote it; the LVS once as the deck runs by
+    default (parallel tap devices combined, A and P summed) and once with
+    --no_parallel_res, where every merged ring is compared as a device of its own. The
+    DRC also runs on the block without its fill cells (before fill)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     # The kit's runners name their logs after the layout file: give it the top's name.
-    merged = run_dir / "merged" / f"{DESIGN}.gds"
-    merged.parent.mkdir(parents=True, exist_ok=True)
+    merged = run_dir / f"{DESIGN}.gds"
     shutil.copyfile(gds, merged)
     drc = verify.run_drc(merged, DESIGN, run_dir / "drc")
-    lvs_gds = run_dir / f"{DESIGN}.gds"
-    lvs_layout(merged, lvs_gds)
-    lvs = verify.run_lvs(lvs_gds, cdl, DESIGN, run_dir / "lvs", mode="flat")
+    bare = run_dir / "no_fill" / f"{DESIGN}.gds"
+    without_fill(merged, bare)
+    drc_no_fill = verify.run_drc(bare, DESIGN, run_dir / "drc_no_fill")
+    lvs = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs", mode="deep")
     # Stricter: no parallel combination, so each merged ring is one device on each side
     # and its own A and P are compared (not only their sum per well).
-    rings = verify.run_lvs(lvs_gds, cdl, DESIGN, run_dir / "lvs_rings", mode="flat",
+    rings = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs_rings", mode="deep",
                            options=("--no_parallel_res",))
-    as_merged = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs_as_merged", mode="flat")
-    return (drc, lvs_outcome(lvs, run_dir / "lvs"), lvs_outcome(rings, run_dir / "lvs_rings"),
-            lvs_outcome(as_merged, run_dir / "lvs_as_merged"))
+    return (drc, drc_no_fill, lvs_outcome(lvs, run_dir / "lvs"),
+            lvs_outcome(rings, run_dir / "lvs_rings"))
 
 
 @dataclass
@@ -585,26 +664,27 @@ class BlockResult:
     flow_seconds: float
     merge_problems: list
     drc: object
+    drc_no_fill: object
     lvs: LvsOutcome
     lvs_rings: LvsOutcome
-    lvs_as_merged: LvsOutcome
     cdl: Path
     gds: Path
     rings: list
+    gaps: list
     antenna: object = None     # apportion.antenna.AntennaCheck on the routed database
 
 
 def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None):
-    """Flow, merge check, block CDL, DRC and LVS; returns a BlockResult."""
+    """Flow, merge check, fill check, block CDL, DRC and LVS; returns a BlockResult."""
     flow = run_flow(work, gds_dir, typ_lib)
     merge = check_merged_gds(flow.gds, flow.def_file, gds_dir)
     check = Path(work) / "check"
     cdl = write_block_cdl(flow.verilog, flow.def_file, check / f"{DESIGN}.cdl")
     rings = wells_and_rings(read_def(flow.def_file)).rings
-    drc, lvs, lvs_rings, as_merged = verify_block(flow.gds, cdl, check)
+    drc, drc_no_fill, lvs, lvs_rings = verify_block(flow.gds, cdl, check)
     antenna = check_block_antennas(check, odb=flow.results / "6_final.odb")
-    return BlockResult(flow.seconds, merge, drc, lvs, lvs_rings, as_merged, cdl, flow.gds, rings,
-                       antenna)
+    return BlockResult(flow.seconds, merge, drc, drc_no_fill, lvs, lvs_rings, cdl, flow.gds,
+                       rings, row_gaps(flow.def_file), antenna)
 
 
 def main(argv=None):
@@ -619,19 +699,19 @@ def main(argv=None):
     print(f"flow: {res.flow_seconds:.0f} s on {workers()} cores -> {res.gds}")
     print(f"merged GDS: " + ("our cells' geometry in every placed cell" if not res.merge_problems
                              else "; ".join(res.merge_problems)))
+    print(f"rows: " + ("every site covered (fill complete)" if not res.gaps
+                       else f"{len(res.gaps)} uncovered gaps {res.gaps[:5]}"))
     print(f"DRC (kit, --no_density): {res.drc.errors} errors {res.drc.by_rule or ''}")
-    print(f"LVS (kit, flat, strict ports) against {res.cdl}: "
-          f"{'match' if res.lvs.match else 'MISMATCH'} {res.lvs.devices}")
+    print(f"DRC before fill (fill instances removed): {res.drc_no_fill.errors} errors "
+          f"{res.drc_no_fill.by_rule or ''}")
+    print(f"LVS (kit, deep, strict ports) of the merged GDS as written against {res.cdl}: "
+          f"{'match' if res.lvs.match else 'MISMATCH'} {res.lvs.errors or ''}")
     print(f"LVS, no tap combined (--no_parallel_res): "
-          f"{'match' if res.lvs_rings.match else 'MISMATCH'} {res.lvs_rings.devices}")
-    print(f"LVS of the merged GDS with the cells' pin texts: "
-          f"{'match' if res.lvs_as_merged.match else 'no match'}; netlists "
-          f"{'match' if res.lvs_as_merged.circuits_match else 'DIFFER'}; "
-          f"{len(res.lvs_as_merged.errors)} port-name errors")
+          f"{'match' if res.lvs_rings.match else 'MISMATCH'} {res.lvs_rings.errors or ''}")
     print(f"antennas (OpenROAD check_antennas, {res.antenna.report}): {res.antenna.summary}")
     print(f"merged rings: " + ", ".join(f"{r['model']} {r['well']} A={_um(r['area'])} P={_um(r['perim'])}"
                                         for r in res.rings))
-    ok = (not res.merge_problems and res.drc.errors == 0 and res.lvs.match
+    ok = (not res.merge_problems and not res.gaps and res.drc.errors == 0 and res.lvs.match
           and res.lvs_rings.match and res.antenna.pins
           and not (res.antenna.net_violations or res.antenna.pin_violations))
     return 0 if ok else 1

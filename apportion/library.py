@@ -103,13 +103,41 @@ def verify_arrays(out=BUILD):
     return results
 
 
+GAP_SITES = (1, 2, 3)
+
+
+def fill_sites():
+    """The fill cells and their widths in sites: what the flow's filler places."""
+    return {c.name: c.sites for c in library() if not has_devices(c)}
+
+
+def verify_gap(gap_sites, filled, out=BUILD):
+    """Kit DRC of every ordered pair of ringed cells (both orientations, rows stacked and
+    mirrored) with `gap_sites` empty sites between neighbours, or those sites filled."""
+    out = Path(out)
+    ringed = [c.name for c in library() if c.ring]
+    fills = fill_sites() if filled else None
+    gds = {n: out / "gds" / f"{n}.gds" for n in ringed + sorted(fills or {})}
+    kind = "filled" if filled else "empty"
+    path = out / "arrays" / f"gap{gap_sites}_{kind}.gds"
+    top, cells, pairs = arrays.gap_rows(gds, ringed, gap_sites, path, fills)
+    drc = verify.run_drc(path, top, out / "runs" / top)
+    return {"gap": gap_sites, "kind": kind, "cells": cells, "pairs": pairs,
+            "fill": arrays.fill_for(gap_sites, fills) if fills else [],
+            "drc_errors": drc.errors, "drc_rules": drc.by_rule}
+
+
 def verify_all(out=BUILD):
     records = library()
     with ProcessPoolExecutor(workers()) as pool:
-        cells = list(pool.map(verify_cell, records, [out] * len(records)))
+        # The long DRC runs (arrays, gap rows) first, so the cells fill the pool beside them.
+        gap_jobs = [pool.submit(verify_gap, g, filled, out)
+                    for g in GAP_SITES for filled in (False, True)]
         array_job = pool.submit(verify_arrays, out)
+        cells = list(pool.map(verify_cell, records, [out] * len(records)))
         array_results = array_job.result()
-    results = {"cells": cells, "arrays": array_results}
+        gaps = [j.result() for j in gap_jobs]
+    results = {"cells": cells, "arrays": array_results, "gaps": gaps}
     (Path(out) / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
     return results
 
@@ -141,10 +169,34 @@ def report_text(results):
     for top, r in results["arrays"].items():
         extra = f" ({r['cells']} cells, {r['pairs']} distinct abutting pairs)" if "pairs" in r else ""
         lines.append(f"| {top}{extra} | {r['drc_errors']} |")
+    lines += gap_table(results["gaps"])
     kit = [f"{r['cell']}: {', '.join(r['kit_equal'])}" for r in results["cells"] if r["kit_equal"]]
     lines += ["", "Kit likeness (XOR of Activ, GatPoly, Metal1 against every cell of sg13g2_stdcell.gds): "
               + ("no cell equals a kit cell." if not kit else "; ".join(kit)), ""]
     return "\n".join(lines)
+
+
+def gap_table(gaps):
+    """The gap DRC table: empty and filled gaps of whole sites between ringed cells."""
+    by = {(r["gap"], r["kind"]): r for r in gaps}
+    some = gaps[0]
+    lines = ["", "Gaps between ringed cells: every ordered pair of ringed cells, both orientations "
+             f"({some['cells']} cells, {some['pairs']} distinct neighbouring pairs), "
+             "rows stacked and mirrored in Y as in a placed block, a Metal1 rail along every "
+             "row edge as the power grid draws it, the gap left empty or filled as the "
+             "flow's filler fills it. Fill is mandatory: an empty gap of any "
+             "of these widths fails the kit DRC.", "",
+             "| gap (sites) | empty: DRC errors | filled with | filled: DRC errors |",
+             "|---|---|---|---|"]
+    for g in sorted({r["gap"] for r in gaps}):
+        e, f = by[(g, "empty")], by[(g, "filled")]
+        lines.append(f"| {g} | {_drc_cell(e)} | {' + '.join(f['fill'])} | {_drc_cell(f)} |")
+    return lines
+
+
+def _drc_cell(r):
+    rules = ", ".join(f"{k} {v}" for k, v in r["drc_rules"].items())
+    return f"{r['drc_errors']} ({rules})" if rules else str(r["drc_errors"])
 
 
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"

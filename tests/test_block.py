@@ -1,7 +1,9 @@
 """A routed block of every row cell: OpenROAD through ORFS on our own platform
-(flow/platform/apc_sg13g2), the routed DEF merged with our cells' GDS, the kit's DRC
-(--no_density) and flat LVS against the block CDL written from the routed netlist,
-with one tap device per merged ring (A/P from the placement)."""
+(flow/platform/apc_sg13g2), the routed DEF merged with our cells' GDS, every row site
+filled, the kit's DRC (--no_density) and hierarchical (deep) LVS of the merged GDS as
+written against the block CDL: the library's subcircuits, with one tap device per merged
+ring where the deck extracts it (A/P from the placement)."""
+import filecmp
 import os
 import re
 from pathlib import Path
@@ -57,34 +59,159 @@ def test_block_drc_clean(routed):
     assert res.drc.errors == 0, res.drc.by_rule
 
 
-def test_block_lvs_matches(routed):
+def test_every_row_site_is_filled(routed):
+    """Fill is mandatory (an empty gap fails the kit DRC): the finished block leaves no
+    site of any row uncovered."""
     res, _ = routed
+    assert res.gaps == []
+
+
+def test_a_missing_fill_cell_is_caught(routed, tmp_path):
+    """The DEF with one fill component removed: row_gaps must report its sites."""
+    res, work = routed
+    def_file = block.results_dir(work) / "6_final.def"
+    text = def_file.read_text()
+    info = block.read_def(def_file)
+    fill = next(c for c in info.components if c.master in block.FILL_CELLS)
+    m = re.search(rf"^\s*-\s+{re.escape(fill.name)}\s+{fill.master}\b[^;]*;\n", text, re.M)
+    n = int(re.search(r"^COMPONENTS\s+(\d+)", text, re.M).group(1))
+    bad = (text[:m.start()] + text[m.end():]).replace(f"COMPONENTS {n} ;", f"COMPONENTS {n - 1} ;")
+    damaged = tmp_path / "no_fill.def"
+    damaged.write_text(bad)
+    gaps = block.row_gaps(damaged)
+    width = block._width_nm(fill.master)
+    assert len(gaps) == 1 and gaps[0][2] - gaps[0][1] >= width, gaps
+
+
+def test_block_needs_its_fill(routed):
+    """The same block without its fill cells (as it stands before the filler step): the
+    kit DRC fails, which is why fill is mandatory."""
+    res, _ = routed
+    assert res.drc_no_fill.errors > 0
+
+
+def test_block_lvs_matches(routed):
+    """The kit's deep LVS (strict ports) of the merged GDS as ORFS wrote it, every
+    label in place, matches the block CDL."""
+    res, work = routed
+    checked = res.cdl.parent / f"{block.DESIGN}.gds"
+    assert filecmp.cmp(checked, block.results_dir(work) / "6_final.gds", shallow=False)
+    assert _pin_texts(checked) > 0
     assert res.lvs.match and res.lvs.circuits_match, res.lvs.errors
-    # Every MOS of every logical instance, and the merged rings, were extracted.
-    assert res.lvs.devices.get("ptap1") and res.lvs.devices.get("ntap1"), res.lvs.devices
+    assert res.lvs.devices.get("sg13_lv_nmos") and res.lvs.devices.get("sg13_lv_pmos")
+
+
+def _pin_texts(gds):
+    """Pin-name texts (x/25) inside the placed cells."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    n = 0
+    for cell in layout.each_cell():
+        if cell.name == block.DESIGN:
+            continue
+        for li in layout.layer_indexes():
+            if layout.get_info(li).datatype == 25:
+                n += sum(1 for sh in cell.shapes(li).each() if sh.is_text())
+    return n
 
 
 def test_each_merged_ring_matches(routed):
-    """With --no_parallel_res no tap device is combined: each merged ring of the layout
-    must equal one ring device of the block CDL, A and P each."""
+    """With --no_parallel_res no tap device is combined: each merged ring the deck
+    extracts at the top must equal one top-level ring device of the block CDL, A and P
+    each."""
     res, _ = routed
     assert res.lvs_rings.match and res.lvs_rings.circuits_match, res.lvs_rings.errors
-    for model in ("ptap1", "ntap1"):
-        assert res.lvs_rings.devices.get(model) == sum(1 for r in res.rings if r["model"] == model)
+    top = _top_devices(res.cdl.parent / "lvs_rings" / f"{block.DESIGN}_extracted.cir")
+    for model in block.TAP_MODELS:
+        assert top.get(model, 0) == sum(1 for r in res.rings if r["model"] == model), top
 
 
-def test_cell_pin_texts_only_rename_ports(routed):
-    """With the cells' pin texts left in, the flattened port nets carry two names
-    ('A,a[0]'): the netlists still match, and the deck's strict port check reports
-    exactly those nets, nothing else."""
+def _top_devices(extracted):
+    """Device models counted in the top circuit of an extracted netlist."""
+    text = extracted.read_text().replace("\n+", " ")
+    body = re.search(rf"^\.SUBCKT {re.escape(block.DESIGN)}\b(.*?)^\.ENDS", text, re.S | re.M)
+    counts = {}
+    for line in body.group(1).splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "MR":
+            model = next(t for t in tok if t.startswith(("sg13_", "ptap1", "ntap1")))
+            counts[model] = counts.get(model, 0) + 1
+    return counts
+
+
+def _lvs(res, cdl, run_dir, gds=None, options=()):
+    gds = gds or res.cdl.parent / f"{block.DESIGN}.gds"
+    return verify.run_lvs(gds, cdl, block.DESIGN, run_dir, mode="deep", options=options)
+
+
+def test_swapped_connection_is_caught(routed, tmp_path):
+    """One cell's input and output nets swapped in the block CDL: LVS must fail."""
     res, _ = routed
-    m = res.lvs_as_merged
-    assert m.circuits_match
-    assert not m.match and m.errors
-    for e in m.errors:
-        assert re.fullmatch(r"Port mismatch '[A-Z]+,([^']+)' vs\. '([^']+)'", e), e
-        layout, schem = re.fullmatch(r"Port mismatch '[A-Z]+,([^']+)' vs\. '([^']+)'", e).groups()
-        assert layout.upper() == schem.upper(), e
+    text = res.cdl.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("Xu0_1 "))
+    tok = line.split()                       # X name A VDD VSS Y VPW VNW master
+    pins = block.library_subckts()[tok[-1]][0]
+    a, y = 1 + pins.index("A"), 1 + pins.index("Y")
+    tok[a], tok[y] = tok[y], tok[a]
+    bad = text.replace(line, " ".join(tok), 1)
+    assert bad != text
+    cdl = tmp_path / "swapped.cdl"
+    cdl.write_text(bad)
+    assert not _lvs(res, cdl, tmp_path / "lvs").match
+
+
+def test_removed_wire_is_caught(routed, tmp_path):
+    """The merged GDS with one routed wire segment of an inner net removed: LVS must fail."""
+    import klayout.db as kdb
+    res, work = routed
+    def_text = (block.results_dir(work) / "6_final.def").read_text()
+    net = re.search(r"^\s*-\s+c0\[0\].*?;", def_text, re.S | re.M).group(0)
+    # The net's longest segment: no via pad at its ends covers its middle.
+    layer, x0, y0, x1, y1 = max(
+        ((l, int(a), int(b), int(c if c != "*" else a), int(d if d != "*" else b))
+         for l, a, b, c, d in re.findall(
+             r"(Metal[2-5])\s+\(\s*(\d+)\s+(\d+)\s*(?:\d+\s*)?\)\s+\(\s*(\S+)\s+(\S+)\s*\)", net)
+         if (c, d) != ("*", "*")),
+        key=lambda s: abs(s[3] - s[1]) + abs(s[4] - s[2]))
+    gds_layer = {"Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}[layer]
+    layout = kdb.Layout()
+    layout.read(str(res.cdl.parent / f"{block.DESIGN}.gds"))
+    top = layout.cell(block.DESIGN)
+    li = layout.find_layer(gds_layer, 0)
+    mid = kdb.Point((x0 + x1) // 2, (y0 + y1) // 2)
+    gone = [sh for sh in top.shapes(li).each() if sh.polygon.inside(mid)]
+    assert gone, (layer, x0, y0, x1, y1)
+    for sh in gone:
+        top.shapes(li).erase(sh)
+    damaged = tmp_path / f"{block.DESIGN}.gds"
+    layout.write(str(damaged))
+    assert not _lvs(res, res.cdl, tmp_path / "lvs", gds=damaged).match
+
+
+def test_ring_in_the_wrong_circuit_is_caught(routed, tmp_path):
+    """A ring device the deck extracts inside its cell (a master whose rings merge with
+    no other ring: the tielo's ptap1 in apc_block), stated at the top instead, with the
+    same nets, A and P: the hierarchical comparison must fail, so where the block CDL
+    states a ring matters."""
+    res, work = routed
+    wells = block.wells_and_rings(block.read_def(block.results_dir(work) / "6_final.def"))
+    local = [(model, m) for model in block.TAP_MODELS for m in wells.local[model]]
+    assert local, "no ring kept in a cell in this placement: nothing to move"
+    model, master = local[0]
+    text = res.cdl.read_text()
+    sub = re.search(rf"^\.SUBCKT {master} .*?^\.ENDS\n", text, re.S | re.M).group(0)
+    ring = next(l for l in sub.splitlines() if l.startswith("R") and f" {model} " in l)
+    inst = next(l for l in text.splitlines() if l.startswith("X") and l.endswith(f" {master}"))
+    ports = sub.splitlines()[0].split()[2:]
+    nets = dict(zip(ports, inst.split()[1:-1]))
+    tok = ring.split()
+    moved = " ".join([tok[0] + "_moved", nets.get(tok[1], tok[1]), nets[tok[2]]] + tok[3:])
+    bad = text.replace(sub, sub.replace(ring + "\n", "")).replace(inst, inst + "\n" + moved, 1)
+    assert bad != text and moved in bad
+    cdl = tmp_path / "moved.cdl"
+    cdl.write_text(bad)
+    assert not _lvs(res, cdl, tmp_path / "lvs").match
 
 
 def test_ring_area_is_compared(routed, tmp_path):
@@ -98,9 +225,7 @@ def test_ring_area_is_compared(routed, tmp_path):
     assert bad != text
     cdl = tmp_path / "damaged.cdl"
     cdl.write_text(bad)
-    lvs_gds = res.cdl.parent / f"{block.DESIGN}.gds"
-    out = verify.run_lvs(lvs_gds, cdl, block.DESIGN, tmp_path / "lvs", mode="flat")
-    assert not out.match
+    assert not _lvs(res, cdl, tmp_path / "lvs").match
 
 
 def test_swapped_ring_areas_are_caught(routed, tmp_path):
@@ -120,10 +245,7 @@ def test_swapped_ring_areas_are_caught(routed, tmp_path):
     assert bad != text
     cdl = tmp_path / "swapped.cdl"
     cdl.write_text(bad)
-    lvs_gds = res.cdl.parent / f"{block.DESIGN}.gds"
-    out = verify.run_lvs(lvs_gds, cdl, block.DESIGN, tmp_path / "lvs", mode="flat",
-                         options=("--no_parallel_res",))
-    assert not out.match
+    assert not _lvs(res, cdl, tmp_path / "lvs", options=("--no_parallel_res",)).match
 
 
 def _area(line):
@@ -131,23 +253,28 @@ def _area(line):
 
 
 def test_rings_from_placement(routed):
-    """Ring devices: every ringed placed cell's ring is in exactly one merged ring, and
-    the merged rings' areas are at most the sum of the cells' rings (shared edges)."""
+    """Ring devices: the merged rings at the top plus the rings kept in their cells
+    account for every ringed placed cell once, and the merged rings' areas are at most
+    the sum of their cells' rings (shared edges)."""
     res, work = routed
     info = block.read_def(block.results_dir(work) / "6_final.def")
+    wells = block.wells_and_rings(info)
     ringed = [c for c in info.components if load_cell(c.master).ring]
     assert ringed
     from apportion.netlist import ring_area_perimeter
     from apportion.layout import plan, ring_rects
-    total = {"ptap1": 0.0, "ntap1": 0.0}
-    for c in ringed:
-        cell = load_cell(c.master)
-        p, n = ring_rects(plan(cell).width)
-        total["ptap1"] += ring_area_perimeter(p)[0]
-        total["ntap1"] += ring_area_perimeter(n)[0]
-    for model in total:
-        merged = sum(r["area"] for r in res.rings if r["model"] == model)
-        assert 0 < merged < total[model]
+    for model, k in (("ptap1", 0), ("ntap1", 1)):
+        top = [r for r in wells.rings if r["model"] == model]
+        members = [m for r in top for m in r["members"]]
+        in_cell = [c.name for c in ringed if c.master in wells.local[model]]
+        assert sorted(members + in_cell) == sorted(c.name for c in ringed)
+        own = {c.name: ring_area_perimeter(ring_rects(plan(load_cell(c.master)).width)[k])[0]
+               for c in ringed}
+        for r in top:
+            total = sum(own[m] for m in r["members"])
+            assert 0 < r["area"] <= total + 1e-9
+            if len(r["members"]) > 1:
+                assert r["area"] < total
 
 
 # --------------------------------------------------------------------------- antennas

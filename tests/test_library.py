@@ -68,3 +68,27 @@ def test_committed_report_matches(results):
     assert library.REPORT.read_text() == library.report_text(results)
     committed = json.loads(library.REPORT.with_suffix(".json").read_text())
     assert committed == json.loads(json.dumps(library.figures(results)))
+
+
+def test_gap_rows_hold_every_pair_of_ringed_cells(results):
+    n = 2 * sum(1 for c in CELLS if load_cell(c).ring)
+    for r in results["gaps"]:
+        assert r["pairs"] == n * n, r      # every (cell, orientation) beside every other
+
+
+def test_filled_gaps_are_drc_clean(results):
+    """Gaps of 1, 2 and 3 sites between every pair of ringed cells, filled as the flow's
+    filler fills them: the kit DRC is clean."""
+    filled = [r for r in results["gaps"] if r["kind"] == "filled"]
+    assert sorted(r["gap"] for r in filled) == list(library.GAP_SITES)
+    for r in filled:
+        assert r["fill"] and r["drc_errors"] == 0, r
+
+
+def test_empty_gaps_fail_the_kit_drc(results):
+    """The same rows with the gaps left empty (the damaged copy of the filled rows):
+    the kit DRC fails at every gap width, which is why fill is mandatory."""
+    empty = [r for r in results["gaps"] if r["kind"] == "empty"]
+    assert sorted(r["gap"] for r in empty) == list(library.GAP_SITES)
+    for r in empty:
+        assert r["drc_errors"] > 0, r

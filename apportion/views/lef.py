@@ -34,6 +34,11 @@ def macro_class(name):
     return {"apc_tiehi": "CORE TIEHIGH", "apc_tielo": "CORE TIELOW"}.get(name, "CORE")
 
 
+def fill_cells():
+    """The fill (spacer) cells, by LEF class."""
+    return [n for n in cell_names() if macro_class(n) == "CORE SPACER"]
+
+
 def um(dbu):
     """Database units (nm) as um with three fixed decimals, exact (no float rounding)."""
     sign = "-" if dbu < 0 else ""
@@ -184,6 +189,9 @@ def lef_text(gds_dir):
     site_w, site_h = _dbu(tpl.t["site_width"]), _dbu(tpl.height)
     lines = ["# apc_sg13g2 cell LEF: written by apportion-cells (apportion/views/lef.py)",
              "# from the built GDS of every cell -- do not edit.",
+             "# Fill is mandatory: every site of a row between placed cells must hold a",
+             f"# fill cell ({', '.join(fill_cells())}, CLASS CORE SPACER). An empty gap of",
+             "# whole sites fails the kit DRC (pSD.b, NW.b, NBL.b; reports/cells.md).",
              "",
              "VERSION 5.7 ;",
              'BUSBITCHARS "[]" ;',

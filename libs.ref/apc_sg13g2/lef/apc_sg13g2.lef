@@ -1,5 +1,8 @@
 # apc_sg13g2 cell LEF: written by apportion-cells (apportion/views/lef.py)
 # from the built GDS of every cell -- do not edit.
+# Fill is mandatory: every site of a row between placed cells must hold a
+# fill cell (apc_fill_1, apc_fill_2, CLASS CORE SPACER). An empty gap of
+# whole sites fails the kit DRC (pSD.b, NW.b, NBL.b; reports/cells.md).
 
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;

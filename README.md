@@ -51,7 +51,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
 | kit DRC / LVS runners, read for their real outcome | `apportion/verify.py` |
 | our checks: ring closed and enclosing, layer set (no nBuLay), XOR against kit cells | `apportion/checks.py` |
-| abutment array and tapless rows | `apportion/arrays.py` |
+| abutment array, tapless rows, gap rows (empty and filled) | `apportion/arrays.py` |
 | build all / verify all / report | `apportion/library.py`, `reports/cells.md` |
 | tests; bad parameter sets | `tests/`, `tests/cases/` |
 
@@ -87,6 +87,16 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
   and their DRC figure in the report is taken between two tap cells.
 - Fill cells carry the ring-level pSD across their width, so that a one-site fill between
   two ringed cells leaves no pSD notch (pSD.b).
+- **Fill is mandatory.** Every site of a row between placed cells must hold a fill cell
+  (`apc_fill_1`, `apc_fill_2`; the LEF says so too). An empty gap of whole sites fails the
+  kit DRC: one site pSD.b, two NW.b, and where rows stack, wider gaps too (NW.b, NBL.b,
+  pSD.b between a gap and the cells of the next row). The template cannot be made
+  gap-safe without growing the cells: the NWell must overhang the ring bars on the cell
+  edges by NW.e, so two cells' NWells one or two sites apart are closer than NW.b, and no
+  fixed overhang merges gaps of every width. The ORFS flow's filler step fills every gap
+  (`FILL_CELLS` in the platform), and the block test proves no site is left empty.
+  `reports/cells.md` gives the kit DRC of rows with gaps of 1, 2 and 3 sites between
+  every ordered pair of ringed cells, empty and filled.
 
 ## Adding a cell
 
@@ -112,6 +122,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | kit DRC `run_drc.py --no_density`, full rule set | Metal1 spacing cut to 0.14 um (M1.b) |
 | kit LVS `run_lvs.py --run_mode=deep` against the topology CDL (it exits 0 on a mismatch; the outcome is read from its log) | the only gate contact removed; the buffer's inner node cut |
 | ring check (ours) | a ring cut open; a gate outside its ring |
+| gap rows: kit DRC with gaps of 1, 2, 3 sites between every pair of ringed cells, filled (`tests/test_library.py`) | the same rows with the gaps left empty |
+| block: every row site covered (`block.row_gaps`, `tests/test_block.py`) | the routed DEF with one fill cell removed |
+| block: kit DRC of the merged GDS | the same block without its fill cells |
+| block: kit deep LVS of the merged GDS as written (`tests/test_block.py`) | one instance's A and Y swapped in the block CDL; one routed wire removed from the GDS; a merged ring's A off by 1 %; two rings' A swapped (`--no_parallel_res`) |
 | layer check (ours) | nBuLay (32/0) in a cell |
 | XOR of Activ, GatPoly, Metal1 against every kit cell | the kit's sg13g2_inv_1 copied in under our name |
 | rule table against the kit's `sg13g2_tech_default.json`; recorded edges against their derivation | a value typed wrong; a rule changed under a recorded edge |
@@ -177,11 +191,17 @@ and runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<design>/config.mk WORK_HOME
 repo>` after `make build` (the GDS is rebuilt from source, never committed). The core origin
 must sit on the site and track grid (a multiple of 0.48 in x and 5.04 in y): see
 `flow/designs/apc_block/config.mk`. The block test (`tests/test_block.py`) runs this flow on
-`apc_block`, which uses every row cell, merges the GDS and checks it with the kit's DRC and
-LVS. The block CDL (`apportion/block.py`) is written from the routed netlist; where rings of
-abutting cells merge, it states one ptap1/ntap1 device per merged ring, its area and
-perimeter computed from the placement and the template's ring rectangles; LVS runs with
-`--no_parallel_res` so that each merged ring is compared on its own. The LVS runs on a copy
-of the merged GDS without the cells' own pin-name labels: flat, those labels would name the
-block nets a second time (`A,a[0]`) and the deck's strict port check would fail on names
-alone; the unmodified GDS is also run and the test asserts its only errors are those names.
+`apc_block`, which uses every row cell, merges the GDS, checks that every row site is
+covered (fill is mandatory) and checks the merged GDS, exactly as ORFS wrote it, with the
+kit's DRC and its hierarchical LVS (`--run_mode=deep`, strict ports): every cell's own
+pin labels stay, and name nets inside the cell's circuit, not block nets. The block CDL
+(`apportion/block.py`) is written from the routed netlist and placement: one subcircuit
+per master taken from the library CDL (MOS bulks as ports VPW/VNW), an X-instance per
+cell. Rings of abutting cells merge, and the deck extracts a merged ring as one
+ptap1/ntap1 device in the top circuit: ptap1 where a cell's ptap ring touches another
+cell's ring, ntap1 wherever a cell's NWell meets a neighbour's (nearly always). A
+master whose rings never merge keeps its ring device in its own circuit (in `apc_block`:
+the tielo's ptap1). The block CDL states each device where the deck extracts it, the top
+ones with A and P computed from the placement and the template's ring rectangles; LVS
+runs once as the deck combines parallel taps and once with `--no_parallel_res`, so that
+each merged ring is compared on its own.
