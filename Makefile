@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views characterize dividers unmet datasheets verify report block test bench clean
+.PHONY: all help venv list build views characterize twins dividers unmet datasheets verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -36,6 +36,9 @@ views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs buil
 
 characterize: venv ## Extract, characterize at three corners (ngspice), write the Liberty files
 	$(PY) -m apportion characterize
+
+twins: venv ## The kit's equivalent cells extracted from its GDS and simulated on our bench (doc/twins.json)
+	$(PY) -m apportion twins
 
 datasheets: venv ## One page per cell (PNG) into libs.ref/apc_sg13g2/doc/
 	$(PY) -m apportion datasheets

@@ -11,15 +11,16 @@ from .views.datasheet import write_datasheets
 
 
 def characterize(build_dir):
-    """Extraction and ngspice characterization of every row cell; the Liberty files."""
-    from .characterize import characterize_all
+    """Extraction and ngspice characterization of every row cell; the Liberty files;
+    reports/sta.md; reports/interpolation.md (the tables against fresh runs at small loads)."""
+    from .characterize import characterize_all, tables
     from .characterize.check import write_sta_report
     from .views.liberty import write_liberty
     from .characterize.corners import CORNERS
     from .views.liberty import liberty_path
     paths = write_liberty(characterize_all(build_dir))
     write_sta_report([liberty_path(c.name) for c in CORNERS])
-    return paths
+    return paths + [tables.write_report(build_dir)]
 
 
 def main(argv=None):
@@ -30,6 +31,8 @@ def main(argv=None):
     b.add_argument("cells", nargs="*")
     sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
     sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
+    sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
+                   "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
     sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
     sub.add_parser("unmet", help="reports/unmet.md from targets.yaml and the measurements")
@@ -62,6 +65,9 @@ def main(argv=None):
         elif args.cmd == "unmet":
             from .targets import write_unmet
             print(write_unmet().read_text())
+        elif args.cmd == "twins":
+            from .characterize.twin import write_table
+            print(write_table(BUILD))
         elif args.cmd == "datasheets":
             for path in write_datasheets(BUILD / "gds"):
                 print(path)
@@ -72,6 +78,8 @@ def main(argv=None):
                 characterize(BUILD)
                 from .characterize.divider import write_divider_report
                 write_divider_report(BUILD)
+                from .characterize.twin import write_table
+                write_table(BUILD)
                 write_datasheets(BUILD / "gds")
             results = library.verify_all()
             library.write_report(results)

@@ -117,14 +117,15 @@ def _bulk_renames(net):
     return renames
 
 
-def finish_netlist(text, cell):
+def finish_netlist(text, cell, source=None):
     """Magic's netlist in a canonical form: floating bulks made ports VPW/VNW (see the
     module doc); devices and capacitors sorted and renumbered, each capacitor's nodes in
     name order. Magic writes the capacitors in hash order, which changes from run to
-    run; sorted, the same GDS gives the same bytes."""
+    run; sorted, the same GDS gives the same bytes. `source`: the GDS named in the
+    header (default build/gds/<cell>.gds)."""
     net = parse_netlist(text)
     renames = _bulk_renames(net)
-    head = [f"* {cell}: extracted by Magic from build/gds/{cell}.gds (apportion.extract);",
+    head = [f"* {cell}: extracted by Magic from {source or f'build/gds/{cell}.gds'} (apportion.extract);",
             "* devices and parasitic capacitance (cthresh 0). Generated: do not edit."]
     if renames:
         head += ["* Floating substrate/NWell nodes renamed VPW/VNW and made ports: tie VPW to",
@@ -187,6 +188,20 @@ def check_netlist(net, cell):
     return problems
 
 
+def run_magic(gds, name, tmp):
+    """Magic's raw netlist (MAGIC_SCRIPT) of cell `name` of the GDS file `gds`, run in
+    the folder `tmp`. Raises ExtractError when Magic fails."""
+    tcl = Path(tmp) / f"{name}.tcl"
+    tcl.write_text(MAGIC_SCRIPT.format(cell=name, gds=gds, spice=f"{name}.spice"))
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
+                         cwd=tmp, capture_output=True, text=True, timeout=300)
+    raw = Path(tmp) / f"{name}.spice"
+    if run.returncode != 0 or not raw.exists():
+        raise ExtractError(f"{name}: Magic extraction failed\n{run.stdout[-2000:]}\n"
+                           f"{run.stderr[-2000:]}")
+    return raw.read_text()
+
+
 def extract_cell(cell, build_dir=BUILD):
     """Extract build_dir/gds/<name>.gds into build_dir/pex/<name>.spice; returns the path.
 
@@ -197,15 +212,7 @@ def extract_cell(cell, build_dir=BUILD):
     out_dir = build_dir / "pex"
     out_dir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"{name}.pex.", dir=out_dir) as tmp:
-        tcl = Path(tmp) / f"{name}.tcl"
-        tcl.write_text(MAGIC_SCRIPT.format(cell=name, gds=gds, spice=f"{name}.spice"))
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), tcl.name],
-                             cwd=tmp, capture_output=True, text=True, timeout=300)
-        raw = Path(tmp) / f"{name}.spice"
-        if run.returncode != 0 or not raw.exists():
-            raise ExtractError(f"{name}: Magic extraction failed\n{run.stdout[-2000:]}\n"
-                               f"{run.stderr[-2000:]}")
-        text = finish_netlist(raw.read_text(), name)
+        text = finish_netlist(run_magic(gds, name, tmp), name)
         problems = check_netlist(parse_netlist(text), cell)
         if problems:
             raise ExtractError(f"{name}: extracted netlist is wrong: " + "; ".join(problems))

@@ -31,6 +31,16 @@ OUT_PER_F = 4e3        # s/F (= 4 ns/pF), about the kit inv_1's rise transition 
 SETTLE_FIXED = 2e-9    # s, settling time after the ramp: fixed part ...
 SETTLE_PER_F = 5e4     # s/F (= 50 ns/pF), ... and per farad of load per unit drive
 SETTLED = 0.01         # the output must end within 1% of VDD of its rail
+# Load indices added below the kit's second load point (as fractions of it): delay and
+# transition are concave in the load there (the output ramp is set by the input slew at
+# small loads, by the load at large ones), and interpolating linearly between the kit's
+# first two points (1 fF and 23.4 fF for drive 1) was up to 15 % off a fresh simulation
+# at the middle slew interval (reports/interpolation.md shows both, regenerated).
+EXTRA_LOAD_FRACTIONS = (0.1, 0.4)
+# A slew index added between the kit's first two (18.6 and 96.6 ps): at small loads the
+# output transition follows the input slew non-linearly there (up to 16 % off linear,
+# measured on apc_inv_1 at slow; 6 % with this point).
+EXTRA_SLEWS = (0.04,)  # ns
 
 
 def edges(sense, th, vdd):
@@ -108,10 +118,23 @@ def run_arc(ctx, arc, grid):
     return raw
 
 
+def arc_loads(kit_loads):
+    """The load index (pF) of a combinational arc: the kit's loads for the drive plus
+    EXTRA_LOAD_FRACTIONS of its second one."""
+    extra = [round(f * kit_loads[1], 6) for f in EXTRA_LOAD_FRACTIONS]
+    return sorted(set(list(kit_loads) + extra))
+
+
+def arc_slews(kit_slews):
+    """The slew index (ns) of a combinational arc: the kit's plus EXTRA_SLEWS."""
+    return sorted(set(list(kit_slews) + list(EXTRA_SLEWS)))
+
+
 def characterize(ctx):
     """Every arc of the cell on the full slew x load grid: a list of arc dicts with the
-    index vectors (ns, pF), the four NLDM tables (ns) and the raw per-point measures."""
-    slews, loads = ctx["slews"], ctx["loads"]
+    index vectors (ns, pF), the four NLDM tables (ns) and the raw per-point measures.
+    Indices: arc_slews() and arc_loads() of the kit's for the cell's drive."""
+    slews, loads = arc_slews(ctx["slews"]), arc_loads(ctx["loads"])
     grid = [(f"{i}_{j}", s, c) for i, s in enumerate(slews) for j, c in enumerate(loads)]
     result = []
     for arc in arcs(ctx["record"]):

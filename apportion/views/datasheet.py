@@ -1,11 +1,16 @@
-"""One-page datasheets (PNG): our cell beside the kit's equivalent and sg13g2_dfrbp_1.
+"""One-page datasheets (PNG): our cell beside the kit's cell of the same function and
+drive, both measured on one bench.
 
-Every figure is read from a Liberty file -- ours from libs.ref/apc_sg13g2/lib, the kit's
-from its own libs.ref/sg13g2_stdcell/lib -- at one stated operating point, so the two
-columns compare like with like. Areas: ours from our Liberty, the kit's from its Liberty.
+Ours are read from our Liberty (libs.ref/apc_sg13g2/lib); the kit's cell is extracted
+from the kit's GDS and simulated on the same decks, corners, slews and loads
+(apportion.characterize.twin, committed as doc/twins.json), not read from the kit's
+Liberty, which was characterized another way. Per corner (typ, slow, fast): delay,
+transition and internal energy at one stated operating point, leakage, input
+capacitance and maximum load; delay against load (typ, slow) as a plot. Tie cells show
+their output level against DC load current instead. Areas: ours from our Liberty, the
+kit's from its Liberty. The layout is drawn in um with the pin names and a scale bar.
 """
 import os
-import re
 import tempfile
 from pathlib import Path
 
@@ -20,19 +25,14 @@ from .liberty import numbers, read_liberty  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_LIB = "sg13g2_stdcell"
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-KIT_FLOP = "sg13g2_dfrbp_1"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+KIT_FLOP = "sg13g2_dfrbp_1"          # beside the clocked cells
 # The operating point of every figure: an input slew and a load from the kit's own
 # table indices (0.0966 ns is its second slew index, 0.0234 pF its second load index).
 SLEW_NS, LOAD_PF = 0.0966, 0.0234
-
-
-def kit_equivalent(name):
-    """sg13g2_inv_1 beside apc_inv_1, and so on; None where the kit has no such cell."""
-    base = re.sub(r"^apc_", "", name).replace("_tapless", "")
-    if base == "tap":
-        return None
-    return f"sg13g2_{base}"
+# The "max load" figure: the load at which the slower output transition reaches the
+# kit's largest slew index (what a following cell's tables cover).
+MAX_TRANSITION_NS = 2.5074
 
 
 def _read(path):
@@ -99,15 +99,189 @@ def figures(lib, cell_name, related=None):
     return out
 
 
-def _layout_png(gds, name, path):
+def _layout_png(gds, name, path, box, width_px, height_px):
+    """The cell's layers (kit layer properties, texts hidden: the page writes the pin
+    names itself) over `box` (um) into a PNG of width_px x height_px."""
+    import klayout.db as kdb
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
                               "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-show-ruler", "false")
+    view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(path), 560, 640)
+    view.save_image_with_options(str(path), width_px, height_px, 0, 0, 0,
+                                 kdb.DBox(*box), False)
+
+
+def pin_labels(gds, name):
+    """[(pin, x um, y um)] of the cell's Metal1 pin labels (8/25) in its GDS."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    out = []
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        if (info.layer, info.datatype) != (8, 25):
+            continue
+        for shape in cell.shapes(li).each():
+            if shape.is_text():
+                t = shape.dtext
+                out.append((t.string, t.x, t.y))
+    return sorted(out)
+
+
+def _draw_layout(fig, rect, gds, name, tmp):
+    """The layout in axes `rect` (figure fractions), in um, with the pin names on their
+    pins and a scale bar."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    bb = layout.cell(name).dbbox()
+    margin, below = 0.3, 0.8                     # um; the scale bar sits below the cell
+    box = (bb.left - margin, bb.bottom - below, bb.right + margin, bb.top + margin)
+    ax = fig.add_axes(rect)
+    # Pixels in the proportion of the box, so the picture maps onto um without stretch.
+    scale = 60                                   # px per um
+    w_px, h_px = round((box[2] - box[0]) * scale), round((box[3] - box[1]) * scale)
+    picture = Path(tmp) / "layout.png"
+    _layout_png(gds, name, picture, box, w_px, h_px)
+    ax.imshow(plt.imread(str(picture)), extent=(box[0], box[2], box[1], box[3]),
+              interpolation="nearest")
+    for pin, x, y in pin_labels(gds, name):
+        ax.text(x, y, pin, fontsize=9, weight="bold", ha="center", va="center",
+                bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="black", lw=0.6))
+    # A 1 um scale bar below the cell.
+    x0, y0 = bb.left, box[1] + 0.35
+    ax.plot([x0, x0 + 1.0], [y0, y0], color="black", lw=2)
+    ax.plot([x0, x0], [y0 - 0.06, y0 + 0.06], color="black", lw=1)
+    ax.plot([x0 + 1.0, x0 + 1.0], [y0 - 0.06, y0 + 0.06], color="black", lw=1)
+    ax.text(x0 + 1.15, y0, "1 um", fontsize=8, ha="left", va="center")
+    ax.set_xlim(box[0], box[2])
+    ax.set_ylim(box[1], box[3])
+    ax.set_aspect("equal", anchor="N")
+    ax.set_axis_off()
+
+
+def max_load(loads, transitions, limit=None):
+    """The load (pF) at which the slower output transition (ns, per load) reaches
+    `limit` (default MAX_TRANSITION_NS), extrapolated linearly from the last two loads
+    when the table stays below it, interpolated inside it otherwise."""
+    limit = MAX_TRANSITION_NS if limit is None else limit
+    for k in range(1, len(loads)):
+        if transitions[k] >= limit:
+            break
+    t0, t1 = transitions[k - 1], transitions[k]
+    return loads[k - 1] + (limit - t0) / (t1 - t0) * (loads[k] - loads[k - 1])
+
+
+def _ours_row(lib, name):
+    """Our arc's row at the datasheet slew, from our Liberty, as twin.measure gives the
+    kit's: {"loads", "cell_rise", ..., "fall_power"} and {"pins": {pin: pF}}."""
+    cell = lib.one("cell", name)
+    out = {"pins": {p.args[0]: float(p.attrs["capacitance"]) for p in cell.find("pin")
+                    if p.attrs.get("direction") == "input"}}
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            if not t.find("cell_rise"):
+                continue
+            row = {}
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                g = t.one(kind)
+                i1, i2 = numbers(g.attrs["index_1"]), numbers(g.attrs["index_2"])
+                row[kind] = numbers(g.attrs["values"])[i1.index(SLEW_NS)]
+            for power in pin.find("internal_power"):
+                if power.attrs.get("related_pin") == t.attrs.get("related_pin"):
+                    for kind in ("rise_power", "fall_power"):
+                        g = power.one(kind)
+                        i1 = numbers(g.attrs["index_1"])
+                        row[kind] = numbers(g.attrs["values"])[i1.index(SLEW_NS)]
+            out["arc"] = {"loads": i2, **row}
+            return out
+    return out
+
+
+def _at_load(arc, kind, load):
+    """The arc row's value at `load` (pF), linear between its load points."""
+    loads = arc["loads"]
+    k = max(i for i in range(len(loads) - 1) if loads[i] <= load)
+    f = (load - loads[k]) / (loads[k + 1] - loads[k])
+    return arc[kind][k] * (1 - f) + arc[kind][k + 1] * f
+
+
+def _timing_rows(tag, ours, kit):
+    """Datasheet rows of one corner for a cell with an arc: ours and the kit twin's."""
+    def cols(f):
+        return [f(c) for c in (ours, kit) if c is not None]
+    def at(kind, scale):
+        return lambda c: f"{_at_load(c['arc'], kind, LOAD_PF) * scale:.1f}"
+    def energy(c):
+        e = (_at_load(c["arc"], "rise_power", LOAD_PF) + _at_load(c["arc"], "fall_power", LOAD_PF)) / 2
+        return f"{1000 * e:.2f}"
+    slower = lambda c: [max(r, f) for r, f in zip(c["arc"]["rise_transition"],
+                                                  c["arc"]["fall_transition"])]
+    return [
+        [f"delay rise / fall ({tag}), ps"] + cols(lambda c: f"{at('cell_rise', 1000)(c)} / "
+                                                   f"{at('cell_fall', 1000)(c)}"),
+        [f"transition rise / fall ({tag}), ps"] + cols(lambda c: f"{at('rise_transition', 1000)(c)} / "
+                                                        f"{at('fall_transition', 1000)(c)}"),
+        [f"internal energy / transition ({tag}), fJ"] + cols(energy),
+        [f"leakage ({tag}), pW"] + cols(lambda c: f"{c['leakage_pW']:.1f}"),
+        [f"input capacitance ({tag}), fF"] + cols(
+            lambda c: ", ".join(f"{p} {1000 * v:.2f}" for p, v in sorted(c["pins"].items()))),
+        [f"max load ({tag}), pF"] + cols(
+            lambda c: f"{max_load(c['arc']['loads'], slower(c)):.2f}"),
+    ]
+
+
+def _tie_rows(tag, ours, kit, vdd):
+    from ..characterize.tie import LOAD_A, max_current
+    def cols(f):
+        return [f(c) for c in (ours, kit) if c is not None]
+    def level(c, current):
+        t = c["tie"]
+        return t["v"][t["current_A"].index(current)]
+    def imax(c):
+        i = max_current(c["tie"], vdd)
+        return "> 1 mA" if i is None else f"{i * 1e6:.0f}"
+    return [
+        [f"output level unloaded ({tag}), V"] + cols(lambda c: f"{level(c, 0.0):.4f}"),
+        [f"output level at {LOAD_A * 1e6:.0f} uA ({tag}), V"] + cols(lambda c: f"{level(c, LOAD_A):.4f}"),
+        [f"max load current, level within 10 % VDD ({tag}), uA"] + cols(imax),
+        [f"leakage ({tag}), pW"] + cols(lambda c: f"{c['leakage_pW']:.1f}"),
+    ]
+
+
+def _plot_delay(ax, series):
+    """Delay (mean of rise and fall, ps) against load (fF): series = [(label, arc, style)]."""
+    for label, arc, style in series:
+        mean = [500 * (r + f) for r, f in zip(arc["cell_rise"], arc["cell_fall"])]
+        ax.plot([1000 * l for l in arc["loads"]], mean, style, label=label, lw=1.0, ms=4,
+                mfc="none")
+    ax.set_xlabel("load, fF", fontsize=8)
+    ax.set_ylabel("delay (mean of rise, fall), ps", fontsize=8)
+    ax.set_title(f"delay against load at input slew {SLEW_NS * 1000:.1f} ps", fontsize=9)
+
+
+def _plot_tie(ax, series, limits):
+    for label, tie_, style in series:
+        pts = [(i, v) for i, v in zip(tie_["current_A"], tie_["v"]) if i > 0]
+        ax.plot([1e6 * i for i, _ in pts], [v for _, v in pts], style, label=label, lw=1.0, ms=4,
+                mfc="none")
+    for k, (tag, v) in enumerate(limits):
+        ax.axhline(v, color="grey", lw=0.8, ls=("-", "--")[k % 2],
+                   label=f"limit ({tag}): {v:.3f} V")
+    ax.set_xscale("log")
+    # An ideal current source drives the pin far past the rails once the cell gives
+    # up: show the range between the rails only.
+    ax.set_ylim(-0.05, 1.4)
+    ax.set_xlabel("DC load current, uA", fontsize=8)
+    ax.set_ylabel("output level, V", fontsize=8)
+    ax.set_title("output level against load current", fontsize=9)
 
 
 def _fmt(value, unit, scale=1.0):
@@ -167,79 +341,142 @@ def _sequential_rows(cell, ours, kit):
     return rows + divider_rows(name)
 
 
-def write_datasheet(cell, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib"):
+def _write_sequential(cell, gds_dir, out_dir, lib_dir):
+    """A clocked cell's page: CLK -> output and setup from the Liberty files beside
+    sg13g2_dfrbp_1's, then the divider bench (_sequential_rows)."""
     name = cell.name
     ours = {c: _read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
     kit = {c: _read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
-    twin = None if cell.sequential else kit_equivalent(name)
-    if twin and not kit[CORNERS[0]].find("cell", twin):
-        twin = None
-
-    rows = []
-    columns = [name] + ([twin] if twin else []) + [f"{KIT_FLOP} (CLK -> Q)"]
-    if cell.sequential:
-        columns = [name, f"{KIT_FLOP} (extracted)", f"{KIT_FLOP} (schematic / Liberty)"]
-        rows = _sequential_rows(cell, ours, kit)
-    for corner in ([] if cell.sequential else CORNERS):
-        cols = [figures(ours[corner], name)]
-        if twin:
-            cols.append(figures(kit[corner], twin))
-        cols.append(figures(kit[corner], KIT_FLOP, related="CLK"))
-        tag = corner.split("_")[0]
-        rows += [
-            [f"delay rise ({tag})"] + [_fmt(c.get("cell_rise"), "ps", 1000) for c in cols],
-            [f"delay fall ({tag})"] + [_fmt(c.get("cell_fall"), "ps", 1000) for c in cols],
-            [f"transition rise ({tag})"] + [_fmt(c.get("rise_transition"), "ps", 1000) for c in cols],
-            [f"transition fall ({tag})"] + [_fmt(c.get("fall_transition"), "ps", 1000) for c in cols],
-            [f"internal energy / transition ({tag})"] + [_fmt(c.get("energy_fJ"), "fJ") for c in cols],
-            [f"leakage ({tag})"] + [_fmt(c.get("leakage_pW"), "pW") for c in cols],
-        ]
+    columns = [name, f"{KIT_FLOP} (extracted)", f"{KIT_FLOP} (schematic / Liberty)"]
+    rows = _sequential_rows(cell, ours, kit)
     areas = [float(ours[CORNERS[0]].one("cell", name).attrs["area"])]
-    if twin:
-        areas.append(float(kit[CORNERS[0]].one("cell", twin).attrs["area"]))
-    if cell.sequential:
-        areas.append(float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"]))
-    areas.append(float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"]))
+    areas += [float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"])] * 2
     rows.insert(0, ["area"] + [f"{a:.2f} um2" for a in areas])
+    note = ("Liberty rows: ours from the extracted layout, the kit's from its Liberty. "
+            "Bench rows: reports/dividers.md (same bench and criteria for all columns;\n"
+            "fmax: exact count and 0.9/0.1 VDD swing over 16 output cycles; a flip-flop "
+            "wired QB -> D, a 2/3 cell in its slowest mode).")
+    with tempfile.TemporaryDirectory() as tmp:
+        fig = _page_head(cell, areas[0])
+        _draw_layout(fig, [0.04, 0.50, 0.92, 0.39], Path(gds_dir) / f"{name}.gds", name, tmp)
+        _page_table(fig, rows, ["at slew 96.6 ps, load 23.4 fF"] + columns, [0.34])
+        fig.text(0.06, 0.02, note, fontsize=7)
+        return _save(fig, out_dir, name, tmp)
 
+
+def _page_head(cell, area):
+    fig = plt.figure(figsize=(8.27, 11.69), dpi=72)
+    fig.text(0.06, 0.965, cell.name, fontsize=18, weight="bold")
+    pins = ", ".join(f"{p} ({k})" for p, k in cell.ports.items())
+    function = "; ".join(f"{k} = {v}" for k, v in cell.function.items()) or "none (no logic)"
+    fig.text(0.06, 0.94, f"topology {cell.topology}, ring {'on' if cell.ring else 'off (tapless)'}"
+             f"; {area / 5.04:.2f} x 5.04 um", fontsize=10)
+    fig.text(0.06, 0.922, f"pins: {pins}", fontsize=10)
+    fig.text(0.06, 0.904, f"function: {function}", fontsize=10)
+    return fig
+
+
+def _page_table(fig, rows, labels, first_width):
+    """The figures table; first_width: [fraction of the width of the label column]."""
+    tab = fig.add_axes([0.04, 0.05, 0.92, 0.42])
+    tab.set_axis_off()
+    n = len(labels) - 1
+    table = tab.table(cellText=rows, colLabels=labels, loc="upper center", cellLoc="center",
+                      colWidths=first_width + [(1 - first_width[0]) / n] * n)
+    table.auto_set_font_size(False)
+    table.set_fontsize(7.5)
+    table.scale(1, 1.2)
+
+
+def _save(fig, out_dir, name, tmp):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory() as tmp:
-        picture = Path(tmp) / "layout.png"
-        _layout_png(Path(gds_dir) / f"{name}.gds", name, picture)
-        fig = plt.figure(figsize=(8.27, 11.69), dpi=72)
-        fig.text(0.06, 0.965, name, fontsize=18, weight="bold")
-        pins = ", ".join(f"{p} ({k})" for p, k in cell.ports.items())
-        function = "; ".join(f"{k} = {v}" for k, v in cell.function.items()) or "none (no logic)"
-        width = areas[0] / 5.04
-        fig.text(0.06, 0.94, f"topology {cell.topology}, ring {'on' if cell.ring else 'off (tapless)'}"
-                 f"; {width:.2f} x 5.04 um", fontsize=10)
-        fig.text(0.06, 0.922, f"pins: {pins}", fontsize=10)
-        fig.text(0.06, 0.904, f"function: {function}", fontsize=10)
-        ax = fig.add_axes([0.06, 0.50, 0.88, 0.39])
-        ax.imshow(plt.imread(str(picture)))
-        ax.set_axis_off()
-        tab = fig.add_axes([0.04, 0.04, 0.92, 0.42])
-        tab.set_axis_off()
-        table = tab.table(cellText=rows, colLabels=["at slew 96.6 ps, load 23.4 fF"] + columns,
-                          loc="upper center", cellLoc="center")
-        table.auto_set_font_size(False)
-        table.set_fontsize(8)
-        table.scale(1, 1.25)
-        note = ("Figures from Liberty: ours from our ngspice characterization of the "
-                "extracted layout; the kit's from its own sg13g2_stdcell Liberty.")
-        if cell.sequential:
-            note = ("Liberty rows: ours from the extracted layout, the kit's from its Liberty. "
-                    "Bench rows: reports/dividers.md (same bench and criteria for all columns;\n"
-                    "fmax: exact count and 0.9/0.1 VDD swing over 16 output cycles; a flip-flop "
-                    "wired QB -> D, a 2/3 cell in its slowest mode).")
-        fig.text(0.06, 0.02, note, fontsize=7)
-        path = out_dir / f"{name}.png"
-        raw = Path(tmp) / "page.png"
-        fig.savefig(raw, metadata={"Software": None})
-        plt.close(fig)
-        _small_png(raw, path)
+    path = out_dir / f"{name}.png"
+    raw = Path(tmp) / "page.png"
+    fig.savefig(raw, metadata={"Software": None})
+    plt.close(fig)
+    _small_png(raw, path)
     return path
+
+
+def write_datasheet(cell, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib",
+                    twins=None):
+    """One page for a cell record. A row cell: layout with pins and scale, and our
+    figures beside the kit twin's, measured on the same bench
+    (apportion.characterize.twin) at three corners. `twins`: the twin table (default:
+    the committed one). A clocked cell: _write_sequential."""
+    from ..characterize import tie
+    from ..characterize.corners import BY_NAME
+    from ..characterize.twin import read_table, twin_of
+    if cell.sequential:
+        return _write_sequential(cell, gds_dir, out_dir, lib_dir)
+    name = cell.name
+    ours_lib = {c: _read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
+    kit_lib = _read(KIT / "lib" / f"{KIT_LIB}_{CORNERS[0]}.lib")
+    twins = read_table() if twins is None else twins
+    twin = twin_of(cell)
+    is_tie = tie.tie_pin(cell) is not None
+    has_arc = bool(twin) and not is_tie
+
+    area = float(ours_lib[CORNERS[0]].one("cell", name).attrs["area"])
+    columns = [name] + ([f"{twin} (same bench)"] if twin else [])
+    rows = [["area, um2", f"{area:.2f}"]
+            + ([f"{float(kit_lib.one('cell', twin).attrs['area']):.2f}"] if twin else [])]
+    ours_c, kit_c = {}, {}
+    for corner in CORNERS:
+        tag = corner.split("_")[0]
+        lib = ours_lib[corner]
+        leak = float(lib.one("cell", name).attrs.get("cell_leakage_power", "nan"))
+        kit_c[corner] = twins["corners"][corner][twin] if twin else None
+        if has_arc:
+            ours_c[corner] = {**_ours_row(lib, name), "leakage_pW": leak}
+            rows += _timing_rows(tag, ours_c[corner], kit_c[corner])
+        elif is_tie and twin:
+            ours_c[corner] = {"tie": twins["corners"][corner][name]["tie"], "leakage_pW": leak}
+            rows += _tie_rows(tag, ours_c[corner], kit_c[corner], BY_NAME[corner].vdd)
+        else:
+            rows.append([f"leakage ({tag}), pW", f"{leak:.1f}"])
+
+    with tempfile.TemporaryDirectory() as tmp:
+        fig = _page_head(cell, area)
+        _draw_layout(fig, [0.04, 0.50, 0.42 if twin else 0.9, 0.39],
+                     Path(gds_dir) / f"{name}.gds", name, tmp)
+        if twin:
+            ax = fig.add_axes([0.58, 0.56, 0.38, 0.30])
+            # Colour by cell, line by corner; ours hollow circles, the kit's crosses,
+            # so two cells that behave alike still show both.
+            styles = {("ours", 0): "C0-o", ("ours", 1): "C0--o",
+                      ("kit", 0): "C3-x", ("kit", 1): "C3--x"}
+            series = []
+            for k, corner in enumerate(CORNERS[:2]):
+                tag = corner.split("_")[0]
+                for who, data, label in (("ours", ours_c, name), ("kit", kit_c, twin)):
+                    d = data[corner]
+                    series.append((f"{label} ({tag})", d["tie"] if is_tie else d["arc"],
+                                   styles[(who, k)]))
+            if is_tie:
+                level = tie.tie_pin(cell)[1]
+                limits = [(c.split("_")[0], (tie.HIGH_MIN if level == "high" else tie.LOW_MAX)
+                           * BY_NAME[c].vdd) for c in CORNERS[:2]]
+                _plot_tie(ax, series, limits)
+            else:
+                _plot_delay(ax, series)
+            ax.tick_params(labelsize=7)
+            ax.grid(True, lw=0.3)
+            ax.legend(fontsize=7)
+        head = ("at input slew %.1f ps, load %.1f fF" % (SLEW_NS * 1000, LOAD_PF * 1000)
+                if has_arc else "")
+        _page_table(fig, rows, [head] + columns, [0.44])
+        note = ("Ours from our Liberty (ngspice on our Magic-extracted layout); the kit cell "
+                "extracted by Magic from its own GDS and simulated on the same bench, corners, "
+                "slews and loads (apportion/characterize/twin.py, doc/twins.json)." if twin else
+                "Figures from our Liberty (ngspice on the Magic-extracted layout).")
+        fig.text(0.06, 0.03, note, fontsize=6.5, wrap=True)
+        if has_arc:
+            fig.text(0.06, 0.015, "max load: the load at which the slower output transition at "
+                     f"this input slew reaches {MAX_TRANSITION_NS} ns (the largest slew index), "
+                     "extrapolated from the last two load points.", fontsize=6.5)
+        return _save(fig, out_dir, name, tmp)
 
 
 def _small_png(src, dst):
