@@ -26,7 +26,8 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make list` | cell names, one a line | 1 s |
 | `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s |
-| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty | about 90 s |
+| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` (the tables against fresh runs at small loads) | about 90 s |
+| `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
@@ -132,6 +133,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | parameter validation | `tests/cases/apc_bad_*.yaml` |
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
+| NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
+| kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says
 `n/a` for them rather than a result.
@@ -143,10 +146,10 @@ Device-less cells without rings (fill) have nothing for LVS to compare; the repo
 | folder | what | made by |
 |---|---|---|
 | `lef/apc_sg13g2.lef` | SITE `apc_site` (0.48 x 5.04, CLASS CORE, SYMMETRY Y) and one MACRO a cell, pins equal to the GDS pin shapes, OBS for all other metal; ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs (GatPoly over Activ / drain Activ on the pin's net, through Cont-Metal1-Via1-Metal2) | `apportion/views/lef.py` and `apportion/antenna.py`, read from the built GDS |
-| `lib/apc_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | NLDM 7x7 (slews and loads of the kit's own tables), internal power, pin capacitance, leakage | `apportion/characterize/` on Magic-extracted netlists, `apportion/views/liberty.py` |
+| `lib/apc_sg13g2_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | combinational arcs NLDM 8x9: the slews and loads of the kit's own tables plus a 40 ps slew and two loads below the kit's second load (0.1 and 0.4 of it), where the tables are least linear (`reports/interpolation.md`); internal power, pin capacitance, leakage | `apportion/characterize/` on Magic-extracted netlists, `apportion/views/liberty.py` |
 | `verilog/apc_sg13g2.v` | functional models with specify blocks | `apportion/views/verilog.py` |
 | `cdl/apc_sg13g2.cdl` | the topology CDL of every cell | `apportion/views/cdl.py` |
-| `doc/<cell>.png` | one page: layout, pins, function, size, delay/transition/energy/leakage at typ and slow beside the kit's equivalent cell and sg13g2_dfrbp_1 | `apportion/views/datasheet.py` |
+| `doc/<cell>.png` | one page: layout with pin names and a 1 um scale bar, function, size; per corner (typ, slow, fast) delay, transition, energy, leakage, input capacitance and maximum load beside the kit's cell of the same function and drive, extracted from the kit's GDS and simulated on the same bench (`doc/twins.json`); delay against load (typ, slow); tie cells: output level against load current. Clocked cells: beside sg13g2_dfrbp_1 | `apportion/views/datasheet.py`, `apportion/characterize/twin.py` |
 
 ### Sequential (TSPC) cells in the Liberty
 

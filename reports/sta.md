@@ -46,7 +46,7 @@ Path Type: max
            0.88   data required time
            0.88   data required time
           -0.36   data arrival time
-           0.53   slack (MET)
+           0.52   slack (MET)
 Startpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r2 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
