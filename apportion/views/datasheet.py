@@ -152,9 +152,7 @@ def _draw_layout(fig, rect, gds, name, tmp):
     _layout_png(gds, name, picture, box, w_px, h_px)
     ax.imshow(plt.imread(str(picture)), extent=(box[0], box[2], box[1], box[3]),
               interpolation="nearest")
-    for pin, x, y in pin_labels(gds, name):
-        ax.text(x, y, pin, fontsize=9, weight="bold", ha="center", va="center",
-                bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="black", lw=0.6))
+    _pin_names(fig, ax, rect, box, pin_labels(gds, name))
     # A 1 um scale bar below the cell.
     x0, y0 = bb.left, box[1] + 0.35
     ax.plot([x0, x0 + 1.0], [y0, y0], color="black", lw=2)
@@ -165,6 +163,29 @@ def _draw_layout(fig, rect, gds, name, tmp):
     ax.set_ylim(box[1], box[3])
     ax.set_aspect("equal", anchor="N")
     ax.set_axis_off()
+
+
+def _pin_names(fig, ax, rect, box, labels, fontsize=9):
+    """Pin names on their pins; where a name would overlap the one before it on the
+    same track, it moves up a row, with a leader line to its pin (a wide cell's pins
+    are closer than their names are long)."""
+    w_in, h_in = fig.get_size_inches()
+    # um per point of text at the page scale (aspect equal: the tighter axis sets it).
+    um_per_pt = max((box[2] - box[0]) / (rect[2] * w_in * 72), (box[3] - box[1]) / (rect[3] * h_in * 72))
+    row = 1.5 * fontsize * um_per_pt
+    placed = []                              # (level, y, x0, x1) of the names drawn
+    for pin, x, y in sorted(labels, key=lambda p: (p[2], p[1])):
+        half = (0.65 * fontsize * len(pin) / 2 + 2) * um_per_pt
+        level = 0
+        while any(lv == level and abs(py - y) < row and x - half < px1 and x + half > px0
+                  for lv, py, px0, px1 in placed):
+            level += 1
+        placed.append((level, y, x - half, x + half))
+        ty = y + level * row
+        if level:
+            ax.plot([x, x], [y, ty], color="black", lw=0.6)
+        ax.text(x, ty, pin, fontsize=fontsize, weight="bold", ha="center", va="center",
+                bbox=dict(boxstyle="round,pad=0.15", fc="white", ec="black", lw=0.6))
 
 
 def max_load(loads, transitions, limit=None):
@@ -347,7 +368,7 @@ def _write_sequential(cell, gds_dir, out_dir, lib_dir):
     name = cell.name
     ours = {c: _read(Path(lib_dir) / f"{LIB}_{c}.lib") for c in CORNERS}
     kit = {c: _read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
-    columns = [name, f"{KIT_FLOP} (extracted)", f"{KIT_FLOP} (schematic / Liberty)"]
+    columns = [name, f"{KIT_FLOP}\n(extracted)", f"{KIT_FLOP}\n(schematic / Liberty)"]
     rows = _sequential_rows(cell, ours, kit)
     areas = [float(ours[CORNERS[0]].one("cell", name).attrs["area"])]
     areas += [float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"])] * 2
@@ -386,6 +407,9 @@ def _page_table(fig, rows, labels, first_width):
     table.auto_set_font_size(False)
     table.set_fontsize(7.5)
     table.scale(1, 1.2)
+    if any("\n" in label for label in labels):          # two-line headings
+        for j in range(len(labels)):
+            table[0, j].set_height(2 * table[0, j].get_height())
 
 
 def _save(fig, out_dir, name, tmp):
