@@ -19,7 +19,8 @@ SOURCES = {"dividers": ROOT / "reports" / "dividers.json",
            "wires": ROOT / "reports" / "wires.json",
            "cells": ROOT / "reports" / "cells.json",
            "ci": ROOT / "reports" / "ci_time.json",
-           "bench": ROOT / "reports" / "bench.json"}
+           "bench": ROOT / "reports" / "bench.json",
+           "interpolation": ROOT / "reports" / "interpolation.json"}
 OPS = {">=": lambda a, b: a >= b, "<=": lambda a, b: a <= b}
 FIELDS = {"id", "issue", "cell", "what", "corner", "measure", "op", "value", "unit",
           "relative", "factor"}

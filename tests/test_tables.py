@@ -2,6 +2,7 @@
 indices re-simulated for every combinational cell at every corner (besides the middle
 point of tests/test_characterize.py), a Liberty with one table value there altered
 caught, and reports/interpolation.md regenerated equal to the committed one."""
+import json
 import re
 
 import pytest
@@ -81,6 +82,7 @@ def test_interpolation_report_regenerates_within_limit(built, characterized, tmp
     errors = tables.all_errors(built)
     text = tables.report_text(errors)
     assert tables.REPORT.read_text() == text, "reports/interpolation.md differs: rerun make characterize"
+    assert tables.REPORT.with_suffix(".json").read_text() == tables.figures_json(errors)
     for corner, cells in errors.items():
         for name, arcs_ in cells.items():
             for a in arcs_:
@@ -94,3 +96,7 @@ def test_interpolation_report_names_a_cell_over_the_limit():
     text = tables.report_text({"typ_1p20V_25C": {"apc_x": [{"arc": "A -> Y", "first": ok,
                                                             "worst": e, "kit": ok}]}})
     assert "Over the limit with the loads as written: apc_x typ_1p20V_25C." in text
+    # ... and the figure targets.yaml reads (nldm-below-kit-load) is over its 0.10.
+    figures = json.loads(tables.figures_json({"typ_1p20V_25C": {"apc_x": [{"arc": "A -> Y", "first": ok,
+                                                                          "worst": e, "kit": ok}]}}))
+    assert figures["max_worst"] == 0.2 and figures["max_first"] == 0.01

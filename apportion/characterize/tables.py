@@ -14,8 +14,10 @@ fall_transition), relative error |table - simulated| / simulated:
            first two loads, interpolated on the kit's load indices alone (the rows of our
            table at the kit's loads): what the table would give without the added loads.
 
-write_report() writes reports/interpolation.md (`make characterize` and `make`).
+write_report() writes reports/interpolation.md and .json (the figures targets.yaml reads),
+in `make characterize` and `make`.
 """
+import json
 from pathlib import Path
 
 from ..build import BUILD
@@ -141,8 +143,23 @@ def report_text(errors):
     return "\n".join(lines)
 
 
+def figures_json(errors):
+    """The report's figures for targets.yaml (reports/interpolation.json): the largest
+    error at the first-interval point and below the kit's second load over every cell and
+    corner, and per corner and cell the three figures (4 significant digits)."""
+    cells = {c: {n: {k: float(f"{max(a[k]['error'] for a in arcs_):.4g}")
+                     for k in ("first", "worst", "kit")}
+                 for n, arcs_ in by_cell.items()} for c, by_cell in errors.items()}
+    every = [v for by_cell in cells.values() for v in by_cell.values()]
+    return json.dumps({"max_first": max(v["first"] for v in every),
+                       "max_worst": max(v["worst"] for v in every),
+                       "cells": cells}, indent=1, sort_keys=True) + "\n"
+
+
 def write_report(build_dir=BUILD, path=REPORT, **kw):
+    """reports/interpolation.md and .json; returns the .md path."""
     errors = all_errors(build_dir, **kw)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(report_text(errors))
+    Path(path).with_suffix(".json").write_text(figures_json(errors))
     return Path(path)
