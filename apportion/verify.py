@@ -44,10 +44,15 @@ def run_drc(gds, topcell, run_dir):
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    proc = subprocess.run([kit_python(), str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
-                           f"--run_dir={run_dir}", "--no_density"],
-                          capture_output=True, text=True)
-    reports = list(run_dir.glob("*_full.lyrdb"))
+    for attempt in range(2):
+        # A run that dies without writing its report (seen once under heavy load: the
+        # maximal deck's KLayout gone silent) is run again once; a report is always read.
+        proc = subprocess.run([kit_python(), str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
+                               f"--run_dir={run_dir}", "--no_density"],
+                              capture_output=True, text=True)
+        reports = list(run_dir.glob("*_full.lyrdb"))
+        if reports:
+            break
     if not reports:
         raise RuntimeError(f"{topcell}: DRC wrote no report (exit {proc.returncode})\n"
                            f"{proc.stdout[-3000:]}{proc.stderr[-3000:]}")
