@@ -213,14 +213,15 @@ def kit_areas():
 def figures(results):
     """reports/cells.json: area per cell and, where the kit has a cell of the same
     function and drive, the ratio of ours to its area (targets.yaml reads these)."""
-    from .views.datasheet import kit_equivalent
+    from .cells import load_cell
+    from .characterize.twin import twin_of
     h = template().height
     kit = kit_areas()
     area = {r["cell"]: round(r["width"] * h, 4) for r in results["cells"]}
-    ratio = {c: round(a / kit[kit_equivalent(c)], 3) for c, a in area.items()
-             if kit_equivalent(c) in kit}
+    twins = {c: twin_of(load_cell(c)) for c in area}
+    ratio = {c: round(a / kit[twins[c]], 3) for c, a in area.items() if twins[c] in kit}
     return {"area_um2": area, "area_ratio": ratio,
-            "kit_area_um2": {c: kit[kit_equivalent(c)] for c in ratio}}
+            "kit_area_um2": {c: kit[twins[c]] for c in ratio}}
 
 
 def write_report(results, path=REPORT):
