@@ -646,10 +646,10 @@ def verify_block(gds, cdl, run_dir):
     # The kit's runners name their logs after the layout file: give it the top's name.
     merged = run_dir / f"{DESIGN}.gds"
     shutil.copyfile(gds, merged)
-    drc = verify.run_drc(merged, DESIGN, run_dir / "drc")
+    drc = verify.run_drc(merged, DESIGN, run_dir / "drc", threads=os.cpu_count())
     bare = run_dir / "no_fill" / f"{DESIGN}.gds"
     without_fill(merged, bare)
-    drc_no_fill = verify.run_drc(bare, DESIGN, run_dir / "drc_no_fill")
+    drc_no_fill = verify.run_drc(bare, DESIGN, run_dir / "drc_no_fill", threads=os.cpu_count())
     lvs = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs", mode="deep")
     # Stricter: no parallel combination, so each merged ring is one device on each side
     # and its own A and P are compared (not only their sum per well).

@@ -40,15 +40,18 @@ class LvsResult:
     log: str = ""
 
 
-def run_drc(gds, topcell, run_dir):
+def run_drc(gds, topcell, run_dir, threads=1):
+    """threads: KLayout threads per deck. One by default: the library runs many decks side
+    by side in a process pool, and KLayout 0.30.8 with 8 threads in each crashed (SIGSEGV
+    in DeepShapeStore's destructor, at the end of the maximal deck) twice in a row in CI."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    for attempt in range(2):
-        # A run that dies without writing its report (seen once under heavy load: the
-        # maximal deck's KLayout gone silent) is run again once; a report is always read.
+    for attempt in range(3):
+        # A run that dies without writing its report (a KLayout crash: no verdict) is run
+        # again, at most twice; the outcome is only ever read from a report.
         proc = subprocess.run([kit_python(), str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
-                               f"--run_dir={run_dir}", "--no_density"],
+                               f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
                               capture_output=True, text=True)
         reports = list(run_dir.glob("*_full.lyrdb"))
         if reports:
