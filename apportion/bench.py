@@ -3,50 +3,76 @@
 The unit is the kit's DRC on the same cell, so the figure is a ratio that travels
 between machines. Target: regeneration costs at most twice its DRC run.
 """
+import json
+import os
+import platform
+import resource
 import statistics
 import tempfile
-import time
 from pathlib import Path
 
 from . import verify
 from .build import build_cell
+from .cells import load_cell
 from .netlist import cdl
+from .template import ROOT
+
+BENCH_JSON = ROOT / "reports" / "bench.json"   # read by targets.yaml (regen-time)
+
+
+def _cpu_seconds():
+    """CPU time of this process and of every child it has waited for (Magic, KLayout)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def _timed(fn):
-    start = time.perf_counter()
+    """CPU seconds of fn and its children: a load from other jobs on the machine stretches
+    wall time by a varying factor (seen here: 20 to 105 s for the same run), CPU time not."""
+    start = _cpu_seconds()
     fn()
-    return time.perf_counter() - start
+    return _cpu_seconds() - start
 
 
 def bench_cell(name, runs=3):
+    cell = load_cell(name)
     with tempfile.TemporaryDirectory(prefix="apc-bench-") as tmp:
         tmp = Path(tmp)
-        gds = build_cell(name, tmp / "gds")
+        gds = build_cell(cell, tmp / "gds")
 
         def regenerate():
-            path = build_cell(name, tmp / "gds")
+            path = build_cell(cell, tmp / "gds")
             netlist = tmp / f"{name}.cdl"
-            netlist.write_text(cdl(name))
+            netlist.write_text(cdl(cell))
             assert verify.run_drc(path, name, tmp / "drc_r").errors == 0
             assert verify.run_lvs(path, netlist, name, tmp / "lvs_r").match
 
         def layout_only():
-            build_cell(name, tmp / "gds")
+            build_cell(cell, tmp / "gds")
 
         def drc_only():
             verify.run_drc(gds, name, tmp / "drc_k")
 
-        rows = []
-        for label, fn in (("layout only (jinja2 + Magic + finish)", layout_only),
-                          ("regenerate: layout + DRC + LVS", regenerate),
-                          ("kit DRC alone (unit)", drc_only)):
-            times = [_timed(fn) for _ in range(runs)]
-            rows.append((label, statistics.median(times), min(times), max(times)))
+        jobs = (("layout only (jinja2 + Magic + finish)", layout_only),
+                ("regenerate: layout + DRC + LVS", regenerate),
+                ("kit DRC alone (unit)", drc_only))
+        # Round robin, so that a load that comes and goes on the machine falls on all three.
+        times = {label: [] for label, _ in jobs}
+        for _ in range(runs):
+            for label, fn in jobs:
+                times[label].append(_timed(fn))
+        rows = [(label, statistics.median(t), min(t), max(t)) for label, t in times.items()]
     unit = rows[-1][1]
-    print(f"cell {name}, {runs} runs each, seconds (median [min, max]) and ratio to the kit's DRC:")
+    print(f"cell {name}, {runs} runs each, CPU seconds incl. children (median [min, max]) "
+          f"and ratio to the kit's DRC:")
     for label, med, lo, hi in rows:
         print(f"  {label:40s} {med:7.2f} [{lo:.2f}, {hi:.2f}]  x{med / unit:.2f}")
     ratio = rows[1][1] / unit
     print(f"regeneration / DRC = {ratio:.2f} (target <= 2.00): {'met' if ratio <= 2 else 'NOT met'}")
+    # The ratio travels between machines; the seconds are kept only to say what was timed.
+    BENCH_JSON.write_text(json.dumps({
+        "cell": name, "runs": runs, "regeneration_ratio": round(ratio, 2),
+        "cpu_seconds_median": {label: round(med, 2) for label, med, _, _ in rows},
+        "machine": f"{platform.machine()}, {os.cpu_count()} cores (nproc {len(os.sched_getaffinity(0))})",
+    }, indent=1) + "\n")
     return ratio
