@@ -56,7 +56,7 @@ block: venv build ## Place and route flow/designs/apc_block with ORFS, merge GDS
 	$(PY) -m apportion.block
 
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
-	$(PY) -m pytest tests
+	$(PY) -m pytest tests --durations=25
 
 bench: venv ## Regeneration vs the kit's DRC; characterization vs a kit-inverter ngspice run
 	$(PY) -m apportion bench apc_inv_1
