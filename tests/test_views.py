@@ -208,7 +208,7 @@ module tb;
   apc_tspc_dff ff (.Q(Q), .QB(QB), .CLK(CLK), .D(D));
   always @(posedge OUT) if ($time > 0) rises = rises + 1;
   initial begin
-    c23.qb1 = 0; c23.qb2 = 0; c23.modout = 0; d2.q = 0;
+    c23.qb1 = 0; c23.qb2 = 0; d2.q = 0;
     for (k = 0; k < 60; k = k + 1) begin
       D = k %% 3 == 0;
       #0.5 CLK = 1;
@@ -233,7 +233,7 @@ module tb;
   apc_tspc23 c1 (.OUT(OUT1), .MODOUT(MOD1), .CLK(OUT0), %(c1)s);
   always @(posedge OUT1) if ($time > 0) rises = rises + 1;
   initial begin
-    c0.qb1 = 0; c0.qb2 = 0; c0.modout = 0; c1.qb1 = 0; c1.qb2 = 0; c1.modout = 0;
+    c0.qb1 = 0; c0.qb2 = 0; c1.qb1 = 0; c1.qb2 = 0;
     for (k = 0; k < 840; k = k + 1) begin
       #0.5 CLK = 1;
       #0.5 CLK = 0;

@@ -42,10 +42,9 @@ by apportion.views.verilog from the cell's topology into build_dir/verilog, see 
 with CLK rising at k x T; its outputs are printed at k x T + SAMPLE x T, the same cycle
 positions as the spice samples. The model's state regs are set hierarchically just before
 the first window edge to the state the circuit settled into, read from the spice samples
-of the settling cycles: q = Q (dff, div2); qb1 = !OUT and modout = MODOUT (2/3 cells);
-qb2, not visible at a pin, follows from the OUT samples through the model's own next-state
-function qb2 <= qb1 & !qb2 (0 after any edge that found qb1 = 0). Every sample of the
-window must then be equal, output by output. The kit's flip-flop (a UDP model) is not
+of the settling cycles: q = Q (dff, div2); qb1 = !OUT and qb2 = !MODOUT (2/3 cells: both
+state bits are visible at a pin, the model says so with `not (OUT, qb1)` and
+`not (MODOUT, qb2)`). Every sample of the window must then be equal, output by output. The kit's flip-flop (a UDP model) is not
 compared.
 `model_agrees(run, logic=True)` reads the spice samples against VDD/2 instead of the
 margins (a sample between the margins is otherwise an X that never agrees).
@@ -453,18 +452,6 @@ def simulate(bench, corner, freq, build_dir=BUILD):
 
 # --------------------------------------------------------------------------- model
 
-def _qb2(qb1, edges):
-    """qb2 after the last edge, from qb1 per cycle (None where unknown) and the cycles
-    with an edge of this cell's clock, by the model's qb2 <= qb1 & !qb2."""
-    qb2 = None
-    for k in range(1, len(qb1)):
-        if not edges[k]:
-            continue
-        a = qb1[k - 1]
-        qb2 = None if a is None else 0 if a == 0 else (None if qb2 is None else 1 - qb2)
-    return qb2
-
-
 def _bit(c):
     return None if c in "X-" else int(c)
 
@@ -486,31 +473,29 @@ def initial_state(run, logic=True):
     if b.kind in ("dff2", "div2"):
         return {"dut.q": lv["q"][j]}, j
     if b.kind == "c23":
-        qb1 = [None if x is None else 1 - x for x in lv["out"]]
-        return {"dut.qb1": qb1[j], "dut.qb2": _qb2(qb1, [True] * S),
-                "dut.modout": lv["modout"][j]}, j
+        return {"dut.qb1": _inv(lv["out"][j]), "dut.qb2": _inv(lv["modout"][j])}, j
     if b.kind != "chain":
         raise ValueError(f"{b.kind}: no model comparison")
     marks = [k for k, c in enumerate(levels["out1"][:S]) if c != "-"]
     if not marks:
         return {"c1.qb1": None}, j
     j = marks[-1]
-    qb1_0 = [None if x is None else 1 - x for x in lv["out0"][:j + 1]]
-    qb1_1 = [None if lv["out1"][k] is None else 1 - lv["out1"][k] for k in marks]
-    state = {"c0.qb1": qb1_0[j], "c0.qb2": _qb2(qb1_0, [True] * (j + 1)),
-             "c0.modout": lv["mod0"][j],
-             "c1.qb1": qb1_1[-1], "c1.qb2": _qb2(qb1_1, [True] * len(marks)),
-             "c1.modout": lv["mod1"][j]}
+    state = {"c0.qb1": _inv(lv["out0"][j]), "c0.qb2": _inv(lv["mod0"][j]),
+             "c1.qb1": _inv(lv["out1"][j]), "c1.qb2": _inv(lv["mod1"][j])}
     return state, j
+
+
+def _inv(x):
+    return None if x is None else 1 - x
 
 
 def _check_model_text(cell, model):
     text = Path(model).read_text()
     start = text.index(f"module {cell} (")
     body = text[start:text.index("endmodule", start)]
-    if "qb2 <= qb1 & !qb2;" not in body:
-        raise ValueError(f"{cell}: the model's qb2 next-state function is not the one "
-                         "initial_state() assumes")
+    if "not (OUT, qb1);" not in body or "not (MODOUT, qb2);" not in body:
+        raise ValueError(f"{cell}: the model's state bits are not the ones initial_state() "
+                         "reads from the pins (OUT = !qb1, MODOUT = !qb2)")
 
 
 def testbench(run, state, j, model):

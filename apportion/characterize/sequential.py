@@ -33,15 +33,15 @@ from .logic import evaluate
 
 # Per topology: register -> (net holding it while CLK is low, True if the net holds the
 # register's complement). The TSPC stage-3 outputs: QB = !q in the flip-flop and the
-# divide-by-2; QB1, QB2 and MODOUT as they are in the 2/3 cell.
+# divide-by-2; QB1 and QB2 as they are in the 2/3 cell (MODOUT = !QB2 is static).
 STORAGE = {
     "tspc_dff": {"q": ("QB", True)},
     "tspc_div2": {"q": ("QB", True)},
-    "tspc_23": {"qb1": ("QB1", False), "qb2": ("QB2", False), "modout": ("MODOUT", False)},
+    "tspc_23": {"qb1": ("QB1", False), "qb2": ("QB2", False)},
 }
 # Outputs that are stage-3 nodes themselves (held dynamically while CLK is low): they get
 # the small load index (see clocked.py).
-DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": ("MODOUT",)}
+DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": ()}
 
 
 class SequentialError(ValueError):
