@@ -291,7 +291,7 @@ def _dynamic_nodes(kind, cell_name, probes, build_dir):
         return ()
     from ..extract import read_netlist
     from .sequential import match_nets
-    cell = load_cell(cell_name)
+    cell = built_record(cell_name, build_dir)
     names = match_nets(cell, read_netlist(cell.name, build_dir))
     out = []
     for net, edge in sorted(cell.dynamic.items()):
@@ -299,6 +299,15 @@ def _dynamic_nodes(kind, cell_name, probes, build_dir):
         out.append((node.lower() if net in cell.ports and node.lower() in probes
                     else f"xdut.{node}".lower(), edge))
     return tuple(out)
+
+
+def built_record(name, build_dir):
+    """The record a netlist under build_dir was built from: the parameter file saved
+    beside it (build_dir/cells/<name>.yaml, written by a sizing sweep that builds
+    variants of a cell) or else cells/<name>.yaml."""
+    from ..cells import read_cell
+    saved = Path(build_dir) / "cells" / f"{name}.yaml"
+    return read_cell(saved) if saved.exists() else load_cell(name)
 
 
 @dataclass

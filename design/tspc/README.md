@@ -1,0 +1,69 @@
+# TSPC divider cells: the 2/3 circuit and its sizing
+
+| file | what |
+|---|---|
+| `topologies/tspc_23.yaml` | the 2/3 cell (apc_tspc23, apc_tspc23_fs): devices, Verilog model, dynamic nodes, placement |
+| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (unchanged circuits) |
+| `design/tspc/size.py` | the sizing sweep: width sets built, extracted and measured with the project's own stages |
+| `design/tspc/sizing.json`, `sizing.md` | the chosen sets with the fmax they reached (typ, slow) and the extracted C per net |
+
+## The 2/3 cell in the thesis's improved form
+
+Thesis 000_171882d107f46a4b, sec. 3.1.3 "Improved Design" (lines 321-333): the output of
+DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
+has one and a half clock cycles (line 328); node B forced low for one more cycle extends
+the output's high level by one cycle (line 333). Figures 3.5 and 3.6 are not in the text
+copy, so the circuit below is our reading of that text, not a copy of the figure.
+
+Nets as in the topology; every stage is on CLK (26 devices).
+
+- **DFF1** (TSPC, D = QB1): stage 1 A1 = !QB1 while CLK = 0; stage 2 B1 precharged while
+  CLK = 0, pulled low through the clocked foot MN2C while CLK = 1 by A1 (MN2A) or by the
+  swallow pair; stage 3 QB1 = !B1. OUT = !QB1 (output inverter MPO/MNO).
+- **DFF2** (TSPC): stage 1 is a clocked NAND, A2 = !(OUT & MODIN) while CLK = 0; stages 2
+  and 3 give QB2 <- A2 = QB1 | !MODIN on the edge. **MODOUT = !QB2** (static inverter
+  MPG/MNG) = !QB1 & MODIN registered: high for the one CLK period after each edge that
+  found QB1 = 0, i.e. once per OUT period, and never while MODIN = 0.
+- **Swallow pair** on B1: MNP (gate P, the thesis's M_c, on B1) over MNF (gate MODOUT,
+  the thesis's M_N), sharing DFF1's clocked foot. With P = 1, MODOUT = 1 discharges B1 on
+  the next edge although A1 = 0, so QB1 stays 1 one more period: divide by 3.
+  M_c sits on node B as in the thesis's first ordering (line 328: swapping M_N and M_c
+  speeds /3 at the cost of /2; here /2 with MODOUT toggling is the slower mode).
+
+States (QB1, QB2): P = MODIN = 1: (0,1) -> (1,0) -> (1,1) -> (0,1), divide by 3;
+P = 0 (or MODIN = 0): QB1 toggles, divide by 2. Model (Verilog, in the topology):
+`qb1 <= !qb1 | (!qb2 & P); qb2 <= qb1 | !MODIN; OUT = !qb1; MODOUT = !qb2`.
+
+Where it departs from the cell it replaces (the one before this commit) and why:
+
+- the swallow device was driven from DFF2's first-stage node A2 (half a period of slack)
+  through an extra minimum inverter and a three-high PMOS stack; now it is driven from
+  DFF2's output through one sized inverter (one and a half periods: OUT is sampled by
+  DFF2's first stage while CLK = 0, MODOUT is set on the edge and read by B1 on the next);
+- MODOUT was a third register (DFF3) hanging on A2, and MC = P & MODIN a NAND + inverter;
+  now MODOUT is DFF2's output itself: MODIN gates DFF2's data, so the swallow needs only
+  P (MNP), and 39 devices became 26;
+- hold race: MODOUT falls only after B2 discharges, QB2 rises and the inverter switches
+  (three stages after the edge), while the swallow discharge of B1 is one stage, so B1
+  is decided before MNF turns off; MODOUT rises only on an edge where A1 = 1 discharges
+  B1 anyway. Taking DFF2's stage-3 node itself as the swallow gate would be one stage
+  shorter but falls in one stage (B2 stays precharged), a race with B1.
+- MODIN is sampled by DFF2 on the edge one period after the edge that raised OUT (cell
+  i+1's MODOUT comes back as cell i's MODIN): in a chain the loop OUT -> next cell's
+  MODOUT must settle within one input period (the old cell allowed two; the thesis asks
+  for less than 1.5, sec. 2.3, line 261).
+- a standalone divide-by-3 is the same cell without MNP (MNF straight to B1) and MODIN
+  tied high (DFF2's NAND becomes an inverter of OUT).
+
+Tried and dropped: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of OUT, to
+take the output inverter out of the OUT -> A2 path: /3 mode failed at 3.34 GHz typ where
+the OUT version passes (A1 rises only after CLK falls, then A2 must fall in the same
+half period).
+
+## Sizing
+
+`size.py` builds every candidate set with the project's stages (record, layout, GDS,
+Magic extraction with parasitic C) and measures it with the divider bench
+(`apportion/characterize/divider.py`): see its docstring for the search. The chosen sets
+and the fmax the bench's own search found for them are in `sizing.md`; the sweep logs
+(every variant and its result) stay in `build/sizing/<cell>/log.json`.
