@@ -262,6 +262,10 @@ def measure(name, widths=None, sweep_log=None):
 
 def report():
     data = json.loads(RESULTS.read_text())
+    for name, r in data.items():          # sets measured before the C column existed
+        if "net_c_fF" not in r:
+            r["net_c_fF"] = net_c(Variant(load_cell(name), r["widths"], BUILD / "sizing" / name))
+    RESULTS.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     lines = ["# TSPC divider cells: widths chosen by simulation on the extracted netlist", "",
              "Written by `design/tspc/size.py --report` from `sizing.json`; do not edit.",
              "Each set is measured with the divider bench's own fmax search",
@@ -280,7 +284,8 @@ def report():
                      f"{' / '.join('; '.join(r[c]['fails_there']) or '-' for c in CORNER)} |")
     lines += ["", "## Extracted parasitic C per net (fF, largest first)", ""]
     for name in sorted(data):
-        lines.append(f"- {name}: " + ", ".join(f"{k} {v:g}" for k, v in data[name].get("net_c_fF", {}).items()))
+        c = sorted(data[name]["net_c_fF"].items(), key=lambda kv: -kv[1])
+        lines.append(f"- {name}: " + ", ".join(f"{k} {v:g}" for k, v in c))
     lines += ["", "## Widths (um, one finger each)", ""]
     for name in sorted(data):
         w = data[name]["widths"]
