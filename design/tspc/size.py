@@ -28,6 +28,7 @@ Run it under taskset (the pools are as wide as the cores this process may use).
 """
 import argparse
 import dataclasses
+import hashlib
 import json
 import math
 import sys
@@ -41,7 +42,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from apportion.build import BUILD, build_cell                      # noqa: E402
-from apportion.cells import CellError, load_cell, read_cell          # noqa: E402
+from apportion.cells import TOPOLOGY_DIR, CellError, load_cell, read_cell  # noqa: E402
 from apportion.characterize import divider as d                      # noqa: E402
 from apportion.extract import extract_cell                           # noqa: E402
 from apportion.template import template                              # noqa: E402
@@ -104,8 +105,11 @@ class Variant:
 
     def __init__(self, cell, widths, root):
         self.name, self.widths = cell.name, dict(widths)
+        # one folder per topology text and width set: a changed circuit or placement
+        # never reuses an older netlist
+        topo = hashlib.sha1((TOPOLOGY_DIR / f"{cell.topology}.yaml").read_bytes()).hexdigest()[:8]
         key = "_".join(f"{widths[r]:g}" for r in sorted(widths))
-        self.dir = Path(root) / key.replace(".", "p")
+        self.dir = Path(root) / topo / key.replace(".", "p")
         self.dir.mkdir(parents=True, exist_ok=True)
         path = self.dir / "cells" / f"{cell.name}.yaml"
         path.parent.mkdir(exist_ok=True)

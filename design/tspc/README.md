@@ -20,15 +20,17 @@ Nets as in the topology; every stage is on CLK (26 devices).
 - **DFF1** (TSPC, D = QB1): stage 1 A1 = !QB1 while CLK = 0; stage 2 B1 precharged while
   CLK = 0, pulled low through the clocked foot MN2C while CLK = 1 by A1 (MN2A) or by the
   swallow pair; stage 3 QB1 = !B1. OUT = !QB1 (output inverter MPO/MNO).
-- **DFF2** (TSPC): stage 1 is a clocked NAND, A2 = !(OUT & MODIN) while CLK = 0; stages 2
-  and 3 give QB2 <- A2 = QB1 | !MODIN on the edge. **MODOUT = !QB2** (static inverter
-  MPG/MNG) = !QB1 & MODIN registered: high for the one CLK period after each edge that
-  found QB1 = 0, i.e. once per OUT period, and never while MODIN = 0.
-- **Swallow pair** on B1: MNP (gate P, the thesis's M_c, on B1) over MNF (gate MODOUT,
-  the thesis's M_N), sharing DFF1's clocked foot. With P = 1, MODOUT = 1 discharges B1 on
-  the next edge although A1 = 0, so QB1 stays 1 one more period: divide by 3.
-  M_c sits on node B as in the thesis's first ordering (line 328: swapping M_N and M_c
-  speeds /3 at the cost of /2; here /2 with MODOUT toggling is the slower mode).
+- **DFF2** (TSPC): stage 1 is a clocked NAND, A2 = !(OUT & MODIN) while CLK = 0, with
+  the clock PMOS at VDD and the data PMOS (OUT, MODIN) at A2; stages 2 and 3 give
+  QB2 <- A2 = QB1 | !MODIN on the edge. **MODOUT = !QB2** (static inverter MPG/MNG) =
+  !QB1 & MODIN registered: high for the one CLK period after each edge that found
+  QB1 = 0, i.e. once per OUT period, and never while MODIN = 0.
+- **Swallow pair** on B1: MNF (gate MODOUT, the thesis's M_N, on B1) over MNP (gate P,
+  the thesis's M_c), sharing DFF1's clocked foot. With P = 1, MODOUT = 1 discharges B1
+  on the next edge although A1 = 0, so QB1 stays 1 one more period: divide by 3.
+  This is the thesis's swapped order (line 328: M_N and M_c switched, faster /3 at the
+  cost of /2): with P static, y1 sits at the foot's level and only B1 falls when MODOUT
+  rises; the /2 mode is limited by DFF2 here, not by B1, so the cost does not show.
 
 States (QB1, QB2): P = MODIN = 1: (0,1) -> (1,0) -> (1,1) -> (0,1), divide by 3;
 P = 0 (or MODIN = 0): QB1 toggles, divide by 2. Model (Verilog, in the topology):
@@ -54,6 +56,21 @@ Where it departs from the cell it replaces (the one before this commit) and why:
   for less than 1.5, sec. 2.3, line 261).
 - a standalone divide-by-3 is the same cell without MNP (MNF straight to B1) and MODIN
   tied high (DFF2's NAND becomes an inverter of OUT).
+
+Measured steps (extracted, the divider bench's fmax search, every mode with MODOUT, same
+widths): M_c on B1 and the NAND's clock PMOS at A2: 3.95 / 2.43 GHz typ / slow, limited
+at typ by the /3 swallow (B1 not discharged in time) and at slow by the /2 path QB1 ->
+OUT -> A2 (A2 reaches 0.71 V by the end of CLK low at 2.5 GHz); the NAND reordered:
+passes 4.0 / 2.46 GHz; both changes with the placement below: passes 4.1 / 2.5 GHz
+(figures of the final sets in `sizing.md`).
+
+Router limits met (current engine, apportion/layout_rows.py): with the swallow pair
+swapped, the previous block order gave "no free pin position for port P" in one chain
+direction and "no in-cell Metal2 track assignment routes net OUT" in the other; a search
+over block orders and chain directions (160 of 3840 routable) found the placement in the
+topology. Four devices on the critical paths sit at the template's one-finger limits
+(NMOS 0.79 um: n2a, n2c, nmc, nfrc, nout; PMOS 1.63 um: p3b), which only multi-finger
+devices in the new engine can lift.
 
 Tried and dropped: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of OUT, to
 take the output inverter out of the OUT -> A2 path: /3 mode failed at 3.34 GHz typ where
