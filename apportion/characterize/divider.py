@@ -44,8 +44,8 @@ positions as the spice samples. The model's state regs are set hierarchically ju
 the first window edge to the state the circuit settled into, read from the spice samples
 of the settling cycles: q = Q (dff, div2); qb1 = !OUT and qb2 = !MODOUT (2/3 cells: both
 state bits are visible at a pin, the model says so with `not (OUT, qb1)` and
-`not (MODOUT, qb2)`). Every sample of the window must then be equal, output by output. The kit's flip-flop (a UDP model) is not
-compared.
+`not (MODOUT, qb2)`). Every sample of the window must then be equal, output by output.
+The kit's flip-flop (a UDP model) is not compared.
 `model_agrees(run, logic=True)` reads the spice samples against VDD/2 instead of the
 margins (a sample between the margins is otherwise an X that never agrees).
 
