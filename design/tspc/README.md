@@ -110,8 +110,14 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   there (count, swing, model); the fmin criterion of issue 7 is not met, as it was not by
   the cells before.
 - In a chain, MODIN must settle within one input period after the edge that raised OUT
-  (proved at 0.7 GHz, typ and slow, all four ratios; the chain grid up to 1.2 GHz is
-  `make dividers`).
+  (cell i+1's CLK -> MODOUT delay plus cell i's CLK -> OUT delay and DFF2's setup), where
+  the old cell allowed two and the thesis asks for less than 1.5 (sec. 2.3, line 261).
+  Two apc_tspc23 in a chain, the bench's grid (100 MHz .. 1.2 GHz, four ratios): every
+  point counts 4..7, swings and agrees with the model at typ, and at slow up to 1.0 GHz;
+  at 1.2 GHz slow the ratios 5 and 7 (P0 = 1) miscount (the old cells failed there and
+  at 100, 250 MHz and 1.0 GHz slow). For a first cell at 4.9 GHz this budget is about
+  200 ps: a MODIN path with more slack (DFF2 taking !QB1 alone, MODIN gating the swallow
+  and MODOUT later) is the next circuit step if the chain needs it.
 - Energy per input cycle at 2 GHz, typ (same bench, measured once on the final sets):
   apc_tspc_div2 28.5 fJ, apc_tspc_dff 27.1 fJ (issue 7 asks <= 1/3 of dfrbp_1 extracted,
   71.8 / 3 = 23.9 fJ; the old sets, at 4.9 / 5.2 GHz fmax, drew 22.7 / 21.4 fJ);
