@@ -1,0 +1,128 @@
+# TSPC divider cells: the 2/3 circuit and its sizing
+
+| file | what |
+|---|---|
+| `topologies/tspc_23.yaml` | the 2/3 cell (apc_tspc23, apc_tspc23_fs): devices, Verilog model, dynamic nodes, placement |
+| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (unchanged circuits) |
+| `design/tspc/size.py` | the sizing sweep: width sets built, extracted and measured with the project's own stages |
+| `design/tspc/sizing.json`, `sizing.md` | the chosen sets with the fmax they reached (typ, slow) and the extracted C per net |
+
+## The 2/3 cell in the thesis's improved form
+
+Thesis 000_171882d107f46a4b, sec. 3.1.3 "Improved Design" (lines 321-333): the output of
+DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
+has one and a half clock cycles (line 328); node B forced low for one more cycle extends
+the output's high level by one cycle (line 333). Figures 3.5 and 3.6 are not in the text
+copy, so the circuit below is our reading of that text, not a copy of the figure.
+
+Nets as in the topology; every stage is on CLK (26 devices).
+
+- **DFF1** (TSPC, D = QB1): stage 1 A1 = !QB1 while CLK = 0; stage 2 B1 precharged while
+  CLK = 0, pulled low through the clocked foot MN2C while CLK = 1 by A1 (MN2A) or by the
+  swallow pair; stage 3 QB1 = !B1. OUT = !QB1 (output inverter MPO/MNO).
+- **DFF2** (TSPC): stage 1 is a clocked NAND, A2 = !(OUT & MODIN) while CLK = 0, with
+  the clock PMOS at VDD and the data PMOS (OUT, MODIN) at A2; stages 2 and 3 give
+  QB2 <- A2 = QB1 | !MODIN on the edge. **MODOUT = !QB2** (static inverter MPG/MNG) =
+  !QB1 & MODIN registered: high for the one CLK period after each edge that found
+  QB1 = 0, i.e. once per OUT period, and never while MODIN = 0.
+- **Swallow pair** on B1: MNF (gate MODOUT, the thesis's M_N, on B1) over MNP (gate P,
+  the thesis's M_c), sharing DFF1's clocked foot. With P = 1, MODOUT = 1 discharges B1
+  on the next edge although A1 = 0, so QB1 stays 1 one more period: divide by 3.
+  This is the thesis's swapped order (line 328: M_N and M_c switched, faster /3 at the
+  cost of /2): with P static, y1 sits at the foot's level and only B1 falls when MODOUT
+  rises; the /2 mode is limited by DFF2 here, not by B1, so the cost does not show.
+
+States (QB1, QB2): P = MODIN = 1: (0,1) -> (1,0) -> (1,1) -> (0,1), divide by 3;
+P = 0 (or MODIN = 0): QB1 toggles, divide by 2. Model (Verilog, in the topology):
+`qb1 <= !qb1 | (!qb2 & P); qb2 <= qb1 | !MODIN; OUT = !qb1; MODOUT = !qb2`.
+
+Where it departs from the cell it replaces (the one before this commit) and why:
+
+- the swallow device was driven from DFF2's first-stage node A2 (half a period of slack)
+  through an extra minimum inverter and a three-high PMOS stack; now it is driven from
+  DFF2's output through one sized inverter (one and a half periods: OUT is sampled by
+  DFF2's first stage while CLK = 0, MODOUT is set on the edge and read by B1 on the next);
+- MODOUT was a third register (DFF3) hanging on A2, and MC = P & MODIN a NAND + inverter;
+  now MODOUT is DFF2's output itself: MODIN gates DFF2's data, so the swallow needs only
+  P (MNP), and 39 devices became 26;
+- hold race: MODOUT falls only after B2 discharges, QB2 rises and the inverter switches
+  (three stages after the edge), while the swallow discharge of B1 is one stage, so B1
+  is decided before MNF turns off; MODOUT rises only on an edge where A1 = 1 discharges
+  B1 anyway. Taking DFF2's stage-3 node itself as the swallow gate would be one stage
+  shorter but falls in one stage (B2 stays precharged), a race with B1.
+- MODIN is sampled by DFF2 on the edge one period after the edge that raised OUT (cell
+  i+1's MODOUT comes back as cell i's MODIN): in a chain the loop OUT -> next cell's
+  MODOUT must settle within one input period (the old cell allowed two; the thesis asks
+  for less than 1.5, sec. 2.3, line 261).
+- a standalone divide-by-3 is the same cell without MNP (MNF straight to B1) and MODIN
+  tied high (DFF2's NAND becomes an inverter of OUT).
+
+Measured steps (extracted, the divider bench's fmax search, every mode with MODOUT, same
+widths): M_c on B1 and the NAND's clock PMOS at A2: 3.95 / 2.43 GHz typ / slow, limited
+at typ by the /3 swallow (B1 not discharged in time) and at slow by the /2 path QB1 ->
+OUT -> A2 (A2 reaches 0.71 V by the end of CLK low at 2.5 GHz); the NAND reordered:
+passes 4.0 / 2.46 GHz; both changes with the placement below: passes 4.1 / 2.5 GHz
+(figures of the final sets in `sizing.md`).
+
+Router limits met (current engine, apportion/layout_rows.py): with the swallow pair
+swapped, the previous block order gave "no free pin position for port P" in one chain
+direction and "no in-cell Metal2 track assignment routes net OUT" in the other; a search
+over block orders and chain directions (160 of 3840 routable) found the placement in the
+topology. Four devices on the critical paths sit at the template's one-finger limits
+(NMOS 0.79 um: n2a, n2c, nmc, nfrc, nout; PMOS 1.63 um: p3b), which only multi-finger
+devices in the new engine can lift.
+
+Tried and dropped: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of OUT, to
+take the output inverter out of the OUT -> A2 path: /3 mode failed at 3.34 GHz typ where
+the OUT version passes (A1 rises only after CLK falls, then A2 must fall in the same
+half period).
+
+## Sizing
+
+`size.py` builds every candidate set with the project's stages (record, layout, GDS,
+Magic extraction with parasitic C) and measures it with the divider bench
+(`apportion/characterize/divider.py`): see its docstring for the search. The chosen sets
+and the fmax the bench's own search found for them are in `sizing.md`; the sweep logs
+(every variant and its result) stay in `build/sizing/<cell>/log.json`.
+
+## What limits each cell (extracted, at the first failing point of the fmax search)
+
+- apc_tspc_div2, apc_tspc_dff: the stage-3 node QB cannot finish its transition in half a
+  period, seen as Q (div2, dff slow) or QB (dff typ, its pin carries the D wire) missing
+  the 0.9/0.1 VDD swing; QB carries 2.9 fF (div2) / 1.6 fF (dff) of extracted parasitic C
+  and B 2.2 fF, against the issue's 1.5 / 1.0 fF for wiring alone. The sweep's steps
+  from the colleague's start (5.74 / 3.48 GHz) were all downsizings: n3b/n3c x0.8, p2c,
+  pq, n1d twice (x0.85 each), then for the dff p1c and pq (x0.85), which the div2 takes
+  too (6.58 -> 6.72 GHz typ): QB and B carry less, and QB drives D's gates.
+- apc_tspc23, apc_tspc23_fs: the sweep's steps were upsizings of the output inverter
+  (OUT) and DFF1's PMOS, then by hand along the DFF1 -> DFF2 path (p4o, p4c, nout, p3b
+  up, p4m and pout down), then the two topology changes above; what limits now is
+  the /2 mode with MODIN = 1, where DFF2 toggles every period:
+  QB1 rises, OUT falls, A2 must rise before the next edge, then B2 -> QB2 -> MODOUT;
+  MODOUT then misses the swing. MODOUT is the cell's longest net (4.4 fF extracted, the
+  return wire across the cell to MNF) and also drives the pin load.
+
+## Open
+
+- fmin: A2 is a dynamic node and leaves the 10 % rail band before CLK falls at 1 GHz
+  (typ 0.21 V in the /2 and /3 modes: n4 shares its charge with A2 when OUT falls while
+  CLK = 1, the cost of the reordered NAND; 0.88 V with MODIN = 0). Division is correct
+  there (count, swing, model); the fmin criterion of issue 7 is not met, as it was not by
+  the cells before.
+- In a chain, MODIN must settle within one input period after the edge that raised OUT
+  (cell i+1's CLK -> MODOUT delay plus cell i's CLK -> OUT delay and DFF2's setup), where
+  the old cell allowed two and the thesis asks for less than 1.5 (sec. 2.3, line 261).
+  Two apc_tspc23 in a chain, the bench's grid (100 MHz .. 1.2 GHz, four ratios): every
+  point counts 4..7, swings and agrees with the model at typ, and at slow up to 1.0 GHz;
+  at 1.2 GHz slow the ratios 5 and 7 (P0 = 1) miscount (the old cells failed there and
+  at 100, 250 MHz and 1.0 GHz slow). For a first cell at 4.9 GHz this budget is about
+  200 ps: a MODIN path with more slack (DFF2 taking !QB1 alone, MODIN gating the swallow
+  and MODOUT later) is the next circuit step if the chain needs it.
+- Energy per input cycle at 2 GHz, typ (same bench, measured once on the final sets):
+  apc_tspc_div2 28.5 fJ, apc_tspc_dff 27.1 fJ (issue 7 asks <= 1/3 of dfrbp_1 extracted,
+  71.8 / 3 = 23.9 fJ; the old sets, at 4.9 / 5.2 GHz fmax, drew 22.7 / 21.4 fJ);
+  apc_tspc23 48.7 fJ, apc_tspc23_fs 54.5 fJ (/3 mode; were 37.8 / 52.3). The div2 set
+  scaled x0.75 still draws 24.4 fJ and misses 6.5 / 4.0 GHz: with this layout the fmax
+  and the energy targets of the divide-by-2 cannot both be met by widths alone.
+- reports/dividers.md/json (and with them test_dividers' claims, Liberty, LEF,
+  datasheets, reports/unmet.md) are regenerated by `make dividers` / `make` after merge.
