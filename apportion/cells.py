@@ -55,6 +55,7 @@ class Cell:
     model: str = ""          # Verilog body of a sequential cell (topology `model`)
     timing: str = ""         # its specify lines (topology `timing`)
     dynamic: dict = None     # dynamic net -> CLK edge that reads it (rise | fall)
+    state: dict = None       # model state reg -> the net that holds it (topology `state`)
     status: str = "ready"    # ready | draft (see STATUSES)
     source: str = ""         # the parameter file it was read from
 
@@ -143,15 +144,20 @@ def read_cell(path):
         if net not in nets or edge not in ("rise", "fall"):
             raise CellError(f"{cell}: dynamic node {net}: {edge!r} (a net of the topology, "
                             "read at the 'rise' or 'fall' CLK edge)")
+    state = dict(topo.get("state") or {})
+    for reg, net in state.items():
+        if net not in nets:
+            raise CellError(f"{cell}: state {reg}: {net!r} is not a net of the topology")
     sites = int(data.get("sites", 0))
-    if not stages and not placement and sites < 1:
+    # a draft circuit may wait for the layout engine to place it (no stages/placement yet)
+    if not stages and not placement and sites < 1 and not (status == "draft" and devices):
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
     return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
                 devices=devices, stages=stages, drive=int(data.get("drive", 1)),
                 placement=placement, sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
-                dynamic=dynamic, status=status, source=str(path))
+                dynamic=dynamic, state=state, status=status, source=str(path))
 
 
 def _check_placement(cell, placement, devices, roles):

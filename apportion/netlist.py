@@ -39,3 +39,23 @@ def cdl(cell):
     pins = sorted(cell.ports)
     return render("cell.cdl.j2", cell=cell.name, topology=cell.topology, pins=pins,
                   pininfo={p: PININFO[cell.ports[p]] for p in pins}, mos=mos, taps=taps)
+
+
+def schematic(cell):
+    """The schematic spice netlist of one cell record for ngspice: the topology's devices
+    as the kit's model subcircuits (X-cards sg13_lv_nmos/pmos d g s b, w per finger x nf,
+    l, ng; diffusion areas left to the model, as in the kit's own schematic netlists), the
+    bulks on the rails, no parasitics. The port order is the CDL's (sorted). This is what
+    the divider bench simulates for a cell that is not drawn yet (status draft)."""
+    pins = sorted(cell.ports)
+    bulk = {"nmos": "VSS", "pmos": "VDD"}
+    lines = [f"* {cell.name}: schematic from topologies/{cell.topology}.yaml and "
+             f"cells/{cell.name}.yaml (apportion.netlist.schematic)",
+             f".subckt {cell.name} {' '.join(pins)}"]
+    for d in cell.devices:
+        role = cell.roles[d.role]
+        w = snap(role["w"] * role["nf"])
+        lines.append(f"X{d.name} {d.d} {d.g} {d.s} {bulk[d.type]} sg13_lv_{d.type} "
+                     f"w={w:.3f}u l={template().r['Gat.a']:.3f}u ng={role['nf']} m=1")
+    lines += [f".ends {cell.name}", ""]
+    return "\n".join(lines)

@@ -57,6 +57,21 @@ Runs go to a thread pool (`Pool`) as wide as the cores this process may use
 
 Report: write_divider_report(build_dir) builds and extracts the four cells under
 build_dir (prepare), measures everything (measure) and writes reports/dividers.md.
+
+Cells not drawn yet (status draft: the static cells of issue 9) are simulated on their
+schematic netlists (apportion.netlist.schematic, written by prepare_schematics): each cell
+record names its netlist source through netlist_of (ready: Magic-extracted, draft:
+schematic). Their benches, on the same stimulus, loads and criteria:
+  j1415   a 14/15 cell (pins CLK, P, OUT, MODOUT): divides by 14 + P, MODOUT pulses
+          once per OUT period; MODOUT's duty cycle (time above VDD/2 / window) in Run.duty
+  mix     the mixed chain apc_tspc23 -> apc_static23 -> apc_div1415 (`cells`): cell a
+          takes the input clock, a's OUT clocks b, b's OUT clocks c, c's MODOUT is b's
+          MODIN, b's MODOUT is a's MODIN; divides by 4 (14 + P2) + 2 P1 + P0. Every node
+          is sampled once per input cycle (at SAMPLE x T, where the ripple has settled at
+          the frequency used).
+  chain   also with two apc_static23 (the P/MODIN swap fault on the static cell).
+Their model state is read from the nets the topology names in `state:` (deck nodes
+xdut.<net> of the schematic), sampled like the outputs.
 """
 import functools
 import math
@@ -101,6 +116,11 @@ KIT_DFF_PEX = "sg13g2_dfrbp_1_pex"   # the kit's flip-flop extracted from its GD
 KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 CELL1_NODES = ("out1", "mod1")   # the chain's second cell, sampled on its own clock
+J_SETTLE = 32                    # input cycles not judged (14/15: any state enters the cycle within 15)
+MIX_SETTLE = 128                 # input cycles not judged (mixed chain: two 14/15 cycles of 4 x ...)
+MIX_PERIODS = 4                  # output periods in the judged window of the mixed chain
+MIX_NODES = ("a_out", "a_mod", "b_out", "b_mod", "c_out", "c_mod")
+MIX_CELLS = ("apc_tspc23", "apc_static23", "apc_div1415")
 RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
 
 
@@ -118,6 +138,9 @@ class Bench:
     p1: int = 0         # chain: P1
     swap: bool = False  # chain: cell 1's P and MODIN swapped
     extracted: bool = False   # dfrbp: the Magic-extracted kit cell, not its schematic
+    p2: int = 0         # mix: P of the 14/15 cell
+    cells: tuple = ()   # mix: the three cells, input side first
+    periods: int = 0    # output periods judged, when not the kind's default (short proofs)
 
     @property
     def ratio(self):
@@ -126,6 +149,10 @@ class Bench:
             return 3 if self.p and self.modin else 2
         if self.kind == "chain":
             return 4 + self.p + 2 * self.p1
+        if self.kind == "j1415":
+            return 14 + self.p
+        if self.kind == "mix":
+            return 4 * (14 + self.p2) + 2 * self.p1 + self.p
         return 2
 
     @property
@@ -139,27 +166,33 @@ class Bench:
             return f"{self.cell} (QB->D)"
         if self.kind == "dfrbp":
             return f"{self.cell} (Q_N->D{', extracted' if self.extracted else ''})"
+        if self.kind == "j1415":
+            return f"{self.cell} P={self.p}"
+        if self.kind == "mix":
+            return (f"chain {' -> '.join(self.cells)} P0={self.p} P1={self.p1} P2={self.p2}"
+                    + (f" (P/MODIN swapped on {self.cells[1]})" if self.swap else ""))
         return self.cell
 
     @property
     def settle(self):
-        return CHAIN_SETTLE if self.kind == "chain" else SETTLE
+        return {"chain": CHAIN_SETTLE, "j1415": J_SETTLE, "mix": MIX_SETTLE}.get(self.kind, SETTLE)
 
     @property
     def window(self):
-        return (CHAIN_PERIODS if self.kind == "chain" else PERIODS) * self.ratio
+        return (self.periods or {"chain": CHAIN_PERIODS, "mix": MIX_PERIODS}.get(self.kind, PERIODS)) * self.ratio
 
     @property
     def probes(self):
         """Deck nodes sampled (and compared with the model), in order."""
         return {"dff2": ["q", "qb"], "div2": ["q"], "c23": ["out", "modout"],
-                "chain": ["out0", "mod0", "out1", "mod1"], "dfrbp": ["q", "qn"]}[self.kind]
+                "chain": ["out0", "mod0", "out1", "mod1"], "dfrbp": ["q", "qn"],
+                "j1415": ["out", "modout"], "mix": list(MIX_NODES)}[self.kind]
 
     @property
     def divided(self):
         """Nodes that must divide by `ratio`; the first is the one timed (CLK -> it)."""
         return {"dff2": ["q", "qb"], "div2": ["q"], "c23": ["out"], "chain": ["out1"],
-                "dfrbp": ["q", "qn"]}[self.kind]
+                "dfrbp": ["q", "qn"], "j1415": ["out"], "mix": ["c_out"]}[self.kind]
 
 
 def cell_benches(cell):
@@ -171,6 +204,8 @@ def cell_benches(cell):
     if cell == KIT_DFF_PEX:
         return [Bench("dfrbp", KIT_DFF, extracted=True)]
     ports = set(load_cell(cell).ports)
+    if {"P", "OUT", "MODOUT"} <= ports and "MODIN" not in ports:   # a 14/15 (last) cell
+        return [Bench("j1415", cell, p) for p in (1, 0)]
     if {"P", "MODIN", "OUT", "MODOUT"} <= ports:          # a 2/3 cell
         return [Bench("c23", cell, p, m) for p, m in ((1, 1), (0, 1), (1, 0), (0, 0))]
     if {"D", "Q", "QB"} <= ports:                          # a flip-flop, QB -> D
@@ -188,6 +223,12 @@ def chain_benches(cell="apc_tspc23"):
     return [Bench("chain", cell, p0, 1, p1) for p1 in (0, 1) for p0 in (0, 1)]
 
 
+def mix_benches(cells=MIX_CELLS):
+    """The mixed chain at every (P0, P1, P2)."""
+    return [Bench("mix", cells[0], p0, 1, p1, p2=p2, cells=tuple(cells))
+            for p2 in (0, 1) for p1 in (0, 1) for p0 in (0, 1)]
+
+
 def swapped_chain(cell="apc_tspc23"):
     """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped: cell 1 then
     has MODIN = 0 and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
@@ -195,6 +236,14 @@ def swapped_chain(cell="apc_tspc23"):
 
 
 # --------------------------------------------------------------------------- decks
+
+def netlist_of(cell, build_dir):
+    """The netlist a bench simulates for a cell of ours, by its record's status: the
+    Magic-extracted one (build_dir/pex) of a drawn cell, the schematic one
+    (build_dir/schematic, prepare_schematics) of a draft cell."""
+    where = "pex" if load_cell(cell).status == "ready" else "schematic"
+    return Path(build_dir).resolve() / where / f"{cell}.spice"
+
 
 def _ports(netlist):
     for line in Path(netlist).read_text().splitlines():
@@ -218,9 +267,9 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
     kit = kit_facts(corner)
     vdd, T = kit["vdd"], 1.0 / freq
     pex = Path(build_dir).resolve() / "pex"
-    net = pex / f"{bench.cell}.spice"
+    net = netlist_of(bench.cell, build_dir) if bench.kind != "dfrbp" else None
     body, netlists, loads = [], [], []
-    if bench.kind != "dfrbp":
+    if bench.kind not in ("dfrbp", "mix"):
         netlists.append(str(net))
     if bench.kind == "dff2":
         body.append(_instance("Xdut", bench.cell, net, {"CLK": "clk", "D": "qb", "Q": "q", "QB": "qb"}))
@@ -243,6 +292,26 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
         body += [f"Vp0 p0 vss {bench.p * vdd:.6g}", f"Vp1 p1 vss {bench.p1 * vdd:.6g}",
                  f"Vm1 m1 vss {vdd:.6g}"]
         loads = ["out1", "mod0"]
+    elif bench.kind == "j1415":
+        body.append(_instance("Xdut", bench.cell, net, {"CLK": "clk", "P": "pp", "OUT": "out",
+                                                        "MODOUT": "modout"}))
+        body.append(f"Vp pp vss {bench.p * vdd:.6g}")
+        loads = ["out", "modout"]
+    elif bench.kind == "mix":
+        a, b, c = bench.cells
+        nets = [netlist_of(x, build_dir) for x in bench.cells]
+        netlists += sorted({str(n) for n in nets})
+        pb = {"CLK": "a_out", "P": "pb", "MODIN": "c_mod", "OUT": "b_out", "MODOUT": "b_mod"}
+        if bench.swap:
+            pb["P"], pb["MODIN"] = "c_mod", "pb"
+        body += [_instance("Xa", a, nets[0], {"CLK": "clk", "P": "pa", "MODIN": "b_mod",
+                                              "OUT": "a_out", "MODOUT": "a_mod"}),
+                 _instance("Xb", b, nets[1], pb),
+                 _instance("Xc", c, nets[2], {"CLK": "b_out", "P": "pc", "OUT": "c_out",
+                                              "MODOUT": "c_mod"}),
+                 f"Vpa pa vss {bench.p * vdd:.6g}", f"Vpb pb vss {bench.p1 * vdd:.6g}",
+                 f"Vpc pc vss {bench.p2 * vdd:.6g}"]
+        loads = ["c_out", "a_mod"]
     elif bench.kind == "dfrbp" and bench.extracted:
         kit_net = pex / "kit" / f"{KIT_DFF_PEX}.spice"
         netlists.append(str(kit_net))
@@ -259,7 +328,8 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   freq=freq, cycles=cycles, kit_spice=str(KIT_SPICE), netlists=netlists,
                   delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
-                  data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)],
+                  data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
+                  + [n for _, n in state_nodes(bench)],
                   options=options)
 
 
@@ -290,9 +360,11 @@ def _dynamic_nodes(kind, cell_name, probes, build_dir):
     ours only (the kit's flip-flop is static; the chain is judged at its outputs)."""
     if kind not in ("dff2", "div2", "c23"):
         return ()
+    cell = load_cell(cell_name)
+    if not cell.dynamic:                 # a static cell (possibly not drawn yet)
+        return ()
     from ..extract import read_netlist
     from .sequential import match_nets
-    cell = load_cell(cell_name)
     names = match_nets(cell, read_netlist(cell.name, build_dir))
     out = []
     for net, edge in sorted(cell.dynamic.items()):
@@ -300,6 +372,26 @@ def _dynamic_nodes(kind, cell_name, probes, build_dir):
         out.append((node.lower() if net in cell.ports and node.lower() in probes
                     else f"xdut.{node}".lower(), edge))
     return tuple(out)
+
+
+def state_nodes(bench):
+    """[(model reg as the testbench names it, deck node)]: the state nets that the
+    topology names (`state:`) of the draft cells in a j1415 or mix bench (schematic
+    netlists keep the topology's net names: xdut.<net>)."""
+    if bench.kind == "j1415":
+        insts = (("dut", "xdut", bench.cell),)
+    elif bench.kind == "mix":
+        insts = tuple((m, x, c) for m, x, c in zip(("c0", "c1", "c2"), ("xa", "xb", "xc"), bench.cells)
+                      if load_cell(c).status == "draft")
+    else:
+        return []
+    out = []
+    for model_inst, deck_inst, cell in insts:
+        rec = load_cell(cell)
+        if rec.status != "draft":
+            raise ValueError(f"{cell}: state nets are read from schematic netlists only")
+        out += [(f"{model_inst}.{reg}", f"{deck_inst}.{net}".lower()) for reg, net in rec.state.items()]
+    return out
 
 
 @dataclass
@@ -319,6 +411,8 @@ class Run:
     clk_energy: float = math.nan                   # J per input cycle into the CLK pin
     tcq_rise: float = math.nan                     # s, CLK -> first divided output rising
     tcq_fall: float = math.nan
+    duty: dict = field(default_factory=dict)       # j1415: node -> time above VDD/2 / window
+    state: dict = field(default_factory=dict)      # deck state node -> "01" per cycle (VDD/2)
     options: str = METHODS[0]                      # the integration options that ran
     build_dir: str = ""                            # where the netlists and models are
 
@@ -343,11 +437,14 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
     def logic(x):
         return "1" if x >= vdd / 2 else "0"
     for node in bench.probes:
-        if node in CELL1_NODES:
+        if node in CELL1_NODES and bench.kind == "chain":
             continue
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.levels[node] = "".join(level(x) for x in v)
         run.logic[node] = "".join(logic(x) for x in v)
+    for _, node in state_nodes(bench):
+        v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
+        run.state[node] = "".join(logic(x) for x in v)
     if bench.kind == "chain":
         # cell 1's nodes: once per cell-1 clock cycle, (1 - SAMPLE) T before each rising
         # OUT0 crossing, attributed to the input cycle before the edge that raised OUT0
@@ -366,6 +463,12 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
     expect = {n: N // bench.ratio for n in bench.divided}
     if bench.kind == "c23":
         expect["modout"] = N // bench.ratio if bench.modin else 0
+    if bench.kind == "j1415":
+        expect["modout"] = N // bench.ratio
+        for node in ("out", "modout"):
+            m = (t >= t0) & (t <= t1)
+            high = (cols[f"v({node})"] >= vdd / 2).astype(float)
+            run.duty[node] = _integral(t, high, t0, t1) / (t1 - t0)
     for node, want in expect.items():
         ups = crossings(t, cols[f"v({node})"], vdd / 2)
         inside = ups[(ups >= t0) & (ups < t1)]
@@ -489,6 +592,14 @@ def initial_state(run, logic=True):
         qb1 = [None if x is None else 1 - x for x in lv["out"]]
         return {"dut.qb1": qb1[j], "dut.qb2": _qb2(qb1, [True] * S),
                 "dut.modout": lv["modout"][j]}, j
+    if b.kind in ("j1415", "mix"):
+        state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b)}
+        if b.kind == "mix" and load_cell(b.cells[0]).status == "ready":
+            # cell a (a TSPC 2/3, extracted): its state from its pins, as in the chain
+            qb1 = [None if x is None else 1 - x for x in lv["a_out"]]
+            state.update({"c0.qb1": qb1[j], "c0.qb2": _qb2(qb1, [True] * S),
+                          "c0.modout": lv["a_mod"][j]})
+        return state, j
     if b.kind != "chain":
         raise ValueError(f"{b.kind}: no model comparison")
     marks = [k for k, c in enumerate(levels["out1"][:S]) if c != "-"]
@@ -528,6 +639,17 @@ def testbench(run, state, j, model):
         wires = {"out": "OUT", "modout": "MODOUT"}
         inst = [f"  {b.cell} dut (.CLK(CLK), .P(1'b{b.p}), .MODIN(1'b{b.modin}), "
                 ".OUT(OUT), .MODOUT(MODOUT));"]
+    elif b.kind == "j1415":
+        wires = {"out": "OUT", "modout": "MODOUT"}
+        inst = [f"  {b.cell} dut (.CLK(CLK), .P(1'b{b.p}), .OUT(OUT), .MODOUT(MODOUT));"]
+    elif b.kind == "mix":     # wired as intended (never swapped)
+        for c in b.cells[:2]:
+            _check_model_text(c, model)
+        wires = dict(zip(MIX_NODES, ("AOUT", "AMOD", "BOUT", "BMOD", "COUT", "CMOD")))
+        a, bb, c = b.cells
+        inst = [f"  {a} c0 (.CLK(CLK), .P(1'b{b.p}), .MODIN(BMOD), .OUT(AOUT), .MODOUT(AMOD));",
+                f"  {bb} c1 (.CLK(AOUT), .P(1'b{b.p1}), .MODIN(CMOD), .OUT(BOUT), .MODOUT(BMOD));",
+                f"  {c} c2 (.CLK(BOUT), .P(1'b{b.p2}), .OUT(COUT), .MODOUT(CMOD));"]
     else:   # chain: the model is wired as intended (never swapped)
         _check_model_text(b.cell, model)
         wires = {"out0": "OUT0", "mod0": "MOD0", "out1": "OUT1", "mod1": "MOD1"}
@@ -546,7 +668,9 @@ def testbench(run, state, j, model):
                            f'$display("@ {k} {fmt}", {", ".join(wires.values())});'))
     init = j * period_fs + round(0.9 * period_fs)
     # cell 1 after cell 0: setting cell 0's qb1 moves OUT0 out of x, which clocks cell 1
-    events += [(init + reg.startswith("c1."), 2, f"{reg} = 1'b{v};") for reg, v in state.items()]
+    # (and cell 2 after cell 1 in the mixed chain)
+    order = {"c1.": 1, "c2.": 2}
+    events += [(init + order.get(reg[:3], 0), 2, f"{reg} = 1'b{v};") for reg, v in state.items()]
     now = 0
     for t, _, stmt in sorted(events):
         if t > now:
@@ -752,6 +876,32 @@ def prepare(build_dir=BUILD):
     models = models_path(build_dir)
     models.parent.mkdir(parents=True, exist_ok=True)
     models.write_text("".join(module_text(load_cell(c)) for c in TSPC_CELLS))
+    return build_dir
+
+
+def draft_cells():
+    """The clocked cells not drawn yet (status draft): simulated on their schematics."""
+    from ..cells import all_cells
+    return tuple(c.name for c in all_cells() if c.sequential and c.status == "draft")
+
+
+def prepare_schematics(build_dir=BUILD, extracted=()):
+    """Schematic netlists of the draft clocked cells (build_dir/schematic), the listed
+    ready cells built and extracted (e.g. apc_tspc23 for the mixed chain), and the Verilog
+    models of all of them in models_path(build_dir); returns build_dir (absolute)."""
+    from ..build import build_cell
+    from ..netlist import schematic
+    from ..views.verilog import module_text
+    build_dir = Path(build_dir).resolve()
+    (build_dir / "schematic").mkdir(parents=True, exist_ok=True)
+    for c in draft_cells():
+        (build_dir / "schematic" / f"{c}.spice").write_text(schematic(load_cell(c)))
+    for c in extracted:
+        build_cell(load_cell(c), build_dir / "gds")
+        extract(c, build_dir)
+    models = models_path(build_dir)
+    models.parent.mkdir(parents=True, exist_ok=True)
+    models.write_text("".join(module_text(load_cell(c)) for c in tuple(extracted) + draft_cells()))
     return build_dir
 
 
