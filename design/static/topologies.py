@@ -1,0 +1,315 @@
+"""Write the static divider topologies (topologies/sdff.yaml, static_23.yaml,
+div_1415.yaml) from one flip-flop block, so that the three circuits share it device for
+device. Run from the repository root: `.venv/bin/python design/static/topologies.py`;
+the YAML files it writes are committed and are what every stage reads.
+
+The flip-flop (thesis 3.2.1-3.2.2, 000_... lines 363-386): a negative latch (master,
+transparent while CLK = 0) into a positive latch (slave, transparent while CLK = 1).
+Each latch is two cross-coupled inverters (the keeper) set and reset through nMOS only:
+the node pair is pulled down by a data nMOS on each side over one shared clocked nMOS
+foot, and the keeper's two nMOS share a foot clocked by the opposite phase, so the keeper
+holds only in the half cycle in which the latch is opaque. Every clocked device is an
+nMOS (CLK or its local inverse CLKB); no pMOS sees the clock.
+"""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+TOPO = ROOT / "topologies"
+
+
+def dev(out, name, kind, role, d, g, s):
+    out[name] = {"type": kind, "role": role, "d": d, "g": g, "s": s}
+
+
+def inv(out, name, role, y, a, p=""):
+    dev(out, f"{p}MN{name}", "nmos", f"n{role}", y, a, "VSS")
+    dev(out, f"{p}MP{name}", "pmos", f"p{role}", y, a, "VDD")
+
+
+def latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
+    """One latch: node <- d, nodeb <- !d while clk_data = 1; held by the keeper while
+    clk_keep = 1. `which` is m (master) or s (slave): the role prefix."""
+    x, k = f"{p}{which.upper()}X", f"{p}{which.upper()}K"
+    dev(out, f"{p}MN{which.upper()}D", "nmos", f"n{which}d", nodeb, d, x)
+    dev(out, f"{p}MN{which.upper()}DB", "nmos", f"n{which}d", node, db, x)
+    dev(out, f"{p}MN{which.upper()}C", "nmos", f"n{which}c", x, clk_data, "VSS")
+    dev(out, f"{p}MP{which.upper()}K", "pmos", f"p{which}k", node, nodeb, "VDD")
+    dev(out, f"{p}MP{which.upper()}KB", "pmos", f"p{which}k", nodeb, node, "VDD")
+    dev(out, f"{p}MN{which.upper()}K", "nmos", f"n{which}k", node, nodeb, k)
+    dev(out, f"{p}MN{which.upper()}KB", "nmos", f"n{which}k", nodeb, node, k)
+    dev(out, f"{p}MN{which.upper()}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
+
+
+def flop_core(out, p, d, db, s, sb, clkb="CLKB"):
+    """Master-slave pair: s <- d at the rising CLK edge (sb = !s); clkb = !CLK."""
+    m, mb = f"{p}M", f"{p}MB"
+    latch(out, p, "m", d, db, clkb, "CLK", m, mb)
+    latch(out, p, "s", m, mb, "CLK", clkb, s, sb)
+
+
+def sdff_devices(out, p="", d="D", q="Q", qb="QB", clock=True):
+    """The library flip-flop: clock inverter, D inverter, core, Q and QB inverters."""
+    if clock:
+        inv(out, "CK", "ck", f"{p}CLKB", "CLK", p)
+    inv(out, "DI", "di", f"{p}DB", d, p)
+    flop_core(out, p, d, f"{p}DB", f"{p}S", f"{p}SB", f"{p}CLKB")
+    inv(out, "Q", "q", q, f"{p}SB", p)
+    inv(out, "QB", "q", qb, f"{p}S", p)
+
+
+def dump(path, header, body, devices, tail):
+    lines = [f"# {l}" if l else "#" for l in header.strip().splitlines()]
+    lines.append(body.strip())
+    lines.append("devices:")
+    for name, d in devices.items():
+        lines.append(f"  {name}: {{type: {d['type']}, role: {d['role']}, d: {d['d']}, "
+                     f"g: {d['g']}, s: {d['s']}}}")
+    lines.append(tail.strip())
+    path.write_text("\n".join(lines) + "\n")
+
+
+# --------------------------------------------------------------------------- sdff
+
+SDFF_HEAD = """
+Static positive-edge D flip-flop with nMOS-only clocking (thesis 3.2.1 latch, Figure 3.11,
+000_... lines 363-379; 3.2.2 flip-flop, Figure 3.13, lines 380-386), written by
+design/static/topologies.py (edit there, not here).
+CLKB = !CLK (MPCK/MNCK); DB = !D (MPDI/MNDI).
+Master latch M/MB, transparent while CLK = 0: MB pulled low by D, M by DB, over the foot
+MNMC (gate CLKB); the keeper (cross-coupled MPMK/MNMK pairs) holds M/MB through its foot
+MNMF (gate CLK), i.e. only while the latch is opaque.
+Slave latch S/SB, transparent while CLK = 1: SB pulled low by M, S by MB, over MNSC
+(gate CLK); keeper foot MNSF (gate CLKB).
+S = D sampled at the rising CLK edge; Q = !SB, QB = !S (output inverters).
+Every node is driven or held by a keeper in both clock phases: no dynamic node.
+A divide-by-2 is this cell with QB wired to D.
+"""
+SDFF_BODY = """
+ports: {CLK: input, D: input, Q: output, QB: output, VDD: power, VSS: ground}
+function: {}
+sequential: "rising-edge D flip-flop: on CLK rise Q <- D, QB <- !D; static (every node held in both CLK phases)"
+dynamic: {}
+state: {q: S}
+"""
+SDFF_TAIL = """
+# Verilog model (apportion/views/verilog.py puts it in the module as written).
+model: |
+  reg notifier;
+  wire delayed_D, delayed_CLK;
+  reg q;
+  always @(posedge delayed_CLK) q <= delayed_D;
+  always @(notifier) q <= 1'bx;
+  buf (Q, q);
+  not (QB, q);
+timing: |
+  (posedge CLK => (Q : D)) = (0.0,0.0);
+  (posedge CLK => (QB : D)) = (0.0,0.0);
+  $setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+  $setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+  $width (posedge CLK, 0.0, 0, notifier);
+  $width (negedge CLK, 0.0, 0, notifier);
+"""
+
+# --------------------------------------------------------------------------- static 2/3
+
+S23_HEAD = """
+Static 2/3 divider cell with end-of-cycle logic (thesis 3.3, Figure 3.14, 000_... lines
+387-395; chain principle 2.3, lines 246-262), written by design/static/topologies.py
+(edit there, not here). Same pins, same state machine and the same Verilog model as
+apc_tspc23 (topology tspc_23), so the two stack in one ripple chain.
+Three flip-flops of the apc_sdff circuit (master-slave, nMOS-only clocking, keepers)
+share one clock inverter (CLKB). State: qb1 = F1_S, qb2 = F2_S, modout = F3_S.
+Prescaler logic: FF1 takes D1 = !(qb1 & (qb2 | MCB)) (OAI21; = !qb1 | (qb1 & !qb2 & MC)):
+  it toggles (divide by 2) and, when MC = P & MODIN = 1 in state (qb1, qb2) = (1, 0),
+  stays high one more CLK period (the swallow: divide by 3).
+End-of-cycle logic: FF2 takes D2 = qb1 & !qb2 = NOR(!qb1, qb2) (the end-of-cycle state);
+  FF3 reclocks MODIN on the same edge: D3 = D2 & MODIN (NAND2 D3B, inverted by FF3's data
+  inverter), so MODOUT is high for exactly one CLK period per OUT period when MODIN = 1.
+  MC = P & MODIN (NAND2 MCB, used inverted by the OAI21).
+OUT = !qb1 and MODOUT = modout through output inverters (F1_S, F3_SB into them).
+"""
+S23_BODY = """
+ports: {CLK: input, P: input, MODIN: input, OUT: output, MODOUT: output, VDD: power, VSS: ground}
+function: {}
+sequential: "OUT = CLK / 3 when P & MODIN (one swallowed CLK period per OUT cycle), else CLK / 2; MODOUT = MODIN registered, high one CLK period per OUT cycle; static"
+dynamic: {}
+state: {qb1: F1_S, qb2: F2_S, modout: F3_S}
+"""
+
+
+def static23_devices():
+    out = {}
+    inv(out, "CK", "ck", "CLKB", "CLK")
+    # MCB = NAND(P, MODIN)
+    dev(out, "MNAP", "nmos", "nna", "MCB", "P", "na1")
+    dev(out, "MNAM", "nmos", "nna", "na1", "MODIN", "VSS")
+    dev(out, "MPAP", "pmos", "pna", "MCB", "P", "VDD")
+    dev(out, "MPAM", "pmos", "pna", "MCB", "MODIN", "VDD")
+    # D1 = !(qb1 & (qb2 | MCB))  (OAI21)
+    dev(out, "MNO1", "nmos", "noa", "D1", "F1_S", "o1")
+    dev(out, "MNO2", "nmos", "noa", "o1", "F2_S", "VSS")
+    dev(out, "MNO3", "nmos", "noa", "o1", "MCB", "VSS")
+    dev(out, "MPO1", "pmos", "poa", "D1", "F1_S", "VDD")
+    dev(out, "MPO2", "pmos", "poa", "D1", "F2_S", "o2")
+    dev(out, "MPO3", "pmos", "poa", "o2", "MCB", "VDD")
+    inv(out, "F1DI", "di", "F1_DB", "D1")
+    flop_core(out, "F1_", "D1", "F1_DB", "F1_S", "F1_SB")
+    # D2 = NOR(!qb1, qb2) = qb1 & !qb2
+    dev(out, "MNR1", "nmos", "nnr", "D2", "F1_SB", "VSS")
+    dev(out, "MNR2", "nmos", "nnr", "D2", "F2_S", "VSS")
+    dev(out, "MPR1", "pmos", "pnr", "r1", "F1_SB", "VDD")
+    dev(out, "MPR2", "pmos", "pnr", "D2", "F2_S", "r1")
+    inv(out, "F2DI", "di", "F2_DB", "D2")
+    flop_core(out, "F2_", "D2", "F2_DB", "F2_S", "F2_SB")
+    # D3 = D2 & MODIN: NAND2 gives D3B, FF3's data inverter gives D3
+    dev(out, "MNE2", "nmos", "nne", "D3B", "D2", "e1")
+    dev(out, "MNEM", "nmos", "nne", "e1", "MODIN", "VSS")
+    dev(out, "MPE2", "pmos", "pne", "D3B", "D2", "VDD")
+    dev(out, "MPEM", "pmos", "pne", "D3B", "MODIN", "VDD")
+    inv(out, "F3DI", "di", "D3", "D3B")
+    flop_core(out, "F3_", "D3", "D3B", "F3_S", "F3_SB")
+    inv(out, "OUT", "out", "OUT", "F1_S")
+    inv(out, "MOD", "out", "MODOUT", "F3_SB")
+    return out
+
+
+S23_TAIL = """
+# Verilog model: the same as apc_tspc23's (topology tspc_23), from the circuit: on a rising
+# CLK edge FF1 takes !qb1 | (qb1 & !qb2 & P & MODIN), FF2 takes qb1 & !qb2, FF3 takes
+# qb1 & !qb2 & MODIN.
+model: |
+  reg notifier;
+  wire delayed_CLK, delayed_P, delayed_MODIN;
+  reg qb1, qb2, modout;
+  always @(posedge delayed_CLK) begin
+    qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
+    qb2 <= qb1 & !qb2;
+    modout <= qb1 & !qb2 & delayed_MODIN;
+  end
+  always @(notifier) begin
+    qb1 <= 1'bx;
+    qb2 <= 1'bx;
+    modout <= 1'bx;
+  end
+  not (OUT, qb1);
+  buf (MODOUT, modout);
+timing: |
+  (posedge CLK => (OUT : CLK)) = (0.0,0.0);
+  (posedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
+  $setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+  $setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+  $setuphold (posedge CLK, posedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+  $setuphold (posedge CLK, negedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+  $width (posedge CLK, 0.0, 0, notifier);
+  $width (negedge CLK, 0.0, 0, notifier);
+"""
+
+# --------------------------------------------------------------------------- 14/15
+
+J_HEAD = """
+14/15 divider: a Johnson counter of p/2 + 1 = 8 flip-flops (thesis 3.4, Figure 3.15,
+000_... lines 396-409), written by design/static/topologies.py (edit there, not here).
+Eight apc_sdff circuits (F1..F8, each with its own clock and data inverters, as the hard
+macro of eight apc_sdff instances will have them); F(k+1) takes Qk, F1 takes the
+feedback D1 = !( Q7 & Q8 & (Q6 | P) | !Q1 & Q5 ) (one complex gate, MNF*/MPF*):
+  P = 0: D1 = !(Q6 & Q7 & Q8) & (Q1 | !Q5): divide by 14;
+  P = 1: D1 = !(Q7 & Q8) & (Q1 | !Q5):      divide by 15.
+Without the (Q1 | !Q5) term this is the textbook twisted ring with the inverted last
+output fed back (!Q7 for 14, !(Q7 | Q8) for 15), which has parasitic cycles (9 of them
+among the 256 states at /14); with it every one of the 256 states enters the single
+14- or 15-state cycle within 15 CLK periods (design/static/README.md), so the cell needs
+no reset. In the cycle each Qk is high for one contiguous run per output period.
+OUT = Q4 (a stage the feedback does not load).
+MODOUT = Q1 & !Q2 = NOR(QB1, Q2) (MNM*/MPM*): high for exactly one CLK period per output
+period (duty 1/14 or 1/15, below 50 %), so the 2/3 cell before it, which reclocks it,
+sees one active mod pulse per division cycle. Q1 and Q2 never change on the same edge, so
+MODOUT does not glitch.
+"""
+J_BODY = """
+ports: {CLK: input, P: input, OUT: output, MODOUT: output, VDD: power, VSS: ground}
+function: {}
+sequential: "OUT = CLK / 15 when P = 1, CLK / 14 when P = 0 (Johnson counter, self-starting); MODOUT high one CLK period per OUT period; static"
+dynamic: {}
+state: {q1: F1_S, q2: F2_S, q3: F3_S, q4: F4_S, q5: F5_S, q6: F6_S, q7: F7_S, q8: F8_S}
+"""
+
+
+def div1415_devices():
+    out = {}
+    # feedback D1 = !( Q7 Q8 (Q6 + P) + QB1 Q5 )
+    dev(out, "MNF7", "nmos", "nfb", "D1", "Q7", "f1")
+    dev(out, "MNF8", "nmos", "nfb", "f1", "Q8", "f2")
+    dev(out, "MNF6", "nmos", "nfb", "f2", "Q6", "VSS")
+    dev(out, "MNFP", "nmos", "nfb", "f2", "P", "VSS")
+    dev(out, "MNF1", "nmos", "nfb", "D1", "QB1", "f3")
+    dev(out, "MNF5", "nmos", "nfb", "f3", "Q5", "VSS")
+    dev(out, "MPF7", "pmos", "pfb", "f4", "Q7", "VDD")
+    dev(out, "MPF8", "pmos", "pfb", "f4", "Q8", "VDD")
+    dev(out, "MPF6", "pmos", "pfb", "f5", "Q6", "VDD")
+    dev(out, "MPFP", "pmos", "pfb", "f4", "P", "f5")
+    dev(out, "MPF1", "pmos", "pfb", "D1", "QB1", "f4")
+    dev(out, "MPF5", "pmos", "pfb", "D1", "Q5", "f4")
+    for k in range(1, 9):
+        # each flip-flop as the apc_sdff circuit, its own clock inverter included
+        q = {k: f"Q{k}" for k in range(1, 9)}
+        q[4] = "OUT"                  # OUT is Q4, the pin itself
+        sdff_devices(out, p=f"F{k}_", d="D1" if k == 1 else q[k - 1], q=q[k], qb=f"QB{k}")
+    # MODOUT = NOR(QB1, Q2)
+    dev(out, "MNM1", "nmos", "nmo", "MODOUT", "QB1", "VSS")
+    dev(out, "MNM2", "nmos", "nmo", "MODOUT", "Q2", "VSS")
+    dev(out, "MPM1", "pmos", "pmo", "m1", "QB1", "VDD")
+    dev(out, "MPM2", "pmos", "pmo", "MODOUT", "Q2", "m1")
+    # OUT is Q4 itself (the flip-flop's output inverter drives the pin)
+    return out
+
+
+J_TAIL = """
+# Verilog model, from the circuit: on a rising CLK edge q1 takes the feedback, q(k+1)
+# takes qk; OUT = q4, MODOUT = q1 & !q2.
+model: |
+  reg notifier;
+  wire delayed_CLK, delayed_P;
+  reg q1, q2, q3, q4, q5, q6, q7, q8;
+  always @(posedge delayed_CLK) begin
+    q1 <= !((q7 & q8 & (q6 | delayed_P)) | (!q1 & q5));
+    q2 <= q1;
+    q3 <= q2;
+    q4 <= q3;
+    q5 <= q4;
+    q6 <= q5;
+    q7 <= q6;
+    q8 <= q7;
+  end
+  always @(notifier) begin
+    q1 <= 1'bx;
+    q2 <= 1'bx;
+    q3 <= 1'bx;
+    q4 <= 1'bx;
+    q5 <= 1'bx;
+    q6 <= 1'bx;
+    q7 <= 1'bx;
+    q8 <= 1'bx;
+  end
+  buf (OUT, q4);
+  and (MODOUT, q1, nq2);
+  not (nq2, q2);
+timing: |
+  (posedge CLK => (OUT : CLK)) = (0.0,0.0);
+  (posedge CLK => (MODOUT : CLK)) = (0.0,0.0);
+  $setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+  $setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+  $width (posedge CLK, 0.0, 0, notifier);
+  $width (negedge CLK, 0.0, 0, notifier);
+"""
+
+
+def main():
+    d = {}
+    sdff_devices(d)
+    dump(TOPO / "sdff.yaml", SDFF_HEAD, SDFF_BODY, d, SDFF_TAIL)
+    dump(TOPO / "static_23.yaml", S23_HEAD, S23_BODY, static23_devices(), S23_TAIL)
+    dump(TOPO / "div_1415.yaml", J_HEAD, J_BODY, div1415_devices(), J_TAIL)
+
+
+if __name__ == "__main__":
+    main()
