@@ -1,0 +1,209 @@
+"""Sizing of the static cells by simulation on their schematics (issue 9), on the divider
+bench of apportion.characterize.divider (ideal clock through two kit sg13g2_inv_4, each
+output loaded by a kit sg13g2_inv_1 + 2 fF, the field's fmax criterion: exact count over
+the judged output periods and a 0.9/0.1 VDD swing in every one, every mode, MODOUT
+included), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
+
+    .venv/bin/python design/static/size.py [sdff|static23|div1415|proofs ...]
+
+Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
+the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
+fmax clears the issue's target by MARGIN at both corners: the targets are judged on
+extracted netlists, and wiring C cost the kit's own sg13g2_dfrbp_1 28 % of its fmax
+(3.66 -> 2.65 GHz typ, reports/dividers.md). Results, every candidate's included, go to
+design/static/sizing.json; the chosen widths are those of cells/<cell>.yaml (checked).
+
+Run times are long (a 14/15 run is about a minute per 40 input cycles on one core), so a
+candidate is screened by pass/fail of every mode at MARGIN x each target and its energy
+at 1 GHz; only the chosen one's fmax is searched, by the bench's own find_fmax (the grid,
+then 6 bisections: 1.1 %; the 14/15: 3 bisections, 9 %, over 4 judged output periods).
+"""
+import dataclasses
+import json
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from apportion.cells import load_cell                              # noqa: E402
+from apportion.characterize import divider as d                    # noqa: E402
+from apportion.netlist import schematic                            # noqa: E402
+
+OUT = Path(__file__).resolve().parent / "sizing.json"
+BUILD = ROOT / "build" / "static_size"
+TYP, SLOW = d.CORNERS
+MARGIN = 1.35                       # schematic fmax / extracted target (see above)
+TARGETS = {"apc_sdff": {TYP: 2.0e9}, "apc_static23": {TYP: 1.2e9, SLOW: 0.8e9},
+           "apc_div1415": {TYP: 0.8e9, SLOW: 0.5e9}}
+
+FF = ("nck pck ndi pdi nmd nmc pmk nmk nmf nsd nsc psk nsk nsf").split()
+
+
+def _ff(nd, nc, pk, nk, nf, ck=(0.3, 0.45), di=(0.2, 0.3)):
+    """The flip-flop's roles: data nMOS nd, clocked foot nc, keeper pMOS pk / nMOS nk,
+    keeper foot nf (master and slave alike), clock and data inverters (n, p)."""
+    return {"nck": ck[0], "pck": ck[1], "ndi": di[0], "pdi": di[1],
+            "nmd": nd, "nmc": nc, "pmk": pk, "nmk": nk, "nmf": nf,
+            "nsd": nd, "nsc": nc, "psk": pk, "nsk": nk, "nsf": nf}
+
+
+CANDIDATES = {
+    "apc_sdff": {
+        "A": {**_ff(0.4, 0.5, 0.2, 0.2, 0.3), "nq": 0.3, "pq": 0.45},
+        "B": {**_ff(0.6, 0.8, 0.15, 0.2, 0.3), "nq": 0.4, "pq": 0.6},
+        "C": {**_ff(0.5, 0.6, 0.15, 0.15, 0.2), "nq": 0.4, "pq": 0.6},
+        "D": {**_ff(0.8, 0.87, 0.15, 0.2, 0.3, ck=(0.4, 0.6)), "nq": 0.5, "pq": 0.8},
+        "E": {**_ff(0.4, 0.5, 0.15, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45},
+        "F": {**_ff(0.3, 0.4, 0.15, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45},
+    },
+    # gates: NAND MCB (nna/pna), OAI21 D1 (noa/poa), NOR D2 (nnr/pnr), NAND D3B (nne/pne);
+    # OUT and MODOUT inverters (nout/pout) drive the pins
+    "apc_static23": {
+        "A": {**_ff(0.4, 0.5, 0.2, 0.2, 0.3, ck=(0.4, 0.6)), "nna": 0.2, "pna": 0.2,
+              "noa": 0.3, "poa": 0.4, "nnr": 0.3, "pnr": 0.4, "nne": 0.2, "pne": 0.2,
+              "nout": 0.3, "pout": 0.45},
+        "S": {**_ff(0.3, 0.4, 0.15, 0.15, 0.2, ck=(0.3, 0.45), di=(0.15, 0.2)),
+              "nna": 0.15, "pna": 0.15, "noa": 0.2, "poa": 0.3, "nnr": 0.2, "pnr": 0.3,
+              "nne": 0.15, "pne": 0.15, "nout": 0.3, "pout": 0.45},
+        "E": {**_ff(0.4, 0.5, 0.15, 0.15, 0.15, ck=(0.3, 0.45), di=(0.15, 0.2)),
+              "nna": 0.15, "pna": 0.15, "noa": 0.2, "poa": 0.3, "nnr": 0.2, "pnr": 0.3,
+              "nne": 0.15, "pne": 0.15, "nout": 0.3, "pout": 0.45},
+        "XS": {**_ff(0.2, 0.3, 0.15, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.15)),
+               "nna": 0.15, "pna": 0.15, "noa": 0.15, "poa": 0.2, "nnr": 0.15, "pnr": 0.2,
+               "nne": 0.15, "pne": 0.15, "nout": 0.2, "pout": 0.3},
+    },
+}
+
+
+SDFF = CANDIDATES["apc_sdff"]["E"]       # the chosen flip-flop (see sizing.json)
+# the 14/15 is eight apc_sdff: only its feedback gate (nfb/pfb, up to three in series)
+# and the MODOUT NOR (nmo/pmo, drives the pin) are its own
+CANDIDATES["apc_div1415"] = {
+    "A": {**SDFF, "nfb": 0.3, "pfb": 0.5, "nmo": 0.3, "pmo": 0.6},
+}
+
+# the 14/15's runs are long: its figures judge 4 output periods (60 input cycles) and
+# its fmax is found with 3 bisections
+# (its grid stops at 4 GHz: no 14/15 outruns its own flip-flop's /2 fmax, 3.08 GHz typ)
+OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
+
+
+def record(cell, roles):
+    base = load_cell(cell)
+    return dataclasses.replace(base, roles={r: {"w": w, "nf": 1} for r, w in roles.items()})
+
+
+def build_dir(cell, name):
+    """A bench folder holding the candidate's schematic under the cell's own name."""
+    out = BUILD / cell / name
+    (out / "schematic").mkdir(parents=True, exist_ok=True)
+    (out / "schematic" / f"{cell}.spice").write_text(schematic(record(cell, CANDIDATES[cell][name])))
+    return out
+
+
+def benches(cell, periods=0):
+    return [dataclasses.replace(b, periods=periods) for b in d.sweep_benches(cell)]
+
+
+def passes(pool, cell, corner, f, periods=0):
+    """Every mode of the cell meets the fmax criterion at f."""
+    runs = pool.runs([(b, corner, f) for b in benches(cell, periods)])
+    return all(r.ok for r in runs), [w for r in runs for w in r.why]
+
+
+def fmax(pool, cell, corner, steps, periods=0, grid=None):
+    """The divider bench's find_fmax with `steps` bisections (and, for the long 14/15
+    runs, `periods` judged output periods instead of 16, a shorter grid)."""
+    saved, sweep, saved_grid = dict(d.STEPS), d.sweep_benches, d.FMAX_GRID
+    d.STEPS["fmax"] = steps
+    d.FMAX_GRID = grid or d.FMAX_GRID
+    if periods:
+        d.sweep_benches = lambda c: benches(c, periods)
+    try:
+        return d.find_fmax(pool, cell, corner)
+    finally:
+        d.STEPS.clear()
+        d.STEPS.update(saved)
+        d.sweep_benches = sweep
+        d.FMAX_GRID = saved_grid
+
+
+def screen(cell, name, periods=0):
+    """A candidate: pass/fail of every mode at MARGIN x each target, energy at 1 GHz."""
+    t = time.time()
+    pool = d.Pool(build_dir(cell, name))
+    try:
+        out = {"roles": CANDIDATES[cell][name]}
+        for corner, f in TARGETS[cell].items():
+            ok, why = passes(pool, cell, corner, MARGIN * f, periods)
+            out[f"passes_{corner.split('_')[0]}_at_{MARGIN * f / 1e9:.3g}GHz"] = ok
+            if not ok:
+                out[f"why_{corner.split('_')[0]}"] = why[:3]
+        runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in benches(cell, periods)])
+        out["energy_1ghz_typ_fJ"] = round(runs[0].energy * 1e15, 2)
+        out["clk_energy_1ghz_typ_fJ"] = round(runs[0].clk_energy * 1e15, 2)
+        out["clk_to_out_1ghz_typ_ps"] = round(runs[0].tcq * 1e12, 1)
+        out["ok_1ghz"] = all(x.ok for x in runs)
+        out["meets"] = all(v for k, v in out.items() if k.startswith("passes_"))
+    finally:
+        pool.close()
+    out["seconds"] = round(time.time() - t)
+    return out
+
+
+def size(cell, results, steps=6, periods=0, grid=None):
+    res = results.setdefault(cell, {"candidates": {}})
+    for name in CANDIDATES[cell]:
+        if name not in res["candidates"]:
+            res["candidates"][name] = screen(cell, name, periods)
+            print(cell, name, res["candidates"][name], flush=True)
+            save(results)
+    ok = [n for n, f in res["candidates"].items() if f["meets"]]
+    chosen = min(ok, key=lambda n: res["candidates"][n]["energy_1ghz_typ_fJ"]) if ok else None
+    res["chosen"] = chosen
+    if chosen and res.get("fmax", {}).get("candidate") != chosen:
+        pool = d.Pool(build_dir(cell, chosen))
+        try:
+            res["fmax"] = {"candidate": chosen, "bisections": steps, "periods": periods or d.PERIODS,
+                           "grid": list(grid or d.FMAX_GRID)}
+            for corner in (TYP, SLOW):
+                r = fmax(pool, cell, corner, steps, periods, grid)
+                res["fmax"][corner.split("_")[0]] = {k: r.get(k) for k in ("f", "pass", "fail")}
+                print(cell, chosen, corner, res["fmax"][corner.split("_")[0]], flush=True)
+                save(results)
+        finally:
+            pool.close()
+    save(results)
+    return chosen
+
+
+def save(results):
+    OUT.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+
+
+def check_records(results):
+    """cells/<cell>.yaml carries the chosen candidate's widths."""
+    bad = []
+    for cell, res in results.items():
+        if cell in CANDIDATES and res.get("chosen"):
+            want = CANDIDATES[cell][res["chosen"]]
+            have = {r: v["w"] for r, v in load_cell(cell).roles.items()}
+            if have != want:
+                bad.append(f"{cell}: cells/{cell}.yaml {have} != candidate {res['chosen']} {want}")
+    return bad
+
+
+def main(argv):
+    results = json.loads(OUT.read_text()) if OUT.exists() else {}
+    steps = {"sdff": "apc_sdff", "static23": "apc_static23", "div1415": "apc_div1415"}
+    for arg in argv or list(steps):
+        cell = steps[arg]
+        print(cell, "chosen:", size(cell, results, **OPTIONS.get(cell, {})))
+    for problem in check_records(results):
+        print("MISMATCH", problem)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
