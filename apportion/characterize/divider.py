@@ -591,7 +591,7 @@ def initial_state(run, logic=True):
     if b.kind == "c23":
         qb1 = [None if x is None else 1 - x for x in lv["out"]]
         return {"dut.qb1": qb1[j], "dut.qb2": _qb2(qb1, [True] * S),
-                "dut.modout": lv["modout"][j]}, j
+                "dut.modout": lv["modout"][j], **_retimed("dut", b.cell, lv["modout"][j])}, j
     if b.kind in ("j1415", "mix"):
         state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b)}
         if b.kind == "mix" and load_cell(b.cells[0]).status == "ready":
@@ -609,10 +609,17 @@ def initial_state(run, logic=True):
     qb1_0 = [None if x is None else 1 - x for x in lv["out0"][:j + 1]]
     qb1_1 = [None if lv["out1"][k] is None else 1 - lv["out1"][k] for k in marks]
     state = {"c0.qb1": qb1_0[j], "c0.qb2": _qb2(qb1_0, [True] * (j + 1)),
-             "c0.modout": lv["mod0"][j],
+             "c0.modout": lv["mod0"][j], **_retimed("c0", b.cell, lv["mod0"][j]),
              "c1.qb1": qb1_1[-1], "c1.qb2": _qb2(qb1_1, [True] * len(marks)),
-             "c1.modout": lv["mod1"][j]}
+             "c1.modout": lv["mod1"][j], **_retimed("c1", b.cell, lv["mod1"][j])}
     return state, j
+
+
+def _retimed(inst, cell, value):
+    """A 2/3 cell whose MODOUT leaves through a falling-edge latch (apc_static23: state
+    reg modout_n): at the sample points (its CLK low) the latch is transparent and holds
+    what MODOUT shows."""
+    return {f"{inst}.modout_n": value} if "modout_n" in (load_cell(cell).state or {}) else {}
 
 
 def _check_model_text(cell, model):

@@ -4,7 +4,8 @@ output loaded by a kit sg13g2_inv_1 + 2 fF, the field's fmax criterion: exact co
 the judged output periods and a 0.9/0.1 VDD swing in every one, every mode, MODOUT
 included), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
 
-    .venv/bin/python design/static/size.py [sdff|static23|div1415|proofs ...]
+    .venv/bin/python design/static/size.py [sdff|static23|div1415 ...]   (sizing.json)
+    .venv/bin/python design/static/size.py proofs                        (proofs.json)
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
@@ -20,6 +21,7 @@ then 6 bisections: 1.1 %; the 14/15: 3 bisections, 9 %, over 4 judged output per
 """
 import dataclasses
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -103,8 +105,11 @@ def build_dir(cell, name):
     return out
 
 
+SWEEP = d.sweep_benches
+
+
 def benches(cell, periods=0):
-    return [dataclasses.replace(b, periods=periods) for b in d.sweep_benches(cell)]
+    return [dataclasses.replace(b, periods=periods) for b in SWEEP(cell)]
 
 
 def passes(pool, cell, corner, f, periods=0):
@@ -144,7 +149,7 @@ def screen(cell, name, periods=0):
         runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in benches(cell, periods)])
         out["energy_1ghz_typ_fJ"] = round(runs[0].energy * 1e15, 2)
         out["clk_energy_1ghz_typ_fJ"] = round(runs[0].clk_energy * 1e15, 2)
-        out["clk_to_out_1ghz_typ_ps"] = round(runs[0].tcq * 1e12, 1)
+        out["clk_to_out_1ghz_typ_ps"] = None if math.isnan(runs[0].tcq) else round(runs[0].tcq * 1e12, 1)
         out["ok_1ghz"] = all(x.ok for x in runs)
         out["meets"] = all(v for k, v in out.items() if k.startswith("passes_"))
     finally:
@@ -183,6 +188,51 @@ def save(results):
     OUT.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
+PROOFS = Path(__file__).resolve().parent / "proofs.json"
+MIX_F = 0.7e9
+
+
+def proof_items():
+    """The full-length proofs: the mixed chain at every control word (typ) and at the
+    two extreme ones (slow), 4 judged output periods each; the 14/15 in both modes at
+    both corners, 16 output periods; the P/MODIN swap on apc_static23 in a two-cell chain
+    (typ and slow)."""
+    items = [(b, TYP, MIX_F) for b in d.mix_benches()]
+    items += [(b, SLOW, MIX_F) for b in d.mix_benches() if b.p == b.p1 == b.p2]
+    for corner, f in ((TYP, 0.8e9), (SLOW, 0.5e9)):
+        items += [(b, corner, f) for b in d.cell_benches("apc_div1415")]
+    for corner in (TYP, SLOW):
+        items += [(d.Bench("chain", "apc_static23", 1, 1, 0), corner, 0.8e9),
+                  (d.Bench("chain", "apc_static23", 1, 1, 0, swap=True), corner, 0.8e9)]
+    return items
+
+
+def proofs():
+    pool = d.Pool(d.prepare_schematics(BUILD / "proofs", extracted=(d.MIX_CELLS[0],)))
+    out = []
+    try:
+        items = proof_items()
+        for it in items:
+            pool.submit(*it)
+        for b, corner, f in items:
+            r = pool.submit(b, corner, f).result()
+            agrees, pairs, state = d.model_agrees(r)
+            row = {"bench": b.name, "corner": corner.split("_")[0], "f": f, "ratio": b.ratio,
+                   "window": b.window, "counts": r.counts, "ok": r.ok, "count_ok": r.count_ok,
+                   "model_agrees": agrees, "why": r.why[:4],
+                   "duty": {k: round(float(v), 4) for k, v in r.duty.items()},
+                   "measured_ratio": {k: round(b.window / v, 3) for k, v in r.counts.items() if v},
+                   "options": r.options}
+            if not agrees:
+                row["model_diff"] = {n: [i for i, (x, y) in enumerate(zip(*p)) if x != y][:5]
+                                     for n, p in pairs.items() if isinstance(p, tuple)}
+            out.append(row)
+            print(row, flush=True)
+            PROOFS.write_text(json.dumps(out, indent=1) + "\n")
+    finally:
+        pool.close()
+
+
 def check_records(results):
     """cells/<cell>.yaml carries the chosen candidate's widths."""
     bad = []
@@ -198,6 +248,8 @@ def check_records(results):
 def main(argv):
     results = json.loads(OUT.read_text()) if OUT.exists() else {}
     steps = {"sdff": "apc_sdff", "static23": "apc_static23", "div1415": "apc_div1415"}
+    if argv == ["proofs"]:
+        return proofs()
     for arg in argv or list(steps):
         cell = steps[arg]
         print(cell, "chosen:", size(cell, results, **OPTIONS.get(cell, {})))

@@ -115,8 +115,8 @@ timing: |
 S23_HEAD = """
 Static 2/3 divider cell with end-of-cycle logic (thesis 3.3, Figure 3.14, 000_... lines
 387-395; chain principle 2.3, lines 246-262), written by design/static/topologies.py
-(edit there, not here). Same pins, same state machine and the same Verilog model as
-apc_tspc23 (topology tspc_23), so the two stack in one ripple chain.
+(edit there, not here). Same pins and the same state machine as apc_tspc23 (topology
+tspc_23; MODOUT half a CLK period later, see below), so the two stack in one ripple chain.
 Three flip-flops of the apc_sdff circuit (master-slave, nMOS-only clocking, keepers)
 share one clock inverter (CLKB). State: qb1 = F1_S, qb2 = F2_S, modout = F3_S.
 Prescaler logic: FF1 takes D1 = !(qb1 & (qb2 | MCB)) (OAI21; = !qb1 | (qb1 & !qb2 & MC)):
@@ -126,14 +126,24 @@ End-of-cycle logic: FF2 takes D2 = qb1 & !qb2 = NOR(!qb1, qb2) (the end-of-cycle
   FF3 reclocks MODIN on the same edge: D3 = D2 & MODIN (NAND2 D3B, inverted by FF3's data
   inverter), so MODOUT is high for exactly one CLK period per OUT period when MODIN = 1.
   MC = P & MODIN (NAND2 MCB, used inverted by the OAI21).
-OUT = !qb1 and MODOUT = modout through output inverters (F1_S, F3_SB into them).
+MODOUT leaves through a negative latch (F3R_, transparent while CLK = 0, the masters'
+  circuit): it changes on the falling CLK edge, half a CLK period after FF3. Why: in a
+  chain this cell is clocked by the OUT of the cell before it, and MODOUT is that cell's
+  MODIN. apc_tspc23's end-of-cycle and swallow stages evaluate MODIN throughout its
+  CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), the very phase in
+  which this cell's clock rises: a MODOUT that changed on that rising edge reached
+  apc_tspc23 inside the window and made it pulse MODOUT twice (ngspice, the mixed chain
+  at 700 MHz; the model once). Retimed, MODOUT changes after this cell's CLK falls, an
+  edge of the TSPC cell with A2 = 0, and still a TSPC input period before the edge that
+  reads it.
+OUT = !qb1 and MODOUT = modout_n through output inverters (F1_S, F3_RB into them).
 """
 S23_BODY = """
 ports: {CLK: input, P: input, MODIN: input, OUT: output, MODOUT: output, VDD: power, VSS: ground}
 function: {}
-sequential: "OUT = CLK / 3 when P & MODIN (one swallowed CLK period per OUT cycle), else CLK / 2; MODOUT = MODIN registered, high one CLK period per OUT cycle; static"
+sequential: "OUT = CLK / 3 when P & MODIN (one swallowed CLK period per OUT cycle), else CLK / 2; MODOUT = MODIN registered, high one CLK period per OUT cycle, changing on the falling CLK edge; static"
 dynamic: {}
-state: {qb1: F1_S, qb2: F2_S, modout: F3_S}
+state: {qb1: F1_S, qb2: F2_S, modout: F3_S, modout_n: F3_R}
 """
 
 
@@ -168,34 +178,38 @@ def static23_devices():
     dev(out, "MPEM", "pmos", "pne", "D3B", "MODIN", "VDD")
     inv(out, "F3DI", "di", "D3", "D3B")
     flop_core(out, "F3_", "D3", "D3B", "F3_S", "F3_SB")
+    # MODOUT retimed to the falling CLK edge by a negative latch (as the masters)
+    latch(out, "F3R_", "m", "F3_S", "F3_SB", "CLKB", "CLK", "F3_R", "F3_RB")
     inv(out, "OUT", "out", "OUT", "F1_S")
-    inv(out, "MOD", "out", "MODOUT", "F3_SB")
+    inv(out, "MOD", "out", "MODOUT", "F3_RB")
     return out
 
 
 S23_TAIL = """
-# Verilog model: the same as apc_tspc23's (topology tspc_23), from the circuit: on a rising
-# CLK edge FF1 takes !qb1 | (qb1 & !qb2 & P & MODIN), FF2 takes qb1 & !qb2, FF3 takes
-# qb1 & !qb2 & MODIN.
+# Verilog model: apc_tspc23's state machine (topology tspc_23), from the circuit: on a
+# rising CLK edge FF1 takes !qb1 | (qb1 & !qb2 & P & MODIN), FF2 takes qb1 & !qb2, FF3
+# takes qb1 & !qb2 & MODIN; MODOUT is FF3 passed on at the falling edge (modout_n).
 model: |
   reg notifier;
   wire delayed_CLK, delayed_P, delayed_MODIN;
-  reg qb1, qb2, modout;
+  reg qb1, qb2, modout, modout_n;
   always @(posedge delayed_CLK) begin
     qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
     qb2 <= qb1 & !qb2;
     modout <= qb1 & !qb2 & delayed_MODIN;
   end
+  always @(negedge delayed_CLK) modout_n <= modout;
   always @(notifier) begin
     qb1 <= 1'bx;
     qb2 <= 1'bx;
     modout <= 1'bx;
+    modout_n <= 1'bx;
   end
   not (OUT, qb1);
-  buf (MODOUT, modout);
+  buf (MODOUT, modout_n);
 timing: |
   (posedge CLK => (OUT : CLK)) = (0.0,0.0);
-  (posedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
+  (negedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
   $setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
   $setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
   $setuphold (posedge CLK, posedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);

@@ -1,0 +1,201 @@
+"""Issue 9's static cells (apc_sdff, apc_static23, apc_div1415), proven on their schematic
+netlists while they wait for the layout engine (status draft): the divider bench of
+apportion.characterize.divider (same clock drivers, loads and criteria as the TSPC cells),
+short windows so that CI stays within a few minutes. The full-length figures (fmax per
+corner, energy, every ratio of the mixed chain) are design/static/size.py's
+(design/static/README.md, sizing.json).
+
+- apc_static23 divides by 3 when P = MODIN = 1 and by 2 otherwise, MODOUT pulsing once
+  per OUT period when MODIN = 1: count, swing and the Icarus model, cycle by cycle, at
+  typ and slow; the same at 10 kHz at slow with every sample within 10 % of a rail.
+- Fault: P and MODIN swapped on the last apc_static23 of a two-cell chain gives the wrong
+  ratio (4 instead of 5) and disagrees with the model.
+- apc_div1415 divides by 14 (P = 0) and 15 (P = 1) over several output periods, equal to
+  the model, MODOUT's duty cycle measured (one input period per output period: < 50 %).
+- Its feedback is self-starting: from each of the 256 states the model enters the single
+  14- or 15-state cycle (Icarus), which the plain twisted ring (damaged copy) does not.
+- The mixed chain apc_tspc23 (Magic-extracted from its drawn layout) -> apc_static23 ->
+  apc_div1415 (schematics) divides by 4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in
+  ngspice and equal to the models.
+"""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from apportion.characterize import divider as d
+
+TYP, SLOW = d.CORNERS
+F23 = 0.8e9          # the static 2/3 cell's slow target, inside its typ range too
+F1415 = 0.5e9        # the 14/15 cell's slow target
+CHAIN_F = 0.7e9      # the mixed chain (the TSPC chain's proof frequency)
+LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
+
+S23 = [(TYP, 1, 1), (TYP, 0, 1), (TYP, 1, 0), (SLOW, 1, 1), (SLOW, 0, 1)]
+LOW = [(1, 1), (0, 1)]
+J = [(TYP, 1), (TYP, 0)]
+CHAIN = d.Bench("chain", "apc_static23", 1, 1, 0, periods=4)
+CHAIN_SWAP = d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4)
+MIX = d.Bench("mix", d.MIX_CELLS[0], 1, 1, 0, p2=1, cells=d.MIX_CELLS, periods=2)
+
+
+def _items():
+    items = [(d.Bench("c23", "apc_static23", p, m, periods=8), c, F23) for c, p, m in S23]
+    items += [(d.Bench("c23", "apc_static23", p, m, periods=4), SLOW, LOW_F) for p, m in LOW]
+    items += [(CHAIN, TYP, F23), (CHAIN_SWAP, TYP, F23)]
+    items += [(d.Bench("j1415", "apc_div1415", p, periods=3), c, F1415) for c, p in J]
+    items += [(MIX, TYP, CHAIN_F)]
+    return items
+
+
+@pytest.fixture(scope="module")
+def pool(tmp_path_factory):
+    p = d.Pool(d.prepare_schematics(tmp_path_factory.mktemp("static"), extracted=(d.MIX_CELLS[0],)))
+    for item in _items()[::-1]:          # the longest runs first
+        p.submit(*item)
+    yield p
+    p.close()
+
+
+def _run(pool, bench, corner, f):
+    return pool.submit(bench, corner, f).result()
+
+
+def test_static_cells_are_drafts_on_schematics(pool):
+    for cell in ("apc_sdff", "apc_static23", "apc_div1415"):
+        assert cell in d.draft_cells()
+        assert d.netlist_of(cell, pool.build_dir).parent.name == "schematic"
+    assert d.netlist_of("apc_tspc23", pool.build_dir).parent.name == "pex"
+
+
+@pytest.mark.parametrize("corner,p,modin", S23, ids=[f"{c[:4]}-P{p}-MODIN{m}" for c, p, m in S23])
+def test_static23_divides_as_p_and_modin_ask(pool, corner, p, modin):
+    b = d.Bench("c23", "apc_static23", p, modin, periods=8)
+    r = _run(pool, b, corner, F23)
+    assert r.ok, r.why
+    assert r.counts["out"] == b.window // (3 if p and modin else 2)
+    assert r.counts["modout"] == (b.window // b.ratio if modin else 0)
+    agrees, pairs, state = d.model_agrees(r)
+    assert agrees, (pairs, state)
+
+
+@pytest.mark.parametrize("p,modin", LOW, ids=[f"P{p}-MODIN{m}" for p, m in LOW])
+def test_static23_holds_full_levels_at_10khz_slow(pool, p, modin):
+    b = d.Bench("c23", "apc_static23", p, modin, periods=4)
+    r = _run(pool, b, SLOW, LOW_F)
+    assert r.ok, r.why
+    window = slice(b.settle, b.settle + b.window)
+    for node in ("out", "modout"):           # every sample within 10 % of a rail
+        assert set(r.levels[node][window]) <= {"0", "1"}, (node, r.levels[node])
+    assert d.model_agrees(r, logic=False)[0]
+
+
+def test_static23_p_modin_swap_gives_the_wrong_ratio(pool):
+    good = _run(pool, CHAIN, TYP, F23)
+    bad = _run(pool, CHAIN_SWAP, TYP, F23)
+    assert good.ok and good.counts["out1"] == good.bench.window // 5, good.why
+    assert d.model_agrees(good)[0]
+    assert not bad.count_ok
+    assert bad.counts["out1"] == bad.bench.window // 4, bad.counts     # divides by 4
+    assert not d.model_agrees(bad)[0]
+
+
+@pytest.mark.parametrize("corner,p", J, ids=[f"{c[:4]}-P{p}" for c, p in J])
+def test_div1415_divides_by_14_and_15(pool, corner, p):
+    b = d.Bench("j1415", "apc_div1415", p, periods=3)
+    r = _run(pool, b, corner, F1415)
+    assert r.ok, r.why
+    assert b.ratio == 14 + p and r.counts["out"] == r.counts["modout"] == 3
+    agrees, pairs, state = d.model_agrees(r)
+    assert agrees, (pairs, state)
+    # MODOUT high one input period per output period: duty 1/14 or 1/15, below 50 %
+    assert abs(r.duty["modout"] - 1 / b.ratio) < 0.02, r.duty
+    assert r.duty["modout"] < 0.5
+
+
+def test_mixed_chain_divides_as_its_control_bits_ask(pool):
+    r = _run(pool, MIX, TYP, CHAIN_F)
+    assert MIX.ratio == 4 * 15 + 1
+    assert r.ok, r.why
+    assert r.counts["c_out"] == 2
+    agrees, pairs, state = d.model_agrees(r)
+    assert agrees, (pairs, state)
+
+
+def test_wrong_14_15_model_is_caught(pool, tmp_path):
+    r = _run(pool, d.Bench("j1415", "apc_div1415", 1, periods=3), TYP, F1415)
+    text = d.models_path(r.build_dir).read_text()
+    wrong = tmp_path / "wrong.v"
+    damaged = text.replace("(q6 | delayed_P)", "(q6 | !delayed_P)")
+    assert damaged != text
+    wrong.write_text(damaged)
+    assert d.model_agrees(r)[0]
+    assert not d.model_agrees(r, model=wrong)[0]
+
+
+# ------------------------------------------------------------- the 14/15 starts by itself
+
+SELF_START_TB = """
+`timescale 1ns/1ps
+module tb;
+  reg CLK = 0;
+  reg P;
+  wire OUT, MODOUT;
+  integer s, k, rises, pulses, bad;
+  reg last, lastm;
+  apc_div1415 dut (.CLK(CLK), .P(P), .OUT(OUT), .MODOUT(MODOUT));
+  initial begin
+    bad = 0;
+    for (P = 0; P <= 1; P = P + 1) begin
+      for (s = 0; s < 256; s = s + 1) begin
+        {dut.q8, dut.q7, dut.q6, dut.q5, dut.q4, dut.q3, dut.q2, dut.q1} = s;
+        // 16 periods to settle (any state enters the cycle within 15), then 3 x 15 judged
+        for (k = 0; k < 16; k = k + 1) begin #1 CLK = 1; #1 CLK = 0; end
+        rises = 0; pulses = 0; last = OUT; lastm = MODOUT;
+        for (k = 0; k < 3 * (14 + P); k = k + 1) begin
+          #1 CLK = 1; #1 CLK = 0;
+          if (OUT && !last) rises = rises + 1;
+          if (MODOUT && !lastm) pulses = pulses + 1;
+          last = OUT; lastm = MODOUT;
+        end
+        if (rises != 3 || pulses != 3) bad = bad + 1;
+      end
+      if (P == 1) begin $display("bad %0d", bad); $finish; end
+    end
+  end
+endmodule
+"""
+
+
+def _self_start_failures(model, tmp_path):
+    tb = tmp_path / "tb.v"
+    tb.write_text(SELF_START_TB)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "sim"), str(tb), str(model)],
+                   check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True,
+                         text=True).stdout
+    return int(out.split("bad")[1].split()[0])
+
+
+def _div1415_model(tmp_path):
+    from apportion.cells import load_cell
+    from apportion.views.verilog import module_text
+    path = tmp_path / "div1415.v"
+    path.write_text(module_text(load_cell("apc_div1415")))
+    return path
+
+
+def test_div1415_feedback_starts_from_every_state(tmp_path):
+    assert _self_start_failures(_div1415_model(tmp_path), tmp_path) == 0
+
+
+def test_plain_twisted_ring_is_caught(tmp_path):
+    """The damaged copy: the textbook feedback !(Q7 | Q8 & P), without the (Q1 | !Q5)
+    term, keeps parasitic cycles, which the self-start check must see."""
+    model = _div1415_model(tmp_path)
+    text = model.read_text()
+    plain = text.replace("q1 <= !((q7 & q8 & (q6 | delayed_P)) | (!q1 & q5));",
+                         "q1 <= !(q7 | (q8 & delayed_P));")
+    assert plain != text
+    model.write_text(plain)
+    assert _self_start_failures(model, tmp_path) > 0

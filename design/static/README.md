@@ -1,0 +1,149 @@
+# Static cells of issue 9: circuits, sizing and proofs on schematics
+
+apc_sdff, apc_static23 and apc_div1415 are `status: draft` in `cells/`: circuit, model and
+widths exist, the layout does not (the one layout engine is being rewritten; the cells are
+drawn by it). Until then every figure here is **schematic** (the kit's PSP models, no
+wiring C) and is *not* a figure of `reports/dividers.md`, whose targets (`targets.yaml`,
+issue 9 rows) are judged on Magic-extracted netlists and stay "not measured" in
+`reports/unmet.md` until the cells are drawn.
+
+| file | what |
+|---|---|
+| `topologies.py` | writes `topologies/sdff.yaml`, `static_23.yaml`, `div_1415.yaml` from one flip-flop block (edit there) |
+| `size.py` | the sizing: candidates, screening, fmax of the chosen one; writes `sizing.json` |
+| `sizing.json` | every candidate's figures and the chosen one's fmax per corner |
+| `../../tests/test_static_cells.py` | the proofs on schematics (CI) |
+
+Bench: `apportion/characterize/divider.py`, unchanged for the drawn cells (their decks are
+byte-identical to before, 30 decks compared), extended by a netlist source per cell record
+(`netlist_of`: ready -> Magic-extracted, draft -> `apportion.netlist.schematic`) and two
+benches, `j1415` (the 14/15 cell) and `mix` (the mixed chain). Same clock (ideal 20 ps
+pulse through two kit sg13g2_inv_4 on their own supply), same loads (kit sg13g2_inv_1 +
+2 fF on every output that leaves a cell), same criteria (exact count over the judged
+output periods, 0.9/0.1 VDD swing in every period, every mode, MODOUT included), typ =
+mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, L = 0.13 um everywhere.
+
+## Circuits
+
+Thesis: `/work/shared/references/000_171882d107f46a4b.txt` (line numbers below). The
+figures themselves are not in the text copy; where the text leaves a choice open, the
+choice and its reason are stated.
+
+### apc_sdff: static flip-flop with nMOS-only clocking (3.2.1, 3.2.2; lines 363-386)
+
+- Latch (lines 371-379: "only nMOS clocked transistors", "two cross-coupled ... inverter
+  with clock control through gate of nMOS", "Keeper is active only one half cycle"): a
+  node pair (M, MB) held by two cross-coupled inverters; the pair is set through nMOS
+  only, MB pulled down by D and M by DB over one shared clocked nMOS foot; the keeper's two
+  nMOS share a foot clocked by the opposite phase, so the keeper holds only in the half
+  cycle in which the latch is opaque (while transparent, the data nMOS hold the low node
+  and the keeper pMOS the high one). As lines 377-379 describe, the side that is pulled low
+  flips first and the keeper pMOS restores the other side to VDD: full levels without a
+  pMOS on the clock and without a threshold drop at the outputs.
+- Flip-flop (lines 382-384): a negative latch (transparent while CLK = 0, data foot on
+  CLKB, keeper foot on CLK) into a positive latch (data foot on CLK, keeper foot on CLKB).
+  One local clock inverter makes CLKB; one inverter makes DB from D; Q = !SB and QB = !S
+  through output inverters (the latch nodes never see the load). 24 transistors; the CLK
+  pin sees two nMOS feet and the clock inverter.
+- Departure: the thesis's keeper figure is not in the text; the keepers here are
+  clocked only in their nMOS (foot), so that every clocked device is an nMOS. The rising
+  edge overlaps CLK and CLKB for one inverter delay (hold time of about that), the falling
+  edge leaves both latches briefly undriven (a few tens of ps, on node capacitance).
+- No node is dynamic: every node is driven or held in both phases (`dynamic: {}`).
+
+### apc_static23: static 2/3 cell with end-of-cycle logic (3.3; lines 387-395, 2.3 lines 246-262)
+
+Same pins and **the same state machine** as apc_tspc23 (its Verilog model plus the MODOUT
+retiming below), so the two stack in one ripple chain, and the divider bench's 2/3
+benches, state reading and model comparison apply to it:
+
+- Prescaler logic (line 391): FF1 (qb1) takes D1 = !(qb1 & (qb2 | MCB)) (one OAI21):
+  it toggles (divide by 2) and, in the end-of-cycle state (qb1, qb2) = (1, 0) with
+  MC = P & MODIN = 1, stays high one more input period (the swallow, line 260: "swallowing
+  ... one period"; divide by 3).
+- End-of-cycle logic (lines 391-395): FF2 (qb2) takes qb1 & !qb2 (a NOR), the end-of-cycle
+  state; FF3 reclocks MODIN on the same edge, D3 = qb1 & !qb2 & MODIN (a NAND into FF3's
+  data inverter), so MODOUT is high for one input period per output period when MODIN = 1
+  ("always reclocks the mod_in signal and outputs to the previous stage", line 395).
+  MC = P & MODIN is a NAND2 (MCB) used inverted by the OAI21.
+- MODOUT is retimed to the falling CLK edge by one negative latch (the master latch's
+  circuit) after FF3: it is high for one input period per output period as in
+  apc_tspc23, half an input period later. Why, found on the mixed chain: this cell is
+  clocked by the OUT of the cell before it and its MODOUT is that cell's MODIN.
+  apc_tspc23 (a TSPC cell) evaluates MODIN in its end-of-cycle stage throughout the
+  CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), which is exactly the
+  phase in which this cell's clock rises. With MODOUT changing on this cell's rising edge
+  (the first version), it reached apc_tspc23 inside that window: at 700 MHz typ,
+  apc_tspc23 pulsed MODOUT twice where its model pulses once (spice cycles 41 and 43 of
+  the judged window, model 43 only; OUT and the count were still right, but in a longer
+  chain that MODOUT is the swallow request of the cell before). Retimed, MODOUT changes
+  after this cell's CLK falls, on an apc_tspc23 edge with A2 = 0, and still one TSPC
+  input period before the edge that reads it. Edge-triggered static cells before it do
+  not need this, but do not mind it. The Verilog model says so (`modout_n`, negedge).
+- Three apc_sdff flip-flop cores and the retiming latch share one clock inverter;
+  OUT = !qb1 and MODOUT through their own inverters. 86 transistors.
+- Departure: Vaucher's cell (the thesis's [2], Figure 3.14) gates the latches themselves;
+  here the logic sits in static gates in front of whole flip-flops, so that the cell is
+  apc_tspc23's state machine exactly and reuses the proven flip-flop. MODIN reaches FF1
+  and FF3 through two gates: in a chain it changes two input periods before the edge that
+  reads it (/3) or one output period before (/2), so the extra gate delay costs no margin
+  (line 258: the delay from input to mod_in must stay below 1.5 input periods).
+
+### apc_div1415: 14/15 Johnson counter (3.4; lines 396-409)
+
+- Eight flip-flops, p/2 + 1 = 8 (line 400), F(k+1) takes Qk. The thesis feeds back the
+  inverted last output (line 400). The textbook form of that, !Q7 for /14 and !(Q7 | Q8)
+  for /15, has parasitic cycles: 9 of them among the 256 states at /14 (an exhaustive
+  search, and `tests/test_static_cells.py::test_plain_twisted_ring_is_caught`), and a cell
+  without reset that powers up in one never divides right. The feedback used is one
+  complex gate,
+  D1 = !( Q7 & Q8 & (Q6 | P) | !Q1 & Q5 ):
+  P = 0: !(Q6 Q7 Q8) & (Q1 | !Q5) divides by 14; P = 1: !(Q7 Q8) & (Q1 | !Q5) divides by
+  15; the term (Q1 | !Q5) forbids starting a new run of ones while an old one is still in
+  the first half of the register. From each of the 256 states the counter enters its one
+  14- or 15-state cycle within 15 clocks (checked on the model by Icarus, every state, both
+  modes, in the test). In the cycle each Qk is high for one contiguous run per period (8 of
+  14, 8 of 15), so every stage is a clean divided clock.
+- MODOUT = Q1 & !Q2 (a NOR of QB1 and Q2): high exactly one input period per output period
+  (duty 1/14 or 1/15, < 50 %, lines 402-406), at the output frequency, registered (Q1 and
+  Q2 never change on the same edge, so it does not glitch); the 2/3 cell before it, which
+  reclocks it, sees one active mod pulse per division cycle.
+- OUT = Q4 (the flip-flop's own output inverter; no feedback tap loads it).
+- Synchronous (line 408): every flip-flop on the input clock.
+- **Layout decision: a hard macro** of eight apc_sdff instances plus two small gate cells
+  (the feedback complex gate and the MODOUT NOR), placed and routed by ORFS on our
+  platform as `apc_block` is, with its own LEF and Liberty from its extracted netlist.
+  Why: the flip-flop is then drawn, DRC/LVS-proven and characterized once and reused
+  eight times; the counter is synchronous with only FF-to-FF paths and one gate in the
+  feedback, so routing between cells costs little speed (the targets are 0.8/0.5 GHz,
+  the schematic fmax is several times that); one 210-transistor cell on one 5.04 um row
+  would be some 80 um long with every net in twelve tracks, while the macro folds into a
+  few rows; and the multi-modulus divider is itself placed and routed in OpenROAD, which
+  can take the macro or its cells. That is why the topology is eight copies of the
+  apc_sdff circuit (each with its own clock and data inverters) and the record's
+  flip-flop roles carry apc_sdff's widths. The flat topology stays the LVS reference of
+  the macro.
+
+## Sizing (size.py)
+
+Candidates are screened on the divider bench: every mode must pass at MARGIN = 1.35 x each
+target (the targets are judged extracted; wiring C took 28 % of the kit's dfrbp_1's fmax,
+3.66 -> 2.65 GHz typ, reports/dividers.md); among those that pass, the lowest energy per
+input cycle at 1 GHz (typ) wins; the winner's fmax is then searched with the bench's own
+find_fmax. All figures: `sizing.json`.
+
+FIGURES
+
+## Proofs on schematics (tests/test_static_cells.py)
+
+PROOFS
+
+## What remains
+
+- Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
+  `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
+- Extraction and the divider bench on extracted netlists: the issue 9 rows of
+  `targets.yaml` (static 2/3 fmax 1.2/0.8 GHz, sdff 2.0 GHz and energy below dfrbp_1,
+  14/15 0.8/0.5 GHz and MODOUT duty) are judged there.
+- Liberty (setup/hold by bisection, pulse widths, the 14/15's from its extracted
+  macro), LEF, Verilog view, CDL view, datasheets beside dfrbp_1.
