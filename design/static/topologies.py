@@ -92,6 +92,13 @@ dynamic: {}
 state: {q: S}
 """
 SDFF_TAIL = """
+# Placement (apportion/layout_rows.py, until the new engine places cells itself): clock and
+# data inverters; master as one N chain MX-VSS-MK-MB-MX-M-MK; slave alike; Q/QB inverters.
+placement:
+  - {n: [[MNCK, MNDI]], p: [[MPCK, MPDI]]}
+  - {n: [[MNMC, MNMF, MNMKB, MNMD, MNMDB, MNMK]], p: [[MPMK, MPMKB]]}
+  - {n: [[MNSC, MNSF, MNSKB, MNSD, MNSDB, MNSK]], p: [[MPSK, MPSKB]]}
+  - {n: [[MNQ, MNQB]], p: [[MPQ, MPQB]]}
 # Verilog model (apportion/views/verilog.py puts it in the module as written).
 model: |
   reg notifier;
