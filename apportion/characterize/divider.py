@@ -117,7 +117,9 @@ KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 CELL1_NODES = ("out1", "mod1")   # the chain's second cell, sampled on its own clock
 J_SETTLE = 32                    # input cycles not judged (14/15: any state enters the cycle within 15)
-MIX_SETTLE = 128                 # input cycles not judged (mixed chain: two 14/15 cycles of 4 x ...)
+MIX_SETTLE = 72                  # input cycles not judged (mixed chain: the 14/15 enters its cycle
+                                 # from any state within 15 of its clocks = 60 input cycles, once
+                                 # the two 2/3 cells run, within a few)
 MIX_PERIODS = 4                  # output periods in the judged window of the mixed chain
 MIX_NODES = ("a_out", "a_mod", "b_out", "b_mod", "c_out", "c_mod")
 MIX_CELLS = ("apc_tspc23", "apc_static23", "apc_div1415")

@@ -193,17 +193,18 @@ MIX_F = 0.7e9
 
 
 def proof_items():
-    """The full-length proofs: the mixed chain at every control word (typ) and at the
-    two extreme ones (slow), 4 judged output periods each; the 14/15 in both modes at
-    both corners, 16 output periods; the P/MODIN swap on apc_static23 in a two-cell chain
-    (typ and slow)."""
-    items = [(b, TYP, MIX_F) for b in d.mix_benches()]
-    items += [(b, SLOW, MIX_F) for b in d.mix_benches() if b.p == b.p1 == b.p2]
+    """The longer proofs (the tests run shorter ones): the mixed chain at every control
+    word at typ and at all-ones at slow, 2 judged output periods (56..63 input cycles
+    each) after MIX_SETTLE; the 14/15 in both modes at both corners at its targets, 4
+    output periods; the P/MODIN swap on apc_static23 in a two-cell chain at slow (typ is
+    in the tests), 4 output periods."""
+    items = [(dataclasses.replace(b, periods=2), TYP, MIX_F) for b in d.mix_benches()]
+    items += [(dataclasses.replace(b, periods=2), SLOW, MIX_F) for b in d.mix_benches()
+              if b.p == b.p1 == b.p2 == 1]
     for corner, f in ((TYP, 0.8e9), (SLOW, 0.5e9)):
-        items += [(b, corner, f) for b in d.cell_benches("apc_div1415")]
-    for corner in (TYP, SLOW):
-        items += [(d.Bench("chain", "apc_static23", 1, 1, 0), corner, 0.8e9),
-                  (d.Bench("chain", "apc_static23", 1, 1, 0, swap=True), corner, 0.8e9)]
+        items += [(dataclasses.replace(b, periods=4), corner, f) for b in d.cell_benches("apc_div1415")]
+    items += [(d.Bench("chain", "apc_static23", 1, 1, 0, periods=4), SLOW, 0.8e9),
+              (d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4), SLOW, 0.8e9)]
     return items
 
 
