@@ -199,3 +199,25 @@ def test_plain_twisted_ring_is_caught(tmp_path):
     assert plain != text
     model.write_text(plain)
     assert _self_start_failures(model, tmp_path) > 0
+
+
+# ------------------------------------------------------------- widths = the sizing's choice
+
+def _size_module():
+    import importlib.util
+    path = Path(__file__).resolve().parents[1] / "design" / "static" / "size.py"
+    spec = importlib.util.spec_from_file_location("static_size", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_cell_widths_are_the_sizings_choice():
+    import json
+    size = _size_module()
+    results = json.loads(size.OUT.read_text())
+    assert {c for c in results if results[c].get("chosen")} == {"apc_sdff", "apc_static23", "apc_div1415"}
+    assert size.check_records(results) == []
+    # damaged: the sizing choosing another candidate than the records carry
+    other = {**results, "apc_sdff": {**results["apc_sdff"], "chosen": "B"}}
+    assert any(p.startswith("apc_sdff:") for p in size.check_records(other))

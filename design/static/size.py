@@ -6,6 +6,7 @@ included), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 12
 
     .venv/bin/python design/static/size.py [sdff|static23|div1415 ...]   (sizing.json)
     .venv/bin/python design/static/size.py proofs                        (proofs.json)
+    .venv/bin/python design/static/size.py sdff-extracted                (sizing.json)
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
@@ -188,6 +189,57 @@ def save(results):
     OUT.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
+# apc_sdff drawn by the current row engine (layout_rows, the topology's placement), Magic-
+# extracted with parasitic C, on the same bench: what wiring C does to the schematic choice
+EXTRACTED = {
+    "E": CANDIDATES["apc_sdff"]["E"],
+    "G": {**_ff(0.6, 0.87, 0.3, 0.2, 0.2, ck=(0.3, 0.45), di=(0.2, 0.3)), "nq": 0.4, "pq": 0.6},
+    "H": {**_ff(0.87, 0.87, 0.4, 0.3, 0.3, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.4, "pq": 0.6},
+    "I": {**_ff(0.87, 0.87, 0.25, 0.2, 0.2, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.4, "pq": 0.6},
+}
+
+
+def sdff_extracted(results):
+    """Each EXTRACTED width set drawn (layout_rows), checked by the kit's DRC and LVS,
+    extracted, and measured: /2 fmax at both corners, energy and CLK -> Q at 1 GHz."""
+    from apportion import extract as ex
+    from apportion.build import build_cell
+    from apportion.netlist import cdl
+    from apportion.verify import run_drc, run_lvs
+    res = results.setdefault("apc_sdff_extracted", {})
+    source = d.netlist_of
+    d.netlist_of = lambda cell, build_dir: Path(build_dir).resolve() / "pex" / f"{cell}.spice"
+    try:
+        for name, roles in EXTRACTED.items():
+            if name in res:
+                continue
+            bd = BUILD / "extracted" / name
+            rec = record("apc_sdff", roles)
+            gds = build_cell(rec, bd / "gds")
+            (bd / "apc_sdff.cdl").write_text(cdl(rec))
+            drc = run_drc(gds, "apc_sdff", bd / "drc")
+            lvs = run_lvs(gds, bd / "apc_sdff.cdl", "apc_sdff", bd / "lvs")
+            from apportion.characterize import cell_width
+            ex.extract_cell(rec, bd)
+            pool = d.Pool(bd)
+            try:
+                out = {"roles": roles, "drc_errors": drc.errors, "lvs_match": lvs.match,
+                       "width_um": cell_width(gds, "apc_sdff")}
+                for corner in (TYP, SLOW):
+                    r = d.find_fmax(pool, "apc_sdff", corner)
+                    out[corner.split("_")[0]] = {k: r.get(k) for k in ("f", "pass", "fail")}
+                runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in d.sweep_benches("apc_sdff")])
+                out["energy_1ghz_typ_fJ"] = round(runs[0].energy * 1e15, 2)
+                out["clk_to_out_1ghz_typ_ps"] = None if math.isnan(runs[0].tcq) else round(runs[0].tcq * 1e12, 1)
+            finally:
+                pool.close()
+            res[name] = out
+            print("extracted", name, out, flush=True)
+            save(results)
+    finally:
+        d.netlist_of = source
+
+
 PROOFS = Path(__file__).resolve().parent / "proofs.json"
 MIX_F = 0.7e9
 
@@ -251,6 +303,8 @@ def main(argv):
     steps = {"sdff": "apc_sdff", "static23": "apc_static23", "div1415": "apc_div1415"}
     if argv == ["proofs"]:
         return proofs()
+    if argv == ["sdff-extracted"]:
+        return sdff_extracted(results)
     for arg in argv or list(steps):
         cell = steps[arg]
         print(cell, "chosen:", size(cell, results, **OPTIONS.get(cell, {})))
