@@ -468,7 +468,6 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
     if bench.kind == "j1415":
         expect["modout"] = N // bench.ratio
         for node in ("out", "modout"):
-            m = (t >= t0) & (t <= t1)
             high = (cols[f"v({node})"] >= vdd / 2).astype(float)
             run.duty[node] = _integral(t, high, t0, t1) / (t1 - t0)
     for node, want in expect.items():
