@@ -132,11 +132,101 @@ target (the targets are judged extracted; wiring C took 28 % of the kit's dfrbp_
 input cycle at 1 GHz (typ) wins; the winner's fmax is then searched with the bench's own
 find_fmax. All figures: `sizing.json`.
 
-FIGURES
+### apc_sdff (divide-by-2: QB wired to D, as the bench does with every flip-flop)
+
+| candidate | data nMOS / foot | keeper p / n / foot | clock inv n/p | fmax typ | fmax slow | E 1 GHz typ fJ | E_CLK fJ | CLK->Q 1 GHz ps |
+|---|---|---|---|---|---|---|---|---|
+| A | 0.4 / 0.5 | 0.2 / 0.2 / 0.3 | 0.3/0.45 | fails at 2.7 GHz | - | 39.0 | 5.41 | 203 |
+| B | 0.6 / 0.8 | 0.15 / 0.2 / 0.3 | 0.3/0.45 | passes 2.7 | - | 37.1 | 6.45 | 146 |
+| C | 0.5 / 0.6 | 0.15 / 0.15 / 0.2 | 0.3/0.45 | 3.43 GHz | 2.02 GHz | 34.3 | 5.45 | 158 |
+| D | 0.8 / 0.87 | 0.15 / 0.2 / 0.3 | 0.4/0.6 | passes 2.7 | - | 41.6 | 7.59 | 144 |
+| **E** | 0.4 / 0.5 | 0.15 / 0.15 / 0.15 | 0.2/0.3 | **3.08 GHz** | **1.71 GHz** | **31.6** | 4.07 | 172 |
+| F | 0.3 / 0.4 | 0.15 / 0.15 / 0.15 | 0.2/0.3 | fails at 2.7 GHz | - | 35.1 | 3.72 | 224 |
+
+(B, C, D: only the 2.7 GHz screen and C's search, before E and F were added.) Chosen: E,
+the lowest energy that clears 2.0 GHz x 1.35. Data inverter 0.15/0.2, Q/QB inverters
+0.3/0.45 (they drive the kit inv_1 + 2 fF). Against the targets (schematic): fmax 3.08 GHz
+typ >= 2.0; energy per input cycle at 1 GHz 31.6 fJ, below sg13g2_dfrbp_1's 53.7 fJ
+(kit schematic) and 73.1 fJ (extracted) on the same bench (reports/dividers.json).
+The small keepers are faster *and* cheaper: a weaker keeper pMOS shortens the fight with
+the nMOS stack (F shows the other end: too weak a stack, slower edges, more energy).
+
+### apc_static23 (every mode: P = MODIN = 1 (/3), P = 0 MODIN = 1 (/2), P = 1 MODIN = 0)
+
+| candidate | flip-flops | gates | passes 1.62 GHz typ / 1.08 GHz slow | E 1 GHz typ fJ (/3) | E_CLK fJ | CLK->OUT ps |
+|---|---|---|---|---|---|---|
+| A | 0.4/0.5, keepers 0.2/0.2/0.3, clock inv 0.4/0.6 | 0.2-0.4 | yes / yes | 86.0 | 12.2 | 215 |
+| **E** | apc_sdff's E, clock inv 0.3/0.45 | 0.15-0.3 | **yes / yes** | **67.8** | 9.6 | 177 |
+| S | 0.3/0.4, keepers 0.15/0.15/0.2 | 0.15-0.3 | yes / no | 78.2 | 9.2 | 229 |
+| XS | 0.2/0.3, minimum gates | 0.15-0.2 | no / no | 61.0 (fails at 1 GHz) | 6.5 | - |
+
+Chosen: E. Its fmax (the bench's find_fmax, 16 output periods, 6 bisections, every mode
+with MODOUT): **2.67 GHz typ, 1.52 GHz slow** (targets 1.2 / 0.8 GHz extracted).
+Gates: NAND MCB 0.15/0.15, OAI21 0.2/0.3, NOR 0.2/0.3, NAND D3B 0.15/0.15, OUT and MODOUT
+inverters 0.3/0.45.
+
+### apc_div1415 (P = 1 (/15) and P = 0 (/14), MODOUT included)
+
+Flip-flops: apc_sdff's E (the macro places apc_sdff). Feedback gate 0.3/0.5 (up to three
+in series), MODOUT NOR 0.3/0.6. Screen (4 judged output periods): passes at 1.08 GHz typ
+and 0.675 GHz slow in both modes; energy per input cycle at 1 GHz typ 49.7 fJ, of which
+28.5 fJ into the CLK pin of the eight flip-flops' clock inverters (E_CLK, not included);
+CLK -> OUT 192 ps. fmax (find_fmax on a grid 0.5, 1, 2, 4 GHz, then 3 bisections, 4 judged
+output periods, both modes with MODOUT): **2.00 GHz typ** (fails at 2.18 GHz), **1.18 GHz
+slow** (fails at 1.30 GHz); targets 0.8 / 0.5 GHz extracted. Energy: the eight local clock
+inverters (0.2/0.3 each) are 28.5 fJ of clock per input cycle; a macro could share one
+clock driver among the flip-flops if the clock energy matters (the 14/15 runs at 0.3 GHz
+in the 224..255 divider).
+
+### Drawn now, extracted: what wiring C does (apc_sdff)
+
+`size.py sdff-extracted`: apc_sdff drawn by today's row engine (`apportion/layout_rows.py`
+with the topology's `placement`), checked by the kit's DRC and LVS, Magic-extracted with
+parasitic C, on the same bench:
+
+| widths | width um | kit DRC | kit LVS | fmax typ | fmax slow | E 1 GHz typ fJ | CLK->Q 1 GHz ps |
+|---|---|---|---|---|---|---|---|
+| E (chosen on the schematic) | 19.68 | 0 | match | 0.917 GHz | 0.522 GHz | 64.4 | 442 |
+| G: stacks 0.6/0.87, keeper p 0.3 | 19.68 | 2 | match | 1.25 GHz | 0.762 GHz | 98.2 | 295 |
+| H: stacks 0.87, keepers 0.4/0.3/0.3, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 112 | 251 |
+| I: stacks 0.87, keeper p 0.25, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 95.5 | 257 |
+
+(schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) **The schematic margin of 1.35 does not hold for
+this circuit on today's engine**: the row engine joins every multi-column net on a Metal2
+track across the cell, which puts 3.4-6.2 fF on the latch nodes (M 5.8, MB 6.2, S 3.8,
+SB 3.4 fF; CLK 4.6, CLKB 4.7 fF) against about 1 fF of device capacitance. In a ratioed
+latch the high side is restored by a 0.15 um keeper pMOS only after the nMOS stack has won
+the fight, so that wire slows every flip by about 3x, and the slow edges lengthen the
+stack-keeper fight (energy x2). Upsizing buys speed with energy and still misses 2.0 GHz
+typ; the larger sets also trip the row engine's spacing (DRC 2-6, not looked into). The
+extracted targets (2.0 GHz typ, energy below dfrbp_1's 73.1 fJ) therefore wait for (a) the
+new engine's layout, whose wiring C must be measured first (a compact cell: the latch
+pairs side by side, M/MB and S/SB on Metal1 within their block), and (b) a re-sizing on
+extracted netlists (this step, with the new engine's drawing), possibly with a stronger
+local clock inverter. The same holds, in proportion, for apc_static23 and apc_div1415,
+which are built from this flip-flop: their schematic figures are upper bounds.
 
 ## Proofs on schematics (tests/test_static_cells.py)
 
-PROOFS
+`tests/test_static_cells.py` (in `make test`; 16 tests). Each ngspice run is one bench of
+the divider bench on the schematics (apc_tspc23 on its Magic-extracted netlist, rebuilt
+from source by the test), counted in ngspice and compared with the Icarus model cycle by
+cycle (the model's state set from the circuit's settled state: the pins for apc_tspc23,
+the topology's `state:` nets for the static cells):
+
+| test | bench | corner, input frequency | judged |
+|---|---|---|---|
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | 0.8 GHz | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
+| P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.8 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
+| 14/15 divides by 14 and 15 | P = 0, P = 1 | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
+| mixed chain | apc_tspc23 (extracted) -> apc_static23 -> apc_div1415, P0 = 1, P1 = 0, P2 = 1: ratio 4 x 15 + 1 = 61 | typ, 0.7 GHz | 2 output periods after 72 settling input cycles: count, swing of all six OUT/MODOUT, model |
+| wrong 14/15 model | the same 14/15 run against a model with P inverted | | must disagree |
+| self-start | the 14/15 model from each of 256 states, both modes (Icarus) | | 3 clean output periods after 16 clocks |
+| plain twisted ring | the damaged model with the textbook feedback | | the self-start check must fail |
+| widths | cells/*.yaml against sizing.json's choice | | a different choice must be caught |
+
+PROOF_RESULTS
 
 ## What remains
 
