@@ -1,11 +1,13 @@
 # Static cells of issue 9: circuits, sizing and proofs on schematics
 
 apc_sdff, apc_static23 and apc_div1415 are `status: draft` in `cells/`: circuit, model and
-widths exist, the layout does not (the one layout engine is being rewritten; the cells are
-drawn by it). Until then every figure here is **schematic** (the kit's PSP models, no
-wiring C) and is *not* a figure of `reports/dividers.md`, whose targets (`targets.yaml`,
-issue 9 rows) are judged on Magic-extracted netlists and stay "not measured" in
-`reports/unmet.md` until the cells are drawn.
+widths exist; their layouts are for the one layout engine that is being rewritten (only
+apc_sdff was tried on today's row engine: drawn, kit DRC 0 and LVS match, and measured
+extracted, see below). Every figure here except that one section is **schematic** (the
+kit's PSP models, no wiring C) and is *not* a figure of `reports/dividers.md`, whose
+targets (`targets.yaml`, issue 9 rows) are judged on Magic-extracted netlists and stay
+"not measured" in `reports/unmet.md` until the cells are drawn and ready. The extracted
+trial says the schematic figures are far from what a drawn cell keeps: read it first.
 
 | file | what |
 |---|---|
@@ -194,10 +196,10 @@ parasitic C, on the same bench:
 (schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) **The schematic margin of 1.35 does not hold for
 this circuit on today's engine**: the row engine joins every multi-column net on a Metal2
 track across the cell, which puts 3.4-6.2 fF on the latch nodes (M 5.8, MB 6.2, S 3.8,
-SB 3.4 fF; CLK 4.6, CLKB 4.7 fF) against about 1 fF of device capacitance. In a ratioed
-latch the high side is restored by a 0.15 um keeper pMOS only after the nMOS stack has won
-the fight, so that wire slows every flip by about 3x, and the slow edges lengthen the
-stack-keeper fight (energy x2). Upsizing buys speed with energy and still misses 2.0 GHz
+SB 3.4 fF; CLK 4.6, CLKB 4.7 fF) against about 1 fF of device capacitance. In this ratioed
+latch the high side is restored only by a 0.15 um keeper pMOS after the nMOS stack has
+won the fight, so that wire slows every flip (CLK -> Q 172 -> 442 ps) and the energy
+doubles (the wire's own CV^2 is part of it; how much is the longer fight was not split). Upsizing buys speed with energy and still misses 2.0 GHz
 typ; the larger sets also trip the row engine's spacing (DRC 2-6, not looked into). The
 extracted targets (2.0 GHz typ, energy below dfrbp_1's 73.1 fJ) therefore wait for (a) the
 new engine's layout, whose wiring C must be measured first (a compact cell: the latch
@@ -226,10 +228,65 @@ the topology's `state:` nets for the static cells):
 | plain twisted ring | the damaged model with the textbook feedback | | the self-start check must fail |
 | widths | cells/*.yaml against sizing.json's choice | | a different choice must be caught |
 
-PROOF_RESULTS
+Run here (`CI=true taskset -c 4,5 pytest tests/test_static_cells.py`): 16 passed, 7.8
+CPU-minutes; 7.9 min wall while `size.py proofs` shared the same two cores (an earlier
+run of 15 of them alone on the two cores: 5.2 min wall, 9.1 CPU-min, with a 128-cycle
+settle for the mixed chain, since cut to 72). About 5 of those CPU-minutes are the mixed
+chain's one run (336 transistors with PSP models, 194 input cycles): more than the
+2 minutes the issue's CI budget had in mind; the rest of the proofs are cheaper.
+
+`size.py proofs` (design/static/proofs.json), longer than the tests:
+
+| bench | corner | f | ratio | judged input cycles | output rises | measured ratio | count and swing | model | MODOUT duty |
+|---|---|---|---|---|---|---|---|---|---|
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=0 P2=0 | typ | 0.7 GHz | 56 | 112 | 2 | 56.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=0 P2=0 | typ | 0.7 GHz | 57 | 114 | 2 | 57.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=1 P2=0 | typ | 0.7 GHz | 58 | 116 | 2 | 58.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=0 | typ | 0.7 GHz | 59 | 118 | 2 | 59.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=0 P2=1 | typ | 0.7 GHz | 60 | 120 | 2 | 60.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=0 P2=1 | typ | 0.7 GHz | 61 | 122 | 2 | 61.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=1 P2=1 | typ | 0.7 GHz | 62 | 124 | 2 | 62.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=1 | typ | 0.7 GHz | 63 | 126 | 2 | 63.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=1 | slow | 0.7 GHz | 63 | 126 | 2 | 63.0 | pass | DIFFERS | - |
+| apc_div1415 P=1 | typ | 0.8 GHz | 15 | 60 | 4 | 15.0 | pass | agrees | 0.0614 |
+| apc_div1415 P=0 | typ | 0.8 GHz | 14 | 56 | 4 | 14.0 | pass | agrees | 0.0657 |
+| apc_div1415 P=1 | slow | 0.5 GHz | 15 | 60 | 4 | 15.0 | pass | agrees | 0.0606 |
+| apc_div1415 P=0 | slow | 0.5 GHz | 14 | 56 | 4 | 14.0 | pass | agrees | 0.0649 |
+| chain 2xapc_static23 P0=1 P1=0 | slow | 0.8 GHz | 5 | 20 | 4 | 5.0 | pass | agrees | - |
+| chain 2xapc_static23 P0=1 P1=0 (P/MODIN swapped on cell 1) | slow | 0.8 GHz | 5 | 20 | 5 | 4.0 | FAIL: out1: 5 rising edges in 20 input cycles, want 4; out1: CLK rises between output rises [4], want 5 | DIFFERS | - |
+
+
+- Every mixed-chain control word divides by 4 (14 + P2) + 2 P1 + P0 = 56..63 at 700 MHz
+  typ, counted in ngspice and equal to the models cycle by cycle, all six OUT/MODOUT
+  nodes with full swing.
+- At slow (700 MHz, all ones) the count (63) and the swing pass, but the model comparison
+  **differs**: the first 20 judged samples agree, then the 14/15's OUT is three input
+  cycles off the model's, then the cells before it. The ratio is right and only the phase
+  differs, which is what a misread initial 14/15 state gives: its state is sampled at
+  0.95 T after an input edge, and at slow the ripple tspc23 -> static23 -> 14/15 (three
+  clock-to-output delays) comes close to that instant. Not verified further; the run at
+  500 MHz slow (next line) is the check.
+- The 14/15 divides by 14 and 15 at its targets at typ and slow with MODOUT one input
+  period per output period: duty 0.061-0.066 (1/15 = 0.067, 1/14 = 0.071 less the edges),
+  OUT 0.54-0.58.
+- The P/MODIN swap on the last apc_static23 of a two-cell chain is caught at slow too
+  (and at typ in the tests): the swapped chain divides by 4 instead of 5.
 
 ## What remains
 
+- **Re-size on extracted netlists** of the new engine's drawing (`size.py sdff-extracted`
+  does it for apc_sdff on any engine): on today's engine the chosen apc_sdff keeps 30 %
+  of its schematic fmax (0.92 GHz typ, target 2.0) and doubles its energy (64 fJ, target
+  below 73 fJ); no width set tried meets both. If the new engine's wiring C on the latch
+  nodes is not far below 3-6 fF, the circuit needs rework (the ratioed latch suffers
+  most from it).
+- apc_tspc23 (not this branch's cell): its end-of-cycle stage evaluates MODIN through the
+  whole CLK-high phase after an edge with A2 = 1; a next cell whose MODOUT changes on its
+  own rising clock (= apc_tspc23's OUT rising, inside that phase) makes apc_tspc23 pulse
+  MODOUT twice. apc_static23 retimes its MODOUT for this; the two-TSPC chain should be
+  checked for the same window.
+- The mixed chain at slow: the model comparison differed at 700 MHz (count right); see
+  the proofs above.
 - Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
   `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
 - Extraction and the divider bench on extracted netlists: the issue 9 rows of
