@@ -221,3 +221,18 @@ def test_cell_widths_are_the_sizings_choice():
     # damaged: the sizing choosing another candidate than the records carry
     other = {**results, "apc_sdff": {**results["apc_sdff"], "chosen": "B"}}
     assert any(p.startswith("apc_sdff:") for p in size.check_records(other))
+
+
+def test_committed_topologies_are_the_generators():
+    """topologies/sdff.yaml, static_23.yaml, div_1415.yaml are what
+    design/static/topologies.py writes (one flip-flop block for all three)."""
+    import importlib.util
+    import tempfile
+    path = Path(__file__).resolve().parents[1] / "design" / "static" / "topologies.py"
+    spec = importlib.util.spec_from_file_location("static_topologies", path)
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    with tempfile.TemporaryDirectory() as tmp:
+        gen.main(tmp)
+        for name in gen.FILES:
+            assert (Path(tmp) / name).read_text() == (gen.TOPO / name).read_text(), name

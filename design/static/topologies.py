@@ -324,12 +324,15 @@ timing: |
 """
 
 
-def main():
+FILES = ("sdff.yaml", "static_23.yaml", "div_1415.yaml")
+
+
+def main(out=TOPO):
     d = {}
     sdff_devices(d)
-    dump(TOPO / "sdff.yaml", SDFF_HEAD, SDFF_BODY, d, SDFF_TAIL)
-    dump(TOPO / "static_23.yaml", S23_HEAD, S23_BODY, static23_devices(), S23_TAIL)
-    dump(TOPO / "div_1415.yaml", J_HEAD, J_BODY, div1415_devices(), J_TAIL)
+    dump(Path(out) / "sdff.yaml", SDFF_HEAD, SDFF_BODY, d, SDFF_TAIL)
+    dump(Path(out) / "static_23.yaml", S23_HEAD, S23_BODY, static23_devices(), S23_TAIL)
+    dump(Path(out) / "div_1415.yaml", J_HEAD, J_BODY, div1415_devices(), J_TAIL)
 
 
 if __name__ == "__main__":
