@@ -264,8 +264,15 @@ chain's one run (336 transistors with PSP models, 194 input cycles): more than t
   cycles off the model's, then the cells before it. The ratio is right and only the phase
   differs, which is what a misread initial 14/15 state gives: its state is sampled at
   0.95 T after an input edge, and at slow the ripple tspc23 -> static23 -> 14/15 (three
-  clock-to-output delays) comes close to that instant. Not verified further; the run at
-  500 MHz slow (next line) is the check.
+  clock-to-output delays) comes close to that instant. Checked by two one-off runs of the
+  same bench (`divider.simulate` + `model_agrees`, not in proofs.json): at 700 MHz slow the
+  14/15's q7 crosses VDD/2 1.46 ns after the input edge, after the 1.357 ns sample
+  (a_out rises at 0.58 ns, b_out at 1.03 ns), so the model started with q7 = 0 where the
+  circuit had 1: a read-out artifact of the bench at that frequency, not a miscount. At
+  **500 MHz slow** (all ones, ratio 63, 2 output periods) the count, the swing and the
+  model agree on all six nodes (gear with the 1e15 ohm shunt, as at 700 MHz). The
+  comparison should sample each cell's state before its own next clock edge (as the
+  two-cell chain does for its second cell) to hold at any frequency.
 - The 14/15 divides by 14 and 15 at its targets at typ and slow with MODOUT one input
   period per output period: duty 0.061-0.066 (1/15 = 0.067, 1/14 = 0.071 less the edges),
   OUT 0.54-0.58.
@@ -285,8 +292,9 @@ chain's one run (336 transistors with PSP models, 194 input cycles): more than t
   own rising clock (= apc_tspc23's OUT rising, inside that phase) makes apc_tspc23 pulse
   MODOUT twice. apc_static23 retimes its MODOUT for this; the two-TSPC chain should be
   checked for the same window.
-- The mixed chain at slow: the model comparison differed at 700 MHz (count right); see
-  the proofs above.
+- The mixed chain's model comparison samples every cell at 0.95 T of the input clock; at
+  slow above about 600 MHz the ripple outlasts that (see the proofs): sample each cell's
+  state before its own clock edge instead.
 - Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
   `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
 - Extraction and the divider bench on extracted netlists: the issue 9 rows of
