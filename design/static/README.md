@@ -210,7 +210,7 @@ which are built from this flip-flop: their schematic figures are upper bounds.
 
 ## Proofs on schematics (tests/test_static_cells.py)
 
-`tests/test_static_cells.py` (in `make test`; 16 tests). Each ngspice run is one bench of
+`tests/test_static_cells.py` (in `make test`; 17 tests). Each ngspice run is one bench of
 the divider bench on the schematics (apc_tspc23 on its Magic-extracted netlist, rebuilt
 from source by the test), counted in ngspice and compared with the Icarus model cycle by
 cycle (the model's state set from the circuit's settled state: the pins for apc_tspc23,
@@ -227,13 +227,13 @@ the topology's `state:` nets for the static cells):
 | self-start | the 14/15 model from each of 256 states, both modes (Icarus) | | 3 clean output periods after 16 clocks |
 | plain twisted ring | the damaged model with the textbook feedback | | the self-start check must fail |
 | widths | cells/*.yaml against sizing.json's choice | | a different choice must be caught |
+| topologies | topologies/sdff, static_23, div_1415.yaml against topologies.py's output | | equal |
 
-Run here (`CI=true taskset -c 4,5 pytest tests/test_static_cells.py`): 16 passed, 7.8
-CPU-minutes; 7.9 min wall while `size.py proofs` shared the same two cores (an earlier
-run of 15 of them alone on the two cores: 5.2 min wall, 9.1 CPU-min, with a 128-cycle
-settle for the mixed chain, since cut to 72). About 5 of those CPU-minutes are the mixed
-chain's one run (336 transistors with PSP models, 194 input cycles): more than the
-2 minutes the issue's CI budget had in mind; the rest of the proofs are cheaper.
+Run here (`CI=true taskset -c 4,5 pytest tests/test_static_cells.py`, the two cores to
+itself): **17 passed in 4 min 18 s wall, 8.2 CPU-minutes**. About 5 of those CPU-minutes
+are the mixed chain's one run (336 transistors with PSP models, 194 input cycles), which
+alone exceeds the 2 minutes the issue's CI budget had in mind; the other proofs take about
+3 CPU-minutes.
 
 `size.py proofs` (design/static/proofs.json), longer than the tests:
 
