@@ -1,0 +1,304 @@
+# Static cells of issue 9: circuits, sizing and proofs on schematics
+
+apc_sdff, apc_static23 and apc_div1415 are `status: draft` in `cells/`: circuit, model and
+widths exist; their layouts are for the one layout engine that is being rewritten (only
+apc_sdff was tried on today's row engine: drawn, kit DRC 0 and LVS match, and measured
+extracted, see below). Every figure here except that one section is **schematic** (the
+kit's PSP models, no wiring C) and is *not* a figure of `reports/dividers.md`, whose
+targets (`targets.yaml`, issue 9 rows) are judged on Magic-extracted netlists and stay
+"not measured" in `reports/unmet.md` until the cells are drawn and ready. The extracted
+trial says the schematic figures are far from what a drawn cell keeps: read it first.
+
+| file | what |
+|---|---|
+| `topologies.py` | writes `topologies/sdff.yaml`, `static_23.yaml`, `div_1415.yaml` from one flip-flop block (edit there) |
+| `size.py` | the sizing: candidates, screening, fmax of the chosen one; writes `sizing.json` |
+| `sizing.json` | every candidate's figures and the chosen one's fmax per corner |
+| `../../tests/test_static_cells.py` | the proofs on schematics (CI) |
+
+Bench: `apportion/characterize/divider.py`, unchanged for the drawn cells (their decks are
+byte-identical to before, 30 decks compared), extended by a netlist source per cell record
+(`netlist_of`: ready -> Magic-extracted, draft -> `apportion.netlist.schematic`) and two
+benches, `j1415` (the 14/15 cell) and `mix` (the mixed chain). Same clock (ideal 20 ps
+pulse through two kit sg13g2_inv_4 on their own supply), same loads (kit sg13g2_inv_1 +
+2 fF on every output that leaves a cell), same criteria (exact count over the judged
+output periods, 0.9/0.1 VDD swing in every period, every mode, MODOUT included), typ =
+mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, L = 0.13 um everywhere.
+
+## Circuits
+
+Thesis: `/work/shared/references/000_171882d107f46a4b.txt` (line numbers below). The
+figures themselves are not in the text copy; where the text leaves a choice open, the
+choice and its reason are stated.
+
+### apc_sdff: static flip-flop with nMOS-only clocking (3.2.1, 3.2.2; lines 363-386)
+
+- Latch (lines 371-379: "only nMOS clocked transistors", "two cross-coupled ... inverter
+  with clock control through gate of nMOS", "Keeper is active only one half cycle"): a
+  node pair (M, MB) held by two cross-coupled inverters; the pair is set through nMOS
+  only, MB pulled down by D and M by DB over one shared clocked nMOS foot; the keeper's two
+  nMOS share a foot clocked by the opposite phase, so the keeper holds only in the half
+  cycle in which the latch is opaque (while transparent, the data nMOS hold the low node
+  and the keeper pMOS the high one). As lines 377-379 describe, the side that is pulled low
+  flips first and the keeper pMOS restores the other side to VDD: full levels without a
+  pMOS on the clock and without a threshold drop at the outputs.
+- Flip-flop (lines 382-384): a negative latch (transparent while CLK = 0, data foot on
+  CLKB, keeper foot on CLK) into a positive latch (data foot on CLK, keeper foot on CLKB).
+  One local clock inverter makes CLKB; one inverter makes DB from D; Q = !SB and QB = !S
+  through output inverters (the latch nodes never see the load). 24 transistors; the CLK
+  pin sees two nMOS feet and the clock inverter.
+- Departure: the thesis's keeper figure is not in the text; the keepers here are
+  clocked only in their nMOS (foot), so that every clocked device is an nMOS. The rising
+  edge overlaps CLK and CLKB for one inverter delay (hold time of about that), the falling
+  edge leaves both latches briefly undriven (a few tens of ps, on node capacitance).
+- No node is dynamic: every node is driven or held in both phases (`dynamic: {}`).
+
+### apc_static23: static 2/3 cell with end-of-cycle logic (3.3; lines 387-395, 2.3 lines 246-262)
+
+Same pins and **the same state machine** as apc_tspc23 (its Verilog model plus the MODOUT
+retiming below), so the two stack in one ripple chain, and the divider bench's 2/3
+benches, state reading and model comparison apply to it:
+
+- Prescaler logic (line 391): FF1 (qb1) takes D1 = !(qb1 & (qb2 | MCB)) (one OAI21):
+  it toggles (divide by 2) and, in the end-of-cycle state (qb1, qb2) = (1, 0) with
+  MC = P & MODIN = 1, stays high one more input period (the swallow, line 260: "swallowing
+  ... one period"; divide by 3).
+- End-of-cycle logic (lines 391-395): FF2 (qb2) takes qb1 & !qb2 (a NOR), the end-of-cycle
+  state; FF3 reclocks MODIN on the same edge, D3 = qb1 & !qb2 & MODIN (a NAND into FF3's
+  data inverter), so MODOUT is high for one input period per output period when MODIN = 1
+  ("always reclocks the mod_in signal and outputs to the previous stage", line 395).
+  MC = P & MODIN is a NAND2 (MCB) used inverted by the OAI21.
+- MODOUT is retimed to the falling CLK edge by one negative latch (the master latch's
+  circuit) after FF3: it is high for one input period per output period as in
+  apc_tspc23, half an input period later. Why, found on the mixed chain: this cell is
+  clocked by the OUT of the cell before it and its MODOUT is that cell's MODIN.
+  apc_tspc23 (a TSPC cell) evaluates MODIN in its end-of-cycle stage throughout the
+  CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), which is exactly the
+  phase in which this cell's clock rises. With MODOUT changing on this cell's rising edge
+  (the first version), it reached apc_tspc23 inside that window: at 700 MHz typ,
+  apc_tspc23 pulsed MODOUT twice where its model pulses once (spice cycles 41 and 43 of
+  the judged window, model 43 only; OUT and the count were still right, but in a longer
+  chain that MODOUT is the swallow request of the cell before). Retimed, MODOUT changes
+  after this cell's CLK falls, on an apc_tspc23 edge with A2 = 0, and still one TSPC
+  input period before the edge that reads it. Edge-triggered static cells before it do
+  not need this, but do not mind it. The Verilog model says so (`modout_n`, negedge).
+- Three apc_sdff flip-flop cores and the retiming latch share one clock inverter;
+  OUT = !qb1 and MODOUT through their own inverters. 86 transistors.
+- Departure: Vaucher's cell (the thesis's [2], Figure 3.14) gates the latches themselves;
+  here the logic sits in static gates in front of whole flip-flops, so that the cell is
+  apc_tspc23's state machine exactly and reuses the proven flip-flop. MODIN reaches FF1
+  and FF3 through two gates: in a chain it changes two input periods before the edge that
+  reads it (/3) or one output period before (/2), so the extra gate delay costs no margin
+  (line 258: the delay from input to mod_in must stay below 1.5 input periods).
+
+### apc_div1415: 14/15 Johnson counter (3.4; lines 396-409)
+
+- Eight flip-flops, p/2 + 1 = 8 (line 400), F(k+1) takes Qk. The thesis feeds back the
+  inverted last output (line 400). The textbook form of that, !Q7 for /14 and !(Q7 | Q8)
+  for /15, has parasitic cycles: 9 of them among the 256 states at /14 (an exhaustive
+  search, and `tests/test_static_cells.py::test_plain_twisted_ring_is_caught`), and a cell
+  without reset that powers up in one never divides right. The feedback used is one
+  complex gate,
+  D1 = !( Q7 & Q8 & (Q6 | P) | !Q1 & Q5 ):
+  P = 0: !(Q6 Q7 Q8) & (Q1 | !Q5) divides by 14; P = 1: !(Q7 Q8) & (Q1 | !Q5) divides by
+  15; the term (Q1 | !Q5) forbids starting a new run of ones while an old one is still in
+  the first half of the register. From each of the 256 states the counter enters its one
+  14- or 15-state cycle within 15 clocks (checked on the model by Icarus, every state, both
+  modes, in the test). In the cycle each Qk is high for one contiguous run per period (8 of
+  14, 8 of 15), so every stage is a clean divided clock.
+- MODOUT = Q1 & !Q2 (a NOR of QB1 and Q2): high exactly one input period per output period
+  (duty 1/14 or 1/15, < 50 %, lines 402-406), at the output frequency, registered (Q1 and
+  Q2 never change on the same edge, so it does not glitch); the 2/3 cell before it, which
+  reclocks it, sees one active mod pulse per division cycle.
+- OUT = Q4 (the flip-flop's own output inverter; no feedback tap loads it).
+- Synchronous (line 408): every flip-flop on the input clock.
+- **Layout decision: a hard macro** of eight apc_sdff instances plus two small gate cells
+  (the feedback complex gate and the MODOUT NOR), placed and routed by ORFS on our
+  platform as `apc_block` is, with its own LEF and Liberty from its extracted netlist.
+  Why: the flip-flop is then drawn, DRC/LVS-proven and characterized once and reused
+  eight times; the counter is synchronous with only FF-to-FF paths and one gate in the
+  feedback, so routing between cells costs little speed (the targets are 0.8/0.5 GHz,
+  the schematic fmax is several times that); one 210-transistor cell on one 5.04 um row
+  would be some 80 um long with every net in twelve tracks, while the macro folds into a
+  few rows; and the multi-modulus divider is itself placed and routed in OpenROAD, which
+  can take the macro or its cells. That is why the topology is eight copies of the
+  apc_sdff circuit (each with its own clock and data inverters) and the record's
+  flip-flop roles carry apc_sdff's widths. The flat topology stays the LVS reference of
+  the macro.
+
+## Sizing (size.py)
+
+Candidates are screened on the divider bench: every mode must pass at MARGIN = 1.35 x each
+target (the targets are judged extracted; wiring C took 28 % of the kit's dfrbp_1's fmax,
+3.66 -> 2.65 GHz typ, reports/dividers.md); among those that pass, the lowest energy per
+input cycle at 1 GHz (typ) wins; the winner's fmax is then searched with the bench's own
+find_fmax. All figures: `sizing.json`.
+
+### apc_sdff (divide-by-2: QB wired to D, as the bench does with every flip-flop)
+
+| candidate | data nMOS / foot | keeper p / n / foot | clock inv n/p | fmax typ | fmax slow | E 1 GHz typ fJ | E_CLK fJ | CLK->Q 1 GHz ps |
+|---|---|---|---|---|---|---|---|---|
+| A | 0.4 / 0.5 | 0.2 / 0.2 / 0.3 | 0.3/0.45 | fails at 2.7 GHz | - | 39.0 | 5.41 | 203 |
+| B | 0.6 / 0.8 | 0.15 / 0.2 / 0.3 | 0.3/0.45 | passes 2.7 | - | 37.1 | 6.45 | 146 |
+| C | 0.5 / 0.6 | 0.15 / 0.15 / 0.2 | 0.3/0.45 | 3.43 GHz | 2.02 GHz | 34.3 | 5.45 | 158 |
+| D | 0.8 / 0.87 | 0.15 / 0.2 / 0.3 | 0.4/0.6 | passes 2.7 | - | 41.6 | 7.59 | 144 |
+| **E** | 0.4 / 0.5 | 0.15 / 0.15 / 0.15 | 0.2/0.3 | **3.08 GHz** | **1.71 GHz** | **31.6** | 4.07 | 172 |
+| F | 0.3 / 0.4 | 0.15 / 0.15 / 0.15 | 0.2/0.3 | fails at 2.7 GHz | - | 35.1 | 3.72 | 224 |
+
+(B, C, D: only the 2.7 GHz screen and C's search, before E and F were added.) Chosen: E,
+the lowest energy that clears 2.0 GHz x 1.35. Data inverter 0.15/0.2, Q/QB inverters
+0.3/0.45 (they drive the kit inv_1 + 2 fF). Against the targets (schematic): fmax 3.08 GHz
+typ >= 2.0; energy per input cycle at 1 GHz 31.6 fJ, below sg13g2_dfrbp_1's 53.7 fJ
+(kit schematic) and 73.1 fJ (extracted) on the same bench (reports/dividers.json).
+The small keepers are faster *and* cheaper: a weaker keeper pMOS shortens the fight with
+the nMOS stack (F shows the other end: too weak a stack, slower edges, more energy).
+
+### apc_static23 (every mode: P = MODIN = 1 (/3), P = 0 MODIN = 1 (/2), P = 1 MODIN = 0)
+
+| candidate | flip-flops | gates | passes 1.62 GHz typ / 1.08 GHz slow | E 1 GHz typ fJ (/3) | E_CLK fJ | CLK->OUT ps |
+|---|---|---|---|---|---|---|
+| A | 0.4/0.5, keepers 0.2/0.2/0.3, clock inv 0.4/0.6 | 0.2-0.4 | yes / yes | 86.0 | 12.2 | 215 |
+| **E** | apc_sdff's E, clock inv 0.3/0.45 | 0.15-0.3 | **yes / yes** | **67.8** | 9.6 | 177 |
+| S | 0.3/0.4, keepers 0.15/0.15/0.2 | 0.15-0.3 | yes / no | 78.2 | 9.2 | 229 |
+| XS | 0.2/0.3, minimum gates | 0.15-0.2 | no / no | 61.0 (fails at 1 GHz) | 6.5 | - |
+
+Chosen: E. Its fmax (the bench's find_fmax, 16 output periods, 6 bisections, every mode
+with MODOUT): **2.67 GHz typ, 1.52 GHz slow** (targets 1.2 / 0.8 GHz extracted).
+Gates: NAND MCB 0.15/0.15, OAI21 0.2/0.3, NOR 0.2/0.3, NAND D3B 0.15/0.15, OUT and MODOUT
+inverters 0.3/0.45.
+
+### apc_div1415 (P = 1 (/15) and P = 0 (/14), MODOUT included)
+
+Flip-flops: apc_sdff's E (the macro places apc_sdff). Feedback gate 0.3/0.5 (up to three
+in series), MODOUT NOR 0.3/0.6. Screen (4 judged output periods): passes at 1.08 GHz typ
+and 0.675 GHz slow in both modes; energy per input cycle at 1 GHz typ 49.7 fJ, of which
+28.5 fJ into the CLK pin of the eight flip-flops' clock inverters (E_CLK, not included);
+CLK -> OUT 192 ps. fmax (find_fmax on a grid 0.5, 1, 2, 4 GHz, then 3 bisections, 4 judged
+output periods, both modes with MODOUT): **2.00 GHz typ** (fails at 2.18 GHz), **1.18 GHz
+slow** (fails at 1.30 GHz); targets 0.8 / 0.5 GHz extracted. Energy: the eight local clock
+inverters (0.2/0.3 each) are 28.5 fJ of clock per input cycle; a macro could share one
+clock driver among the flip-flops if the clock energy matters (the 14/15 runs at 0.3 GHz
+in the 224..255 divider).
+
+### Drawn now, extracted: what wiring C does (apc_sdff)
+
+`size.py sdff-extracted`: apc_sdff drawn by today's row engine (`apportion/layout_rows.py`
+with the topology's `placement`), checked by the kit's DRC and LVS, Magic-extracted with
+parasitic C, on the same bench:
+
+| widths | width um | kit DRC | kit LVS | fmax typ | fmax slow | E 1 GHz typ fJ | CLK->Q 1 GHz ps |
+|---|---|---|---|---|---|---|---|
+| E (chosen on the schematic) | 19.68 | 0 | match | 0.917 GHz | 0.522 GHz | 64.4 | 442 |
+| G: stacks 0.6/0.87, keeper p 0.3 | 19.68 | 2 | match | 1.25 GHz | 0.762 GHz | 98.2 | 295 |
+| H: stacks 0.87, keepers 0.4/0.3/0.3, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 112 | 251 |
+| I: stacks 0.87, keeper p 0.25, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 95.5 | 257 |
+
+(schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) **The schematic margin of 1.35 does not hold for
+this circuit on today's engine**: the row engine joins every multi-column net on a Metal2
+track across the cell, which puts 3.4-6.2 fF on the latch nodes (M 5.8, MB 6.2, S 3.8,
+SB 3.4 fF; CLK 4.6, CLKB 4.7 fF) against about 1 fF of device capacitance. In this ratioed
+latch the high side is restored only by a 0.15 um keeper pMOS after the nMOS stack has
+won the fight, so that wire slows every flip (CLK -> Q 172 -> 442 ps) and the energy
+doubles (the wire's own CV^2 is part of it; how much is the longer fight was not split). Upsizing buys speed with energy and still misses 2.0 GHz
+typ; the larger sets also trip the row engine's spacing (DRC 2-6, not looked into). The
+extracted targets (2.0 GHz typ, energy below dfrbp_1's 73.1 fJ) therefore wait for (a) the
+new engine's layout, whose wiring C must be measured first (a compact cell: the latch
+pairs side by side, M/MB and S/SB on Metal1 within their block), and (b) a re-sizing on
+extracted netlists (this step, with the new engine's drawing), possibly with a stronger
+local clock inverter. The same holds, in proportion, for apc_static23 and apc_div1415,
+which are built from this flip-flop: their schematic figures are upper bounds.
+
+## Proofs on schematics (tests/test_static_cells.py)
+
+`tests/test_static_cells.py` (in `make test`; 17 tests). Each ngspice run is one bench of
+the divider bench on the schematics (apc_tspc23 on its Magic-extracted netlist, rebuilt
+from source by the test), counted in ngspice and compared with the Icarus model cycle by
+cycle (the model's state set from the circuit's settled state: the pins for apc_tspc23,
+the topology's `state:` nets for the static cells):
+
+| test | bench | corner, input frequency | judged |
+|---|---|---|---|
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | 0.8 GHz | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
+| P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.8 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
+| 14/15 divides by 14 and 15 | P = 0, P = 1 | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
+| mixed chain | apc_tspc23 (extracted) -> apc_static23 -> apc_div1415, P0 = 1, P1 = 0, P2 = 1: ratio 4 x 15 + 1 = 61 | typ, 0.7 GHz | 2 output periods after 72 settling input cycles: count, swing of all six OUT/MODOUT, model |
+| wrong 14/15 model | the same 14/15 run against a model with P inverted | | must disagree |
+| self-start | the 14/15 model from each of 256 states, both modes (Icarus) | | 3 clean output periods after 16 clocks |
+| plain twisted ring | the damaged model with the textbook feedback | | the self-start check must fail |
+| widths | cells/*.yaml against sizing.json's choice | | a different choice must be caught |
+| topologies | topologies/sdff, static_23, div_1415.yaml against topologies.py's output | | equal |
+
+Run here (`CI=true taskset -c 4,5 pytest tests/test_static_cells.py`, the two cores to
+itself): **17 passed in 4 min 18 s wall, 8.2 CPU-minutes**. About 5 of those CPU-minutes
+are the mixed chain's one run (336 transistors with PSP models, 194 input cycles), which
+alone exceeds the 2 minutes the issue's CI budget had in mind; the other proofs take about
+3 CPU-minutes.
+
+`size.py proofs` (design/static/proofs.json), longer than the tests:
+
+| bench | corner | f | ratio | judged input cycles | output rises | measured ratio | count and swing | model | MODOUT duty |
+|---|---|---|---|---|---|---|---|---|---|
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=0 P2=0 | typ | 0.7 GHz | 56 | 112 | 2 | 56.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=0 P2=0 | typ | 0.7 GHz | 57 | 114 | 2 | 57.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=1 P2=0 | typ | 0.7 GHz | 58 | 116 | 2 | 58.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=0 | typ | 0.7 GHz | 59 | 118 | 2 | 59.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=0 P2=1 | typ | 0.7 GHz | 60 | 120 | 2 | 60.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=0 P2=1 | typ | 0.7 GHz | 61 | 122 | 2 | 61.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=0 P1=1 P2=1 | typ | 0.7 GHz | 62 | 124 | 2 | 62.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=1 | typ | 0.7 GHz | 63 | 126 | 2 | 63.0 | pass | agrees | - |
+| chain apc_tspc23 -> apc_static23 -> apc_div1415 P0=1 P1=1 P2=1 | slow | 0.7 GHz | 63 | 126 | 2 | 63.0 | pass | DIFFERS | - |
+| apc_div1415 P=1 | typ | 0.8 GHz | 15 | 60 | 4 | 15.0 | pass | agrees | 0.0614 |
+| apc_div1415 P=0 | typ | 0.8 GHz | 14 | 56 | 4 | 14.0 | pass | agrees | 0.0657 |
+| apc_div1415 P=1 | slow | 0.5 GHz | 15 | 60 | 4 | 15.0 | pass | agrees | 0.0606 |
+| apc_div1415 P=0 | slow | 0.5 GHz | 14 | 56 | 4 | 14.0 | pass | agrees | 0.0649 |
+| chain 2xapc_static23 P0=1 P1=0 | slow | 0.8 GHz | 5 | 20 | 4 | 5.0 | pass | agrees | - |
+| chain 2xapc_static23 P0=1 P1=0 (P/MODIN swapped on cell 1) | slow | 0.8 GHz | 5 | 20 | 5 | 4.0 | FAIL: out1: 5 rising edges in 20 input cycles, want 4; out1: CLK rises between output rises [4], want 5 | DIFFERS | - |
+
+
+- Every mixed-chain control word divides by 4 (14 + P2) + 2 P1 + P0 = 56..63 at 700 MHz
+  typ, counted in ngspice and equal to the models cycle by cycle, all six OUT/MODOUT
+  nodes with full swing.
+- At slow (700 MHz, all ones) the count (63) and the swing pass, but the model comparison
+  **differs**: the first 20 judged samples agree, then the 14/15's OUT is three input
+  cycles off the model's, then the cells before it. The ratio is right and only the phase
+  differs, which is what a misread initial 14/15 state gives: its state is sampled at
+  0.95 T after an input edge, and at slow the ripple tspc23 -> static23 -> 14/15 (three
+  clock-to-output delays) comes close to that instant. Checked by two one-off runs of the
+  same bench (`divider.simulate` + `model_agrees`, not in proofs.json): at 700 MHz slow the
+  14/15's q7 crosses VDD/2 1.46 ns after the input edge, after the 1.357 ns sample
+  (a_out rises at 0.58 ns, b_out at 1.03 ns), so the model started with q7 = 0 where the
+  circuit had 1: a read-out artifact of the bench at that frequency, not a miscount. At
+  **500 MHz slow** (all ones, ratio 63, 2 output periods) the count, the swing and the
+  model agree on all six nodes (gear with the 1e15 ohm shunt, as at 700 MHz). The
+  comparison should sample each cell's state before its own next clock edge (as the
+  two-cell chain does for its second cell) to hold at any frequency.
+- The 14/15 divides by 14 and 15 at its targets at typ and slow with MODOUT one input
+  period per output period: duty 0.061-0.066 (1/15 = 0.067, 1/14 = 0.071 less the edges),
+  OUT 0.54-0.58.
+- The P/MODIN swap on the last apc_static23 of a two-cell chain is caught at slow too
+  (and at typ in the tests): the swapped chain divides by 4 instead of 5.
+
+## What remains
+
+- **Re-size on extracted netlists** of the new engine's drawing (`size.py sdff-extracted`
+  does it for apc_sdff on any engine): on today's engine the chosen apc_sdff keeps 30 %
+  of its schematic fmax (0.92 GHz typ, target 2.0) and doubles its energy (64 fJ, target
+  below 73 fJ); no width set tried meets both. If the new engine's wiring C on the latch
+  nodes is not far below 3-6 fF, the circuit needs rework (the ratioed latch suffers
+  most from it).
+- apc_tspc23 (not this branch's cell): its end-of-cycle stage evaluates MODIN through the
+  whole CLK-high phase after an edge with A2 = 1; a next cell whose MODOUT changes on its
+  own rising clock (= apc_tspc23's OUT rising, inside that phase) makes apc_tspc23 pulse
+  MODOUT twice. apc_static23 retimes its MODOUT for this; the two-TSPC chain should be
+  checked for the same window.
+- The mixed chain's model comparison samples every cell at 0.95 T of the input clock; at
+  slow above about 600 MHz the ripple outlasts that (see the proofs): sample each cell's
+  state before its own clock edge instead.
+- Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
+  `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
+- Extraction and the divider bench on extracted netlists: the issue 9 rows of
+  `targets.yaml` (static 2/3 fmax 1.2/0.8 GHz, sdff 2.0 GHz and energy below dfrbp_1,
+  14/15 0.8/0.5 GHz and MODOUT duty) are judged there.
+- Liberty (setup/hold by bisection, pulse widths, the 14/15's from its extracted
+  macro), LEF, Verilog view, CDL view, datasheets beside dfrbp_1.
