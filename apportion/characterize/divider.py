@@ -645,9 +645,12 @@ def _check_model_text(cell, model):
     text = Path(model).read_text()
     start = text.index(f"module {cell} (")
     body = text[start:text.index("endmodule", start)]
-    if "not (OUT, qb1);" not in body or "not (MODOUT, qb2);" not in body:
+    # The pins _c23_state() reads the regs from: MODOUT = !qb2, or a registered MODOUT
+    registered = "modout" in (load_cell(cell).state or {})
+    modout = ("buf (MODOUT, modout_n);", "buf (MODOUT, modout);") if registered else ("not (MODOUT, qb2);",)
+    if "not (OUT, qb1);" not in body or not any(m in body for m in modout):
         raise ValueError(f"{cell}: the model's state bits are not the ones initial_state() "
-                         "reads from the pins (OUT = !qb1, MODOUT = !qb2)")
+                         f"reads from the pins (OUT = !qb1, MODOUT = {' or '.join(modout)})")
 
 
 def testbench(run, state, j, model):
