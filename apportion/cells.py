@@ -144,7 +144,8 @@ def read_cell(path):
             raise CellError(f"{cell}: dynamic node {net}: {edge!r} (a net of the topology, "
                             "read at the 'rise' or 'fall' CLK edge)")
     sites = int(data.get("sites", 0))
-    if not stages and not placement and sites < 1:
+    if not stages and not placement and sites < 1 and not (devices and status == "draft"):
+        # a draft circuit (not drawn yet) may come before its placement
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
     return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
