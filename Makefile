@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views characterize twins dividers unmet datasheets verify report block test bench clean
+.PHONY: all help venv list build views characterize twins dividers montecarlo unmet datasheets verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -46,6 +46,9 @@ datasheets: venv ## One page per cell (PNG) into libs.ref/apc_sg13g2/doc/
 dividers: venv ## Divider bench on the extracted cells: reports/dividers.md and .json (needs build/)
 	$(PY) -m apportion dividers
 
+montecarlo: venv ## I/Q divider (reports/iq.md), Monte Carlo: I/Q sigma at 3 sizes x 200 seeds, 2/3-cell fmax yield x 100 seeds (reports/montecarlo.md, .json); hours on 2 cores
+	$(PY) -m apportion montecarlo
+
 unmet: venv ## reports/unmet.md: every target of targets.yaml not yet met
 	$(PY) -m apportion unmet
 
@@ -60,6 +63,7 @@ test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged c
 
 bench: venv ## Regeneration vs the kit's DRC; characterization vs a kit-inverter ngspice run
 	$(PY) -m apportion bench apc_inv_1
+	$(PY) -m apportion bench-mc
 
 clean: ## Remove build outputs (not the venv)
 	rm -rf build

@@ -42,6 +42,14 @@ def main(argv=None):
     bench = sub.add_parser("bench", help="time regenerating one cell against the kit's DRC on it")
     bench.add_argument("cell", nargs="?", default="apc_inv_1")
     bench.add_argument("--runs", type=int, default=3)
+    sub.add_parser("bench-mc", help="time a Monte Carlo run against a plain transient; the local "
+                   "pool against a local Dask cluster")
+    mc = sub.add_parser("montecarlo", help="the I/Q divider (reports/iq.md) and the Monte Carlo "
+                        "sweeps (reports/montecarlo.md and .json)")
+    mc.add_argument("--part", choices=("iq", "sigma", "yield", "report", "all"), default="all")
+    mc.add_argument("--seeds", type=int, default=None, help="I/Q seeds per size (default 200)")
+    mc.add_argument("--yield-seeds", type=int, default=100, help="seeds per 2/3 cell")
+    mc.add_argument("--dask", type=int, default=0, help="run on a local Dask cluster of N workers")
     args = ap.parse_args(argv)
 
     try:
@@ -93,6 +101,11 @@ def main(argv=None):
         elif args.cmd == "report":
             results = json.loads((BUILD / "results.json").read_text())
             library.write_report(results)
+        elif args.cmd == "bench-mc":
+            from .bench import bench_montecarlo
+            bench_montecarlo()
+        elif args.cmd == "montecarlo":
+            return montecarlo(args)
         elif args.cmd == "bench":
             from .bench import bench_cell
             from .characterize.bench import bench as bench_characterization
@@ -102,6 +115,24 @@ def main(argv=None):
     except CellError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
+    return 0
+
+
+def montecarlo(args):
+    """make montecarlo: the I/Q report, the I/Q sigma sweep, the 2/3 yield, the reports."""
+    from contextlib import nullcontext
+    from .characterize import iq, montecarlo as mc
+    from .characterize.jobs import dask_executor
+    from .targets import write_unmet
+    with (dask_executor(args.dask) if args.dask else nullcontext()) as ex:
+        if args.part in ("iq", "all"):
+            iq.write_report(ex)
+        if args.part in ("sigma", "all"):
+            mc.run_iq(ex, args.seeds or mc.IQ_SEEDS)
+        if args.part in ("yield", "all"):
+            mc.run_yield(ex, args.yield_seeds)
+    mc.write_report()
+    print(write_unmet().read_text())
     return 0
 
 

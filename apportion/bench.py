@@ -50,3 +50,37 @@ def bench_cell(name, runs=3):
     ratio = rows[1][1] / unit
     print(f"regeneration / DRC = {ratio:.2f} (target <= 2.00): {'met' if ratio <= 2 else 'NOT met'}")
     return ratio
+
+
+def bench_montecarlo(runs=3, sweep=8):
+    """Time per Monte Carlo run of the I/Q divider (kit mismatch section, a seed) beside one
+    plain transient of the same netlist (nominal models), each the median of `runs`; then
+    a sweep of `sweep` seeds on the local process pool against a local Dask cluster of two
+    workers (the results compared seed for seed)."""
+    from .cells import load_cell
+    from .characterize import iq
+    from .characterize.jobs import dask_executor, local_executor, run_jobs, workers
+    cell = load_cell(iq.CELL)
+
+    def one(seed):
+        return lambda: iq.simulate(iq.Job.of(cell, "typ_1p20V_25C", 4.8e9, seed=seed))
+    plain = statistics.median(_timed(one(None)) for _ in range(runs))
+    mc = statistics.median(_timed(one(k)) for k in range(1, runs + 1))
+    print(f"I/Q divider schematic, typ, 4.8 GHz, 42 input cycles; {runs} runs each, median s:")
+    print(f"  plain transient (nominal models)        {plain:7.2f}")
+    print(f"  Monte Carlo run (mos_tt_mismatch, seed)  {mc:7.2f}  x{mc / plain:.2f}")
+    jobs = [iq.Job.of(cell, "typ_1p20V_25C", 4.8e9, seed=k) for k in range(1, sweep + 1)]
+    start = time.perf_counter()
+    with local_executor() as ex:
+        a = run_jobs(iq.simulate, jobs, ex, progress=False)
+    t_pool = time.perf_counter() - start
+    start = time.perf_counter()
+    with dask_executor(2) as ex:
+        t_up = time.perf_counter() - start
+        b = run_jobs(iq.simulate, jobs, ex, progress=False)
+    t_dask = time.perf_counter() - start
+    same = all(x.summary() == y.summary() and x.draws == y.draws for x, y in zip(a, b))
+    print(f"sweep of {sweep} seeds: local process pool ({workers()} workers) {t_pool:.1f} s; "
+          f"local Dask cluster (2 workers) {t_dask:.1f} s including {t_up:.1f} s to start it; "
+          f"results equal seed for seed: {same}")
+    return {"plain_s": plain, "mc_s": mc, "pool_s": t_pool, "dask_s": t_dask, "equal": same}

@@ -20,7 +20,9 @@ SOURCES = {"dividers": ROOT / "reports" / "dividers.json",
            "cells": ROOT / "reports" / "cells.json",
            "ci": ROOT / "reports" / "ci_time.json",
            "bench": ROOT / "reports" / "bench.json",
-           "interpolation": ROOT / "reports" / "interpolation.json"}
+           "interpolation": ROOT / "reports" / "interpolation.json",
+           "iq": ROOT / "reports" / "iq.json",
+           "montecarlo": ROOT / "reports" / "montecarlo.json"}
 OPS = {">=": lambda a, b: a >= b, "<=": lambda a, b: a <= b}
 FIELDS = {"id", "issue", "cell", "what", "corner", "measure", "op", "value", "unit",
           "relative", "factor"}

@@ -49,36 +49,42 @@ SETTLE = 8                  # input cycles not judged
 PERIODS = 16                # output periods judged
 EDGE = 20e-12
 POINTS = 100                # largest step T / POINTS
+DRIVE = 4                   # clock drivers of the size-1 cell: sg13g2_inv_4
 LENGTH = 0.13               # um: every device (the guide); sizes scale W only
 METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
 PINS = ("CLK", "CLKB", "I", "IB", "Q", "QB", "VDD", "VSS")
 
 
 def sized(roles, scale):
-    """The parameter set at generator size `scale` (a whole number): every role's finger
-    count x scale, finger widths unchanged (W x scale; L stays 0.13 um, the guide's one
-    gate length)."""
-    if int(scale) != scale or scale < 1:
-        raise ValueError(f"size {scale}: a whole number of finger multiples")
-    return {r: {"w": v["w"], "nf": v["nf"] * int(scale)} for r, v in roles.items()}
+    """The parameter set at generator size `scale` (gate area x scale): every finger width
+    x sqrt(scale) on the 5 nm grid, finger counts unchanged; the gate length x sqrt(scale)
+    goes with it (Job.length), so that W/L, and with it the drive, stays."""
+    k = math.sqrt(scale)
+    return {r: {"w": round(round(v["w"] * k / 0.005) * 0.005, 3), "nf": v["nf"]}
+            for r, v in roles.items()}
 
 
-def schematic(cell, roles=None, name="iqdut"):
-    """The topology as an ngspice subcircuit (bulks on the rails, L = 0.13 um)."""
+def length(scale):
+    """Gate length (um) at generator size `scale`, on the 5 nm grid."""
+    return round(round(LENGTH * math.sqrt(scale) / 0.005) * 0.005, 3)
+
+
+def schematic(cell, roles=None, name="iqdut", l=LENGTH):
+    """The topology as an ngspice subcircuit (bulks on the rails, gate length l um)."""
     roles = roles or cell.roles
     bulk = {"nmos": "VSS", "pmos": "VDD"}
     lines = [f".subckt {name} {' '.join(PINS)}"]
     for d in cell.devices:
         r = roles[d.role]
         lines.append(f"X{d.name} {d.d} {d.g} {d.s} {bulk[d.type]} sg13_lv_{d.type} "
-                     f"w={r['w'] * r['nf']:.4g}u l={LENGTH}u ng={r['nf']} m=1")
+                     f"w={r['w'] * r['nf']:.4g}u l={l:.4g}u ng={r['nf']} m=1")
     return "\n".join(lines + [".ends"])
 
 
-def gate_area(cell, roles=None):
+def gate_area(cell, roles=None, l=LENGTH):
     """Total gate area W x L of the cell's devices, um2."""
     roles = roles or cell.roles
-    return sum(roles[d.role]["w"] * roles[d.role]["nf"] * LENGTH for d in cell.devices)
+    return sum(roles[d.role]["w"] * roles[d.role]["nf"] * l for d in cell.devices)
 
 
 @dataclass(frozen=True)
@@ -93,12 +99,18 @@ class Job:
     swap: bool = False
     cell: str = CELL
     netlist: str = ""       # an extracted netlist (its subcircuit named as the cell); "" = schematic
+    drive: int = 4          # the clock drivers: kit sg13g2_inv_<drive>, two per clock phase
+    l: float = LENGTH       # um, every device's gate length
+    size: int = 1           # the generator size it was made at (for the reports)
 
     @staticmethod
     def of(cell, corner, freq, scale=1, **kw):
+        """The cell at generator size `scale` (W and L x sqrt(scale)), its clock drivers
+        scaled with its clock load (sg13g2_inv_4 x scale: a larger divider is driven by a
+        larger buffer, so that the clock edges stay alike)."""
         r = sized(cell.roles, scale)
         return Job(corner, float(freq), tuple((k, v["w"], v["nf"]) for k, v in sorted(r.items())),
-                   cell=cell.name, **kw)
+                   cell=cell.name, drive=DRIVE * int(scale), l=length(scale), size=int(scale), **kw)
 
 
 @dataclass
@@ -118,8 +130,11 @@ class Result:
     options: str = METHODS[0]
 
     def summary(self):
-        return {"seed": self.job.seed, "ok": self.ok, "phase_error_deg": _r6(self.error),
-                "swing_V": _r6(self.swing), "edges_ok": self.edges_ok}
+        out = {"seed": self.job.seed, "ok": self.ok, "phase_error_deg": _r6(self.error),
+               "swing_V": _r6(self.swing), "edges_ok": self.edges_ok}
+        if not self.ok:
+            out["why"] = self.why[:2]
+        return out
 
 
 def _r6(x):
@@ -135,7 +150,7 @@ def deck(job, data, options=METHODS[0]):
         net = Path(job.netlist).read_text()
         sub = job.cell
     else:
-        net, sub = schematic(cell, roles), "iqdut"
+        net, sub = schematic(cell, roles, l=job.l), "iqdut"
     pins = {"CLK": "clk", "CLKB": "clkb"}
     if job.swap:
         pins = {"CLK": "clkb", "CLKB": "clk"}
@@ -151,7 +166,8 @@ def deck(job, data, options=METHODS[0]):
     cycles = SETTLE + 2 * PERIODS + 2
     delay = T / 4
     return render("char_iq.sp.j2", title=f"{job.cell} I/Q divider", corner=kit, section=section,
-                  seed=job.seed, nominal=nominal_cells(), netlist=net, freq=job.freq,
+                  seed=job.seed, nominal=nominal_cells(("sg13g2_inv_1", f"sg13g2_inv_{job.drive}")),
+                  driver=f"apc_nom_sg13g2_inv_{job.drive}", netlist=net, freq=job.freq,
                   cycles=cycles, options=options, delay=delay, edge=EDGE, width=T / 2 - EDGE,
                   period=T, pins={"CLK": "clk", "CLKB": "clkb"}, instance=instance,
                   loads=["i", "ib", "q", "qb"], step=T / POINTS, stop=delay + cycles * T,
@@ -283,3 +299,184 @@ def analyse(job, cols):
 def _integral(t, y, t0, t1):
     from .divider import _integral as integral
     return integral(t, y, t0, t1)
+
+
+# --------------------------------------------------------------------------- sweeps
+
+FREQS = (1e9, 2e9, 3e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and swing against f_in
+
+
+def passes(job, executor=None):
+    return simulate(job).ok
+
+
+def find_fmax(cell, corner, executor=None):
+    """divider.find_fmax's search on the I/Q bench: the grid FMAX_GRID (0.5 .. 32 GHz,
+    doubling) all at once, then STEPS["fmax"] bisections of log f between the last point
+    of the passing run from 0.5 GHz and the first failing one."""
+    from .jobs import run_jobs
+    grid = run_jobs(simulate, [Job.of(cell, corner, f) for f in FMAX_GRID], executor, progress=False)
+    res = [r.ok for r in grid]
+    if not res[0]:
+        return {"f": None, "bound": "<", "limit": FMAX_GRID[0]}
+    i = res.index(False) - 1 if False in res else len(res) - 1
+    if i == len(res) - 1:
+        return {"f": None, "bound": ">", "limit": FMAX_GRID[-1]}
+    lo, hi = FMAX_GRID[i], FMAX_GRID[i + 1]
+    why = grid[i + 1].why
+    for _ in range(STEPS["fmax"]):
+        mid = math.sqrt(lo * hi)
+        r = simulate(Job.of(cell, corner, mid))
+        if r.ok:
+            lo = mid
+        else:
+            hi, why = mid, r.why
+    return {"f": floor3(lo), "pass": lo, "fail": hi, "why": why[:3]}
+
+
+def sweep(cell, executor=None):
+    """Phase error, swing and energy against f_in at typ and slow: [Result]."""
+    from .jobs import run_jobs
+    jobs = [Job.of(cell, c, f) for c in CORNERS for f in FREQS]
+    jobs += [Job.of(cell, c, 2e9, swap=True) for c in CORNERS]
+    return run_jobs(simulate, jobs, executor, label="iq sweep")
+
+
+# --------------------------------------------------------------------------- report
+
+REPORT = Path(__file__).resolve().parents[2] / "reports" / "iq.md"
+FIGURES = REPORT.with_suffix(".json")
+THESIS = "000_171882d107f46a4b.txt"
+
+
+def _c(corner):
+    return corner.split("_")[0]
+
+
+def _fx(x):
+    return "-" if x is None else f"{x / 1e9:.3g} GHz"
+
+
+def measure(executor=None):
+    """fmax at typ and slow, the sweep against f_in and the swapped-clock fault, on the
+    schematic: a plain dict (iq.json["schematic"])."""
+    cell = load_cell(CELL)
+    fmax = {_c(c): find_fmax(cell, c, executor) for c in CORNERS}
+    runs = sweep(cell, executor)
+    rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": r.job.swap, "ok": r.ok,
+             "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
+             "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
+             "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in runs]
+    roles = {r: dict(v) for r, v in cell.roles.items()}
+    return {"netlist": "schematic", "roles": roles, "l_um": LENGTH,
+            "gate_area_um2": round(gate_area(cell), 4),
+            "fmax": {k: {"f": v["f"], "pass": v.get("pass"), "fail": v.get("fail"),
+                         "bound": v.get("bound"), "limit": v.get("limit"), "why": v.get("why", [])} for k, v in fmax.items()},
+            "sweep": rows}
+
+
+def write_report(executor=None, path=REPORT):
+    import json
+    m = measure(executor)
+    data = {"cell": CELL, "schematic": m, "extracted": None}
+    Path(path).with_suffix(".json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    Path(path).write_text(report_text(data))
+    return data
+
+
+def report_text(data):
+    m = data["schematic"]
+    cell = load_cell(CELL)
+    L = ["# I/Q 1:2 divider (apc_iqdiv2): circuit, sizing, phase error and swing", "",
+         "Generated by `apportion.characterize.iq.write_report` (`make montecarlo`); do not "
+         "edit. Figures also in `reports/iq.json`. **Schematic** figures: the cell is a draft "
+         "(`cells/apc_iqdiv2.yaml`, `status: draft`), not drawn yet; the targets of issue 10 "
+         "are judged on the extracted netlist (`iq.json` `extracted`, empty until the cell is "
+         "drawn), so they stay in `reports/unmet.md` as not measured until then.", "",
+         "## Circuit", "",
+         f"Thesis chapter 4 ({THESIS}, lines 432-446): two identical latches in master-slave "
+         "with negative feedback, one clocked on CLK, one on CLKB (`topologies/iq_div2.yaml`). "
+         "Each latch: two sense devices on one source node with an nMOS switch under them "
+         "(gated by the latch's clock), a cross-coupled pair of hold devices with its own nMOS "
+         "switch (gated by the other clock), two pMOS pull-ups gated by the other clock (on, "
+         "low impedance, while the latch samples; off while it holds: thesis lines 437-441). "
+         "Latch A samples while CLK = 0 (I <- QB), latch B while CLK = 1 (Q <- I), so I "
+         "toggles after each CLK fall and Q copies it after each CLK rise: I leads Q by a "
+         "quarter of the output period.", "",
+         "| role | devices | w per finger um | fingers | W um | L um |", "|---|---|---|---|---|---|"]
+    for role, v in m["roles"].items():
+        devs = [d.name for d in cell.devices if d.role == role]
+        L.append(f"| {role} | {', '.join(devs)} | {v['w']} | {v['nf']} | {v['w'] * v['nf']:.3g} "
+                 f"| {m['l_um']} |")
+    L += ["", f"Total gate area {m['gate_area_um2']} um2 (16 devices).", "",
+          "The sizing: a latch with its hold pair always on (no switch under it) fought its "
+          "own sense devices and did not divide at 4 GHz typ even at 3x these widths; with "
+          "the hold pair switched off while sampling, the set above divides at 6 GHz typ. "
+          "The pull-ups are sized against the sense path: weaker ones leave the rising side "
+          "too slow at 5 GHz, stronger ones leave the falling side above the next latch's "
+          "threshold.", "",
+          "## Bench", "",
+          "- Differential clock: an ideal pulse (20 ps edges) and its exact complement, each "
+          "through two kit sg13g2_inv_4 on their own supply into CLK and CLKB; each output "
+          "(I, IB, Q, QB) loaded by a kit sg13g2_inv_1 and 2 fF. The kit inverters are nominal "
+          "copies (`mm_ok=0`), so that Monte Carlo varies the divider only. mos_tt 1.20 V 25 C "
+          "(typ), mos_ss 1.08 V 125 C (slow). Start from I = 1, Q = 0 (`.ic`).",
+          "- Divides: 8 input cycles settle, then over 32 input cycles the differential I "
+          "(v(I) - v(IB)) and Q have 16 rising zero crossings each, 2 CLK rises apart.",
+          "- Swing: I, IB, Q, QB each reach >= 0.9 VDD and <= 0.1 VDD in every output period "
+          "(the divider bench's criterion). 'swing' below: the smallest peak-to-peak of the "
+          "four over the window.",
+          "- I leads Q: each zero crossing of Q follows the last like crossing of I by less "
+          "than half an output period. Phase = 360 x that delay / output period, averaged over "
+          "the rising and falling crossings of the window; phase error = phase - 90 deg.",
+          "- Edges: I must follow CLK falls and Q CLK rises (the Verilog model).",
+          "- fmax: the divider bench's search (0.5 .. 32 GHz doubling, 6 bisections of log f) "
+          "on divides + swing + I leads Q.", "",
+          "## fmax (schematic)", "", "| corner | fmax | first failing point | what fails there |",
+          "|---|---|---|---|"]
+    for corner, v in m["fmax"].items():
+        f = _fx(v["f"]) if v["f"] else f"{v['bound']} {_fx(v.get('limit'))}"
+        L.append(f"| {corner} | {f} | {_fx(v.get('fail'))} | {' / '.join(v.get('why') or []) or '-'} |")
+    L += ["", "## Phase error, swing and energy against input frequency (schematic, nominal)", "",
+          "| corner | f_in | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |",
+          "|---|---|---|---|---|---|---|"]
+    for r in m["sweep"]:
+        if r["swap"]:
+            continue
+        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['divides'] else 'no'} "
+                 f"| {'yes' if r['leads'] else 'no'} | {_g(r['error_deg'])} | {_g(r['swing_V'])} "
+                 f"| {_g(r['energy_fJ'])} |")
+    L += ["", "The nominal schematic is symmetric, so its phase error is the simulator's (the "
+          "systematic error of the layout is measured on the extracted cell, once drawn).", "",
+          "## The fault: CLK and CLKB swapped at the pins", "",
+          "| corner | f_in | divides | I leads Q | phase error deg | I follows CLK | verdict |",
+          "|---|---|---|---|---|---|---|"]
+    for r in m["sweep"]:
+        if not r["swap"]:
+            continue
+        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['divides'] else 'no'} "
+                 f"| {'yes' if r['leads'] else 'no'} | {_g(r['error_deg'])} "
+                 f"| {'falls' if r['edges_ok'] else 'rises'} "
+                 f"| {'caught' if not r['edges_ok'] else 'NOT caught'} |")
+    L += ["", "Swapping the clocks does not reverse I and Q in this circuit: which latch feeds "
+          "which sets the order, and both latches move by half an input period together. What "
+          "changes is the CLK edge each output follows (I after the CLK rises instead of the "
+          "falls), which the bench's edge check and the Verilog model catch "
+          "(`tests/test_iq.py`).", "",
+          "## Against the thesis (another node: comparison only, never a pass mark)", "",
+          "| quantity | thesis | here (schematic) |", "|---|---|---|"]
+    typ48 = next((r for r in m["sweep"] if r["corner"] == "typ" and abs(r["f_hz"] - 4.8e9) < 1
+                  and not r["swap"]), None)
+    L += [f"| phase error of the nominal divider | 0.1 deg ({THESIS} line 534) | "
+          f"{_g(typ48['error_deg']) if typ48 else '-'} deg at 4.8 GHz typ |",
+          f"| Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | "
+          "`reports/montecarlo.md` |",
+          f"| current of the I/Q divider | 350 uA (line 556) | "
+          f"{_g(typ48['energy_fJ'] * 1e-15 * 4.8e9 / 1.2 * 1e6) if typ48 else '-'} uA at 4.8 GHz typ "
+          "(cell supply) |",
+          "| layout | 8 x 10.3 um (line 484) | not drawn yet |", ""]
+    return "\n".join(L)
+
+
+def _g(x):
+    return "-" if x is None else f"{x:.3g}"

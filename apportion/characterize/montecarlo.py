@@ -1,0 +1,411 @@
+"""Monte Carlo: the I/Q divider's phase-error sigma at three sizes (schematic now,
+extracted when drawn) and the fmax yield of every 2/3 cell (Magic-extracted).
+
+Every run is an independent job (jobs.run_jobs) carrying its seed; mismatch is the kit's
+own (mismatch.py: the <corner>_mismatch section, .option seed=<seed>, every device of the
+cell drawing per instance; the bench's kit inverters nominal). Seeds are 1..N, so the
+first k runs of a sweep are the k-run sweep: the tests rerun the first seeds and compare.
+
+2/3 cells (every ready cell with ports P, MODIN, OUT, MODOUT: resized cells rerun as
+they are): the divider bench of divider.py (its deck, its pass criterion `Run.ok`: count
+and 0.9/0.1 VDD swing, every mode of sweep_benches: /3, /2 and MODIN = 0, MODOUT
+included) on the Magic-extracted netlist at typ. Nominal fmax: the same search as each
+seed's, without mismatch. Each seed: the yield point 0.9 x nominal fmax, then a coarse
+bisection on the grid YIELD_GRID x nominal fmax (its points are the histogram's bins):
+the seed's fmax is the highest grid point that passes with the next one up failing, as
+the bisection finds it (a monotone pass/fail in f is assumed between grid points, as in
+divider.find_fmax). Modes are run in turn and a point stops at the first failing one.
+"""
+import json
+import math
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..build import BUILD
+from ..cells import library, load_cell
+from ..template import ROOT
+from . import divider as dv
+from .jobs import run_jobs
+from .mismatch import apply as with_mismatch
+from .ngspice import NgspiceError, run_deck
+
+TYP = "typ_1p20V_25C"
+YIELD_AT = 0.9                 # the yield point, x nominal fmax
+YIELD_GRID = tuple(round(0.70 + 0.1 * k, 2) for k in range(6))     # 0.7 .. 1.2 x fnom
+C23_PORTS = {"P", "MODIN", "OUT", "MODOUT"}
+REPORT = ROOT / "reports" / "montecarlo.md"
+FIGURES = REPORT.with_suffix(".json")
+
+
+def c23_cells():
+    """The library's 2/3 cells (ready, with the 2/3 ports)."""
+    return [c.name for c in library() if C23_PORTS <= set(c.ports)]
+
+
+def prepare(build_dir, cells):
+    """GDS and Magic-extracted netlists of `cells` under build_dir (absolute path)."""
+    from ..build import build_cell
+    from ..extract import extract_cell
+    build_dir = Path(build_dir).resolve()
+    for name in cells:
+        cell = load_cell(name)
+        build_cell(cell, build_dir / "gds")
+        extract_cell(cell, build_dir)
+    return build_dir
+
+
+def divider_run(bench, corner, freq, seed, build_dir):
+    """divider.simulate with the kit's mismatch drawn from `seed` (None: nominal)."""
+    errors = []
+    for options in dv.METHODS:
+        with tempfile.TemporaryDirectory(prefix="apc-mc.") as tmp:
+            data = Path(tmp) / "wave.txt"
+            text = dv.deck(bench, corner, freq, build_dir, data, options)
+            if seed is not None:
+                text = with_mismatch(text, seed, dv.kit_facts(corner)["section"])
+            try:
+                run_deck(text, f"mc.{bench.kind}")
+                raw = np.loadtxt(data, skiprows=1)
+            except (NgspiceError, OSError, ValueError, subprocess.TimeoutExpired) as e:
+                lines = str(e).splitlines()
+                errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
+                continue
+            names = data.read_text().split("\n", 1)[0].split()
+        cols = {n.lower(): raw[:, i] for i, n in enumerate(names)}
+        return dv.analyse(bench, corner, freq, cols, build_dir)
+    run = dv.Run(bench, corner, freq)
+    run.why.append("simulation failed: " + " / ".join(errors))
+    return run
+
+
+def passes(cell, corner, freq, seed, build_dir):
+    """(every mode passes at freq, what failed): modes in turn, stopping at a failure."""
+    for bench in dv.sweep_benches(cell):
+        run = divider_run(bench, corner, freq, seed, build_dir)
+        if not run.ok:
+            return False, f"{bench.name}: {'; '.join(run.why)[:300]}"
+    return True, ""
+
+
+@dataclass(frozen=True)
+class FmaxJob:
+    cell: str
+    seed: object          # None: nominal
+    fnom: float           # Hz, the nominal fmax the grid is scaled by
+    build_dir: str
+    corner: str = TYP
+
+
+def fmax_run(job):
+    """{"seed", "yield_ok", "fmax_x" (grid multiple of fnom, or "<0.7" / ">1.2" bounds as
+    text), "tried": {x: pass}}: the yield point first, then a bisection on YIELD_GRID."""
+    tried = {}
+
+    def ok(x):
+        if x not in tried:
+            tried[x] = passes(job.cell, job.corner, x * job.fnom, job.seed, job.build_dir)[0]
+        return tried[x]
+    grid = list(YIELD_GRID)
+    y = grid.index(YIELD_AT)
+    if ok(YIELD_AT):
+        lo, hi = y, len(grid)          # grid[lo] passes; hi: first failing index (or past the end)
+    else:
+        lo, hi = -1, y
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if ok(grid[mid]):
+            lo = mid
+        else:
+            hi = mid
+    fx = grid[lo] if lo >= 0 else None
+    return {"seed": job.seed, "yield_ok": tried[YIELD_AT], "fmax_x": fx,
+            "bound": "<" if lo < 0 else (">=" if hi == len(grid) else ""),
+            "tried": {f"{k:.2f}": v for k, v in sorted(tried.items())}}
+
+
+def nominal_fmax(cell, build_dir, corner=TYP):
+    """The cell's fmax without mismatch by divider.find_fmax's grid and bisection
+    (0.5 .. 32 GHz doubling, 6 bisections of log f), on the same netlist and criterion."""
+    pool = _NominalPool(build_dir)
+    return dv.find_fmax(pool, cell, corner)
+
+
+class _NominalPool:
+    """What divider.find_fmax asks of a pool (passes), without mismatch, memoised."""
+
+    def __init__(self, build_dir):
+        self.build_dir, self.memo = build_dir, {}
+
+    def passes(self, cell, corner, freq, kind="fmax"):
+        key = (cell, corner, round(freq))
+        if key not in self.memo:
+            self.memo[key] = passes(cell, corner, freq, None, self.build_dir)[0]
+        return self.memo[key]
+
+
+# --------------------------------------------------------------------------- I/Q sigma
+
+IQ_FREQ = 4.8e9               # Hz at typ: the thesis's VCO band (4.804 .. 4.96 GHz)
+IQ_SEEDS = 200
+IQ_SIZES = (1, 2, 4)          # finger multiples of cells/apc_iqdiv2.yaml (W x 1, 2, 4)
+THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., chapter 7)
+
+
+def iq_jobs(seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ, corner=TYP):
+    from . import iq
+    cell = load_cell(iq.CELL)
+    return [iq.Job.of(cell, corner, freq, s, seed=k) for s in sizes for k in range(1, seeds + 1)]
+
+
+def iq_montecarlo(executor=None, seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ):
+    """{size: [Result.summary() by seed 1..seeds]} of the I/Q divider's schematic."""
+    from . import iq
+    jobs = iq_jobs(seeds, sizes, freq)
+    res = run_jobs(iq.simulate, jobs, executor, label="iq montecarlo")
+    out = {}
+    for job, r in zip(jobs, res):
+        out.setdefault(_size_of(job), []).append(r.summary())
+    return out
+
+
+def _size_of(job):
+    from . import iq
+    base = load_cell(iq.CELL).roles
+    role, _, nf = job.roles[0]
+    return nf // base[role]["nf"]
+
+
+def sigma_stats(runs):
+    """(mean, sigma (n-1), n dividing, n) of the phase errors of the dividing runs."""
+    e = np.array([r["phase_error_deg"] for r in runs if r["ok"]], dtype=float)
+    if len(e) < 2:
+        return math.nan, math.nan, len(e), len(runs)
+    return float(e.mean()), float(e.std(ddof=1)), len(e), len(runs)
+
+
+def pelgrom_fit(areas, sigmas):
+    """A (deg um) of sigma = A / sqrt(area), least squares through the origin in
+    1/sqrt(area), and the largest relative residual."""
+    x = 1.0 / np.sqrt(np.array(areas, dtype=float))
+    y = np.array(sigmas, dtype=float)
+    a = float(np.sum(x * y) / np.sum(x * x))
+    return a, float(np.max(np.abs(a * x - y) / y))
+
+
+# --------------------------------------------------------------------------- runs
+
+def load_figures(path=FIGURES):
+    return json.loads(Path(path).read_text()) if Path(path).exists() else {}
+
+
+def save_figures(data, path=FIGURES):
+    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES):
+    """The I/Q sigma sweep into montecarlo.json["iq"]."""
+    from . import iq
+    cell = load_cell(iq.CELL)
+    runs = iq_montecarlo(executor, seeds)
+    sizes = {}
+    for size, rs in sorted(runs.items()):
+        mean, sigma, n_ok, n = sigma_stats(rs)
+        roles = iq.sized(cell.roles, size)
+        sizes[str(size)] = {"gate_area_um2": round(iq.gate_area(cell, roles, iq.length(size)), 4),
+                            "l_um": iq.length(size), "drive": iq.DRIVE * size,
+                            "roles": roles, "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
+                            "dividing": n_ok, "runs": n, "seeds": rs}
+    ok = [s for s in sizes.values() if not math.isnan(s["sigma_deg"] or math.nan)]
+    a, resid = pelgrom_fit([s["gate_area_um2"] for s in ok], [s["sigma_deg"] for s in ok])
+    data = load_figures(path)
+    data["iq"] = {"cell": iq.CELL, "corner": TYP, "freq_hz": IQ_FREQ, "seeds": seeds,
+                  "sizes": sizes, "pelgrom_deg_um": _r4(a), "pelgrom_max_rel_residual": _r4(resid),
+                  "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
+                  "thesis_sigma_deg": THESIS_SIGMA}
+    save_figures(data, path)
+    return data["iq"]
+
+
+def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, cells=None):
+    """Nominal fmax and the per-seed yield / fmax of every 2/3 cell into
+    montecarlo.json["yield"][cell]."""
+    cells = cells or c23_cells()
+    build_dir = prepare(build_dir, cells)
+    data = load_figures(path)
+    out = data.setdefault("yield", {})
+    for cell in cells:
+        nom = nominal_fmax(cell, build_dir)
+        if nom["f"] is None:
+            out[cell] = {"nominal": nom, "error": "no nominal fmax on the grid"}
+            continue
+        fnom = nom["pass"]
+        jobs = [FmaxJob(cell, k, fnom, str(build_dir)) for k in range(1, seeds + 1)]
+        runs = run_jobs(fmax_run, jobs, executor, label=f"{cell} fmax")
+        good = sum(r["yield_ok"] for r in runs)
+        out[cell] = {"corner": TYP, "nominal_fmax_hz": fnom, "nominal_fmax_text": dv._f(nom["f"]),
+                     "yield_freq_hz": YIELD_AT * fnom, "runs": len(runs), "passing": good,
+                     "yield": _r4(good / len(runs)), "grid_x": list(YIELD_GRID), "seeds": runs}
+        save_figures(data, path)
+    return out
+
+
+def _r4(x):
+    return None if x is None or (isinstance(x, float) and math.isnan(x)) else float(f"{x:.4g}")
+
+
+# --------------------------------------------------------------------------- report
+
+SIGMA_PNG = ROOT / "reports" / "montecarlo_sigma.png"
+HIST_PNG = ROOT / "reports" / "montecarlo_fmax.png"
+
+
+def plot_sigma(iqd, path=SIGMA_PNG):
+    """sigma of the I-to-Q phase error against total gate area, the Pelgrom fit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sizes = [v for v in iqd["sizes"].values() if v["sigma_deg"] is not None]
+    area = np.array([v["gate_area_um2"] for v in sizes])
+    sig = np.array([v["sigma_deg"] for v in sizes])
+    fig, ax = plt.subplots(figsize=(4.2, 3.0), dpi=100)
+    ax.plot(area, sig, "o", label=f"{iqd['seeds']} seeds per size")
+    xs = np.linspace(area.min() * 0.8, area.max() * 1.2, 50)
+    ax.plot(xs, iqd["pelgrom_deg_um"] / np.sqrt(xs), "-",
+            label=f"fit {iqd['pelgrom_deg_um']:.3g} deg um / sqrt(area)")
+    ax.axhline(THESIS_SIGMA, ls=":", color="grey", label="thesis 0.7 deg (other node)")
+    ax.set_xlabel("total gate area W x L (um2)")
+    ax.set_ylabel("sigma of I-to-Q phase error (deg)")
+    ax.set_title(f"apc_iqdiv2 schematic, typ, {iqd['freq_hz'] / 1e9:.3g} GHz", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.set_ylim(bottom=0)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def plot_fmax(yd, path=HIST_PNG):
+    """Histogram of the per-seed fmax (multiples of nominal fmax) of every 2/3 cell."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    cells = [c for c, v in yd.items() if "seeds" in v]
+    fig, axes = plt.subplots(1, max(1, len(cells)), figsize=(3.2 * max(1, len(cells)), 2.8),
+                             dpi=100, squeeze=False)
+    for ax, cell in zip(axes[0], cells):
+        v = yd[cell]
+        grid = v["grid_x"]
+        labels = ["<" + f"{grid[0]:.2f}"] + [f"{x:.2f}" for x in grid]
+        counts = [sum(1 for s in v["seeds"] if s["fmax_x"] is None)]
+        counts += [sum(1 for s in v["seeds"] if s["fmax_x"] == x) for x in grid]
+        fn = v["nominal_fmax_hz"]
+        ax.bar(range(len(counts)), counts)
+        ax.set_xticks(range(len(counts)))
+        ax.set_xticklabels([f"{float(l.lstrip('<')) * fn / 1e9:.2f}" if not l.startswith("<") else
+                            f"<{grid[0] * fn / 1e9:.2f}" for l in labels], rotation=90, fontsize=7)
+        ax.set_xlabel("fmax GHz (last passing grid point)", fontsize=8)
+        ax.set_ylabel("runs", fontsize=8)
+        ax.set_title(f"{cell}: {v['runs']} runs, nominal {fn / 1e9:.3g} GHz", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def report_text(data):
+    L = ["# Monte Carlo: I-to-Q phase error (apc_iqdiv2) and fmax yield of the 2/3 cells", "",
+         "Generated by `apportion.characterize.montecarlo.write_report` (`make montecarlo`); do "
+         "not edit. The figures and every seed's result are in `reports/montecarlo.json`.", "",
+         "## How mismatch is applied", "",
+         "From the kit's own statistical sections (`apportion/characterize/mismatch.py`): the deck "
+         "loads `cornerMOSlv.lib <corner>_mismatch` (here `mos_tt_mismatch`), whose "
+         "`sg13g2_moslv_mod_mismatch.lib` redefines `sg13_lv_nmos` / `sg13_lv_pmos` so that every "
+         "instance draws, while ngspice reads the netlist, `w = agauss(w, dw_mm)`, "
+         "`l = agauss(l, dl_mm)`, `delvto = agauss(0, delvto_mm / sqrt(m W L / um2))`, "
+         "`factuo = agauss(1, factuo_mm / sqrt(m W L / um2))` (one sigma; constants in "
+         "`sg13g2_moslv_mismatch.lib`):", ""]
+    from .mismatch import card_sigmas
+    sg = card_sigmas()
+    L += ["| device | delvto_mm V um | factuo_mm um | dw_mm m | dl_mm m |", "|---|---|---|---|---|"]
+    for t in ("nmos", "pmos"):
+        L.append(f"| sg13_lv_{t} | {sg[f'sg13g2_lv_{t}_delvto_mm']} | {sg[f'sg13g2_lv_{t}_factuo_mm']} "
+                 f"| {sg[f'sg13g2_lv_{t}_dw_mm']:.3g} | {sg[f'sg13g2_lv_{t}_dl_mm']:.3g} |")
+    L += ["", "The draws are per instance and come from ngspice's generator seeded by "
+          "`.option seed=<seed>`: the same deck and seed give the same draws, device by device "
+          "(each run reads them back from the PSP instances; `tests/test_montecarlo.py` reruns the "
+          "first seeds and compares). Only the cell draws: the bench's kit inverters are "
+          "nominal copies with `mm_ok=0`, which draw nothing. What the cards lack: nothing our "
+          "devices need (every device is sg13_lv_nmos / sg13_lv_pmos); wiring and junction "
+          "capacitance carry no mismatch anywhere, so no table of extra offsets is used. Seeds are "
+          "1..N; every run is one ngspice job (`apportion/characterize/jobs.py`).", ""]
+    iqd = data.get("iq")
+    if iqd:
+        L += ["## I-to-Q phase-error sigma at three sizes (schematic)", "",
+              f"{iqd['cell']} at typ (mos_tt_mismatch, 1.20 V, 25 C), input "
+              f"{iqd['freq_hz'] / 1e9:.3g} GHz (the thesis's VCO band), {iqd['seeds']} seeds per "
+              "size, the bench of `reports/iq.md`. Sizes: the parameter set with every width and "
+              "the gate length x sqrt(size) (gate area x size, W/L and drive kept), the clock "
+              "drivers sg13g2_inv_4 x size so that the clock edges stay alike. Sigma over the "
+              "runs that divide (n - 1 in the denominator).", "",
+              "| size | L um | total gate area um2 | clock drivers | dividing / runs | mean deg | sigma deg |",
+              "|---|---|---|---|---|---|---|"]
+        for k, v in iqd["sizes"].items():
+            L.append(f"| {k} | {v['l_um']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} "
+                     f"| {v['dividing']} / {v['runs']} | {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
+        L += ["", f"Pelgrom fit sigma = A / sqrt(area): A = {_t(iqd['pelgrom_deg_um'])} deg um, "
+              f"largest relative residual {_t(iqd['pelgrom_max_rel_residual'])}.", "",
+              "![sigma against gate area](montecarlo_sigma.png)", "",
+              f"Against the thesis (another node, post-layout; comparison only): sigma "
+              f"{THESIS_SIGMA} deg (000_171882d107f46a4b.txt line 548); here "
+              f"{_t(iqd['largest_size_sigma_deg'])} deg at the largest size, schematic.", ""]
+        fails = [(k, s) for k, v in iqd["sizes"].items() for s in v["seeds"] if not s["ok"]]
+        if fails:
+            L += ["Runs that do not divide (left out of sigma):", ""]
+            L += [f"- size {k}, seed {s['seed']}: {'; '.join(s.get('why', []))}" for k, s in fails]
+            L.append("")
+    yd = data.get("yield")
+    if yd:
+        L += ["## fmax yield of the 2/3 cells (Magic-extracted, typ)", "",
+              "Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted "
+              "from its current parameter set (`apportion.extract`). Criterion: the divider bench "
+              "(`reports/dividers.md`): every mode (/3, /2, MODIN = 0) divides exactly over 16 "
+              "output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD, MODOUT "
+              "included. Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, "
+              "6 bisections) without mismatch, on the same netlist. Each seed: the yield point "
+              "0.9 x nominal fmax, then a coarse bisection on the grid 0.7 .. 1.2 x nominal fmax "
+              "in steps of 0.1 (the histogram's bins; a seed's fmax is the last passing grid "
+              "point below the first failing one).", "",
+              "| cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |",
+              "|---|---|---|---|---|---|---|"]
+        for cell, v in yd.items():
+            if "seeds" not in v:
+                L.append(f"| {cell} | - | - | - | - | - | {v.get('error', '')} |")
+                continue
+            spread = {}
+            for s in v["seeds"]:
+                key = "below" if s["fmax_x"] is None else f"{s['fmax_x'] * v['nominal_fmax_hz'] / 1e9:.3g} GHz"
+                spread[key] = spread.get(key, 0) + 1
+            L.append(f"| {cell} | {v['nominal_fmax_hz'] / 1e9:.4g} GHz | "
+                     f"{v['yield_freq_hz'] / 1e9:.4g} GHz | {v['runs']} | {v['passing']} | "
+                     f"{100 * v['yield']:.3g} % | "
+                     f"{', '.join(f'{k}: {n}' for k, n in sorted(spread.items()))} |")
+        L += ["", "![fmax histograms](montecarlo_fmax.png)", ""]
+    return "\n".join(L)
+
+
+def _t(x):
+    return "-" if x is None else f"{x:.3g}"
+
+
+def write_report(path=REPORT):
+    data = load_figures()
+    if data.get("iq"):
+        plot_sigma(data["iq"])
+    if data.get("yield"):
+        plot_fmax(data["yield"])
+    Path(path).write_text(report_text(data))
+    return path

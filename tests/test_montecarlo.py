@@ -1,0 +1,75 @@
+"""Monte Carlo: reproducible by seed (a reduced run equals the committed report's first
+seeds), the same on a local Dask cluster as on the local pool, mismatch on the cell only,
+one committed 2/3 yield point re-simulated."""
+import json
+
+import pytest
+
+from apportion.characterize import mismatch, montecarlo as mc
+from apportion.characterize.jobs import dask_executor, run_jobs
+
+DATA = json.loads(mc.FIGURES.read_text())
+SEEDS = 20
+SIZE = "1"
+
+
+@pytest.fixture(scope="module")
+def reduced():
+    from apportion.characterize import iq
+    jobs = [j for j in mc.iq_jobs(SEEDS, (int(SIZE),), DATA["iq"]["freq_hz"])]
+    return jobs, run_jobs(iq.simulate, jobs, progress=False)
+
+
+def test_reduced_run_equals_committed(reduced):
+    _, runs = reduced
+    committed = DATA["iq"]["sizes"][SIZE]["seeds"][:SEEDS]
+    assert [r.summary() for r in runs] == committed
+
+
+def test_other_seeds_differ(reduced):
+    """The comparison can fail: the committed seeds 2..21 against our 1..20 differ."""
+    _, runs = reduced
+    shifted = DATA["iq"]["sizes"][SIZE]["seeds"][1:SEEDS + 1]
+    assert [r.summary() for r in runs] != shifted
+
+
+def test_mismatch_on_every_device_of_the_cell(reduced):
+    jobs, runs = reduced
+    from apportion.cells import load_cell
+    names = {d.name for d in load_cell(jobs[0].cell).devices}
+    assert set(runs[0].draws) == names
+    sg = mismatch.card_sigmas()
+    for dev, d in runs[0].draws.items():
+        assert set(d) == set(mismatch.PARAMS)
+        assert abs(d["delvto"]) < 6 * sg["sg13g2_lv_nmos_delvto_mm"] / 0.1
+    # seeds differ device by device, and a device's draws differ between seeds
+    assert runs[0].draws["MSA1"] != runs[1].draws["MSA1"]
+
+
+def test_dask_equals_local_pool(reduced):
+    from apportion.characterize import iq
+    jobs, local = reduced
+    with dask_executor(2) as ex:
+        remote = run_jobs(iq.simulate, jobs[:4], ex, progress=False)
+    for a, b in zip(local[:4], remote):
+        assert a.summary() == b.summary() and a.draws == b.draws
+
+
+def test_bench_inverters_nominal():
+    deck = ("t\n.lib cornerMOSlv.lib mos_tt\nXd a b vdd vss sg13g2_inv_4\n"
+            "Xc a b c d e f dut\n.end\n")
+    out = mismatch.apply(deck, 7, "mos_tt")
+    assert ".option seed=7" in out and ".lib cornerMOSlv.lib mos_tt_mismatch" in out
+    assert "Xd a b vdd vss apc_nom_sg13g2_inv_4" in out and "Xc a b c d e f dut" in out
+    nominal = [l for l in mismatch.nominal_cells().splitlines() if l.startswith("X")]
+    assert nominal and all(l.endswith("mm_ok=0") for l in nominal)
+    with pytest.raises(ValueError):
+        mismatch.mismatch_section("mos_xx")
+
+
+def test_yield_point_resimulated(tmp_path):
+    """The first 2/3 cell's seed 1 at its yield point: pass or fail as committed."""
+    cell, v = next((c, v) for c, v in DATA["yield"].items() if "seeds" in v)
+    build = mc.prepare(tmp_path, [cell])
+    ok, why = mc.passes(cell, mc.TYP, v["yield_freq_hz"], 1, build)
+    assert ok == v["seeds"][0]["yield_ok"], why

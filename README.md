@@ -15,7 +15,7 @@ make test     # the tests (what .ci/run calls)
 ```
 
 Both create `.venv` from PyPI first (`requirements.txt`: jinja2, PyYAML, klayout,
-matplotlib, pytest).
+matplotlib, numpy, pytest, distributed).
 The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python, default
 `/opt/eda/bin/python`).
 
@@ -29,10 +29,11 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`) on its schematic bench: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three sizes x 200 seeds with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | I/Q part about 25 minutes on 2 cores; the 2/3 yield about 75 s per seed and cell on 2 cores (4 hours for 2 x 100 seeds) |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
-| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios | about 3 minutes |
+| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes |
 | `make help` | the targets | |
 
 Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` holds it to 60 minutes and
@@ -51,6 +52,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | the figures issues set, the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
 | parameter set -> rectangles on the template | `apportion/layout.py` (row cells: N/P gate columns); `apportion/layout_rows.py` (placed-and-routed cells: N and P chains from the topology's `placement`, nets joined on in-cell Metal2 tracks chosen by a depth-first search) |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them) | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
+| the I/Q divider's bench (divides by 2, I leads Q, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
+| mismatch from the kit's `<corner>_mismatch` sections, per instance and seed | `apportion/characterize/mismatch.py` |
+| Monte Carlo: I/Q sigma at three sizes, 2/3-cell fmax yield | `apportion/characterize/montecarlo.py`, `reports/montecarlo.md`, `tests/test_montecarlo.py` |
+| runs as a job list on any `concurrent.futures` executor (local pool, Dask) | `apportion/characterize/jobs.py` |
 | rectangles -> Magic Tcl (`templates/cell.tcl.j2`) -> Magic batch -> KLayout finish -> GDS | `apportion/build.py` |
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
 | kit DRC / LVS runners, read for their real outcome | `apportion/verify.py` |
