@@ -36,6 +36,10 @@ def build_cell(cell, out_dir=None):
     """Build one cell (its record) into out_dir (default build/gds); returns the GDS path.
     A set the layout cannot draw raises CellError before anything is written."""
     cell_name = cell.name
+    if cell.devices and not cell.stages and not cell.placement:
+        from .cells import CellError
+        raise CellError(f"{cell_name}: status {cell.status}: topology '{cell.topology}' has no "
+                        "placement yet, so the cell cannot be drawn")
     out_dir = Path(out_dir or BUILD / "gds")
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl_dir = out_dir.parent / "tcl"

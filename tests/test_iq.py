@@ -12,14 +12,14 @@ from apportion.characterize.jobs import run_jobs
 from apportion.views.verilog import module_text
 
 CELL = load_cell(iq.CELL)
-POINTS = {"typ": ("typ_1p20V_25C", 4.8e9), "slow": ("slow_1p08V_125C", 3.5e9)}
+POINTS = {"typ": ("typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"]),
+          "slow": ("slow_1p08V_125C", iq.PROOF["slow_1p08V_125C"])}
 
 
 @pytest.fixture(scope="module")
 def runs():
     jobs = {k: iq.Job.of(CELL, c, f) for k, (c, f) in POINTS.items()}
-    jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", 2e9, swap=True)
-    jobs["plain"] = iq.Job.of(CELL, "typ_1p20V_25C", 2e9)
+    jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"], swap=True)
     return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
 
 
@@ -35,7 +35,7 @@ def test_divides_by_2_with_i_leading_q(runs, corner):
 def test_swapped_clocks_are_caught(runs):
     """CLK and CLKB swapped: I follows the CLK rises; the edge check (and the model) says
     so, while the same check passes the right wiring at the same frequency."""
-    good, bad = runs["plain"], runs["swap"]
+    good, bad = runs["typ"], runs["swap"]
     assert good.ok and good.edges_ok
     assert not bad.edges_ok
     assert any("edges" in w for w in bad.why)
@@ -85,3 +85,12 @@ endmodule
     # I runs a quarter of the output period ahead of Q
     seq = [(int(a), int(b)) for _, a, b in rows]
     assert seq[:4] == [(1, 0), (1, 1), (0, 1), (0, 0)]
+
+
+def test_draft_cell_is_not_drawn(tmp_path):
+    """Until its placement exists the draft cell is refused by the layout, writing nothing."""
+    from apportion.build import build_cell
+    from apportion.cells import CellError
+    with pytest.raises(CellError, match="apc_iqdiv2: status draft: .* no placement"):
+        build_cell(CELL, tmp_path / "gds")
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]

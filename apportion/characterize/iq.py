@@ -38,7 +38,7 @@ import numpy as np
 from ..cells import load_cell
 from .corners import kit_facts
 from .decks import render
-from .divider import FMAX_GRID, STEPS, _swing, crossings, floor3
+from .divider import FMAX_GRID, STEPS, _swing, ceil3, crossings, floor3
 from .mismatch import PARAMS, mismatch_section, nominal_cells
 from .ngspice import NgspiceError, parse
 
@@ -303,42 +303,63 @@ def _integral(t, y, t0, t1):
 
 # --------------------------------------------------------------------------- sweeps
 
-FREQS = (1e9, 2e9, 3e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and swing against f_in
+FREQS = (1e9, 2e9, 3e9, 3.5e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and swing against f_in
+PROOF = {"typ_1p20V_25C": 4.8e9, "slow_1p08V_125C": 3.5e9}   # the division proofs and the fault
 
 
 def passes(job, executor=None):
     return simulate(job).ok
 
 
-def find_fmax(cell, corner, executor=None):
-    """divider.find_fmax's search on the I/Q bench: the grid FMAX_GRID (0.5 .. 32 GHz,
-    doubling) all at once, then STEPS["fmax"] bisections of log f between the last point
-    of the passing run from 0.5 GHz and the first failing one."""
+def find_band(cell, corner, executor=None):
+    """The band where the divider passes, by divider.find_fmax's grid and steps: the grid
+    FMAX_GRID (0.5 .. 32 GHz, doubling) all at once; from the first passing grid point up
+    the run of passing points; STEPS["fmax"] bisections of log f between its last point
+    and the next (fmax, rounded down to 3 digits) and as many between its first point and
+    the one below (the lowest passing frequency, rounded up: the latches hold their state
+    dynamically, so the divider also has a lower limit)."""
     from .jobs import run_jobs
     grid = run_jobs(simulate, [Job.of(cell, corner, f) for f in FMAX_GRID], executor, progress=False)
     res = [r.ok for r in grid]
-    if not res[0]:
-        return {"f": None, "bound": "<", "limit": FMAX_GRID[0]}
-    i = res.index(False) - 1 if False in res else len(res) - 1
+    if True not in res:
+        return {"f": None, "bound": "none", "low": None}
+    first = res.index(True)
+    i = first
+    while i + 1 < len(res) and res[i + 1]:
+        i += 1
+    out = {"grid": {f"{f:.6g}": ok for f, ok in zip(FMAX_GRID, res)}}
     if i == len(res) - 1:
-        return {"f": None, "bound": ">", "limit": FMAX_GRID[-1]}
-    lo, hi = FMAX_GRID[i], FMAX_GRID[i + 1]
-    why = grid[i + 1].why
-    for _ in range(STEPS["fmax"]):
-        mid = math.sqrt(lo * hi)
-        r = simulate(Job.of(cell, corner, mid))
-        if r.ok:
-            lo = mid
-        else:
-            hi, why = mid, r.why
-    return {"f": floor3(lo), "pass": lo, "fail": hi, "why": why[:3]}
+        out.update(f=None, bound=">", limit=FMAX_GRID[-1])
+    else:
+        lo, hi, why = FMAX_GRID[i], FMAX_GRID[i + 1], grid[i + 1].why
+        for _ in range(STEPS["fmax"]):
+            mid = math.sqrt(lo * hi)
+            r = simulate(Job.of(cell, corner, mid))
+            if r.ok:
+                lo = mid
+            else:
+                hi, why = mid, r.why
+        out.update(f=floor3(lo), bound=None, limit=None, **{"pass": lo, "fail": hi, "why": why[:3]})
+    if first == 0:
+        out["low"] = {"f": None, "bound": "<=", "limit": FMAX_GRID[0]}
+    else:
+        hi, lo, why = FMAX_GRID[first], FMAX_GRID[first - 1], grid[first - 1].why
+        for _ in range(STEPS["fmax"]):
+            mid = math.sqrt(lo * hi)
+            r = simulate(Job.of(cell, corner, mid))
+            if r.ok:
+                hi = mid
+            else:
+                lo, why = mid, r.why
+        out["low"] = {"f": ceil3(hi), "pass": hi, "fail": lo, "why": why[:3]}
+    return out
 
 
 def sweep(cell, executor=None):
     """Phase error, swing and energy against f_in at typ and slow: [Result]."""
     from .jobs import run_jobs
     jobs = [Job.of(cell, c, f) for c in CORNERS for f in FREQS]
-    jobs += [Job.of(cell, c, 2e9, swap=True) for c in CORNERS]
+    jobs += [Job.of(cell, c, f, swap=True) for c, f in PROOF.items()]
     return run_jobs(simulate, jobs, executor, label="iq sweep")
 
 
@@ -361,7 +382,7 @@ def measure(executor=None):
     """fmax at typ and slow, the sweep against f_in and the swapped-clock fault, on the
     schematic: a plain dict (iq.json["schematic"])."""
     cell = load_cell(CELL)
-    fmax = {_c(c): find_fmax(cell, c, executor) for c in CORNERS}
+    fmax = {_c(c): find_band(cell, c, executor) for c in CORNERS}
     runs = sweep(cell, executor)
     rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": r.job.swap, "ok": r.ok,
              "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
@@ -371,7 +392,8 @@ def measure(executor=None):
     return {"netlist": "schematic", "roles": roles, "l_um": LENGTH,
             "gate_area_um2": round(gate_area(cell), 4),
             "fmax": {k: {"f": v["f"], "pass": v.get("pass"), "fail": v.get("fail"),
-                         "bound": v.get("bound"), "limit": v.get("limit"), "why": v.get("why", [])} for k, v in fmax.items()},
+                         "bound": v.get("bound"), "limit": v.get("limit"), "why": v.get("why", []),
+                         "low": v.get("low"), "grid": v.get("grid")} for k, v in fmax.items()},
             "sweep": rows}
 
 
@@ -432,18 +454,29 @@ def report_text(data):
           "- Edges: I must follow CLK falls and Q CLK rises (the Verilog model).",
           "- fmax: the divider bench's search (0.5 .. 32 GHz doubling, 6 bisections of log f) "
           "on divides + swing + I leads Q.", "",
-          "## fmax (schematic)", "", "| corner | fmax | first failing point | what fails there |",
-          "|---|---|---|---|"]
-    for corner, v in m["fmax"].items():
-        f = _fx(v["f"]) if v["f"] else f"{v['bound']} {_fx(v.get('limit'))}"
-        L.append(f"| {corner} | {f} | {_fx(v.get('fail'))} | {' / '.join(v.get('why') or []) or '-'} |")
-    L += ["", "## Phase error, swing and energy against input frequency (schematic, nominal)", "",
-          "| corner | f_in | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |",
+          "## fmax and the lowest frequency (schematic)", "",
+          "| corner | fmax | first failing point above | what fails there | lowest passing f | "
+          "first failing point below | what fails there |",
           "|---|---|---|---|---|---|---|"]
+    for corner, v in m["fmax"].items():
+        f = _fx(v["f"]) if v["f"] else f"{v.get('bound')} {_fx(v.get('limit'))}"
+        low = v.get("low") or {}
+        lf = _fx(low.get("f")) if low.get("f") else f"{low.get('bound', '-')} {_fx(low.get('limit'))}"
+        L.append(f"| {corner} | {f} | {_fx(v.get('fail'))} | {' / '.join(v.get('why') or []) or '-'} "
+                 f"| {lf} | {_fx(low.get('fail'))} | {' / '.join(low.get('why') or []) or '-'} |")
+    L += ["", "The latches hold their state dynamically (in the holding phase the pull-ups are off "
+          "and the high side floats; the sense pair's shared source node joins the two sides "
+          "while both of its gates are high), so below some frequency the two sides of a latch "
+          "drift together and the outputs lose their swing: the divider has a lowest "
+          "frequency, like the thesis's TSPC stages. It is meant for the 4.8-5 GHz VCO band."]
+    L += ["", "## Phase error, swing and energy against input frequency (schematic, nominal)", "",
+          "| corner | f_in | passes | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |",
+          "|---|---|---|---|---|---|---|---|"]
     for r in m["sweep"]:
         if r["swap"]:
             continue
-        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['divides'] else 'no'} "
+        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['ok'] else 'no'} "
+                 f"| {'yes' if r['divides'] else 'no'} "
                  f"| {'yes' if r['leads'] else 'no'} | {_g(r['error_deg'])} | {_g(r['swing_V'])} "
                  f"| {_g(r['energy_fJ'])} |")
     L += ["", "The nominal schematic is symmetric, so its phase error is the simulator's (the "

@@ -153,6 +153,10 @@ IQ_FREQ = 4.8e9               # Hz at typ: the thesis's VCO band (4.804 .. 4.96 
 IQ_SEEDS = 200
 IQ_SIZES = (1, 2, 4)          # finger multiples of cells/apc_iqdiv2.yaml (W x 1, 2, 4)
 THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., chapter 7)
+# The same three sizes at half the input frequency, fewer seeds: whether sigma follows
+# the device area when no size runs near its own speed limit.
+IQ_LOW_FREQ = 2.4e9
+IQ_LOW_SEEDS = 50
 
 
 def iq_jobs(seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ, corner=TYP):
@@ -173,10 +177,7 @@ def iq_montecarlo(executor=None, seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ):
 
 
 def _size_of(job):
-    from . import iq
-    base = load_cell(iq.CELL).roles
-    role, _, nf = job.roles[0]
-    return nf // base[role]["nf"]
+    return job.size
 
 
 def sigma_stats(runs):
@@ -206,11 +207,11 @@ def save_figures(data, path=FIGURES):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES):
-    """The I/Q sigma sweep into montecarlo.json["iq"]."""
+def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, freq=IQ_FREQ, key="iq"):
+    """The I/Q sigma sweep at `freq` into montecarlo.json[key]."""
     from . import iq
     cell = load_cell(iq.CELL)
-    runs = iq_montecarlo(executor, seeds)
+    runs = iq_montecarlo(executor, seeds, freq=freq)
     sizes = {}
     for size, rs in sorted(runs.items()):
         mean, sigma, n_ok, n = sigma_stats(rs)
@@ -222,12 +223,12 @@ def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES):
     ok = [s for s in sizes.values() if not math.isnan(s["sigma_deg"] or math.nan)]
     a, resid = pelgrom_fit([s["gate_area_um2"] for s in ok], [s["sigma_deg"] for s in ok])
     data = load_figures(path)
-    data["iq"] = {"cell": iq.CELL, "corner": TYP, "freq_hz": IQ_FREQ, "seeds": seeds,
+    data[key] = {"cell": iq.CELL, "corner": TYP, "freq_hz": freq, "seeds": seeds,
                   "sizes": sizes, "pelgrom_deg_um": _r4(a), "pelgrom_max_rel_residual": _r4(resid),
                   "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
                   "thesis_sigma_deg": THESIS_SIGMA}
     save_figures(data, path)
-    return data["iq"]
+    return data[key]
 
 
 def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, cells=None):
@@ -362,6 +363,16 @@ def report_text(data):
               f"Against the thesis (another node, post-layout; comparison only): sigma "
               f"{THESIS_SIGMA} deg (000_171882d107f46a4b.txt line 548); here "
               f"{_t(iqd['largest_size_sigma_deg'])} deg at the largest size, schematic.", ""]
+        low = data.get("iq_low")
+        if low:
+            L += [f"### The same sizes at {low['freq_hz'] / 1e9:.3g} GHz ({low['seeds']} seeds per size)", "",
+                  "| size | total gate area um2 | dividing / runs | mean deg | sigma deg |",
+                  "|---|---|---|---|---|"]
+            for k, v in low["sizes"].items():
+                L.append(f"| {k} | {v['gate_area_um2']} | {v['dividing']} / {v['runs']} "
+                         f"| {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
+            L += ["", f"Pelgrom fit at {low['freq_hz'] / 1e9:.3g} GHz: A = {_t(low['pelgrom_deg_um'])} "
+                  f"deg um, largest relative residual {_t(low['pelgrom_max_rel_residual'])}.", ""]
         fails = [(k, s) for k, v in iqd["sizes"].items() for s in v["seeds"] if not s["ok"]]
         if fails:
             L += ["Runs that do not divide (left out of sigma):", ""]
