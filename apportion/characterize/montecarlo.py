@@ -239,19 +239,33 @@ def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, ce
     data = load_figures(path)
     out = data.setdefault("yield", {})
     for cell in cells:
+        sha = netlist_sha(cell, build_dir)
         nom = nominal_fmax(cell, build_dir)
         if nom["f"] is None:
             out[cell] = {"nominal": nom, "error": "no nominal fmax on the grid"}
             continue
         fnom = nom["pass"]
-        jobs = [FmaxJob(cell, k, fnom, str(build_dir)) for k in range(1, seeds + 1)]
-        runs = run_jobs(fmax_run, jobs, executor, label=f"{cell} fmax")
+        # a longer sweep of the same netlist resumes: the seeds it already holds are kept
+        old = out.get(cell, {})
+        done = ({r["seed"]: r for r in old.get("seeds", [])}
+                if old.get("netlist_sha") == sha and old.get("nominal_fmax_hz") == fnom
+                and old.get("grid_x") == list(YIELD_GRID) else {})
+        jobs = [FmaxJob(cell, k, fnom, str(build_dir)) for k in range(1, seeds + 1) if k not in done]
+        new = dict(zip((j.seed for j in jobs), run_jobs(fmax_run, jobs, executor, label=f"{cell} fmax")))
+        runs = [done.get(k) or new[k] for k in range(1, seeds + 1)]
         good = sum(r["yield_ok"] for r in runs)
         out[cell] = {"corner": TYP, "nominal_fmax_hz": fnom, "nominal_fmax_text": dv._f(nom["f"]),
+                     "netlist_sha": sha,
                      "yield_freq_hz": YIELD_AT * fnom, "runs": len(runs), "passing": good,
                      "yield": _r4(good / len(runs)), "grid_x": list(YIELD_GRID), "seeds": runs}
         save_figures(data, path)
     return out
+
+
+def netlist_sha(cell, build_dir):
+    """SHA-256 of the cell's extracted netlist (what a resumed sweep must share)."""
+    import hashlib
+    return hashlib.sha256((Path(build_dir) / "pex" / f"{cell}.spice").read_bytes()).hexdigest()
 
 
 def _r4(x):

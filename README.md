@@ -142,6 +142,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
+| I/Q divider on its schematic bench: divides by 2, I leads Q, full swing at 4.8 GHz typ and 3.5 GHz slow; the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (I then follows the CLK rises: the edge check fails) |
+| Monte Carlo reproducible by seed: 20 seeds of size 1 rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every device; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one |
 | kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says

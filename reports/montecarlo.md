@@ -35,3 +35,14 @@ Runs that do not divide (left out of sigma):
 - size 1, seed 67: i: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
 - size 1, seed 157: ib: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
 - size 1, seed 196: q: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
+
+## fmax yield of the 2/3 cells (Magic-extracted, typ)
+
+Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted from its current parameter set (`apportion.extract`). Criterion: the divider bench (`reports/dividers.md`): every mode (/3, /2, MODIN = 0) divides exactly over 16 output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD, MODOUT included. Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, 6 bisections) without mismatch, on the same netlist. Each seed: the yield point 0.9 x nominal fmax, then a coarse bisection on the grid 0.7 .. 1.2 x nominal fmax in steps of 0.1 (the histogram's bins; a seed's fmax is the last passing grid point below the first failing one).
+
+| cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
+|---|---|---|---|---|---|---|
+| apc_tspc23 | 1.7 GHz | 1.53 GHz | 25 | 25 | 100 % | 1.53 GHz: 5, 1.7 GHz: 20 |
+| apc_tspc23_fs | 2.022 GHz | 1.82 GHz | 25 | 25 | 100 % | 1.82 GHz: 9, 2.02 GHz: 16 |
+
+![fmax histograms](montecarlo_fmax.png)
