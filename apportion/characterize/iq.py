@@ -311,7 +311,7 @@ def passes(job, executor=None):
     return simulate(job).ok
 
 
-def find_band(cell, corner, executor=None):
+def find_band(cell, corner, executor=None, scale=1):
     """The band where the divider passes, by divider.find_fmax's grid and steps: the grid
     FMAX_GRID (0.5 .. 32 GHz, doubling) all at once; from the first passing grid point up
     the run of passing points; STEPS["fmax"] bisections of log f between its last point
@@ -319,7 +319,8 @@ def find_band(cell, corner, executor=None):
     the one below (the lowest passing frequency, rounded up: the latches hold their state
     dynamically, so the divider also has a lower limit)."""
     from .jobs import run_jobs
-    grid = run_jobs(simulate, [Job.of(cell, corner, f) for f in FMAX_GRID], executor, progress=False)
+    grid = run_jobs(simulate, [Job.of(cell, corner, f, scale) for f in FMAX_GRID], executor,
+                    progress=False)
     res = [r.ok for r in grid]
     if True not in res:
         return {"f": None, "bound": "none", "low": None}
@@ -334,7 +335,7 @@ def find_band(cell, corner, executor=None):
         lo, hi, why = FMAX_GRID[i], FMAX_GRID[i + 1], grid[i + 1].why
         for _ in range(STEPS["fmax"]):
             mid = math.sqrt(lo * hi)
-            r = simulate(Job.of(cell, corner, mid))
+            r = simulate(Job.of(cell, corner, mid, scale))
             if r.ok:
                 lo = mid
             else:
@@ -346,7 +347,7 @@ def find_band(cell, corner, executor=None):
         hi, lo, why = FMAX_GRID[first], FMAX_GRID[first - 1], grid[first - 1].why
         for _ in range(STEPS["fmax"]):
             mid = math.sqrt(lo * hi)
-            r = simulate(Job.of(cell, corner, mid))
+            r = simulate(Job.of(cell, corner, mid, scale))
             if r.ok:
                 hi = mid
             else:

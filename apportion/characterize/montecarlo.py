@@ -228,7 +228,26 @@ def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, freq=IQ_FREQ, key="iq"):
                   "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
                   "thesis_sigma_deg": THESIS_SIGMA}
     save_figures(data, path)
-    return data[key]
+    if key == "iq":
+        add_bands(executor, path, key)
+    return load_figures(path)[key]
+
+
+def add_bands(executor=None, path=FIGURES, key="iq"):
+    """Each size's nominal pass band at typ (iq.find_band: lowest passing f and fmax)
+    into montecarlo.json[key]["sizes"][size]["band"]: how near its own limits each size
+    runs at the Monte Carlo frequency."""
+    from . import iq
+    cell = load_cell(iq.CELL)
+    bands = {}
+    for size in load_figures(path)[key]["sizes"]:
+        b = iq.find_band(cell, TYP, executor, scale=int(size))
+        bands[size] = {"fmax_hz": b.get("f"), "fmax_bound": b.get("bound"),
+                       "low_hz": (b.get("low") or {}).get("f")}
+    data = load_figures(path)             # other parts may have written meanwhile
+    for size, band in bands.items():
+        data[key]["sizes"][size]["band"] = band
+    save_figures(data, path)
 
 
 def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, cells=None):
@@ -258,7 +277,9 @@ def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, ce
                      "netlist_sha": sha,
                      "yield_freq_hz": YIELD_AT * fnom, "runs": len(runs), "passing": good,
                      "yield": _r4(good / len(runs)), "grid_x": list(YIELD_GRID), "seeds": runs}
-        save_figures(data, path)
+        fresh = load_figures(path)           # other parts may have written meanwhile
+        fresh.setdefault("yield", {})[cell] = out[cell]
+        save_figures(fresh, path)
     return out
 
 
@@ -366,10 +387,13 @@ def report_text(data):
               "the gate length x sqrt(size) (gate area x size, W/L and drive kept), the clock "
               "drivers sg13g2_inv_4 x size so that the clock edges stay alike. Sigma over the "
               "runs that divide (n - 1 in the denominator).", "",
-              "| size | L um | total gate area um2 | clock drivers | dividing / runs | mean deg | sigma deg |",
-              "|---|---|---|---|---|---|---|"]
+              "| size | L um | total gate area um2 | clock drivers | nominal pass band typ | dividing / runs | mean deg | sigma deg |",
+              "|---|---|---|---|---|---|---|---|"]
         for k, v in iqd["sizes"].items():
-            L.append(f"| {k} | {v['l_um']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} "
+            b = v.get("band") or {}
+            band = (f"{_t((b.get('low_hz') or 0) / 1e9)} - {_t((b.get('fmax_hz') or 0) / 1e9)} GHz"
+                    if b.get("fmax_hz") else "-")
+            L.append(f"| {k} | {v['l_um']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} | {band} "
                      f"| {v['dividing']} / {v['runs']} | {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
         L += ["", f"Pelgrom fit sigma = A / sqrt(area): A = {_t(iqd['pelgrom_deg_um'])} deg um, "
               f"largest relative residual {_t(iqd['pelgrom_max_rel_residual'])}.", "",
@@ -387,6 +411,7 @@ def report_text(data):
                          f"| {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
             L += ["", f"Pelgrom fit at {low['freq_hz'] / 1e9:.3g} GHz: A = {_t(low['pelgrom_deg_um'])} "
                   f"deg um, largest relative residual {_t(low['pelgrom_max_rel_residual'])}.", ""]
+            L += _reading(iqd, low)
         fails = [(k, s) for k, v in iqd["sizes"].items() for s in v["seeds"] if not s["ok"]]
         if fails:
             L += ["Runs that do not divide (left out of sigma):", ""]
@@ -420,6 +445,36 @@ def report_text(data):
                      f"{', '.join(f'{k}: {n}' for k, n in sorted(spread.items()))} |")
         L += ["", "![fmax histograms](montecarlo_fmax.png)", ""]
     return "\n".join(L)
+
+
+def _reading(iqd, low):
+    """What the two sigma tables say, in words, from their figures."""
+    sizes = sorted(iqd["sizes"], key=int)
+    big, small = iqd["sizes"][sizes[-1]], iqd["sizes"][sizes[0]]
+    fmax = (big.get("band") or {}).get("fmax_hz")
+    lo_small = (small.get("band") or {}).get("low_hz")
+    ls = low["sizes"]
+    out = ["Reading the two tables: scaling W and L together keeps each device's drive and "
+           "multiplies its capacitance by the size, so a larger size is slower (its nominal "
+           "pass band above)."]
+    if fmax:
+        out.append(f"At {iqd['freq_hz'] / 1e9:.3g} GHz the largest size runs at "
+                   f"{100 * iqd['freq_hz'] / fmax:.0f} % of its own fmax, and its sigma is the largest "
+                   f"(its smaller threshold offsets meet slower edges there): sigma "
+                   f"{_t(big['sigma_deg'])} deg against {_t(small['sigma_deg'])} deg for the "
+                   "smallest, and the Pelgrom line does not hold at that frequency.")
+    out.append(f"At {low['freq_hz'] / 1e9:.3g} GHz, far from every size's fmax, sigma falls with "
+               "area from size to size (" + " -> ".join(f"{_t(ls[k]['sigma_deg'])}" for k in sizes)
+               + " deg)" + (f", but the smallest size runs near its lowest frequency "
+                            f"({_t(lo_small / 1e9)} GHz nominal) and only "
+                            f"{ls[sizes[0]]['dividing']} of {ls[sizes[0]]['runs']} runs keep their "
+                            "swing there" if lo_small and ls[sizes[0]]['dividing'] < ls[sizes[0]]['runs']
+                            else "") + ".")
+    out.append("A family for the VCO band would grow W faster than L; with the guide's one gate "
+               "length (0.13 um) the kit's dl_mm (2 nm on every device, whatever its width) "
+               "does not shrink, and the generator draws no other length yet. Sizes 2 and 4 "
+               "exist on the schematic only.")
+    return [" ".join(out), ""]
 
 
 def _t(x):

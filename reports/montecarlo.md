@@ -17,17 +17,29 @@ The draws are per instance and come from ngspice's generator seeded by `.option 
 
 apc_iqdiv2 at typ (mos_tt_mismatch, 1.20 V, 25 C), input 4.8 GHz (the thesis's VCO band), 200 seeds per size, the bench of `reports/iq.md`. Sizes: the parameter set with every width and the gate length x sqrt(size) (gate area x size, W/L and drive kept), the clock drivers sg13g2_inv_4 x size so that the clock edges stay alike. Sigma over the runs that divide (n - 1 in the denominator).
 
-| size | L um | total gate area um2 | clock drivers | dividing / runs | mean deg | sigma deg |
-|---|---|---|---|---|---|---|
-| 1 | 0.13 | 2.34 | sg13g2_inv_4 | 196 / 200 | -0.00362 | 0.792 |
-| 2 | 0.185 | 4.7064 | sg13g2_inv_8 | 200 / 200 | -0.0231 | 0.556 |
-| 4 | 0.26 | 9.36 | sg13g2_inv_16 | 200 / 200 | -0.0316 | 1.08 |
+| size | L um | total gate area um2 | clock drivers | nominal pass band typ | dividing / runs | mean deg | sigma deg |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.13 | 2.34 | sg13g2_inv_4 | 1.58 - 7.02 GHz | 196 / 200 | -0.00362 | 0.792 |
+| 2 | 0.185 | 4.7064 | sg13g2_inv_8 | 1.39 - 5.9 GHz | 200 / 200 | -0.0231 | 0.556 |
+| 4 | 0.26 | 9.36 | sg13g2_inv_16 | 1.12 - 5.07 GHz | 200 / 200 | -0.0316 | 1.08 |
 
 Pelgrom fit sigma = A / sqrt(area): A = 1.51 deg um, largest relative residual 0.542.
 
 ![sigma against gate area](montecarlo_sigma.png)
 
 Against the thesis (another node, post-layout; comparison only): sigma 0.7 deg (000_171882d107f46a4b.txt line 548); here 1.08 deg at the largest size, schematic.
+
+### The same sizes at 2.4 GHz (50 seeds per size)
+
+| size | total gate area um2 | dividing / runs | mean deg | sigma deg |
+|---|---|---|---|---|
+| 1 | 2.34 | 18 / 50 | -0.0515 | 0.544 |
+| 2 | 4.7064 | 50 / 50 | 0.00928 | 0.218 |
+| 4 | 9.36 | 50 / 50 | 0.00266 | 0.181 |
+
+Pelgrom fit at 2.4 GHz: A = 0.69 deg um, largest relative residual 0.462.
+
+Reading the two tables: scaling W and L together keeps each device's drive and multiplies its capacitance by the size, so a larger size is slower (its nominal pass band above). At 4.8 GHz the largest size runs at 95 % of its own fmax, and its sigma is the largest (its smaller threshold offsets meet slower edges there): sigma 1.08 deg against 0.792 deg for the smallest, and the Pelgrom line does not hold at that frequency. At 2.4 GHz, far from every size's fmax, sigma falls with area from size to size (0.544 -> 0.218 -> 0.181 deg), but the smallest size runs near its lowest frequency (1.58 GHz nominal) and only 18 of 50 runs keep their swing there. A family for the VCO band would grow W faster than L; with the guide's one gate length (0.13 um) the kit's dl_mm (2 nm on every device, whatever its width) does not shrink, and the generator draws no other length yet. Sizes 2 and 4 exist on the schematic only.
 
 Runs that do not divide (left out of sigma):
 
