@@ -29,7 +29,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
-| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`) on its schematic bench: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three sizes x 200 seeds with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | I/Q part about 25 minutes on 2 cores; the 2/3 yield about 75 s per seed and cell on 2 cores (4 hours for 2 x 100 seeds) |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`) on its schematic bench: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three sizes x 200 seeds with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report 3 min, I/Q sigma 600 runs 17 min, the 2.4 GHz sigma 150 runs 5 min, pass bands per size 5 min; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds); a longer sweep of the same netlists resumes |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
