@@ -30,7 +30,7 @@ import math
 import os
 import subprocess
 import tempfile
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +38,7 @@ import numpy as np
 from ..cells import load_cell
 from .corners import kit_facts
 from .decks import render
-from .divider import FMAX_GRID, STEPS, _swing, ceil3, crossings, floor3
+from .divider import FMAX_GRID, STEPS, _integral, _swing, ceil3, crossings, floor3
 from .mismatch import PARAMS, mismatch_section, nominal_cells
 from .ngspice import NgspiceError, parse
 
@@ -296,19 +296,12 @@ def analyse(job, cols):
     return res
 
 
-def _integral(t, y, t0, t1):
-    from .divider import _integral as integral
-    return integral(t, y, t0, t1)
 
 
 # --------------------------------------------------------------------------- sweeps
 
 FREQS = (1e9, 2e9, 3e9, 3.5e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and swing against f_in
 PROOF = {"typ_1p20V_25C": 4.8e9, "slow_1p08V_125C": 3.5e9}   # the division proofs and the fault
-
-
-def passes(job, executor=None):
-    return simulate(job).ok
 
 
 def find_band(cell, corner, executor=None, scale=1):
@@ -503,7 +496,7 @@ def report_text(data):
                   and not r["swap"]), None)
     L += [f"| phase error of the nominal divider | 0.1 deg ({THESIS} line 534) | "
           f"{_g(typ48['error_deg']) if typ48 else '-'} deg at 4.8 GHz typ |",
-          f"| Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | "
+          "| Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | "
           "`reports/montecarlo.md` |",
           f"| current of the I/Q divider | 350 uA (line 556) | "
           f"{_g(typ48['energy_fJ'] * 1e-15 * 4.8e9 / 1.2 * 1e6) if typ48 else '-'} uA at 4.8 GHz typ "
