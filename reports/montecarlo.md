@@ -55,6 +55,6 @@ Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted
 | cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
 |---|---|---|---|---|---|---|
 | apc_tspc23 | 1.7 GHz | 1.53 GHz | 100 | 100 | 100 % | 1.53 GHz: 27, 1.7 GHz: 73 |
-| apc_tspc23_fs | 2.022 GHz | 1.82 GHz | 25 | 25 | 100 % | 1.82 GHz: 9, 2.02 GHz: 16 |
+| apc_tspc23_fs | 2.022 GHz | 1.82 GHz | 100 | 100 | 100 % | 1.82 GHz: 35, 2.02 GHz: 65 |
 
 ![fmax histograms](montecarlo_fmax.png)
