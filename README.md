@@ -15,7 +15,7 @@ make test     # the tests (what .ci/run calls)
 ```
 
 Both create `.venv` from PyPI first (`requirements.txt`: jinja2, PyYAML, klayout,
-matplotlib, pytest).
+matplotlib, numpy, pytest, distributed).
 The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python, default
 `/opt/eda/bin/python`).
 
@@ -29,10 +29,11 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`) on its schematic bench: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three sizes x 200 seeds with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report 3 min, I/Q sigma 600 runs 17 min, the 2.4 GHz sigma 150 runs 5 min, pass bands per size 5 min; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds); a longer sweep of the same netlists resumes |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
-| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios | about 3 minutes |
+| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes |
 | `make help` | the targets | |
 
 Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` holds it to 60 minutes and
@@ -52,6 +53,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | parameter set -> rectangles on the template | `apportion/layout.py` (row cells: N/P gate columns); `apportion/layout_rows.py` (placed-and-routed cells: N and P chains from the topology's `placement`, nets joined on in-cell Metal2 tracks chosen by a depth-first search) |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them) | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
 | widths of the TSPC cells chosen by simulation (variants built, extracted and measured on that bench), the 2/3 circuit against the thesis | `design/tspc/size.py`, `design/tspc/sizing.md`, `design/tspc/README.md` |
+| the I/Q divider's bench (divides by 2, I leads Q, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
+| mismatch from the kit's `<corner>_mismatch` sections, per instance and seed | `apportion/characterize/mismatch.py` |
+| Monte Carlo: I/Q sigma at three sizes, 2/3-cell fmax yield | `apportion/characterize/montecarlo.py`, `reports/montecarlo.md`, `tests/test_montecarlo.py` |
+| runs as a job list on any `concurrent.futures` executor (local pool, Dask) | `apportion/characterize/jobs.py` |
 | rectangles -> Magic Tcl (`templates/cell.tcl.j2`) -> Magic batch -> KLayout finish -> GDS | `apportion/build.py` |
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
 | kit DRC / LVS runners, read for their real outcome | `apportion/verify.py` |
@@ -138,6 +143,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
+| I/Q divider on its schematic bench: divides by 2, I leads Q, full swing at 4.8 GHz typ and 3.5 GHz slow; the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (I then follows the CLK rises: the edge check fails) |
+| Monte Carlo reproducible by seed: 20 seeds of size 1 rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every device; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one |
 | kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says
