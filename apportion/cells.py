@@ -56,6 +56,7 @@ class Cell:
     timing: str = ""         # its specify lines (topology `timing`)
     dynamic: dict = None     # dynamic net -> CLK edge that reads it (rise | fall)
     status: str = "ready"    # ready | draft (see STATUSES)
+    critical: tuple = ()     # nets whose wire capacitance the placement keeps smallest
     source: str = ""         # the parameter file it was read from
 
     @property
@@ -143,6 +144,11 @@ def read_cell(path):
         if net not in nets or edge not in ("rise", "fall"):
             raise CellError(f"{cell}: dynamic node {net}: {edge!r} (a net of the topology, "
                             "read at the 'rise' or 'fall' CLK edge)")
+    critical = tuple(topo.get("critical") or ())
+    for net in critical:
+        if net not in nets or net in ("VDD", "VSS"):
+            raise CellError(f"{cell}: critical net {net} is not a signal net of topology "
+                            f"'{data['topology']}'")
     sites = int(data.get("sites", 0))
     if not stages and not placement and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
@@ -151,7 +157,7 @@ def read_cell(path):
                 devices=devices, stages=stages, drive=int(data.get("drive", 1)),
                 placement=placement, sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
-                dynamic=dynamic, status=status, source=str(path))
+                dynamic=dynamic, status=status, critical=critical, source=str(path))
 
 
 def _check_placement(cell, placement, devices, roles):
@@ -171,9 +177,6 @@ def _check_placement(cell, placement, devices, roles):
     for d in devices:
         if placed.get(d.name) != 1:
             raise CellError(f"{cell}: device {d.name} is placed {placed.get(d.name, 0)} times")
-        if roles[d.role]["nf"] != 1:
-            raise CellError(f"{cell}: role '{d.role}' nf={roles[d.role]['nf']}: placed cells "
-                            "take one finger per device (add devices to the placement instead)")
 
 
 def _type_of(devices, role):

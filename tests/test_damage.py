@@ -86,17 +86,14 @@ def test_lvs_catches_the_only_gate_contact_removed(tmp_path):
 
 
 def test_lvs_catches_the_buffers_inner_node_cut(tmp_path):
-    # Cut the Metal1 bridge that carries n1 from the first stage's drain to the second gate.
-    tpl = template()
-    hs = tpl.t["strip_width"] / 2
-    bridges = [p for p in plan(load_cell("apc_buf_1")).paint
-               if p[0] == "m1" and abs(p[2] - (tpl.t["bridge_y"] - hs)) < 1e-6 and p[3] - p[1] > 2 * hs]
-    assert len(bridges) == 1
-    _, x0, y0, x1, y1, _ = bridges[0]
+    # Cut the Metal2 that carries n1 from the first stage's drain to the second gate.
+    segments = [w for w in plan(load_cell("apc_buf_1")).wires if w[5] == "n1" and w[0] == "m2"]
+    assert len(segments) == 1
+    _, x0, y0, x1, y1, _ = segments[0]
     mid = (x0 + x1) / 2
 
     def edit(layout, top):
-        cut(layout, top, "Metal1", box(mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
+        cut(layout, top, "Metal2", box(mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
 
     good, bad = damaged(tmp_path, "apc_buf_1", edit)
     assert _lvs(tmp_path, "apc_buf_1", good).match

@@ -1,0 +1,286 @@
+"""Placement: which transistor finger sits in which column of the N and P rows.
+
+Columns alternate on the Metal2 track pitch: even columns hold diffusion, odd columns a
+gate (or nothing). A device of nf fingers is nf Finger records; two fingers side by side
+share the diffusion between them when they have a net there in common, otherwise an empty
+odd column breaks the Activ. An N and a P finger with the same gate net placed in one
+column are joined by one Metal1 strip across the ring gap, so that gate net crosses the
+gap once.
+
+place(cell) chooses the order itself (the topology says nothing about it): a seeded
+simulated annealing over the sequence of columns, whose items are N/P pairs with one
+gate net or single fingers. Its cost, in columns: the cell width, the span of every net
+(the estimate of its wire capacitance), the nets the topology marks `critical:` ten times
+over, and a penalty where more nets cross one column than the cell has Metal2 tracks.
+The search is deterministic (fixed seeds): the same cell gives the same layout.
+"""
+from dataclasses import dataclass, replace
+import math
+import random
+
+from .cells import CellError
+
+RAILS = {"VSS", "VDD"}
+CRITICAL_WEIGHT = 10.0     # a critical net's span counts ten times an ordinary net's
+WIDTH_WEIGHT = 6.0         # one column of cell width against one column of net span
+TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
+SEEDS = (1, 2, 3, 4)
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    row: str                 # n | p
+    g: str
+    left: str                # diffusion net on its left / right as drawn
+    right: str
+    width: float
+    index: int = 0           # finger number within its device
+
+    def flipped(self):
+        return replace(self, left=self.right, right=self.left)
+
+
+@dataclass
+class Slot:
+    kind: str                # diff | gate
+    net: str
+    row: str                 # n | p
+    col: int
+    width: float = 0.0       # Activ height here (diff: the wider neighbour)
+    device: str = ""
+
+
+def fingers(cell):
+    """Every finger of every device, source on the left for even finger numbers."""
+    out = []
+    for dev in cell.devices:
+        role = cell.roles[dev.role]
+        for k in range(role["nf"]):
+            left, right = (dev.s, dev.d) if k % 2 == 0 else (dev.d, dev.s)
+            out.append(Finger(dev.name, "n" if dev.type == "nmos" else "p", dev.g, left, right,
+                              role["w"], k))
+    return out
+
+
+def slots(cell, placement):
+    """Gate and diffusion slots of a placement {row: {odd col: Finger}}."""
+    by = {}
+    for row, cols in placement.items():
+        for col, f in sorted(cols.items()):
+            by[(row, col)] = Slot("gate", f.g, row, col, f.width, f.device)
+            for dcol, net in ((col - 1, f.left), (col + 1, f.right)):
+                s = by.get((row, dcol))
+                if s is None:
+                    by[(row, dcol)] = Slot("diff", net, row, dcol, f.width)
+                elif s.net != net:
+                    raise CellError(f"{cell.name}: placement puts nets {s.net} and {net} on "
+                                    f"one diffusion ({row} row, column {dcol})")
+                else:
+                    s.width = max(s.width, f.width)
+    return [by[k] for k in sorted(by, key=lambda k: (k[0], k[1]))]
+
+
+# --- the search ------------------------------------------------------------------------
+
+def _items(cell):
+    """N/P pairs with one gate net (in device order), then the fingers left single."""
+    fs = fingers(cell)
+    ns = [f for f in fs if f.row == "n"]
+    ps = [f for f in fs if f.row == "p"]
+    items, used = [], set()
+    for f in ns:
+        mate = next((i for i, p in enumerate(ps) if i not in used and p.g == f.g), None)
+        if mate is None:
+            items.append((f, None))
+        else:
+            used.add(mate)
+            items.append((f, ps[mate]))
+    items += [(None, p) for i, p in enumerate(ps) if i not in used]
+    return items
+
+
+def lay(items):
+    """Columns of a sequence of items: each row's fingers in item order, side by side where
+    they share a diffusion net, one empty column apart where they do not; a pair takes
+    the same column in both rows. Returns {row: {col: Finger}}."""
+    placed = {"n": {}, "p": {}}
+    last = {"n": None, "p": None}          # (col, finger, chain start?)
+    for item in items:
+        want = {}
+        for row, f in zip(("n", "p"), item):
+            if f is None:
+                continue
+            prev = last[row]
+            if prev is None:
+                want[row] = 1
+                continue
+            pcol, pf, start = prev
+            if f.left == pf.right or f.right == pf.right:
+                want[row] = pcol + 2
+            elif start and (f.left == pf.left or f.right == pf.left):
+                want[row] = pcol + 2                 # flip the chain's lone first finger
+            else:
+                want[row] = pcol + 4
+        col = max(want.values())
+        for row, f in zip(("n", "p"), item):
+            if f is None:
+                continue
+            prev = last[row]
+            if prev is not None and col == prev[0] + 2:
+                pcol, pf, start = prev
+                if pf.right not in (f.left, f.right):
+                    pf = pf.flipped()
+                    placed[row][pcol] = pf
+                f = f if f.left == pf.right else f.flipped()
+                last[row] = (col, f, False)
+            else:
+                last[row] = (col, f, True)
+            placed[row][col] = f
+    return placed
+
+
+def cost(cell, placed, critical):
+    """Width, weighted net spans and a routing-congestion penalty, in columns."""
+    ncols = max(c for cols in placed.values() for c in cols) + 2
+    terms = {}
+    count = {}
+    for row, cols in placed.items():
+        for col, f in cols.items():
+            terms.setdefault(f.g, set()).add(col)
+            for dcol, net in ((col - 1, f.left), (col + 1, f.right)):
+                count.setdefault((row, dcol, net), 0)
+                count[(row, dcol, net)] += 1
+    diff_uses = {}
+    for (row, dcol, net) in count:
+        diff_uses.setdefault(net, []).append(dcol)
+    ports = set(cell.ports)
+    for net, cols in diff_uses.items():
+        if net in RAILS:
+            continue
+        if len(cols) > 1 or net in ports or net in terms:
+            terms.setdefault(net, set()).update(cols)
+    total = WIDTH_WEIGHT * ncols
+    crossing = [0] * (ncols + 1)
+    for net, cols in terms.items():
+        if net in RAILS:
+            continue
+        lo, hi = min(cols), max(cols)
+        total += (CRITICAL_WEIGHT if net in critical else 1.0) * (hi - lo)
+        if hi > lo:
+            for c in range(lo, hi + 1):
+                crossing[c] += 1
+    total += 50.0 * sum(max(0, n - TRACK_LIMIT) for n in crossing)
+    return total
+
+
+def _anneal(cell, items, critical, seed, steps):
+    rng = random.Random(seed)
+    cur = list(items)
+    rng.shuffle(cur)
+    cur_cost = cost(cell, lay(cur), critical)
+    best, best_cost = list(cur), cur_cost
+    t0, t1 = 8.0, 0.05
+    n = len(cur)
+    for step in range(steps):
+        t = t0 * (t1 / t0) ** (step / steps)
+        new = list(cur)
+        move = rng.random()
+        i, j = sorted(rng.sample(range(n), 2)) if n > 1 else (0, 0)
+        if move < 0.35:
+            new[i], new[j] = new[j], new[i]
+        elif move < 0.65:
+            new.insert(j, new.pop(i))
+        elif move < 0.85:
+            new[i:j + 1] = reversed(new[i:j + 1])
+        else:
+            new = _split_or_join(new, rng)
+        c = cost(cell, lay(new), critical)
+        if c <= cur_cost or rng.random() < math.exp((cur_cost - c) / t):
+            cur, cur_cost = new, c
+            if c < best_cost:
+                best, best_cost = list(new), c
+    return best_cost, best
+
+
+def _split_or_join(items, rng):
+    """Split an N/P pair into two single fingers, or join two singles with one gate net."""
+    pairs = [i for i, (a, b) in enumerate(items) if a and b]
+    singles = {}
+    for i, (a, b) in enumerate(items):
+        if not (a and b):
+            f = a or b
+            singles.setdefault(f.g, {"n": [], "p": []})[f.row].append(i)
+    joinable = [(v["n"][0], v["p"][0]) for v in singles.values() if v["n"] and v["p"]]
+    new = list(items)
+    if joinable and (not pairs or rng.random() < 0.5):
+        i, j = rng.choice(joinable)
+        new[i] = (items[i][0], items[j][1])
+        del new[j]
+    elif pairs:
+        i = rng.choice(pairs)
+        a, b = items[i]
+        new[i] = (a, None)
+        new.insert(rng.randrange(len(new) + 1), (None, b))
+    return new
+
+
+def candidates(cell):
+    """Placements {row: {col: Finger}}, best first (one per seed, distinct)."""
+    if not cell.devices:
+        return []
+    items = _items(cell)
+    critical = set(cell.critical or ())
+    if len(items) == 1:
+        return [lay(items)]
+    steps = 1500 + 400 * len(items) ** 2 // 4
+    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
+                   key=lambda r: (r[0], r[2]))
+    out, seen = [], set()
+    for _, its, _ in found:
+        placed = lay(its)
+        key = tuple(sorted((r, c, f.device, f.left) for r, cols in placed.items() for c, f in cols.items()))
+        if key not in seen:
+            seen.add(key)
+            out.append(placed)
+    return out
+
+
+# --- the order written in the topology (row cells' `stages`, placed cells' `placement`) --
+
+def written(cell):
+    """The placement the topology writes: `placement` blocks of chains (`~` starts a chain
+    at the device's drain, `gap` leaves a column empty), or one block per `stages` pair.
+    Each chain's devices share diffusion in order; a block starts where the longer row of
+    the previous one ended; chains are one empty column apart."""
+    blocks = cell.placement or [{"n": [[n]], "p": [[p]]} for n, p in cell.stages]
+    by_dev = {}
+    for f in fingers(cell):
+        by_dev.setdefault(f.device, []).append(f)
+    placed, start = {"n": {}, "p": {}}, 0
+    for block in blocks:
+        ends = []
+        for row in ("n", "p"):
+            col = start
+            for chain in block.get(row, []):
+                if chain == "gap":
+                    col += 1
+                    continue
+                fs = [f for name in chain for f in by_dev[name.rstrip("~")]]
+                if chain[0].endswith("~"):
+                    fs[0] = fs[0].flipped()
+                for i in range(1, len(fs)):
+                    prev = fs[i - 1]
+                    if i == 1 and prev.right not in (fs[1].left, fs[1].right) \
+                            and not chain[0].endswith("~"):
+                        prev = fs[0] = prev.flipped()
+                    if fs[i].left != prev.right:
+                        fs[i] = fs[i].flipped()
+                    if fs[i].left != prev.right:
+                        raise CellError(f"{cell.name}: chain {chain} does not share diffusion")
+                for i, f in enumerate(fs):
+                    placed[row][col + 1 + 2 * i] = f
+                col += 2 * len(fs) + 2
+            ends.append(col)
+        start = max(ends)
+    return placed

@@ -49,7 +49,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | circuits (ports, devices with roles, placement order) | `topologies/*.yaml` |
 | cells: one parameter set each (topology, ring on/off, `w` and `nf` per role, `status`), the one cell list | `cells/*.yaml`, read only by `apportion/cells.py` into one record per cell that every stage takes |
 | the figures issues set, the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
-| parameter set -> rectangles on the template | `apportion/layout.py` (row cells: N/P gate columns); `apportion/layout_rows.py` (placed-and-routed cells: N and P chains from the topology's `placement`, nets joined on in-cell Metal2 tracks chosen by a depth-first search) |
+| parameter set -> rectangles on the template: one engine, `plan(cell)` | `apportion/layout.py` (the entry), `apportion/layout_parts.py` (frame, rings, contacts, gate fingers), `apportion/layout_place.py` (fingers into N/P columns), `apportion/layout_route.py` (terminals, nets on Metal1 and in-cell Metal2 tracks, pins) |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them) | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
 | rectangles -> Magic Tcl (`templates/cell.tcl.j2`) -> Magic batch -> KLayout finish -> GDS | `apportion/build.py` |
 | CDL from the topology (`templates/cell.cdl.j2`) | `apportion/netlist.py` |
