@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views characterize twins dividers unmet datasheets verify report block test bench clean
+.PHONY: all help venv list build views wires characterize twins dividers unmet datasheets verify report block test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -33,6 +33,9 @@ build-%: venv ## One cell, e.g. make build-apc_inv_1
 
 views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs build/)
 	$(PY) -m apportion views
+
+wires: venv ## reports/wires.md and .json: wire length and Magic-extracted C per net of every cell (needs build/)
+	$(PY) -m apportion wires
 
 characterize: venv ## Extract, characterize at three corners (ngspice), write the Liberty files
 	$(PY) -m apportion characterize

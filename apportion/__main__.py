@@ -35,6 +35,7 @@ def main(argv=None):
                    "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
     sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
+    sub.add_parser("wires", help="reports/wires.md and .json: length and extracted C per net (needs build/)")
     sub.add_parser("unmet", help="reports/unmet.md from targets.yaml and the measurements")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
     sub.add_parser("report", help="write reports/cells.md from build/results.json")
@@ -62,6 +63,9 @@ def main(argv=None):
         elif args.cmd == "dividers":
             from .characterize.divider import write_divider_report
             write_divider_report(BUILD)
+        elif args.cmd == "wires":
+            from .layout_wires import measure, write_report as write_wires
+            print(write_wires(measure(BUILD)))
         elif args.cmd == "unmet":
             from .targets import write_unmet
             print(write_unmet().read_text())
@@ -75,6 +79,8 @@ def main(argv=None):
             if args.cmd == "all":
                 library.build_all()
                 write_views(BUILD)
+                from .layout_wires import measure, write_report as write_wires
+                write_wires(measure(BUILD))
                 characterize(BUILD)
                 from .characterize.divider import write_divider_report
                 write_divider_report(BUILD)

@@ -50,7 +50,6 @@ class Cell:
     devices: tuple       # Device records, in file order
     stages: tuple        # ((nmos name, pmos name), ...) left to right
     drive: int = 1
-    placement: list = None   # [{"n": [chain, ...], "p": [chain, ...]}, ...]: placed cells
     sequential: str = ""     # what a sequential cell does, in words
     model: str = ""          # Verilog body of a sequential cell (topology `model`)
     timing: str = ""         # its specify lines (topology `timing`)
@@ -82,8 +81,13 @@ def cell_names():
     return [c.name for c in library()]
 
 
-def load_topology(name):
+def load_topology(name, near=None):
+    """topologies/<name>.yaml; a parameter file outside cells/ (a test case) may bring its
+    own circuit in a `topologies/` folder beside it."""
     path = TOPOLOGY_DIR / f"{name}.yaml"
+    if near is not None and Path(near).resolve() != CELLS_DIR.resolve() \
+            and (Path(near) / "topologies" / f"{name}.yaml").exists():
+        path = Path(near) / "topologies" / f"{name}.yaml"
     if not path.exists():
         raise CellError(f"unknown topology '{name}'")
     with open(path) as f:
@@ -114,7 +118,7 @@ def read_cell(path):
     status = data.get("status", "ready")
     if status not in STATUSES:
         raise CellError(f"{cell}: status '{status}' is not one of {', '.join(STATUSES)}")
-    topo = load_topology(data["topology"])
+    topo = load_topology(data["topology"], near=path.parent)
     devices = tuple(Device(name=n, **d) for n, d in (topo.get("devices") or {}).items())
     topo_roles = {d.role for d in devices}
     roles = data.get("roles") or {}
@@ -135,9 +139,9 @@ def read_cell(path):
         if clean[n_role]["nf"] != clean[p_role]["nf"]:
             raise CellError(f"{cell}: roles '{n_role}' and '{p_role}' share gate columns "
                             f"and need the same nf ({clean[n_role]['nf']} != {clean[p_role]['nf']})")
-    placement = topo.get("placement")
-    if placement:
-        _check_placement(cell, placement, devices, clean)
+    if "placement" in topo:
+        raise CellError(f"{cell}: topology '{data['topology']}' writes a `placement`; the layout "
+                        "engine places every cell itself (mark the nets to keep short as `critical:`)")
     dynamic = dict(topo.get("dynamic") or {})
     nets = {n for d in devices for n in (d.d, d.g, d.s)}
     for net, edge in dynamic.items():
@@ -150,33 +154,14 @@ def read_cell(path):
             raise CellError(f"{cell}: critical net {net} is not a signal net of topology "
                             f"'{data['topology']}'")
     sites = int(data.get("sites", 0))
-    if not stages and not placement and sites < 1:
+    if not devices and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
     return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
                 devices=devices, stages=stages, drive=int(data.get("drive", 1)),
-                placement=placement, sequential=topo.get("sequential", ""),
+                sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
                 dynamic=dynamic, status=status, critical=critical, source=str(path))
-
-
-def _check_placement(cell, placement, devices, roles):
-    """Every device placed once, in the row of its type; one finger each."""
-    placed = {}
-    for block, row, kind in ((b, r, k) for b in placement for r, k in (("n", "nmos"), ("p", "pmos"))):
-        for chain in block.get(row, []):
-            if chain == "gap":
-                continue
-            for name in (n.rstrip("~") for n in chain):
-                dev = next((d for d in devices if d.name == name), None)
-                if dev is None:
-                    raise CellError(f"{cell}: placement names unknown device {name}")
-                if dev.type != kind:
-                    raise CellError(f"{cell}: {name} ({dev.type}) placed in the {row} row")
-                placed[name] = placed.get(name, 0) + 1
-    for d in devices:
-        if placed.get(d.name) != 1:
-            raise CellError(f"{cell}: device {d.name} is placed {placed.get(d.name, 0)} times")
 
 
 def _type_of(devices, role):

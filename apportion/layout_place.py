@@ -10,7 +10,7 @@ gap once.
 place(cell) chooses the order itself (the topology says nothing about it): a seeded
 simulated annealing over the sequence of columns, whose items are N/P pairs with one
 gate net or single fingers. Its cost, in columns: the cell width, the span of every net
-(the estimate of its wire capacitance), the nets the topology marks `critical:` ten times
+(the estimate of its wire capacitance), the nets the topology marks `critical:` thirty times
 over, and a penalty where more nets cross one column than the cell has Metal2 tracks.
 The search is deterministic (fixed seeds): the same cell gives the same layout.
 """
@@ -21,10 +21,10 @@ import random
 from .cells import CellError
 
 RAILS = {"VSS", "VDD"}
-CRITICAL_WEIGHT = 10.0     # a critical net's span counts ten times an ordinary net's
+CRITICAL_WEIGHT = 30.0     # a critical net's span counts thirty times an ordinary net's
 WIDTH_WEIGHT = 6.0         # one column of cell width against one column of net span
 TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
-SEEDS = (1, 2, 3, 4)
+SEEDS = (1, 2, 3)
 
 
 @dataclass(frozen=True)
@@ -233,7 +233,7 @@ def candidates(cell):
     critical = set(cell.critical or ())
     if len(items) == 1:
         return [lay(items)]
-    steps = 1500 + 400 * len(items) ** 2 // 4
+    steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))
     found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
                    key=lambda r: (r[0], r[2]))
     out, seen = [], set()
@@ -246,41 +246,24 @@ def candidates(cell):
     return out
 
 
-# --- the order written in the topology (row cells' `stages`, placed cells' `placement`) --
+def split_gates(placed):
+    """Gate nets with N and P fingers that could share columns but do not: for each net,
+    the number of its N/P gate fingers short of min(#N, #P) in shared columns."""
+    out = {}
+    nets = {f.g for cols in placed.values() for f in cols.values()}
+    for net in sorted(nets):
+        n = {c for c, f in placed["n"].items() if f.g == net}
+        p = {c for c, f in placed["p"].items() if f.g == net}
+        short = min(len(n), len(p)) - len(n & p)
+        if short > 0:
+            out[net] = short
+    return out
 
-def written(cell):
-    """The placement the topology writes: `placement` blocks of chains (`~` starts a chain
-    at the device's drain, `gap` leaves a column empty), or one block per `stages` pair.
-    Each chain's devices share diffusion in order; a block starts where the longer row of
-    the previous one ended; chains are one empty column apart."""
-    blocks = cell.placement or [{"n": [[n]], "p": [[p]]} for n, p in cell.stages]
-    by_dev = {}
-    for f in fingers(cell):
-        by_dev.setdefault(f.device, []).append(f)
-    placed, start = {"n": {}, "p": {}}, 0
-    for block in blocks:
-        ends = []
-        for row in ("n", "p"):
-            col = start
-            for chain in block.get(row, []):
-                if chain == "gap":
-                    col += 1
-                    continue
-                fs = [f for name in chain for f in by_dev[name.rstrip("~")]]
-                if chain[0].endswith("~"):
-                    fs[0] = fs[0].flipped()
-                for i in range(1, len(fs)):
-                    prev = fs[i - 1]
-                    if i == 1 and prev.right not in (fs[1].left, fs[1].right) \
-                            and not chain[0].endswith("~"):
-                        prev = fs[0] = prev.flipped()
-                    if fs[i].left != prev.right:
-                        fs[i] = fs[i].flipped()
-                    if fs[i].left != prev.right:
-                        raise CellError(f"{cell.name}: chain {chain} does not share diffusion")
-                for i, f in enumerate(fs):
-                    placed[row][col + 1 + 2 * i] = f
-                col += 2 * len(fs) + 2
-            ends.append(col)
-        start = max(ends)
-    return placed
+
+def activ_breaks(placed):
+    """Per row, the number of places where the Activ is broken between two fingers."""
+    out = {}
+    for row, cols in placed.items():
+        cs = sorted(cols)
+        out[row] = sum(1 for a, b in zip(cs, cs[1:]) if b != a + 2)
+    return out

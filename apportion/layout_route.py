@@ -24,7 +24,7 @@ from .layout_parts import RAILS, Plan, contact_activ, contact_ys, frame, gate_fi
 from .template import snap, template
 
 TRACKS = range(1, 12)            # Metal1/Metal2 track indices inside the row (y = k * 0.42)
-SEARCH_BUDGET = 50000
+SEARCH_BUDGET = 20000
 
 
 class RouteError(CellError):
@@ -146,7 +146,7 @@ def draw(cell, slots):
     m2_end = r["V1.a"] / 2 + r["M2.c1"]
     nets = sorted((n for n in terminals if n not in RAILS),
                   key=lambda n: -(max(tc[0] for tc in terminals[n]) - min(tc[0] for tc in terminals[n])))
-    spans = []                                       # (net, {col: (lo, hi)}) for Metal2
+    joined = {}                                      # net -> {col: (lo, hi)}
     for net in nets:
         by_col = {}
         for col, y0, y1, row in terminals[net]:
@@ -161,135 +161,128 @@ def draw(cell, slots):
                                      "lies between them")
                 route.m1[col].append((lo, hi, net))
                 pl.wire("m1", x(col) - hs, lo, x(col) + hs, hi, net, f"same-column join, {net}")
-        if len(by_col) > 1:
-            spans.append((net, by_col))
+        joined[net] = by_col
+
+    # Hops: a net with terminals in columns c0 < c1 < ... runs from each to the next on
+    # Metal2; each hop takes its own track (consecutive hops on one track merge), and in
+    # each column the net's Metal1 grows from its terminal to the tracks of its hops.
+    hops = []
+    for net in nets:
+        cols = sorted(joined[net])
+        hops += [(net, cols[i], cols[i + 1]) for i in range(len(cols) - 1)]
+    hops.sort(key=lambda h: -(h[2] - h[1]))
+    extent = {(net, col): lo_hi for net, by_col in joined.items() for col, lo_hi in by_col.items()}
+    m2s = r["M2.b"]
 
     def track_y(k):
         return k * t["m1_pitch"]
 
-    def stubs_for(net, by_col, cols, k):
-        """Metal1 stubs from the terminals in `cols` to track k, or None if blocked."""
-        y = track_y(k)
-        stubs, cost = [], 0.0
-        for col in cols:
-            lo, hi = by_col[col]
-            s0, s1 = min(lo, y - v1_pad), max(hi, y + v1_pad)
-            if not route.m1_free(col, s0, s1, net, space1):
-                return None, 0.0
-            stubs.append((col, s0, s1, k))
-            cost += (s1 - s0) - (hi - lo)
-        return stubs, cost
+    def seg_of(c0, c1):
+        return (x(c0) - m2_end, x(c1) + m2_end)
 
-    def options(net, by_col, split):
-        """Ways to route a net, cheapest (shortest added Metal1, fewest tracks) first:
-        one track along all its columns, or (with `split`) two tracks meeting at one of
-        its terminal columns."""
-        cols = sorted(by_col)
+    def reach(net, col, k):
+        lo, hi = extent[(net, col)]
+        y = track_y(k)
+        return min(lo, y - v1_pad), max(hi, y + v1_pad)
+
+    def hop_options(hop):
+        """Free tracks for one hop, cheapest (least added Metal1) first."""
+        net, c0, c1 = hop
         found = []
         for k in TRACKS:
-            seg = (x(cols[0]) - m2_end, x(cols[-1]) + m2_end)
-            if not route.m2_free(k, *seg, net, r["M2.b"]):
+            if not route.m2_free(k, *seg_of(c0, c1), net, m2s):
                 continue
-            stubs, cost = stubs_for(net, by_col, cols, k)
-            if stubs is not None:
-                found.append((round(cost, 3), [(k, seg)], stubs))
-        if split and len(cols) > 2:
-            for m in range(1, len(cols) - 1):
-                left, right = cols[:m + 1], cols[m:]
-                for k1 in TRACKS:
-                    seg1 = (x(left[0]) - m2_end, x(left[-1]) + m2_end)
-                    if not route.m2_free(k1, *seg1, net, r["M2.b"]):
-                        continue
-                    st1, c1 = stubs_for(net, by_col, left, k1)
-                    if st1 is None:
-                        continue
-                    for k2 in TRACKS:
-                        if k2 == k1:
-                            continue
-                        seg2 = (x(right[0]) - m2_end, x(right[-1]) + m2_end)
-                        if not route.m2_free(k2, *seg2, net, r["M2.b"]):
-                            continue
-                        st2, c2 = stubs_for(net, by_col, right, k2)
-                        if st2 is None:
-                            continue
-                        # the meeting column carries both stubs: they must be one free strip
-                        mid = left[-1]
-                        a0 = min(st1[-1][1], st2[0][1])
-                        a1 = max(st1[-1][2], st2[0][2])
-                        if not route.m1_free(mid, a0, a1, net, space1):
-                            continue
-                        found.append((round(c1 + c2 + 1.0, 3), [(k1, seg1), (k2, seg2)],
-                                      st1 + st2 + [(mid, a0, a1, None)]))
-        return sorted(found, key=lambda o: (o[0], [k for k, _ in o[1]]))
+            cost = 0.0
+            for col in (c0, c1):
+                s0, s1 = reach(net, col, k)
+                if not route.m1_free(col, s0, s1, net, space1):
+                    break
+                lo, hi = extent[(net, col)]
+                cost += (s1 - s0) - (hi - lo)
+            else:
+                found.append((round(cost, 3), k))
+        return sorted(found)
 
-    def blocked_why(net, by_col):
-        """What stops a net: the nets in its way on each track."""
-        cols = sorted(by_col)
-        seg = (x(cols[0]) - m2_end, x(cols[-1]) + m2_end)
+    def blocked_why(hop):
+        net, c0, c1 = hop
         who = set()
         for k in TRACKS:
-            who |= route.m2_blockers(k, *seg, net, r["M2.b"])
-            y = track_y(k)
-            for col in cols:
-                lo, hi = by_col[col]
-                who |= route.m1_blockers(col, min(lo, y - v1_pad), max(hi, y + v1_pad), net, space1)
+            who |= route.m2_blockers(k, *seg_of(c0, c1), net, m2s)
+            for col in (c0, c1):
+                who |= route.m1_blockers(col, *reach(net, col, k), net, space1)
         return who
 
-    def search(split):
-        chosen, budget, stuck = [], [SEARCH_BUDGET], [None]
+    # More nets across one column gap than there are tracks: no search can help.
+    for gap in range(ncols - 1):
+        across = sorted({h[0] for h in hops if h[1] <= gap < h[2]})
+        if len(across) > len(TRACKS):
+            raise RouteError(f"{cell.name}: net {across[0]} cannot be routed in the cell: "
+                             f"{len(across)} nets ({', '.join(across)}) cross between columns "
+                             f"{gap} and {gap + 1}, and the cell has {len(TRACKS)} Metal2 tracks")
 
-        def assign(left):
-            if not left:
-                return True
-            ranked = sorted((len(opts), i, opts) for i, opts in
-                            ((i, options(*spans[i], split)) for i in left))
-            count, i, opts = ranked[0]
-            net = spans[i][0]
-            if count == 0:
-                if stuck[0] is None:
-                    stuck[0] = (net, blocked_why(*spans[i]))
-                return False
-            for _, segs, stubs in opts:
-                budget[0] -= 1
-                if budget[0] < 0:
-                    return False
-                for k, seg in segs:
-                    route.m2.setdefault(k, []).append((seg[0], seg[1], net))
-                for col, s0, s1, _ in stubs:
-                    route.m1[col].append((s0, s1, net))
-                chosen.append((net, segs, stubs))
-                if assign([j for j in left if j != i]):
-                    return True
-                chosen.pop()
-                for k, seg in segs:
-                    route.m2[k].pop()
-                for col, s0, s1, _ in stubs:
-                    route.m1[col].pop()
+    chosen, budget, stuck = [], [SEARCH_BUDGET], [None]
+
+    def assign(left):
+        """Depth-first: the hop with the fewest free tracks next, cheapest track first."""
+        if not left:
+            return True
+        pick = None
+        for i in left:
+            opts = hop_options(hops[i])
+            if pick is None or len(opts) < len(pick[1]):
+                pick = (i, opts)
+            if not opts:
+                break
+        i, opts = pick
+        net, c0, c1 = hops[i]
+        if not opts:
+            if stuck[0] is None:
+                stuck[0] = (hops[i], blocked_why(hops[i]))
             return False
+        rest = [j for j in left if j != i]
+        for _, k in opts:
+            budget[0] -= 1
+            if budget[0] < 0:
+                return False
+            seg = seg_of(c0, c1)
+            route.m2.setdefault(k, []).append((seg[0], seg[1], net))
+            saved = []
+            for col in (c0, c1):
+                s0, s1 = reach(net, col, k)
+                saved.append((col, extent[(net, col)]))
+                extent[(net, col)] = (s0, s1)
+                route.m1[col].append((s0, s1, net))
+            chosen.append((net, c0, c1, k))
+            if assign(rest):
+                return True
+            chosen.pop()
+            route.m2[k].pop()
+            for col, old in reversed(saved):
+                route.m1[col].pop()
+                extent[(net, col)] = old
+        return False
 
-        return assign(list(range(len(spans)))), chosen, stuck[0]
-
-    ok, chosen, stuck = search(split=False)
-    if not ok:
-        ok, chosen, stuck2 = search(split=True)
-        stuck = stuck or stuck2
-    if not ok:
-        if stuck:
-            net, who = stuck
-            why = (f"every in-cell track (k = {TRACKS[0]}..{TRACKS[-1]}) or its Metal1 stubs "
-                   f"meet {', '.join(sorted(who)) or 'nothing else'}")
+    if not assign(list(range(len(hops)))):
+        if stuck[0]:
+            (net, c0, c1), who = stuck[0]
+            why = (f"between columns {c0} and {c1} every in-cell track (k = {TRACKS[0]}.."
+                   f"{TRACKS[-1]}) or the Metal1 reaching it meets "
+                   f"{', '.join(sorted(who)) or 'nothing else'}")
         else:
-            net, why = spans[0][0], f"the search gave up after {SEARCH_BUDGET} tries"
+            net, why = hops[0][0], f"the track search gave up after {SEARCH_BUDGET} tries"
         raise RouteError(f"{cell.name}: net {net} cannot be routed in the cell: {why}")
-    for net, segs, stubs in chosen:
-        for k, seg in segs:
-            y = track_y(k)
-            pl.wire("m2", seg[0], y - m2h, seg[1], y + m2h, net, f"Metal2 track {k}, {net}")
-        for col, s0, s1, k in stubs:
-            pl.wire("m1", x(col) - hs, s0, x(col) + hs, s1, net, f"stub to Metal2, {net}")
-            if k is not None:
-                y = track_y(k)
+    vias = set()
+    for net, c0, c1, k in chosen:
+        y = track_y(k)
+        seg = seg_of(c0, c1)
+        pl.wire("m2", seg[0], y - m2h, seg[1], y + m2h, net, f"Metal2 track {k}, {net}")
+        for col in (c0, c1):
+            if (col, k) not in vias:
+                vias.add((col, k))
                 pl.add("via1", x(col) - vp, y - vp, x(col) + vp, y + vp, f"Via1, {net}")
+    for (net, col), (lo, hi) in sorted(extent.items()):
+        if (lo, hi) != joined[net][col]:
+            pl.wire("m1", x(col) - hs, lo, x(col) + hs, hi, net, f"Metal1 to the Metal2 tracks, {net}")
 
     _min_area(pl, route, x, hs, r, space1)
 

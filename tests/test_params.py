@@ -13,6 +13,8 @@ EXPECTED = {
     "apc_bad_role": r"apc_bad_role: role 'n_extra' is not in topology 'inverter'",
     "apc_bad_fit": r"apc_bad_fit: role 'n' w=1.5 um does not fit the template",
     "apc_bad_fingers": r"apc_bad_fingers: roles 'n2' and 'p2' share gate columns",
+    "apc_bad_route": r"apc_bad_route: net a\d+ cannot be routed in the cell: 1[2-9] nets .* cross "
+                     r"between columns \d+ and \d+, and the cell has 11 Metal2 tracks",
 }
 
 
