@@ -10,8 +10,11 @@ gap once.
 place(cell) chooses the order itself (the topology says nothing about it): a seeded
 simulated annealing over the sequence of columns, whose items are N/P pairs with one
 gate net or single fingers. Its cost, in columns: the cell width, the span of every net
-(the estimate of its wire capacitance), the nets the topology marks `critical:` thirty times
-over, and a penalty where more nets cross one column than the cell has Metal2 tracks.
+(the estimate of its wire capacitance), four times for a stack's inner node (a net on
+diffusions only, whose capacitance charge-shares with a dynamic node), 60 down to 30
+times for the nets the topology marks `critical:` (the first listed weighs most), and a
+penalty where more nets cross one column than the cell has Metal2 tracks. (Up to three
+critical nets weigh 30 each, more share 100; x2 for the first listed down to x1.)
 The search is deterministic (fixed seeds): the same cell gives the same layout.
 """
 from dataclasses import dataclass, replace
@@ -21,10 +24,12 @@ import random
 from .cells import CellError
 
 RAILS = {"VSS", "VDD"}
+SERIES_WEIGHT = 4.0        # a net on diffusions only (a stack's inner node: charge sharing) counts four times
 CRITICAL_WEIGHT = 30.0     # a critical net's span counts thirty times an ordinary net's
 WIDTH_WEIGHT = 6.0         # one column of cell width against one column of net span
 TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
 SEEDS = (1, 2, 3)
+T_SCALE = 1.0              # start temperature x 8 (cost units: columns)
 
 
 @dataclass(frozen=True)
@@ -162,11 +167,14 @@ def cost(cell, placed, critical):
             terms.setdefault(net, set()).update(cols)
     total = WIDTH_WEIGHT * ncols
     crossing = [0] * (ncols + 1)
+    gates = {f.g for cols in placed.values() for f in cols.values()}
     for net, cols in terms.items():
         if net in RAILS:
             continue
         lo, hi = min(cols), max(cols)
-        total += (CRITICAL_WEIGHT if net in critical else 1.0) * (hi - lo)
+        weight = (critical[net] if net in critical else
+                  SERIES_WEIGHT if net not in gates and net not in ports else 1.0)
+        total += weight * (hi - lo)
         if hi > lo:
             for c in range(lo, hi + 1):
                 crossing[c] += 1
@@ -180,7 +188,7 @@ def _anneal(cell, items, critical, seed, steps):
     rng.shuffle(cur)
     cur_cost = cost(cell, lay(cur), critical)
     best, best_cost = list(cur), cur_cost
-    t0, t1 = 8.0, 0.05
+    t0, t1 = 8.0 * T_SCALE, 0.05
     n = len(cur)
     for step in range(steps):
         t = t0 * (t1 / t0) ** (step / steps)
@@ -230,7 +238,11 @@ def candidates(cell):
     if not cell.devices:
         return []
     items = _items(cell)
-    critical = set(cell.critical or ())
+    # Each critical net weighs CRITICAL_WEIGHT (up to three nets; beyond, they share
+    # 100), times 2 for the first listed down to just above 1 for the last.
+    n = len(cell.critical or ())
+    base = CRITICAL_WEIGHT if n <= 3 else 100.0 / n
+    critical = {net: base * (1 + (n - i) / n) for i, net in enumerate(cell.critical or ())}
     if len(items) == 1:
         return [lay(items)]
     steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))

@@ -2,7 +2,7 @@
 
 Each slot becomes Activ, a GatPoly finger with its poly contact on its own side of the
 ring gap (GatPoly never crosses a ring), or a diffusion contact column, with a vertical
-Metal1 terminal on the slot's column (the columns are the Metal2 tracks, 0.48 um apart).
+Metal1 terminal on the slot's column (column_pitch apart).
 Terminals of one net in one column are joined by a Metal1 strip (an N and a P gate of
 one net in one column: one strip across the gap). A net with terminals in more than one
 column runs on horizontal Metal2 on an in-cell track (the Metal1 track grid, y = k x
@@ -25,6 +25,9 @@ from .template import snap, template
 
 TRACKS = range(1, 12)            # Metal1/Metal2 track indices inside the row (y = k * 0.42)
 SEARCH_BUDGET = 20000
+MIDDLE = (4, 5, 6)               # tracks in the ring gap, where gate nets cross
+PIN_MIDDLE_PENALTIES = (0.0, 1.0, None)   # pins first where cheapest, then off the gap
+# tracks, then pins after the nets (None)
 
 
 class RouteError(CellError):
@@ -36,6 +39,7 @@ class Route:
     """Occupied Metal1 per column: (y0, y1, net) intervals; Metal2 per track."""
     m1: dict = field(default_factory=dict)        # col -> [(y0, y1, net)]
     m2: dict = field(default_factory=dict)        # track -> [(x0, x1, net)]
+    beside: set = field(default_factory=set)      # (col, y0, y1, net): a pin jog near a column
 
     def m1_free(self, col, y0, y1, net, space):
         return all(n == net or y1 + space <= a or b + space <= y0
@@ -54,13 +58,26 @@ class Route:
                 if n != net and not (x1 + space <= a or b + space <= x0)}
 
 
-def column_x(col):
-    """x of column `col`: the first diffusion contact keeps the edge keep-out, on a track."""
+def column_pitch(cell):
+    """The tight pitch, or the wider one where the topology marks critical nets."""
+    t = template().t
+    return t["column_pitch_critical"] if cell.critical else t["column_pitch"]
+
+
+def column_x(col, pitch):
+    """x of column `col`: the first diffusion contact as close to the cell edge as the edge
+    keep-out lets its Activ come; columns `pitch` apart (pins jog to the tracks)."""
     tpl = template()
-    r, t = tpl.r, tpl.t
-    first = tpl.edge_keepout + r["Cnt.c"] + r["Cnt.a"] / 2
-    x0 = t["m2_offset"] + t["site_width"] * math.ceil((first - t["m2_offset"]) / t["site_width"] - 1e-9)
-    return snap(x0 + col * t["column_pitch"])
+    r = tpl.r
+    x0 = tpl.edge_keepout + r["Cnt.c"] + r["Cnt.a"] / 2
+    return snap(x0 + col * pitch)
+
+
+def track_xs(width):
+    """x of the Metal2 (vertical) tracks inside a cell `width` wide."""
+    t = template().t
+    n = int(round(width / t["site_width"]))
+    return [snap(t["m2_offset"] + i * t["site_width"]) for i in range(n)]
 
 
 def width_of(cell, ncols):
@@ -68,7 +85,7 @@ def width_of(cell, ncols):
     r, t = tpl.r, tpl.t
     if ncols == 0:
         return snap(cell.sites * t["site_width"])
-    right = column_x(ncols - 1) + r["Cnt.a"] / 2 + r["Cnt.c"] + tpl.edge_keepout
+    right = column_x(ncols - 1, column_pitch(cell)) + r["Cnt.a"] / 2 + r["Cnt.c"] + tpl.edge_keepout
     sites = max(math.ceil(right / t["site_width"] - 1e-9), cell.sites)
     return snap(t["site_width"] * sites)
 
@@ -83,7 +100,10 @@ def draw(cell, slots):
     frame(pl, cell, width, bool(slots))
     if not slots:
         return pl
-    x = column_x
+    pitch = column_pitch(cell)
+
+    def x(col):
+        return column_x(col, pitch)
 
     a, pb = t["nmos_top"], tpl.pmos_bottom
     c = r["Cnt.a"] / 2
@@ -163,114 +183,202 @@ def draw(cell, slots):
                 pl.wire("m1", x(col) - hs, lo, x(col) + hs, hi, net, f"same-column join, {net}")
         joined[net] = by_col
 
-    # Hops: a net with terminals in columns c0 < c1 < ... runs from each to the next on
-    # Metal2; each hop takes its own track (consecutive hops on one track merge), and in
-    # each column the net's Metal1 grows from its terminal to the tracks of its hops.
-    hops = []
-    for net in nets:
-        cols = sorted(joined[net])
-        hops += [(net, cols[i], cols[i + 1]) for i in range(len(cols) - 1)]
-    hops.sort(key=lambda h: -(h[2] - h[1]))
-    extent = {(net, col): lo_hi for net, by_col in joined.items() for col, lo_hi in by_col.items()}
-    m2s = r["M2.b"]
+    start_m1 = {c: list(v) for c, v in route.m1.items()}
+    start_joined = {n: dict(v) for n, v in joined.items()}
 
     def track_y(k):
         return k * t["m1_pitch"]
 
     def seg_of(c0, c1):
-        return (x(c0) - m2_end, x(c1) + m2_end)
+        """Metal2 of a hop: Via1 end caps, at least M2.d in area."""
+        x0, x1 = x(c0) - m2_end, x(c1) + m2_end
+        short = r["M2.d"] / t["m2_width"] - (x1 - x0)
+        if short > 0:
+            x0, x1 = snap(x0 - short / 2 - 0.0025), snap(x1 + short / 2 + 0.0025)
+        return (x0, x1)
 
-    def reach(net, col, k):
-        lo, hi = extent[(net, col)]
-        y = track_y(k)
-        return min(lo, y - v1_pad), max(hi, y + v1_pad)
+    def connect(middle):
+        """Pins, then every net's hops on Metal2; `middle` is the penalty of a pin on the
+        middle tracks (those the gate nets cross the gap on). Raises RouteError."""
+        route.m1 = {c: list(v) for c, v in start_m1.items()}
+        route.m2 = {}
+        route.beside = set()
+        joined.clear()
+        joined.update({n: dict(v) for n, v in start_joined.items()})
+        # Pins first: a pad centred on a Metal2 track and a Metal1 track, on the net's own
+        # Metal1 or joined to it by a short horizontal Metal1 jog. The Metal2 tracks around
+        # it (two either side) are then kept free of in-cell Metal2, so a router's Via1 and
+        # its Metal2 landing stay clear of it.
+        def near_columns(x0, x1):
+            return [c for c in range(ncols) if max(x(c) - hs - x1, x0 - x(c) - hs, 0.0) < space1 - 1e-9]
 
-    def hop_options(hop):
-        """Free tracks for one hop, cheapest (least added Metal1) first."""
-        net, c0, c1 = hop
-        found = []
-        for k in TRACKS:
-            if not route.m2_free(k, *seg_of(c0, c1), net, m2s):
-                continue
-            cost = 0.0
-            for col in (c0, c1):
-                s0, s1 = reach(net, col, k)
-                if not route.m1_free(col, s0, s1, net, space1):
-                    break
-                lo, hi = extent[(net, col)]
-                cost += (s1 - s0) - (hi - lo)
-            else:
-                found.append((round(cost, 3), k))
-        return sorted(found)
+        tracks = track_xs(width)
+        pin_spots = []
 
-    def blocked_why(hop):
-        net, c0, c1 = hop
-        who = set()
-        for k in TRACKS:
-            who |= route.m2_blockers(k, *seg_of(c0, c1), net, m2s)
-            for col in (c0, c1):
-                who |= route.m1_blockers(col, *reach(net, col, k), net, space1)
-        return who
+        def choose_pins(after):
+            """Pins (before the hops, reserving the Metal2 around them; or after, clear of
+            the Metal2 the hops took)."""
+            for port in cell.signal_ports:
+                if port not in terminals:
+                    raise RouteError(f"{cell.name}: port {port} is on no transistor")
+                spot = None
+                for col, y0, y1, row in sorted(terminals[port], key=lambda tt: tt[0]):
+                    xc = x(col)
+                    lo, hi = joined[port][col]
+                    for tx in sorted(tracks, key=lambda v: abs(v - xc))[:2]:
+                        for k in TRACKS:
+                            y = k * t["m1_pitch"]
+                            s0, s1 = min(lo, y - ph), max(hi, y + ph)
+                            if not route.m1_free(col, s0, s1, port, space1):
+                                continue
+                            jog = (min(xc, tx) - hs, y - ph, max(xc, tx) + hs, y + ph)
+                            if any(not route.m1_free(c, y - ph, y + ph, port, space1)
+                                   for c in near_columns(jog[0], jog[2])):
+                                continue
+                            cost = (s1 - s0) - (hi - lo) + 2 * abs(tx - xc) + (middle or 0.0) * (k in MIDDLE)
+                            if spot is None or cost < spot[0]:
+                                spot = (cost, col, tx, k, s0, s1, jog)
+                if spot is None:
+                    raise RouteError(f"{cell.name}: port {port} has no free pin position (every "
+                                     "Metal1 track on its columns is taken)")
+                _, col, tx, k, s0, s1, jog = spot
+                route.m1[col].append((s0, s1, port))
+                joined[port][col] = (s0, s1)
+                for c in near_columns(jog[0], jog[2]):
+                    route.m1.setdefault(c, []).append((jog[1], jog[3], port))
+                    route.beside.add((c, jog[1], jog[3], port))
+                for kk in (k - 1, k, k + 1):
+                    route.m2.setdefault(kk, []).append((tx - hs, tx + hs, f"pin {port}"))
+                pin_spots.append((port, col, tx, k, s0, s1, jog))
 
-    # More nets across one column gap than there are tracks: no search can help.
-    for gap in range(ncols - 1):
-        across = sorted({h[0] for h in hops if h[1] <= gap < h[2]})
-        if len(across) > len(TRACKS):
-            raise RouteError(f"{cell.name}: net {across[0]} cannot be routed in the cell: "
-                             f"{len(across)} nets ({', '.join(across)}) cross between columns "
-                             f"{gap} and {gap + 1}, and the cell has {len(TRACKS)} Metal2 tracks")
+        if middle is not None:
+            choose_pins(False)
 
-    chosen, budget, stuck = [], [SEARCH_BUDGET], [None]
+        # Hops: a net with terminals in columns c0 < c1 < ... runs from each to the next on
+        # Metal2; each hop takes its own track (consecutive hops on one track merge), and in
+        # each column the net's Metal1 grows from its terminal to the tracks of its hops.
+        hops = []
+        for net in nets:
+            cols = sorted(joined[net])
+            hops += [(net, cols[i], cols[i + 1]) for i in range(len(cols) - 1)]
+        hops.sort(key=lambda h: -(h[2] - h[1]))
+        extent = {(net, col): lo_hi for net, by_col in joined.items() for col, lo_hi in by_col.items()}
+        m2s = r["M2.b"]
 
-    def assign(left):
-        """Depth-first: the hop with the fewest free tracks next, cheapest track first."""
-        if not left:
-            return True
-        pick = None
-        for i in left:
-            opts = hop_options(hops[i])
-            if pick is None or len(opts) < len(pick[1]):
-                pick = (i, opts)
-            if not opts:
-                break
-        i, opts = pick
-        net, c0, c1 = hops[i]
-        if not opts:
-            if stuck[0] is None:
-                stuck[0] = (hops[i], blocked_why(hops[i]))
-            return False
-        rest = [j for j in left if j != i]
-        for _, k in opts:
-            budget[0] -= 1
-            if budget[0] < 0:
-                return False
-            seg = seg_of(c0, c1)
-            route.m2.setdefault(k, []).append((seg[0], seg[1], net))
-            saved = []
-            for col in (c0, c1):
-                s0, s1 = reach(net, col, k)
-                saved.append((col, extent[(net, col)]))
-                extent[(net, col)] = (s0, s1)
-                route.m1[col].append((s0, s1, net))
-            chosen.append((net, c0, c1, k))
-            if assign(rest):
+
+        def reach(net, col, k):
+            lo, hi = extent[(net, col)]
+            y = track_y(k)
+            return min(lo, y - v1_pad), max(hi, y + v1_pad)
+
+        def hop_options(hop):
+            """Free tracks for one hop, cheapest (least added Metal1) first."""
+            net, c0, c1 = hop
+            found = []
+            for k in TRACKS:
+                if not route.m2_free(k, *seg_of(c0, c1), net, m2s):
+                    continue
+                cost = 0.0
+                for col in (c0, c1):
+                    s0, s1 = reach(net, col, k)
+                    if not route.m1_free(col, s0, s1, net, space1):
+                        break
+                    lo, hi = extent[(net, col)]
+                    cost += (s1 - s0) - (hi - lo)
+                else:
+                    found.append((round(cost, 3), k))
+            return sorted(found)
+
+        def blocked_why(hop):
+            net, c0, c1 = hop
+            who = set()
+            for k in TRACKS:
+                who |= route.m2_blockers(k, *seg_of(c0, c1), net, m2s)
+                for col in (c0, c1):
+                    who |= route.m1_blockers(col, *reach(net, col, k), net, space1)
+            return who
+
+        # More nets across one column gap than there are tracks: no search can help.
+        for gap in range(ncols - 1):
+            across = sorted({h[0] for h in hops if h[1] <= gap < h[2]})
+            if len(across) > len(TRACKS):
+                raise RouteError(f"{cell.name}: net {across[0]} cannot be routed in the cell: "
+                                 f"{len(across)} nets ({', '.join(across)}) cross between columns "
+                                 f"{gap} and {gap + 1}, and the cell has {len(TRACKS)} Metal2 tracks")
+
+        chosen, budget, stuck = [], [SEARCH_BUDGET], [None]
+
+        def assign(left):
+            """Depth-first: the hop with the fewest free tracks next, cheapest track first."""
+            if not left:
                 return True
-            chosen.pop()
-            route.m2[k].pop()
-            for col, old in reversed(saved):
-                route.m1[col].pop()
-                extent[(net, col)] = old
-        return False
+            pick = None
+            for i in left:
+                opts = hop_options(hops[i])
+                if pick is None or len(opts) < len(pick[1]):
+                    pick = (i, opts)
+                if not opts:
+                    break
+            i, opts = pick
+            net, c0, c1 = hops[i]
+            if not opts:
+                if stuck[0] is None:
+                    stuck[0] = (hops[i], blocked_why(hops[i]))
+                return False
+            rest = [j for j in left if j != i]
+            for _, k in opts:
+                budget[0] -= 1
+                if budget[0] < 0:
+                    return False
+                seg = seg_of(c0, c1)
+                route.m2.setdefault(k, []).append((seg[0], seg[1], net))
+                saved = []
+                for col in (c0, c1):
+                    s0, s1 = reach(net, col, k)
+                    saved.append((col, extent[(net, col)]))
+                    extent[(net, col)] = (s0, s1)
+                    route.m1[col].append((s0, s1, net))
+                chosen.append((net, c0, c1, k))
+                if assign(rest):
+                    return True
+                chosen.pop()
+                route.m2[k].pop()
+                for col, old in reversed(saved):
+                    route.m1[col].pop()
+                    extent[(net, col)] = old
+            return False
 
-    if not assign(list(range(len(hops)))):
-        if stuck[0]:
-            (net, c0, c1), who = stuck[0]
-            why = (f"between columns {c0} and {c1} every in-cell track (k = {TRACKS[0]}.."
-                   f"{TRACKS[-1]}) or the Metal1 reaching it meets "
-                   f"{', '.join(sorted(who)) or 'nothing else'}")
-        else:
-            net, why = hops[0][0], f"the track search gave up after {SEARCH_BUDGET} tries"
-        raise RouteError(f"{cell.name}: net {net} cannot be routed in the cell: {why}")
+        if not assign(list(range(len(hops)))):
+            if stuck[0]:
+                (net, c0, c1), who = stuck[0]
+                why = (f"between columns {c0} and {c1} every in-cell track (k = {TRACKS[0]}.."
+                       f"{TRACKS[-1]}) or the Metal1 reaching it meets "
+                       f"{', '.join(sorted(who)) or 'nothing else'}")
+            else:
+                net, why = hops[0][0], f"the track search gave up after {SEARCH_BUDGET} tries"
+            raise RouteError(f"{cell.name}: net {net} cannot be routed in the cell: {why}")
+        if middle is None:
+            choose_pins(True)
+        return pin_spots, chosen, extent
+
+    first_error = None
+    for middle in PIN_MIDDLE_PENALTIES:
+        try:
+            pin_spots, chosen, extent = connect(middle)
+            break
+        except RouteError as err:
+            first_error = first_error or err
+    else:
+        raise first_error
+    for port, col, tx, k, s0, s1, jog in pin_spots:
+        y = k * t["m1_pitch"]
+        pl.wire("m1", x(col) - hs, s0, x(col) + hs, s1, port, f"strip reaching pin {port}")
+        if abs(tx - x(col)) > 1e-9:
+            pl.wire("m1", *jog, port, f"jog to the pin's Metal2 track, {port}")
+        pl.wire("m1", tx - hs, y - ph, tx + hs, y + ph, port, f"pin {port}")
+        pl.pins.append((port, snap(tx - hs), snap(y - ph), snap(tx + hs), snap(y + ph),
+                        "signal", cell.ports[port]))
+
     vias = set()
     for net, c0, c1, k in chosen:
         y = track_y(k)
@@ -284,33 +392,9 @@ def draw(cell, slots):
         if (lo, hi) != joined[net][col]:
             pl.wire("m1", x(col) - hs, lo, x(col) + hs, hi, net, f"Metal1 to the Metal2 tracks, {net}")
 
+
     _min_area(pl, route, x, hs, r, space1)
 
-    # Pins: a pad on the net's own Metal1 at a track where a router's Via1 and its Metal2
-    # landing stay clear of in-cell Metal2 (two tracks away).
-    for port in cell.signal_ports:
-        if port not in terminals:
-            raise RouteError(f"{cell.name}: port {port} is on no transistor")
-        spot = None
-        for col, y0, y1, row in sorted(terminals[port], key=lambda tt: tt[0]):
-            for k in TRACKS:
-                y = k * t["m1_pitch"]
-                s0, s1 = min(y0, y - ph), max(y1, y + ph)
-                near_m2 = any(abs(kk - k) < 2 and a0 <= x(col) <= a1
-                              for kk, segs in route.m2.items() for a0, a1, n in segs)
-                if near_m2 or not route.m1_free(col, s0, s1, port, space1):
-                    continue
-                cost = (s1 - s0) - (y1 - y0)
-                if spot is None or cost < spot[0]:
-                    spot = (cost, col, y, s0, s1)
-        if spot is None:
-            raise RouteError(f"{cell.name}: port {port} has no free pin position (every "
-                             "Metal1 track on its columns is taken or near in-cell Metal2)")
-        _, col, y, s0, s1 = spot
-        route.m1[col].append((s0, s1, port))
-        pl.wire("m1", x(col) - hs, s0, x(col) + hs, s1, port, f"strip reaching pin {port}")
-        pl.pins.append((port, snap(x(col) - hs), snap(y - ph), snap(x(col) + hs), snap(y + ph),
-                        "signal", cell.ports[port]))
     return pl
 
 
@@ -319,7 +403,10 @@ def _min_area(pl, route, x, hs, r, space):
     need = snap(math.ceil(r["M1.d"] / (2 * hs) / 0.005) * 0.005)
     for col, pieces in route.m1.items():
         for net in sorted({n for _, _, n in pieces} - RAILS):
-            spans = sorted((a, b) for a, b, n in pieces if n == net)
+            spans = sorted((a, b) for a, b, n in pieces
+                           if n == net and (col, a, b, n) not in route.beside)
+            if not spans:
+                continue
             merged = [list(spans[0])]
             for a, b in spans[1:]:
                 if a <= merged[-1][1]:

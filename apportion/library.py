@@ -169,11 +169,46 @@ def report_text(results):
     for top, r in results["arrays"].items():
         extra = f" ({r['cells']} cells, {r['pairs']} distinct abutting pairs)" if "pairs" in r else ""
         lines.append(f"| {top}{extra} | {r['drc_errors']} |")
+    lines += area_table(results)
     lines += gap_table(results["gaps"])
     kit = [f"{r['cell']}: {', '.join(r['kit_equal'])}" for r in results["cells"] if r["kit_equal"]]
     lines += ["", "Kit likeness (XOR of Activ, GatPoly, Metal1 against every cell of sg13g2_stdcell.gds): "
               + ("no cell equals a kit cell." if not kit else "; ".join(kit)), ""]
     return "\n".join(lines)
+
+
+def area_table(results):
+    """Area against the kit's cell of the same function and drive (issue 11: at most 2.0x),
+    and for a cell above that, what sets its width."""
+    from .cells import load_cell
+    from .layout import place
+    tpl = template()
+    fig = figures(results)
+    pitch, keep = tpl.t["column_pitch"], tpl.edge_keepout
+    n_max = round(tpl.t["nmos_top"] - tpl.nmos_bottom_min, 3)
+    lines = ["", "Area against the kit's cell of the same function and drive (`reports/cells.json`; "
+             "the row is 5.04 um against the kit's 3.78 um, 1.33x of any ratio). Columns "
+             f"(diffusion and gate alternating) are {pitch} um apart (V1.a + V1.b: Via1 in "
+             f"neighbouring columns on one track keep V1.b; Metal1 strips 0.22 + M1.b fit), the "
+             f"outer diffusion contacts {keep + tpl.r['Cnt.c'] + tpl.r['Cnt.a'] / 2:.3f} um from "
+             f"the cell edge (edge keep-out {keep} um = pSD.a/2 + pSD.d from the ptap side bar, "
+             "+ Cnt.c + Cnt.a/2), the width rounded up to whole 0.48 um sites.", "",
+             "| cell | area (um2) | kit cell area (um2) | ratio | what sets the width |",
+             "|---|---|---|---|---|"]
+    for cell, ratio in sorted(fig["area_ratio"].items()):
+        why = "-"
+        if ratio > 2.0:
+            rec = load_cell(cell)
+            placed = place(rec)
+            ncols = max(c for cols in placed.values() for c in cols) + 2
+            nf = max(rec.roles[d.role]["nf"] for d in rec.devices if d.type == "nmos")
+            why = (f"{ncols} columns (one Activ strip per row, every diffusion shared); the "
+                   f"largest NMOS role needs nf = {nf}: an NMOS finger is at most {n_max} um "
+                   "between the ptap rail (Gat.c + Gat.d, pSD.j) and the ring gap (Cnt.e + "
+                   "gate pad + Gat.d to the ptap bar)")
+        lines.append(f"| {cell} | {fig['area_um2'][cell]:.2f} | {fig['kit_area_um2'][cell]:.2f} | "
+                     f"{ratio:.3f} | {why} |")
+    return lines
 
 
 def gap_table(gaps):

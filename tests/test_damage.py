@@ -52,14 +52,18 @@ def pin(name, port):
 
 
 def test_drc_catches_metal1_spacing_below_rule(tmp_path):
-    # Widen the input pin towards the output strip until their gap is 0.14 < M1.b.
-    _, a_x0, a_y0, a_x1, a_y1, *_ = pin("apc_inv_1", "A")
-    _, y_x0, *_ = pin("apc_inv_1", "Y")
+    # Widen the input's Metal1 at its pin towards the output's strip until their gap is
+    # 0.14 < M1.b.
+    pl = plan(load_cell("apc_inv_1"))
+    _, _, a_y0, _, a_y1, *_ = pin("apc_inv_1", "A")
+    level = [w for w in pl.wires if w[0] == "m1" and w[2] < a_y1 and w[4] > a_y0]
+    a_right = max(w[3] for w in level if w[5] == "A")
+    y_left = min(w[1] for w in level if w[5] == "Y" and w[1] > a_right)
     gap = 0.14
-    assert gap < template().r["M1.b"]
+    assert gap < template().r["M1.b"] <= y_left - a_right
 
     def edit(layout, top):
-        top.shapes(layer(layout, "Metal1")).insert(box(a_x1 - 0.01, a_y0, y_x0 - gap, a_y1))
+        top.shapes(layer(layout, "Metal1")).insert(box(a_right - 0.01, a_y0, y_left - gap, a_y1))
 
     good, bad = damaged(tmp_path, "apc_inv_1", edit)
     assert verify.run_drc(good, "apc_inv_1", tmp_path / "drc_good").errors == 0

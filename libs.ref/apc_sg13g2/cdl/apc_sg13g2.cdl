@@ -15,8 +15,8 @@ MN1 n1 A VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP1 n1 A VDD well sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
 MN2 Y n1 VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP2 Y n1 VDD well sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=2.4795p P=24.42u
-RNTAP VDD well ntap1 A=2.7315p P=27.78u
+RPTAP VSS sub! ptap1 A=1.8315p P=18.66u
+RNTAP VDD well ntap1 A=2.0835p P=22.02u
 .ENDS
 
 ************************************************************************
@@ -43,8 +43,8 @@ MN1 n1 A VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1 n1 A VDD well sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN2 Y n1 VSS sub! sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 MP2 Y n1 VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-RPTAP VSS sub! ptap1 A=2.9115p P=28.26u
-RNTAP VDD well ntap1 A=3.1635p P=31.62u
+RPTAP VSS sub! ptap1 A=2.2635p P=22.5u
+RNTAP VDD well ntap1 A=2.5155p P=25.86u
 .ENDS
 
 ************************************************************************
@@ -58,8 +58,8 @@ MN1 n1 A VSS sub! sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 MP1 n1 A VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 MN2 Y n1 VSS sub! sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
 MP2 Y n1 VDD well sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
-RPTAP VSS sub! ptap1 A=4.2075p P=39.78u
-RNTAP VDD well ntap1 A=4.4595p P=43.14u
+RPTAP VSS sub! ptap1 A=3.3435p P=32.1u
+RNTAP VDD well ntap1 A=3.5955p P=35.46u
 .ENDS
 
 ************************************************************************
@@ -89,8 +89,8 @@ RNTAP VDD well ntap1 A=4.4595p P=43.14u
 *.PININFO A:I VDD:B VSS:B Y:O
 MN Y A VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP Y A VDD well sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=1.6155p P=16.74u
-RNTAP VDD well ntap1 A=1.8675p P=20.1u
+RPTAP VSS sub! ptap1 A=1.3995p P=14.82u
+RNTAP VDD well ntap1 A=1.6515p P=18.18u
 .ENDS
 
 ************************************************************************
@@ -113,8 +113,8 @@ MP Y A VDD VNW sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 *.PININFO A:I VDD:B VSS:B Y:O
 MN Y A VSS sub! sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 MP Y A VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-RPTAP VSS sub! ptap1 A=2.0475p P=20.58u
-RNTAP VDD well ntap1 A=2.2995p P=23.94u
+RPTAP VSS sub! ptap1 A=1.8315p P=18.66u
+RNTAP VDD well ntap1 A=2.0835p P=22.02u
 .ENDS
 
 ************************************************************************
@@ -126,8 +126,8 @@ RNTAP VDD well ntap1 A=2.2995p P=23.94u
 *.PININFO A:I VDD:B VSS:B Y:O
 MN Y A VSS sub! sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
 MP Y A VDD well sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
-RPTAP VSS sub! ptap1 A=2.9115p P=28.26u
-RNTAP VDD well ntap1 A=3.1635p P=31.62u
+RPTAP VSS sub! ptap1 A=2.4795p P=24.42u
+RNTAP VDD well ntap1 A=2.7315p P=27.78u
 .ENDS
 
 ************************************************************************
@@ -150,8 +150,8 @@ RNTAP VDD well ntap1 A=1.2195p P=14.34u
 *.PININFO HI:O VDD:B VSS:B
 MN x x VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP HI x VDD well sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=1.6155p P=16.74u
-RNTAP VDD well ntap1 A=1.8675p P=20.1u
+RPTAP VSS sub! ptap1 A=1.3995p P=14.82u
+RNTAP VDD well ntap1 A=1.6515p P=18.18u
 .ENDS
 
 ************************************************************************
@@ -163,8 +163,8 @@ RNTAP VDD well ntap1 A=1.8675p P=20.1u
 *.PININFO LO:O VDD:B VSS:B
 MN LO x VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP x x VDD well sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=1.6155p P=16.74u
-RNTAP VDD well ntap1 A=1.8675p P=20.1u
+RPTAP VSS sub! ptap1 A=1.3995p P=14.82u
+RNTAP VDD well ntap1 A=1.6515p P=18.18u
 .ENDS
 
 ************************************************************************
@@ -287,8 +287,8 @@ MN4 QB B n3 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN6 Q QB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MP6 Q QB VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=4.6395p P=43.62u
-RNTAP VDD well ntap1 A=4.8915p P=46.98u
+RPTAP VSS sub! ptap1 A=5.0715p P=47.46u
+RNTAP VDD well ntap1 A=5.3235p P=50.82u
 .ENDS
 
 ************************************************************************

@@ -30,6 +30,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
+| `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
 | `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios | about 3 minutes |
@@ -64,10 +65,26 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 1. `cells/<cell>.yaml` is read with its topology and checked (roles, 5 nm grid, minimum
    width Act.a, fit in the template, finger counts); a bad set stops here with an error
    naming the cell and the parameter, before any file is written.
-2. `layout.plan()` lays the devices out in columns on the Metal2 tracks (0.48 um pitch):
-   NMOS below, PMOS above, the ptap1 ring around the NMOS and the ntap1 ring around the
-   PMOS. GatPoly never crosses a ring: each gate has a poly contact on both sides, joined by
-   a Metal1 strip across the ring-to-ring gap, where nets meet on one Metal1 track (y = 2.10).
+2. `layout.plan()` is the one layout engine, for every cell (a row cell is its simplest
+   case, a tap or fill cell its frame alone):
+   - *placement* (`layout_place.py`): every device is nf fingers; columns alternate
+     diffusion and gate at `column_pitch` (0.41 um = V1.a + V1.b; 0.48 um in cells whose
+     topology marks critical nets, whose Metal1 strips then couple less), NMOS below the
+     ring gap, PMOS above. A seeded search (simulated annealing, deterministic) orders N/P pairs with
+     one gate net (one column, so that gate net crosses the gap on one Metal1 strip) and
+     single fingers; side-by-side fingers share diffusion where they have a net in common
+     (Euler chains), otherwise an empty column breaks the Activ. It minimizes, in columns,
+     the width, the span of every net, 4 x that of a stack's inner node and much more that
+     of the nets the topology marks `critical:` (up to three: 30 x each, more share 100 x;
+     x2 for the first listed down to x1 for the last). The result is kept in `build/place/` under a hash of its inputs.
+   - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
+     gap (GatPoly never crosses a ring); terminals of one net in one column join on
+     Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
+     short Metal1 jog) are placed first and keep the Metal2 around them free; each net then
+     runs from terminal column to terminal column on in-cell Metal2 tracks (y = k x 0.42),
+     one track per hop, chosen by a depth-first search. A net that cannot be routed stops
+     the cell with an error naming the cell, the net and what blocks it, before any file is
+     written (`tests/cases/apc_bad_route.yaml`).
 3. The plan is rendered into Magic Tcl and Magic writes GDS (`magic -dnull -noconsole` with
    the kit's magicrc). The ptap ring is Magic's `ptap` type (Activ + Substrate 40/0); the
    ntap ring is `nsd`, not `ntap`, which would write nBuLay under the whole NWell.
@@ -105,7 +122,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 ## Adding a cell
 
 1. If the circuit is new, write `topologies/<name>.yaml`: ports, devices (type, role,
-   d/g/s nets) and `stages`, the N/P device pairs that share gate columns, left to right.
+   d/g/s nets) and, optionally, `critical: [net, ...]`, the nets whose wiring the placement
+   keeps shortest (a TSPC cell's dynamic nodes). The engine places every device itself: a
+   topology writes no order (a `placement:` is refused). Row topologies keep `stages`, the
+   N/P pairs whose roles must have the same nf.
 2. Write `cells/apc_<name>.yaml`: `topology`, `ring`, and `w` (um, per finger) and `nf` per
    role. Cell names start with `apc_`, never `sg13g2_`. While the cell is not drawn or not
    verified, give it `status: draft`: `make list` shows it with its status, its model and
@@ -134,6 +154,10 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | XOR of Activ, GatPoly, Metal1 against every kit cell | the kit's sg13g2_inv_1 copied in under our name |
 | rule table against the kit's `sg13g2_tech_default.json`; recorded edges against their derivation | a value typed wrong; a rule changed under a recorded edge |
 | parameter validation | `tests/cases/apc_bad_*.yaml` |
+| router: an unroutable circuit is refused naming the cell and net, nothing written (`tests/test_params.py`) | `tests/cases/apc_bad_route.yaml` (13 nets pairwise joined: 12 cross one column gap, 11 tracks) |
+| placement: critical N/P gates in one column; row cells one Activ per row; no two nets on one diffusion (`tests/test_engine.py`) | a QB P gate moved off its N gate's column; the last finger moved one column; a finger turned round |
+| multi-finger devices are one device (`tests/test_engine.py`, `tests/cases/apc_case_div2_nf.yaml`) | the CDL with one finger where the layout has two |
+| `reports/wires.json` equals the wires of a fresh build (`tests/test_engine.py`) | one C figure changed by 10 aF |
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
