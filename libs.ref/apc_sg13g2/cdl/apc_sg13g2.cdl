@@ -214,8 +214,8 @@ MP10 MC MCB VDD well sg13_lv_pmos w=0.165u l=0.13u ng=1 m=1
 MN10 MC MCB VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
 MPO OUT QB1 VDD well sg13_lv_pmos w=0.275u l=0.13u ng=1 m=1
 MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=15.0075p P=135.78u
-RNTAP VDD well ntap1 A=15.2595p P=139.14u
+RPTAP VSS sub! ptap1 A=15.4395p P=139.62u
+RNTAP VDD well ntap1 A=15.6915p P=142.98u
 .ENDS
 
 ************************************************************************
@@ -265,8 +265,8 @@ MP10 MC MCB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MN10 MC MCB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPO OUT QB1 VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=15.0075p P=135.78u
-RNTAP VDD well ntap1 A=15.2595p P=139.14u
+RPTAP VSS sub! ptap1 A=15.4395p P=139.62u
+RNTAP VDD well ntap1 A=15.6915p P=142.98u
 .ENDS
 
 ************************************************************************

@@ -756,7 +756,7 @@ MACRO apc_tspc23
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_tspc23 0 0 ;
-  SIZE 32.160 BY 5.040 ;
+  SIZE 33.120 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
@@ -766,7 +766,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.57915 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.050 1.530 2.270 1.830 ;
+        RECT 0.610 1.530 0.830 1.830 ;
     END
   END CLK
   PIN P
@@ -776,7 +776,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.0429 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.090 1.530 13.310 1.830 ;
+        RECT 21.730 1.950 21.950 2.250 ;
     END
   END P
   PIN MODIN
@@ -786,7 +786,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.1001 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.690 1.530 10.910 1.830 ;
+        RECT 23.170 1.530 23.390 1.830 ;
     END
   END MODIN
   PIN OUT
@@ -795,7 +795,7 @@ MACRO apc_tspc23
     ANTENNADIFFAREA 0.2966 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 26.530 1.110 26.750 1.410 ;
+        RECT 11.170 1.110 11.390 1.410 ;
     END
   END OUT
   PIN MODOUT
@@ -813,7 +813,7 @@ MACRO apc_tspc23
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 32.160 5.240 ;
+        RECT 0.000 4.840 33.120 5.240 ;
     END
   END VDD
   PIN VSS
@@ -822,164 +822,176 @@ MACRO apc_tspc23
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 32.160 0.200 ;
+        RECT 0.000 -0.200 33.120 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 32.160 0.200 ;
-      RECT 0.000 4.840 32.160 5.240 ;
-      RECT 0.375 0.990 0.595 3.560 ;
-      RECT 0.855 1.360 1.075 3.505 ;
-      RECT 1.335 2.960 1.555 4.840 ;
-      RECT 1.815 1.360 2.035 3.085 ;
-      RECT 2.035 1.530 2.270 1.830 ;
-      RECT 2.295 0.200 2.515 1.160 ;
-      RECT 2.295 3.020 2.515 3.505 ;
-      RECT 2.775 1.115 2.995 3.505 ;
-      RECT 3.255 0.695 3.475 1.160 ;
-      RECT 3.255 2.960 3.475 4.840 ;
-      RECT 3.735 1.360 3.955 2.840 ;
-      RECT 4.215 0.975 4.435 2.245 ;
-      RECT 4.695 1.360 4.915 2.840 ;
-      RECT 5.175 0.695 5.395 1.250 ;
-      RECT 5.655 2.580 5.875 3.085 ;
-      RECT 6.135 0.920 6.355 1.405 ;
-      RECT 6.135 1.955 6.355 3.560 ;
-      RECT 6.615 1.360 6.835 2.245 ;
-      RECT 7.575 1.360 7.795 3.085 ;
-      RECT 8.055 0.200 8.275 1.180 ;
-      RECT 9.015 0.920 9.235 3.505 ;
-      RECT 9.495 0.695 9.715 1.825 ;
-      RECT 10.455 1.360 10.675 3.925 ;
-      RECT 10.675 1.530 10.910 1.830 ;
-      RECT 11.415 1.360 11.635 3.085 ;
-      RECT 11.895 0.200 12.115 1.180 ;
-      RECT 12.375 1.360 12.595 3.925 ;
-      RECT 12.855 2.950 13.075 4.840 ;
-      RECT 13.090 1.530 13.335 1.830 ;
-      RECT 13.335 1.360 13.555 2.840 ;
-      RECT 13.815 0.990 14.035 3.210 ;
-      RECT 14.295 2.580 14.515 3.925 ;
-      RECT 14.775 0.200 14.995 1.250 ;
-      RECT 14.775 2.950 14.995 4.840 ;
-      RECT 15.255 1.360 15.475 2.840 ;
-      RECT 15.735 0.990 15.955 3.210 ;
-      RECT 16.695 0.900 16.915 1.405 ;
-      RECT 16.695 2.950 16.915 3.505 ;
-      RECT 17.175 1.360 17.395 1.825 ;
+      RECT 0.000 -0.200 33.120 0.200 ;
+      RECT 0.000 4.840 33.120 5.240 ;
+      RECT 0.375 0.200 0.595 1.180 ;
+      RECT 0.375 3.020 0.595 4.840 ;
+      RECT 0.610 1.530 0.855 1.830 ;
+      RECT 0.855 1.360 1.075 3.085 ;
+      RECT 1.335 1.115 1.555 3.280 ;
+      RECT 1.815 1.360 2.035 2.665 ;
+      RECT 2.295 0.920 2.515 1.405 ;
+      RECT 2.295 2.960 2.515 3.560 ;
+      RECT 2.775 1.955 2.995 3.085 ;
+      RECT 3.255 0.990 3.475 1.825 ;
+      RECT 3.255 2.375 3.475 3.560 ;
+      RECT 3.735 1.115 3.955 1.620 ;
+      RECT 4.695 1.360 4.915 2.245 ;
+      RECT 5.175 0.200 5.395 1.160 ;
+      RECT 5.175 1.535 5.395 3.560 ;
+      RECT 5.655 1.115 5.875 2.840 ;
+      RECT 6.135 0.695 6.355 1.160 ;
+      RECT 6.135 2.960 6.355 4.840 ;
+      RECT 6.615 1.360 6.835 2.840 ;
+      RECT 7.095 0.975 7.315 2.665 ;
+      RECT 7.575 1.360 7.795 2.840 ;
+      RECT 8.055 0.695 8.275 1.250 ;
+      RECT 8.055 2.960 8.275 3.560 ;
+      RECT 9.015 0.990 9.235 3.210 ;
+      RECT 9.495 1.360 9.715 2.840 ;
+      RECT 9.975 0.200 10.195 1.250 ;
+      RECT 9.975 2.950 10.195 4.840 ;
+      RECT 10.455 1.360 10.675 2.840 ;
+      RECT 10.935 0.990 11.155 3.210 ;
+      RECT 11.155 1.110 11.390 1.410 ;
+      RECT 11.895 0.990 12.115 1.825 ;
+      RECT 11.895 3.020 12.115 4.840 ;
+      RECT 12.375 1.360 12.595 2.840 ;
+      RECT 12.855 1.535 13.075 3.280 ;
+      RECT 13.335 1.360 13.555 2.245 ;
+      RECT 13.815 0.200 14.035 1.250 ;
+      RECT 13.815 3.020 14.035 4.840 ;
+      RECT 14.295 1.360 14.515 3.085 ;
+      RECT 14.775 0.990 14.995 1.825 ;
+      RECT 15.255 1.955 15.475 3.085 ;
+      RECT 15.735 0.695 15.955 1.180 ;
+      RECT 15.735 1.535 15.955 3.280 ;
+      RECT 16.215 1.360 16.435 1.825 ;
+      RECT 16.695 0.900 16.915 3.280 ;
+      RECT 17.175 1.115 17.395 1.620 ;
       RECT 17.175 2.580 17.395 3.085 ;
+      RECT 17.655 0.900 17.875 1.825 ;
       RECT 17.655 3.020 17.875 4.840 ;
-      RECT 18.135 0.695 18.355 1.620 ;
-      RECT 18.135 2.580 18.355 3.925 ;
-      RECT 18.615 0.900 18.835 3.280 ;
-      RECT 19.095 1.360 19.315 3.085 ;
-      RECT 19.575 0.920 19.795 2.245 ;
-      RECT 19.575 2.795 19.795 3.280 ;
-      RECT 20.055 2.580 20.275 3.925 ;
-      RECT 20.535 0.990 20.755 3.085 ;
-      RECT 21.015 1.115 21.235 2.840 ;
-      RECT 21.495 0.200 21.715 1.250 ;
-      RECT 21.495 3.020 21.715 4.840 ;
-      RECT 21.975 1.360 22.195 3.925 ;
-      RECT 22.455 3.020 22.675 4.840 ;
-      RECT 22.935 1.360 23.155 2.840 ;
-      RECT 23.415 0.990 23.635 3.280 ;
-      RECT 24.375 0.990 24.595 3.210 ;
-      RECT 24.855 1.115 25.075 2.840 ;
-      RECT 25.335 0.200 25.555 1.250 ;
-      RECT 25.335 2.950 25.555 4.840 ;
-      RECT 25.815 1.360 26.035 2.840 ;
-      RECT 26.295 0.990 26.515 3.210 ;
-      RECT 26.515 1.110 26.750 1.410 ;
+      RECT 18.135 2.580 18.355 3.085 ;
+      RECT 18.615 0.920 18.835 3.210 ;
+      RECT 19.095 1.115 19.315 1.620 ;
+      RECT 20.055 1.360 20.275 3.505 ;
+      RECT 20.535 0.920 20.755 2.665 ;
+      RECT 21.495 0.990 21.715 1.405 ;
+      RECT 21.495 2.950 21.715 4.840 ;
+      RECT 21.730 1.950 21.975 2.250 ;
+      RECT 21.975 1.360 22.195 2.840 ;
+      RECT 22.455 1.115 22.675 3.210 ;
+      RECT 22.935 1.360 23.155 3.505 ;
+      RECT 23.155 1.530 23.390 1.830 ;
+      RECT 23.415 0.200 23.635 1.250 ;
+      RECT 23.415 2.950 23.635 4.840 ;
+      RECT 23.895 1.115 24.115 2.840 ;
+      RECT 24.375 0.990 24.595 3.505 ;
+      RECT 25.335 0.695 25.555 1.160 ;
+      RECT 25.815 1.360 26.035 3.505 ;
+      RECT 26.295 0.900 26.515 1.825 ;
       RECT 27.255 0.200 27.475 1.235 ;
       RECT 27.735 1.360 27.955 3.085 ;
       RECT 28.215 2.960 28.435 4.840 ;
-      RECT 28.695 1.360 28.915 3.505 ;
+      RECT 28.695 1.360 28.915 2.840 ;
       RECT 29.175 0.975 29.395 3.560 ;
       RECT 29.395 1.110 29.630 1.410 ;
-      RECT 30.135 0.200 30.355 1.180 ;
-      RECT 30.615 1.360 30.835 2.665 ;
-      RECT 31.095 0.920 31.315 2.245 ;
+      RECT 30.135 0.695 30.355 1.180 ;
+      RECT 30.615 1.360 30.835 1.825 ;
+      RECT 31.095 0.200 31.315 1.180 ;
+      RECT 31.575 1.360 31.795 1.825 ;
+      RECT 32.055 0.920 32.275 2.665 ;
     LAYER Via1 ;
-      RECT 0.390 2.425 0.580 2.615 ;
-      RECT 0.870 3.265 1.060 3.455 ;
-      RECT 1.830 2.845 2.020 3.035 ;
+      RECT 0.870 2.845 1.060 3.035 ;
+      RECT 1.350 1.165 1.540 1.355 ;
+      RECT 1.830 2.425 2.020 2.615 ;
+      RECT 2.310 1.165 2.500 1.355 ;
       RECT 2.310 3.265 2.500 3.455 ;
-      RECT 2.790 1.165 2.980 1.355 ;
-      RECT 2.790 3.265 2.980 3.455 ;
-      RECT 3.270 0.745 3.460 0.935 ;
-      RECT 3.750 2.425 3.940 2.615 ;
-      RECT 4.230 2.005 4.420 2.195 ;
-      RECT 4.710 2.425 4.900 2.615 ;
-      RECT 5.190 0.745 5.380 0.935 ;
-      RECT 5.670 2.845 5.860 3.035 ;
-      RECT 6.150 1.165 6.340 1.355 ;
-      RECT 6.150 2.005 6.340 2.195 ;
+      RECT 2.790 2.005 2.980 2.195 ;
+      RECT 2.790 2.845 2.980 3.035 ;
+      RECT 3.270 1.585 3.460 1.775 ;
+      RECT 3.270 2.425 3.460 2.615 ;
+      RECT 3.750 1.165 3.940 1.355 ;
+      RECT 4.710 2.005 4.900 2.195 ;
+      RECT 5.190 1.585 5.380 1.775 ;
+      RECT 5.670 1.165 5.860 1.355 ;
+      RECT 6.150 0.745 6.340 0.935 ;
       RECT 6.630 1.585 6.820 1.775 ;
-      RECT 6.630 2.005 6.820 2.195 ;
-      RECT 7.590 2.845 7.780 3.035 ;
-      RECT 9.030 3.265 9.220 3.455 ;
-      RECT 9.510 0.745 9.700 0.935 ;
-      RECT 9.510 1.585 9.700 1.775 ;
-      RECT 10.470 3.685 10.660 3.875 ;
-      RECT 11.430 2.845 11.620 3.035 ;
-      RECT 12.390 3.685 12.580 3.875 ;
-      RECT 13.830 2.005 14.020 2.195 ;
-      RECT 14.310 3.685 14.500 3.875 ;
+      RECT 7.110 1.165 7.300 1.355 ;
+      RECT 7.110 2.425 7.300 2.615 ;
+      RECT 7.590 1.585 7.780 1.775 ;
+      RECT 8.070 0.745 8.260 0.935 ;
+      RECT 8.070 3.265 8.260 3.455 ;
+      RECT 9.030 1.585 9.220 1.775 ;
+      RECT 9.510 2.425 9.700 2.615 ;
+      RECT 10.470 1.585 10.660 1.775 ;
+      RECT 10.470 2.425 10.660 2.615 ;
+      RECT 11.910 1.585 12.100 1.775 ;
+      RECT 12.390 2.425 12.580 2.615 ;
+      RECT 12.870 1.585 13.060 1.775 ;
+      RECT 12.870 2.845 13.060 3.035 ;
+      RECT 13.350 2.005 13.540 2.195 ;
+      RECT 14.310 2.845 14.500 3.035 ;
+      RECT 14.790 1.585 14.980 1.775 ;
       RECT 15.270 2.005 15.460 2.195 ;
+      RECT 15.270 2.845 15.460 3.035 ;
+      RECT 15.750 0.745 15.940 0.935 ;
       RECT 15.750 1.585 15.940 1.775 ;
-      RECT 16.710 1.165 16.900 1.355 ;
-      RECT 16.710 3.265 16.900 3.455 ;
-      RECT 17.190 1.585 17.380 1.775 ;
+      RECT 16.230 1.585 16.420 1.775 ;
+      RECT 16.710 2.425 16.900 2.615 ;
+      RECT 17.190 1.165 17.380 1.355 ;
       RECT 17.190 2.845 17.380 3.035 ;
-      RECT 18.150 0.745 18.340 0.935 ;
+      RECT 17.670 1.585 17.860 1.775 ;
       RECT 18.150 2.845 18.340 3.035 ;
-      RECT 18.150 3.685 18.340 3.875 ;
-      RECT 18.630 1.585 18.820 1.775 ;
-      RECT 19.110 2.845 19.300 3.035 ;
-      RECT 19.590 1.165 19.780 1.355 ;
-      RECT 19.590 2.005 19.780 2.195 ;
-      RECT 19.590 2.845 19.780 3.035 ;
-      RECT 20.070 3.685 20.260 3.875 ;
-      RECT 20.550 2.845 20.740 3.035 ;
-      RECT 21.030 1.165 21.220 1.355 ;
-      RECT 21.990 2.845 22.180 3.035 ;
-      RECT 21.990 3.685 22.180 3.875 ;
-      RECT 22.950 1.585 23.140 1.775 ;
-      RECT 23.430 1.165 23.620 1.355 ;
-      RECT 24.390 2.425 24.580 2.615 ;
-      RECT 24.870 1.165 25.060 1.355 ;
-      RECT 24.870 1.585 25.060 1.775 ;
-      RECT 25.830 1.585 26.020 1.775 ;
-      RECT 27.750 2.425 27.940 2.615 ;
+      RECT 18.630 2.005 18.820 2.195 ;
+      RECT 19.110 1.165 19.300 1.355 ;
+      RECT 20.070 3.265 20.260 3.455 ;
+      RECT 20.550 2.425 20.740 2.615 ;
+      RECT 21.510 1.165 21.700 1.355 ;
+      RECT 22.470 1.165 22.660 1.355 ;
+      RECT 22.950 3.265 23.140 3.455 ;
+      RECT 23.910 1.165 24.100 1.355 ;
+      RECT 24.390 3.265 24.580 3.455 ;
+      RECT 25.350 0.745 25.540 0.935 ;
+      RECT 25.830 3.265 26.020 3.455 ;
+      RECT 26.310 1.585 26.500 1.775 ;
+      RECT 27.750 1.585 27.940 1.775 ;
       RECT 27.750 2.845 27.940 3.035 ;
-      RECT 28.710 3.265 28.900 3.455 ;
-      RECT 30.630 2.425 30.820 2.615 ;
-      RECT 31.110 2.005 31.300 2.195 ;
+      RECT 28.710 2.005 28.900 2.195 ;
+      RECT 30.150 0.745 30.340 0.935 ;
+      RECT 30.630 1.585 30.820 1.775 ;
+      RECT 31.590 1.585 31.780 1.775 ;
+      RECT 32.070 2.425 32.260 2.615 ;
     LAYER Metal2 ;
-      RECT 0.340 2.420 3.990 2.620 ;
-      RECT 0.820 3.260 3.030 3.460 ;
-      RECT 1.780 2.840 18.390 3.040 ;
-      RECT 2.740 1.160 6.390 1.360 ;
-      RECT 3.220 0.740 5.430 0.940 ;
-      RECT 4.180 2.000 6.870 2.200 ;
-      RECT 4.660 2.420 24.630 2.620 ;
-      RECT 6.580 1.580 9.750 1.780 ;
-      RECT 8.980 3.260 28.950 3.460 ;
-      RECT 9.460 0.740 18.390 0.940 ;
-      RECT 10.420 3.680 14.550 3.880 ;
-      RECT 13.780 2.000 15.510 2.200 ;
-      RECT 15.700 1.580 17.430 1.780 ;
-      RECT 16.660 1.160 19.830 1.360 ;
-      RECT 18.100 3.680 22.230 3.880 ;
-      RECT 18.580 1.580 23.190 1.780 ;
-      RECT 19.060 2.840 20.790 3.040 ;
-      RECT 19.540 2.000 31.350 2.200 ;
-      RECT 20.980 1.160 25.110 1.360 ;
-      RECT 21.940 2.840 27.990 3.040 ;
-      RECT 24.820 1.580 26.070 1.780 ;
-      RECT 27.700 2.420 30.870 2.620 ;
+      RECT 0.820 2.840 3.030 3.040 ;
+      RECT 1.300 1.160 5.910 1.360 ;
+      RECT 1.780 2.420 7.350 2.620 ;
+      RECT 2.260 3.260 8.310 3.460 ;
+      RECT 2.740 2.000 15.510 2.200 ;
+      RECT 3.220 1.580 6.870 1.780 ;
+      RECT 6.100 0.740 8.310 0.940 ;
+      RECT 7.060 1.160 19.350 1.360 ;
+      RECT 7.540 1.580 9.270 1.780 ;
+      RECT 9.460 2.420 10.710 2.620 ;
+      RECT 10.420 1.580 13.110 1.780 ;
+      RECT 12.340 2.420 16.950 2.620 ;
+      RECT 12.820 2.840 14.550 3.040 ;
+      RECT 14.740 1.580 16.470 1.780 ;
+      RECT 15.220 2.840 27.990 3.040 ;
+      RECT 15.700 0.740 30.390 0.940 ;
+      RECT 17.620 1.580 26.550 1.780 ;
+      RECT 18.580 2.000 28.950 2.200 ;
+      RECT 20.020 3.260 23.190 3.460 ;
+      RECT 20.500 2.420 32.310 2.620 ;
+      RECT 21.460 1.160 24.150 1.360 ;
+      RECT 24.340 3.260 26.070 3.460 ;
+      RECT 27.700 1.580 31.830 1.780 ;
   END
 END apc_tspc23
 
@@ -987,7 +999,7 @@ MACRO apc_tspc23_fs
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_tspc23_fs 0 0 ;
-  SIZE 32.160 BY 5.040 ;
+  SIZE 33.120 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
@@ -997,7 +1009,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.9594 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.050 1.530 2.270 1.830 ;
+        RECT 0.610 1.530 0.830 1.830 ;
     END
   END CLK
   PIN P
@@ -1007,7 +1019,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.090 1.530 13.310 1.830 ;
+        RECT 21.730 1.950 21.950 2.250 ;
     END
   END P
   PIN MODIN
@@ -1017,7 +1029,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.1300 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 10.690 1.530 10.910 1.830 ;
+        RECT 23.170 1.530 23.390 1.830 ;
     END
   END MODIN
   PIN OUT
@@ -1026,7 +1038,7 @@ MACRO apc_tspc23_fs
     ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 26.530 1.110 26.750 1.410 ;
+        RECT 11.170 1.110 11.390 1.410 ;
     END
   END OUT
   PIN MODOUT
@@ -1044,7 +1056,7 @@ MACRO apc_tspc23_fs
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 32.160 5.240 ;
+        RECT 0.000 4.840 33.120 5.240 ;
     END
   END VDD
   PIN VSS
@@ -1053,164 +1065,176 @@ MACRO apc_tspc23_fs
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 32.160 0.200 ;
+        RECT 0.000 -0.200 33.120 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 32.160 0.200 ;
-      RECT 0.000 4.840 32.160 5.240 ;
-      RECT 0.375 0.890 0.595 4.000 ;
-      RECT 0.855 1.360 1.075 3.505 ;
-      RECT 1.335 3.060 1.555 4.840 ;
-      RECT 1.815 1.360 2.035 3.085 ;
-      RECT 2.035 1.530 2.270 1.830 ;
-      RECT 2.295 0.200 2.515 1.175 ;
-      RECT 2.295 3.030 2.515 3.630 ;
-      RECT 2.775 1.115 2.995 3.505 ;
-      RECT 3.255 0.575 3.475 1.175 ;
-      RECT 3.255 3.060 3.475 4.840 ;
-      RECT 3.735 1.360 3.955 2.840 ;
-      RECT 4.215 0.840 4.435 2.245 ;
-      RECT 4.695 1.360 4.915 2.840 ;
-      RECT 5.175 0.695 5.395 1.150 ;
-      RECT 5.655 2.580 5.875 3.085 ;
-      RECT 6.135 0.575 6.355 1.405 ;
-      RECT 6.135 1.955 6.355 4.000 ;
-      RECT 6.615 1.360 6.835 2.245 ;
-      RECT 7.575 1.360 7.795 3.085 ;
-      RECT 8.055 0.200 8.275 1.175 ;
-      RECT 9.015 0.940 9.235 3.505 ;
-      RECT 9.495 0.695 9.715 1.825 ;
-      RECT 10.455 1.360 10.675 3.925 ;
-      RECT 10.675 1.530 10.910 1.830 ;
-      RECT 11.415 1.360 11.635 3.085 ;
-      RECT 11.895 0.200 12.115 1.200 ;
-      RECT 12.375 1.360 12.595 3.925 ;
-      RECT 12.855 2.950 13.075 4.840 ;
-      RECT 13.090 1.530 13.335 1.830 ;
-      RECT 13.335 1.360 13.555 2.840 ;
-      RECT 13.815 0.990 14.035 3.210 ;
-      RECT 14.295 2.580 14.515 3.925 ;
-      RECT 14.775 0.200 14.995 1.250 ;
-      RECT 14.775 2.950 14.995 4.840 ;
-      RECT 15.255 1.360 15.475 2.840 ;
-      RECT 15.735 0.990 15.955 3.210 ;
-      RECT 16.695 0.575 16.915 1.405 ;
-      RECT 16.695 3.000 16.915 3.505 ;
-      RECT 17.175 1.360 17.395 1.825 ;
+      RECT 0.000 -0.200 33.120 0.200 ;
+      RECT 0.000 4.840 33.120 5.240 ;
+      RECT 0.375 0.200 0.595 1.175 ;
+      RECT 0.375 3.030 0.595 4.840 ;
+      RECT 0.610 1.530 0.855 1.830 ;
+      RECT 0.855 1.360 1.075 3.085 ;
+      RECT 1.335 1.115 1.555 3.630 ;
+      RECT 1.815 1.360 2.035 2.665 ;
+      RECT 2.295 0.575 2.515 1.405 ;
+      RECT 2.295 3.060 2.515 4.000 ;
+      RECT 2.775 1.955 2.995 3.085 ;
+      RECT 3.255 0.890 3.475 1.825 ;
+      RECT 3.255 2.375 3.475 4.000 ;
+      RECT 3.735 1.115 3.955 1.620 ;
+      RECT 4.695 1.360 4.915 2.245 ;
+      RECT 5.175 0.200 5.395 1.175 ;
+      RECT 5.175 1.535 5.395 4.000 ;
+      RECT 5.655 1.115 5.875 2.840 ;
+      RECT 6.135 0.575 6.355 1.175 ;
+      RECT 6.135 3.060 6.355 4.840 ;
+      RECT 6.615 1.360 6.835 2.840 ;
+      RECT 7.095 0.840 7.315 2.665 ;
+      RECT 7.575 1.360 7.795 2.840 ;
+      RECT 8.055 0.695 8.275 1.150 ;
+      RECT 8.055 3.060 8.275 4.000 ;
+      RECT 9.015 0.990 9.235 3.310 ;
+      RECT 9.495 1.360 9.715 2.840 ;
+      RECT 9.975 0.200 10.195 1.250 ;
+      RECT 9.975 3.050 10.195 4.840 ;
+      RECT 10.455 1.360 10.675 2.840 ;
+      RECT 10.935 0.990 11.155 3.310 ;
+      RECT 11.155 1.110 11.390 1.410 ;
+      RECT 11.895 0.890 12.115 1.825 ;
+      RECT 11.895 3.030 12.115 4.840 ;
+      RECT 12.375 1.360 12.595 2.840 ;
+      RECT 12.855 1.535 13.075 3.630 ;
+      RECT 13.335 1.360 13.555 2.245 ;
+      RECT 13.815 0.200 14.035 1.150 ;
+      RECT 13.815 3.030 14.035 4.840 ;
+      RECT 14.295 1.360 14.515 3.085 ;
+      RECT 14.775 0.890 14.995 1.825 ;
+      RECT 15.255 1.955 15.475 3.085 ;
+      RECT 15.735 0.575 15.955 1.175 ;
+      RECT 15.735 1.535 15.955 3.630 ;
+      RECT 16.215 1.360 16.435 1.825 ;
+      RECT 16.695 0.575 16.915 3.630 ;
+      RECT 17.175 1.115 17.395 1.620 ;
       RECT 17.175 2.580 17.395 3.085 ;
+      RECT 17.655 0.575 17.875 1.825 ;
       RECT 17.655 3.030 17.875 4.840 ;
-      RECT 18.135 0.695 18.355 1.620 ;
-      RECT 18.135 2.580 18.355 3.925 ;
-      RECT 18.615 0.575 18.835 3.630 ;
-      RECT 19.095 1.360 19.315 3.085 ;
-      RECT 19.575 0.575 19.795 2.245 ;
-      RECT 19.575 2.795 19.795 3.630 ;
-      RECT 20.055 2.580 20.275 3.925 ;
-      RECT 20.535 0.890 20.755 3.085 ;
-      RECT 21.015 1.115 21.235 2.840 ;
-      RECT 21.495 0.200 21.715 1.150 ;
-      RECT 21.495 3.030 21.715 4.840 ;
-      RECT 21.975 1.360 22.195 3.925 ;
-      RECT 22.455 3.030 22.675 4.840 ;
-      RECT 22.935 1.360 23.155 2.840 ;
-      RECT 23.415 0.890 23.635 3.630 ;
-      RECT 24.375 0.990 24.595 3.310 ;
-      RECT 24.855 1.115 25.075 2.840 ;
-      RECT 25.335 0.200 25.555 1.250 ;
-      RECT 25.335 3.050 25.555 4.840 ;
-      RECT 25.815 1.360 26.035 2.840 ;
-      RECT 26.295 0.990 26.515 3.310 ;
-      RECT 26.515 1.110 26.750 1.410 ;
+      RECT 18.135 2.580 18.355 3.085 ;
+      RECT 18.615 0.940 18.835 3.260 ;
+      RECT 19.095 1.115 19.315 1.620 ;
+      RECT 20.055 1.360 20.275 3.505 ;
+      RECT 20.535 0.940 20.755 2.665 ;
+      RECT 21.495 0.990 21.715 1.405 ;
+      RECT 21.495 2.950 21.715 4.840 ;
+      RECT 21.730 1.950 21.975 2.250 ;
+      RECT 21.975 1.360 22.195 2.840 ;
+      RECT 22.455 1.115 22.675 3.210 ;
+      RECT 22.935 1.360 23.155 3.505 ;
+      RECT 23.155 1.530 23.390 1.830 ;
+      RECT 23.415 0.200 23.635 1.250 ;
+      RECT 23.415 2.950 23.635 4.840 ;
+      RECT 23.895 1.115 24.115 2.840 ;
+      RECT 24.375 0.990 24.595 3.505 ;
+      RECT 25.335 0.575 25.555 1.175 ;
+      RECT 25.815 1.360 26.035 3.505 ;
+      RECT 26.295 0.575 26.515 1.825 ;
       RECT 27.255 0.200 27.475 1.200 ;
       RECT 27.735 1.360 27.955 3.085 ;
       RECT 28.215 3.100 28.435 4.840 ;
-      RECT 28.695 1.360 28.915 3.505 ;
+      RECT 28.695 1.360 28.915 2.840 ;
       RECT 29.175 0.940 29.395 3.360 ;
       RECT 29.395 1.110 29.630 1.410 ;
-      RECT 30.135 0.200 30.355 1.175 ;
-      RECT 30.615 1.360 30.835 2.665 ;
-      RECT 31.095 0.575 31.315 2.245 ;
+      RECT 30.135 0.575 30.355 1.175 ;
+      RECT 30.615 1.360 30.835 1.825 ;
+      RECT 31.095 0.200 31.315 1.175 ;
+      RECT 31.575 1.360 31.795 1.825 ;
+      RECT 32.055 0.940 32.275 2.665 ;
     LAYER Via1 ;
-      RECT 0.390 2.425 0.580 2.615 ;
-      RECT 0.870 3.265 1.060 3.455 ;
-      RECT 1.830 2.845 2.020 3.035 ;
+      RECT 0.870 2.845 1.060 3.035 ;
+      RECT 1.350 1.165 1.540 1.355 ;
+      RECT 1.830 2.425 2.020 2.615 ;
+      RECT 2.310 1.165 2.500 1.355 ;
       RECT 2.310 3.265 2.500 3.455 ;
-      RECT 2.790 1.165 2.980 1.355 ;
-      RECT 2.790 3.265 2.980 3.455 ;
-      RECT 3.270 0.745 3.460 0.935 ;
-      RECT 3.750 2.425 3.940 2.615 ;
-      RECT 4.230 2.005 4.420 2.195 ;
-      RECT 4.710 2.425 4.900 2.615 ;
-      RECT 5.190 0.745 5.380 0.935 ;
-      RECT 5.670 2.845 5.860 3.035 ;
-      RECT 6.150 1.165 6.340 1.355 ;
-      RECT 6.150 2.005 6.340 2.195 ;
+      RECT 2.790 2.005 2.980 2.195 ;
+      RECT 2.790 2.845 2.980 3.035 ;
+      RECT 3.270 1.585 3.460 1.775 ;
+      RECT 3.270 2.425 3.460 2.615 ;
+      RECT 3.750 1.165 3.940 1.355 ;
+      RECT 4.710 2.005 4.900 2.195 ;
+      RECT 5.190 1.585 5.380 1.775 ;
+      RECT 5.670 1.165 5.860 1.355 ;
+      RECT 6.150 0.745 6.340 0.935 ;
       RECT 6.630 1.585 6.820 1.775 ;
-      RECT 6.630 2.005 6.820 2.195 ;
-      RECT 7.590 2.845 7.780 3.035 ;
-      RECT 9.030 3.265 9.220 3.455 ;
-      RECT 9.510 0.745 9.700 0.935 ;
-      RECT 9.510 1.585 9.700 1.775 ;
-      RECT 10.470 3.685 10.660 3.875 ;
-      RECT 11.430 2.845 11.620 3.035 ;
-      RECT 12.390 3.685 12.580 3.875 ;
-      RECT 13.830 2.005 14.020 2.195 ;
-      RECT 14.310 3.685 14.500 3.875 ;
+      RECT 7.110 1.165 7.300 1.355 ;
+      RECT 7.110 2.425 7.300 2.615 ;
+      RECT 7.590 1.585 7.780 1.775 ;
+      RECT 8.070 0.745 8.260 0.935 ;
+      RECT 8.070 3.265 8.260 3.455 ;
+      RECT 9.030 1.585 9.220 1.775 ;
+      RECT 9.510 2.425 9.700 2.615 ;
+      RECT 10.470 1.585 10.660 1.775 ;
+      RECT 10.470 2.425 10.660 2.615 ;
+      RECT 11.910 1.585 12.100 1.775 ;
+      RECT 12.390 2.425 12.580 2.615 ;
+      RECT 12.870 1.585 13.060 1.775 ;
+      RECT 12.870 2.845 13.060 3.035 ;
+      RECT 13.350 2.005 13.540 2.195 ;
+      RECT 14.310 2.845 14.500 3.035 ;
+      RECT 14.790 1.585 14.980 1.775 ;
       RECT 15.270 2.005 15.460 2.195 ;
+      RECT 15.270 2.845 15.460 3.035 ;
+      RECT 15.750 0.745 15.940 0.935 ;
       RECT 15.750 1.585 15.940 1.775 ;
-      RECT 16.710 1.165 16.900 1.355 ;
-      RECT 16.710 3.265 16.900 3.455 ;
-      RECT 17.190 1.585 17.380 1.775 ;
+      RECT 16.230 1.585 16.420 1.775 ;
+      RECT 16.710 2.425 16.900 2.615 ;
+      RECT 17.190 1.165 17.380 1.355 ;
       RECT 17.190 2.845 17.380 3.035 ;
-      RECT 18.150 0.745 18.340 0.935 ;
+      RECT 17.670 1.585 17.860 1.775 ;
       RECT 18.150 2.845 18.340 3.035 ;
-      RECT 18.150 3.685 18.340 3.875 ;
-      RECT 18.630 1.585 18.820 1.775 ;
-      RECT 19.110 2.845 19.300 3.035 ;
-      RECT 19.590 1.165 19.780 1.355 ;
-      RECT 19.590 2.005 19.780 2.195 ;
-      RECT 19.590 2.845 19.780 3.035 ;
-      RECT 20.070 3.685 20.260 3.875 ;
-      RECT 20.550 2.845 20.740 3.035 ;
-      RECT 21.030 1.165 21.220 1.355 ;
-      RECT 21.990 2.845 22.180 3.035 ;
-      RECT 21.990 3.685 22.180 3.875 ;
-      RECT 22.950 1.585 23.140 1.775 ;
-      RECT 23.430 1.165 23.620 1.355 ;
-      RECT 24.390 2.425 24.580 2.615 ;
-      RECT 24.870 1.165 25.060 1.355 ;
-      RECT 24.870 1.585 25.060 1.775 ;
-      RECT 25.830 1.585 26.020 1.775 ;
-      RECT 27.750 2.425 27.940 2.615 ;
+      RECT 18.630 2.005 18.820 2.195 ;
+      RECT 19.110 1.165 19.300 1.355 ;
+      RECT 20.070 3.265 20.260 3.455 ;
+      RECT 20.550 2.425 20.740 2.615 ;
+      RECT 21.510 1.165 21.700 1.355 ;
+      RECT 22.470 1.165 22.660 1.355 ;
+      RECT 22.950 3.265 23.140 3.455 ;
+      RECT 23.910 1.165 24.100 1.355 ;
+      RECT 24.390 3.265 24.580 3.455 ;
+      RECT 25.350 0.745 25.540 0.935 ;
+      RECT 25.830 3.265 26.020 3.455 ;
+      RECT 26.310 1.585 26.500 1.775 ;
+      RECT 27.750 1.585 27.940 1.775 ;
       RECT 27.750 2.845 27.940 3.035 ;
-      RECT 28.710 3.265 28.900 3.455 ;
-      RECT 30.630 2.425 30.820 2.615 ;
-      RECT 31.110 2.005 31.300 2.195 ;
+      RECT 28.710 2.005 28.900 2.195 ;
+      RECT 30.150 0.745 30.340 0.935 ;
+      RECT 30.630 1.585 30.820 1.775 ;
+      RECT 31.590 1.585 31.780 1.775 ;
+      RECT 32.070 2.425 32.260 2.615 ;
     LAYER Metal2 ;
-      RECT 0.340 2.420 3.990 2.620 ;
-      RECT 0.820 3.260 3.030 3.460 ;
-      RECT 1.780 2.840 18.390 3.040 ;
-      RECT 2.740 1.160 6.390 1.360 ;
-      RECT 3.220 0.740 5.430 0.940 ;
-      RECT 4.180 2.000 6.870 2.200 ;
-      RECT 4.660 2.420 24.630 2.620 ;
-      RECT 6.580 1.580 9.750 1.780 ;
-      RECT 8.980 3.260 28.950 3.460 ;
-      RECT 9.460 0.740 18.390 0.940 ;
-      RECT 10.420 3.680 14.550 3.880 ;
-      RECT 13.780 2.000 15.510 2.200 ;
-      RECT 15.700 1.580 17.430 1.780 ;
-      RECT 16.660 1.160 19.830 1.360 ;
-      RECT 18.100 3.680 22.230 3.880 ;
-      RECT 18.580 1.580 23.190 1.780 ;
-      RECT 19.060 2.840 20.790 3.040 ;
-      RECT 19.540 2.000 31.350 2.200 ;
-      RECT 20.980 1.160 25.110 1.360 ;
-      RECT 21.940 2.840 27.990 3.040 ;
-      RECT 24.820 1.580 26.070 1.780 ;
-      RECT 27.700 2.420 30.870 2.620 ;
+      RECT 0.820 2.840 3.030 3.040 ;
+      RECT 1.300 1.160 5.910 1.360 ;
+      RECT 1.780 2.420 7.350 2.620 ;
+      RECT 2.260 3.260 8.310 3.460 ;
+      RECT 2.740 2.000 15.510 2.200 ;
+      RECT 3.220 1.580 6.870 1.780 ;
+      RECT 6.100 0.740 8.310 0.940 ;
+      RECT 7.060 1.160 19.350 1.360 ;
+      RECT 7.540 1.580 9.270 1.780 ;
+      RECT 9.460 2.420 10.710 2.620 ;
+      RECT 10.420 1.580 13.110 1.780 ;
+      RECT 12.340 2.420 16.950 2.620 ;
+      RECT 12.820 2.840 14.550 3.040 ;
+      RECT 14.740 1.580 16.470 1.780 ;
+      RECT 15.220 2.840 27.990 3.040 ;
+      RECT 15.700 0.740 30.390 0.940 ;
+      RECT 17.620 1.580 26.550 1.780 ;
+      RECT 18.580 2.000 28.950 2.200 ;
+      RECT 20.020 3.260 23.190 3.460 ;
+      RECT 20.500 2.420 32.310 2.620 ;
+      RECT 21.460 1.160 24.150 1.360 ;
+      RECT 24.340 3.260 26.070 3.460 ;
+      RECT 27.700 1.580 31.830 1.780 ;
   END
 END apc_tspc23_fs
 

@@ -6,29 +6,29 @@ Relative error |table - simulated| / simulated of bilinear interpolation in the 
 
 | cell | corner | arc | first | worst below the kit's 2nd load | where | kit loads only | where |
 |---|---|---|---|---|---|---|---|
-| apc_buf_1 | typ_1p20V_25C | A -> Y | 1.3 % | 2.2 % | rise_transition at 1885.2 ps, 5.85 fF | 4.1 % | rise_transition at 251.7 ps, 12.20 fF |
-| apc_buf_1_tapless | typ_1p20V_25C | A -> Y | 1.3 % | 2.2 % | rise_transition at 1885.2 ps, 5.85 fF | 4.1 % | rise_transition at 251.7 ps, 12.20 fF |
-| apc_buf_2 | typ_1p20V_25C | A -> Y | 1.5 % | 2.4 % | rise_transition at 1885.2 ps, 11.70 fF | 4.7 % | rise_transition at 251.7 ps, 23.90 fF |
-| apc_buf_4 | typ_1p20V_25C | A -> Y | 1.6 % | 2.3 % | rise_transition at 1885.2 ps, 23.40 fF | 5.0 % | rise_transition at 251.7 ps, 47.30 fF |
-| apc_inv_1 | typ_1p20V_25C | A -> Y | 1.8 % | 4.5 % | cell_rise at 1885.2 ps, 5.85 fF | 11.9 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_1_tapless | typ_1p20V_25C | A -> Y | 1.8 % | 4.5 % | cell_rise at 1885.2 ps, 5.85 fF | 11.9 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_2 | typ_1p20V_25C | A -> Y | 2.4 % | 4.9 % | cell_rise at 1885.2 ps, 11.70 fF | 14.3 % | cell_rise at 251.7 ps, 23.90 fF |
-| apc_inv_4 | typ_1p20V_25C | A -> Y | 2.9 % | 5.0 % | rise_transition at 29.3 ps, 5.18 fF | 15.2 % | cell_rise at 251.7 ps, 47.30 fF |
+| apc_buf_1 | typ_1p20V_25C | A -> Y | 1.3 % | 2.2 % | rise_transition at 1885.2 ps, 5.85 fF | 3.9 % | rise_transition at 251.7 ps, 12.20 fF |
+| apc_buf_1_tapless | typ_1p20V_25C | A -> Y | 1.3 % | 2.2 % | rise_transition at 1885.2 ps, 5.85 fF | 3.9 % | rise_transition at 251.7 ps, 12.20 fF |
+| apc_buf_2 | typ_1p20V_25C | A -> Y | 1.4 % | 2.2 % | rise_transition at 1885.2 ps, 11.70 fF | 4.6 % | rise_transition at 251.7 ps, 23.90 fF |
+| apc_buf_4 | typ_1p20V_25C | A -> Y | 1.5 % | 2.1 % | cell_rise at 951.9 ps, 23.40 fF | 4.9 % | rise_transition at 251.7 ps, 47.30 fF |
+| apc_inv_1 | typ_1p20V_25C | A -> Y | 1.8 % | 4.6 % | fall_transition at 29.3 ps, 1.67 fF | 11.8 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_1_tapless | typ_1p20V_25C | A -> Y | 1.8 % | 4.6 % | fall_transition at 29.3 ps, 1.67 fF | 11.8 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_2 | typ_1p20V_25C | A -> Y | 2.4 % | 5.3 % | fall_transition at 29.3 ps, 2.84 fF | 14.0 % | cell_rise at 251.7 ps, 23.90 fF |
+| apc_inv_4 | typ_1p20V_25C | A -> Y | 2.6 % | 5.6 % | fall_transition at 29.3 ps, 5.18 fF | 14.4 % | cell_rise at 251.7 ps, 47.30 fF |
 | apc_buf_1 | slow_1p08V_125C | A -> Y | 1.3 % | 2.2 % | cell_fall at 1885.2 ps, 5.85 fF | 3.1 % | rise_transition at 251.7 ps, 12.20 fF |
 | apc_buf_1_tapless | slow_1p08V_125C | A -> Y | 1.3 % | 2.2 % | cell_fall at 1885.2 ps, 5.85 fF | 3.1 % | rise_transition at 251.7 ps, 12.20 fF |
-| apc_buf_2 | slow_1p08V_125C | A -> Y | 1.4 % | 2.3 % | cell_rise at 1885.2 ps, 11.70 fF | 4.0 % | rise_transition at 251.7 ps, 23.90 fF |
-| apc_buf_4 | slow_1p08V_125C | A -> Y | 1.5 % | 2.3 % | cell_rise at 1885.2 ps, 23.40 fF | 4.3 % | rise_transition at 251.7 ps, 47.30 fF |
-| apc_inv_1 | slow_1p08V_125C | A -> Y | 1.8 % | 5.0 % | fall_transition at 68.3 ps, 5.85 fF | 10.1 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_1_tapless | slow_1p08V_125C | A -> Y | 1.8 % | 5.0 % | fall_transition at 68.3 ps, 5.85 fF | 10.1 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_2 | slow_1p08V_125C | A -> Y | 2.5 % | 5.7 % | fall_transition at 68.3 ps, 11.70 fF | 12.7 % | cell_rise at 251.7 ps, 23.90 fF |
-| apc_inv_4 | slow_1p08V_125C | A -> Y | 2.9 % | 5.7 % | fall_transition at 68.3 ps, 23.40 fF | 13.5 % | cell_rise at 251.7 ps, 47.30 fF |
-| apc_buf_1 | fast_1p32V_m40C | A -> Y | 1.3 % | 2.9 % | fall_transition at 68.3 ps, 1.67 fF | 4.0 % | rise_transition at 251.7 ps, 12.20 fF |
-| apc_buf_1_tapless | fast_1p32V_m40C | A -> Y | 1.3 % | 2.9 % | fall_transition at 68.3 ps, 1.67 fF | 4.0 % | rise_transition at 251.7 ps, 12.20 fF |
-| apc_buf_2 | fast_1p32V_m40C | A -> Y | 1.4 % | 3.7 % | fall_transition at 68.3 ps, 2.84 fF | 4.1 % | cell_fall at 251.7 ps, 23.90 fF |
-| apc_buf_4 | fast_1p32V_m40C | A -> Y | 1.5 % | 3.3 % | fall_transition at 68.3 ps, 5.18 fF | 4.3 % | cell_fall at 251.7 ps, 47.30 fF |
-| apc_inv_1 | fast_1p32V_m40C | A -> Y | 1.7 % | 4.9 % | cell_rise at 68.3 ps, 5.85 fF | 11.7 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_1_tapless | fast_1p32V_m40C | A -> Y | 1.7 % | 4.9 % | cell_rise at 68.3 ps, 5.85 fF | 11.7 % | cell_rise at 251.7 ps, 12.20 fF |
-| apc_inv_2 | fast_1p32V_m40C | A -> Y | 2.4 % | 5.3 % | cell_rise at 68.3 ps, 11.70 fF | 13.9 % | cell_rise at 251.7 ps, 23.90 fF |
-| apc_inv_4 | fast_1p32V_m40C | A -> Y | 2.8 % | 5.3 % | cell_rise at 68.3 ps, 23.40 fF | 14.7 % | cell_rise at 251.7 ps, 47.30 fF |
+| apc_buf_2 | slow_1p08V_125C | A -> Y | 1.4 % | 2.2 % | cell_rise at 1885.2 ps, 11.70 fF | 4.0 % | rise_transition at 251.7 ps, 23.90 fF |
+| apc_buf_4 | slow_1p08V_125C | A -> Y | 1.4 % | 2.2 % | cell_rise at 1885.2 ps, 23.40 fF | 4.1 % | rise_transition at 251.7 ps, 47.30 fF |
+| apc_inv_1 | slow_1p08V_125C | A -> Y | 1.8 % | 5.1 % | fall_transition at 68.3 ps, 5.85 fF | 10.0 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_1_tapless | slow_1p08V_125C | A -> Y | 1.8 % | 5.1 % | fall_transition at 68.3 ps, 5.85 fF | 10.0 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_2 | slow_1p08V_125C | A -> Y | 2.4 % | 5.6 % | fall_transition at 68.3 ps, 11.70 fF | 12.3 % | cell_rise at 251.7 ps, 23.90 fF |
+| apc_inv_4 | slow_1p08V_125C | A -> Y | 2.7 % | 5.5 % | fall_transition at 68.3 ps, 23.40 fF | 12.7 % | cell_rise at 251.7 ps, 47.30 fF |
+| apc_buf_1 | fast_1p32V_m40C | A -> Y | 1.3 % | 3.6 % | fall_transition at 68.3 ps, 1.67 fF | 3.9 % | rise_transition at 251.7 ps, 12.20 fF |
+| apc_buf_1_tapless | fast_1p32V_m40C | A -> Y | 1.3 % | 3.6 % | fall_transition at 68.3 ps, 1.67 fF | 3.9 % | rise_transition at 251.7 ps, 12.20 fF |
+| apc_buf_2 | fast_1p32V_m40C | A -> Y | 1.4 % | 3.9 % | fall_transition at 68.3 ps, 2.84 fF | 4.0 % | cell_fall at 251.7 ps, 23.90 fF |
+| apc_buf_4 | fast_1p32V_m40C | A -> Y | 1.4 % | 4.1 % | fall_transition at 68.3 ps, 5.18 fF | 4.1 % | cell_fall at 251.7 ps, 47.30 fF |
+| apc_inv_1 | fast_1p32V_m40C | A -> Y | 1.7 % | 4.9 % | cell_rise at 68.3 ps, 5.85 fF | 11.6 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_1_tapless | fast_1p32V_m40C | A -> Y | 1.7 % | 4.9 % | cell_rise at 68.3 ps, 5.85 fF | 11.6 % | cell_rise at 251.7 ps, 12.20 fF |
+| apc_inv_2 | fast_1p32V_m40C | A -> Y | 2.3 % | 5.2 % | cell_rise at 68.3 ps, 11.70 fF | 13.6 % | cell_rise at 251.7 ps, 23.90 fF |
+| apc_inv_4 | fast_1p32V_m40C | A -> Y | 2.6 % | 5.1 % | cell_rise at 68.3 ps, 23.40 fF | 14.0 % | cell_rise at 251.7 ps, 47.30 fF |
 
 Over the limit with the loads as written: none.
