@@ -231,6 +231,10 @@ def draw(cell, slots):
                             s0, s1 = min(lo, y - ph), max(hi, y + ph)
                             if not route.m1_free(col, s0, s1, port, space1):
                                 continue
+                            if after and any(abs(kk - k) < 2 and a0 - hs <= tx <= a1 + hs
+                                             for kk, segs in route.m2.items()
+                                             for a0, a1, n in segs):
+                                continue
                             jog = (min(xc, tx) - hs, y - ph, max(xc, tx) + hs, y + ph)
                             if any(not route.m1_free(c, y - ph, y + ph, port, space1)
                                    for c in near_columns(jog[0], jog[2])):

@@ -3,6 +3,7 @@
 fill of plain KLayout regions over the built GDS (not LayoutToNetlist, which the writer
 uses). Damaged copies of the LEF (a gate area halved, a diffusion area changed, a figure
 removed) must be caught."""
+import re
 import os
 from pathlib import Path
 
@@ -131,7 +132,9 @@ def test_changed_diff_area_is_caught(built, tmp_path):
     text = LEF.read_text()
     line = next(l for l in text[text.index("MACRO apc_inv_1\n"):].splitlines()
                 if "ANTENNADIFFAREA" in l)
-    path = _damage(tmp_path, line, line.replace("ANTENNADIFFAREA 1.", "ANTENNADIFFAREA 2."))
+    value = re.search(r"ANTENNADIFFAREA ([\d.]+)", line).group(1)
+    path = _damage(tmp_path, line, line.replace(f"ANTENNADIFFAREA {value}",
+                                                f"ANTENNADIFFAREA {float(value) * 2:.4f}"))
     problems = antenna_problems(path, built / "gds")
     assert len(problems) == 1 and problems[0].startswith("apc_inv_1 Y: LEF diff area")
 
@@ -145,7 +148,7 @@ def test_missing_gate_area_is_caught(built, tmp_path):
 def test_inv_1_gate_area_equals_the_kit_inv_1():
     """Sanity: apc_inv_1 has the kit inv_1's finger widths (N 0.74, P 1.12, L 0.13), so
     its input gate area must be the kit LEF's 0.2418 um2. (Drain areas differ: ours
-    1.0509 um2 = 1.86 um x 0.565 um of drain against the kit's 0.6324 = 1.86 x 0.34.)"""
+    0.9207 um2 = 1.86 um x 0.495 um of drain against the kit's 0.6324 = 1.86 x 0.34.)"""
     kit = parse_lef(KIT_LEF.read_text())["sg13g2_inv_1"]["antenna"]["A"]["gate"]
     ours = parse_lef(LEF.read_text())["apc_inv_1"]["antenna"]["A"]["gate"]
     assert kit == ours == 241800

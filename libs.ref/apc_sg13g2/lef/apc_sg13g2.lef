@@ -776,7 +776,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.0429 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 21.730 1.950 21.950 2.250 ;
+        RECT 22.210 4.050 22.430 4.350 ;
     END
   END P
   PIN MODIN
@@ -786,7 +786,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.1001 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 23.170 1.530 23.390 1.830 ;
+        RECT 20.290 4.050 20.510 4.350 ;
     END
   END MODIN
   PIN OUT
@@ -795,7 +795,7 @@ MACRO apc_tspc23
     ANTENNADIFFAREA 0.2966 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.170 1.110 11.390 1.410 ;
+        RECT 11.170 2.790 11.390 3.090 ;
     END
   END OUT
   PIN MODOUT
@@ -804,7 +804,7 @@ MACRO apc_tspc23
     ANTENNADIFFAREA 0.55935 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 29.410 1.110 29.630 1.410 ;
+        RECT 29.410 3.210 29.630 3.510 ;
     END
   END MODOUT
   PIN VDD
@@ -858,7 +858,7 @@ MACRO apc_tspc23
       RECT 9.975 2.950 10.195 4.840 ;
       RECT 10.455 1.360 10.675 2.840 ;
       RECT 10.935 0.990 11.155 3.210 ;
-      RECT 11.155 1.110 11.390 1.410 ;
+      RECT 11.155 2.790 11.390 3.090 ;
       RECT 11.895 0.990 12.115 1.825 ;
       RECT 11.895 3.020 12.115 4.840 ;
       RECT 12.375 1.360 12.595 2.840 ;
@@ -880,15 +880,15 @@ MACRO apc_tspc23
       RECT 18.135 2.580 18.355 3.085 ;
       RECT 18.615 0.920 18.835 3.210 ;
       RECT 19.095 1.115 19.315 1.620 ;
-      RECT 20.055 1.360 20.275 3.505 ;
+      RECT 20.055 1.360 20.275 4.050 ;
+      RECT 20.055 4.050 20.510 4.350 ;
       RECT 20.535 0.920 20.755 2.665 ;
       RECT 21.495 0.990 21.715 1.405 ;
       RECT 21.495 2.950 21.715 4.840 ;
-      RECT 21.730 1.950 21.975 2.250 ;
-      RECT 21.975 1.360 22.195 2.840 ;
+      RECT 21.975 1.360 22.195 4.050 ;
+      RECT 21.975 4.050 22.430 4.350 ;
       RECT 22.455 1.115 22.675 3.210 ;
       RECT 22.935 1.360 23.155 3.505 ;
-      RECT 23.155 1.530 23.390 1.830 ;
       RECT 23.415 0.200 23.635 1.250 ;
       RECT 23.415 2.950 23.635 4.840 ;
       RECT 23.895 1.115 24.115 2.840 ;
@@ -901,7 +901,7 @@ MACRO apc_tspc23
       RECT 28.215 2.960 28.435 4.840 ;
       RECT 28.695 1.360 28.915 2.840 ;
       RECT 29.175 0.975 29.395 3.560 ;
-      RECT 29.395 1.110 29.630 1.410 ;
+      RECT 29.395 3.210 29.630 3.510 ;
       RECT 30.135 0.695 30.355 1.180 ;
       RECT 30.615 1.360 30.835 1.825 ;
       RECT 31.095 0.200 31.315 1.180 ;
@@ -1019,7 +1019,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.0780 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 21.730 1.950 21.950 2.250 ;
+        RECT 22.210 4.050 22.430 4.350 ;
     END
   END P
   PIN MODIN
@@ -1029,7 +1029,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.1300 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 23.170 1.530 23.390 1.830 ;
+        RECT 20.290 4.050 20.510 4.350 ;
     END
   END MODIN
   PIN OUT
@@ -1038,7 +1038,7 @@ MACRO apc_tspc23_fs
     ANTENNADIFFAREA 0.4520 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 11.170 1.110 11.390 1.410 ;
+        RECT 11.170 2.790 11.390 3.090 ;
     END
   END OUT
   PIN MODOUT
@@ -1047,7 +1047,7 @@ MACRO apc_tspc23_fs
     ANTENNADIFFAREA 0.5650 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 29.410 1.110 29.630 1.410 ;
+        RECT 29.410 3.210 29.630 3.510 ;
     END
   END MODOUT
   PIN VDD
@@ -1101,7 +1101,7 @@ MACRO apc_tspc23_fs
       RECT 9.975 3.050 10.195 4.840 ;
       RECT 10.455 1.360 10.675 2.840 ;
       RECT 10.935 0.990 11.155 3.310 ;
-      RECT 11.155 1.110 11.390 1.410 ;
+      RECT 11.155 2.790 11.390 3.090 ;
       RECT 11.895 0.890 12.115 1.825 ;
       RECT 11.895 3.030 12.115 4.840 ;
       RECT 12.375 1.360 12.595 2.840 ;
@@ -1123,15 +1123,15 @@ MACRO apc_tspc23_fs
       RECT 18.135 2.580 18.355 3.085 ;
       RECT 18.615 0.940 18.835 3.260 ;
       RECT 19.095 1.115 19.315 1.620 ;
-      RECT 20.055 1.360 20.275 3.505 ;
+      RECT 20.055 1.360 20.275 4.050 ;
+      RECT 20.055 4.050 20.510 4.350 ;
       RECT 20.535 0.940 20.755 2.665 ;
       RECT 21.495 0.990 21.715 1.405 ;
       RECT 21.495 2.950 21.715 4.840 ;
-      RECT 21.730 1.950 21.975 2.250 ;
-      RECT 21.975 1.360 22.195 2.840 ;
+      RECT 21.975 1.360 22.195 4.050 ;
+      RECT 21.975 4.050 22.430 4.350 ;
       RECT 22.455 1.115 22.675 3.210 ;
       RECT 22.935 1.360 23.155 3.505 ;
-      RECT 23.155 1.530 23.390 1.830 ;
       RECT 23.415 0.200 23.635 1.250 ;
       RECT 23.415 2.950 23.635 4.840 ;
       RECT 23.895 1.115 24.115 2.840 ;
@@ -1143,8 +1143,8 @@ MACRO apc_tspc23_fs
       RECT 27.735 1.360 27.955 3.085 ;
       RECT 28.215 3.100 28.435 4.840 ;
       RECT 28.695 1.360 28.915 2.840 ;
-      RECT 29.175 0.940 29.395 3.360 ;
-      RECT 29.395 1.110 29.630 1.410 ;
+      RECT 29.175 0.940 29.395 3.210 ;
+      RECT 29.175 3.210 29.630 3.510 ;
       RECT 30.135 0.575 30.355 1.175 ;
       RECT 30.615 1.360 30.835 1.825 ;
       RECT 31.095 0.200 31.315 1.175 ;
