@@ -27,11 +27,11 @@ Startpoint: modin (input port clocked by clk)
 Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.14    0.86   library setup time
-           0.86   data required time
-           0.86   data required time
+  -0.13    0.87   library setup time
+           0.87   data required time
+           0.87   data required time
           -0.10   data arrival time
-           0.76   slack (MET)
+           0.77   slack (MET)
 ```
 warnings: 0
 
@@ -93,10 +93,10 @@ Startpoint: modin (input port clocked by clk)
 Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.08    0.92   library setup time
-           0.92   data required time
-           0.92   data required time
+  -0.09    0.91   library setup time
+           0.91   data required time
+           0.91   data required time
           -0.10   data arrival time
-           0.82   slack (MET)
+           0.81   slack (MET)
 ```
 warnings: 0
