@@ -52,14 +52,18 @@ def pin(name, port):
 
 
 def test_drc_catches_metal1_spacing_below_rule(tmp_path):
-    # Widen the input pin towards the output strip until their gap is 0.14 < M1.b.
-    _, a_x0, a_y0, a_x1, a_y1, *_ = pin("apc_inv_1", "A")
-    _, y_x0, *_ = pin("apc_inv_1", "Y")
+    # Widen the input's Metal1 at its pin towards the output's strip until their gap is
+    # 0.14 < M1.b.
+    pl = plan(load_cell("apc_inv_1"))
+    _, _, a_y0, _, a_y1, *_ = pin("apc_inv_1", "A")
+    level = [w for w in pl.wires if w[0] == "m1" and w[2] < a_y1 and w[4] > a_y0]
+    a_right = max(w[3] for w in level if w[5] == "A")
+    y_left = min(w[1] for w in level if w[5] == "Y" and w[1] > a_right)
     gap = 0.14
-    assert gap < template().r["M1.b"]
+    assert gap < template().r["M1.b"] <= y_left - a_right
 
     def edit(layout, top):
-        top.shapes(layer(layout, "Metal1")).insert(box(a_x1 - 0.01, a_y0, y_x0 - gap, a_y1))
+        top.shapes(layer(layout, "Metal1")).insert(box(a_right - 0.01, a_y0, y_left - gap, a_y1))
 
     good, bad = damaged(tmp_path, "apc_inv_1", edit)
     assert verify.run_drc(good, "apc_inv_1", tmp_path / "drc_good").errors == 0
@@ -86,17 +90,14 @@ def test_lvs_catches_the_only_gate_contact_removed(tmp_path):
 
 
 def test_lvs_catches_the_buffers_inner_node_cut(tmp_path):
-    # Cut the Metal1 bridge that carries n1 from the first stage's drain to the second gate.
-    tpl = template()
-    hs = tpl.t["strip_width"] / 2
-    bridges = [p for p in plan(load_cell("apc_buf_1")).paint
-               if p[0] == "m1" and abs(p[2] - (tpl.t["bridge_y"] - hs)) < 1e-6 and p[3] - p[1] > 2 * hs]
-    assert len(bridges) == 1
-    _, x0, y0, x1, y1, _ = bridges[0]
+    # Cut the Metal2 that carries n1 from the first stage's drain to the second gate.
+    segments = [w for w in plan(load_cell("apc_buf_1")).wires if w[5] == "n1" and w[0] == "m2"]
+    assert len(segments) == 1
+    _, x0, y0, x1, y1, _ = segments[0]
     mid = (x0 + x1) / 2
 
     def edit(layout, top):
-        cut(layout, top, "Metal1", box(mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
+        cut(layout, top, "Metal2", box(mid - 0.1, y0 - 0.01, mid + 0.1, y1 + 0.01))
 
     good, bad = damaged(tmp_path, "apc_buf_1", edit)
     assert _lvs(tmp_path, "apc_buf_1", good).match

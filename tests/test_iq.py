@@ -85,12 +85,3 @@ endmodule
     # I runs a quarter of the output period ahead of Q
     seq = [(int(a), int(b)) for _, a, b in rows]
     assert seq[:4] == [(1, 0), (1, 1), (0, 1), (0, 0)]
-
-
-def test_draft_cell_is_not_drawn(tmp_path):
-    """Until its placement exists the draft cell is refused by the layout, writing nothing."""
-    from apportion.build import build_cell
-    from apportion.cells import CellError
-    with pytest.raises(CellError, match="apc_iqdiv2: status draft: .* no placement"):
-        build_cell(CELL, tmp_path / "gds")
-    assert not [p for p in tmp_path.rglob("*") if p.is_file()]

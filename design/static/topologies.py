@@ -92,13 +92,10 @@ dynamic: {}
 state: {q: S}
 """
 SDFF_TAIL = """
-# Placement (apportion/layout_rows.py, until the new engine places cells itself): clock and
-# data inverters; master as one N chain MX-VSS-MK-MB-MX-M-MK; slave alike; Q/QB inverters.
-placement:
-  - {n: [[MNCK, MNDI]], p: [[MPCK, MPDI]]}
-  - {n: [[MNMC, MNMF, MNMKB, MNMD, MNMDB, MNMK]], p: [[MPMK, MPMKB]]}
-  - {n: [[MNSC, MNSF, MNSKB, MNSD, MNSDB, MNSK]], p: [[MPSK, MPSKB]]}
-  - {n: [[MNQ, MNQB]], p: [[MPQ, MPQB]]}
+# Placement is the layout engine's: it keeps the `critical` nets shortest -- the latch
+# nodes, which carry the flip-flop's speed (3.4-6.2 fF of Metal2 on them in the first
+# drawing), master first.
+critical: [M, MB, S, SB]
 # Verilog model (apportion/views/verilog.py puts it in the module as written).
 model: |
   reg notifier;
