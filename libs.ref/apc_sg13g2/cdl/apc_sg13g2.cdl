@@ -174,48 +174,34 @@ RNTAP VDD well ntap1 A=1.6515p P=18.18u
 ************************************************************************
 .SUBCKT apc_tspc23 CLK MODIN MODOUT OUT P VDD VSS
 *.PININFO CLK:I MODIN:I MODOUT:O OUT:O P:I VDD:B VSS:B
-MP1D n1 QB1 VDD well sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
-MP1C A1 CLK n1 well sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
-MN1D A1 QB1 VSS sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MP2C B1 CLK VDD well sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
-MN2A B1 A1 x1 sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MNF B1 A2 y1 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MNC y1 MC x1 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MN2C x1 CLK VSS sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MP3B QB1 B1 VDD well sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
-MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MPI QB1N QB1 VDD well sg13_lv_pmos w=0.275u l=0.13u ng=1 m=1
-MNI QB1N QB1 VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-MP4Q n4a QB2 VDD well sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
-MP4A n4b QB1N n4a well sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
-MP4C A2 CLK n4b well sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
-MN4A A2 QB1N n4g sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MN4Q A2 QB2 n4g sub! sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-MN4G n4g B2 VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MP5C B2 CLK VDD well sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
-MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MP6B QB2 B2 VDD well sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
-MN6B QB2 B2 z2 sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MN6C z2 CLK VSS sub! sg13_lv_nmos w=0.275u l=0.13u ng=1 m=1
-MP7C B3 CLK VDD well sg13_lv_pmos w=0.275u l=0.13u ng=1 m=1
-MN7A B3 A2 w3 sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MN7M w3 MODIN x3 sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MN7C x3 CLK VSS sub! sg13_lv_nmos w=0.44u l=0.13u ng=1 m=1
-MP8B MODOUT B3 VDD well sg13_lv_pmos w=0.66u l=0.13u ng=1 m=1
-MN8B MODOUT B3 z3 sub! sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-MN8C z3 CLK VSS sub! sg13_lv_nmos w=0.33u l=0.13u ng=1 m=1
-MP9P MCB P VDD well sg13_lv_pmos w=0.165u l=0.13u ng=1 m=1
-MP9M MCB MODIN VDD well sg13_lv_pmos w=0.165u l=0.13u ng=1 m=1
-MN9P MCB P m9 sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-MN9M m9 MODIN VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-MP10 MC MCB VDD well sg13_lv_pmos w=0.165u l=0.13u ng=1 m=1
-MN10 MC MCB VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-MPO OUT QB1 VDD well sg13_lv_pmos w=0.275u l=0.13u ng=1 m=1
-MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.165u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=15.4395p P=139.62u
-RNTAP VDD well ntap1 A=15.6915p P=142.98u
+MP1D n1 QB1 VDD well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+MP1C A1 CLK n1 well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+MN1D A1 QB1 VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MP2C B1 CLK VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MN2A B1 A1 x1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MNF B1 MODOUT y1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MNP y1 P x1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN2C x1 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MP3B QB1 B1 VDD well sg13_lv_pmos w=1.305u l=0.13u ng=1 m=1
+MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MPO OUT QB1 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MP4C n4 CLK VDD well sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
+MP4O A2 OUT n4 well sg13_lv_pmos w=0.625u l=0.13u ng=1 m=1
+MP4M A2 MODIN n4 well sg13_lv_pmos w=0.24u l=0.13u ng=1 m=1
+MN4O A2 OUT m4 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN4M m4 MODIN VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MP5C B2 CLK VDD well sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
+MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MP6B QB2 B2 VDD well sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+MN6B QB2 B2 z2 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MN6C z2 CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MPG MODOUT QB2 VDD well sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
+MNG MODOUT QB2 VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+RPTAP VSS sub! ptap1 A=9.8235p P=89.7u
+RNTAP VDD well ntap1 A=10.0755p P=93.06u
 .ENDS
 
 ************************************************************************
@@ -225,48 +211,34 @@ RNTAP VDD well ntap1 A=15.6915p P=142.98u
 ************************************************************************
 .SUBCKT apc_tspc23_fs CLK MODIN MODOUT OUT P VDD VSS
 *.PININFO CLK:I MODIN:I MODOUT:O OUT:O P:I VDD:B VSS:B
-MP1D n1 QB1 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MP1C A1 CLK n1 well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MP1D n1 QB1 VDD well sg13_lv_pmos w=1.25u l=0.13u ng=1 m=1
+MP1C A1 CLK n1 well sg13_lv_pmos w=1.25u l=0.13u ng=1 m=1
 MN1D A1 QB1 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MP2C B1 CLK VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MP2C B1 CLK VDD well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MN2A B1 A1 x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNF B1 A2 y1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNC y1 MC x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNF B1 MODOUT y1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNP y1 P x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MN2C x1 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MP3B QB1 B1 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPI QB1N QB1 VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MNI QB1N QB1 VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MP4Q n4a QB2 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-MP4A n4b QB1N n4a well sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-MP4C A2 CLK n4b well sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-MN4A A2 QB1N n4g sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN4Q A2 QB2 n4g sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MN4G n4g B2 VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MP5C B2 CLK VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MP6B QB2 B2 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+MP3B QB1 B1 VDD well sg13_lv_pmos w=1.63u l=0.13u ng=1 m=1
+MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MPO OUT QB1 VDD well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MP4C n4 CLK VDD well sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1
+MP4O A2 OUT n4 well sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+MP4M A2 MODIN n4 well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN4O A2 OUT m4 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN4M m4 MODIN VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MP5C B2 CLK VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MP6B QB2 B2 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MN6B QB2 B2 z2 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MN6C z2 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MP7C B3 CLK VDD well sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-MN7A B3 A2 w3 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MN7M w3 MODIN x3 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MN7C x3 CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MP8B MODOUT B3 VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-MN8B MODOUT B3 z3 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MN8C z3 CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MP9P MCB P VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MP9M MCB MODIN VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MN9P MCB P m9 sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MN9M m9 MODIN VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MP10 MC MCB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MN10 MC MCB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MPO OUT QB1 VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=15.4395p P=139.62u
-RNTAP VDD well ntap1 A=15.6915p P=142.98u
+MPG MODOUT QB2 VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNG MODOUT QB2 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+RPTAP VSS sub! ptap1 A=9.8235p P=89.7u
+RNTAP VDD well ntap1 A=10.0755p P=93.06u
 .ENDS
 
 ************************************************************************
@@ -276,17 +248,17 @@ RNTAP VDD well ntap1 A=15.6915p P=142.98u
 ************************************************************************
 .SUBCKT apc_tspc_dff CLK D Q QB VDD VSS
 *.PININFO CLK:I D:I Q:O QB:O VDD:B VSS:B
-MP1 n1 D VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MP2 A CLK n1 well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN1 A D VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MP3 B CLK VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MN2 B A n2 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MP4 QB B VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN4 QB B n3 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN6 Q QB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MP6 Q QB VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MP1 n1 D VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+MP2 A CLK n1 well sg13_lv_pmos w=1.36u l=0.13u ng=1 m=1
+MN1 A D VSS sub! sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+MP3 B CLK VDD well sg13_lv_pmos w=0.85u l=0.13u ng=1 m=1
+MN2 B A n2 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MP4 QB B VDD well sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+MN4 QB B n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN6 Q QB VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP6 Q QB VDD well sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 RPTAP VSS sub! ptap1 A=5.0715p P=47.46u
 RNTAP VDD well ntap1 A=5.3235p P=50.82u
 .ENDS
@@ -298,17 +270,17 @@ RNTAP VDD well ntap1 A=5.3235p P=50.82u
 ************************************************************************
 .SUBCKT apc_tspc_div2 CLK Q VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
-MP1 n1 QB VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MP2 A CLK n1 well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN1 A QB VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MP3 B CLK VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MN2 B A n2 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MP4 QB B VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN4 QB B n3 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN6 Q QB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MP6 Q QB VDD well sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MP1 n1 QB VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+MP2 A CLK n1 well sg13_lv_pmos w=1.36u l=0.13u ng=1 m=1
+MN1 A QB VSS sub! sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
+MP3 B CLK VDD well sg13_lv_pmos w=0.85u l=0.13u ng=1 m=1
+MN2 B A n2 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MP4 QB B VDD well sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+MN4 QB B n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN6 Q QB VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP6 Q QB VDD well sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 RPTAP VSS sub! ptap1 A=4.6395p P=43.62u
 RNTAP VDD well ntap1 A=4.8915p P=46.98u
 .ENDS

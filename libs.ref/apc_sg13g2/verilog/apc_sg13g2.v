@@ -355,19 +355,17 @@ module apc_tspc23 (OUT, MODOUT, CLK, P, MODIN);
 
 	reg notifier;
 	wire delayed_CLK, delayed_P, delayed_MODIN;
-	reg qb1, qb2, modout;
+	reg qb1, qb2;
 	always @(posedge delayed_CLK) begin
-	  qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
-	  qb2 <= qb1 & !qb2;
-	  modout <= qb1 & !qb2 & delayed_MODIN;
+	  qb1 <= !qb1 | (!qb2 & delayed_P);
+	  qb2 <= qb1 | !delayed_MODIN;
 	end
 	always @(notifier) begin
 	  qb1 <= 1'bx;
 	  qb2 <= 1'bx;
-	  modout <= 1'bx;
 	end
 	not (OUT, qb1);
-	buf (MODOUT, modout);
+	not (MODOUT, qb2);
 
 	// Timing
 
@@ -403,19 +401,17 @@ module apc_tspc23_fs (OUT, MODOUT, CLK, P, MODIN);
 
 	reg notifier;
 	wire delayed_CLK, delayed_P, delayed_MODIN;
-	reg qb1, qb2, modout;
+	reg qb1, qb2;
 	always @(posedge delayed_CLK) begin
-	  qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
-	  qb2 <= qb1 & !qb2;
-	  modout <= qb1 & !qb2 & delayed_MODIN;
+	  qb1 <= !qb1 | (!qb2 & delayed_P);
+	  qb2 <= qb1 | !delayed_MODIN;
 	end
 	always @(notifier) begin
 	  qb1 <= 1'bx;
 	  qb2 <= 1'bx;
-	  modout <= 1'bx;
 	end
 	not (OUT, qb1);
-	buf (MODOUT, modout);
+	not (MODOUT, qb2);
 
 	// Timing
 
