@@ -88,6 +88,18 @@ def evaluate(target, sources=None):
     return OPS[target["op"]](measured, figure), measured, figure
 
 
+def held_by(target, sources=None):
+    """What holds a figure that is not met: the `why` the measurement file gives beside it
+    (the divider bench: what fails at the first failing point), else the report that
+    explains the measurement."""
+    parent = target["measure"].rsplit("/", 1)[0]
+    why = lookup(parent + "/why", sources) if "/" in parent else None
+    if why:
+        return str(why).replace("|", "/")
+    name = target["measure"].partition(":")[0]
+    return f"see reports/{Path((sources or SOURCES)[name]).stem}.md"
+
+
 def _fmt(value, unit):
     if value is None:
         return "not measured"
@@ -111,7 +123,8 @@ def unmet_rows(targets=None, sources=None):
                          "target": f"{t['op']} {_fmt(figure, t['unit'])}"
                                    + (f" ({t['factor']:.3g} x {t['relative'].split(':')[1]})"
                                       if "relative" in t else ""),
-                         "measured": _fmt(measured, t["unit"])})
+                         "measured": _fmt(measured, t["unit"]),
+                         "held_by": "-" if measured is None else held_by(t, sources)})
     return rows
 
 
@@ -125,10 +138,10 @@ def unmet_text(rows):
              ""]
     if not rows:
         return "\n".join(lines + ["None: every target is met.", ""])
-    lines += ["| target | issue | cell | what | corner | target figure | measured |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["| target | issue | cell | what | corner | target figure | measured | what holds it |",
+              "|---|---|---|---|---|---|---|---|"]
     lines += [f"| {r['id']} | {r['issue']} | {r['cell']} | {r['what']} | {r['corner']} "
-              f"| {r['target']} | {r['measured']} |" for r in rows]
+              f"| {r['target']} | {r['measured']} | {r['held_by']} |" for r in rows]
     return "\n".join(lines + [f"", f"{len(rows)} rows.", ""])
 
 

@@ -58,3 +58,17 @@ def test_a_damaged_targets_file_is_refused(tmp_path):
     bad.write_text("- {id: a, issue: 7, measure: 'dividers:x', op: '>=', value: fast, unit: Hz}\n")
     with pytest.raises(targets.TargetError):
         targets.load_targets(bad)
+
+
+def test_a_missed_figure_says_what_holds_it(tmp_path):
+    """The bench's `why` beside a figure (what fails at the first failing point) is the row's
+    'what holds it'; without one the row points at the report."""
+    src = _sources(tmp_path, 6.4e9)
+    data = json.loads(src["dividers"].read_text())
+    data["cells"]["apc_x"]["typ"]["fmax"]["why"] = "apc_x: q: 15 of 15 output periods do not swing"
+    src["dividers"].write_text(json.dumps(data))
+    row = targets.unmet_rows(ROWS[:1], src)[0]
+    assert row["held_by"] == "apc_x: q: 15 of 15 output periods do not swing"
+    del data["cells"]["apc_x"]["typ"]["fmax"]["why"]
+    src["dividers"].write_text(json.dumps(data))
+    assert targets.unmet_rows(ROWS[:1], src)[0]["held_by"] == "see reports/dividers.md"

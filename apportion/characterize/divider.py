@@ -1117,15 +1117,31 @@ claimed fmax / fmin, fail at the first failing point the search found).
 """
 
 
+BEFORE = REPORT.with_name("dividers_before.json")
+
+
+def _before():
+    """fmax per cell and corner as drawn before issue 8 (a committed record of an earlier
+    run of this bench, reports/dividers_before.json), shown beside today's figures."""
+    import json
+    return json.loads(BEFORE.read_text())["cells"] if BEFORE.exists() else {}
+
+
+def _before_note():
+    import json
+    return json.loads(BEFORE.read_text())["what"] + "." if BEFORE.exists() else "none recorded."
+
+
 def report_text(m):
     S = m["sweep"]
     L = [HEAD, "## Results", "",
          "| cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow "
          "| E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ "
          "| E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps "
-         "| CLK->out 2 GHz slow ps |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| CLK->out 2 GHz slow ps | fmax typ / slow before |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     notes = []
+    before = _before()
     for cell in REPORT_CELLS:
         row = [cell, f"{m['area'][cell]:.4g}"]
         row += [_fmax_text(S[f"{cell}/{c}/fmax"]) for c in CORNERS]
@@ -1144,6 +1160,9 @@ def report_text(m):
         row += [mark(ef[c], lambda r: r.energy * 1e15) for c in CORNERS]
         row.append(_g(e2[CORNERS[0]][0].clk_energy, 1e15))
         row += [mark(e2[c], lambda r: r.tcq * 1e12) for c in CORNERS]
+        was = before.get(cell, {})
+        row.append(" / ".join(_f((was.get(_c(c)) or {}).get("fmax")) for c in CORNERS)
+                   if was else "-")
         L.append("| " + " | ".join(row) + " |")
         for c in CORNERS:
             if not e2[c][1]:
@@ -1151,7 +1170,7 @@ def report_text(m):
                        for r in m["table"][(cell, c, TABLE_FREQ)] if not r.ok]
                 notes.append(f"- {cell} at 2 GHz {_c(c)}: " + " | ".join(bad))
     L += ["", "(fails): the cell does not pass the criterion at that frequency and corner; the "
-          "figure is what was measured all the same."]
+          "figure is what was measured all the same. \"before\": " + _before_note()]
     if notes:
         L += ["", "### Cells that do not pass at 2 GHz", ""] + notes
     L += ["", "### What fails at fmax (the first failing point of the bisection)", "",
@@ -1271,7 +1290,9 @@ def figures(m):
                 fig[kind] = {"f": r["f"], "bound": r.get("bound"), "limit": r.get("limit"),
                              "text": (_fmax_text if kind == "fmax" else _fmin_text)(r),
                              "pass": r.get("pass"), "fail": r.get("fail"),
-                             "failing": [w.split(":")[0] for w in r.get("why", [])]}
+                             "failing": [w.split(":")[0] for w in r.get("why", [])],
+                             # what fails at the first failing point: what holds the figure
+                             "why": " / ".join(r.get("why", []))[:400]}
             runs = m["table"].get((cell, c, TABLE_FREQ))
             fig["ok_2ghz"] = bool(runs) and all(x.ok for x in runs)
             fig["energy_2ghz_fJ"] = _r3(runs[0].energy * 1e15) if runs else None
