@@ -1117,19 +1117,19 @@ claimed fmax / fmin, fail at the first failing point the search found).
 """
 
 
-BEFORE = REPORT.with_name("dividers_before.json")
+BEFORE_ISSUE8 = REPORT.with_name("dividers_before.json")
 
 
 def _before():
     """fmax per cell and corner as drawn before issue 8 (a committed record of an earlier
     run of this bench, reports/dividers_before.json), shown beside today's figures."""
     import json
-    return json.loads(BEFORE.read_text())["cells"] if BEFORE.exists() else {}
+    return json.loads(BEFORE_ISSUE8.read_text())["cells"] if BEFORE_ISSUE8.exists() else {}
 
 
 def _before_note():
     import json
-    return json.loads(BEFORE.read_text())["what"] + "." if BEFORE.exists() else "none recorded."
+    return json.loads(BEFORE_ISSUE8.read_text())["what"] + "." if BEFORE_ISSUE8.exists() else "none recorded."
 
 
 def report_text(m):
