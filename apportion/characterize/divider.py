@@ -744,6 +744,9 @@ def model_levels(run, model=None, logic=True):
 def model_agrees(run, model=None, logic=True):
     """(agrees, {node: (spice window samples, model samples)}, model state set).
     logic: compare the spice samples taken against VDD/2 instead of the margins."""
+    if not (run.logic if logic else run.levels):
+        # the run ended before its window (analyse: too few CLK rises): nothing to compare
+        return False, {"error": "; ".join(run.why) or "no samples"}, {}
     try:
         model_lv, state = model_levels(run, model, logic)
     except ValueError as e:
