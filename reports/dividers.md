@@ -54,7 +54,7 @@ claimed fmax / fmin, fail at the first failing point the search found).
 - Model agreement: Icarus (iverilog -g2012) runs the model apportion.views.verilog writes
   from the cell's topology with CLK rising at k x T; its state regs are set just before
   the first judged edge to the state the circuit settled into (read from the spice samples
-  of the settling cycles); every output sampled at 0.75 T after each CLK rise (spice read
+  of the settling cycles); every output sampled at 0.95 T after each CLK rise (spice read
   against VDD/2) must then equal the model's, cycle by cycle.
 - Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
   (13.92 x 3.78 um).
@@ -64,36 +64,33 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 ## Results
 
-| cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow | E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ | E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps | CLK->out 2 GHz slow ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| apc_tspc23 | 162.1 | 1.7 GHz | 1.04 GHz | fails at every grid point | fails at every grid point | 37.8 (fails) | 17.2 (fails) | 39 | 31.7 | 31.2 | 276 (fails) | 406 (fails) |
-| apc_tspc23_fs | 162.1 | 2.02 GHz | 1.24 GHz | fails at every grid point | fails at every grid point | 52.3 | 28.6 (fails) | 52.1 | 42.2 | 38.6 | 228 | 322 (fails) |
-| apc_tspc_dff | 45.96 | 5.24 GHz | 3.22 GHz | 31.7 kHz | 206 kHz | 21.4 | 17 | 19.2 | 15.4 | 12.7 | 151 | 240 |
-| apc_tspc_div2 | 45.96 | 4.86 GHz | 2.95 GHz | 36.6 kHz | 202 kHz | 22.7 | 17.9 | 20.2 | 16.4 | 13 | 158 | 252 |
-| sg13g2_dfrbp_1 | 52.62 | 3.66 GHz | 2.25 GHz | none >= 1 kHz | none >= 1 kHz | 53.5 | 41.9 | 51.5 | 40 | 6.57 | 180 | 296 |
-| sg13g2_dfrbp_1_pex | 52.62 | 2.65 GHz | 1.62 GHz | none >= 1 kHz | none >= 1 kHz | 71.8 | 42 (fails) | 69.5 | 55.6 | 7.7 | 213 | 336 (fails) |
+| cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow | E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ | E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps | CLK->out 2 GHz slow ps | fmax typ / slow before |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| apc_tspc23 | 104 | 3.78 GHz | 2.3 GHz | fails at every grid point | fails at every grid point | 50.6 | 38.8 | 45.7 | 37.1 | 28.7 | 178 | 279 | 1.7 GHz / 1.04 GHz |
+| apc_tspc23_fs | 104 | 4.17 GHz | 2.53 GHz | fails at every grid point | fails at every grid point | 56.7 | 44.2 | 50.3 | 41 | 32.3 | 165 | 261 | 2.02 GHz / 1.24 GHz |
+| apc_tspc_dff | 50.8 | 6.16 GHz | 3.91 GHz | fails at every grid point | fails at every grid point | 25.6 | 20.4 | 22.6 | 18 | 15.1 | 129 | 205 | 5.24 GHz / 3.22 GHz |
+| apc_tspc_div2 | 45.96 | 6.8 GHz | 4.17 GHz | fails at every grid point | fails at every grid point | 25.6 | 20.2 | 19.7 | 15.9 | 14.9 | 129 | 206 | 4.86 GHz / 2.95 GHz |
+| sg13g2_dfrbp_1 | 52.62 | 3.66 GHz | 2.25 GHz | none >= 1 kHz | none >= 1 kHz | 53.5 | 41.9 | 51.5 | 40 | 6.57 | 180 | 296 | 3.66 GHz / 2.25 GHz |
+| sg13g2_dfrbp_1_pex | 52.62 | 2.65 GHz | 1.62 GHz | none >= 1 kHz | none >= 1 kHz | 71.8 | 42 (fails) | 69.5 | 55.6 | 7.7 | 213 | 336 (fails) | 2.65 GHz / 1.62 GHz |
 
-(fails): the cell does not pass the criterion at that frequency and corner; the figure is what was measured all the same.
+(fails): the cell does not pass the criterion at that frequency and corner; the figure is what was measured all the same. "before": fmax of the cells as drawn before issue 8 (the two-engine layout and the first TSPC sizing), from reports/dividers.json at commit 5671901, same bench and criterion.
 
 ### Cells that do not pass at 2 GHz
 
-- apc_tspc23 at 2 GHz typ: apc_tspc23 P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; modout: 12 rising edges in 48 input cycles, want 16 | apc_tspc23 P=0 MODIN=1: modout: leaves the 10%/90% VDD bands while it should hold (min -0.085 V, max 0.201 V); modout: 0 rising edges in 32 input cycles, want 16
-- apc_tspc23 at 2 GHz slow: apc_tspc23 P=1 MODIN=1: out: 23 of 23 output periods do not swing to >= 90% and <= 10% VDD; out: 24 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [2], want 3; modout: 0 rising edges in 48 input cycles, want 16 | apc_tspc23 P=0 MODIN=1: out: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD; modout: 0 rising edges in 32 input cycles, want 16 | apc_tspc23 P=1 MODIN=0: out: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD
-- apc_tspc23_fs at 2 GHz slow: apc_tspc23_fs P=1 MODIN=1: out: 24 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [2], want 3; modout: 0 rising edges in 48 input cycles, want 16 | apc_tspc23_fs P=0 MODIN=1: modout: 0 rising edges in 32 input cycles, want 16
 - sg13g2_dfrbp_1_pex at 2 GHz slow: sg13g2_dfrbp_1 (Q_N->D, extracted): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2; qn: 8 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [4], want 2
 
 ### What fails at fmax (the first failing point of the bisection)
 
 | cell | corner | fmax | fails at | what fails there |
 |---|---|---|---|---|
-| apc_tspc23 | typ | 1.7 GHz | 1.72 GHz | apc_tspc23 P=1 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23 | slow | 1.04 GHz | 1.06 GHz | apc_tspc23 P=1 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23_fs | typ | 2.02 GHz | 2.04 GHz | apc_tspc23_fs P=1 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23_fs | slow | 1.24 GHz | 1.26 GHz | apc_tspc23_fs P=1 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_dff | typ | 5.24 GHz | 5.3 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_dff | slow | 3.22 GHz | 3.26 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | typ | 4.86 GHz | 4.91 GHz | apc_tspc_div2: q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | slow | 2.95 GHz | 2.99 GHz | apc_tspc_div2: q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23 | typ | 3.78 GHz | 3.83 GHz | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23 | slow | 2.3 GHz | 2.33 GHz | apc_tspc23 P=0 MODIN=1: modout: 6 of 6 output periods do not swing to >= 90% and <= 10% VDD; modout: 7 rising edges in 32 input cycles, want 16 |
+| apc_tspc23_fs | typ | 4.17 GHz | 4.22 GHz | apc_tspc23_fs P=0 MODIN=1: modout: leaves the 10%/90% VDD bands while it should hold (min 0.553 V, max 1.257 V); modout: 1 rising edges in 32 input cycles, want 16 |
+| apc_tspc23_fs | slow | 2.53 GHz | 2.57 GHz | apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_dff | typ | 6.16 GHz | 6.24 GHz | apc_tspc_dff (QB->D): qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_dff | slow | 3.91 GHz | 3.96 GHz | apc_tspc_dff (QB->D): qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | typ | 6.8 GHz | 6.87 GHz | apc_tspc_div2: q: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | slow | 4.17 GHz | 4.22 GHz | apc_tspc_div2: q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 | sg13g2_dfrbp_1 | typ | 3.66 GHz | 3.71 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 2 of 13 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: 14 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2, 3], want 2 |
 | sg13g2_dfrbp_1 | slow | 2.25 GHz | 2.28 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 10 of 20 output periods do not swing to >= 90% and <= 10% VDD; q: 11 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qn: 21 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2], want 2 |
 | sg13g2_dfrbp_1_pex | typ | 2.65 GHz | 2.68 GHz | sg13g2_dfrbp_1 (Q_N->D, extracted): qn: 3 of 15 output periods do not swing to >= 90% and <= 10% VDD; q: 14 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: CLK rises between output rises [1, 2, 3], want 2 |
@@ -103,14 +100,14 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 | cell | corner | fmin | fails at | what fails there |
 |---|---|---|---|---|
-| apc_tspc23 | typ | fails at every grid point | - | - |
-| apc_tspc23 | slow | fails at every grid point | - | - |
-| apc_tspc23_fs | typ | fails at every grid point | - | - |
-| apc_tspc23_fs | slow | fails at every grid point | - | - |
-| apc_tspc_dff | typ | 31.7 kHz | 31.1 kHz | apc_tspc_dff (QB->D): qb: 19 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [0, 2], want 2; xdut.a_498_134#: 5 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.640 V); qb: 5 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.478 V) |
-| apc_tspc_dff | slow | 206 kHz | 202 kHz | apc_tspc_dff (QB->D): xdut.a_253_174#: 15 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.117 V); xdut.a_498_134#: 15 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.956 V) |
-| apc_tspc_div2 | typ | 36.6 kHz | 35.9 kHz | apc_tspc_div2: xdut.a_498_134#: 2 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.021 V); xdut.a_210_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.141 V) |
-| apc_tspc_div2 | slow | 202 kHz | 198 kHz | apc_tspc_div2: xdut.a_210_268#: 13 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.109 V) |
+| apc_tspc23 | typ | fails at every grid point | 1 GHz | apc_tspc23 P=1 MODIN=1: xdut.a_590_158#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.143 V) / apc_tspc23 P=0 MODIN=1: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.143 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.178 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.122 V) / apc_tspc23 P=1 MODIN=0: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.863 V) |
+| apc_tspc23 | slow | fails at every grid point | 1 GHz | apc_tspc23 P=1 MODIN=1: xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) / apc_tspc23 P=0 MODIN=1: xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.116 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) / apc_tspc23 P=1 MODIN=0: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) |
+| apc_tspc23_fs | typ | fails at every grid point | 1 GHz | apc_tspc23_fs P=1 MODIN=1: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.167 V) / apc_tspc23_fs P=0 MODIN=1: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.168 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.176 V) / apc_tspc23_fs P=1 MODIN=0: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.856 V) |
+| apc_tspc23_fs | slow | fails at every grid point | 1 GHz | apc_tspc23_fs P=1 MODIN=1: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.115 V); xdut.a_1699_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.966 V); xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.128 V) / apc_tspc23_fs P=0 MODIN=1: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.117 V); xdut.a_1699_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) / apc_tspc23_fs P=1 MODIN=0: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.120 V) |
+| apc_tspc_dff | typ | fails at every grid point | 1 GHz | apc_tspc_dff (QB->D): xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.061 V) |
+| apc_tspc_dff | slow | fails at every grid point | 1 GHz | apc_tspc_dff (QB->D): xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V) |
+| apc_tspc_div2 | typ | fails at every grid point | 1 GHz | apc_tspc_div2: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.964 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 1.018 V) |
+| apc_tspc_div2 | slow | fails at every grid point | 1 GHz | apc_tspc_div2: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.866 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.924 V) |
 | sg13g2_dfrbp_1 | typ | none >= 1 kHz | - | - |
 | sg13g2_dfrbp_1 | slow | none >= 1 kHz | - | - |
 | sg13g2_dfrbp_1_pex | typ | none >= 1 kHz | - | - |
@@ -122,40 +119,40 @@ Single cells at 1 GHz, the chain at 700 MHz, both corners. Edges: rising edges o
 
 | circuit | corner | f | ratio | edges | count | swing | dynamic nodes | model |
 |---|---|---|---|---|---|---|---|---|
-| apc_tspc23 P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_210_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 1.012 V); xdut.a_2749_166#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.853 V); xdut.a_5202_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 1.062 V) | agrees |
-| apc_tspc23 P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.863 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.053 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.193 V) | agrees |
-| apc_tspc23 P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.869 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.055 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.192 V) | agrees |
-| apc_tspc23 P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.869 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.055 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.192 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_210_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.985 V); xdut.a_2749_96#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.848 V); xdut.a_5202_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 1.050 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.859 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.039 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.170 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.865 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.042 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.170 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.866 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.041 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.170 V) | agrees |
-| apc_tspc_dff (QB->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
-| apc_tspc_div2 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23 P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_158#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.143 V) | agrees |
+| apc_tspc23 P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.143 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.178 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.122 V) | agrees |
+| apc_tspc23 P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.863 V) | agrees |
+| apc_tspc23 P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.862 V) | agrees |
+| apc_tspc23_fs P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.167 V) | agrees |
+| apc_tspc23_fs P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.168 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.176 V) | agrees |
+| apc_tspc23_fs P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.856 V) | agrees |
+| apc_tspc23_fs P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.857 V) | agrees |
+| apc_tspc_dff (QB->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.061 V) | agrees |
+| apc_tspc_div2 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.964 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 1.018 V) | agrees |
 | sg13g2_dfrbp_1 (Q_N->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | sg13g2_dfrbp_1 (Q_N->D, extracted) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | chain 2xapc_tspc23 P0=0 P1=0 | typ | 700 MHz | 4 | 16 / 64 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=0 | typ | 700 MHz | 5 | 16 / 80 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=0 P1=1 | typ | 700 MHz | 6 | 16 / 96 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=1 | typ | 700 MHz | 7 | 16 / 112 | pass | pass | n/a | agrees |
-| chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | typ | 700 MHz | 5 | 20 / 80 | FAIL | FAIL: mod1: leaves the 10%/90% VDD bands while it should hold (min -0.167 V, max 0.336 V) | n/a | DIFFERS |
-| apc_tspc23 P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_210_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.775 V); xdut.a_2749_166#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.801 V); xdut.a_5202_268#: 32 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.900 V); xdut.a_2322_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.139 V) | agrees |
-| apc_tspc23 P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_210_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.824 V); xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.817 V); xdut.a_5202_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.889 V); xdut.a_114_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.123 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.162 V) | agrees |
-| apc_tspc23 P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_210_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.874 V); xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.821 V); xdut.a_5202_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.889 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.161 V) | agrees |
-| apc_tspc23 P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_210_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.873 V); xdut.a_2749_166#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.820 V); xdut.a_5202_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.889 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.161 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_210_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.853 V); xdut.a_2749_96#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.780 V); xdut.a_5202_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.913 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.783 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.902 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.165 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.787 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.903 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.164 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_2749_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.787 V); xdut.a_5202_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.903 V); xdut.a_5010_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.164 V) | agrees |
-| apc_tspc_dff (QB->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
-| apc_tspc_div2 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | typ | 700 MHz | 5 | 20 / 80 | FAIL | pass | n/a | DIFFERS |
+| apc_tspc23 P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) | agrees |
+| apc_tspc23 P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.116 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) | agrees |
+| apc_tspc23 P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
+| apc_tspc23 P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
+| apc_tspc23_fs P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.115 V); xdut.a_1699_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.966 V); xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.128 V) | agrees |
+| apc_tspc23_fs P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.117 V); xdut.a_1699_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
+| apc_tspc23_fs P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.120 V) | agrees |
+| apc_tspc23_fs P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.121 V) | agrees |
+| apc_tspc_dff (QB->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V) | agrees |
+| apc_tspc_div2 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.866 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.924 V) | agrees |
 | sg13g2_dfrbp_1 (Q_N->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | sg13g2_dfrbp_1 (Q_N->D, extracted) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | chain 2xapc_tspc23 P0=0 P1=0 | slow | 700 MHz | 4 | 16 / 64 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=0 | slow | 700 MHz | 5 | 16 / 80 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=0 P1=1 | slow | 700 MHz | 6 | 16 / 96 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=1 | slow | 700 MHz | 7 | 16 / 112 | pass | pass | n/a | agrees |
-| chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | slow | 700 MHz | 5 | 20 / 80 | FAIL | FAIL: mod1: leaves the 10%/90% VDD bands while it should hold (min -0.140 V, max 0.286 V) | n/a | DIFFERS |
+| chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | slow | 700 MHz | 5 | 20 / 80 | FAIL | pass | n/a | DIFFERS |
 
 The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain divides by 4.
 
@@ -165,20 +162,20 @@ Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the 
 
 | f | corner | count | model | swing |
 |---|---|---|---|---|
-| 100 MHz | typ | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
-| 100 MHz | slow | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
-| 250 MHz | typ | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
-| 250 MHz | slow | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | out0 |
-| 500 MHz | typ | pass pass pass pass | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
+| 100 MHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
+| 100 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
+| 250 MHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
+| 250 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
+| 500 MHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 500 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 700 MHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 700 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 850 MHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
-| 850 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | out0 |
+| 850 MHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 1 GHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
-| 1 GHz | slow | pass FAIL pass FAIL | agrees DIFFERS agrees DIFFERS | out0, out1 |
-| 1.2 GHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
-| 1.2 GHz | slow | FAIL FAIL FAIL FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | mod0, mod1, out0, out1 |
+| 1 GHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
+| 1.2 GHz | typ | pass pass FAIL pass | agrees agrees DIFFERS agrees | pass |
+| 1.2 GHz | slow | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
 
 ## Against the thesis (another node: comparison only, never a pass mark)
 
@@ -186,19 +183,19 @@ The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency Sy
 
 | quantity | thesis | this library |
 |---|---|---|
-| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 2.02 GHz typ / 1.24 GHz slow; apc_tspc23 1.7 GHz / 1.04 GHz |
-| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' (sec. 3.1.1; no figure of its own) | apc_tspc_div2 4.86 GHz typ / 2.95 GHz slow; apc_tspc_dff 5.24 GHz / 3.22 GHz |
-| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below 500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff 31.7 kHz typ / 206 kHz slow; apc_tspc23 fails at every grid point / fails at every grid point; the two-cell chain miscounts at 250 MHz typ and 250 MHz slow (the highest grid point below 700 MHz where a count fails) |
-| energy per input cycle | the whole programmable divider (224-255): 150 uA x 1.2 V / 4.88 GHz = 36.9 fJ (Table 7.1) | one apc_tspc23_fs at 4.88 GHz: 19.7 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz); one apc_tspc23: 12.6 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz) |
-| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um = 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = 324.2 um2; two apc_tspc_dff = 91.93 um2 |
+| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 4.17 GHz typ / 2.53 GHz slow; apc_tspc23 3.78 GHz / 2.3 GHz |
+| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' (sec. 3.1.1; no figure of its own) | apc_tspc_div2 6.8 GHz typ / 4.17 GHz slow; apc_tspc_dff 6.16 GHz / 3.91 GHz |
+| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below 500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff fails at every grid point typ / fails at every grid point slow; apc_tspc23 fails at every grid point / fails at every grid point; the two-cell chain miscounts at no grid point (the highest grid point below 700 MHz where a count fails) |
+| energy per input cycle | the whole programmable divider (224-255): 150 uA x 1.2 V / 4.88 GHz = 36.9 fJ (Table 7.1) | one apc_tspc23_fs at 4.88 GHz: 42.1 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz); one apc_tspc23: 37.1 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz) |
+| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um = 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = 208.1 um2; two apc_tspc_dff = 101.6 um2 |
 
 ## Runs that needed other integration options
 
-- apc_tspc23 P=0 MODIN=1, slow, 1.06714e+09 Hz: method=trap
-- apc_tspc23 P=1 MODIN=0, slow, 1.06714e+09 Hz: method=trap
+- apc_tspc23 P=0 MODIN=1, typ, 10000 Hz: method=gear rshunt=1e15
+- apc_tspc23 P=1 MODIN=1, typ, 10000 Hz: method=trap
+- apc_tspc23_fs P=0 MODIN=1, typ, 10000 Hz: method=trap
 - apc_tspc23_fs P=1 MODIN=0, typ, 10000 Hz: method=trap
-- apc_tspc23_fs P=1 MODIN=1, slow, 1.24186e+09 Hz: method=trap
-- apc_tspc23_fs P=1 MODIN=1, slow, 1.25538e+09 Hz: method=trap
+- chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1), slow, 7e+08 Hz: method=trap
 - chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1), typ, 7e+08 Hz: method=trap
+- chain 2xapc_tspc23 P0=1 P1=0, slow, 7e+08 Hz: method=trap
 - chain 2xapc_tspc23 P0=1 P1=0, typ, 7e+08 Hz: method=trap
-- chain 2xapc_tspc23 P0=1 P1=1, typ, 7e+08 Hz: method=trap

@@ -54,7 +54,7 @@ Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted
 
 | cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
 |---|---|---|---|---|---|---|
-| apc_tspc23 | 1.7 GHz | 1.53 GHz | 100 | 100 | 100 % | 1.53 GHz: 27, 1.7 GHz: 73 |
-| apc_tspc23_fs | 2.022 GHz | 1.82 GHz | 100 | 100 | 100 % | 1.82 GHz: 35, 2.02 GHz: 65 |
+| apc_tspc23 | 3.789 GHz | 3.41 GHz | 100 | 100 | 100 % | 3.41 GHz: 41, 3.79 GHz: 59 |
+| apc_tspc23_fs | 4.177 GHz | 3.759 GHz | 100 | 100 | 100 % | 3.76 GHz: 44, 4.18 GHz: 56 |
 
 ![fmax histograms](montecarlo_fmax.png)
