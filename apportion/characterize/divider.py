@@ -539,14 +539,18 @@ def _swing(node, t, v, t0, t1, vdd):
             f">= {HIGH:.0%} and <= {LOW:.0%} VDD"] if short else []
 
 
-def simulate(bench, corner, freq, build_dir=BUILD):
+def simulate(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
     """One ngspice run of `bench` at `corner`, input frequency `freq` (Hz) -> Run. A run
-    that ngspice cannot finish counts as a failure (its message in Run.why)."""
+    that ngspice cannot finish counts as a failure (its message in Run.why).
+    mismatch_seed: the kit's mismatch drawn from that seed (None: nominal devices)."""
     errors = []
     for options in METHODS:
         with tempfile.TemporaryDirectory(prefix="apc-div.") as tmp:
             data = Path(tmp) / "wave.txt"
             text = deck(bench, corner, freq, build_dir, data, options)
+            if mismatch_seed is not None:
+                from .mismatch import apply as with_mismatch
+                text = with_mismatch(text, mismatch_seed, kit_facts(corner)["section"])
             try:
                 run_deck(text, f"{bench.kind}.{corner}")
                 raw = np.loadtxt(data, skiprows=1)
@@ -825,10 +829,8 @@ def find_fmax(pool, cell, corner):
     above = [f for f in FMAX_GRID[i + 2:] if grid[f]]
     if i == len(res) - 1:
         return {"f": None, "bound": ">", "limit": FMAX_GRID[-1], "grid": grid, "above": []}
-    lo, hi = FMAX_GRID[i], FMAX_GRID[i + 1]
-    for _ in range(STEPS["fmax"]):
-        mid = math.sqrt(lo * hi)
-        lo, hi = (mid, hi) if pool.passes(cell, corner, mid, "fmax") else (lo, mid)
+    lo, hi, _ = bisect_log(FMAX_GRID[i], FMAX_GRID[i + 1], STEPS["fmax"],
+                           lambda f: (pool.passes(cell, corner, f, "fmax"), None))
     return {"f": floor3(lo), "pass": lo, "fail": hi, "grid": grid, "above": above}
 
 
@@ -846,11 +848,23 @@ def find_fmin(pool, cell, corner):
         i += 1
     if i == len(res) - 1:
         return {"f": None, "bound": "<", "limit": FMIN_GRID[-1], "grid": grid}
-    hi, lo = FMIN_GRID[i], FMIN_GRID[i + 1]
-    for _ in range(STEPS["fmin"]):
-        mid = math.sqrt(lo * hi)
-        hi, lo = (mid, lo) if pool.passes(cell, corner, mid, "fmin") else (hi, mid)
+    hi, lo, _ = bisect_log(FMIN_GRID[i], FMIN_GRID[i + 1], STEPS["fmin"],
+                           lambda f: (pool.passes(cell, corner, f, "fmin"), None))
     return {"f": ceil3(hi), "pass": hi, "fail": lo, "grid": grid}
+
+
+def bisect_log(good, bad, steps, trial, why=None):
+    """`steps` bisections of log f between a passing frequency `good` and a failing one
+    `bad` (above or below it); trial(f) -> (passes, why it fails). Returns (good, bad,
+    why at bad)."""
+    for _ in range(steps):
+        mid = math.sqrt(good * bad)
+        ok, reason = trial(mid)
+        if ok:
+            good = mid
+        else:
+            bad, why = mid, reason
+    return good, bad, why
 
 
 # --------------------------------------------------------------------------- report

@@ -38,7 +38,7 @@ import numpy as np
 from ..cells import load_cell
 from .corners import kit_facts
 from .decks import render
-from .divider import FMAX_GRID, STEPS, _integral, _swing, ceil3, crossings, floor3
+from .divider import FMAX_GRID, STEPS, _integral, _swing, bisect_log, ceil3, crossings, floor3
 from .mismatch import PARAMS, mismatch_section, nominal_cells
 from .ngspice import NgspiceError, parse
 
@@ -317,6 +317,10 @@ def find_band(cell, corner, executor=None, scale=1):
     res = [r.ok for r in grid]
     if True not in res:
         return {"f": None, "bound": "none", "low": None}
+
+    def trial(f):
+        r = simulate(Job.of(cell, corner, f, scale))
+        return r.ok, r.why
     first = res.index(True)
     i = first
     while i + 1 < len(res) and res[i + 1]:
@@ -325,26 +329,14 @@ def find_band(cell, corner, executor=None, scale=1):
     if i == len(res) - 1:
         out.update(f=None, bound=">", limit=FMAX_GRID[-1])
     else:
-        lo, hi, why = FMAX_GRID[i], FMAX_GRID[i + 1], grid[i + 1].why
-        for _ in range(STEPS["fmax"]):
-            mid = math.sqrt(lo * hi)
-            r = simulate(Job.of(cell, corner, mid, scale))
-            if r.ok:
-                lo = mid
-            else:
-                hi, why = mid, r.why
+        lo, hi, why = bisect_log(FMAX_GRID[i], FMAX_GRID[i + 1], STEPS["fmax"], trial,
+                                 grid[i + 1].why)
         out.update(f=floor3(lo), bound=None, limit=None, **{"pass": lo, "fail": hi, "why": why[:3]})
     if first == 0:
         out["low"] = {"f": None, "bound": "<=", "limit": FMAX_GRID[0]}
     else:
-        hi, lo, why = FMAX_GRID[first], FMAX_GRID[first - 1], grid[first - 1].why
-        for _ in range(STEPS["fmax"]):
-            mid = math.sqrt(lo * hi)
-            r = simulate(Job.of(cell, corner, mid, scale))
-            if r.ok:
-                hi = mid
-            else:
-                lo, why = mid, r.why
+        hi, lo, why = bisect_log(FMAX_GRID[first], FMAX_GRID[first - 1], STEPS["fmax"], trial,
+                                 grid[first - 1].why)
         out["low"] = {"f": ceil3(hi), "pass": hi, "fail": lo, "why": why[:3]}
     return out
 

@@ -18,8 +18,6 @@ divider.find_fmax). Modes are run in turn and a point stops at the first failing
 """
 import json
 import math
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,8 +28,6 @@ from ..cells import library, load_cell
 from ..template import ROOT
 from . import divider as dv
 from .jobs import run_jobs
-from .mismatch import apply as with_mismatch
-from .ngspice import NgspiceError, run_deck
 
 TYP = "typ_1p20V_25C"
 YIELD_AT = 0.9                 # the yield point, x nominal fmax
@@ -60,26 +56,7 @@ def prepare(build_dir, cells):
 
 def divider_run(bench, corner, freq, seed, build_dir):
     """divider.simulate with the kit's mismatch drawn from `seed` (None: nominal)."""
-    errors = []
-    for options in dv.METHODS:
-        with tempfile.TemporaryDirectory(prefix="apc-mc.") as tmp:
-            data = Path(tmp) / "wave.txt"
-            text = dv.deck(bench, corner, freq, build_dir, data, options)
-            if seed is not None:
-                text = with_mismatch(text, seed, dv.kit_facts(corner)["section"])
-            try:
-                run_deck(text, f"mc.{bench.kind}")
-                raw = np.loadtxt(data, skiprows=1)
-            except (NgspiceError, OSError, ValueError, subprocess.TimeoutExpired) as e:
-                lines = str(e).splitlines()
-                errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
-                continue
-            names = data.read_text().split("\n", 1)[0].split()
-        cols = {n.lower(): raw[:, i] for i, n in enumerate(names)}
-        return dv.analyse(bench, corner, freq, cols, build_dir)
-    run = dv.Run(bench, corner, freq)
-    run.why.append("simulation failed: " + " / ".join(errors))
-    return run
+    return dv.simulate(bench, corner, freq, build_dir, mismatch_seed=seed)
 
 
 def passes(cell, corner, freq, seed, build_dir):
