@@ -9,6 +9,7 @@ import platform
 import resource
 import statistics
 import tempfile
+import time
 from pathlib import Path
 
 from . import verify
