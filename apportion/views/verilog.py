@@ -21,7 +21,31 @@ def primitive(cell, out, expr):
         return f"buf ({out}, {expr});"
     if expr.startswith("!") and expr[1:].strip() in inputs:
         return f"not ({out}, {expr[1:].strip()});"
-    raise ValueError(f"{cell.name}: function {out} = {expr!r} has no Verilog form here yet")
+    return f"assign {out} = {verilog_expr(cell, out, expr)};"
+
+
+VERILOG_OPS = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^", "(": "(", ")": ")"}
+
+
+def verilog_expr(cell, out, expr):
+    """A Liberty function (logic.py's syntax) as a Verilog expression of the input pins:
+    a complex gate (apc_fb1415) is one continuous assignment."""
+    from ..characterize.logic import _tokens
+    inputs = [p for p, k in cell.ports.items() if k == "input"]
+    words, prev = [], None
+    for tok in _tokens(expr):
+        if tok in inputs:
+            if prev is not None and (prev in inputs or prev == ")"):
+                raise ValueError(f"{cell.name}: function {out} = {expr!r}: write '&' between terms")
+            words.append(tok)
+        elif tok in VERILOG_OPS:
+            words.append(VERILOG_OPS[tok])
+        elif tok in ("0", "1"):
+            words.append(f"1'b{tok}")
+        else:
+            raise ValueError(f"{cell.name}: function {out} = {expr!r}: '{tok}' has no Verilog form here")
+        prev = tok
+    return "".join(words)
 
 
 def module_text(cell):
