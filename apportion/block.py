@@ -1,6 +1,10 @@
-"""A routed block of our cells: ORFS flow, merged GDS, block CDL, kit DRC and LVS.
+"""A routed design of our cells: ORFS flow, merged GDS, block CDL, kit DRC and LVS.
 
-run_flow: OpenROAD through ORFS (`make -f $FLOW_HOME/Makefile`) on flow/designs/apc_block
+One way to run ORFS for every structural design under flow/designs/ (`design`): the
+test block apc_block (every row cell) and the hard macros of the cell list (a cell
+record with `macro: <design>`, apc_div1415; apportion/macro.py adds its views).
+
+run_flow: OpenROAD through ORFS (`make -f $FLOW_HOME/Makefile`) on flow/designs/<design>
 with the platform flow/platform/apc_sg13g2, NUM_CORES = the cores this process may use.
 ORFS's last step merges the routed DEF with GDS_FILES (our build/gds); check_merged_gds
 proves every placed cell in the result carries our cell's geometry, layer by layer.
@@ -51,8 +55,9 @@ from .library import workers
 from .template import ROOT, template
 from .views import LIB_DIR
 
-DESIGN = "apc_block"
-DESIGN_DIR = ROOT / "flow" / "designs" / DESIGN
+DESIGN = "apc_block"                    # the default design: the test block
+DESIGNS_DIR = ROOT / "flow" / "designs"
+DESIGN_DIR = DESIGNS_DIR / DESIGN
 PLATFORM = "apc_sg13g2"
 PLATFORM_DIR = ROOT / "flow" / "platform" / PLATFORM
 WORK = BUILD / "flow"
@@ -100,15 +105,21 @@ class FlowResult:
         return self.results / "6_final.v"
 
 
-def results_dir(work=WORK):
-    return Path(work) / "results" / PLATFORM / DESIGN / "base"
+def results_dir(work=WORK, design=DESIGN):
+    return Path(work) / "results" / PLATFORM / design / "base"
 
 
-def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=None):
-    """Run ORFS from the netlist to the merged GDS; returns a FlowResult.
+def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=None,
+             design=DESIGN, extra=()):
+    """Run ORFS on flow/designs/<design> from the netlist to the merged GDS; returns a
+    FlowResult.
 
     gds_dir: our cells' GDS (built beforehand); typ_lib: a Liberty file in place of
-    libs.ref/apc_sg13g2/lib/apc_sg13g2_typ_1p20V_25C.lib."""
+    libs.ref/apc_sg13g2/lib/apc_sg13g2_typ_1p20V_25C.lib; extra: more make targets
+    or variables after the flow's default (the macro's abstract LEF)."""
+    config = DESIGNS_DIR / design / "config.mk"
+    if not config.exists():
+        raise BlockError(f"no design {design}: {config} does not exist")
     work = Path(work).resolve()
     gds_dir = Path(gds_dir).resolve()
     missing = [p for p in (FLOW_HOME / "Makefile",) if not p.exists()]
@@ -121,22 +132,23 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
         raise BlockError(f"no cell GDS in {gds_dir}: run `python -m apportion build` first")
     if clean:
         for sub in ("logs", "objects", "reports", "results"):
-            shutil.rmtree(work / sub / PLATFORM / DESIGN, ignore_errors=True)
+            shutil.rmtree(work / sub / PLATFORM / design, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["FLOW_HOME"] = str(FLOW_HOME)
     env.setdefault("TMPDIR", "/tmp")       # Yosys's abc hangs on a long TMPDIR
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
-           f"DESIGN_CONFIG={DESIGN_DIR / 'config.mk'}", f"WORK_HOME={work}",
+           f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
            f"NUM_CORES={cores or workers()}", f"APC_GDS_DIR={gds_dir}",
            f"TYP_LIB_FILES={typ_lib.resolve()}"]
-    log = work / f"{DESIGN}_flow.log"
+    cmd += list(extra)
+    log = work / f"{design}_flow.log"
     start = time.monotonic()
     with open(log, "w") as out:
         proc = subprocess.run(cmd, cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    result = FlowResult(results_dir(work), seconds, log)
+    result = FlowResult(results_dir(work, design), seconds, log)
     if proc.returncode != 0 or not result.gds.exists():
         tail = log.read_text()[-4000:]
         raise BlockError(f"ORFS exited {proc.returncode} after {seconds:.0f} s; log {log}\n{tail}")
@@ -449,12 +461,12 @@ def _um(v):
     return f"{v:.6f}".rstrip("0").rstrip(".")
 
 
-def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
+def block_cdl(verilog, def_file, lib_cdl=LIB_CDL, top=DESIGN):
     """The CDL text of the routed block, hierarchical as the deck's deep mode extracts
     it: one subcircuit per master, from the library CDL (MOS bulks and the rings kept in
     the cell on ports VPW/VNW), an X-instance per placed cell that holds a device, and
     at the top one tap device per merged ring (see wells_and_rings)."""
-    net = read_verilog(verilog)
+    net = read_verilog(verilog, top)
     info = read_def(def_file)
     wells = wells_and_rings(info)
     lib = library_subckts(lib_cdl)
@@ -485,7 +497,7 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
     used = sorted({m for _, m, _ in instances})
 
     ports = [p for p, _ in net.ports] + ["VDD", "VSS"]
-    out = ["* apc_block: the routed block's CDL, written by apportion-cells (apportion/block.py)",
+    out = [f"* {top}: the routed block's CDL, written by apportion-cells (apportion/block.py)",
            "* from the block's netlist (6_final.v) and placement (6_final.def), hierarchical as",
            "* the kit's deep LVS extracts it. Subcircuits: the library's",
            "* (libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl), MOS bulks and ring wells as ports",
@@ -497,7 +509,7 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
         out += [f"* ring device lifted to the block: {r}" for r in lifted]
         out += kept
         out += [".ENDS", ""]
-    out.append(f".SUBCKT {DESIGN} {' '.join(ports)}")
+    out.append(f".SUBCKT {top} {' '.join(ports)}")
     for name, master, conns in instances:
         nets = []
         for p in subckts[master][0]:
@@ -519,9 +531,9 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL):
     return "\n".join(out)
 
 
-def write_block_cdl(verilog, def_file, path, lib_cdl=LIB_CDL):
+def write_block_cdl(verilog, def_file, path, lib_cdl=LIB_CDL, top=DESIGN):
     path = Path(path)
-    text = block_cdl(verilog, def_file, lib_cdl)
+    text = block_cdl(verilog, def_file, lib_cdl, top)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
@@ -635,7 +647,7 @@ def lvs_outcome(lvs_result, run_dir):
                       lvs_result.devices)
 
 
-def verify_block(gds, cdl, run_dir):
+def verify_block(gds, cdl, run_dir, top=DESIGN):
     """The kit's DRC (--no_density) and its hierarchical LVS (--run_mode=deep, strict
     ports) on the merged GDS exactly as ORFS wrote it; the LVS once as the deck runs by
     default (parallel tap devices combined, A and P summed) and once with
@@ -644,16 +656,16 @@ def verify_block(gds, cdl, run_dir):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     # The kit's runners name their logs after the layout file: give it the top's name.
-    merged = run_dir / f"{DESIGN}.gds"
+    merged = run_dir / f"{top}.gds"
     shutil.copyfile(gds, merged)
-    drc = verify.run_drc(merged, DESIGN, run_dir / "drc", threads=os.cpu_count())
-    bare = run_dir / "no_fill" / f"{DESIGN}.gds"
-    without_fill(merged, bare)
-    drc_no_fill = verify.run_drc(bare, DESIGN, run_dir / "drc_no_fill", threads=os.cpu_count())
-    lvs = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs", mode="deep")
+    drc = verify.run_drc(merged, top, run_dir / "drc", threads=os.cpu_count())
+    bare = run_dir / "no_fill" / f"{top}.gds"
+    without_fill(merged, bare, top)
+    drc_no_fill = verify.run_drc(bare, top, run_dir / "drc_no_fill", threads=os.cpu_count())
+    lvs = verify.run_lvs(merged, cdl, top, run_dir / "lvs", mode="deep")
     # Stricter: no parallel combination, so each merged ring is one device on each side
     # and its own A and P are compared (not only their sum per well).
-    rings = verify.run_lvs(merged, cdl, DESIGN, run_dir / "lvs_rings", mode="deep",
+    rings = verify.run_lvs(merged, cdl, top, run_dir / "lvs_rings", mode="deep",
                            options=("--no_parallel_res",))
     return (drc, drc_no_fill, lvs_outcome(lvs, run_dir / "lvs"),
             lvs_outcome(rings, run_dir / "lvs_rings"))
@@ -674,28 +686,29 @@ class BlockResult:
     antenna: object = None     # apportion.antenna.AntennaCheck on the routed database
 
 
-def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None):
+def build_and_verify(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, design=DESIGN, extra=()):
     """Flow, merge check, fill check, block CDL, DRC and LVS; returns a BlockResult."""
-    flow = run_flow(work, gds_dir, typ_lib)
-    merge = check_merged_gds(flow.gds, flow.def_file, gds_dir)
-    check = Path(work) / "check"
-    cdl = write_block_cdl(flow.verilog, flow.def_file, check / f"{DESIGN}.cdl")
+    flow = run_flow(work, gds_dir, typ_lib, design=design, extra=extra)
+    merge = check_merged_gds(flow.gds, flow.def_file, gds_dir, top=design)
+    check = Path(work) / "check" / design
+    cdl = write_block_cdl(flow.verilog, flow.def_file, check / f"{design}.cdl", top=design)
     rings = wells_and_rings(read_def(flow.def_file)).rings
-    drc, drc_no_fill, lvs, lvs_rings = verify_block(flow.gds, cdl, check)
+    drc, drc_no_fill, lvs, lvs_rings = verify_block(flow.gds, cdl, check, top=design)
     antenna = check_block_antennas(check, odb=flow.results / "6_final.odb")
     return BlockResult(flow.seconds, merge, drc, drc_no_fill, lvs, lvs_rings, cdl, flow.gds,
                        rings, row_gaps(flow.def_file), antenna)
 
 
 def main(argv=None):
-    """python -m apportion.block [--lib TYP.lib]: flow, merge check, DRC, LVS; summary."""
+    """python -m apportion.block [--design D] [--lib TYP.lib]: flow, merge check, DRC, LVS; summary."""
     import argparse
     import sys
     ap = argparse.ArgumentParser(prog="python -m apportion.block", description=main.__doc__)
     ap.add_argument("--lib", help="typical Liberty (default: libs.ref/apc_sg13g2/lib/...typ...)")
     ap.add_argument("--work", default=str(WORK), help="ORFS WORK_HOME (default build/flow)")
+    ap.add_argument("--design", default=DESIGN, help=f"a design of flow/designs/ (default {DESIGN})")
     args = ap.parse_args(argv)
-    res = build_and_verify(Path(args.work), BUILD / "gds", args.lib)
+    res = build_and_verify(Path(args.work), BUILD / "gds", args.lib, design=args.design)
     print(f"flow: {res.flow_seconds:.0f} s on {workers()} cores -> {res.gds}")
     print(f"merged GDS: " + ("our cells' geometry in every placed cell" if not res.merge_problems
                              else "; ".join(res.merge_problems)))

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .cells import CellError
 from .layout import plan
 from .render import render
 from .template import ROOT, template
@@ -32,10 +33,23 @@ def magic_script(cell, gds_path):
                       width=pl.width, height=template().height, gds=str(gds_path))
 
 
+def gds_path(cell, build_dir=BUILD):
+    """Where a cell's GDS is built: build/gds/<cell>.gds for a row cell (the engine's),
+    build/macro/<cell>/<cell>.gds for a hard macro (the flow's merged GDS; kept out of
+    build/gds, whose files are the flow's inputs)."""
+    build_dir = Path(build_dir)
+    if cell.macro:
+        return build_dir / "macro" / cell.name / f"{cell.name}.gds"
+    return build_dir / "gds" / f"{cell.name}.gds"
+
+
 def build_cell(cell, out_dir=None):
     """Build one cell (its record) into out_dir (default build/gds); returns the GDS path.
     A set the layout cannot draw raises CellError before anything is written."""
     cell_name = cell.name
+    if cell.macro:
+        raise CellError(f"{cell_name}: a hard macro (flow/designs/{cell.macro}): the ORFS flow "
+                        "lays it out (python -m apportion.macro), not the row engine")
     out_dir = Path(out_dir or BUILD / "gds")
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl_dir = out_dir.parent / "tcl"

@@ -10,6 +10,12 @@ The one cell list is cells/. A record's `status` says how far the cell is:
   ready   drawn and verified: built, checked, characterized and shipped in every view
   draft   circuit, model and sizing exist, the cell is not drawn or not verified yet:
           listed, its model and parameters tested, but not built into the library views
+
+A record with `macro: <design>` is a hard macro: its layout is not the row engine's but
+the ORFS flow's on flow/designs/<design> (our row cells placed and routed, apportion/
+macro.py); its topology is the flat circuit, the functional reference of the macro's
+LVS and extraction. row_library() is the ready row cells (what the engine draws, the
+abutment and gap arrays hold, the test block places); library() holds the macros too.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,6 +64,7 @@ class Cell:
     status: str = "ready"    # ready | draft (see STATUSES)
     critical: tuple = ()     # nets whose wire capacitance the placement keeps smallest
     source: str = ""         # the parameter file it was read from
+    macro: str = ""          # a hard macro: the design under flow/designs/ that lays it out
 
     @property
     def signal_ports(self):
@@ -80,6 +87,20 @@ def library():
 def cell_names():
     """Names of the ready cells."""
     return [c.name for c in library()]
+
+
+def row_library():
+    """The ready row cells: drawn by the layout engine on the row template."""
+    return [c for c in library() if not c.macro]
+
+
+def row_cell_names():
+    return [c.name for c in row_library()]
+
+
+def macros():
+    """The ready hard macros (cells with `macro: <design>`)."""
+    return [c for c in library() if c.macro]
 
 
 def load_topology(name, near=None):
@@ -114,7 +135,7 @@ def read_cell(path):
     if not cell.startswith(PREFIX):
         raise CellError(f"{cell}: cell names carry the prefix '{PREFIX}'")
     for key in data:
-        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status"):
+        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status", "macro"):
             raise CellError(f"{cell}: unknown parameter '{key}'")
     status = data.get("status", "ready")
     if status not in STATUSES:
@@ -158,6 +179,12 @@ def read_cell(path):
         if net not in nets or net in ("VDD", "VSS"):
             raise CellError(f"{cell}: critical net {net} is not a signal net of topology "
                             f"'{data['topology']}'")
+    macro = data.get("macro", "")
+    if macro and not (ROOT / "flow" / "designs" / str(macro) / "config.mk").exists():
+        raise CellError(f"{cell}: macro '{macro}' is no design of flow/designs/ (no config.mk)")
+    if macro and macro != cell:
+        raise CellError(f"{cell}: macro '{macro}': the design's top module is the cell, so "
+                        "it carries the cell's name")
     sites = int(data.get("sites", 0))
     if not devices and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
@@ -167,7 +194,7 @@ def read_cell(path):
                 sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
                 dynamic=dynamic, state=state, status=status, critical=critical,
-                source=str(path))
+                source=str(path), macro=str(macro))
 
 
 def _type_of(devices, role):

@@ -26,7 +26,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .build import BUILD, MAGICRC
+from .build import BUILD, MAGICRC, gds_path
 from .cells import library
 from .template import snap
 
@@ -208,11 +208,12 @@ def extract_cell(cell, build_dir=BUILD):
     Raises ExtractError when Magic fails or the netlist does not match the cell record."""
     name = cell.name
     build_dir = Path(build_dir)
-    gds = (build_dir / "gds" / f"{name}.gds").resolve()
+    gds = gds_path(cell, build_dir).resolve()
     out_dir = build_dir / "pex"
     out_dir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"{name}.pex.", dir=out_dir) as tmp:
-        text = finish_netlist(run_magic(gds, name, tmp), name)
+        text = finish_netlist(run_magic(gds, name, tmp), name,
+                              source=f"build/macro/{name}/{name}.gds" if cell.macro else None)
         problems = check_netlist(parse_netlist(text), cell)
         if problems:
             raise ExtractError(f"{name}: extracted netlist is wrong: " + "; ".join(problems))

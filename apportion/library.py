@@ -13,7 +13,7 @@ from pathlib import Path
 from . import arrays, checks, verify
 from .antenna import pin_antenna, um2
 from .build import BUILD, build_cell
-from .cells import library
+from .cells import row_library
 from .netlist import cdl
 from .template import ROOT, template
 
@@ -28,7 +28,7 @@ def workers():
 
 def build_all(cells=None, out=BUILD):
     """GDS and CDL of every cell record (default: the library), built in parallel."""
-    cells = cells or library()
+    cells = cells or row_library()
     out = Path(out)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
     with ProcessPoolExecutor(workers()) as pool:
@@ -39,7 +39,7 @@ def build_all(cells=None, out=BUILD):
 
 
 def tapless_names():
-    return [c.name for c in library() if not c.ring and has_devices(c)]
+    return [c.name for c in row_library() if not c.ring and has_devices(c)]
 
 
 def has_devices(cell):
@@ -92,7 +92,7 @@ def _width(gds, name):
 
 def verify_arrays(out=BUILD):
     out = Path(out)
-    gds = {c.name: out / "gds" / f"{c.name}.gds" for c in library()}
+    gds = {c.name: out / "gds" / f"{c.name}.gds" for c in row_library()}
     results = {}
     top, cells, pairs = arrays.abutment_array(gds, out / "arrays" / "abut.gds")
     drc = verify.run_drc(out / "arrays" / "abut.gds", top, out / "runs" / top)
@@ -108,14 +108,14 @@ GAP_SITES = (1, 2, 3)
 
 def fill_sites():
     """The fill cells and their widths in sites: what the flow's filler places."""
-    return {c.name: c.sites for c in library() if not has_devices(c)}
+    return {c.name: c.sites for c in row_library() if not has_devices(c)}
 
 
 def verify_gap(gap_sites, filled, out=BUILD):
     """Kit DRC of every ordered pair of ringed cells (both orientations, rows stacked and
     mirrored) with `gap_sites` empty sites between neighbours, or those sites filled."""
     out = Path(out)
-    ringed = [c.name for c in library() if c.ring]
+    ringed = [c.name for c in row_library() if c.ring]
     fills = fill_sites() if filled else None
     gds = {n: out / "gds" / f"{n}.gds" for n in ringed + sorted(fills or {})}
     kind = "filled" if filled else "empty"
@@ -128,7 +128,7 @@ def verify_gap(gap_sites, filled, out=BUILD):
 
 
 def verify_all(out=BUILD):
-    records = library()
+    records = row_library()
     with ProcessPoolExecutor(workers()) as pool:
         # The long DRC runs (arrays, gap rows) first, so the cells fill the pool beside them.
         gap_jobs = [pool.submit(verify_gap, g, filled, out)

@@ -22,15 +22,21 @@ def ring_area_perimeter(ring):
 
 
 def cdl(cell):
-    """The topology CDL of one cell record."""
+    """The topology CDL of one cell record. A hard macro's is its flat circuit, bulks on
+    the rails (its rings are its placed cells': the macro's own CDL, apportion.macro,
+    states them as the layout holds them)."""
     bulk = {"nmos": "sub!" if cell.ring else "VPW", "pmos": "well" if cell.ring else "VNW"}
+    if cell.macro:
+        bulk = {"nmos": "VSS", "pmos": "VDD"}
     mos = []
     for d in cell.devices:
         role = cell.roles[d.role]
-        mos.append(dict(name=d.name, d=d.d, g=d.g, s=d.s, b=bulk[d.type], type=d.type,
+        # a CDL card's first letter is its kind: F1_MNCK is written MF1_MNCK
+        name = d.name if d.name[:1].upper() == "M" else f"M{d.name}"
+        mos.append(dict(name=name, d=d.d, g=d.g, s=d.s, b=bulk[d.type], type=d.type,
                         w=snap(role["w"] * role["nf"]), l=template().r["Gat.a"], ng=role["nf"]))
     taps = []
-    if cell.ring:
+    if cell.ring and not cell.macro:
         ptap, ntap = ring_rects(plan(cell).width)
         for name, tie, well, model, ring in (("RPTAP", "VSS", "sub!", "ptap1", ptap),
                                              ("RNTAP", "VDD", "well", "ntap1", ntap)):

@@ -14,8 +14,8 @@ export SYNTH_NETLIST_FILES = $(APC_DESIGN_DIR)/apc_block.v
 export SDC_FILE            = $(APC_DESIGN_DIR)/constraint.sdc
 # Every instance is kept as written (do-not-touch); its supply pins are connected
 # before the power grid (global_connect skips do-not-touch instances).
-export PRE_FLOORPLAN_TCL   = $(APC_DESIGN_DIR)/preserve.tcl
-export PRE_PDN_TCL         = $(APC_DESIGN_DIR)/connect_supplies.tcl
+export PRE_FLOORPLAN_TCL   = $(PLATFORM_DIR)/preserve.tcl
+export PRE_PDN_TCL         = $(PLATFORM_DIR)/connect_supplies.tcl
 
 # Die from the origin; core origin at (4.80, 5.04): 10 sites and 12 Metal1 tracks, so
 # placed pins land on the tracks. 10 rows of 5.04 um, 100 sites of 0.48 um.
