@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .build import BUILD
-from .cells import library
+from .cells import row_library
 from .checks import LAYERS
 from .extract import parse_netlist, run_magic
 from .layout import plan
@@ -88,7 +88,7 @@ def cell_wires(cell, build_dir=BUILD):
 def measure(build_dir=BUILD, cells=None, workers=None):
     """{cell: {net: {c_fF, length_um}}} of every cell with transistors."""
     import os
-    cells = [c for c in (cells or library()) if c.devices]
+    cells = [c for c in (cells or row_library()) if c.devices]
     with ProcessPoolExecutor(workers or len(os.sched_getaffinity(0))) as pool:
         return dict(pool.map(cell_wires, cells, [build_dir] * len(cells)))
 

@@ -212,6 +212,25 @@ def boundary_pins(lef_text, macro):
 
 # --------------------------------------------------------------------------- build
 
+def build_gds(cell, build_dir=BUILD):
+    """The GDS of any cell record into build_dir: the row engine's for a row cell
+    (build_dir/gds), the flow's merged GDS for a macro (build_dir/macro/<cell>/, the row
+    cells it places built into build_dir/gds first when missing). Returns the path."""
+    from .build import build_cell
+    from .cells import row_library
+    build_dir = Path(build_dir)
+    if not cell.macro:
+        return build_cell(cell, build_dir / "gds")
+    for row in row_library():
+        if not (build_dir / "gds" / f"{row.name}.gds").exists():
+            build_cell(row, build_dir / "gds")
+    flow = block.run_flow(build_dir / "flow", build_dir / "gds", design=cell.macro)
+    gds = gds_path(cell, build_dir)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(flow.gds, gds)
+    return gds
+
+
 @dataclass
 class MacroResult:
     cell: str
@@ -260,6 +279,20 @@ def finish_macro(cell, res, build_dir=BUILD, work=None):
                        (die[2] - die[0]) / block.DBU, (die[3] - die[1]) / block.DBU)
 
 
+def write_macro_views(result, out_dir=None):
+    """The macro's abstract LEF and its CDL (the LVS netlist of its GDS) beside the
+    library's merged views: libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}."""
+    from .views import LIB_DIR
+    out_dir = Path(out_dir or LIB_DIR)
+    paths = []
+    for src, sub in ((result.lef, "lef"), (result.cdl, "cdl")):
+        dst = out_dir / sub / src.name
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(src, dst)
+        paths.append(dst)
+    return paths
+
+
 def main(argv=None):
     """python -m apportion.macro [CELL ...]: build and check every ready macro (or those named)."""
     import argparse
@@ -282,6 +315,8 @@ def main(argv=None):
               f"{'match' if b.lvs_rings.match else 'MISMATCH'}")
         print(f"  flat topology: {r.flat_report}")
         print(f"  LEF: {r.lef} {boundary_pins(r.lef.read_text(), cell.name) or 'pins on the boundary'}")
+        if r.ok:
+            print("  views: " + ", ".join(str(p) for p in write_macro_views(r)))
         ok &= r.ok
     return 0 if ok else 1
 

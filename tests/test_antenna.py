@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from apportion.cells import cell_names, load_cell
+from apportion.cells import load_cell, row_cell_names
 from apportion.checks import LAYERS
 from apportion.template import template
 from apportion.views import LIB, LIB_DIR
@@ -75,7 +75,7 @@ def antenna_problems(lef_path, gds_dir):
     """Every signal pin's LEF figures against the topology and the flood fill."""
     macros = parse_lef(Path(lef_path).read_text())
     problems = []
-    for name in cell_names():
+    for name in row_cell_names():
         cell = load_cell(name)
         lef = macros[name]["antenna"]
         fill = flood_fill_areas(Path(gds_dir) / f"{name}.gds", name)
@@ -102,7 +102,7 @@ def test_lef_antenna_figures(built):
 def test_every_input_and_output_carries_data():
     """Every input of a cell with devices has a gate area, every output a drain area."""
     macros = parse_lef(LEF.read_text())
-    for name in cell_names():
+    for name in row_cell_names():
         cell = load_cell(name)
         for pin, kind in cell.ports.items():
             if kind == "input":

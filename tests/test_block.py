@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from apportion import block, verify
-from apportion.cells import cell_names, load_cell
+from apportion.cells import load_cell, row_cell_names
 from apportion.template import template
 
 
@@ -34,7 +34,7 @@ def test_block_uses_every_row_cell(routed):
     res, work = routed
     info = block.read_def(block.results_dir(work) / "6_final.def")
     masters = {c.master for c in info.components}
-    assert masters == set(cell_names()), sorted(set(cell_names()) ^ masters)
+    assert masters == set(row_cell_names()), sorted(set(row_cell_names()) ^ masters)
 
 
 def test_cells_on_the_site_and_pin_grid(routed):

@@ -4,9 +4,9 @@ import json
 import pytest
 
 from apportion import library
-from apportion.cells import cell_names, load_cell
+from apportion.cells import load_cell, row_cell_names
 
-CELLS = cell_names()
+CELLS = row_cell_names()
 
 
 @pytest.mark.parametrize("name", CELLS)

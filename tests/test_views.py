@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from apportion.cells import cell_names, library, load_cell
+from apportion.cells import cell_names, library, load_cell, row_cell_names
 from apportion.views import LIB, LIB_DIR, write_views
 from apportion.views.lef import check_lef_pins
 
@@ -94,17 +94,14 @@ def test_openroad_reads_lef(tmp_path):
     assert run.returncode == 0, out
     bad = [l for l in out.splitlines() if "[ERROR" in l or "[WARNING" in l]
     assert not bad, "\n".join(bad)
-    assert f"LIB {LIB} {len(cell_names())} 1" in out, out
+    assert f"LIB {LIB} {len(row_cell_names())} 1" in out, out
 
 
 def _expect(expr, values):
-    """Independent of the model writer: evaluate a topology function on 0/1 values."""
-    e = expr.strip()
-    if e in ("0", "1"):
-        return int(e)
-    if e.startswith("!"):
-        return 1 - values[e[1:].strip()]
-    return values[e]
+    """Independent of the model writer: evaluate a topology function on 0/1 values
+    (the Liberty-syntax evaluator the characterization uses)."""
+    from apportion.characterize.logic import evaluate
+    return evaluate(expr, values)
 
 
 def make_testbench():
@@ -188,14 +185,14 @@ def test_testbench_catches_wrong_model(tmp_path):
 
 
 def test_datasheets_are_committed_and_regenerate(built, tmp_path):
-    from apportion.cells import cell_names
+    from apportion.cells import row_cell_names
     from apportion.views import LIB_DIR
     from apportion.views.datasheet import write_datasheets
     for path in write_datasheets(built / "gds", tmp_path):
         committed = LIB_DIR / "doc" / path.name
         assert committed.exists(), f"no committed datasheet {committed.name}"
         assert committed.read_bytes() == path.read_bytes(), f"{path.name} differs"
-    assert len(list(tmp_path.glob("*.png"))) == len(cell_names())
+    assert len(list(tmp_path.glob("*.png"))) == len(row_cell_names())
 
 
 SEQ_TB = """`timescale 1ns/10ps

@@ -33,7 +33,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..build import BUILD
-from ..cells import library
+from ..cells import row_library
 from ..template import template
 from . import capacitance, leakage, power, tie, timing
 from .corners import CORNERS, kit_facts
@@ -128,11 +128,11 @@ def _job(args):
 def row_cells():
     """The combinational row cells (the sequential ones are characterized too, see
     sequential_cells and characterize_sequential)."""
-    return [c.name for c in library() if not is_sequential(c)]
+    return [c.name for c in row_library() if not is_sequential(c)]
 
 
 def sequential_cells():
-    return [c.name for c in library() if is_sequential(c)]
+    return [c.name for c in row_library() if is_sequential(c)]
 
 
 def workers():
@@ -144,7 +144,9 @@ def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True):
     corner, in parallel. Returns {corner: {cell: result}}; also written to
     build_dir/char/results.json."""
     from ..extract import extract_all
-    cells = cells or library()
+    # the row cells: a hard macro (apc_div1415) is measured on the divider bench, its
+    # Liberty is not generated yet (reports/unmet.md)
+    cells = cells or row_library()
     corners = corners or [c.name for c in CORNERS]
     if extract:
         extract_all(build_dir, cells)

@@ -330,7 +330,7 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
-                  + [n for _, n in state_nodes(bench)],
+                  + [n for _, n in state_nodes(bench, build_dir)],
                   options=options)
 
 
@@ -385,7 +385,7 @@ def built_record(name, build_dir):
     return read_cell(saved) if saved.exists() else load_cell(name)
 
 
-def state_nodes(bench):
+def state_nodes(bench, build_dir=BUILD):
     """[(model reg as the testbench names it, deck node)]: the state nets that the
     topology names (`state:`) of the draft cells in a j1415 or mix bench (schematic
     netlists keep the topology's net names: xdut.<net>)."""
@@ -399,10 +399,25 @@ def state_nodes(bench):
     out = []
     for model_inst, deck_inst, cell in insts:
         rec = load_cell(cell)
-        if rec.status != "draft":
-            raise ValueError(f"{cell}: state nets are read from schematic netlists only")
-        out += [(f"{model_inst}.{reg}", f"{deck_inst}.{net}".lower()) for reg, net in rec.state.items()]
+        names = extracted_names(cell, build_dir) if rec.status == "ready" else {}
+        out += [(f"{model_inst}.{reg}", f"{deck_inst}.{names.get(net, net)}".lower())
+                for reg, net in rec.state.items()]
     return out
+
+
+_NAMES = {}
+
+
+def extracted_names(cell, build_dir=BUILD):
+    """Topology net -> node of the Magic-extracted netlist of a ready cell (a macro's
+    inner nets carry Magic's names), matched device by device (sequential.match_nets)."""
+    from ..extract import read_netlist
+    from .sequential import match_nets
+    path = Path(build_dir).resolve() / "pex" / f"{cell}.spice"
+    key = (str(path), path.stat().st_mtime_ns)
+    if key not in _NAMES:
+        _NAMES[key] = match_nets(load_cell(cell), read_netlist(cell, build_dir))
+    return _NAMES[key]
 
 
 @dataclass
@@ -453,7 +468,7 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.levels[node] = "".join(level(x) for x in v)
         run.logic[node] = "".join(logic(x) for x in v)
-    for _, node in state_nodes(bench):
+    for _, node in state_nodes(bench, build_dir):
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.state[node] = "".join(logic(x) for x in v)
     if bench.kind == "chain":
@@ -594,7 +609,7 @@ def initial_state(run, logic=True):
         qb1 = [_inv(x) for x in lv["out"]]
         return _c23_state("dut", b.cell, qb1, lv["modout"][j]), j
     if b.kind in ("j1415", "mix"):
-        state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b)}
+        state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b, run.build_dir or BUILD)}
         if b.kind == "mix" and load_cell(b.cells[0]).status == "ready":
             # cell a (a TSPC 2/3, extracted): its state from its pins, as in the chain
             state.update(_c23_state("c0", b.cells[0], [_inv(x) for x in lv["a_out"][:j + 1]],
@@ -906,11 +921,16 @@ def extract(cell, build_dir=BUILD):
 def prepare(build_dir=BUILD):
     """The TSPC cells' GDS (rebuilt from their parameter sets), extracted netlists and
     Verilog models under build_dir; returns build_dir (absolute)."""
-    from ..build import build_cell
+    from ..macro import build_gds
     from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
+    rows = [c for c in TSPC_CELLS if not load_cell(c).macro]
     with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
-        list(ex.map(lambda c: build_cell(load_cell(c), build_dir / "gds"), TSPC_CELLS))
+        list(ex.map(lambda c: build_gds(load_cell(c), build_dir), rows))
+    for c in TSPC_CELLS:                # hard macros: the flow, after the row cells
+        if c not in rows:
+            build_gds(load_cell(c), build_dir)
+    with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
         list(ex.map(lambda c: extract(c, build_dir), TSPC_CELLS))
     # the kit's flip-flop from its own GDS, as ours (renamed: the kit's spice, included
     # for the clock drivers and loads, defines the schematic under the kit's name)
@@ -935,15 +955,15 @@ def prepare_schematics(build_dir=BUILD, extracted=()):
     """Schematic netlists of the draft clocked cells (build_dir/schematic), the listed
     ready cells built and extracted (e.g. apc_tspc23 for the mixed chain), and the Verilog
     models of all of them in models_path(build_dir); returns build_dir (absolute)."""
-    from ..build import build_cell
+    from ..macro import build_gds
     from ..netlist import schematic
     from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
     (build_dir / "schematic").mkdir(parents=True, exist_ok=True)
     for c in draft_cells():
         (build_dir / "schematic" / f"{c}.spice").write_text(schematic(load_cell(c)))
-    for c in extracted:
-        build_cell(load_cell(c), build_dir / "gds")
+    for c in sorted(extracted, key=lambda c: bool(load_cell(c).macro)):   # macros last
+        build_gds(load_cell(c), build_dir)
         extract(c, build_dir)
     models = models_path(build_dir)
     models.parent.mkdir(parents=True, exist_ok=True)

@@ -19,7 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ..cells import library  # noqa: E402
+from ..cells import row_library  # noqa: E402
 from . import LIB, LIB_DIR  # noqa: E402
 from .liberty import numbers, read_liberty  # noqa: E402
 
@@ -513,4 +513,4 @@ def _small_png(src, dst):
 
 def write_datasheets(gds_dir, out_dir=LIB_DIR / "doc", cells=None):
     """One page per cell record (default: the library); returns the paths."""
-    return [write_datasheet(c, gds_dir, out_dir) for c in (cells or library())]
+    return [write_datasheet(c, gds_dir, out_dir) for c in (cells or row_library())]

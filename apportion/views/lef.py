@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..antenna import pin_antenna, um2
-from ..cells import cell_names, library
+from ..cells import row_cell_names, row_library
 from ..template import template
 
 SITE = "apc_site"
@@ -36,7 +36,7 @@ def macro_class(name):
 
 def fill_cells():
     """The fill (spacer) cells, by LEF class."""
-    return [n for n in cell_names() if macro_class(n) == "CORE SPACER"]
+    return [n for n in row_cell_names() if macro_class(n) == "CORE SPACER"]
 
 
 def um(dbu):
@@ -203,7 +203,7 @@ def lef_text(gds_dir):
              f"  SIZE {um(site_w)} BY {um(site_h)} ;",
              f"END {SITE}",
              ""]
-    for cell in library():
+    for cell in row_library():
         lines.append(macro_text(cell, Path(gds_dir) / f"{cell.name}.gds"))
     lines += ["END LIBRARY", ""]
     return "\n".join(lines)
@@ -274,7 +274,7 @@ def check_lef_pins(lef_path, gds_dir):
     pins plus OBS cover all drawn Metal1 (a router must not see free metal that is not)."""
     macros = parse_lef(Path(lef_path).read_text())
     problems = []
-    names = cell_names()
+    names = row_cell_names()
     for extra in sorted(set(macros) - set(names)):
         problems.append(f"{extra}: MACRO in the LEF but no such cell")
     row_h = _dbu(template().height)

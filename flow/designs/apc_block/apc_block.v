@@ -1,12 +1,14 @@
 // apc_block: a small structural block of apc_sg13g2 cells that uses every cell
 // (inverters and buffers 1x/2x/4x, the tapless inverter and buffer, tie-high and
-// tie-low, the TSPC divider cells); apc_tap and apc_fill_* are inserted by the flow.
+// tie-low, the TSPC divider cells, the static flip-flop, the NOR2 and the 14/15
+// feedback gate); apc_tap and apc_fill_* are inserted by the flow. (The hard macro
+// apc_div1415 is a design of its own: flow/designs/apc_div1415.)
 // Chains of stages run from the input ports to the output ports; the ties drive
 // outputs of their own; clk drives a divider chain.
 module apc_block (a, clk, y, hi, lo, div, mod);
   input  [3:0] a;
   input  clk;
-  output [5:0] y;
+  output [7:0] y;
   output hi, lo, div, mod;
 
   wire [3:0] c0, c1, c2, c3, c4, c5;
@@ -53,6 +55,13 @@ module apc_block (a, clk, y, hi, lo, div, mod);
   apc_tspc23    u6_1 (.CLK(o0),  .P(a[3]), .MODIN(hi), .OUT(o1), .MODOUT(m1));
   apc_tspc_div2 u6_2 (.CLK(o1),  .Q(q2));
   apc_tspc_dff  u6_3 (.CLK(q2),  .D(qb3), .Q(div), .QB(qb3));
+
+  // y[6] = the static flip-flop wired as a divide-by-2 on o1; y[7] = the 14/15 feedback
+  // gate and the NOR2 on the inputs: !(a0 a1 (a2 | a3) | !y6 a3) NOR a2.
+  wire qb7, f7;
+  apc_sdff   u7_0 (.CLK(o1), .D(qb7), .Q(y[6]), .QB(qb7));
+  apc_fb1415 u7_1 (.A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]), .E(qb7), .F(a[3]), .Y(f7));
+  apc_nor2_1 u7_2 (.A(f7), .B(a[2]), .Y(y[7]));
 
   // constants
   apc_tiehi u_hi (.HI(hi));
