@@ -26,3 +26,17 @@ def characterized(built):
     """Every cell of the session's fresh build extracted and characterized (three corners)."""
     from apportion.characterize import characterize_all
     return characterize_all(built)
+
+
+@pytest.fixture(scope="session")
+def macro_1415(built, tmp_path_factory):
+    """The hard macro apc_div1415 built from source by the flow (flow/designs/apc_div1415)
+    over the session's fresh row cells, checked (apportion.macro.build_macro) and
+    Magic-extracted into the same build folder. Returns (MacroResult, flow work folder)."""
+    from apportion import macro
+    from apportion.cells import load_cell
+    from apportion.extract import extract_cell
+    work = tmp_path_factory.mktemp("macro_flow")
+    result = macro.build_macro(load_cell("apc_div1415"), build_dir=built, work=work)
+    extract_cell(load_cell("apc_div1415"), built)
+    return result, work

@@ -16,18 +16,15 @@ from apportion import block, macro, verify
 from apportion.build import build_cell
 from apportion.cells import CellError, load_cell
 from apportion.characterize import divider as d
-from apportion.extract import extract_cell
 from apportion.views import LIB_DIR
-from apportion.views.verilog import module_text
 
 CELL = "apc_div1415"
 F = 0.5e9                     # the slow target; well inside the typ range
 
 
 @pytest.fixture(scope="module")
-def built_macro(built, tmp_path_factory):
-    work = tmp_path_factory.mktemp("macro_flow")
-    return macro.build_macro(load_cell(CELL), build_dir=built, work=work), work
+def built_macro(macro_1415):
+    return macro_1415           # conftest: the flow, the checks, the extraction
 
 
 def test_macro_is_not_drawn_by_the_row_engine():
@@ -87,14 +84,12 @@ def test_swapped_net_is_caught(built_macro, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def divides(built_macro, built):
-    extract_cell(load_cell(CELL), built)
-    models = d.models_path(built)
-    models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text(module_text(load_cell(CELL)))
+def divides(built_macro, built, tmp_path_factory):
+    # the models for Icarus (the same set test_static_cells writes into this build)
+    build_dir = d.prepare_schematics(built, models=(d.MIX_CELLS[0], CELL))
     benches = [d.Bench("j1415", CELL, p, periods=3) for p in (1, 0)]
     with ThreadPoolExecutor(2) as ex:
-        return list(ex.map(lambda b: d.simulate(b, d.CORNERS[0], F, built), benches))
+        return list(ex.map(lambda b: d.simulate(b, d.CORNERS[0], F, build_dir), benches))
 
 
 @pytest.mark.parametrize("i,p", [(0, 1), (1, 0)], ids=["P1", "P0"])
@@ -107,3 +102,15 @@ def test_extracted_macro_divides(divides, i, p):
     assert agrees, (pairs, state)
     assert abs(r.duty["modout"] - 1 / r.bench.ratio) < 0.02, r.duty
     assert r.duty["modout"] < 0.5
+
+
+def test_wrong_14_15_model_is_caught(divides, tmp_path):
+    """The model comparison can fail: the feedback's P term inverted in the model."""
+    r = divides[0]
+    text = d.models_path(r.build_dir).read_text()
+    wrong = tmp_path / "wrong.v"
+    damaged = text.replace("(q6 | delayed_P)", "(q6 | !delayed_P)")
+    assert damaged != text
+    wrong.write_text(damaged)
+    assert d.model_agrees(r)[0]
+    assert not d.model_agrees(r, model=wrong)[0]

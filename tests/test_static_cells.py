@@ -1,5 +1,6 @@
-"""Issue 9's static cells (apc_sdff, apc_static23, apc_div1415), proven on their schematic
-netlists while they wait for the layout engine (status draft): the divider bench of
+"""Issue 9's static cells: apc_static23 proven on its schematic netlist while it waits for
+the layout engine (status draft), apc_div1415 (the hard macro, extracted: conftest's
+macro_1415; its own divide points in tests/test_macro.py) in the mixed chain: the divider bench of
 apportion.characterize.divider (same clock drivers, loads and criteria as the TSPC cells),
 short windows so that CI stays within a few minutes. The full-length figures (fmax per
 corner, energy, every ratio of the mixed chain) are design/static/size.py's
@@ -10,12 +11,11 @@ corner, energy, every ratio of the mixed chain) are design/static/size.py's
   typ and slow; the same at 10 kHz at slow with every sample within 10 % of a rail.
 - Fault: P and MODIN swapped on the last apc_static23 of a two-cell chain gives the wrong
   ratio (4 instead of 5) and disagrees with the model.
-- apc_div1415 divides by 14 (P = 0) and 15 (P = 1) over several output periods, equal to
-  the model, MODOUT's duty cycle measured (one input period per output period: < 50 %).
 - Its feedback is self-starting: from each of the 256 states the model enters the single
   14- or 15-state cycle (Icarus), which the plain twisted ring (damaged copy) does not.
-- The mixed chain apc_tspc23 (Magic-extracted from its drawn layout) -> apc_static23 ->
-  apc_div1415 (schematics) divides by 4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in
+- The mixed chain apc_tspc23 (Magic-extracted from its drawn layout) -> apc_static23
+  (schematic) -> apc_div1415 (the macro, Magic-extracted from its merged GDS) divides by
+  4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in
   ngspice and equal to the models.
 """
 import subprocess
@@ -27,13 +27,11 @@ from apportion.characterize import divider as d
 
 TYP, SLOW = d.CORNERS
 F23 = 0.8e9          # the static 2/3 cell's slow target, inside its typ range too
-F1415 = 0.5e9        # the 14/15 cell's slow target
 CHAIN_F = 0.7e9      # the mixed chain (the TSPC chain's proof frequency)
 LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
 
 S23 = [(TYP, 1, 1), (TYP, 0, 1), (TYP, 1, 0), (SLOW, 1, 1), (SLOW, 0, 1)]
 LOW = [(1, 1), (0, 1)]
-J = [(TYP, 1), (TYP, 0)]
 CHAIN = d.Bench("chain", "apc_static23", 1, 1, 0, periods=4)
 CHAIN_SWAP = d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4)
 MIX = d.Bench("mix", d.MIX_CELLS[0], 1, 1, 0, p2=1, cells=d.MIX_CELLS, periods=2)
@@ -43,14 +41,15 @@ def _items():
     items = [(d.Bench("c23", "apc_static23", p, m, periods=8), c, F23) for c, p, m in S23]
     items += [(d.Bench("c23", "apc_static23", p, m, periods=4), SLOW, LOW_F) for p, m in LOW]
     items += [(CHAIN, TYP, F23), (CHAIN_SWAP, TYP, F23)]
-    items += [(d.Bench("j1415", "apc_div1415", p, periods=3), c, F1415) for c, p in J]
     items += [(MIX, TYP, CHAIN_F)]
     return items
 
 
 @pytest.fixture(scope="module")
-def pool(tmp_path_factory):
-    p = d.Pool(d.prepare_schematics(tmp_path_factory.mktemp("static"), extracted=(d.MIX_CELLS[0],)))
+def pool(built, macro_1415):
+    # the session's build: the macro extracted there (conftest), apc_tspc23 built and
+    # extracted, the draft cells' schematics beside them
+    p = d.Pool(d.prepare_schematics(built, extracted=(d.MIX_CELLS[0],), models=("apc_div1415",)))
     for item in _items()[::-1]:          # the longest runs first
         p.submit(*item)
     yield p
@@ -62,10 +61,11 @@ def _run(pool, bench, corner, f):
 
 
 def test_static_cells_are_drafts_on_schematics(pool):
-    for cell in ("apc_sdff", "apc_static23", "apc_div1415"):
-        assert cell in d.draft_cells()
-        assert d.netlist_of(cell, pool.build_dir).parent.name == "schematic"
-    assert d.netlist_of("apc_tspc23", pool.build_dir).parent.name == "pex"
+    assert "apc_static23" in d.draft_cells()
+    assert d.netlist_of("apc_static23", pool.build_dir).parent.name == "schematic"
+    for cell in ("apc_tspc23", "apc_div1415"):
+        assert cell not in d.draft_cells()
+        assert d.netlist_of(cell, pool.build_dir).parent.name == "pex"
 
 
 @pytest.mark.parametrize("corner,p,modin", S23, ids=[f"{c[:4]}-P{p}-MODIN{m}" for c, p, m in S23])
@@ -100,19 +100,6 @@ def test_static23_p_modin_swap_gives_the_wrong_ratio(pool):
     assert not d.model_agrees(bad)[0]
 
 
-@pytest.mark.parametrize("corner,p", J, ids=[f"{c[:4]}-P{p}" for c, p in J])
-def test_div1415_divides_by_14_and_15(pool, corner, p):
-    b = d.Bench("j1415", "apc_div1415", p, periods=3)
-    r = _run(pool, b, corner, F1415)
-    assert r.ok, r.why
-    assert b.ratio == 14 + p and r.counts["out"] == r.counts["modout"] == 3
-    agrees, pairs, state = d.model_agrees(r)
-    assert agrees, (pairs, state)
-    # MODOUT high one input period per output period: duty 1/14 or 1/15, below 50 %
-    assert abs(r.duty["modout"] - 1 / b.ratio) < 0.02, r.duty
-    assert r.duty["modout"] < 0.5
-
-
 def test_mixed_chain_divides_as_its_control_bits_ask(pool):
     r = _run(pool, MIX, TYP, CHAIN_F)
     assert MIX.ratio == 4 * 15 + 1
@@ -120,51 +107,6 @@ def test_mixed_chain_divides_as_its_control_bits_ask(pool):
     assert r.counts["c_out"] == 2
     agrees, pairs, state = d.model_agrees(r)
     assert agrees, (pairs, state)
-
-
-def test_wrong_14_15_model_is_caught(pool, tmp_path):
-    r = _run(pool, d.Bench("j1415", "apc_div1415", 1, periods=3), TYP, F1415)
-    text = d.models_path(r.build_dir).read_text()
-    wrong = tmp_path / "wrong.v"
-    damaged = text.replace("(q6 | delayed_P)", "(q6 | !delayed_P)")
-    assert damaged != text
-    wrong.write_text(damaged)
-    assert d.model_agrees(r)[0]
-    assert not d.model_agrees(r, model=wrong)[0]
-
-
-# ------------------------------------------------------------- the 14/15 starts by itself
-
-SELF_START_TB = """
-`timescale 1ns/1ps
-module tb;
-  reg CLK = 0;
-  reg P;
-  wire OUT, MODOUT;
-  integer s, k, rises, pulses, bad;
-  reg last, lastm;
-  apc_div1415 dut (.CLK(CLK), .P(P), .OUT(OUT), .MODOUT(MODOUT));
-  initial begin
-    bad = 0;
-    for (P = 0; P <= 1; P = P + 1) begin
-      for (s = 0; s < 256; s = s + 1) begin
-        {dut.q8, dut.q7, dut.q6, dut.q5, dut.q4, dut.q3, dut.q2, dut.q1} = s;
-        // 16 periods to settle (any state enters the cycle within 15), then 3 x 15 judged
-        for (k = 0; k < 16; k = k + 1) begin #1 CLK = 1; #1 CLK = 0; end
-        rises = 0; pulses = 0; last = OUT; lastm = MODOUT;
-        for (k = 0; k < 3 * (14 + P); k = k + 1) begin
-          #1 CLK = 1; #1 CLK = 0;
-          if (OUT && !last) rises = rises + 1;
-          if (MODOUT && !lastm) pulses = pulses + 1;
-          last = OUT; lastm = MODOUT;
-        end
-        if (rises != 3 || pulses != 3) bad = bad + 1;
-      end
-      if (P == 1) begin $display("bad %0d", bad); $finish; end
-    end
-  end
-endmodule
-"""
 
 
 def _self_start_failures(model, tmp_path):

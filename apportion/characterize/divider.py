@@ -392,8 +392,10 @@ def state_nodes(bench, build_dir=BUILD):
     if bench.kind == "j1415":
         insts = (("dut", "xdut", bench.cell),)
     elif bench.kind == "mix":
+        # draft cells (schematics) and hard macros (extracted: their nets matched to the
+        # topology's); a ready row cell's state is read from its pins (initial_state)
         insts = tuple((m, x, c) for m, x, c in zip(("c0", "c1", "c2"), ("xa", "xb", "xc"), bench.cells)
-                      if load_cell(c).status == "draft")
+                      if load_cell(c).status == "draft" or load_cell(c).macro)
     else:
         return []
     out = []
@@ -951,10 +953,11 @@ def draft_cells():
     return tuple(c.name for c in all_cells() if c.sequential and c.status == "draft")
 
 
-def prepare_schematics(build_dir=BUILD, extracted=()):
+def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
     """Schematic netlists of the draft clocked cells (build_dir/schematic), the listed
     ready cells built and extracted (e.g. apc_tspc23 for the mixed chain), and the Verilog
-    models of all of them in models_path(build_dir); returns build_dir (absolute)."""
+    models of all of them and of `models` (ready cells already extracted in build_dir,
+    e.g. the macro apc_div1415) in models_path(build_dir); returns build_dir (absolute)."""
     from ..macro import build_gds
     from ..netlist import schematic
     from ..views.verilog import module_text
@@ -967,7 +970,8 @@ def prepare_schematics(build_dir=BUILD, extracted=()):
         extract(c, build_dir)
     models = models_path(build_dir)
     models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text("".join(module_text(load_cell(c)) for c in tuple(extracted) + draft_cells()))
+    models.write_text("".join(module_text(load_cell(c))
+                              for c in tuple(extracted) + tuple(models) + draft_cells()))
     return build_dir
 
 
