@@ -968,10 +968,10 @@ def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
     for c in sorted(extracted, key=lambda c: bool(load_cell(c).macro)):   # macros last
         build_gds(load_cell(c), build_dir)
         extract(c, build_dir)
-    models = models_path(build_dir)
-    models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text("".join(module_text(load_cell(c))
-                              for c in tuple(extracted) + tuple(models) + draft_cells()))
+    path = models_path(build_dir)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(module_text(load_cell(c))
+                            for c in tuple(extracted) + tuple(models) + draft_cells()))
     return build_dir
 
 
