@@ -28,3 +28,6 @@ export PLACE_DENSITY     = 0.80
 # The flow's metric reports divide by figures the macro does not have (no clock tree, no
 # timed register paths: see constraint.sdc); the checks are apportion/macro.py's.
 export SKIP_REPORT_METRICS = 1
+# The counter as a ring of flip-flops (place.tcl): each Q right over the next D.
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(APC_DESIGN_DIR)/place.tcl
+export PRE_GLOBAL_PLACE_TCL         = $(APC_DESIGN_DIR)/place.tcl
