@@ -7,7 +7,7 @@ NPROC := $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block test bench clean
+.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all
@@ -60,6 +60,9 @@ verify: venv ## Verify build/ and rewrite reports/cells.md
 
 block: venv build ## Place and route flow/designs/apc_block with ORFS, merge GDS, kit DRC and LVS
 	$(PY) -m apportion.block
+
+macro: venv build ## The hard macros (apc_div1415): ORFS flow, kit DRC and LVS, flat comparison, LEF and CDL into libs.ref
+	$(PY) -m apportion.macro
 
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
 	$(PY) -m pytest tests --durations=25

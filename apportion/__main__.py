@@ -87,6 +87,10 @@ def main(argv=None):
             if args.cmd == "all":
                 library.build_all()
                 write_views(BUILD)
+                from . import macro
+                if macro.main([]) != 0:      # the hard macros: flow, checks, their views
+                    print("a hard macro is NOT clean: see above", file=sys.stderr)
+                    return 1
                 from .layout_wires import measure, write_report as write_wires
                 write_wires(measure(BUILD))
                 characterize(BUILD)

@@ -27,12 +27,19 @@ def workers():
 
 
 def build_all(cells=None, out=BUILD):
-    """GDS and CDL of every cell record (default: the library), built in parallel."""
+    """GDS and CDL of every cell record (default: the row cells), built in parallel; a
+    hard macro named in `cells` is built by its flow (apportion.macro.build_gds) after
+    the row cells it places."""
     cells = cells or row_library()
     out = Path(out)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
+    rows = [c for c in cells if not c.macro]
     with ProcessPoolExecutor(workers()) as pool:
-        paths = dict(zip((c.name for c in cells), pool.map(build_cell, cells, [out / "gds"] * len(cells))))
+        paths = dict(zip((c.name for c in rows), pool.map(build_cell, rows, [out / "gds"] * len(rows))))
+    from .macro import build_gds
+    for cell in cells:
+        if cell.macro:
+            paths[cell.name] = build_gds(cell, out)
     for cell in cells:
         (out / "cdl" / f"{cell.name}.cdl").write_text(cdl(cell))
     return paths

@@ -906,6 +906,14 @@ def cell_area(cell, build_dir=BUILD):
         return round(float(w) * float(h), 4)
     from ..template import template
     from . import cell_width
+    record = load_cell(cell)
+    if record.macro:                    # a hard macro: its die, as the flow drew it
+        import klayout.db as kdb
+        from ..build import gds_path
+        layout = kdb.Layout()
+        layout.read(str(gds_path(record, build_dir)))
+        box = layout.cell(cell).dbbox()
+        return round(box.width() * box.height(), 4)
     return round(cell_width(Path(build_dir) / "gds" / f"{cell}.gds", cell) * template().height, 4)
 
 

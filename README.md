@@ -34,6 +34,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
+| `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores |
 | `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (target `regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes |
 | `make help` | the targets | |
 
@@ -52,6 +53,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | cells: one parameter set each (topology, ring on/off, `w` and `nf` per role, `status`), the one cell list | `cells/*.yaml`, read only by `apportion/cells.py` into one record per cell that every stage takes |
 | the figures issues set, the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
 | parameter set -> rectangles on the template: one engine, `plan(cell)` | `apportion/layout.py` (the entry), `apportion/layout_parts.py` (frame, rings, contacts, gate fingers), `apportion/layout_place.py` (fingers into N/P columns), `apportion/layout_route.py` (terminals, nets on Metal1 and in-cell Metal2 tracks, pins) |
+| hard macros: a cell record with `macro: <design>` laid out by ORFS from our row cells (`flow/designs/<design>`: structural Verilog, SDC, placement), one flow for the test block and the macros, the macro's CDL, flat comparison and LEF | `apportion/block.py`, `apportion/macro.py`, `tests/test_macro.py` |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them) | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
 | widths of the TSPC cells chosen by simulation (variants built, extracted and measured on that bench), the 2/3 circuit against the thesis | `design/tspc/size.py`, `design/tspc/sizing.md`, `design/tspc/README.md` |
 | the I/Q divider's bench (divides by 2, I leads Q, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
@@ -145,6 +147,16 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 4. Every figure the issue sets for the cell is a row of `targets.yaml` with the
    measurement that answers it; `make` lists the ones not met in `reports/unmet.md`.
 
+A circuit too large for one row (the 14/15 counter: 208 transistors, 12 nets across one
+column gap against 11 tracks) is a **hard macro**: its record says `macro: <cell>` and
+`flow/designs/<cell>/` holds its structural Verilog of our row cells, its SDC, config.mk
+and placement. The row engine refuses it; `make macro` (and `make`) run the flow, check
+the merged GDS (kit DRC and deep LVS against the CDL written from the routed netlist, as
+for `apc_block`) and compare the macro's transistors with the record's flat topology
+(KLayout's netlist comparer), which stays its functional reference; extraction and the
+divider bench take its merged GDS like any cell's. The engine's stages (arrays, gap
+rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_library()`).
+
 ## Checks and what proves them
 
 | check | catches (damaged copy in `tests/test_damage.py`) |
@@ -154,6 +166,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | ring check (ours) | a ring cut open; a gate outside its ring |
 | gap rows: kit DRC with gaps of 1, 2, 3 sites between every pair of ringed cells, filled (`tests/test_library.py`) | the same rows with the gaps left empty |
 | block: every row site covered (`block.row_gaps`, `tests/test_block.py`) | the routed DEF with one fill cell removed |
+| macro `apc_div1415` built from source: kit DRC, deep LVS of the merged GDS, its transistors equal to `topologies/div_1415.yaml`, LEF pins on the boundary, extracted divide by 15 and 14 at 0.5 GHz typ equal to the model (`tests/test_macro.py`) | F5's D moved from OUT to q3 in the routed netlist (LVS mismatch and flat mismatch); the model's P term inverted |
 | block: kit DRC of the merged GDS | the same block without its fill cells |
 | block: kit deep LVS of the merged GDS as written (`tests/test_block.py`) | one instance's A and Y swapped in the block CDL; one routed wire removed from the GDS; a merged ring's A off by 1 %; two rings' A swapped (`--no_parallel_res`) |
 | layer check (ours) | nBuLay (32/0) in a cell |
