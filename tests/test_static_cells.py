@@ -109,6 +109,40 @@ def test_mixed_chain_divides_as_its_control_bits_ask(pool):
     assert agrees, (pairs, state)
 
 
+# ------------------------------------------------------------- the 14/15 starts by itself
+
+SELF_START_TB = """
+`timescale 1ns/1ps
+module tb;
+  reg CLK = 0;
+  reg P;
+  wire OUT, MODOUT;
+  integer s, k, rises, pulses, bad;
+  reg last, lastm;
+  apc_div1415 dut (.CLK(CLK), .P(P), .OUT(OUT), .MODOUT(MODOUT));
+  initial begin
+    bad = 0;
+    for (P = 0; P <= 1; P = P + 1) begin
+      for (s = 0; s < 256; s = s + 1) begin
+        {dut.q8, dut.q7, dut.q6, dut.q5, dut.q4, dut.q3, dut.q2, dut.q1} = s;
+        // 16 periods to settle (any state enters the cycle within 15), then 3 x 15 judged
+        for (k = 0; k < 16; k = k + 1) begin #1 CLK = 1; #1 CLK = 0; end
+        rises = 0; pulses = 0; last = OUT; lastm = MODOUT;
+        for (k = 0; k < 3 * (14 + P); k = k + 1) begin
+          #1 CLK = 1; #1 CLK = 0;
+          if (OUT && !last) rises = rises + 1;
+          if (MODOUT && !lastm) pulses = pulses + 1;
+          last = OUT; lastm = MODOUT;
+        end
+        if (rises != 3 || pulses != 3) bad = bad + 1;
+      end
+      if (P == 1) begin $display("bad %0d", bad); $finish; end
+    end
+  end
+endmodule
+"""
+
+
 def _self_start_failures(model, tmp_path):
     tb = tmp_path / "tb.v"
     tb.write_text(SELF_START_TB)

@@ -331,7 +331,7 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
                   + [n for _, n in state_nodes(bench, build_dir)],
-                  options=options)
+                  nodesets=macro_state_nodes(bench, build_dir), options=options)
 
 
 # --------------------------------------------------------------------------- analysis
@@ -405,6 +405,15 @@ def state_nodes(bench, build_dir=BUILD):
         out += [(f"{model_inst}.{reg}", f"{deck_inst}.{names.get(net, net)}".lower())
                 for reg, net in rec.state.items()]
     return out
+
+
+def macro_state_nodes(bench, build_dir=BUILD):
+    """The deck nodes of a hard macro's state nets in a mixed chain (set to 0 V for the
+    operating point); none in every other bench."""
+    if bench.kind != "mix":
+        return []
+    macros = {x for c, x in zip(bench.cells, ("xa", "xb", "xc")) if load_cell(c).macro}
+    return [n for _, n in state_nodes(bench, build_dir) if n.split(".")[0] in macros]
 
 
 _NAMES = {}
