@@ -15,7 +15,7 @@ corner, energy, every ratio of the mixed chain) are design/static/size.py's
   14- or 15-state cycle (Icarus), which the plain twisted ring (damaged copy) does not.
 - The mixed chain apc_tspc23 (Magic-extracted from its drawn layout) -> apc_static23
   (schematic) -> apc_div1415 (the macro, Magic-extracted from its merged GDS) divides by
-  4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in
+  4 (14 + P2) + 2 P1 + P0 at CHAIN_F (0.5 GHz), counted in
   ngspice and equal to the models.
 """
 import subprocess
@@ -27,7 +27,12 @@ from apportion.characterize import divider as d
 
 TYP, SLOW = d.CORNERS
 F23 = 0.8e9          # the static 2/3 cell's slow target, inside its typ range too
-CHAIN_F = 0.7e9      # the mixed chain (the TSPC chain's proof frequency)
+# The mixed chain: 0.5 GHz. Its model comparison samples every cell at 0.95 T of the
+# input clock; with the 14/15 drawn (the extracted macro) its outputs settle later than
+# that after the input edge that causes them at 0.7 GHz (two ripple stages and its own
+# CLK -> Q): there the counts are right and c_out, c_mod trail the model by exactly one
+# input cycle; at 0.5 GHz they agree.
+CHAIN_F = 0.5e9
 LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
 
 S23 = [(TYP, 1, 1), (TYP, 0, 1), (TYP, 1, 0), (SLOW, 1, 1), (SLOW, 0, 1)]

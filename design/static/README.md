@@ -126,6 +126,48 @@ benches, state reading and model comparison apply to it:
   flip-flop roles carry apc_sdff's widths. The flat topology stays the LVS reference of
   the macro.
 
+### apc_div1415 as built: the hard macro (flow/designs/apc_div1415, apportion/macro.py)
+
+- Cells: eight apc_sdff, **apc_fb1415** (the feedback D1 = !(A B (C | D) | E F) as one
+  complex gate, A..F = Q7, Q8, Q6, P, QB1, Q5: one stage, at most three in series, the
+  flat topology's MNF*/MPF* as they are; composing it from AND/OR gates would put two or
+  three stages on the only gate path of the counter) and **apc_nor2_1** (MODOUT =
+  NOR(QB1, Q2)); both drawn by the engine (2.88 / 6.24 um wide, kit DRC 0, LVS match).
+- ORFS on our platform through apportion/block.py (one flow for apc_block and the
+  macros). The clock is declared virtual (constraint.sdc) so the clock-tree step leaves
+  CLK as the flat topology has it (eight local clock inverters, no tree); place.tcl puts
+  the flip-flops in a ring (Qk over D(k+1)). Die 53.76 x 35.28 um = 1896.7 um2 (five
+  rows of 48 um), fill complete, kit DRC 0 with and without fill, kit deep LVS match
+  (also with --no_parallel_res) against the CDL written from the routed netlist, the
+  CDL flattened equal to topologies/div_1415.yaml (KLayout netlist comparer, 208
+  transistors), OpenROAD abstract LEF with the four signal pins on the boundary and the
+  Metal4 straps as VDD/VSS (`python -m apportion.macro`).
+- Extracted (Magic, the merged GDS flattened, about 1460 capacitors, 266 fF in all; CLK
+  25 fF, Q nets 7-11 fF), on the divider bench's j1415 with 3 judged output periods, both
+  modes, MODOUT included, equal to the Icarus model (log-frequency bisection, 4 steps;
+  /tmp scripts of this branch, the points through `divider.Pool`):
+
+  | corner | passes | fails at | target | what fails first |
+  |---|---|---|---|---|
+  | typ | 0.699 GHz | 0.714 GHz | 0.8 GHz | P = 0 counts 15 (the /14 feedback) |
+  | slow | 0.400 GHz | 0.409 GHz | 0.5 GHz | P = 0 counts 15 |
+
+  At 0.5 GHz typ (tests/test_macro.py) OUT counts 3 periods of 15 and of 14, MODOUT duty
+  0.061 (P = 1) and 0.066 (P = 0): one input period per output period less the edges,
+  below 50 %. `reports/dividers.md` takes the macro's figures from `make dividers` (its
+  16-period windows).
+- What holds the speed: the flip-flop's Q inverter (nq/pq 0.3/0.45 um) drives 7-11 fF of
+  routed net in the macro against about 3 fF in the divide-by-2 bench, where the same
+  extracted apc_sdff divides at 1.0 GHz typ (fails 1.2) and 0.55 GHz slow (fails 0.65).
+  Tried: the feedback gate at 0.5/1.2 um (0.3/0.5 chosen by size.py on the schematic):
+  P = 0 then stops failing first (three PMOS in series in its rise), typ passes
+  0.771 GHz (0.707 before), slow 0.420 (0.403); not adopted, the sizing's record check
+  holds the schematic choice until the 14/15 is screened on its extracted macro. The
+  ring placement (place.tcl) shortens the ring's hops a little (OUT 11.2 -> 8.8 fF, Q3
+  9.1 -> 7.3 fF) but moves fmax within the bisection's step (typ 0.699-0.714 against
+  0.707-0.771 placed by the global placer, with the 0.3/0.5 gate); it is kept for a
+  placement that does not depend on the placer's seed.
+
 ## Sizing (size.py)
 
 Candidates are screened on the divider bench: every mode must pass at MARGIN = 1.35 x each
@@ -296,7 +338,10 @@ alone exceeds the 2 minutes the issue's CI budget had in mind; the other proofs 
   slow above about 600 MHz the ripple outlasts that (see the proofs): sample each cell's
   state before its own clock edge instead.
 - Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
-  `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
+  `status: ready`. (The 14/15 is now the ORFS hard macro of apc_sdff and two gate
+  cells, above; its Liberty is not written yet: the sequential characterization knows
+  TSPC storage nodes only (STORAGE) and outputs that are one register, while MODOUT is
+  q1 & !q2; it waits for apc_sdff's own sequential characterization.)
 - Extraction and the divider bench on extracted netlists: the issue 9 rows of
   `targets.yaml` (static 2/3 fmax 1.2/0.8 GHz, sdff 2.0 GHz and energy below dfrbp_1,
   14/15 0.8/0.5 GHz and MODOUT duty) are judged there.
