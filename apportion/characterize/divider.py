@@ -120,6 +120,9 @@ MIX_SETTLE = 72                  # input cycles not judged (mixed chain: the 14/
                                  # from any state within 15 of its clocks = 60 input cycles, once
                                  # the two 2/3 cells run, within a few)
 MIX_PERIODS = 4                  # output periods in the judged window of the mixed chain
+J_PERIODS = 4                    # output periods in the judged window of the 14/15 (60 input
+                                 # cycles, as design/static/size.py judges it): the drawn cell is
+                                 # a 208-transistor macro, its runs several times a 2/3 cell's
 MIX_NODES = ("a_out", "a_mod", "b_out", "b_mod", "c_out", "c_mod")
 MIX_CELLS = ("apc_tspc23", "apc_static23", "apc_div1415")
 RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
@@ -180,7 +183,8 @@ class Bench:
 
     @property
     def window(self):
-        return (self.periods or {"chain": CHAIN_PERIODS, "mix": MIX_PERIODS}.get(self.kind, PERIODS)) * self.ratio
+        return (self.periods or {"chain": CHAIN_PERIODS, "mix": MIX_PERIODS,
+                                 "j1415": J_PERIODS}.get(self.kind, PERIODS)) * self.ratio
 
     @property
     def probes(self):

@@ -154,8 +154,8 @@ benches, state reading and model comparison apply to it:
 
   At 0.5 GHz typ (tests/test_macro.py) OUT counts 3 periods of 15 and of 14, MODOUT duty
   0.061 (P = 1) and 0.066 (P = 0): one input period per output period less the edges,
-  below 50 %. `reports/dividers.md` takes the macro's figures from `make dividers` (its
-  16-period windows).
+  below 50 %. `reports/dividers.md` takes the macro's figures from `make dividers` (4 judged
+  output periods, divider.J_PERIODS; 3 here).
 - What holds the speed: the flip-flop's Q inverter (nq/pq 0.3/0.45 um) drives 7-11 fF of
   routed net in the macro against about 3 fF in the divide-by-2 bench, where the same
   extracted apc_sdff divides at 1.0 GHz typ (fails 1.2) and 0.55 GHz slow (fails 0.65).
