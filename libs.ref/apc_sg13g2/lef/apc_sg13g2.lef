@@ -296,6 +296,143 @@ MACRO apc_buf_4
   END
 END apc_buf_4
 
+MACRO apc_fb1415
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN apc_fb1415 0 0 ;
+  SIZE 6.240 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE apc_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.530 1.530 2.750 1.830 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.010 2.370 3.230 2.670 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.930 1.530 5.150 1.830 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.970 1.530 4.190 1.830 ;
+    END
+  END D
+  PIN E
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.570 1.530 1.790 1.830 ;
+    END
+  END E
+  PIN F
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.610 1.530 0.830 1.830 ;
+    END
+  END F
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5520 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.050 0.690 2.270 0.990 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 6.240 5.240 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 6.240 0.200 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 -0.200 6.240 0.200 ;
+      RECT 0.000 4.840 6.240 5.240 ;
+      RECT 0.375 0.200 0.595 1.250 ;
+      RECT 0.375 3.050 0.595 3.505 ;
+      RECT 0.610 1.530 0.785 1.830 ;
+      RECT 0.785 1.360 1.005 2.840 ;
+      RECT 1.195 2.375 1.415 3.310 ;
+      RECT 1.570 1.530 1.605 1.830 ;
+      RECT 1.605 1.360 1.825 2.840 ;
+      RECT 2.015 0.690 2.270 0.990 ;
+      RECT 2.015 0.990 2.235 2.665 ;
+      RECT 2.015 3.050 2.235 3.505 ;
+      RECT 2.425 1.360 2.645 2.840 ;
+      RECT 2.645 1.530 2.750 1.830 ;
+      RECT 2.835 3.050 3.055 4.840 ;
+      RECT 3.010 2.370 3.245 2.670 ;
+      RECT 3.245 1.360 3.465 2.840 ;
+      RECT 3.655 0.695 3.875 1.250 ;
+      RECT 3.655 3.050 3.875 3.505 ;
+      RECT 3.970 1.530 4.065 1.830 ;
+      RECT 4.065 1.360 4.285 2.840 ;
+      RECT 4.475 0.200 4.695 1.250 ;
+      RECT 4.885 1.360 5.105 2.840 ;
+      RECT 5.105 1.530 5.150 1.830 ;
+      RECT 5.295 0.695 5.515 1.250 ;
+      RECT 5.295 3.050 5.515 4.840 ;
+    LAYER Via1 ;
+      RECT 0.390 3.265 0.580 3.455 ;
+      RECT 1.210 2.425 1.400 2.615 ;
+      RECT 2.030 2.425 2.220 2.615 ;
+      RECT 2.030 3.265 2.220 3.455 ;
+      RECT 3.670 0.745 3.860 0.935 ;
+      RECT 3.670 3.265 3.860 3.455 ;
+      RECT 5.310 0.745 5.500 0.935 ;
+    LAYER Metal2 ;
+      RECT 0.340 3.260 3.910 3.460 ;
+      RECT 1.160 2.420 2.270 2.620 ;
+      RECT 3.620 0.740 5.550 0.940 ;
+  END
+END apc_fb1415
+
 MACRO apc_fill_1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -615,6 +752,261 @@ MACRO apc_inv_4
       RECT 1.570 2.000 3.500 2.200 ;
   END
 END apc_inv_4
+
+MACRO apc_nor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN apc_nor2_1 0 0 ;
+  SIZE 2.880 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE apc_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.570 2.370 1.790 2.670 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.090 3.210 1.310 3.510 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.5040 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.090 0.690 1.310 0.990 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 2.880 5.240 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 2.880 0.200 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 -0.200 2.880 0.200 ;
+      RECT 0.000 4.840 2.880 5.240 ;
+      RECT 0.375 0.200 0.595 1.250 ;
+      RECT 0.375 1.535 0.595 3.360 ;
+      RECT 0.785 1.360 1.005 3.210 ;
+      RECT 0.785 3.210 1.310 3.510 ;
+      RECT 1.090 0.690 1.415 0.990 ;
+      RECT 1.195 0.990 1.415 1.825 ;
+      RECT 1.570 2.370 1.605 2.670 ;
+      RECT 1.605 1.360 1.825 2.840 ;
+      RECT 2.015 0.200 2.235 1.250 ;
+      RECT 2.015 3.100 2.235 4.840 ;
+    LAYER Via1 ;
+      RECT 0.390 1.585 0.580 1.775 ;
+      RECT 1.210 1.585 1.400 1.775 ;
+    LAYER Metal2 ;
+      RECT 0.340 1.580 1.450 1.780 ;
+  END
+END apc_nor2_1
+
+MACRO apc_sdff
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN apc_sdff 0 0 ;
+  SIZE 20.640 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE apc_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 16.450 1.530 16.670 1.830 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.090 1.530 1.310 1.830 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.42375 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.010 1.110 3.230 1.410 ;
+    END
+  END Q
+  PIN QB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.42375 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.410 1.110 5.630 1.410 ;
+    END
+  END QB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 20.640 5.240 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 20.640 0.200 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 -0.200 20.640 0.200 ;
+      RECT 0.000 4.840 20.640 5.240 ;
+      RECT 0.375 0.990 0.595 2.665 ;
+      RECT 0.375 2.950 0.595 4.840 ;
+      RECT 0.855 1.360 1.075 3.505 ;
+      RECT 1.075 1.530 1.310 1.830 ;
+      RECT 1.335 0.200 1.555 1.250 ;
+      RECT 1.335 2.375 1.555 3.210 ;
+      RECT 1.815 1.360 2.035 3.085 ;
+      RECT 2.295 0.990 2.515 2.245 ;
+      RECT 3.010 1.110 3.255 1.410 ;
+      RECT 3.255 0.990 3.475 3.285 ;
+      RECT 3.735 1.360 3.955 3.925 ;
+      RECT 4.215 0.200 4.435 1.250 ;
+      RECT 4.215 3.025 4.435 4.840 ;
+      RECT 4.695 1.360 4.915 4.345 ;
+      RECT 5.175 0.990 5.395 3.285 ;
+      RECT 5.395 1.110 5.630 1.410 ;
+      RECT 6.135 0.990 6.355 3.925 ;
+      RECT 6.615 1.360 6.835 4.345 ;
+      RECT 7.095 0.990 7.315 2.245 ;
+      RECT 7.095 2.950 7.315 4.840 ;
+      RECT 7.575 1.115 7.795 2.840 ;
+      RECT 8.055 0.940 8.275 3.210 ;
+      RECT 8.535 1.360 8.755 3.925 ;
+      RECT 9.015 0.695 9.235 1.200 ;
+      RECT 9.015 1.535 9.235 3.925 ;
+      RECT 9.495 1.360 9.715 2.840 ;
+      RECT 9.975 0.940 10.195 1.405 ;
+      RECT 9.975 2.950 10.195 4.840 ;
+      RECT 10.455 1.535 10.675 2.840 ;
+      RECT 10.935 0.940 11.155 1.405 ;
+      RECT 10.935 1.955 11.155 3.210 ;
+      RECT 11.415 1.360 11.635 2.665 ;
+      RECT 11.895 0.940 12.115 2.245 ;
+      RECT 12.375 1.360 12.595 1.825 ;
+      RECT 12.855 0.990 13.075 2.665 ;
+      RECT 13.335 1.360 13.555 2.245 ;
+      RECT 13.815 0.940 14.035 1.825 ;
+      RECT 14.295 1.360 14.515 3.505 ;
+      RECT 14.775 0.890 14.995 1.405 ;
+      RECT 15.255 1.360 15.475 3.085 ;
+      RECT 15.735 0.200 15.955 1.150 ;
+      RECT 15.735 2.950 15.955 4.840 ;
+      RECT 16.215 1.360 16.435 3.505 ;
+      RECT 16.435 1.530 16.670 1.830 ;
+      RECT 16.695 0.695 16.915 1.150 ;
+      RECT 16.695 2.795 16.915 3.210 ;
+      RECT 17.655 0.990 17.875 2.665 ;
+      RECT 18.135 1.360 18.355 3.505 ;
+      RECT 18.615 0.200 18.835 1.250 ;
+      RECT 19.095 1.360 19.315 1.825 ;
+      RECT 19.575 0.990 19.795 3.085 ;
+    LAYER Via1 ;
+      RECT 0.390 2.425 0.580 2.615 ;
+      RECT 0.870 3.265 1.060 3.455 ;
+      RECT 1.350 2.425 1.540 2.615 ;
+      RECT 1.830 2.845 2.020 3.035 ;
+      RECT 2.310 2.005 2.500 2.195 ;
+      RECT 3.750 3.685 3.940 3.875 ;
+      RECT 4.710 4.105 4.900 4.295 ;
+      RECT 6.150 1.165 6.340 1.355 ;
+      RECT 6.150 3.685 6.340 3.875 ;
+      RECT 6.630 1.585 6.820 1.775 ;
+      RECT 6.630 4.105 6.820 4.295 ;
+      RECT 7.110 2.005 7.300 2.195 ;
+      RECT 7.590 1.165 7.780 1.355 ;
+      RECT 8.070 1.585 8.260 1.775 ;
+      RECT 8.550 3.685 8.740 3.875 ;
+      RECT 9.030 0.745 9.220 0.935 ;
+      RECT 9.030 1.585 9.220 1.775 ;
+      RECT 9.030 3.685 9.220 3.875 ;
+      RECT 9.510 2.005 9.700 2.195 ;
+      RECT 9.990 1.165 10.180 1.355 ;
+      RECT 10.470 1.585 10.660 1.775 ;
+      RECT 10.950 1.165 11.140 1.355 ;
+      RECT 10.950 2.005 11.140 2.195 ;
+      RECT 11.430 2.425 11.620 2.615 ;
+      RECT 11.910 2.005 12.100 2.195 ;
+      RECT 12.390 1.585 12.580 1.775 ;
+      RECT 12.870 2.425 13.060 2.615 ;
+      RECT 13.350 2.005 13.540 2.195 ;
+      RECT 13.830 1.585 14.020 1.775 ;
+      RECT 14.310 3.265 14.500 3.455 ;
+      RECT 14.790 1.165 14.980 1.355 ;
+      RECT 15.270 2.845 15.460 3.035 ;
+      RECT 16.230 3.265 16.420 3.455 ;
+      RECT 16.710 0.745 16.900 0.935 ;
+      RECT 16.710 2.845 16.900 3.035 ;
+      RECT 17.670 2.425 17.860 2.615 ;
+      RECT 18.150 1.585 18.340 1.775 ;
+      RECT 18.150 3.265 18.340 3.455 ;
+      RECT 19.110 1.585 19.300 1.775 ;
+      RECT 19.590 2.845 19.780 3.035 ;
+    LAYER Metal2 ;
+      RECT 0.340 2.420 11.670 2.620 ;
+      RECT 0.820 3.260 14.550 3.460 ;
+      RECT 1.780 2.840 19.830 3.040 ;
+      RECT 2.260 2.000 7.350 2.200 ;
+      RECT 3.700 3.680 6.390 3.880 ;
+      RECT 4.660 4.100 6.870 4.300 ;
+      RECT 6.100 1.160 10.230 1.360 ;
+      RECT 6.580 1.580 8.310 1.780 ;
+      RECT 8.500 3.680 9.270 3.880 ;
+      RECT 8.980 0.740 16.950 0.940 ;
+      RECT 8.980 1.580 14.070 1.780 ;
+      RECT 9.460 2.000 13.590 2.200 ;
+      RECT 10.900 1.160 15.030 1.360 ;
+      RECT 12.820 2.420 17.910 2.620 ;
+      RECT 16.180 3.260 18.390 3.460 ;
+      RECT 18.100 1.580 19.350 1.780 ;
+  END
+END apc_sdff
 
 MACRO apc_tap
   CLASS CORE WELLTAP ;

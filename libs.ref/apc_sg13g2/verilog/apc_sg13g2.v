@@ -115,6 +115,101 @@ module apc_buf_4 (Y, A);
 endmodule
 `endcelldefine
 
+// type: div_1415
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_div1415
+//   cell_description : div_1415, drive 1
+//*****************************************************************
+
+module apc_div1415 (OUT, MODOUT, CLK, P);
+
+	output OUT, MODOUT;
+	input CLK, P;
+
+	// Function
+
+	reg notifier;
+	wire delayed_CLK, delayed_P;
+	reg q1, q2, q3, q4, q5, q6, q7, q8;
+	always @(posedge delayed_CLK) begin
+	  q1 <= !((q7 & q8 & (q6 | delayed_P)) | (!q1 & q5));
+	  q2 <= q1;
+	  q3 <= q2;
+	  q4 <= q3;
+	  q5 <= q4;
+	  q6 <= q5;
+	  q7 <= q6;
+	  q8 <= q7;
+	end
+	always @(notifier) begin
+	  q1 <= 1'bx;
+	  q2 <= 1'bx;
+	  q3 <= 1'bx;
+	  q4 <= 1'bx;
+	  q5 <= 1'bx;
+	  q6 <= 1'bx;
+	  q7 <= 1'bx;
+	  q8 <= 1'bx;
+	end
+	buf (OUT, q4);
+	and (MODOUT, q1, nq2);
+	not (nq2, q2);
+
+	// Timing
+
+	specify
+		(posedge CLK => (OUT : CLK)) = (0.0,0.0);
+		(posedge CLK => (MODOUT : CLK)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: fb1415
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_fb1415
+//   cell_description : fb1415, drive 1
+//*****************************************************************
+
+module apc_fb1415 (Y, A, B, C, D, E, F);
+
+	output Y;
+	input A, B, C, D, E, F;
+
+	// Function
+
+	assign Y = ~((A&B&(C|D))|(E&F));
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(posedge B => (Y : B)) = (0.0,0.0);
+		(negedge B => (Y : B)) = (0.0,0.0);
+		(posedge C => (Y : C)) = (0.0,0.0);
+		(negedge C => (Y : C)) = (0.0,0.0);
+		(posedge D => (Y : D)) = (0.0,0.0);
+		(negedge D => (Y : D)) = (0.0,0.0);
+		(posedge E => (Y : E)) = (0.0,0.0);
+		(negedge E => (Y : E)) = (0.0,0.0);
+		(posedge F => (Y : F)) = (0.0,0.0);
+		(negedge F => (Y : F)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
 // type: fill
 `timescale 1ns/10ps
 `celldefine
@@ -262,6 +357,74 @@ module apc_inv_4 (Y, A);
 	specify
 		(posedge A => (Y : A)) = (0.0,0.0);
 		(negedge A => (Y : A)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: nor2
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_nor2_1
+//   cell_description : nor2, drive 1
+//*****************************************************************
+
+module apc_nor2_1 (Y, A, B);
+
+	output Y;
+	input A, B;
+
+	// Function
+
+	assign Y = ~(A|B);
+
+	// Timing
+
+	specify
+		(posedge A => (Y : A)) = (0.0,0.0);
+		(negedge A => (Y : A)) = (0.0,0.0);
+		(posedge B => (Y : B)) = (0.0,0.0);
+		(negedge B => (Y : B)) = (0.0,0.0);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// type: sdff
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_sdff
+//   cell_description : sdff, drive 1
+//*****************************************************************
+
+module apc_sdff (Q, QB, CLK, D);
+
+	output Q, QB;
+	input CLK, D;
+
+	// Function
+
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	reg q;
+	always @(posedge delayed_CLK) q <= delayed_D;
+	always @(notifier) q <= 1'bx;
+	buf (Q, q);
+	not (QB, q);
+
+	// Timing
+
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		(posedge CLK => (QB : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
 	endspecify
 
 endmodule
