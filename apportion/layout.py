@@ -23,7 +23,7 @@ import tempfile
 from pathlib import Path
 
 from .layout_parts import Plan, frame, ring_rects  # noqa: F401  (the engine's public parts)
-from .layout_place import candidates, fingers, slots
+from .layout_place import candidates, fingers, slots, truncated
 from .layout_route import RouteError, draw
 from .template import ROOT
 
@@ -40,7 +40,7 @@ def plan(cell):
     if path.exists():
         return draw(cell, slots(cell, _load(cell, json.loads(path.read_text()))))
     first_error = None
-    for placed in candidates(cell):
+    for placed in _candidates(cell):
         try:
             pl = draw(cell, slots(cell, placed))
         except RouteError as err:
@@ -49,6 +49,17 @@ def plan(cell):
         _store(path, placed)
         return pl
     raise first_error
+
+
+def _candidates(cell):
+    """The seeded placements from shuffled starts, then (when none of them routes) those
+    started from the topology's device order; the other way round for a cell whose anneal
+    is cut short by its step cap (layout_place.truncated: more than 20 items, so fewer
+    steps than a small cell gets), where a shuffled start seldom routes (apc_static23:
+    none of three did) and each failed routing costs minutes of track search."""
+    orders = (True, False) if truncated(cell) else (False, True)
+    for ordered in orders:
+        yield from candidates(cell, ordered=ordered)
 
 
 def place(cell):

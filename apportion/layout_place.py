@@ -15,7 +15,9 @@ diffusions only, whose capacitance charge-shares with a dynamic node), 60 down t
 times for the nets the topology marks `critical:` (the first listed weighs most), and a
 penalty where more nets cross one column than the cell has Metal2 tracks. (Up to three
 critical nets weigh 30 each, more share 100; x2 for the first listed down to x1.)
-The search is deterministic (fixed seeds): the same cell gives the same layout.
+The search is deterministic (fixed seeds): the same cell gives the same layout. It starts
+from a shuffled order, or from the topology's device order (layout.plan() tries the
+latter first in a cell of more than 20 items, whose anneal is cut short by its time cap).
 """
 from dataclasses import dataclass, replace
 import math
@@ -182,10 +184,11 @@ def cost(cell, placed, critical):
     return total
 
 
-def _anneal(cell, items, critical, seed, steps):
+def _anneal(cell, items, critical, seed, steps, ordered=False):
     rng = random.Random(seed)
     cur = list(items)
-    rng.shuffle(cur)
+    if not ordered:
+        rng.shuffle(cur)
     cur_cost = cost(cell, lay(cur), critical)
     best, best_cost = list(cur), cur_cost
     t0, t1 = 8.0 * T_SCALE, 0.05
@@ -233,8 +236,26 @@ def _split_or_join(items, rng):
     return new
 
 
-def candidates(cell):
-    """Placements {row: {col: Finger}}, best first (one per seed, distinct)."""
+STEP_CAP = 20000            # anneal steps of a cell at most ...
+STEP_WORK = 400000          # ... and at most this / items (time)
+
+
+def _steps(n):
+    return min(STEP_CAP, 1500 + 100 * n ** 2, STEP_WORK // n)
+
+
+def truncated(cell):
+    """The anneal of this cell is cut by the time cap (STEP_WORK / items < STEP_CAP)."""
+    n = len(_items(cell)) if cell.devices else 0
+    return n > 1 and STEP_WORK // n < STEP_CAP
+
+
+def candidates(cell, ordered=False):
+    """Placements {row: {col: Finger}}, best first (one per seed, distinct). The search
+    starts from a shuffled order, or (ordered) from the topology's device order, which
+    keeps a large cell's blocks (its flip-flops, its gates) together from the start
+    (layout.plan() tries both; the ordered start first where the anneal is truncated: a
+    random start of 57 items is not annealed far enough in 7000 steps, apc_static23)."""
     if not cell.devices:
         return []
     items = _items(cell)
@@ -245,8 +266,8 @@ def candidates(cell):
     critical = {net: base * (1 + (n - i) / n) for i, net in enumerate(cell.critical or ())}
     if len(items) == 1:
         return [lay(items)]
-    steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))
-    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
+    steps = _steps(len(items))
+    found = sorted((_anneal(cell, items, critical, seed, steps, ordered) + (seed,) for seed in SEEDS),
                    key=lambda r: (r[0], r[2]))
     out, seen = [], set()
     for _, its, _ in found:

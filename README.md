@@ -82,7 +82,11 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      (Euler chains), otherwise an empty column breaks the Activ. It minimizes, in columns,
      the width, the span of every net, 4 x that of a stack's inner node and much more that
      of the nets the topology marks `critical:` (up to three: 30 x each, more share 100 x;
-     x2 for the first listed down to x1 for the last). The result is kept in `build/place/` under a hash of its inputs.
+     x2 for the first listed down to x1 for the last). The search starts from a shuffled order
+     and, where no such placement routes, from the topology's device order (which keeps a
+     large cell's blocks together); a cell of more than 20 N/P items, whose anneal is cut
+     short by its time cap, tries the device order first (apc_static23: none of three
+     shuffled starts routed). The result is kept in `build/place/` under a hash of its inputs.
    - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
      gap (GatPoly never crosses a ring); terminals of one net in one column join on
      Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
