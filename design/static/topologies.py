@@ -22,22 +22,22 @@ def dev(out, name, kind, role, d, g, s):
 
 
 def inv(out, name, role, y, a, p=""):
-    dev(out, f"{p}MN{name}", "nmos", f"n{role}", y, a, "VSS")
-    dev(out, f"{p}MP{name}", "pmos", f"p{role}", y, a, "VDD")
+    dev(out, f"M{p}N{name}", "nmos", f"n{role}", y, a, "VSS")
+    dev(out, f"M{p}P{name}", "pmos", f"p{role}", y, a, "VDD")
 
 
 def latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
     """One latch: node <- d, nodeb <- !d while clk_data = 1; held by the keeper while
     clk_keep = 1. `which` is m (master) or s (slave): the role prefix."""
     x, k = f"{p}{which.upper()}X", f"{p}{which.upper()}K"
-    dev(out, f"{p}MN{which.upper()}D", "nmos", f"n{which}d", nodeb, d, x)
-    dev(out, f"{p}MN{which.upper()}DB", "nmos", f"n{which}d", node, db, x)
-    dev(out, f"{p}MN{which.upper()}C", "nmos", f"n{which}c", x, clk_data, "VSS")
-    dev(out, f"{p}MP{which.upper()}K", "pmos", f"p{which}k", node, nodeb, "VDD")
-    dev(out, f"{p}MP{which.upper()}KB", "pmos", f"p{which}k", nodeb, node, "VDD")
-    dev(out, f"{p}MN{which.upper()}K", "nmos", f"n{which}k", node, nodeb, k)
-    dev(out, f"{p}MN{which.upper()}KB", "nmos", f"n{which}k", nodeb, node, k)
-    dev(out, f"{p}MN{which.upper()}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
+    dev(out, f"M{p}N{which.upper()}D", "nmos", f"n{which}d", nodeb, d, x)
+    dev(out, f"M{p}N{which.upper()}DB", "nmos", f"n{which}d", node, db, x)
+    dev(out, f"M{p}N{which.upper()}C", "nmos", f"n{which}c", x, clk_data, "VSS")
+    dev(out, f"M{p}P{which.upper()}K", "pmos", f"p{which}k", node, nodeb, "VDD")
+    dev(out, f"M{p}P{which.upper()}KB", "pmos", f"p{which}k", nodeb, node, "VDD")
+    dev(out, f"M{p}N{which.upper()}K", "nmos", f"n{which}k", node, nodeb, k)
+    dev(out, f"M{p}N{which.upper()}KB", "nmos", f"n{which}k", nodeb, node, k)
+    dev(out, f"M{p}N{which.upper()}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
 
 
 def flop_core(out, p, d, db, s, sb, clkb="CLKB"):
