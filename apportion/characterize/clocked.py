@@ -75,13 +75,14 @@ def ramp_of(slew_ns, th):
     return slew_ns * 1e-9 / (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"])
 
 
-def period(ramp, loads_f, dynamic):
-    """Clock period (s) of a run with CLK ramp (s) and loads {output: F}."""
+def period(ramp, loads_f, dynamic, floor=0.0):
+    """Clock period (s) of a run with CLK ramp (s) and loads {output: F}; at least `floor`
+    (the machine's min_period: a cell too slow for T_MIN at its slow corner)."""
     def settle(outs):
         return SETTLE_FIXED + SETTLE_PER_F * max([loads_f[o] for o in outs] or [0.0])
     dyn = [o for o in loads_f if o in dynamic]
     static = [o for o in loads_f if o not in dynamic]
-    return max(T_MIN, 2 * (ramp + settle(dyn)), ramp + settle(static))
+    return max(T_MIN, floor, 2 * (ramp + settle(dyn)), ramp + settle(static))
 
 
 def tmax_of(T):
@@ -226,7 +227,7 @@ def characterize(ctx):
     n_loads = len(next(iter(loads.values())))
 
     def builder(key, sc, r, ld, arcs_too):
-        return lambda T: cycle_run(b, key, sc, r, data_ramp, ld, T or period(r, ld, m.dynamic), arcs_too)
+        return lambda T: cycle_run(b, key, sc, r, data_ramp, ld, T or period(r, ld, m.dynamic, m.min_period), arcs_too)
 
     for i, s in enumerate(slews):
         for j in range(n_loads):
@@ -332,7 +333,7 @@ def simulate_point(ctx, slew_ns, loads_pf):
     ld = {o: loads_pf[o] * 1e-12 for o in m.outputs}
     r = ramp_of(slew_ns, th)
     build = (lambda T: cycle_run(b, "check", scen, r, ramp_of(ctx["slews"][0], th), ld,
-                                 T or period(r, ld, m.dynamic), True))
+                                 T or period(r, ld, m.dynamic, m.min_period), True))
     res, plans = run_checked(b, {"check": build}, "check")
     plan, got = plans["check"], res["check"]
     out = {o: {} for o in m.outputs}

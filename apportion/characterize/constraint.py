@@ -12,13 +12,16 @@ with the period of clocked.period at the smallest loads (1 ns at the fast slews;
 clock falls half a period after it rises), outputs loaded with the smallest load.
 
 Brackets: setup from -(S_NEG + ramps/2) (data after the edge: must fail) to S_POS +
-ramps/2 (must pass); hold from -(H_NEG + ramps/2) (data changed before the edge: must
+ramps/2 (must pass; for a cell with a period floor, sequential.MIN_PERIOD, S_POS x
+that floor / T_MIN or OBSERVE x its slowest CLK -> output delay where that is more: the
+static flip-flop's master must flip through its ratioed latch before the edge, 0.3-0.8
+ns); hold from -(H_NEG + ramps/2) (data changed before the edge: must
 fail) to H_AFTER + ramps after the clock has fallen again (must pass: a TSPC stage-2
 node can be discharged by its data for the whole high phase, see the 2/3 cell's P and
 MODIN). Resolution: RES_MIN, or RES_REL of the two ramps when that is larger.
 """
 from .bisection import allowed, check_closed, search, window_measures
-from .clocked import period, ramp_of
+from .clocked import T_MIN, period, ramp_of
 from .seqdeck import T_START, TMAX_CHECK, clock_pwl, data_pwl
 from .sequential import constraint_scenario
 
@@ -43,7 +46,7 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
     sc_ = constraint_scenario(m, pin, direction, kind)
     rd, rc = ramp_of(sd, th), ramp_of(sc, th)
     loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
-    T = period(rc, loads, m.dynamic)
+    T = period(rc, loads, m.dynamic, m.min_period)
     est = max(arc_delay[o] for o in m.outputs)
     old, new = sc_["data"][pin], sc_["new"]
     in_th = th[f"input_threshold_pct_{direction}"]
@@ -80,8 +83,9 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
         return trial(None, new if kind == "setup" else old, None)
 
     half = (rd + rc) / 2
-    if kind == "setup":
-        lo, hi, first = -(S_NEG + half), S_POS + half, None
+    if kind == "setup":       # wider for a slow cell with a period floor (the static flip-flop)
+        s_pos = max(S_POS * m.min_period / T_MIN, OBSERVE * est) if m.min_period else S_POS
+        lo, hi, first = -(S_NEG + half), max(S_POS, s_pos) + half, None
     else:
         lo, hi, first = -(H_NEG + half), T / 2 + rc + H_AFTER + rd, H_FIRST + half
     point = {"lo": lo, "hi": hi, "res": max(RES_MIN, RES_REL * (rd + rc)), "make": make,

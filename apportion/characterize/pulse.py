@@ -34,7 +34,7 @@ def make_point(b, ctx, high, sc):
     rc = ramp_of(sc, th)
     rd = ramp_of(ctx["slews"][0], th)
     loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
-    T = period(rc, loads, m.dynamic)
+    T = period(rc, loads, m.dynamic, m.min_period)
     c50 = rc * th["input_threshold_pct_rise"]
 
     def make(w, ref):

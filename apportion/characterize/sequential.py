@@ -38,10 +38,26 @@ STORAGE = {
     "tspc_dff": {"q": ("QB", True)},
     "tspc_div2": {"q": ("QB", True)},
     "tspc_23": {"qb1": ("QB1", False), "qb2": ("QB2", False)},
+    # the static flip-flop: q is the slave latch's node S (held by its keeper while CLK is low)
+    "sdff": {"q": ("S", False)},
 }
 # Outputs that are stage-3 nodes themselves (held dynamically while CLK is low): they get
 # the small load index (see clocked.py).
-DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": ()}
+DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": (), "sdff": ()}
+# Per topology: the shortest clock period of the sequential decks where T_MIN (1 ns,
+# clocked.py) is too short. The static flip-flop divides by 2 up to 0.89 GHz at slow
+# (design/static/README.md): at 1 ns the minimum-pulse-width reference (data changing
+# T/4 before the edge) does not capture at slow.
+MIN_PERIOD = {"sdff": 2e-9}
+# Per topology: nets whose level another net states -> (that net, inverted, the CLK
+# levels at which it holds). A switch-level evaluation cannot settle a ratioed latch (its
+# nMOS stack overpowers a keeper pMOS whose gate is the other, unknown, node): the static
+# flip-flop's master follows D while CLK is low (M = D, MB = !D), and its slave's SB is
+# !S at either level. Setting S alone is not enough: S switched to its level lifts SB
+# above VDD through their coupling, and the 0.15 um keeper nMOS brings SB down only in
+# a few hundred ps, after the setting switches have opened (S and SB then both near
+# 1 V, the trial starting from no state; search4 of the typ setup, the first try).
+FOLLOWS = {"sdff": {"M": ("D", False, (0,)), "MB": ("D", True, (0,)), "SB": ("S", True, (0, 1))}}
 
 
 class SequentialError(ValueError):
@@ -58,6 +74,7 @@ class Machine:
     inputs: tuple            # data pins (inputs other than the clock), in port order
     storage: dict            # reg -> (net, inverted)
     dynamic: tuple           # outputs that are dynamic nodes
+    min_period: float = 0.0  # s: the decks' clock period at least (MIN_PERIOD)
 
     def step(self, state, data):
         """The state after one rising clock edge."""
@@ -131,7 +148,8 @@ def machine(cell):
         raise SequentialError(f"{cell.name}: STORAGE lists {sorted(storage)}, model has {regs}")
     return Machine(cell=cell.name, clock=clock, regs=regs, next_state=nxt,
                    outputs={o: outputs[o] for o in ports_out}, inputs=inputs,
-                   storage=storage, dynamic=DYNAMIC_OUTPUTS.get(topo, ()))
+                   storage=storage, dynamic=DYNAMIC_OUTPUTS.get(topo, ()),
+                   min_period=MIN_PERIOD.get(topo, 0.0))
 
 
 def statetable(m):
@@ -341,7 +359,8 @@ def static_values(cell, m, state, data, clock=0):
     round for 0); a device is surely on when its gate's value is known (nmos 1, pmos
     0), and may be on unless its gate's value is known to turn it off. The storage nets
     take the state. Repeated until nothing changes; nets left out (floating stack nodes,
-    nets between conducting chains) are not returned."""
+    nets between conducting chains) are not returned. Nets FOLLOWS lists take the level of
+    the net they follow once that is known."""
     val = {"VDD": 1, "VSS": 0, m.clock: clock, **data}
     for reg, (net, inv) in m.storage.items():
         val[net] = state[reg] ^ inv
@@ -373,9 +392,14 @@ def static_values(cell, m, state, data, clock=0):
         return g not in val or val[g] == (1 if t == "nmos" else 0)
 
     nets = sorted({n for _, dd, g, s in devs for n in (dd, g, s)} - {"VDD", "VSS"})
+    follows = {n: (src, inv) for n, (src, inv, levels) in FOLLOWS.get(cell.topology, {}).items()
+               if clock in levels}
     changed = True
     while changed:
         changed = False
+        for n, (src, inv) in follows.items():
+            if n not in val and src in val:
+                val[n], changed = val[src] ^ inv, True
         for n in nets:
             if n in val:
                 continue

@@ -92,10 +92,10 @@ dynamic: {}
 state: {q: S}
 """
 SDFF_TAIL = """
-# Placement is the layout engine's: it keeps the `critical` nets shortest -- the latch
-# nodes, which carry the flip-flop's speed (3.4-6.2 fF of Metal2 on them in the first
-# drawing), master first.
-critical: [M, MB, S, SB]
+# Placement is the layout engine's, with no `critical` nets: marking the latch nodes
+# critical widens the column pitch (0.48 um) and lengthens every other net; drawn and
+# extracted without it the cell is 18.24 um wide (20.64) and as fast
+# (design/static/README.md, "Drawn and extracted").
 # Verilog model (apportion/views/verilog.py puts it in the module as written).
 model: |
   reg notifier;

@@ -205,6 +205,11 @@ to about 5 ns where a large load needs it to settle. Setup, hold and pulse width
 found by bisection: a value passes when every output ends at the value the model gives
 and a switching output's CLK -> output delay grows by at most 10 % (5 ps at least) over
 the data-long-stable delay, or a holding one stays within 20 % of VDD of its rail.
+The static flip-flop apc_sdff goes through the same stages: its state is its slave node S
+(SB = !S and, while CLK is low, the transparent master M = D, MB = !D are set with it:
+a switch-level evaluation cannot settle a ratioed latch, `sequential.FOLLOWS`); its
+decks run at a 2 ns period at least (`sequential.MIN_PERIOD`: it divides by 2 up to
+0.89 GHz at slow), and its setup bracket reaches 1.5 x its CLK -> Q delay.
 
 ### OpenSTA
 
