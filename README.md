@@ -84,7 +84,11 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      (Euler chains), otherwise an empty column breaks the Activ. It minimizes, in columns,
      the width, the span of every net, 4 x that of a stack's inner node and much more that
      of the nets the topology marks `critical:` (up to three: 30 x each, more share 100 x;
-     x2 for the first listed down to x1 for the last). The result is kept in `build/place/` under a hash of its inputs.
+     x2 for the first listed down to x1 for the last). The search starts from a shuffled order
+     and, where no such placement routes, from the topology's device order (which keeps a
+     large cell's blocks together); a cell of more than 20 N/P items, whose anneal is cut
+     short by its time cap, tries the device order first (apc_static23: none of three
+     shuffled starts routed). The result is kept in `build/place/` under a hash of its inputs.
    - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
      gap (GatPoly never crosses a ring); terminals of one net in one column join on
      Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
@@ -214,6 +218,11 @@ to about 5 ns where a large load needs it to settle. Setup, hold and pulse width
 found by bisection: a value passes when every output ends at the value the model gives
 and a switching output's CLK -> output delay grows by at most 10 % (5 ps at least) over
 the data-long-stable delay, or a holding one stays within 20 % of VDD of its rail.
+The static flip-flop apc_sdff goes through the same stages: its state is its slave node S
+(SB = !S and, while CLK is low, the transparent master M = D, MB = !D are set with it:
+a switch-level evaluation cannot settle a ratioed latch, `sequential.FOLLOWS`); its
+decks run at a 2 ns period at least (`sequential.MIN_PERIOD`: it divides by 2 up to
+0.89 GHz at slow), and its setup bracket reaches 1.5 x its CLK -> Q delay.
 
 ### OpenSTA
 
