@@ -11,9 +11,13 @@ place(cell) chooses the order itself (the topology says nothing about it): a see
 simulated annealing over the sequence of columns, whose items are N/P pairs with one
 gate net or single fingers. Its cost, in columns: the cell width, the span of every net
 (the estimate of its wire capacitance), four times for a stack's inner node (a net on
-diffusions only, whose capacitance charge-shares with a dynamic node), 60 down to 30
+diffusions only, whose capacitance charge-shares with a dynamic node; in a cell with
+dynamic nodes 150 times, above every critical net: there a wired inner node costs fmin,
+the stack must share one diffusion), 60 down to 30
 times for the nets the topology marks `critical:` (the first listed weighs most), and a
-penalty where more nets cross one column than the cell has Metal2 tracks. (Up to three
+penalty where more nets cross one column than the cell has Metal2 tracks, and one of
+SPLIT_COLUMNS columns of a critical gate net's span where its N and P gates do not share
+a column (the net then crosses the ring gap twice; cells with dynamic nodes). (Up to three
 critical nets weigh 30 each, more share 100; x2 for the first listed down to x1.)
 The search is deterministic (fixed seeds): the same cell gives the same layout.
 """
@@ -25,10 +29,17 @@ from .cells import CellError
 
 RAILS = {"VSS", "VDD"}
 SERIES_WEIGHT = 4.0        # a net on diffusions only (a stack's inner node: charge sharing) counts four times
+DYNAMIC_SERIES_WEIGHT = 150.0   # ... and above every critical net in a cell with dynamic nodes:
+                                # there the inner node's C charge-shares with a floating node at
+                                # every CLK edge (a TSPC stage's foot, fmin), so it must be one
+                                # shared diffusion, never a wire
 CRITICAL_WEIGHT = 30.0     # a critical net's span counts thirty times an ordinary net's
 WIDTH_WEIGHT = 6.0         # one column of cell width against one column of net span
+SPLIT_COLUMNS = 4.0        # a critical gate net split across columns: its span grows by this much
 TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
-SEEDS = (1, 2, 3)
+SEEDS = (1, 2, 3)          # independent anneals; the best routable one is drawn
+DYNAMIC_SEEDS = tuple(range(1, 9))   # cells with dynamic nodes: their heavier weights leave
+                                     # more local optima (3 seeds missed the best div2 order)
 T_SCALE = 1.0              # start temperature x 8 (cost units: columns)
 
 
@@ -172,13 +183,22 @@ def cost(cell, placed, critical):
         if net in RAILS:
             continue
         lo, hi = min(cols), max(cols)
+        series = net not in gates and net not in ports
         weight = (critical[net] if net in critical else
-                  SERIES_WEIGHT if net not in gates and net not in ports else 1.0)
+                  (DYNAMIC_SERIES_WEIGHT if cell.dynamic else SERIES_WEIGHT) if series else 1.0)
         total += weight * (hi - lo)
         if hi > lo:
             for c in range(lo, hi + 1):
                 crossing[c] += 1
     total += 50.0 * sum(max(0, n - TRACK_LIMIT) for n in crossing)
+    # a critical gate net whose N and P gates do not share a column crosses the ring gap
+    # twice (two poly contacts, a Metal1 stub each side and a Metal2 jog): SPLIT_COLUMNS
+    # columns of its span each time (cells with dynamic nodes, where the weights above
+    # would otherwise trade it for a shared inner node)
+    if cell.dynamic:
+        for net, short in split_gates(placed).items():
+            if net in critical:
+                total += SPLIT_COLUMNS * critical[net] * short
     return total
 
 
@@ -246,7 +266,8 @@ def candidates(cell):
     if len(items) == 1:
         return [lay(items)]
     steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))
-    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
+    seeds = DYNAMIC_SEEDS if cell.dynamic else SEEDS
+    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in seeds),
                    key=lambda r: (r[0], r[2]))
     out, seen = [], set()
     for _, its, _ in found:
@@ -279,3 +300,20 @@ def activ_breaks(placed):
         cs = sorted(cols)
         out[row] = sum(1 for a, b in zip(cs, cs[1:]) if b != a + 2)
     return out
+
+
+def wired_inner_nodes(cell, placed):
+    """Stack inner nodes (nets on diffusions only: no gate, no port, no rail) on more
+    diffusions than their terminals need (two finger sides share one diffusion, so t
+    terminals need ceil(t / 2)): {net: (diffusions, needed)}. In a cell with dynamic
+    nodes such a net is a wire whose C charge-shares with a held node."""
+    gates = {f.g for cols in placed.values() for f in cols.values()}
+    where, ends = {}, {}
+    for row, cols in placed.items():
+        for col, f in cols.items():
+            for dcol, net in ((col - 1, f.left), (col + 1, f.right)):
+                where.setdefault(net, set()).add((row, dcol))
+                ends[net] = ends.get(net, 0) + 1
+    return {net: (len(at), math.ceil(ends[net] / 2)) for net, at in sorted(where.items())
+            if net not in gates and net not in cell.ports and net not in RAILS
+            and len(at) > math.ceil(ends[net] / 2)}

@@ -10,7 +10,9 @@ column runs on horizontal Metal2 on an in-cell track (the Metal1 track grid, y =
 free along the whole net, it takes two tracks joined at one of its terminal columns.
 
 The tracks are assigned by a depth-first search, the net with the fewest free choices
-next, cheapest (least added Metal1) first, under three rules: Metal2 on one track keeps
+next, cheapest first (least added Metal1; in a cell with dynamic nodes also least Metal2
+beside another dynamic node's, which couples its swing into a held level), under three
+rules: Metal2 on one track keeps
 M2.b apart; Metal1 of different nets in one column keeps M1.b apart; a pin (a Metal1 pad
 on a Metal1 and a Metal2 track) keeps a router's Via1 clear of in-cell Metal2. A net that
 cannot be routed stops the cell with RouteError naming the cell, the net and what blocks
@@ -25,6 +27,9 @@ from .template import snap, template
 
 TRACKS = range(1, 12)            # Metal1/Metal2 track indices inside the row (y = k * 0.42)
 SEARCH_BUDGET = 20000
+COUPLING_PENALTY = 2.0           # um of Metal1 a track choice may add to keep one dynamic net's
+# Metal2 off the tracks next to another's (per um of side-by-side run): a node held by its
+# charge alone loses level when its neighbour swings (fmin; cells with `dynamic:` only)
 MIDDLE = (4, 5, 6)               # tracks in the ring gap, where gate nets cross
 PIN_MIDDLE_PENALTIES = (0.0, 1.0, None)   # pins first where cheapest, then off the gap
 # tracks, then pins after the nets (None)
@@ -268,6 +273,7 @@ def draw(cell, slots):
         hops.sort(key=lambda h: -(h[2] - h[1]))
         extent = {(net, col): lo_hi for net, by_col in joined.items() for col, lo_hi in by_col.items()}
         m2s = r["M2.b"]
+        dynamic = set(cell.dynamic or ())
 
 
         def reach(net, col, k):
@@ -275,14 +281,23 @@ def draw(cell, slots):
             y = track_y(k)
             return min(lo, y - v1_pad), max(hi, y + v1_pad)
 
+        def beside_dynamic(net, k, seg):
+            """um of another dynamic net's Metal2 on the tracks next to track k along seg."""
+            if net not in dynamic:
+                return 0.0
+            return sum(max(0.0, min(seg[1], b) - max(seg[0], a))
+                       for kk in (k - 1, k + 1) for a, b, n in route.m2.get(kk, [])
+                       if n != net and n in dynamic)
+
         def hop_options(hop):
-            """Free tracks for one hop, cheapest (least added Metal1) first."""
+            """Free tracks for one hop, cheapest (least added Metal1, and Metal2 beside
+            another dynamic net's) first."""
             net, c0, c1 = hop
             found = []
             for k in TRACKS:
                 if not route.m2_free(k, *seg_of(c0, c1), net, m2s):
                     continue
-                cost = 0.0
+                cost = COUPLING_PENALTY * beside_dynamic(net, k, seg_of(c0, c1))
                 for col in (c0, c1):
                     s0, s1 = reach(net, col, k)
                     if not route.m1_free(col, s0, s1, net, space1):
@@ -430,3 +445,21 @@ def _min_area(pl, route, x, hs, r, space):
                 else:
                     raise RouteError(f"{pl.cell}: Metal1 of {net} in column {col} is below M1.d "
                                      "and cannot grow")
+
+
+def dynamic_side_by_side(cell, pl):
+    """{(net, other): um} of Metal2 of one dynamic node on the track next to another's,
+    side by side (the router keeps it least; the coupling lowers a held level, fmin)."""
+    dynamic = set(cell.dynamic or ())
+    pitch = template().t["m1_pitch"]
+    segs = [(round((y0 + y1) / 2 / pitch), x0, x1, net) for layer, x0, y0, x1, y1, net in pl.wires
+            if layer == "m2" and net in dynamic]
+    out = {}
+    for k, a0, a1, net in segs:
+        for kk, b0, b1, other in segs:
+            if kk == k + 1 and other != net:
+                run = min(a1, b1) - max(a0, b0)
+                if run > 0:
+                    key = tuple(sorted((net, other)))
+                    out[key] = round(out.get(key, 0.0) + run, 3)
+    return out

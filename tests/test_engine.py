@@ -4,6 +4,8 @@
 - fingers share diffusion (row cells: one Activ strip per row; a placement that puts
   two nets on one diffusion is refused);
 - multi-finger devices are one device each in the kit's LVS;
+- in the TSPC cells (dynamic nodes) every stack inner node is one shared diffusion, and
+  no dynamic node's Metal2 runs beside another's (both cost fmin);
 - reports/wires.json equals the wires measured on a fresh build.
 (The router's refusal of an unroutable cell is tests/cases/apc_bad_route.yaml in
 tests/test_params.py.)
@@ -16,8 +18,9 @@ import pytest
 from apportion import verify
 from apportion.build import build_cell
 from apportion.cells import CellError, load_cell, read_cell
-from apportion.layout import place
-from apportion.layout_place import activ_breaks, slots, split_gates
+from apportion.layout import place, plan
+from apportion.layout_place import activ_breaks, slots, split_gates, wired_inner_nodes
+from apportion.layout_route import dynamic_side_by_side
 from apportion.layout_wires import REPORT as WIRES, measure
 from apportion.netlist import cdl
 
@@ -43,6 +46,44 @@ def test_critical_gates_cross_the_gap_once(name):
     assert not set(split) & set(cell.critical), split
     # Damaged: one QB P gate moved off its N gate's column.
     assert "QB" in split_gates(_damaged_split(placed, "QB"))
+
+
+TSPC = ["apc_tspc_div2", "apc_tspc_dff", "apc_tspc23", "apc_tspc23_fs"]
+SIDE_BY_SIDE_UM = 1.0      # um of one dynamic node's Metal2 beside another's, per cell
+
+
+@pytest.mark.parametrize("name", TSPC)
+def test_stack_inner_nodes_are_shared_diffusion(name):
+    cell = load_cell(name)
+    placed = place(cell)
+    assert wired_inner_nodes(cell, placed) == {}
+    # Damaged: a finger on a stack's inner node moved to a new column at the end: the
+    # inner node becomes a wire between two diffusions.
+    gates = {f.g for cols in placed.values() for f in cols.values()}
+    row, col, inner = next((row, c, net) for row, cols in sorted(placed.items())
+                           for c, f in sorted(cols.items()) for net in (f.left, f.right)
+                           if net not in gates and net not in cell.ports)
+    copy = {r: dict(cols) for r, cols in placed.items()}
+    copy[row][max(c for cols in copy.values() for c in cols) + 4] = copy[row].pop(col)
+    assert inner in wired_inner_nodes(cell, copy)
+
+
+@pytest.mark.parametrize("name", TSPC)
+def test_dynamic_nodes_do_not_run_side_by_side(name):
+    cell = load_cell(name)
+    pl = plan(cell)
+    # The router's penalty leaves at most a short run where a gate column meets the
+    # drain diffusion it drives (apc_tspc23: A2 beside B2 for 0.77 um).
+    assert sum(dynamic_side_by_side(cell, pl).values()) <= SIDE_BY_SIDE_UM
+    # Damaged: one dynamic node's Metal2 copied onto the track above another's.
+    segs = [w for w in pl.wires if w[0] == "m2" and w[5] in cell.dynamic]
+    a = segs[0]
+    b = next(w for w in segs if w[5] != a[5])
+    pitch = 0.42
+    pl.wires.append(("m2", b[1], a[2] + pitch, b[3], a[4] + pitch, b[5]))
+    if min(a[3], b[3]) <= max(a[1], b[1]):        # no overlap in x: put it over a's span
+        pl.wires[-1] = ("m2", a[1], a[2] + pitch, a[3], a[4] + pitch, b[5])
+    assert sum(dynamic_side_by_side(cell, pl).values()) > SIDE_BY_SIDE_UM
 
 
 @pytest.mark.parametrize("name", ["apc_inv_4", "apc_buf_2", "apc_buf_4", "apc_buf_1"])

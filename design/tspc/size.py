@@ -12,13 +12,16 @@ Search (a greedy ladder, widths per role group):
   1. measure the starting set: fmax at typ and slow by bisection of log f in a bracket;
   2. one round: every group of roles scaled by each factor of FACTORS (snapped to 5 nm,
      kept within the template's finger limits), each variant simulated once per corner
-     at STEP above the current fmax; a variant that passes at both corners is better;
+     at STEP above the current fmax (the fmax criterion) and once at slow at FMIN_AT (the
+     fmin criterion: the count, and every dynamic node within 10 % of a rail before the
+     edge that reads it); a variant that passes all three is better;
   3. the passing variant with the least total width is taken and measured again
      (bisection), and the next round starts from it; the search stops when no variant
      passes at both corners or after --rounds.
 Every variant, its widths and its result go to build/sizing/<cell>/log.json; the chosen
-set is measured with the bench's own fmax search (divider.find_fmax: the report's grid and
-bisections) and written to design/tspc/sizing.json, from which sizing.md is written.
+set is measured with the bench's own searches (divider.find_fmax and find_fmin: the
+report's grids and bisections), its energy per input cycle at 2 GHz and its wiring C per
+net, and written to design/tspc/sizing.json, from which sizing.md is written.
 
   python design/tspc/size.py apc_tspc_div2 --rounds 4       # sweep, then measure
   python design/tspc/size.py apc_tspc_dff --measure-only    # the set in cells/, measured
@@ -55,6 +58,7 @@ FACTORS = (0.8, 1.25)        # scale of one role group per move
 STEP = 1.04                  # a move must pass 4 % above the current fmax
 BISECT = 3                   # bisections of log f when a set is measured in a bracket
 SPAN = 1.12                  # the bracket: [fmax, SPAN x fmax] around the last figure
+FMIN_AT = 1e6                # Hz: the fmin target (<= 1 MHz at slow), screened on every move
 SCREEN = 3                   # sweep benches a screening run simulates (--screen; the final
                              # measurement always runs every one)
 
@@ -105,9 +109,12 @@ class Variant:
 
     def __init__(self, cell, widths, root):
         self.name, self.widths = cell.name, dict(widths)
-        # one folder per topology text and width set: a changed circuit or placement
-        # never reuses an older netlist
-        topo = hashlib.sha1((TOPOLOGY_DIR / f"{cell.topology}.yaml").read_bytes()).hexdigest()[:8]
+        # one folder per topology text, layout engine source and width set: a changed
+        # circuit, placement or router never reuses an older netlist
+        h = hashlib.sha1((TOPOLOGY_DIR / f"{cell.topology}.yaml").read_bytes())
+        for src in sorted((ROOT / "apportion").glob("layout*.py")):
+            h.update(src.read_bytes())
+        topo = h.hexdigest()[:8]
         key = "_".join(f"{widths[r]:g}" for r in sorted(widths))
         self.dir = Path(root) / topo / key.replace(".", "p")
         self.dir.mkdir(parents=True, exist_ok=True)
@@ -135,11 +142,12 @@ class Sims:
     def __init__(self):
         self.ex = ThreadPoolExecutor(d.workers())
 
-    def passes(self, variants_freqs):
-        """[(variant, corner, f)] -> [all sweep benches pass], all submitted at once."""
+    def passes(self, variants_freqs, kind="fmax"):
+        """[(variant, corner, f)] -> [all sweep benches pass the fmax (or fmin)
+        criterion], all submitted at once."""
         futs = [[self.ex.submit(d.simulate, b, c, f, v.dir) for b in d.sweep_benches(v.name)[:SCREEN]]
                 for v, c, f in variants_freqs]
-        return [all(fu.result().ok for fu in fs) for fs in futs]
+        return [all(d.passed(fu.result(), kind) for fu in fs) for fs in futs]
 
     def why(self, v, corner, f):
         runs = [self.ex.submit(d.simulate, b, corner, f, v.dir) for b in d.sweep_benches(v.name)]
@@ -192,13 +200,16 @@ def sweep(name, rounds, start=None, single=False):
                     log.append({"round": k, "move": f"{group} x{factor}", "error": str(e)})
         t = time.time()
         res = sims.passes([(v, CORNER[c], fmax[c] * STEP) for _, _, v in moves for c in CORNER])
+        low = sims.passes([(v, CORNER["slow"], FMIN_AT) for _, _, v in moves], "fmin")
         ok = []
         for i, (group, factor, v) in enumerate(moves):
             p = dict(zip(CORNER, res[2 * i:2 * i + 2]))
+            p["fmin_slow"] = low[i]
             log.append({"round": k, "move": f"{group} x{factor}", "widths": v.widths, "total": v.total,
-                        "at": {c: fmax[c] * STEP for c in CORNER}, "passes": p})
+                        "at": {c: fmax[c] * STEP for c in CORNER}, "fmin_at": FMIN_AT, "passes": p})
             print(f"  round {k} {group} x{factor}: typ {'pass' if p['typ'] else 'fail'} slow "
-                  f"{'pass' if p['slow'] else 'fail'} (total {v.total} um)", flush=True)
+                  f"{'pass' if p['slow'] else 'fail'} fmin {'pass' if low[i] else 'fail'} "
+                  f"(total {v.total} um)", flush=True)
             if all(p.values()):
                 ok.append((v.total, group, factor, v))
         print(f"  round {k}: {len(moves)} moves in {time.time() - t:.0f} s", flush=True)
@@ -257,6 +268,20 @@ def measure(name, widths=None, sweep_log=None):
         print(f"{name} {c}: fmax {out[c]['fmax_ghz']} GHz (target {out[c]['target_ghz']}), "
               f"model {'agrees' if agrees else 'DIFFERS'}; at {fail and fail / 1e9:.3f} GHz: {why}",
               flush=True)
+    for c, corner in CORNER.items():
+        r = d.find_fmin(pool, name, corner)
+        why = []
+        if r.get("fail"):
+            for b in d.sweep_benches(name):
+                run = pool.submit(b, corner, r["fail"]).result()
+                if not run.fmin_ok:
+                    why.append(f"{b.name}: {'; '.join((run.dynamic_why + run.why)[:2])}")
+        out[c].update({"fmin_hz": r["f"], "fmin_bound": r.get("bound"), "fmin_fails_there": why,
+                       "fmin_target_hz": FMIN_AT if c == "slow" else None})
+        runs = [pool.submit(b, corner, d.TABLE_FREQ).result() for b in d.sweep_benches(name)]
+        out[c]["energy_2ghz_fJ"] = round(runs[0].energy * 1e15, 1)
+        print(f"{name} {c}: fmin {r['f']} Hz {r.get('bound') or ''}, energy at 2 GHz "
+              f"{out[c]['energy_2ghz_fJ']} fJ ({runs[0].bench.name}); {why}", flush=True)
     pool.close()
     data = json.loads(RESULTS.read_text()) if RESULTS.exists() else {}
     data[name] = out

@@ -82,13 +82,17 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      (Euler chains), otherwise an empty column breaks the Activ. It minimizes, in columns,
      the width, the span of every net, 4 x that of a stack's inner node and much more that
      of the nets the topology marks `critical:` (up to three: 30 x each, more share 100 x;
-     x2 for the first listed down to x1 for the last). The result is kept in `build/place/` under a hash of its inputs.
+     x2 for the first listed down to x1 for the last). In a cell with dynamic nodes (a
+     TSPC cell) a stack's inner node weighs 150 x, above every critical net (a wired foot
+     node charge-shares with a held node: fmin), a critical gate net split over two
+     columns costs 4 columns of its span, and 8 seeds are annealed instead of 3. The result is kept in `build/place/` under a hash of its inputs.
    - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
      gap (GatPoly never crosses a ring); terminals of one net in one column join on
      Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
      short Metal1 jog) are placed first and keep the Metal2 around them free; each net then
      runs from terminal column to terminal column on in-cell Metal2 tracks (y = k x 0.42),
-     one track per hop, chosen by a depth-first search. A net that cannot be routed stops
+     one track per hop, chosen by a depth-first search (in a cell with dynamic nodes a
+     track beside another dynamic node's Metal2 costs 2 um of Metal1 per um side by side). A net that cannot be routed stops
      the cell with an error naming the cell, the net and what blocks it, before any file is
      written (`tests/cases/apc_bad_route.yaml`).
 3. The plan is rendered into Magic Tcl and Magic writes GDS (`magic -dnull -noconsole` with
@@ -162,6 +166,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | parameter validation | `tests/cases/apc_bad_*.yaml` |
 | router: an unroutable circuit is refused naming the cell and net, nothing written (`tests/test_params.py`) | `tests/cases/apc_bad_route.yaml` (13 nets pairwise joined: 12 cross one column gap, 11 tracks) |
 | placement: critical N/P gates in one column; row cells one Activ per row; no two nets on one diffusion (`tests/test_engine.py`) | a QB P gate moved off its N gate's column; the last finger moved one column; a finger turned round |
+| TSPC cells: every stack inner node one shared diffusion; no dynamic node's Metal2 beside another's for more than 1 um (`tests/test_engine.py`) | a finger on an inner node moved to the end; a dynamic node's Metal2 copied onto the track next to another's |
 | multi-finger devices are one device (`tests/test_engine.py`, `tests/cases/apc_case_div2_nf.yaml`) | the CDL with one finger where the layout has two |
 | `reports/wires.json` equals the wires of a fresh build (`tests/test_engine.py`) | one C figure changed by 10 aF |
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |

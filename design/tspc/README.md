@@ -3,7 +3,7 @@
 | file | what |
 |---|---|
 | `topologies/tspc_23.yaml` | the 2/3 cell (apc_tspc23, apc_tspc23_fs): devices, Verilog model, dynamic nodes, placement |
-| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (unchanged circuits) |
+| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (stage 3 in C2MOS order since issue 8's fmin fix) |
 | `design/tspc/size.py` | the sizing sweep: width sets built, extracted and measured with the project's own stages |
 | `design/tspc/sizing.json`, `sizing.md` | the chosen sets with the fmax they reached (typ, slow) and the extracted C per net |
 
@@ -76,6 +76,52 @@ Tried and dropped: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of
 take the output inverter out of the OUT -> A2 path: /3 mode failed at 3.34 GHz typ where
 the OUT version passes (A1 rises only after CLK falls, then A2 must fall in the same
 half period).
+
+## fmin: what droops and why (issue 8, measured on the extracted netlists)
+
+The fmin criterion (divider bench): every dynamic node within 10 % of a rail just before
+the CLK edge that reads it. After the issue-8 resize every TSPC cell failed it at every
+grid point (1 GHz down). Measured at slow, 1 GHz, the node waveforms of
+`apc_tspc_div2` (probe of every internal node, `xdut.*`):
+
+- **QB held high while CLK = 0 drooped to 0.93 V** (1.08 V rail): stage 3 had B's device
+  at QB and the clocked one at VSS; when CLK falls B precharges, turns that device on and
+  QB shares its charge with the foot node n3 (which CLK's fall had pushed to -0.18 V).
+  The new engine had drawn n3 as a wire across the cell (1.97 fF, 0.70 fF of it to CLK;
+  the old layout's n3 was a shared diffusion, 0.03 fF), which is why the regression came
+  with the engine rather than the widths: the pre-resize widths on the new engine failed
+  the same way (B 0.865 V, QB 0.845 V at slow 1 GHz).
+- **B held high while CLK = 1 drooped to 0.87 V** (charge coupling, not leakage: it is the
+  same at 1 GHz and 1 MHz): QB's fall (when B holds and QB discharges) reaches B through
+  the gate-drain C of B's NMOS at QB (on, Miller) and the B-QB wire coupling (0.24-0.53
+  fF). Zeroing that one wire capacitor in the netlist left B at 0.978 V at 1 MHz: still
+  at the edge of the band, the device part alone is about 0.1 V.
+- Fix (topology, no width changed): stage 3 in C2MOS order, the clocked NMOS at QB and
+  B's NMOS at VSS, as stage 1 already has its clocked PMOS at A. Then QB is cut off from
+  the foot while CLK = 0 (no sharing) and B's NMOS drain (the foot) does not swing when QB
+  falls (no Miller). Same netlist with the two devices swapped: B 1.019 V (slow 1 GHz),
+  1.039 V (slow 1 MHz); fmax 6.5 / 4.0 GHz still pass. The thesis text (3.1.1, lines
+  294-295) fixes what each branch does, not the order inside the third one.
+- The layout engine now keeps every stack inner node of a cell with dynamic nodes one
+  shared diffusion (weight 150, above the critical nets), keeps critical gate nets in one
+  column, anneals 8 seeds, and the router keeps dynamic nodes' Metal2 off the tracks
+  beside each other (tests/test_engine.py). Row cells' GDS are unchanged.
+
+apc_tspc23 / _fs, same method, three more mechanisms (all charge sharing or coupling at
+an edge, none leakage over the half period):
+- A2 (DFF2's NAND, p side: clock PMOS at VDD, data PMOS at A2) at 0.11-0.15 V before CLK
+  falls: OUT falls while CLK = 1, the data PMOS joins A2 (held low) to n4 (1.27 V); then
+  MP4C's leakage takes A2 to 0.40 V at 1 MHz. Fix: the clock PMOS at A2 (C2MOS order).
+- B1 at 0.21 V in the /2 mode (P = 0): with M_N (gate MODOUT) on B1 and M_c (gate P) below
+  it, y1 floats while P = 0 and MODOUT's rise joins it to B1 held low. Fix: M_c on B1 and
+  M_N below it, the thesis's own order (line 328; the swap it describes trades /2 for /3
+  speed). The measured cost is below.
+- A2 at 0.79 V in the MODIN = 0 mode (A2 held high every period): OUT's device at A2
+  coupled OUT's fall into it, and the floating m4 shared with A2 while OUT = 1. Fix:
+  MODIN's device at A2, OUT's at VSS.
+- B1 and B2 ran side by side on Metal2 (1.22 fF between two nodes held by charge): B2's
+  fall took B1 to 0.89 V. Fix: the router's penalty for a dynamic node's track beside
+  another's (B1-B2 then 0.16 fF).
 
 ## Sizing
 
