@@ -90,10 +90,12 @@ def evaluate(target, sources=None):
 
 def held_by(target, sources=None):
     """What holds a figure that is not met: the `why` the measurement file gives beside it
-    (the divider bench: what fails at the first failing point), else the report that
-    explains the measurement."""
+    (the divider bench: what fails at the first failing point; the wire report: what makes
+    up the net's C; a top-level figure such as the chain's failing grid points: its
+    `<key>_why`), else the report that explains the measurement."""
     parent = target["measure"].rsplit("/", 1)[0]
-    why = lookup(parent + "/why", sources) if "/" in parent else None
+    why = (lookup(parent + "/why", sources) if "/" in parent
+           else lookup(target["measure"] + "_why", sources))      # a top-level figure: <key>_why
     if why:
         return str(why).replace("|", "/")
     name = target["measure"].partition(":")[0]

@@ -72,3 +72,26 @@ def test_a_missed_figure_says_what_holds_it(tmp_path):
     del data["cells"]["apc_x"]["typ"]["fmax"]["why"]
     src["dividers"].write_text(json.dumps(data))
     assert targets.unmet_rows(ROWS[:1], src)[0]["held_by"] == "see reports/dividers.md"
+
+
+def test_a_top_level_figure_and_a_wire_say_what_holds_them(tmp_path):
+    """A top-level figure (the chain's failing grid points) takes its `<key>_why`; a wire
+    row takes the net's `why` (what makes up its C); without them the report is named."""
+    f = tmp_path / "dividers.json"
+    w = tmp_path / "wires.json"
+    rows = [{"id": "chain", "issue": 0, "cell": "2 x apc_x", "measure": "dividers:chain_failures",
+             "op": "<=", "value": 0, "unit": "points"},
+            {"id": "wire", "issue": 0, "cell": "apc_x", "measure": "wires:apc_x/QB/c_fF",
+             "op": "<=", "value": 1.5, "unit": "fF"}]
+    why = {"chain_failures": 2, "chain_failures_why": "slow 1.2e+09 Hz P0=1 P1=0: out1: 14 rising edges"}
+    net = {"c_fF": 2.2, "why": "2.2 fF = 0.8 to rails/substrate + 1.4 coupling (most: CLK 0.6)"}
+    f.write_text(json.dumps(why))
+    w.write_text(json.dumps({"apc_x": {"QB": net}}))
+    src = {"dividers": f, "wires": w}
+    held = [r["held_by"] for r in targets.unmet_rows(rows, src)]
+    assert held == [why["chain_failures_why"], net["why"]]
+    # Damaged: the reasons removed; the rows point at the reports.
+    f.write_text(json.dumps({"chain_failures": 2}))
+    w.write_text(json.dumps({"apc_x": {"QB": {"c_fF": 2.2}}}))
+    held = [r["held_by"] for r in targets.unmet_rows(rows, src)]
+    assert held == ["see reports/dividers.md", "see reports/wires.md"]

@@ -1330,6 +1330,10 @@ def figures(m):
     # grid points (frequency, corner) from 100 MHz up where some ratio miscounts or misses
     # the swing
     out["chain_failures"] = sum(1 for runs in out["chain"].values() if not all(r["ok"] for r in runs))
+    # which points and ratios fail, and how (what holds the chain target)
+    out["chain_failures_why"] = "; ".join(
+        f"{key.replace('/', ' ')} Hz P0={r['p0']} P1={r['p1']}: {', '.join(r['why'][:2])}"
+        for key, runs in sorted(out["chain"].items()) for r in runs if not r["ok"])[:600]
     return out
 
 
