@@ -302,15 +302,32 @@ def report():
              "output period to >= 0.9 and <= 0.1 VDD, a 2/3 cell in its /3, /2 and MODIN = 0 modes with",
              "MODOUT) on the Magic-extracted netlist of the cell built from that set; typ = mos_tt",
              "1.20 V 25 C, slow = mos_ss 1.08 V 125 C. 'fails there': what the first failing",
-             "point of the bisection shows.", "",
-             "| cell | fmax typ | target | fmax slow | target | total gate width | area | fails there (typ / slow) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "point of the bisection shows. Measured on the layout engine and topologies of the",
+             "commit that wrote this file.",
+             "fmin: the bench's own search (`divider.find_fmin`: the count, and every dynamic node",
+             "within 10 % of a rail just before the CLK edge that reads it), target <= 1 MHz at slow;",
+             "energy per input cycle at 2 GHz from the cell's supply (the first sweep bench: a 2/3",
+             "cell's /3 mode).", "",
+             "| cell | fmax typ | target | fmax slow | target | fmin typ | fmin slow | E 2 GHz typ fJ | total gate width | area | fails there (typ / slow) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def fmin(r):
+        if "fmin_hz" not in r:
+            return "not measured"
+        if r["fmin_hz"]:
+            return f"{r['fmin_hz'] / 1e6:.3g} MHz"
+        return "none >= 1 kHz" if r.get("fmin_bound") == "<" else "fails at every grid point"
     for name in sorted(data):
         r = data[name]
         lines.append(f"| {name} | {r['typ']['fmax_ghz']} GHz | {r['typ']['target_ghz']} | "
-                     f"{r['slow']['fmax_ghz']} GHz | {r['slow']['target_ghz']} | {r['total_width_um']} um | "
+                     f"{r['slow']['fmax_ghz']} GHz | {r['slow']['target_ghz']} | {fmin(r['typ'])} | "
+                     f"{fmin(r['slow'])} | {r['typ'].get('energy_2ghz_fJ', '-')} | {r['total_width_um']} um | "
                      f"{r['area_um2']} um2 | "
                      f"{' / '.join('; '.join(r[c]['fails_there']) or '-' for c in CORNER)} |")
+    fails = [(n, c, data[n][c].get("fmin_fails_there")) for n in sorted(data) for c in CORNER]
+    if any(w for _, _, w in fails):
+        lines += ["", "## What fails at fmin (the first failing point below it)", ""]
+        lines += [f"- {n} {c}: {'; '.join(w)}" for n, c, w in fails if w]
     lines += ["", "## Extracted parasitic C per net (fF, largest first)", ""]
     for name in sorted(data):
         c = sorted(data[name]["net_c_fF"].items(), key=lambda kv: -kv[1])
