@@ -121,7 +121,8 @@ an edge, none leakage over the half period):
   MODIN's device at A2, OUT's at VSS.
 - B1 and B2 ran side by side on Metal2 (1.22 fF between two nodes held by charge): B2's
   fall took B1 to 0.89 V. Fix: the router's penalty for a dynamic node's track beside
-  another's (B1-B2 then 0.16 fF).
+  another's (B1-B2 then below 0.29 fF, not among either node's three largest couplings in
+  reports/wires.md).
 
 ## Sizing
 
@@ -148,13 +149,26 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   MODOUT then misses the swing. MODOUT is the cell's longest net (4.4 fF extracted, the
   return wire across the cell to MNF) and also drives the pin load.
 
+## Issue 8, last session: figures on the current engine (design/tspc/sizing.md)
+
+- Placement and router changes above alter only the four TSPC cells' layouts (every
+  other ready cell's GDS byte-equal before/after; draft cells' placements unchanged);
+  the four are kit DRC 0, LVS match, rings closed, pins on tracks; widths 9.12 um (div2,
+  dff, as before) and 19.68 um (2/3 cells, were 20.64 um).
+- Sizing after the circuit changes (size.py with the fmin screen at 1 MHz slow): dff p1
+  (p1d, p1c) x0.8 reached 6.87 / 4.22 GHz (the div2 with the same change: 6.44 / 3.95,
+  so the div2 keeps its set); apc_tspc23 p4c 0.83 -> 1.04 (A2's rail band in the
+  MODIN = 0 mode at slow 1 MHz: 0.970 V -> within), then p6b 0.64 -> 0.8, pg/ng 0.48/0.4
+  -> 0.6/0.5: MODOUT, three stages after the edge, fell after the bench's model sample
+  (0.95 T) at 3.66 GHz typ / 2.25 GHz slow (count and swing right, model comparison
+  'differs': MODOUT '110' against the model's '100' in the /3 mode); apc_tspc23_fs p4c
+  1.04 -> 1.3 (A2 in MODIN = 0: 0.960 V -> within), then the sweep's nand_n x0.8.
+- The model comparison at the fmax pass point (test_dividers re-simulates it) is the
+  edge of the 2/3 cells now: apc_tspc23 agrees at 3.69 GHz typ and the search's pass
+  point 3.7 GHz differs in one bench; check it after `make dividers`.
+
 ## Open
 
-- fmin: A2 is a dynamic node and leaves the 10 % rail band before CLK falls at 1 GHz
-  (typ 0.21 V in the /2 and /3 modes: n4 shares its charge with A2 when OUT falls while
-  CLK = 1, the cost of the reordered NAND; 0.88 V with MODIN = 0). Division is correct
-  there (count, swing, model); the fmin criterion of issue 7 is not met, as it was not by
-  the cells before.
 - In a chain, MODIN must settle within one input period after the edge that raised OUT
   (cell i+1's CLK -> MODOUT delay plus cell i's CLK -> OUT delay and DFF2's setup), where
   the old cell allowed two and the thesis asks for less than 1.5 (sec. 2.3, line 261).
