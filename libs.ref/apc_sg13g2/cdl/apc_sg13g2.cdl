@@ -179,29 +179,29 @@ MP1C A1 CLK n1 well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MN1D A1 QB1 VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 MP2C B1 CLK VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MN2A B1 A1 x1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
-MNF B1 MODOUT y1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
-MNP y1 P x1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MNP B1 P y1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MNF y1 MODOUT x1 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 MN2C x1 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 MP3B QB1 B1 VDD well sg13_lv_pmos w=1.305u l=0.13u ng=1 m=1
-MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN3B z1 B1 VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN3C QB1 CLK z1 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 MPO OUT QB1 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
-MP4C n4 CLK VDD well sg13_lv_pmos w=0.83u l=0.13u ng=1 m=1
-MP4O A2 OUT n4 well sg13_lv_pmos w=0.625u l=0.13u ng=1 m=1
-MP4M A2 MODIN n4 well sg13_lv_pmos w=0.24u l=0.13u ng=1 m=1
-MN4O A2 OUT m4 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MN4M m4 MODIN VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MP4O n4 OUT VDD well sg13_lv_pmos w=0.625u l=0.13u ng=1 m=1
+MP4M n4 MODIN VDD well sg13_lv_pmos w=0.24u l=0.13u ng=1 m=1
+MP4C A2 CLK n4 well sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1
+MN4M A2 MODIN m4 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN4O m4 OUT VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 MP5C B2 CLK VDD well sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
 MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
-MP6B QB2 B2 VDD well sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
-MN6B QB2 B2 z2 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MN6C z2 CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MPG MODOUT QB2 VDD well sg13_lv_pmos w=0.48u l=0.13u ng=1 m=1
-MNG MODOUT QB2 VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=9.8235p P=89.7u
-RNTAP VDD well ntap1 A=10.0755p P=93.06u
+MP6B QB2 B2 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+MN6B z2 B2 VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MN6C QB2 CLK z2 sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MPG MODOUT QB2 VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNG MODOUT QB2 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+RPTAP VSS sub! ptap1 A=9.3915p P=85.86u
+RNTAP VDD well ntap1 A=9.6435p P=89.22u
 .ENDS
 
 ************************************************************************
@@ -216,29 +216,29 @@ MP1C A1 CLK n1 well sg13_lv_pmos w=1.25u l=0.13u ng=1 m=1
 MN1D A1 QB1 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP2C B1 CLK VDD well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MN2A B1 A1 x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNF B1 MODOUT y1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNP y1 P x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNP B1 P y1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNF y1 MODOUT x1 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MN2C x1 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MP3B QB1 B1 VDD well sg13_lv_pmos w=1.63u l=0.13u ng=1 m=1
-MN3B QB1 B1 z1 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MN3C z1 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN3B z1 B1 VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MN3C QB1 CLK z1 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 MPO OUT QB1 VDD well sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 MNO OUT QB1 VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MP4C n4 CLK VDD well sg13_lv_pmos w=1.04u l=0.13u ng=1 m=1
-MP4O A2 OUT n4 well sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
-MP4M A2 MODIN n4 well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MN4O A2 OUT m4 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-MN4M m4 MODIN VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MP4O n4 OUT VDD well sg13_lv_pmos w=0.78u l=0.13u ng=1 m=1
+MP4M n4 MODIN VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MP4C A2 CLK n4 well sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
+MN4M A2 MODIN m4 sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
+MN4O m4 OUT VSS sub! sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1
 MP5C B2 CLK VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MN5A B2 A2 x2 sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 MN5C x2 CLK VSS sub! sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 MP6B QB2 B2 VDD well sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-MN6B QB2 B2 z2 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MN6C z2 CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MN6B z2 B2 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MN6C QB2 CLK z2 sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MPG MODOUT QB2 VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 MNG MODOUT QB2 VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=9.8235p P=89.7u
-RNTAP VDD well ntap1 A=10.0755p P=93.06u
+RPTAP VSS sub! ptap1 A=9.3915p P=85.86u
+RNTAP VDD well ntap1 A=9.6435p P=89.22u
 .ENDS
 
 ************************************************************************
@@ -248,19 +248,19 @@ RNTAP VDD well ntap1 A=10.0755p P=93.06u
 ************************************************************************
 .SUBCKT apc_tspc_dff CLK D Q QB VDD VSS
 *.PININFO CLK:I D:I Q:O QB:O VDD:B VSS:B
-MP1 n1 D VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-MP2 A CLK n1 well sg13_lv_pmos w=1.36u l=0.13u ng=1 m=1
+MP1 n1 D VDD well sg13_lv_pmos w=1.28u l=0.13u ng=1 m=1
+MP2 A CLK n1 well sg13_lv_pmos w=1.09u l=0.13u ng=1 m=1
 MN1 A D VSS sub! sg13_lv_nmos w=0.36u l=0.13u ng=1 m=1
 MP3 B CLK VDD well sg13_lv_pmos w=0.85u l=0.13u ng=1 m=1
 MN2 B A n2 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MP4 QB B VDD well sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-MN4 QB B n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
-MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN4 n3 B VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN5 QB CLK n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 MN6 Q QB VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP6 Q QB VDD well sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=5.0715p P=47.46u
-RNTAP VDD well ntap1 A=5.3235p P=50.82u
+RPTAP VSS sub! ptap1 A=4.6395p P=43.62u
+RNTAP VDD well ntap1 A=4.8915p P=46.98u
 .ENDS
 
 ************************************************************************
@@ -277,8 +277,8 @@ MP3 B CLK VDD well sg13_lv_pmos w=0.85u l=0.13u ng=1 m=1
 MN2 B A n2 sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MN3 n2 CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
 MP4 QB B VDD well sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-MN4 QB B n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
-MN5 n3 CLK VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN4 n3 B VSS sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+MN5 QB CLK n3 sub! sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 MN6 Q QB VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 MP6 Q QB VDD well sg13_lv_pmos w=0.72u l=0.13u ng=1 m=1
 RPTAP VSS sub! ptap1 A=4.6395p P=43.62u

@@ -756,17 +756,17 @@ MACRO apc_tspc23
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_tspc23 0 0 ;
-  SIZE 20.640 BY 5.040 ;
+  SIZE 19.680 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.6630 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.6903 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.090 1.530 1.310 1.830 ;
+        RECT 17.410 1.530 17.630 1.830 ;
     END
   END CLK
   PIN P
@@ -776,7 +776,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.0819 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 18.370 0.690 18.590 0.990 ;
+        RECT 13.570 1.530 13.790 1.830 ;
     END
   END P
   PIN MODIN
@@ -786,7 +786,7 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.0936 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.970 4.050 4.190 4.350 ;
+        RECT 3.970 2.370 4.190 2.670 ;
     END
   END MODIN
   PIN OUT
@@ -797,18 +797,18 @@ MACRO apc_tspc23
       ANTENNAGATEAREA 0.14365 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.370 3.210 6.590 3.510 ;
+        RECT 6.850 1.530 7.070 1.830 ;
     END
   END OUT
   PIN MODOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4972 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6215 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.0819 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.930 3.630 17.150 3.930 ;
+        RECT 12.130 1.110 12.350 1.410 ;
     END
   END MODOUT
   PIN VDD
@@ -817,7 +817,7 @@ MACRO apc_tspc23
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 20.640 5.240 ;
+        RECT 0.000 4.840 19.680 5.240 ;
     END
   END VDD
   PIN VSS
@@ -826,123 +826,127 @@ MACRO apc_tspc23
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 20.640 0.200 ;
+        RECT 0.000 -0.200 19.680 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 20.640 0.200 ;
-      RECT 0.000 4.840 20.640 5.240 ;
-      RECT 0.375 0.695 0.595 1.160 ;
-      RECT 0.855 1.360 1.075 2.665 ;
-      RECT 1.075 1.530 1.310 1.830 ;
-      RECT 1.335 0.200 1.555 1.160 ;
-      RECT 1.815 1.115 2.035 1.620 ;
-      RECT 2.295 3.110 2.515 3.520 ;
-      RECT 2.775 1.360 2.995 2.840 ;
-      RECT 3.255 0.900 3.475 3.370 ;
-      RECT 3.735 1.115 3.955 4.050 ;
-      RECT 3.735 4.050 4.190 4.350 ;
-      RECT 4.215 0.695 4.435 1.160 ;
-      RECT 4.215 3.045 4.435 3.645 ;
-      RECT 4.695 1.360 4.915 1.825 ;
-      RECT 4.695 2.375 4.915 2.840 ;
-      RECT 5.175 0.900 5.395 1.405 ;
-      RECT 5.175 3.045 5.395 4.840 ;
-      RECT 6.135 0.825 6.355 3.630 ;
-      RECT 6.355 3.210 6.590 3.510 ;
-      RECT 6.615 1.360 6.835 2.840 ;
+      RECT 0.000 -0.200 19.680 0.200 ;
+      RECT 0.000 4.840 19.680 5.240 ;
+      RECT 0.375 0.940 0.595 2.245 ;
+      RECT 0.375 2.795 0.595 3.300 ;
+      RECT 0.855 1.360 1.075 2.840 ;
+      RECT 1.335 3.030 1.555 4.840 ;
+      RECT 1.815 1.115 2.035 3.085 ;
+      RECT 2.295 0.200 2.515 1.160 ;
+      RECT 2.295 1.955 2.515 3.630 ;
+      RECT 2.775 1.360 2.995 1.825 ;
+      RECT 3.255 2.950 3.475 4.840 ;
+      RECT 3.735 0.695 3.955 1.620 ;
+      RECT 3.735 2.370 4.190 2.670 ;
+      RECT 3.735 2.670 3.955 3.925 ;
+      RECT 4.215 0.900 4.435 1.405 ;
+      RECT 4.215 2.980 4.435 4.345 ;
+      RECT 4.695 1.535 4.915 2.840 ;
+      RECT 5.175 0.695 5.395 3.920 ;
+      RECT 5.655 1.360 5.875 3.925 ;
+      RECT 6.135 3.110 6.355 4.345 ;
+      RECT 6.615 1.360 6.835 3.085 ;
+      RECT 6.835 1.530 7.070 1.830 ;
       RECT 7.095 0.200 7.315 1.085 ;
       RECT 7.095 3.030 7.315 4.840 ;
-      RECT 7.575 1.360 7.795 2.840 ;
-      RECT 8.055 1.115 8.275 3.300 ;
-      RECT 8.535 1.360 8.755 3.085 ;
-      RECT 9.015 0.900 9.235 4.050 ;
-      RECT 9.495 2.580 9.715 3.085 ;
-      RECT 9.975 0.940 10.195 1.825 ;
-      RECT 9.975 3.110 10.195 4.840 ;
-      RECT 10.455 1.115 10.675 2.840 ;
-      RECT 10.935 0.200 11.155 1.085 ;
-      RECT 11.415 1.360 11.635 2.840 ;
-      RECT 11.895 0.695 12.115 1.105 ;
-      RECT 11.895 1.535 12.115 3.900 ;
-      RECT 12.375 1.360 12.595 1.825 ;
-      RECT 12.855 0.825 13.075 3.630 ;
-      RECT 13.335 1.535 13.555 2.840 ;
-      RECT 13.815 0.940 14.035 1.405 ;
-      RECT 13.815 3.030 14.035 4.840 ;
-      RECT 14.295 1.360 14.515 2.840 ;
-      RECT 14.775 1.115 14.995 3.550 ;
+      RECT 7.575 1.115 7.795 2.840 ;
+      RECT 8.055 0.825 8.275 3.630 ;
+      RECT 9.015 0.900 9.235 1.405 ;
+      RECT 9.495 1.360 9.715 3.085 ;
+      RECT 9.975 1.115 10.195 4.345 ;
+      RECT 10.455 1.360 10.675 2.840 ;
+      RECT 10.935 0.200 11.155 1.150 ;
+      RECT 10.935 3.110 11.155 4.840 ;
+      RECT 11.415 1.360 11.635 3.505 ;
+      RECT 11.895 0.890 12.115 3.925 ;
+      RECT 12.115 1.110 12.350 1.410 ;
+      RECT 12.855 0.825 13.075 2.665 ;
+      RECT 12.855 3.030 13.075 4.840 ;
+      RECT 13.335 1.360 13.555 1.830 ;
+      RECT 13.335 2.580 13.555 3.085 ;
+      RECT 13.555 1.530 13.790 1.830 ;
+      RECT 13.815 2.375 14.035 3.630 ;
+      RECT 14.295 1.360 14.515 3.925 ;
+      RECT 14.775 0.695 14.995 1.105 ;
       RECT 15.255 1.360 15.475 1.825 ;
-      RECT 15.735 0.200 15.955 1.200 ;
-      RECT 15.735 3.040 15.955 4.840 ;
-      RECT 16.215 1.360 16.435 2.840 ;
-      RECT 16.695 0.940 16.915 3.630 ;
-      RECT 16.695 3.630 17.150 3.930 ;
-      RECT 17.655 0.695 17.875 1.105 ;
-      RECT 18.135 0.690 18.590 0.990 ;
-      RECT 18.135 0.990 18.355 1.620 ;
-      RECT 19.095 1.360 19.315 1.825 ;
-      RECT 19.575 0.825 19.795 3.085 ;
+      RECT 15.735 0.825 15.955 2.665 ;
+      RECT 16.695 0.695 16.915 1.105 ;
+      RECT 16.695 1.535 16.915 3.900 ;
+      RECT 17.175 1.360 17.395 3.085 ;
+      RECT 17.395 1.530 17.630 1.830 ;
+      RECT 17.655 0.200 17.875 1.085 ;
+      RECT 18.135 1.360 18.355 4.345 ;
+      RECT 18.615 0.940 18.835 2.665 ;
+      RECT 18.615 2.960 18.835 4.840 ;
     LAYER Via1 ;
-      RECT 0.390 0.745 0.580 0.935 ;
-      RECT 0.870 2.425 1.060 2.615 ;
+      RECT 0.390 2.005 0.580 2.195 ;
+      RECT 0.390 2.845 0.580 3.035 ;
+      RECT 0.870 1.585 1.060 1.775 ;
       RECT 1.830 1.165 2.020 1.355 ;
+      RECT 1.830 2.845 2.020 3.035 ;
+      RECT 2.310 2.005 2.500 2.195 ;
       RECT 2.310 3.265 2.500 3.455 ;
-      RECT 2.790 2.005 2.980 2.195 ;
-      RECT 3.270 1.585 3.460 1.775 ;
-      RECT 3.750 1.165 3.940 1.355 ;
-      RECT 4.230 0.745 4.420 0.935 ;
-      RECT 4.230 3.265 4.420 3.455 ;
+      RECT 2.790 1.585 2.980 1.775 ;
+      RECT 3.750 0.745 3.940 0.935 ;
+      RECT 3.750 3.685 3.940 3.875 ;
+      RECT 4.230 1.165 4.420 1.355 ;
+      RECT 4.230 4.105 4.420 4.295 ;
       RECT 4.710 1.585 4.900 1.775 ;
       RECT 4.710 2.425 4.900 2.615 ;
-      RECT 5.190 1.165 5.380 1.355 ;
-      RECT 6.150 2.005 6.340 2.195 ;
-      RECT 6.630 1.585 6.820 1.775 ;
-      RECT 7.590 2.425 7.780 2.615 ;
-      RECT 8.070 1.165 8.260 1.355 ;
-      RECT 8.070 2.005 8.260 2.195 ;
-      RECT 8.550 2.845 8.740 3.035 ;
+      RECT 5.190 0.745 5.380 0.935 ;
+      RECT 5.670 3.685 5.860 3.875 ;
+      RECT 6.150 4.105 6.340 4.295 ;
+      RECT 6.630 2.845 6.820 3.035 ;
+      RECT 7.590 1.165 7.780 1.355 ;
+      RECT 8.070 2.845 8.260 3.035 ;
       RECT 9.030 1.165 9.220 1.355 ;
-      RECT 9.030 1.585 9.220 1.775 ;
+      RECT 9.510 2.425 9.700 2.615 ;
       RECT 9.510 2.845 9.700 3.035 ;
-      RECT 9.990 1.585 10.180 1.775 ;
-      RECT 10.470 1.165 10.660 1.355 ;
-      RECT 11.430 2.425 11.620 2.615 ;
-      RECT 11.910 0.745 12.100 0.935 ;
-      RECT 11.910 1.585 12.100 1.775 ;
-      RECT 12.390 1.585 12.580 1.775 ;
-      RECT 12.870 2.845 13.060 3.035 ;
-      RECT 13.350 1.585 13.540 1.775 ;
-      RECT 13.350 2.425 13.540 2.615 ;
-      RECT 13.830 1.165 14.020 1.355 ;
-      RECT 14.310 2.005 14.500 2.195 ;
-      RECT 14.790 1.165 14.980 1.355 ;
-      RECT 14.790 2.425 14.980 2.615 ;
+      RECT 9.990 1.165 10.180 1.355 ;
+      RECT 9.990 4.105 10.180 4.295 ;
+      RECT 10.470 2.005 10.660 2.195 ;
+      RECT 11.430 3.265 11.620 3.455 ;
+      RECT 11.910 3.685 12.100 3.875 ;
+      RECT 12.870 2.005 13.060 2.195 ;
+      RECT 12.870 2.425 13.060 2.615 ;
+      RECT 13.350 2.845 13.540 3.035 ;
+      RECT 13.830 2.425 14.020 2.615 ;
+      RECT 14.310 3.685 14.500 3.875 ;
+      RECT 14.790 0.745 14.980 0.935 ;
       RECT 15.270 1.585 15.460 1.775 ;
-      RECT 16.230 2.425 16.420 2.615 ;
+      RECT 15.750 2.425 15.940 2.615 ;
+      RECT 16.710 0.745 16.900 0.935 ;
       RECT 16.710 1.585 16.900 1.775 ;
-      RECT 17.670 0.745 17.860 0.935 ;
-      RECT 19.110 1.585 19.300 1.775 ;
-      RECT 19.590 2.845 19.780 3.035 ;
+      RECT 16.710 2.425 16.900 2.615 ;
+      RECT 17.190 2.845 17.380 3.035 ;
+      RECT 18.150 4.105 18.340 4.295 ;
+      RECT 18.630 2.425 18.820 2.615 ;
     LAYER Metal2 ;
-      RECT 0.340 0.740 4.470 0.940 ;
-      RECT 0.820 2.420 13.590 2.620 ;
-      RECT 1.780 1.160 3.990 1.360 ;
-      RECT 2.260 3.260 4.470 3.460 ;
-      RECT 2.740 2.000 6.390 2.200 ;
-      RECT 3.220 1.580 4.950 1.780 ;
-      RECT 5.140 1.160 8.310 1.360 ;
-      RECT 6.580 1.580 9.270 1.780 ;
-      RECT 8.020 2.000 14.550 2.200 ;
-      RECT 8.500 2.840 19.830 3.040 ;
-      RECT 8.980 1.160 10.710 1.360 ;
-      RECT 9.940 1.580 12.630 1.780 ;
-      RECT 11.860 0.740 17.910 0.940 ;
-      RECT 13.300 1.580 15.510 1.780 ;
-      RECT 13.780 1.160 15.030 1.360 ;
-      RECT 14.740 2.420 16.470 2.620 ;
-      RECT 16.660 1.580 19.350 1.780 ;
+      RECT 0.340 2.000 2.550 2.200 ;
+      RECT 0.340 2.840 2.070 3.040 ;
+      RECT 0.820 1.580 4.950 1.780 ;
+      RECT 1.780 1.160 4.470 1.360 ;
+      RECT 2.260 3.260 11.670 3.460 ;
+      RECT 3.700 0.740 5.430 0.940 ;
+      RECT 3.700 3.680 5.910 3.880 ;
+      RECT 4.180 4.100 6.390 4.300 ;
+      RECT 4.660 2.420 9.750 2.620 ;
+      RECT 6.580 2.840 8.310 3.040 ;
+      RECT 7.540 1.160 10.230 1.360 ;
+      RECT 9.460 2.840 17.430 3.040 ;
+      RECT 9.940 4.100 18.390 4.300 ;
+      RECT 10.420 2.000 13.110 2.200 ;
+      RECT 11.860 3.680 14.550 3.880 ;
+      RECT 12.820 2.420 15.990 2.620 ;
+      RECT 14.740 0.740 16.950 0.940 ;
+      RECT 15.220 1.580 16.950 1.780 ;
+      RECT 16.660 2.420 18.870 2.620 ;
   END
 END apc_tspc23
 
@@ -950,17 +954,17 @@ MACRO apc_tspc23_fs
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_tspc23_fs 0 0 ;
-  SIZE 20.640 BY 5.040 ;
+  SIZE 19.680 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.8294 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.8632 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.090 1.530 1.310 1.830 ;
+        RECT 17.410 1.530 17.630 1.830 ;
     END
   END CLK
   PIN P
@@ -970,17 +974,17 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.1027 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 18.370 0.690 18.590 0.990 ;
+        RECT 13.570 1.530 13.790 1.830 ;
     END
   END P
   PIN MODIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1170 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1014 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.490 4.050 3.710 4.350 ;
+        RECT 3.970 2.370 4.190 2.670 ;
     END
   END MODIN
   PIN OUT
@@ -988,10 +992,10 @@ MACRO apc_tspc23_fs
     USE SIGNAL ;
     ANTENNADIFFAREA 1.01135 LAYER Metal1 ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1794 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.370 3.210 6.590 3.510 ;
+        RECT 6.850 1.530 7.070 1.830 ;
     END
   END OUT
   PIN MODOUT
@@ -1002,7 +1006,7 @@ MACRO apc_tspc23_fs
       ANTENNAGATEAREA 0.1027 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.930 3.630 17.150 3.930 ;
+        RECT 12.130 1.110 12.350 1.410 ;
     END
   END MODOUT
   PIN VDD
@@ -1011,7 +1015,7 @@ MACRO apc_tspc23_fs
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 20.640 5.240 ;
+        RECT 0.000 4.840 19.680 5.240 ;
     END
   END VDD
   PIN VSS
@@ -1020,123 +1024,127 @@ MACRO apc_tspc23_fs
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 20.640 0.200 ;
+        RECT 0.000 -0.200 19.680 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 20.640 0.200 ;
-      RECT 0.000 4.840 20.640 5.240 ;
-      RECT 0.375 0.695 0.595 1.105 ;
-      RECT 0.855 1.360 1.075 2.665 ;
-      RECT 1.075 1.530 1.310 1.830 ;
-      RECT 1.335 0.200 1.555 1.100 ;
-      RECT 1.815 1.115 2.035 1.620 ;
-      RECT 2.295 3.020 2.515 3.620 ;
-      RECT 2.775 1.360 2.995 2.840 ;
-      RECT 3.255 0.840 3.475 3.620 ;
-      RECT 3.490 4.050 3.955 4.350 ;
-      RECT 3.735 1.115 3.955 4.050 ;
-      RECT 4.215 0.695 4.435 1.105 ;
-      RECT 4.215 2.980 4.435 3.920 ;
-      RECT 4.695 1.360 4.915 1.825 ;
-      RECT 4.695 2.375 4.915 2.840 ;
-      RECT 5.175 0.840 5.395 1.405 ;
-      RECT 5.175 2.980 5.395 4.840 ;
-      RECT 6.135 0.575 6.355 3.900 ;
-      RECT 6.355 3.210 6.590 3.510 ;
-      RECT 6.615 1.360 6.835 2.840 ;
+      RECT 0.000 -0.200 19.680 0.200 ;
+      RECT 0.000 4.840 19.680 5.240 ;
+      RECT 0.375 0.890 0.595 2.245 ;
+      RECT 0.375 2.795 0.595 3.360 ;
+      RECT 0.855 1.360 1.075 2.840 ;
+      RECT 1.335 3.030 1.555 4.840 ;
+      RECT 1.815 1.115 2.035 3.085 ;
+      RECT 2.295 0.200 2.515 1.100 ;
+      RECT 2.295 1.955 2.515 3.630 ;
+      RECT 2.775 1.360 2.995 1.825 ;
+      RECT 3.255 2.950 3.475 4.840 ;
+      RECT 3.735 0.695 3.955 1.620 ;
+      RECT 3.735 2.370 4.190 2.670 ;
+      RECT 3.735 2.670 3.955 3.925 ;
+      RECT 4.215 0.840 4.435 1.405 ;
+      RECT 4.215 3.110 4.435 4.345 ;
+      RECT 4.695 1.535 4.915 2.840 ;
+      RECT 5.175 0.695 5.395 4.050 ;
+      RECT 5.655 1.360 5.875 3.925 ;
+      RECT 6.135 3.020 6.355 4.345 ;
+      RECT 6.615 1.360 6.835 3.085 ;
+      RECT 6.835 1.530 7.070 1.830 ;
       RECT 7.095 0.200 7.315 1.175 ;
       RECT 7.095 2.960 7.315 4.840 ;
-      RECT 7.575 1.360 7.795 2.840 ;
-      RECT 8.055 1.115 8.275 3.360 ;
-      RECT 8.535 1.360 8.755 3.085 ;
-      RECT 9.015 0.840 9.235 4.385 ;
-      RECT 9.495 2.580 9.715 3.085 ;
-      RECT 9.975 0.890 10.195 1.825 ;
-      RECT 9.975 3.105 10.195 4.840 ;
-      RECT 10.455 1.115 10.675 2.840 ;
-      RECT 10.935 0.200 11.155 1.175 ;
-      RECT 11.415 1.360 11.635 2.840 ;
-      RECT 11.895 0.575 12.115 1.175 ;
-      RECT 11.895 1.535 12.115 4.025 ;
-      RECT 12.375 1.360 12.595 1.825 ;
-      RECT 12.855 0.575 13.075 3.900 ;
-      RECT 13.335 1.535 13.555 2.840 ;
-      RECT 13.815 0.890 14.035 1.405 ;
-      RECT 13.815 2.960 14.035 4.840 ;
-      RECT 14.295 1.360 14.515 2.840 ;
-      RECT 14.775 1.115 14.995 3.630 ;
+      RECT 7.575 1.115 7.795 2.840 ;
+      RECT 8.055 0.575 8.275 3.900 ;
+      RECT 9.015 0.840 9.235 1.405 ;
+      RECT 9.495 1.360 9.715 3.085 ;
+      RECT 9.975 1.115 10.195 4.385 ;
+      RECT 10.455 1.360 10.675 2.840 ;
+      RECT 10.935 0.200 11.155 1.100 ;
+      RECT 10.935 3.105 11.155 4.840 ;
+      RECT 11.415 1.360 11.635 3.505 ;
+      RECT 11.895 0.890 12.115 3.925 ;
+      RECT 12.115 1.110 12.350 1.410 ;
+      RECT 12.855 0.575 13.075 2.665 ;
+      RECT 12.855 2.960 13.075 4.840 ;
+      RECT 13.335 1.360 13.555 1.830 ;
+      RECT 13.335 2.580 13.555 3.085 ;
+      RECT 13.555 1.530 13.790 1.830 ;
+      RECT 13.815 2.375 14.035 3.900 ;
+      RECT 14.295 1.360 14.515 3.925 ;
+      RECT 14.775 0.575 14.995 1.175 ;
       RECT 15.255 1.360 15.475 1.825 ;
-      RECT 15.735 0.200 15.955 1.150 ;
-      RECT 15.735 3.100 15.955 4.840 ;
-      RECT 16.215 1.360 16.435 2.840 ;
-      RECT 16.695 0.890 16.915 3.630 ;
-      RECT 16.695 3.630 17.150 3.930 ;
-      RECT 17.655 0.575 17.875 1.175 ;
-      RECT 18.135 0.690 18.590 0.990 ;
-      RECT 18.135 0.990 18.355 1.620 ;
-      RECT 19.095 1.360 19.315 1.825 ;
-      RECT 19.575 0.575 19.795 3.085 ;
+      RECT 15.735 0.575 15.955 2.665 ;
+      RECT 16.695 0.575 16.915 1.175 ;
+      RECT 16.695 1.535 16.915 4.025 ;
+      RECT 17.175 1.360 17.395 3.085 ;
+      RECT 17.395 1.530 17.630 1.830 ;
+      RECT 17.655 0.200 17.875 1.175 ;
+      RECT 18.135 1.360 18.355 4.345 ;
+      RECT 18.615 0.890 18.835 2.665 ;
+      RECT 18.615 3.085 18.835 4.840 ;
     LAYER Via1 ;
-      RECT 0.390 0.745 0.580 0.935 ;
-      RECT 0.870 2.425 1.060 2.615 ;
+      RECT 0.390 2.005 0.580 2.195 ;
+      RECT 0.390 2.845 0.580 3.035 ;
+      RECT 0.870 1.585 1.060 1.775 ;
       RECT 1.830 1.165 2.020 1.355 ;
+      RECT 1.830 2.845 2.020 3.035 ;
+      RECT 2.310 2.005 2.500 2.195 ;
       RECT 2.310 3.265 2.500 3.455 ;
-      RECT 2.790 2.005 2.980 2.195 ;
-      RECT 3.270 1.585 3.460 1.775 ;
-      RECT 3.750 1.165 3.940 1.355 ;
-      RECT 4.230 0.745 4.420 0.935 ;
-      RECT 4.230 3.265 4.420 3.455 ;
+      RECT 2.790 1.585 2.980 1.775 ;
+      RECT 3.750 0.745 3.940 0.935 ;
+      RECT 3.750 3.685 3.940 3.875 ;
+      RECT 4.230 1.165 4.420 1.355 ;
+      RECT 4.230 4.105 4.420 4.295 ;
       RECT 4.710 1.585 4.900 1.775 ;
       RECT 4.710 2.425 4.900 2.615 ;
-      RECT 5.190 1.165 5.380 1.355 ;
-      RECT 6.150 2.005 6.340 2.195 ;
-      RECT 6.630 1.585 6.820 1.775 ;
-      RECT 7.590 2.425 7.780 2.615 ;
-      RECT 8.070 1.165 8.260 1.355 ;
-      RECT 8.070 2.005 8.260 2.195 ;
-      RECT 8.550 2.845 8.740 3.035 ;
+      RECT 5.190 0.745 5.380 0.935 ;
+      RECT 5.670 3.685 5.860 3.875 ;
+      RECT 6.150 4.105 6.340 4.295 ;
+      RECT 6.630 2.845 6.820 3.035 ;
+      RECT 7.590 1.165 7.780 1.355 ;
+      RECT 8.070 2.845 8.260 3.035 ;
       RECT 9.030 1.165 9.220 1.355 ;
-      RECT 9.030 1.585 9.220 1.775 ;
+      RECT 9.510 2.425 9.700 2.615 ;
       RECT 9.510 2.845 9.700 3.035 ;
-      RECT 9.990 1.585 10.180 1.775 ;
-      RECT 10.470 1.165 10.660 1.355 ;
-      RECT 11.430 2.425 11.620 2.615 ;
-      RECT 11.910 0.745 12.100 0.935 ;
-      RECT 11.910 1.585 12.100 1.775 ;
-      RECT 12.390 1.585 12.580 1.775 ;
-      RECT 12.870 2.845 13.060 3.035 ;
-      RECT 13.350 1.585 13.540 1.775 ;
-      RECT 13.350 2.425 13.540 2.615 ;
-      RECT 13.830 1.165 14.020 1.355 ;
-      RECT 14.310 2.005 14.500 2.195 ;
-      RECT 14.790 1.165 14.980 1.355 ;
-      RECT 14.790 2.425 14.980 2.615 ;
+      RECT 9.990 1.165 10.180 1.355 ;
+      RECT 9.990 4.105 10.180 4.295 ;
+      RECT 10.470 2.005 10.660 2.195 ;
+      RECT 11.430 3.265 11.620 3.455 ;
+      RECT 11.910 3.685 12.100 3.875 ;
+      RECT 12.870 2.005 13.060 2.195 ;
+      RECT 12.870 2.425 13.060 2.615 ;
+      RECT 13.350 2.845 13.540 3.035 ;
+      RECT 13.830 2.425 14.020 2.615 ;
+      RECT 14.310 3.685 14.500 3.875 ;
+      RECT 14.790 0.745 14.980 0.935 ;
       RECT 15.270 1.585 15.460 1.775 ;
-      RECT 16.230 2.425 16.420 2.615 ;
+      RECT 15.750 2.425 15.940 2.615 ;
+      RECT 16.710 0.745 16.900 0.935 ;
       RECT 16.710 1.585 16.900 1.775 ;
-      RECT 17.670 0.745 17.860 0.935 ;
-      RECT 19.110 1.585 19.300 1.775 ;
-      RECT 19.590 2.845 19.780 3.035 ;
+      RECT 16.710 2.425 16.900 2.615 ;
+      RECT 17.190 2.845 17.380 3.035 ;
+      RECT 18.150 4.105 18.340 4.295 ;
+      RECT 18.630 2.425 18.820 2.615 ;
     LAYER Metal2 ;
-      RECT 0.340 0.740 4.470 0.940 ;
-      RECT 0.820 2.420 13.590 2.620 ;
-      RECT 1.780 1.160 3.990 1.360 ;
-      RECT 2.260 3.260 4.470 3.460 ;
-      RECT 2.740 2.000 6.390 2.200 ;
-      RECT 3.220 1.580 4.950 1.780 ;
-      RECT 5.140 1.160 8.310 1.360 ;
-      RECT 6.580 1.580 9.270 1.780 ;
-      RECT 8.020 2.000 14.550 2.200 ;
-      RECT 8.500 2.840 19.830 3.040 ;
-      RECT 8.980 1.160 10.710 1.360 ;
-      RECT 9.940 1.580 12.630 1.780 ;
-      RECT 11.860 0.740 17.910 0.940 ;
-      RECT 13.300 1.580 15.510 1.780 ;
-      RECT 13.780 1.160 15.030 1.360 ;
-      RECT 14.740 2.420 16.470 2.620 ;
-      RECT 16.660 1.580 19.350 1.780 ;
+      RECT 0.340 2.000 2.550 2.200 ;
+      RECT 0.340 2.840 2.070 3.040 ;
+      RECT 0.820 1.580 4.950 1.780 ;
+      RECT 1.780 1.160 4.470 1.360 ;
+      RECT 2.260 3.260 11.670 3.460 ;
+      RECT 3.700 0.740 5.430 0.940 ;
+      RECT 3.700 3.680 5.910 3.880 ;
+      RECT 4.180 4.100 6.390 4.300 ;
+      RECT 4.660 2.420 9.750 2.620 ;
+      RECT 6.580 2.840 8.310 3.040 ;
+      RECT 7.540 1.160 10.230 1.360 ;
+      RECT 9.460 2.840 17.430 3.040 ;
+      RECT 9.940 4.100 18.390 4.300 ;
+      RECT 10.420 2.000 13.110 2.200 ;
+      RECT 11.860 3.680 14.550 3.880 ;
+      RECT 12.820 2.420 15.990 2.620 ;
+      RECT 14.740 0.740 16.950 0.940 ;
+      RECT 15.220 1.580 16.950 1.780 ;
+      RECT 16.660 2.420 18.870 2.620 ;
   END
 END apc_tspc23_fs
 
@@ -1144,27 +1152,27 @@ MACRO apc_tspc_dff
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_tspc_dff 0 0 ;
-  SIZE 10.080 BY 5.040 ;
+  SIZE 9.120 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.4719 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4368 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.890 1.110 6.110 1.410 ;
+        RECT 6.850 1.530 7.070 1.830 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2548 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2132 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.050 2.790 2.270 3.090 ;
+        RECT 7.810 1.530 8.030 1.830 ;
     END
   END D
   PIN Q
@@ -1173,7 +1181,7 @@ MACRO apc_tspc_dff
     ANTENNADIFFAREA 0.6893 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.250 1.110 9.470 1.410 ;
+        RECT 1.570 1.110 1.790 1.410 ;
     END
   END Q
   PIN QB
@@ -1184,7 +1192,7 @@ MACRO apc_tspc_dff
       ANTENNAGATEAREA 0.1586 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.330 1.110 7.550 1.410 ;
+        RECT 3.490 3.210 3.710 3.510 ;
     END
   END QB
   PIN VDD
@@ -1193,7 +1201,7 @@ MACRO apc_tspc_dff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 10.080 5.240 ;
+        RECT 0.000 4.840 9.120 5.240 ;
     END
   END VDD
   PIN VSS
@@ -1202,62 +1210,59 @@ MACRO apc_tspc_dff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 10.080 0.200 ;
+        RECT 0.000 -0.200 9.120 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 10.080 0.200 ;
-      RECT 0.000 4.840 10.080 5.240 ;
-      RECT 0.375 0.575 0.595 1.175 ;
-      RECT 0.855 1.360 1.075 2.245 ;
-      RECT 1.335 0.200 1.555 1.175 ;
-      RECT 1.335 3.090 1.555 4.840 ;
-      RECT 1.815 1.360 2.035 2.790 ;
-      RECT 1.815 2.790 2.270 3.090 ;
-      RECT 2.295 0.960 2.515 1.825 ;
-      RECT 2.775 1.955 2.995 2.840 ;
-      RECT 3.255 0.575 3.475 1.175 ;
-      RECT 3.255 1.535 3.475 4.250 ;
-      RECT 3.735 1.360 3.955 2.665 ;
-      RECT 4.215 0.575 4.435 1.825 ;
-      RECT 5.175 0.200 5.395 1.085 ;
-      RECT 5.175 1.535 5.395 3.655 ;
-      RECT 5.655 1.110 6.110 1.410 ;
-      RECT 5.655 1.410 5.875 2.840 ;
-      RECT 6.135 3.040 6.355 4.840 ;
-      RECT 6.615 1.360 6.835 3.085 ;
-      RECT 7.095 0.825 7.315 4.320 ;
-      RECT 7.315 1.110 7.550 1.410 ;
-      RECT 8.055 0.200 8.275 1.150 ;
-      RECT 8.055 2.990 8.275 4.840 ;
-      RECT 8.535 1.360 8.755 2.840 ;
-      RECT 9.015 0.890 9.235 3.590 ;
-      RECT 9.235 1.110 9.470 1.410 ;
+      RECT 0.000 -0.200 9.120 0.200 ;
+      RECT 0.000 4.840 9.120 5.240 ;
+      RECT 0.375 0.200 0.595 1.150 ;
+      RECT 0.375 2.990 0.595 4.840 ;
+      RECT 0.855 1.360 1.075 2.840 ;
+      RECT 1.335 0.890 1.555 3.590 ;
+      RECT 1.555 1.110 1.790 1.410 ;
+      RECT 2.295 0.825 2.515 2.665 ;
+      RECT 2.775 1.360 2.995 2.245 ;
+      RECT 3.255 1.115 3.475 4.320 ;
+      RECT 3.475 3.210 3.710 3.510 ;
+      RECT 3.735 1.360 3.955 2.840 ;
+      RECT 4.215 0.200 4.435 1.085 ;
+      RECT 4.215 3.040 4.435 4.840 ;
+      RECT 4.695 1.955 4.915 2.840 ;
+      RECT 5.175 0.575 5.395 3.655 ;
+      RECT 5.655 1.115 5.875 1.620 ;
+      RECT 6.135 0.695 6.355 3.945 ;
+      RECT 6.615 1.360 6.835 2.840 ;
+      RECT 6.835 1.530 7.070 1.830 ;
+      RECT 7.095 0.200 7.315 1.175 ;
+      RECT 7.575 1.360 7.795 2.840 ;
+      RECT 7.795 1.530 8.030 1.830 ;
+      RECT 8.055 0.695 8.275 1.220 ;
+      RECT 8.055 3.100 8.275 4.840 ;
     LAYER Via1 ;
-      RECT 0.390 0.745 0.580 0.935 ;
-      RECT 0.870 2.005 1.060 2.195 ;
-      RECT 2.310 1.585 2.500 1.775 ;
+      RECT 0.870 2.425 1.060 2.615 ;
+      RECT 2.310 1.165 2.500 1.355 ;
+      RECT 2.310 2.425 2.500 2.615 ;
       RECT 2.790 2.005 2.980 2.195 ;
-      RECT 3.270 0.745 3.460 0.935 ;
-      RECT 3.270 1.585 3.460 1.775 ;
-      RECT 3.270 2.425 3.460 2.615 ;
-      RECT 3.750 2.425 3.940 2.615 ;
-      RECT 4.230 1.585 4.420 1.775 ;
+      RECT 3.270 1.165 3.460 1.355 ;
+      RECT 3.750 1.585 3.940 1.775 ;
+      RECT 4.710 2.005 4.900 2.195 ;
+      RECT 4.710 2.425 4.900 2.615 ;
       RECT 5.190 1.585 5.380 1.775 ;
-      RECT 5.190 2.845 5.380 3.035 ;
-      RECT 5.670 2.005 5.860 2.195 ;
-      RECT 6.630 2.845 6.820 3.035 ;
-      RECT 7.110 2.005 7.300 2.195 ;
-      RECT 8.550 2.005 8.740 2.195 ;
+      RECT 5.670 1.165 5.860 1.355 ;
+      RECT 6.150 0.745 6.340 0.935 ;
+      RECT 6.150 1.165 6.340 1.355 ;
+      RECT 6.630 2.425 6.820 2.615 ;
+      RECT 8.070 0.745 8.260 0.935 ;
     LAYER Metal2 ;
-      RECT 0.340 0.740 3.510 0.940 ;
-      RECT 0.820 2.000 5.910 2.200 ;
-      RECT 2.260 1.580 3.510 1.780 ;
-      RECT 3.220 2.420 3.990 2.620 ;
-      RECT 4.180 1.580 5.430 1.780 ;
-      RECT 5.140 2.840 6.870 3.040 ;
-      RECT 7.060 2.000 8.790 2.200 ;
+      RECT 0.820 2.420 2.550 2.620 ;
+      RECT 2.260 1.160 3.510 1.360 ;
+      RECT 2.740 2.000 4.950 2.200 ;
+      RECT 3.700 1.580 5.430 1.780 ;
+      RECT 4.660 2.420 6.870 2.620 ;
+      RECT 5.620 1.160 6.390 1.360 ;
+      RECT 6.100 0.740 8.310 0.940 ;
   END
 END apc_tspc_dff
 
@@ -1275,7 +1280,7 @@ MACRO apc_tspc_div2
       ANTENNAGATEAREA 0.4719 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.050 1.110 2.270 1.410 ;
+        RECT 3.970 1.530 4.190 1.830 ;
     END
   END CLK
   PIN Q
@@ -1284,7 +1289,7 @@ MACRO apc_tspc_div2
     ANTENNADIFFAREA 0.6893 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.290 1.110 8.510 1.410 ;
+        RECT 0.610 3.210 0.830 3.510 ;
     END
   END Q
   PIN VDD
@@ -1309,56 +1314,50 @@ MACRO apc_tspc_div2
     LAYER Metal1 ;
       RECT 0.000 -0.200 9.120 0.200 ;
       RECT 0.000 4.840 9.120 5.240 ;
-      RECT 0.375 0.825 0.595 2.665 ;
-      RECT 0.375 2.970 0.595 4.250 ;
-      RECT 0.855 1.360 1.075 3.085 ;
-      RECT 1.335 0.200 1.555 1.175 ;
-      RECT 1.335 1.955 1.555 4.250 ;
-      RECT 1.815 1.110 2.270 1.410 ;
-      RECT 1.815 1.410 2.035 3.085 ;
-      RECT 2.295 3.055 2.515 4.840 ;
-      RECT 2.775 1.115 2.995 2.245 ;
+      RECT 0.375 0.890 0.595 3.590 ;
+      RECT 0.595 3.210 0.830 3.510 ;
+      RECT 0.855 1.360 1.075 2.840 ;
+      RECT 1.335 0.200 1.555 1.150 ;
+      RECT 1.335 3.090 1.555 4.840 ;
+      RECT 1.815 1.360 2.035 2.840 ;
+      RECT 2.295 0.960 2.515 3.505 ;
       RECT 2.775 2.580 2.995 3.085 ;
-      RECT 3.255 0.575 3.475 3.655 ;
-      RECT 4.215 0.825 4.435 2.665 ;
-      RECT 4.215 3.040 4.435 4.840 ;
+      RECT 3.255 0.825 3.475 2.665 ;
+      RECT 3.255 2.970 3.475 4.250 ;
+      RECT 3.735 1.360 3.955 3.085 ;
+      RECT 3.955 1.530 4.190 1.830 ;
+      RECT 4.215 2.375 4.435 4.320 ;
       RECT 4.695 1.360 4.915 2.840 ;
-      RECT 5.175 0.825 5.395 4.320 ;
-      RECT 6.135 0.960 6.355 1.405 ;
-      RECT 6.135 3.090 6.355 4.370 ;
-      RECT 6.615 1.360 6.835 2.840 ;
-      RECT 7.095 0.200 7.315 1.150 ;
-      RECT 7.095 3.090 7.315 4.840 ;
-      RECT 7.575 1.360 7.795 2.840 ;
-      RECT 8.055 0.890 8.275 3.590 ;
-      RECT 8.275 1.110 8.510 1.410 ;
+      RECT 5.175 0.200 5.395 1.085 ;
+      RECT 5.175 3.040 5.395 4.840 ;
+      RECT 5.655 1.955 5.875 3.085 ;
+      RECT 6.135 0.575 6.355 3.655 ;
+      RECT 6.615 1.360 6.835 3.505 ;
+      RECT 7.575 1.360 7.795 2.245 ;
+      RECT 8.055 0.200 8.275 1.175 ;
     LAYER Via1 ;
-      RECT 0.390 2.425 0.580 2.615 ;
-      RECT 0.390 3.265 0.580 3.455 ;
-      RECT 0.870 2.845 1.060 3.035 ;
-      RECT 1.350 2.005 1.540 2.195 ;
-      RECT 1.830 2.845 2.020 3.035 ;
-      RECT 2.790 1.165 2.980 1.355 ;
-      RECT 2.790 2.005 2.980 2.195 ;
+      RECT 0.870 1.585 1.060 1.775 ;
+      RECT 1.830 1.585 2.020 1.775 ;
+      RECT 2.310 3.265 2.500 3.455 ;
       RECT 2.790 2.845 2.980 3.035 ;
       RECT 3.270 1.585 3.460 1.775 ;
+      RECT 3.270 2.425 3.460 2.615 ;
+      RECT 3.270 3.265 3.460 3.455 ;
+      RECT 3.750 2.845 3.940 3.035 ;
       RECT 4.230 2.425 4.420 2.615 ;
       RECT 4.710 1.585 4.900 1.775 ;
-      RECT 5.190 2.005 5.380 2.195 ;
-      RECT 6.150 1.165 6.340 1.355 ;
-      RECT 6.150 3.265 6.340 3.455 ;
-      RECT 6.630 1.585 6.820 1.775 ;
-      RECT 6.630 2.005 6.820 2.195 ;
-      RECT 7.590 1.585 7.780 1.775 ;
+      RECT 5.670 2.005 5.860 2.195 ;
+      RECT 5.670 2.845 5.860 3.035 ;
+      RECT 6.150 1.585 6.340 1.775 ;
+      RECT 6.630 3.265 6.820 3.455 ;
+      RECT 7.590 2.005 7.780 2.195 ;
     LAYER Metal2 ;
-      RECT 0.340 2.420 4.470 2.620 ;
-      RECT 0.340 3.260 6.390 3.460 ;
-      RECT 0.820 2.840 3.030 3.040 ;
-      RECT 1.300 2.000 3.030 2.200 ;
-      RECT 2.740 1.160 6.390 1.360 ;
-      RECT 3.220 1.580 4.950 1.780 ;
-      RECT 5.140 2.000 6.870 2.200 ;
-      RECT 6.580 1.580 7.830 1.780 ;
+      RECT 0.820 1.580 3.510 1.780 ;
+      RECT 2.260 3.260 6.870 3.460 ;
+      RECT 2.740 2.840 5.910 3.040 ;
+      RECT 3.220 2.420 4.470 2.620 ;
+      RECT 4.660 1.580 6.390 1.780 ;
+      RECT 5.620 2.000 7.830 2.200 ;
   END
 END apc_tspc_div2
 
