@@ -22,7 +22,8 @@ SOURCES = {"dividers": ROOT / "reports" / "dividers.json",
            "bench": ROOT / "reports" / "bench.json",
            "interpolation": ROOT / "reports" / "interpolation.json",
            "iq": ROOT / "reports" / "iq.json",
-           "montecarlo": ROOT / "reports" / "montecarlo.json"}
+           "montecarlo": ROOT / "reports" / "montecarlo.json",
+           "static": ROOT / "design" / "static" / "sizing.json"}
 OPS = {">=": lambda a, b: a >= b, "<=": lambda a, b: a <= b}
 FIELDS = {"id", "issue", "cell", "what", "corner", "measure", "op", "value", "unit",
           "relative", "factor"}

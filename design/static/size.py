@@ -6,7 +6,8 @@ included), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 12
 
     .venv/bin/python design/static/size.py [sdff|static23|div1415 ...]   (sizing.json)
     .venv/bin/python design/static/size.py proofs                        (proofs.json)
-    .venv/bin/python design/static/size.py sdff-extracted                (sizing.json)
+    .venv/bin/python design/static/size.py sdff-extracted [name ...]     (sizing.json)
+    .venv/bin/python design/static/size.py static23-extracted [name ...] (sizing.json)
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
@@ -30,7 +31,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from apportion.cells import load_cell                              # noqa: E402
+from apportion.cells import _check_role, load_cell                 # noqa: E402
 from apportion.characterize import divider as d                    # noqa: E402
 from apportion.netlist import schematic                            # noqa: E402
 
@@ -93,9 +94,15 @@ CANDIDATES["apc_div1415"] = {
 OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
 
 
-def record(cell, roles):
+def record(cell, roles, critical=None):
+    """The cell's record with other widths (checked as cells/*.yaml are: a width that does
+    not fit the template is refused) and, if given, other critical nets."""
     base = load_cell(cell)
-    return dataclasses.replace(base, roles={r: {"w": w, "nf": 1} for r, w in roles.items()})
+    types = {d.role: d.type for d in base.devices}
+    checked = {r: _check_role(cell, r, {"w": w, "nf": 1}, types[r]) for r, w in roles.items()}
+    if critical is None:
+        return dataclasses.replace(base, roles=checked)
+    return dataclasses.replace(base, roles=checked, critical=tuple(critical))
 
 
 def build_dir(cell, name):
@@ -189,52 +196,76 @@ def save(results):
     OUT.write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
 
 
-# apc_sdff drawn by the current row engine (layout_rows, the topology's placement), Magic-
-# extracted with parasitic C, on the same bench: what wiring C does to the schematic choice
-EXTRACTED = {
-    "E": CANDIDATES["apc_sdff"]["E"],
-    "G": {**_ff(0.6, 0.87, 0.3, 0.2, 0.2, ck=(0.3, 0.45), di=(0.2, 0.3)), "nq": 0.4, "pq": 0.6},
-    "H": {**_ff(0.87, 0.87, 0.4, 0.3, 0.3, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.4, "pq": 0.6},
-    "I": {**_ff(0.87, 0.87, 0.25, 0.2, 0.2, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.4, "pq": 0.6},
+# apc_sdff drawn by the layout engine (apportion.layout: placement weighted by the
+# topology's `critical:` nets), checked by the kit's DRC and LVS, Magic-extracted with
+# parasitic C, on the same bench: the sizing on the extracted netlist
+SDFF_J0 = {**_ff(0.6, 0.79, 0.3, 0.15, 0.15, ck=(0.3, 0.45), di=(0.2, 0.3)), "nq": 0.3, "pq": 0.45}
+SDFF_N0 = {**_ff(0.79, 0.79, 0.3, 0.15, 0.15, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.3, "pq": 0.45}
+GATES_E = {k: v for k, v in CANDIDATES["apc_static23"]["E"].items() if k not in FF}
+EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's list)}
+    "apc_sdff": {
+        "E": (CANDIDATES["apc_sdff"]["E"], None),
+        "L": ({**_ff(0.4, 0.5, 0.3, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45}, None),
+        "E0": (CANDIDATES["apc_sdff"]["E"], ()),
+        "J0": (SDFF_J0, ()),
+        "L0": ({**_ff(0.4, 0.5, 0.3, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45}, ()),
+        "J": (SDFF_J0, None),
+        "N0": (SDFF_N0, ()),
+    },
+    # the 2/3 cell: gates as chosen on the schematic (E), flip-flops as apc_sdff's sets
+    "apc_static23": {
+        "E": (CANDIDATES["apc_static23"]["E"], None),
+        "N0": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E}, None),
+        # the one clock inverter drives CLKB to four latches across the cell (23 fF in N0)
+        "N0C": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nck": 0.79, "pck": 1.2}, None),
+        # the gates drive 12-18 fF of wire each in N0 (D2, F2_S, D3B): 2.5 x wider
+        "N0G": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.3, "pna": 0.3,
+                 "noa": 0.5, "poa": 0.75, "nnr": 0.5, "pnr": 0.75, "nne": 0.4, "pne": 0.4}, None),
+        "N0G2": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.5, "pna": 0.5,
+                  "noa": 0.79, "poa": 1.2, "nnr": 0.79, "pnr": 1.2, "nne": 0.6, "pne": 0.6}, None),
+    },
 }
 
 
-def sdff_extracted(results):
-    """Each EXTRACTED width set drawn (layout_rows), checked by the kit's DRC and LVS,
-    extracted, and measured: /2 fmax at both corners, energy and CLK -> Q at 1 GHz."""
+def extracted(results, cell, names=None):
+    """Each EXTRACTED[cell] width set drawn by the layout engine, checked by the kit's DRC
+    and LVS, Magic-extracted with parasitic C, and measured on the divider bench: fmax
+    (every mode the sweeps require) at both corners, energy and CLK -> output at 1 GHz
+    (typ, the first mode). Results in sizing.json under "<cell>_extracted"."""
     from apportion import extract as ex
     from apportion.build import build_cell
+    from apportion.characterize import cell_width
     from apportion.netlist import cdl
     from apportion.verify import run_drc, run_lvs
-    res = results.setdefault("apc_sdff_extracted", {})
+    res = results.setdefault(f"{cell}_extracted", {})
     source = d.netlist_of
-    d.netlist_of = lambda cell, build_dir: Path(build_dir).resolve() / "pex" / f"{cell}.spice"
+    d.netlist_of = lambda c, build_dir: Path(build_dir).resolve() / "pex" / f"{c}.spice"
     try:
-        for name, roles in EXTRACTED.items():
-            if name in res:
+        for name, (roles, critical) in EXTRACTED[cell].items():
+            if name in res or (names and name not in names):
                 continue
-            bd = BUILD / "extracted" / name
-            rec = record("apc_sdff", roles)
+            bd = BUILD / "extracted" / cell / name
+            rec = record(cell, roles, critical)
             gds = build_cell(rec, bd / "gds")
-            (bd / "apc_sdff.cdl").write_text(cdl(rec))
-            drc = run_drc(gds, "apc_sdff", bd / "drc")
-            lvs = run_lvs(gds, bd / "apc_sdff.cdl", "apc_sdff", bd / "lvs")
-            from apportion.characterize import cell_width
+            (bd / f"{cell}.cdl").write_text(cdl(rec))
+            drc = run_drc(gds, cell, bd / "drc")
+            lvs = run_lvs(gds, bd / f"{cell}.cdl", cell, bd / "lvs")
             ex.extract_cell(rec, bd)
             pool = d.Pool(bd)
             try:
-                out = {"roles": roles, "drc_errors": drc.errors, "lvs_match": lvs.match,
-                       "width_um": cell_width(gds, "apc_sdff")}
+                out = {"roles": roles, "critical": list(rec.critical), "drc_errors": drc.errors,
+                       "lvs_match": lvs.match, "width_um": cell_width(gds, cell)}
                 for corner in (TYP, SLOW):
-                    r = d.find_fmax(pool, "apc_sdff", corner)
+                    r = d.find_fmax(pool, cell, corner)
                     out[corner.split("_")[0]] = {k: r.get(k) for k in ("f", "pass", "fail")}
-                runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in d.sweep_benches("apc_sdff")])
+                runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in d.sweep_benches(cell)])
                 out["energy_1ghz_typ_fJ"] = round(runs[0].energy * 1e15, 2)
+                out["clk_energy_1ghz_typ_fJ"] = round(runs[0].clk_energy * 1e15, 2)
                 out["clk_to_out_1ghz_typ_ps"] = None if math.isnan(runs[0].tcq) else round(runs[0].tcq * 1e12, 1)
             finally:
                 pool.close()
             res[name] = out
-            print("extracted", name, out, flush=True)
+            print("extracted", cell, name, out, flush=True)
             save(results)
     finally:
         d.netlist_of = source
@@ -286,15 +317,92 @@ def proofs():
         pool.close()
 
 
+EXTRACTED_TARGETS = {"apc_sdff": {"typ": 2.0e9}, "apc_static23": {"typ": 1.2e9, "slow": 0.8e9}}
+
+
+def choose_extracted(cell, res, energy_limit=None):
+    """The extracted choice: among the clean sets (kit DRC 0, LVS match) that meet every
+    fmax target (and, for apc_sdff, the energy below `energy_limit`, the kit's extracted
+    sg13g2_dfrbp_1 on the same bench), the lowest energy; when none meets them, the set
+    with the highest fmax at the corner whose target is hardest (the lowest fmax / target
+    ratio of the best set), which is what the chain above it needs."""
+    clean = {n: r for n, r in res.items() if n in EXTRACTED[cell] and r["drc_errors"] == 0
+             and r["lvs_match"]}
+
+    def f(r, c):
+        return (r.get(c) or {}).get("f") or 0.0
+
+    def meets(r):
+        return (all(f(r, c) >= t for c, t in EXTRACTED_TARGETS[cell].items())
+                and (energy_limit is None or r["energy_1ghz_typ_fJ"] < energy_limit))
+    ok = [n for n, r in clean.items() if meets(r)]
+    if ok:
+        return min(ok, key=lambda n: clean[n]["energy_1ghz_typ_fJ"]), "meets the targets, lowest energy"
+    hard = min(EXTRACTED_TARGETS[cell], key=lambda c: max(f(r, c) for r in clean.values()) / EXTRACTED_TARGETS[cell][c])
+    best = max(clean, key=lambda n: (f(clean[n], hard), -clean[n]["energy_1ghz_typ_fJ"]))
+    return best, f"no clean set meets the targets: the highest fmax at {hard}"
+
+
+def choose(results):
+    """Writes each extracted sizing's choice and why into sizing.json."""
+    kit = json.loads((ROOT / "reports" / "dividers.json").read_text())
+    limit = kit["cells"][d.KIT_DFF_PEX]["typ"]["energy_1ghz_fJ"]
+    for cell in EXTRACTED:
+        res = results.get(f"{cell}_extracted")
+        if res:
+            names = {n: r for n, r in res.items() if n in EXTRACTED[cell]}
+            chosen, why = choose_extracted(cell, names, limit if cell == "apc_sdff" else None)
+            res.update({"chosen": chosen, "why": why,
+                        "targets": {**EXTRACTED_TARGETS[cell],
+                                    **({"energy_below_fJ": limit} if cell == "apc_sdff" else {})}})
+            if cell == "apc_static23":       # a draft: its target rows read these (targets.yaml)
+                res["figures"] = figures(cell, chosen, res[chosen])
+            print(cell, chosen, why)
+    save(results)
+
+
+def figures(cell, name, r):
+    """{corner: {"fmax": {"f", "text", "why"}}}: the chosen set's fmax and what fails at
+    its first failing point (the bench's reasons, as reports/dividers.json gives them)."""
+    bd = BUILD / "extracted" / cell / name
+    source = d.netlist_of
+    d.netlist_of = lambda c, build_dir: Path(build_dir).resolve() / "pex" / f"{c}.spice"
+    pool = d.Pool(bd)
+    out = {}
+    try:
+        for corner in (TYP, SLOW):
+            got = r.get(corner.split("_")[0]) or {}
+            fail = got.get("fail") or d.FMAX_GRID[0]
+            runs = pool.runs([(b, corner, fail) for b in d.sweep_benches(cell)])
+            why = "; ".join(f"{x.bench.name}: {'; '.join(x.why)}" for x in runs if not x.ok)
+            out[corner.split("_")[0]] = {"fmax": {
+                "f": got.get("f"), "why": f"at {fail / 1e9:.3g} GHz: {why}"[:600],
+                "text": d._f(got["f"]) if got.get("f") else f"< {d.FMAX_GRID[0] / 1e9:.3g} GHz"}}
+    finally:
+        pool.close()
+        d.netlist_of = source
+    return out
+
+
 def check_records(results):
-    """cells/<cell>.yaml carries the chosen candidate's widths."""
+    """cells/<cell>.yaml carries the chosen candidate's widths: the extracted sizing's
+    choice where there is one (and its critical nets), else the schematic one."""
     bad = []
-    for cell, res in results.items():
-        if cell in CANDIDATES and res.get("chosen"):
-            want = CANDIDATES[cell][res["chosen"]]
-            have = {r: v["w"] for r, v in load_cell(cell).roles.items()}
-            if have != want:
-                bad.append(f"{cell}: cells/{cell}.yaml {have} != candidate {res['chosen']} {want}")
+    for cell in sorted(set(CANDIDATES) | {c[:-len("_extracted")] for c in results if c.endswith("_extracted")}):
+        rec = load_cell(cell)
+        have = {r: v["w"] for r, v in rec.roles.items()}
+        ext = results.get(f"{cell}_extracted", {}).get("chosen")
+        if ext:
+            want, critical = EXTRACTED[cell][ext]
+            name = f"extracted candidate {ext}"
+            if critical is not None and tuple(critical) != tuple(rec.critical):
+                bad.append(f"{cell}: topology critical {list(rec.critical)} != {name} {list(critical)}")
+        elif results.get(cell, {}).get("chosen"):
+            want, name = CANDIDATES[cell][results[cell]["chosen"]], f"candidate {results[cell]['chosen']}"
+        else:
+            continue
+        if have != want:
+            bad.append(f"{cell}: cells/{cell}.yaml {have} != {name} {want}")
     return bad
 
 
@@ -303,8 +411,11 @@ def main(argv):
     steps = {"sdff": "apc_sdff", "static23": "apc_static23", "div1415": "apc_div1415"}
     if argv == ["proofs"]:
         return proofs()
-    if argv == ["sdff-extracted"]:
-        return sdff_extracted(results)
+    if argv == ["choose"]:
+        return choose(results)
+    if argv[:1] in (["sdff-extracted"], ["static23-extracted"]):
+        cell = {"sdff-extracted": "apc_sdff", "static23-extracted": "apc_static23"}[argv[0]]
+        return extracted(results, cell, argv[1:])
     for arg in argv or list(steps):
         cell = steps[arg]
         print(cell, "chosen:", size(cell, results, **OPTIONS.get(cell, {})))

@@ -1,13 +1,13 @@
-# Static cells of issue 9: circuits, sizing and proofs on schematics
+# Static cells of issue 9: circuits, sizing, drawing and proofs
 
-apc_sdff, apc_static23 and apc_div1415 are `status: draft` in `cells/`: circuit, model and
-widths exist; their layouts are for the one layout engine that is being rewritten (only
-apc_sdff was tried on today's row engine: drawn, kit DRC 0 and LVS match, and measured
-extracted, see below). Every figure here except that one section is **schematic** (the
-kit's PSP models, no wiring C) and is *not* a figure of `reports/dividers.md`, whose
-targets (`targets.yaml`, issue 9 rows) are judged on Magic-extracted netlists and stay
-"not measured" in `reports/unmet.md` until the cells are drawn and ready. The extracted
-trial says the schematic figures are far from what a drawn cell keeps: read it first.
+apc_sdff is `status: ready`: drawn by the layout engine, sized on its extracted netlist
+(section "Drawn and extracted"), through every stage (LEF, Verilog, Liberty, datasheet,
+divider bench). apc_static23 is drawn (kit DRC 0, LVS match) and measured extracted, and
+stays `status: draft` (see that section); apc_div1415 is a schematic draft here (a hard
+macro of apc_sdff, another branch). The sections "Sizing" and the proofs tables below
+are **schematic** figures (the kit's PSP models, no wiring C), *not* those of
+`reports/dividers.md`, whose targets are judged on Magic-extracted netlists: the
+extracted section says how far the drawn cells are from them; read it first.
 
 | file | what |
 |---|---|
@@ -180,60 +180,93 @@ inverters (0.2/0.3 each) are 28.5 fJ of clock per input cycle; a macro could sha
 clock driver among the flip-flops if the clock energy matters (the 14/15 runs at 0.3 GHz
 in the 224..255 divider).
 
-### Drawn now, extracted: what wiring C does (apc_sdff)
+### Drawn and extracted (the layout engine), sized on the extracted netlist
 
-`size.py sdff-extracted`: apc_sdff drawn by today's row engine (`apportion/layout_rows.py`
-with the topology's `placement`), checked by the kit's DRC and LVS, Magic-extracted with
-parasitic C, on the same bench:
+`size.py sdff-extracted` / `static23-extracted` (EXTRACTED): each width set drawn by the
+layout engine (`apportion.layout`), checked by the kit's DRC and LVS, Magic-extracted with
+parasitic C, on the same bench (fmax: the grid and 6 bisections; energy and CLK -> output
+at 1 GHz typ). `size.py choose` picks: among the clean sets that meet every target, the
+lowest energy; when none does, the highest fmax at the corner whose target is hardest.
+Record widths are checked to be the choice (`check_records`, a test). A width set that
+does not fit the template is refused (`record` checks roles as `cells/*.yaml` are: NMOS
+fingers are at most 0.79 um; 0.87 gave pSD.j DRC errors in an earlier try).
 
-| widths | width um | kit DRC | kit LVS | fmax typ | fmax slow | E 1 GHz typ fJ | CLK->Q 1 GHz ps |
-|---|---|---|---|---|---|---|---|
-| E (chosen on the schematic) | 19.68 | 0 | match | 0.917 GHz | 0.522 GHz | 64.4 | 442 |
-| G: stacks 0.6/0.87, keeper p 0.3 | 19.68 | 2 | match | 1.25 GHz | 0.762 GHz | 98.2 | 295 |
-| H: stacks 0.87, keepers 0.4/0.3/0.3, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 112 | 251 |
-| I: stacks 0.87, keeper p 0.25, clock inv 0.4/0.6 | 19.68 | 6 | match | 1.39 GHz | 0.840 GHz | 95.5 | 257 |
+apc_sdff (divide-by-2, QB -> D). `critical` = the topology's [M, MB, S, SB] (column pitch
+0.48 um) or none (0.41 um):
 
-(schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) **The schematic margin of 1.35 does not hold for
-this circuit on today's engine**: the row engine joins every multi-column net on a Metal2
-track across the cell, which puts 3.4-6.2 fF on the latch nodes (M 5.8, MB 6.2, S 3.8,
-SB 3.4 fF; CLK 4.6, CLKB 4.7 fF) against about 1 fF of device capacitance. In this ratioed
-latch the high side is restored only by a 0.15 um keeper pMOS after the nMOS stack has
-won the fight, so that wire slows every flip (CLK -> Q 172 -> 442 ps) and the energy
-doubles (the wire's own CV^2 is part of it; how much is the longer fight was not split). Upsizing buys speed with energy and still misses 2.0 GHz
-typ; the larger sets also trip the row engine's spacing (DRC 2-6, not looked into). The
-extracted targets (2.0 GHz typ, energy below dfrbp_1's 73.1 fJ) therefore wait for (a) the
-new engine's layout, whose wiring C must be measured first (a compact cell: the latch
-pairs side by side, M/MB and S/SB on Metal1 within their block), and (b) a re-sizing on
-extracted netlists (this step, with the new engine's drawing), possibly with a stronger
-local clock inverter. The same holds, in proportion, for apc_static23 and apc_div1415,
-which are built from this flip-flop: their schematic figures are upper bounds.
+| set | critical | stacks nmd/nmc | keeper p/n/foot | clock inv n/p | data inv n/p | width um | DRC | LVS | fmax typ | fmax slow | E 1 GHz typ fJ | E_CLK fJ | CLK->Q 1 GHz ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| E (schematic choice) | latch nodes | 0.4/0.5 | 0.15/0.15/0.15 | 0.2/0.3 | 0.15/0.2 | 20.64 | 0 | match | 1.04 GHz | 0.581 GHz | 88.1 | 8.4 | 447 |
+| E0 | none | 0.4/0.5 | 0.15/0.15/0.15 | 0.2/0.3 | 0.15/0.2 | 18.24 | 0 | match | 1.01 GHz | 0.551 GHz | 85.1 | 10.9 | 551 |
+| L | latch nodes | 0.4/0.5 | 0.3/0.15/0.15 | 0.2/0.3 | 0.15/0.2 | 20.64 | 0 | match | 0.926 GHz | fails 0.5 GHz | 75.0 | 8.4 | 524 |
+| L0 | none | 0.4/0.5 | 0.3/0.15/0.15 | 0.2/0.3 | 0.15/0.2 | 18.24 | 0 | match | 0.805 GHz | fails 0.5 GHz | 69.0 | 10.8 | 549 |
+| J | latch nodes | 0.6/0.79 | 0.3/0.15/0.15 | 0.3/0.45 | 0.2/0.3 | 20.64 | 0 | match | 1.38 GHz | 0.814 GHz | 93.0 | 10.5 | 282 |
+| J0 | none | 0.6/0.79 | 0.3/0.15/0.15 | 0.3/0.45 | 0.2/0.3 | 18.24 | 0 | match | 1.35 GHz | 0.796 GHz | 89.6 | 12.9 | 307 |
+| **N0** | none | 0.79/0.79 | 0.3/0.15/0.15 | 0.4/0.6 | 0.3/0.45 | **18.24** | **0** | **match** | **1.49 GHz** | **0.887 GHz** | **91.3** | 13.8 | 280 |
 
-## Proofs on schematics (tests/test_static_cells.py)
+(Q/QB inverters 0.3/0.45 in every set; schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) Targets:
+fmax >= 2.0 GHz typ and energy per input cycle at 1 GHz below the kit's extracted
+sg13g2_dfrbp_1 on the same bench (73.1 fJ, reports/dividers.json). **No set meets
+either with the other**: the only sets below 73.1 fJ (L, L0: a stronger keeper pMOS and
+small stacks) fail at 0.5 GHz slow; every set's fmax is below 1.5 GHz typ. Chosen: **N0**,
+the fastest (the 2/3 cell and the 14/15 are built from this flip-flop and need its
+speed). What holds it, measured (`reports/wires`-style Magic C per net on the drawn E):
+the wiring C on every node is several times the device C -- CLKB 8.3 fF, D 5.3, DB 5.3,
+SB 4.4, MB 4.0, S 3.7, M 3.2 fF, 150 um of signal wire in a 20 um cell; the ratioed latch
+restores its high side through a keeper pMOS after the nMOS stack wins, so that wire
+slows every flip and its CV^2 is most of the energy (3x the schematic's). Marking the
+latch nodes critical shortens them but widens the pitch and lengthens the rest (E vs E0,
+J vs J0: the same speed); the topology carries no critical list now. Meeting 2.0 GHz
+extracted needs a different latch (a pMOS-assisted restore or a smaller cell), not widths.
 
-`tests/test_static_cells.py` (in `make test`; 17 tests). Each ngspice run is one bench of
-the divider bench on the schematics (apc_tspc23 on its Magic-extracted netlist, rebuilt
-from source by the test), counted in ngspice and compared with the Icarus model cycle by
-cycle (the model's state set from the circuit's settled state: the pins for apc_tspc23,
-the topology's `state:` nets for the static cells):
+apc_static23 (every mode with MODOUT), flip-flops as apc_sdff's N0, gates (NAND MCB
+nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice E up:
+
+| set | gates n/p (MCB, OAI21, NOR, D3B) | clock inv n/p | width um | DRC | LVS | fmax typ | fmax slow | E 1 GHz typ fJ (P = MODIN = 1) | E_CLK fJ | CLK->OUT 1 GHz ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N0 | E: 0.15/0.15, 0.2/0.3, 0.2/0.3, 0.15/0.15 | 0.4/0.6 | 62.88 | 0 | match | 0.551 GHz | fails 0.5 GHz | 202.5 | 54.8 | 499 |
+| N0C | E | 0.79/1.2 | 62.88 | 0 | match | 0.533 GHz | fails 0.5 GHz | 206.1 | 58.3 | 406 |
+| N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.878 GHz | 0.527 GHz | 215.5 | 54.6 | 520 |
+| **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.957 GHz** | **0.569 GHz** | 278.5 | 55.2 | 498 |
+
+Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
+fmax at slow (the corner furthest from its target). What holds it: drawn as one
+62.88 um row (the engine's placement from the device order, see the root README), its
+nets cross the whole cell (Magic C on N0: CLK 25 fF, CLKB 23 fF, D2 18 fF, F2_S 13 fF,
+D3B 12 fF); a stronger clock inverter did not help (N0C), wider gates did (N0G, N0G2:
+the gates' outputs were the slow nodes), at 35 % more energy. What fails first at
+fmax: OUT misses its count in the /3 mode (sizing.json `figures`, what targets.yaml reads
+for its rows). The cell stays `status: draft` (drawn, DRC 0, LVS match, not shipped):
+besides its speed, its MODOUT register on the falling CLK edge (modout_n) has no Liberty
+form yet (the sequential characterization reads one rising-edge block).
+
+## Proofs (tests/test_static_cells.py): apc_static23 extracted
+
+`tests/test_static_cells.py` (in `make test`). Each ngspice run is one bench of the
+divider bench: apc_static23 and apc_tspc23 drawn and Magic-extracted by the test's
+fixture (`prepare_schematics(extracted=...)`; a draft cell drawn and extracted there is
+simulated extracted, `divider.netlist_of`), apc_div1415 on its schematic; counted in
+ngspice and compared with the Icarus model cycle by cycle (the model's state set from the
+circuit's settled state: from the pins for the extracted 2/3 cells -- apc_static23's
+qb2 and modout replayed over its own clock edges in the mixed chain,
+`divider._c23_state_clocked` -- and the topology's `state:` nets for the 14/15):
 
 | test | bench | corner, input frequency | judged |
 |---|---|---|---|
-| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | 0.8 GHz | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.957 / 0.569 GHz; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
 | static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
-| P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.8 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
-| 14/15 divides by 14 and 15 | P = 0, P = 1 | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
-| mixed chain | apc_tspc23 (extracted) -> apc_static23 -> apc_div1415, P0 = 1, P1 = 0, P2 = 1: ratio 4 x 15 + 1 = 61 | typ, 0.7 GHz | 2 output periods after 72 settling input cycles: count, swing of all six OUT/MODOUT, model |
+| P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.5 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
+| 14/15 divides by 14 and 15 | P = 0, P = 1 (schematic) | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
+| mixed chain | apc_tspc23 (extracted) -> apc_static23 (extracted) -> apc_div1415, P0 = 1, P1 = 0, P2 = 1: ratio 4 x 15 + 1 = 61 | typ, 0.7 GHz | 2 output periods after 72 settling input cycles: count, swing of all six OUT/MODOUT, model |
 | wrong 14/15 model | the same 14/15 run against a model with P inverted | | must disagree |
 | self-start | the 14/15 model from each of 256 states, both modes (Icarus) | | 3 clean output periods after 16 clocks |
 | plain twisted ring | the damaged model with the textbook feedback | | the self-start check must fail |
-| widths | cells/*.yaml against sizing.json's choice | | a different choice must be caught |
+| widths | cells/*.yaml against sizing.json's choice (the extracted one for apc_sdff and apc_static23) | | a different choice must be caught |
 | topologies | topologies/sdff, static_23, div_1415.yaml against topologies.py's output | | equal |
 
-Run here (`CI=true taskset -c 4,5 pytest tests/test_static_cells.py`, the two cores to
-itself): **17 passed in 4 min 18 s wall, 8.2 CPU-minutes**. About 5 of those CPU-minutes
-are the mixed chain's one run (336 transistors with PSP models, 194 input cycles), which
-alone exceeds the 2 minutes the issue's CI budget had in mind; the other proofs take about
-3 CPU-minutes.
+CI_TIME_PLACEHOLDER
+
+The schematic proofs below (`size.py proofs`) are the earlier, longer runs on schematics.
 
 `size.py proofs` (design/static/proofs.json), longer than the tests:
 
@@ -281,24 +314,16 @@ alone exceeds the 2 minutes the issue's CI budget had in mind; the other proofs 
 
 ## What remains
 
-- **Re-size on extracted netlists** of the new engine's drawing (`size.py sdff-extracted`
-  does it for apc_sdff on any engine): on today's engine the chosen apc_sdff keeps 30 %
-  of its schematic fmax (0.92 GHz typ, target 2.0) and doubles its energy (64 fJ, target
-  below 73 fJ); no width set tried meets both. If the new engine's wiring C on the latch
-  nodes is not far below 3-6 fF, the circuit needs rework (the ratioed latch suffers
-  most from it).
-- apc_tspc23 (not this branch's cell): its end-of-cycle stage evaluates MODIN through the
-  whole CLK-high phase after an edge with A2 = 1; a next cell whose MODOUT changes on its
-  own rising clock (= apc_tspc23's OUT rising, inside that phase) makes apc_tspc23 pulse
-  MODOUT twice. apc_static23 retimes its MODOUT for this; the two-TSPC chain should be
-  checked for the same window.
-- The mixed chain's model comparison samples every cell at 0.95 T of the input clock; at
-  slow above about 600 MHz the ripple outlasts that (see the proofs): sample each cell's
-  state before its own clock edge instead.
-- Drawing (the new layout engine), then DRC, LVS, ring, XOR, abutment as every cell;
-  `status: ready`; the 14/15 as an ORFS hard macro of apc_sdff and two gate cells.
-- Extraction and the divider bench on extracted netlists: the issue 9 rows of
-  `targets.yaml` (static 2/3 fmax 1.2/0.8 GHz, sdff 2.0 GHz and energy below dfrbp_1,
-  14/15 0.8/0.5 GHz and MODOUT duty) are judged there.
-- Liberty (setup/hold by bisection, pulse widths, the 14/15's from its extracted
-  macro), LEF, Verilog view, CDL view, datasheets beside dfrbp_1.
+- apc_sdff extracted misses both its targets (1.49 GHz typ against 2.0; 91.3 fJ against
+  below 73.1 fJ): the ratioed nMOS-clocked latch with several fF of wire on every node;
+  a different latch (pMOS-assisted restore) or a much smaller drawing is the way on.
+- apc_static23: 0.957 / 0.569 GHz extracted against 1.2 / 0.8 GHz; a draft until a
+  faster drawing (shorter clock and gate nets: two rows, or the cell as a hard macro of
+  apc_sdff like the 14/15) and a Liberty form for its falling-edge MODOUT register
+  (the sequential characterization reads rising-edge blocks only).
+- The model comparison samples at 0.95 T after the CLK rise: a MODOUT that changes after
+  the falling edge needs CLK-fall -> MODOUT below 0.45 T (hence the tests' 0.5 / 0.3 GHz).
+- apc_div1415: a hard macro of apc_sdff (another branch); its record still carries the
+  schematic flip-flop widths (E), apc_sdff's are N0 now.
+- The fmax yield of apc_static23 (issue 10): in `montecarlo --part yield`'s cell list,
+  not run here.
