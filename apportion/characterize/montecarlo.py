@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from ..build import BUILD
-from ..cells import library, load_cell
+from ..cells import all_cells, load_cell
 from ..template import ROOT
 from . import divider as dv
 from .jobs import run_jobs
@@ -38,8 +38,10 @@ FIGURES = REPORT.with_suffix(".json")
 
 
 def c23_cells():
-    """The library's 2/3 cells (ready, with the 2/3 ports)."""
-    return [c.name for c in library() if C23_PORTS <= set(c.ports)]
+    """Every 2/3 cell (the 2/3 ports), ready or drawn as a draft: apc_tspc23, apc_tspc23_fs
+    and apc_static23 (a draft that routes and extracts: prepare() draws and extracts each
+    cell, and the divider bench then takes its extracted netlist, divider.netlist_of)."""
+    return [c.name for c in all_cells() if C23_PORTS <= set(c.ports)]
 
 
 def prepare(build_dir, cells):
