@@ -1,9 +1,11 @@
-"""Issue 9's static cells (apc_sdff, apc_static23, apc_div1415), proven on their schematic
-netlists while they wait for the layout engine (status draft): the divider bench of
-apportion.characterize.divider (same clock drivers, loads and criteria as the TSPC cells),
-short windows so that CI stays within a few minutes. The full-length figures (fmax per
-corner, energy, every ratio of the mixed chain) are design/static/size.py's
-(design/static/README.md, sizing.json).
+"""Issue 9's static cells on the divider bench of apportion.characterize.divider (same
+clock drivers, loads and criteria as the TSPC cells), short windows so that CI stays
+within a few minutes: apc_static23 drawn by the layout engine and Magic-extracted (a draft
+cell built and extracted by the fixture), apc_div1415 on its schematic (a hard macro in
+another branch), apc_sdff ready (its extracted figures are reports/dividers.md's). The
+full-length figures are design/static/size.py's (design/static/README.md, sizing.json).
+The 2/3 cell's proofs run at F23 (typ) and F23_SLOW, below its extracted fmax (its
+targets, 1.2 / 0.8 GHz, are not met: reports/unmet.md).
 
 - apc_static23 divides by 3 when P = MODIN = 1 and by 2 otherwise, MODOUT pulsing once
   per OUT period when MODIN = 1: count, swing and the Icarus model, cycle by cycle, at
@@ -14,9 +16,9 @@ corner, energy, every ratio of the mixed chain) are design/static/size.py's
   the model, MODOUT's duty cycle measured (one input period per output period: < 50 %).
 - Its feedback is self-starting: from each of the 256 states the model enters the single
   14- or 15-state cycle (Icarus), which the plain twisted ring (damaged copy) does not.
-- The mixed chain apc_tspc23 (Magic-extracted from its drawn layout) -> apc_static23 ->
-  apc_div1415 (schematics) divides by 4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in
-  ngspice and equal to the models.
+- The mixed chain apc_tspc23 -> apc_static23 (both Magic-extracted from their drawn
+  layouts) -> apc_div1415 (schematic) divides by 4 (14 + P2) + 2 P1 + P0 at CHAIN_F,
+  counted in ngspice and equal to the models (apc_static23's state read from its pins).
 """
 import subprocess
 from pathlib import Path
@@ -26,7 +28,14 @@ import pytest
 from apportion.characterize import divider as d
 
 TYP, SLOW = d.CORNERS
-F23 = 0.8e9          # the static 2/3 cell's slow target, inside its typ range too
+# apc_static23 extracted: fmax 0.957 GHz typ, 0.569 GHz slow (design/static/sizing.json).
+# The model comparison samples at 0.95 T after the CLK rise; MODOUT changes after the
+# falling edge, so its CLK-fall -> MODOUT delay must stay below 0.45 T: at 0.7 GHz typ and
+# 0.4 GHz slow it does not in the /2 mode (count and swing pass, the samples of MODOUT
+# lag the model's by one cycle); at 0.5 / 0.3 GHz both modes agree.
+F23 = 0.5e9
+F23_SLOW = 0.3e9
+OTHER_STATIC23 = "N0G"  # another extracted candidate (the damaged choice)
 F1415 = 0.5e9        # the 14/15 cell's slow target
 CHAIN_F = 0.7e9      # the mixed chain (the TSPC chain's proof frequency)
 LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
@@ -39,8 +48,12 @@ CHAIN_SWAP = d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4)
 MIX = d.Bench("mix", d.MIX_CELLS[0], 1, 1, 0, p2=1, cells=d.MIX_CELLS, periods=2)
 
 
+def _f23(corner):
+    return F23 if corner == TYP else F23_SLOW
+
+
 def _items():
-    items = [(d.Bench("c23", "apc_static23", p, m, periods=8), c, F23) for c, p, m in S23]
+    items = [(d.Bench("c23", "apc_static23", p, m, periods=8), c, _f23(c)) for c, p, m in S23]
     items += [(d.Bench("c23", "apc_static23", p, m, periods=4), SLOW, LOW_F) for p, m in LOW]
     items += [(CHAIN, TYP, F23), (CHAIN_SWAP, TYP, F23)]
     items += [(d.Bench("j1415", "apc_div1415", p, periods=3), c, F1415) for c, p in J]
@@ -50,7 +63,8 @@ def _items():
 
 @pytest.fixture(scope="module")
 def pool(tmp_path_factory):
-    p = d.Pool(d.prepare_schematics(tmp_path_factory.mktemp("static"), extracted=(d.MIX_CELLS[0],)))
+    p = d.Pool(d.prepare_schematics(tmp_path_factory.mktemp("static"),
+                                    extracted=(d.MIX_CELLS[0], "apc_static23")))
     for item in _items()[::-1]:          # the longest runs first
         p.submit(*item)
     yield p
@@ -61,17 +75,19 @@ def _run(pool, bench, corner, f):
     return pool.submit(bench, corner, f).result()
 
 
-def test_static_cells_are_drafts_on_schematics(pool):
-    for cell in ("apc_sdff", "apc_static23", "apc_div1415"):
-        assert cell in d.draft_cells()
-        assert d.netlist_of(cell, pool.build_dir).parent.name == "schematic"
-    assert d.netlist_of("apc_tspc23", pool.build_dir).parent.name == "pex"
+def test_static_cells_netlists(pool):
+    """apc_sdff ready and apc_static23 drawn: Magic-extracted; apc_div1415: schematic."""
+    assert "apc_sdff" not in d.draft_cells() and "apc_static23" in d.draft_cells()
+    for cell in ("apc_sdff", "apc_static23", "apc_tspc23"):
+        assert d.netlist_of(cell, pool.build_dir).parent.name == "pex"
+    assert d.netlist_of("apc_div1415", pool.build_dir).parent.name == "schematic"
+    assert "extracted by Magic" in d.netlist_of("apc_static23", pool.build_dir).read_text()
 
 
 @pytest.mark.parametrize("corner,p,modin", S23, ids=[f"{c[:4]}-P{p}-MODIN{m}" for c, p, m in S23])
 def test_static23_divides_as_p_and_modin_ask(pool, corner, p, modin):
     b = d.Bench("c23", "apc_static23", p, modin, periods=8)
-    r = _run(pool, b, corner, F23)
+    r = _run(pool, b, corner, _f23(corner))
     assert r.ok, r.why
     assert r.counts["out"] == b.window // (3 if p and modin else 2)
     assert r.counts["modout"] == (b.window // b.ratio if modin else 0)
@@ -216,11 +232,16 @@ def test_cell_widths_are_the_sizings_choice():
     import json
     size = _size_module()
     results = json.loads(size.OUT.read_text())
-    assert {c for c in results if results[c].get("chosen")} == {"apc_sdff", "apc_static23", "apc_div1415"}
+    assert {c for c in results if results[c].get("chosen")} == {
+        "apc_sdff", "apc_static23", "apc_div1415", "apc_sdff_extracted", "apc_static23_extracted"}
     assert size.check_records(results) == []
-    # damaged: the sizing choosing another candidate than the records carry
-    other = {**results, "apc_sdff": {**results["apc_sdff"], "chosen": "B"}}
+    # damaged: the sizing choosing another candidate than the records carry (the
+    # extracted choice decides apc_sdff's record; the schematic one apc_div1415's)
+    other = {**results, "apc_sdff_extracted": {**results["apc_sdff_extracted"], "chosen": "E"}}
     assert any(p.startswith("apc_sdff:") for p in size.check_records(other))
+    other = {**results, "apc_static23_extracted": {**results["apc_static23_extracted"],
+                                                   "chosen": OTHER_STATIC23}}
+    assert any(p.startswith("apc_static23:") for p in size.check_records(other))
 
 
 def test_committed_topologies_are_the_generators():

@@ -241,9 +241,13 @@ def swapped_chain(cell="apc_tspc23"):
 def netlist_of(cell, build_dir):
     """The netlist a bench simulates for a cell of ours, by its record's status: the
     Magic-extracted one (build_dir/pex) of a drawn cell, the schematic one
-    (build_dir/schematic, prepare_schematics) of a draft cell."""
-    where = "pex" if load_cell(cell).status == "ready" else "schematic"
-    return Path(build_dir).resolve() / where / f"{cell}.spice"
+    (build_dir/schematic, prepare_schematics) of a draft cell, unless the draft cell was
+    drawn and extracted into build_dir too (prepare_schematics(extracted=...), the
+    Monte Carlo's prepare: apc_static23, which routes but ships no Liberty yet)."""
+    pex = Path(build_dir).resolve() / "pex" / f"{cell}.spice"
+    if load_cell(cell).status == "ready" or pex.exists():
+        return pex
+    return Path(build_dir).resolve() / "schematic" / f"{cell}.spice"
 
 
 def _ports(netlist):
@@ -260,8 +264,11 @@ def _instance(inst, cell, netlist, pins):
 
 # Integration options, tried in turn when ngspice aborts a run ("timestep too small": at
 # a few frequencies, on a 20 ps edge late in a long run or on a source branch). The shunt
-# of the last (1e15 ohm, 1.2 fA at 1.2 V) is far below the leakage that sets fmin.
-METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
+# of the third (1e15 ohm, 1.2 fA at 1.2 V) is far below the leakage that sets fmin; the
+# fourth (1e12 ohm, 1.2 pA) lets the initial operating point converge where the others
+# do not (the mixed chain with apc_static23 extracted: "initial timepoint: trouble with
+# node ck1"); runs that took it are listed in the report like the others.
+METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15", "method=gear rshunt=1e12")
 
 
 def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
@@ -330,7 +337,7 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
-                  + [n for _, n in state_nodes(bench)],
+                  + [n for _, n in state_nodes(bench, build_dir)],
                   options=options)
 
 
@@ -385,21 +392,25 @@ def built_record(name, build_dir):
     return read_cell(saved) if saved.exists() else load_cell(name)
 
 
-def state_nodes(bench):
+def _extracted(cell, build_dir):
+    return build_dir is not None and netlist_of(cell, build_dir).parent.name == "pex"
+
+
+def state_nodes(bench, build_dir=None):
     """[(model reg as the testbench names it, deck node)]: the state nets that the
-    topology names (`state:`) of the draft cells in a j1415 or mix bench (schematic
-    netlists keep the topology's net names: xdut.<net>)."""
+    topology names (`state:`) of the cells simulated on their schematics in a j1415 or
+    mix bench (schematic netlists keep the topology's net names: xdut.<net>)."""
     if bench.kind == "j1415":
         insts = (("dut", "xdut", bench.cell),)
     elif bench.kind == "mix":
         insts = tuple((m, x, c) for m, x, c in zip(("c0", "c1", "c2"), ("xa", "xb", "xc"), bench.cells)
-                      if load_cell(c).status == "draft")
+                      if not _extracted(c, build_dir))
     else:
         return []
     out = []
     for model_inst, deck_inst, cell in insts:
         rec = load_cell(cell)
-        if rec.status != "draft":
+        if rec.status != "draft" or _extracted(cell, build_dir):
             raise ValueError(f"{cell}: state nets are read from schematic netlists only")
         out += [(f"{model_inst}.{reg}", f"{deck_inst}.{net}".lower()) for reg, net in rec.state.items()]
     return out
@@ -453,7 +464,7 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.levels[node] = "".join(level(x) for x in v)
         run.logic[node] = "".join(logic(x) for x in v)
-    for _, node in state_nodes(bench):
+    for _, node in state_nodes(bench, build_dir):
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.state[node] = "".join(logic(x) for x in v)
     if bench.kind == "chain":
@@ -594,11 +605,16 @@ def initial_state(run, logic=True):
         qb1 = [_inv(x) for x in lv["out"]]
         return _c23_state("dut", b.cell, qb1, lv["modout"][j]), j
     if b.kind in ("j1415", "mix"):
-        state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b)}
-        if b.kind == "mix" and load_cell(b.cells[0]).status == "ready":
+        state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b, run.build_dir)}
+        if b.kind == "mix" and _extracted(b.cells[0], run.build_dir):
             # cell a (a TSPC 2/3, extracted): its state from its pins, as in the chain
             state.update(_c23_state("c0", b.cells[0], [_inv(x) for x in lv["a_out"][:j + 1]],
                                     lv["a_mod"][j]))
+        if b.kind == "mix" and _extracted(b.cells[1], run.build_dir):
+            # cell b (extracted): from its pins, clocked by a's OUT rises
+            state.update(_c23_state_clocked("c1", b.cells[1], lv["a_out"][:j + 1],
+                                            [_inv(x) for x in lv["b_out"][:j + 1]],
+                                            lv["c_mod"][:j + 1], lv["b_mod"][j]))
         return state, j
     if b.kind != "chain":
         raise ValueError(f"{b.kind}: no model comparison")
@@ -630,6 +646,31 @@ def _c23_state(inst, cell, qb1, modout):
     if "modout_n" in regs:
         # at the sample points (CLK low) the falling-edge latch is transparent
         state[f"{inst}.modout_n"] = modout
+    return state
+
+
+def _c23_state_clocked(inst, cell, clk, qb1, modin, modout_pin):
+    """The model regs of a 2/3 cell with a registered MODOUT inside a chain, from samples
+    once per input cycle (the last is now): its clock `clk` (the OUT of the cell before),
+    qb1 (= !OUT), its MODIN and its MODOUT pin now. Its edges are clk's rises between
+    samples; qb2 and modout are replayed over them by the model (qb2 <= qb1 & !qb2,
+    modout <= qb1 & !qb2 & MODIN); modout_n is the MODOUT pin (a latch that passes modout
+    while clk is low)."""
+    regs = load_cell(cell).state or {}
+    if "modout" not in regs:
+        raise ValueError(f"{cell}: a cell clocked inside a chain is read with a registered MODOUT only")
+    qb2 = modout = None
+    for k in range(1, len(qb1)):
+        if not (clk[k - 1] == 0 and clk[k] == 1):
+            continue
+        a, m = qb1[k - 1], modin[k - 1]
+        new2 = None if a is None else 0 if a == 0 else (None if qb2 is None else 1 - qb2)
+        modout = (None if a is None or m is None else 0 if a == 0 or m == 0
+                  else (None if qb2 is None else 1 - qb2))
+        qb2 = new2
+    state = {f"{inst}.qb1": qb1[-1], f"{inst}.qb2": qb2, f"{inst}.modout": modout}
+    if "modout_n" in regs:
+        state[f"{inst}.modout_n"] = modout_pin
     return state
 
 
@@ -933,21 +974,25 @@ def draft_cells():
 
 def prepare_schematics(build_dir=BUILD, extracted=()):
     """Schematic netlists of the draft clocked cells (build_dir/schematic), the listed
-    ready cells built and extracted (e.g. apc_tspc23 for the mixed chain), and the Verilog
-    models of all of them in models_path(build_dir); returns build_dir (absolute)."""
+    cells built and extracted instead (ready ones, e.g. apc_tspc23 for the mixed chain, or
+    drafts that are drawn, apc_static23: netlist_of then takes their extracted netlist),
+    and the Verilog models of all of them, each once, in models_path(build_dir); returns
+    build_dir (absolute)."""
     from ..build import build_cell
     from ..netlist import schematic
     from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
     (build_dir / "schematic").mkdir(parents=True, exist_ok=True)
     for c in draft_cells():
-        (build_dir / "schematic" / f"{c}.spice").write_text(schematic(load_cell(c)))
+        if c not in extracted:
+            (build_dir / "schematic" / f"{c}.spice").write_text(schematic(load_cell(c)))
     for c in extracted:
         build_cell(load_cell(c), build_dir / "gds")
         extract(c, build_dir)
     models = models_path(build_dir)
     models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text("".join(module_text(load_cell(c)) for c in tuple(extracted) + draft_cells()))
+    cells = tuple(dict.fromkeys(tuple(extracted) + draft_cells()))     # each module once
+    models.write_text("".join(module_text(load_cell(c)) for c in cells))
     return build_dir
 
 

@@ -264,7 +264,11 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 | widths | cells/*.yaml against sizing.json's choice (the extracted one for apc_sdff and apc_static23) | | a different choice must be caught |
 | topologies | topologies/sdff, static_23, div_1415.yaml against topologies.py's output | | equal |
 
-CI_TIME_PLACEHOLDER
+Run here (`CI=true taskset -c 0,1 pytest tests/test_static_cells.py`, the two cores shared
+with `apportion verify`): 17 tests, 5 min 54 s wall, 6.0 CPU-minutes (user time with the
+ngspice children; before: 4 min 18 s wall, 8.2 CPU-minutes on schematics). The fixture
+draws and extracts apc_static23 (its placement comes from build/place/ once computed:
+about 3 minutes the first time on two cores).
 
 The schematic proofs below (`size.py proofs`) are the earlier, longer runs on schematics.
 
