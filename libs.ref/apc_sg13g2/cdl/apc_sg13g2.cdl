@@ -131,6 +131,41 @@ RNTAP VDD well ntap1 A=2.7315p P=27.78u
 .ENDS
 
 ************************************************************************
+* Cell Name: apc_sdff  (topology sdff)
+* Written by apportion-cells from topologies/sdff.yaml and
+* cells/apc_sdff.yaml -- the circuit, not the layout.
+************************************************************************
+.SUBCKT apc_sdff CLK D Q QB VDD VSS
+*.PININFO CLK:I D:I Q:O QB:O VDD:B VSS:B
+MNCK CLKB CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MPCK CLKB CLK VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNDI DB D VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MPDI DB D VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MNMD MB D MX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNMDB M DB MX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNMC MX CLKB VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPMK M MB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MPMKB MB M VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MNMK M MB MK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNMKB MB M MK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNMF MK CLK VSS sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNSD SB M SX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNSDB S MB SX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNSC SX CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPSK S SB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MPSKB SB S VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MNSK S SB SK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNSKB SB S SK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNSF SK CLKB VSS sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MNQ Q SB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MPQ Q SB VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MNQB QB S VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MPQB QB S VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+RPTAP VSS sub! ptap1 A=8.7435p P=80.1u
+RNTAP VDD well ntap1 A=8.9955p P=83.46u
+.ENDS
+
+************************************************************************
 * Cell Name: apc_tap  (topology tap)
 * Written by apportion-cells from topologies/tap.yaml and
 * cells/apc_tap.yaml -- the circuit, not the layout.

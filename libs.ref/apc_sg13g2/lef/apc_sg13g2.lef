@@ -616,6 +616,189 @@ MACRO apc_inv_4
   END
 END apc_inv_4
 
+MACRO apc_sdff
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN apc_sdff 0 0 ;
+  SIZE 18.240 BY 5.040 ;
+  SYMMETRY X Y ;
+  SITE apc_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.330 3.630 7.550 3.930 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.090 3.630 1.310 3.930 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.37125 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 17.890 1.110 18.110 1.410 ;
+    END
+  END Q
+  PIN QB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.37125 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 15.970 3.210 16.190 3.510 ;
+    END
+  END QB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.840 18.240 5.240 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.200 18.240 0.200 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 -0.200 18.240 0.200 ;
+      RECT 0.000 4.840 18.240 5.240 ;
+      RECT 0.375 0.990 0.595 1.825 ;
+      RECT 0.375 3.025 0.595 4.840 ;
+      RECT 0.785 1.360 1.005 3.630 ;
+      RECT 0.785 3.630 1.310 3.930 ;
+      RECT 1.195 0.200 1.415 1.175 ;
+      RECT 1.195 1.535 1.415 3.285 ;
+      RECT 1.605 1.360 1.825 2.245 ;
+      RECT 2.015 0.575 2.235 1.175 ;
+      RECT 2.425 1.360 2.645 3.085 ;
+      RECT 2.835 0.575 3.055 1.825 ;
+      RECT 3.655 0.575 3.875 1.175 ;
+      RECT 4.065 1.360 4.285 2.665 ;
+      RECT 4.475 0.575 4.695 1.405 ;
+      RECT 4.885 1.360 5.105 1.825 ;
+      RECT 5.295 0.695 5.515 1.250 ;
+      RECT 5.295 2.950 5.515 4.840 ;
+      RECT 5.705 1.115 5.925 2.840 ;
+      RECT 6.115 0.990 6.335 3.210 ;
+      RECT 6.935 0.695 7.155 1.250 ;
+      RECT 6.935 1.535 7.155 3.360 ;
+      RECT 7.330 3.630 7.565 3.930 ;
+      RECT 7.345 1.115 7.565 3.630 ;
+      RECT 7.755 0.200 7.975 1.200 ;
+      RECT 7.755 3.100 7.975 4.840 ;
+      RECT 8.165 1.115 8.385 1.620 ;
+      RECT 8.165 1.955 8.385 3.085 ;
+      RECT 8.575 0.940 8.795 1.825 ;
+      RECT 8.575 2.375 8.795 3.210 ;
+      RECT 9.395 0.575 9.615 1.175 ;
+      RECT 9.805 1.360 10.025 2.245 ;
+      RECT 10.215 0.575 10.435 3.085 ;
+      RECT 10.625 1.115 10.845 1.620 ;
+      RECT 11.035 0.200 11.255 1.175 ;
+      RECT 11.445 1.360 11.665 1.825 ;
+      RECT 11.855 0.990 12.075 1.405 ;
+      RECT 12.675 0.575 12.895 3.085 ;
+      RECT 13.085 1.360 13.305 2.665 ;
+      RECT 13.495 0.575 13.715 3.210 ;
+      RECT 13.905 0.695 14.125 2.840 ;
+      RECT 14.315 0.990 14.535 1.405 ;
+      RECT 14.315 2.950 14.535 4.840 ;
+      RECT 14.725 1.360 14.945 2.840 ;
+      RECT 15.135 0.990 15.355 3.210 ;
+      RECT 15.955 0.990 16.175 3.210 ;
+      RECT 15.955 3.210 16.190 3.510 ;
+      RECT 16.365 1.360 16.585 2.840 ;
+      RECT 16.775 0.200 16.995 1.250 ;
+      RECT 16.775 3.025 16.995 4.840 ;
+      RECT 17.185 1.360 17.405 2.840 ;
+      RECT 17.595 0.990 17.815 3.285 ;
+      RECT 17.815 1.110 18.110 1.410 ;
+    LAYER Via1 ;
+      RECT 0.390 1.585 0.580 1.775 ;
+      RECT 0.800 2.425 0.990 2.615 ;
+      RECT 1.210 1.585 1.400 1.775 ;
+      RECT 1.210 2.845 1.400 3.035 ;
+      RECT 1.620 2.005 1.810 2.195 ;
+      RECT 2.030 0.745 2.220 0.935 ;
+      RECT 2.440 2.845 2.630 3.035 ;
+      RECT 2.850 1.585 3.040 1.775 ;
+      RECT 3.670 0.745 3.860 0.935 ;
+      RECT 4.080 2.425 4.270 2.615 ;
+      RECT 4.490 1.165 4.680 1.355 ;
+      RECT 4.900 1.585 5.090 1.775 ;
+      RECT 5.310 0.745 5.500 0.935 ;
+      RECT 5.720 1.165 5.910 1.355 ;
+      RECT 5.720 2.425 5.910 2.615 ;
+      RECT 6.130 1.585 6.320 1.775 ;
+      RECT 6.130 2.845 6.320 3.035 ;
+      RECT 6.950 0.745 7.140 0.935 ;
+      RECT 6.950 1.585 7.140 1.775 ;
+      RECT 6.950 2.005 7.140 2.195 ;
+      RECT 7.360 1.165 7.550 1.355 ;
+      RECT 8.180 1.165 8.370 1.355 ;
+      RECT 8.180 2.005 8.370 2.195 ;
+      RECT 8.180 2.845 8.370 3.035 ;
+      RECT 8.590 1.585 8.780 1.775 ;
+      RECT 8.590 2.425 8.780 2.615 ;
+      RECT 9.410 0.745 9.600 0.935 ;
+      RECT 9.820 2.005 10.010 2.195 ;
+      RECT 10.230 2.845 10.420 3.035 ;
+      RECT 10.640 1.165 10.830 1.355 ;
+      RECT 11.460 1.585 11.650 1.775 ;
+      RECT 11.870 1.165 12.060 1.355 ;
+      RECT 12.690 2.845 12.880 3.035 ;
+      RECT 13.100 2.425 13.290 2.615 ;
+      RECT 13.510 1.585 13.700 1.775 ;
+      RECT 13.920 0.745 14.110 0.935 ;
+      RECT 13.920 2.005 14.110 2.195 ;
+      RECT 14.330 1.165 14.520 1.355 ;
+      RECT 14.740 1.585 14.930 1.775 ;
+      RECT 15.150 2.005 15.340 2.195 ;
+      RECT 16.380 1.585 16.570 1.775 ;
+      RECT 17.200 2.005 17.390 2.195 ;
+    LAYER Metal2 ;
+      RECT 0.340 1.580 1.450 1.780 ;
+      RECT 0.750 2.420 4.320 2.620 ;
+      RECT 1.160 2.840 2.680 3.040 ;
+      RECT 1.570 2.000 7.190 2.200 ;
+      RECT 1.980 0.740 3.910 0.940 ;
+      RECT 2.800 1.580 6.370 1.780 ;
+      RECT 4.440 1.160 5.960 1.360 ;
+      RECT 5.260 0.740 7.190 0.940 ;
+      RECT 5.670 2.420 13.340 2.620 ;
+      RECT 6.080 2.840 8.420 3.040 ;
+      RECT 6.900 1.580 11.700 1.780 ;
+      RECT 7.310 1.160 10.880 1.360 ;
+      RECT 8.130 2.000 10.060 2.200 ;
+      RECT 9.360 0.740 14.160 0.940 ;
+      RECT 10.180 2.840 12.930 3.040 ;
+      RECT 11.820 1.160 14.570 1.360 ;
+      RECT 13.460 1.580 16.620 1.780 ;
+      RECT 13.870 2.000 17.440 2.200 ;
+  END
+END apc_sdff
+
 MACRO apc_tap
   CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;

@@ -267,6 +267,44 @@ module apc_inv_4 (Y, A);
 endmodule
 `endcelldefine
 
+// type: sdff
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_sdff
+//   cell_description : sdff, drive 1
+//*****************************************************************
+
+module apc_sdff (Q, QB, CLK, D);
+
+	output Q, QB;
+	input CLK, D;
+
+	// Function
+
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	reg q;
+	always @(posedge delayed_CLK) q <= delayed_D;
+	always @(notifier) q <= 1'bx;
+	buf (Q, q);
+	not (QB, q);
+
+	// Timing
+
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		(posedge CLK => (QB : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
 // type: tap
 `timescale 1ns/10ps
 `celldefine
