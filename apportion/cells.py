@@ -58,6 +58,17 @@ class Cell:
     status: str = "ready"    # ready | draft (see STATUSES)
     critical: tuple = ()     # nets whose wire capacitance the placement keeps smallest
     source: str = ""         # the parameter file it was read from
+    mirror: tuple = ()       # ((device, its mirror image), ...): drawn mirror-symmetric
+    mirror_nets: tuple = ()  # ((net, its mirror image), ...): equal wiring C, checked
+
+    def net_image(self, net):
+        """The mirror image of a net (nets no pair names are their own image)."""
+        for a, b in self.mirror_nets:
+            if net == a:
+                return b
+            if net == b:
+                return a
+        return net
 
     @property
     def signal_ports(self):
@@ -158,6 +169,7 @@ def read_cell(path):
         if net not in nets or net in ("VDD", "VSS"):
             raise CellError(f"{cell}: critical net {net} is not a signal net of topology "
                             f"'{data['topology']}'")
+    mirror, mirror_nets = _mirror(cell, data["topology"], topo.get("mirror"), devices, nets, clean)
     sites = int(data.get("sites", 0))
     if not devices and sites < 1:
         raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
@@ -167,7 +179,54 @@ def read_cell(path):
                 sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
                 dynamic=dynamic, state=state, status=status, critical=critical,
-                source=str(path))
+                source=str(path), mirror=mirror, mirror_nets=mirror_nets)
+
+
+def _mirror(cell, topology, spec, devices, nets, roles):
+    """The topology's `mirror: {devices: [[a, b], ...], nets: [[x, y], ...]}`: the cell is
+    drawn mirror-symmetric about its vertical centre line, device a's fingers on the left
+    where device b's are on the right. Every device is in one pair; a pair has one type
+    and one role (so the same w and nf), and its drain and source nets are images of one
+    another under the net pairs (a net no pair names is its own image: the rails, a
+    shared clock). Gate nets may differ: a cross-coupled pair's feedback is where the
+    wiring is twisted."""
+    if not spec:
+        return (), ()
+    where = f"{cell}: topology '{topology}' mirror"
+    if not isinstance(spec, dict) or set(spec) - {"devices", "nets"}:
+        raise CellError(f"{where}: write {{devices: [[a, b], ...], nets: [[x, y], ...]}}")
+    by = {d.name: d for d in devices}
+    pairs = tuple(tuple(p) for p in spec.get("devices") or ())
+    net_pairs = tuple(tuple(p) for p in spec.get("nets") or ())
+    seen = {}
+    for p in pairs:
+        if len(p) != 2 or any(n not in by for n in p) or p[0] == p[1]:
+            raise CellError(f"{where}: device pair {list(p)} is not two devices of the topology")
+        for n in p:
+            if n in seen:
+                raise CellError(f"{where}: device {n} is in two pairs")
+            seen[n] = p
+    missing = [d.name for d in devices if d.name not in seen]
+    if missing:
+        raise CellError(f"{where}: device(s) {', '.join(missing)} in no pair (a mirrored cell "
+                        "pairs every device)")
+    image = {}
+    for p in net_pairs:
+        if len(p) != 2 or any(n not in nets for n in p) or p[0] == p[1]:
+            raise CellError(f"{where}: net pair {list(p)} is not two nets of the topology")
+        for a, b in (p, p[::-1]):
+            if a in image:
+                raise CellError(f"{where}: net {a} is in two pairs")
+            image[a] = b
+    for a, b in pairs:
+        da, db = by[a], by[b]
+        if da.type != db.type or da.role != db.role:
+            raise CellError(f"{where}: {a} and {b} differ in type or role ({da.type} {da.role}, "
+                            f"{db.type} {db.role})")
+        if sorted(image.get(n, n) for n in (da.d, da.s)) != sorted((db.d, db.s)):
+            raise CellError(f"{where}: {b}'s drain and source ({db.d}, {db.s}) are not the images "
+                            f"of {a}'s ({da.d}, {da.s}) under the net pairs")
+    return pairs, net_pairs
 
 
 def _type_of(devices, role):

@@ -61,6 +61,7 @@ def place(cell):
 def _key(cell):
     data = {"devices": [d.__dict__ for d in cell.devices], "roles": cell.roles,
             "ports": cell.ports, "critical": list(cell.critical),
+            "mirror": [list(cell.mirror), list(cell.mirror_nets)],
             "engine": [hashlib.sha256(p.read_bytes()).hexdigest() for p in ENGINE]}
     return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()[:16]
 

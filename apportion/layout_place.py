@@ -13,9 +13,18 @@ gate net or single fingers. Its cost, in columns: the cell width, the span of ev
 (the estimate of its wire capacitance), four times for a stack's inner node (a net on
 diffusions only, whose capacitance charge-shares with a dynamic node), 60 down to 30
 times for the nets the topology marks `critical:` (the first listed weighs most), and a
-penalty where more nets cross one column than the cell has Metal2 tracks. (Up to three
+penalty where more nets cross one column than the cell has Metal2 tracks; in a mirrored
+cell (below), 30 times the span difference of each net pair and a penalty where the
+ntap bar in the ring gap would lie too far from a contact (the kit's LU.d). (Up to three
 critical nets weigh 30 each, more share 100; x2 for the first listed down to x1.)
 The search is deterministic (fixed seeds): the same cell gives the same layout.
+
+A topology with `mirror:` (device pairs, net pairs) is drawn mirror-symmetric: the search
+orders the left half (the first device of every pair) and the right half is its image,
+column by column, each finger replaced by the same finger of its pair device, turned
+round (mirror()); the cost is that of the whole cell. The two halves meet on one shared
+diffusion where the last finger's outer net is its own image (a rail), else one empty
+column apart.
 """
 from dataclasses import dataclass, replace
 import math
@@ -27,6 +36,9 @@ RAILS = {"VSS", "VDD"}
 SERIES_WEIGHT = 4.0        # a net on diffusions only (a stack's inner node: charge sharing) counts four times
 CRITICAL_WEIGHT = 30.0     # a critical net's span counts thirty times an ordinary net's
 WIDTH_WEIGHT = 6.0         # one column of cell width against one column of net span
+MIRROR_WEIGHT = 30.0       # a mirrored cell: the span difference of a net and its image
+LU_REACH = 5.0             # um of the ntap bar a PMOS diffusion contact keeps within LU.d
+LU_EDGE = 2.5              # um of it the ring's rail contacts keep, round the cell's side
 TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
 SEEDS = (1, 2, 3)
 T_SCALE = 1.0              # start temperature x 8 (cost units: columns)
@@ -89,13 +101,18 @@ def slots(cell, placement):
 # --- the search ------------------------------------------------------------------------
 
 def _items(cell):
-    """N/P pairs with one gate net (in device order), then the fingers left single."""
+    """N/P pairs with one gate net (in device order), then the fingers left single. In a
+    mirrored cell the left half's fingers only, paired where their images pair too."""
     fs = fingers(cell)
+    if cell.mirror:
+        left = {a for a, _ in cell.mirror}
+        fs = [f for f in fs if f.device in left]
     ns = [f for f in fs if f.row == "n"]
     ps = [f for f in fs if f.row == "p"]
     items, used = [], set()
     for f in ns:
-        mate = next((i for i, p in enumerate(ps) if i not in used and p.g == f.g), None)
+        mate = next((i for i, p in enumerate(ps) if i not in used and p.g == f.g
+                     and _images_pair(cell, f.device, p.device)), None)
         if mate is None:
             items.append((f, None))
         else:
@@ -103,6 +120,15 @@ def _items(cell):
             items.append((f, ps[mate]))
     items += [(None, p) for i, p in enumerate(ps) if i not in used]
     return items
+
+
+def _images_pair(cell, n_device, p_device):
+    """In a mirrored cell, an N and a P finger of one gate net share a column only where
+    their pair devices share a gate net too (else the right half could not)."""
+    if not cell.mirror:
+        return True
+    pair = dict(cell.mirror)
+    return cell.device(pair[n_device]).g == cell.device(pair[p_device]).g
 
 
 def lay(items):
@@ -145,6 +171,32 @@ def lay(items):
     return placed
 
 
+def mirror(cell, placed):
+    """The whole cell of a mirrored topology from its left half {row: {col: Finger}}: each
+    finger's image (the same finger of the pair device, its diffusion nets the images of
+    the left finger's, turned round) at column 2A - col. A: the axis column, as far left
+    as the rows allow (a shared diffusion on the axis where a row's outer net is its own
+    image, else one empty column between the halves)."""
+    if not cell.mirror:
+        return placed
+    pair = {a: b for a, b in cell.mirror}
+    by = {(f.device, f.index): f for f in fingers(cell)}
+    axis = 0
+    for row, cols in placed.items():
+        if not cols:
+            continue
+        end = max(cols)
+        outer = cols[end].right
+        axis = max(axis, end + (1 if cell.net_image(outer) == outer else 2))
+    out = {row: dict(cols) for row, cols in placed.items()}
+    for row, cols in placed.items():
+        for col, f in cols.items():
+            g = by[(pair[f.device], f.index)]
+            want = cell.net_image(f.right)
+            out[row][2 * axis - col] = g if g.left == want else g.flipped()
+    return out
+
+
 def cost(cell, placed, critical):
     """Width, weighted net spans and a routing-congestion penalty, in columns."""
     ncols = max(c for cols in placed.values() for c in cols) + 2
@@ -179,14 +231,39 @@ def cost(cell, placed, critical):
             for c in range(lo, hi + 1):
                 crossing[c] += 1
     total += 50.0 * sum(max(0, n - TRACK_LIMIT) for n in crossing)
+    # A mirrored cell: a net and its image should span alike (where the wiring is twisted
+    # their terminals are not images of one another, and only the order can even them).
+    for a, b in cell.mirror_nets:
+        spans = [max(terms[n]) - min(terms[n]) if n in terms else 0 for n in (a, b)]
+        total += MIRROR_WEIGHT * abs(spans[0] - spans[1])
+    if cell.mirror:
+        total += 50.0 * _latchup_excess(cell, placed, ncols)
     return total
+
+
+def _latchup_excess(cell, placed, ncols):
+    """Columns by which the PMOS diffusions leave the ntap ring's bar in the ring gap
+    too far from a contact (the kit's LU.d: at most 6 um of tie Activ beyond a Cont; the
+    bar meets the PMOS Activ, so their contacts count, and the ring's rail contacts reach
+    it round the cell's sides): each PMOS diffusion column covers LU_REACH um either
+    side, the cell edges LU_EDGE um. Applied in mirrored cells only: the placements of
+    the other cells, none of which comes near it, stay as they were."""
+    from .layout_route import column_pitch
+    pitch = column_pitch(cell)
+    cols = sorted({c + d for c in placed["p"] for d in (-1, 1)})
+    if not cols:
+        return 0.0
+    reach, edge = LU_REACH / pitch, LU_EDGE / pitch
+    gaps = [cols[0] - edge - reach] + [b - a - 2 * reach for a, b in zip(cols, cols[1:])]
+    gaps.append((ncols - 1 - cols[-1]) - edge - reach)
+    return sum(max(0.0, g) for g in gaps)
 
 
 def _anneal(cell, items, critical, seed, steps):
     rng = random.Random(seed)
     cur = list(items)
     rng.shuffle(cur)
-    cur_cost = cost(cell, lay(cur), critical)
+    cur_cost = cost(cell, mirror(cell, lay(cur)), critical)
     best, best_cost = list(cur), cur_cost
     t0, t1 = 8.0 * T_SCALE, 0.05
     n = len(cur)
@@ -202,8 +279,8 @@ def _anneal(cell, items, critical, seed, steps):
         elif move < 0.85:
             new[i:j + 1] = reversed(new[i:j + 1])
         else:
-            new = _split_or_join(new, rng)
-        c = cost(cell, lay(new), critical)
+            new = _split_or_join(cell, new, rng)
+        c = cost(cell, mirror(cell, lay(new)), critical)
         if c <= cur_cost or rng.random() < math.exp((cur_cost - c) / t):
             cur, cur_cost = new, c
             if c < best_cost:
@@ -211,7 +288,7 @@ def _anneal(cell, items, critical, seed, steps):
     return best_cost, best
 
 
-def _split_or_join(items, rng):
+def _split_or_join(cell, items, rng):
     """Split an N/P pair into two single fingers, or join two singles with one gate net."""
     pairs = [i for i, (a, b) in enumerate(items) if a and b]
     singles = {}
@@ -219,7 +296,8 @@ def _split_or_join(items, rng):
         if not (a and b):
             f = a or b
             singles.setdefault(f.g, {"n": [], "p": []})[f.row].append(i)
-    joinable = [(v["n"][0], v["p"][0]) for v in singles.values() if v["n"] and v["p"]]
+    joinable = [(v["n"][0], v["p"][0]) for v in singles.values() if v["n"] and v["p"]
+                and _images_pair(cell, items[v["n"][0]][0].device, items[v["p"][0]][1].device)]
     new = list(items)
     if joinable and (not pairs or rng.random() < 0.5):
         i, j = rng.choice(joinable)
@@ -244,13 +322,13 @@ def candidates(cell):
     base = CRITICAL_WEIGHT if n <= 3 else 100.0 / n
     critical = {net: base * (1 + (n - i) / n) for i, net in enumerate(cell.critical or ())}
     if len(items) == 1:
-        return [lay(items)]
+        return [mirror(cell, lay(items))]
     steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))
     found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
                    key=lambda r: (r[0], r[2]))
     out, seen = [], set()
     for _, its, _ in found:
-        placed = lay(its)
+        placed = mirror(cell, lay(its))
         key = tuple(sorted((r, c, f.device, f.left) for r, cols in placed.items() for c, f in cols.items()))
         if key not in seen:
             seen.add(key)

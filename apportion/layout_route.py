@@ -101,9 +101,19 @@ def draw(cell, slots):
     if not slots:
         return pl
     pitch = column_pitch(cell)
+    # A mirrored cell (topology `mirror:`) centres its columns in its width, so that
+    # column c and column last - c are mirror images about the cell's centre line (the
+    # slack is an even number of grid steps: both column pitches are).
+    last = ncols - 1
+    mirrored = bool(cell.mirror)
+    shift = 0.0
+    if mirrored:
+        used_right = column_x(last, pitch) + r["Cnt.a"] / 2 + r["Cnt.c"]
+        used_left = column_x(0, pitch) - r["Cnt.a"] / 2 - r["Cnt.c"]
+        shift = snap((width - used_right - used_left) / 2)
 
     def x(col):
-        return column_x(col, pitch)
+        return snap(column_x(col, pitch) + shift)
 
     a, pb = t["nmos_top"], tpl.pmos_bottom
     c = r["Cnt.a"] / 2
@@ -221,27 +231,37 @@ def draw(cell, slots):
             for port in cell.signal_ports:
                 if port not in terminals:
                     raise RouteError(f"{cell.name}: port {port} is on no transistor")
+                # A mirrored cell puts a pin where its image port's pin lies mirrored, if it can.
+                image = [(last - col, snap(width - tx), k) for p, col, tx, k, *_ in pin_spots
+                         if mirrored and p == cell.net_image(port) and p != port]
                 spot = None
-                for col, y0, y1, row in sorted(terminals[port], key=lambda tt: tt[0]):
-                    xc = x(col)
-                    lo, hi = joined[port][col]
-                    for tx in sorted(tracks, key=lambda v: abs(v - xc))[:2]:
-                        for k in TRACKS:
-                            y = k * t["m1_pitch"]
-                            s0, s1 = min(lo, y - ph), max(hi, y + ph)
-                            if not route.m1_free(col, s0, s1, port, space1):
-                                continue
-                            if after and any(abs(kk - k) < 2 and a0 - hs <= tx <= a1 + hs
-                                             for kk, segs in route.m2.items()
-                                             for a0, a1, n in segs):
-                                continue
-                            jog = (min(xc, tx) - hs, y - ph, max(xc, tx) + hs, y + ph)
-                            if any(not route.m1_free(c, y - ph, y + ph, port, space1)
-                                   for c in near_columns(jog[0], jog[2])):
-                                continue
-                            cost = (s1 - s0) - (hi - lo) + 2 * abs(tx - xc) + (middle or 0.0) * (k in MIDDLE)
-                            if spot is None or cost < spot[0]:
-                                spot = (cost, col, tx, k, s0, s1, jog)
+                for forced in image + [None]:
+                    for col, y0, y1, row in sorted(terminals[port], key=lambda tt: tt[0]):
+                        if forced and col != forced[0]:
+                            continue
+                        xc = x(col)
+                        lo, hi = joined[port][col]
+                        for tx in sorted(tracks, key=lambda v: abs(v - xc))[:2]:
+                            for k in TRACKS:
+                                if forced and (abs(tx - forced[1]) > 1e-6 or k != forced[2]):
+                                    continue
+                                y = k * t["m1_pitch"]
+                                s0, s1 = min(lo, y - ph), max(hi, y + ph)
+                                if not route.m1_free(col, s0, s1, port, space1):
+                                    continue
+                                if after and any(abs(kk - k) < 2 and a0 - hs <= tx <= a1 + hs
+                                                 for kk, segs in route.m2.items()
+                                                 for a0, a1, n in segs):
+                                    continue
+                                jog = (min(xc, tx) - hs, y - ph, max(xc, tx) + hs, y + ph)
+                                if any(not route.m1_free(c, y - ph, y + ph, port, space1)
+                                       for c in near_columns(jog[0], jog[2])):
+                                    continue
+                                cost = (s1 - s0) - (hi - lo) + 2 * abs(tx - xc) + (middle or 0.0) * (k in MIDDLE)
+                                if spot is None or cost < spot[0]:
+                                    spot = (cost, col, tx, k, s0, s1, jog)
+                    if spot is not None:
+                        break
                 if spot is None:
                     raise RouteError(f"{cell.name}: port {port} has no free pin position (every "
                                      "Metal1 track on its columns is taken)")
@@ -312,8 +332,40 @@ def draw(cell, slots):
 
         chosen, budget, stuck = [], [SEARCH_BUDGET], [None]
 
+        # In a mirrored cell a hop's twin is its image (the image net, the mirrored
+        # columns); the two take one track together where both fit.
+        twin = {}
+        if mirrored:
+            where = {h: i for i, h in enumerate(hops)}
+            for i, (net, c0, c1) in enumerate(hops):
+                j = where.get((cell.net_image(net), last - c1, last - c0))
+                if j is not None and j != i:
+                    twin[i] = j
+
+        def take(hop, k):
+            """Put one hop on track k (its Metal2 and the Metal1 reaching it); the undo."""
+            net, c0, c1 = hop
+            seg = seg_of(c0, c1)
+            route.m2.setdefault(k, []).append((seg[0], seg[1], net))
+            saved = []
+            for col in (c0, c1):
+                s0, s1 = reach(net, col, k)
+                saved.append((col, extent[(net, col)]))
+                extent[(net, col)] = (s0, s1)
+                route.m1[col].append((s0, s1, net))
+            chosen.append((net, c0, c1, k))
+
+            def undo():
+                chosen.pop()
+                route.m2[k].pop()
+                for col, old in reversed(saved):
+                    route.m1[col].pop()
+                    extent[(net, col)] = old
+            return undo
+
         def assign(left):
-            """Depth-first: the hop with the fewest free tracks next, cheapest track first."""
+            """Depth-first: the hop with the fewest free tracks next, cheapest track first
+            (its twin, where it has one and that track is free for it, taken with it)."""
             if not left:
                 return True
             pick = None
@@ -324,32 +376,27 @@ def draw(cell, slots):
                 if not opts:
                     break
             i, opts = pick
-            net, c0, c1 = hops[i]
             if not opts:
                 if stuck[0] is None:
                     stuck[0] = (hops[i], blocked_why(hops[i]))
                 return False
             rest = [j for j in left if j != i]
+            j = twin.get(i)
+            if j not in rest:
+                j = None
             for _, k in opts:
                 budget[0] -= 1
                 if budget[0] < 0:
                     return False
-                seg = seg_of(c0, c1)
-                route.m2.setdefault(k, []).append((seg[0], seg[1], net))
-                saved = []
-                for col in (c0, c1):
-                    s0, s1 = reach(net, col, k)
-                    saved.append((col, extent[(net, col)]))
-                    extent[(net, col)] = (s0, s1)
-                    route.m1[col].append((s0, s1, net))
-                chosen.append((net, c0, c1, k))
-                if assign(rest):
+                undo = take(hops[i], k)
+                undo_twin = None
+                if j is not None and any(kk == k for _, kk in hop_options(hops[j])):
+                    undo_twin = take(hops[j], k)       # the twin on the same track, no choice
+                if assign([jj for jj in rest if not (undo_twin and jj == j)]):
                     return True
-                chosen.pop()
-                route.m2[k].pop()
-                for col, old in reversed(saved):
-                    route.m1[col].pop()
-                    extent[(net, col)] = old
+                if undo_twin:
+                    undo_twin()
+                undo()
             return False
 
         if not assign(list(range(len(hops)))):
@@ -366,7 +413,12 @@ def draw(cell, slots):
         return pin_spots, chosen, extent
 
     first_error = None
-    for middle in PIN_MIDDLE_PENALTIES:
+    # A mirrored cell's nets are long and routed in twins: pins reserved first block the
+    # twins' tracks (on apc_iqdiv2 both pins-first modes exhaust the search, about a
+    # minute each), so its pins go after the nets first.
+    modes = PIN_MIDDLE_PENALTIES if not mirrored else \
+        (None,) + tuple(m for m in PIN_MIDDLE_PENALTIES if m is not None)
+    for middle in modes:
         try:
             pin_spots, chosen, extent = connect(middle)
             break

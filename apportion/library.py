@@ -76,6 +76,9 @@ def verify_cell(cell, out=BUILD):
     result["ring"] = ("closed" if cell.ring else "none (tapless)") if ring.ok else "; ".join(ring.problems)
     result["layers"] = "ok" if layers.ok else "; ".join(layers.problems)
     result["kit_equal"] = kit.problems
+    if cell.mirror:
+        from .symmetry import symmetry
+        result["mirror"], result["mirror_pairs"] = symmetry(cell, gds)
     result["width"] = _width(gds, name)
     area = pin_antenna(gds, name)
     result["antenna_gate"] = {p: um2(area[p]["gate"]) for p, kind in cell.ports.items()

@@ -83,6 +83,16 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      the width, the span of every net, 4 x that of a stack's inner node and much more that
      of the nets the topology marks `critical:` (up to three: 30 x each, more share 100 x;
      x2 for the first listed down to x1 for the last). The result is kept in `build/place/` under a hash of its inputs.
+     A topology with `mirror: {devices: [[a, b], ...], nets: [[x, y], ...]}` (every device
+     in one pair of one type and role, drain/source nets images under the net pairs) is
+     drawn mirror-symmetric: the search orders the left half, the right half is its image
+     finger for finger, the columns are centred in the cell, twin hops (a net's hop and its
+     image net's mirrored hop) take one Metal2 track where both fit and pins of image ports
+     lie mirrored; the cost adds 30 x each net pair's span difference and the kit's LU.d
+     (ntap bar in the gap within reach of a PMOS contact). `apportion/symmetry.py` checks
+     the built cell: device layers equal their mirror image exactly, and each net pair's
+     Magic-extracted C within 15 % (`tests/test_symmetry.py`, damaged copies caught). Cells
+     without `mirror:` take the same path as before (their GDS are byte-identical).
    - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
      gap (GatPoly never crosses a ring); terminals of one net in one column join on
      Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
