@@ -135,7 +135,6 @@ def montecarlo(args):
             iq.write_report(ex)
         if args.part in ("sigma", "all"):
             mc.run_iq(ex, args.seeds or mc.IQ_SEEDS)
-            mc.run_iq(ex, mc.IQ_LOW_SEEDS, freq=mc.IQ_LOW_FREQ, key="iq_low")
         if args.part in ("yield", "all"):
             mc.run_yield(ex, args.yield_seeds)
     mc.write_report()

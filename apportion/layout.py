@@ -23,7 +23,7 @@ import tempfile
 from pathlib import Path
 
 from .layout_parts import Plan, frame, ring_rects  # noqa: F401  (the engine's public parts)
-from .layout_place import candidates, fingers, slots
+from .layout_place import MORE_SEEDS, SEEDS, candidates, fingers, slots
 from .layout_route import RouteError, draw
 from .template import ROOT
 
@@ -40,14 +40,17 @@ def plan(cell):
     if path.exists():
         return draw(cell, slots(cell, _load(cell, json.loads(path.read_text()))))
     first_error = None
-    for placed in candidates(cell):
-        try:
-            pl = draw(cell, slots(cell, placed))
-        except RouteError as err:
-            first_error = first_error or err
-            continue
-        _store(path, placed)
-        return pl
+    # The search's own seeds first; only where none of their placements routes, more
+    # seeds (so a cell that routes keeps the placement it always had).
+    for seeds in (SEEDS, MORE_SEEDS):
+        for placed in candidates(cell, seeds):
+            try:
+                pl = draw(cell, slots(cell, placed))
+            except RouteError as err:
+                first_error = first_error or err
+                continue
+            _store(path, placed)
+            return pl
     raise first_error
 
 

@@ -41,6 +41,7 @@ LU_REACH = 5.0             # um of the ntap bar a PMOS diffusion contact keeps w
 LU_EDGE = 2.5              # um of it the ring's rail contacts keep, round the cell's side
 TRACK_LIMIT = 9            # nets crossing one column beyond this make routing unlikely
 SEEDS = (1, 2, 3)
+MORE_SEEDS = tuple(range(4, 13))   # searched only where no placement of SEEDS routes
 T_SCALE = 1.0              # start temperature x 8 (cost units: columns)
 
 
@@ -238,6 +239,10 @@ def cost(cell, placed, critical):
         total += MIRROR_WEIGHT * abs(spans[0] - spans[1])
     if cell.mirror:
         total += 50.0 * _latchup_excess(cell, placed, ncols)
+        # An N and a P gate of different nets in one column: each gate's Metal1 must
+        # reach its track past the other's pad, which often leaves it none.
+        total += 20.0 * sum(1 for c, f in placed["n"].items()
+                            if c in placed["p"] and placed["p"][c].g != f.g)
     return total
 
 
@@ -311,7 +316,7 @@ def _split_or_join(cell, items, rng):
     return new
 
 
-def candidates(cell):
+def candidates(cell, seeds=SEEDS):
     """Placements {row: {col: Finger}}, best first (one per seed, distinct)."""
     if not cell.devices:
         return []
@@ -324,7 +329,7 @@ def candidates(cell):
     if len(items) == 1:
         return [mirror(cell, lay(items))]
     steps = min(20000, 1500 + 100 * len(items) ** 2, 400000 // len(items))
-    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in SEEDS),
+    found = sorted((_anneal(cell, items, critical, seed, steps) + (seed,) for seed in seeds),
                    key=lambda r: (r[0], r[2]))
     out, seen = [], set()
     for _, its, _ in found:

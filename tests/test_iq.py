@@ -1,6 +1,6 @@
-"""The I/Q divider (draft cell apc_iqdiv2) on its schematic bench: divides by 2 with I
-leading Q at typ and slow, the swapped-clock fault caught, the model agreeing with the
-circuit's edges, the report's figures re-simulated."""
+"""The I/Q divider apc_iqdiv2 on its bench: on the schematic and on the Magic-extracted
+drawn cell, divides by 2 with I leading Q at typ and slow; the swapped-clock fault caught
+on both; the model agreeing with the circuit's edges; the report's figures re-simulated."""
 import json
 import subprocess
 
@@ -16,11 +16,44 @@ POINTS = {"typ": ("typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"]),
           "slow": ("slow_1p08V_125C", iq.PROOF["slow_1p08V_125C"])}
 
 
+DATA = json.loads(iq.FIGURES.read_text())
+PROOF_X = DATA["extracted"]["proof_hz"]          # where the extracted cell is proven
+
+
 @pytest.fixture(scope="module")
 def runs():
     jobs = {k: iq.Job.of(CELL, c, f) for k, (c, f) in POINTS.items()}
     jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"], swap=True)
     return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The cell built from source, extracted, run at the committed proof points (right
+    wiring, and CLK/CLKB swapped at typ and slow)."""
+    from apportion.characterize.montecarlo import prepare
+    build = prepare(tmp_path_factory.mktemp("iqx"), [iq.CELL])
+    net = build / "pex" / f"{iq.CELL}.spice"
+    corners = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C"}
+    jobs = {}
+    for k, c in corners.items():
+        jobs[k] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net)
+        jobs[k + "_swap"] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net, swap=True)
+    return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_extracted_divides_and_swap_caught(extracted, corner):
+    good, bad = extracted[corner], extracted[corner + "_swap"]
+    assert good.ok and good.divides and good.swing_ok and good.leads and good.edges_ok, good.why
+    assert not bad.edges_ok and any("edges" in w for w in bad.why), bad.why
+
+
+def test_extracted_report_resimulated(extracted):
+    """iq.json's extracted proof row at typ equals the fresh run (to 6 digits)."""
+    row = next(r for r in DATA["extracted"]["sweep"] if r.get("proof") and r["corner"] == "typ")
+    fresh = extracted["typ"].summary()
+    assert (row["error_deg"], row["swing_V"]) == (fresh["phase_error_deg"], fresh["swing_V"])
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -13,37 +13,50 @@ SEEDS = 20
 SIZE = "1"
 
 
+IQ = DATA["iq_extracted"]
+
+
 @pytest.fixture(scope="module")
-def reduced():
+def reduced(tmp_path_factory):
+    """The size-1 cell built from source and extracted; its first 20 seeds rerun."""
     from apportion.characterize import iq
-    jobs = [j for j in mc.iq_jobs(SEEDS, (int(SIZE),), DATA["iq"]["freq_hz"])]
+    cell = mc.IQ_SIZES[int(SIZE)]
+    build = mc.prepare(tmp_path_factory.mktemp("mc"), [cell])
+    assert mc.netlist_sha(cell, build) == IQ["sizes"][SIZE]["netlist_sha"]
+    jobs = mc.iq_jobs(SEEDS, (int(SIZE),), IQ["freq_hz"], build_dir=build)
     return jobs, run_jobs(iq.simulate, jobs, progress=False)
 
 
 def test_reduced_run_equals_committed(reduced):
     _, runs = reduced
-    committed = DATA["iq"]["sizes"][SIZE]["seeds"][:SEEDS]
+    committed = IQ["sizes"][SIZE]["seeds"][:SEEDS]
     assert [r.summary() for r in runs] == committed
 
 
 def test_other_seeds_differ(reduced):
     """The comparison can fail: the committed seeds 2..21 against our 1..20 differ."""
     _, runs = reduced
-    shifted = DATA["iq"]["sizes"][SIZE]["seeds"][1:SEEDS + 1]
+    shifted = IQ["sizes"][SIZE]["seeds"][1:SEEDS + 1]
     assert [r.summary() for r in runs] != shifted
 
 
 def test_mismatch_on_every_device_of_the_cell(reduced):
+    """Every transistor instance of the extracted netlist (each finger) draws its own."""
     jobs, runs = reduced
+    from pathlib import Path
+    from apportion.characterize.iq import _instances
+    names = {n.upper() for n, _ in _instances(Path(jobs[0].netlist).read_text(), jobs[0].cell)}
     from apportion.cells import load_cell
-    names = {d.name for d in load_cell(jobs[0].cell).devices}
+    cell = load_cell(jobs[0].cell)
+    assert len(names) == sum(cell.roles[d.role]["nf"] for d in cell.devices)    # one per finger
     assert set(runs[0].draws) == names
     sg = mismatch.card_sigmas()
     for dev, d in runs[0].draws.items():
         assert set(d) == set(mismatch.PARAMS)
         assert abs(d["delvto"]) < 6 * sg["sg13g2_lv_nmos_delvto_mm"] / 0.1
     # seeds differ device by device, and a device's draws differ between seeds
-    assert runs[0].draws["MSA1"] != runs[1].draws["MSA1"]
+    assert runs[0].draws["X0"] != runs[1].draws["X0"]
+    assert runs[0].draws["X0"] != runs[0].draws["X1"]
 
 
 def test_dask_equals_local_pool(reduced):

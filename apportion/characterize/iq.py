@@ -105,6 +105,21 @@ class Job:
 
     @staticmethod
     def of(cell, corner, freq, scale=1, **kw):
+        if kw.get("netlist"):
+            return Job.drawn(cell, corner, freq, **kw)
+        return Job.scaled(cell, corner, freq, scale, **kw)
+
+    @staticmethod
+    def drawn(cell, corner, freq, netlist, **kw):
+        """A drawn cell's Magic-extracted netlist (the record's own widths and fingers;
+        its clock drivers sg13g2_inv_4 x its gate area over apc_iqdiv2's, rounded: a larger
+        divider is driven by a larger buffer, as for the schematic sizes)."""
+        size = max(1, round(gate_area(cell) / gate_area(load_cell(CELL))))
+        return Job(corner, float(freq), tuple((k, v["w"], v["nf"]) for k, v in sorted(cell.roles.items())),
+                   cell=cell.name, netlist=str(netlist), drive=DRIVE * size, size=size, **kw)
+
+    @staticmethod
+    def scaled(cell, corner, freq, scale=1, **kw):
         """The cell at generator size `scale` (W and L x sqrt(scale)), its clock drivers
         scaled with its clock load (sg13g2_inv_4 x scale: a larger divider is driven by a
         larger buffer, so that the clock edges stay alike)."""
@@ -142,7 +157,7 @@ def _r6(x):
 
 
 def deck(job, data, options=METHODS[0]):
-    cell = load_cell(job.cell)
+    cell = load_cell(job.cell) if not job.netlist else None     # a sized variant has no cells/ file
     kit = kit_facts(job.corner)
     T = 1.0 / job.freq
     roles = {r: {"w": w, "nf": nf} for r, w, nf in job.roles}
@@ -159,10 +174,12 @@ def deck(job, data, options=METHODS[0]):
              "CLK": pins["CLK"], "CLKB": pins["CLKB"]}
     instance = f"Xdut {' '.join(nodes[p.upper()] for p in order)} {sub}"
     section = kit["section"] if job.seed is None else mismatch_section(kit["section"])
-    types = {d.name: d.type for d in cell.devices}
+    types = {d.name: d.type for d in cell.devices} if cell else {}
     draws = []
     if job.seed is not None and not job.netlist:
         draws = [(d.lower(), f"@n.xdut.x{d.lower()}.nsg13_lv_{types[d]}") for d in types]
+    elif job.seed is not None:
+        draws = [(d.lower(), f"@n.xdut.{d.lower()}.nsg13_lv_{t}") for d, t in _instances(net, sub)]
     cycles = SETTLE + 2 * PERIODS + 2
     delay = T / 4
     return render("char_iq.sp.j2", title=f"{job.cell} I/Q divider", corner=kit, section=section,
@@ -172,6 +189,24 @@ def deck(job, data, options=METHODS[0]):
                   period=T, pins={"CLK": "clk", "CLKB": "clkb"}, instance=instance,
                   loads=["i", "ib", "q", "qb"], step=T / POINTS, stop=delay + cycles * T,
                   tmax=T / POINTS, data=str(data), draws=draws, params=PARAMS)
+
+
+def _instances(netlist, sub):
+    """(instance, nmos | pmos) of every transistor of subcircuit `sub` in a netlist."""
+    out, inside = [], False
+    for line in netlist.splitlines():
+        parts = line.split()
+        if not parts:
+            continue
+        if parts[0].lower() == ".subckt":
+            inside = parts[1].lower() == sub.lower()
+        elif parts[0].lower() == ".ends":
+            inside = False
+        elif inside and parts[0][0] in "xX":
+            model = next((p for p in parts if p.startswith("sg13_lv_")), None)
+            if model:
+                out.append((parts[0], model.rsplit("_", 1)[1]))
+    return out
 
 
 def _ports(netlist, sub):
@@ -304,7 +339,7 @@ FREQS = (1e9, 2e9, 3e9, 3.5e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and 
 PROOF = {"typ_1p20V_25C": 4.8e9, "slow_1p08V_125C": 3.5e9}   # the division proofs and the fault
 
 
-def find_band(cell, corner, executor=None, scale=1):
+def find_band(cell, corner, executor=None, scale=1, netlist=""):
     """The band where the divider passes, by divider.find_fmax's grid and steps: the grid
     FMAX_GRID (0.5 .. 32 GHz, doubling) all at once; from the first passing grid point up
     the run of passing points; STEPS["fmax"] bisections of log f between its last point
@@ -312,14 +347,14 @@ def find_band(cell, corner, executor=None, scale=1):
     the one below (the lowest passing frequency, rounded up: the latches hold their state
     dynamically, so the divider also has a lower limit)."""
     from .jobs import run_jobs
-    grid = run_jobs(simulate, [Job.of(cell, corner, f, scale) for f in FMAX_GRID], executor,
-                    progress=False)
+    grid = run_jobs(simulate, [Job.of(cell, corner, f, scale, netlist=netlist) for f in FMAX_GRID],
+                    executor, progress=False)
     res = [r.ok for r in grid]
     if True not in res:
         return {"f": None, "bound": "none", "low": None}
 
     def trial(f):
-        r = simulate(Job.of(cell, corner, f, scale))
+        r = simulate(Job.of(cell, corner, f, scale, netlist=netlist))
         return r.ok, r.why
     first = res.index(True)
     i = first
@@ -341,11 +376,12 @@ def find_band(cell, corner, executor=None, scale=1):
     return out
 
 
-def sweep(cell, executor=None):
-    """Phase error, swing and energy against f_in at typ and slow: [Result]."""
+def sweep(cell, executor=None, netlist="", proof=None):
+    """Phase error, swing and energy against f_in at typ and slow: [Result]; the
+    swapped-clock fault at the proof points (`proof`, {corner: f}, default PROOF)."""
     from .jobs import run_jobs
-    jobs = [Job.of(cell, c, f) for c in CORNERS for f in FREQS]
-    jobs += [Job.of(cell, c, f, swap=True) for c, f in PROOF.items()]
+    jobs = [Job.of(cell, c, f, netlist=netlist) for c in CORNERS for f in FREQS]
+    jobs += [Job.of(cell, c, f, swap=True, netlist=netlist) for c, f in (proof or PROOF).items()]
     return run_jobs(simulate, jobs, executor, label="iq sweep")
 
 
@@ -364,43 +400,115 @@ def _fx(x):
     return "-" if x is None else f"{x / 1e9:.3g} GHz"
 
 
-def measure(executor=None):
+def measure(executor=None, netlist=""):
     """fmax at typ and slow, the sweep against f_in and the swapped-clock fault, on the
-    schematic: a plain dict (iq.json["schematic"])."""
+    schematic or (netlist) the extracted cell: a plain dict (iq.json "schematic" /
+    "extracted"). The fault runs where the right wiring divides: at PROOF, or below the
+    corner's fmax (0.8 x) where that is lower."""
     cell = load_cell(CELL)
-    fmax = {_c(c): find_band(cell, c, executor) for c in CORNERS}
-    runs = sweep(cell, executor)
+    fmax = {_c(c): find_band(cell, c, executor, netlist=netlist) for c in CORNERS}
+    proof = {}
+    for c, f in PROOF.items():
+        top = fmax[_c(c)].get("pass")
+        proof[c] = f if top is None or top >= f else round(0.8 * top, -7)
+    runs = sweep(cell, executor, netlist, proof)
     rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": r.job.swap, "ok": r.ok,
              "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
              "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
              "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in runs]
+    if netlist:                       # the same fault points with the right wiring
+        good = run_jobs_plain([Job.of(cell, c, f, netlist=netlist) for c, f in proof.items()], executor)
+        rows += [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": False, "proof": True,
+                  "ok": r.ok, "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
+                  "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
+                  "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in good]
     roles = {r: dict(v) for r, v in cell.roles.items()}
-    return {"netlist": "schematic", "roles": roles, "l_um": LENGTH,
-            "gate_area_um2": round(gate_area(cell), 4),
+    return {"netlist": "Magic-extracted" if netlist else "schematic", "roles": roles, "l_um": LENGTH,
+            "gate_area_um2": round(gate_area(cell), 4), "proof_hz": {_c(c): f for c, f in proof.items()},
             "fmax": {k: {"f": v["f"], "pass": v.get("pass"), "fail": v.get("fail"),
                          "bound": v.get("bound"), "limit": v.get("limit"), "why": v.get("why", []),
                          "low": v.get("low"), "grid": v.get("grid")} for k, v in fmax.items()},
             "sweep": rows}
 
 
-def write_report(executor=None, path=REPORT):
+def run_jobs_plain(jobs, executor=None):
+    from .jobs import run_jobs
+    return run_jobs(simulate, jobs, executor, progress=False)
+
+
+def write_report(executor=None, path=REPORT, build_dir=None):
     import json
-    m = measure(executor)
-    data = {"cell": CELL, "schematic": m, "extracted": None}
+    from .montecarlo import prepare
+    from ..build import BUILD
+    build_dir = prepare(build_dir or BUILD / "mc", [CELL])
+    cell = load_cell(CELL)
+    net = build_dir / "pex" / f"{CELL}.spice"
+    data = {"cell": CELL, "schematic": measure(executor),
+            "extracted": measure(executor, netlist=str(net))}
+    from ..layout import plan
+    from ..symmetry import pair_capacitance
+    data["extracted"]["width_um"] = plan(cell).width
+    data["extracted"]["pairs_fF"] = {f"{a}/{b}": list(v) for (a, b), v in
+                                     pair_capacitance(cell, build_dir / "gds" / f"{CELL}.gds").items()}
+    data["extracted"]["netlist_file"] = f"build/mc/pex/{CELL}.spice"
     Path(path).with_suffix(".json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     Path(path).write_text(report_text(data))
     return data
 
 
+def _fmax_rows(m):
+    out = []
+    for corner, v in m["fmax"].items():
+        f = _fx(v["f"]) if v["f"] else f"{v.get('bound')} {_fx(v.get('limit'))}"
+        low = v.get("low") or {}
+        lf = _fx(low.get("f")) if low.get("f") else f"{low.get('bound', '-')} {_fx(low.get('limit'))}"
+        out.append(f"| {corner} | {f} | {_fx(v.get('fail'))} | {' / '.join(v.get('why') or []) or '-'} "
+                   f"| {lf} | {_fx(low.get('fail'))} | {' / '.join(low.get('why') or []) or '-'} |")
+    return out
+
+
+def _sweep_rows(m):
+    out = []
+    for r in m["sweep"]:
+        if r["swap"] or r.get("proof"):
+            continue
+        out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['ok'] else 'no'} "
+                   f"| {'yes' if r['divides'] else 'no'} | {'yes' if r['leads'] else 'no'} "
+                   f"| {_g(r['error_deg'])} | {_g(r['swing_V'])} | {_g(r['energy_fJ'])} |")
+    return out
+
+
+def _fault_rows(m):
+    out = []
+    good = {(r["corner"], r["f_hz"]): r for r in m["sweep"] if not r["swap"]}
+    for r in m["sweep"]:
+        if not r["swap"]:
+            continue
+        g = good.get((r["corner"], r["f_hz"]))
+        right = ("-" if g is None else
+                 f"{'divides' if g['ok'] else 'fails'}, I follows CLK {'falls' if g['edges_ok'] else 'rises'}")
+        out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {right} | {'yes' if r['divides'] else 'no'} "
+                   f"| {'yes' if r['leads'] else 'no'} | {'falls' if r['edges_ok'] else 'rises'} "
+                   f"| {'caught' if not r['edges_ok'] else 'NOT caught'} |")
+    return out
+
+
+FMAX_HEAD = ["| corner | fmax | first failing point above | what fails there | lowest passing f | "
+             "first failing point below | what fails there |", "|---|---|---|---|---|---|---|"]
+SWEEP_HEAD = ["| corner | f_in | passes | divides | I leads Q | phase error deg | swing V | "
+              "energy per input cycle fJ |", "|---|---|---|---|---|---|---|---|"]
+FAULT_HEAD = ["| corner | f_in | right wiring | swapped: divides | swapped: I leads Q | swapped: I "
+              "follows CLK | verdict |", "|---|---|---|---|---|---|---|"]
+
+
 def report_text(data):
-    m = data["schematic"]
+    m, x = data["schematic"], data.get("extracted")
     cell = load_cell(CELL)
     L = ["# I/Q 1:2 divider (apc_iqdiv2): circuit, sizing, phase error and swing", "",
          "Generated by `apportion.characterize.iq.write_report` (`make montecarlo`); do not "
-         "edit. Figures also in `reports/iq.json`. **Schematic** figures: the cell is a draft "
-         "(`cells/apc_iqdiv2.yaml`, `status: draft`), not drawn yet; the targets of issue 10 "
-         "are judged on the extracted netlist (`iq.json` `extracted`, empty until the cell is "
-         "drawn), so they stay in `reports/unmet.md` as not measured until then.", "",
+         "edit. Figures also in `reports/iq.json`. The targets of issue 10 are judged on the "
+         "**Magic-extracted** netlist of the drawn cell (`iq.json` `extracted`); the schematic "
+         "of the same parameter set is shown beside it for what the wiring costs.", "",
          "## Circuit", "",
          f"Thesis chapter 4 ({THESIS}, lines 432-446): two identical latches in master-slave "
          "with negative feedback, one clocked on CLK, one on CLKB (`topologies/iq_div2.yaml`). "
@@ -416,14 +524,21 @@ def report_text(data):
         devs = [d.name for d in cell.devices if d.role == role]
         L.append(f"| {role} | {', '.join(devs)} | {v['w']} | {v['nf']} | {v['w'] * v['nf']:.3g} "
                  f"| {m['l_um']} |")
-    L += ["", f"Total gate area {m['gate_area_um2']} um2 (16 devices).", "",
-          "The sizing: a latch with its hold pair always on (no switch under it) fought its "
-          "own sense devices and did not divide at 4 GHz typ even at 3x these widths; with "
-          "the hold pair switched off while sampling, the set above divides at 6 GHz typ. "
-          "The pull-ups are sized against the sense path: weaker ones leave the rising side "
-          "too slow at 5 GHz, stronger ones leave the falling side above the next latch's "
-          "threshold.", "",
-          "## Bench", "",
+    L += ["", f"Total gate area {m['gate_area_um2']} um2 (16 devices). Widths chosen by simulation "
+          "on the extracted netlist: `design/iq/sizing.md`.", ""]
+    if x:
+        L += ["## Layout", "",
+              f"Drawn by the one layout engine, mirror-symmetric (`mirror:` in the topology): "
+              f"{x['width_um']} um wide, one row. Latch B is latch A's mirror image device for "
+              "device; `apportion/symmetry.py` holds the device layers to an exact mirror image "
+              "and each net pair's extracted C within 15 %. The feedback is twisted (latch A "
+              "senses Q/QB, latch B senses I/IB), so the output nets' wiring cannot be an exact "
+              "image; Magic-extracted C of the pairs (fF):", "",
+              "| pair | C | C image | apart |", "|---|---|---|---|"]
+        for k, (a, b, d) in x["pairs_fF"].items():
+            L.append(f"| {k} | {a} | {b} | {100 * d:.1f} % |")
+        L += [""]
+    L += ["## Bench", "",
           "- Differential clock: an ideal pulse (20 ps edges) and its exact complement, each "
           "through two kit sg13g2_inv_4 on their own supply into CLK and CLKB; each output "
           "(I, IB, Q, QB) loaded by a kit sg13g2_inv_1 and 2 fF. The kit inverters are nominal "
@@ -439,61 +554,55 @@ def report_text(data):
           "the rising and falling crossings of the window; phase error = phase - 90 deg.",
           "- Edges: I must follow CLK falls and Q CLK rises (the Verilog model).",
           "- fmax: the divider bench's search (0.5 .. 32 GHz doubling, 6 bisections of log f) "
-          "on divides + swing + I leads Q.", "",
-          "## fmax and the lowest frequency (schematic)", "",
-          "| corner | fmax | first failing point above | what fails there | lowest passing f | "
-          "first failing point below | what fails there |",
-          "|---|---|---|---|---|---|---|"]
-    for corner, v in m["fmax"].items():
-        f = _fx(v["f"]) if v["f"] else f"{v.get('bound')} {_fx(v.get('limit'))}"
-        low = v.get("low") or {}
-        lf = _fx(low.get("f")) if low.get("f") else f"{low.get('bound', '-')} {_fx(low.get('limit'))}"
-        L.append(f"| {corner} | {f} | {_fx(v.get('fail'))} | {' / '.join(v.get('why') or []) or '-'} "
-                 f"| {lf} | {_fx(low.get('fail'))} | {' / '.join(low.get('why') or []) or '-'} |")
-    L += ["", "The latches hold their state dynamically (in the holding phase the pull-ups are off "
-          "and the high side floats; the sense pair's shared source node joins the two sides "
-          "while both of its gates are high), so below some frequency the two sides of a latch "
-          "drift together and the outputs lose their swing: the divider has a lowest "
-          "frequency, like the thesis's TSPC stages. It is meant for the 4.8-5 GHz VCO band."]
-    L += ["", "## Phase error, swing and energy against input frequency (schematic, nominal)", "",
-          "| corner | f_in | passes | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |",
-          "|---|---|---|---|---|---|---|---|"]
-    for r in m["sweep"]:
-        if r["swap"]:
+          "on divides + swing + I leads Q.", ""]
+    for label, d in (("extracted", x), ("schematic", m)):
+        if not d:
             continue
-        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['ok'] else 'no'} "
-                 f"| {'yes' if r['divides'] else 'no'} "
-                 f"| {'yes' if r['leads'] else 'no'} | {_g(r['error_deg'])} | {_g(r['swing_V'])} "
-                 f"| {_g(r['energy_fJ'])} |")
-    L += ["", "The nominal schematic is symmetric, so its phase error is the simulator's (the "
-          "systematic error of the layout is measured on the extracted cell, once drawn).", "",
-          "## The fault: CLK and CLKB swapped at the pins", "",
-          "| corner | f_in | divides | I leads Q | phase error deg | I follows CLK | verdict |",
-          "|---|---|---|---|---|---|---|"]
-    for r in m["sweep"]:
-        if not r["swap"]:
+        L += [f"## fmax and the lowest frequency ({label})", ""] + FMAX_HEAD + _fmax_rows(d) + [""]
+    L += ["The latches hold their state dynamically (in the holding phase the pull-ups are off "
+          "and the high side floats), so below some frequency the outputs lose their swing: "
+          "the divider has a lowest frequency, like the thesis's TSPC stages.", ""]
+    for label, d in (("extracted", x), ("schematic", m)):
+        if not d:
             continue
-        L.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['divides'] else 'no'} "
-                 f"| {'yes' if r['leads'] else 'no'} | {_g(r['error_deg'])} "
-                 f"| {'falls' if r['edges_ok'] else 'rises'} "
-                 f"| {'caught' if not r['edges_ok'] else 'NOT caught'} |")
-    L += ["", "Swapping the clocks does not reverse I and Q in this circuit: which latch feeds "
+        L += [f"## Phase error, swing and energy against input frequency ({label}, nominal)", ""]
+        L += SWEEP_HEAD + _sweep_rows(d) + [""]
+    if x:
+        typ = [r for r in x["sweep"] if r["corner"] == "typ" and r["ok"] and not r["swap"]
+               and not r.get("proof")]
+        if typ:
+            L += ["The nominal extracted cell's phase error is the layout's systematic error "
+                  "(the schematic's is the simulator's, below 0.01 deg): "
+                  + ", ".join(f"{_g(r['error_deg'])} deg at {_fx(r['f_hz'])}" for r in typ)
+                  + " (typ, where it divides). It comes from the twisted feedback's unequal "
+                  "wiring C (the pair table above): the outputs' edges are slow (the pull-ups "
+                  "charge the wire), so a few per cent of C moves a crossing by picoseconds.", ""]
+    for label, d in (("extracted", x), ("schematic", m)):
+        if not d:
+            continue
+        L += [f"## The fault: CLK and CLKB swapped at the pins ({label})", ""]
+        L += FAULT_HEAD + _fault_rows(d) + [""]
+    L += ["Swapping the clocks does not reverse I and Q in this circuit: which latch feeds "
           "which sets the order, and both latches move by half an input period together. What "
           "changes is the CLK edge each output follows (I after the CLK rises instead of the "
           "falls), which the bench's edge check and the Verilog model catch "
-          "(`tests/test_iq.py`).", "",
+          "(`tests/test_iq.py`). Where the cell does not reach the proof frequency, the fault "
+          "runs at 0.8 x its fmax at that corner.", "",
           "## Against the thesis (another node: comparison only, never a pass mark)", "",
-          "| quantity | thesis | here (schematic) |", "|---|---|---|"]
-    typ48 = next((r for r in m["sweep"] if r["corner"] == "typ" and abs(r["f_hz"] - 4.8e9) < 1
-                  and not r["swap"]), None)
+          "| quantity | thesis | here |", "|---|---|---|"]
+    ref = x or m
+    rows = [r for r in ref["sweep"] if r["corner"] == "typ" and r["ok"] and not r["swap"]
+            and not r.get("proof")]
+    top = max(rows, key=lambda r: r["f_hz"]) if rows else None
     L += [f"| phase error of the nominal divider | 0.1 deg ({THESIS} line 534) | "
-          f"{_g(typ48['error_deg']) if typ48 else '-'} deg at 4.8 GHz typ |",
+          f"{_g(top['error_deg']) if top else '-'} deg at {_fx(top['f_hz']) if top else '-'} typ "
+          f"({ref['netlist']}) |",
           "| Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | "
           "`reports/montecarlo.md` |",
           f"| current of the I/Q divider | 350 uA (line 556) | "
-          f"{_g(typ48['energy_fJ'] * 1e-15 * 4.8e9 / 1.2 * 1e6) if typ48 else '-'} uA at 4.8 GHz typ "
-          "(cell supply) |",
-          "| layout | 8 x 10.3 um (line 484) | not drawn yet |", ""]
+          f"{_g(top['energy_fJ'] * 1e-15 * top['f_hz'] / 1.2 * 1e6) if top else '-'} uA at "
+          f"{_fx(top['f_hz']) if top else '-'} typ (cell supply) |",
+          f"| layout | 8 x 10.3 um (line 484) | {x['width_um'] if x else '-'} x 5.04 um |", ""]
     return "\n".join(L)
 
 

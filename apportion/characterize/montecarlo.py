@@ -1,5 +1,5 @@
-"""Monte Carlo: the I/Q divider's phase-error sigma at three sizes (schematic now,
-extracted when drawn) and the fmax yield of every 2/3 cell (Magic-extracted).
+"""Monte Carlo: the I/Q divider's phase-error sigma at three sizes and the fmax yield of
+every 2/3 cell, both on Magic-extracted netlists.
 
 Every run is an independent job (jobs.run_jobs) carrying its seed; mismatch is the kit's
 own (mismatch.py: the <corner>_mismatch section, .option seed=<seed>, every device of the
@@ -126,35 +126,66 @@ class _NominalPool:
 
 # --------------------------------------------------------------------------- I/Q sigma
 
-IQ_FREQ = 4.8e9               # Hz at typ: the thesis's VCO band (4.804 .. 4.96 GHz)
 IQ_SEEDS = 200
-IQ_SIZES = (1, 2, 4)          # finger multiples of cells/apc_iqdiv2.yaml (W x 1, 2, 4)
+IQ_SIZES = {1: "apc_iqdiv2", 2: "apc_iqdiv2_x2", 4: "apc_iqdiv2_x4"}   # every nf x 1, 2, 4
 THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., chapter 7)
-# The same three sizes at half the input frequency, fewer seeds: whether sigma follows
-# the device area when no size runs near its own speed limit.
-IQ_LOW_FREQ = 2.4e9
-IQ_LOW_SEEDS = 50
+IQ_TARGET_FREQ = 4.8e9        # Hz at typ: the thesis's VCO band, where every size reaches it
+IQ_FMAX_MARGIN = 0.8          # the Monte Carlo runs at most at 0.8 x the slowest size's fmax
+IQ_LOW_MARGIN = 1.25          # and at least 1.25 x the highest lowest-frequency of the sizes
+IQ_STEP = 0.1e9               # on a 0.1 GHz grid
 
 
-def iq_jobs(seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ, corner=TYP):
+def iq_frequency(bands):
+    """The input frequency of the sigma sweep from each size's nominal band at typ
+    ({size: {"fmax_hz", "low_hz"}}): 4.8 GHz if every size divides there inside its
+    margins; else the highest 0.1 GHz point at or below 0.8 x the slowest size's fmax
+    (each size well inside its band: at the edge of a band the phase error grows with
+    the slowed edges, whatever the mismatch) and at or above 1.25 x the highest lowest
+    frequency (a dynamic latch's droop)."""
+    hi = IQ_FMAX_MARGIN * min(b["fmax_hz"] for b in bands.values())
+    lo = IQ_LOW_MARGIN * max((b["low_hz"] or 0.0) for b in bands.values())
+    if hi >= IQ_TARGET_FREQ and lo <= IQ_TARGET_FREQ:
+        return IQ_TARGET_FREQ
+    f = math.floor(hi / IQ_STEP + 1e-9) * IQ_STEP
+    if f < lo:
+        raise ValueError(f"no common band: {bands}")
+    return round(f, -6)
+
+
+def iq_jobs(seeds=IQ_SEEDS, sizes=tuple(IQ_SIZES), freq=IQ_TARGET_FREQ, corner=TYP,
+            build_dir=BUILD / "mc"):
+    """One job per size and seed 1..seeds on the Magic-extracted netlist of each size's cell."""
     from . import iq
-    cell = load_cell(iq.CELL)
-    return [iq.Job.of(cell, corner, freq, s, seed=k) for s in sizes for k in range(1, seeds + 1)]
-
-
-def iq_montecarlo(executor=None, seeds=IQ_SEEDS, sizes=IQ_SIZES, freq=IQ_FREQ):
-    """{size: [Result.summary() by seed 1..seeds]} of the I/Q divider's schematic."""
-    from . import iq
-    jobs = iq_jobs(seeds, sizes, freq)
-    res = run_jobs(iq.simulate, jobs, executor, label="iq montecarlo")
-    out = {}
-    for job, r in zip(jobs, res):
-        out.setdefault(_size_of(job), []).append(r.summary())
+    out = []
+    for size in sizes:
+        cell = load_cell(IQ_SIZES[size])
+        net = Path(build_dir) / "pex" / f"{cell.name}.spice"
+        out += [iq.Job.drawn(cell, corner, freq, net, seed=k) for k in range(1, seeds + 1)]
     return out
 
 
-def _size_of(job):
-    return job.size
+def iq_montecarlo(executor=None, seeds=IQ_SEEDS, sizes=tuple(IQ_SIZES), freq=IQ_TARGET_FREQ,
+                  build_dir=BUILD / "mc"):
+    """{size: [Result.summary() by seed 1..seeds]} of the extracted I/Q divider sizes."""
+    from . import iq
+    jobs = iq_jobs(seeds, sizes, freq, build_dir=build_dir)
+    res = run_jobs(iq.simulate, jobs, executor, label="iq montecarlo")
+    out = {}
+    for job, r in zip(jobs, res):
+        out.setdefault(job.size, []).append(r.summary())
+    return out
+
+
+def iq_bands(executor=None, build_dir=BUILD / "mc", sizes=tuple(IQ_SIZES)):
+    """Each size's nominal band at typ on its extracted netlist (iq.find_band)."""
+    from . import iq
+    out = {}
+    for size in sizes:
+        cell = load_cell(IQ_SIZES[size])
+        b = iq.find_band(cell, TYP, executor, netlist=Path(build_dir) / "pex" / f"{cell.name}.spice")
+        out[size] = {"fmax_hz": b.get("pass"), "fmax_text_hz": b.get("f"),
+                     "fmax_bound": b.get("bound"), "low_hz": (b.get("low") or {}).get("pass")}
+    return out
 
 
 def sigma_stats(runs):
@@ -184,47 +215,38 @@ def save_figures(data, path=FIGURES):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, freq=IQ_FREQ, key="iq"):
-    """The I/Q sigma sweep at `freq` into montecarlo.json[key]."""
+def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, build_dir=BUILD / "mc", freq=None):
+    """The sizes built and extracted, their bands, the frequency, the sigma sweep on the
+    extracted netlists into montecarlo.json["iq_extracted"]."""
     from . import iq
-    cell = load_cell(iq.CELL)
-    runs = iq_montecarlo(executor, seeds, freq=freq)
+    build_dir = prepare(build_dir, list(IQ_SIZES.values()))
+    bands = iq_bands(executor, build_dir)
+    freq = freq or iq_frequency(bands)
+    runs = iq_montecarlo(executor, seeds, freq=freq, build_dir=build_dir)
     sizes = {}
     for size, rs in sorted(runs.items()):
+        cell = load_cell(IQ_SIZES[size])
         mean, sigma, n_ok, n = sigma_stats(rs)
-        roles = iq.sized(cell.roles, size)
-        sizes[str(size)] = {"gate_area_um2": round(iq.gate_area(cell, roles, iq.length(size)), 4),
-                            "l_um": iq.length(size), "drive": iq.DRIVE * size,
-                            "roles": roles, "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
+        sizes[str(size)] = {"cell": cell.name, "gate_area_um2": round(iq.gate_area(cell), 4),
+                            "l_um": iq.LENGTH, "drive": iq.DRIVE * size,
+                            "roles": {r: dict(v) for r, v in cell.roles.items()},
+                            "netlist_sha": netlist_sha(cell.name, build_dir),
+                            "band": bands[size], "freq_over_fmax": _r4(freq / bands[size]["fmax_hz"]),
+                            "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
                             "dividing": n_ok, "runs": n, "seeds": rs}
     ok = [s for s in sizes.values() if not math.isnan(s["sigma_deg"] or math.nan)]
     a, resid = pelgrom_fit([s["gate_area_um2"] for s in ok], [s["sigma_deg"] for s in ok])
     data = load_figures(path)
-    data[key] = {"cell": iq.CELL, "corner": TYP, "freq_hz": freq, "seeds": seeds,
-                  "sizes": sizes, "pelgrom_deg_um": _r4(a), "pelgrom_max_rel_residual": _r4(resid),
-                  "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
-                  "thesis_sigma_deg": THESIS_SIGMA}
+    for old in ("iq", "iq_low"):             # the schematic sweeps of the draft cell
+        data.pop(old, None)
+    data["iq_extracted"] = {"cell": iq.CELL, "corner": TYP, "freq_hz": freq, "seeds": seeds,
+                            "netlist": "Magic-extracted (apportion.extract)",
+                            "sizes": sizes, "pelgrom_deg_um": _r4(a),
+                            "pelgrom_max_rel_residual": _r4(resid),
+                            "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
+                            "thesis_sigma_deg": THESIS_SIGMA}
     save_figures(data, path)
-    if key == "iq":
-        add_bands(executor, path, key)
-    return load_figures(path)[key]
-
-
-def add_bands(executor=None, path=FIGURES, key="iq"):
-    """Each size's nominal pass band at typ (iq.find_band: lowest passing f and fmax)
-    into montecarlo.json[key]["sizes"][size]["band"]: how near its own limits each size
-    runs at the Monte Carlo frequency."""
-    from . import iq
-    cell = load_cell(iq.CELL)
-    bands = {}
-    for size in load_figures(path)[key]["sizes"]:
-        b = iq.find_band(cell, TYP, executor, scale=int(size))
-        bands[size] = {"fmax_hz": b.get("f"), "fmax_bound": b.get("bound"),
-                       "low_hz": (b.get("low") or {}).get("f")}
-    data = load_figures(path)             # other parts may have written meanwhile
-    for size, band in bands.items():
-        data[key]["sizes"][size]["band"] = band
-    save_figures(data, path)
+    return data["iq_extracted"]
 
 
 def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, cells=None):
@@ -292,7 +314,7 @@ def plot_sigma(iqd, path=SIGMA_PNG):
     ax.axhline(THESIS_SIGMA, ls=":", color="grey", label="thesis 0.7 deg (other node)")
     ax.set_xlabel("total gate area W x L (um2)")
     ax.set_ylabel("sigma of I-to-Q phase error (deg)")
-    ax.set_title(f"apc_iqdiv2 schematic, typ, {iqd['freq_hz'] / 1e9:.3g} GHz", fontsize=9)
+    ax.set_title(f"apc_iqdiv2 x1/x2/x4 extracted, typ, {iqd['freq_hz'] / 1e9:.3g} GHz", fontsize=9)
     ax.legend(fontsize=7)
     ax.set_ylim(bottom=0)
     fig.tight_layout()
@@ -355,40 +377,48 @@ def report_text(data):
           "devices need (every device is sg13_lv_nmos / sg13_lv_pmos); wiring and junction "
           "capacitance carry no mismatch anywhere, so no table of extra offsets is used. Seeds are "
           "1..N; every run is one ngspice job (`apportion/characterize/jobs.py`).", ""]
-    iqd = data.get("iq")
+    iqd = data.get("iq_extracted")
     if iqd:
-        L += ["## I-to-Q phase-error sigma at three sizes (schematic)", "",
-              f"{iqd['cell']} at typ (mos_tt_mismatch, 1.20 V, 25 C), input "
-              f"{iqd['freq_hz'] / 1e9:.3g} GHz (the thesis's VCO band), {iqd['seeds']} seeds per "
-              "size, the bench of `reports/iq.md`. Sizes: the parameter set with every width and "
-              "the gate length x sqrt(size) (gate area x size, W/L and drive kept), the clock "
-              "drivers sg13g2_inv_4 x size so that the clock edges stay alike. Sigma over the "
-              "runs that divide (n - 1 in the denominator).", "",
-              "| size | L um | total gate area um2 | clock drivers | nominal pass band typ | dividing / runs | mean deg | sigma deg |",
-              "|---|---|---|---|---|---|---|---|"]
+        L += ["## I-to-Q phase-error sigma at three sizes (Magic-extracted)", "",
+              f"{iqd['cell']} and its two larger sizes, each drawn by the layout engine "
+              "(mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ "
+              f"(mos_tt_mismatch, 1.20 V, 25 C), input {iqd['freq_hz'] / 1e9:.3g} GHz, "
+              f"{iqd['seeds']} seeds per size, the bench of `reports/iq.md`. Sizes: the "
+              "parameter set with every finger count x 1, 2, 4 (`cells/apc_iqdiv2*.yaml`): "
+              "**W scales by nf; every device keeps L = 0.13 um** (the library draws no other "
+              "length), so each size keeps its W/L per finger; the clock drivers are "
+              "sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, "
+              "so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. "
+              "Sigma over the runs that divide (n - 1 in the denominator).", "",
+              "The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there "
+              f"well inside its band; else the highest 0.1 GHz point at or below "
+              f"{IQ_FMAX_MARGIN} x the slowest size's nominal fmax and at or above "
+              f"{IQ_LOW_MARGIN} x the highest lowest frequency (`montecarlo.iq_frequency`).", "",
+              "| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax "
+              "| dividing / runs | mean deg | sigma deg |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for k, v in iqd["sizes"].items():
             b = v.get("band") or {}
             band = (f"{_t((b.get('low_hz') or 0) / 1e9)} - {_t((b.get('fmax_hz') or 0) / 1e9)} GHz"
                     if b.get("fmax_hz") else "-")
-            L.append(f"| {k} | {v['l_um']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} | {band} "
-                     f"| {v['dividing']} / {v['runs']} | {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
+            L.append(f"| {k} | {v['cell']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} | {band} "
+                     f"| {_t(v['freq_over_fmax'])} | {v['dividing']} / {v['runs']} | {_t(v['mean_deg'])} "
+                     f"| {_t(v['sigma_deg'])} |")
         L += ["", f"Pelgrom fit sigma = A / sqrt(area): A = {_t(iqd['pelgrom_deg_um'])} deg um, "
               f"largest relative residual {_t(iqd['pelgrom_max_rel_residual'])}.", "",
               "![sigma against gate area](montecarlo_sigma.png)", "",
-              f"Against the thesis (another node, post-layout; comparison only): sigma "
-              f"{THESIS_SIGMA} deg (000_171882d107f46a4b.txt line 548); here "
-              f"{_t(iqd['largest_size_sigma_deg'])} deg at the largest size, schematic.", ""]
-        low = data.get("iq_low")
-        if low:
-            L += [f"### The same sizes at {low['freq_hz'] / 1e9:.3g} GHz ({low['seeds']} seeds per size)", "",
-                  "| size | total gate area um2 | dividing / runs | mean deg | sigma deg |",
-                  "|---|---|---|---|---|"]
-            for k, v in low["sizes"].items():
-                L.append(f"| {k} | {v['gate_area_um2']} | {v['dividing']} / {v['runs']} "
-                         f"| {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
-            L += ["", f"Pelgrom fit at {low['freq_hz'] / 1e9:.3g} GHz: A = {_t(low['pelgrom_deg_um'])} "
-                  f"deg um, largest relative residual {_t(low['pelgrom_max_rel_residual'])}.", ""]
-            L += _reading(iqd, low)
+              f"Against the thesis (another node, post-layout; comparison only, never a pass "
+              f"mark): sigma {THESIS_SIGMA} deg (000_171882d107f46a4b.txt line 548); here "
+              f"{_t(iqd['largest_size_sigma_deg'])} deg at the largest size, extracted. The "
+              "mean is each size's systematic error (its layout), not part of sigma.", "",
+              "Why the earlier schematic sweep's sigma did not fall with size: its sizes scaled "
+              "L with W (sqrt(size) each), which the library does not draw and which made each "
+              "larger size slower, so at 4.8 GHz the largest ran at 95 % of its own fmax, where "
+              "the slowed edges turn any offset into more phase; and each multi-finger device "
+              "was one instance drawing one w and l offset (dw_mm, dl_mm do not shrink with "
+              "area), where the drawn fingers draw one each. Here every size keeps L and its "
+              "speed, the frequency sits inside every size's band, and the offsets are per "
+              "finger.", ""]
         fails = [(k, s) for k, v in iqd["sizes"].items() for s in v["seeds"] if not s["ok"]]
         if fails:
             L += ["Runs that do not divide (left out of sigma):", ""]
@@ -424,44 +454,14 @@ def report_text(data):
     return "\n".join(L)
 
 
-def _reading(iqd, low):
-    """What the two sigma tables say, in words, from their figures."""
-    sizes = sorted(iqd["sizes"], key=int)
-    big, small = iqd["sizes"][sizes[-1]], iqd["sizes"][sizes[0]]
-    fmax = (big.get("band") or {}).get("fmax_hz")
-    lo_small = (small.get("band") or {}).get("low_hz")
-    ls = low["sizes"]
-    out = ["Reading the two tables: scaling W and L together keeps each device's drive and "
-           "multiplies its capacitance by the size, so a larger size is slower (its nominal "
-           "pass band above)."]
-    if fmax:
-        out.append(f"At {iqd['freq_hz'] / 1e9:.3g} GHz the largest size runs at "
-                   f"{100 * iqd['freq_hz'] / fmax:.0f} % of its own fmax, and its sigma is the largest "
-                   f"(its smaller threshold offsets meet slower edges there): sigma "
-                   f"{_t(big['sigma_deg'])} deg against {_t(small['sigma_deg'])} deg for the "
-                   "smallest, and the Pelgrom line does not hold at that frequency.")
-    out.append(f"At {low['freq_hz'] / 1e9:.3g} GHz, far from every size's fmax, sigma falls with "
-               "area from size to size (" + " -> ".join(f"{_t(ls[k]['sigma_deg'])}" for k in sizes)
-               + " deg)" + (f", but the smallest size runs near its lowest frequency "
-                            f"({_t(lo_small / 1e9)} GHz nominal) and only "
-                            f"{ls[sizes[0]]['dividing']} of {ls[sizes[0]]['runs']} runs keep their "
-                            "swing there" if lo_small and ls[sizes[0]]['dividing'] < ls[sizes[0]]['runs']
-                            else "") + ".")
-    out.append("A family for the VCO band would grow W faster than L; with the guide's one gate "
-               "length (0.13 um) the kit's dl_mm (2 nm on every device, whatever its width) "
-               "does not shrink, and the generator draws no other length yet. Sizes 2 and 4 "
-               "exist on the schematic only.")
-    return [" ".join(out), ""]
-
-
 def _t(x):
     return "-" if x is None else f"{x:.3g}"
 
 
 def write_report(path=REPORT):
     data = load_figures()
-    if data.get("iq"):
-        plot_sigma(data["iq"])
+    if data.get("iq_extracted"):
+        plot_sigma(data["iq_extracted"])
     if data.get("yield"):
         plot_fmax(data["yield"])
     Path(path).write_text(report_text(data))
