@@ -55,6 +55,15 @@ METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
 PINS = ("CLK", "CLKB", "I", "IB", "Q", "QB", "VDD", "VSS")
 
 
+KIT_INVERTERS = (1, 2, 4, 8, 16)    # the kit's sg13g2_inv_<n>
+
+
+def driver(size):
+    """The kit inverter nearest (in log) to sg13g2_inv_4 x size: the clock drivers of a
+    size-`size` divider (the kit has no inv_12: size 3 gets inv_16)."""
+    return min(KIT_INVERTERS, key=lambda k: (abs(math.log(k / (DRIVE * size))), -k))
+
+
 def sized(roles, scale):
     """The parameter set at generator size `scale` (gate area x scale): every finger width
     x sqrt(scale) on the 5 nm grid, finger counts unchanged; the gate length x sqrt(scale)
@@ -113,10 +122,11 @@ class Job:
     def drawn(cell, corner, freq, netlist, **kw):
         """A drawn cell's Magic-extracted netlist (the record's own widths and fingers;
         its clock drivers sg13g2_inv_4 x its gate area over apc_iqdiv2's, rounded: a larger
-        divider is driven by a larger buffer, as for the schematic sizes)."""
+        divider is driven by a larger buffer, as for the schematic sizes; the kit's nearest,
+        `driver`)."""
         size = max(1, round(gate_area(cell) / gate_area(load_cell(CELL))))
         return Job(corner, float(freq), tuple((k, v["w"], v["nf"]) for k, v in sorted(cell.roles.items())),
-                   cell=cell.name, netlist=str(netlist), drive=DRIVE * size, size=size, **kw)
+                   cell=cell.name, netlist=str(netlist), drive=driver(size), size=size, **kw)
 
     @staticmethod
     def scaled(cell, corner, freq, scale=1, **kw):
@@ -431,6 +441,26 @@ def measure(executor=None, netlist=""):
             "sweep": rows}
 
 
+def library_checks(build_dir):
+    """Every library check of the drawn sizes (apportion.library.verify_cell: kit DRC, kit
+    LVS, ring, layers, pins on tracks, XOR against the kit, the mirror check): the cells
+    are drafts, so `make`'s reports/cells.md does not hold them yet."""
+    from ..library import verify_cell
+    from ..netlist import cdl
+    from .montecarlo import IQ_SIZES, prepare
+    out = {}
+    names = list(IQ_SIZES.values())
+    prepare(build_dir, names)
+    (Path(build_dir) / "cdl").mkdir(parents=True, exist_ok=True)
+    for name in names:
+        cell = load_cell(name)
+        (Path(build_dir) / "cdl" / f"{name}.cdl").write_text(cdl(cell))
+        r = verify_cell(cell, build_dir)
+        out[name] = {k: r[k] for k in ("drc_errors", "drc_rules", "lvs", "ring", "layers", "pins",
+                                       "kit_equal", "width", "mirror", "mirror_pairs")}
+    return out
+
+
 def run_jobs_plain(jobs, executor=None):
     from .jobs import run_jobs
     return run_jobs(simulate, jobs, executor, progress=False)
@@ -451,6 +481,7 @@ def write_report(executor=None, path=REPORT, build_dir=None):
     data["extracted"]["pairs_fF"] = {f"{a}/{b}": list(v) for (a, b), v in
                                      pair_capacitance(cell, build_dir / "gds" / f"{CELL}.gds").items()}
     data["extracted"]["netlist_file"] = f"build/mc/pex/{CELL}.spice"
+    data["checks"] = library_checks(build_dir)
     Path(path).with_suffix(".json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
     Path(path).write_text(report_text(data))
     return data
@@ -537,6 +568,16 @@ def report_text(data):
               "| pair | C | C image | apart |", "|---|---|---|---|"]
         for k, (a, b, d) in x["pairs_fF"].items():
             L.append(f"| {k} | {a} | {b} | {100 * d:.1f} % |")
+        L += [""]
+    if data.get("checks"):
+        L += ["Library checks of the drawn sizes (`apportion.library.verify_cell`; drafts, so "
+              "not in `reports/cells.md`):", "",
+              "| cell | width um | kit DRC | kit LVS | ring | pins | XOR vs kit | mirror check |",
+              "|---|---|---|---|---|---|---|---|"]
+        for name, r in data["checks"].items():
+            L.append(f"| {name} | {r['width']} | {r['drc_errors']} | {r['lvs']} | {r['ring']} "
+                     f"| {r['pins']} | {'equal to ' + ', '.join(r['kit_equal']) if r['kit_equal'] else 'no kit cell equal'} "
+                     f"| {r['mirror']} |")
         L += [""]
     L += ["## Bench", "",
           "- Differential clock: an ideal pulse (20 ps edges) and its exact complement, each "

@@ -127,7 +127,7 @@ class _NominalPool:
 # --------------------------------------------------------------------------- I/Q sigma
 
 IQ_SEEDS = 200
-IQ_SIZES = {1: "apc_iqdiv2", 2: "apc_iqdiv2_x2", 4: "apc_iqdiv2_x4"}   # every nf x 1, 2, 4
+IQ_SIZES = {1: "apc_iqdiv2", 2: "apc_iqdiv2_x2", 3: "apc_iqdiv2_x3"}   # every nf x 1, 2, 3 (x4, nf 8, does not route)
 THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., chapter 7)
 IQ_TARGET_FREQ = 4.8e9        # Hz at typ: the thesis's VCO band, where every size reaches it
 IQ_FMAX_MARGIN = 0.8          # the Monte Carlo runs at most at 0.8 x the slowest size's fmax
@@ -215,36 +215,63 @@ def save_figures(data, path=FIGURES):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, build_dir=BUILD / "mc", freq=None):
+def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, build_dir=BUILD / "mc", freq=None,
+           sizes=tuple(IQ_SIZES)):
     """The sizes built and extracted, their bands, the frequency, the sigma sweep on the
-    extracted netlists into montecarlo.json["iq_extracted"]."""
+    extracted netlists into montecarlo.json["iq_extracted"]. A size whose netlist, band,
+    frequency and seed count the file already holds is kept (a sweep resumes)."""
+    import time
     from . import iq
-    build_dir = prepare(build_dir, list(IQ_SIZES.values()))
-    bands = iq_bands(executor, build_dir)
+    start = time.perf_counter()
+    build_dir = prepare(build_dir, [IQ_SIZES[k] for k in sizes])
+    old = load_figures(path).get("iq_extracted") or {}
+    kept = {}
+    for size in sizes:
+        v = (old.get("sizes") or {}).get(str(size))
+        if v and v.get("netlist_sha") == netlist_sha(IQ_SIZES[size], build_dir) and v.get("band"):
+            kept[size] = v
+    bands = {k: v["band"] for k, v in kept.items()}
+    for k, v in (load_figures(path).get("iq_bands") or {}).items():
+        if int(k) in sizes and v.get("netlist_sha") == netlist_sha(IQ_SIZES[int(k)], build_dir):
+            bands.setdefault(int(k), {n: x for n, x in v.items() if n != "netlist_sha"})
+    bands.update(iq_bands(executor, build_dir, [k for k in sizes if k not in bands]))
+    data = load_figures(path)
+    data.setdefault("iq_bands", {}).update({str(k): dict(v, netlist_sha=netlist_sha(IQ_SIZES[k], build_dir))
+                                            for k, v in bands.items()})
+    save_figures(data, path)
     freq = freq or iq_frequency(bands)
-    runs = iq_montecarlo(executor, seeds, freq=freq, build_dir=build_dir)
-    sizes = {}
+    kept = {k: v for k, v in kept.items() if old.get("freq_hz") == freq and v["runs"] == seeds}
+    todo = [k for k in sizes if k not in kept]
+    runs = iq_montecarlo(executor, seeds, todo, freq=freq, build_dir=build_dir) if todo else {}
+    runs.update({k: v["seeds"] for k, v in kept.items()})
+    out = {}
     for size, rs in sorted(runs.items()):
         cell = load_cell(IQ_SIZES[size])
         mean, sigma, n_ok, n = sigma_stats(rs)
-        sizes[str(size)] = {"cell": cell.name, "gate_area_um2": round(iq.gate_area(cell), 4),
-                            "l_um": iq.LENGTH, "drive": iq.DRIVE * size,
-                            "roles": {r: dict(v) for r, v in cell.roles.items()},
-                            "netlist_sha": netlist_sha(cell.name, build_dir),
-                            "band": bands[size], "freq_over_fmax": _r4(freq / bands[size]["fmax_hz"]),
-                            "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
-                            "dividing": n_ok, "runs": n, "seeds": rs}
-    ok = [s for s in sizes.values() if not math.isnan(s["sigma_deg"] or math.nan)]
+        out[str(size)] = {"cell": cell.name, "gate_area_um2": round(iq.gate_area(cell), 4),
+                          "l_um": iq.LENGTH, "drive": iq.driver(size),
+                          "roles": {r: dict(v) for r, v in cell.roles.items()},
+                          "netlist_sha": netlist_sha(cell.name, build_dir),
+                          "band": bands[size], "freq_over_fmax": _r4(freq / bands[size]["fmax_hz"]),
+                          "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
+                          "dividing": n_ok, "runs": n, "seeds": rs}
+    ok = [s for s in out.values() if not math.isnan(s["sigma_deg"] or math.nan)]
     a, resid = pelgrom_fit([s["gate_area_um2"] for s in ok], [s["sigma_deg"] for s in ok])
+    largest = out[str(max(runs))]["sigma_deg"]
     data = load_figures(path)
-    for old in ("iq", "iq_low"):             # the schematic sweeps of the draft cell
-        data.pop(old, None)
+    for stale in ("iq", "iq_low"):           # the schematic sweeps of the draft cell
+        data.pop(stale, None)
     data["iq_extracted"] = {"cell": iq.CELL, "corner": TYP, "freq_hz": freq, "seeds": seeds,
                             "netlist": "Magic-extracted (apportion.extract)",
-                            "sizes": sizes, "pelgrom_deg_um": _r4(a),
+                            "sizes": out, "pelgrom_deg_um": _r4(a),
                             "pelgrom_max_rel_residual": _r4(resid),
-                            "largest_size_sigma_deg": sizes[str(max(IQ_SIZES))]["sigma_deg"],
-                            "thesis_sigma_deg": THESIS_SIGMA}
+                            "largest_size_sigma_deg": largest, "thesis_sigma_deg": THESIS_SIGMA,
+                            "wall_s": round(time.perf_counter() - start)}
+    if largest is not None and largest > THESIS_SIGMA and a:
+        data["iq_extracted"]["why"] = (
+            f"largest size (x{max(runs)}, {out[str(max(runs))]['gate_area_um2']} um2) sigma "
+            f"{_t(largest)} deg at {freq / 1e9:.3g} GHz; the Pelgrom fit ({_t(a)} deg um) asks "
+            f"{(a / THESIS_SIGMA) ** 2:.3g} um2 of gate area for 0.7 deg")
     save_figures(data, path)
     return data["iq_extracted"]
 
@@ -384,10 +411,12 @@ def report_text(data):
               "(mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ "
               f"(mos_tt_mismatch, 1.20 V, 25 C), input {iqd['freq_hz'] / 1e9:.3g} GHz, "
               f"{iqd['seeds']} seeds per size, the bench of `reports/iq.md`. Sizes: the "
-              "parameter set with every finger count x 1, 2, 4 (`cells/apc_iqdiv2*.yaml`): "
+              "parameter set with every finger count x " + ", ".join(iqd["sizes"]) + " "
+              "(`cells/apc_iqdiv2*.yaml`; x4, every nf 8, does not route in the one-row template: "
+              "the router finds no track for IB near the cell's right end, `design/iq/sizing.json` b8): "
               "**W scales by nf; every device keeps L = 0.13 um** (the library draws no other "
               "length), so each size keeps its W/L per finger; the clock drivers are "
-              "sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, "
+              "the kit inverter nearest sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, "
               "so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. "
               "Sigma over the runs that divide (n - 1 in the denominator).", "",
               "The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there "

@@ -29,7 +29,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
-| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`) on its schematic bench: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three sizes x 200 seeds with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report 3 min, I/Q sigma 600 runs 17 min, the 2.4 GHz sigma 150 runs 5 min, pass bands per size 5 min; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds); a longer sweep of the same netlists resumes |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min, I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s`; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds); a longer sweep of the same netlists resumes |
 | `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
 | `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
@@ -177,8 +177,9 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
-| I/Q divider on its schematic bench: divides by 2, I leads Q, full swing at 4.8 GHz typ and 3.5 GHz slow; the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (I then follows the CLK rises: the edge check fails) |
-| Monte Carlo reproducible by seed: 20 seeds of size 1 rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every device; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one |
+| I/Q divider on its schematic bench: divides by 2, I leads Q, full swing at 4.8 GHz typ and 3.5 GHz slow; built from source, extracted: the same at the committed proof points (typ and slow); the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins, schematic and extracted (I then follows the CLK rises: the edge check fails) |
+| mirror-symmetric cells: device layers equal their mirror image, net pairs' extracted C within 15 % (`tests/test_symmetry.py`) | one GatPoly finger moved 50 nm; the same circuit placed without `mirror:`; bad `mirror:` pairs refused |
+| Monte Carlo reproducible by seed: `apc_iqdiv2` built from source and extracted (its netlist's SHA-256 equal to the committed one), 20 seeds rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every extracted finger; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one |
 | kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says

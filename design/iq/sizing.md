@@ -25,9 +25,11 @@ What it showed:
   seeds and kept N and P gates of different nets out of one column in mirrored cells).
 
 Chosen: every role 2 fingers (sense 0.75, switch 0.75, hold 0.3, hswitch 0.5, pull-up
-1.1 um per finger; `cells/apc_iqdiv2.yaml`), so that the Monte Carlo sizes x2 and x4 are
-the same widths with nf 4 and 8 (`apc_iqdiv2_x2`, `apc_iqdiv2_x4`), all drawn and
-extracted; its figures are in `reports/iq.md`. The targets (5.0 GHz typ, 3.5 GHz slow)
+1.1 um per finger; `cells/apc_iqdiv2.yaml`), so that the Monte Carlo sizes are the same
+widths with nf 4 and 6 (`apc_iqdiv2_x2`, `apc_iqdiv2_x3`), all drawn and extracted; nf 8
+(b8, the size x4 the issue's plan named) does not route in the one-row template (the
+router finds no track for IB near the right end, after 12 placement seeds, 25 minutes).
+Its figures are in `reports/iq.md`. The targets (5.0 GHz typ, 3.5 GHz slow)
 are not met: rows in `reports/unmet.md`. What would: a layout whose outputs do not cross
 the cell (two rows, the latches stacked, or the sense gates beside the other latch's
 outputs), which the one-row template does not give.
