@@ -132,24 +132,25 @@ THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., cha
 IQ_TARGET_FREQ = 4.8e9        # Hz at typ: the thesis's VCO band, where every size reaches it
 IQ_FMAX_MARGIN = 0.8          # the Monte Carlo runs at most at 0.8 x the slowest size's fmax
 IQ_LOW_MARGIN = 1.25          # and at least 1.25 x the highest lowest-frequency of the sizes
-IQ_STEP = 0.1e9               # on a 0.1 GHz grid
+IQ_STEP = 0.1e9               # else on a 0.1 GHz grid
 
 
 def iq_frequency(bands):
     """The input frequency of the sigma sweep from each size's nominal band at typ
-    ({size: {"fmax_hz", "low_hz"}}): 4.8 GHz if every size divides there inside its
-    margins; else the highest 0.1 GHz point at or below 0.8 x the slowest size's fmax
-    (each size well inside its band: at the edge of a band the phase error grows with
-    the slowed edges, whatever the mismatch) and at or above 1.25 x the highest lowest
-    frequency (a dynamic latch's droop)."""
-    hi = IQ_FMAX_MARGIN * min(b["fmax_hz"] for b in bands.values())
-    lo = IQ_LOW_MARGIN * max((b["low_hz"] or 0.0) for b in bands.values())
-    if hi >= IQ_TARGET_FREQ and lo <= IQ_TARGET_FREQ:
+    ({size: {"fmax_hz", "low_hz"}}): 4.8 GHz if every size divides there with margin
+    (at most 0.8 x its fmax, at least 1.25 x its lowest frequency); else the 0.1 GHz point
+    nearest the geometric middle of the band all sizes share (from the highest lowest
+    frequency to the lowest fmax): each size as far inside its band as they can all be.
+    At the edge of a band the edges slow down and turn any offset into more phase, and
+    near the lowest frequency a dynamic latch droops: both are size-dependent errors
+    that are not mismatch."""
+    top = min(b["fmax_hz"] for b in bands.values())
+    bottom = max((b["low_hz"] or 0.0) for b in bands.values())
+    if IQ_FMAX_MARGIN * top >= IQ_TARGET_FREQ >= IQ_LOW_MARGIN * bottom:
         return IQ_TARGET_FREQ
-    f = math.floor(hi / IQ_STEP + 1e-9) * IQ_STEP
-    if f < lo:
-        raise ValueError(f"no common band: {bands}")
-    return round(f, -6)
+    if bottom >= top:
+        raise ValueError(f"no band common to every size: {bands}")
+    return round(round(math.sqrt(top * bottom) / IQ_STEP) * IQ_STEP, -6)
 
 
 def iq_jobs(seeds=IQ_SEEDS, sizes=tuple(IQ_SIZES), freq=IQ_TARGET_FREQ, corner=TYP,
@@ -420,9 +421,10 @@ def report_text(data):
               "so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. "
               "Sigma over the runs that divide (n - 1 in the denominator).", "",
               "The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there "
-              f"well inside its band; else the highest 0.1 GHz point at or below "
-              f"{IQ_FMAX_MARGIN} x the slowest size's nominal fmax and at or above "
-              f"{IQ_LOW_MARGIN} x the highest lowest frequency (`montecarlo.iq_frequency`).", "",
+              f"with margin (at most {IQ_FMAX_MARGIN} x its fmax, at least {IQ_LOW_MARGIN} x its "
+              "lowest frequency); else the 0.1 GHz point nearest the geometric middle of the "
+              "band all sizes share (`montecarlo.iq_frequency`). No size reaches 4.8 GHz with "
+              "margin here (the nominal bands below).", "",
               "| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax "
               "| dividing / runs | mean deg | sigma deg |",
               "|---|---|---|---|---|---|---|---|---|"]
