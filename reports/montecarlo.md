@@ -13,40 +13,25 @@ From the kit's own statistical sections (`apportion/characterize/mismatch.py`): 
 
 The draws are per instance and come from ngspice's generator seeded by `.option seed=<seed>`: the same deck and seed give the same draws, device by device (each run reads them back from the PSP instances; `tests/test_montecarlo.py` reruns the first seeds and compares). Only the cell draws: the bench's kit inverters are nominal copies with `mm_ok=0`, which draw nothing. What the cards lack: nothing our devices need (every device is sg13_lv_nmos / sg13_lv_pmos); wiring and junction capacitance carry no mismatch anywhere, so no table of extra offsets is used. Seeds are 1..N; every run is one ngspice job (`apportion/characterize/jobs.py`).
 
-## I-to-Q phase-error sigma at three sizes (schematic)
+## I-to-Q phase-error sigma at three sizes (Magic-extracted)
 
-apc_iqdiv2 at typ (mos_tt_mismatch, 1.20 V, 25 C), input 4.8 GHz (the thesis's VCO band), 200 seeds per size, the bench of `reports/iq.md`. Sizes: the parameter set with every width and the gate length x sqrt(size) (gate area x size, W/L and drive kept), the clock drivers sg13g2_inv_4 x size so that the clock edges stay alike. Sigma over the runs that divide (n - 1 in the denominator).
+apc_iqdiv2 and its two larger sizes, each drawn by the layout engine (mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ (mos_tt_mismatch, 1.20 V, 25 C), input 2.9 GHz, 200 seeds per size, the bench of `reports/iq.md`. Sizes: the parameter set with every finger count x 1, 2, 3 (`cells/apc_iqdiv2*.yaml`; x4, every nf 8, does not route in the one-row template: the router finds no track for IB near the cell's right end, `design/iq/sizing.json` b8): **W scales by nf; every device keeps L = 0.13 um** (the library draws no other length), so each size keeps its W/L per finger; the clock drivers are the kit inverter nearest sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. Sigma over the runs that divide (n - 1 in the denominator).
 
-| size | L um | total gate area um2 | clock drivers | nominal pass band typ | dividing / runs | mean deg | sigma deg |
-|---|---|---|---|---|---|---|---|
-| 1 | 0.13 | 2.34 | sg13g2_inv_4 | 1.58 - 7.02 GHz | 196 / 200 | -0.00362 | 0.792 |
-| 2 | 0.185 | 4.7064 | sg13g2_inv_8 | 1.39 - 5.9 GHz | 200 / 200 | -0.0231 | 0.556 |
-| 4 | 0.26 | 9.36 | sg13g2_inv_16 | 1.12 - 5.07 GHz | 200 / 200 | -0.0316 | 1.08 |
+The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there with margin (at most 0.8 x its fmax, at least 1.25 x its lowest frequency); else the 0.1 GHz point nearest the geometric middle of the band all sizes share (`montecarlo.iq_frequency`). No size reaches 4.8 GHz with margin here (the nominal bands below).
 
-Pelgrom fit sigma = A / sqrt(area): A = 1.51 deg um, largest relative residual 0.542.
+| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax | dividing / runs | mean deg | sigma deg |
+|---|---|---|---|---|---|---|---|---|
+| 1 | apc_iqdiv2 | 2.886 | sg13g2_inv_4 | 1.89 - 3.71 GHz | 0.782 | 200 / 200 | 2.36 | 0.595 |
+| 2 | apc_iqdiv2_x2 | 5.772 | sg13g2_inv_8 | 2.23 - 4 GHz | 0.725 | 200 / 200 | -2.32 | 0.493 |
+| 3 | apc_iqdiv2_x3 | 8.658 | sg13g2_inv_16 | 2.33 - 4.91 GHz | 0.59 | 200 / 200 | -0.256 | 0.365 |
+
+Pelgrom fit sigma = A / sqrt(area): A = 1.07 deg um, largest relative residual 0.0979.
 
 ![sigma against gate area](montecarlo_sigma.png)
 
-Against the thesis (another node, post-layout; comparison only): sigma 0.7 deg (000_171882d107f46a4b.txt line 548); here 1.08 deg at the largest size, schematic.
+Against the thesis (another node, post-layout; comparison only, never a pass mark): sigma 0.7 deg (000_171882d107f46a4b.txt line 548); here 0.365 deg at the largest size, extracted. The mean is each size's systematic error (its layout), not part of sigma.
 
-### The same sizes at 2.4 GHz (50 seeds per size)
-
-| size | total gate area um2 | dividing / runs | mean deg | sigma deg |
-|---|---|---|---|---|
-| 1 | 2.34 | 18 / 50 | -0.0515 | 0.544 |
-| 2 | 4.7064 | 50 / 50 | 0.00928 | 0.218 |
-| 4 | 9.36 | 50 / 50 | 0.00266 | 0.181 |
-
-Pelgrom fit at 2.4 GHz: A = 0.69 deg um, largest relative residual 0.462.
-
-Reading the two tables: scaling W and L together keeps each device's drive and multiplies its capacitance by the size, so a larger size is slower (its nominal pass band above). At 4.8 GHz the largest size runs at 95 % of its own fmax, and its sigma is the largest (its smaller threshold offsets meet slower edges there): sigma 1.08 deg against 0.792 deg for the smallest, and the Pelgrom line does not hold at that frequency. At 2.4 GHz, far from every size's fmax, sigma falls with area from size to size (0.544 -> 0.218 -> 0.181 deg), but the smallest size runs near its lowest frequency (1.58 GHz nominal) and only 18 of 50 runs keep their swing there. A family for the VCO band would grow W faster than L; with the guide's one gate length (0.13 um) the kit's dl_mm (2 nm on every device, whatever its width) does not shrink, and the generator draws no other length yet. Sizes 2 and 4 exist on the schematic only.
-
-Runs that do not divide (left out of sigma):
-
-- size 1, seed 24: i: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
-- size 1, seed 67: i: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
-- size 1, seed 157: ib: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
-- size 1, seed 196: q: 31 of 31 output periods do not swing to >= 90% and <= 10% VDD
+Why the earlier schematic sweep's sigma did not fall with size: its sizes scaled L with W (sqrt(size) each), which the library does not draw and which made each larger size slower, so at 4.8 GHz the largest ran at 95 % of its own fmax, where the slowed edges turn any offset into more phase; and each multi-finger device was one instance drawing one w and l offset (dw_mm, dl_mm do not shrink with area), where the drawn fingers draw one each. Here every size keeps L and its speed, the frequency sits inside every size's band, and the offsets are per finger.
 
 ## fmax yield of the 2/3 cells (Magic-extracted, typ)
 
