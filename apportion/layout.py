@@ -23,7 +23,7 @@ import tempfile
 from pathlib import Path
 
 from .layout_parts import Plan, frame, ring_rects  # noqa: F401  (the engine's public parts)
-from .layout_place import candidates, fingers, slots, truncated
+from .layout_place import MORE_SEEDS, candidates, fingers, slots, truncated
 from .layout_route import RouteError, draw
 from .template import ROOT
 
@@ -53,13 +53,17 @@ def plan(cell):
 
 def _candidates(cell):
     """The seeded placements from shuffled starts, then (when none of them routes) those
-    started from the topology's device order; the other way round for a cell whose anneal
+    of more seeds (layout_place.MORE_SEEDS), then those started from the topology's device
+    order; the device order first for a cell whose anneal
     is cut short by its step cap (layout_place.truncated: more than 20 items, so fewer
     steps than a small cell gets), where a shuffled start seldom routes (apc_static23:
     none of three did) and each failed routing costs minutes of track search."""
-    orders = (True, False) if truncated(cell) else (False, True)
-    for ordered in orders:
-        yield from candidates(cell, ordered=ordered)
+    if truncated(cell) and not cell.mirror:
+        runs = ((None, True), (None, False), (MORE_SEEDS, False))
+    else:       # the search's own seeds first, then more seeds (a mirrored cell's way),
+        runs = ((None, False), (MORE_SEEDS, False), (None, True))   # then the device order
+    for seeds, ordered in runs:
+        yield from candidates(cell, seeds, ordered)
 
 
 def place(cell):
@@ -72,6 +76,7 @@ def place(cell):
 def _key(cell):
     data = {"devices": [d.__dict__ for d in cell.devices], "roles": cell.roles,
             "ports": cell.ports, "critical": list(cell.critical),
+            "mirror": [list(cell.mirror), list(cell.mirror_nets)],
             "engine": [hashlib.sha256(p.read_bytes()).hexdigest() for p in ENGINE]}
     return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()[:16]
 
