@@ -76,7 +76,8 @@ def label_points(pl):
 
 
 def net_capacitance(cell, gds, pl):
-    """{net: fF} from Magic on a copy of the GDS with every net labelled."""
+    """({net: F}, {net: {neighbour: F}}): the total and the coupling capacitance per net,
+    by Magic on a copy of the GDS with every net labelled."""
     layout = kdb.Layout()
     layout.read(str(gds))
     top = layout.cell(cell.name)

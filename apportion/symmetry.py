@@ -11,7 +11,9 @@ Two parts:
   larger of the two. The wiring cannot be an exact image where the topology twists it
   (the I/Q divider's feedback: latch A senses Q/QB, latch B senses I/IB, so net I's
   terminals are not net Q's mirrored), and nets that cross the centre line take two
-  tracks; the figure bounds what that leaves. What it costs in phase is measured on the
+  tracks; the figure bounds what that leaves. It is a regression bound, set after the
+  first mirrored drawing measured 14.0 % (IB/QB), not a claim that the wiring is
+  symmetric: the phase error it leaves is target iq-systematic (reports/unmet.md). What it costs in phase is measured on the
   extracted netlist (reports/iq.md, the systematic phase error of the nominal cell).
 """
 import klayout.db as kdb
@@ -45,7 +47,7 @@ def pair_capacitance(cell, gds, pl=None, pairs=None):
     `pairs`), by Magic extraction of the built GDS, every net labelled (layout_wires)."""
     from .layout import plan
     from .layout_wires import net_capacitance
-    caps = net_capacitance(cell, gds, pl or plan(cell))
+    caps, _ = net_capacitance(cell, gds, pl or plan(cell))
     out = {}
     for a, b in pairs or cell.mirror_nets:
         ca, cb = caps.get(a, 0.0) * 1e15, caps.get(b, 0.0) * 1e15

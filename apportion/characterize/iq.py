@@ -433,12 +433,23 @@ def measure(executor=None, netlist=""):
                   "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
                   "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in good]
     roles = {r: dict(v) for r, v in cell.roles.items()}
-    return {"netlist": "Magic-extracted" if netlist else "schematic", "roles": roles, "l_um": LENGTH,
+    out = {}
+    if netlist:     # the layout's systematic I-to-Q error: the nominal cell at its proof points
+        out["systematic_deg"] = systematic(rows)
+    return {**out, "netlist": "Magic-extracted" if netlist else "schematic", "roles": roles, "l_um": LENGTH,
             "gate_area_um2": round(gate_area(cell), 4), "proof_hz": {_c(c): f for c, f in proof.items()},
             "fmax": {k: {"f": v["f"], "pass": v.get("pass"), "fail": v.get("fail"),
                          "bound": v.get("bound"), "limit": v.get("limit"), "why": v.get("why", []),
                          "low": v.get("low"), "grid": v.get("grid")} for k, v in fmax.items()},
             "sweep": rows}
+
+
+def systematic(rows):
+    """{corner: |I-to-Q phase error| in degrees} of the nominal cell at the corner's proof
+    point (the right-wired run of the fault pair): what the drawing adds, since the
+    schematic's is below 0.01 degree (target iq-systematic)."""
+    return {r["corner"]: abs(r["error_deg"]) for r in rows
+            if r.get("proof") and r["error_deg"] is not None}
 
 
 def library_checks(build_dir):
