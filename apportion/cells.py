@@ -14,7 +14,10 @@ The one cell list is cells/. A record's `status` says how far the cell is:
 A record with `macro: <design>` is a hard macro: its layout is not the row engine's but
 the ORFS flow's on flow/designs/<design> (our row cells placed and routed, apportion/
 macro.py); its topology is the flat circuit, the functional reference of the macro's
-LVS and extraction. row_library() is the ready row cells (what the engine draws, the
+LVS and extraction. Its widths are those of the cells it places: `roles_from:` names,
+per instantiated cell, which of the macro's roles take which of that cell's roles (a list
+where the names are the same), so the flat reference follows the cell records and no
+width is copied by hand; `roles:` holds only what is the macro's own. row_library() is the ready row cells (what the engine draws, the
 abutment and gap arrays hold, the test block places); library() holds the macros too.
 """
 from dataclasses import dataclass
@@ -135,7 +138,8 @@ def read_cell(path):
     if not cell.startswith(PREFIX):
         raise CellError(f"{cell}: cell names carry the prefix '{PREFIX}'")
     for key in data:
-        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status", "macro"):
+        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status", "macro",
+                       "roles_from"):
             raise CellError(f"{cell}: unknown parameter '{key}'")
     status = data.get("status", "ready")
     if status not in STATUSES:
@@ -143,7 +147,11 @@ def read_cell(path):
     topo = load_topology(data["topology"], near=path.parent)
     devices = tuple(Device(name=n, **d) for n, d in (topo.get("devices") or {}).items())
     topo_roles = {d.role for d in devices}
-    roles = data.get("roles") or {}
+    roles = dict(data.get("roles") or {})
+    for role, spec in _roles_from(cell, data.get("roles_from") or {}).items():
+        if role in roles:
+            raise CellError(f"{cell}: role '{role}' has a width of its own and one from roles_from")
+        roles[role] = spec
     for role in roles:
         if role not in topo_roles:
             raise CellError(f"{cell}: role '{role}' is not in topology '{data['topology']}'"
@@ -195,6 +203,31 @@ def read_cell(path):
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
                 dynamic=dynamic, state=state, status=status, critical=critical,
                 source=str(path), macro=str(macro))
+
+
+def _roles_from(cell, sources):
+    """The roles a macro takes from the records of the cells it places:
+    {cell: {own role: that cell's role} or [same-named roles]}."""
+    if not isinstance(sources, dict):
+        raise CellError(f"{cell}: roles_from must map a cell name to its roles")
+    out = {}
+    for source, names in sources.items():
+        if source == cell:
+            raise CellError(f"{cell}: roles_from names the cell itself")
+        rec = load_cell(source)
+        if isinstance(names, list):
+            names = {n: n for n in names}
+        if not isinstance(names, dict) or not names:
+            raise CellError(f"{cell}: roles_from {source}: a list of roles or a map own role -> "
+                            f"{source}'s role")
+        for own, theirs in names.items():
+            if theirs not in rec.roles:
+                raise CellError(f"{cell}: roles_from {source}: '{theirs}' is not a role of {source}"
+                                f" (its roles: {', '.join(sorted(rec.roles))})")
+            if own in out:
+                raise CellError(f"{cell}: role '{own}' comes from two cells in roles_from")
+            out[own] = dict(rec.roles[theirs])
+    return out
 
 
 def _type_of(devices, role):

@@ -13,6 +13,8 @@ EXPECTED = {
     "apc_bad_role": r"apc_bad_role: role 'n_extra' is not in topology 'inverter'",
     "apc_bad_fit": r"apc_bad_fit: role 'n' w=1.5 um does not fit the template",
     "apc_bad_fingers": r"apc_bad_fingers: roles 'n2' and 'p2' share gate columns",
+    "apc_bad_from_role": r"apc_bad_from_role: roles_from apc_nor2_1: 'pp' is not a role of apc_nor2_1",
+    "apc_bad_from_twice": r"apc_bad_from_twice: role 'nq' has a width of its own and one from roles_from",
     "apc_bad_route": r"apc_bad_route: net a\d+ cannot be routed in the cell: 1[2-9] nets .* cross "
                      r"between columns \d+ and \d+, and the cell has 11 Metal2 tracks",
 }
@@ -42,3 +44,24 @@ def test_same_parameters_same_gds(tmp_path):
     a = build_cell(load_cell("apc_buf_2"), tmp_path / "a")
     b = build_cell(load_cell("apc_buf_2"), tmp_path / "b")
     assert a.read_bytes() == b.read_bytes()
+
+
+def test_macro_widths_are_its_placed_cells(tmp_path, monkeypatch):
+    """apc_div1415's widths come from the records of the cells it places (roles_from),
+    not a hand copy: a re-sized apc_sdff is what the macro's flat reference carries."""
+    import shutil
+    import yaml
+    from apportion import cells
+    macro = load_cell("apc_div1415")
+    sdff, fb, nor = (load_cell(c).roles for c in ("apc_sdff", "apc_fb1415", "apc_nor2_1"))
+    assert {r: macro.roles[r] for r in sdff} == sdff
+    assert (macro.roles["nfb"], macro.roles["pfb"]) == (fb["n"], fb["p"])
+    assert (macro.roles["nmo"], macro.roles["pmo"]) == (nor["n"], nor["p"])
+    # damaged: apc_sdff re-sized in a copy of cells/ -> the macro follows it
+    shutil.copytree(cells.CELLS_DIR, tmp_path / "cells")
+    path = tmp_path / "cells" / "apc_sdff.yaml"
+    data = yaml.safe_load(path.read_text())
+    data["roles"]["pq"]["w"] = 0.6
+    path.write_text(yaml.safe_dump(data))
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    assert cells.load_cell("apc_div1415").roles["pq"]["w"] == 0.6

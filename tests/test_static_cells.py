@@ -202,6 +202,13 @@ def test_cell_widths_are_the_sizings_choice():
     # damaged: the sizing choosing another candidate than the records carry
     other = {**results, "apc_sdff": {**results["apc_sdff"], "chosen": "B"}}
     assert any(p.startswith("apc_sdff:") for p in size.check_records(other))
+    # damaged: the 14/15's own gate widths other than its sizing chose
+    cands = {**size.CANDIDATES["apc_div1415"]}
+    size.CANDIDATES["apc_div1415"] = {"A": {**cands["A"], "nfb": 0.5}}
+    try:
+        assert any(p.startswith("apc_div1415:") for p in size.check_records(results))
+    finally:
+        size.CANDIDATES["apc_div1415"] = cands
 
 
 def test_committed_topologies_are_the_generators():

@@ -80,9 +80,12 @@ CANDIDATES = {
 }
 
 
-SDFF = CANDIDATES["apc_sdff"]["E"]       # the chosen flip-flop (see sizing.json)
+SDFF = CANDIDATES["apc_sdff"]["E"]       # the flip-flop the 14/15 was sized with (sizing.json)
 # the 14/15 is eight apc_sdff: only its feedback gate (nfb/pfb, up to three in series)
-# and the MODOUT NOR (nmo/pmo, drives the pin) are its own
+# and the MODOUT NOR (nmo/pmo, drives the pin) are its own. Its record takes every width
+# from the cells it places (roles_from in cells/apc_div1415.yaml): the flip-flop roles are
+# apc_sdff's whatever apc_sdff is sized to, so only the gates' are checked against this.
+MACRO_SOURCES = {"apc_div1415": "apc_sdff"}
 CANDIDATES["apc_div1415"] = {
     "A": {**SDFF, "nfb": 0.3, "pfb": 0.5, "nmo": 0.3, "pmo": 0.6},
 }
@@ -293,6 +296,11 @@ def check_records(results):
         if cell in CANDIDATES and res.get("chosen"):
             want = CANDIDATES[cell][res["chosen"]]
             have = {r: v["w"] for r, v in load_cell(cell).roles.items()}
+            if cell in MACRO_SOURCES:
+                # the flip-flop roles are the placed cell's (the loader), not the sizing's
+                placed = load_cell(MACRO_SOURCES[cell]).roles
+                want = {r: w for r, w in want.items() if r not in placed}
+                have = {r: w for r, w in have.items() if r not in placed}
             if have != want:
                 bad.append(f"{cell}: cells/{cell}.yaml {have} != candidate {res['chosen']} {want}")
     return bad

@@ -157,7 +157,11 @@ column gap against 11 tracks) is a **hard macro**: its record says `macro: <cell
 and placement. The row engine refuses it; `make macro` (and `make`) run the flow, check
 the merged GDS (kit DRC and deep LVS against the CDL written from the routed netlist, as
 for `apc_block`) and compare the macro's transistors with the record's flat topology
-(KLayout's netlist comparer), which stays its functional reference; extraction and the
+(KLayout's netlist comparer), which stays its functional reference. Its widths are not
+its own: `roles_from:` names which of the flat topology's roles take which role of the
+cells it places (`apc_sdff`, `apc_fb1415`, `apc_nor2_1`), so a re-sized row cell is what
+its flat reference carries (`cells.read_cell`); the flow reads the library LEF
+(`make views`) of the freshly built cells. Extraction and the
 divider bench take its merged GDS like any cell's. The engine's stages (arrays, gap
 rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_library()`).
 
