@@ -26,6 +26,7 @@ at every corner, one (cell, corner) job per worker process over all cores; it re
 ns, pF, pJ (internal energy), pW (leakage), um2, V, A.
 """
 import json
+import re
 import os
 import resource
 import time
@@ -47,6 +48,20 @@ def cell_width(gds, name):
     layout = kdb.Layout()
     layout.read(str(gds))
     return round(layout.cell(name).dbbox_per_layer(layout.layer(189, 4)).width(), 3)
+
+
+def cell_size(cell, build_dir):
+    """(width um, area um2): a row cell's prBoundary on the row height, a hard macro's die
+    as the flow drew it (its merged GDS, build_dir/macro/<cell>/)."""
+    if cell.macro:
+        import klayout.db as kdb
+        from ..build import gds_path
+        layout = kdb.Layout()
+        layout.read(str(gds_path(cell, build_dir)))
+        box = layout.cell(cell.name).dbbox()
+        return round(box.width(), 3), round(box.width() * box.height(), 6)
+    width = cell_width(Path(build_dir) / "gds" / f"{cell.name}.gds", cell.name)
+    return width, round(width * template().height, 6)
 
 
 def _cpu():
@@ -93,19 +108,19 @@ def characterize_sequential(ctx):
     cell = ctx["record"]
     b = bench(ctx)
     m = b["machine"]
-    width = cell_width(Path(ctx["build_dir"]) / "gds" / f"{cell.name}.gds", cell.name)
+    width, area = cell_size(cell, ctx["build_dir"])
     clk = clocked.characterize(ctx)
     mpw_points = pulse.points(b, ctx)
     tables, found, _ = constraint.characterize(b, ctx, clk["arcs"], [p for *_, p in mpw_points])
     pins = capacitance.characterize_sequential(ctx, b, constraint.slews_of(ctx))
     pins[m.clock] = clk["clk_pin"]
     table = statetable(m) if needs_statetable(m) else None
-    if table:       # outputs read the statetable's internal nodes
-        functions = {o: ("!" if inv else "") + ff_var(r) for o, (r, inv) in m.outputs.items()}
-    else:
-        functions = {o: ff_var(r) + ("N" if inv else "") for o, (r, inv) in m.outputs.items()}
+    # outputs read the statetable's internal nodes, or an ff's variable and its complement
+    functions = {o: liberty_expr(m, e) if table or not re.fullmatch(r"!?\w+", e)
+                 else ff_var(e.lstrip("!")) + ("N" if e.startswith("!") else "")
+                 for o, e in m.outputs.items()}
     return {"cell": cell.name, "corner": ctx["corner"]["corner"], "width": width,
-            "area": round(width * template().height, 6), "footprint": cell.topology,
+            "area": area, "footprint": cell.topology, "macro": cell.macro,
             "sequential": cell.sequential, "clock": m.clock,
             "inputs": [p for p, k in cell.ports.items() if k == "input"],
             "outputs": list(m.outputs), "data_pins": list(m.inputs),
@@ -144,8 +159,8 @@ def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True):
     corner, in parallel. Returns {corner: {cell: result}}; also written to
     build_dir/char/results.json."""
     from ..extract import extract_all
-    # the row cells: a hard macro (apc_div1415) is measured on the divider bench, its
-    # Liberty is not generated yet (reports/unmet.md)
+    # the row cells (the merged library Liberty); the hard macros are characterized the
+    # same way into their own Liberty files (cells=macros(), __main__.characterize_macros)
     cells = cells or row_library()
     corners = corners or [c.name for c in CORNERS]
     if extract:

@@ -85,9 +85,10 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
     half = (rd + rc) / 2
     if kind == "setup":       # wider for a slow cell with a period floor (the static flip-flop)
         s_pos = max(S_POS * m.min_period / T_MIN, OBSERVE * est) if m.min_period else S_POS
+        s_pos = max(s_pos, m.setup_reach)    # a macro's data pin through its gates
         lo, hi, first = -(S_NEG + half), max(S_POS, s_pos) + half, None
-    else:
-        lo, hi, first = -(H_NEG + half), T / 2 + rc + H_AFTER + rd, H_FIRST + half
+    else:       # a macro's data pin through its gates: its hold as far before the edge
+        lo, hi, first = -(max(H_NEG, m.setup_reach) + half), T / 2 + rc + H_AFTER + rd, H_FIRST + half
     point = {"lo": lo, "hi": hi, "res": max(RES_MIN, RES_REL * (rd + rc)), "make": make,
              "reference": reference, "lo_must_fail": True, "scenario": sc_}
     if first is not None:

@@ -2,7 +2,9 @@
 
 machine(cell) reads the topology's Verilog `model`: the state registers, the clock
 (`always @(posedge delayed_CLK)`), the next-state function of every register (its `<=`
-assignment, `delayed_X` read as pin X) and the outputs (`buf (Q, q)` / `not (QB, q)`).
+assignment, `delayed_X` read as pin X) and the outputs, each a Liberty expression over
+the registers from the model's gate primitives (`buf (Q, q)`, `not (QB, q)`; a hard
+macro's `and (MODOUT, q1, nq2)` with `not (nq2, q2)`: q1 & !q2).
 Expressions are kept in Liberty syntax (! & | ^), so apportion.characterize.logic
 evaluates them and the Liberty writer prints them with the registers renamed to the
 ff variables (I<REG>, I<REG>N).
@@ -20,10 +22,13 @@ The decks set the state before every trial (apportion.characterize.seqdeck): the
 that hold it (STORAGE, per topology; dynamic while CLK is low) and every net the state
 drives to a rail while CLK is low (static_values, a switch-level evaluation of the
 topology) are held at their levels for a moment; match_nets finds those nets in the
-extracted netlist by matching it device by device to the topology. Liberty: ff groups
+extracted netlist by matching it device by device to the topology. A hard macro's flat
+topology made of placed circuits (INSTANCES: apc_div1415's eight sdff) takes their storage
+nets and FOLLOWS instance by instance. Liberty: ff groups
 when each register's next state reads only pins and itself, else a statetable (OpenSTA
 does not accept an ff group whose next_state names another ff's variable).
 """
+import functools
 import itertools
 import re
 from dataclasses import dataclass
@@ -49,6 +54,13 @@ DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": (), "sdff": 
 # (design/static/README.md): at 1 ns the minimum-pulse-width reference (data changing
 # T/4 before the edge) does not capture at slow.
 MIN_PERIOD = {"sdff": 2e-9}
+# Per topology: how far before the edge the setup search may go (its passing end) and the
+# hold search (its failing end), where the flip-flop's own reach (constraint.py: S_POS
+# scaled by the period floor, 0.6 ns; H_NEG, 0.3 ns) is too short. The 14/15's P passes
+# its feedback gate (a rise through three pMOS in series) before F1's data inverter and
+# ratioed master: a falling P's setup at typ lies beyond 0.84 ns, and a P changing 0.33
+# ns before the edge is still not seen (hold below -0.33 ns). Within the 2 ns period floor.
+SETUP_REACH = {"div_1415": 1.6e-9}
 # Per topology: nets whose level another net states -> (that net, inverted, the CLK
 # levels at which it holds). A switch-level evaluation cannot settle a ratioed latch (its
 # nMOS stack overpowers a keeper pMOS whose gate is the other, unknown, node): the static
@@ -58,6 +70,11 @@ MIN_PERIOD = {"sdff": 2e-9}
 # a few hundred ps, after the setting switches have opened (S and SB then both near
 # 1 V, the trial starting from no state; search4 of the typ setup, the first try).
 FOLLOWS = {"sdff": {"M": ("D", False, (0,)), "MB": ("D", True, (0,)), "SB": ("S", True, (0, 1))}}
+# Per topology made of another's circuits (a hard macro's flat topology): the placed
+# circuit's topology and the device-name prefix of each instance (MF1_NMD is sdff's
+# MNMD in F1). Its storage nets are the topology's `state:` nets, which must be the placed
+# circuit's STORAGE nets; its FOLLOWS are the placed circuit's, net for net.
+INSTANCES = {"div_1415": ("sdff", tuple(f"F{k}_" for k in range(1, 9)))}
 
 
 class SequentialError(ValueError):
@@ -70,11 +87,12 @@ class Machine:
     clock: str
     regs: tuple              # register names, in model order
     next_state: dict         # reg -> Liberty expression over data pins and registers
-    outputs: dict            # output pin -> (reg, inverted)
+    outputs: dict            # output pin -> Liberty expression over the registers
     inputs: tuple            # data pins (inputs other than the clock), in port order
     storage: dict            # reg -> (net, inverted)
     dynamic: tuple           # outputs that are dynamic nodes
     min_period: float = 0.0  # s: the decks' clock period at least (MIN_PERIOD)
+    setup_reach: float = 0.0  # s: the setup search's passing end at least (SETUP_REACH)
 
     def step(self, state, data):
         """The state after one rising clock edge."""
@@ -83,7 +101,7 @@ class Machine:
 
     def out(self, state):
         """Output pin values in a state."""
-        return {o: state[r] ^ inv for o, (r, inv) in self.outputs.items()}
+        return {o: evaluate(expr, state) for o, expr in self.outputs.items()}
 
     def states(self):
         """Every state, as dicts, in a fixed order."""
@@ -114,7 +132,7 @@ def machine(cell):
     if not cell.model:
         raise SequentialError(f"{cell.name}: no Verilog model in topology {cell.topology}")
     topo = cell.topology
-    if topo not in STORAGE:
+    if topo not in STORAGE and topo not in INSTANCES:
         raise SequentialError(f"{cell.name}: topology {topo} has no storage nodes listed in "
                               "apportion.characterize.sequential.STORAGE")
     model = cell.model
@@ -132,24 +150,97 @@ def machine(cell):
     if set(nxt) != set(regs):
         raise SequentialError(f"{cell.name}: registers {regs} but next-state assignments "
                               f"for {sorted(nxt)}")
-    outputs = {}
-    for gate, out, src in re.findall(r"\b(buf|not)\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)", model):
-        if src not in regs:
-            raise SequentialError(f"{cell.name}: output {out} from {src}, not a register")
-        outputs[out] = (src, gate == "not")
+    outputs = _gate_outputs(cell, model, regs)
     ports_out = [p for p, k in cell.ports.items() if k == "output"]
     if sorted(outputs) != sorted(ports_out):
         raise SequentialError(f"{cell.name}: model outputs {sorted(outputs)} != ports {ports_out}")
     inputs = tuple(p for p, k in cell.ports.items() if k == "input" and p != clock)
     if clock not in cell.ports:
         raise SequentialError(f"{cell.name}: clock {clock} is not a port")
-    storage = STORAGE[topo]
+    storage = STORAGE[topo] if topo in STORAGE else instance_storage(cell)
     if set(storage) != set(regs):
         raise SequentialError(f"{cell.name}: STORAGE lists {sorted(storage)}, model has {regs}")
+    base = INSTANCES[topo][0] if topo in INSTANCES else topo
     return Machine(cell=cell.name, clock=clock, regs=regs, next_state=nxt,
                    outputs={o: outputs[o] for o in ports_out}, inputs=inputs,
                    storage=storage, dynamic=DYNAMIC_OUTPUTS.get(topo, ()),
-                   min_period=MIN_PERIOD.get(topo, 0.0))
+                   min_period=MIN_PERIOD.get(base, 0.0), setup_reach=SETUP_REACH.get(topo, 0.0))
+
+
+GATES = {"buf": lambda a: a[0], "not": lambda a: f"!{a[0]}",
+         "and": lambda a: " & ".join(a), "or": lambda a: " | ".join(a),
+         "nand": lambda a: "!(" + " & ".join(a) + ")", "nor": lambda a: "!(" + " | ".join(a) + ")"}
+
+
+def _gate_outputs(cell, model, regs):
+    """Output pin -> Liberty expression over the registers, from the model's gate
+    primitives (buf (Q, q); not (QB, q); and (MODOUT, q1, nq2); not (nq2, q2); ...)."""
+    gates = {}
+    for gate, args in re.findall(r"\b(buf|not|and|or|nand|nor)\s*\(([^;]*)\)\s*;", model):
+        names = [a.strip() for a in args.split(",")]
+        gates[names[0]] = (gate, names[1:])
+
+    def expr(net, seen=()):
+        if net in regs:
+            return net
+        if net not in gates or net in seen:
+            raise SequentialError(f"{cell.name}: output net {net} is neither a register nor a gate's output")
+        gate, ins = gates[net]
+        terms = [expr(n, seen + (net,)) for n in ins]
+        terms = [t if re.fullmatch(r"!?\w+", t) else f"({t})" for t in terms]
+        return GATES[gate](terms)
+
+    return {out: expr(out) for out, k in cell.ports.items() if k == "output" and out in gates}
+
+
+@functools.lru_cache(maxsize=None)
+def _placed_devices(topology):
+    from ..cells import load_topology
+    return tuple((name, d["d"], d["g"], d["s"]) for name, d in load_topology(topology)["devices"].items())
+
+
+def instance_nets(cell, prefix):
+    """The placed circuit's net -> this topology's net, for the instance whose devices
+    carry `prefix` (device M<prefix>X is the placed topology's MX)."""
+    out = {}
+    for name, *dgs in _placed_devices(INSTANCES[cell.topology][0]):
+        d = dict(zip("dgs", dgs))
+        mine = cell.device("M" + prefix + name[1:])
+        for a, b in ((d["d"], mine.d), (d["g"], mine.g), (d["s"], mine.s)):
+            if out.setdefault(a, b) != b:
+                raise SequentialError(f"{cell.name}: {prefix} net {a} is both {out[a]} and {b}")
+    return out
+
+
+def instance_storage(cell):
+    """reg -> (net, inverted) of a topology made of placed circuits: its `state:` nets,
+    each the storage net of one instance."""
+    base = INSTANCES[cell.topology][0]
+    nets = {}
+    for prefix in INSTANCES[cell.topology][1]:
+        names = instance_nets(cell, prefix)
+        for net, inv in STORAGE[base].values():
+            nets[names[net]] = inv
+    storage = {}
+    for reg, net in (cell.state or {}).items():
+        if net not in nets:
+            raise SequentialError(f"{cell.name}: state {reg} on {net}, not a storage net of a "
+                                  f"placed {base}")
+        storage[reg] = (net, nets[net])
+    return storage
+
+
+def followers(cell):
+    """FOLLOWS of a topology, or of the circuits it places, renamed to its nets."""
+    if cell.topology not in INSTANCES:
+        return FOLLOWS.get(cell.topology, {})
+    base, prefixes = INSTANCES[cell.topology]
+    out = {}
+    for prefix in prefixes:
+        names = instance_nets(cell, prefix)
+        for net, (src, inv, levels) in FOLLOWS.get(base, {}).items():
+            out[names[net]] = (names[src], inv, levels)
+    return out
 
 
 def statetable(m):
@@ -368,6 +459,13 @@ def static_values(cell, m, state, data, clock=0):
         for net, b2 in stage2_nets(cell, m).items():
             val[b2] = 1 - val[net]
     devs = [(d.type, d.d, d.g, d.s) for d in cell.devices]
+    # net -> [(type, gate, net on the other side)]: a hard macro's 208 devices are
+    # searched from every net in 1024 (state, data, CLK) cases
+    across = {}
+    for t, dd, g, s in devs:
+        across.setdefault(dd, []).append((t, g, s))
+        if s != dd:
+            across.setdefault(s, []).append((t, g, dd))
 
     def reach(start, rail, ok):
         seen, todo = {start}, [start]
@@ -377,12 +475,10 @@ def static_values(cell, m, state, data, clock=0):
                 return True
             if n in ("VDD", "VSS"):
                 continue
-            for t, dd, g, s in devs:
-                if ok(t, g) and n in (dd, s):
-                    other = s if n == dd else dd
-                    if other not in seen:
-                        seen.add(other)
-                        todo.append(other)
+            for t, g, other in across.get(n, ()):
+                if ok(t, g) and other not in seen:
+                    seen.add(other)
+                    todo.append(other)
         return False
 
     def sure(t, g):
@@ -392,7 +488,7 @@ def static_values(cell, m, state, data, clock=0):
         return g not in val or val[g] == (1 if t == "nmos" else 0)
 
     nets = sorted({n for _, dd, g, s in devs for n in (dd, g, s)} - {"VDD", "VSS"})
-    follows = {n: (src, inv) for n, (src, inv, levels) in FOLLOWS.get(cell.topology, {}).items()
+    follows = {n: (src, inv) for n, (src, inv, levels) in followers(cell).items()
                if clock in levels}
     changed = True
     while changed:
