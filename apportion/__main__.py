@@ -20,7 +20,20 @@ def characterize(build_dir):
     from .views.liberty import liberty_path
     paths = write_liberty(characterize_all(build_dir))
     write_sta_report([liberty_path(c.name) for c in CORNERS])
-    return paths + [tables.write_report(build_dir)]
+    return paths + [tables.write_report(build_dir)] + characterize_macros(build_dir)
+
+
+def characterize_macros(build_dir):
+    """The hard macros (built by `make macro` into build_dir/macro/) extracted and
+    characterized at three corners; their own Liberty files (<cell>_<corner>.lib) and
+    reports/sta_macros.md (OpenSTA times each with the library)."""
+    from .cells import macros
+    from .characterize import characterize_all
+    from .characterize.check import write_macro_sta_report
+    from .views.liberty import write_macro_liberty
+    cells = macros()
+    paths = write_macro_liberty(characterize_all(build_dir, cells=cells))
+    return paths + [write_macro_sta_report([c.name for c in cells])]
 
 
 def main(argv=None):
@@ -30,7 +43,9 @@ def main(argv=None):
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
     sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
-    sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
+    ch = sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
+    ch.add_argument("--macros", action="store_true",
+                    help="only the hard macros (needs `make macro`): their own Liberty files")
     sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
                    "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
@@ -66,7 +81,7 @@ def main(argv=None):
             for path in write_views(BUILD):
                 print(path)
         elif args.cmd == "characterize":
-            for path in characterize(BUILD):
+            for path in (characterize_macros if args.macros else characterize)(BUILD):
                 print(path)
         elif args.cmd == "dividers":
             from .characterize.divider import write_divider_report
@@ -94,8 +109,10 @@ def main(argv=None):
                 from .layout_wires import measure, write_report as write_wires
                 write_wires(measure(BUILD))
                 characterize(BUILD)
-                from .characterize.divider import write_divider_report
-                write_divider_report(BUILD)
+                from .characterize.divider import figures, write_divider_report
+                from .cells import macros
+                measured = write_divider_report(BUILD)
+                macro.write_bench_figures(macros(), figures=figures(measured)["cells"])
                 from .characterize.twin import write_table
                 write_table(BUILD)
                 write_datasheets(BUILD / "gds")

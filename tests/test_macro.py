@@ -6,6 +6,7 @@ macro's transistors equal to the flat topology's (topologies/div_1415.yaml); the
 LEF with its pins on the boundary, equal to the committed one; and one extracted divide
 point: Magic's netlist of the merged GDS divides by 15 and by 14 at 0.5 GHz typ, equal to
 the Verilog model, MODOUT high one input period per output period."""
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -114,3 +115,102 @@ def test_wrong_14_15_model_is_caught(divides, tmp_path):
     wrong.write_text(damaged)
     assert d.model_agrees(r)[0]
     assert not d.model_agrees(r, model=wrong)[0]
+
+
+# --- its Liberty (libs.ref/apc_sg13g2/lib/apc_div1415_<corner>.lib) --------------------------
+
+LIB_TOLERANCE = 0.10        # table vs fresh simulation, as for every clocked cell
+
+
+def _macro_lib(corner):
+    from apportion.views.liberty import macro_liberty_path
+    return macro_liberty_path(CELL, corner)
+
+
+def test_macro_liberty_groups():
+    """Each corner's Liberty: one cell, its die as area, a statetable of the eight
+    registers, OUT and MODOUT as its nodes' functions, CLK -> OUT and CLK -> MODOUT
+    rising-edge arcs with NLDM tables, setup and hold of P, the clock's pulse widths."""
+    from apportion.characterize.corners import CORNERS
+    from apportion.views.liberty import read_liberty
+    for c in CORNERS:
+        lib = read_liberty(_macro_lib(c.name).read_text())
+        cell = lib.one("cell", CELL)
+        assert abs(float(cell.attrs["area"]) - 53.76 * 35.28) < 0.01
+        table = cell.one("statetable")
+        assert len(table.args[1].split()) == 8
+        for pin, function in (("OUT", "IQ4"), ("MODOUT", "IQ1 & !IQ2")):
+            p = cell.one("pin", pin)
+            assert p.attrs["state_function"] == function
+            arc = p.one("timing")
+            assert (arc.attrs["related_pin"], arc.attrs["timing_type"]) == ("CLK", "rising_edge")
+            assert arc.find("cell_rise") and arc.find("cell_fall")
+        kinds = {t.attrs["timing_type"] for t in cell.one("pin", "P").find("timing")}
+        assert kinds == {"setup_rising", "hold_rising"}, kinds
+        clk = cell.one("pin", "CLK")
+        assert clk.attrs["clock"] == "true" and float(clk.attrs["capacitance"]) > 0
+
+
+def test_macro_liberty_arc_matches_fresh_simulation(built_macro, built, tmp_path):
+    """CLK -> OUT of the typ Liberty against ngspice run now on the macro's extracted
+    netlist (mid-table slew and load); the same check fails on the table halved."""
+    from apportion.characterize.check import KINDS, clocked_interpolation_error
+    from apportion.characterize.corners import CORNERS
+    typ = CORNERS[0].name
+    err = clocked_interpolation_error(_macro_lib(typ), load_cell(CELL), typ, built, pin="OUT")
+    for kind in KINDS:
+        assert err[kind]["error"] <= LIB_TOLERANCE, (kind, err[kind])
+    text = _macro_lib(typ).read_text()
+    at = text.index("cell_rise (", text.index("pin (OUT)"))
+    v0 = text.index("values (", at)
+    v1 = text.index(");", v0)
+    halved = re.sub(r"[-+0-9.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.6g}",
+                    text[v0 + len("values ("):v1])
+    damaged = tmp_path / "halved.lib"
+    damaged.write_text(text[:v0] + "values (" + halved + text[v1:])
+    bad = clocked_interpolation_error(damaged, load_cell(CELL), typ, built, pin="OUT")
+    assert bad["cell_rise"]["error"] > LIB_TOLERANCE
+    assert bad["cell_fall"]["error"] <= LIB_TOLERANCE
+
+
+def test_macro_liberty_in_opensta(tmp_path):
+    """OpenSTA reads the cell library's and the macro's Liberty (every corner) without a
+    warning and times P and MODOUT; the committed reports/sta_macros.md is what it
+    reports. A damaged copy (the statetable's closing brace gone) is refused."""
+    from apportion.characterize.check import (MACRO_NETLIST, MACRO_STA_REPORT, macro_sta_text,
+                                              sta_macro)
+    from apportion.characterize.corners import CORNERS
+    from apportion.views.liberty import liberty_path
+    netlist = tmp_path / "mac.v"
+    netlist.write_text(MACRO_NETLIST.format(cell=CELL))
+    for c in CORNERS:
+        r = sta_macro([liberty_path(c.name), _macro_lib(c.name)], CELL, netlist)
+        assert r["warnings"] == [], r["warnings"]
+        assert "library setup time" in r["output"] and "slack" in r["output"]
+    assert MACRO_STA_REPORT.read_text() == macro_sta_text([CELL])
+    text = _macro_lib(CORNERS[0].name).read_text()
+    at = text.index("statetable (")
+    end = text.index("}", at)
+    bad = tmp_path / "damaged.lib"
+    bad.write_text(text[:end] + text[end + 1:])
+    r = sta_macro([liberty_path(CORNERS[0].name), bad], CELL, netlist)
+    assert r["warnings"]
+
+
+def test_macro_datasheet_regenerates(built_macro, built, tmp_path):
+    """The committed page libs.ref/apc_sg13g2/doc/apc_div1415.png is what its Liberty,
+    its bench figures (doc/apc_div1415_bench.json) and the merged GDS built now give; its
+    rows read the figures they name (a damaged bench file changes the page)."""
+    import json
+    from apportion.views import LIB_DIR
+    from apportion.views.datasheet import macro_bench_path, macro_bench_rows, write_datasheet
+    path = write_datasheet(load_cell(CELL), built / "gds", tmp_path)
+    assert path.read_bytes() == (LIB_DIR / "doc" / f"{CELL}.png").read_bytes()
+    rows = {r[0]: r[1] for r in macro_bench_rows(CELL)}
+    fig = json.loads(macro_bench_path(CELL).read_text())[CELL]
+    assert rows["fmax, bench (typ; kit: divide-by-2)"] == f"{fig['typ']['fmax']['f'] / 1e9:.3g} GHz"
+    fig["typ"]["fmax"]["f"] = 2 * fig["typ"]["fmax"]["f"]
+    bad = tmp_path / "bench.json"
+    bad.write_text(json.dumps({CELL: fig}))
+    bad_rows = {r[0]: r[1] for r in macro_bench_rows(CELL, bad)}
+    assert bad_rows["fmax, bench (typ; kit: divide-by-2)"] != rows["fmax, bench (typ; kit: divide-by-2)"]

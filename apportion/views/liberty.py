@@ -28,8 +28,15 @@ def liberty_path(corner, out_dir=LIB_OUT):
     return Path(out_dir) / f"{lib_name(corner)}.lib"
 
 
-def liberty_text(corner_results, corner, kit):
-    """The Liberty of one corner: corner_results = {cell: result}, kit = corners.kit_facts."""
+def macro_liberty_path(cell, corner, out_dir=LIB_OUT):
+    """A hard macro's own Liberty, beside its own LEF (libs.ref/apc_sg13g2/lef/<cell>.lef):
+    libs.ref/apc_sg13g2/lib/<cell>_<corner>.lib, library <cell>_<corner>."""
+    return Path(out_dir) / f"{cell}_{corner}.lib"
+
+
+def liberty_text(corner_results, corner, kit, lib=None):
+    """The Liberty of one corner: corner_results = {cell: result}, kit = corners.kit_facts;
+    lib: the library name (default the cell library's, apc_sg13g2_<corner>)."""
     cells = [corner_results[name] for name in sorted(corner_results)]
     templates = {}
     for r in cells:
@@ -38,7 +45,7 @@ def liberty_text(corner_results, corner, kit):
         for arc in r.get("arcs", []):
             templates[arc["template"]] = (arc["slews"], arc["loads"])
     return ENV.get_template("liberty.lib.j2").render(
-        lib=lib_name(corner), corner=corner, kit=kit, cells=cells,
+        lib=lib or lib_name(corner), corner=corner, kit=kit, cells=cells,
         templates=sorted(templates.items()), seq=seq_templates(cells))
 
 
@@ -72,6 +79,21 @@ def write_liberty(results, out_dir=LIB_OUT):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(liberty_text(results[corner], corner, kit_facts(corner)))
         paths.append(path)
+    return paths
+
+
+def write_macro_liberty(results, out_dir=LIB_OUT):
+    """One Liberty per hard macro and corner (macro_liberty_path); results as
+    characterize_all returns them for the macros. Returns the paths."""
+    from ..characterize.corners import kit_facts
+    paths = []
+    for corner in sorted(results):
+        for cell, r in sorted(results[corner].items()):
+            path = macro_liberty_path(cell, corner, out_dir)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty_text({cell: r}, corner, kit_facts(corner),
+                                         lib=path.stem))
+            paths.append(path)
     return paths
 
 

@@ -161,7 +161,13 @@ for `apc_block`) and compare the macro's transistors with the record's flat topo
 its own: `roles_from:` names which of the flat topology's roles take which role of the
 cells it places (`apc_sdff`, `apc_fb1415`, `apc_nor2_1`), so a re-sized row cell is what
 its flat reference carries (`cells.read_cell`); the flow reads the library LEF
-(`make views`) of the freshly built cells. Extraction and the
+(`make views`) of the freshly built cells. Its Liberty is its own
+(`libs.ref/apc_sg13g2/lib/<macro>_<corner>.lib`, `python -m apportion characterize
+--macros`, also run by `make characterize`): the sequential characterization on its
+Magic-extracted merged GDS (a statetable of its registers, CLK -> output arcs, setup/hold,
+pulse widths, its die as area), checked by OpenSTA with the library
+(`reports/sta_macros.md`); its datasheet reads its bench figures from
+`doc/<macro>_bench.json` (`python -m apportion.macro --bench`). Extraction and the
 divider bench take its merged GDS like any cell's. The engine's stages (arrays, gap
 rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_library()`).
 
