@@ -293,13 +293,33 @@ def write_macro_views(result, out_dir=None):
     return paths
 
 
+def write_bench_figures(cells, build_dir=BUILD, figures=None):
+    """The divider bench's figures of each macro (fmax at typ and slow, energy per input
+    cycle and CLK -> out at fmax: `figures`, the divider report's {cell: row}, or
+    divider.cell_figures run now) into its datasheet's doc/<cell>_bench.json."""
+    import json
+    from .characterize.divider import cell_figures
+    from .views.datasheet import macro_bench_path
+    figures = figures or cell_figures([c.name for c in cells], build_dir)
+    for cell in cells:
+        path = macro_bench_path(cell.name)
+        path.write_text(json.dumps({cell.name: figures[cell.name]}, indent=1, sort_keys=True) + "\n")
+        print(path)
+    return 0
+
+
 def main(argv=None):
     """python -m apportion.macro [CELL ...]: build and check every ready macro (or those named)."""
     import argparse
     ap = argparse.ArgumentParser(prog="python -m apportion.macro", description=main.__doc__)
     ap.add_argument("cells", nargs="*")
+    ap.add_argument("--bench", action="store_true",
+                    help="instead: each macro's divider-bench figures (fmax typ/slow, energy and "
+                         "CLK -> out there) into libs.ref/apc_sg13g2/doc/<cell>_bench.json")
     args = ap.parse_args(argv)
     cells = [load_cell(n) for n in args.cells] if args.cells else macros()
+    if args.bench:
+        return write_bench_figures(cells)
     ok = True
     for cell in cells:
         r = build_macro(cell)

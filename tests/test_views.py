@@ -185,10 +185,11 @@ def test_testbench_catches_wrong_model(tmp_path):
 
 
 def test_datasheets_are_committed_and_regenerate(built, tmp_path):
-    from apportion.cells import row_cell_names
+    from apportion.cells import row_cell_names, row_library
     from apportion.views import LIB_DIR
     from apportion.views.datasheet import write_datasheets
-    for path in write_datasheets(built / "gds", tmp_path):
+    # the row cells (the hard macro's page: tests/test_macro.py, on its flow's build)
+    for path in write_datasheets(built / "gds", tmp_path, cells=row_library()):
         committed = LIB_DIR / "doc" / path.name
         assert committed.exists(), f"no committed datasheet {committed.name}"
         assert committed.read_bytes() == path.read_bytes(), f"{path.name} differs"

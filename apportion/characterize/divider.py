@@ -1021,27 +1021,28 @@ def _why(run, kind):
     return [w for w in run.why if "rising edges" in w or "CLK rises" in w] + run.dynamic_why
 
 
-def measure(build_dir=BUILD):
-    """Every figure of the report (a plain dict)."""
+def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fmin")):
+    """Every figure of the report (a plain dict); `cells`, proofs=False and `kinds`: the
+    searches of those kinds and the tables of those cells only (cell_figures)."""
     build_dir = prepare(build_dir)
     pool = Pool(build_dir)
     try:
         # everything that does not depend on a search result, queued first
-        for it in proof_items():
+        for it in proof_items() if proofs else ():
             pool.submit(*it)
-        for f in CHAIN_GRID:
+        for f in CHAIN_GRID if proofs else ():
             for c in CORNERS:
                 for b in chain_benches():
                     pool.submit(b, c, f)
-        for cell in REPORT_CELLS:
+        for cell in cells:
             for c in CORNERS:
                 for b in sweep_benches(cell):
                     pool.submit(b, c, TABLE_FREQ)
-        for cell in ("apc_tspc23", "apc_tspc23_fs"):
+        for cell in ("apc_tspc23", "apc_tspc23_fs") if proofs else ():
             for b in sweep_benches(cell):
                 pool.submit(b, CORNERS[0], THESIS_FREQ)
-        searches = [(cell, corner, kind) for cell in REPORT_CELLS for corner in CORNERS
-                    for kind in ("fmax", "fmin")]
+        searches = [(cell, corner, kind) for cell in cells for corner in CORNERS
+                    for kind in kinds]
         with ThreadPoolExecutor(len(searches)) as ex:
             found = list(ex.map(lambda s: (find_fmax if s[2] == "fmax" else find_fmin)(pool, *s[:2]),
                                 searches))
@@ -1052,15 +1053,16 @@ def measure(build_dir=BUILD):
                 r["why"] = [f"{x.bench.name}: {'; '.join(_why(x, kind))}" for x in runs
                             if not passed(x, kind)]
         table = {}
-        for cell in REPORT_CELLS:
+        for cell in cells:
             for corner in CORNERS:
                 for f in (TABLE_FREQ, ENERGY_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"]):
                     if f:
                         table[(cell, corner, f)] = pool.runs([(b, corner, f) for b in sweep_benches(cell)])
         thesis = {c: pool.runs([(b, CORNERS[0], THESIS_FREQ) for b in sweep_benches(c)])
-                  for c in ("apc_tspc23", "apc_tspc23_fs")}
-        proof_runs = pool.runs(proof_items())
-        grid_runs = pool.runs([(b, c, f) for f in CHAIN_GRID for c in CORNERS for b in chain_benches()])
+                  for c in ("apc_tspc23", "apc_tspc23_fs") if proofs}
+        proof_runs = pool.runs(proof_items()) if proofs else []
+        grid_runs = pool.runs([(b, c, f) for f in CHAIN_GRID for c in CORNERS for b in chain_benches()]
+                              if proofs else [])
         with ThreadPoolExecutor(workers()) as ex:
             proof = list(zip(proof_runs, ex.map(_verdicts, proof_runs)))
             grid = list(zip(grid_runs, ex.map(_verdicts, grid_runs)))
@@ -1069,7 +1071,7 @@ def measure(build_dir=BUILD):
                            key=str)
     finally:
         pool.close()
-    return {"area": {c: cell_area(c, build_dir) for c in REPORT_CELLS}, "sweep": sweep,
+    return {"area": {c: cell_area(c, build_dir) for c in cells}, "sweep": sweep,
             "table": table, "thesis": thesis, "proofs": proof, "chain_grid": grid,
             "fallbacks": fallbacks}
 
@@ -1336,19 +1338,30 @@ def report_text(m):
 FIGURES = REPORT.with_suffix(".json")
 
 
-def figures(m):
+def cell_figures(cells, build_dir=BUILD, kinds=("fmax",)):
+    """reports/dividers.json's figures of `cells` only ({cell: row}, as figures() writes
+    them): their fmax (and, if asked, fmin) searches and table runs, no proofs, chain or
+    thesis runs (a cell's own view, e.g. a hard macro's datasheet, without the whole
+    report)."""
+    return figures(measure(build_dir, cells=tuple(cells), proofs=False, kinds=kinds),
+                   cells=cells)["cells"]
+
+
+def figures(m, cells=REPORT_CELLS):
     """The report's figures as plain data (reports/dividers.json): per cell and corner
     (typ, slow) fmax / fmin (rounded figure, the exact passing and first failing
     frequencies of the search, the benches failing there), energy per input cycle at 2 GHz
     and at fmax (fJ), E_CLK at 2 GHz (fJ), CLK -> out at 2 GHz (ps); the chain grid."""
     S = m["sweep"]
     out = {"cells": {}, "chain": {}}
-    for cell in REPORT_CELLS:
+    for cell in cells:
         row = {"area_um2": m["area"][cell]}
         for c in CORNERS:
             fig = {}
             for kind in ("fmax", "fmin"):
-                r = S[f"{cell}/{c}/{kind}"]
+                r = S.get(f"{cell}/{c}/{kind}")
+                if r is None:           # not searched (cell_figures)
+                    continue
                 fig[kind] = {"f": r["f"], "bound": r.get("bound"), "limit": r.get("limit"),
                              "text": (_fmax_text if kind == "fmax" else _fmin_text)(r),
                              "pass": r.get("pass"), "fail": r.get("fail"),
@@ -1363,6 +1376,8 @@ def figures(m):
                                          else None)
             at = m["table"].get((cell, c, S[f"{cell}/{c}/fmax"]["f"]))
             fig["energy_fmax_fJ"] = _r3(at[0].energy * 1e15) if at else None
+            fig["clk_to_out_fmax_ps"] = (_r3(at[0].tcq * 1e12) if at and not math.isnan(at[0].tcq)
+                                         else None)
             one = m["table"].get((cell, c, ENERGY_FREQ))
             fig["energy_1ghz_fJ"] = _r3(one[0].energy * 1e15) if one else None
             row[_c(c)] = fig

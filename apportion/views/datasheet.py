@@ -19,7 +19,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from ..cells import row_library  # noqa: E402
+from ..cells import macros, row_library  # noqa: E402
 from . import LIB, LIB_DIR  # noqa: E402
 from .liberty import numbers, read_liberty  # noqa: E402
 
@@ -118,7 +118,8 @@ def _layout_png(gds, name, path, box, width_px, height_px):
 
 
 def pin_labels(gds, name):
-    """[(pin, x um, y um)] of the cell's Metal1 pin labels (8/25) in its GDS."""
+    """[(pin, x um, y um)] of the cell's pin labels (texts on <metal>/25: Metal1 in a row
+    cell, the routing layers at a macro's boundary) in its GDS."""
     import klayout.db as kdb
     layout = kdb.Layout()
     layout.read(str(gds))
@@ -126,7 +127,7 @@ def pin_labels(gds, name):
     out = []
     for li in layout.layer_indexes():
         info = layout.get_info(li)
-        if (info.layer, info.datatype) != (8, 25):
+        if info.datatype != 25 or info.layer not in (8, 10, 30, 50, 67, 126, 134):
             continue
         for shape in cell.shapes(li).each():
             if shape.is_text():
@@ -385,13 +386,108 @@ def _write_sequential(cell, gds_dir, out_dir, lib_dir):
         return _save(fig, out_dir, name, tmp)
 
 
-def _page_head(cell, area):
+def macro_bench_path(name, out_dir=LIB_DIR / "doc"):
+    """A hard macro's divider-bench figures beside its page (doc/<cell>_bench.json, written
+    by `python -m apportion.macro --bench`): its own view, as doc/twins.json is the
+    row cells'."""
+    return Path(out_dir) / f"{name}_bench.json"
+
+
+def macro_bench_rows(name, figures_path=None):
+    """A hard macro's divider-bench rows (macro_bench_path, or `figures_path`): fmax at typ
+    and slow on its own bench (a 14/15 in both modes), energy per input cycle and CLK ->
+    out at that fmax; sg13g2_dfrbp_1 (extracted, schematic) as a divide-by-2 from
+    reports/dividers.json."""
+    import json
+    from ..characterize.divider import FIGURES, KIT_DFF, KIT_DFF_PEX
+    kit = json.loads(Path(FIGURES).read_text())["cells"]
+    path = Path(figures_path or macro_bench_path(name))
+    # not measured yet: the page says so (`python -m apportion.macro --bench`, `make all`)
+    ours = json.loads(path.read_text()) if path.exists() else {}
+    cols = [ours.get(name), kit.get(KIT_DFF_PEX), kit.get(KIT_DFF)]
+
+    def f(x):
+        return "-" if x is None else f"{x / 1e9:.3g} GHz"
+
+    def g(x, unit):
+        return "-" if x is None else f"{x:.3g} {unit}"
+    missing = "not measured"
+    rows = []
+    for c in ("typ", "slow"):
+        rows.append([f"fmax, bench ({c}; kit: divide-by-2)"]
+                    + [missing if x is None else f(x[c]["fmax"]["f"]) for x in cols])
+        rows.append([f"energy / input cycle at fmax ({c})"]
+                    + [missing if x is None else g(x[c].get("energy_fmax_fJ"), "fJ") for x in cols])
+        rows.append([f"CLK -> out at fmax, bench ({c})"]
+                    + [missing if x is None else g(x[c].get("clk_to_out_fmax_ps"), "ps") for x in cols])
+    return rows
+
+
+def _write_macro(cell, build_dir, out_dir, lib_dir, figures_path=None):
+    """A hard macro's page: its die (layout of the merged GDS), CLK -> each output and the
+    setup of its data pins from its own Liberty (<cell>_<corner>.lib) beside
+    sg13g2_dfrbp_1's CLK -> Q and D setup, then its divider bench (macro_bench_rows)."""
+    from ..build import gds_path
+    from .liberty import macro_liberty_path
+    name = cell.name
+    ours = {c: _read(macro_liberty_path(name, c, lib_dir)) for c in CORNERS}
+    kit = {c: _read(KIT / "lib" / f"{KIT_LIB}_{c}.lib") for c in CORNERS}
+    outputs = [p for p, k in cell.ports.items() if k == "output"]
+    rows = []
+    for corner in CORNERS:
+        tag = corner.split("_")[0]
+        k = figures(kit[corner], KIT_FLOP, related="CLK")
+        for o in outputs:
+            a = arc_figures(ours[corner], name, "CLK", o)
+            for d in ("rise", "fall"):
+                rows.append([f"CLK -> {o} {d}, Liberty ({tag})", _fmt(a.get(f"cell_{d}"), "ps", 1000),
+                             "-", _fmt(k.get(f"cell_{d}"), "ps", 1000)])
+        su, ks = setup_ns(ours[corner], name), setup_ns(kit[corner], KIT_FLOP)
+        rows.append([f"setup (rising data, {tag})", ", ".join(f"{p} {v * 1000:.0f} ps" for p, v in su.items()) or "-",
+                     "-", ", ".join(f"{p} {v * 1000:.0f} ps" for p, v in ks.items()) or "-"])
+    rows += macro_bench_rows(name, figures_path)
+    area = float(ours[CORNERS[0]].one("cell", name).attrs["area"])
+    kit_area = float(kit[CORNERS[0]].one("cell", KIT_FLOP).attrs["area"])
+    rows.insert(0, ["area (die)", f"{area:.1f} um2", f"{kit_area:.1f} um2", f"{kit_area:.1f} um2"])
+    columns = [name, f"{KIT_FLOP}\n(extracted)", f"{KIT_FLOP}\n(schematic / Liberty)"]
+    note = ("A hard macro (ORFS on flow/designs/%s). Liberty rows: ours from its Magic-extracted "
+            "merged GDS (ngspice), the kit's from its Liberty.\nBench rows: the divider bench "
+            "(apportion/characterize/divider.py; its 14/15 in both modes, exact count and 0.9/0.1 "
+            "VDD swing; the kit's flip-flop as a divide-by-2)." % cell.macro)
+    gds = gds_path(cell, build_dir)
+    with tempfile.TemporaryDirectory() as tmp:
+        fig = _page_head(cell, area, die=_die(gds, name))
+        _draw_layout(fig, [0.04, 0.50, 0.92, 0.39], gds, name, tmp)
+        _page_table(fig, rows, ["at slew 96.6 ps, load 23.4 fF"] + columns, [0.34])
+        fig.text(0.06, 0.02, note, fontsize=7)
+        return _save(fig, out_dir, name, tmp)
+
+
+def arc_figures(lib, cell_name, related, pin_name):
+    """cell_rise / cell_fall (ns) of the arc related -> pin_name at (SLEW_NS, LOAD_PF)."""
+    cell = lib.one("cell", cell_name)
+    for t in cell.one("pin", pin_name).find("timing"):
+        if t.find("cell_rise") and t.attrs.get("related_pin") == related:
+            return {k: _lookup(lib, t.one(k), SLEW_NS, LOAD_PF) for k in ("cell_rise", "cell_fall")}
+    return {}
+
+
+def _die(gds, name):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    box = layout.cell(name).dbbox()
+    return box.width(), box.height()
+
+
+def _page_head(cell, area, die=None):
     fig = plt.figure(figsize=(8.27, 11.69), dpi=72)
     fig.text(0.06, 0.965, cell.name, fontsize=18, weight="bold")
     pins = ", ".join(f"{p} ({k})" for p, k in cell.ports.items())
     function = "; ".join(f"{k} = {v}" for k, v in cell.function.items()) or "none (no logic)"
+    size = f"die {die[0]:.2f} x {die[1]:.2f} um" if die else f"{area / 5.04:.2f} x 5.04 um"
     fig.text(0.06, 0.94, f"topology {cell.topology}, ring {'on' if cell.ring else 'off (tapless)'}"
-             f"; {area / 5.04:.2f} x 5.04 um", fontsize=10)
+             f"; {size}", fontsize=10)
     fig.text(0.06, 0.922, f"pins: {pins}", fontsize=10)
     fig.text(0.06, 0.904, f"function: {function}", fontsize=10)
     return fig
@@ -424,14 +520,18 @@ def _save(fig, out_dir, name, tmp):
 
 
 def write_datasheet(cell, gds_dir, out_dir=LIB_DIR / "doc", lib_dir=LIB_DIR / "lib",
-                    twins=None):
+                    twins=None, figures_path=None):
     """One page for a cell record. A row cell: layout with pins and scale, and our
     figures beside the kit twin's, measured on the same bench
     (apportion.characterize.twin) at three corners. `twins`: the twin table (default:
-    the committed one). A clocked cell: _write_sequential."""
+    the committed one). A clocked cell: _write_sequential; a hard macro (its merged GDS
+    under gds_dir's parent, build/macro/): _write_macro, its bench rows from
+    `figures_path` (default reports/dividers.json)."""
     from ..characterize import tie
     from ..characterize.corners import BY_NAME
     from ..characterize.twin import read_table, twin_of
+    if cell.macro:
+        return _write_macro(cell, Path(gds_dir).parent, out_dir, lib_dir, figures_path)
     if cell.sequential:
         return _write_sequential(cell, gds_dir, out_dir, lib_dir)
     name = cell.name
@@ -512,5 +612,6 @@ def _small_png(src, dst):
 
 
 def write_datasheets(gds_dir, out_dir=LIB_DIR / "doc", cells=None):
-    """One page per cell record (default: the library); returns the paths."""
-    return [write_datasheet(c, gds_dir, out_dir) for c in (cells or row_library())]
+    """One page per cell record (default: the library's row cells and hard macros, these
+    from build/macro/ after `make macro` and their own Liberty); returns the paths."""
+    return [write_datasheet(c, gds_dir, out_dir) for c in (cells or row_library() + macros())]
