@@ -199,18 +199,20 @@ def test_macro_liberty_in_opensta(tmp_path):
 
 def test_macro_datasheet_regenerates(built_macro, built, tmp_path):
     """The committed page libs.ref/apc_sg13g2/doc/apc_div1415.png is what its Liberty,
-    its bench figures (doc/apc_div1415_bench.json) and the merged GDS built now give; its
-    rows read the figures they name (a damaged bench file changes the page)."""
+    its bench figures (doc/apc_div1415_bench.json, 'not measured' without it) and the
+    merged GDS built now give; the bench rows show the figures of the file they read
+    (a file with another fmax gives another row)."""
     import json
     from apportion.views import LIB_DIR
-    from apportion.views.datasheet import macro_bench_path, macro_bench_rows, write_datasheet
+    from apportion.views.datasheet import macro_bench_rows, write_datasheet
     path = write_datasheet(load_cell(CELL), built / "gds", tmp_path)
     assert path.read_bytes() == (LIB_DIR / "doc" / f"{CELL}.png").read_bytes()
-    rows = {r[0]: r[1] for r in macro_bench_rows(CELL)}
-    fig = json.loads(macro_bench_path(CELL).read_text())[CELL]
-    assert rows["fmax, bench (typ; kit: divide-by-2)"] == f"{fig['typ']['fmax']['f'] / 1e9:.3g} GHz"
-    fig["typ"]["fmax"]["f"] = 2 * fig["typ"]["fmax"]["f"]
-    bad = tmp_path / "bench.json"
-    bad.write_text(json.dumps({CELL: fig}))
-    bad_rows = {r[0]: r[1] for r in macro_bench_rows(CELL, bad)}
-    assert bad_rows["fmax, bench (typ; kit: divide-by-2)"] != rows["fmax, bench (typ; kit: divide-by-2)"]
+    key = "fmax, bench (typ; kit: divide-by-2)"
+
+    def rows(f):
+        corner = {"fmax": {"f": f}, "energy_fmax_fJ": 10.0, "clk_to_out_fmax_ps": 300.0}
+        bench = tmp_path / f"bench_{f:g}.json"
+        bench.write_text(json.dumps({CELL: {"typ": corner, "slow": corner}}))
+        return {r[0]: r[1] for r in macro_bench_rows(CELL, bench)}
+    assert rows(0.7e9)[key] == "0.7 GHz"
+    assert rows(1.4e9)[key] == "1.4 GHz"
