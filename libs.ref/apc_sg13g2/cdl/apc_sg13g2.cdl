@@ -81,198 +81,198 @@ MPF6 f5 Q6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MPFP f4 P f5 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MPF1 D1 QB1 f4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 MPF5 D1 Q5 f4 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-MF1_MNCK F1_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF1_MPCK F1_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF1_MNDI F1_DB D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MPDI F1_DB D1 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF1_MNMD F1_MB D1 F1_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF1_MNMDB F1_M F1_DB F1_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF1_MNMC F1_MX F1_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF1_MPMK F1_M F1_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF1_MPMKB F1_MB F1_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNMK F1_M F1_MB F1_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNMKB F1_MB F1_M F1_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNMF F1_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNSD F1_SB F1_M F1_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF1_MNSDB F1_S F1_MB F1_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF1_MNSC F1_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF1_MPSK F1_S F1_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF1_MPSKB F1_SB F1_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNSK F1_S F1_SB F1_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNSKB F1_SB F1_S F1_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNSF F1_SK F1_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF1_MNQ Q1 F1_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF1_MPQ Q1 F1_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF1_MNQB QB1 F1_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF1_MPQB QB1 F1_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF2_MNCK F2_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF2_MPCK F2_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF2_MNDI F2_DB Q1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MPDI F2_DB Q1 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF2_MNMD F2_MB Q1 F2_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF2_MNMDB F2_M F2_DB F2_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF2_MNMC F2_MX F2_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF2_MPMK F2_M F2_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF2_MPMKB F2_MB F2_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNMK F2_M F2_MB F2_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNMKB F2_MB F2_M F2_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNMF F2_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNSD F2_SB F2_M F2_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF2_MNSDB F2_S F2_MB F2_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF2_MNSC F2_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF2_MPSK F2_S F2_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF2_MPSKB F2_SB F2_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNSK F2_S F2_SB F2_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNSKB F2_SB F2_S F2_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNSF F2_SK F2_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF2_MNQ Q2 F2_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF2_MPQ Q2 F2_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF2_MNQB QB2 F2_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF2_MPQB QB2 F2_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF3_MNCK F3_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF3_MPCK F3_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF3_MNDI F3_DB Q2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MPDI F3_DB Q2 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF3_MNMD F3_MB Q2 F3_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF3_MNMDB F3_M F3_DB F3_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF3_MNMC F3_MX F3_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF3_MPMK F3_M F3_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF3_MPMKB F3_MB F3_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNMK F3_M F3_MB F3_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNMKB F3_MB F3_M F3_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNMF F3_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNSD F3_SB F3_M F3_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF3_MNSDB F3_S F3_MB F3_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF3_MNSC F3_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF3_MPSK F3_S F3_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF3_MPSKB F3_SB F3_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNSK F3_S F3_SB F3_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNSKB F3_SB F3_S F3_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNSF F3_SK F3_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF3_MNQ Q3 F3_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF3_MPQ Q3 F3_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF3_MNQB QB3 F3_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF3_MPQB QB3 F3_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF4_MNCK F4_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF4_MPCK F4_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF4_MNDI F4_DB Q3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MPDI F4_DB Q3 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF4_MNMD F4_MB Q3 F4_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF4_MNMDB F4_M F4_DB F4_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF4_MNMC F4_MX F4_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF4_MPMK F4_M F4_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF4_MPMKB F4_MB F4_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNMK F4_M F4_MB F4_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNMKB F4_MB F4_M F4_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNMF F4_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNSD F4_SB F4_M F4_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF4_MNSDB F4_S F4_MB F4_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF4_MNSC F4_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF4_MPSK F4_S F4_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF4_MPSKB F4_SB F4_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNSK F4_S F4_SB F4_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNSKB F4_SB F4_S F4_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNSF F4_SK F4_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF4_MNQ OUT F4_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF4_MPQ OUT F4_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF4_MNQB QB4 F4_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF4_MPQB QB4 F4_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF5_MNCK F5_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF5_MPCK F5_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF5_MNDI F5_DB OUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MPDI F5_DB OUT VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF5_MNMD F5_MB OUT F5_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF5_MNMDB F5_M F5_DB F5_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF5_MNMC F5_MX F5_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF5_MPMK F5_M F5_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF5_MPMKB F5_MB F5_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNMK F5_M F5_MB F5_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNMKB F5_MB F5_M F5_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNMF F5_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNSD F5_SB F5_M F5_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF5_MNSDB F5_S F5_MB F5_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF5_MNSC F5_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF5_MPSK F5_S F5_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF5_MPSKB F5_SB F5_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNSK F5_S F5_SB F5_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNSKB F5_SB F5_S F5_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNSF F5_SK F5_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF5_MNQ Q5 F5_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF5_MPQ Q5 F5_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF5_MNQB QB5 F5_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF5_MPQB QB5 F5_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF6_MNCK F6_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF6_MPCK F6_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF6_MNDI F6_DB Q5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MPDI F6_DB Q5 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF6_MNMD F6_MB Q5 F6_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF6_MNMDB F6_M F6_DB F6_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF6_MNMC F6_MX F6_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF6_MPMK F6_M F6_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF6_MPMKB F6_MB F6_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNMK F6_M F6_MB F6_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNMKB F6_MB F6_M F6_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNMF F6_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNSD F6_SB F6_M F6_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF6_MNSDB F6_S F6_MB F6_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF6_MNSC F6_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF6_MPSK F6_S F6_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF6_MPSKB F6_SB F6_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNSK F6_S F6_SB F6_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNSKB F6_SB F6_S F6_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNSF F6_SK F6_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF6_MNQ Q6 F6_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF6_MPQ Q6 F6_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF6_MNQB QB6 F6_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF6_MPQB QB6 F6_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF7_MNCK F7_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF7_MPCK F7_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF7_MNDI F7_DB Q6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MPDI F7_DB Q6 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF7_MNMD F7_MB Q6 F7_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF7_MNMDB F7_M F7_DB F7_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF7_MNMC F7_MX F7_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF7_MPMK F7_M F7_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF7_MPMKB F7_MB F7_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNMK F7_M F7_MB F7_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNMKB F7_MB F7_M F7_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNMF F7_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNSD F7_SB F7_M F7_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF7_MNSDB F7_S F7_MB F7_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF7_MNSC F7_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF7_MPSK F7_S F7_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF7_MPSKB F7_SB F7_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNSK F7_S F7_SB F7_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNSKB F7_SB F7_S F7_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNSF F7_SK F7_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF7_MNQ Q7 F7_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF7_MPQ Q7 F7_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF7_MNQB QB7 F7_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF7_MPQB QB7 F7_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF8_MNCK F8_CLKB CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MF8_MPCK F8_CLKB CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MF8_MNDI F8_DB Q7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MPDI F8_DB Q7 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MF8_MNMD F8_MB Q7 F8_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF8_MNMDB F8_M F8_DB F8_MX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF8_MNMC F8_MX F8_CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF8_MPMK F8_M F8_MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF8_MPMKB F8_MB F8_M VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNMK F8_M F8_MB F8_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNMKB F8_MB F8_M F8_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNMF F8_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNSD F8_SB F8_M F8_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF8_MNSDB F8_S F8_MB F8_SX VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MF8_MNSC F8_SX CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MF8_MPSK F8_S F8_SB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF8_MPSKB F8_SB F8_S VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNSK F8_S F8_SB F8_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNSKB F8_SB F8_S F8_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNSF F8_SK F8_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MF8_MNQ Q8 F8_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF8_MPQ Q8 F8_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MF8_MNQB QB8 F8_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MF8_MPQB QB8 F8_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF1_NCK F1_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF1_PCK F1_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF1_NDI F1_DB D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1_PDI F1_DB D1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF1_NMD F1_MB D1 F1_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_NMDB F1_M F1_DB F1_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_NMC F1_MX F1_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_PMK F1_M F1_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF1_PMKB F1_MB F1_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF1_NMK F1_M F1_MB F1_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NMKB F1_MB F1_M F1_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NMF F1_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NSD F1_SB F1_M F1_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_NSDB F1_S F1_MB F1_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_NSC F1_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF1_PSK F1_S F1_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF1_PSKB F1_SB F1_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF1_NSK F1_S F1_SB F1_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NSKB F1_SB F1_S F1_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NSF F1_SK F1_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF1_NQ Q1 F1_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1_PQ Q1 F1_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF1_NQB QB1 F1_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF1_PQB QB1 F1_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF2_NCK F2_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF2_PCK F2_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF2_NDI F2_DB Q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF2_PDI F2_DB Q1 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF2_NMD F2_MB Q1 F2_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_NMDB F2_M F2_DB F2_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_NMC F2_MX F2_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_PMK F2_M F2_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF2_PMKB F2_MB F2_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF2_NMK F2_M F2_MB F2_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NMKB F2_MB F2_M F2_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NMF F2_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NSD F2_SB F2_M F2_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_NSDB F2_S F2_MB F2_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_NSC F2_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF2_PSK F2_S F2_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF2_PSKB F2_SB F2_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF2_NSK F2_S F2_SB F2_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NSKB F2_SB F2_S F2_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NSF F2_SK F2_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF2_NQ Q2 F2_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF2_PQ Q2 F2_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF2_NQB QB2 F2_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF2_PQB QB2 F2_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF3_NCK F3_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF3_PCK F3_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF3_NDI F3_DB Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF3_PDI F3_DB Q2 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF3_NMD F3_MB Q2 F3_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_NMDB F3_M F3_DB F3_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_NMC F3_MX F3_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_PMK F3_M F3_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF3_PMKB F3_MB F3_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF3_NMK F3_M F3_MB F3_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NMKB F3_MB F3_M F3_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NMF F3_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NSD F3_SB F3_M F3_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_NSDB F3_S F3_MB F3_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_NSC F3_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF3_PSK F3_S F3_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF3_PSKB F3_SB F3_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF3_NSK F3_S F3_SB F3_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NSKB F3_SB F3_S F3_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NSF F3_SK F3_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF3_NQ Q3 F3_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF3_PQ Q3 F3_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF3_NQB QB3 F3_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF3_PQB QB3 F3_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF4_NCK F4_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF4_PCK F4_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF4_NDI F4_DB Q3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF4_PDI F4_DB Q3 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF4_NMD F4_MB Q3 F4_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_NMDB F4_M F4_DB F4_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_NMC F4_MX F4_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_PMK F4_M F4_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF4_PMKB F4_MB F4_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF4_NMK F4_M F4_MB F4_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NMKB F4_MB F4_M F4_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NMF F4_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NSD F4_SB F4_M F4_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_NSDB F4_S F4_MB F4_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_NSC F4_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF4_PSK F4_S F4_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF4_PSKB F4_SB F4_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF4_NSK F4_S F4_SB F4_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NSKB F4_SB F4_S F4_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NSF F4_SK F4_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF4_NQ OUT F4_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF4_PQ OUT F4_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF4_NQB QB4 F4_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF4_PQB QB4 F4_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF5_NCK F5_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF5_PCK F5_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF5_NDI F5_DB OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF5_PDI F5_DB OUT VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF5_NMD F5_MB OUT F5_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_NMDB F5_M F5_DB F5_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_NMC F5_MX F5_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_PMK F5_M F5_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF5_PMKB F5_MB F5_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF5_NMK F5_M F5_MB F5_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NMKB F5_MB F5_M F5_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NMF F5_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NSD F5_SB F5_M F5_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_NSDB F5_S F5_MB F5_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_NSC F5_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF5_PSK F5_S F5_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF5_PSKB F5_SB F5_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF5_NSK F5_S F5_SB F5_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NSKB F5_SB F5_S F5_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NSF F5_SK F5_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF5_NQ Q5 F5_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF5_PQ Q5 F5_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF5_NQB QB5 F5_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF5_PQB QB5 F5_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF6_NCK F6_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF6_PCK F6_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF6_NDI F6_DB Q5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF6_PDI F6_DB Q5 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF6_NMD F6_MB Q5 F6_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_NMDB F6_M F6_DB F6_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_NMC F6_MX F6_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_PMK F6_M F6_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF6_PMKB F6_MB F6_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF6_NMK F6_M F6_MB F6_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NMKB F6_MB F6_M F6_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NMF F6_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NSD F6_SB F6_M F6_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_NSDB F6_S F6_MB F6_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_NSC F6_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF6_PSK F6_S F6_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF6_PSKB F6_SB F6_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF6_NSK F6_S F6_SB F6_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NSKB F6_SB F6_S F6_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NSF F6_SK F6_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF6_NQ Q6 F6_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF6_PQ Q6 F6_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF6_NQB QB6 F6_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF6_PQB QB6 F6_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF7_NCK F7_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF7_PCK F7_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF7_NDI F7_DB Q6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF7_PDI F7_DB Q6 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF7_NMD F7_MB Q6 F7_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_NMDB F7_M F7_DB F7_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_NMC F7_MX F7_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_PMK F7_M F7_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF7_PMKB F7_MB F7_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF7_NMK F7_M F7_MB F7_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NMKB F7_MB F7_M F7_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NMF F7_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NSD F7_SB F7_M F7_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_NSDB F7_S F7_MB F7_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_NSC F7_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF7_PSK F7_S F7_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF7_PSKB F7_SB F7_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF7_NSK F7_S F7_SB F7_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NSKB F7_SB F7_S F7_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NSF F7_SK F7_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF7_NQ Q7 F7_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF7_PQ Q7 F7_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF7_NQB QB7 F7_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF7_PQB QB7 F7_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF8_NCK F8_CLKB CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MF8_PCK F8_CLKB CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MF8_NDI F8_DB Q7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF8_PDI F8_DB Q7 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF8_NMD F8_MB Q7 F8_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_NMDB F8_M F8_DB F8_MX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_NMC F8_MX F8_CLKB VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_PMK F8_M F8_MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF8_PMKB F8_MB F8_M VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF8_NMK F8_M F8_MB F8_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NMKB F8_MB F8_M F8_MK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NMF F8_MK CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NSD F8_SB F8_M F8_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_NSDB F8_S F8_MB F8_SX VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_NSC F8_SX CLK VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MF8_PSK F8_S F8_SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF8_PSKB F8_SB F8_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MF8_NSK F8_S F8_SB F8_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NSKB F8_SB F8_S F8_SK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NSF F8_SK F8_CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+MF8_NQ Q8 F8_SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF8_PQ Q8 F8_SB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MF8_NQB QB8 F8_S VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MF8_PQB QB8 F8_S VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 MNM1 MODOUT QB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MNM2 MODOUT Q2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPM1 m1 QB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
@@ -392,23 +392,23 @@ RNTAP VDD well ntap1 A=2.0835p P=22.02u
 ************************************************************************
 .SUBCKT apc_sdff CLK D Q QB VDD VSS
 *.PININFO CLK:I D:I Q:O QB:O VDD:B VSS:B
-MNCK CLKB CLK VSS sub! sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-MPCK CLKB CLK VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MNDI DB D VSS sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MPDI DB D VDD well sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-MNMD MB D MX sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MNMDB M DB MX sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MNMC MX CLKB VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPMK M MB VDD well sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPMKB MB M VDD well sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MNCK CLKB CLK VSS sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+MPCK CLKB CLK VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNDI DB D VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MPDI DB D VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MNMD MB D MX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNMDB M DB MX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNMC MX CLKB VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPMK M MB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MPMKB MB M VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MNMK M MB MK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNMKB MB M MK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNMF MK CLK VSS sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MNSD SB M SX sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MNSDB S MB SX sub! sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MNSC SX CLK VSS sub! sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-MPSK S SB VDD well sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-MPSKB SB S VDD well sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MNSD SB M SX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNSDB S MB SX sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNSC SX CLK VSS sub! sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPSK S SB VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MPSKB SB S VDD well sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MNSK S SB SK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNSKB SB S SK sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNSF SK CLKB VSS sub! sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
@@ -416,8 +416,8 @@ MNQ Q SB VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPQ Q SB VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 MNQB QB S VSS sub! sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MPQB QB S VDD well sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-RPTAP VSS sub! ptap1 A=9.8235p P=89.7u
-RNTAP VDD well ntap1 A=10.0755p P=93.06u
+RPTAP VSS sub! ptap1 A=8.7435p P=80.1u
+RNTAP VDD well ntap1 A=8.9955p P=83.46u
 .ENDS
 
 ************************************************************************

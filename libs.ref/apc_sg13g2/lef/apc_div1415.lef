@@ -14,7 +14,7 @@ MACRO apc_div1415
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  19.34 0 19.54 0.72 ;
+        RECT  10.7 0 10.9 0.72 ;
     END
   END CLK
   PIN MODOUT
@@ -30,7 +30,7 @@ MACRO apc_div1415
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  5.9 0 6.1 0.72 ;
+        RECT  21.26 0 21.46 0.72 ;
     END
   END OUT
   PIN P

@@ -833,45 +833,45 @@ MACRO apc_sdff
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN apc_sdff 0 0 ;
-  SIZE 20.640 BY 5.040 ;
+  SIZE 18.240 BY 5.040 ;
   SYMMETRY X Y ;
   SITE apc_site ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1495 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 16.450 1.530 16.670 1.830 ;
+        RECT 7.330 3.630 7.550 3.930 ;
     END
   END CLK
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2002 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.090 1.530 1.310 1.830 ;
+        RECT 1.090 3.630 1.310 3.930 ;
     END
   END D
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.42375 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.37125 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.010 1.110 3.230 1.410 ;
+        RECT 17.890 1.110 18.110 1.410 ;
     END
   END Q
   PIN QB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.42375 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.37125 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.410 1.110 5.630 1.410 ;
+        RECT 15.970 3.210 16.190 3.510 ;
     END
   END QB
   PIN VDD
@@ -880,7 +880,7 @@ MACRO apc_sdff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.840 20.640 5.240 ;
+        RECT 0.000 4.840 18.240 5.240 ;
     END
   END VDD
   PIN VSS
@@ -889,122 +889,126 @@ MACRO apc_sdff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.200 20.640 0.200 ;
+        RECT 0.000 -0.200 18.240 0.200 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 -0.200 20.640 0.200 ;
-      RECT 0.000 4.840 20.640 5.240 ;
-      RECT 0.375 0.990 0.595 2.665 ;
-      RECT 0.375 2.950 0.595 4.840 ;
-      RECT 0.855 1.360 1.075 3.505 ;
-      RECT 1.075 1.530 1.310 1.830 ;
-      RECT 1.335 0.200 1.555 1.250 ;
-      RECT 1.335 2.375 1.555 3.210 ;
-      RECT 1.815 1.360 2.035 3.085 ;
-      RECT 2.295 0.990 2.515 2.245 ;
-      RECT 3.010 1.110 3.255 1.410 ;
-      RECT 3.255 0.990 3.475 3.285 ;
-      RECT 3.735 1.360 3.955 3.925 ;
-      RECT 4.215 0.200 4.435 1.250 ;
-      RECT 4.215 3.025 4.435 4.840 ;
-      RECT 4.695 1.360 4.915 4.345 ;
-      RECT 5.175 0.990 5.395 3.285 ;
-      RECT 5.395 1.110 5.630 1.410 ;
-      RECT 6.135 0.990 6.355 3.925 ;
-      RECT 6.615 1.360 6.835 4.345 ;
-      RECT 7.095 0.990 7.315 2.245 ;
-      RECT 7.095 2.950 7.315 4.840 ;
-      RECT 7.575 1.115 7.795 2.840 ;
-      RECT 8.055 0.940 8.275 3.210 ;
-      RECT 8.535 1.360 8.755 3.925 ;
-      RECT 9.015 0.695 9.235 1.200 ;
-      RECT 9.015 1.535 9.235 3.925 ;
-      RECT 9.495 1.360 9.715 2.840 ;
-      RECT 9.975 0.940 10.195 1.405 ;
-      RECT 9.975 2.950 10.195 4.840 ;
-      RECT 10.455 1.535 10.675 2.840 ;
-      RECT 10.935 0.940 11.155 1.405 ;
-      RECT 10.935 1.955 11.155 3.210 ;
-      RECT 11.415 1.360 11.635 2.665 ;
-      RECT 11.895 0.940 12.115 2.245 ;
-      RECT 12.375 1.360 12.595 1.825 ;
-      RECT 12.855 0.990 13.075 2.665 ;
-      RECT 13.335 1.360 13.555 2.245 ;
-      RECT 13.815 0.940 14.035 1.825 ;
-      RECT 14.295 1.360 14.515 3.505 ;
-      RECT 14.775 0.890 14.995 1.405 ;
-      RECT 15.255 1.360 15.475 3.085 ;
-      RECT 15.735 0.200 15.955 1.150 ;
-      RECT 15.735 2.950 15.955 4.840 ;
-      RECT 16.215 1.360 16.435 3.505 ;
-      RECT 16.435 1.530 16.670 1.830 ;
-      RECT 16.695 0.695 16.915 1.150 ;
-      RECT 16.695 2.795 16.915 3.210 ;
-      RECT 17.655 0.990 17.875 2.665 ;
-      RECT 18.135 1.360 18.355 3.505 ;
-      RECT 18.615 0.200 18.835 1.250 ;
-      RECT 19.095 1.360 19.315 1.825 ;
-      RECT 19.575 0.990 19.795 3.085 ;
+      RECT 0.000 -0.200 18.240 0.200 ;
+      RECT 0.000 4.840 18.240 5.240 ;
+      RECT 0.375 0.990 0.595 1.825 ;
+      RECT 0.375 3.025 0.595 4.840 ;
+      RECT 0.785 1.360 1.005 3.630 ;
+      RECT 0.785 3.630 1.310 3.930 ;
+      RECT 1.195 0.200 1.415 1.175 ;
+      RECT 1.195 1.535 1.415 3.285 ;
+      RECT 1.605 1.360 1.825 2.245 ;
+      RECT 2.015 0.575 2.235 1.175 ;
+      RECT 2.425 1.360 2.645 3.085 ;
+      RECT 2.835 0.575 3.055 1.825 ;
+      RECT 3.655 0.575 3.875 1.175 ;
+      RECT 4.065 1.360 4.285 2.665 ;
+      RECT 4.475 0.575 4.695 1.405 ;
+      RECT 4.885 1.360 5.105 1.825 ;
+      RECT 5.295 0.695 5.515 1.250 ;
+      RECT 5.295 2.950 5.515 4.840 ;
+      RECT 5.705 1.115 5.925 2.840 ;
+      RECT 6.115 0.990 6.335 3.210 ;
+      RECT 6.935 0.695 7.155 1.250 ;
+      RECT 6.935 1.535 7.155 3.360 ;
+      RECT 7.330 3.630 7.565 3.930 ;
+      RECT 7.345 1.115 7.565 3.630 ;
+      RECT 7.755 0.200 7.975 1.200 ;
+      RECT 7.755 3.100 7.975 4.840 ;
+      RECT 8.165 1.115 8.385 1.620 ;
+      RECT 8.165 1.955 8.385 3.085 ;
+      RECT 8.575 0.940 8.795 1.825 ;
+      RECT 8.575 2.375 8.795 3.210 ;
+      RECT 9.395 0.575 9.615 1.175 ;
+      RECT 9.805 1.360 10.025 2.245 ;
+      RECT 10.215 0.575 10.435 3.085 ;
+      RECT 10.625 1.115 10.845 1.620 ;
+      RECT 11.035 0.200 11.255 1.175 ;
+      RECT 11.445 1.360 11.665 1.825 ;
+      RECT 11.855 0.990 12.075 1.405 ;
+      RECT 12.675 0.575 12.895 3.085 ;
+      RECT 13.085 1.360 13.305 2.665 ;
+      RECT 13.495 0.575 13.715 3.210 ;
+      RECT 13.905 0.695 14.125 2.840 ;
+      RECT 14.315 0.990 14.535 1.405 ;
+      RECT 14.315 2.950 14.535 4.840 ;
+      RECT 14.725 1.360 14.945 2.840 ;
+      RECT 15.135 0.990 15.355 3.210 ;
+      RECT 15.955 0.990 16.175 3.210 ;
+      RECT 15.955 3.210 16.190 3.510 ;
+      RECT 16.365 1.360 16.585 2.840 ;
+      RECT 16.775 0.200 16.995 1.250 ;
+      RECT 16.775 3.025 16.995 4.840 ;
+      RECT 17.185 1.360 17.405 2.840 ;
+      RECT 17.595 0.990 17.815 3.285 ;
+      RECT 17.815 1.110 18.110 1.410 ;
     LAYER Via1 ;
-      RECT 0.390 2.425 0.580 2.615 ;
-      RECT 0.870 3.265 1.060 3.455 ;
-      RECT 1.350 2.425 1.540 2.615 ;
-      RECT 1.830 2.845 2.020 3.035 ;
-      RECT 2.310 2.005 2.500 2.195 ;
-      RECT 3.750 3.685 3.940 3.875 ;
-      RECT 4.710 4.105 4.900 4.295 ;
-      RECT 6.150 1.165 6.340 1.355 ;
-      RECT 6.150 3.685 6.340 3.875 ;
-      RECT 6.630 1.585 6.820 1.775 ;
-      RECT 6.630 4.105 6.820 4.295 ;
-      RECT 7.110 2.005 7.300 2.195 ;
-      RECT 7.590 1.165 7.780 1.355 ;
-      RECT 8.070 1.585 8.260 1.775 ;
-      RECT 8.550 3.685 8.740 3.875 ;
-      RECT 9.030 0.745 9.220 0.935 ;
-      RECT 9.030 1.585 9.220 1.775 ;
-      RECT 9.030 3.685 9.220 3.875 ;
-      RECT 9.510 2.005 9.700 2.195 ;
-      RECT 9.990 1.165 10.180 1.355 ;
-      RECT 10.470 1.585 10.660 1.775 ;
-      RECT 10.950 1.165 11.140 1.355 ;
-      RECT 10.950 2.005 11.140 2.195 ;
-      RECT 11.430 2.425 11.620 2.615 ;
-      RECT 11.910 2.005 12.100 2.195 ;
-      RECT 12.390 1.585 12.580 1.775 ;
-      RECT 12.870 2.425 13.060 2.615 ;
-      RECT 13.350 2.005 13.540 2.195 ;
-      RECT 13.830 1.585 14.020 1.775 ;
-      RECT 14.310 3.265 14.500 3.455 ;
-      RECT 14.790 1.165 14.980 1.355 ;
-      RECT 15.270 2.845 15.460 3.035 ;
-      RECT 16.230 3.265 16.420 3.455 ;
-      RECT 16.710 0.745 16.900 0.935 ;
-      RECT 16.710 2.845 16.900 3.035 ;
-      RECT 17.670 2.425 17.860 2.615 ;
-      RECT 18.150 1.585 18.340 1.775 ;
-      RECT 18.150 3.265 18.340 3.455 ;
-      RECT 19.110 1.585 19.300 1.775 ;
-      RECT 19.590 2.845 19.780 3.035 ;
+      RECT 0.390 1.585 0.580 1.775 ;
+      RECT 0.800 2.425 0.990 2.615 ;
+      RECT 1.210 1.585 1.400 1.775 ;
+      RECT 1.210 2.845 1.400 3.035 ;
+      RECT 1.620 2.005 1.810 2.195 ;
+      RECT 2.030 0.745 2.220 0.935 ;
+      RECT 2.440 2.845 2.630 3.035 ;
+      RECT 2.850 1.585 3.040 1.775 ;
+      RECT 3.670 0.745 3.860 0.935 ;
+      RECT 4.080 2.425 4.270 2.615 ;
+      RECT 4.490 1.165 4.680 1.355 ;
+      RECT 4.900 1.585 5.090 1.775 ;
+      RECT 5.310 0.745 5.500 0.935 ;
+      RECT 5.720 1.165 5.910 1.355 ;
+      RECT 5.720 2.425 5.910 2.615 ;
+      RECT 6.130 1.585 6.320 1.775 ;
+      RECT 6.130 2.845 6.320 3.035 ;
+      RECT 6.950 0.745 7.140 0.935 ;
+      RECT 6.950 1.585 7.140 1.775 ;
+      RECT 6.950 2.005 7.140 2.195 ;
+      RECT 7.360 1.165 7.550 1.355 ;
+      RECT 8.180 1.165 8.370 1.355 ;
+      RECT 8.180 2.005 8.370 2.195 ;
+      RECT 8.180 2.845 8.370 3.035 ;
+      RECT 8.590 1.585 8.780 1.775 ;
+      RECT 8.590 2.425 8.780 2.615 ;
+      RECT 9.410 0.745 9.600 0.935 ;
+      RECT 9.820 2.005 10.010 2.195 ;
+      RECT 10.230 2.845 10.420 3.035 ;
+      RECT 10.640 1.165 10.830 1.355 ;
+      RECT 11.460 1.585 11.650 1.775 ;
+      RECT 11.870 1.165 12.060 1.355 ;
+      RECT 12.690 2.845 12.880 3.035 ;
+      RECT 13.100 2.425 13.290 2.615 ;
+      RECT 13.510 1.585 13.700 1.775 ;
+      RECT 13.920 0.745 14.110 0.935 ;
+      RECT 13.920 2.005 14.110 2.195 ;
+      RECT 14.330 1.165 14.520 1.355 ;
+      RECT 14.740 1.585 14.930 1.775 ;
+      RECT 15.150 2.005 15.340 2.195 ;
+      RECT 16.380 1.585 16.570 1.775 ;
+      RECT 17.200 2.005 17.390 2.195 ;
     LAYER Metal2 ;
-      RECT 0.340 2.420 11.670 2.620 ;
-      RECT 0.820 3.260 14.550 3.460 ;
-      RECT 1.780 2.840 19.830 3.040 ;
-      RECT 2.260 2.000 7.350 2.200 ;
-      RECT 3.700 3.680 6.390 3.880 ;
-      RECT 4.660 4.100 6.870 4.300 ;
-      RECT 6.100 1.160 10.230 1.360 ;
-      RECT 6.580 1.580 8.310 1.780 ;
-      RECT 8.500 3.680 9.270 3.880 ;
-      RECT 8.980 0.740 16.950 0.940 ;
-      RECT 8.980 1.580 14.070 1.780 ;
-      RECT 9.460 2.000 13.590 2.200 ;
-      RECT 10.900 1.160 15.030 1.360 ;
-      RECT 12.820 2.420 17.910 2.620 ;
-      RECT 16.180 3.260 18.390 3.460 ;
-      RECT 18.100 1.580 19.350 1.780 ;
+      RECT 0.340 1.580 1.450 1.780 ;
+      RECT 0.750 2.420 4.320 2.620 ;
+      RECT 1.160 2.840 2.680 3.040 ;
+      RECT 1.570 2.000 7.190 2.200 ;
+      RECT 1.980 0.740 3.910 0.940 ;
+      RECT 2.800 1.580 6.370 1.780 ;
+      RECT 4.440 1.160 5.960 1.360 ;
+      RECT 5.260 0.740 7.190 0.940 ;
+      RECT 5.670 2.420 13.340 2.620 ;
+      RECT 6.080 2.840 8.420 3.040 ;
+      RECT 6.900 1.580 11.700 1.780 ;
+      RECT 7.310 1.160 10.880 1.360 ;
+      RECT 8.130 2.000 10.060 2.200 ;
+      RECT 9.360 0.740 14.160 0.940 ;
+      RECT 10.180 2.840 12.930 3.040 ;
+      RECT 11.820 1.160 14.570 1.360 ;
+      RECT 13.460 1.580 16.620 1.780 ;
+      RECT 13.870 2.000 17.440 2.200 ;
   END
 END apc_sdff
 
