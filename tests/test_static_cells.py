@@ -222,6 +222,13 @@ def test_cell_widths_are_the_sizings_choice():
     other = {**results, "apc_static23_extracted": {**results["apc_static23_extracted"],
                                                    "chosen": OTHER_STATIC23}}
     assert any(p.startswith("apc_static23:") for p in size.check_records(other))
+    # damaged: the 14/15's own gate widths other than its sizing chose
+    cands = {**size.CANDIDATES["apc_div1415"]}
+    size.CANDIDATES["apc_div1415"] = {"A": {**cands["A"], "nfb": 0.5}}
+    try:
+        assert any(p.startswith("apc_div1415:") for p in size.check_records(results))
+    finally:
+        size.CANDIDATES["apc_div1415"] = cands
 
 
 def test_committed_topologies_are_the_generators():
