@@ -7,7 +7,6 @@ topology CDL, the ring check, the layer check and the kit-likeness XOR.
 import json
 import os
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict
 from pathlib import Path
 
 from . import arrays, checks, verify

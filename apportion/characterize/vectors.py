@@ -7,7 +7,6 @@ cell's model from libs.ref/apc_sg13g2/verilog on the same vectors. Each output i
 at the end of every period: in ngspice a level counts as 1 above HIGH x VDD, 0 below
 LOW x VDD and as X (a failure) between; the two sample lists must be equal.
 """
-import itertools
 import subprocess
 import tempfile
 from pathlib import Path
