@@ -175,3 +175,46 @@ def test_leakage_of_every_cell(characterized, corner):
             assert all(s["power"] > 0 for s in leak["states"])
         else:
             assert leak["cell_leakage_power"] == 0      # no device, nothing leaks
+
+
+def test_unsettled_arc_is_run_again_with_longer_windows(monkeypatch):
+    """An output that has not settled by the end of its window is not measured there: the
+    arc runs again with every window twice as long (apc_fb1415 at slow needed it), and
+    still unsettled at MAX_STRETCH it is an error, never a table entry."""
+    from apportion.characterize import timing
+    from apportion.characterize.ngspice import NgspiceError
+    th = {f"{k}_{d}": v for d in ("rise", "fall") for k, v in
+          (("slew_lower_threshold_pct", 0.2), ("slew_upper_threshold_pct", 0.8),
+           ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5))}
+    ctx = {"cell": "c", "netlist": "n", "nodes": [], "drive": 1,
+           "corner": {"corner": "slow", "vdd": 1.08, "thresholds": th}}
+    windows = []
+
+    def fake(settles_at):
+        def run_deck(deck, name):
+            stretch = len(windows) and windows[-1]
+            return {"p": {f"{e}_{k}": v for e in ("e1", "e2") for k, v in
+                          (("delay", 1e-10), ("trans", 1e-10), ("qvdd", 0.0), ("qvss", 0.0),
+                           ("end", 0.0 if stretch >= settles_at else 0.5))}}, ""
+        return run_deck
+
+    real_points = timing.points
+
+    def points(ctx, sense, grid, stretch=1):
+        windows.append(stretch)
+        return real_points(ctx, sense, grid, stretch)
+
+    monkeypatch.setattr(timing, "points", points)
+    monkeypatch.setattr(timing, "render", lambda *a, **k: "")
+    arc = ("A", "Y", "positive_unate", {})
+    # e1 rises, e2 falls (positive unate): 'end' 0.0 settles e2 only, so make e1's rail 0 too
+    monkeypatch.setattr(timing, "edges", lambda sense, th, vdd: [
+        {"tag": t, "in_dir": "fall", "out_dir": "fall"} for t in ("e1", "e2")])
+    monkeypatch.setattr(timing, "run_deck", fake(settles_at=2))
+    raw = timing.run_arc(ctx, arc, [("p", 0.1, 0.3)])
+    assert windows == [1, 2] and raw["p"]["e1"]["end"] == 0.0
+    windows.clear()
+    monkeypatch.setattr(timing, "run_deck", fake(settles_at=99))     # damaged: never settles
+    with pytest.raises(NgspiceError, match="not settled"):
+        timing.run_arc(ctx, arc, [("p", 0.1, 0.3)])
+    assert windows == [1, 2, 4]

@@ -68,8 +68,9 @@ def max_step(ramp, load_f, drive):
     return min(ramp, OUT_FIXED + OUT_PER_F * load_f / drive + OUT_PER_RAMP * ramp) / STEPS_PER_EDGE
 
 
-def points(ctx, sense, grid):
-    """Deck points for grid = [(key, slew ns, load pF)]."""
+def points(ctx, sense, grid, stretch=1):
+    """Deck points for grid = [(key, slew ns, load pF)]; stretch lengthens each edge's
+    settling window (run_arc, for a cell slower than its drive says)."""
     th, vdd = ctx["corner"]["thresholds"], ctx["corner"]["vdd"]
     if ramp_of(1, th, "rise") != ramp_of(1, th, "fall"):
         raise ValueError("rise and fall slew thresholds differ: the PULSE source has one "
@@ -77,7 +78,7 @@ def points(ctx, sense, grid):
     out = []
     for key, slew, load in grid:
         ramp = ramp_of(slew, th)
-        half = ramp + SETTLE_FIXED + SETTLE_PER_F * load * 1e-12 / ctx["drive"]
+        half = ramp + stretch * (SETTLE_FIXED + SETTLE_PER_F * load * 1e-12 / ctx["drive"])
         es = edges(sense, th, vdd)
         step = max_step(ramp, load * 1e-12, ctx["drive"])
         es[0].update(t0=TD, t1=TD + half, t_end=TD + half - step)
@@ -88,11 +89,18 @@ def points(ctx, sense, grid):
     return out
 
 
-def run_arc(ctx, arc, grid):
+MAX_STRETCH = 4          # settling windows doubled up to this x when an output has not settled
+
+
+def run_arc(ctx, arc, grid, stretch=1):
     """Simulate one arc at grid points; returns {key: {edge tag: {measure: value}}} (SI)
-    with, per edge, its input and output directions."""
+    with, per edge, its input and output directions. Where an output has not settled to
+    its rail by the end of its window (a complex gate's series stack is slower than its
+    drive's settling estimate: apc_fb1415 at slow, the largest load), the arc is run again
+    with every window twice as long, up to MAX_STRETCH; the measures are taken on settled
+    edges only."""
     pin, out, sense, side = arc
-    pts = points(ctx, sense, grid)
+    pts = points(ctx, sense, grid, stretch)
     vdd = ctx["corner"]["vdd"]
     name = f"{ctx['cell']}.{ctx['corner']['corner']}.{pin}-{out}"
     deck = render("char_arc.sp.j2", title=f"{ctx['cell']} arc {pin}->{out}", cell=ctx["cell"],
@@ -111,6 +119,8 @@ def run_arc(ctx, arc, grid):
                  for k in ("delay", "trans", "qvdd", "qvss", "end")}
             rail = vdd if e["out_dir"] == "rise" else 0.0
             if abs(m["end"] - rail) > SETTLED * vdd:
+                if stretch < MAX_STRETCH:
+                    return run_arc(ctx, arc, grid, 2 * stretch)
                 raise NgspiceError(f"{name} point {p['key']}: output at {m['end']:.4f} V at the "
                                    f"end of the {e['tag']} window, not settled to {rail} V")
             m.update(in_dir=e["in_dir"], out_dir=e["out_dir"], load=p["load"], vdd=vdd)
