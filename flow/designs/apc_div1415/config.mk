@@ -14,6 +14,7 @@ export SYNTH_NETLIST_FILES = $(APC_DESIGN_DIR)/apc_div1415.v
 export SDC_FILE            = $(APC_DESIGN_DIR)/constraint.sdc
 export PRE_FLOORPLAN_TCL   = $(PLATFORM_DIR)/preserve.tcl
 export PRE_PDN_TCL         = $(PLATFORM_DIR)/connect_supplies.tcl
+export PRE_RESIZE_TCL      = $(PLATFORM_DIR)/fixed_nets.tcl
 
 # Core: 5 rows of 5.04 um, 100 sites of 0.48 um (48 um): two flip-flops (2 x 20.64 um)
 # a row in four rows, the two gates in the fifth. Core origin on the site and track
