@@ -66,10 +66,12 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 | cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow | E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ | E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps | CLK->out 2 GHz slow ps | fmax typ / slow before |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| apc_tspc23 | 104 | 3.78 GHz | 2.3 GHz | fails at every grid point | fails at every grid point | 50.6 | 38.8 | 45.7 | 37.1 | 28.7 | 178 | 279 | 1.7 GHz / 1.04 GHz |
-| apc_tspc23_fs | 104 | 4.17 GHz | 2.53 GHz | fails at every grid point | fails at every grid point | 56.7 | 44.2 | 50.3 | 41 | 32.3 | 165 | 261 | 2.02 GHz / 1.24 GHz |
-| apc_tspc_dff | 50.8 | 6.16 GHz | 3.91 GHz | fails at every grid point | fails at every grid point | 25.6 | 20.4 | 22.6 | 18 | 15.1 | 129 | 205 | 5.24 GHz / 3.22 GHz |
-| apc_tspc_div2 | 45.96 | 6.8 GHz | 4.17 GHz | fails at every grid point | fails at every grid point | 25.6 | 20.2 | 19.7 | 15.9 | 14.9 | 129 | 206 | 4.86 GHz / 2.95 GHz |
+| apc_div1415 | 1897 | 840 MHz | 505 MHz | none >= 1 kHz | none >= 1 kHz | 133 (fails) | 115 (fails) | 189 | 155 | 106 | 312 (fails) | - (fails) | - |
+| apc_sdff | 91.93 | 1.49 GHz | 887 MHz | 11.8 kHz | 18.5 kHz | 56.7 (fails) | 28.7 (fails) | 87.5 | 72 | 13.5 | 306 (fails) | 310 (fails) | - |
+| apc_tspc23 | 99.19 | 3.7 GHz | 2.27 GHz | 93.1 kHz | 616 kHz | 49.6 | 38.6 | 46 | 36.9 | 26.6 | 180 | 283 | 1.7 GHz / 1.04 GHz |
+| apc_tspc23_fs | 99.19 | 4.13 GHz | 2.53 GHz | 79.2 kHz | 306 kHz | 55.5 | 43.6 | 50.6 | 40.6 | 29.9 | 167 | 263 | 2.02 GHz / 1.24 GHz |
+| apc_tspc_dff | 45.96 | 6.87 GHz | 4.22 GHz | 66.2 kHz | 284 kHz | 25.5 | 20.3 | 20.8 | 16.8 | 13.5 | 130 | 208 | 5.24 GHz / 3.22 GHz |
+| apc_tspc_div2 | 45.96 | 6.8 GHz | 4.17 GHz | 29 kHz | 238 kHz | 27.8 | 22.1 | 21.9 | 17.7 | 16.1 | 131 | 208 | 4.86 GHz / 2.95 GHz |
 | sg13g2_dfrbp_1 | 52.62 | 3.66 GHz | 2.25 GHz | none >= 1 kHz | none >= 1 kHz | 53.5 | 41.9 | 51.5 | 40 | 6.57 | 180 | 296 | 3.66 GHz / 2.25 GHz |
 | sg13g2_dfrbp_1_pex | 52.62 | 2.65 GHz | 1.62 GHz | none >= 1 kHz | none >= 1 kHz | 71.8 | 42 (fails) | 69.5 | 55.6 | 7.7 | 213 | 336 (fails) | 2.65 GHz / 1.62 GHz |
 
@@ -77,20 +79,28 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 ### Cells that do not pass at 2 GHz
 
+- apc_div1415 at 2 GHz typ: apc_div1415 P=1: out: leaves the 10%/90% VDD bands while it should hold (min -0.092 V, max 1.265 V); modout: leaves the 10%/90% VDD bands while it should hold (min -0.021 V, max 1.242 V); out: 1 rising edges in 60 input cycles, want 4; modout: 1 rising edges in 60 input cycles, want 4 | apc_div1415 P=0: out: 2 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [43], want 14; modout: 2 rising edges in 56 input cycles, want 4
+- apc_div1415 at 2 GHz slow: apc_div1415 P=1: out: 0 rising edges in 60 input cycles, want 4; modout: 0 rising edges in 60 input cycles, want 4 | apc_div1415 P=0: out: 0 rising edges in 56 input cycles, want 4; modout: 0 rising edges in 56 input cycles, want 4
+- apc_sdff at 2 GHz typ: apc_sdff (QB->D): q: 4 of 12 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [1, 3, 4], want 2; qb: 8 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [4], want 2
+- apc_sdff at 2 GHz slow: apc_sdff (QB->D): qb: 2 of 4 output periods do not swing to >= 90% and <= 10% VDD; q: 3 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [10], want 2; qb: 5 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 9, 10], want 2
 - sg13g2_dfrbp_1_pex at 2 GHz slow: sg13g2_dfrbp_1 (Q_N->D, extracted): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2; qn: 8 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [4], want 2
 
 ### What fails at fmax (the first failing point of the bisection)
 
 | cell | corner | fmax | fails at | what fails there |
 |---|---|---|---|---|
-| apc_tspc23 | typ | 3.78 GHz | 3.83 GHz | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23 | slow | 2.3 GHz | 2.33 GHz | apc_tspc23 P=0 MODIN=1: modout: 6 of 6 output periods do not swing to >= 90% and <= 10% VDD; modout: 7 rising edges in 32 input cycles, want 16 |
-| apc_tspc23_fs | typ | 4.17 GHz | 4.22 GHz | apc_tspc23_fs P=0 MODIN=1: modout: leaves the 10%/90% VDD bands while it should hold (min 0.553 V, max 1.257 V); modout: 1 rising edges in 32 input cycles, want 16 |
-| apc_tspc23_fs | slow | 2.53 GHz | 2.57 GHz | apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_dff | typ | 6.16 GHz | 6.24 GHz | apc_tspc_dff (QB->D): qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_dff | slow | 3.91 GHz | 3.96 GHz | apc_tspc_dff (QB->D): qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | typ | 6.8 GHz | 6.87 GHz | apc_tspc_div2: q: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | slow | 4.17 GHz | 4.22 GHz | apc_tspc_div2: q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_div1415 | typ | 840 MHz | 850 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14 |
+| apc_div1415 | slow | 505 MHz | 511 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14 |
+| apc_sdff | typ | 1.49 GHz | 1.51 GHz | apc_sdff (QB->D): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2 |
+| apc_sdff | slow | 887 MHz | 897 MHz | apc_sdff (QB->D): qb: 11 of 21 output periods do not swing to >= 90% and <= 10% VDD; q: 10 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qb: 22 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 2], want 2 |
+| apc_tspc23 | typ | 3.7 GHz | 3.75 GHz | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23 | slow | 2.27 GHz | 2.3 GHz | apc_tspc23 P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; modout: 12 rising edges in 48 input cycles, want 16 / apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23_fs | typ | 4.13 GHz | 4.18 GHz | apc_tspc23_fs P=1 MODIN=1: out: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD; out: CLK rises between output rises [2, 3, 4], want 3; modout: 11 rising edges in 48 input cycles, want 16 / apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23_fs | slow | 2.53 GHz | 2.57 GHz | apc_tspc23_fs P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; modout: 12 rising edges in 48 input cycles, want 16 / apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_dff | typ | 6.87 GHz | 6.95 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_dff | slow | 4.22 GHz | 4.27 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | typ | 6.8 GHz | 6.87 GHz | apc_tspc_div2: q: 8 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | slow | 4.17 GHz | 4.22 GHz | apc_tspc_div2: q: 2 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 | sg13g2_dfrbp_1 | typ | 3.66 GHz | 3.71 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 2 of 13 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: 14 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2, 3], want 2 |
 | sg13g2_dfrbp_1 | slow | 2.25 GHz | 2.28 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 10 of 20 output periods do not swing to >= 90% and <= 10% VDD; q: 11 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qn: 21 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2], want 2 |
 | sg13g2_dfrbp_1_pex | typ | 2.65 GHz | 2.68 GHz | sg13g2_dfrbp_1 (Q_N->D, extracted): qn: 3 of 15 output periods do not swing to >= 90% and <= 10% VDD; q: 14 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: CLK rises between output rises [1, 2, 3], want 2 |
@@ -100,14 +110,18 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 | cell | corner | fmin | fails at | what fails there |
 |---|---|---|---|---|
-| apc_tspc23 | typ | fails at every grid point | 1 GHz | apc_tspc23 P=1 MODIN=1: xdut.a_590_158#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.143 V) / apc_tspc23 P=0 MODIN=1: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.143 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.178 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.122 V) / apc_tspc23 P=1 MODIN=0: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.863 V) |
-| apc_tspc23 | slow | fails at every grid point | 1 GHz | apc_tspc23 P=1 MODIN=1: xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) / apc_tspc23 P=0 MODIN=1: xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.116 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) / apc_tspc23 P=1 MODIN=0: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) |
-| apc_tspc23_fs | typ | fails at every grid point | 1 GHz | apc_tspc23_fs P=1 MODIN=1: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.167 V) / apc_tspc23_fs P=0 MODIN=1: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.168 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.176 V) / apc_tspc23_fs P=1 MODIN=0: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.856 V) |
-| apc_tspc23_fs | slow | fails at every grid point | 1 GHz | apc_tspc23_fs P=1 MODIN=1: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.115 V); xdut.a_1699_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.966 V); xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.128 V) / apc_tspc23_fs P=0 MODIN=1: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.117 V); xdut.a_1699_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) / apc_tspc23_fs P=1 MODIN=0: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.120 V) |
-| apc_tspc_dff | typ | fails at every grid point | 1 GHz | apc_tspc_dff (QB->D): xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.061 V) |
-| apc_tspc_dff | slow | fails at every grid point | 1 GHz | apc_tspc_dff (QB->D): xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V) |
-| apc_tspc_div2 | typ | fails at every grid point | 1 GHz | apc_tspc_div2: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.964 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 1.018 V) |
-| apc_tspc_div2 | slow | fails at every grid point | 1 GHz | apc_tspc_div2: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.866 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.924 V) |
+| apc_div1415 | typ | none >= 1 kHz | - | - |
+| apc_div1415 | slow | none >= 1 kHz | - | - |
+| apc_sdff | typ | 11.8 kHz | 11.5 kHz | apc_sdff (QB->D): q: 15 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qb: 14 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [2, 3], want 2 |
+| apc_sdff | slow | 18.5 kHz | 18.1 kHz | apc_sdff (QB->D): q: CLK rises between output rises [2, 3], want 2; qb: 15 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [2, 3], want 2 |
+| apc_tspc23 | typ | 93.1 kHz | 91.4 kHz | apc_tspc23 P=1 MODIN=1: xdut.a_2083_268#: 13 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.121 V) |
+| apc_tspc23 | slow | 616 kHz | 604 kHz | apc_tspc23 P=1 MODIN=1: xdut.a_2083_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.108 V) |
+| apc_tspc23_fs | typ | 79.2 kHz | 77.7 kHz | apc_tspc23_fs P=0 MODIN=1: modout: 13 rising edges in 32 input cycles, want 16; xdut.a_3043_268#: 3 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.122 V); xdut.a_2083_268#: 3 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.007 V) |
+| apc_tspc23_fs | slow | 306 kHz | 300 kHz | apc_tspc23_fs P=1 MODIN=1: xdut.a_2083_268#: 4 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.110 V) |
+| apc_tspc_dff | typ | 66.2 kHz | 64.9 kHz | apc_tspc_dff (QB->D): xdut.a_1123_268#: 3 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.131 V); xdut.a_739_268#: 3 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.685 V); qb: 1 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.194 V) |
+| apc_tspc_dff | slow | 284 kHz | 279 kHz | apc_tspc_dff (QB->D): xdut.a_1123_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.109 V) |
+| apc_tspc_div2 | typ | 29 kHz | 28.4 kHz | apc_tspc_div2: xdut.a_931_268#: 3 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.651 V); xdut.a_163_268#: 3 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.438 V) |
+| apc_tspc_div2 | slow | 238 kHz | 233 kHz | apc_tspc_div2: xdut.a_398_182#: 2 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.112 V); xdut.a_931_268#: 2 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.961 V) |
 | sg13g2_dfrbp_1 | typ | none >= 1 kHz | - | - |
 | sg13g2_dfrbp_1 | slow | none >= 1 kHz | - | - |
 | sg13g2_dfrbp_1_pex | typ | none >= 1 kHz | - | - |
@@ -119,16 +133,19 @@ Single cells at 1 GHz, the chain at 700 MHz, both corners. Edges: rising edges o
 
 | circuit | corner | f | ratio | edges | count | swing | dynamic nodes | model |
 |---|---|---|---|---|---|---|---|---|
-| apc_tspc23 P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_158#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.143 V) | agrees |
-| apc_tspc23 P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.143 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.178 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.122 V) | agrees |
-| apc_tspc23 P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.863 V) | agrees |
-| apc_tspc23 P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.862 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.167 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.168 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.176 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.856 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.857 V) | agrees |
-| apc_tspc_dff (QB->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 1.061 V) | agrees |
-| apc_tspc_div2 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.964 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 1.018 V) | agrees |
+| apc_div1415 P=1 | typ | 1 GHz | 15 | 4 / 60 | FAIL | pass | n/a | DIFFERS |
+| apc_div1415 P=0 | typ | 1 GHz | 14 | 3 / 56 | FAIL | pass | n/a | DIFFERS |
+| apc_sdff (QB->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | agrees |
+| apc_tspc23 P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | pass | agrees |
+| apc_tspc23 P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23 P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23 P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=1 MODIN=1 | typ | 1 GHz | 3 | 16 / 48 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=0 MODIN=1 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=1 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=0 MODIN=0 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc_dff (QB->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc_div2 | typ | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
 | sg13g2_dfrbp_1 (Q_N->D) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | sg13g2_dfrbp_1 (Q_N->D, extracted) | typ | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | chain 2xapc_tspc23 P0=0 P1=0 | typ | 700 MHz | 4 | 16 / 64 | pass | pass | n/a | agrees |
@@ -136,16 +153,19 @@ Single cells at 1 GHz, the chain at 700 MHz, both corners. Edges: rising edges o
 | chain 2xapc_tspc23 P0=0 P1=1 | typ | 700 MHz | 6 | 16 / 96 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=1 | typ | 700 MHz | 7 | 16 / 112 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | typ | 700 MHz | 5 | 20 / 80 | FAIL | pass | n/a | DIFFERS |
-| apc_tspc23 P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) | agrees |
-| apc_tspc23 P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.116 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.138 V) | agrees |
-| apc_tspc23 P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
-| apc_tspc23 P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_158#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.784 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | FAIL: xdut.a_590_134#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.115 V); xdut.a_1699_268#: 16 of 48 samples before CLK fall more than 10% off a rail (e.g. 0.966 V); xdut.a_1315_268#: 16 of 48 samples before CLK rise more than 10% off a rail (e.g. 0.128 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.117 V); xdut.a_1699_268#: 32 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.130 V) | agrees |
-| apc_tspc23_fs P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.120 V) | agrees |
-| apc_tspc23_fs P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_134#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.782 V); xdut.a_1699_268#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.968 V); xdut.a_1315_268#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.121 V) | agrees |
-| apc_tspc_dff (QB->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_782_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.951 V) | agrees |
-| apc_tspc_div2 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | FAIL: xdut.a_590_96#: 16 of 32 samples before CLK fall more than 10% off a rail (e.g. 0.866 V); xdut.a_974_128#: 16 of 32 samples before CLK rise more than 10% off a rail (e.g. 0.924 V) | agrees |
+| apc_div1415 P=1 | slow | 1 GHz | 15 | 1 / 60 | FAIL | FAIL: out: leaves the 10%/90% VDD bands while it should hold (min -0.054 V, max 1.139 V); modout: leaves the 10%/90% VDD bands while it should hold (min -0.021 V, max 1.122 V) | n/a | DIFFERS |
+| apc_div1415 P=0 | slow | 1 GHz | 14 | 2 / 56 | FAIL | FAIL: modout: leaves the 10%/90% VDD bands while it should hold (min -0.022 V, max 1.111 V) | n/a | DIFFERS |
+| apc_sdff (QB->D) | slow | 1 GHz | 2 | 10 / 32 | FAIL | pass | n/a | DIFFERS |
+| apc_tspc23 P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | pass | agrees |
+| apc_tspc23 P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23 P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23 P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=1 MODIN=1 | slow | 1 GHz | 3 | 16 / 48 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=0 MODIN=1 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=1 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc23_fs P=0 MODIN=0 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc_dff (QB->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
+| apc_tspc_div2 | slow | 1 GHz | 2 | 16 / 32 | pass | pass | pass | agrees |
 | sg13g2_dfrbp_1 (Q_N->D) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | sg13g2_dfrbp_1 (Q_N->D, extracted) | slow | 1 GHz | 2 | 16 / 32 | pass | pass | n/a | n/a |
 | chain 2xapc_tspc23 P0=0 P1=0 | slow | 700 MHz | 4 | 16 / 64 | pass | pass | n/a | agrees |
@@ -175,7 +195,7 @@ Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the 
 | 1 GHz | typ | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 1 GHz | slow | pass pass pass pass | agrees agrees agrees agrees | pass |
 | 1.2 GHz | typ | pass pass FAIL pass | agrees agrees DIFFERS agrees | pass |
-| 1.2 GHz | slow | pass FAIL pass FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
+| 1.2 GHz | slow | pass FAIL FAIL FAIL | DIFFERS DIFFERS DIFFERS DIFFERS | pass |
 
 ## Against the thesis (another node: comparison only, never a pass mark)
 
@@ -183,18 +203,24 @@ The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency Sy
 
 | quantity | thesis | this library |
 |---|---|---|
-| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 4.17 GHz typ / 2.53 GHz slow; apc_tspc23 3.78 GHz / 2.3 GHz |
-| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' (sec. 3.1.1; no figure of its own) | apc_tspc_div2 6.8 GHz typ / 4.17 GHz slow; apc_tspc_dff 6.16 GHz / 3.91 GHz |
-| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below 500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff fails at every grid point typ / fails at every grid point slow; apc_tspc23 fails at every grid point / fails at every grid point; the two-cell chain miscounts at no grid point (the highest grid point below 700 MHz where a count fails) |
-| energy per input cycle | the whole programmable divider (224-255): 150 uA x 1.2 V / 4.88 GHz = 36.9 fJ (Table 7.1) | one apc_tspc23_fs at 4.88 GHz: 42.1 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz); one apc_tspc23: 37.1 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz) |
-| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um = 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = 208.1 um2; two apc_tspc_dff = 101.6 um2 |
+| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 4.13 GHz typ / 2.53 GHz slow; apc_tspc23 3.7 GHz / 2.27 GHz |
+| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' (sec. 3.1.1; no figure of its own) | apc_tspc_div2 6.8 GHz typ / 4.17 GHz slow; apc_tspc_dff 6.87 GHz / 4.22 GHz |
+| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below 500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff 66.2 kHz typ / 284 kHz slow; apc_tspc23 93.1 kHz / 616 kHz; the two-cell chain miscounts at no grid point (the highest grid point below 700 MHz where a count fails) |
+| energy per input cycle | the whole programmable divider (224-255): 150 uA x 1.2 V / 4.88 GHz = 36.9 fJ (Table 7.1) | one apc_tspc23_fs at 4.88 GHz: 39.2 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz); one apc_tspc23: 33.6 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz) |
+| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um = 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = 198.4 um2; two apc_tspc_dff = 91.93 um2 |
 
 ## Runs that needed other integration options
 
-- apc_tspc23 P=0 MODIN=1, typ, 10000 Hz: method=gear rshunt=1e15
-- apc_tspc23 P=1 MODIN=1, typ, 10000 Hz: method=trap
-- apc_tspc23_fs P=0 MODIN=1, typ, 10000 Hz: method=trap
+- apc_div1415 P=1, slow, 5.45254e+08 Hz: method=trap
+- apc_sdff (QB->D), typ, 11757.4 Hz: method=trap
+- apc_tspc23 P=0 MODIN=1, typ, 10000 Hz: method=trap
+- apc_tspc23 P=1 MODIN=1, typ, 93057.2 Hz: method=trap
+- apc_tspc23_fs P=0 MODIN=1, slow, 10000 Hz: method=gear rshunt=1e12
+- apc_tspc23_fs P=0 MODIN=1, slow, 273842 Hz: method=trap
 - apc_tspc23_fs P=1 MODIN=0, typ, 10000 Hz: method=trap
+- apc_tspc23_fs P=1 MODIN=1, slow, 2.48372e+09 Hz: method=trap
+- apc_tspc23_fs P=1 MODIN=1, typ, 1000 Hz: method=gear rshunt=1e12
+- apc_tspc_div2, typ, 10000 Hz: method=trap
 - chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1), slow, 7e+08 Hz: method=trap
 - chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1), typ, 7e+08 Hz: method=trap
 - chain 2xapc_tspc23 P0=1 P1=0, slow, 7e+08 Hz: method=trap

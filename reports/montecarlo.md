@@ -39,7 +39,8 @@ Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted
 
 | cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
 |---|---|---|---|---|---|---|
-| apc_tspc23 | 3.789 GHz | 3.41 GHz | 100 | 100 | 100 % | 3.41 GHz: 41, 3.79 GHz: 59 |
-| apc_tspc23_fs | 4.177 GHz | 3.759 GHz | 100 | 100 | 100 % | 3.76 GHz: 44, 4.18 GHz: 56 |
+| apc_static23 | 0.9576 GHz | 0.8618 GHz | 100 | 100 | 100 % | 0.862 GHz: 53, 0.958 GHz: 47 |
+| apc_tspc23 | 3.708 GHz | 3.337 GHz | 100 | 100 | 100 % | 3.34 GHz: 39, 3.71 GHz: 61 |
+| apc_tspc23_fs | 4.132 GHz | 3.719 GHz | 100 | 100 | 100 % | 3.72 GHz: 60, 4.13 GHz: 40 |
 
 ![fmax histograms](montecarlo_fmax.png)

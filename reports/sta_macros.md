@@ -27,11 +27,11 @@ Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.56   data arrival time
-  -0.07    1.93   library setup time
-           1.93   data required time
-           1.93   data required time
+  -0.05    1.95   library setup time
+           1.95   data required time
+           1.95   data required time
           -0.56   data arrival time
-           1.36   slack (MET)
+           1.39   slack (MET)
 Pin: u1/CLK
 Check: sequential_clock_pulse_width
            0.38   required pulse width (low)
@@ -64,12 +64,12 @@ Path Type: min
 Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
-           0.95   data arrival time
-  -0.13    1.87   library setup time
-           1.87   data required time
-           1.87   data required time
-          -0.95   data arrival time
-           0.92   slack (MET)
+           0.94   data arrival time
+  -0.09    1.91   library setup time
+           1.91   data required time
+           1.91   data required time
+          -0.94   data arrival time
+           0.97   slack (MET)
 Pin: u1/CLK
 Check: sequential_clock_pulse_width
            0.64   required pulse width (low)
@@ -103,11 +103,11 @@ Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.36   data arrival time
-  -0.04    1.96   library setup time
-           1.96   data required time
-           1.96   data required time
+  -0.02    1.98   library setup time
+           1.98   data required time
+           1.98   data required time
           -0.36   data arrival time
-           1.59   slack (MET)
+           1.63   slack (MET)
 Pin: u1/CLK
 Check: sequential_clock_pulse_width
            0.26   required pulse width (low)
