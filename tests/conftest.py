@@ -21,11 +21,19 @@ def by_cell(results):
     return {r["cell"]: r for r in results["cells"]}
 
 
+# CI's sample of the characterization: every cell at typ, every cell but apc_fb1415 at
+# slow and fast. The six-input gate's 6 arcs x 72 table points took 16 of the 42
+# CPU-minutes of the whole characterization at those two corners (its typ tables are
+# compared here; `make characterize` regenerates every cell at every corner).
+CHARACTERIZE_SKIP = {"slow_1p08V_125C": {"apc_fb1415"}, "fast_1p32V_m40C": {"apc_fb1415"}}
+
+
 @pytest.fixture(scope="session")
 def characterized(built):
-    """Every cell of the session's fresh build extracted and characterized (three corners)."""
+    """The cells of the session's fresh build extracted and characterized at the three
+    corners, but CHARACTERIZE_SKIP."""
     from apportion.characterize import characterize_all
-    return characterize_all(built)
+    return characterize_all(built, skip=CHARACTERIZE_SKIP)
 
 
 @pytest.fixture(scope="session")

@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import CHARACTERIZE_SKIP
 
 from apportion.cells import load_cell
 from apportion.characterize import row_cells, sequential_cells
@@ -16,7 +17,7 @@ from apportion.characterize.logic import arcs
 from apportion.characterize.circuit import context
 from apportion.characterize import tie
 from apportion.extract import check_netlist, parse_netlist
-from apportion.views.liberty import liberty_path, liberty_text, read_liberty, table
+from apportion.views.liberty import cell_groups, liberty_path, liberty_text, read_liberty, table
 from apportion.characterize.corners import kit_facts
 
 CELLS = row_cells()
@@ -68,10 +69,42 @@ def test_netlist_check_fails_on_damaged_netlists(built, characterized):
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_committed_liberty_equals_regenerated(characterized, corner):
-    committed = liberty_path(corner).read_bytes()
-    regenerated = liberty_text(characterized[corner], corner, kit_facts(corner)).encode()
-    assert committed == regenerated, (f"{liberty_path(corner).name} differs from the one "
-                                      "regenerated from source: rerun the characterization")
+    """Byte for byte where every cell was characterized; where CI's sample left cells out
+    (conftest.CHARACTERIZE_SKIP) every characterized cell's group and the header."""
+    committed = liberty_path(corner).read_text()
+    regenerated = liberty_text(characterized[corner], corner, kit_facts(corner))
+    assert set(characterized[corner]) | CHARACTERIZE_SKIP.get(corner, set()) == set(CELLS + sequential_cells())
+    if not CHARACTERIZE_SKIP.get(corner):
+        assert committed == regenerated, (f"{liberty_path(corner).name} differs from the one "
+                                          "regenerated from source: rerun the characterization")
+        return
+    assert_groups_equal(committed, regenerated, corner)
+
+
+def assert_groups_equal(committed, regenerated, corner):
+    head, groups = cell_groups(committed)
+    head_new, groups_new = cell_groups(regenerated)
+    assert head == head_new, f"{corner}: the Liberty header differs: rerun the characterization"
+    for name, text in groups_new.items():
+        assert groups[name] == text, (f"{corner}: {name} differs from the one regenerated "
+                                      "from source: rerun the characterization")
+
+
+def test_sampled_comparison_catches_a_changed_cell(characterized):
+    """The cell-by-cell comparison on a damaged copy: one number of one sampled cell's
+    group changed is caught."""
+    corner = next(c for c in CORNER_NAMES if CHARACTERIZE_SKIP.get(c))
+    committed = liberty_path(corner).read_text()
+    regenerated = liberty_text(characterized[corner], corner, kit_facts(corner))
+    head, groups = cell_groups(committed)
+    text = groups["apc_inv_1"]
+    damaged = committed.replace(text, re.sub(r"cell_leakage_power : ([0-9.]+)",
+                                             lambda m: f"cell_leakage_power : {float(m.group(1)) * 1.01:g}",
+                                             text, count=1))
+    assert damaged != committed
+    assert_groups_equal(committed, regenerated, corner)
+    with pytest.raises(AssertionError, match="apc_inv_1 differs"):
+        assert_groups_equal(damaged, regenerated, corner)
 
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
@@ -168,7 +201,7 @@ def test_tie_check_fails_beyond_the_cell(built, characterized, name):
 
 @pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_leakage_of_every_cell(characterized, corner):
-    for name in CELLS:
+    for name in sorted(set(CELLS) - CHARACTERIZE_SKIP.get(corner, set())):
         leak = characterized[corner][name]["leakage"]
         if load_cell(name).devices:
             assert leak["cell_leakage_power"] > 0
@@ -178,9 +211,10 @@ def test_leakage_of_every_cell(characterized, corner):
 
 
 def test_unsettled_arc_is_run_again_with_longer_windows(monkeypatch):
-    """An output that has not settled by the end of its window is not measured there: the
-    arc runs again with every window twice as long (apc_fb1415 at slow needed it), and
-    still unsettled at MAX_STRETCH it is an error, never a table entry."""
+    """An output that has not settled by the end of its window is not measured there: that
+    point alone runs again with every window twice as long (apc_fb1415 at slow needed it),
+    the points that settled keep their first measures, and a point still unsettled at
+    MAX_STRETCH is an error, never a table entry."""
     from apportion.characterize import timing
     from apportion.characterize.ngspice import NgspiceError
     th = {f"{k}_{d}": v for d in ("rise", "fall") for k, v in
@@ -188,20 +222,22 @@ def test_unsettled_arc_is_run_again_with_longer_windows(monkeypatch):
            ("input_threshold_pct", 0.5), ("output_threshold_pct", 0.5))}
     ctx = {"cell": "c", "netlist": "n", "nodes": [], "drive": 1,
            "corner": {"corner": "slow", "vdd": 1.08, "thresholds": th}}
-    windows = []
+    runs = []           # (stretch, keys) of every deck
 
     def fake(settles_at):
+        """settles_at: {point key: the stretch from which its output settles}"""
         def run_deck(deck, name):
-            stretch = len(windows) and windows[-1]
-            return {"p": {f"{e}_{k}": v for e in ("e1", "e2") for k, v in
-                          (("delay", 1e-10), ("trans", 1e-10), ("qvdd", 0.0), ("qvss", 0.0),
-                           ("end", 0.0 if stretch >= settles_at else 0.5))}}, ""
+            stretch, keys = runs[-1]
+            return {k: {f"{e}_{m}": v for e in ("e1", "e2") for m, v in
+                        (("delay", 1e-10 * stretch), ("trans", 1e-10), ("qvdd", 0.0),
+                         ("qvss", 0.0), ("end", 0.0 if stretch >= settles_at[k] else 0.5))}
+                    for k in keys}, ""
         return run_deck
 
     real_points = timing.points
 
     def points(ctx, sense, grid, stretch=1):
-        windows.append(stretch)
+        runs.append((stretch, [g[0] for g in grid]))
         return real_points(ctx, sense, grid, stretch)
 
     monkeypatch.setattr(timing, "points", points)
@@ -210,11 +246,14 @@ def test_unsettled_arc_is_run_again_with_longer_windows(monkeypatch):
     # e1 rises, e2 falls (positive unate): 'end' 0.0 settles e2 only, so make e1's rail 0 too
     monkeypatch.setattr(timing, "edges", lambda sense, th, vdd: [
         {"tag": t, "in_dir": "fall", "out_dir": "fall"} for t in ("e1", "e2")])
-    monkeypatch.setattr(timing, "run_deck", fake(settles_at=2))
-    raw = timing.run_arc(ctx, arc, [("p", 0.1, 0.3)])
-    assert windows == [1, 2] and raw["p"]["e1"]["end"] == 0.0
-    windows.clear()
-    monkeypatch.setattr(timing, "run_deck", fake(settles_at=99))     # damaged: never settles
+    grid = [("p", 0.1, 0.3), ("q", 0.1, 0.01)]
+    monkeypatch.setattr(timing, "run_deck", fake({"p": 2, "q": 1}))
+    raw = timing.run_arc(ctx, arc, grid)
+    assert runs == [(1, ["p", "q"]), (2, ["p"])]          # only the unsettled point again
+    assert raw["p"]["e1"]["end"] == 0.0 and raw["p"]["e1"]["delay"] == 2e-10
+    assert raw["q"]["e1"]["delay"] == 1e-10                # from the first, settled run
+    runs.clear()
+    monkeypatch.setattr(timing, "run_deck", fake({"p": 99, "q": 1}))     # damaged: never settles
     with pytest.raises(NgspiceError, match="not settled"):
-        timing.run_arc(ctx, arc, [("p", 0.1, 0.3)])
-    assert windows == [1, 2, 4]
+        timing.run_arc(ctx, arc, grid)
+    assert [s for s, _ in runs] == [1, 2, 4]

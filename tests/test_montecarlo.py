@@ -80,9 +80,20 @@ def test_bench_inverters_nominal():
         mismatch.mismatch_section("mos_xx")
 
 
+def _sample_cell():
+    """The 2/3 cell whose yield point CI re-simulates: the one with the fewest transistors
+    (every cell's 100 seeds are `make montecarlo`'s; apc_static23's one seed here cost
+    nearly ten CPU-minutes on two cores, its placement and three modes in turn)."""
+    from apportion.cells import load_cell
+    cells = [c for c, v in DATA["yield"].items() if "seeds" in v]
+    return min(cells, key=lambda c: (len(load_cell(c).devices), c))
+
+
 def test_yield_point_resimulated(tmp_path):
-    """The first 2/3 cell's seed 1 at its yield point: pass or fail as committed."""
-    cell, v = next((c, v) for c, v in DATA["yield"].items() if "seeds" in v)
+    """The sample 2/3 cell's seed 1 at its yield point: pass or fail as committed."""
+    cell = _sample_cell()
+    v = DATA["yield"][cell]
     build = mc.prepare(tmp_path, [cell])
+    assert mc.netlist_sha(cell, build) == v["netlist_sha"]
     ok, why = mc.passes(cell, mc.TYP, v["yield_freq_hz"], 1, build)
     assert ok == v["seeds"][0]["yield_ok"], why

@@ -154,10 +154,10 @@ def workers():
     return len(os.sched_getaffinity(0))   # the cores `nproc` reports
 
 
-def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True):
+def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True, skip=None):
     """Extract and characterize every cell record (default: the library) at every
-    corner, in parallel. Returns {corner: {cell: result}}; also written to
-    build_dir/char/results.json."""
+    corner, in parallel; skip: {corner: cell names} left out there (a sample: CI's).
+    Returns {corner: {cell: result}}; also written to build_dir/char/results.json."""
     from ..extract import extract_all
     # the row cells (the merged library Liberty); the hard macros are characterized the
     # same way into their own Liberty files (cells=macros(), __main__.characterize_macros)
@@ -169,7 +169,9 @@ def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True):
         kit_facts(corner)
     # Longest jobs first (sequential cells, then more devices, more arcs), so the pool
     # ends together.
-    jobs = sorted(((cell, c, build_dir) for c in corners for cell in cells),
+    skip = skip or {}
+    jobs = sorted(((cell, c, build_dir) for c in corners for cell in cells
+                   if cell.name not in skip.get(c, ())),
                   key=lambda j: (-_cost(j[0]), j[0].name, j[1]))
     with ProcessPoolExecutor(workers()) as pool:
         done = list(pool.map(_job, jobs))

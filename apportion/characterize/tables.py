@@ -89,19 +89,31 @@ def cell_errors(lib, cell, corner, build_dir=BUILD):
 
 
 def all_errors(build_dir=BUILD, lib_dir=None, names=None, corners=None):
-    """{corner: {cell: cell_errors(...)}} for every combinational cell with arcs."""
+    """{corner: {cell: cell_errors(...)}} for every combinational cell with arcs, one
+    (corner, cell) job per worker process over all usable cores."""
+    from concurrent.futures import ProcessPoolExecutor
     from ..cells import library
+    from . import workers
     from .corners import CORNERS
     from .sequential import is_sequential
     cells = [c for c in library() if not is_sequential(c) and arcs(c)
              and (names is None or c.name in names)]
     corners = corners or [c.name for c in CORNERS]
-    out = {}
+    jobs = []
     for corner in corners:
         path = liberty_path(corner) if lib_dir is None else Path(lib_dir) / liberty_path(corner).name
-        lib = read_liberty(path.read_text())
-        out[corner] = {c.name: cell_errors(lib, c, corner, build_dir) for c in cells}
+        jobs += [(str(path), c, corner, build_dir) for c in cells]
+    with ProcessPoolExecutor(workers()) as pool:
+        done = list(pool.map(_cell_errors_job, jobs))
+    out = {corner: {} for corner in corners}
+    for (_, c, corner, _), errors in zip(jobs, done):
+        out[corner][c.name] = errors
     return out
+
+
+def _cell_errors_job(job):
+    path, cell, corner, build_dir = job
+    return cell_errors(read_liberty(Path(path).read_text()), cell, corner, build_dir)
 
 
 def _pct(e):

@@ -96,9 +96,9 @@ def run_arc(ctx, arc, grid, stretch=1):
     """Simulate one arc at grid points; returns {key: {edge tag: {measure: value}}} (SI)
     with, per edge, its input and output directions. Where an output has not settled to
     its rail by the end of its window (a complex gate's series stack is slower than its
-    drive's settling estimate: apc_fb1415 at slow, the largest load), the arc is run again
-    with every window twice as long, up to MAX_STRETCH; the measures are taken on settled
-    edges only."""
+    drive's settling estimate: apc_fb1415 at slow, the largest loads), those points alone
+    are run again with every window twice as long, up to MAX_STRETCH; the measures are
+    taken on settled edges only, each point's from the shortest window it settled in."""
     pin, out, sense, side = arc
     pts = points(ctx, sense, grid, stretch)
     vdd = ctx["corner"]["vdd"]
@@ -111,7 +111,7 @@ def run_arc(ctx, arc, grid, stretch=1):
                       "lower": ctx["corner"]["thresholds"]["slew_lower_threshold_pct_rise"],
                       "upper": ctx["corner"]["thresholds"]["slew_upper_threshold_pct_rise"]})
     results, log = run_deck(deck, name)
-    raw = {}
+    raw, unsettled = {}, []
     for p in pts:
         raw[p["key"]] = {}
         for e in p["edges"]:
@@ -119,12 +119,15 @@ def run_arc(ctx, arc, grid, stretch=1):
                  for k in ("delay", "trans", "qvdd", "qvss", "end")}
             rail = vdd if e["out_dir"] == "rise" else 0.0
             if abs(m["end"] - rail) > SETTLED * vdd:
-                if stretch < MAX_STRETCH:
-                    return run_arc(ctx, arc, grid, 2 * stretch)
-                raise NgspiceError(f"{name} point {p['key']}: output at {m['end']:.4f} V at the "
-                                   f"end of the {e['tag']} window, not settled to {rail} V")
+                if stretch >= MAX_STRETCH:
+                    raise NgspiceError(f"{name} point {p['key']}: output at {m['end']:.4f} V at "
+                                       f"the end of the {e['tag']} window, not settled to {rail} V")
+                unsettled.append(p["key"])
+                break
             m.update(in_dir=e["in_dir"], out_dir=e["out_dir"], load=p["load"], vdd=vdd)
             raw[p["key"]][e["tag"]] = m
+    if unsettled:
+        raw.update(run_arc(ctx, arc, [g for g in grid if g[0] in unsettled], 2 * stretch))
     return raw
 
 

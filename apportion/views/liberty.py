@@ -49,6 +49,18 @@ def liberty_text(corner_results, corner, kit, lib=None):
         templates=sorted(templates.items()), seq=seq_templates(cells))
 
 
+def cell_groups(text):
+    """A Liberty text as (the library's header up to its first cell, {cell: its group's
+    text}): what a sampled comparison compares cell by cell."""
+    starts = [m.start() for m in re.finditer(r"^  cell \(", text, re.M)]
+    if not starts:
+        return text, {}
+    ends = starts[1:] + [text.rindex("\n}")]
+    groups = {re.match(r"  cell \((\S+)\)", text[a:]).group(1): text[a:b]
+              for a, b in zip(starts, ends)}
+    return text[:starts[0]], groups
+
+
 def seq_templates(cells):
     """The table templates of the sequential cells, by kind, each sorted by name:
     delay (CLK slew x load), power (CLK slew x load), passive (CLK slew),
