@@ -19,6 +19,10 @@ not met: reports/unmet.md).
   layouts) -> apc_div1415 (the macro, Magic-extracted from its merged GDS) divides by
   4 (14 + P2) + 2 P1 + P0 at CHAIN_F, counted in ngspice and equal to the models
   (apc_static23's state read from its pins).
+- Its operating point: every latch of apc_static23 and the macro held (.ic, every
+  register 0) converges in the first integration option with that state; the same
+  latches only .nodeset, or free, leave it without one (the CI failure). The latch pairs
+  are read from the topologies (misnamed pair, state net outside a latch: refused).
 """
 import subprocess
 from pathlib import Path
@@ -127,6 +131,82 @@ def test_mixed_chain_divides_as_its_control_bits_ask(pool):
     assert r.counts["c_out"] == 2
     agrees, pairs, state = d.model_agrees(r)
     assert agrees, (pairs, state)
+
+
+# ------------------------------------------------------------- the chains' initial state
+
+def test_latch_pairs_from_the_topologies():
+    """The storage loops latch_states holds: the cross-coupled pairs of the topologies."""
+    import dataclasses
+    from apportion.cells import load_cell
+    assert d.latch_pairs(load_cell("apc_sdff")) == [("M", "MB"), ("S", "SB")]
+    assert d.latch_pairs(load_cell("apc_div1415")) == sorted(
+        (f"F{k}_{n}", f"F{k}_{n}B") for k in range(1, 9) for n in "MS")
+    assert d.latch_pairs(load_cell("apc_static23")) == [
+        ("F1_M", "F1_MB"), ("F1_S", "F1_SB"), ("F2_M", "F2_MB"), ("F2_S", "F2_SB"),
+        ("F3_M", "F3_MB"), ("F3_R", "F3_RB"), ("F3_S", "F3_SB")]
+    assert d.latch_pairs(load_cell("apc_tspc23")) == []
+    # damaged: a complement not named N, NB; a state net in no latch
+    rec = load_cell("apc_sdff")
+    devices = tuple(dataclasses.replace(x, **{k: "SX2" for k in "dgs" if getattr(x, k) == "SB"})
+                    for x in rec.devices)
+    with pytest.raises(ValueError, match="not named N, NB"):
+        d.latch_pairs(dataclasses.replace(rec, devices=devices))
+    with pytest.raises(ValueError, match="no latch"):
+        d.latch_pairs(dataclasses.replace(rec, state={"q": "Q"}))
+
+
+def _short(deck_text, nodes):
+    """The deck up to its first time step: the operating point, the levels at t = 0."""
+    tran = next(l for l in deck_text.splitlines() if l.startswith("tran "))
+    step = tran.split()[1]
+    prints = " ".join(f"v({n})[0]" for n in nodes)
+    return "\n".join(l for l in deck_text.replace(tran, f"tran {step} {step}\nprint {prints}")
+                     .splitlines() if not l.startswith("wrdata"))
+
+
+def _levels(text):
+    """({node: volts at t = 0}, ngspice's log); {} where the run failed."""
+    from apportion.characterize.ngspice import NgspiceError, run_deck
+    try:
+        _, log = run_deck(text, "mix-op")
+    except NgspiceError as e:
+        return {}, str(e)
+    return {k.split("(")[1].split(")")[0]: float(v) for k, v in
+            (l.split(" = ") for l in log.splitlines() if l.startswith("v(") and " = " in l)}, log
+
+
+def test_mixed_chain_starts_from_its_held_latches(pool):
+    """The mixed chain's deck holds both nets of every latch of apc_static23 and the macro
+    (.ic, every register 0), and from there its operating point converges in the first
+    integration option with the state it was given; damaged copies: the same latches only
+    .nodeset, or not set at all, leave it without an operating point (the CI failure).
+    Decks of single cells and of the TSPC chain carry no initial state."""
+    from apportion.cells import load_cell
+    vdd = 1.2
+    held = d.latch_states(MIX, vdd, pool.build_dir)
+    assert len(held) == 2 * (7 + 16) == len({n for n, _ in held})
+    assert {v for _, v in held} == {0.0, vdd}
+    zero = {n for n, v in held if v == 0}
+    assert {n for _, n in d.state_nodes(MIX, pool.build_dir)} <= zero    # the macro's q = 0
+    names = d.extracted_names("apc_static23", pool.build_dir)
+    assert {f"xb.{names[n]}".lower() for n in load_cell("apc_static23").state.values()} <= zero
+    for b in (d.Bench("c23", "apc_static23", 1, 1), d.Bench("j1415", "apc_div1415", 1),
+              d.Bench("c23", "apc_tspc23", 1, 1), d.Bench("chain", "apc_tspc23", 1, 1, 0)):
+        assert d.latch_states(b, vdd, pool.build_dir) == []
+        assert ".ic " not in d.deck(b, TYP, CHAIN_F, pool.build_dir, "w.txt")
+    text = d.deck(MIX, TYP, CHAIN_F, pool.build_dir, "w.txt")
+    assert text.count("\n.ic v(") == len(held) and "method=gear\n" in text
+    b_out, c_out = "b_out", "c_out"
+    f1_s = f"xb.{names['F1_S']}".lower()
+    levels, log = _levels(_short(text, [b_out, c_out, f1_s]))
+    assert "timestep too small" not in log, log[-2000:]
+    # F1_S = 0: OUT = VDD; the macro's q4 = 0: its OUT low
+    assert levels[f1_s] < 0.01 and levels[b_out] > vdd - 0.01 and levels[c_out] < 0.01, levels
+    for damaged in (text.replace("\n.ic v(", "\n.nodeset v("),
+                    "\n".join(l for l in text.splitlines() if not l.startswith(".ic "))):
+        levels, log = _levels(_short(damaged, [b_out]))
+        assert "timestep too small" in log and not levels, levels
 
 
 # ------------------------------------------------------------- the 14/15 starts by itself

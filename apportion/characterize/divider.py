@@ -269,9 +269,9 @@ def _instance(inst, cell, netlist, pins):
 # Integration options, tried in turn when ngspice aborts a run ("timestep too small": at
 # a few frequencies, on a 20 ps edge late in a long run or on a source branch). The shunt
 # of the third (1e15 ohm, 1.2 fA at 1.2 V) is far below the leakage that sets fmin; the
-# fourth (1e12 ohm, 1.2 pA) lets the initial operating point converge where the others
-# do not (the mixed chain with apc_static23 extracted: "initial timepoint: trouble with
-# node ck1"); runs that took it are listed in the report like the others.
+# fourth (1e12 ohm, 1.2 pA) was added for the mixed chain's initial operating point
+# ("initial timepoint: trouble with node ck1"), which latch_states now gives a start (it
+# runs in the first option); runs that took a later option are listed in the report.
 METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15", "method=gear rshunt=1e12")
 
 
@@ -342,7 +342,7 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
                   + [n for _, n in state_nodes(bench, build_dir)],
-                  nodesets=macro_state_nodes(bench, build_dir), options=options)
+                  initial=latch_states(bench, vdd, build_dir), options=options)
 
 
 # --------------------------------------------------------------------------- analysis
@@ -424,13 +424,61 @@ def state_nodes(bench, build_dir=BUILD):
     return out
 
 
-def macro_state_nodes(bench, build_dir=BUILD):
-    """The deck nodes of a hard macro's state nets in a mixed chain (set to 0 V for the
-    operating point); none in every other bench."""
-    if bench.kind != "mix":
+def latch_pairs(rec):
+    """[(net, its complement)] of a cell record: the storage loops of a static cell, read
+    from its topology: two nets each at the drain of a pMOS whose gate is the other (the
+    cross-coupled keeper of every latch: an apc_sdff's master M/MB and slave S/SB,
+    apc_static23's F3_R/F3_RB). Every such pair of ours is named N, NB, and every net the
+    topology names in `state:` is the N of one; otherwise ValueError (a level set on such
+    a net would be a guess). A TSPC cell has none (its state is charge on dynamic nodes)."""
+    p = {(x.d, x.g) for x in rec.devices if x.type == "pmos" and x.d != x.g}
+    pairs = sorted({tuple(sorted((a, b))) for a, b in p if (b, a) in p})
+    for a, b in pairs:
+        if b != a + "B":
+            raise ValueError(f"{rec.name}: cross-coupled nets {a}, {b} are not named N, NB")
+    loose = sorted(n for n in (rec.state or {}).values() if n not in {a for a, _ in pairs})
+    if pairs and loose:
+        raise ValueError(f"{rec.name}: state nets {loose} are the N of no latch")
+    return pairs
+
+
+# Benches whose cells clock one another (a cell's OUT is the next one's CLK).
+RIPPLE = ("chain", "mix")
+
+
+def latch_states(bench, vdd, build_dir=BUILD):
+    """[(deck node, volts)]: the initial state of every latch of the static cells in a
+    ripple bench (RIPPLE), held during the operating point (.ic) and released at t = 0.
+    Every register 0 (the topology's `state:` nets, N of each pair, at 0 V; NB at VDD) and
+    every master equal to its slave: a state of the circuit, from which it settles within
+    the unjudged cycles as from any other (the 2/3 cells and the 14/15 start by
+    themselves); a master that is transparent at t = 0 follows its D once released.
+    Why: a static cell clocked by another's OUT takes its clock from a latch of that cell
+    (apc_static23's F1 slave drives its OUT, the macro's CLK), and a free latch has a third,
+    metastable, DC solution. The mixed chain's operating point found no solution in any
+    option of METHODS ("timestep too small": Newton, gmin and source stepping failed, the
+    transient operating point went to NaN), with the macro's S nets or every latch pair
+    .nodeset (a start, released after the first iterations) as well; with the macro's
+    CLK cut from apc_static23's OUT and held at VDD it converged onto that metastable
+    point (F1_S = F1_SB = 0.59 V, OUT 0.79 V); holding apc_static23's F1 slave alone let
+    the whole chain converge, holding the macro's latches alone did not (only the
+    transient operating point finished); every latch held converges on the first gmin
+    stepping. Other benches: none (their clocks come from the bench's driver, their decks
+    are unchanged)."""
+    if bench.kind not in RIPPLE:
         return []
-    macros = {x for c, x in zip(bench.cells, ("xa", "xb", "xc")) if load_cell(c).macro}
-    return [n for _, n in state_nodes(bench, build_dir) if n.split(".")[0] in macros]
+    insts = (zip(("xa", "xb", "xc"), bench.cells) if bench.kind == "mix"
+             else (("xc0", bench.cell), ("xc1", bench.cell)))
+    out = []
+    for inst, cell in insts:
+        pairs = latch_pairs(load_cell(cell))
+        if not pairs:
+            continue
+        names = extracted_names(cell, build_dir) if _extracted(cell, build_dir) else {}
+        for low, high in pairs:
+            out += [(f"{inst}.{names.get(low, low)}".lower(), 0.0),
+                    (f"{inst}.{names.get(high, high)}".lower(), vdd)]
+    return out
 
 
 _NAMES = {}
