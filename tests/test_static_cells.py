@@ -40,11 +40,11 @@ TYP, SLOW = d.CORNERS
 F23 = 0.5e9
 F23_SLOW = 0.3e9
 OTHER_STATIC23 = "N0G"  # another extracted candidate (the damaged choice)
-# The mixed chain: 0.5 GHz. Its model comparison samples every cell at 0.95 T of the
-# input clock; with the 14/15 drawn (the extracted macro) its outputs settle later than
-# that after the input edge that causes them at 0.7 GHz (two ripple stages and its own
-# CLK -> Q): there the counts are right and c_out, c_mod trail the model by exactly one
-# input cycle; at 0.5 GHz they agree.
+# The mixed chain: 0.5 GHz. Its model comparison samples cell a at 0.95 T of the input
+# clock and cells b and c on their own clocks (divider.OWN_CLOCK: just before each rise of
+# a's and b's OUT): through two ripple stages the 14/15's outputs settle up to 2.1 ns after
+# the input edge that causes them (apc_static23's OUT rises in 1.1 ns into the macro's
+# clock), after a 0.95 T sample of the input clock but long before their own next edge.
 CHAIN_F = 0.5e9
 LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
 
@@ -124,13 +124,19 @@ def test_static23_p_modin_swap_gives_the_wrong_ratio(pool):
     assert not d.model_agrees(bad)[0]
 
 
-def test_mixed_chain_divides_as_its_control_bits_ask(pool):
+def test_mixed_chain_divides_as_its_control_bits_ask(pool, tmp_path):
     r = _run(pool, MIX, TYP, CHAIN_F)
     assert MIX.ratio == 4 * 15 + 1
     assert r.ok, r.why
     assert r.counts["c_out"] == 2
     agrees, pairs, state = d.model_agrees(r)
     assert agrees, (pairs, state)
+    # the comparison on the 14/15's own clock can fail: its MODOUT one register later
+    text = d.models_path(r.build_dir).read_text()
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace("and (MODOUT, q1, nq2);", "and (MODOUT, q2, q1);"))
+    assert wrong.read_text() != text
+    assert not d.model_agrees(r, model=wrong)[0]
 
 
 # ------------------------------------------------------------- the chains' initial state

@@ -114,7 +114,14 @@ KIT_DFF = "sg13g2_dfrbp_1"
 KIT_DFF_PEX = "sg13g2_dfrbp_1_pex"   # the kit's flip-flop extracted from its GDS like ours
 KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-CELL1_NODES = ("out1", "mod1")   # the chain's second cell, sampled on its own clock
+# Outputs of a cell clocked by another cell's OUT (a ripple bench), each with the node that
+# clocks its cell: sampled once per cycle of that clock, (1 - SAMPLE) T before its rising
+# crossing (a later cell's outputs need only be settled before its own next edge; the
+# mixed chain's 14/15 outputs settle 2 ns after the input edge that causes them through
+# two ripple stages at 0.5 GHz, after a 0.95 T sample of the input clock).
+OWN_CLOCK = {"chain": {"out1": "out0", "mod1": "out0"},
+             "mix": {"b_out": "a_out", "b_mod": "a_out", "c_out": "b_out", "c_mod": "b_out"}}
+CELL1_NODES = tuple(OWN_CLOCK["chain"])   # the chain's second cell
 J_SETTLE = 32                    # input cycles not judged (14/15: any state enters the cycle within 15)
 MIX_SETTLE = 72                  # input cycles not judged (mixed chain: the 14/15 enters its cycle
                                  # from any state within 15 of its clocks = 60 input cycles, once
@@ -515,6 +522,8 @@ class Run:
     tcq_fall: float = math.nan
     duty: dict = field(default_factory=dict)       # j1415: node -> time above VDD/2 / window
     state: dict = field(default_factory=dict)      # deck state node -> "01" per cycle (VDD/2)
+    cycle: dict = field(default_factory=dict)      # node -> "01" per input cycle at SAMPLE (VDD/2),
+                                                   # also where `logic` samples on the cell's own clock
     options: str = METHODS[0]                      # the integration options that ran
     build_dir: str = ""                            # where the netlists and models are
 
@@ -538,27 +547,28 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
 
     def logic(x):
         return "1" if x >= vdd / 2 else "0"
+    own = OWN_CLOCK.get(bench.kind, {})
     for node in bench.probes:
-        if node in CELL1_NODES and bench.kind == "chain":
-            continue
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
+        run.cycle[node] = "".join(logic(x) for x in v)
+        if node in own:
+            continue
         run.levels[node] = "".join(level(x) for x in v)
-        run.logic[node] = "".join(logic(x) for x in v)
+        run.logic[node] = run.cycle[node]
     for _, node in state_nodes(bench, build_dir):
         v = np.interp(tc[:S + N + 1] + SAMPLE * T, t, cols[f"v({node})"])
         run.state[node] = "".join(logic(x) for x in v)
-    if bench.kind == "chain":
-        # cell 1's nodes: once per cell-1 clock cycle, (1 - SAMPLE) T before each rising
-        # OUT0 crossing, attributed to the input cycle before the edge that raised OUT0
-        rises = crossings(t, cols["v(out0)"], vdd / 2)
-        for node in CELL1_NODES:
-            lv, lg = ["-"] * (S + N + 1), ["-"] * (S + N + 1)
-            for r in rises:
-                k = int(np.searchsorted(tc, r)) - 2
-                if 0 <= k <= S + N:
-                    x = float(np.interp(r - (1 - SAMPLE) * T, t, cols[f"v({node})"]))
-                    lv[k], lg[k] = level(x), logic(x)
-            run.levels[node], run.logic[node] = "".join(lv), "".join(lg)
+    for node, clock in own.items():
+        # once per cycle of its cell's clock, (1 - SAMPLE) T before each rising crossing of
+        # it, attributed to the input cycle before the edge that raised that clock
+        rises = crossings(t, cols[f"v({clock})"], vdd / 2)
+        lv, lg = ["-"] * (S + N + 1), ["-"] * (S + N + 1)
+        for r in rises:
+            k = int(np.searchsorted(tc, r)) - 2
+            if 0 <= k <= S + N:
+                x = float(np.interp(r - (1 - SAMPLE) * T, t, cols[f"v({node})"]))
+                lv[k], lg[k] = level(x), logic(x)
+        run.levels[node], run.logic[node] = "".join(lv), "".join(lg)
     for node in bench.probes:
         run.why += _swing(node, t, cols[f"v({node})"], t0, t1, vdd)
     level_problems = len(run.why)
@@ -684,6 +694,9 @@ def initial_state(run, logic=True):
     if b.kind == "c23":
         qb1 = [_inv(x) for x in lv["out"]]
         return _c23_state("dut", b.cell, qb1, lv["modout"][j]), j
+    if b.kind == "mix":
+        # the pins per input cycle (analyse samples b's and c's outputs on their own clocks)
+        lv = {n: [_bit(c) for c in s[:S]] for n, s in run.cycle.items()}
     if b.kind in ("j1415", "mix"):
         build_dir = run.build_dir or BUILD
         state = {reg: _bit(run.state[node][j]) for reg, node in state_nodes(b, build_dir)}
@@ -858,12 +871,12 @@ def model_levels(run, model=None, logic=True):
                              text=True, timeout=120).stdout
     rows = [l.split()[2:] for l in out.splitlines() if l.startswith("@ ")]
     levels = {n: "".join(r[i] for r in rows) for i, n in enumerate(nodes)}
-    if run.bench.kind == "chain":
-        # cell 1 sampled in the input cycle before each rise of OUT0, as in analyse
-        out0 = levels["out0"]
-        for node in CELL1_NODES:
-            levels[node] = "".join(levels[node][k] if out0[k] == "0" and out0[k + 1] == "1"
-                                   else "-" for k in range(len(out0) - 1))
+    every_cycle = dict(levels)
+    for node, clock in OWN_CLOCK.get(run.bench.kind, {}).items():
+        # sampled in the input cycle before each rise of its cell's clock, as in analyse
+        c = every_cycle[clock]
+        levels[node] = "".join(every_cycle[node][k] if c[k] == "0" and c[k + 1] == "1"
+                               else "-" for k in range(len(c) - 1))
     return {n: v[:run.bench.window] for n, v in levels.items()}, state
 
 
