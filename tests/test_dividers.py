@@ -70,6 +70,9 @@ def test_claim_resimulated(pool, cell, corner, kind, freq, must_pass, failing):
     assert ok == must_pass, (f"{cell} {kind} {corner} at {freq:.6g} Hz: expected "
                              f"{'pass' if must_pass else 'fail'}: "
                              + "; ".join(f"{r.bench.name}: {d._why(r, kind)}" for r in runs))
+    duty = FIG["cells"][cell][corner].get("modout_duty")
+    if must_pass and kind == "fmax" and duty is not None:    # a 14/15: MODOUT duty as claimed
+        assert d.modout_duty(runs) == duty, (cell, corner, [r.duty for r in runs])
     if must_pass and kind == "fmax" and cell in d.TSPC_CELLS:
         for r in runs:       # the count in ngspice equals the model's, cycle by cycle
             assert r.counts[r.bench.divided[0]] == r.bench.window // r.bench.ratio

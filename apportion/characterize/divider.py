@@ -87,7 +87,6 @@ import numpy as np
 
 from ..build import BUILD
 from ..cells import load_cell
-from ..template import ROOT
 from .corners import PDK_ROOT, kit_facts
 from .decks import render
 from .ngspice import NgspiceError, run_deck
@@ -1163,7 +1162,9 @@ def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fm
         table = {}
         for cell in cells:
             for corner in CORNERS:
-                for f in (TABLE_FREQ, ENERGY_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"]):
+                # fmax's exact passing point too: simulated by the search already
+                for f in (TABLE_FREQ, ENERGY_FREQ, sweep[f"{cell}/{corner}/fmax"]["f"],
+                          sweep[f"{cell}/{corner}/fmax"].get("pass")):
                     if f:
                         table[(cell, corner, f)] = pool.runs([(b, corner, f) for b in sweep_benches(cell)])
         thesis = {c: pool.runs([(b, CORNERS[0], THESIS_FREQ) for b in sweep_benches(c)])
@@ -1341,6 +1342,13 @@ def report_text(m):
                 bad = [f"{r.bench.name}: {'; '.join(r.why)}"
                        for r in m["table"][(cell, c, TABLE_FREQ)] if not r.ok]
                 notes.append(f"- {cell} at 2 GHz {_c(c)}: " + " | ".join(bad))
+    at_pass = {(cell, c): m["table"].get((cell, c, S[f"{cell}/{c}/fmax"].get("pass")))
+               for cell in REPORT_CELLS for c in CORNERS}
+    duty = [f"{cell} {_c(c)} {modout_duty(runs):.3f}" for (cell, c), runs in at_pass.items()
+            if runs and "modout" in runs[0].duty]
+    if duty:
+        L += ["", "MODOUT duty cycle of the 14/15 cells at their fmax (time above VDD/2 over "
+              "the judged window, the larger of P = 0 and P = 1): " + ", ".join(duty) + "."]
     L += ["", "(fails): the cell does not pass the criterion at that frequency and corner; the "
           "figure is what was measured all the same. \"before\": " + _before_note()]
     if notes:
@@ -1455,6 +1463,12 @@ def cell_figures(cells, build_dir=BUILD, kinds=("fmax",)):
                    cells=cells)["cells"]
 
 
+def modout_duty(runs):
+    """The larger MODOUT duty cycle (time above VDD/2 over the judged window) of a 14/15
+    cell's runs (its modes, at one frequency), rounded to 4 digits."""
+    return round(max(r.duty["modout"] for r in runs), 4)
+
+
 def figures(m, cells=REPORT_CELLS):
     """The report's figures as plain data (reports/dividers.json): per cell and corner
     (typ, slow) fmax / fmin (rounded figure, the exact passing and first failing
@@ -1488,6 +1502,11 @@ def figures(m, cells=REPORT_CELLS):
                                          else None)
             one = m["table"].get((cell, c, ENERGY_FREQ))
             fig["energy_1ghz_fJ"] = _r3(one[0].energy * 1e15) if one else None
+            at_pass = m["table"].get((cell, c, S[f"{cell}/{c}/fmax"].get("pass")))
+            if at_pass and "modout" in at_pass[0].duty:
+                # a 14/15: MODOUT's duty at fmax's exact passing point, both modes (what
+                # tests/test_dividers.py re-simulates)
+                fig["modout_duty"] = modout_duty(at_pass)
             row[_c(c)] = fig
         out["cells"][cell] = row
     for run, (agree, _) in m["chain_grid"]:
