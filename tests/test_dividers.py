@@ -22,11 +22,18 @@ CORNER = dict(zip(("typ", "slow"), d.CORNERS))
 TOLERANCE = 0.01
 
 
+# CI's sample: a hard macro's claims at typ only (one run of the extracted 208-transistor
+# apc_div1415 over 92 input cycles costs about 80 CPU-s; its slow claims are `make
+# dividers`'), every other cell's at both corners.
+MACRO_CORNERS = ("typ",)
+
+
 def _claims():
     """(cell, corner, kind, frequency, must pass, bench names or None for all modes)."""
     out = []
     for cell in d.TSPC_CELLS + (d.KIT_DFF_PEX,):
-        for c in CORNER:
+        macro = cell in d.TSPC_CELLS and bool(d.load_cell(cell).macro)
+        for c in (MACRO_CORNERS if macro else CORNER):
             for kind in ("fmax", "fmin"):
                 r = FIG["cells"][cell][c][kind]
                 if r["f"] is not None:
