@@ -15,6 +15,7 @@ import pytest
 from apportion.cells import load_cell
 from apportion.characterize import sequential_cells
 from apportion.characterize.check import (KINDS, SEQ_NETLIST, STA_REPORT, clocked_interpolation_error,
+                                         place_margins, place_problems, place_values,
                                          setup_capture, sta_report_text, sta_sequential)
 from apportion.characterize.corners import CORNERS, kit_facts
 from apportion.characterize.sequential import machine
@@ -26,6 +27,8 @@ TYP = CORNER_NAMES[0]
 TOLERANCE = 0.10            # table vs fresh simulation, as for the combinational arcs
 OUTSIDE = 0.010             # ns before the setup value: the data must be captured
 INSIDE = 0.100              # ns after it (later data): it must not be
+PLACE_TOL = 0.01            # margin of a trial first in its deck and after another: 1 % of
+                            # the allowed delay growth (0.1 % of a delay)
 
 
 NAMES = sequential_cells()
@@ -173,6 +176,40 @@ def test_halved_setup_in_the_liberty_is_caught(built, seq, tmp_path):
     kw = dict(build_dir=built, arcs=seq["results"][TYP][name]["arcs"], data_k=i, clock_k=j)
     assert setup_capture(load_cell(name), TYP, pin, direction, good[i][j] + OUTSIDE, **kw)["margin"] <= 0
     assert setup_capture(load_cell(name), TYP, pin, direction, damaged + OUTSIDE, **kw)["margin"] > 0
+
+
+# --- a trial's result does not depend on its place in its deck ---------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_trial_does_not_depend_on_its_place_in_the_deck(built, seq, name):
+    """The searches pack many trials into one deck (apportion.characterize.seqdeck): every
+    setup and hold trial at its [0][0] table value and both narrowest-pulse trials (typ,
+    the session's Liberty) give the same margin first in their deck (from the operating
+    point) as after the trial of every other point. Before the gap held the cell's
+    floating nets, apc_tspc23's MODIN fall setup trial at 0.1905 ns had a margin of 0.531
+    first and -0.065 after any other trial (its n4 left at VDD by the edge before)."""
+    values = place_values(seq["libs"][TYP], name)
+    got = place_margins(load_cell(name), TYP, values, build_dir=built,
+                        arcs=seq["results"][TYP][name]["arcs"])
+    assert set(got) == set(values)
+    assert all(len(r["after"]) == len(values) - 1 for r in got.values())
+    assert place_problems(got, PLACE_TOL) == []
+
+
+def test_place_check_catches_a_net_left_to_the_trial_before(built, seq, monkeypatch):
+    """The check above on a damaged deck: the floating nets not held in the gap
+    (seqdeck.HOLD = None, the gap as it was before), so that they keep what the trial
+    before left. apc_tspc23's MODIN fall setup trial then depends on its place (n4, the
+    node between the pMOS of OUT and MODIN and the clock pMOS MP4C, at VDD after another
+    trial's edge, at its leakage level from the operating point)."""
+    from apportion.characterize import seqdeck
+    name = "apc_tspc23"
+    values = {k: v for k, v in place_values(seq["libs"][TYP], name).items() if "modin" in k}
+    kw = dict(build_dir=built, arcs=seq["results"][TYP][name]["arcs"])
+    assert place_problems(place_margins(load_cell(name), TYP, values, **kw), PLACE_TOL) == []
+    monkeypatch.setattr(seqdeck, "HOLD", None)
+    bad = place_problems(place_margins(load_cell(name), TYP, values, **kw), PLACE_TOL)
+    assert {key for key, *_ in bad} >= {"sf_modin_00"}, bad
 
 
 # --- OpenSTA ---------------------------------------------------------------------------

@@ -21,6 +21,7 @@ from apportion.views import LIB_DIR
 
 CELL = "apc_div1415"
 F = 0.5e9                     # the slow target; well inside the typ range
+PLACE_TOL = 0.01              # as test_characterize_seq: margins first in a deck and after another
 
 
 @pytest.fixture(scope="module")
@@ -171,6 +172,31 @@ def test_macro_liberty_arc_matches_fresh_simulation(built_macro, built, tmp_path
     bad = clocked_interpolation_error(damaged, load_cell(CELL), typ, built, pin="OUT")
     assert bad["cell_rise"]["error"] > LIB_TOLERANCE
     assert bad["cell_fall"]["error"] <= LIB_TOLERANCE
+
+
+def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built, monkeypatch):
+    """As test_characterize_seq's place test and its damaged deck, on the macro's extracted
+    netlist: P's setup and hold trials at the [0][0] values of the committed typ Liberty
+    give the same margin first in their deck (from the operating point) and after each
+    other. With the floating nets left to the trial before (seqdeck.HOLD = None) P's fall
+    setup trial does not (the feedback gate's series-pMOS nodes f4 and m1 keep what the
+    edge before left: at the committed 0.866 ns, margin -0.056 first, -0.42 to -0.44 after
+    another)."""
+    from apportion.characterize import seqdeck
+    from apportion.characterize.check import (liberty_arcs, place_margins, place_problems,
+                                              place_values)
+    from apportion.characterize.corners import CORNERS
+    typ = CORNERS[0].name
+    cell = load_cell(CELL)
+    values = {k: v for k, v in place_values(_macro_lib(typ), CELL).items() if k.endswith("_p_00")}
+    assert len(values) == 4, values
+    kw = dict(build_dir=built, arcs=liberty_arcs(_macro_lib(typ), cell))
+    got = place_margins(cell, typ, values, **kw)
+    assert all(len(r["after"]) == 3 for r in got.values())
+    assert place_problems(got, PLACE_TOL) == []
+    monkeypatch.setattr(seqdeck, "HOLD", None)
+    bad = place_problems(place_margins(cell, typ, values, **kw), PLACE_TOL)
+    assert {key for key, *_ in bad} >= {"sf_p_00"}, bad
 
 
 def test_macro_liberty_in_opensta(tmp_path):

@@ -153,6 +153,109 @@ def setup_capture(cell, corner, pin, direction, setup_ns, build_dir=BUILD,
             "new": sc["outputs_after"], "old": old, "vdd": b["vdd"]}
 
 
+def liberty_arcs(lib_path, cell):
+    """The CLK -> output arcs of a sequential cell as the constraint searches take them
+    ([{"pin", "slews", "cell_rise", "cell_fall"}], ns) from a written Liberty (a hard
+    macro's clocked tables take minutes to simulate again)."""
+    from .sequential import machine
+    lib = read_liberty(Path(lib_path).read_text())
+    m = machine(cell)
+    arcs = []
+    for o in m.outputs:
+        slews, _, rise = table(lib, cell.name, o, m.clock, "cell_rise")
+        _, _, fall = table(lib, cell.name, o, m.clock, "cell_fall")
+        arcs.append({"pin": o, "slews": slews, "cell_rise": rise, "cell_fall": fall})
+    return arcs
+
+
+def place_values(lib_path, name):
+    """{point key: ns} of a sequential cell from a written Liberty, for place_margins: every
+    setup and hold value at its table's [0][0] point (fastest data and CLK slews) and the
+    narrowest high and low CLK pulse at the fastest slew: values on the pass/fail line,
+    where a margin moves most."""
+    from ..cells import load_cell
+    from ..views.liberty import numbers
+    from .sequential import machine
+    cell = read_liberty(Path(lib_path).read_text()).one("cell", name)
+    m = machine(load_cell(name))
+    values = {}
+    for pin in m.inputs:
+        for t in cell.one("pin", pin).find("timing"):
+            kind = t.attrs["timing_type"]
+            if kind in ("setup_rising", "hold_rising"):
+                for d in ("rise", "fall"):
+                    values[f"{kind[0]}{d[0]}_{pin}_00".lower()] = \
+                        numbers(t.one(f"{d}_constraint").attrs["values"])[0][0]
+    for t in cell.one("pin", m.clock).find("timing"):
+        if t.attrs["timing_type"] == "min_pulse_width":
+            values["mpwh_0"] = numbers(t.one("rise_constraint").attrs["values"])[0]
+            values["mpwl_0"] = numbers(t.one("fall_constraint").attrs["values"])[0]
+    return values
+
+
+def place_problems(got, tol):
+    """[(point, the trial before it, margin alone, margin after)] of a place_margins result
+    where the two margins differ by more than tol (or one is inf and the other is not)."""
+    import math
+    bad = []
+    for key, r in got.items():
+        a = r["alone"]
+        for other, f in r["after"].items():
+            same = a == f if math.isinf(a) or math.isinf(f) else abs(a - f) <= tol
+            if not same:
+                bad.append((key, other, a, f))
+    return bad
+
+
+def place_margins(cell, corner, values, build_dir=BUILD, arcs=None):
+    """Whether a trial's result depends on its place in its deck. values: {point key: ns},
+    keys of the setup/hold table points (constraint.points: "sf_modin_00") and of the
+    pulse-width points (pulse.points: "mpwh_0"). Each point's trial at its value is run
+    alone (first in its deck: from the operating point at t = 0) and after the trial of
+    every other point (one deck of all pairs); the references (the data long stable) are
+    run together, as the searches do.
+
+    Returns {key: {"alone": margin, "after": {other key: margin}}} (the pass criterion of
+    apportion.characterize.bisection; inf where it cannot be measured)."""
+    from .bisection import margin
+    from .clocked import characterize as clocked_arcs
+    from .constraint import points
+    from .pulse import points as pulse_points
+    from .seqdeck import bench, run_trials
+    ctx = context(cell, corner, build_dir)
+    b = bench(ctx)
+    arcs = arcs or clocked_arcs(ctx)["arcs"]
+    pts = [p for *_, p in points(b, ctx, arcs)] + [p for *_, p in pulse_points(b, ctx)]
+    pts = {p["key"]: p for p in pts if p["key"] in values}
+    if set(pts) != set(values):
+        raise KeyError(f"{cell.name}: no points {sorted(set(values) - set(pts))}")
+    got = run_trials(b, [{**p["reference"]()[0], "key": k} for k, p in pts.items()], "place.ref")
+    trials = {}
+    for k, p in pts.items():
+        f, ref = margin(b, p["reference"]()[1], got[k], None)
+        if f > 0:
+            raise RuntimeError(f"{cell.name} {corner} {k}: the reference trial gives the wrong outputs")
+        trial, windows = p["make"](values[k] * 1e-9, ref)
+        trials[k] = (trial, windows, ref)
+    out = {}
+    for k, (trial, windows, ref) in trials.items():
+        alone = run_trials(b, [{**trial, "key": k}], f"place.{k}")[k]
+        out[k] = {"alone": margin(b, windows, alone, ref)[0], "after": {}}
+    pairs = []
+    for k in trials:
+        for o in trials:
+            if o != k:
+                pairs += [{**trials[o][0], "key": f"{o}.{k}.w", "measures": []},
+                          {**trials[k][0], "key": f"{o}.{k}"}]
+    if pairs:
+        got = run_trials(b, pairs, "place.pairs")
+        for k, (trial, windows, ref) in trials.items():
+            for o in trials:
+                if o != k:
+                    out[k]["after"][o] = margin(b, windows, got[f"{o}.{k}"], ref)[0]
+    return out
+
+
 # A small netlist with flops (apc_tspc_dff -> apc_buf_1 -> apc_tspc_dff; a 2/3 cell into
 # a divide-by-2): OpenSTA times a setup and a hold check on r2/D and one on c1/MODIN.
 SEQ_NETLIST = """module apc_seq (clk, d, p, modin, q, out2);

@@ -37,7 +37,9 @@ def characterize_sequential(ctx, b):
     than ALL_PAIRS of them: the states the cell cycles through with each constant data
     vector, sequential.modes). The state's nets are held by switches as in the
     clocked decks (sequential.static_values; with CLK high each stage-2 node is its
-    stage-3 output's complement), so the floating stage-3 nodes keep their levels.
+    stage-3 output's complement), so the floating stage-3 nodes keep their levels; the
+    nets the clocked decks only hold (seqdeck.HOLD) and the outputs are left to the
+    operating point, without a switch (an open one would leak 1 fA).
     `when` names CLK, the data pins and the outputs; pairs with the same `when` are
     averaged; cell_leakage_power is the mean over all pairs."""
     from .sequential import modes, static_values
@@ -60,7 +62,8 @@ def characterize_sequential(ctx, b):
     name = f"{b['cell']}.{b['corner']['corner']}.leakage"
     deck = render("char_seq_leakage.sp.j2", title=f"{b['cell']} leakage", corner=b["corner"],
                   netlist=b["netlist_text"], subckt=b["subckt"], nodes=b["nodes"],
-                  forced=b["forced"], sources=b["sources"], states=states)
+                  forced=[f for f in b["forced"] if f["net"] in b["rail"]],
+                  sources=b["sources"], states=states)
     results, log = run_deck(deck, name)
     groups = {}
     for s in states:

@@ -60,7 +60,12 @@ MIN_PERIOD = {"sdff": 2e-9}
 # its feedback gate (a rise through three pMOS in series) before F1's data inverter and
 # ratioed master: a falling P's setup at typ lies beyond 0.84 ns, and a P changing 0.33
 # ns before the edge is still not seen (hold below -0.33 ns). Within the 2 ns period floor.
-SETUP_REACH = {"div_1415": 1.6e-9}
+# The 2/3 cell's falling MODIN charges n4 and A2 through the 0.24 um MP4M from where they
+# sit after MODIN has been high a long time (n4 at its leakage level, seqdeck HOLD): at
+# slow its setup lies beyond S_POS (apc_tspc23, fastest slews: margin 0.33 at 0.33 ns,
+# -0.15 at 0.36 ns); its reach is half the 1 GHz period, the longest setup of a p-latch
+# whose data can only act while CLK is low.
+SETUP_REACH = {"div_1415": 1.6e-9, "tspc_23": 0.5e-9}
 # Per topology: nets whose level another net states -> (that net, inverted, the CLK
 # levels at which it holds). A switch-level evaluation cannot settle a ratioed latch (its
 # nMOS stack overpowers a keeper pMOS whose gate is the other, unknown, node): the static

@@ -9,11 +9,11 @@ Startpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r2 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.20   data arrival time
-  -0.05    0.95   library setup time
-           0.95   data required time
-           0.95   data required time
+  -0.06    0.94   library setup time
+           0.94   data required time
+           0.94   data required time
           -0.20   data arrival time
-           0.75   slack (MET)
+           0.74   slack (MET)
 Startpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r2 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
@@ -27,11 +27,11 @@ Startpoint: modin (input port clocked by clk)
 Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.20    0.80   library setup time
-           0.80   data required time
-           0.80   data required time
+  -0.22    0.78   library setup time
+           0.78   data required time
+           0.78   data required time
           -0.10   data arrival time
-           0.70   slack (MET)
+           0.68   slack (MET)
 ```
 warnings: 0
 
@@ -60,11 +60,11 @@ Startpoint: modin (input port clocked by clk)
 Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.33    0.67   library setup time
-           0.67   data required time
-           0.67   data required time
+  -0.36    0.64   library setup time
+           0.64   data required time
+           0.64   data required time
           -0.10   data arrival time
-           0.57   slack (MET)
+           0.54   slack (MET)
 ```
 warnings: 0
 
@@ -93,10 +93,10 @@ Startpoint: modin (input port clocked by clk)
 Endpoint: c1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.12    0.88   library setup time
-           0.88   data required time
-           0.88   data required time
+  -0.14    0.86   library setup time
+           0.86   data required time
+           0.86   data required time
           -0.10   data arrival time
-           0.78   slack (MET)
+           0.76   slack (MET)
 ```
 warnings: 0

@@ -9,20 +9,20 @@ Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -0.87    1.13   library setup time
-           1.13   data required time
-           1.13   data required time
+  -0.89    1.11   library setup time
+           1.11   data required time
+           1.11   data required time
           -0.10   data arrival time
-           1.03   slack (MET)
+           1.01   slack (MET)
 Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
            0.10   data arrival time
-  -0.39   -0.39   library hold time
-          -0.39   data required time
-          -0.39   data required time
+  -0.40   -0.40   library hold time
+          -0.40   data required time
+          -0.40   data required time
           -0.10   data arrival time
-           0.49   slack (MET)
+           0.50   slack (MET)
 Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
@@ -47,11 +47,11 @@ Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
            0.10   data arrival time
-  -1.40    0.60   library setup time
-           0.60   data required time
-           0.60   data required time
+  -1.43    0.57   library setup time
+           0.57   data required time
+           0.57   data required time
           -0.10   data arrival time
-           0.50   slack (MET)
+           0.47   slack (MET)
 Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
