@@ -19,35 +19,52 @@ The cell has its own supply (its energy). Every output that leaves the cell is l
 a kit sg13g2_inv_1 and 2 fF; nets that only feed back (dff QB -> D, dfrbp Q_N -> D) or
 run between chain cells (OUT0 -> CLK1, MODOUT1 -> MODIN0) carry just that load.
 
-Pass criterion of one run (`Run.ok`), at one corner and input frequency f = 1/T, with
-t_k the k-th rising crossing of VDD/2 at the CLK pin:
+Pass criterion of one run (`Run.ok`, the fmax criterion: the one that find_fmax, the
+claims test, the Monte Carlo yield and design/*/size.py all read), at one corner and input
+frequency f = 1/T, with t_k the k-th rising crossing of VDD/2 at the CLK pin:
   - settling: the first SETTLE input cycles (chain: CHAIN_SETTLE) are not judged;
   - count: in the window of N = PERIODS x ratio input cycles [t_S, t_S+N) (chain:
     CHAIN_PERIODS x ratio) each divided output has exactly N / ratio rising crossings of
     VDD/2, and every interval between two consecutive ones holds exactly `ratio` CLK
     rises; MODOUT of a single 2/3 cell has N / ratio rising crossings when MODIN = 1 and
     none when MODIN = 0;
-  - levels: every probed output, sampled at t_k + SAMPLE x T for every cycle k of the
-    window (the middle of the CLK-low half, where the TSPC's dynamic nodes float), is
-    >= HIGH x VDD or <= LOW x VDD; a level between is an X and fails the run.
-So fmax is where the division stays exact *and* each output has settled by the middle of
-the CLK-low half; fmin is where a dynamic node has not yet lost its level there. In the
-chain, cell 1's OUT and MODOUT are sampled on cell 1's own clock instead: (1 - SAMPLE) x T
-before each rising OUT0 crossing, i.e. just before cell 1's next edge, and that sample is
-attributed to the input cycle before the edge that raised OUT0. `Run.count_ok` is the
-count part alone.
+  - swing: every probed output reaches >= HIGH x VDD and <= LOW x VDD between any two
+    of its consecutive rising VDD/2 crossings (one output period); an output that must
+    hold stays within one of those bands over the window;
+  - model: on every bench with a model comparison (MODEL_KINDS: every kind but the kit's
+    flip-flop), every probed output, sampled at t_k + SAMPLE x T for every cycle k of the
+    window (just before the next CLK rise) and read against VDD/2, equals the cell's
+    Icarus model there, cycle by cycle (`model_agrees`, below): an output that switches
+    right in count and swing but after the sample point (late for the next edge) fails,
+    with a why naming the node and the cycles ("modout: differs from the model at 0.95 T
+    in ...").
+So fmax is where the division stays exact, every output swings fully *and* every output
+holds the value the model gives by 0.95 T after the CLK edge that makes it. fmin is where
+a dynamic node has not yet lost its level (below). In the chain, cell 1's OUT and MODOUT
+are sampled on cell 1's own clock instead: (1 - SAMPLE) x T before each rising OUT0
+crossing, i.e. just before cell 1's next edge, and that sample is attributed to the input
+cycle before the edge that raised OUT0. `Run.count_ok` is the count part alone.
+`Run.levels` holds the same samples against the HIGH/LOW margins (X between), a record
+the proofs read, not a part of the criterion.
+
+fmin criterion (`Run.fmin_ok`): the count, and every dynamic node of the cell (the
+topology's `dynamic:`) within RAIL x VDD of a rail BEFORE x T ahead of each CLK edge
+that reads it.
 
 Model agreement (`model_agrees`): Icarus (iverilog -g2012) runs the cell's model (written
-by apportion.views.verilog from the cell's topology into build_dir/verilog, see prepare)
-with CLK rising at k x T; its outputs are printed at k x T + SAMPLE x T, the same cycle
+by apportion.views.verilog from the cell's topology into models_path(build_dir) by
+prepare, prepare_schematics or write_models; a build folder without it, or without the
+cell's module in it, stops the run with ModelError instead of failing it quietly) with
+CLK rising at k x T; its outputs are printed at k x T + SAMPLE x T, the same cycle
 positions as the spice samples. The model's state regs are set hierarchically just before
 the first window edge to the state the circuit settled into, read from the spice samples
 of the settling cycles: q = Q (dff, div2); qb1 = !OUT and qb2 = !MODOUT (2/3 cells: both
 state bits are visible at a pin, the model says so with `not (OUT, qb1)` and
 `not (MODOUT, qb2)`). Every sample of the window must then be equal, output by output.
 The kit's flip-flop (a UDP model) is not compared.
-`model_agrees(run, logic=True)` reads the spice samples against VDD/2 instead of the
-margins (a sample between the margins is otherwise an X that never agrees).
+`model_agrees(run, logic=True)` (what the criterion uses) reads the spice samples against
+VDD/2; logic=False reads them against the margins (a sample between them is an X that
+never agrees).
 
 Sweeps (`find_fmax`, `find_fmin`): bisection on log f with fixed grids and step counts,
 so that the same simulator gives the same figures; see FMAX_GRID, FMIN_GRID, STEPS.
@@ -97,6 +114,10 @@ HIGH, LOW = 0.9, 0.1          # fmax: every output period reaches >= HIGH and <=
 RAIL = 0.1                    # fmin: a dynamic node within RAIL x VDD of a rail ...
 BEFORE = 0.02                 # ... sampled BEFORE x T ahead of the CLK edge that reads it
 SAMPLE = 0.95                 # model-comparison sample point, fraction of T after CLK rise
+MODEL_KINDS = frozenset({"dff2", "div2", "c23", "chain", "j1415", "mix"})   # benches the
+                              # fmax criterion compares with the model (all but dfrbp)
+FMAX_CRITERION = f"count, swing, model at {SAMPLE:g} T"   # recorded with results that
+                              # depend on it (the Monte Carlo resumes only on the same one)
 SETTLE = 8                    # input cycles not judged (single cells)
 CHAIN_SETTLE = 16             # input cycles not judged (chain)
 PERIODS = 16                  # output periods in the judged window
@@ -453,10 +474,10 @@ class Run:
     bench: Bench
     corner: str
     freq: float
-    ok: bool = False                               # fmax criterion: count and swing
+    ok: bool = False                               # fmax criterion: count, swing, model
     count_ok: bool = False                         # the count part alone
     fmin_ok: bool = False                          # fmin criterion: count and dynamic nodes
-    why: list = field(default_factory=list)        # count and swing failures
+    why: list = field(default_factory=list)        # count, swing and model failures
     dynamic_why: list = field(default_factory=list)   # dynamic nodes off their rails
     levels: dict = field(default_factory=dict)     # node -> "01X" per cycle from cycle 0
     logic: dict = field(default_factory=dict)      # the same samples against VDD/2 only
@@ -533,8 +554,9 @@ def analyse(bench, corner, freq, cols, build_dir=BUILD):
             if any(p != bench.ratio for p in per):
                 run.why.append(f"{node}: CLK rises between output rises {sorted(set(per))}, "
                                f"want {bench.ratio}")
-    run.ok = not run.why
     run.count_ok = len(run.why) == level_problems
+    run.why += model_problems(run)
+    run.ok = not run.why
     tf = crossings(t, cols["v(clk)"], vdd / 2, rising=False)
     for node, edge in dynamic_nodes(bench, build_dir):
         edges = tc if edge == "rise" else tf
@@ -582,9 +604,10 @@ def _swing(node, t, v, t0, t1, vdd):
             f">= {HIGH:.0%} and <= {LOW:.0%} VDD"] if short else []
 
 
-def simulate(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
-    """One ngspice run of `bench` at `corner`, input frequency `freq` (Hz) -> Run. A run
-    that ngspice cannot finish counts as a failure (its message in Run.why).
+def waves(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
+    """The waveforms of one ngspice run of `bench` at `corner`, input frequency `freq`
+    (Hz): ({column name (lower case): array}, integration options that ran), each of
+    METHODS tried in turn; (None, [what each one gave]) when none finishes.
     mismatch_seed: the kit's mismatch drawn from that seed (None: nominal devices)."""
     errors = []
     for options in METHODS:
@@ -602,12 +625,22 @@ def simulate(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
                 errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
                 continue
             names = data.read_text().split("\n", 1)[0].split()
-        cols = {n.lower(): raw[:, i] for i, n in enumerate(names)}
-        run = analyse(bench, corner, freq, cols, build_dir)
-        run.options, run.build_dir = options, str(build_dir)
+        return {n.lower(): raw[:, i] for i, n in enumerate(names)}, options
+    return None, errors
+
+
+def simulate(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
+    """One ngspice run of `bench` at `corner`, input frequency `freq` (Hz) -> Run, judged
+    by analyse (count, swing, model; dynamic nodes). A run that ngspice cannot finish
+    counts as a failure (its message in Run.why).
+    mismatch_seed: the kit's mismatch drawn from that seed (None: nominal devices)."""
+    cols, options = waves(bench, corner, freq, build_dir, mismatch_seed)
+    if cols is None:
+        run = Run(bench, corner, freq, build_dir=str(build_dir))
+        run.why.append("simulation failed: " + " / ".join(options))
         return run
-    run = Run(bench, corner, freq)
-    run.why.append("simulation failed: " + " / ".join(errors))
+    run = analyse(bench, corner, freq, cols, build_dir)
+    run.options, run.build_dir = options, str(build_dir)
     return run
 
 
@@ -618,9 +651,40 @@ def _bit(c):
 
 
 def passed(run, kind):
-    """A run against the fmax criterion (count, swing) or the fmin one (count, dynamic
-    nodes)."""
+    """A run against the fmax criterion (count, swing, model: Run.ok) or the fmin one
+    (count, dynamic nodes)."""
     return run.ok if kind == "fmax" else run.fmin_ok
+
+
+class ModelError(RuntimeError):
+    """The Icarus model a run is compared with is missing or does not compile: a broken
+    bench folder, not a failing circuit (raised, never counted as a failed run)."""
+
+
+def model_problems(run):
+    """The fmax criterion's model part: [] when every probed output equals the cell's
+    model at SAMPLE x T in every cycle of the window (or the bench has no model: the
+    kit's flip-flop), else one text per differing output naming the cycles (window
+    cycles from 0) and the samples; a state that cannot be read from the settling samples
+    is one text too. A run that ended before its window has no samples: its why already
+    says so."""
+    if run.bench.kind not in MODEL_KINDS or not run.logic:
+        return []
+    agrees, pairs, state = model_agrees(run)
+    if agrees:
+        return []
+    if "error" in pairs:
+        return [f"model: {pairs['error']}"[:300]]
+    out = []
+    for node, (spice, model) in pairs.items():
+        if spice == model:
+            continue
+        n = max(len(spice), len(model))
+        cycles = [k for k in range(n) if spice[k:k + 1] != model[k:k + 1]]
+        shown = ", ".join(str(k) for k in cycles[:8]) + (", ..." if len(cycles) > 8 else "")
+        out.append(f"{node}: differs from the model at {SAMPLE:g} T in {len(cycles)} of {n} "
+                   f"cycles ({shown}): spice {spice[:12]}..., model {model[:12]}...")
+    return out
 
 
 def initial_state(run, logic=True):
@@ -721,13 +785,15 @@ def _qb2(qb1, edges):
 
 def _check_model_text(cell, model):
     text = Path(model).read_text()
+    if f"module {cell} (" not in text:
+        raise ModelError(f"{cell}: no module in {model}")
     start = text.index(f"module {cell} (")
     body = text[start:text.index("endmodule", start)]
     # The pins _c23_state() reads the regs from: MODOUT = !qb2, or a registered MODOUT
     registered = "modout" in (load_cell(cell).state or {})
     modout = ("buf (MODOUT, modout_n);", "buf (MODOUT, modout);") if registered else ("not (MODOUT, qb2);",)
     if "not (OUT, qb1);" not in body or not any(m in body for m in modout):
-        raise ValueError(f"{cell}: the model's state bits are not the ones initial_state() "
+        raise ModelError(f"{cell}: the model's state bits are not the ones initial_state() "
                          f"reads from the pins (OUT = !qb1, MODOUT = {' or '.join(modout)})")
 
 
@@ -791,8 +857,17 @@ def testbench(run, state, j, model):
 def model_levels(run, model=None, logic=True):
     """Icarus on the model, initialised to the circuit's state: {node: "01x" per window
     cycle}. Raises ValueError when the state cannot be read (an X in the settling
-    samples)."""
-    model = model or models_path(run.build_dir)
+    samples), ModelError when the model file, the bench's cells' modules in it or its
+    compilation are missing."""
+    model = Path(model or models_path(run.build_dir))
+    if not model.is_file():
+        raise ModelError(f"{run.bench.name}: no Verilog models at {model} (divider.prepare, "
+                         "prepare_schematics or write_models writes them)")
+    text = model.read_text()
+    cells = {run.bench.cell, *run.bench.cells} - {KIT_DFF}
+    missing = sorted(c for c in cells if f"module {c} (" not in text)
+    if missing:
+        raise ModelError(f"{run.bench.name}: no module {missing} in {model}")
     state, j = initial_state(run, logic)
     unknown = [r for r, v in state.items() if v is None]
     if unknown:
@@ -805,7 +880,7 @@ def model_levels(run, model=None, logic=True):
         comp = subprocess.run(["iverilog", "-g2012", "-o", f"{tmp}/sim", str(tb), str(model)],
                               capture_output=True, text=True, timeout=120)
         if comp.returncode:
-            raise ValueError(f"{run.bench.name}: iverilog: {comp.stdout}{comp.stderr}")
+            raise ModelError(f"{run.bench.name}: iverilog: {comp.stdout}{comp.stderr}")
         out = subprocess.run(["vvp", "-n", f"{tmp}/sim"], check=True, capture_output=True,
                              text=True, timeout=120).stdout
     rows = [l.split()[2:] for l in out.splitlines() if l.startswith("@ ")]
@@ -821,7 +896,9 @@ def model_levels(run, model=None, logic=True):
 
 def model_agrees(run, model=None, logic=True):
     """(agrees, {node: (spice window samples, model samples)}, model state set).
-    logic: compare the spice samples taken against VDD/2 instead of the margins."""
+    logic: compare the spice samples taken against VDD/2 instead of the margins.
+    A state not readable from the settling samples: (False, {"error": ...}, {}); a
+    missing or broken model raises ModelError."""
     if not (run.logic if logic else run.levels):
         # the run ended before its window (analyse: too few CLK rises): nothing to compare
         return False, {"error": "; ".join(run.why) or "no samples"}, {}
@@ -989,7 +1066,6 @@ def prepare(build_dir=BUILD):
     """The TSPC cells' GDS (rebuilt from their parameter sets), extracted netlists and
     Verilog models under build_dir; returns build_dir (absolute)."""
     from ..macro import build_gds
-    from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
     rows = [c for c in TSPC_CELLS if not load_cell(c).macro]
     with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
@@ -1006,10 +1082,21 @@ def prepare(build_dir=BUILD):
     text = re.sub(rf"^(\.subckt|\.ends)\s+{KIT_DFF}\b", rf"\1 {KIT_DFF_PEX}",
                   kit.read_text(), flags=re.M | re.I)
     (kit.parent / f"{KIT_DFF_PEX}.spice").write_text(text)
-    models = models_path(build_dir)
-    models.parent.mkdir(parents=True, exist_ok=True)
-    models.write_text("".join(module_text(load_cell(c)) for c in TSPC_CELLS))
+    write_models(build_dir, TSPC_CELLS)
     return build_dir
+
+
+def write_models(build_dir, cells):
+    """The Verilog models of `cells` (apportion.views.verilog, from their topologies),
+    each once, into models_path(build_dir), replacing the file: what the fmax criterion's
+    model comparison compiles for every run under build_dir. Returns the path."""
+    from ..views.verilog import module_text
+    path = models_path(build_dir)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text("".join(module_text(load_cell(c)) for c in dict.fromkeys(cells)))
+    tmp.replace(path)
+    return path
 
 
 def draft_cells():
@@ -1027,7 +1114,6 @@ def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
     build_dir (absolute)."""
     from ..macro import build_gds
     from ..netlist import schematic
-    from ..views.verilog import module_text
     build_dir = Path(build_dir).resolve()
     (build_dir / "schematic").mkdir(parents=True, exist_ok=True)
     for c in draft_cells():
@@ -1036,10 +1122,7 @@ def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
     for c in sorted(extracted, key=lambda c: bool(load_cell(c).macro)):   # macros last
         build_gds(load_cell(c), build_dir)
         extract(c, build_dir)
-    path = models_path(build_dir)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    cells = tuple(dict.fromkeys(tuple(extracted) + tuple(models) + draft_cells()))  # each once
-    path.write_text("".join(module_text(load_cell(c)) for c in cells))
+    write_models(build_dir, tuple(extracted) + tuple(models) + draft_cells())
     return build_dir
 
 
@@ -1197,7 +1280,13 @@ claimed fmax / fmin, fail at the first failing point the search found).
   OUT and MODOUT) reaches >= 0.9 VDD and <= 0.1 VDD in every output period (between two
   rising VDD/2 crossings) at the output pin; an output that must hold (MODOUT when
   MODIN = 0) stays within one of those bands over the window.
-- fmax: the highest input frequency at which count and swing pass; a 2/3 cell must pass
+- Model: every output probed, sampled at 0.95 T after each CLK rise of the window (just
+  before the next rise; in the chain cell 1's outputs just before cell 1's next edge) and
+  read against VDD/2, equals the cell's Icarus model there, cycle by cycle (see Model
+  agreement below); the kit's flip-flop, whose model is a UDP, is not compared.
+- fmax: the highest input frequency at which count, swing and model pass (one criterion:
+  the same for the search, the re-simulated claims, the Monte Carlo yield and the
+  sizing scripts); a 2/3 cell must pass
   in its /3 (P = MODIN = 1), /2 (P = 0, MODIN = 1) and MODIN = 0 modes, MODOUT included.
   The grid 0.5, 1, 2, ... 32 GHz, then 6 bisections of log f between the last passing
   point of the run from 0.5 GHz and the first failing one (1.1 %); the passing end,
@@ -1219,7 +1308,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
   from the cell's topology with CLK rising at k x T; its state regs are set just before
   the first judged edge to the state the circuit settled into (read from the spice samples
   of the settling cycles); every output sampled at 0.95 T after each CLK rise (spice read
-  against VDD/2) must then equal the model's, cycle by cycle.
+  against VDD/2) must then equal the model's, cycle by cycle. Part of the fmax criterion
+  (above); the proofs below show it for every run, the chain grid per (P0, P1).
 - Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
   (13.92 x 3.78 um).
 - When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal

@@ -7,9 +7,12 @@ cell drawing per instance; the bench's kit inverters nominal). Seeds are 1..N, s
 first k runs of a sweep are the k-run sweep: the tests rerun the first seeds and compare.
 
 2/3 cells (every ready cell with ports P, MODIN, OUT, MODOUT: resized cells rerun as
-they are): the divider bench of divider.py (its deck, its pass criterion `Run.ok`: count
-and 0.9/0.1 VDD swing, every mode of sweep_benches: /3, /2 and MODIN = 0, MODOUT
-included) on the Magic-extracted netlist at typ. Nominal fmax: the same search as each
+they are): the divider bench of divider.py (its deck, its fmax criterion `Run.ok`: count,
+0.9/0.1 VDD swing and every output equal to the cell's Icarus model at 0.95 T after each
+CLK rise, every mode of sweep_benches: /3, /2 and MODIN = 0, MODOUT included) on the
+Magic-extracted netlist at typ; prepare() writes the models beside the netlists, and a
+seed's results are resumed only when they were judged by the same criterion
+(divider.FMAX_CRITERION, recorded with them). Nominal fmax: the same search as each
 seed's, without mismatch. Each seed: the yield point 0.9 x nominal fmax, then a coarse
 bisection on the grid YIELD_GRID x nominal fmax (its points are the histogram's bins):
 the seed's fmax is the highest grid point that passes with the next one up failing, as
@@ -18,6 +21,7 @@ divider.find_fmax). Modes are run in turn and a point stops at the first failing
 """
 import json
 import math
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,7 +49,9 @@ def c23_cells():
 
 
 def prepare(build_dir, cells):
-    """GDS and Magic-extracted netlists of `cells` under build_dir (absolute path)."""
+    """GDS and Magic-extracted netlists of `cells` under build_dir (absolute path), and
+    the Verilog models of the 2/3 cells among them (divider.write_models: the fmax
+    criterion compares every run with its model)."""
     from ..build import build_cell
     from ..extract import extract_cell
     build_dir = Path(build_dir).resolve()
@@ -53,6 +59,9 @@ def prepare(build_dir, cells):
         cell = load_cell(name)
         build_cell(cell, build_dir / "gds")
         extract_cell(cell, build_dir)
+    c23 = [c for c in cells if c in c23_cells()]
+    if c23:
+        dv.write_models(build_dir, c23)
     return build_dir
 
 
@@ -114,15 +123,19 @@ def nominal_fmax(cell, build_dir, corner=TYP):
 
 
 class _NominalPool:
-    """What divider.find_fmax asks of a pool (passes), without mismatch, memoised."""
+    """What divider.find_fmax asks of a pool (passes), without mismatch, memoised; at
+    most as many runs at once as the cores this process may use (find_fmax asks for its
+    whole grid at once)."""
 
     def __init__(self, build_dir):
         self.build_dir, self.memo = build_dir, {}
+        self.slots = threading.BoundedSemaphore(dv.workers())
 
     def passes(self, cell, corner, freq, kind="fmax"):
         key = (cell, corner, round(freq))
         if key not in self.memo:
-            self.memo[key] = passes(cell, corner, freq, None, self.build_dir)[0]
+            with self.slots:
+                self.memo[key] = passes(cell, corner, freq, None, self.build_dir)[0]
         return self.memo[key]
 
 
@@ -297,13 +310,14 @@ def run_yield(executor=None, seeds=100, build_dir=BUILD / "mc", path=FIGURES, ce
         old = out.get(cell, {})
         done = ({r["seed"]: r for r in old.get("seeds", [])}
                 if old.get("netlist_sha") == sha and old.get("nominal_fmax_hz") == fnom
-                and old.get("grid_x") == list(YIELD_GRID) else {})
+                and old.get("grid_x") == list(YIELD_GRID)
+                and old.get("criterion") == dv.FMAX_CRITERION else {})
         jobs = [FmaxJob(cell, k, fnom, str(build_dir)) for k in range(1, seeds + 1) if k not in done]
         new = dict(zip((j.seed for j in jobs), run_jobs(fmax_run, jobs, executor, label=f"{cell} fmax")))
         runs = [done.get(k) or new[k] for k in range(1, seeds + 1)]
         good = sum(r["yield_ok"] for r in runs)
         out[cell] = {"corner": TYP, "nominal_fmax_hz": fnom, "nominal_fmax_text": dv._f(nom["f"]),
-                     "netlist_sha": sha,
+                     "netlist_sha": sha, "criterion": dv.FMAX_CRITERION,
                      "yield_freq_hz": YIELD_AT * fnom, "runs": len(runs), "passing": good,
                      "yield": _r4(good / len(runs)), "grid_x": list(YIELD_GRID), "seeds": runs}
         fresh = load_figures(path)           # other parts may have written meanwhile
@@ -463,8 +477,9 @@ def report_text(data):
               "Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted "
               "from its current parameter set (`apportion.extract`). Criterion: the divider bench "
               "(`reports/dividers.md`): every mode (/3, /2, MODIN = 0) divides exactly over 16 "
-              "output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD, MODOUT "
-              "included. Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, "
+              "output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD and every "
+              f"output equal to the cell's Icarus model at {dv.SAMPLE:g} T after each CLK rise, "
+              "MODOUT included (the fmax criterion of `reports/dividers.md`). Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, "
               "6 bisections) without mismatch, on the same netlist. Each seed: the yield point "
               "0.9 x nominal fmax, then a coarse bisection on the grid 0.7 .. 1.2 x nominal fmax "
               "in steps of 0.1 (the histogram's bins; a seed's fmax is the last passing grid "

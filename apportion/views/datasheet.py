@@ -376,8 +376,9 @@ def _write_sequential(cell, gds_dir, out_dir, lib_dir):
     rows.insert(0, ["area"] + [f"{a:.2f} um2" for a in areas])
     note = ("Liberty rows: ours from the extracted layout, the kit's from its Liberty. "
             "Bench rows: reports/dividers.md (same bench and criteria for all columns;\n"
-            "fmax: exact count and 0.9/0.1 VDD swing over 16 output cycles; a flip-flop "
-            "wired QB -> D, a 2/3 cell in its slowest mode).")
+            "fmax: exact count, 0.9/0.1 VDD swing and every output at its model's value 0.95 T "
+            "after each CLK rise, over 16 output cycles;\na flip-flop wired QB -> D, a 2/3 cell "
+            "in its slowest mode).")
     with tempfile.TemporaryDirectory() as tmp:
         fig = _page_head(cell, areas[0])
         _draw_layout(fig, [0.04, 0.50, 0.92, 0.39], Path(gds_dir) / f"{name}.gds", name, tmp)
@@ -452,8 +453,8 @@ def _write_macro(cell, build_dir, out_dir, lib_dir, figures_path=None):
     columns = [name, f"{KIT_FLOP}\n(extracted)", f"{KIT_FLOP}\n(schematic / Liberty)"]
     note = ("A hard macro (ORFS on flow/designs/%s). Liberty rows: ours from its Magic-extracted "
             "merged GDS (ngspice), the kit's from its Liberty.\nBench rows: the divider bench "
-            "(apportion/characterize/divider.py; its 14/15 in both modes, exact count and 0.9/0.1 "
-            "VDD swing; the kit's flip-flop as a divide-by-2)." % cell.macro)
+            "(apportion/characterize/divider.py; its 14/15 in both modes, exact count, 0.9/0.1 "
+            "VDD swing and the model's values at 0.95 T;\nthe kit's flip-flop as a divide-by-2)." % cell.macro)
     gds = gds_path(cell, build_dir)
     with tempfile.TemporaryDirectory() as tmp:
         fig = _page_head(cell, area, die=_die(gds, name))

@@ -1,8 +1,10 @@
 """Sizing of the static cells by simulation on their schematics (issue 9), on the divider
 bench of apportion.characterize.divider (ideal clock through two kit sg13g2_inv_4, each
-output loaded by a kit sg13g2_inv_1 + 2 fF, the field's fmax criterion: exact count over
-the judged output periods and a 0.9/0.1 VDD swing in every one, every mode, MODOUT
-included), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
+output loaded by a kit sg13g2_inv_1 + 2 fF, the bench's fmax criterion `Run.ok`: exact
+count over the judged output periods, a 0.9/0.1 VDD swing in every one and every output
+equal to the cell's Icarus model at 0.95 T after each CLK rise, every mode, MODOUT
+included; the figures in sizing.json written before that model part joined the criterion
+were judged on count and swing alone), kit PSP models at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C).
 
     .venv/bin/python design/static/size.py [sdff|static23|div1415 ...]   (sizing.json)
     .venv/bin/python design/static/size.py proofs                        (proofs.json)
@@ -109,10 +111,12 @@ def record(cell, roles, critical=None):
 
 
 def build_dir(cell, name):
-    """A bench folder holding the candidate's schematic under the cell's own name."""
+    """A bench folder holding the candidate's schematic under the cell's own name and the
+    cell's Verilog model (the fmax criterion compares every run with it)."""
     out = BUILD / cell / name
     (out / "schematic").mkdir(parents=True, exist_ok=True)
     (out / "schematic" / f"{cell}.spice").write_text(schematic(record(cell, CANDIDATES[cell][name])))
+    d.write_models(out, [cell])
     return out
 
 
@@ -254,6 +258,7 @@ def extracted(results, cell, names=None):
             drc = run_drc(gds, cell, bd / "drc")
             lvs = run_lvs(gds, bd / f"{cell}.cdl", cell, bd / "lvs")
             ex.extract_cell(rec, bd)
+            d.write_models(bd, [cell])
             pool = d.Pool(bd)
             try:
                 out = {"roles": roles, "critical": list(rec.critical), "drc_errors": drc.errors,
@@ -368,6 +373,7 @@ def figures(cell, name, r):
     """{corner: {"fmax": {"f", "text", "why"}}}: the chosen set's fmax and what fails at
     its first failing point (the bench's reasons, as reports/dividers.json gives them)."""
     bd = BUILD / "extracted" / cell / name
+    d.write_models(bd, [cell])
     source = d.netlist_of
     d.netlist_of = lambda c, build_dir: Path(build_dir).resolve() / "pex" / f"{c}.spice"
     pool = d.Pool(bd)

@@ -3,9 +3,11 @@
 Every candidate width set goes through the project's public stages, as a cell does:
 the record (apportion.cells.read_cell, which refuses a width off the grid or too wide),
 the layout and GDS (apportion.build.build_cell), Magic extraction with parasitic C
-(apportion.extract.extract_cell) and the divider bench (apportion.characterize.divider:
-16 output cycles counted exactly, every output period swinging to 0.9 / 0.1 VDD, every
-mode of a 2/3 cell with MODOUT). Nothing here knows how a cell is drawn, so the script
+(apportion.extract.extract_cell) and the divider bench (apportion.characterize.divider,
+its fmax criterion `Run.ok`: 16 output cycles counted exactly, every output period
+swinging to 0.9 / 0.1 VDD, every output equal to the cell's Icarus model at 0.95 T after
+each CLK rise (the model written into each variant's folder), every mode of a 2/3 cell
+with MODOUT). Nothing here knows how a cell is drawn, so the script
 runs unchanged on another layout engine.
 
 Search (a greedy ladder, widths per role group):
@@ -49,7 +51,6 @@ from apportion.cells import TOPOLOGY_DIR, CellError, load_cell, read_cell  # noq
 from apportion.characterize import divider as d                      # noqa: E402
 from apportion.extract import extract_cell                           # noqa: E402
 from apportion.template import template                              # noqa: E402
-from apportion.views.verilog import module_text                      # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RESULTS = HERE / "sizing.json"
@@ -127,9 +128,7 @@ class Variant:
         if not (self.dir / "pex" / f"{cell.name}.spice").exists():
             build_cell(self.cell, self.dir / "gds")
             extract_cell(self.cell, self.dir)
-        models = d.models_path(self.dir)
-        models.parent.mkdir(parents=True, exist_ok=True)
-        models.write_text(module_text(self.cell))
+        d.write_models(self.dir, [cell.name])     # what the fmax criterion compares with
 
     @property
     def total(self):
@@ -247,7 +246,7 @@ def measure(name, widths=None, sweep_log=None):
     cell = load_cell(name)
     v = Variant(cell, widths or widths_of(cell), BUILD / "sizing" / name)
     pool = d.Pool(v.dir)
-    out = {"widths": v.widths, "total_width_um": v.total,
+    out = {"widths": v.widths, "total_width_um": v.total, "criterion": d.FMAX_CRITERION,
            "area_um2": d.cell_area(name, v.dir), "net_c_fF": net_c(v)}
     for c, corner in CORNER.items():
         r = d.find_fmax(pool, name, corner)
@@ -299,17 +298,21 @@ def report():
              "Written by `design/tspc/size.py --report` from `sizing.json`; do not edit.",
              "Each set is measured with the divider bench's own fmax search",
              "(`apportion.characterize.divider.find_fmax`: 16 output cycles counted exactly, every",
-             "output period to >= 0.9 and <= 0.1 VDD, a 2/3 cell in its /3, /2 and MODIN = 0 modes with",
+             "output period to >= 0.9 and <= 0.1 VDD, every output equal to the cell's Icarus model",
+             "at 0.95 T after each CLK rise, a 2/3 cell in its /3, /2 and MODIN = 0 modes with",
              "MODOUT) on the Magic-extracted netlist of the cell built from that set; typ = mos_tt",
-             "1.20 V 25 C, slow = mos_ss 1.08 V 125 C. 'fails there': what the first failing",
+             "1.20 V 25 C, slow = mos_ss 1.08 V 125 C. 'criterion': the fmax criterion a set was",
+             "measured with (sets measured before the model part joined it: count and swing",
+             "alone, their 'model at fmax' the comparison made beside it). 'fails there': what the first failing",
              "point of the bisection shows. Measured on the layout engine and topologies of the",
              "commit that wrote this file.",
              "fmin: the bench's own search (`divider.find_fmin`: the count, and every dynamic node",
              "within 10 % of a rail just before the CLK edge that reads it), target <= 1 MHz at slow;",
              "energy per input cycle at 2 GHz from the cell's supply (the first sweep bench: a 2/3",
              "cell's /3 mode).", "",
-             "| cell | fmax typ | target | fmax slow | target | fmin typ | fmin slow | E 2 GHz typ fJ | total gate width | area | fails there (typ / slow) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| cell | fmax typ | target | fmax slow | target | criterion | model at fmax (typ / slow) "
+             "| fmin typ | fmin slow | E 2 GHz typ fJ | total gate width | area | fails there (typ / slow) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
 
     def fmin(r):
         if "fmin_hz" not in r:
@@ -319,8 +322,11 @@ def report():
         return "none >= 1 kHz" if r.get("fmin_bound") == "<" else "fails at every grid point"
     for name in sorted(data):
         r = data[name]
+        agrees = " / ".join({True: "agrees", False: "DIFFERS"}.get(r[c].get("model_agrees_at_fmax"), "-")
+                            for c in CORNER)
         lines.append(f"| {name} | {r['typ']['fmax_ghz']} GHz | {r['typ']['target_ghz']} | "
-                     f"{r['slow']['fmax_ghz']} GHz | {r['slow']['target_ghz']} | {fmin(r['typ'])} | "
+                     f"{r['slow']['fmax_ghz']} GHz | {r['slow']['target_ghz']} | "
+                     f"{r.get('criterion', 'count, swing')} | {agrees} | {fmin(r['typ'])} | "
                      f"{fmin(r['slow'])} | {r['typ'].get('energy_2ghz_fJ', '-')} | {r['total_width_um']} um | "
                      f"{r['area_um2']} um2 | "
                      f"{' / '.join('; '.join(r[c]['fails_there']) or '-' for c in CORNER)} |")

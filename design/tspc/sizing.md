@@ -3,9 +3,12 @@
 Written by `design/tspc/size.py --report` from `sizing.json`; do not edit.
 Each set is measured with the divider bench's own fmax search
 (`apportion.characterize.divider.find_fmax`: 16 output cycles counted exactly, every
-output period to >= 0.9 and <= 0.1 VDD, a 2/3 cell in its /3, /2 and MODIN = 0 modes with
+output period to >= 0.9 and <= 0.1 VDD, every output equal to the cell's Icarus model
+at 0.95 T after each CLK rise, a 2/3 cell in its /3, /2 and MODIN = 0 modes with
 MODOUT) on the Magic-extracted netlist of the cell built from that set; typ = mos_tt
-1.20 V 25 C, slow = mos_ss 1.08 V 125 C. 'fails there': what the first failing
+1.20 V 25 C, slow = mos_ss 1.08 V 125 C. 'criterion': the fmax criterion a set was
+measured with (sets measured before the model part joined it: count and swing
+alone, their 'model at fmax' the comparison made beside it). 'fails there': what the first failing
 point of the bisection shows. Measured on the layout engine and topologies of the
 commit that wrote this file.
 fmin: the bench's own search (`divider.find_fmin`: the count, and every dynamic node
@@ -13,12 +16,12 @@ within 10 % of a rail just before the CLK edge that reads it), target <= 1 MHz a
 energy per input cycle at 2 GHz from the cell's supply (the first sweep bench: a 2/3
 cell's /3 mode).
 
-| cell | fmax typ | target | fmax slow | target | fmin typ | fmin slow | E 2 GHz typ fJ | total gate width | area | fails there (typ / slow) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| apc_tspc23 | 3.7 GHz | 3.5 | 2.27 GHz | 2.2 | 0.0931 MHz | 0.616 MHz | 49.6 | 16.42 um | 99.1872 um2 | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23 P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23_fs | 4.13 GHz | 4.0 | 2.53 GHz | 2.5 | 0.0792 MHz | 0.306 MHz | 55.5 | 19.82 um | 99.1872 um2 | apc_tspc23_fs P=1 MODIN=1: out: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD; out: CLK rises between output rises [2, 3, 4], want 3; apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23_fs P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_dff | 6.87 GHz | 6.5 | 4.22 GHz | 4.0 | 0.0662 MHz | 0.284 MHz | 25.5 | 9.14 um | 45.9648 um2 | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | 6.8 GHz | 6.5 | 4.17 GHz | 4.0 | 0.029 MHz | 0.238 MHz | 27.8 | 9.73 um | 45.9648 um2 | apc_tspc_div2: q: 8 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc_div2: q: 2 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| cell | fmax typ | target | fmax slow | target | criterion | model at fmax (typ / slow) | fmin typ | fmin slow | E 2 GHz typ fJ | total gate width | area | fails there (typ / slow) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| apc_tspc23 | 3.7 GHz | 3.5 | 2.27 GHz | 2.2 | count, swing | DIFFERS / DIFFERS | 0.0931 MHz | 0.616 MHz | 49.6 | 16.42 um | 99.1872 um2 | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23 P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc23_fs | 4.13 GHz | 4.0 | 2.53 GHz | 2.5 | count, swing | DIFFERS / DIFFERS | 0.0792 MHz | 0.306 MHz | 55.5 | 19.82 um | 99.1872 um2 | apc_tspc23_fs P=1 MODIN=1: out: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD; out: CLK rises between output rises [2, 3, 4], want 3; apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc23_fs P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_dff | 6.87 GHz | 6.5 | 4.22 GHz | 4.0 | count, swing | agrees / agrees | 0.0662 MHz | 0.284 MHz | 25.5 | 9.14 um | 45.9648 um2 | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | 6.8 GHz | 6.5 | 4.17 GHz | 4.0 | count, swing | agrees / agrees | 0.029 MHz | 0.238 MHz | 27.8 | 9.73 um | 45.9648 um2 | apc_tspc_div2: q: 8 of 15 output periods do not swing to >= 90% and <= 10% VDD / apc_tspc_div2: q: 2 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 
 ## What fails at fmin (the first failing point below it)
 
