@@ -33,7 +33,13 @@ claimed fmax / fmin, fail at the first failing point the search found).
   OUT and MODOUT) reaches >= 0.9 VDD and <= 0.1 VDD in every output period (between two
   rising VDD/2 crossings) at the output pin; an output that must hold (MODOUT when
   MODIN = 0) stays within one of those bands over the window.
-- fmax: the highest input frequency at which count and swing pass; a 2/3 cell must pass
+- Model: every output probed, sampled at 0.95 T after each CLK rise of the window (just
+  before the next rise; in the chain cell 1's outputs just before cell 1's next edge) and
+  read against VDD/2, equals the cell's Icarus model there, cycle by cycle (see Model
+  agreement below); the kit's flip-flop, whose model is a UDP, is not compared.
+- fmax: the highest input frequency at which count, swing and model pass (one criterion:
+  the same for the search, the re-simulated claims, the Monte Carlo yield and the
+  sizing scripts); a 2/3 cell must pass
   in its /3 (P = MODIN = 1), /2 (P = 0, MODIN = 1) and MODIN = 0 modes, MODOUT included.
   The grid 0.5, 1, 2, ... 32 GHz, then 6 bisections of log f between the last passing
   point of the run from 0.5 GHz and the first failing one (1.1 %); the passing end,
@@ -55,7 +61,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
   from the cell's topology with CLK rising at k x T; its state regs are set just before
   the first judged edge to the state the circuit settled into (read from the spice samples
   of the settling cycles); every output sampled at 0.95 T after each CLK rise (spice read
-  against VDD/2) must then equal the model's, cycle by cycle.
+  against VDD/2) must then equal the model's, cycle by cycle. Part of the fmax criterion
+  (above); the proofs below show it for every run, the chain grid per (P0, P1).
 - Area: our cells the GDS prBoundary width x 5.04 um; sg13g2_dfrbp_1 its LEF SIZE
   (13.92 x 3.78 um).
 - When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal
@@ -68,8 +75,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | apc_div1415 | 1897 | 840 MHz | 505 MHz | none >= 1 kHz | none >= 1 kHz | 133 (fails) | 115 (fails) | 189 | 155 | 106 | 312 (fails) | - (fails) | - |
 | apc_sdff | 91.93 | 1.49 GHz | 887 MHz | 11.8 kHz | 18.5 kHz | 56.7 (fails) | 28.7 (fails) | 87.5 | 72 | 13.5 | 306 (fails) | 310 (fails) | - |
-| apc_tspc23 | 99.19 | 3.7 GHz | 2.27 GHz | 93.1 kHz | 616 kHz | 49.6 | 38.6 | 46 | 36.9 | 26.6 | 180 | 283 | 1.7 GHz / 1.04 GHz |
-| apc_tspc23_fs | 99.19 | 4.13 GHz | 2.53 GHz | 79.2 kHz | 306 kHz | 55.5 | 43.6 | 50.6 | 40.6 | 29.9 | 167 | 263 | 2.02 GHz / 1.24 GHz |
+| apc_tspc23 | 99.19 | 3.66 GHz | 2.25 GHz | 93.1 kHz | 616 kHz | 49.6 | 38.6 | 46.2 | 37 | 26.6 | 180 | 283 | 1.7 GHz / 1.04 GHz |
+| apc_tspc23_fs | 99.19 | 4.04 GHz | 2.48 GHz | 79.2 kHz | 306 kHz | 55.5 | 43.6 | 51 | 41 | 29.9 | 167 | 263 | 2.02 GHz / 1.24 GHz |
 | apc_tspc_dff | 45.96 | 6.87 GHz | 4.22 GHz | 66.2 kHz | 284 kHz | 25.5 | 20.3 | 20.8 | 16.8 | 13.5 | 130 | 208 | 5.24 GHz / 3.22 GHz |
 | apc_tspc_div2 | 45.96 | 6.8 GHz | 4.17 GHz | 29 kHz | 238 kHz | 27.8 | 22.1 | 21.9 | 17.7 | 16.1 | 131 | 208 | 4.86 GHz / 2.95 GHz |
 | sg13g2_dfrbp_1 | 52.62 | 3.66 GHz | 2.25 GHz | none >= 1 kHz | none >= 1 kHz | 53.5 | 41.9 | 51.5 | 40 | 6.57 | 180 | 296 | 3.66 GHz / 2.25 GHz |
@@ -79,28 +86,28 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 ### Cells that do not pass at 2 GHz
 
-- apc_div1415 at 2 GHz typ: apc_div1415 P=1: out: leaves the 10%/90% VDD bands while it should hold (min -0.092 V, max 1.265 V); modout: leaves the 10%/90% VDD bands while it should hold (min -0.021 V, max 1.242 V); out: 1 rising edges in 60 input cycles, want 4; modout: 1 rising edges in 60 input cycles, want 4 | apc_div1415 P=0: out: 2 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [43], want 14; modout: 2 rising edges in 56 input cycles, want 4
-- apc_div1415 at 2 GHz slow: apc_div1415 P=1: out: 0 rising edges in 60 input cycles, want 4; modout: 0 rising edges in 60 input cycles, want 4 | apc_div1415 P=0: out: 0 rising edges in 56 input cycles, want 4; modout: 0 rising edges in 56 input cycles, want 4
-- apc_sdff at 2 GHz typ: apc_sdff (QB->D): q: 4 of 12 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [1, 3, 4], want 2; qb: 8 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [4], want 2
-- apc_sdff at 2 GHz slow: apc_sdff (QB->D): qb: 2 of 4 output periods do not swing to >= 90% and <= 10% VDD; q: 3 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [10], want 2; qb: 5 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 9, 10], want 2
+- apc_div1415 at 2 GHz typ: apc_div1415 P=1: out: leaves the 10%/90% VDD bands while it should hold (min -0.092 V, max 1.265 V); modout: leaves the 10%/90% VDD bands while it should hold (min -0.021 V, max 1.242 V); out: 1 rising edges in 60 input cycles, want 4; modout: 1 rising edges in 60 input cycles, want 4; out: differs from the model at 0.95 T in 23 of 60 cycles (6, 7, 8, 9, 10, 11, 12, 28, ...): spice 111111111111..., model 111111000000...; modout: differs from the model at 0.95 T in 7 of 60 cycles (10, 25, 34, 35, 36, 40, 55): spice 000000000000..., model 000000000010... | apc_div1415 P=0: out: 2 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [43], want 14; modout: 2 rising edges in 56 input cycles, want 4; out: differs from the model at 0.95 T in 34 of 56 cycles (2, 3, 4, 5, 6, 7, 10, 11, ...): spice 000000001111..., model 001111111100...; modout: differs from the model at 0.95 T in 10 of 56 cycles (0, 1, 2, 13, 27, 41, 43, 44, ...): spice 111000000000..., model 000000000000...
+- apc_div1415 at 2 GHz slow: apc_div1415 P=1: out: 0 rising edges in 60 input cycles, want 4; modout: 0 rising edges in 60 input cycles, want 4; out: differs from the model at 0.95 T in 28 of 60 cycles (2, 3, 4, 5, 6, 7, 8, 17, ...): spice 111111111111..., model 110000000111...; modout: differs from the model at 0.95 T in 4 of 60 cycles (6, 21, 36, 51): spice 000000000000..., model 000000100000... | apc_div1415 P=0: out: 0 rising edges in 56 input cycles, want 4; modout: 0 rising edges in 56 input cycles, want 4; out: differs from the model at 0.95 T in 32 of 56 cycles (0, 1, 2, 3, 4, 5, 6, 7, ...): spice 000000000000..., model 111111110000...; modout: differs from the model at 0.95 T in 4 of 56 cycles (11, 25, 39, 53): spice 000000000000..., model 000000000001...
+- apc_sdff at 2 GHz typ: apc_sdff (QB->D): q: 4 of 12 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [1, 3, 4], want 2; qb: 8 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [4], want 2; q: differs from the model at 0.95 T in 19 of 32 cycles (1, 2, 3, 5, 6, 9, 10, 13, ...): spice 110111001100..., model 101010101010...; qb: differs from the model at 0.95 T in 16 of 32 cycles (1, 2, 5, 6, 9, 10, 13, 14, ...): spice 001100110011..., model 010101010101...
+- apc_sdff at 2 GHz slow: apc_sdff (QB->D): qb: 2 of 4 output periods do not swing to >= 90% and <= 10% VDD; q: 3 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [10], want 2; qb: 5 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 9, 10], want 2; q: differs from the model at 0.95 T in 16 of 32 cycles (0, 2, 3, 5, 8, 10, 12, 13, ...): spice 111000011111..., model 010101010101...; qb: differs from the model at 0.95 T in 16 of 32 cycles (0, 3, 5, 7, 8, 10, 13, 15, ...): spice 001111110000..., model 101010101010...
 - sg13g2_dfrbp_1_pex at 2 GHz slow: sg13g2_dfrbp_1 (Q_N->D, extracted): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2; qn: 8 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [4], want 2
 
 ### What fails at fmax (the first failing point of the bisection)
 
 | cell | corner | fmax | fails at | what fails there |
 |---|---|---|---|---|
-| apc_div1415 | typ | 840 MHz | 850 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14 |
-| apc_div1415 | slow | 505 MHz | 511 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14 |
-| apc_sdff | typ | 1.49 GHz | 1.51 GHz | apc_sdff (QB->D): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2 |
-| apc_sdff | slow | 887 MHz | 897 MHz | apc_sdff (QB->D): qb: 11 of 21 output periods do not swing to >= 90% and <= 10% VDD; q: 10 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qb: 22 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 2], want 2 |
-| apc_tspc23 | typ | 3.7 GHz | 3.75 GHz | apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23 | slow | 2.27 GHz | 2.3 GHz | apc_tspc23 P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; modout: 12 rising edges in 48 input cycles, want 16 / apc_tspc23 P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23_fs | typ | 4.13 GHz | 4.18 GHz | apc_tspc23_fs P=1 MODIN=1: out: 1 of 15 output periods do not swing to >= 90% and <= 10% VDD; out: CLK rises between output rises [2, 3, 4], want 3; modout: 11 rising edges in 48 input cycles, want 16 / apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc23_fs | slow | 2.53 GHz | 2.57 GHz | apc_tspc23_fs P=1 MODIN=1: out: 12 rising edges in 48 input cycles, want 16; out: CLK rises between output rises [4], want 3; modout: 12 rising edges in 48 input cycles, want 16 / apc_tspc23_fs P=0 MODIN=1: modout: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_div1415 | typ | 840 MHz | 850 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14; out: differs from the model at 0.95 T in 15 of 56 cycles (11, 19, 25, 26, 33, 34, 39, 40, ...): spice 111110000000..., model 111110000001...; modout: differs from the model at 0.95 T in 8 of 56 cycles (8, 9, 22, 24, 36, 39, 50, 54): spice 000000000100..., model 000000001000... |
+| apc_div1415 | slow | 505 MHz | 511 MHz | apc_div1415 P=0: out: 3 rising edges in 56 input cycles, want 4; out: CLK rises between output rises [15], want 14; out: differs from the model at 0.95 T in 14 of 56 cycles (12, 20, 26, 27, 34, 35, 40, 41, ...): spice 111111000000..., model 111111000000...; modout: differs from the model at 0.95 T in 8 of 56 cycles (9, 10, 23, 25, 37, 40, 51, 55): spice 000000000010..., model 000000000100... |
+| apc_sdff | typ | 1.49 GHz | 1.51 GHz | apc_sdff (QB->D): q: 8 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [4], want 2; q: differs from the model at 0.95 T in 24 of 32 cycles (0, 1, 2, 4, 5, 6, 8, 9, ...): spice 101110111011..., model 010101010101...; qb: differs from the model at 0.95 T in 32 of 32 cycles (0, 1, 2, 3, 4, 5, 6, 7, ...): spice 010101010101..., model 101010101010... |
+| apc_sdff | slow | 887 MHz | 897 MHz | apc_sdff (QB->D): qb: 11 of 21 output periods do not swing to >= 90% and <= 10% VDD; q: 10 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qb: 22 rising edges in 32 input cycles, want 16; qb: CLK rises between output rises [1, 2], want 2; q: differs from the model at 0.95 T in 17 of 32 cycles (0, 1, 2, 6, 7, 8, 12, 13, ...): spice 101101101101..., model 010101010101...; qb: differs from the model at 0.95 T in 17 of 32 cycles (0, 1, 2, 6, 7, 8, 12, 13, ...): spice 010010010010..., model 101010101010... |
+| apc_tspc23 | typ | 3.66 GHz | 3.71 GHz | apc_tspc23 P=1 MODIN=1: modout: differs from the model at 0.95 T in 16 of 48 cycles (1, 4, 7, 10, 13, 16, 19, 22, ...): spice 110110110110..., model 100100100100... |
+| apc_tspc23 | slow | 2.25 GHz | 2.28 GHz | apc_tspc23 P=1 MODIN=1: modout: differs from the model at 0.95 T in 16 of 48 cycles (0, 3, 6, 9, 12, 15, 18, 21, ...): spice 101101101101..., model 001001001001... |
+| apc_tspc23_fs | typ | 4.04 GHz | 4.09 GHz | apc_tspc23_fs P=1 MODIN=1: modout: differs from the model at 0.95 T in 16 of 48 cycles (1, 4, 7, 10, 13, 16, 19, 22, ...): spice 110110110110..., model 100100100100... |
+| apc_tspc23_fs | slow | 2.48 GHz | 2.51 GHz | apc_tspc23_fs P=1 MODIN=1: modout: differs from the model at 0.95 T in 16 of 48 cycles (0, 3, 6, 9, 12, 15, 18, 21, ...): spice 101101101101..., model 001001001001... |
 | apc_tspc_dff | typ | 6.87 GHz | 6.95 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 | apc_tspc_dff | slow | 4.22 GHz | 4.27 GHz | apc_tspc_dff (QB->D): q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 | apc_tspc_div2 | typ | 6.8 GHz | 6.87 GHz | apc_tspc_div2: q: 8 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| apc_tspc_div2 | slow | 4.17 GHz | 4.22 GHz | apc_tspc_div2: q: 2 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| apc_tspc_div2 | slow | 4.17 GHz | 4.22 GHz | apc_tspc_div2: q: 2 of 15 output periods do not swing to >= 90% and <= 10% VDD; q: differs from the model at 0.95 T in 1 of 32 cycles (0): spice 110101010101..., model 010101010101... |
 | sg13g2_dfrbp_1 | typ | 3.66 GHz | 3.71 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 2 of 13 output periods do not swing to >= 90% and <= 10% VDD; q: 13 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: 14 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2, 3], want 2 |
 | sg13g2_dfrbp_1 | slow | 2.25 GHz | 2.28 GHz | sg13g2_dfrbp_1 (Q_N->D): qn: 10 of 20 output periods do not swing to >= 90% and <= 10% VDD; q: 11 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [3], want 2; qn: 21 rising edges in 32 input cycles, want 16; qn: CLK rises between output rises [1, 2], want 2 |
 | sg13g2_dfrbp_1_pex | typ | 2.65 GHz | 2.68 GHz | sg13g2_dfrbp_1 (Q_N->D, extracted): qn: 3 of 15 output periods do not swing to >= 90% and <= 10% VDD; q: 14 rising edges in 32 input cycles, want 16; q: CLK rises between output rises [2, 3], want 2; qn: CLK rises between output rises [1, 2, 3], want 2 |
@@ -203,7 +210,7 @@ The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency Sy
 
 | quantity | thesis | this library |
 |---|---|---|
-| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 4.13 GHz typ / 2.53 GHz slow; apc_tspc23 3.7 GHz / 2.27 GHz |
+| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) | fmax apc_tspc23_fs 4.04 GHz typ / 2.48 GHz slow; apc_tspc23 3.66 GHz / 2.25 GHz |
 | TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' (sec. 3.1.1; no figure of its own) | apc_tspc_div2 6.8 GHz typ / 4.17 GHz slow; apc_tspc_dff 6.87 GHz / 4.22 GHz |
 | lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below 500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff 66.2 kHz typ / 284 kHz slow; apc_tspc23 93.1 kHz / 616 kHz; the two-cell chain miscounts at no grid point (the highest grid point below 700 MHz where a count fails) |
 | energy per input cycle | the whole programmable divider (224-255): 150 uA x 1.2 V / 4.88 GHz = 36.9 fJ (Table 7.1) | one apc_tspc23_fs at 4.88 GHz: 39.2 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz); one apc_tspc23: 33.6 fJ (/3 mode, typ; the cell does not pass at 4.88 GHz) |

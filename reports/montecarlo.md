@@ -35,12 +35,12 @@ Why the earlier schematic sweep's sigma did not fall with size: its sizes scaled
 
 ## fmax yield of the 2/3 cells (Magic-extracted, typ)
 
-Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted from its current parameter set (`apportion.extract`). Criterion: the divider bench (`reports/dividers.md`): every mode (/3, /2, MODIN = 0) divides exactly over 16 output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD, MODOUT included. Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, 6 bisections) without mismatch, on the same netlist. Each seed: the yield point 0.9 x nominal fmax, then a coarse bisection on the grid 0.7 .. 1.2 x nominal fmax in steps of 0.1 (the histogram's bins; a seed's fmax is the last passing grid point below the first failing one).
+Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted from its current parameter set (`apportion.extract`). Criterion: the divider bench (`reports/dividers.md`): every mode (/3, /2, MODIN = 0) divides exactly over 16 output cycles with every output period swinging to >= 0.9 and <= 0.1 VDD and every output equal to the cell's Icarus model at 0.95 T after each CLK rise, MODOUT included (the fmax criterion of `reports/dividers.md`). Nominal fmax: the divider bench's own search (0.5 .. 32 GHz doubling, 6 bisections) without mismatch, on the same netlist. Each seed: the yield point 0.9 x nominal fmax, then a coarse bisection on the grid 0.7 .. 1.2 x nominal fmax in steps of 0.1 (the histogram's bins; a seed's fmax is the last passing grid point below the first failing one).
 
 | cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
 |---|---|---|---|---|---|---|
-| apc_static23 | 0.9576 GHz | 0.8618 GHz | 100 | 100 | 100 % | 0.862 GHz: 53, 0.958 GHz: 47 |
-| apc_tspc23 | 3.708 GHz | 3.337 GHz | 100 | 100 | 100 % | 3.34 GHz: 39, 3.71 GHz: 61 |
-| apc_tspc23_fs | 4.132 GHz | 3.719 GHz | 100 | 100 | 100 % | 3.72 GHz: 60, 4.13 GHz: 40 |
+| apc_static23 | 0.6698 GHz | 0.6029 GHz | 100 | 100 | 100 % | 0.603 GHz: 46, 0.67 GHz: 54 |
+| apc_tspc23 | 3.668 GHz | 3.301 GHz | 100 | 100 | 100 % | 3.3 GHz: 47, 3.67 GHz: 53 |
+| apc_tspc23_fs | 4.044 GHz | 3.639 GHz | 100 | 100 | 100 % | 3.64 GHz: 39, 4.04 GHz: 61 |
 
 ![fmax histograms](montecarlo_fmax.png)

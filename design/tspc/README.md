@@ -167,6 +167,28 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   edge of the 2/3 cells now: apc_tspc23 agrees at 3.69 GHz typ and the search's pass
   point 3.7 GHz differs in one bench; check it after `make dividers`.
 
+## The fmax criterion takes the model comparison (branch fmax-criterion)
+
+- The bench's one fmax criterion (`divider.Run.ok`, read by find_fmax, the claims test,
+  the Monte Carlo yield and both size.py) is now count, swing *and* every output equal
+  to the cell's Icarus model at 0.95 T after each CLK rise. Before, the search judged
+  count and swing and the claims test also the model, so the 2/3 cells' claimed pass
+  points (3.7 / 2.27 GHz, 4.13 / 2.53 GHz) failed their re-simulation: MODOUT of the /3
+  mode fell after the 0.95 T sample (spice '110', model '100').
+- `make dividers` with it: apc_tspc23 3.66 GHz typ / 2.25 GHz slow (targets 3.5 / 2.2:
+  met), apc_tspc23_fs 4.04 / 2.48 GHz (targets 4.0 / 2.5: slow not met, a row of
+  reports/unmet.md); at every first failing point the /3 mode's MODOUT differs from the
+  model at 0.95 T in the cycles where it should have fallen (count and swing pass there):
+  MODOUT, three stages after the CLK edge (B2 -> QB2 -> MODOUT), is what limits both 2/3
+  cells. apc_tspc_div2, apc_tspc_dff, apc_sdff and apc_div1415 keep their figures (the
+  model agrees at their pass points). The widths in sizing.json were chosen and measured
+  with count and swing alone (its 'criterion' column says so).
+- Monte Carlo yield (`python -m apportion montecarlo --part yield`, 100 seeds, typ) with
+  it: nominal fmax 3.668 GHz (apc_tspc23) and 4.044 GHz (apc_tspc23_fs), both 100/100 at
+  0.9 x nominal; apc_static23's nominal fmax there is 0.670 GHz (100/100 at 0.603 GHz),
+  where design/static/sizing.json, measured with count and swing alone, gives 957 MHz
+  (the static23-fmax rows of reports/unmet.md read that file).
+
 ## Open
 
 - In a chain, MODIN must settle within one input period after the edge that raised OUT
