@@ -1026,21 +1026,22 @@ def _parallel(pool, cell, corner, freqs, kind):
         return list(ex.map(lambda f: pool.passes(cell, corner, f, kind), freqs))
 
 
-def find_fmax(pool, cell, corner):
-    """Highest passing frequency: the grid from 0.5 GHz up, doubling, all points at once;
-    then STEPS["fmax"] bisections of log f between the last point of the passing run from
-    0.5 GHz and the first failing one. Returns {"f": rounded down to 3 digits or None,
-    "bound": "<" / ">" when outside the grid, "grid": {f: pass}, "above": passing grid
-    points above the first failure (a pass band the bisection does not count)}."""
-    res = _parallel(pool, cell, corner, FMAX_GRID, "fmax")
-    grid = dict(zip(FMAX_GRID, res))
+def find_fmax(pool, cell, corner, points=FMAX_GRID):
+    """Highest passing frequency: the grid (`points`, default from 0.5 GHz up, doubling),
+    all points at once; then STEPS["fmax"] bisections of log f between the last point of
+    the passing run from the first and the first failing one. Returns {"f": rounded down
+    to 3 digits or None, "bound": "<" / ">" when outside the grid, "grid": {f: pass},
+    "above": passing grid points above the first failure (a pass band the bisection does
+    not count)}."""
+    res = _parallel(pool, cell, corner, points, "fmax")
+    grid = dict(zip(points, res))
     if not res[0]:
-        return {"f": None, "bound": "<", "limit": FMAX_GRID[0], "grid": grid, "above": []}
+        return {"f": None, "bound": "<", "limit": points[0], "grid": grid, "above": []}
     i = res.index(False) - 1 if False in res else len(res) - 1
-    above = [f for f in FMAX_GRID[i + 2:] if grid[f]]
+    above = [f for f in points[i + 2:] if grid[f]]
     if i == len(res) - 1:
-        return {"f": None, "bound": ">", "limit": FMAX_GRID[-1], "grid": grid, "above": []}
-    lo, hi, _ = bisect_log(FMAX_GRID[i], FMAX_GRID[i + 1], STEPS["fmax"],
+        return {"f": None, "bound": ">", "limit": points[-1], "grid": grid, "above": []}
+    lo, hi, _ = bisect_log(points[i], points[i + 1], STEPS["fmax"],
                            lambda f: (pool.passes(cell, corner, f, "fmax"), None))
     return {"f": floor3(lo), "pass": lo, "fail": hi, "grid": grid, "above": above}
 

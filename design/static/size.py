@@ -234,6 +234,12 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
 }
 
 
+# The fmax grid of the static cells' extracted sizing: the bench's from 0.5 GHz up, with
+# 0.25 and 0.125 GHz below it (apc_static23 under the model criterion fails at 0.5 GHz at
+# slow); above 0.5 GHz the same points, so a cell passing there gets the same search.
+STATIC_GRID = (0.125e9, 0.25e9) + d.FMAX_GRID
+
+
 def extracted(results, cell, names=None):
     """Each EXTRACTED[cell] width set drawn by the layout engine, checked by the kit's DRC
     and LVS, Magic-extracted with parasitic C, and measured on the divider bench: fmax
@@ -263,8 +269,9 @@ def extracted(results, cell, names=None):
             try:
                 out = {"roles": roles, "critical": list(rec.critical), "drc_errors": drc.errors,
                        "lvs_match": lvs.match, "width_um": cell_width(gds, cell)}
+                out["criterion"] = d.FMAX_CRITERION
                 for corner in (TYP, SLOW):
-                    r = d.find_fmax(pool, cell, corner)
+                    r = d.find_fmax(pool, cell, corner, STATIC_GRID)
                     out[corner.split("_")[0]] = {k: r.get(k) for k in ("f", "pass", "fail")}
                 runs = pool.runs([(b, TYP, d.ENERGY_FREQ) for b in d.sweep_benches(cell)])
                 out["energy_1ghz_typ_fJ"] = round(runs[0].energy * 1e15, 2)
@@ -334,8 +341,10 @@ def choose_extracted(cell, res, energy_limit=None):
     sg13g2_dfrbp_1 on the same bench), the lowest energy; when none meets them, the set
     with the highest fmax at the corner whose target is hardest (the lowest fmax / target
     ratio of the best set), which is what the chain above it needs."""
+    # like with like: the sets measured under today's fmax criterion (a set measured before
+    # the model part joined it is listed, not chosen, until it is measured again)
     clean = {n: r for n, r in res.items() if n in EXTRACTED[cell] and r["drc_errors"] == 0
-             and r["lvs_match"]}
+             and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION}
 
     def f(r, c):
         return (r.get(c) or {}).get("f") or 0.0
@@ -381,12 +390,12 @@ def figures(cell, name, r):
     try:
         for corner in (TYP, SLOW):
             got = r.get(corner.split("_")[0]) or {}
-            fail = got.get("fail") or d.FMAX_GRID[0]
+            fail = got.get("fail") or STATIC_GRID[0]
             runs = pool.runs([(b, corner, fail) for b in d.sweep_benches(cell)])
             why = "; ".join(f"{x.bench.name}: {'; '.join(x.why)}" for x in runs if not x.ok)
             out[corner.split("_")[0]] = {"fmax": {
                 "f": got.get("f"), "why": f"at {fail / 1e9:.3g} GHz: {why}"[:600],
-                "text": d._f(got["f"]) if got.get("f") else f"< {d.FMAX_GRID[0] / 1e9:.3g} GHz"}}
+                "text": d._f(got["f"]) if got.get("f") else f"< {STATIC_GRID[0] / 1e9:.3g} GHz"}}
     finally:
         pool.close()
         d.netlist_of = source
