@@ -82,6 +82,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
 | sg13g2_dfrbp_1 | 52.62 | 3.66 GHz | 2.25 GHz | none >= 1 kHz | none >= 1 kHz | 53.5 | 41.9 | 51.5 | 40 | 6.57 | 180 | 296 | 3.66 GHz / 2.25 GHz |
 | sg13g2_dfrbp_1_pex | 52.62 | 2.65 GHz | 1.62 GHz | none >= 1 kHz | none >= 1 kHz | 71.8 | 42 (fails) | 69.5 | 55.6 | 7.7 | 213 | 336 (fails) | 2.65 GHz / 1.62 GHz |
 
+MODOUT duty cycle of the 14/15 cells at their fmax (time above VDD/2 over the judged window, the larger of P = 0 and P = 1): apc_div1415 typ 0.058, apc_div1415 slow 0.057.
+
 (fails): the cell does not pass the criterion at that frequency and corner; the figure is what was measured all the same. "before": fmax of the cells as drawn before issue 8 (the two-engine layout and the first TSPC sizing), from reports/dividers.json at commit 5671901, same bench and criterion.
 
 ### Cells that do not pass at 2 GHz
