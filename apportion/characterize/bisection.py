@@ -124,7 +124,8 @@ def search(b, points, name):
     for p in points:
         trial, windows = p["reference"]()
         sig = repr((sorted(trial["sources"].items()), sorted(trial["state"].items()),
-                    sorted(trial["loads"].items()), trial["stop"], trial["measures"], windows))
+                    sorted(trial["loads"].items()), trial["stop"], trial["measures"], windows,
+                    trial.get("history")))
         if sig not in first:
             first[sig] = p["key"]
             trials.append({**trial, "key": p["key"]})

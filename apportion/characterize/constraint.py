@@ -9,7 +9,10 @@ CLK crossing; the new value must be captured. Hold, value h: the pin keeps its o
 and changes h after the CLK crossing; the old value must be captured and kept. The data
 ramp is linear (index slew / (upper - lower threshold)), the clock as in clocked.py,
 with the period of clocked.period at the smallest loads (1 ns at the fast slews; the
-clock falls half a period after it rises), outputs loaded with the smallest load.
+clock falls half a period after it rises), outputs loaded with the smallest load. The
+cell's floating stack nodes start as seqdeck's `history` HISTORY[kind] puts them: a
+setup trial from their operating-point level (the slow data path, as after a long clock
+period), a hold trial from their rail (the fast one, as at GHz clocks).
 
 Brackets: setup from -(S_NEG + ramps/2) (data after the edge: must fail) to S_POS +
 ramps/2 (must pass; for a cell with a period floor, sequential.MIN_PERIOD, S_POS x
@@ -34,6 +37,11 @@ PREDICT_FIXED, PREDICT_REL = 20e-12, 0.04
 OBSERVE = 1.5               # x the slowest output's CLK -> output delay (arc table)
 W_SETTLE = 0.15e-9          # s after the delay check: the output settles
 W_AFTER = 0.2e-9            # s after a late data change: what it disturbs shows
+# The floating stack nodes' levels before the edge (seqdeck: "held" at the operating
+# point's, as after a long clock period; "driven": at their rail, as the cycle before left
+# them, then the gap's CLK-low time, as at 1 GHz): the slow data path for setup, the fast
+# one for hold.
+HISTORY = {"setup": "held", "hold": "driven"}
 
 
 def slews_of(ctx):
@@ -74,7 +82,8 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
         windows = [{"t0": t_e, "t50": t50, "stop": stop, "before": sc_["outputs_before"],
                     "after": sc_["outputs_after"]}]
         return ({"sources": sources, "state": sc_["state"], "loads": loads, "stop": stop,
-                 "tmax": TMAX_CHECK, "measures": window_measures(b, windows, ref)}, windows)
+                 "tmax": TMAX_CHECK, "measures": window_measures(b, windows, ref),
+                 "history": HISTORY[kind]}, windows)
 
     def make(x, ref):
         return trial(-x if kind == "setup" else x, None, ref)

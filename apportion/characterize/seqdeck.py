@@ -8,6 +8,8 @@ A trial is a plain dict, in its own time (t = 0 at its start):
   state     {reg: 0|1}: the state the trial starts in (see below)
   loads     {output: F}
   stop      end of the trial (s); tmax: the largest time step it needs (s)
+  history   optional, "held" (default) or "driven": the level the gap gives the cell's
+            floating nets (see below)
   measures  [(name, kind, args)], kinds: cross (node, level V, 'rise'|'fall', after t):
             time of the first crossing after t; at (node, t): voltage; max / min (node,
             t0, t1); charge (source, t0, t1): integral of the source's current (negative
@@ -27,38 +29,48 @@ a copy of the netlist, are each tied to a source Vset through a switch (Vctl):
     apc_tspc23's OUT was at 0.27 V of 1.2 V when an arc trial with 0.108 pF on it began
     after a trial that ended with OUT low);
   - held from FORCE[0] to HOLD: every other net inside the cell, the floating stack nodes
-    (the 2/3 cell's n4 between MP4O/MP4M and the clock pMOS MP4C, the flip-flop's n1), at
-    its level at the DC operating point of the trial's start (CLK low, the nets above
-    set; held_levels: one `op` per start, templates/char_seq_levels.sp.j2, kept on the
-    bench).
-When the held nets are let go (as PRIME begins) every node is where the operating point
-of the start puts it, whatever trial came before; then, with the rail nets still set,
-CLK pulses once (PRIME), so the nodes inside the clocked stacks carry the history of one
+    (the 2/3 cell's n4 between MP4O/MP4M and the clock pMOS MP4C, the flip-flop's n1).
+    A trial's `history` says where: "held" (the default), its level at the DC operating
+    point of the trial's start (CLK low, the nets above set; held_levels: one `op` per
+    start, templates/char_seq_levels.sp.j2, kept on the bench); "driven", the one rail
+    static_values ever drives it to (b["driven"]: n4 to VDD, x2 to VSS; a net driven to
+    both or none takes its "held" level).
+When the held nets are let go (as PRIME begins) every node is where the trial's start
+and history put it, whatever trial came before; then, with the rail nets still set, CLK
+pulses once (PRIME), so the nodes inside the clocked stacks carry the history of one
 cycle in that state. The trial's own clock starts T_START after the gap, 0.08 ns after
 the last switches opened. So there are no warm-up edges.
 
-Why the operating point's level: a held net is set only by an earlier cycle (n4 goes to
-VDD while OUT = 0, in the cycle before every state with OUT = 1) and then leaks through
-its stack towards that level for as long as the clock and the data leave it. apc_tspc23
-in real operation (typ, extracted, divide by 2, 5 fF, MODIN falling before an edge with
-OUT = 1): n4 is at 0.48 V when MODIN falls with a 1 ns clock, 0.38 V at 10 ns, 0.31 V at
-100 ns, 0.24 V at 1 us (0.185 V at the operating point), and the setup that keeps MODOUT
-low grows as it falls (0.129, 0.134, 0.139 ns at 1, 10, 100 ns). A setup table has no
-period axis, the cells work down to their fmin, and a flip-flop's D may stay at 1 for
-many cycles (its n1 then at that level): the operating point is the bound. Left to the
-trial before (the gap without HOLD and without the outputs), apc_tspc23's MODIN fall
-setup trial at 0.1905 ns (the table's value then) had a margin of 0.531 first in its
-deck and -0.065 after any other trial (n4 at 0.55 V, from VDD after the edge before);
-the flip-flop's D fall setup moved by 0.55, the 14/15 macro's P fall setup and P rise
-hold by 0.43 and 0.22. With HOLD, every setup and hold trial at the tables' [0][0]
+Why two histories: a floating net is set only by an earlier cycle (n4 goes to VDD while
+OUT = 0, in the cycle before every state with OUT = 1) and then leaks through its stack
+towards the operating point's level for as long as the clock and the data leave it.
+apc_tspc23 in real operation (typ, extracted, divide by 2, 5 fF, MODIN falling before an
+edge with OUT = 1): n4 is at 0.48 V when MODIN falls with a 1 ns clock, 0.38 V at 10 ns,
+0.31 V at 100 ns, 0.24 V at 1 us (0.185 V at the operating point), and the setup that
+keeps MODOUT low grows as it falls (0.129, 0.134, 0.139 ns at 1, 10, 100 ns). A table
+has no period axis and the cells work from their fmax down to their fmin (and a
+flip-flop's D may stay at 1 for many cycles, its n1 then at that level): a setup search
+takes the slow data path, "held" (constraint.HISTORY); a hold search the fast one,
+"driven" (n4 let go from VDD about 0.2 ns before the trial's edge, as a clock of about 2
+GHz leaves it after its fall), and every other trial "held". A hold searched from "held"
+lets the data change too early for a fast clock: apc_tspc23's MODIN fall hold found that
+way, -0.127 ns (typ, [0][0]), fails outright from "driven" and after any other trial in
+the old gap; searched from "driven" it is -0.1135 ns (the old gap's search, every trial
+after another: -0.1138 ns).
+
+Left to the trial before (the gap without HOLD and without the outputs), apc_tspc23's
+MODIN fall setup trial at 0.1905 ns (the table's value then) had a margin of 0.531 first
+in its deck and -0.065 after any other trial (n4 at 0.55 V, from VDD after the edge
+before); the flip-flop's D fall setup moved by 0.55, the 14/15 macro's P fall setup and
+P rise hold by 0.43 and 0.22. With HOLD, every setup and hold trial at the tables' [0][0]
 values and both narrowest-pulse trials of every sequential cell (typ, apc_div1415 its P
 points) gives the same margin alone and after the trial of every other point within
 0.0034 (3e-4 of a delay; apc_tspc23_fs hf_modin_00 the most; apc_tspc23's spread is as
 large at a 5 ps time step: the solver's tolerance; test_characterize_seq and test_macro,
-the place tests, hold it to 0.01), and the CLK -> output delays of arc trials within 3e-5 (typ, slews 0 and 2, loads
-0 and 4). Their half-period energies
-move by up to 0.4 % and their CLK charges by up to 5 % (fastest slew) at TMAX_TABLE: the
-time step (at 2 ps: 0.08 % and 0.4 %, apc_tspc_dff and apc_tspc_div2).
+the place tests, hold it to 0.01), and the CLK -> output delays of arc trials within 3e-5
+(typ, slews 0 and 2, loads 0 and 4). Their half-period energies move by up to 0.4 % and
+their CLK charges by up to 5 % (fastest slew) at TMAX_TABLE: the time step (at 2 ps:
+0.08 % and 0.4 %, apc_tspc_dff and apc_tspc_div2).
 
 Each output has one capacitor per load value the trials use, switched to ground (or not)
 in the gap while the state is set. Returns {key: {measure: value}} in the trial's own
@@ -101,11 +113,13 @@ def bench(ctx):
     net = read_netlist(cell.name, ctx["build_dir"])
     names = match_nets(cell, net)
     # every net that some state and data drive to a rail while CLK is low
-    forced = set()
+    forced, rails = set(), {}
     for state in m.states():
         for data in m.vectors():
             for clk in (0, 1):
-                forced |= set(static_values(cell, m, state, data, clk))
+                for n, v in static_values(cell, m, state, data, clk).items():
+                    forced.add(n)
+                    rails.setdefault(n, set()).add(v)
     rail = sorted(forced)
     # every other net inside the cell: held at its level in the trial's starting state
     # (HOLD), where no rail drives it; and the outputs
@@ -126,6 +140,8 @@ def bench(ctx):
     return {"machine": m, "record": cell, "netlist_text": text.strip(), "subckt": sub,
             "nodes": ctx["nodes"] + [x["node"] for x in nets if x["node"].startswith("st")],
             "forced": nets, "rail": rail, "held": sorted(inner), "levels": {},
+            # a held net's one rail (a stack node: its pMOS or nMOS side), for "driven"
+            "driven": {n: min(rails[n]) for n in inner if len(rails.get(n, ())) == 1},
             "vdd": ctx["corner"]["vdd"], "corner": ctx["corner"],
             "cell": cell.name, "outputs": list(m.outputs), "sources": [m.clock] + list(m.inputs)}
 
@@ -150,7 +166,8 @@ def held_levels(b, trials):
     """Fill b["levels"]: {start key: {net: V}} for every (state, data) the trials start in,
     the level of each held net (b["held"] not driven to a rail there, static_values) at
     the DC operating point of that start, CLK low, with the state's nets set as in the
-    gap (templates/char_seq_levels.sp.j2: one ngspice run, one `op` per new start)."""
+    gap (templates/char_seq_levels.sp.j2: one ngspice run, one `op` per new start). A
+    "driven" trial takes b["driven"]'s rail instead where there is one (_pack)."""
     m, vdd = b["machine"], b["vdd"]
     todo = {}
     for tr in trials:
@@ -223,6 +240,8 @@ def _pack(b, trials):
         key, data = _start(b, tr)
         force = gap_values(b, tr["state"], data)
         held = b["levels"][key] if HOLD is not None else {}
+        if tr.get("history", "held") == "driven":
+            held = {n: b["driven"][n] * vdd if n in b["driven"] else v for n, v in held.items()}
         # Few distinct corner times (each is a breakpoint of the transient): the levels
         # ramp freely while their switches are open, the controls take SWITCH_RAMP.
         t_on = g0 + FORCE[0]

@@ -18,11 +18,11 @@ Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
            0.10   data arrival time
-  -0.40   -0.40   library hold time
-          -0.40   data required time
-          -0.40   data required time
+  -0.39   -0.39   library hold time
+          -0.39   data required time
+          -0.39   data required time
           -0.10   data arrival time
-           0.50   slack (MET)
+           0.49   slack (MET)
 Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
@@ -56,11 +56,11 @@ Startpoint: p (input port clocked by clk)
 Endpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: min
            0.10   data arrival time
-  -0.67   -0.67   library hold time
-          -0.67   data required time
-          -0.67   data required time
+  -0.65   -0.65   library hold time
+          -0.65   data required time
+          -0.65   data required time
           -0.10   data arrival time
-           0.77   slack (MET)
+           0.75   slack (MET)
 Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
 Endpoint: r1 (rising edge-triggered flip-flop clocked by clk)
 Path Type: max
