@@ -32,7 +32,7 @@ import pytest
 from apportion.characterize import divider as d
 
 TYP, SLOW = d.CORNERS
-# apc_static23 extracted: fmax 0.957 GHz typ, 0.569 GHz slow (design/static/sizing.json).
+# apc_static23 extracted: fmax 0.669 GHz typ, 0.407 GHz slow (design/static/sizing.json).
 # The model comparison samples at 0.95 T after the CLK rise; MODOUT changes after the
 # falling edge, so its CLK-fall -> MODOUT delay must stay below 0.45 T: at 0.7 GHz typ and
 # 0.4 GHz slow it does not in the /2 mode (count and swing pass, the samples of MODOUT

@@ -10,6 +10,7 @@ were judged on count and swing alone), kit PSP models at typ (mos_tt 1.20 V 25 C
     .venv/bin/python design/static/size.py proofs                        (proofs.json)
     .venv/bin/python design/static/size.py sdff-extracted [name ...]     (sizing.json)
     .venv/bin/python design/static/size.py static23-extracted [name ...] (sizing.json)
+    .venv/bin/python design/static/size.py choose [cell ...]             (sizing.json)
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
@@ -345,6 +346,9 @@ def choose_extracted(cell, res, energy_limit=None):
     # the model part joined it is listed, not chosen, until it is measured again)
     clean = {n: r for n, r in res.items() if n in EXTRACTED[cell] and r["drc_errors"] == 0
              and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION}
+    if not clean:
+        raise ValueError(f"{cell}: no clean extracted set measured under the criterion "
+                         f"'{d.FMAX_CRITERION}': measure them again (size.py ...-extracted)")
 
     def f(r, c):
         return (r.get(c) or {}).get("f") or 0.0
@@ -360,11 +364,12 @@ def choose_extracted(cell, res, energy_limit=None):
     return best, f"no clean set meets the targets: the highest fmax at {hard}"
 
 
-def choose(results):
-    """Writes each extracted sizing's choice and why into sizing.json."""
+def choose(results, cells=None):
+    """Writes each extracted sizing's choice and why into sizing.json (`cells`: those
+    only, default every cell with an extracted sizing)."""
     kit = json.loads((ROOT / "reports" / "dividers.json").read_text())
     limit = kit["cells"][d.KIT_DFF_PEX]["typ"]["energy_1ghz_fJ"]
-    for cell in EXTRACTED:
+    for cell in cells or EXTRACTED:
         res = results.get(f"{cell}_extracted")
         if res:
             names = {n: r for n, r in res.items() if n in EXTRACTED[cell]}
@@ -434,8 +439,8 @@ def main(argv):
     steps = {"sdff": "apc_sdff", "static23": "apc_static23", "div1415": "apc_div1415"}
     if argv == ["proofs"]:
         return proofs()
-    if argv == ["choose"]:
-        return choose(results)
+    if argv[:1] == ["choose"]:
+        return choose(results, argv[1:] or None)
     if argv[:1] in (["sdff-extracted"], ["static23-extracted"]):
         cell = {"sdff-extracted": "apc_sdff", "static23-extracted": "apc_static23"}[argv[0]]
         return extracted(results, cell, argv[1:])

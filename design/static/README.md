@@ -266,12 +266,12 @@ nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice
 
 | set | gates n/p (MCB, OAI21, NOR, D3B) | clock inv n/p | width um | DRC | LVS | fmax typ | fmax slow | E 1 GHz typ fJ (P = MODIN = 1) | E_CLK fJ | CLK->OUT 1 GHz ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| N0 | E: 0.15/0.15, 0.2/0.3, 0.2/0.3, 0.15/0.15 | 0.4/0.6 | 62.88 | 0 | match | 0.551 GHz | fails 0.5 GHz | 202.5 | 54.8 | 499 |
-| N0C | E | 0.79/1.2 | 62.88 | 0 | match | 0.533 GHz | fails 0.5 GHz | 206.1 | 58.3 | 406 |
-| N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.878 GHz | 0.527 GHz | 215.5 | 54.6 | 520 |
-| **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.957 GHz** | **0.569 GHz** | 278.5 | 55.2 | 498 |
+| N0 | E: 0.15/0.15, 0.2/0.3, 0.2/0.3, 0.15/0.15 | 0.4/0.6 | 62.88 | 0 | match | 0.551 GHz (count and swing) | fails 0.5 GHz (count and swing) | 202.5 | 54.8 | 499 |
+| N0C | E | 0.79/1.2 | 62.88 | 0 | match | 0.533 GHz (count and swing) | fails 0.5 GHz (count and swing) | 206.1 | 58.3 | 406 |
+| N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.614 GHz (0.878 count and swing) | 0.373 GHz (0.527) | 215.5 | 54.6 | 520 |
+| **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.669 GHz** (0.957 count and swing) | **0.407 GHz** (0.569) | 278.5 | 55.2 | 498 |
 
-Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
+The fmax figures follow the bench's one criterion (count, swing and every output equal to the model at 0.95 T; the figures in brackets were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
 fmax at slow (the corner furthest from its target). What holds it: drawn as one
 62.88 um row (the engine's placement from the device order, see the root README), its
 nets cross the whole cell (Magic C on N0: CLK 25 fF, CLKB 23 fF, D2 18 fF, F2_S 13 fF,
@@ -295,7 +295,7 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 
 | test | bench | corner, input frequency | judged |
 |---|---|---|---|
-| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.957 / 0.569 GHz; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.669 / 0.407 GHz; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
 | static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
 | P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.5 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
 | 14/15 divides by 14 and 15 | P = 0, P = 1 (schematic) | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
@@ -363,7 +363,8 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 - apc_sdff extracted misses both its targets (1.49 GHz typ against 2.0; 91.3 fJ against
   below 73.1 fJ): the ratioed nMOS-clocked latch with several fF of wire on every node;
   a different latch (pMOS-assisted restore) or a much smaller drawing is the way on.
-- apc_static23: 0.957 / 0.569 GHz extracted against 1.2 / 0.8 GHz; a draft until a
+- apc_static23: 0.669 / 0.407 GHz extracted (the model criterion; 0.957 / 0.569 on count
+  and swing alone) against 1.2 / 0.8 GHz; a draft until a
   faster drawing (shorter clock and gate nets: two rows, or the cell as a hard macro of
   apc_sdff like the 14/15) and a Liberty form for its falling-edge MODOUT register
   (the sequential characterization reads rising-edge blocks only).
