@@ -141,7 +141,6 @@ KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 # two ripple stages at 0.5 GHz, after a 0.95 T sample of the input clock).
 OWN_CLOCK = {"chain": {"out1": "out0", "mod1": "out0"},
              "mix": {"b_out": "a_out", "b_mod": "a_out", "c_out": "b_out", "c_mod": "b_out"}}
-CELL1_NODES = tuple(OWN_CLOCK["chain"])   # the chain's second cell
 J_SETTLE = 32                    # input cycles not judged (14/15: any state enters the cycle within 15)
 MIX_SETTLE = 72                  # input cycles not judged (mixed chain: the 14/15 enters its cycle
                                  # from any state within 15 of its clocks = 60 input cycles, once
