@@ -59,8 +59,10 @@ def _benches(cell, failing):
 
 
 @pytest.fixture(scope="module")
-def pool(tmp_path_factory):
-    p = d.Pool(d.prepare(tmp_path_factory.mktemp("dividers")))
+def pool(built, macro_1415):
+    # the session's fresh build: its row cells, the macro the flow built and checked
+    # once (conftest) and what the session already extracted there are reused
+    p = d.Pool(d.prepare(built, reuse=True))
     for cell, c, kind, f, _, failing in CLAIMS:       # everything, submitted at once
         for b in _benches(cell, failing):
             p.submit(b, CORNER[c], f)
@@ -88,10 +90,10 @@ def test_claim_resimulated(pool, cell, corner, kind, freq, must_pass, failing):
     if must_pass and kind == "fmax" and duty is not None:    # a 14/15: MODOUT duty as claimed
         assert d.modout_duty(runs) == duty, (cell, corner, [r.duty for r in runs])
     if must_pass and kind == "fmax" and cell in d.TSPC_CELLS:
-        for r in runs:       # the count in ngspice equals the model's, cycle by cycle
+        for r in runs:       # the count in ngspice equals the model's, cycle by cycle:
+            # Run.ok (asserted above) holds the model comparison, made on these samples
             assert r.counts[r.bench.divided[0]] == r.bench.window // r.bench.ratio
-            agrees, pairs, state = d.model_agrees(r)
-            assert agrees, f"{r.bench.name} {corner}: spice/model {pairs} (model state {state})"
+            assert r.bench.kind in d.MODEL_KINDS and r.logic, r.bench.name
 
 
 def test_reported_fmax_is_the_rounded_passing_end():

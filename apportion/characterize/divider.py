@@ -1122,19 +1122,26 @@ def extract(cell, build_dir=BUILD):
     return ex.extract_cell(load_cell(cell), build_dir)
 
 
-def prepare(build_dir=BUILD):
+def prepare(build_dir=BUILD, reuse=False):
     """The TSPC cells' GDS (rebuilt from their parameter sets), extracted netlists and
-    Verilog models under build_dir; returns build_dir (absolute)."""
+    Verilog models under build_dir; returns build_dir (absolute). reuse: a cell whose GDS
+    or extracted netlist is already in build_dir (a test session's own fresh build, with
+    its hard macro built and checked by the flow once) keeps it instead of being built or
+    extracted again."""
     from ..macro import build_gds
+    from ..build import gds_path
     build_dir = Path(build_dir).resolve()
-    rows = [c for c in TSPC_CELLS if not load_cell(c).macro]
+    cells = [load_cell(c) for c in TSPC_CELLS]
+    todo = [c for c in cells if not (reuse and gds_path(c, build_dir).exists())]
+    rows = [c for c in todo if not c.macro]
     with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
-        list(ex.map(lambda c: build_gds(load_cell(c), build_dir), rows))
-    for c in TSPC_CELLS:                # hard macros: the flow, after the row cells
-        if c not in rows:
-            build_gds(load_cell(c), build_dir)
+        list(ex.map(lambda c: build_gds(c, build_dir), rows))
+    for c in todo:                      # hard macros: the flow, after the row cells
+        if c.macro:
+            build_gds(c, build_dir)
+    todo = [c.name for c in cells if not (reuse and (build_dir / "pex" / f"{c.name}.spice").exists())]
     with ThreadPoolExecutor(len(TSPC_CELLS)) as ex:
-        list(ex.map(lambda c: extract(c, build_dir), TSPC_CELLS))
+        list(ex.map(lambda c: extract(c, build_dir), todo))
     # the kit's flip-flop from its own GDS, as ours (renamed: the kit's spice, included
     # for the clock drivers and loads, defines the schematic under the kit's name)
     from ..extract import extract_kit_cell
