@@ -19,6 +19,7 @@ cannot be routed stops the cell with RouteError naming the cell, the net and wha
 it, before anything is written.
 """
 from dataclasses import dataclass, field
+from functools import lru_cache
 import math
 
 from .cells import CellError
@@ -69,6 +70,7 @@ def column_pitch(cell):
     return t["column_pitch_critical"] if cell.critical else t["column_pitch"]
 
 
+@lru_cache(maxsize=None)        # pure; the router asks for the same columns millions of times
 def column_x(col, pitch):
     """x of column `col`: the first diffusion contact as close to the cell edge as the edge
     keep-out lets its Activ come; columns `pitch` apart (pins jog to the tracks)."""
@@ -117,6 +119,7 @@ def draw(cell, slots):
         used_left = column_x(0, pitch) - r["Cnt.a"] / 2 - r["Cnt.c"]
         shift = snap((width - used_right - used_left) / 2)
 
+    @lru_cache(maxsize=None)
     def x(col):
         return snap(column_x(col, pitch) + shift)
 
@@ -204,6 +207,7 @@ def draw(cell, slots):
     def track_y(k):
         return k * t["m1_pitch"]
 
+    @lru_cache(maxsize=None)
     def seg_of(c0, c1):
         """Metal2 of a hop: Via1 end caps, at least M2.d in area."""
         x0, x1 = x(c0) - m2_end, x(c1) + m2_end
