@@ -30,6 +30,8 @@ SEARCH_BUDGET = 20000
 COUPLING_PENALTY = 2.0           # um of Metal1 a track choice may add to keep one dynamic net's
 # Metal2 off the tracks next to another's (per um of side-by-side run): a node held by its
 # charge alone loses level when its neighbour swings (fmin; cells with `dynamic:` only)
+MIRROR_COUPLING_PENALTY = 1.0    # um of Metal1 a track choice may add, per um of a paired net's
+# Metal2 beside another paired net's (mirrored cells only: apc_iqdiv2, measured in design/iq)
 MIDDLE = (4, 5, 6)               # tracks in the ring gap, where gate nets cross
 PIN_MIDDLE_PENALTIES = (0.0, 1.0, None)   # pins first where cheapest, then off the gap
 # tracks, then pins after the nets (None)
@@ -294,7 +296,11 @@ def draw(cell, slots):
         extent = {(net, col): lo_hi for net, by_col in joined.items() for col, lo_hi in by_col.items()}
         m2s = r["M2.b"]
         dynamic = set(cell.dynamic or ())
-
+        # A mirrored cell: the nets of its net pairs keep their Metal2 off the tracks next
+        # to one another's (MIRROR_COUPLING_PENALTY): their coupling is most of the I/Q
+        # divider's output C, and its part that the mirror cannot make equal (the twisted
+        # feedback's hops) is that cell's systematic phase error (design/iq/sizing.md).
+        coupled = {n for pair in cell.mirror_nets for n in pair} if mirrored else set()
 
         def reach(net, col, k):
             lo, hi = extent[(net, col)]
@@ -309,6 +315,21 @@ def draw(cell, slots):
                        for kk in (k - 1, k + 1) for a, b, n in route.m2.get(kk, [])
                        if n != net and n in dynamic)
 
+        def beside_coupled(net, k, seg):
+            """um of another paired net's Metal2 on the tracks next to track k along seg
+            (a mirrored cell)."""
+            return sum(max(0.0, min(seg[1], b) - max(seg[0], a))
+                       for kk in (k - 1, k + 1) for a, b, n in route.m2.get(kk, [])
+                       if n != net and n in coupled)
+
+        def notch(net, k, seg):
+            """The net's own Metal2 on track k ends closer than M2.b to seg without
+            meeting it (a notch: two hops of one net on one track with a hop on another
+            track between them, one column apart). Checked in mirrored cells, whose
+            coupling penalty moves hops off their cheapest tracks (apc_iqdiv2 met it)."""
+            return any(n == net and (0 < a - seg[1] < m2s or 0 < seg[0] - b < m2s)
+                       for a, b, n in route.m2.get(k, []))
+
         def hop_options(hop):
             """Free tracks for one hop, cheapest (least added Metal1, and Metal2 beside
             another dynamic net's) first."""
@@ -317,7 +338,11 @@ def draw(cell, slots):
             for k in TRACKS:
                 if not route.m2_free(k, *seg_of(c0, c1), net, m2s):
                     continue
+                if mirrored and notch(net, k, seg_of(c0, c1)):
+                    continue
                 cost = COUPLING_PENALTY * beside_dynamic(net, k, seg_of(c0, c1))
+                if net in coupled:
+                    cost += MIRROR_COUPLING_PENALTY * beside_coupled(net, k, seg_of(c0, c1))
                 for col in (c0, c1):
                     s0, s1 = reach(net, col, k)
                     if not route.m1_free(col, s0, s1, net, space1):
@@ -506,6 +531,25 @@ def dynamic_side_by_side(cell, pl):
     pitch = template().t["m1_pitch"]
     segs = [(round((y0 + y1) / 2 / pitch), x0, x1, net) for layer, x0, y0, x1, y1, net in pl.wires
             if layer == "m2" and net in dynamic]
+    out = {}
+    for k, a0, a1, net in segs:
+        for kk, b0, b1, other in segs:
+            if kk == k + 1 and other != net:
+                run = min(a1, b1) - max(a0, b0)
+                if run > 0:
+                    key = tuple(sorted((net, other)))
+                    out[key] = round(out.get(key, 0.0) + run, 3)
+    return out
+
+
+def paired_side_by_side(cell, pl):
+    """{(net, other): um} of Metal2 of a mirrored cell's paired nets (its `mirror:` net
+    pairs) on the track next to another paired net's, side by side (the router keeps it
+    least: MIRROR_COUPLING_PENALTY)."""
+    paired = {n for pair in cell.mirror_nets for n in pair}
+    pitch = template().t["m1_pitch"]
+    segs = [(round((y0 + y1) / 2 / pitch), x0, x1, net) for layer, x0, y0, x1, y1, net in pl.wires
+            if layer == "m2" and net in paired]
     out = {}
     for k, a0, a1, net in segs:
         for kk, b0, b1, other in segs:

@@ -15,6 +15,9 @@ Two parts:
   first mirrored drawing measured 14.0 % (IB/QB), not a claim that the wiring is
   symmetric: the phase error it leaves is target iq-systematic (reports/unmet.md). What it costs in phase is measured on the
   extracted netlist (reports/iq.md, the systematic phase error of the nominal cell).
+  Equal pair C is not what the phase needs: the error is the extracted capacitors'
+  departure from the circuit's quadrature symmetry (a 4-cycle I -> Q -> IB -> QB, which
+  no mirror realises), measured by design/iq/coupling.py (design/iq/sizing.md).
 """
 import klayout.db as kdb
 

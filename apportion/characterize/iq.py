@@ -626,9 +626,12 @@ def report_text(data):
             L += ["The nominal extracted cell's phase error is the layout's systematic error "
                   "(the schematic's is the simulator's, below 0.01 deg): "
                   + ", ".join(f"{_g(r['error_deg'])} deg at {_fx(r['f_hz'])}" for r in typ)
-                  + " (typ, where it divides). It comes from the twisted feedback's unequal "
-                  "wiring C (the pair table above): the outputs' edges are slow (the pull-ups "
-                  "charge the wire), so a few per cent of C moves a crossing by picoseconds.", ""]
+                  + " (typ, where it divides). It comes from the extracted capacitors' "
+                  "departure from the circuit's quadrature symmetry (latch A -> latch B with "
+                  "I -> Q -> IB -> QB, a 4-cycle that no mirror realises), not from the pairs' "
+                  "total C: averaged over that symmetry the capacitors leave no error, and "
+                  "equalising each pair's total C does not remove it (`design/iq/coupling.py`, "
+                  "`design/iq/sizing.md`).", ""]
     for label, d in (("extracted", x), ("schematic", m)):
         if not d:
             continue

@@ -99,7 +99,9 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      finger for finger, the columns are centred in the cell, twin hops (a net's hop and its
      image net's mirrored hop) take one Metal2 track where both fit and pins of image ports
      lie mirrored; the cost adds 30 x each net pair's span difference and the kit's LU.d
-     (ntap bar in the gap within reach of a PMOS contact). `apportion/symmetry.py` checks
+     (ntap bar in the gap within reach of a PMOS contact). The router keeps the paired nets' Metal2 off one
+     another's neighbouring tracks (1 um of added Metal1 per um side by side: their
+     coupling is most of the I/Q divider's output C; `design/iq/sizing.md`). `apportion/symmetry.py` checks
      the built cell: device layers equal their mirror image exactly, and each net pair's
      Magic-extracted C within 15 % (`tests/test_symmetry.py`, damaged copies caught). Cells
      without `mirror:` take the same path as before (their GDS are byte-identical).
