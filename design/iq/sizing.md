@@ -84,6 +84,11 @@ does, 1.07 V swing.) None
 reaches 5 GHz typ or 3.5 GHz slow: iq-fmax-typ and iq-fmax-slow stay unmet. k1 is kept
 (k11 gains 0.1 GHz at the template's largest NMOS finger and a narrower band; k10 is
 within the noise of k1), and the Monte Carlo sizes keep its widths with nf 4 and 6.
+Built with the final engine (`library.verify_cell`, `symmetry.symmetry`): apc_iqdiv2
+23.52 um, apc_iqdiv2_x2 41.28 um, apc_iqdiv2_x3 60.48 um (widths unchanged), each kit DRC
+0, kit LVS match, ring closed, pins on tracks, mirrored (largest pair difference 12.0 %,
+9.4 %, 7.0 %). The Monte Carlo sizes changed with the cell (hold 0.6, hswitch 0.75 um
+fingers at nf 4 and 6): reports/iq.md and reports/montecarlo.md need regenerating.
 
 ### Where the systematic phase error comes from (b)
 
@@ -129,3 +134,15 @@ within the noise of k1), and the Monte Carlo sizes keep its widths with nf 4 and
   (each third net beside both alike, e.g. between them, or the pair swapped half way) and
   twists the crossing nets at the centre line (one crossing lifted to Metal3), which the
   one-row Metal2-track router does not do. iq-systematic stays unmet.
+
+### At the report's proof points (what `make montecarlo` will measure)
+
+The cell built from source (`montecarlo.prepare`, as `tests/test_iq.py` does), extracted,
+at 0.8 x its fmax: typ 3.56 GHz divides, full swing (1.158 V), I leads Q, I follows the
+CLK falls, phase error -0.651 deg; slow 2.18 GHz the same, 1.043 V, -0.558 deg; CLK and
+CLKB swapped at both points: caught by the edge check (I follows the rises). Until
+reports/iq.json is regenerated, three tests of `tests/test_iq.py` compare against the
+committed figures of the previous sizes and fail: the extracted slow run at the old proof
+point 1.71 GHz (below this cell's lowest slow frequency, 1.78 GHz), the extracted typ
+row (2.37006 deg committed) and the schematic 4.8 GHz row (swing 1.20548 V committed,
+1.16372 V now).
