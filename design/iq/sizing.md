@@ -70,14 +70,18 @@ falling crossings).
 | set | sense | switch | hold | hswitch | pull-up | router | width um | typ fmax | slow fmax | phase error at |
 |---|---|---|---|---|---|---|---|---|---|---|
 | b2 (committed before) | 0.75 x 2 | 0.75 x 2 | 0.3 x 2 | 0.5 x 2 | 1.1 x 2 | before | 23.52 | 3.7 GHz (reports/iq.md) | 2.13 GHz | 2.38 deg at typ 3 GHz |
-| b2 | same | | | | | pairs apart | 23.52 | - | - | -0.83 deg at typ 3 GHz |
+| b2 | same | | | | | pairs apart (final engine) | 23.52 | none found (see below) | none found | -0.83 deg at typ 3 GHz (passes there) |
 | k1 (chosen; final engine) | 0.75 x 2 | 0.75 x 2 | 0.6 x 2 | 0.75 x 2 | 1.1 x 2 | pairs apart | 23.52 | 4.45 GHz (lowest 2.71) | 2.73 GHz (lowest 1.78) | -0.65 deg at typ 3.56 GHz (0.8 x fmax, the report's proof point) |
 | k1 (before the notch rule) | same | | | | | pairs apart | 23.52 | 4.5 GHz (lowest 2.74) | 2.76 GHz (lowest 1.78) | -0.37 deg at typ 3.5 GHz, -0.41 at 3.6 GHz |
 | k10 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 1.2 x 2 | pairs apart | 23.52 | passes 4.5 GHz | fails 3 GHz | -0.18 deg at typ 3.5 GHz |
 | k11 | 0.79 x 2 | 0.79 x 2 | 0.79 x 2 | 0.79 x 2 | 1.3 x 2 | pairs apart | 23.52 | 4.6 GHz (lowest 3.09) | 2.82 GHz (lowest 1.96) | -0.39 deg at typ 4.5 GHz |
 | k12 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 1.4 x 2 | pairs apart | 23.52 | fails 4.5 GHz | - | -4.39 deg at typ 4.5 GHz; IB/QB 24.6 % apart (fails the mirror check) |
 
-(fmax: the bench's band search, `probe.py --fmax`; "passes"/"fails": single points. k10,
+(fmax: the bench's band search, `probe.py --fmax`; "passes"/"fails": single points. The
+search starts from the grid 0.5, 1, 2, 4, 8 .. GHz: the committed sizes routed by the
+final engine pass typ 3 GHz but no grid point at either corner (their band lies between
+2 and 4 GHz), so the search reports no fmax for them; k1's bands contain 4 GHz (typ) and
+2 GHz (slow, 0.22 GHz above its lowest frequency), so its search reads them. k10,
 k11, k12 and the first k1 row were routed before the router's notch rule (below); k1 and
 k10 re-measured after it: k10 -0.45 deg at typ 3.6 GHz, fails typ 4.5 GHz narrowly as k1
 does, 1.07 V swing.) None
