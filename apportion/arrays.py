@@ -116,17 +116,27 @@ def fill_for(gap_sites, fills):
     return out
 
 
-def gap_rows(cell_gds, cells, gap_sites, path, fills=None, top_name=None, per_row=40):
+def ring_sequence(nodes):
+    """The nodes in order and back to the first: each node once on the left and once on
+    the right of a neighbour (len(nodes) pairs, against the Euler sequence's len**2)."""
+    return list(nodes) + list(nodes[:1])
+
+
+def gap_rows(cell_gds, cells, gap_sites, path, fills=None, top_name=None, per_row=40,
+             sample=False):
     """The cells (every ordered pair, both orientations, an Euler sequence as in the
-    abutment array) with a gap of `gap_sites` sites between neighbours, empty, or filled
+    abutment array; sample: each cell in each orientation once on either side of a gap,
+    ring_sequence) with a gap of `gap_sites` sites between neighbours, empty, or filled
     with the fill cells `fills` ({cell: width in sites}, their GDS in cell_gds); rows
     stacked, every other one mirrored in Y. Each row edge carries a Metal1 rail over the
     row's whole length, as the flow's power grid draws it (followpins), so an empty gap
     does not cut VDD/VSS. Returns (top name, cells placed, pairs)."""
     site = template().t["site_width"]
-    top_name = top_name or f"apc_gap{gap_sites}_{'filled' if fills else 'empty'}"
+    top_name = top_name or (f"apc_gap{gap_sites}_{'filled' if fills else 'empty'}"
+                            + ("_sample" if sample else ""))
     layout, widths = _load(cell_gds)
-    seq = euler_sequence([(n, flip) for n in sorted(cells) for flip in (False, True)])
+    items = [(n, flip) for n in sorted(cells) for flip in (False, True)]
+    seq = ring_sequence(items) if sample else euler_sequence(items)
     rows = [seq[i:i + per_row + 1] for i in range(0, len(seq) - 1, per_row)]
     gap = [(f, False) for f in fill_for(gap_sites, fills)] if fills else [(None, gap_sites * site)]
     spaced = []

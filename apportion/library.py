@@ -120,27 +120,31 @@ def fill_sites():
     return {c.name: c.sites for c in row_library() if not has_devices(c)}
 
 
-def verify_gap(gap_sites, filled, out=BUILD):
+def verify_gap(gap_sites, filled, out=BUILD, sample=False):
     """Kit DRC of every ordered pair of ringed cells (both orientations, rows stacked and
-    mirrored) with `gap_sites` empty sites between neighbours, or those sites filled."""
+    mirrored) with `gap_sites` empty sites between neighbours, or those sites filled.
+    sample: each ringed cell in each orientation once on either side of a gap (44 pairs
+    instead of 1936: what `make test` re-checks of `make`'s every-pair rows)."""
     out = Path(out)
     ringed = [c.name for c in row_library() if c.ring]
     fills = fill_sites() if filled else None
     gds = {n: out / "gds" / f"{n}.gds" for n in ringed + sorted(fills or {})}
     kind = "filled" if filled else "empty"
-    path = out / "arrays" / f"gap{gap_sites}_{kind}.gds"
-    top, cells, pairs = arrays.gap_rows(gds, ringed, gap_sites, path, fills)
+    path = out / "arrays" / f"gap{gap_sites}_{kind}{'_sample' if sample else ''}.gds"
+    top, cells, pairs = arrays.gap_rows(gds, ringed, gap_sites, path, fills, sample=sample)
     drc = verify.run_drc(path, top, out / "runs" / top)
     return {"gap": gap_sites, "kind": kind, "cells": cells, "pairs": pairs,
             "fill": arrays.fill_for(gap_sites, fills) if fills else [],
             "drc_errors": drc.errors, "drc_rules": drc.by_rule}
 
 
-def verify_all(out=BUILD):
+def verify_all(out=BUILD, gap_sample=False):
+    """Every row cell, the arrays and the gap rows (gap_sample: their sample, see
+    verify_gap) verified; also written to out/results.json."""
     records = row_library()
     with ProcessPoolExecutor(workers()) as pool:
         # The long DRC runs (arrays, gap rows) first, so the cells fill the pool beside them.
-        gap_jobs = [pool.submit(verify_gap, g, filled, out)
+        gap_jobs = [pool.submit(verify_gap, g, filled, out, gap_sample)
                     for g in GAP_SITES for filled in (False, True)]
         array_job = pool.submit(verify_arrays, out)
         cells = list(pool.map(verify_cell, records, [out] * len(records)))
@@ -265,7 +269,8 @@ def figures(results):
     twins = {c: twin_of(load_cell(c)) for c in area}
     ratio = {c: round(a / kit[twins[c]], 3) for c, a in area.items() if twins[c] in kit}
     return {"area_um2": area, "area_ratio": ratio,
-            "kit_area_um2": {c: kit[twins[c]] for c in ratio}}
+            "kit_area_um2": {c: kit[twins[c]] for c in ratio},
+            "gaps": sorted(results["gaps"], key=lambda r: (r["gap"], r["kind"]))}
 
 
 def write_report(results, path=REPORT):

@@ -13,7 +13,10 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def results(built):
-    return library.verify_all(built)
+    # CI's sample of the gap rows (library.verify_gap: each ringed cell in each orientation
+    # once on either side of a gap, 44 pairs); `make` checks every ordered pair (1936),
+    # committed in reports/cells.json, which tests/test_library.py reads beside the sample.
+    return library.verify_all(built, gap_sample=True)
 
 
 @pytest.fixture(scope="session")
@@ -21,11 +24,12 @@ def by_cell(results):
     return {r["cell"]: r for r in results["cells"]}
 
 
-# CI's sample of the characterization: every cell at typ, every cell but apc_fb1415 at
-# slow and fast. The six-input gate's 6 arcs x 72 table points took 16 of the 42
-# CPU-minutes of the whole characterization at those two corners (its typ tables are
-# compared here; `make characterize` regenerates every cell at every corner).
-CHARACTERIZE_SKIP = {"slow_1p08V_125C": {"apc_fb1415"}, "fast_1p32V_m40C": {"apc_fb1415"}}
+# CI's sample of the characterization: every cell at every corner but apc_fb1415. The
+# six-input gate's 6 arcs x 72 table points took 517 of the 1719 CPU-seconds of the CI's
+# characterization at typ alone (16 of 42 CPU-minutes at slow and fast); here its tables
+# are re-checked against fresh simulations at every corner (test_table_matches_fresh_
+# simulation, the interpolation report), and `make characterize` regenerates it.
+CHARACTERIZE_SKIP = {c: {"apc_fb1415"} for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")}
 
 
 @pytest.fixture(scope="session")

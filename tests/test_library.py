@@ -64,20 +64,37 @@ def test_tapless_cells_alone_miss_only_their_ties(by_cell):
         assert set(by_cell[name]["drc_alone"]) <= {"LU.a", "LU.b"}
 
 
+COMMITTED = json.loads(library.REPORT.with_suffix(".json").read_text())
+RINGED = 2 * sum(1 for c in CELLS if load_cell(c).ring)     # (cell, orientation) items
+
+
 def test_committed_report_matches(results):
-    assert library.REPORT.read_text() == library.report_text(results)
-    committed = json.loads(library.REPORT.with_suffix(".json").read_text())
-    assert committed == json.loads(json.dumps(library.figures(results)))
+    """reports/cells.md and .json regenerated from this session's verification; their gap
+    table is `make`'s every-pair rows (committed in cells.json), which this session
+    re-checks on its sample (below)."""
+    full = {**results, "gaps": COMMITTED["gaps"]}
+    assert library.REPORT.read_text() == library.report_text(full)
+    assert COMMITTED == json.loads(json.dumps(library.figures(full)))
 
 
-def test_gap_rows_hold_every_pair_of_ringed_cells(results):
-    n = 2 * sum(1 for c in CELLS if load_cell(c).ring)
+def test_committed_gap_rows_hold_every_pair_of_ringed_cells():
+    """`make`'s gap rows: every (cell, orientation) beside every other, at every gap width,
+    filled clean and empty failing (fill is mandatory)."""
+    gaps = COMMITTED["gaps"]
+    assert sorted((r["gap"], r["kind"]) for r in gaps) == \
+        [(g, k) for g in library.GAP_SITES for k in ("empty", "filled")]
+    for r in gaps:
+        assert r["pairs"] == RINGED * RINGED, r
+        assert (r["drc_errors"] == 0) == (r["kind"] == "filled"), r
+
+
+def test_gap_sample_puts_every_ringed_cell_on_both_sides(results):
     for r in results["gaps"]:
-        assert r["pairs"] == n * n, r      # every (cell, orientation) beside every other
+        assert r["pairs"] == RINGED and r["cells"] == RINGED + 1, r
 
 
 def test_filled_gaps_are_drc_clean(results):
-    """Gaps of 1, 2 and 3 sites between every pair of ringed cells, filled as the flow's
+    """Gaps of 1, 2 and 3 sites between ringed cells (the sample), filled as the flow's
     filler fills them: the kit DRC is clean."""
     filled = [r for r in results["gaps"] if r["kind"] == "filled"]
     assert sorted(r["gap"] for r in filled) == list(library.GAP_SITES)
@@ -87,8 +104,11 @@ def test_filled_gaps_are_drc_clean(results):
 
 def test_empty_gaps_fail_the_kit_drc(results):
     """The same rows with the gaps left empty (the damaged copy of the filled rows):
-    the kit DRC fails at every gap width, which is why fill is mandatory."""
+    the kit DRC fails at every gap width, which is why fill is mandatory; on the same
+    rules as in `make`'s every-pair rows."""
     empty = [r for r in results["gaps"] if r["kind"] == "empty"]
     assert sorted(r["gap"] for r in empty) == list(library.GAP_SITES)
+    full = {(r["gap"], r["kind"]): r for r in COMMITTED["gaps"]}
     for r in empty:
         assert r["drc_errors"] > 0, r
+        assert set(r["drc_rules"]) <= set(full[(r["gap"], "empty")]["drc_rules"]), r

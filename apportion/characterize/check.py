@@ -237,18 +237,26 @@ def place_margins(cell, corner, values, build_dir=BUILD, arcs=None):
             raise RuntimeError(f"{cell.name} {corner} {k}: the reference trial gives the wrong outputs")
         trial, windows = p["make"](values[k] * 1e-9, ref)
         trials[k] = (trial, windows, ref)
-    out = {}
-    for k, (trial, windows, ref) in trials.items():
-        alone = run_trials(b, [{**trial, "key": k}], f"place.{k}")[k]
-        out[k] = {"alone": margin(b, windows, alone, ref)[0], "after": {}}
     pairs = []
     for k in trials:
         for o in trials:
             if o != k:
                 pairs += [{**trials[o][0], "key": f"{o}.{k}.w", "measures": []},
                           {**trials[k][0], "key": f"{o}.{k}"}]
+    # every deck at once (each its own ngspice): the alone trials and the deck of pairs;
+    # their held levels (seqdeck's cache in b) found first, once
+    from concurrent.futures import ThreadPoolExecutor
+    from . import seqdeck, workers
+    if seqdeck.HOLD is not None:
+        seqdeck.held_levels(b, [t for t, *_ in trials.values()])
+    with ThreadPoolExecutor(workers()) as ex:
+        paired = ex.submit(run_trials, b, pairs, "place.pairs") if pairs else None   # longest first
+        alone = {k: ex.submit(run_trials, b, [{**t[0], "key": k}], f"place.{k}")
+                 for k, t in trials.items()}
+        out = {k: {"alone": margin(b, windows, alone[k].result()[k], ref)[0], "after": {}}
+               for k, (trial, windows, ref) in trials.items()}
+        got = paired.result() if paired else None
     if pairs:
-        got = run_trials(b, pairs, "place.pairs")
         for k, (trial, windows, ref) in trials.items():
             for o in trials:
                 if o != k:
