@@ -116,6 +116,9 @@ def fill_for(gap_sites, fills):
     return out
 
 
+SAMPLE_PER_ROW = 8      # the sample's rows: short, so that its gaps stack over other rows' cells
+
+
 def ring_sequence(nodes):
     """The nodes in order and back to the first: each node once on the left and once on
     the right of a neighbour (len(nodes) pairs, against the Euler sequence's len**2)."""
@@ -137,6 +140,8 @@ def gap_rows(cell_gds, cells, gap_sites, path, fills=None, top_name=None, per_ro
     layout, widths = _load(cell_gds)
     items = [(n, flip) for n in sorted(cells) for flip in (False, True)]
     seq = ring_sequence(items) if sample else euler_sequence(items)
+    if sample:
+        per_row = SAMPLE_PER_ROW
     rows = [seq[i:i + per_row + 1] for i in range(0, len(seq) - 1, per_row)]
     gap = [(f, False) for f in fill_for(gap_sites, fills)] if fills else [(None, gap_sites * site)]
     spaced = []

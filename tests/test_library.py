@@ -89,8 +89,15 @@ def test_committed_gap_rows_hold_every_pair_of_ringed_cells():
 
 
 def test_gap_sample_puts_every_ringed_cell_on_both_sides(results):
+    """The sample's rows (arrays.ring_sequence, SAMPLE_PER_ROW a row, stacked): as many
+    distinct neighbouring pairs as (cell, orientation) items, each once on either side."""
+    from apportion.arrays import ring_sequence
+    items = [(c, f) for c in sorted(c for c in CELLS if load_cell(c).ring) for f in (False, True)]
+    seq = ring_sequence(items)
+    pairs = list(zip(seq, seq[1:]))
+    assert sorted(a for a, _ in pairs) == sorted(b for _, b in pairs) == sorted(items)
     for r in results["gaps"]:
-        assert r["pairs"] == RINGED and r["cells"] == RINGED + 1, r
+        assert r["pairs"] == RINGED == len(set(pairs)), r
 
 
 def test_filled_gaps_are_drc_clean(results):
