@@ -205,14 +205,19 @@ def test_mixed_chain_starts_from_its_held_latches(pool):
     assert text.count("\n.ic v(") == len(held) and "method=gear\n" in text
     b_out, c_out = "b_out", "c_out"
     f1_s = f"xb.{names['F1_S']}".lower()
-    levels, log = _levels(_short(text, [b_out, c_out, f1_s]))
-    assert "timestep too small" not in log, log[-2000:]
-    # F1_S = 0: OUT = VDD; the macro's q4 = 0: its OUT low
-    assert levels[f1_s] < 0.01 and levels[b_out] > vdd - 0.01 and levels[c_out] < 0.01, levels
-    for damaged in (text.replace("\n.ic v(", "\n.nodeset v("),
-                    "\n".join(l for l in text.splitlines() if not l.startswith(".ic "))):
-        levels, log = _levels(_short(damaged, [b_out]))
-        assert "timestep too small" in log and not levels, levels
+    damaged = (text.replace("\n.ic v(", "\n.nodeset v("),
+               "\n".join(l for l in text.splitlines() if not l.startswith(".ic ")))
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(3) as ex:        # the three decks side by side
+        good = ex.submit(_levels, _short(text, [b_out, c_out, f1_s]))
+        bad = [ex.submit(_levels, _short(t, [b_out])) for t in damaged]
+        levels, log = good.result()
+        assert "timestep too small" not in log, log[-2000:]
+        # F1_S = 0: OUT = VDD; the macro's q4 = 0: its OUT low
+        assert levels[f1_s] < 0.01 and levels[b_out] > vdd - 0.01 and levels[c_out] < 0.01, levels
+        for f in bad:
+            levels, log = f.result()
+            assert "timestep too small" in log and not levels, levels
 
 
 # ------------------------------------------------------------- the 14/15 starts by itself

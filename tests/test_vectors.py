@@ -17,15 +17,29 @@ LOGIC = [n for n in cell_names()
 
 @pytest.fixture(scope="module")
 def extracted(built):
-    for name in LOGIC:
-        extract_cell(load_cell(name), built)
+    for name in LOGIC:       # what the session has not extracted yet (characterization did)
+        if not (built / "pex" / f"{name}.spice").exists():
+            extract_cell(load_cell(name), built)
     return built
+
+
+@pytest.fixture(scope="module")
+def compared(extracted):
+    """compare() of every (cell, corner), each its own ngspice, side by side (longest, the
+    six-input apc_fb1415's 64 vectors, first)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from apportion.characterize import workers
+    jobs = sorted(((n, c) for n in LOGIC for c in CORNERS),
+                  key=lambda j: -len(load_cell(j[0]).ports))
+    with ThreadPoolExecutor(workers()) as ex:
+        futs = {j: ex.submit(compare, load_cell(j[0]), j[1], extracted) for j in jobs}
+        return {j: f.result() for j, f in futs.items()}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", LOGIC)
-def test_extracted_layout_matches_model(extracted, name, corner):
-    spice, model = compare(load_cell(name), corner, extracted)
+def test_extracted_layout_matches_model(compared, name, corner):
+    spice, model = compared[(name, corner)]
     assert set(spice) == set(model) and spice
     for pin in spice:
         assert "X" not in spice[pin], f"{name} {pin}: level between the margins: {spice[pin]}"
