@@ -27,8 +27,9 @@ def by_cell(results):
 # CI's sample of the characterization: every cell at every corner but apc_fb1415. The
 # six-input gate's 6 arcs x 72 table points took 517 of the 1719 CPU-seconds of the CI's
 # characterization at typ alone (16 of 42 CPU-minutes at slow and fast); here its tables
-# are re-checked against fresh simulations at every corner (test_table_matches_fresh_
-# simulation, the interpolation report), and `make characterize` regenerates it.
+# are re-checked against fresh simulations at every corner (test_characterize.py and
+# test_tables.py, the middle and the small-load points), and `make characterize`
+# regenerates it (and its rows of reports/interpolation.md).
 CHARACTERIZE_SKIP = {c: {"apc_fb1415"} for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")}
 
 

@@ -78,16 +78,58 @@ def test_small_load_check_catches_one_altered_value(built, characterized, tmp_pa
     assert interpolation_error(damaged, inv, corner, built)["cell_rise"]["error"] <= TOLERANCE
 
 
+def _sampled_errors(built):
+    """tables.all_errors of CI's sample (conftest.CHARACTERIZE_SKIP left out: apc_fb1415,
+    whose six arcs were half of the report's simulations; its tables are re-simulated at
+    small loads above, and `make characterize` writes its rows)."""
+    from conftest import CHARACTERIZE_SKIP
+    errors = {}
+    for corner in CORNER_NAMES:
+        names = [n for n in TIMED if n not in CHARACTERIZE_SKIP.get(corner, ())]
+        errors.update(tables.all_errors(built, names=names, corners=[corner]))
+    return errors
+
+
+def assert_report_holds(committed_md, committed_json, errors):
+    """Every row the sample regenerates is a row of the committed report, and its figures
+    are the committed JSON's."""
+    rows = set(committed_md.splitlines())
+    for line in tables.report_text(errors).splitlines():
+        if line.startswith("| apc_"):
+            assert line in rows, f"reports/interpolation.md lacks or differs in: {line}"
+    regenerated = json.loads(tables.figures_json(errors))["cells"]
+    committed = json.loads(committed_json)
+    for corner, cells in regenerated.items():
+        for name, fig in cells.items():
+            assert committed["cells"][corner][name] == fig, (corner, name)
+    every = [v for by in committed["cells"].values() for v in by.values()]
+    assert committed["max_first"] == max(v["first"] for v in every)
+    assert committed["max_worst"] == max(v["worst"] for v in every)
+
+
 def test_interpolation_report_regenerates_within_limit(built, characterized, tmp_path):
-    errors = tables.all_errors(built)
-    text = tables.report_text(errors)
-    assert tables.REPORT.read_text() == text, "reports/interpolation.md differs: rerun make characterize"
-    assert tables.REPORT.with_suffix(".json").read_text() == tables.figures_json(errors)
+    errors = _sampled_errors(built)
+    assert_report_holds(tables.REPORT.read_text(), tables.REPORT.with_suffix(".json").read_text(),
+                        errors)
     for corner, cells in errors.items():
         for name, arcs_ in cells.items():
             for a in arcs_:
                 assert a["first"]["error"] <= tables.LIMIT, (corner, name, a["first"])
                 assert a["worst"]["error"] <= tables.LIMIT, (corner, name, a["worst"])
+    committed = json.loads(tables.REPORT.with_suffix(".json").read_text())
+    assert committed["max_first"] <= tables.LIMIT and committed["max_worst"] <= tables.LIMIT
+    # damaged copies: one figure of a sampled row changed, in the text and in the JSON
+    name = next(iter(errors[CORNER_NAMES[0]]))
+    md = tables.REPORT.read_text()
+    row = next(l for l in md.splitlines() if l.startswith(f"| {name} | {CORNER_NAMES[0]} |"))
+    bad_row = re.sub(r"(\d+\.\d) %", lambda m: f"{float(m.group(1)) + 0.1:.1f} %", row, count=1)
+    assert bad_row != row
+    with pytest.raises(AssertionError, match="lacks or differs"):
+        assert_report_holds(md.replace(row, bad_row), tables.REPORT.with_suffix(".json").read_text(), errors)
+    js = json.loads(tables.REPORT.with_suffix(".json").read_text())
+    js["cells"][CORNER_NAMES[0]][name]["first"] *= 1.01
+    with pytest.raises(AssertionError):
+        assert_report_holds(md, json.dumps(js), errors)
 
 
 def test_interpolation_report_names_a_cell_over_the_limit():
