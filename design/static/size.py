@@ -210,6 +210,21 @@ def save(results):
 SDFF_J0 = {**_ff(0.6, 0.79, 0.3, 0.15, 0.15, ck=(0.3, 0.45), di=(0.2, 0.3)), "nq": 0.3, "pq": 0.45}
 SDFF_N0 = {**_ff(0.79, 0.79, 0.3, 0.15, 0.15, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.3, "pq": 0.45}
 GATES_E = {k: v for k, v in CANDIDATES["apc_static23"]["E"].items() if k not in FF}
+
+# The flip-flop of nMOS pass latches (topologies.py pass_latch, LATCH = "pass"): master
+# pass nMOS nmp, slave pass nMOS nsp, keepers pmk/nmk/nmf and psk/nsk/nsf, the slave's
+# two input inverters nx/px, clock inverter, data inverter and Q/QB inverters.
+LATCH = "pass"
+FF_PASS = ("nck pck ndi pdi nmp pmk nmk nmf nx px nsp psk nsk nsf").split()
+
+
+def _pf(mp, sp, pk, nk=0.15, nf=0.15, ck=(0.79, 1.2), di=(0.5, 0.75), x=(0.5, 0.3), q=(0.6, 0.6)):
+    return {"nck": ck[0], "pck": ck[1], "ndi": di[0], "pdi": di[1], "nmp": mp, "pmk": pk,
+            "nmk": nk, "nmf": nf, "nx": x[0], "px": x[1], "nsp": sp, "psk": pk, "nsk": nk,
+            "nsf": nf, "nq": q[0], "pq": q[1]}
+
+
+SDFF_C1 = _pf(0.79, 0.79, 0.15)
 EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's list)}
     "apc_sdff": {
         "E": (CANDIDATES["apc_sdff"]["E"], None),
@@ -219,6 +234,11 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
         "L0": ({**_ff(0.4, 0.5, 0.3, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45}, ()),
         "J": (SDFF_J0, None),
         "N0": (SDFF_N0, ()),
+        # pass latches (LATCH = "pass"); C1: the X and Q inverters skewed to the nMOS (they
+        # answer the slow rising edge of a latch node), keepers at the minimum
+        "C1": (SDFF_C1, ()),
+        "P11": (_pf(0.79, 0.79, 0.2, x=(0.79, 0.45), q=(0.79, 0.8)), ()),
+        "C2": (_pf(0.79, 0.79, 0.15, di=(0.3, 0.45)), ()),
     },
     # the 2/3 cell: gates as chosen on the schematic (E), flip-flops as apc_sdff's sets
     "apc_static23": {
@@ -268,7 +288,7 @@ def extracted(results, cell, names=None):
             d.write_models(bd, [cell])
             pool = d.Pool(bd)
             try:
-                out = {"roles": roles, "critical": list(rec.critical), "drc_errors": drc.errors,
+                out = {"roles": roles, "latch": LATCH, "critical": list(rec.critical), "drc_errors": drc.errors,
                        "lvs_match": lvs.match, "width_um": cell_width(gds, cell)}
                 out["criterion"] = d.FMAX_CRITERION
                 for corner in (TYP, SLOW):
@@ -344,8 +364,11 @@ def choose_extracted(cell, res, energy_limit=None):
     ratio of the best set), which is what the chain above it needs."""
     # like with like: the sets measured under today's fmax criterion (a set measured before
     # the model part joined it is listed, not chosen, until it is measured again)
+    # and the flip-flop of today's topology (sets of the earlier stacked latch, "latch"
+    # absent, are listed, not chosen: their roles no longer exist)
     clean = {n: r for n, r in res.items() if n in EXTRACTED[cell] and r["drc_errors"] == 0
-             and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION}
+             and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION
+             and r.get("latch", "stack") == LATCH}
     if not clean:
         raise ValueError(f"{cell}: no clean extracted set measured under the criterion "
                          f"'{d.FMAX_CRITERION}': measure them again (size.py ...-extracted)")
@@ -427,7 +450,7 @@ def check_records(results):
         if cell in MACRO_SOURCES:
             # the flip-flop roles are the placed cell's (the loader), not the sizing's
             placed = load_cell(MACRO_SOURCES[cell]).roles
-            want = {r: w for r, w in want.items() if r not in placed}
+            want = {r: w for r, w in want.items() if r not in placed and r not in FF}
             have = {r: w for r, w in have.items() if r not in placed}
         if have != want:
             bad.append(f"{cell}: cells/{cell}.yaml {have} != {name} {want}")

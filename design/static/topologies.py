@@ -40,11 +40,35 @@ def latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
     dev(out, f"M{p}N{which.upper()}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
 
 
+def pass_latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
+    """One latch of nMOS pass transistors (thesis 3.2.1, lines 377-379: "threshold drop
+    due to nMOS pass transistor ... QB can go low easily, then node Q can be pulled up
+    through MP of clocked keeper"): node <- d and nodeb <- db, each through one nMOS
+    (gate clk_data) while clk_data = 1: the low side is pulled to 0, the high side to
+    VDD - Vt, and the keeper pMOS completes it. Held by the keeper (cross-coupled
+    inverters, their nMOS on one foot clocked by clk_keep) while clk_keep = 1.
+    `which` is m (master) or s (slave): the role prefix."""
+    w, k = which.upper(), f"{p}{which.upper()}K"
+    dev(out, f"M{p}N{w}P", "nmos", f"n{which}p", node, clk_data, d)
+    dev(out, f"M{p}N{w}PB", "nmos", f"n{which}p", nodeb, clk_data, db)
+    dev(out, f"M{p}P{w}K", "pmos", f"p{which}k", node, nodeb, "VDD")
+    dev(out, f"M{p}P{w}KB", "pmos", f"p{which}k", nodeb, node, "VDD")
+    dev(out, f"M{p}N{w}K", "nmos", f"n{which}k", node, nodeb, k)
+    dev(out, f"M{p}N{w}KB", "nmos", f"n{which}k", nodeb, node, k)
+    dev(out, f"M{p}N{w}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
+
+
 def flop_core(out, p, d, db, s, sb, clkb="CLKB"):
-    """Master-slave pair: s <- d at the rising CLK edge (sb = !s); clkb = !CLK."""
+    """Master-slave pair: s <- d at the rising CLK edge (sb = !s); clkb = !CLK.
+    Master: pass latch from d/db (d and db are driven by gates: the D pin's driver and
+    the data inverter, or the 2/3 cell's logic gates). Slave: pass latch from X = !MB and
+    XB = !M (two inverters, role x), so that the slave, when it opens, is driven by
+    inverters and never back-drives the master's keeper through its pass nMOS."""
     m, mb = f"{p}M", f"{p}MB"
-    latch(out, p, "m", d, db, clkb, "CLK", m, mb)
-    latch(out, p, "s", m, mb, "CLK", clkb, s, sb)
+    pass_latch(out, p, "m", d, db, clkb, "CLK", m, mb)
+    inv(out, "XM", "x", f"{p}XB", m, p)
+    inv(out, "XMB", "x", f"{p}X", mb, p)
+    pass_latch(out, p, "s", f"{p}X", f"{p}XB", "CLK", clkb, s, sb)
 
 
 def sdff_devices(out, p="", d="D", q="Q", qb="QB", clock=True):
