@@ -330,3 +330,27 @@ def test_committed_topologies_are_the_generators():
         gen.main(tmp)
         for name in gen.FILES:
             assert (Path(tmp) / name).read_text() == (gen.TOPO / name).read_text(), name
+
+
+def test_net_matching_counts_fingers():
+    """divider.extracted_names (sequential.match_nets) matches a device of nf fingers to
+    its nf extracted devices (apc_static23's clock inverter has two fingers); a netlist
+    one finger short is refused."""
+    import dataclasses
+    from apportion.cells import load_cell
+    from apportion.characterize.sequential import SequentialError, match_nets
+    from apportion.extract import parse_netlist
+    rec = load_cell("apc_sdff")
+    rec = dataclasses.replace(rec, roles={**rec.roles, "nck": {"w": 0.4, "nf": 2}})
+    inner = {n: f"n_{i}" for i, n in enumerate(sorted({n for x in rec.devices for n in (x.d, x.g, x.s)}
+                                                      - set(rec.ports)))}
+    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+    cards = [f"X{x.name}_{k} {inner.get(x.d, x.d)} {inner.get(x.g, x.g)} {inner.get(x.s, x.s)} "
+             f"{'VSS' if x.type == 'nmos' else 'VDD'} {model[x.type]} w={rec.roles[x.role]['w']}u l=0.13u"
+             for x in rec.devices for k in range(rec.roles[x.role]["nf"])]
+    text = "\n".join([f".subckt {rec.name} {' '.join(rec.ports)}", *cards, ".ends"])
+    names = match_nets(rec, parse_netlist(text))
+    assert all(names[n] == m for n, m in inner.items())
+    short = "\n".join(l for l in text.splitlines() if not l.startswith("XMNCK_1"))
+    with pytest.raises(SequentialError, match="devices in the topology"):
+        match_nets(rec, parse_netlist(short))

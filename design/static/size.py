@@ -100,12 +100,17 @@ CANDIDATES["apc_div1415"] = {
 OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
 
 
+def _spec(w):
+    """A role's width: w (um, one finger) or [w, nf] (nf fingers of w each)."""
+    return {"w": w[0], "nf": w[1]} if isinstance(w, (list, tuple)) else {"w": w, "nf": 1}
+
+
 def record(cell, roles, critical=None):
     """The cell's record with other widths (checked as cells/*.yaml are: a width that does
     not fit the template is refused) and, if given, other critical nets."""
     base = load_cell(cell)
     types = {d.role: d.type for d in base.devices}
-    checked = {r: _check_role(cell, r, {"w": w, "nf": 1}, types[r]) for r, w in roles.items()}
+    checked = {r: _check_role(cell, r, _spec(w), types[r]) for r, w in roles.items()}
     if critical is None:
         return dataclasses.replace(base, roles=checked)
     return dataclasses.replace(base, roles=checked, critical=tuple(critical))
@@ -251,6 +256,12 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
                  "noa": 0.5, "poa": 0.75, "nnr": 0.5, "pnr": 0.75, "nne": 0.4, "pne": 0.4}, None),
         "N0G2": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.5, "pna": 0.5,
                   "noa": 0.79, "poa": 1.2, "nnr": 0.79, "pnr": 1.2, "nne": 0.6, "pne": 0.6}, None),
+        # pass-latch flip-flops (apc_sdff's C1), the states read through inverters (q: A1,
+        # A1B, A2), the MODOUT latch a pass latch; one clock inverter of two fingers for
+        # the four latches; gates as N0G2
+        "C1S2": ({**{k: v for k, v in SDFF_C1.items() if k in FF_PASS or k in ("nq", "pq")},
+                  "nck": [0.79, 2], "pck": [1.2, 2], "nna": 0.5, "pna": 0.5, "noa": 0.79, "poa": 1.2,
+                  "nnr": 0.79, "pnr": 1.2, "nne": 0.6, "pne": 0.6, "nout": 0.3, "pout": 0.45}, None),
     },
 }
 
@@ -436,7 +447,7 @@ def check_records(results):
     bad = []
     for cell in sorted(set(CANDIDATES) | {c[:-len("_extracted")] for c in results if c.endswith("_extracted")}):
         rec = load_cell(cell)
-        have = {r: v["w"] for r, v in rec.roles.items()}
+        have = {r: v["w"] if v.get("nf", 1) == 1 else [v["w"], v["nf"]] for r, v in rec.roles.items()}
         ext = results.get(f"{cell}_extracted", {}).get("chosen")
         if ext:
             want, critical = EXTRACTED[cell][ext]
