@@ -5,8 +5,8 @@ cell built and extracted by the fixture), apc_div1415 the hard macro (Magic-extr
 its merged GDS: conftest's macro_1415; its own divide points in tests/test_macro.py),
 apc_sdff ready (its extracted figures are reports/dividers.md's). The full-length figures
 are design/static/size.py's (design/static/README.md, sizing.json). The 2/3 cell's proofs
-run at F23 (typ) and F23_SLOW, below its extracted fmax (its targets, 1.2 / 0.8 GHz, are
-not met: reports/unmet.md).
+run at F23 (typ) and F23_SLOW, below its extracted fmax (its targets, 1.2 / 0.8 GHz: the
+slow one is not met, design/static/README.md).
 
 - apc_static23 divides by 3 when P = MODIN = 1 and by 2 otherwise, MODOUT pulsing once
   per OUT period when MODIN = 1: count, swing and the Icarus model, cycle by cycle, at
@@ -32,7 +32,8 @@ import pytest
 from apportion.characterize import divider as d
 
 TYP, SLOW = d.CORNERS
-# apc_static23 extracted: fmax 0.669 GHz typ, 0.407 GHz slow (design/static/sizing.json).
+# apc_static23 extracted: fmax 1.33 GHz typ, 0.787 GHz slow (design/static/sizing.json,
+# C1S2; 0.669 / 0.407 GHz on the earlier stacked-latch flip-flop, when these were set).
 # The model comparison samples at 0.95 T after the CLK rise; MODOUT changes after the
 # falling edge, so its CLK-fall -> MODOUT delay must stay below 0.45 T: at 0.7 GHz typ and
 # 0.4 GHz slow it does not in the /2 mode (count and swing pass, the samples of MODOUT

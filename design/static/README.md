@@ -340,7 +340,7 @@ nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice
 | N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.614 GHz (0.878 count and swing) | 0.373 GHz (0.527) | 215.5 | 54.6 | 520 |
 | **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.669 GHz** (0.957 count and swing) | **0.407 GHz** (0.569) | 278.5 | 55.2 | 498 |
 
-The fmax figures follow the bench's one criterion (count, swing and every output equal to the model at 0.95 T; the figures in brackets were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
+The fmax figures follow the bench's one criterion (count, swing and every output equal to the model at 0.95 T; the figures in brackets were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen then (the stacked-latch flip-flop): **N0G2**, the highest
 fmax at slow (the corner furthest from its target). What holds it: drawn as one
 62.88 um row (the engine's placement from the device order, see the root README), its
 nets cross the whole cell (Magic C on N0: CLK 25 fF, CLKB 23 fF, D2 18 fF, F2_S 13 fF,
@@ -350,6 +350,34 @@ fmax: OUT misses its count in the /3 mode (sizing.json `figures`, what targets.y
 for its rows). The cell stays `status: draft` (drawn, DRC 0, LVS match, not shipped):
 besides its speed, its MODOUT register on the falling CLK edge (modout_n) has no Liberty
 form yet (the sequential characterization reads one rising-edge block).
+
+**On the pass-latch flip-flop** (apc_sdff's C1; topology as described above). Quick
+screens first (`quick`, the three sweep modes; S1 and S2 drawn without the kit checks):
+
+| set | what | width um | typ | slow |
+|---|---|---|---|---|
+| S1 | C1 flip-flops in the old gate structure (latch nodes into the gates, stacked MODOUT latch, one 0.79/1.2 clock inverter) | 58.56 | passes 0.8 GHz, fails 1.2 | fails 0.5 |
+| C1S2 | states through inverters (A1, A1B, A2), MODOUT latch a pass latch from two inverters, clock inverter 2 x 0.79 / 2 x 1.2 | 65.28 | passes 1.2, fails 1.5 | passes 0.65, fails 0.8 |
+
+What failed S1 (ngspice, one-off runs with the nodes written out): at 1 GHz typ OUT divides
+right but MODOUT lags: the stacked retiming latch's high side rose through its keeper
+pMOS 190 ps after the low side fell, and MODOUT fell 1.02 ns after the CLK rise, after the
+0.95 T sample; and F1_S (qb1) carried 24 fF of wire across the cell, 6.9 fF of it coupled
+to CLK, and dipped to 0.21 V at the CLK fall (its 0.15 um keeper pMOS alone holds it then).
+C1S2 reads the states through inverters next to each flip-flop and writes the MODOUT latch
+through its pass nMOS from two inverters. What fails C1S2 first at slow (0.8 GHz, MODOUT in
+the /3 and /2 modes): the end-of-cycle path CLK -> F2 -> A2 -> NOR (D2 rises 426 ps after
+A2 falls) -> NAND D3B (178 ps) -> FF3's data inverter (206 ps): D3 reaches FF3 32 ps after
+the next CLK rise. A variant with D3B = NAND3(A1, !qb2, MODIN) from the states (one gate
+less before FF3) and D2B = NAND2 was tried: its routing search had not finished after 35
+minutes (layout_route `assign`), and was stopped; not measured.
+
+C1S2 through `size.py static23-extracted C1S2` (kit DRC 0, LVS match, 65.28 um, find_fmax on
+STATIC_GRID, 6 bisections, every mode with MODOUT): **fmax 1.33 GHz typ (passes 1.340,
+fails 1.354), 0.787 GHz slow (passes 0.788, fails 0.797)**; energy at 1 GHz typ (P = MODIN
+= 1) 207.8 fJ (N0G2: 278.5), E_CLK 72.3 fJ, CLK -> OUT 274 ps. Targets 1.2 GHz typ (met),
+0.8 GHz slow (missed by 1.6 %). Chosen by `size.py choose` (the only set of today's
+flip-flop). The slow target needs the D3 path above shortened.
 
 ## Proofs (tests/test_static_cells.py): apc_static23 extracted
 
@@ -429,17 +457,23 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 
 ## What remains
 
-- apc_sdff extracted misses both its targets (1.49 GHz typ against 2.0; 91.3 fJ against
-  below 73.1 fJ): the ratioed nMOS-clocked latch with several fF of wire on every node;
-  a different latch (pMOS-assisted restore) or a much smaller drawing is the way on.
-- apc_static23: 0.669 / 0.407 GHz extracted (the model criterion; 0.957 / 0.569 on count
-  and swing alone) against 1.2 / 0.8 GHz; a draft until a
-  faster drawing (shorter clock and gate nets: two rows, or the cell as a hard macro of
-  apc_sdff like the 14/15) and a Liberty form for its falling-edge MODOUT register
-  (the sequential characterization reads rising-edge blocks only).
+- apc_sdff (pass latches, C1) meets both targets extracted: 2.08 GHz typ (>= 2.0), 71.5 fJ
+  (< 73.1 fJ), thin margins (4 %, 2 %). Its views (LEF, Liberty, datasheet,
+  reports/dividers) must be regenerated for the new drawing (15.84 um, 26 transistors,
+  new roles), and with them **the hard macro apc_div1415** (eight apc_sdff: `python -m
+  apportion.macro` after the LEF; its place.tcl and die were set for 18.24-20.64 um
+  flip-flops, the new one is narrower) and its bench figures; not run here. The D pin now
+  reaches a pass nMOS's diffusion (the master's M <- D) besides the data inverter's gate:
+  its input capacitance (charge-based, apportion/characterize/capacitance.py) includes the
+  latch node while CLK is low.
+- apc_static23 (C1S2): 1.33 GHz typ (>= 1.2, met), 0.787 GHz slow (>= 0.8, missed by
+  1.6 %): the end-of-cycle path into FF3 (above). Still a draft (its falling-edge MODOUT
+  register has no Liberty form). Its one-row drawing takes 10-15 minutes of placement and
+  routing per width set (a routing search of a variant did not end in 35 minutes).
 - The model comparison samples at 0.95 T after the CLK rise: a MODOUT that changes after
   the falling edge needs CLK-fall -> MODOUT below 0.45 T (hence the tests' 0.5 / 0.3 GHz).
 - apc_div1415: the ORFS hard macro of apc_sdff and two gate cells (above); its Liberty
-  and datasheet, and its fmax (0.699 / 0.400 GHz extracted against 0.8 / 0.5).
+  and datasheet, and its fmax (0.699 / 0.400 GHz extracted against 0.8 / 0.5, with the
+  earlier stacked-latch apc_sdff; to be measured again on the pass-latch one).
 - The fmax yield of apc_static23 (issue 10): in `montecarlo --part yield`'s cell list,
   not run here.
