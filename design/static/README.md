@@ -392,7 +392,7 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 
 | test | bench | corner, input frequency | judged |
 |---|---|---|---|
-| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.669 / 0.407 GHz; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (set for the stacked-latch drawing, extracted fmax 0.669 / 0.407 GHz, now 1.33 / 0.787; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
 | static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
 | P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.5 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
 | 14/15 divides by 14 and 15 | P = 0, P = 1 (schematic) | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
@@ -408,6 +408,18 @@ with `apportion verify`): 17 tests, 5 min 54 s wall, 6.0 CPU-minutes (user time 
 ngspice children; before: 4 min 18 s wall, 8.2 CPU-minutes on schematics). The fixture
 draws and extracts apc_static23 (its placement comes from build/place/ once computed:
 about 3 minutes the first time on two cores).
+
+Not run on this branch's final drawing: the tests above that need the `pool` fixture
+(it builds the hard macro apc_div1415 by ORFS over the library's LEF, which must first be
+regenerated for the new apc_sdff). Their single-cell and two-cell parts were run instead
+on the drawings of `size.py` (apc_static23 C1S2 and apc_sdff C1, Magic-extracted, the
+same benches and assertions, a one-off script through `divider.Pool`): the three modes at
+0.5 GHz typ and the two at 0.3 GHz slow pass (count, swing, model); at 10 kHz slow, P =
+MODIN = 1 and P = 0 MODIN = 1 pass with every OUT/MODOUT sample within 10 % of a rail and
+the model agreeing; the two-cell chain (P0 = 1, P1 = 0) divides by 5 at 0.5 GHz typ and
+agrees with the model, the P/MODIN-swapped one divides by 4 and disagrees; apc_sdff
+divides by 2 at 10 kHz slow with full levels on Q and QB. The mixed chain (it needs the
+macro) was not run.
 
 The schematic proofs below (`size.py proofs`) are the earlier, longer runs on schematics.
 
