@@ -189,7 +189,7 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   where design/static/sizing.json, measured with count and swing alone, gives 957 MHz
   (the static23-fmax rows of reports/unmet.md read that file).
 
-## The chain at 1.2 GHz (branch tspc): measured, then resized
+## The chain at 1.2 GHz (branch tspc): measured; a resize that passes it, not adopted
 
 Two apc_tspc23 in a ripple chain (`divider.chain_benches`) failed at 1.2 GHz slow in all
 four (P0, P1) and at typ in P0 = 0, P1 = 1. Measured on the extracted netlists (waveforms
@@ -208,10 +208,12 @@ of every internal node of both cells, slow, 1.2 GHz, T = 833 ps; old widths):
   t = 95.2083 ns, the deck's stop time itself (T/4 + 114 T, where the input pulse starts
   its next rise): a bench artefact at that frequency and ratio, not the cell. All four
   integration options of METHODS stopped there for the old widths; for the chosen set
-  the first (gear) stops there and the second (trap) finishes (the bench's own fallback).
+  the first (gear) stops there and the second (trap) finishes (the bench's own fallback)
+  for the resized set below.
 
 Sizing only (topology unchanged), screened with the bench's criterion (chain at slow
-1.2 GHz, the three sweep modes at slow 2.22 / typ 3.55 GHz, fmin at slow 1 MHz):
+1.2 GHz, the three sweep modes at slow 2.22 / typ 3.55 GHz, fmin at slow 1 MHz in the /3
+mode):
 p4m 0.24 -> 0.48 (A2's rise on MODIN's fall), pout 0.8 -> 1.0 (OUT into the next CLK),
 pg/ng 0.6/0.5 -> 0.7/0.55 (MODOUT into the next MODIN), n5a/n5c 0.48 -> 0.6 (B2, the
 single cell's MODOUT path) and nmc/nfrc 0.63 -> 0.79. Each of p4m, pout (1.2) or pg/ng
@@ -220,19 +222,24 @@ passed the chain but took the single cell to 3.51 / 2.18 GHz; p6b 0.8 -> 1.0 (QB
 both but put B1 at 0.121 V before CLK falls in the /3 mode at slow 1 MHz (fmin; limit
 0.108 V), as did n5a/n5c 0.6 without the wider swallow pair (0.147 V): the wider nmc/nfrc
 (more leakage to ground from B1 floating low) bring it back within the band.
-The chosen set's chain grid (a `divider.Pool` on its extracted netlist: CHAIN_GRID 0.1,
+That set's chain grid (a `divider.Pool` on its extracted netlist: CHAIN_GRID 0.1,
 0.25, 0.5, 0.7, 0.85, 1.0, 1.2 GHz x four (P0, P1) x typ and slow, plus 1.4 and 1.6 GHz):
 every point up to 1.2 GHz passes at both corners (five runs finished in the second
 integration option, method=trap: 0.7 GHz P0 = 1 P1 = 0 typ and slow, 1.2 GHz P0 = 0 P1 = 1
 typ and slow, 1.4 GHz P0 = 0 P1 = 1 typ); at typ 1.4 and 1.6 GHz pass too; at slow 1.4 and
 1.6 GHz fail (MOD0 pulses in two OUT periods of four, as before) and 1.3 GHz failed in the
-screen. So the chain now reaches 1.2 GHz slow, with less than 8 % to spare, and at least
-1.6 GHz typ. The single cell with these widths (size.py --measure-only): fmax 3.62 GHz
-typ / 2.22 GHz slow (targets 3.5 / 2.2; was 3.66 / 2.25), energy 51.0 fJ at 2 GHz typ;
-fmin typ 553 MHz (was 0.093 MHz): A2, held high in the MODIN = 0 mode, sits at 1.079 V
-before CLK falls, 1 mV below the band (1.080 V) -- a regression at typ with no target row
-(the fmin target is at slow, in sizing.md), to be taken back by the next resize (A2's
-pull-up p4c/p4o, or n5a's gate C that couples B2 into it).
+screen. So that set takes the chain to 1.2 GHz slow (less than 8 % to spare) and at least 1.6
+GHz typ. Its single-cell figures (size.py --measure-only): fmax 3.62 GHz typ / 2.22 GHz
+slow (targets 3.5 / 2.2; the committed set 3.66 / 2.25), energy 51.0 fJ at 2 GHz typ, but
+fmin 553 MHz typ and 13.4 MHz slow (target <= 1 MHz slow; the committed set 0.093 / 0.616
+MHz): A2, held high in the MODIN = 0 mode, sits at 1.079 V (typ) / 0.972 V (slow) before
+CLK falls, at the band's edge (n5a's larger gate couples B2's fall into A2; the fmin
+screen of the sweep had run the /3 mode only). **Not adopted**: it would trade the
+chain-counts row for the tspc23-fmin-slow row. cells/apc_tspc23.yaml keeps its widths
+(and sizing.json its figures); the chain set is p4m 0.48, pout 1.0, pg 0.7, ng 0.55,
+n5a 0.6, n5c 0.6, nmc 0.79, nfrc 0.79 over the committed ones. Next step for it: the same
+with n5a 0.48 (n5c 0.6 alone) or p4c/p4o up for A2, screened in every mode (MODIN = 0
+included) at slow 1 MHz.
 
 apc_tspc23_fs (task tspc23fs-fmax-slow, limited by MODOUT in the /3 mode): n5c
 0.6 -> 0.7, ng 0.5 -> 0.6, p2c 1.0 -> 0.9 (size.py --measure-only: fmax 4.13 GHz typ / 2.56 GHz slow, was 4.04 / 2.48; fmin typ 0.487 MHz, was 0.079: A2 at 1.047 V before CLK falls in the MODIN = 0 mode; fmin slow in sizing.md).
@@ -270,8 +277,9 @@ name MP4M/n4 (test_characterize_seq).
 ## Open
 
 - In a chain, MODIN must settle within one input period after the edge that raised OUT
-  (the model: qb2 <= qb1 | !MODIN); the resized apc_tspc23 passes the bench's chain grid
-  (see the section above) but with a margin below 8 % at slow 1.2 GHz (1.3 GHz fails).
+  (the model: qb2 <= qb1 | !MODIN); widths that pass the bench's chain grid exist (see
+  the section above, margin below 8 % at slow 1.2 GHz) but broke fmin (A2), so the
+  committed apc_tspc23 still fails the chain at 1.2 GHz slow.
   A chain for a first cell at several GHz needs the two-period read of the prototype
   above, with its single-cell timing (S, MODOUT) solved.
 - Energy per input cycle at 2 GHz, typ (same bench, measured once on the final sets):
