@@ -10,11 +10,11 @@ Thesis chapter 4 (000_171882d107f46a4b.txt, lines 432-446): two identical latche
 |---|---|---|---|---|---|
 | sense | MSA1, MSA2, MSB1, MSB2 | 0.75 | 2 | 1.5 | 0.13 |
 | switch | MSWA1, MSWB1 | 0.75 | 2 | 1.5 | 0.13 |
-| hold | MHA1, MHA2, MHB1, MHB2 | 0.3 | 2 | 0.6 | 0.13 |
-| hswitch | MSWA2, MSWB2 | 0.5 | 2 | 1 | 0.13 |
+| hold | MHA1, MHA2, MHB1, MHB2 | 0.6 | 2 | 1.2 | 0.13 |
+| hswitch | MSWA2, MSWB2 | 0.75 | 2 | 1.5 | 0.13 |
 | pullup | MPA1, MPA2, MPB1, MPB2 | 1.1 | 2 | 2.2 | 0.13 |
 
-Total gate area 2.886 um2 (16 devices). Widths chosen by simulation on the extracted netlist: `design/iq/sizing.md`.
+Total gate area 3.328 um2 (16 devices). Widths chosen by simulation on the extracted netlist: `design/iq/sizing.md`.
 
 ## Layout
 
@@ -22,11 +22,11 @@ Drawn by the one layout engine, mirror-symmetric (`mirror:` in the topology): 23
 
 | pair | C | C image | apart |
 |---|---|---|---|
-| I/Q | 8.17 | 9.166 | 10.9 % |
-| IB/QB | 7.971 | 6.854 | 14.0 % |
-| ta/tb | 1.203 | 1.25 | 3.8 % |
-| ha/hb | 1.99 | 1.99 | 0.0 % |
-| CLK/CLKB | 6.762 | 7.187 | 5.9 % |
+| I/Q | 7.267 | 8.255 | 12.0 % |
+| IB/QB | 7.971 | 7.503 | 5.9 % |
+| ta/tb | 1.191 | 1.241 | 4.0 % |
+| ha/hb | 1.139 | 1.139 | 0.0 % |
+| CLK/CLKB | 5.848 | 5.313 | 9.1 % |
 
 Library checks of the drawn sizes (`apportion.library.verify_cell`; drafts, so not in `reports/cells.md`):
 
@@ -49,15 +49,15 @@ Library checks of the drawn sizes (`apportion.library.verify_cell`; drafts, so n
 
 | corner | fmax | first failing point above | what fails there | lowest passing f | first failing point below | what fails there |
 |---|---|---|---|---|---|---|
-| typ | 3.7 GHz | 3.75 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 1.9 GHz | 1.87 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| slow | 2.13 GHz | 2.16 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 1.22 GHz | 1.2 GHz | i: 9 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| typ | 4.45 GHz | 4.51 GHz | q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 2.71 GHz | 2.68 GHz | qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| slow | 2.73 GHz | 2.77 GHz | q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 1.78 GHz | 1.76 GHz | qb: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 
 ## fmax and the lowest frequency (schematic)
 
 | corner | fmax | first failing point above | what fails there | lowest passing f | first failing point below | what fails there |
 |---|---|---|---|---|---|---|
-| typ | 7.33 GHz | 7.42 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 3.88 GHz | 3.83 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
-| slow | 4.31 GHz | 4.36 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 2.54 GHz | 2.51 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
+| typ | none - | - | - | - - | - | - |
+| slow | 4.8 GHz | 4.86 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD | 3.06 GHz | 3.02 GHz | i: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / ib: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD / q: 15 of 15 output periods do not swing to >= 90% and <= 10% VDD |
 
 The latches hold their state dynamically (in the holding phase the pull-ups are off and the high side floats), so below some frequency the outputs lose their swing: the divider has a lowest frequency, like the thesis's TSPC stages.
 
@@ -65,56 +65,56 @@ The latches hold their state dynamically (in the holding phase the pull-ups are 
 
 | corner | f_in | passes | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |
 |---|---|---|---|---|---|---|---|
-| typ | 1 GHz | no | no | no | - | 0.666 | 274 |
-| typ | 2 GHz | yes | yes | yes | 1.83 | 1.14 | 232 |
-| typ | 3 GHz | yes | yes | yes | 2.38 | 1.17 | 162 |
-| typ | 3.5 GHz | yes | yes | yes | 2.63 | 1.14 | 139 |
-| typ | 4 GHz | no | yes | yes | 2.82 | 1.08 | 120 |
-| typ | 4.8 GHz | no | yes | yes | 2.98 | 0.956 | 96.9 |
-| typ | 5 GHz | no | yes | yes | 3.05 | 0.92 | 92 |
-| typ | 6 GHz | no | yes | yes | 2.7 | 0.736 | 72.2 |
-| typ | 7 GHz | no | yes | yes | 1.62 | 0.576 | 58.8 |
-| slow | 1 GHz | no | yes | yes | 1.23 | 1 | 215 |
-| slow | 2 GHz | yes | yes | yes | 2.47 | 1.03 | 122 |
-| slow | 3 GHz | no | yes | yes | 2.91 | 0.845 | 77.4 |
-| slow | 3.5 GHz | no | yes | yes | 3.07 | 0.725 | 63.4 |
-| slow | 4 GHz | no | yes | yes | 2.36 | 0.603 | 53.1 |
-| slow | 4.8 GHz | no | yes | yes | 1.11 | 0.494 | 41.4 |
-| slow | 5 GHz | no | yes | yes | 0.817 | - | 39.2 |
-| slow | 6 GHz | no | no | no | - | - | 30.7 |
-| slow | 7 GHz | no | no | no | - | - | 24.9 |
+| typ | 1 GHz | no | no | no | - | 0.75 | 186 |
+| typ | 2 GHz | no | yes | yes | 0.353 | 0.684 | 188 |
+| typ | 3 GHz | yes | yes | yes | -0.347 | 1.16 | 164 |
+| typ | 3.5 GHz | yes | yes | yes | -0.624 | 1.16 | 146 |
+| typ | 4 GHz | yes | yes | yes | -0.805 | 1.13 | 129 |
+| typ | 4.8 GHz | no | yes | yes | -0.812 | 1 | 105 |
+| typ | 5 GHz | no | yes | yes | -0.705 | 0.965 | 99.1 |
+| typ | 6 GHz | no | yes | yes | 0.138 | 0.759 | 77.4 |
+| typ | 7 GHz | no | no | no | - | 0.464 | 63.9 |
+| slow | 1 GHz | no | yes | yes | 1.23 | 0.64 | 150 |
+| slow | 2 GHz | yes | yes | yes | -0.412 | 1.04 | 125 |
+| slow | 3 GHz | no | yes | yes | -0.714 | 0.91 | 84.1 |
+| slow | 3.5 GHz | no | yes | yes | -0.258 | 0.767 | 68.6 |
+| slow | 4 GHz | no | yes | yes | 0.231 | 0.631 | 57.6 |
+| slow | 4.8 GHz | no | no | no | - | 0.377 | 46.1 |
+| slow | 5 GHz | no | no | no | - | 0.366 | 44 |
+| slow | 6 GHz | no | no | no | - | 0.27 | 34.8 |
+| slow | 7 GHz | no | no | no | - | 0.199 | 28.2 |
 
 ## Phase error, swing and energy against input frequency (schematic, nominal)
 
 | corner | f_in | passes | divides | I leads Q | phase error deg | swing V | energy per input cycle fJ |
 |---|---|---|---|---|---|---|---|
-| typ | 1 GHz | no | yes | yes | 1.94e-08 | 0.746 | 140 |
-| typ | 2 GHz | no | yes | yes | -0.00385 | 0.721 | 132 |
-| typ | 3 GHz | no | yes | yes | 4.96e-08 | 1.11 | 130 |
-| typ | 3.5 GHz | no | yes | yes | 3.58e-05 | 1.14 | 122 |
-| typ | 4 GHz | yes | yes | yes | -0.0104 | 1.17 | 111 |
-| typ | 4.8 GHz | yes | yes | yes | -5.63e-08 | 1.21 | 95.3 |
-| typ | 5 GHz | yes | yes | yes | -0.000228 | 1.21 | 91.9 |
-| typ | 6 GHz | yes | yes | yes | 5.85e-08 | 1.2 | 77.5 |
-| typ | 7 GHz | yes | yes | yes | -3.74e-05 | 1.16 | 66.1 |
-| slow | 1 GHz | no | yes | yes | -0.00512 | 0.655 | 108 |
-| slow | 2 GHz | no | yes | yes | -4.48e-08 | 0.999 | 101 |
-| slow | 3 GHz | yes | yes | yes | -1.11e-09 | 1.07 | 76.1 |
-| slow | 3.5 GHz | yes | yes | yes | 0.000365 | 1.08 | 66 |
-| slow | 4 GHz | yes | yes | yes | -0.000202 | 1.06 | 58 |
-| slow | 4.8 GHz | no | yes | yes | -4.79e-08 | 0.987 | 47.5 |
-| slow | 5 GHz | no | yes | yes | -3.04e-06 | 0.961 | 45.2 |
-| slow | 6 GHz | no | yes | yes | 8.43e-05 | 0.84 | 35.6 |
-| slow | 7 GHz | no | yes | yes | 0.00352 | 0.74 | 29 |
+| typ | 1 GHz | no | no | no | - | 0.824 | 115 |
+| typ | 2 GHz | no | yes | yes | -9.27e-08 | 0.77 | 104 |
+| typ | 3 GHz | no | yes | yes | -7.69e-05 | 0.759 | 105 |
+| typ | 3.5 GHz | no | yes | yes | -7.98e-06 | 0.73 | 106 |
+| typ | 4 GHz | no | yes | yes | -0.0035 | 1.14 | 105 |
+| typ | 4.8 GHz | yes | yes | yes | -5.08e-08 | 1.16 | 96.8 |
+| typ | 5 GHz | yes | yes | yes | -0.000221 | 1.17 | 94.2 |
+| typ | 6 GHz | yes | yes | yes | 5.49e-09 | 1.19 | 81.7 |
+| typ | 7 GHz | yes | yes | yes | 2.39e-05 | 1.15 | 70.3 |
+| slow | 1 GHz | no | yes | yes | -0.00181 | 0.692 | 84.1 |
+| slow | 2 GHz | no | yes | yes | -5.27e-06 | 0.658 | 82.7 |
+| slow | 3 GHz | no | yes | yes | -9.52e-08 | 1.04 | 76.8 |
+| slow | 3.5 GHz | yes | yes | yes | 0.000525 | 1.07 | 69.2 |
+| slow | 4 GHz | yes | yes | yes | -2.84e-14 | 1.07 | 61.9 |
+| slow | 4.8 GHz | yes | yes | yes | 3.87e-05 | 0.993 | 50.7 |
+| slow | 5 GHz | no | yes | yes | 2.82e-06 | 0.961 | 48 |
+| slow | 6 GHz | no | yes | yes | 0.00879 | 0.802 | 36.8 |
+| slow | 7 GHz | no | yes | yes | 0.172 | 0.579 | 30 |
 
-The nominal extracted cell's phase error is the layout's systematic error (the schematic's is the simulator's, below 0.01 deg): 1.83 deg at 2 GHz, 2.38 deg at 3 GHz, 2.63 deg at 3.5 GHz (typ, where it divides). It comes from the twisted feedback's unequal wiring C (the pair table above): the outputs' edges are slow (the pull-ups charge the wire), so a few per cent of C moves a crossing by picoseconds.
+The nominal extracted cell's phase error is the layout's systematic error (the schematic's is the simulator's, below 0.01 deg): -0.347 deg at 3 GHz, -0.624 deg at 3.5 GHz, -0.805 deg at 4 GHz (typ, where it divides). It comes from the extracted capacitors' departure from the circuit's quadrature symmetry (latch A -> latch B with I -> Q -> IB -> QB, a 4-cycle that no mirror realises), not from the pairs' total C: averaged over that symmetry the capacitors leave no error, and equalising each pair's total C does not remove it (`design/iq/coupling.py`, `design/iq/sizing.md`).
 
 ## The fault: CLK and CLKB swapped at the pins (extracted)
 
 | corner | f_in | right wiring | swapped: divides | swapped: I leads Q | swapped: I follows CLK | verdict |
 |---|---|---|---|---|---|---|
-| typ | 2.97 GHz | divides, I follows CLK falls | yes | yes | rises | caught |
-| slow | 1.71 GHz | divides, I follows CLK falls | yes | yes | rises | caught |
+| typ | 3.57 GHz | divides, I follows CLK falls | yes | yes | rises | caught |
+| slow | 2.19 GHz | divides, I follows CLK falls | yes | yes | rises | caught |
 
 ## The fault: CLK and CLKB swapped at the pins (schematic)
 
@@ -129,7 +129,7 @@ Swapping the clocks does not reverse I and Q in this circuit: which latch feeds 
 
 | quantity | thesis | here |
 |---|---|---|
-| phase error of the nominal divider | 0.1 deg (000_171882d107f46a4b.txt line 534) | 2.63 deg at 3.5 GHz typ (Magic-extracted) |
+| phase error of the nominal divider | 0.1 deg (000_171882d107f46a4b.txt line 534) | -0.805 deg at 4 GHz typ (Magic-extracted) |
 | Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | `reports/montecarlo.md` |
-| current of the I/Q divider | 350 uA (line 556) | 405 uA at 3.5 GHz typ (cell supply) |
+| current of the I/Q divider | 350 uA (line 556) | 430 uA at 4 GHz typ (cell supply) |
 | layout | 8 x 10.3 um (line 484) | 23.52 x 5.04 um |
