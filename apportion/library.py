@@ -123,8 +123,8 @@ def fill_sites():
 def verify_gap(gap_sites, filled, out=BUILD, sample=False):
     """Kit DRC of every ordered pair of ringed cells (both orientations, rows stacked and
     mirrored) with `gap_sites` empty sites between neighbours, or those sites filled.
-    sample: each ringed cell in each orientation once on either side of a gap (44 pairs
-    instead of 1936: what `make test` re-checks of `make`'s every-pair rows)."""
+    sample: each ringed cell in each orientation once on either side of a gap (32 pairs
+    instead of 1024: what `make test` re-checks of `make`'s every-pair rows)."""
     out = Path(out)
     ringed = [c.name for c in row_library() if c.ring]
     fills = fill_sites() if filled else None

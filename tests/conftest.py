@@ -14,7 +14,7 @@ def built(tmp_path_factory):
 @pytest.fixture(scope="session")
 def results(built):
     # CI's sample of the gap rows (library.verify_gap: each ringed cell in each orientation
-    # once on either side of a gap, 44 pairs); `make` checks every ordered pair (1936),
+    # once on either side of a gap, 32 pairs); `make` checks every ordered pair (1024),
     # committed in reports/cells.json, which tests/test_library.py reads beside the sample.
     return library.verify_all(built, gap_sample=True)
 

@@ -22,7 +22,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | command | what it does | time here (8 cores) |
 |---|---|---|
 | `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | about 3 minutes |
-| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (44 pairs; `make` checks every ordered pair, 1936, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores) |
+| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores) |
 | `make list` | cell names, one a line | 1 s |
 | `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s |
