@@ -6,6 +6,8 @@ import sys
 from . import library
 from .build import BUILD
 from .cells import CellError, all_cells
+from .spec import SpecError
+from .targets import TargetError
 from .views import write_views
 from .views.datasheet import write_datasheets
 
@@ -139,7 +141,7 @@ def main(argv=None):
             bench_cell(args.cell, args.runs)
             library.build_all()
             bench_characterization(BUILD)
-    except CellError as err:
+    except (CellError, TargetError, SpecError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     return 0
