@@ -18,7 +18,7 @@ from .cells import load_cell
 from .netlist import cdl
 from .template import ROOT
 
-BENCH_JSON = ROOT / "reports" / "bench.json"   # read by targets.yaml (regen-time)
+BENCH_JSON = ROOT / "reports" / "bench.json"   # read by targets.yaml (fig.regen-time)
 
 
 def _cpu_seconds():

@@ -138,7 +138,7 @@ def test_interpolation_report_names_a_cell_over_the_limit():
     text = tables.report_text({"typ_1p20V_25C": {"apc_x": [{"arc": "A -> Y", "first": ok,
                                                             "worst": e, "kit": ok}]}})
     assert "Over the limit with the loads as written: apc_x typ_1p20V_25C." in text
-    # ... and the figure targets.yaml reads (nldm-below-kit-load) is over its 0.10.
+    # ... and the figure targets.yaml reads (fig.nldm-below-kit-load) is over its 0.10.
     figures = json.loads(tables.figures_json({"typ_1p20V_25C": {"apc_x": [{"arc": "A -> Y", "first": ok,
                                                                           "worst": e, "kit": ok}]}}))
     assert figures["max_worst"] == 0.2 and figures["max_first"] == 0.01
