@@ -1,7 +1,15 @@
 """Verification stage: the kit's own DRC and LVS runners, read for their real outcome.
 
-run_drc: $PYTHON_EXE run_drc.py --no_density (full rule set, no rule disabled); the error
-count is the number of <item> elements in the *_full.lyrdb, by category.
+run_drc: $PYTHON_EXE run_drc.py --no_density: the runner's default decks (the main deck
+ihp-sg13g2.drc and sg13g2_maximal.drc) less density.drc, whose rules are skipped: density
+is not checked per cell. (The optional antenna deck, --antenna, is not run either; antennas
+are checked from the LEF and by OpenROAD, README's check table.) The density rules
+are a whole chip's: global minimum and maximum densities of Activ, GatPoly, Metal1-5,
+TopMetal1-2 (e.g. AFil.g Activ >= 35 %, M1.j Metal1 >= 35 %, TM1.c TopMetal1 >= 25 %) and
+coverage in 800 x 800 um windows, which a chip meets with its fill; a single cell or a
+small array holds no TopMetal at all and cannot meet them, so the kit's runner keeps them
+apart (--no_density / --density_only). The error count is the number of <item> elements
+in the *_full.lyrdb, by category.
 run_lvs: $PYTHON_EXE run_lvs.py --run_mode=deep; it exits 0 on a mismatch, so the outcome
 is read from its log, and the extracted netlist is read for the ring devices.
 """

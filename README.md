@@ -192,7 +192,7 @@ rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_lib
 
 | check | catches (damaged copy in `tests/test_damage.py`) |
 |---|---|
-| kit DRC `run_drc.py --no_density`, full rule set | Metal1 spacing cut to 0.14 um (M1.b) |
+| kit DRC `run_drc.py --no_density`: the runner's default decks less density. Density is not checked per cell (skipped): its rules are a whole chip's (global Activ, GatPoly, Metal and TopMetal densities, 800 x 800 um windows), met by a chip's fill, which a single cell or a small array cannot meet; the kit's runner keeps them apart (`--no_density` / `--density_only`) | Metal1 spacing cut to 0.14 um (M1.b) |
 | kit LVS `run_lvs.py --run_mode=deep` against the topology CDL (it exits 0 on a mismatch; the outcome is read from its log) | the only gate contact removed; the buffer's inner node cut |
 | ring check (ours) | a ring cut open; a gate outside its ring |
 | gap rows: kit DRC with gaps of 1, 2, 3 sites between every pair of ringed cells, filled (`tests/test_library.py`) | the same rows with the gaps left empty |
