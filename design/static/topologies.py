@@ -3,7 +3,8 @@ div_1415.yaml) from one flip-flop block, so that the three circuits share it dev
 device. Run from the repository root: `.venv/bin/python design/static/topologies.py`;
 the YAML files it writes are committed and are what every stage reads.
 
-The flip-flop (thesis 3.2.1-3.2.2, 000_... lines 363-386): a negative latch (master,
+The flip-flop (thesis *Design of Low power Dividers for a Bluetooth Frequency
+Synthesizer*, 3.2.1-3.2.2, lines 363-386): a negative latch (master,
 transparent while CLK = 0) into a positive latch (slave, transparent while CLK = 1).
 Each latch is two cross-coupled inverters (the keeper) set and reset through nMOS only:
 the node pair is pulled down by a data nMOS on each side over one shared clocked nMOS
@@ -71,9 +72,10 @@ def dump(path, header, body, devices, tail):
 # --------------------------------------------------------------------------- sdff
 
 SDFF_HEAD = """
-Static positive-edge D flip-flop with nMOS-only clocking (thesis 3.2.1 latch, Figure 3.11,
-000_... lines 363-379; 3.2.2 flip-flop, Figure 3.13, lines 380-386), written by
-design/static/topologies.py (edit there, not here).
+Static positive-edge D flip-flop with nMOS-only clocking (thesis *Design of Low power
+Dividers for a Bluetooth Frequency Synthesizer*, 3.2.1 latch, Figure 3.11, lines 363-379;
+3.2.2 flip-flop, Figure 3.13, lines 380-386), written by design/static/topologies.py
+(edit there, not here).
 CLKB = !CLK (MPCK/MNCK); DB = !D (MPDI/MNDI).
 Master latch M/MB, transparent while CLK = 0: MB pulled low by D, M by DB, over the foot
 MNMC (gate CLKB); the keeper (cross-coupled MPMK/MNMK pairs) holds M/MB through its foot
@@ -117,10 +119,11 @@ timing: |
 # --------------------------------------------------------------------------- static 2/3
 
 S23_HEAD = """
-Static 2/3 divider cell with end-of-cycle logic (thesis 3.3, Figure 3.14, 000_... lines
-387-395; chain principle 2.3, lines 246-262), written by design/static/topologies.py
-(edit there, not here). Same pins and the same state machine as apc_tspc23 (topology
-tspc_23; MODOUT half a CLK period later, see below), so the two stack in one ripple chain.
+Static 2/3 divider cell with end-of-cycle logic (thesis *Design of Low power Dividers
+for a Bluetooth Frequency Synthesizer*, 3.3, Figure 3.14, lines 387-395; chain principle
+2.3, lines 246-262), written by design/static/topologies.py (edit there, not here).
+Same pins and the same state machine as apc_tspc23 (topology tspc_23; MODOUT half a CLK
+period later, see below), so the two stack in one ripple chain.
 Three flip-flops of the apc_sdff circuit (master-slave, nMOS-only clocking, keepers)
 share one clock inverter (CLKB). State: qb1 = F1_S, qb2 = F2_S, modout = F3_S.
 Prescaler logic: FF1 takes D1 = !(qb1 & (qb2 | MCB)) (OAI21; = !qb1 | (qb1 & !qb2 & MC)):
@@ -225,8 +228,9 @@ timing: |
 # --------------------------------------------------------------------------- 14/15
 
 J_HEAD = """
-14/15 divider: a Johnson counter of p/2 + 1 = 8 flip-flops (thesis 3.4, Figure 3.15,
-000_... lines 396-409), written by design/static/topologies.py (edit there, not here).
+14/15 divider: a Johnson counter of p/2 + 1 = 8 flip-flops (thesis *Design of Low power
+Dividers for a Bluetooth Frequency Synthesizer*, 3.4, Figure 3.15, lines 396-409),
+written by design/static/topologies.py (edit there, not here).
 Eight apc_sdff circuits (F1..F8, each with its own clock and data inverters, as the hard
 macro of eight apc_sdff instances will have them); F(k+1) takes Qk, F1 takes the
 feedback D1 = !( Q7 & Q8 & (Q6 | P) | !Q1 & Q5 ) (one complex gate, MNF*/MPF*):

@@ -51,7 +51,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | coordinates of the row template, derived from that table | `apportion/template.py` |
 | circuits (ports, devices with roles, placement order) | `topologies/*.yaml` |
 | cells: one parameter set each (topology, ring on/off, `w` and `nf` per role, `status`), the one cell list | `cells/*.yaml`, read only by `apportion/cells.py` into one record per cell that every stage takes |
-| the figures issues set, the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
+| the figures the specification sets (SPEC.md), the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
 | parameter set -> rectangles on the template: one engine, `plan(cell)` | `apportion/layout.py` (the entry), `apportion/layout_parts.py` (frame, rings, contacts, gate fingers), `apportion/layout_place.py` (fingers into N/P columns), `apportion/layout_route.py` (terminals, nets on Metal1 and in-cell Metal2 tracks, pins) |
 | hard macros: a cell record with `macro: <design>` laid out by ORFS from our row cells (`flow/designs/<design>`: structural Verilog, SDC, placement), one flow for the test block and the macros, the macro's CDL, flat comparison and LEF | `apportion/block.py`, `apportion/macro.py`, `tests/test_macro.py` |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them); its one fmax criterion `Run.ok` (exact count, 0.9/0.1 VDD swing per output period, every output equal to the cell's Icarus model at 0.95 T after each CLK rise), read alike by the report's search, the claims test, the Monte Carlo yield and `design/*/size.py` | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
@@ -165,7 +165,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
    the divider bench for a clocked cell, the block); commit the regenerated views and
    reports. A clocked cell names its dynamic nodes and the CLK edge that reads each in its
    topology (`dynamic:`), for the fmin criterion.
-4. Every figure the issue sets for the cell is a row of `targets.yaml` with the
+4. Every figure the specification (SPEC.md) sets for the cell is a row of `targets.yaml` with the
    measurement that answers it; `make` lists the ones not met in `reports/unmet.md`.
 
 A circuit too large for one row (the 14/15 counter: 208 transistors, 12 nets across one
