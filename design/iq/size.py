@@ -1,4 +1,4 @@
-"""Sizing of the I/Q divider on its extracted netlist (issue 10, step 3).
+"""Sizing of the I/Q divider on its extracted netlist.
 
 Each variant is a parameter set of topologies/iq_div2.yaml: built by the layout engine
 (mirrored), extracted by Magic, and run on the I/Q bench (apportion.characterize.iq) at

@@ -1,4 +1,4 @@
-"""Sizing of the static cells by simulation on their schematics (issue 9), on the divider
+"""Sizing of the static cells by simulation on their schematics, on the divider
 bench of apportion.characterize.divider (ideal clock through two kit sg13g2_inv_4, each
 output loaded by a kit sg13g2_inv_1 + 2 fF, the bench's fmax criterion `Run.ok`: exact
 count over the judged output periods, a 0.9/0.1 VDD swing in every one and every output
@@ -14,9 +14,9 @@ were judged on count and swing alone), kit PSP models at typ (mos_tt 1.20 V 25 C
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
-fmax clears the issue's target by MARGIN at both corners: the targets are judged on
-extracted netlists, and wiring C cost the kit's own sg13g2_dfrbp_1 28 % of its fmax
-(3.66 -> 2.65 GHz typ, reports/dividers.md). Results, every candidate's included, go to
+fmax clears the specification's target (SPEC.md, targets.yaml) by MARGIN at both
+corners: the targets are judged on extracted netlists, and wiring C cost the kit's own
+sg13g2_dfrbp_1 28 % of its fmax (3.66 -> 2.65 GHz typ, reports/dividers.md). Results, every candidate's included, go to
 design/static/sizing.json; the chosen widths are those of cells/<cell>.yaml (checked).
 
 Run times are long (a 14/15 run is about a minute per 40 input cycles on one core), so a

@@ -77,7 +77,8 @@ GROUPS = {
 }
 # One role per group: the finest sweep (--single).
 GROUPS["tspc_dff"] = GROUPS["tspc_div2"]
-# The targets of issue 8 (extracted, this bench), GHz typ / slow, as in targets.yaml.
+# The specification's targets (SPEC.md; extracted, this bench), GHz typ / slow, as in
+# targets.yaml.
 TARGETS = {"apc_tspc_div2": (6.5, 4.0), "apc_tspc_dff": (6.5, 4.0),
            "apc_tspc23": (3.5, 2.2), "apc_tspc23_fs": (4.0, 2.5)}
 CORNER = dict(zip(("typ", "slow"), d.CORNERS))
