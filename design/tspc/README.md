@@ -3,17 +3,39 @@
 | file | what |
 |---|---|
 | `topologies/tspc_23.yaml` | the 2/3 cell (apc_tspc23, apc_tspc23_fs): devices, Verilog model, dynamic nodes, placement |
-| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (stage 3 in C2MOS order since issue 8's fmin fix) |
+| `topologies/tspc_div2.yaml`, `tspc_dff.yaml` | the TSPC divide-by-2 and flip-flop (stage 3 in C2MOS order since the fmin fix of 2210007) |
 | `design/tspc/size.py` | the sizing sweep: width sets built, extracted and measured with the project's own stages |
 | `design/tspc/sizing.json`, `sizing.md` | the chosen sets with the fmax they reached (typ, slow) and the extracted C per net |
 
+## Runs
+
+The figures below name the run that made them ([T1] .. [T9]). Each run is known from the
+commit that recorded its figures (its message and the files it changed); the command is
+given where that commit names it. No run recorded how many cores it used ("cores: not
+recorded"); design/tspc/size.py sizes its pools to the cores it may use (taskset).
+"recorded in" is the commit that committed the figure, run on the tree just before it.
+typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; every figure is Magic-extracted
+unless it says otherwise.
+
+| run | what was run | recorded in | corners | cores |
+|---|---|---|---|---|
+| T1 | `design/tspc/size.py apc_tspc_div2` (sweep from the widths the cell had at 014ae8f, then the bench's `find_fmax`); a 2/3 variant with DFF2's NAND on A1, one bench point (command not recorded) | 7bc9974 | typ, slow | not recorded |
+| T2 | `design/tspc/size.py` sweeps and measurements of apc_tspc_div2, apc_tspc_dff, apc_tspc23 (sizing.json/md of that commit) | e661a34 | typ, slow | not recorded |
+| T3 | apc_tspc23 / _fs width sets and the two topology steps, each measured by design/tspc/size.py's stages (sizing.json of c459d38; README of 4086b3a); the search over block orders and chain directions for a routable placement (script not recorded) | c459d38, 4086b3a | typ, slow | not recorded |
+| T4 | energy per input cycle at 2 GHz on the divider bench, the sets of 8d4a2fd and a div2 set x0.75 (command not recorded) | a06dae2 | typ | not recorded |
+| T5 | two apc_tspc23 in a chain on the divider bench's chain grid, 100 MHz .. 1.2 GHz (command not recorded) | f557c29 | typ, slow | not recorded |
+| T6 | divider bench runs of the extracted TSPC cells with every internal node saved (`xdut.*`), and of the same netlists edited (one wire capacitor zeroed; two stage-3 devices swapped) (commands not recorded); the new cells measured by design/tspc/size.py's stages | 2210007 | slow 1 GHz and 1 MHz; fmax typ, slow | not recorded |
+| T7 | `design/tspc/size.py apc_tspc_dff` sweep with the fmin screen (round 1 of 3), and apc_tspc_div2 with the same change | 5f96225 | typ, slow | not recorded |
+| T8 | `design/tspc/size.py` sweep (round 1) and `--measure-only` of apc_tspc23, apc_tspc23_fs; kit DRC and LVS of the four cells | dca0a18 | typ, slow | not recorded |
+| T9 | `make dividers`; `python -m apportion montecarlo --part yield` (100 seeds) and `--part report` | 2d9d826 | typ, slow (yield: typ) | not recorded |
+
 ## The 2/3 cell in the thesis's improved form
 
-Thesis 000_171882d107f46a4b, sec. 3.1.3 "Improved Design" (lines 321-333): the output of
+Thesis *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3 "Improved Design" (lines 321-333): the output of
 DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
 has one and a half clock cycles (line 328); node B forced low for one more cycle extends
 the output's high level by one cycle (line 333). Figures 3.5 and 3.6 are not in the text
-copy, so the circuit below is our reading of that text, not a copy of the figure.
+copy, so the circuit below is a reading of that text, not a copy of the figure.
 
 Nets as in the topology; every stage is on CLK (26 devices).
 
@@ -57,30 +79,31 @@ Where it departs from the cell it replaces (the one before this commit) and why:
 - a standalone divide-by-3 is the same cell without MNP (MNF straight to B1) and MODIN
   tied high (DFF2's NAND becomes an inverter of OUT).
 
-Measured steps (extracted, the divider bench's fmax search, every mode with MODOUT, same
+Measured steps [T3] (extracted, the divider bench's fmax search, every mode with MODOUT, same
 widths): M_c on B1 and the NAND's clock PMOS at A2: 3.95 / 2.43 GHz typ / slow, limited
 at typ by the /3 swallow (B1 not discharged in time) and at slow by the /2 path QB1 ->
 OUT -> A2 (A2 reaches 0.71 V by the end of CLK low at 2.5 GHz); the NAND reordered:
 passes 4.0 / 2.46 GHz; both changes with the placement below: passes 4.1 / 2.5 GHz
-(figures of the final sets in `sizing.md`).
+(figures of the final sets in `sizing.md`; these steps were measured on the layout engine
+before 2210007).
 
 Router limits met (current engine, apportion/layout_rows.py): with the swallow pair
 swapped, the previous block order gave "no free pin position for port P" in one chain
 direction and "no in-cell Metal2 track assignment routes net OUT" in the other; a search
-over block orders and chain directions (160 of 3840 routable) found the placement in the
-topology. Four devices on the critical paths sit at the template's one-finger limits
+over block orders and chain directions (160 of 3840 routable) [T3] found the placement in
+the topology of 4086b3a. Four devices on the critical paths sit at the template's one-finger limits
 (NMOS 0.79 um: n2a, n2c, nmc, nfrc, nout; PMOS 1.63 um: p3b), which only multi-finger
 devices in the new engine can lift.
 
-Tried and dropped: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of OUT, to
+Tried and dropped [T1]: DFF2's NAND on A1 (= !QB1 from DFF1's first stage) instead of OUT, to
 take the output inverter out of the OUT -> A2 path: /3 mode failed at 3.34 GHz typ where
 the OUT version passes (A1 rises only after CLK falls, then A2 must fall in the same
 half period).
 
-## fmin: what droops and why (issue 8, measured on the extracted netlists)
+## fmin: what droops and why (measured on the extracted netlists [T6])
 
 The fmin criterion (divider bench): every dynamic node within 10 % of a rail just before
-the CLK edge that reads it. After the issue-8 resize every TSPC cell failed it at every
+the CLK edge that reads it. After the resize of e661a34 [T2] every TSPC cell failed it at every
 grid point (1 GHz down). Measured at slow, 1 GHz, the node waveforms of
 `apc_tspc_div2` (probe of every internal node, `xdut.*`):
 
@@ -100,14 +123,14 @@ grid point (1 GHz down). Measured at slow, 1 GHz, the node waveforms of
   B's NMOS at VSS, as stage 1 already has its clocked PMOS at A. Then QB is cut off from
   the foot while CLK = 0 (no sharing) and B's NMOS drain (the foot) does not swing when QB
   falls (no Miller). Same netlist with the two devices swapped: B 1.019 V (slow 1 GHz),
-  1.039 V (slow 1 MHz); fmax 6.5 / 4.0 GHz still pass. The thesis text (3.1.1, lines
+  1.039 V (slow 1 MHz); fmax 6.5 / 4.0 GHz still pass (apc_tspc_div2, typ / slow). The thesis text (3.1.1, lines
   294-295) fixes what each branch does, not the order inside the third one.
 - The layout engine now keeps every stack inner node of a cell with dynamic nodes one
   shared diffusion (weight 150, above the critical nets), keeps critical gate nets in one
   column, anneals 8 seeds, and the router keeps dynamic nodes' Metal2 off the tracks
   beside each other (tests/test_engine.py). Row cells' GDS are unchanged.
 
-apc_tspc23 / _fs, same method, three more mechanisms (all charge sharing or coupling at
+apc_tspc23 / _fs, same method [T6], three more mechanisms (all charge sharing or coupling at
 an edge, none leakage over the half period):
 - A2 (DFF2's NAND, p side: clock PMOS at VDD, data PMOS at A2) at 0.11-0.15 V before CLK
   falls: OUT falls while CLK = 1, the data PMOS joins A2 (held low) to n4 (1.27 V); then
@@ -121,7 +144,7 @@ an edge, none leakage over the half period):
   MODIN's device at A2, OUT's at VSS.
 - B1 and B2 ran side by side on Metal2 (1.22 fF between two nodes held by charge): B2's
   fall took B1 to 0.89 V. Fix: the router's penalty for a dynamic node's track beside
-  another's (B1-B2 then below 0.29 fF, not among either node's three largest couplings in
+  another's (B1-B2 then below 0.29 fF [T8], not among either node's three largest couplings in
   reports/wires.md).
 
 ## Sizing
@@ -134,24 +157,29 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
 
 ## What limits each cell (extracted, at the first failing point of the fmax search)
 
+Figures of d62336c: the C per net from sizing.md as T2 and T3 left it (the layout engine
+before 2210007; today's C per net: `sizing.md`).
+
 - apc_tspc_div2, apc_tspc_dff: the stage-3 node QB cannot finish its transition in half a
   period, seen as Q (div2, dff slow) or QB (dff typ, its pin carries the D wire) missing
   the 0.9/0.1 VDD swing; QB carries 2.9 fF (div2) / 1.6 fF (dff) of extracted parasitic C
-  and B 2.2 fF, against the issue's 1.5 / 1.0 fF for wiring alone. The sweep's steps
-  from the colleague's start (5.74 / 3.48 GHz) were all downsizings: n3b/n3c x0.8, p2c,
-  pq, n1d twice (x0.85 each), then for the dff p1c and pq (x0.85), which the div2 takes
+  and B 2.2 fF, against the specification's limits of 1.5 / 1.0 fF for wiring alone
+  (SPEC.md). The sweep's steps [T1] from the widths the cell had before it (5.74 / 3.48
+  GHz typ / slow) were all downsizings: n3b/n3c x0.8, p2c,
+  pq, n1d twice (x0.85 each), then for the dff p1c and pq (x0.85) [T2], which the div2 takes
   too (6.58 -> 6.72 GHz typ): QB and B carry less, and QB drives D's gates.
-- apc_tspc23, apc_tspc23_fs: the sweep's steps were upsizings of the output inverter
-  (OUT) and DFF1's PMOS, then by hand along the DFF1 -> DFF2 path (p4o, p4c, nout, p3b
+- apc_tspc23, apc_tspc23_fs: the sweep's steps [T2] were upsizings of the output inverter
+  (OUT) and DFF1's PMOS, then single width sets along the DFF1 -> DFF2 path, each
+  measured on its own [T3] (p4o, p4c, nout, p3b
   up, p4m and pout down), then the two topology changes above; what limits now is
   the /2 mode with MODIN = 1, where DFF2 toggles every period:
   QB1 rises, OUT falls, A2 must rise before the next edge, then B2 -> QB2 -> MODOUT;
   MODOUT then misses the swing. MODOUT is the cell's longest net (4.4 fF extracted, the
   return wire across the cell to MNF) and also drives the pin load.
 
-## Issue 8, last session: figures on the current engine (design/tspc/sizing.md)
+## Figures on the current engine (design/tspc/sizing.md) [T6, T7, T8]
 
-- Placement and router changes above alter only the four TSPC cells' layouts (every
+- Placement and router changes above [T6] alter only the four TSPC cells' layouts (every
   other ready cell's GDS byte-equal before/after; draft cells' placements unchanged);
   the four are kit DRC 0, LVS match, rings closed, pins on tracks; widths 9.12 um (div2,
   dff, as before) and 19.68 um (2/3 cells, were 20.64 um).
@@ -165,9 +193,10 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   1.04 -> 1.3 (A2 in MODIN = 0: 0.960 V -> within), then the sweep's nand_n x0.8.
 - The model comparison at the fmax pass point (test_dividers re-simulates it) is the
   edge of the 2/3 cells now: apc_tspc23 agrees at 3.69 GHz typ and the search's pass
-  point 3.7 GHz differs in one bench; check it after `make dividers`.
+  point 3.7 GHz differs in one bench [T8]; `make dividers` [T9] then measured under the
+  one criterion (next section).
 
-## The fmax criterion takes the model comparison (branch fmax-criterion)
+## The fmax criterion takes the model comparison (27c2805, figures [T9])
 
 - The bench's one fmax criterion (`divider.Run.ok`, read by find_fmax, the claims test,
   the Monte Carlo yield and both size.py) is now count, swing *and* every output equal
@@ -183,7 +212,7 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
   cells. apc_tspc_div2, apc_tspc_dff, apc_sdff and apc_div1415 keep their figures (the
   model agrees at their pass points). The widths in sizing.json were chosen and measured
   with count and swing alone (its 'criterion' column says so).
-- Monte Carlo yield (`python -m apportion montecarlo --part yield`, 100 seeds, typ) with
+- Monte Carlo yield [T9] (`python -m apportion montecarlo --part yield`, 100 seeds, typ) with
   it: nominal fmax 3.668 GHz (apc_tspc23) and 4.044 GHz (apc_tspc23_fs), both 100/100 at
   0.9 x nominal; apc_static23's nominal fmax there is 0.670 GHz (100/100 at 0.603 GHz),
   where design/static/sizing.json, measured with count and swing alone, gives 957 MHz
@@ -194,17 +223,22 @@ and the fmax the bench's own search found for them are in `sizing.md`; the sweep
 - In a chain, MODIN must settle within one input period after the edge that raised OUT
   (cell i+1's CLK -> MODOUT delay plus cell i's CLK -> OUT delay and DFF2's setup), where
   the old cell allowed two and the thesis asks for less than 1.5 (sec. 2.3, line 261).
-  Two apc_tspc23 in a chain, the bench's grid (100 MHz .. 1.2 GHz, four ratios): every
+  Two apc_tspc23 in a chain, the bench's grid (100 MHz .. 1.2 GHz, four ratios) [T5]: every
   point counts 4..7, swings and agrees with the model at typ, and at slow up to 1.0 GHz;
   at 1.2 GHz slow the ratios 5 and 7 (P0 = 1) miscount (the old cells failed there and
-  at 100, 250 MHz and 1.0 GHz slow). For a first cell at 4.9 GHz this budget is about
+  at 100, 250 MHz and 1.0 GHz slow: run not recorded). For a first cell at 4.9 GHz this budget is about
   200 ps: a MODIN path with more slack (DFF2 taking !QB1 alone, MODIN gating the swallow
-  and MODOUT later) is the next circuit step if the chain needs it.
-- Energy per input cycle at 2 GHz, typ (same bench, measured once on the final sets):
-  apc_tspc_div2 28.5 fJ, apc_tspc_dff 27.1 fJ (issue 7 asks <= 1/3 of dfrbp_1 extracted,
-  71.8 / 3 = 23.9 fJ; the old sets, at 4.9 / 5.2 GHz fmax, drew 22.7 / 21.4 fJ);
-  apc_tspc23 48.7 fJ, apc_tspc23_fs 54.5 fJ (/3 mode; were 37.8 / 52.3). The div2 set
+  and MODOUT later) is the next circuit step if the chain needs it. `make dividers` [T9]
+  found the chain's failing points at 1.2 GHz typ and slow (its commit message;
+  reports/dividers.md).
+- Energy per input cycle at 2 GHz, typ (same bench, measured once on the sets of 8d4a2fd [T4]):
+  apc_tspc_div2 28.5 fJ, apc_tspc_dff 27.1 fJ (the specification's limit, SPEC.md: <= 1/3
+  of dfrbp_1 extracted, 71.8 / 3 = 23.9 fJ, dfrbp_1's figure from reports/dividers.json of
+  42fb896; the old sets, at 4.9 / 5.2 GHz fmax, drew
+  22.7 / 21.4 fJ: reports/dividers.json of 42fb896, the divider bench, command not recorded);
+  apc_tspc23 48.7 fJ, apc_tspc23_fs 54.5 fJ (/3 mode; were 37.8 / 52.3: run not recorded). The div2 set
   scaled x0.75 still draws 24.4 fJ and misses 6.5 / 4.0 GHz: with this layout the fmax
   and the energy targets of the divide-by-2 cannot both be met by widths alone.
 - reports/dividers.md/json (and with them test_dividers' claims, Liberty, LEF,
-  datasheets, reports/unmet.md) are regenerated by `make dividers` / `make` after merge.
+  datasheets, reports/unmet.md) are regenerated by `make dividers` / `make` after merge
+  (done in 2d9d826 [T9]).
