@@ -1,4 +1,19 @@
-# I/Q divider sizing on the extracted netlist (issue 10, step 3)
+# I/Q divider sizing on the extracted netlist
+
+## Runs
+
+Each figure below names its run ([Q1] .. [Q5]). A run is known from the commit that
+recorded its figures (message and files changed), run on the tree just before it; the
+command is given where that commit or the tool's docstring names it. No run recorded
+how many cores it used. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
+
+| run | what was run | recorded in | corners | cores |
+|---|---|---|---|---|
+| Q1 | `PYTHONPATH=. .venv/bin/python design/iq/size.py [variant ...]`: the first-round variants (v0 .. v8x4, b1 .. b8) built, extracted, on the I/Q bench; raw figures in `design/iq/sizing.json` | fc1bd8e, cfead25 (text); e9341ba (sizing.json) | typ 2 .. 6 GHz, slow 2 .. 4 GHz | not recorded |
+| Q2 | reports/iq.md of the committed sizes (b2) as regenerated in that commit: the I/Q report `make montecarlo` writes (the commit does not name the command) | 80e9b98 | typ, slow | not recorded |
+| Q3 | `design/iq/probe.py` (one parameter set each; `--fmax`: the bench's band search) and `design/iq/coupling.py` on the second-round sets (b2, n1, n2, k1, k5, k10 .. k12, s3, c2); schematic runs with lumped C (command not recorded) | e7fb170 (coupling of b2), 32d9e51 | typ, slow | not recorded |
+| Q4 | the cell built from source (`montecarlo.prepare`), extracted, on the I/Q bench at the report's proof points, and CLK/CLKB swapped; `library.verify_cell` and `symmetry.symmetry` of the three sizes (commands not recorded) | 55e0cb9 | typ 3.56 GHz, slow 2.18 GHz | not recorded |
+| Q5 | `design/iq/probe.py` on the committed sizes b2 with the final engine (command line not recorded) | cde3fde | typ 3 GHz, band search typ and slow | not recorded |
 
 `design/iq/size.py` builds each variant of `topologies/iq_div2.yaml` with the layout
 engine (mirror-symmetric), extracts it with Magic and runs the I/Q bench
@@ -6,7 +21,7 @@ engine (mirror-symmetric), extracts it with Magic and runs the I/Q bench
 full swing 0.9 / 0.1 VDD, I leads Q). Raw results: `design/iq/sizing.json` (variants
 measured before the engine's last placement change keep the layout they had then).
 
-What it showed:
+What it showed [Q1]:
 
 - The schematic set (v0: sense 0.4 x 4, switch 0.5 x 4, hold 0.4 x 1, hswitch 0.3 x 2,
   pull-up 0.6 x 2; 6 GHz typ on the schematic) does not divide with full swing at 5 GHz
@@ -27,14 +42,14 @@ What it showed:
 Chosen: every role 2 fingers (sense 0.75, switch 0.75, hold 0.3, hswitch 0.5, pull-up
 1.1 um per finger; `cells/apc_iqdiv2.yaml`), so that the Monte Carlo sizes are the same
 widths with nf 4 and 6 (`apc_iqdiv2_x2`, `apc_iqdiv2_x3`), all drawn and extracted; nf 8
-(b8, the size x4 the issue's plan named) does not route in the one-row template (the
-router finds no track for IB near the right end, after 12 placement seeds, 25 minutes).
+(b8, the size x4 first planned) does not route in the one-row template (the router
+finds no track for IB near the right end, after 12 placement seeds, 25 minutes wall [Q1]).
 Its figures are in `reports/iq.md`. The targets (5.0 GHz typ, 3.5 GHz slow)
 are not met: rows in `reports/unmet.md`. What would: a layout whose outputs do not cross
 the cell (two rows, the latches stacked, or the sense gates beside the other latch's
 outputs), which the one-row template does not give.
 
-## Second round (helper iq, layout engine and sizes; issue 10 rows iq-fmax-typ, iq-fmax-slow, iq-systematic)
+## Second round (layout engine and sizes; targets.yaml rows iq-fmax-typ, iq-fmax-slow, iq-systematic) [Q3]
 
 Tools: `design/iq/probe.py` (one parameter set: build, Magic extraction, placement, pair
 C, bench points, `--fmax` the divider bench's band search), `design/iq/coupling.py` (the
@@ -69,8 +84,8 @@ falling crossings).
 
 | set | sense | switch | hold | hswitch | pull-up | router | width um | typ fmax | slow fmax | phase error at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| b2 (committed before) | 0.75 x 2 | 0.75 x 2 | 0.3 x 2 | 0.5 x 2 | 1.1 x 2 | before | 23.52 | 3.7 GHz (reports/iq.md) | 2.13 GHz | 2.38 deg at typ 3 GHz |
-| b2 | same | | | | | pairs apart (final engine) | 23.52 | none found (see below) | none found | -0.83 deg at typ 3 GHz (passes there) |
+| b2 (committed before) | 0.75 x 2 | 0.75 x 2 | 0.3 x 2 | 0.5 x 2 | 1.1 x 2 | before | 23.52 | 3.7 GHz (reports/iq.md) [Q2] | 2.13 GHz [Q2] | 2.38 deg at typ 3 GHz [Q3] |
+| b2 | same | | | | | pairs apart (final engine) | 23.52 | none found (see below) [Q5] | none found [Q5] | -0.83 deg at typ 3 GHz (passes there) [Q3] |
 | k1 (chosen; final engine) | 0.75 x 2 | 0.75 x 2 | 0.6 x 2 | 0.75 x 2 | 1.1 x 2 | pairs apart | 23.52 | 4.45 GHz (lowest 2.71) | 2.73 GHz (lowest 1.78) | -0.65 deg at typ 3.56 GHz (0.8 x fmax, the report's proof point) |
 | k1 (before the notch rule) | same | | | | | pairs apart | 23.52 | 4.5 GHz (lowest 2.74) | 2.76 GHz (lowest 1.78) | -0.37 deg at typ 3.5 GHz, -0.41 at 3.6 GHz |
 | k10 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 0.75 x 2 | 1.2 x 2 | pairs apart | 23.52 | passes 4.5 GHz | fails 3 GHz | -0.18 deg at typ 3.5 GHz |
@@ -88,7 +103,7 @@ does, 1.07 V swing.) None
 reaches 5 GHz typ or 3.5 GHz slow: iq-fmax-typ and iq-fmax-slow stay unmet. k1 is kept
 (k11 gains 0.1 GHz at the template's largest NMOS finger and a narrower band; k10 is
 within the noise of k1), and the Monte Carlo sizes keep its widths with nf 4 and 6.
-Built with the final engine (`library.verify_cell`, `symmetry.symmetry`): apc_iqdiv2
+Built with the final engine (`library.verify_cell`, `symmetry.symmetry`) [Q4]: apc_iqdiv2
 23.52 um, apc_iqdiv2_x2 41.28 um, apc_iqdiv2_x3 60.48 um (widths unchanged), each kit DRC
 0, kit LVS match, ring closed, pins on tracks, mirrored (largest pair difference 12.0 %,
 9.4 %, 7.0 %). The Monte Carlo sizes changed with the cell (hold 0.6, hswitch 0.75 um
@@ -139,7 +154,7 @@ fingers at nf 4 and 6): reports/iq.md and reports/montecarlo.md need regeneratin
   twists the crossing nets at the centre line (one crossing lifted to Metal3), which the
   one-row Metal2-track router does not do. iq-systematic stays unmet.
 
-### At the report's proof points (what `make montecarlo` will measure)
+### At the report's proof points (what `make montecarlo` will measure) [Q4]
 
 The cell built from source (`montecarlo.prepare`, as `tests/test_iq.py` does), extracted,
 at 0.8 x its fmax: typ 3.56 GHz divides, full swing (1.158 V), I leads Q, I follows the
@@ -149,4 +164,6 @@ reports/iq.json is regenerated, three tests of `tests/test_iq.py` compare agains
 committed figures of the previous sizes and fail: the extracted slow run at the old proof
 point 1.71 GHz (below this cell's lowest slow frequency, 1.78 GHz), the extracted typ
 row (2.37006 deg committed) and the schematic 4.8 GHz row (swing 1.20548 V committed,
-1.16372 V now).
+1.16372 V now). reports/iq.json was regenerated in 622eb1f (`make montecarlo --part iq,
+--part sigma` on a fresh clone, as its message says; cores not recorded): extracted fmax
+4.45 GHz typ, 2.73 GHz slow.
