@@ -3,9 +3,9 @@
 ## Runs
 
 Each figure below names its run ([Q1] .. [Q5]). A run is known from the commit that
-recorded its figures (message and files changed), run on the tree just before it; the
-command is given where that commit or the tool's docstring names it. No run recorded
-how many cores it used. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
+recorded its figures (message and files changed): the run was made before that commit,
+on a working tree the history does not record exactly. The command is given where that
+commit or the tool's docstring names it. No run recorded how many cores it used. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
 
 | run | what was run | recorded in | corners | cores |
 |---|---|---|---|---|

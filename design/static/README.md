@@ -1,11 +1,11 @@
-# Static cells of issue 9: circuits, sizing, drawing and proofs
+# Static cells: circuits, sizing, drawing and proofs
 
 apc_sdff is `status: ready`: drawn by the layout engine, sized on its extracted netlist
 (section "Drawn and extracted"), through every stage (LEF, Verilog, Liberty, datasheet,
 divider bench). apc_static23 is drawn (kit DRC 0, LVS match) and measured extracted, and
-stays `status: draft` (see that section); apc_div1415 is a schematic draft here (a hard
-macro of apc_sdff, another branch). The sections "Sizing" and the proofs tables below
-are **schematic** figures (the kit's PSP models, no wiring C), *not* those of
+stays `status: draft` (see that section); apc_div1415 is a hard macro of apc_sdff
+(`status: ready`, section "apc_div1415 as built"). The sections "Sizing" and the proofs
+tables below are **schematic** figures (the kit's PSP models, no wiring C), *not* those of
 `reports/dividers.md`, whose targets are judged on Magic-extracted netlists: the
 extracted section says how far the drawn cells are from them; read it first.
 
@@ -16,8 +16,29 @@ extracted section says how far the drawn cells are from them; read it first.
 | `sizing.json` | every candidate's figures and the chosen one's fmax per corner |
 | `../../tests/test_static_cells.py` | the proofs on schematics (CI) |
 
+## Runs
+
+Each figure below names its run ([S1] .. [S9], [D0]). A run is known from the commit
+that recorded its figures (message and files changed): the run was made before that
+commit, on a working tree the history does not record exactly. The command is the one
+that commit or size.py's docstring names, else "not recorded".
+Cores are recorded for S8 only. typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.
+
+| run | what was run | recorded in | corners | cores |
+|---|---|---|---|---|
+| D0 | the divider bench's report (reports/dividers.json: sg13g2_dfrbp_1 schematic and extracted; command not recorded) | 42fb896 | typ, slow | not recorded |
+| S1 | `.venv/bin/python design/static/size.py sdff` (schematic candidates, E's fmax) | ec7861a | typ, slow | not recorded |
+| S2 | `.venv/bin/python design/static/size.py static23` (with the retiming latch) | 1c86a2c | typ, slow | not recorded |
+| S3 | `.venv/bin/python design/static/size.py div1415` | 99d3334 | typ, slow | not recorded |
+| S4 | `.venv/bin/python design/static/size.py proofs` (design/static/proofs.json); and one-off runs of the same bench (`divider.simulate` + `model_agrees`, command not recorded), recorded in a827f1b | e5cb0f0, a827f1b | typ, slow | not recorded |
+| S5 | `design/static/size.py sdff-extracted`, `static23-extracted`, `choose` (kit DRC and LVS of every set, Magic C per net) | f48a5d0 (apc_sdff N0 also 5eaddb0) | typ, slow | not recorded |
+| S6 | `design/static/size.py static23-extracted N0G N0G2`, then the low grid points, `choose apc_static23` (the one fmax criterion) | af39786 | typ, slow | not recorded |
+| S7 | the hard macro built by `python -m apportion.macro` (ORFS, kit DRC and LVS, flat comparison), extracted, and its fmax bisection by scripts kept under /tmp and not committed (points through `divider.Pool`) | a79109e | typ, slow | not recorded |
+| S8 | `CI=true taskset -c 0,1 pytest tests/test_static_cells.py` (the two cores shared with `apportion verify`); before: the same file alone on two cores (e837224) | 07f1acb | typ, slow | 2 (cores 0, 1) |
+| S9 | the mixed chain and the 14/15 checks on schematics while the retiming latch was found (tests/test_static_cells.py of that commit: 15 passed in 5.2 min on 2 cores), and the decks of the drawn cells compared before and after the bench's extension (command not recorded) | ebdab1d | typ, slow | 2 |
+
 Bench: `apportion/characterize/divider.py`, unchanged for the drawn cells (their decks are
-byte-identical to before, 30 decks compared), extended by a netlist source per cell record
+byte-identical to before, 30 decks compared [S9]), extended by a netlist source per cell record
 (`netlist_of`: ready -> Magic-extracted, draft -> `apportion.netlist.schematic`) and two
 benches, `j1415` (the 14/15 cell) and `mix` (the mixed chain). Same clock (ideal 20 ps
 pulse through two kit sg13g2_inv_4 on their own supply), same loads (kit sg13g2_inv_1 +
@@ -27,22 +48,22 @@ mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C, L = 0.13 um everywhere.
 
 ## Circuits
 
-Thesis: `/work/shared/references/000_171882d107f46a4b.txt` (line numbers below). The
-figures themselves are not in the text copy; where the text leaves a choice open, the
-choice and its reason are stated.
+Thesis: *Design of Low power Dividers for a Bluetooth Frequency Synthesizer* (sections
+and line numbers below). The figures themselves are not in the text copy; where the text
+leaves a choice open, the choice and its reason are stated.
 
 ### apc_sdff: static flip-flop with nMOS-only clocking (3.2.1, 3.2.2; lines 363-386)
 
-- Latch (lines 371-379: "only nMOS clocked transistors", "two cross-coupled ... inverter
+- Latch (lines 371-378: "only nMOS clocked transistors", "two cross-coupled ... inverter
   with clock control through gate of nMOS", "Keeper is active only one half cycle"): a
   node pair (M, MB) held by two cross-coupled inverters; the pair is set through nMOS
   only, MB pulled down by D and M by DB over one shared clocked nMOS foot; the keeper's two
   nMOS share a foot clocked by the opposite phase, so the keeper holds only in the half
   cycle in which the latch is opaque (while transparent, the data nMOS hold the low node
-  and the keeper pMOS the high one). As lines 377-379 describe, the side that is pulled low
+  and the keeper pMOS the high one). As line 378 describes, the side that is pulled low
   flips first and the keeper pMOS restores the other side to VDD: full levels without a
   pMOS on the clock and without a threshold drop at the outputs.
-- Flip-flop (lines 382-384): a negative latch (transparent while CLK = 0, data foot on
+- Flip-flop (line 385): a negative latch (transparent while CLK = 0, data foot on
   CLKB, keeper foot on CLK) into a positive latch (data foot on CLK, keeper foot on CLKB).
   One local clock inverter makes CLKB; one inverter makes DB from D; Q = !SB and QB = !S
   through output inverters (the latch nodes never see the load). 24 transistors; the CLK
@@ -59,14 +80,14 @@ Same pins and **the same state machine** as apc_tspc23 (its Verilog model plus t
 retiming below), so the two stack in one ripple chain, and the divider bench's 2/3
 benches, state reading and model comparison apply to it:
 
-- Prescaler logic (line 391): FF1 (qb1) takes D1 = !(qb1 & (qb2 | MCB)) (one OAI21):
+- Prescaler logic (line 392): FF1 (qb1) takes D1 = !(qb1 & (qb2 | MCB)) (one OAI21):
   it toggles (divide by 2) and, in the end-of-cycle state (qb1, qb2) = (1, 0) with
-  MC = P & MODIN = 1, stays high one more input period (the swallow, line 260: "swallowing
-  ... one period"; divide by 3).
-- End-of-cycle logic (lines 391-395): FF2 (qb2) takes qb1 & !qb2 (a NOR), the end-of-cycle
+  MC = P & MODIN = 1, stays high one more input period (the swallow, lines 248 and 392:
+  "swallow one extra period of the input signal"; divide by 3).
+- End-of-cycle logic (lines 392-394): FF2 (qb2) takes qb1 & !qb2 (a NOR), the end-of-cycle
   state; FF3 reclocks MODIN on the same edge, D3 = qb1 & !qb2 & MODIN (a NAND into FF3's
   data inverter), so MODOUT is high for one input period per output period when MODIN = 1
-  ("always reclocks the mod_in signal and outputs to the previous stage", line 395).
+  ("always reclocks the mod_in signal and outputs to the previous stage", line 394).
   MC = P & MODIN is a NAND2 (MCB) used inverted by the OAI21.
 - MODOUT is retimed to the falling CLK edge by one negative latch (the master latch's
   circuit) after FF3: it is high for one input period per output period as in
@@ -75,7 +96,7 @@ benches, state reading and model comparison apply to it:
   apc_tspc23 (a TSPC cell) evaluates MODIN in its end-of-cycle stage throughout the
   CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), which is exactly the
   phase in which this cell's clock rises. With MODOUT changing on this cell's rising edge
-  (the first version), it reached apc_tspc23 inside that window: at 700 MHz typ,
+  (the first version), it reached apc_tspc23 inside that window: at 700 MHz typ [S9],
   apc_tspc23 pulsed MODOUT twice where its model pulses once (spice cycles 41 and 43 of
   the judged window, model 43 only; OUT and the count were still right, but in a longer
   chain that MODOUT is the swallow request of the cell before). Retimed, MODOUT changes
@@ -89,14 +110,14 @@ benches, state reading and model comparison apply to it:
   apc_tspc23's state machine exactly and reuses the proven flip-flop. MODIN reaches FF1
   and FF3 through two gates: in a chain it changes two input periods before the edge that
   reads it (/3) or one output period before (/2), so the extra gate delay costs no margin
-  (line 258: the delay from input to mod_in must stay below 1.5 input periods).
+  (line 261: the delay from input to mod_in must stay below 1.5 input periods).
 
 ### apc_div1415: 14/15 Johnson counter (3.4; lines 396-409)
 
-- Eight flip-flops, p/2 + 1 = 8 (line 400), F(k+1) takes Qk. The thesis feeds back the
-  inverted last output (line 400). The textbook form of that, !Q7 for /14 and !(Q7 | Q8)
+- Eight flip-flops, p/2 + 1 = 8 (line 401), F(k+1) takes Qk. The thesis feeds back the
+  inverted last output (line 401). The textbook form of that, !Q7 for /14 and !(Q7 | Q8)
   for /15, has parasitic cycles: 9 of them among the 256 states at /14 (an exhaustive
-  search, and `tests/test_static_cells.py::test_plain_twisted_ring_is_caught`), and a cell
+  search on the model [S9], and `tests/test_static_cells.py::test_plain_twisted_ring_is_caught`), and a cell
   without reset that powers up in one never divides right. The feedback used is one
   complex gate,
   D1 = !( Q7 & Q8 & (Q6 | P) | !Q1 & Q5 ):
@@ -107,7 +128,7 @@ benches, state reading and model comparison apply to it:
   modes, in the test). In the cycle each Qk is high for one contiguous run per period (8 of
   14, 8 of 15), so every stage is a clean divided clock.
 - MODOUT = Q1 & !Q2 (a NOR of QB1 and Q2): high exactly one input period per output period
-  (duty 1/14 or 1/15, < 50 %, lines 402-406), at the output frequency, registered (Q1 and
+  (duty 1/14 or 1/15, < 50 %, lines 401-404), at the output frequency, registered (Q1 and
   Q2 never change on the same edge, so it does not glitch); the 2/3 cell before it, which
   reclocks it, sees one active mod pulse per division cycle.
 - OUT = Q4 (the flip-flop's own output inverter; no feedback tap loads it).
@@ -126,7 +147,7 @@ benches, state reading and model comparison apply to it:
   flip-flop roles carry apc_sdff's widths. The flat topology stays the LVS reference of
   the macro.
 
-### apc_div1415 as built: the hard macro (flow/designs/apc_div1415, apportion/macro.py)
+### apc_div1415 as built: the hard macro (flow/designs/apc_div1415, apportion/macro.py) [S7]
 
 - Cells: eight apc_sdff, **apc_fb1415** (the feedback D1 = !(A B (C | D) | E F) as one
   complex gate, A..F = Q7, Q8, Q6, P, QB1, Q5: one stage, at most three in series, the
@@ -145,7 +166,7 @@ benches, state reading and model comparison apply to it:
 - Extracted (Magic, the merged GDS flattened, about 1460 capacitors, 266 fF in all; CLK
   25 fF, Q nets 7-11 fF), on the divider bench's j1415 with 3 judged output periods, both
   modes, MODOUT included, equal to the Icarus model (log-frequency bisection, 4 steps;
-  /tmp scripts of this branch, the points through `divider.Pool`):
+  scripts under /tmp, not committed, the points through `divider.Pool`):
 
   | corner | passes | fails at | target | what fails first |
   |---|---|---|---|---|
@@ -172,11 +193,11 @@ benches, state reading and model comparison apply to it:
 
 Candidates are screened on the divider bench: every mode must pass at MARGIN = 1.35 x each
 target (the targets are judged extracted; wiring C took 28 % of the kit's dfrbp_1's fmax,
-3.66 -> 2.65 GHz typ, reports/dividers.md); among those that pass, the lowest energy per
+3.66 -> 2.65 GHz typ, reports/dividers.md [D0]); among those that pass, the lowest energy per
 input cycle at 1 GHz (typ) wins; the winner's fmax is then searched with the bench's own
 find_fmax. All figures: `sizing.json`.
 
-### apc_sdff (divide-by-2: QB wired to D, as the bench does with every flip-flop)
+### apc_sdff (divide-by-2: QB wired to D, as the bench does with every flip-flop) [S1]
 
 | candidate | data nMOS / foot | keeper p / n / foot | clock inv n/p | fmax typ | fmax slow | E 1 GHz typ fJ | E_CLK fJ | CLK->Q 1 GHz ps |
 |---|---|---|---|---|---|---|---|---|
@@ -191,11 +212,11 @@ find_fmax. All figures: `sizing.json`.
 the lowest energy that clears 2.0 GHz x 1.35. Data inverter 0.15/0.2, Q/QB inverters
 0.3/0.45 (they drive the kit inv_1 + 2 fF). Against the targets (schematic): fmax 3.08 GHz
 typ >= 2.0; energy per input cycle at 1 GHz 31.6 fJ, below sg13g2_dfrbp_1's 53.7 fJ
-(kit schematic) and 73.1 fJ (extracted) on the same bench (reports/dividers.json).
+(kit schematic) and 73.1 fJ (extracted) on the same bench (reports/dividers.json [D0]).
 The small keepers are faster *and* cheaper: a weaker keeper pMOS shortens the fight with
 the nMOS stack (F shows the other end: too weak a stack, slower edges, more energy).
 
-### apc_static23 (every mode: P = MODIN = 1 (/3), P = 0 MODIN = 1 (/2), P = 1 MODIN = 0)
+### apc_static23 (every mode: P = MODIN = 1 (/3), P = 0 MODIN = 1 (/2), P = 1 MODIN = 0) [S2]
 
 | candidate | flip-flops | gates | passes 1.62 GHz typ / 1.08 GHz slow | E 1 GHz typ fJ (/3) | E_CLK fJ | CLK->OUT ps |
 |---|---|---|---|---|---|---|
@@ -209,7 +230,7 @@ with MODOUT): **2.67 GHz typ, 1.52 GHz slow** (targets 1.2 / 0.8 GHz extracted).
 Gates: NAND MCB 0.15/0.15, OAI21 0.2/0.3, NOR 0.2/0.3, NAND D3B 0.15/0.15, OUT and MODOUT
 inverters 0.3/0.45.
 
-### apc_div1415 (P = 1 (/15) and P = 0 (/14), MODOUT included)
+### apc_div1415 (P = 1 (/15) and P = 0 (/14), MODOUT included) [S3]
 
 Flip-flops: apc_sdff's E (the macro places apc_sdff). Feedback gate 0.3/0.5 (up to three
 in series), MODOUT NOR 0.3/0.6. Screen (4 judged output periods): passes at 1.08 GHz typ
@@ -222,7 +243,7 @@ inverters (0.2/0.3 each) are 28.5 fJ of clock per input cycle; a macro could sha
 clock driver among the flip-flops if the clock energy matters (the 14/15 runs at 0.3 GHz
 in the 224..255 divider).
 
-### Drawn and extracted (the layout engine), sized on the extracted netlist
+### Drawn and extracted (the layout engine), sized on the extracted netlist [S5, S6]
 
 `size.py sdff-extracted` / `static23-extracted` (EXTRACTED): each width set drawn by the
 layout engine (`apportion.layout`), checked by the kit's DRC and LVS, Magic-extracted with
@@ -248,7 +269,7 @@ apc_sdff (divide-by-2, QB -> D). `critical` = the topology's [M, MB, S, SB] (col
 
 (Q/QB inverters 0.3/0.45 in every set; schematic E: 3.08 / 1.71 GHz, 31.6 fJ.) Targets:
 fmax >= 2.0 GHz typ and energy per input cycle at 1 GHz below the kit's extracted
-sg13g2_dfrbp_1 on the same bench (73.1 fJ, reports/dividers.json). **No set meets
+sg13g2_dfrbp_1 on the same bench (73.1 fJ, reports/dividers.json [D0]). **No set meets
 either with the other**: the only sets below 73.1 fJ (L, L0: a stronger keeper pMOS and
 small stacks) fail at 0.5 GHz slow; every set's fmax is below 1.5 GHz typ. Chosen: **N0**,
 the fastest (the 2/3 cell and the 14/15 are built from this flip-flop and need its
@@ -271,7 +292,7 @@ nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice
 | N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.614 GHz (0.878 count and swing) | 0.373 GHz (0.527) | 215.5 | 54.6 | 520 |
 | **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.669 GHz** (0.957 count and swing) | **0.407 GHz** (0.569) | 278.5 | 55.2 | 498 |
 
-The fmax figures follow the bench's one criterion (count, swing and every output equal to the model at 0.95 T; the figures in brackets were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
+The fmax figures follow the bench's one criterion [S6] (count, swing and every output equal to the model at 0.95 T; the figures in brackets [S5] were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
 fmax at slow (the corner furthest from its target). What holds it: drawn as one
 62.88 um row (the engine's placement from the device order, see the root README), its
 nets cross the whole cell (Magic C on N0: CLK 25 fF, CLKB 23 fF, D2 18 fF, F2_S 13 fF,
@@ -282,7 +303,7 @@ for its rows). The cell stays `status: draft` (drawn, DRC 0, LVS match, not ship
 besides its speed, its MODOUT register on the falling CLK edge (modout_n) has no Liberty
 form yet (the sequential characterization reads one rising-edge block).
 
-## Proofs (tests/test_static_cells.py): apc_static23 extracted
+## Proofs (tests/test_static_cells.py): apc_static23 extracted [S8]
 
 `tests/test_static_cells.py` (in `make test`). Each ngspice run is one bench of the
 divider bench: apc_static23 and apc_tspc23 drawn and Magic-extracted by the test's
@@ -306,15 +327,15 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 | widths | cells/*.yaml against sizing.json's choice (the extracted one for apc_sdff and apc_static23) | | a different choice must be caught |
 | topologies | topologies/sdff, static_23, div_1415.yaml against topologies.py's output | | equal |
 
-Run here (`CI=true taskset -c 0,1 pytest tests/test_static_cells.py`, the two cores shared
-with `apportion verify`): 17 tests, 5 min 54 s wall, 6.0 CPU-minutes (user time with the
-ngspice children; before: 4 min 18 s wall, 8.2 CPU-minutes on schematics). The fixture
+Run [S8] (`CI=true taskset -c 0,1 pytest tests/test_static_cells.py`, the two cores
+shared with `apportion verify`): 17 tests, 5 min 54 s wall, 6.0 CPU-minutes (user time
+with the ngspice children; before: 4 min 18 s wall, 8.2 CPU-minutes on schematics). The fixture
 draws and extracts apc_static23 (its placement comes from build/place/ once computed:
 about 3 minutes the first time on two cores).
 
 The schematic proofs below (`size.py proofs`) are the earlier, longer runs on schematics.
 
-`size.py proofs` (design/static/proofs.json), longer than the tests:
+`size.py proofs` (design/static/proofs.json) [S4], longer than the tests:
 
 | bench | corner | f | ratio | judged input cycles | output rises | measured ratio | count and swing | model | MODOUT duty |
 |---|---|---|---|---|---|---|---|---|---|
@@ -344,7 +365,7 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
   differs, which is what a misread initial 14/15 state gives: its state is sampled at
   0.95 T after an input edge, and at slow the ripple tspc23 -> static23 -> 14/15 (three
   clock-to-output delays) comes close to that instant. Checked by two one-off runs of the
-  same bench (`divider.simulate` + `model_agrees`, not in proofs.json): at 700 MHz slow the
+  same bench (`divider.simulate` + `model_agrees`, not in proofs.json) [S4, a827f1b]: at 700 MHz slow the
   14/15's q7 crosses VDD/2 1.46 ns after the input edge, after the 1.357 ns sample
   (a_out rises at 0.58 ns, b_out at 1.03 ns), so the model started with q7 = 0 where the
   circuit had 1: a read-out artifact of the bench at that frequency, not a miscount. At
@@ -360,10 +381,10 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 
 ## What remains
 
-- apc_sdff extracted misses both its targets (1.49 GHz typ against 2.0; 91.3 fJ against
+- apc_sdff extracted misses both its targets [S5] (1.49 GHz typ against 2.0; 91.3 fJ against
   below 73.1 fJ): the ratioed nMOS-clocked latch with several fF of wire on every node;
   a different latch (pMOS-assisted restore) or a much smaller drawing is the way on.
-- apc_static23: 0.669 / 0.407 GHz extracted (the model criterion; 0.957 / 0.569 on count
+- apc_static23: 0.669 / 0.407 GHz extracted [S6] (the model criterion; 0.957 / 0.569 [S5] on count
   and swing alone) against 1.2 / 0.8 GHz; a draft until a
   faster drawing (shorter clock and gate nets: two rows, or the cell as a hard macro of
   apc_sdff like the 14/15) and a Liberty form for its falling-edge MODOUT register
@@ -371,6 +392,7 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 - The model comparison samples at 0.95 T after the CLK rise: a MODOUT that changes after
   the falling edge needs CLK-fall -> MODOUT below 0.45 T (hence the tests' 0.5 / 0.3 GHz).
 - apc_div1415: the ORFS hard macro of apc_sdff and two gate cells (above); its Liberty
-  and datasheet, and its fmax (0.699 / 0.400 GHz extracted against 0.8 / 0.5).
-- The fmax yield of apc_static23 (issue 10): in `montecarlo --part yield`'s cell list,
-  not run here.
+  and datasheet, and its fmax (0.699 / 0.400 GHz extracted [S7] against 0.8 / 0.5).
+- The fmax yield of apc_static23: in `montecarlo --part yield`'s cell list, not run
+  when this file was written (2d9d826 then ran it: nominal 0.670 GHz, 100/100 at
+  0.603 GHz, typ; design/tspc/README.md [T9]).

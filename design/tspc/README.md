@@ -13,7 +13,8 @@ The figures below name the run that made them ([T1] .. [T9]). Each run is known 
 commit that recorded its figures (its message and the files it changed); the command is
 given where that commit names it. No run recorded how many cores it used ("cores: not
 recorded"); design/tspc/size.py sizes its pools to the cores it may use (taskset).
-"recorded in" is the commit that committed the figure, run on the tree just before it.
+"recorded in" is the commit that committed the figure; the run was made before it, on a
+working tree the history does not record exactly.
 typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; every figure is Magic-extracted
 unless it says otherwise.
 
