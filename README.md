@@ -19,24 +19,37 @@ matplotlib, numpy, pytest, distributed).
 The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python, default
 `/opt/eda/bin/python`).
 
-| command | what it does | time here (8 cores) |
+| command | what it does | time (its run: [R..] below the table) |
 |---|---|---|
-| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | about 3 minutes |
-| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores) |
-| `make list` | cell names, one a line | 1 s |
-| `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell |
-| `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s |
-| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s |
-| `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute |
-| `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes |
-| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min, I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s`; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds); a longer sweep of the same netlists resumes |
-| `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s |
-| `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s |
-| `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s |
-| `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute |
-| `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores |
-| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (target `regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes |
+| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | about 3 minutes, 8 cores [R1] |
+| `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
+| `make list` | cell names, one a line | 1 s [R1] |
+| `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
+| `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s [R1] |
+| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s [R1] |
+| `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute [R1] |
+| `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes [R2] |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min [R5], I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s` [R6]; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds) [R5]; a longer sweep of the same netlists resumes |
+| `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s [R1] |
+| `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s [R3] |
+| `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s [R1] |
+| `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute [R1] |
+| `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores [R4] |
+| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (target `regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes [R1] |
 | `make help` | the targets | |
+
+Runs of these times. R1: each time first written with its row (`make list`, `build`:
+6d6cc48; `make`, `views`, `characterize`, `datasheets`, `block`: fa85238; `twins`:
+e6019af; `unmet`: a9b9af0; `bench`: daf8149), on the 8-core machine; the runs themselves
+are not recorded (no output, commit or cores used kept), and the library has grown since
+(static cells, the I/Q sizes, the hard macro): old orders of size, not measurements of
+today's tree. R2: written in a9b9af0, run not recorded.
+R3: written in cfb9b84, whose message names `make build`, `views`, `wires`, `verify` on 2
+cores; the time itself is not recorded. R4: `make macro` on 2 cores, written in 7f658ef
+(run not otherwise recorded). R5: `make montecarlo` on 2 cores shared with other jobs,
+written in 1b4f3aa (yield) and cfead25 (I/Q report); commit of the timed tree not
+recorded. R6: `reports/montecarlo.json` of 622eb1f (`make montecarlo --part iq`,
+`--part sigma` on a fresh clone, as that commit says; cores not recorded).
 
 Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` holds it to 60 minutes and
 `reports/unmet.md` lists it until it is measured and met.
@@ -91,7 +104,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      starts from a shuffled order and, where no such placement routes, from nine more
      seeds, then from the topology's device order (which keeps a large cell's blocks together); a cell of more than 20 N/P
      items, whose anneal is cut short by its time cap, tries the device order first
-     (apc_static23: none of three shuffled starts routed; not in a mirrored cell). The result is kept in
+     (apc_static23: none of three shuffled starts routed, placement runs of 2c2acee, command
+     not recorded; not in a mirrored cell). The result is kept in
      `build/place/` under a hash of its inputs.
      A topology with `mirror: {devices: [[a, b], ...], nets: [[x, y], ...]}` (every device
      in one pair of one type and role, drain/source nets images under the net pairs) is
@@ -252,7 +266,8 @@ The static flip-flop apc_sdff goes through the same stages: its state is its sla
 (SB = !S and, while CLK is low, the transparent master M = D, MB = !D are set with it:
 a switch-level evaluation cannot settle a ratioed latch, `sequential.FOLLOWS`); its
 decks run at a 2 ns period at least (`sequential.MIN_PERIOD`: it divides by 2 up to
-0.89 GHz at slow), and its setup bracket reaches 1.5 x its CLK -> Q delay.
+0.89 GHz at slow: 0.887 GHz, `design/static/size.py sdff-extracted`, 5eaddb0,
+design/static/README.md [S5]), and its setup bracket reaches 1.5 x its CLK -> Q delay.
 
 ### OpenSTA
 
