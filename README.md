@@ -118,7 +118,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
      coupling is most of the I/Q divider's output C; `design/iq/sizing.md`). `apportion/symmetry.py` checks
      the built cell: device layers equal their mirror image exactly, and each net pair's
      Magic-extracted C within 15 % (`tests/test_symmetry.py`, damaged copies caught). Cells
-     without `mirror:` take the same path as before (their GDS are byte-identical).
+     without `mirror:` take the same path as before (their GDS were byte-identical before and
+after, as compared when this path was added, 0210bcb).
    - *routing* (`layout_route.py`): every gate has a poly contact on its own side of the
      gap (GatPoly never crosses a ring); terminals of one net in one column join on
      Metal1; pins (Metal1 pads on a Metal1 and a Metal2 track, joined to their net by a
