@@ -16,7 +16,8 @@ Each step tries a few width sets (CANDIDATES, in um per role, one finger each) a
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
 fmax clears the specification's target (SPEC.md, targets.yaml) by MARGIN at both
 corners: the targets are judged on extracted netlists, and wiring C cost the kit's own
-sg13g2_dfrbp_1 28 % of its fmax (3.66 -> 2.65 GHz typ, reports/dividers.md). Results, every candidate's included, go to
+sg13g2_dfrbp_1 28 % of its fmax (3.66 -> 2.65 GHz typ, reports/dividers.md of 42fb896,
+design/static/README.md [D0]). Results, every candidate's included, go to
 design/static/sizing.json; the chosen widths are those of cells/<cell>.yaml (checked).
 
 Run times are long (a 14/15 run is about a minute per 40 input cycles on one core), so a
@@ -96,7 +97,8 @@ CANDIDATES["apc_div1415"] = {
 
 # the 14/15's runs are long: its figures judge 4 output periods (60 input cycles) and
 # its fmax is found with 3 bisections
-# (its grid stops at 4 GHz: no 14/15 outruns its own flip-flop's /2 fmax, 3.08 GHz typ)
+# (its grid stops at 4 GHz: no 14/15 outruns its own flip-flop's /2 fmax, 3.08 GHz typ on
+# the schematic: `size.py sdff`, ec7861a, design/static/README.md [S1])
 OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
 
 
@@ -224,9 +226,10 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
     "apc_static23": {
         "E": (CANDIDATES["apc_static23"]["E"], None),
         "N0": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E}, None),
-        # the one clock inverter drives CLKB to four latches across the cell (23 fF in N0)
+        # the one clock inverter drives CLKB to four latches across the cell (23 fF in N0,
+        # Magic C of `size.py static23-extracted`, f48a5d0, design/static/README.md [S5])
         "N0C": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nck": 0.79, "pck": 1.2}, None),
-        # the gates drive 12-18 fF of wire each in N0 (D2, F2_S, D3B): 2.5 x wider
+        # the gates drive 12-18 fF of wire each in N0 (D2, F2_S, D3B; same run [S5]): 2.5 x wider
         "N0G": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.3, "pna": 0.3,
                  "noa": 0.5, "poa": 0.75, "nnr": 0.5, "pnr": 0.75, "nne": 0.4, "pne": 0.4}, None),
         "N0G2": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.5, "pna": 0.5,

@@ -140,9 +140,9 @@ MODOUT leaves through a negative latch (F3R_, transparent while CLK = 0, the mas
   CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), the very phase in
   which this cell's clock rises: a MODOUT that changed on that rising edge reached
   apc_tspc23 inside the window and made it pulse MODOUT twice (ngspice, the mixed chain
-  at 700 MHz; the model once). Retimed, MODOUT changes after this cell's CLK falls, an
-  edge of the TSPC cell with A2 = 0, and still a TSPC input period before the edge that
-  reads it.
+  at 700 MHz typ, recorded in ebdab1d; the model once). Retimed, MODOUT changes after
+  this cell's CLK falls, an edge of the TSPC cell with A2 = 0, and still a TSPC input
+  period before the edge that reads it.
 OUT = !qb1 and MODOUT = modout_n through output inverters (F1_S, F3_RB into them).
 """
 S23_BODY = """

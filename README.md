@@ -68,7 +68,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | parameter set -> rectangles on the template: one engine, `plan(cell)` | `apportion/layout.py` (the entry), `apportion/layout_parts.py` (frame, rings, contacts, gate fingers), `apportion/layout_place.py` (fingers into N/P columns), `apportion/layout_route.py` (terminals, nets on Metal1 and in-cell Metal2 tracks, pins) |
 | hard macros: a cell record with `macro: <design>` laid out by ORFS from our row cells (`flow/designs/<design>`: structural Verilog, SDC, placement), one flow for the test block and the macros, the macro's CDL, flat comparison and LEF | `apportion/block.py`, `apportion/macro.py`, `tests/test_macro.py` |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them); its one fmax criterion `Run.ok` (exact count, 0.9/0.1 VDD swing per output period, every output equal to the cell's Icarus model at 0.95 T after each CLK rise), read alike by the report's search, the claims test, the Monte Carlo yield and `design/*/size.py` | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
-| widths of the TSPC cells chosen by simulation (variants built, extracted and measured on that bench), the 2/3 circuit against the thesis | `design/tspc/size.py`, `design/tspc/sizing.md`, `design/tspc/README.md` |
+| widths of the TSPC cells chosen by simulation (variants built, extracted and measured on that bench), the 2/3 circuit against the thesis (*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3) | `design/tspc/size.py`, `design/tspc/sizing.md`, `design/tspc/README.md` |
 | the I/Q divider's bench (divides by 2, I leads Q, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
 | mismatch from the kit's `<corner>_mismatch` sections, per instance and seed | `apportion/characterize/mismatch.py` |
 | Monte Carlo: I/Q sigma at three sizes, 2/3-cell fmax yield | `apportion/characterize/montecarlo.py`, `reports/montecarlo.md`, `tests/test_montecarlo.py` |
