@@ -32,8 +32,8 @@ unless it says otherwise.
 
 ## The 2/3 cell in the thesis's improved form
 
-Thesis *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3 "Improved Design" (lines 321-333): the output of
-DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
+Thesis *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3
+"Improved Design" (lines 321-333): the output of DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
 has one and a half clock cycles (line 328); node B forced low for one more cycle extends
 the output's high level by one cycle (line 333). Figures 3.5 and 3.6 are not in the text
 copy, so the circuit below is a reading of that text, not a copy of the figure.
@@ -92,7 +92,8 @@ Router limits met (current engine, apportion/layout_rows.py): with the swallow p
 swapped, the previous block order gave "no free pin position for port P" in one chain
 direction and "no in-cell Metal2 track assignment routes net OUT" in the other; a search
 over block orders and chain directions (160 of 3840 routable) [T3] found the placement in
-the topology of 4086b3a. Four devices on the critical paths sit at the template's one-finger limits
+the topology of 4086b3a. Four devices on the critical paths sit at the template's
+one-finger limits
 (NMOS 0.79 um: n2a, n2c, nmc, nfrc, nout; PMOS 1.63 um: p3b), which only multi-finger
 devices in the new engine can lift.
 
@@ -164,15 +165,15 @@ before 2210007; today's C per net: `sizing.md`).
 - apc_tspc_div2, apc_tspc_dff: the stage-3 node QB cannot finish its transition in half a
   period, seen as Q (div2, dff slow) or QB (dff typ, its pin carries the D wire) missing
   the 0.9/0.1 VDD swing; QB carries 2.9 fF (div2) / 1.6 fF (dff) of extracted parasitic C
-  and B 2.2 fF, against the specification's limits of 1.5 / 1.0 fF for wiring alone
-  (SPEC.md). The sweep's steps [T1] from the widths the cell had before it (5.74 / 3.48
-  GHz typ / slow) were all downsizings: n3b/n3c x0.8, p2c,
-  pq, n1d twice (x0.85 each), then for the dff p1c and pq (x0.85) [T2], which the div2 takes
-  too (6.58 -> 6.72 GHz typ): QB and B carry less, and QB drives D's gates.
+  and B 2.2 fF, against the specification's limits (SPEC.md) of 1.5 fF (QB) and 1.0 fF
+  (B) for wiring alone. The sweep's steps [T1] from the widths the cell had before it
+  (5.74 / 3.48 GHz typ / slow) were all downsizings: n3b/n3c x0.8, p2c, pq, n1d twice
+  (x0.85 each), then for the dff p1c and pq (x0.85) [T2], which the div2 takes too
+  (6.58 -> 6.72 GHz typ): QB and B carry less, and QB drives D's gates.
 - apc_tspc23, apc_tspc23_fs: the sweep's steps [T2] were upsizings of the output inverter
   (OUT) and DFF1's PMOS, then single width sets along the DFF1 -> DFF2 path, each
-  measured on its own [T3] (p4o, p4c, nout, p3b
-  up, p4m and pout down), then the two topology changes above; what limits now is
+  measured on its own [T3] (p4o, p4c, nout, p3b up, p4m and pout down), then the two
+  topology changes above; what limits now is
   the /2 mode with MODIN = 1, where DFF2 toggles every period:
   QB1 rises, OUT falls, A2 must rise before the next edge, then B2 -> QB2 -> MODOUT;
   MODOUT then misses the swing. MODOUT is the cell's longest net (4.4 fF extracted, the
