@@ -33,8 +33,8 @@ unless it says otherwise.
 ## The 2/3 cell in the thesis's improved form
 
 Thesis *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3
-"Improved Design" (lines 321-333): the output of DFF2 skips DFF1's first branch and pulls DFF1's node B low directly, so the added path
-has one and a half clock cycles (line 328); node B forced low for one more cycle extends
+"Improved Design" (lines 321-333): the output of DFF2 skips DFF1's first branch and pulls
+DFF1's node B low directly, so the added path has one and a half clock cycles (line 328); node B forced low for one more cycle extends
 the output's high level by one cycle (line 333). Figures 3.5 and 3.6 are not in the text
 copy, so the circuit below is a reading of that text, not a copy of the figure.
 
