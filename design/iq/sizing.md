@@ -24,7 +24,7 @@ measured before the engine's last placement change keep the layout they had then
 What it showed [Q1]:
 
 - The schematic set (v0: sense 0.4 x 4, switch 0.5 x 4, hold 0.4 x 1, hswitch 0.3 x 2,
-  pull-up 0.6 x 2; 6 GHz typ on the schematic) does not divide with full swing at 5 GHz
+  pull-up 0.6 x 2; 6 GHz typ on the schematic, run not recorded) does not divide with full swing at 5 GHz
   extracted: 28.3 um of one row puts 11-14 fF of wire on every output (the sense gates of
   the other latch sit across the cell), and the pull-ups cannot charge it in a half period
   (swing 0.34 V at 5 GHz typ).

@@ -316,7 +316,7 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 
 | test | bench | corner, input frequency | judged |
 |---|---|---|---|
-| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.669 / 0.407 GHz; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.669 / 0.407 GHz [S6]; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
 | static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
 | P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.5 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
 | 14/15 divides by 14 and 15 | P = 0, P = 1 (schematic) | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
