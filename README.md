@@ -40,7 +40,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 
 Runs of these times. R1: each time first written with its row (`make list`, `build`:
 6d6cc48; `make`, `views`, `characterize`, `datasheets`, `block`: fa85238; `twins`:
-e6019af; `unmet`: a9b9af0; `bench`: daf8149), on the 8-core machine; the runs themselves
+e6019af; `unmet`: a9b9af0; `bench`: daf8149), on 8 cores (the column's former heading); the runs themselves
 are not recorded (no output, commit or cores used kept), and the library has grown since
 (static cells, the I/Q sizes, the hard macro): old orders of size, not measurements of
 today's tree. R2: written in a9b9af0, run not recorded.
