@@ -1,4 +1,4 @@
-"""Sizing of the static cells by simulation on their schematics (issue 9), on the divider
+"""Sizing of the static cells by simulation on their schematics, on the divider
 bench of apportion.characterize.divider (ideal clock through two kit sg13g2_inv_4, each
 output loaded by a kit sg13g2_inv_1 + 2 fF, the bench's fmax criterion `Run.ok`: exact
 count over the judged output periods, a 0.9/0.1 VDD swing in every one and every output
@@ -14,9 +14,10 @@ were judged on count and swing alone), kit PSP models at typ (mos_tt 1.20 V 25 C
 
 Each step tries a few width sets (CANDIDATES, in um per role, one finger each) and keeps
 the one with the lowest energy per input cycle at 1 GHz (typ) among those whose schematic
-fmax clears the issue's target by MARGIN at both corners: the targets are judged on
-extracted netlists, and wiring C cost the kit's own sg13g2_dfrbp_1 28 % of its fmax
-(3.66 -> 2.65 GHz typ, reports/dividers.md). Results, every candidate's included, go to
+fmax clears the specification's target (SPEC.md, targets.yaml) by MARGIN at both
+corners: the targets are judged on extracted netlists, and wiring C cost the kit's own
+sg13g2_dfrbp_1 28 % of its fmax (3.66 -> 2.65 GHz typ, reports/dividers.md of 42fb896,
+design/static/README.md [D0]). Results, every candidate's included, go to
 design/static/sizing.json; the chosen widths are those of cells/<cell>.yaml (checked).
 
 Run times are long (a 14/15 run is about a minute per 40 input cycles on one core), so a
@@ -96,7 +97,8 @@ CANDIDATES["apc_div1415"] = {
 
 # the 14/15's runs are long: its figures judge 4 output periods (60 input cycles) and
 # its fmax is found with 3 bisections
-# (its grid stops at 4 GHz: no 14/15 outruns its own flip-flop's /2 fmax, 3.08 GHz typ)
+# (its grid stops at 4 GHz: no 14/15 outruns its own flip-flop's /2 fmax, 3.08 GHz typ on
+# the schematic: `size.py sdff`, ec7861a, design/static/README.md [S1])
 OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
 
 
@@ -224,9 +226,10 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
     "apc_static23": {
         "E": (CANDIDATES["apc_static23"]["E"], None),
         "N0": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E}, None),
-        # the one clock inverter drives CLKB to four latches across the cell (23 fF in N0)
+        # the one clock inverter drives CLKB to four latches across the cell (23 fF in N0,
+        # Magic C of `size.py static23-extracted`, f48a5d0, design/static/README.md [S5])
         "N0C": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nck": 0.79, "pck": 1.2}, None),
-        # the gates drive 12-18 fF of wire each in N0 (D2, F2_S, D3B): 2.5 x wider
+        # the gates drive 12-18 fF of wire each in N0 (D2, F2_S, D3B; same run [S5]): 2.5 x wider
         "N0G": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.3, "pna": 0.3,
                  "noa": 0.5, "poa": 0.75, "nnr": 0.5, "pnr": 0.75, "nne": 0.4, "pne": 0.4}, None),
         "N0G2": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.5, "pna": 0.5,
