@@ -52,7 +52,7 @@ dividers: venv ## Divider bench on the extracted cells: reports/dividers.md and 
 montecarlo: venv ## I/Q divider (reports/iq.md), Monte Carlo: I/Q sigma at 3 sizes x 200 seeds, 2/3-cell fmax yield x 100 seeds (reports/montecarlo.md, .json); hours on 2 cores
 	$(PY) -m apportion montecarlo
 
-unmet: venv ## reports/unmet.md: every target of targets.yaml not yet met
+unmet: venv ## reports/unmet.md: what SPEC.md asks that is not built or met (and SPEC.md's figures table)
 	$(PY) -m apportion unmet
 
 verify: venv ## Verify build/ and rewrite reports/cells.md

@@ -21,21 +21,21 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 
 | command | what it does | time (its run: [R..] below the table) |
 |---|---|---|
-| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | about 3 minutes, 8 cores [R1] |
+| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | 70.3 minutes wall on 6 cores [R7] (the R1 figure, about 3 minutes on 8 cores, predates the divider bench and the macro) |
 | `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
 | `make list` | cell names, one a line | 1 s [R1] |
 | `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s [R1] |
-| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; targets `nldm-*`) | about 90 s [R1] |
+| `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; figures `fig.nldm-*`) | about 90 s [R1] |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute [R1] |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out; `reports/dividers.md` and `.json` | about 90 CPU-minutes [R2] |
 | `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min [R5], I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s` [R6]; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds) [R5]; a longer sweep of the same netlists resumes |
-| `make unmet` | `reports/unmet.md`: every target of `targets.yaml` that the committed measurements do not meet | 1 s [R1] |
-| `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (targets `*-wire-*`) | about 30 s [R3] |
+| `make unmet` | `reports/unmet.md`: every item of `SPEC.md` not built or a draft, every built item whose evidence is missing, every figure of `targets.yaml` the committed measurements do not meet, every listed miss (`misses.yaml`); also rewrites SPEC.md's figures table | 1 s [R1] |
+| `make wires` | wire length and Magic-extracted C per net of every cell: `reports/wires.md` and `.json` (figures `fig.*-wire-*`) | about 30 s [R3] |
 | `make datasheets` | one PNG page per cell into `libs.ref/apc_sg13g2/doc/` | 20 s [R1] |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute [R1] |
 | `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores [R4] |
-| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (target `regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes [R1] |
+| `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (figure `fig.regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes [R1] |
 | `make help` | the targets | |
 
 Runs of these times. R1: each time first written with its row (`make list`, `build`:
@@ -49,10 +49,12 @@ cores; the time itself is not recorded. R4: `make macro` on 2 cores, written in 
 (run not otherwise recorded). R5: `make montecarlo` on 2 cores shared with other jobs,
 written in 1b4f3aa (yield) and cfead25 (I/Q report); commit of the timed tree not
 recorded. R6: `reports/montecarlo.json` of 622eb1f (`make montecarlo --part iq`,
-`--part sigma` on a fresh clone, as that commit says; cores not recorded).
+`--part sigma` on a fresh clone, as that commit says; cores not recorded). R7: `make` on a
+fresh clone of a930431, 6 cores, HOME an empty folder: 70.3 minutes wall, rc 0; after the
+macro step it printed nothing for about 65 minutes (the divider bench).
 
-Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` holds it to 60 minutes and
-`reports/unmet.md` lists it until it is measured and met.
+Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` (`fig.ci-time`) holds it to 60 minutes and
+`reports/unmet.md` lists it while it is not met.
 
 Nothing under `build/` is committed; GDS is always rebuilt from source.
 
@@ -64,7 +66,8 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | coordinates of the row template, derived from that table | `apportion/template.py` |
 | circuits (ports, devices with roles, placement order) | `topologies/*.yaml` |
 | cells: one parameter set each (topology, ring on/off, `w` and `nf` per role, `status`), the one cell list | `cells/*.yaml`, read only by `apportion/cells.py` into one record per cell that every stage takes |
-| the figures the specification sets (SPEC.md), the measurement answering each, and the list of those not met | `targets.yaml`, `apportion/targets.py`, `reports/unmet.md` |
+| the specification: every cell, view, corner, design, proof, fault class and figure under a stable id, its status and where its evidence lives | `SPEC.md`, read by `apportion/spec.py` |
+| the figures' measurements (ids `fig.*` of SPEC.md), the listed misses, and the one list of what is not yet built or met | `targets.yaml`, `misses.yaml`, `apportion/targets.py`, `reports/unmet.md` |
 | parameter set -> rectangles on the template: one engine, `plan(cell)` | `apportion/layout.py` (the entry), `apportion/layout_parts.py` (frame, rings, contacts, gate fingers), `apportion/layout_place.py` (fingers into N/P columns), `apportion/layout_route.py` (terminals, nets on Metal1 and in-cell Metal2 tracks, pins) |
 | hard macros: a cell record with `macro: <design>` laid out by ORFS from our row cells (`flow/designs/<design>`: structural Verilog, SDC, placement), one flow for the test block and the macros, the macro's CDL, flat comparison and LEF | `apportion/block.py`, `apportion/macro.py`, `tests/test_macro.py` |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them); its one fmax criterion `Run.ok` (exact count, 0.9/0.1 VDD swing per output period, every output equal to the cell's Icarus model at 0.95 T after each CLK rise), read alike by the report's search, the claims test, the Monte Carlo yield and `design/*/size.py` | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
@@ -180,8 +183,11 @@ after, as compared when this path was added, 0210bcb).
    the divider bench for a clocked cell, the block); commit the regenerated views and
    reports. A clocked cell names its dynamic nodes and the CLK edge that reads each in its
    topology (`dynamic:`), for the fmin criterion.
-4. Every figure the specification (SPEC.md) sets for the cell is a row of `targets.yaml` with the
-   measurement that answers it; `make` lists the ones not met in `reports/unmet.md`.
+4. The cell is an item of `SPEC.md` (`cell.<name>`, with its status and evidence: a test
+   checks that every `cells/*.yaml` is one, of the record's status), and every figure the
+   specification sets for it is a row of `targets.yaml` (`fig.<name>`, with its item) with
+   the measurement that answers it; `make` lists what is not built or not met in
+   `reports/unmet.md`.
 
 A circuit too large for one row (the 14/15 counter: 208 transistors, 12 nets across one
 column gap against 11 tracks) is a **hard macro**: its record says `macro: <cell>` and
