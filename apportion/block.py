@@ -28,7 +28,8 @@ ntap1 ties VDD to the NWell band it lies in. Nothing here reads the extracted la
 row_gaps: the row sites no placed cell covers; fill is mandatory, so a finished block
 has none.
 
-verify_block: the kit's DRC (--no_density, full rule set) on the merged GDS as ORFS
+verify_block: the kit's DRC (--no_density: every rule but the density rules, which are a
+die's fill figures, not a block's) on the merged GDS as ORFS
 wrote it, and on the same GDS without its fill cells (the block before fill); the
 kit's LVS (--run_mode=deep, strict ports) through apportion.verify on the merged GDS as
 written, once as the deck runs by default (parallel tap devices combined, A and P

@@ -289,6 +289,15 @@ def measure(name, widths=None, sweep_log=None):
     return out
 
 
+# The run that measured the committed sets (sizing.json), written into sizing.md's header.
+RUNS = """Run (all figures below): `design/tspc/size.py <cell> --measure-only` for apc_tspc_div2,
+apc_tspc23 and apc_tspc23_fs and the sweep `design/tspc/size.py apc_tspc_dff` (with the
+fmin screen, 5f96225) for apc_tspc_dff, typ and slow, recorded in sizing.json by commit
+8c52980 (the engine and topologies of its parent dca0a18); cores not recorded. This table
+was written again by `design/tspc/size.py --report` in 27c2805 (the 'criterion' and
+'model at fmax' columns; no figure changed)."""
+
+
 def report():
     data = json.loads(RESULTS.read_text())
     for name, r in data.items():          # sets measured before the C column existed
@@ -307,6 +316,7 @@ def report():
              "alone, their 'model at fmax' the comparison made beside it). 'fails there': what the first failing",
              "point of the bisection shows. Measured on the layout engine and topologies of the",
              "commit that wrote this file.",
+             *RUNS.splitlines(),
              "fmin: the bench's own search (`divider.find_fmin`: the count, and every dynamic node",
              "within 10 % of a rail just before the CLK edge that reads it), target <= 1 MHz at slow;",
              "energy per input cycle at 2 GHz from the cell's supply (the first sweep bench: a 2/3",

@@ -16,7 +16,7 @@ apc_tspc23 and apc_tspc23_fs and the sweep `design/tspc/size.py apc_tspc_dff` (w
 fmin screen, 5f96225) for apc_tspc_dff, typ and slow, recorded in sizing.json by commit
 8c52980 (the engine and topologies of its parent dca0a18); cores not recorded. This table
 was written again by `design/tspc/size.py --report` in 27c2805 (the 'criterion' and
-'model at fmax' columns; no figure changed). This paragraph is not written by size.py.
+'model at fmax' columns; no figure changed).
 fmin: the bench's own search (`divider.find_fmin`: the count, and every dynamic node
 within 10 % of a rail just before the CLK edge that reads it), target <= 1 MHz at slow;
 energy per input cycle at 2 GHz from the cell's supply (the first sweep bench: a 2/3
