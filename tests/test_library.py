@@ -4,6 +4,7 @@ import json
 import pytest
 
 from apportion import library
+from apportion.runs import without_run
 from apportion.cells import load_cell, row_cell_names
 
 CELLS = row_cell_names()
@@ -73,7 +74,7 @@ def test_committed_report_matches(results):
     table is `make`'s every-pair rows (committed in cells.json), which this session
     re-checks on its sample (below)."""
     full = {**results, "gaps": COMMITTED["gaps"]}
-    assert library.REPORT.read_text() == library.report_text(full)
+    assert without_run(library.REPORT.read_text()) == without_run(library.report_text(full))
     assert COMMITTED == json.loads(json.dumps(library.figures(full)))
 
 

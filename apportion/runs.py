@@ -1,0 +1,68 @@
+"""The run a generated report names: its command, the commit of the tree it ran on, its
+corners and the cores it could use, as one `Run:` line under the report's title.
+
+A report regenerated in a test differs from the committed one in that line alone (another
+commit, other cores): `without_run` drops it before the two are compared. `check_report`
+is what tests/test_runs.py asks of every committed report."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .template import ROOT
+
+PREFIX = "Run: "
+COMMIT = re.compile(r"\b[0-9a-f]{7,40}\b")
+
+
+def _git(*args):
+    try:
+        out = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    return out.stdout.strip() if out.returncode == 0 else None
+
+
+def record(command, corners="-"):
+    """This run: {command, commit, dirty, corners, cores}."""
+    commit = _git("rev-parse", "--short=7", "HEAD") or "unknown"
+    dirty = bool(_git("status", "--porcelain", "--untracked-files=no"))
+    return {"command": command, "commit": commit, "dirty": dirty, "corners": corners,
+            "cores": len(os.sched_getaffinity(0))}
+
+
+def line(run):
+    """The report's `Run:` line of a record (a record taken from the history may carry
+    `text` instead: what is known of a run made before reports named theirs)."""
+    if run.get("text"):
+        return PREFIX + run["text"]
+    tree = f"commit {run['commit']}" + (" with uncommitted changes" if run["dirty"] else "")
+    return (f"{PREFIX}`{run['command']}` on {tree}; corners {run['corners']}; "
+            f"{run['cores']} cores.")
+
+
+def without_run(text):
+    """The report's text without its `Run:` line (what a regeneration must reproduce)."""
+    return "\n".join(l for l in text.split("\n") if not l.startswith(PREFIX))
+
+
+def check_report(text, name, exists=None):
+    """Problems of a report's run line: exactly one, naming a command in backticks and a
+    commit the history holds."""
+    runs = [l for l in text.split("\n") if l.startswith(PREFIX)]
+    if len(runs) != 1:
+        return [f"{name}: {len(runs)} `Run:` lines, want 1"]
+    problems = []
+    if not re.search(r"`[^`]+`", runs[0]):
+        problems.append(f"{name}: its run names no command")
+    commits = COMMIT.findall(runs[0])
+    exists = exists or (lambda c: _git("cat-file", "-e", f"{c}^{{commit}}") is not None)
+    if not commits or not all(exists(c) for c in commits):
+        problems.append(f"{name}: its run names no commit of the history ({commits})")
+    return problems
+
+
+def reports(folder=ROOT / "reports"):
+    """The generated reports that name their run (every reports/*.md but the one list,
+    which quotes other files' figures and measures none)."""
+    return [p for p in sorted(Path(folder).glob("*.md")) if p.name != "unmet.md"]
