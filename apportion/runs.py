@@ -37,8 +37,8 @@ def line(run):
     if run.get("text"):
         return PREFIX + run["text"]
     tree = f"commit {run['commit']}" + (" with uncommitted changes" if run["dirty"] else "")
-    return (f"{PREFIX}`{run['command']}` on {tree}; corners {run['corners']}; "
-            f"{run['cores']} cores.")
+    corners = f"; corners {run['corners']}" if run.get("corners") not in (None, "", "-") else ""
+    return f"{PREFIX}`{run['command']}` on {tree}{corners}; {run['cores']} cores."
 
 
 def without_run(text):
