@@ -38,7 +38,7 @@ def line(run):
         return PREFIX + run["text"]
     tree = f"commit {run['commit']}" + (" with uncommitted changes" if run["dirty"] else "")
     corners = f"; corners {run['corners']}" if run.get("corners") not in (None, "", "-") else ""
-    return f"{PREFIX}`{run['command']}` on {tree}{corners}; {run['cores']} cores."
+    return f"{PREFIX}`{run['command']}` on {tree}{corners}; {run['cores']} core{'s' if run['cores'] != 1 else ''}."
 
 
 def without_run(text):
