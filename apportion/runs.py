@@ -46,19 +46,18 @@ def without_run(text):
     return "\n".join(l for l in text.split("\n") if not l.startswith(PREFIX))
 
 
-def check_report(text, name, exists=None):
+def check_report(text, name):
     """Problems of a report's run line: exactly one, naming a command in backticks and a
-    commit the history holds."""
+    commit (7 to 40 hex digits; whether the history holds it is not asked, so that a
+    shallow clone reads the same)."""
     runs = [l for l in text.split("\n") if l.startswith(PREFIX)]
     if len(runs) != 1:
         return [f"{name}: {len(runs)} `Run:` lines, want 1"]
     problems = []
     if not re.search(r"`[^`]+`", runs[0]):
         problems.append(f"{name}: its run names no command")
-    commits = COMMIT.findall(runs[0])
-    exists = exists or (lambda c: _git("cat-file", "-e", f"{c}^{{commit}}") is not None)
-    if not commits or not all(exists(c) for c in commits):
-        problems.append(f"{name}: its run names no commit of the history ({commits})")
+    if not re.search(r"commits? " + COMMIT.pattern, runs[0]):
+        problems.append(f"{name}: its run names no commit")
     return problems
 
 
