@@ -2,8 +2,9 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 
-from . import library
+from . import kit, library
 from .build import BUILD
 from .cells import CellError, all_cells
 from .views import write_views
@@ -42,6 +43,8 @@ def main(argv=None):
     sub.add_parser("list", help="cell names, one a line (with the status of cells not ready)")
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
+    b.add_argument("--out", type=Path, default=BUILD,
+                   help="build folder (default build/): GDS into <out>/gds, CDL into <out>/cdl")
     sub.add_parser("views", help="LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/")
     ch = sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
     ch.add_argument("--macros", action="store_true",
@@ -69,13 +72,15 @@ def main(argv=None):
     args = ap.parse_args(argv)
 
     try:
+        kit.check()        # the kit named (APC_KIT) and installed, before anything is written
         if args.cmd == "list":
             # one line a cell: its name, and its status when it is not ready
             print("\n".join(c.name + ("" if c.status == "ready" else f"\t{c.status}")
                             for c in all_cells()))
         elif args.cmd == "build":
             from .cells import load_cell
-            for name, path in library.build_all([load_cell(n) for n in args.cells] or None).items():
+            cells = [load_cell(n) for n in args.cells] or None
+            for name, path in library.build_all(cells, out=args.out).items():
                 print(f"{name}: {path}")
         elif args.cmd == "views":
             for path in write_views(BUILD):
@@ -139,7 +144,7 @@ def main(argv=None):
             bench_cell(args.cell, args.runs)
             library.build_all()
             bench_characterization(BUILD)
-    except CellError as err:
+    except (CellError, kit.KitError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     return 0

@@ -46,7 +46,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import verify
+from . import kit, verify
 from .antenna import check_block_antennas
 from .build import BUILD
 from .cells import load_cell
@@ -122,6 +122,7 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
         raise BlockError(f"no design {design}: {config} does not exist")
     work = Path(work).resolve()
     gds_dir = Path(gds_dir).resolve()
+    kit.check()            # a kit not named right or not installed: stop before writing
     missing = [p for p in (FLOW_HOME / "Makefile",) if not p.exists()]
     if missing:
         raise BlockError(f"ORFS not found: {missing[0]} (set FLOW_HOME)")
@@ -135,7 +136,7 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
             shutil.rmtree(work / sub / PLATFORM / design, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK_ROOT"] = str(kit.PDK_ROOT)
     env["FLOW_HOME"] = str(FLOW_HOME)
     env.setdefault("TMPDIR", "/tmp")       # Yosys's abc hangs on a long TMPDIR
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),

@@ -21,8 +21,7 @@ from .render import render
 from .template import ROOT, template
 
 BUILD = ROOT / "build"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+from .kit import MAGICRC  # noqa: E402
 LAYERS = {"pSD": (14, 0), "TEXT": (63, 0)}
 DBU = 0.001
 

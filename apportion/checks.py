@@ -11,8 +11,6 @@ pin_check: every signal pin is a Metal1 pad centred on a Metal1 (horizontal) tra
 Metal2 (vertical) track, large enough to enclose a Via1, so a router reaches it.
 """
 from dataclasses import dataclass, field
-from pathlib import Path
-import os
 
 import klayout.db as kdb
 
@@ -25,8 +23,7 @@ LAYERS = {
     "Substrate": (40, 0), "TEXT": (63, 0), "prBoundary": (189, 4),
 }
 FORBIDDEN = {"nBuLay": (32, 0)}
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+from .kit import STDCELL_GDS as KIT_GDS  # noqa: E402
 
 
 @dataclass

@@ -235,8 +235,7 @@ def read_netlist(name, build_dir=BUILD):
     return parse_netlist((Path(build_dir) / "pex" / f"{name}.spice").read_text())
 
 
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from .kit import STDCELL_GDS as KIT_GDS, STDCELL_SPICE as KIT_SPICE  # noqa: E402
 
 
 def kit_schematic(name):

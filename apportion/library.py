@@ -247,7 +247,7 @@ def _drc_cell(r):
     return f"{r['drc_errors']} ({rules})" if rules else str(r["drc_errors"])
 
 
-KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+from .kit import STDCELL_LEF as KIT_LEF  # noqa: E402
 
 
 def kit_areas():

@@ -13,8 +13,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_TECH = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech"
+from .kit import KLAYOUT_TECH
 RUN_DRC = KLAYOUT_TECH / "drc/run_drc.py"
 RUN_LVS = KLAYOUT_TECH / "lvs/run_lvs.py"
 

@@ -1,7 +1,16 @@
 """Shared fixtures: the whole library rebuilt from source and verified once per run."""
 import pytest
 
-from apportion import library
+from apportion import kit, library
+
+
+def pytest_configure(config):
+    """The kit named (APC_KIT) and installed before any test runs or writes: otherwise
+    the run stops with the kit's error (pytest's usage error, exit 4), never a skip."""
+    try:
+        kit.check()
+    except kit.KitError as err:
+        raise pytest.UsageError(str(err))
 
 
 @pytest.fixture(scope="session")

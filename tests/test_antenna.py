@@ -4,12 +4,12 @@ fill of plain KLayout regions over the built GDS (not LayoutToNetlist, which the
 uses). Damaged copies of the LEF (a gate area halved, a diffusion area changed, a figure
 removed) must be caught."""
 import re
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from apportion import kit
 from apportion.cells import load_cell, row_cell_names
 from apportion.checks import LAYERS
 from apportion.template import template
@@ -17,8 +17,7 @@ from apportion.views import LIB, LIB_DIR
 from apportion.views.lef import parse_lef
 
 LEF = LIB_DIR / "lef" / f"{LIB}.lef"
-KIT_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-           / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+KIT_LEF = kit.STDCELL_LEF
 
 
 def topology_gate_nm2(cell, net):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from apportion import block, verify
+from apportion import block, kit, verify
 from apportion.cells import load_cell, row_cell_names
 from apportion.template import template
 
@@ -322,8 +322,7 @@ def _antenna_damaged_lef(tmp_path, res, work, edit):
     assert bad != text
     lef = tmp_path / "damaged.lef"
     lef.write_text(bad)
-    tech = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-            / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    tech = kit.TECH_LEF
     return check_block_antennas(tmp_path / "ant", tech_lef=tech, lef=lef,
                                 def_file=block.results_dir(work) / "6_final.def")
 

@@ -1,15 +1,13 @@
 """The rule table holds the kit's values, and the template refuses a table that lies."""
 import json
-import os
-from pathlib import Path
 
 import pytest
 import yaml
 
+from apportion import kit
 from apportion.template import RULES_FILE, make_template, template
 
-KIT_JSON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+KIT_JSON = kit.KLAYOUT_TECH / "drc/rule_decks/sg13g2_tech_default.json"
 
 
 def kit_rules():

@@ -3,16 +3,15 @@ OpenROAD reads the LEF cleanly, Icarus simulates every model against its functio
 import itertools
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
+from apportion import kit
 from apportion.cells import cell_names, library, load_cell, row_cell_names
 from apportion.views import LIB, LIB_DIR, write_views
 from apportion.views.lef import check_lef_pins
 
-KIT_TECH_LEF = (Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk"))
-                / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+KIT_TECH_LEF = kit.TECH_LEF
 LEF = LIB_DIR / "lef" / f"{LIB}.lef"
 VERILOG = LIB_DIR / "verilog" / f"{LIB}.v"
 

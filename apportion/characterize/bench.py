@@ -15,10 +15,10 @@ import time
 from pathlib import Path
 
 from ..build import BUILD
-from .corners import PDK_ROOT, kit_facts
+from .corners import kit_facts
 from .timing import run_arc
 
-KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from ..kit import STDCELL_SPICE as KIT_SPICE  # noqa: E402
 UNIT_CORNER = "typ_1p20V_25C"
 
 

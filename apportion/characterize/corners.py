@@ -7,13 +7,10 @@ corner), and the NLDM index vectors of the kit's inverters by drive (sg13g2_inv_
 input slews (ns, index_1) and output loads (pF, index_2). Our cell of drive d is
 characterized on the same vectors as the kit's inv_<d>.
 """
-import os
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_LIB_DIR = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+from ..kit import PDK_ROOT, STDCELL_LIB as KIT_LIB_DIR  # noqa: F401 (PDK_ROOT: for importers)
 
 
 @dataclass(frozen=True)

@@ -132,8 +132,7 @@ def divider_cells():
 TSPC_CELLS = divider_cells()
 KIT_DFF = "sg13g2_dfrbp_1"
 KIT_DFF_PEX = "sg13g2_dfrbp_1_pex"   # the kit's flip-flop extracted from its GDS like ours
-KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-KIT_LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+from ..kit import STDCELL_LEF as KIT_LEF, STDCELL_SPICE as KIT_SPICE  # noqa: E402
 # Outputs of a cell clocked by another cell's OUT (a ripple bench), each with the node that
 # clocks its cell: sampled once per cycle of that clock, (1 - SAMPLE) T before its rising
 # crossing (a later cell's outputs need only be settled before its own next edge; the

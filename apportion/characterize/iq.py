@@ -229,8 +229,8 @@ def _ports(netlist, sub):
 
 def _run(text):
     from .ngspice import SPICEINIT
-    from .corners import PDK_ROOT
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    from ..kit import NAME, PDK_ROOT
+    env = dict(os.environ, PDK=NAME, PDK_ROOT=str(PDK_ROOT))
     with tempfile.TemporaryDirectory(prefix="apc-iq.") as tmp:
         tmp = Path(tmp)
         (tmp / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")

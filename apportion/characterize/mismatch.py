@@ -31,10 +31,7 @@ apc_nom_<name>, each device with mm_ok=0), so that a run's spread is the cell's 
 import re
 from functools import lru_cache
 
-from .corners import PDK_ROOT
-
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+from ..kit import MODELS, STDCELL_SPICE as KIT_SPICE
 NOMINAL = "apc_nom_"
 PARAMS = ("delvto", "factuo", "w", "l")      # what each PSP instance draws
 

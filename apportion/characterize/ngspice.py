@@ -19,9 +19,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .corners import PDK_ROOT
+from ..kit import NAME as KIT_NAME, PDK_ROOT, SPICEINIT
 
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 _VALUE = re.compile(r"^([A-Za-z_][\w#.]*) = ([-+0-9.eE]+)$")
 
 
@@ -33,7 +32,7 @@ def run_deck(text, name="deck", keep=None, timeout=600):
     """Run one deck; returns ({key: {name: value}}, stdout).
 
     keep: a folder to copy the deck and its log into (for looking at a failed run)."""
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(PDK_ROOT))
     with tempfile.TemporaryDirectory(prefix=f"apc-{name}.") as tmp:
         tmp = Path(tmp)
         # The kit's .spiceinit, plus one thread per ngspice: ngspice otherwise runs a

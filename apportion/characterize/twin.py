@@ -34,11 +34,11 @@ from ..extract import ExtractError, MODELS, _si, finish_netlist, parse_netlist, 
 from ..views import LIB_DIR
 from . import capacitance, leakage, power, tie
 from .circuit import RAIL_NODES, context
-from .corners import CORNERS, PDK_ROOT, kit_facts
+from ..kit import STDCELL as KIT_DIR
+from .corners import CORNERS, kit_facts
 from .logic import arcs
 from .timing import arc_loads, run_arc
 
-KIT_DIR = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 KIT_GDS = KIT_DIR / "gds/sg13g2_stdcell.gds"
 KIT_CDL = KIT_DIR / "cdl/sg13g2_stdcell.cdl"
 TABLE = LIB_DIR / "doc" / "twins.json"

@@ -10,7 +10,6 @@ capacitance and maximum load; delay against load (typ, slow) as a plot. Tie cell
 their output level against DC load current instead. Areas: ours from our Liberty, the
 kit's from its Liberty. The layout is drawn in um with the pin names and a scale bar.
 """
-import os
 import tempfile
 from pathlib import Path
 
@@ -23,7 +22,7 @@ from ..cells import macros, row_library  # noqa: E402
 from . import LIB, LIB_DIR  # noqa: E402
 from .liberty import numbers, read_liberty  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+from ..kit import LAYER_PROPS, STDCELL as KIT  # noqa: E402
 KIT_LIB = "sg13g2_stdcell"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
 KIT_FLOP = "sg13g2_dfrbp_1"          # beside the clocked cells
@@ -106,8 +105,7 @@ def _layout_png(gds, name, path, box, width_px, height_px):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
-    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
-                              "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.load_layer_props(str(LAYER_PROPS))
     view.set_config("text-visible", "false")
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-show-ruler", "false")
