@@ -152,8 +152,9 @@ def check_block_antennas(out_dir, odb=None, tech_lef=None, lef=None, def_file=No
                           f"read_def {{{Path(def_file).resolve()}}}"))
     script.write_text(ANTENNA_PY.format(read=read, report=report))
     report.unlink(missing_ok=True)
-    cmd = [openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-python", "-no_splash",
-           "-exit", str(script)]
+    # -no_init: no ~/.openroad is read, so a file in HOME changes no run
+    cmd = [openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-python", "-no_init",
+           "-no_splash", "-exit", str(script)]
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir)
     text = proc.stdout + proc.stderr
     log.write_text(text)

@@ -182,8 +182,8 @@ def write_macro_lef(odb, lef, openroad=None):
     lef.parent.mkdir(parents=True, exist_ok=True)
     script = lef.with_suffix(".tcl")
     script.write_text(ABSTRACT_TCL.format(odb=Path(odb).resolve(), lef=lef))
-    proc = subprocess.run([openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-no_splash",
-                           "-exit", str(script)], capture_output=True, text=True)
+    proc = subprocess.run([openroad or os.environ.get("OPENROAD_EXE", "openroad"), "-no_init",
+                           "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     if proc.returncode != 0 or not lef.exists():
         raise MacroError(f"write_abstract_lef failed ({proc.returncode}):\n{proc.stdout[-2000:]}"
                          f"\n{proc.stderr[-2000:]}")
