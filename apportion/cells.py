@@ -20,6 +20,8 @@ where the names are the same), so the flat reference follows the cell records an
 width is copied by hand; `roles:` holds only what is the macro's own. row_library() is the ready row cells (what the engine draws, the
 abutment and gap arrays hold, the test block places); library() holds the macros too.
 """
+import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +33,12 @@ CELLS_DIR = ROOT / "cells"
 TOPOLOGY_DIR = ROOT / "topologies"
 PREFIX = "apc_"
 STATUSES = ("ready", "draft")
+FIELDS = ("name", "topology", "ring", "roles", "sites", "drive", "status", "macro", "roles_from")
+# A cell of drive d is characterized on the index vectors of the kit's sg13g2_inv_<d>
+# (characterize/corners.kit_facts): these are the drives the kit has an inverter of
+# (tests/test_params.py checks them against the kit's Liberty).
+DRIVES = (1, 2, 4, 8, 16)
+GDS_MAX_NM = 2**31 - 1        # GDS and DEF coordinates are signed 32-bit, at 1 nm (build.DBU)
 
 
 class CellError(ValueError):
@@ -117,15 +125,19 @@ def macros():
     return [c for c in library() if c.macro]
 
 
-def load_topology(name, near=None):
+def load_topology(name, near=None, cell=None):
     """topologies/<name>.yaml; a parameter file outside cells/ (a test case) may bring its
-    own circuit in a `topologies/` folder beside it."""
+    own circuit in a `topologies/` folder beside it. cell: the record asking (named in
+    the error)."""
+    where = f"{cell}: " if cell else ""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
+        raise CellError(f"{where}topology {name!r} is not a topology name (letters, digits, _)")
     path = TOPOLOGY_DIR / f"{name}.yaml"
     if near is not None and Path(near).resolve() != CELLS_DIR.resolve() \
             and (Path(near) / "topologies" / f"{name}.yaml").exists():
         path = Path(near) / "topologies" / f"{name}.yaml"
     if not path.exists():
-        raise CellError(f"unknown topology '{name}'")
+        raise CellError(f"{where}unknown topology '{name}' (no {TOPOLOGY_DIR.name}/{name}.yaml)")
     with open(path) as f:
         return yaml.safe_load(f)
 
@@ -141,25 +153,25 @@ def load_cell(name):
 def read_cell(path):
     """The record of any parameter file (cells/ or a test case)."""
     path = Path(path)
-    with open(path) as f:
-        data = yaml.safe_load(f)
+    try:
+        with open(path) as f:
+            data = yaml.safe_load(f)
+    except yaml.YAMLError as err:
+        raise CellError(f"{path.stem}: {path.name} is not valid YAML: {err}") from None
+    if not isinstance(data, dict):
+        raise CellError(f"{path.stem}: {path.name} is not a mapping of parameters")
     cell = data.get("name", path.stem)
     if cell != path.stem:
-        raise CellError(f"{path.name}: name '{cell}' differs from the file name")
+        raise CellError(f"{path.name}: name {cell!r} differs from the file name")
     if not cell.startswith(PREFIX):
         raise CellError(f"{cell}: cell names carry the prefix '{PREFIX}'")
-    for key in data:
-        if key not in ("name", "topology", "ring", "roles", "sites", "drive", "status", "macro",
-                       "roles_from"):
-            raise CellError(f"{cell}: unknown parameter '{key}'")
-    status = data.get("status", "ready")
-    if status not in STATUSES:
-        raise CellError(f"{cell}: status '{status}' is not one of {', '.join(STATUSES)}")
-    topo = load_topology(data["topology"], near=path.parent)
+    fields = _fields(cell, data)
+    status = fields["status"]
+    topo = load_topology(fields["topology"], near=path.parent, cell=cell)
     devices = tuple(Device(name=n, **d) for n, d in (topo.get("devices") or {}).items())
     topo_roles = {d.role for d in devices}
-    roles = dict(data.get("roles") or {})
-    for role, spec in _roles_from(cell, data.get("roles_from") or {}).items():
+    roles = dict(fields["roles"])
+    for role, spec in _roles_from(cell, fields["roles_from"]).items():
         if role in roles:
             raise CellError(f"{cell}: role '{role}' has a width of its own and one from roles_from")
         roles[role] = spec
@@ -198,23 +210,83 @@ def read_cell(path):
         if net not in nets or net in ("VDD", "VSS"):
             raise CellError(f"{cell}: critical net {net} is not a signal net of topology "
                             f"'{data['topology']}'")
-    macro = data.get("macro", "")
+    macro = fields["macro"]
     if macro and not (ROOT / "flow" / "designs" / str(macro) / "config.mk").exists():
         raise CellError(f"{cell}: macro '{macro}' is no design of flow/designs/ (no config.mk)")
     if macro and macro != cell:
         raise CellError(f"{cell}: macro '{macro}': the design's top module is the cell, so "
                         "it carries the cell's name")
     mirror, mirror_nets = _mirror(cell, data["topology"], topo.get("mirror"), devices, nets, clean)
-    sites = int(data.get("sites", 0))
+    sites = fields["sites"]
     if not devices and sites < 1:
-        raise CellError(f"{cell}: a cell without transistors needs 'sites' >= 1")
-    return Cell(name=cell, topology=data["topology"], ring=bool(data.get("ring", True)),
+        raise CellError(f"{cell}: sites {sites}: a cell without transistors needs 'sites' >= 1")
+    return Cell(name=cell, topology=fields["topology"], ring=fields["ring"],
                 roles=clean, sites=sites, ports=topo["ports"], function=topo.get("function") or {},
-                devices=devices, stages=stages, drive=int(data.get("drive", 1)),
+                devices=devices, stages=stages, drive=fields["drive"],
                 sequential=topo.get("sequential", ""),
                 model=topo.get("model", ""), timing=topo.get("timing", ""),
                 dynamic=dynamic, state=state, status=status, critical=critical,
                 source=str(path), macro=str(macro), mirror=mirror, mirror_nets=mirror_nets)
+
+
+def max_sites():
+    """The widest cell the template can hold, in sites: its outline, with the NWell
+    overhang past each edge, within the signed 32-bit coordinates of GDS (and of the
+    flow's DEF) at the 1 nm database unit."""
+    tpl = template()
+    site_nm = round(tpl.t["site_width"] * 1000)
+    overhang_nm = round(tpl.derived_edges()["nwell_side_overhang"] * 1000)
+    return (GDS_MAX_NM - overhang_nm) // site_nm
+
+
+def _whole(value):
+    """A YAML integer (not a boolean, not a float, not text)."""
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _fields(cell, data):
+    """Every top-level field of a record checked by type and range; {field: value} with
+    the defaults filled in. Refusals name the cell and the field."""
+    for key in data:
+        if key not in FIELDS:
+            raise CellError(f"{cell}: unknown parameter '{key}' (the fields of a record: "
+                            f"{', '.join(FIELDS)})")
+    if "topology" not in data:
+        raise CellError(f"{cell}: no topology (topology: <a file of {TOPOLOGY_DIR.name}/>)")
+    out = {"topology": data["topology"]}
+    ring = data.get("ring", True)
+    if not isinstance(ring, bool):
+        raise CellError(f"{cell}: ring {ring!r} is not a boolean (write ring: true or "
+                        "ring: false, unquoted)")
+    out["ring"] = ring
+    sites = data.get("sites", 0)
+    if not _whole(sites):
+        raise CellError(f"{cell}: sites {sites!r} is not a whole number of sites")
+    if not 0 <= sites <= max_sites():
+        raise CellError(f"{cell}: sites {sites} is out of range: 0 (width from the devices) "
+                        f"to {max_sites()} (the widest outline GDS coordinates hold)")
+    out["sites"] = sites
+    drive = data.get("drive", 1)
+    if not _whole(drive):
+        raise CellError(f"{cell}: drive {drive!r} is not a whole number")
+    if drive not in DRIVES:
+        raise CellError(f"{cell}: drive {drive} is not one of {', '.join(map(str, DRIVES))} "
+                        "(the kit's inverter drives, whose tables characterization uses)")
+    out["drive"] = drive
+    status = data.get("status", "ready")
+    if status not in STATUSES:
+        raise CellError(f"{cell}: status {status!r} is not one of {', '.join(STATUSES)}")
+    out["status"] = status
+    macro = data.get("macro", "")
+    if not isinstance(macro, str):
+        raise CellError(f"{cell}: macro {macro!r} is not a design name")
+    out["macro"] = macro
+    roles = data.get("roles") or {}
+    if not isinstance(roles, dict):
+        raise CellError(f"{cell}: roles must map each role to {{w: um, nf: fingers}}")
+    out["roles"] = roles
+    out["roles_from"] = data.get("roles_from") or {}
+    return out
 
 
 def _mirror(cell, topology, spec, devices, nets, roles):
@@ -298,9 +370,9 @@ def _check_role(cell, role, spec, dev_type):
     if not isinstance(spec, dict) or set(spec) - {"w", "nf"} or "w" not in spec:
         raise CellError(f"{cell}: role '{role}' needs exactly 'w' (um) and optionally 'nf'")
     w, nf = spec["w"], spec.get("nf", 1)
-    if not isinstance(nf, int) or nf < 1:
+    if not _whole(nf) or nf < 1:
         raise CellError(f"{cell}: role '{role}' nf={nf!r} must be a whole number >= 1")
-    if not isinstance(w, (int, float)):
+    if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
         raise CellError(f"{cell}: role '{role}' w={w!r} is not a number")
     if abs(round(w / 0.005) * 0.005 - w) > 1e-9:
         raise CellError(f"{cell}: role '{role}' w={w} um is off the 5 nm grid")

@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from apportion.build import build_cell
-from apportion.cells import CellError, cell_names, load_cell, read_cell
+from apportion.cells import (CELLS_DIR, DRIVES, CellError, all_cells, cell_names, load_cell,
+                             max_sites, read_cell)
 
 CASES = Path(__file__).parent / "cases"
 EXPECTED = {
@@ -17,6 +18,18 @@ EXPECTED = {
     "apc_bad_from_twice": r"apc_bad_from_twice: role 'nq' has a width of its own and one from roles_from",
     "apc_bad_route": r"apc_bad_route: net a\d+ cannot be routed in the cell: 1[2-9] nets .* cross "
                      r"between columns \d+ and \d+, and the cell has 11 Metal2 tracks",
+    # the record's own fields, each by type and range
+    "apc_bad_sites_negative": r"apc_bad_sites_negative: sites -3 is out of range: 0 ",
+    "apc_bad_sites_huge": r"apc_bad_sites_huge: sites 4473924 is out of range: 0 .* to 4473923 ",
+    "apc_bad_ring_string": r"apc_bad_ring_string: ring 'false' is not a boolean",
+    "apc_bad_ring_maybe": r"apc_bad_ring_maybe: ring 'maybe' is not a boolean",
+    "apc_bad_drive_text": r"apc_bad_drive_text: drive 'huge' is not a whole number",
+    "apc_bad_drive_odd": r"apc_bad_drive_odd: drive 3 is not one of 1, 2, 4, 8, 16 ",
+    "apc_bad_topology": r"apc_bad_topology: unknown topology 'no_such_circuit' "
+                        r"\(no topologies/no_such_circuit.yaml\)",
+    "apc_bad_status": r"apc_bad_status: status 'done' is not one of ready, draft",
+    "apc_bad_field": r"apc_bad_field: unknown parameter 'rings'",
+    "apc_bad_nf_bool": r"apc_bad_nf_bool: role 'n' nf=True must be a whole number",
 }
 
 
@@ -31,6 +44,28 @@ def test_bad_set_is_refused_and_writes_nothing(name, tmp_path):
 
 def test_every_case_file_is_tested():
     assert sorted(p.stem for p in CASES.glob("apc_bad_*.yaml")) == sorted(EXPECTED)
+
+
+def test_widest_record_the_template_holds_is_read(tmp_path):
+    """The upper end of sites' range is a width, not a refusal: max_sites() loads, one
+    more is apc_bad_sites_huge."""
+    assert max_sites() == 4473923
+    path = tmp_path / "apc_fill_widest.yaml"
+    path.write_text(f"name: apc_fill_widest\ntopology: fill\nring: false\nsites: {max_sites()}\n")
+    assert read_cell(path).sites == max_sites()
+
+
+def test_drives_are_the_kits_inverters():
+    """A record's drive is one the kit has an inverter of: its index vectors are what
+    characterization runs the cell on (corners.kit_facts, at every corner)."""
+    from apportion.characterize.corners import CORNERS, kit_facts
+    for corner in CORNERS:
+        assert sorted(kit_facts(corner.name)["indices"]) == list(DRIVES), corner.name
+
+
+def test_every_record_of_cells_loads():
+    """Every committed record passes the field checks (what `make list` reads)."""
+    assert len(all_cells()) == len(list(CELLS_DIR.glob("*.yaml")))
 
 
 def test_library_holds_the_row_cells():
