@@ -709,6 +709,11 @@ def main(argv=None):
     ap.add_argument("--work", default=str(WORK), help="ORFS WORK_HOME (default build/flow)")
     ap.add_argument("--design", default=DESIGN, help=f"a design of flow/designs/ (default {DESIGN})")
     args = ap.parse_args(argv)
+    try:
+        kit.check()        # the kit named (APC_KIT) and installed, before the flow writes
+    except kit.KitError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
     res = build_and_verify(Path(args.work), BUILD / "gds", args.lib, design=args.design)
     print(f"flow: {res.flow_seconds:.0f} s on {workers()} cores -> {res.gds}")
     print(f"merged GDS: " + ("our cells' geometry in every placed cell" if not res.merge_problems

@@ -53,6 +53,18 @@ def test_build_out_writes_there(tmp_path):
     assert (out / "gds" / "apc_inv_1.gds").is_file() and (out / "cdl" / "apc_inv_1.cdl").is_file()
 
 
+def test_unknown_kit_stops_the_flow_and_writes_nothing(tmp_path):
+    """python -m apportion.block (make block): the same error before ORFS writes."""
+    work = tmp_path / "work"
+    work.mkdir()
+    run = subprocess.run([sys.executable, "-m", "apportion.block", "--work", str(work)], cwd=ROOT,
+                         env=dict(os.environ, APC_KIT="nokit"), capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode != 0
+    assert "error: kit 'nokit'" in run.stderr and "Traceback" not in run.stderr
+    assert list(work.rglob("*")) == []
+
+
 def test_pdk_variable_is_not_the_kit(tmp_path):
     """$PDK (the machine's default names another kit) does not choose the kit."""
     run = apportion(["list"], tmp_path, PDK="nokit")
