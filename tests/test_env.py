@@ -16,7 +16,7 @@ CI_RUN = ROOT / ".ci" / "run"
 TOOLS = ("magic", "ngspice", "iverilog", "vvp", "sta", "openroad", "yosys", "klayout", "make")
 
 
-def apportion(args, tmp_path, **env):
+def apportion(args, **env):
     """python -m apportion ARGS from the repository, the environment changed by env."""
     full = dict(os.environ, **env)
     return subprocess.run([sys.executable, "-m", "apportion", *args], cwd=ROOT, env=full,
@@ -26,7 +26,7 @@ def apportion(args, tmp_path, **env):
 def test_unknown_kit_stops_build_and_writes_nothing(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
-    run = apportion(["build", "apc_inv_1", "--out", str(out)], tmp_path, APC_KIT="nokit")
+    run = apportion(["build", "apc_inv_1", "--out", str(out)], APC_KIT="nokit")
     assert run.returncode != 0
     assert "error: kit 'nokit'" in run.stderr and "not supported" in run.stderr
     assert "Traceback" not in run.stderr
@@ -38,7 +38,7 @@ def test_missing_kit_folder_stops_build_and_writes_nothing(tmp_path):
     out, root = tmp_path / "out", tmp_path / "pdk"
     out.mkdir()
     root.mkdir()
-    run = apportion(["build", "apc_inv_1", "--out", str(out)], tmp_path, PDK_ROOT=str(root))
+    run = apportion(["build", "apc_inv_1", "--out", str(out)], PDK_ROOT=str(root))
     assert run.returncode != 0
     assert f"error: kit 'ihp-sg13g2' is not installed: no folder {root}/ihp-sg13g2" in run.stderr
     assert list(out.rglob("*")) == []
@@ -48,7 +48,7 @@ def test_build_out_writes_there(tmp_path):
     """The same command with the kit right writes into --out (so the two tests above
     would see a written file)."""
     out = tmp_path / "out"
-    run = apportion(["build", "apc_inv_1", "--out", str(out)], tmp_path)
+    run = apportion(["build", "apc_inv_1", "--out", str(out)])
     assert run.returncode == 0, run.stderr
     assert (out / "gds" / "apc_inv_1.gds").is_file() and (out / "cdl" / "apc_inv_1.cdl").is_file()
 
@@ -67,7 +67,7 @@ def test_unknown_kit_stops_the_flow_and_writes_nothing(tmp_path):
 
 def test_pdk_variable_is_not_the_kit(tmp_path):
     """$PDK (the machine's default names another kit) does not choose the kit."""
-    run = apportion(["list"], tmp_path, PDK="nokit")
+    run = apportion(["list"], PDK="nokit")
     assert run.returncode == 0, run.stderr
     assert "apc_inv_1" in run.stdout.split()
 
