@@ -47,7 +47,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import verify
+from . import kit, verify
 from .antenna import check_block_antennas
 from .build import BUILD
 from .cells import load_cell
@@ -123,6 +123,7 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
         raise BlockError(f"no design {design}: {config} does not exist")
     work = Path(work).resolve()
     gds_dir = Path(gds_dir).resolve()
+    kit.check()            # a kit not named right or not installed: stop before writing
     missing = [p for p in (FLOW_HOME / "Makefile",) if not p.exists()]
     if missing:
         raise BlockError(f"ORFS not found: {missing[0]} (set FLOW_HOME)")
@@ -136,7 +137,7 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
             shutil.rmtree(work / sub / PLATFORM / design, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK_ROOT"] = str(kit.PDK_ROOT)
     env["FLOW_HOME"] = str(FLOW_HOME)
     env.setdefault("TMPDIR", "/tmp")       # Yosys's abc hangs on a long TMPDIR
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
@@ -709,6 +710,11 @@ def main(argv=None):
     ap.add_argument("--work", default=str(WORK), help="ORFS WORK_HOME (default build/flow)")
     ap.add_argument("--design", default=DESIGN, help=f"a design of flow/designs/ (default {DESIGN})")
     args = ap.parse_args(argv)
+    try:
+        kit.check()        # the kit named (APC_KIT) and installed, before the flow writes
+    except kit.KitError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
     res = build_and_verify(Path(args.work), BUILD / "gds", args.lib, design=args.design)
     print(f"flow: {res.flow_seconds:.0f} s on {workers()} cores -> {res.gds}")
     print(f"merged GDS: " + ("our cells' geometry in every placed cell" if not res.merge_problems
