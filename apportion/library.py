@@ -142,6 +142,7 @@ def verify_all(out=BUILD, gap_sample=False):
     """Every row cell, the arrays and the gap rows (gap_sample: their sample, see
     verify_gap) verified; also written to out/results.json."""
     records = row_library()
+    run = runs.record("make verify" + (" (CI's gap sample)" if gap_sample else ""))   # the tree it starts on
     with ProcessPoolExecutor(workers()) as pool:
         # The long DRC runs (arrays, gap rows) first, so the cells fill the pool beside them.
         gap_jobs = [pool.submit(verify_gap, g, filled, out, gap_sample)
@@ -150,8 +151,7 @@ def verify_all(out=BUILD, gap_sample=False):
         cells = list(pool.map(verify_cell, records, [out] * len(records)))
         array_results = array_job.result()
         gaps = [j.result() for j in gap_jobs]
-    results = {"cells": cells, "arrays": array_results, "gaps": gaps,
-               "run": runs.record("make verify" + (" (CI's gap sample)" if gap_sample else ""))}
+    results = {"cells": cells, "arrays": array_results, "gaps": gaps, "run": run}
     (Path(out) / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
     return results
 

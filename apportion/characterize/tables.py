@@ -172,8 +172,9 @@ def figures_json(errors):
 
 def write_report(build_dir=BUILD, path=REPORT, **kw):
     """reports/interpolation.md and .json; returns the .md path."""
+    run = runs.record("make characterize", "typ, slow, fast")
     errors = all_errors(build_dir, **kw)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(report_text(errors))
+    Path(path).write_text(report_text(errors, run))
     Path(path).with_suffix(".json").write_text(figures_json(errors))
     return Path(path)
