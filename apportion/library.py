@@ -12,7 +12,7 @@ from pathlib import Path
 from . import arrays, checks, runs, verify
 from .antenna import pin_antenna, um2
 from .build import BUILD, build_cell
-from .cells import row_library
+from .cells import load_cell, row_library
 from .netlist import cdl
 from .template import ROOT, template
 
@@ -179,7 +179,9 @@ def report_text(results):
         if r.get("lvs_devices"):
             lvs += " (" + ", ".join(f"{v} {k}" for k, v in r["lvs_devices"].items()) + ")"
         ring = r["ring"] if r["layers"] == "ok" else f"{r['ring']}; {r['layers']}"
-        gate = ", ".join(f"{p} {a}" for p, a in r.get("antenna_gate", {}).items()) or "-"
+        order = list(load_cell(r["cell"]).ports)      # the topology's order, also from a sorted results.json
+        gate = ", ".join(f"{p} {a}" for p, a in sorted(r.get("antenna_gate", {}).items(),
+                                                        key=lambda kv: order.index(kv[0]))) or "-"
         lines.append(f"| {r['cell']} | {r['width']:.2f} x {h:.2f} | {r['width'] * h:.2f} | "
                      f"{gate} | {drc} | {lvs} | {ring} |")
     lines += ["", "| array | DRC errors |", "|---|---|"]
@@ -195,7 +197,7 @@ def report_text(results):
 
 
 def area_table(results):
-    """Area against the kit's cell of the same function and drive (issue 11: at most 2.0x),
+    """Area against the kit's cell of the same function and drive (SPEC.md fig.*-area: at most 2.0x),
     and for a cell above that, what sets its width."""
     from .cells import load_cell
     from .layout import place
