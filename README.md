@@ -14,6 +14,16 @@ make          # build and verify the whole library; rewrites reports/cells.md
 make test     # the tests (what .ci/run calls)
 ```
 
+`.ci/run` first checks every tool the tests call (magic, ngspice, iverilog/vvp, sta,
+openroad, yosys, klayout, make, python3 >= 3.11 with venv, `$PYTHON_EXE` with klayout, ORFS
+at `$FLOW_HOME`, the kit); run as root it installs Debian's package of a missing tool,
+otherwise it fails naming it. It then runs `make test` with HOME an empty folder and
+prints `reports/unmet.md`. `.ci/run --check` is the check alone.
+
+The kit is `$PDK_ROOT/$APC_KIT` (`APC_KIT` defaults to `ihp-sg13g2`; `$PDK`, which the
+machine sets to another kit, is not read). Any other name, or a missing kit folder, stops
+every command before it writes anything (`apportion/kit.py`).
+
 Both create `.venv` from PyPI first (`requirements.txt`: jinja2, PyYAML, klayout,
 matplotlib, numpy, pytest, distributed).
 The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python, default
@@ -24,7 +34,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | 70.3 minutes wall on 6 cores [R7] (the R1 figure, about 3 minutes on 8 cores, predates the divider bench and the macro) |
 | `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
 | `make list` | cell names, one a line | 1 s [R1] |
-| `make build`, `make build-<cell>` | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
+| `make build`, `make build-<cell>` (`python -m apportion build [CELL ...] [--out DIR]`) | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s [R1] |
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast, Liberty; `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; figures `fig.nldm-*`) | about 90 s [R1] |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute [R1] |
@@ -177,7 +187,11 @@ after, as compared when this path was added, 0210bcb).
    role. Cell names start with `apc_`, never `sg13g2_`. While the cell is not drawn or not
    verified, give it `status: draft`: `make list` shows it with its status, its model and
    parameters are tested, and no view or library stage builds it. `status: ready` (the
-   default) puts it through every stage.
+   default) puts it through every stage. Every field is checked by type and range: `ring`
+   true or false (unquoted), `sites` a whole number (0: the width from the devices; at
+   least 1 for a cell without transistors), `drive` one of the kit inverter's drives (1, 2,
+   4, 8, 16), `status` ready or draft; any other field is refused, the error naming the
+   cell and the field, nothing written.
 3. `make build-apc_<name>` and look at `build/gds/apc_<name>.gds`; then `make` and `make
    test`. The tests pick the new cell up by itself (DRC, LVS, rings, arrays, XOR, Liberty,
    the divider bench for a clocked cell, the block); commit the regenerated views and
@@ -224,7 +238,7 @@ rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_lib
 | layer check (ours) | nBuLay (32/0) in a cell |
 | XOR of Activ, GatPoly, Metal1 against every kit cell | the kit's sg13g2_inv_1 copied in under our name |
 | rule table against the kit's `sg13g2_tech_default.json`; recorded edges against their derivation | a value typed wrong; a rule changed under a recorded edge |
-| parameter validation | `tests/cases/apc_bad_*.yaml` |
+| parameter validation: every field by type and range, the error naming cell and field, nothing written (`tests/test_params.py`) | `tests/cases/apc_bad_*.yaml` |
 | router: an unroutable circuit is refused naming the cell and net, nothing written (`tests/test_params.py`) | `tests/cases/apc_bad_route.yaml` (13 nets pairwise joined: 12 cross one column gap, 11 tracks) |
 | placement: critical N/P gates in one column; row cells one Activ per row; no two nets on one diffusion (`tests/test_engine.py`) | a QB P gate moved off its N gate's column; the last finger moved one column; a finger turned round |
 | TSPC cells: every stack inner node one shared diffusion; no dynamic node's Metal2 beside another's for more than 1 um (`tests/test_engine.py`) | a finger on an inner node moved to the end; a dynamic node's Metal2 copied onto the track next to another's |

@@ -175,10 +175,10 @@ product.
 
 | id | what | reference | evidence | status |
 |---|---|---|---|---|
-| ci.run | `.ci/run` installs what it uses (venv from PyPI, Debian packages), checks every tool it calls, runs `make test` with an empty HOME and prints `reports/unmet.md` | - | `file:.ci/run` | built |
+| ci.run | `.ci/run` installs what it uses (venv from PyPI, Debian packages), checks every tool it calls, runs `make test` with an empty HOME and prints `reports/unmet.md` | - | `file:.ci/run` `test:tests/test_env.py::test_ci_check_names_a_missing_tool` `test:tests/test_env.py::test_ci_setup_installs_the_debian_package` | built |
 | ci.time | `make test` on a fresh clone within 60 minutes on 2 cores | - | `json:ci:minutes` | built |
 | ci.bench | `make bench`: regeneration time of a cell against the kit's DRC alone, characterization time against a kit-inverter run | - | `json:bench:regeneration_ratio` | built |
-| ci.kit | the kit is found by name under `$PDK_ROOT`; a wrong name stops every run before anything is written | - | - | not built: a wrong kit name is not refused at the entry |
+| ci.kit | the kit is found by name under `$PDK_ROOT` (`APC_KIT`, default `ihp-sg13g2`; `$PDK` is not read); a wrong name or a missing kit folder stops every run before anything is written | - | `file:apportion/kit.py` `test:tests/test_env.py::test_unknown_kit_stops_build_and_writes_nothing` `test:tests/test_env.py::test_unknown_kit_stops_the_flow_and_writes_nothing` `test:tests/test_env.py::test_tests_stop_on_unknown_kit` | built |
 
 ## Figures
 
