@@ -20,6 +20,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -317,6 +318,12 @@ def main(argv=None):
                     help="instead: each macro's divider-bench figures (fmax typ/slow, energy and "
                          "CLK -> out there) into libs.ref/apc_sg13g2/doc/<cell>_bench.json")
     args = ap.parse_args(argv)
+    from . import kit
+    try:
+        kit.check()        # the kit named (APC_KIT) and installed, before anything is written
+    except kit.KitError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
     cells = [load_cell(n) for n in args.cells] if args.cells else macros()
     if args.bench:
         return write_bench_figures(cells)

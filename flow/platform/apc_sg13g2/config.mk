@@ -10,7 +10,7 @@ export PROCESS = ihp-sg13g2
 
 APC_ROOT     := $(abspath $(PLATFORM_DIR)/../../..)
 export PDK_ROOT ?= /opt/pdk
-APC_KIT      := $(PDK_ROOT)/ihp-sg13g2
+APC_KIT_DIR  := $(PDK_ROOT)/ihp-sg13g2
 APC_LIB_DIR  ?= $(APC_ROOT)/libs.ref/apc_sg13g2/lib
 export APC_GDS_DIR ?= $(APC_ROOT)/build/gds
 
@@ -18,7 +18,7 @@ export APC_GDS_DIR ?= $(APC_ROOT)/build/gds
 # Tech/Libs
 #-----------------------------------------------------
 # The kit's technology LEF, read where it lies (it carries no site: apc_site is in our LEF).
-export TECH_LEF ?= $(APC_KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+export TECH_LEF ?= $(APC_KIT_DIR)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SC_LEF   ?= $(APC_ROOT)/libs.ref/apc_sg13g2/lef/apc_sg13g2.lef
 
 export TYP_LIB_FILES  ?= $(APC_LIB_DIR)/apc_sg13g2_typ_1p20V_25C.lib
@@ -83,7 +83,7 @@ export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 #-----------------------------------------------------
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/apc_sg13g2.lyt
 # The kit's own LEF/DEF-to-GDS layer map, read where it lies.
-export GDS_LAYER_MAP ?= $(APC_KIT)/libs.tech/klayout/tech/sg13g2.map
+export GDS_LAYER_MAP ?= $(APC_KIT_DIR)/libs.tech/klayout/tech/sg13g2.map
 
 export PWR_NETS_VOLTAGES ?= VDD 1.2
 export GND_NETS_VOLTAGES ?= VSS 0.0
