@@ -15,6 +15,8 @@ Two parts:
   first mirrored drawing measured 14.0 % (IB/QB), not a claim that the wiring is
   symmetric: the phase error it leaves is target iq-systematic (reports/unmet.md). What it costs in phase is measured on the
   extracted netlist (reports/iq.md, the systematic phase error of the nominal cell).
+  A pair naming a net the extraction does not hold is a failure naming the net (never
+  0 fF on both sides, which would pass).
   Equal pair C is not what the phase needs: the error is the extracted capacitors'
   departure from the circuit's quadrature symmetry (a 4-cycle I -> Q -> IB -> QB, which
   no mirror realises), measured by design/iq/coupling.py (design/iq/sizing.md).
@@ -45,26 +47,45 @@ def geometry_check(gds, name):
     return CheckResult(name, not problems, problems)
 
 
-def pair_capacitance(cell, gds, pl=None, pairs=None):
-    """{(a, b): (C_a fF, C_b fF, relative difference)} of the topology's net pairs (or
-    `pairs`), by Magic extraction of the built GDS, every net labelled (layout_wires)."""
+class MissingNet(ValueError):
+    """A net pair names a net the extraction does not hold."""
+
+
+def _pairs(cell, gds, pl=None, pairs=None):
+    """({(a, b): (C_a fF, C_b fF, relative difference)}, [problems: nets not extracted])."""
     from .layout import plan
     from .layout_wires import net_capacitance
     caps, _ = net_capacitance(cell, gds, pl or plan(cell))
-    out = {}
+    out, missing = {}, []
     for a, b in pairs or cell.mirror_nets:
-        ca, cb = caps.get(a, 0.0) * 1e15, caps.get(b, 0.0) * 1e15
+        gone = [n for n in (a, b) if n not in caps]
+        if gone:
+            missing += [f"{cell.name}: net {n} (pair {a}/{b}) has no extracted capacitance: "
+                        "no such net in the extraction" for n in gone]
+            continue
+        ca, cb = caps[a] * 1e15, caps[b] * 1e15
         out[(a, b)] = (round(ca, 3), round(cb, 3),
                        round(abs(ca - cb) / max(ca, cb), 4) if max(ca, cb) > 0 else 0.0)
+    return out, missing
+
+
+def pair_capacitance(cell, gds, pl=None, pairs=None):
+    """{(a, b): (C_a fF, C_b fF, relative difference)} of the topology's net pairs (or
+    `pairs`), by Magic extraction of the built GDS, every net labelled (layout_wires).
+    Raises MissingNet naming a net that the extraction does not hold."""
+    out, missing = _pairs(cell, gds, pl, pairs)
+    if missing:
+        raise MissingNet("; ".join(missing))
     return out
 
 
 def wiring_check(cell, gds, pl=None, pairs=None):
-    """CheckResult: every net pair's extracted C within PAIR_C_TOLERANCE; the figures."""
-    pairs = pair_capacitance(cell, gds, pl, pairs)
-    problems = [f"{a} {ca} fF against {b} {cb} fF: {100 * d:.1f} % apart (at most "
-                f"{100 * PAIR_C_TOLERANCE:.0f} %)" for (a, b), (ca, cb, d) in pairs.items()
-                if d > PAIR_C_TOLERANCE]
+    """CheckResult: every net pair's extracted C within PAIR_C_TOLERANCE; the figures. A
+    pair with a net the extraction does not hold fails, naming the net."""
+    pairs, missing = _pairs(cell, gds, pl, pairs)
+    problems = missing + [f"{a} {ca} fF against {b} {cb} fF: {100 * d:.1f} % apart (at most "
+                          f"{100 * PAIR_C_TOLERANCE:.0f} %)" for (a, b), (ca, cb, d) in pairs.items()
+                          if d > PAIR_C_TOLERANCE]
     res = CheckResult(cell.name, not problems, problems)
     res.pairs = pairs
     return res

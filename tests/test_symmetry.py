@@ -5,7 +5,7 @@ so, and the check catches a copy that is not.
 - geometry: the device layers of the built cell equal their mirror image (XOR empty);
   caught: one GatPoly finger moved 50 nm, and the same circuit drawn without `mirror:`;
 - wiring: each net pair's extracted C within symmetry.PAIR_C_TOLERANCE; caught: the drawn
-  cell with one Metal2 wire of Q cut out (the same circuit drawn without `mirror:` is
+  cell with one Metal2 wire of Q cut out, and a pair naming a net that does not exist (the same circuit drawn without `mirror:` is
   caught by the geometry check; its pair C lie within the tolerance at these sizes);
 - routing: the paired nets' Metal2 runs beside one another's less than where the router
   does not keep them apart (layout_route.MIRROR_COUPLING_PENALTY set to 0: the damaged
@@ -70,6 +70,18 @@ def test_wiring_pairs_within_tolerance(gds):
     res = symmetry.wiring_check(load_cell(CELL), gds)
     assert res.ok, res.problems
     assert len(res.pairs) == len(load_cell(CELL).mirror_nets)
+
+
+def test_missing_net_fails_naming_it(gds):
+    """A pair naming a net that the extraction does not hold fails (the wiring check) or
+    raises (the figures), naming the net: never 0 fF on both sides, which would pass."""
+    cell = load_cell(CELL)
+    res = symmetry.wiring_check(cell, gds, pairs=[("I", "Q"), ("NO_SUCH_NET", "QB")])
+    assert not res.ok and len(res.problems) == 1, res.problems
+    assert "net NO_SUCH_NET" in res.problems[0] and "no such net" in res.problems[0]
+    assert list(res.pairs) == [("I", "Q")]
+    with pytest.raises(symmetry.MissingNet, match="net NO_SUCH_NET"):
+        symmetry.pair_capacitance(cell, gds, pairs=[("NO_SUCH_NET", "QB")])
 
 
 def test_paired_nets_kept_apart(monkeypatch):
