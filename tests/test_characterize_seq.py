@@ -197,19 +197,49 @@ def test_trial_does_not_depend_on_its_place_in_the_deck(built, seq, name):
 
 
 def test_place_check_catches_a_net_left_to_the_trial_before(built, seq, monkeypatch):
-    """The check above on a damaged deck: the floating nets not held in the gap
-    (seqdeck.HOLD = None, the gap as it was before), so that they keep what the trial
-    before left. apc_tspc23's MODIN fall setup trial then depends on its place (n4, the
-    node between the pMOS of OUT and MODIN and the clock pMOS MP4C, at VDD after another
-    trial's edge, at its leakage level from the operating point)."""
+    """The check above on damaged decks: the test's planted bug tests/faults/
+    seq_unheld_gap.py, applied to a copy of every clocked deck on its way to ngspice,
+    leaves the floating nets unheld in the gap (the gap as it was before), so that they
+    keep what the trial before left. apc_tspc23's MODIN fall setup trial then depends on
+    its place (n4, the node between the pMOS of OUT and MODIN and the clock pMOS MP4C, at
+    VDD after another trial's edge, at its leakage level from the operating point)."""
     from apportion.characterize import seqdeck
+    from faults.seq_unheld_gap import wrap
     name = "apc_tspc23"
     values = {k: v for k, v in place_values(seq["libs"][TYP], name).items() if "modin" in k}
     kw = dict(build_dir=built, arcs=seq["results"][TYP][name]["arcs"])
     assert place_problems(place_margins(load_cell(name), TYP, values, **kw), PLACE_TOL) == []
-    monkeypatch.setattr(seqdeck, "HOLD", None)
+    count = {}
+    monkeypatch.setattr(seqdeck, "run_deck", wrap(seqdeck.run_deck, count))
     bad = place_problems(place_margins(load_cell(name), TYP, values, **kw), PLACE_TOL)
+    assert count.get("decks") and count.get("opened"), count     # the damage applied
     assert {key for key, *_ in bad} >= {"sf_modin_00"}, bad
+
+
+def test_unheld_gap_damage_opens_only_the_hold_switches():
+    """The planted bug's own check, on a deck of two trials: it opens every hold stretch
+    (closed from FORCE[0] to HOLD, the first gap from 0) and leaves the rail switches
+    (closed to FORCE[1]) as they were; it says it is a deliberate test bug."""
+    from pathlib import Path
+    from apportion.characterize import seqdeck as sd
+    from faults import seq_unheld_gap as fault
+    assert Path(fault.__file__).read_text().startswith("# Deliberate test bug")
+    g = 1e-9
+
+    def block(k, pts):
+        return [f"Vctl{k} ctl{k} 0 PWL("] + [f"+ {t:.9e} {v:.6e}" for t, v in pts] + ["+ )"]
+    ramp = sd.SWITCH_RAMP
+    held = [(0, 1), (sd.HOLD, 1), (sd.HOLD + ramp, 0), (g, 0), (g + sd.FORCE[0], 1),
+            (g + sd.HOLD, 1), (g + sd.HOLD + ramp, 0)]
+    rail = [(0, 1), (sd.FORCE[1], 1), (sd.FORCE[1] + ramp, 0), (g, 0), (g + sd.FORCE[0], 1),
+            (g + sd.FORCE[1], 1), (g + sd.FORCE[1] + ramp, 0)]
+    text = "\n".join(["* deck", "Vset0 set0 0 PWL(", "+ 0 1", "+ )"] + block(0, held) + block(1, rail) + [".end"])
+    out, opened = fault.damage(text)
+    assert opened == 2
+    values = [[float(x) for x in l[1:].split()] for l in out.splitlines() if l.startswith("+ ") and l != "+ )"]
+    assert [v for _, v in values[1:8]] == [0.0] * 7                  # the hold switch: open
+    assert [v for _, v in values[8:]] == [v for _, v in rail]       # the rail switch: kept
+    assert fault.damage("* no clocked deck\n.end") == ("* no clocked deck\n.end", 0)
 
 
 # --- OpenSTA ---------------------------------------------------------------------------

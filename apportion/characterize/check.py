@@ -247,8 +247,7 @@ def place_margins(cell, corner, values, build_dir=BUILD, arcs=None):
     # their held levels (seqdeck's cache in b) found first, once
     from concurrent.futures import ThreadPoolExecutor
     from . import seqdeck, workers
-    if seqdeck.HOLD is not None:
-        seqdeck.held_levels(b, [t for t, *_ in trials.values()])
+    seqdeck.held_levels(b, [t for t, *_ in trials.values()])
     with ThreadPoolExecutor(workers()) as ex:
         paired = ex.submit(run_trials, b, pairs, "place.pairs") if pairs else None   # longest first
         alone = {k: ex.submit(run_trials, b, [{**t[0], "key": k}], f"place.{k}")

@@ -101,8 +101,9 @@ SWITCH_RAMP = 0.01e-9
 CLIP_EPS = 1e-15        # s: a trial's end closer than this to its last PWL point is that point
 PRIME = (0.04e-9, 0.08e-9)     # s into the gap: CLK rise and fall starts of the priming pulse
 HOLD = 0.03e-9          # s into the gap: the held nets' switches open (over SWITCH_RAMP,
-                        # open when PRIME rises); None: not held (the nets keep the last
-                        # trial's history: what the tests' damaged copy does)
+                        # open when PRIME rises). The gap without it (the nets keep the
+                        # last trial's history) is a damaged copy of the deck that only
+                        # the tests make (tests/faults/seq_unheld_gap.py)
 
 
 def bench(ctx):
@@ -232,14 +233,14 @@ def _pack(b, trials):
                 if srcs[p][-1][0] < g0:
                     srcs[p].append((g0, last[p]))
                 srcs[p].append((g0 + GAP_RAMP, start))
-            if p == m.clock and PRIME:
+            if p == m.clock:
                 r0, f0 = g0 + PRIME[0], g0 + PRIME[1]
                 srcs[p] += [(r0, 0.0), (r0 + GAP_RAMP, vdd), (f0, vdd), (f0 + GAP_RAMP, 0.0)]
             srcs[p] += [(ti + off, v) for ti, v in pts]
             last[p] = pts[-1][1]
         key, data = _start(b, tr)
         force = gap_values(b, tr["state"], data)
-        held = b["levels"][key] if HOLD is not None else {}
+        held = b["levels"][key]
         if tr.get("history", "held") == "driven":
             held = {n: b["driven"][n] * vdd if n in b["driven"] else v for n, v in held.items()}
         # Few distinct corner times (each is a breakpoint of the transient): the levels
@@ -304,8 +305,7 @@ def _clip(pts, stop):
 def run_trials(b, trials, name):
     if not trials:
         return {}
-    if HOLD is not None:
-        held_levels(b, trials)
+    held_levels(b, trials)
     run = _pack(b, trials)
     deck = render("char_clocked.sp.j2", title=f"{b['cell']} {name}", corner=b["corner"],
                   netlist=b["netlist_text"], subckt=b["subckt"], nodes=b["nodes"],
