@@ -7,8 +7,12 @@ the claimed figure (every mode, fmax criterion: count, swing and every output eq
 cell's Icarus model at 0.95 T after each CLK rise; fmin criterion: count and dynamic
 nodes) and fails at the first failing point (the modes the report names there). The
 passing fmax runs, at typ and slow, also show their counts and model comparison here
-(division counted in ngspice equals the model's). Faults: P and MODIN swapped on the
-chain's last cell gives the wrong ratio; the model comparison catches a wrong model, and
+(division counted in ngspice equals the model's). A figure without a frequency (a bound:
+no fmin down to the lowest grid point, no fmax inside the grid) is a claim at the grid's
+end it names; a figure with neither is a failure here, never left out. Faults: P and
+MODIN swapped on the chain's last cell (the planted bug tests/faults/chain_p_modin_swap.sub
+on a copy of the chain's deck) gives the wrong ratio; a run that times out is a failed
+run, no other method tried; the model comparison catches a wrong model, and
 the fmax criterion itself (Run.ok, what every search reads) fails a run whose MODOUT is
 made late (its waveform delayed: count and swing still pass) and a run judged against a
 wrong model; a bench folder without its models stops the run (ModelError).
@@ -17,6 +21,7 @@ A target a claim misses is not a failure here: it is a row of reports/unmet.md.
 import dataclasses
 import json
 import math
+import sys
 
 import numpy as np
 
@@ -35,16 +40,42 @@ TOLERANCE = 0.01
 MACRO_CORNERS = ("typ",)
 
 
+# A figure without a frequency says why in its bound: (kind, bound) -> whether the cell
+# passes at the grid point `limit` the bound names (find_fmax, find_fmin).
+BOUNDS = {("fmax", "<"): False,     # fails at the lowest grid point already
+          ("fmax", ">"): True,      # passes at the highest grid point
+          ("fmin", "<"): True,      # passes down to the lowest grid point (1 kHz)
+          ("fmin", "none"): False}  # fails at every grid point ("fail": the top one)
+
+
+def _reason(r):
+    """Why a figure has no frequency, or None when it does not say (a failure)."""
+    if r.get("bound") not in {b for k, b in BOUNDS} or not r.get("text"):
+        return None
+    if r["bound"] == "none":
+        return r["text"] if r.get("fail") is not None else None
+    return r["text"] if r.get("limit") is not None else None
+
+
 def _claims():
-    """(cell, corner, kind, frequency, must pass, bench names or None for all modes)."""
+    """(cell, corner, kind, frequency, must pass, bench names or None for all modes); a
+    figure that is missing, or has no frequency and no reason, is a claim with frequency
+    None, which test_claim_resimulated fails."""
     out = []
     for cell in d.TSPC_CELLS + (d.KIT_DFF_PEX,):
         macro = cell in d.TSPC_CELLS and bool(d.load_cell(cell).macro)
         for c in (MACRO_CORNERS if macro else CORNER):
             for kind in ("fmax", "fmin"):
-                r = FIG["cells"][cell][c][kind]
+                r = FIG["cells"].get(cell, {}).get(c, {}).get(kind)
+                if r is None:
+                    out.append((cell, c, kind, None, True, None))
+                    continue
                 if r["f"] is not None:
                     out.append((cell, c, kind, r["pass"], True, None))
+                elif _reason(r) is None:
+                    out.append((cell, c, kind, None, True, None))
+                elif r["bound"] != "none":     # the grid's end the bound names
+                    out.append((cell, c, kind, r["limit"], BOUNDS[(kind, r["bound"])], None))
                 if r["fail"] is not None:
                     out.append((cell, c, kind, r["fail"], False, tuple(r["failing"])))
     return out
@@ -64,7 +95,7 @@ def pool(built, macro_1415):
     # once (conftest) and what the session already extracted there are reused
     p = d.Pool(d.prepare(built, reuse=True))
     for cell, c, kind, f, _, failing in CLAIMS:       # everything, submitted at once
-        for b in _benches(cell, failing):
+        for b in _benches(cell, failing) if f is not None else ():
             p.submit(b, CORNER[c], f)
     p.submit(d.Bench("chain", "apc_tspc23", 1, 1, 0), CORNER["typ"], d.CHAIN_FREQ)
     p.submit(d.swapped_chain(), CORNER["typ"], d.CHAIN_FREQ)
@@ -79,6 +110,8 @@ def test_every_clocked_cell_is_claimed():
 @pytest.mark.parametrize("cell,corner,kind,freq,must_pass,failing", CLAIMS,
                          ids=[f"{c}-{k}-{k2}-{'pass' if p else 'fail'}" for c, k, k2, _, p, _ in CLAIMS])
 def test_claim_resimulated(pool, cell, corner, kind, freq, must_pass, failing):
+    assert freq is not None, (f"{cell} {corner} {kind}: reports/dividers.json has no figure, "
+                              "or one without a frequency that does not say why")
     benches = _benches(cell, failing)
     assert benches, f"{cell}: the report names failing benches {failing} that do not exist"
     runs = [pool.submit(b, CORNER[corner], freq).result() for b in benches]
@@ -96,6 +129,43 @@ def test_claim_resimulated(pool, cell, corner, kind, freq, must_pass, failing):
             assert r.bench.kind in d.MODEL_KINDS and r.logic, r.bench.name
 
 
+def test_every_figure_without_a_frequency_carries_its_reason():
+    """Every fmax and fmin of every cell in dividers.json, at both corners, has a
+    frequency with its passing and first failing points, or a bound that says why not
+    (its text and the grid point it names); none is left out of the claims."""
+    seen = 0
+    for cell, row in FIG["cells"].items():
+        for c in CORNER:
+            for kind in ("fmax", "fmin"):
+                assert kind in row.get(c, {}), (cell, c, kind, "no figure")
+                r = row[c][kind]
+                seen += 1
+                if r["f"] is not None:
+                    assert r["pass"] is not None and r["fail"] is not None, (cell, c, kind, r)
+                else:
+                    assert _reason(r) is not None, (cell, c, kind, r)
+    assert seen == 4 * len(FIG["cells"])
+    claimed = {(cell, c, kind) for cell, c, kind, f, *_ in CLAIMS if f is not None}
+    for cell in d.TSPC_CELLS + (d.KIT_DFF_PEX,):
+        macro = cell in d.TSPC_CELLS and bool(d.load_cell(cell).macro)
+        for c in (MACRO_CORNERS if macro else CORNER):
+            for kind in ("fmax", "fmin"):
+                assert (cell, c, kind) in claimed, (cell, c, kind)
+
+
+def test_a_figure_without_reason_is_a_failing_claim(monkeypatch):
+    """The claims' own check: a figure whose frequency is None and whose bound says
+    nothing becomes a claim without a frequency (failed by test_claim_resimulated), and a
+    missing one too; never dropped."""
+    cell = next(c for c in d.TSPC_CELLS if not d.load_cell(c).macro)    # claimed at both corners
+    fig = json.loads(json.dumps(FIG))
+    fig["cells"][cell]["typ"]["fmax"].update(f=None, bound=None, text="")
+    del fig["cells"][cell]["slow"]["fmin"]
+    monkeypatch.setattr(sys.modules[__name__], "FIG", fig)
+    got = {(c, k, f) for x, c, k, f, *_ in _claims() if x == cell}
+    assert ("typ", "fmax", None) in got and ("slow", "fmin", None) in got
+
+
 def test_reported_fmax_is_the_rounded_passing_end():
     for cell, row in FIG["cells"].items():
         for c in CORNER:
@@ -105,8 +175,12 @@ def test_reported_fmax_is_the_rounded_passing_end():
 
 
 def test_swapped_p_modin_is_caught(pool):
+    """The test's patch on a copy of the chain's deck: cell 1's P and MODIN exchanged; the
+    count fails (the chain divides by 4) and the model differs."""
     good = pool.submit(d.Bench("chain", "apc_tspc23", 1, 1, 0), CORNER["typ"], d.CHAIN_FREQ).result()
     bad = pool.submit(d.swapped_chain(), CORNER["typ"], d.CHAIN_FREQ).result()
+    assert bad.bench.patch and bad.bench.name.endswith("(P/MODIN swapped on cell 1)")
+    assert not bad.ok
     assert good.count_ok and good.counts["out1"] == good.bench.window // 5, good.why
     assert not bad.count_ok
     assert bad.counts["out1"] == bad.bench.window // 4, bad.counts   # divides by 4, not 5
@@ -188,3 +262,46 @@ def test_missing_model_stops_the_run(pool, tmp_path):
     d.write_models(tmp_path, ["apc_tspc_div2"])
     with pytest.raises(d.ModelError, match="no module"):
         d.model_problems(dataclasses.replace(run, build_dir=str(tmp_path)))
+
+
+def test_chain_patch_is_a_test_bug_and_must_apply():
+    """The patch file says it is a deliberate test bug and exchanges exactly P1 and MODIN1
+    on cell 1's card; on a deck without that card, or without the node, it raises (a
+    fault run that cannot be made is an error, never a failed run read as caught)."""
+    assert d.CHAIN_SWAP.read_text().startswith("# Deliberate test bug")
+    deck = "* t\nXc0 vss vdd clk p0 mod1 out0 mod0 apc_tspc23\nXc1 vss vdd out0 p1 m1 out1 mod1 apc_tspc23\n"
+    out = d.patched(deck, d.CHAIN_SWAP)
+    assert out.splitlines()[2] == "Xc1 vss vdd out0 m1 p1 out1 mod1 apc_tspc23"
+    assert out.splitlines()[:2] == deck.splitlines()[:2]
+    with pytest.raises(d.PatchError, match="Xc1"):
+        d.patched(deck.replace("Xc1", "Xdut"), d.CHAIN_SWAP)
+    with pytest.raises(d.PatchError, match="m1"):
+        d.patched(deck.replace(" m1 ", " x1 "), d.CHAIN_SWAP)
+
+
+def test_timeout_is_a_failed_run(monkeypatch, tmp_path):
+    """A run that exceeds its limit (run_deck raising TimeoutExpired for the first
+    method) is a failed run, and the next method is never tried; an ngspice abort
+    ("timestep too small") still goes on to the next method."""
+    import subprocess
+    calls = []
+
+    def slow(text, name="deck", **kw):
+        calls.append(text)
+        raise subprocess.TimeoutExpired(["ngspice"], 600)
+    monkeypatch.setattr(d, "run_deck", slow)
+    bench = d.Bench("dfrbp", d.KIT_DFF)         # the kit's schematic: no build needed
+    run = d.simulate(bench, CORNER["typ"], 1e9, tmp_path)
+    assert len(calls) == 1 and d.METHODS[0] in calls[0]
+    assert not run.ok and not run.count_ok and "timed out" in run.why[0], run.why
+    calls.clear()
+
+    def aborts_then_slow(text, name="deck", **kw):
+        calls.append(text)
+        if len(calls) == 1:
+            raise d.NgspiceError("ngspice exited 1\ntimestep too small")
+        raise subprocess.TimeoutExpired(["ngspice"], 600)
+    monkeypatch.setattr(d, "run_deck", aborts_then_slow)
+    run = d.simulate(bench, CORNER["typ"], 1e9, tmp_path)
+    assert len(calls) == 2 and d.METHODS[1] in calls[1]
+    assert not run.ok and "too small" in run.why[0] and "timed out" in run.why[0], run.why

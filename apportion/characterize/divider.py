@@ -7,8 +7,10 @@ What is simulated (ngspice, deck templates/char_divider.sp.j2)
   apc_tspc23_fs   MODOUT pulses once per OUT period when MODIN = 1, never when MODIN = 0
   chain           two apc_tspc23 in a ripple chain: cell 0 takes the input clock, cell 0's
                   OUT clocks cell 1, cell 1's MODOUT is cell 0's MODIN, cell 1's MODIN = 1;
-                  divides by 4 + P0 + 2 P1. `swap` wires cell 1's P and MODIN the wrong way
-                  round (the fault the check must catch).
+                  divides by 4 + P0 + 2 P1. The fault the check must catch (cell 1's P and
+                  MODIN the wrong way round) is no part of this module: it is a patch file,
+                  tests/faults/chain_p_modin_swap.sub, applied to a copy of the chain's
+                  deck (Bench.patch, `patched`; swapped_chain).
   sg13g2_dfrbp_1  the kit's flip-flop as a divide-by-2 (Q_N wired to D, RESET_B high), from
                   the kit's own spice netlist (libs.ref/sg13g2_stdcell/spice: X-cards of
                   sg13_lv_nmos/pmos as the models want; schematic level, no parasitics).
@@ -85,7 +87,8 @@ schematic). Their benches, on the same stimulus, loads and criteria:
           MODIN, b's MODOUT is a's MODIN; divides by 4 (14 + P2) + 2 P1 + P0. Every node
           is sampled once per input cycle (at SAMPLE x T, where the ripple has settled at
           the frequency used).
-  chain   also with two apc_static23 (the P/MODIN swap fault on the static cell).
+  chain   also with two apc_static23 (the P/MODIN swap fault on the static cell: the
+          same patch file, swapped_chain("apc_static23")).
 Their model state is read from the nets the topology names in `state:` (deck nodes
 xdut.<net> of the schematic), sampled like the outputs.
 """
@@ -152,6 +155,74 @@ J_PERIODS = 4                    # output periods in the judged window of the 14
 MIX_NODES = ("a_out", "a_mod", "b_out", "b_mod", "c_out", "c_mod")
 MIX_CELLS = ("apc_tspc23", "apc_static23", "apc_div1415")
 RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
+REPO = Path(__file__).resolve().parents[2]
+FAULTS = REPO / "tests" / "faults"          # the planted faults: patch files the tests own
+CHAIN_SWAP = FAULTS / "chain_p_modin_swap.sub"
+
+
+# --------------------------------------------------------------------------- planted faults
+
+class PatchError(Exception):
+    """A fault's patch file does not apply to the deck it is meant for (no such line, a
+    node not there): the fault run cannot be made, so it is an error, never a run that
+    fails (which would read as the fault caught). Not an ngspice error: nothing catches it
+    as a failed run."""
+
+
+@functools.lru_cache(maxsize=None)
+def _patch_file(path):
+    """(label, [(instance, node a, node b)]) of a patch file (tests/faults/*.sub).
+
+    The file: '#' comment lines (its first line says it is a deliberate test bug), then
+      label: <text>                   what the bench's name says of the fault
+      exchange: <instance> <a> <b>    on the deck's card of <instance>, nodes a and b
+                                      exchanged (each must occur there once)
+    Anything else is an error."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise PatchError(f"{path}: {e}") from None
+    if not lines or not lines[0].startswith("# Deliberate test bug"):
+        raise PatchError(f"{path}: the first line must say '# Deliberate test bug: ...'")
+    label, moves = None, []
+    for n, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, value = line.partition(":")
+        words = value.split()
+        if key == "label" and value.strip():
+            label = value.strip()
+        elif key == "exchange" and len(words) == 3:
+            moves.append(tuple(words))
+        else:
+            raise PatchError(f"{path} line {n}: cannot read {line!r}")
+    if label is None or not moves:
+        raise PatchError(f"{path}: needs a label and at least one exchange")
+    return label, tuple(moves)
+
+
+def patch_label(path):
+    return _patch_file(str(path))[0]
+
+
+def patched(text, path):
+    """A copy of the deck `text` with the patch file `path` applied (a planted fault of a
+    test; see _patch_file). Raises PatchError when a line it names is not in the deck
+    exactly once or a node is not on it exactly once."""
+    _, moves = _patch_file(str(path))
+    lines = text.split("\n")
+    for inst, a, b in moves:
+        at = [k for k, l in enumerate(lines) if l.split()[:1] and l.split()[0].lower() == inst.lower()]
+        if len(at) != 1:
+            raise PatchError(f"{path}: {len(at)} cards of {inst} in the deck, want 1")
+        words = lines[at[0]].split()
+        nodes = words[1:]
+        for x in (a, b):
+            if [w.lower() for w in nodes].count(x.lower()) != 1:
+                raise PatchError(f"{path}: node {x} not once on {lines[at[0]]!r}")
+        other = {a.lower(): b, b.lower(): a}
+        lines[at[0]] = " ".join([words[0]] + [other.get(w.lower(), w) for w in nodes])
+    return "\n".join(lines)
 
 
 def workers():
@@ -166,7 +237,8 @@ class Bench:
     p: int = 0          # c23: P; chain: P0
     modin: int = 1      # c23: MODIN
     p1: int = 0         # chain: P1
-    swap: bool = False  # chain: cell 1's P and MODIN swapped
+    patch: str = ""     # a planted fault: a patch file (tests/faults/) applied to a copy
+                        # of the deck (`patched`); "" for every bench of the product
     extracted: bool = False   # dfrbp: the Magic-extracted kit cell, not its schematic
     p2: int = 0         # mix: P of the 14/15 cell
     cells: tuple = ()   # mix: the three cells, input side first
@@ -174,7 +246,7 @@ class Bench:
 
     @property
     def ratio(self):
-        """The ratio the circuit must divide by (the intended one, also when swapped)."""
+        """The ratio the circuit must divide by (the intended one, also when patched)."""
         if self.kind == "c23":
             return 3 if self.p and self.modin else 2
         if self.kind == "chain":
@@ -187,11 +259,14 @@ class Bench:
 
     @property
     def name(self):
+        base = self._name()
+        return f"{base} ({patch_label(self.patch)})" if self.patch else base
+
+    def _name(self):
         if self.kind == "c23":
             return f"{self.cell} P={self.p} MODIN={self.modin}"
         if self.kind == "chain":
-            return (f"chain 2x{self.cell} P0={self.p} P1={self.p1}"
-                    + (" (P/MODIN swapped on cell 1)" if self.swap else ""))
+            return f"chain 2x{self.cell} P0={self.p} P1={self.p1}"
         if self.kind == "dff2":
             return f"{self.cell} (QB->D)"
         if self.kind == "dfrbp":
@@ -199,8 +274,7 @@ class Bench:
         if self.kind == "j1415":
             return f"{self.cell} P={self.p}"
         if self.kind == "mix":
-            return (f"chain {' -> '.join(self.cells)} P0={self.p} P1={self.p1} P2={self.p2}"
-                    + (f" (P/MODIN swapped on {self.cells[1]})" if self.swap else ""))
+            return f"chain {' -> '.join(self.cells)} P0={self.p} P1={self.p1} P2={self.p2}"
         return self.cell
 
     @property
@@ -260,10 +334,11 @@ def mix_benches(cells=MIX_CELLS):
             for p2 in (0, 1) for p1 in (0, 1) for p0 in (0, 1)]
 
 
-def swapped_chain(cell="apc_tspc23"):
-    """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped: cell 1 then
-    has MODIN = 0 and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
-    return Bench("chain", cell, 1, 1, 0, swap=True)
+def swapped_chain(cell="apc_tspc23", **kw):
+    """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped, by the test's
+    patch file CHAIN_SWAP applied to a copy of the chain's deck: cell 1 then has MODIN = 0
+    and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
+    return Bench("chain", cell, 1, 1, 0, patch=str(CHAIN_SWAP), **kw)
 
 
 # --------------------------------------------------------------------------- decks
@@ -322,8 +397,6 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
         loads = ["out", "modout"]
     elif bench.kind == "chain":
         c1 = {"CLK": "out0", "P": "p1", "MODIN": "m1", "OUT": "out1", "MODOUT": "mod1"}
-        if bench.swap:
-            c1["P"], c1["MODIN"] = "m1", "p1"
         body.append(_instance("Xc0", bench.cell, net, {"CLK": "clk", "P": "p0", "MODIN": "mod1",
                                                        "OUT": "out0", "MODOUT": "mod0"}))
         body.append(_instance("Xc1", bench.cell, net, c1))
@@ -340,8 +413,6 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
         nets = [netlist_of(x, build_dir) for x in bench.cells]
         netlists += sorted({str(n) for n in nets})
         pb = {"CLK": "a_out", "P": "pb", "MODIN": "c_mod", "OUT": "b_out", "MODOUT": "b_mod"}
-        if bench.swap:
-            pb["P"], pb["MODIN"] = "c_mod", "pb"
         body += [_instance("Xa", a, nets[0], {"CLK": "clk", "P": "pa", "MODIN": "b_mod",
                                               "OUT": "a_out", "MODOUT": "a_mod"}),
                  _instance("Xb", b, nets[1], pb),
@@ -362,13 +433,14 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
         loads = ["q"]
     cycles = bench.settle + bench.window + 2
     delay = T / 4
-    return render("char_divider.sp.j2", title=f"{bench.name}: divider check", corner=kit,
+    text = render("char_divider.sp.j2", title=f"{bench.name}: divider check", corner=kit,
                   freq=freq, cycles=cycles, kit_spice=str(KIT_SPICE), netlists=netlists,
                   delay=delay, edge=EDGE, width=T / 2 - EDGE, period=T, body=body,
                   loads=loads, step=T / POINTS, stop=delay + cycles * T, tmax=T / POINTS,
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
                   + [n for _, n in state_nodes(bench, build_dir)],
                   initial=latch_states(bench, vdd, build_dir), options=options)
+    return patched(text, bench.patch) if bench.patch else text
 
 
 # --------------------------------------------------------------------------- analysis
@@ -663,7 +735,10 @@ def _swing(node, t, v, t0, t1, vdd):
 def waves(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
     """The waveforms of one ngspice run of `bench` at `corner`, input frequency `freq`
     (Hz): ({column name (lower case): array}, integration options that ran), each of
-    METHODS tried in turn; (None, [what each one gave]) when none finishes.
+    METHODS tried in turn when ngspice aborts; (None, [what each one gave]) when none
+    finishes. A run that exceeds its time limit (run_deck's) ends the list there: it is a
+    failed run, and no other method is tried (a verdict must not depend on the machine's
+    load).
     mismatch_seed: the kit's mismatch drawn from that seed (None: nominal devices)."""
     errors = []
     for options in METHODS:
@@ -676,8 +751,12 @@ def waves(bench, corner, freq, build_dir=BUILD, mismatch_seed=None):
             try:
                 run_deck(text, f"{bench.kind}.{corner}")
                 raw = np.loadtxt(data, skiprows=1)
-            except (NgspiceError, OSError, ValueError, subprocess.TimeoutExpired) as e:
-                lines = str(e).splitlines()
+            except subprocess.TimeoutExpired as e:
+                errors.append(f"{options}: timed out after {e.timeout} s (a failed run; "
+                              "no other method tried)")
+                return None, errors
+            except (NgspiceError, OSError, ValueError) as e:
+                lines = str(e).splitlines() or [repr(e)]
                 errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
                 continue
             names = data.read_text().split("\n", 1)[0].split()
@@ -1383,7 +1462,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
   (13.92 x 3.78 um).
 - When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal
   integration, then with gear and a 1e15 ohm shunt on every node (1.2 fA); the runs that
-  needed it are listed at the end.
+  needed it are listed at the end. A run that exceeds its time limit is a failed run: no
+  other integration is tried after a time-out.
 """
 
 
@@ -1488,9 +1568,10 @@ def report_text(m):
                  f"| {'pass' if run.count_ok else 'FAIL'} "
                  f"| {'pass' if not swing else 'FAIL: ' + '; '.join(swing)} | {dyn} "
                  f"| {_yn(agree)} |")
-    L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5) must "
-          "fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain "
-          "divides by 4.", "",
+    L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5: the "
+          "planted fault `tests/faults/chain_p_modin_swap.sub`, applied to a copy of the "
+          "chain's deck) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, "
+          "and the chain divides by 4.", "",
           "### The chain over frequency", "",
           "Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the "
           "nodes that miss the 0.9/0.1 VDD swing in some run.", "",
@@ -1504,8 +1585,8 @@ def report_text(m):
                  f"| {' '.join('agrees' if a else 'DIFFERS' for _, a in rs)} "
                  f"| {', '.join(bad) or 'pass'} |")
     L += ["", "## Against the thesis (another node: comparison only, never a pass mark)", "",
-          "The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency "
-          "Synthesizer*, reference 000_171882d107f46a4b) designs with 60 nm gates (note to "
+          "The thesis (*Design of Low power Dividers for a Bluetooth Frequency "
+          "Synthesizer*) designs with 60 nm gates (note to "
           "Fig. 3.4) at 1.2 V (900 uA for 1080 uW, sec. 7.3); SG13G2 is a 130 nm process.", "",
           "| quantity | thesis | this library |", "|---|---|---|"]
     th = m["thesis"]

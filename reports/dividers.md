@@ -67,7 +67,8 @@ claimed fmax / fmin, fail at the first failing point the search found).
   (13.92 x 3.78 um).
 - When ngspice aborts a run ("timestep too small"), the run is repeated with trapezoidal
   integration, then with gear and a 1e15 ohm shunt on every node (1.2 fA); the runs that
-  needed it are listed at the end.
+  needed it are listed at the end. A run that exceeds its time limit is a failed run: no
+  other integration is tried after a time-out.
 
 ## Results
 
@@ -183,7 +184,7 @@ Single cells at 1 GHz, the chain at 700 MHz, both corners. Edges: rising edges o
 | chain 2xapc_tspc23 P0=1 P1=1 | slow | 700 MHz | 7 | 16 / 112 | pass | pass | n/a | agrees |
 | chain 2xapc_tspc23 P0=1 P1=0 (P/MODIN swapped on cell 1) | slow | 700 MHz | 5 | 20 / 80 | FAIL | pass | n/a | DIFFERS |
 
-The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain divides by 4.
+The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5: the planted fault `tests/faults/chain_p_modin_swap.sub`, applied to a copy of the chain's deck) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, and the chain divides by 4.
 
 ### The chain over frequency
 
@@ -208,7 +209,7 @@ Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the 
 
 ## Against the thesis (another node: comparison only, never a pass mark)
 
-The thesis (Tripathy, *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, reference 000_171882d107f46a4b) designs with 60 nm gates (note to Fig. 3.4) at 1.2 V (900 uA for 1080 uW, sec. 7.3); SG13G2 is a 130 nm process.
+The thesis (*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*) designs with 60 nm gates (note to Fig. 3.4) at 1.2 V (900 uA for 1080 uW, sec. 7.3); SG13G2 is a 130 nm process.
 
 | quantity | thesis | this library |
 |---|---|---|
