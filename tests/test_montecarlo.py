@@ -97,3 +97,53 @@ def test_yield_point_resimulated(tmp_path):
     assert mc.netlist_sha(cell, build) == v["netlist_sha"]
     ok, why = mc.passes(cell, mc.TYP, v["yield_freq_hz"], 1, build)
     assert ok == v["seeds"][0]["yield_ok"], why
+
+
+def _planted():
+    """A planted set of one size's results: four runs that pass the verdict, one that
+    does not divide and one that divides with the edges wrong (ok and edges_ok as
+    iq.Result.summary writes them)."""
+    runs = [{"seed": k, "ok": True, "edges_ok": True, "phase_error_deg": e, "swing_V": 1.1}
+            for k, e in ((1, 0.5), (2, -0.5), (3, 1.5), (4, -1.5))]
+    runs.append({"seed": 5, "ok": False, "edges_ok": False, "phase_error_deg": None,
+                 "swing_V": 0.3, "why": ["I: 3 rising crossings in 32 input cycles, want 16"]})
+    runs.append({"seed": 6, "ok": False, "edges_ok": False, "phase_error_deg": 0.2,
+                 "swing_V": 1.1, "why": ["edges: I follows CLK rise, Q follows CLK fall (want fall, rise)"]})
+    return runs
+
+
+def test_sigma_over_passing_runs_failed_ones_counted():
+    """Sigma is taken over the runs that pass the verdict; the failing ones are counted
+    and listed in the report (size row: passing / runs, left out), never dropped; counts
+    that do not match the seeds, or a passing run without a phase error, are errors."""
+    import copy
+    import math
+    runs = _planted()
+    mean, sigma, n_ok, n = mc.sigma_stats(runs)
+    assert (n_ok, n) == (4, 6) and mean == 0.0 and math.isclose(sigma, math.sqrt(5 / 3))
+    assert [r["seed"] for r in mc.left_out(runs)] == [5, 6]
+    data = copy.deepcopy(DATA)
+    v = data["iq_extracted"]["sizes"][SIZE]
+    v.update(seeds=runs, runs=n, dividing=n_ok, left_out=n - n_ok, mean_deg=mean, sigma_deg=sigma)
+    text = mc.report_text(data)
+    row = next(l for l in text.splitlines() if l.startswith(f"| {SIZE} | {v['cell']} |"))
+    assert "| 4 / 6 | 2 |" in row, row
+    assert f"- size {SIZE}, seed 5: I: 3 rising crossings" in text
+    assert f"- size {SIZE}, seed 6: edges:" in text
+    v["left_out"] = 0                                  # a count that hides a failed run
+    with pytest.raises(ValueError, match="do not match"):
+        mc.report_text(data)
+    with pytest.raises(ValueError, match="seeds \\[9\\]"):
+        mc.sigma_stats(runs + [{"seed": 9, "ok": True, "edges_ok": True, "phase_error_deg": None}])
+    with pytest.raises(KeyError):                      # a result without its verdict
+        mc.sigma_stats([{"seed": 1, "ok": True, "phase_error_deg": 0.1}])
+
+
+def test_committed_sigma_counts_every_seed():
+    """montecarlo.json: every size's runs are its seeds, each passing or counted as left
+    out, and the sigma is the one over the passing runs."""
+    for k, v in IQ["sizes"].items():
+        assert len(v["seeds"]) == v["runs"] == IQ["seeds"]
+        assert v["left_out"] == len(mc.left_out(v["seeds"])) == v["runs"] - v["dividing"]
+        mean, sigma, n_ok, n = mc.sigma_stats(v["seeds"])
+        assert (mc._r4(mean), mc._r4(sigma), n_ok, n) == (v["mean_deg"], v["sigma_deg"], v["dividing"], v["runs"])

@@ -143,7 +143,8 @@ class _NominalPool:
 
 IQ_SEEDS = 200
 IQ_SIZES = {1: "apc_iqdiv2", 2: "apc_iqdiv2_x2", 3: "apc_iqdiv2_x3"}   # every nf x 1, 2, 3 (x4, nf 8, does not route)
-THESIS_SIGMA = 0.7            # degrees, post-layout, another node (000_..., chapter 7)
+THESIS_SIGMA = 0.7            # degrees, post-layout, another node (thesis 7.2.3)
+THESIS = "*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*"
 IQ_TARGET_FREQ = 4.8e9        # Hz at typ: the thesis's VCO band, where every size reaches it
 IQ_FMAX_MARGIN = 0.8          # the Monte Carlo runs at most at 0.8 x the slowest size's fmax
 IQ_LOW_MARGIN = 1.25          # and at least 1.25 x the highest lowest-frequency of the sizes
@@ -204,9 +205,26 @@ def iq_bands(executor=None, build_dir=BUILD / "mc", sizes=tuple(IQ_SIZES)):
     return out
 
 
+def passing(run):
+    """A seed's result passes the I/Q verdict: divides, swing, I leads Q and the edges
+    (`ok` and `edges_ok` of iq.Result.summary; a result without them is an error)."""
+    return bool(run["ok"]) and bool(run["edges_ok"])
+
+
+def left_out(runs):
+    """The seeds' results that fail the verdict: left out of sigma, and counted."""
+    return [r for r in runs if not passing(r)]
+
+
 def sigma_stats(runs):
-    """(mean, sigma (n-1), n dividing, n) of the phase errors of the dividing runs."""
-    e = np.array([r["phase_error_deg"] for r in runs if r["ok"]], dtype=float)
+    """(mean, sigma (n-1), n passing, n) of the phase errors of the runs that pass the
+    verdict (`passing`); the others are left out of sigma and counted (n - n passing,
+    `left_out`). A passing run without a phase error is an error, never dropped."""
+    good = [r for r in runs if passing(r)]
+    bad = [r["seed"] for r in good if r["phase_error_deg"] is None]
+    if bad:
+        raise ValueError(f"passing runs without a phase error: seeds {bad}")
+    e = np.array([r["phase_error_deg"] for r in good], dtype=float)
     if len(e) < 2:
         return math.nan, math.nan, len(e), len(runs)
     return float(e.mean()), float(e.std(ddof=1)), len(e), len(runs)
@@ -270,9 +288,13 @@ def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, build_dir=BUILD / "mc", 
                           "netlist_sha": netlist_sha(cell.name, build_dir),
                           "band": bands[size], "freq_over_fmax": _r4(freq / bands[size]["fmax_hz"]),
                           "mean_deg": _r4(mean), "sigma_deg": _r4(sigma),
-                          "dividing": n_ok, "runs": n, "seeds": rs}
-    ok = [s for s in out.values() if not math.isnan(s["sigma_deg"] or math.nan)]
-    a, resid = pelgrom_fit([s["gate_area_um2"] for s in ok], [s["sigma_deg"] for s in ok])
+                          "dividing": n_ok, "left_out": n - n_ok, "runs": n, "seeds": rs}
+    no_sigma = [k for k, s in out.items() if s["sigma_deg"] is None]
+    if no_sigma:        # the fit needs every size's sigma: none, with the reason
+        a, resid = None, None
+    else:
+        a, resid = pelgrom_fit([s["gate_area_um2"] for s in out.values()],
+                               [s["sigma_deg"] for s in out.values()])
     largest = out[str(max(runs))]["sigma_deg"]
     data = load_figures(path)
     for stale in ("iq", "iq_low"):           # the schematic sweeps of the draft cell
@@ -281,9 +303,14 @@ def run_iq(executor=None, seeds=IQ_SEEDS, path=FIGURES, build_dir=BUILD / "mc", 
                             "netlist": "Magic-extracted (apportion.extract)",
                             "sizes": out, "pelgrom_deg_um": _r4(a),
                             "pelgrom_max_rel_residual": _r4(resid),
+                            **({"pelgrom_why": "no sigma (fewer than 2 passing runs) at size "
+                                + ", ".join(no_sigma)} if no_sigma else {}),
                             "largest_size_sigma_deg": largest, "thesis_sigma_deg": THESIS_SIGMA,
                             "wall_s": round(time.perf_counter() - start)}
-    if largest is not None and largest > THESIS_SIGMA and a:
+    if largest is None:
+        data["iq_extracted"]["why"] = (f"largest size (x{max(runs)}): fewer than 2 of its "
+                                       f"{seeds} runs pass the verdict, no sigma")
+    elif largest > THESIS_SIGMA and a:
         data["iq_extracted"]["why"] = (
             f"largest size (x{max(runs)}, {out[str(max(runs))]['gate_area_um2']} um2) sigma "
             f"{_t(largest)} deg at {freq / 1e9:.3g} GHz; the Pelgrom fit ({_t(a)} deg um) asks "
@@ -348,6 +375,9 @@ def plot_sigma(iqd, path=SIGMA_PNG):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     sizes = [v for v in iqd["sizes"].values() if v["sigma_deg"] is not None]
+    if len(sizes) != len(iqd["sizes"]) or iqd["pelgrom_deg_um"] is None:
+        raise ValueError("a size without sigma (or no Pelgrom fit): nothing to plot "
+                         f"({iqd.get('pelgrom_why', 'no reason recorded')})")
     area = np.array([v["gate_area_um2"] for v in sizes])
     sig = np.array([v["sigma_deg"] for v in sizes])
     fig, ax = plt.subplots(figsize=(4.2, 3.0), dpi=100)
@@ -435,27 +465,37 @@ def report_text(data):
               "length), so each size keeps its W/L per finger; the clock drivers are "
               "the kit inverter nearest sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, "
               "so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. "
-              "Sigma over the runs that divide (n - 1 in the denominator).", "",
+              "Sigma over the runs that pass the I/Q verdict (divides, swing, I leads Q and "
+              "the edges; n - 1 in the denominator); a run that fails it is left out of sigma "
+              "and counted ('left out' below, each listed after the table), never dropped.", "",
               "The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there "
               f"with margin (at most {IQ_FMAX_MARGIN} x its fmax, at least {IQ_LOW_MARGIN} x its "
               "lowest frequency); else the 0.1 GHz point nearest the geometric middle of the "
               "band all sizes share (`montecarlo.iq_frequency`). No size reaches 4.8 GHz with "
               "margin here (the nominal bands below).", "",
               "| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax "
-              "| dividing / runs | mean deg | sigma deg |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| passing / runs | left out of sigma | mean deg | sigma deg |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
         for k, v in iqd["sizes"].items():
             b = v.get("band") or {}
             band = (f"{_t((b.get('low_hz') or 0) / 1e9)} - {_t((b.get('fmax_hz') or 0) / 1e9)} GHz"
                     if b.get("fmax_hz") else "-")
+            out = left_out(v["seeds"])
+            if (len(v["seeds"]) != v["runs"] or v["runs"] - len(out) != v["dividing"]
+                    or v.get("left_out", len(out)) != len(out)):
+                raise ValueError(f"size {k}: the counts ({v['dividing']} passing, "
+                                 f"{v.get('left_out')} left out, {v['runs']} runs) do not "
+                                 f"match its {len(v['seeds'])} seeds ({len(out)} failing)")
             L.append(f"| {k} | {v['cell']} | {v['gate_area_um2']} | sg13g2_inv_{v['drive']} | {band} "
-                     f"| {_t(v['freq_over_fmax'])} | {v['dividing']} / {v['runs']} | {_t(v['mean_deg'])} "
-                     f"| {_t(v['sigma_deg'])} |")
-        L += ["", f"Pelgrom fit sigma = A / sqrt(area): A = {_t(iqd['pelgrom_deg_um'])} deg um, "
-              f"largest relative residual {_t(iqd['pelgrom_max_rel_residual'])}.", "",
+                     f"| {_t(v['freq_over_fmax'])} | {v['dividing']} / {v['runs']} | {len(out)} "
+                     f"| {_t(v['mean_deg'])} | {_t(v['sigma_deg'])} |")
+        fit = (f"A = {_t(iqd['pelgrom_deg_um'])} deg um, largest relative residual "
+               f"{_t(iqd['pelgrom_max_rel_residual'])}" if iqd["pelgrom_deg_um"] is not None
+               else f"none: {iqd.get('pelgrom_why', 'no reason recorded')}")
+        L += ["", f"Pelgrom fit sigma = A / sqrt(area): {fit}.", "",
               "![sigma against gate area](montecarlo_sigma.png)", "",
               f"Against the thesis (another node, post-layout; comparison only, never a pass "
-              f"mark): sigma {THESIS_SIGMA} deg (000_171882d107f46a4b.txt line 548); here "
+              f"mark): sigma {THESIS_SIGMA} deg (thesis {THESIS}, 7.2.3, line 548); here "
               f"{_t(iqd['largest_size_sigma_deg'])} deg at the largest size, extracted. The "
               "mean is each size's systematic error (its layout), not part of sigma.", "",
               "Why the earlier schematic sweep's sigma did not fall with size: its sizes scaled "
@@ -466,10 +506,11 @@ def report_text(data):
               "area), where the drawn fingers draw one each. Here every size keeps L and its "
               "speed, the frequency sits inside every size's band, and the offsets are per "
               "finger.", ""]
-        fails = [(k, s) for k, v in iqd["sizes"].items() for s in v["seeds"] if not s["ok"]]
+        fails = [(k, s) for k, v in iqd["sizes"].items() for s in left_out(v["seeds"])]
         if fails:
-            L += ["Runs that do not divide (left out of sigma):", ""]
-            L += [f"- size {k}, seed {s['seed']}: {'; '.join(s.get('why', []))}" for k, s in fails]
+            L += ["Runs that fail the verdict (left out of sigma, counted above):", ""]
+            L += [f"- size {k}, seed {s['seed']}: "
+                  f"{'; '.join(s.get('why') or ['passes ok but not the edges'])}" for k, s in fails]
             L.append("")
     yd = data.get("yield")
     if yd:

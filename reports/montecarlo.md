@@ -15,21 +15,21 @@ The draws are per instance and come from ngspice's generator seeded by `.option 
 
 ## I-to-Q phase-error sigma at three sizes (Magic-extracted)
 
-apc_iqdiv2 and its two larger sizes, each drawn by the layout engine (mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ (mos_tt_mismatch, 1.20 V, 25 C), input 3.9 GHz, 200 seeds per size, the bench of `reports/iq.md`. Sizes: the parameter set with every finger count x 1, 2, 3 (`cells/apc_iqdiv2*.yaml`; x4, every nf 8, does not route in the one-row template: the router finds no track for IB near the cell's right end, `design/iq/sizing.json` b8): **W scales by nf; every device keeps L = 0.13 um** (the library draws no other length), so each size keeps its W/L per finger; the clock drivers are the kit inverter nearest sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. Sigma over the runs that divide (n - 1 in the denominator).
+apc_iqdiv2 and its two larger sizes, each drawn by the layout engine (mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ (mos_tt_mismatch, 1.20 V, 25 C), input 3.9 GHz, 200 seeds per size, the bench of `reports/iq.md`. Sizes: the parameter set with every finger count x 1, 2, 3 (`cells/apc_iqdiv2*.yaml`; x4, every nf 8, does not route in the one-row template: the router finds no track for IB near the cell's right end, `design/iq/sizing.json` b8): **W scales by nf; every device keeps L = 0.13 um** (the library draws no other length), so each size keeps its W/L per finger; the clock drivers are the kit inverter nearest sg13g2_inv_4 x size. Each finger is its own instance in the extracted netlist, so it draws its own offsets (w, l, delvto, factuo), as fingers do in silicon. Sigma over the runs that pass the I/Q verdict (divides, swing, I leads Q and the edges; n - 1 in the denominator); a run that fails it is left out of sigma and counted ('left out' below, each listed after the table), never dropped.
 
 The frequency: 4.8 GHz (the thesis's VCO band) where every size divides there with margin (at most 0.8 x its fmax, at least 1.25 x its lowest frequency); else the 0.1 GHz point nearest the geometric middle of the band all sizes share (`montecarlo.iq_frequency`). No size reaches 4.8 GHz with margin here (the nominal bands below).
 
-| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax | dividing / runs | mean deg | sigma deg |
-|---|---|---|---|---|---|---|---|---|
-| 1 | apc_iqdiv2 | 3.328 | sg13g2_inv_4 | 2.71 - 4.46 GHz | 0.875 | 200 / 200 | -0.691 | 0.989 |
-| 2 | apc_iqdiv2_x2 | 6.656 | sg13g2_inv_8 | 2.3 - 4.86 GHz | 0.802 | 200 / 200 | -0.246 | 0.785 |
-| 3 | apc_iqdiv2_x3 | 9.984 | sg13g2_inv_16 | 3.36 - 5.54 GHz | 0.705 | 200 / 200 | 1 | 0.623 |
+| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax | passing / runs | left out of sigma | mean deg | sigma deg |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | apc_iqdiv2 | 3.328 | sg13g2_inv_4 | 2.71 - 4.46 GHz | 0.875 | 200 / 200 | 0 | -0.691 | 0.989 |
+| 2 | apc_iqdiv2_x2 | 6.656 | sg13g2_inv_8 | 2.3 - 4.86 GHz | 0.802 | 200 / 200 | 0 | -0.246 | 0.785 |
+| 3 | apc_iqdiv2_x3 | 9.984 | sg13g2_inv_16 | 3.36 - 5.54 GHz | 0.705 | 200 / 200 | 0 | 1 | 0.623 |
 
 Pelgrom fit sigma = A / sqrt(area): A = 1.9 deg um, largest relative residual 0.065.
 
 ![sigma against gate area](montecarlo_sigma.png)
 
-Against the thesis (another node, post-layout; comparison only, never a pass mark): sigma 0.7 deg (000_171882d107f46a4b.txt line 548); here 0.623 deg at the largest size, extracted. The mean is each size's systematic error (its layout), not part of sigma.
+Against the thesis (another node, post-layout; comparison only, never a pass mark): sigma 0.7 deg (thesis *Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 7.2.3, line 548); here 0.623 deg at the largest size, extracted. The mean is each size's systematic error (its layout), not part of sigma.
 
 Why the earlier schematic sweep's sigma did not fall with size: its sizes scaled L with W (sqrt(size) each), which the library does not draw and which made each larger size slower, so at 4.8 GHz the largest ran at 95 % of its own fmax, where the slowed edges turn any offset into more phase; and each multi-finger device was one instance drawing one w and l offset (dw_mm, dl_mm do not shrink with area), where the drawn fingers draw one each. Here every size keeps L and its speed, the frequency sits inside every size's band, and the offsets are per finger.
 
