@@ -216,6 +216,17 @@ def test_place_check_catches_a_net_left_to_the_trial_before(built, seq, monkeypa
     assert {key for key, *_ in bad} >= {"sf_modin_00"}, bad
 
 
+def test_place_problems_never_pass_by_default():
+    """A margin that cannot be measured (inf) in either place is a problem, even when it is
+    inf in both (undecided is not the same result); a point with no trial after another
+    is one too."""
+    inf = float("inf")
+    assert place_problems({"a": {"alone": -0.1, "after": {"b": -0.1}}}, PLACE_TOL) == []
+    assert place_problems({"a": {"alone": inf, "after": {"b": inf}}}, PLACE_TOL) == [("a", "b", inf, inf)]
+    assert place_problems({"a": {"alone": -0.1, "after": {"b": inf}}}, PLACE_TOL) == [("a", "b", -0.1, inf)]
+    assert [p[:2] for p in place_problems({"a": {"alone": -0.1, "after": {}}}, PLACE_TOL)] == [("a", "none after")]
+
+
 def test_unheld_gap_damage_opens_only_the_hold_switches():
     """The planted bug's own check, on a deck of two trials: it opens every hold stretch
     (closed from FORCE[0] to HOLD, the first gap from 0) and leaves the rail switches

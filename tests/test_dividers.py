@@ -305,3 +305,11 @@ def test_timeout_is_a_failed_run(monkeypatch, tmp_path):
     run = d.simulate(bench, CORNER["typ"], 1e9, tmp_path)
     assert len(calls) == 2 and d.METHODS[1] in calls[1]
     assert not run.ok and "too small" in run.why[0] and "timed out" in run.why[0], run.why
+
+
+def test_swing_with_no_sample_in_the_window_fails():
+    """An output with no sample in the judged window is a problem, not a held level."""
+    t = np.linspace(0, 1e-9, 50)
+    v = np.zeros_like(t)
+    assert d._swing("q", t, v, 0.0, 1e-9, 1.2) == []          # held low: passes
+    assert d._swing("q", t, v, 2e-9, 3e-9, 1.2) == ["q: no sample in the window"]

@@ -195,13 +195,17 @@ def place_values(lib_path, name):
 
 def place_problems(got, tol):
     """[(point, the trial before it, margin alone, margin after)] of a place_margins result
-    where the two margins differ by more than tol (or one is inf and the other is not)."""
+    where the two margins differ by more than tol, or either is inf (a trial whose outputs
+    cannot be measured, or are wrong, in a place: undecided, never the same result); a
+    point with no trial after another is one problem too ("none after")."""
     import math
     bad = []
     for key, r in got.items():
         a = r["alone"]
+        if not r["after"]:
+            bad.append((key, "none after", a, math.nan))
         for other, f in r["after"].items():
-            same = a == f if math.isinf(a) or math.isinf(f) else abs(a - f) <= tol
+            same = not (math.isinf(a) or math.isinf(f)) and abs(a - f) <= tol
             if not same:
                 bad.append((key, other, a, f))
     return bad

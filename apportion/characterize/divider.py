@@ -719,6 +719,8 @@ def _swing(node, t, v, t0, t1, vdd):
     ups = ups[(ups >= t0) & (ups < t1)]
     if len(ups) < 2:
         m = (t >= t0) & (t < t1)
+        if not m.any():     # no sample in the window: nothing shown to hold
+            return [f"{node}: no sample in the window"]
         if np.all(v[m] <= LOW * vdd) or np.all(v[m] >= HIGH * vdd):
             return []
         return [f"{node}: leaves the {LOW:.0%}/{HIGH:.0%} VDD bands while it should hold "
@@ -1048,6 +1050,8 @@ def model_agrees(run, model=None, logic=True):
     N = run.bench.window
     levels = run.logic if logic else run.levels
     pairs = {n: (levels[n][S:S + N], model_lv[n]) for n in model_lv}
+    if not pairs:           # nothing compared is no agreement
+        return False, {"error": "the model printed no output to compare"}, state
     return all(a == b for a, b in pairs.values()), pairs, state
 
 
