@@ -1,6 +1,9 @@
 """The I/Q divider apc_iqdiv2 on its bench: on the schematic and on the Magic-extracted
-drawn cell, divides by 2 with I leading Q at typ and slow; the swapped-clock fault caught
-on both; the model agreeing with the circuit's edges; the report's figures re-simulated."""
+drawn cell, divides by 2 with I leading Q at typ and slow; the swapped-clock fault (the
+planted bug tests/faults/iq_clock_swap.sub, applied to a copy of the deck) fails the
+verdict `ok` on both, at typ and slow on the extracted cell; the model agreeing with the
+circuit's edges; the report's figures re-simulated; a run that times out is a failed run
+with no other integration method tried."""
 import json
 import subprocess
 
@@ -23,7 +26,7 @@ PROOF_X = DATA["extracted"]["proof_hz"]          # where the extracted cell is p
 @pytest.fixture(scope="module")
 def runs():
     jobs = {k: iq.Job.of(CELL, c, f) for k, (c, f) in POINTS.items()}
-    jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"], swap=True)
+    jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"], patch=str(iq.CLOCK_SWAP))
     return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
 
 
@@ -38,7 +41,7 @@ def extracted(tmp_path_factory):
     jobs = {}
     for k, c in corners.items():
         jobs[k] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net)
-        jobs[k + "_swap"] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net, swap=True)
+        jobs[k + "_swap"] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net, patch=str(iq.CLOCK_SWAP))
     return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
 
 
@@ -46,7 +49,10 @@ def extracted(tmp_path_factory):
 def test_extracted_divides_and_swap_caught(extracted, corner):
     good, bad = extracted[corner], extracted[corner + "_swap"]
     assert good.ok and good.divides and good.swing_ok and good.leads and good.edges_ok, good.why
-    assert not bad.edges_ok and any("edges" in w for w in bad.why), bad.why
+    # the swapped cell divides with I leading Q, and fails the verdict on the edges alone
+    assert bad.divides and bad.leads and not bad.edges_ok, bad.why
+    assert not bad.ok and any("edges" in w for w in bad.why), bad.why
+    assert iq.fault_verdict(bad.summary() | {"divides": bad.divides}) == "caught"
 
 
 def test_extracted_report_resimulated(extracted):
@@ -70,7 +76,8 @@ def test_swapped_clocks_are_caught(runs):
     so, while the same check passes the right wiring at the same frequency."""
     good, bad = runs["typ"], runs["swap"]
     assert good.ok and good.edges_ok
-    assert not bad.edges_ok
+    assert bad.divides and bad.leads and not bad.edges_ok
+    assert not bad.ok                      # the one verdict fmax, the Monte Carlo, the targets read
     assert any("edges" in w for w in bad.why)
 
 
@@ -78,7 +85,7 @@ def test_committed_report_resimulated(runs):
     """iq.json's 4.8 GHz typ row equals a fresh run (phase error, swing, to 6 digits)."""
     data = json.loads(iq.FIGURES.read_text())
     row = next(r for r in data["schematic"]["sweep"] if r["corner"] == "typ"
-               and abs(r["f_hz"] - 4.8e9) < 1 and not r["swap"])
+               and abs(r["f_hz"] - 4.8e9) < 1 and not r["fault"])
     fresh = runs["typ"].summary()
     assert (row["error_deg"], row["swing_V"]) == (fresh["phase_error_deg"], fresh["swing_V"])
 
@@ -118,3 +125,75 @@ endmodule
     # I runs a quarter of the output period ahead of Q
     seq = [(int(a), int(b)) for _, a, b in rows]
     assert seq[:4] == [(1, 0), (1, 1), (0, 1), (0, 0)]
+
+
+def test_committed_fault_rows_fail_the_verdict():
+    """iq.json's fault rows (written by `make` from the patched copy) fail `ok` at typ and
+    slow on the schematic and the extracted cell, on the edge term alone; the patch they
+    name is the test's file."""
+    for netlist in ("schematic", "extracted"):
+        rows = [r for r in DATA[netlist]["sweep"] if r["fault"]]
+        assert sorted(r["corner"] for r in rows) == ["slow", "typ"], netlist
+        for r in rows:
+            assert r["fault"] == "tests/faults/iq_clock_swap.sub"
+            assert r["divides"] and r["leads"] and not r["edges_ok"] and not r["ok"], r
+            assert iq.fault_verdict(r) == "caught"
+
+
+def test_patch_is_a_test_bug_and_must_apply():
+    """The patch file says it is a deliberate test bug; on a deck without the card it
+    names it raises (never a run that fails and reads as caught)."""
+    from apportion.characterize.divider import PatchError, patched
+    assert iq.CLOCK_SWAP.read_text().startswith("# Deliberate test bug")
+    job = iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9)
+    text = iq.deck(job, "@DATA@")
+    bad = iq.deck(iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9, patch=str(iq.CLOCK_SWAP)), "@DATA@")
+    card = [l for l in text.splitlines() if l.startswith("Xdut ")]
+    swapped = [l for l in bad.splitlines() if l.startswith("Xdut ")]
+    assert card == ["Xdut clk clkb i ib q qb vdd vss iqdut"] and swapped == ["Xdut clkb clk i ib q qb vdd vss iqdut"]
+    assert [l for l in text.splitlines() if not l.startswith("Xdut ")] == \
+        [l for l in bad.splitlines() if not l.startswith("Xdut ")]
+    with pytest.raises(PatchError, match="Xdut"):
+        patched(text.replace("Xdut ", "Xother "), iq.CLOCK_SWAP)
+    with pytest.raises(PatchError):
+        iq.simulate(iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9, patch=str(iq.CLOCK_SWAP) + ".missing"))
+
+
+def test_timeout_is_a_failed_run(monkeypatch):
+    """A run that exceeds its limit (here the first method's run raises TimeoutExpired) is a
+    failed run: no other integration method is tried after it. An ngspice abort
+    ("timestep too small") still goes on to the next method."""
+    calls = []
+
+    def slow(text):
+        calls.append(text)
+        raise subprocess.TimeoutExpired(["ngspice"], iq.TIMEOUT)
+    monkeypatch.setattr(iq, "_run", slow)
+    job = iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9)
+    r = iq.simulate(job)
+    assert len(calls) == 1 and iq.METHODS[0] in calls[0]
+    assert not r.ok and not r.divides and "timed out" in r.why[0], r.why
+    calls.clear()
+
+    def aborts_then_slow(text):
+        calls.append(text)
+        if len(calls) == 1:
+            raise iq.NgspiceError("ngspice exited 1\ntimestep too small")
+        raise subprocess.TimeoutExpired(["ngspice"], iq.TIMEOUT)
+    monkeypatch.setattr(iq, "_run", aborts_then_slow)
+    r = iq.simulate(job)
+    assert len(calls) == 2 and iq.METHODS[1] in calls[1]
+    assert not r.ok and "too small" in r.why[0] and "timed out" in r.why[0], r.why
+
+
+def test_no_edge_before_a_crossing_follows_neither():
+    """An output crossing with no CLK edge before it follows neither edge (it fails the
+    edge check, never counts as following the falls); a proof row without a phase error is
+    None in the systematic error, not left out."""
+    import numpy as np
+    rises, falls = np.array([2.0, 4.0]), np.array([1.0, 3.0])
+    assert iq._follows(np.array([0.5, 1.5, 2.5]), rises, falls) == ["none", "fall", "rise"]
+    rows = [{"corner": "typ", "proof": True, "error_deg": -0.5},
+            {"corner": "slow", "proof": True, "error_deg": None},
+            {"corner": "typ", "error_deg": 3.0}]
+    assert iq.systematic(rows) == {"typ": 0.5, "slow": None}

@@ -20,11 +20,19 @@ PERIODS input cycles:
     phase - 90 degrees;
   - edges: which CLK edge each output follows (the last CLK edge, rise or fall, before
     each of its zero crossings, VDD/2 crossings of CLK): I must follow CLK falls and Q CLK
-    rises, as the model (`negedge CLK` -> I, `posedge CLK` -> Q) says. Reported; part
-    of `ok` only where asked (`edges_ok`: below fmax the CLK -> output delay is shorter
-    than T/2, so the last edge is the one that moved it).
-fmax: the highest f at which divides, swing and order pass (typ and slow), by the divider
-bench's search (grid 0.5 .. 32 GHz doubling, 6 bisections of log f).
+    rises, as the model (`negedge CLK` -> I, `posedge CLK` -> Q) says (`edges_ok`).
+The verdict `ok` is all four: divides, swing, order and edges. It is the one verdict fmax,
+the Monte Carlo and the targets read, so a divider with CLK and CLKB swapped (I follows
+the CLK rises) fails it.
+fmax: the highest f at which the verdict passes (typ and slow), by the divider bench's
+search (grid 0.5 .. 32 GHz doubling, 6 bisections of log f).
+
+A run that ngspice aborts is tried again with the next integration method (METHODS); a
+run that exceeds its time limit is a failed run, and no other method is tried.
+
+The fault the edge term must catch (CLK and CLKB exchanged at the cell's pins) is no part
+of this module: it is a patch file, tests/faults/iq_clock_swap.sub, applied to a copy of
+the deck (Job.patch; divider.patched). The report's fault rows run it.
 """
 import math
 import os
@@ -38,7 +46,8 @@ import numpy as np
 from ..cells import load_cell
 from .corners import kit_facts
 from .decks import render
-from .divider import FMAX_GRID, STEPS, _integral, _swing, bisect_log, ceil3, crossings, floor3
+from .divider import (FAULTS, FMAX_GRID, REPO, STEPS, _integral, _swing, bisect_log, ceil3,
+                      crossings, floor3, patched)
 from .mismatch import PARAMS, mismatch_section, nominal_cells
 from .ngspice import NgspiceError, parse
 
@@ -53,6 +62,8 @@ DRIVE = 4                   # clock drivers of the size-1 cell: sg13g2_inv_4
 LENGTH = 0.13               # um: every device (the guide); sizes scale W only
 METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
 PINS = ("CLK", "CLKB", "I", "IB", "Q", "QB", "VDD", "VSS")
+CLOCK_SWAP = FAULTS / "iq_clock_swap.sub"    # the planted fault of the report and the tests
+TIMEOUT = 900               # s: a run that takes longer is a failed run
 
 
 KIT_INVERTERS = (1, 2, 4, 8, 16)    # the kit's sg13g2_inv_<n>
@@ -100,12 +111,13 @@ def gate_area(cell, roles=None, l=LENGTH):
 class Job:
     """One independent ngspice run of the I/Q divider. roles: ((role, w, nf), ...);
     seed: None = nominal models, else the kit's mismatch section with this seed;
-    swap: CLK and CLKB exchanged at the cell's pins (the fault)."""
+    patch: a planted fault, a patch file (tests/faults/) applied to a copy of the deck
+    (divider.patched); "" for every run of the product."""
     corner: str
     freq: float
     roles: tuple
     seed: int = None
-    swap: bool = False
+    patch: str = ""
     cell: str = CELL
     netlist: str = ""       # an extracted netlist (its subcircuit named as the cell); "" = schematic
     drive: int = 4          # the clock drivers: kit sg13g2_inv_<drive>, two per clock phase
@@ -141,7 +153,7 @@ class Job:
 @dataclass
 class Result:
     job: Job
-    ok: bool = False            # divides, swing and I leads Q
+    ok: bool = False            # divides, swing, I leads Q and the edges
     divides: bool = False
     swing_ok: bool = False
     leads: bool = False         # I leads Q (phase in (0, 180))
@@ -176,12 +188,9 @@ def deck(job, data, options=METHODS[0]):
         sub = job.cell
     else:
         net, sub = schematic(cell, roles, l=job.l), "iqdut"
-    pins = {"CLK": "clk", "CLKB": "clkb"}
-    if job.swap:
-        pins = {"CLK": "clkb", "CLKB": "clk"}
     order = _ports(net, sub)
     nodes = {"VDD": "vdd", "VSS": "vss", "I": "i", "IB": "ib", "Q": "q", "QB": "qb",
-             "CLK": pins["CLK"], "CLKB": pins["CLKB"]}
+             "CLK": "clk", "CLKB": "clkb"}
     instance = f"Xdut {' '.join(nodes[p.upper()] for p in order)} {sub}"
     section = kit["section"] if job.seed is None else mismatch_section(kit["section"])
     types = {d.name: d.type for d in cell.devices} if cell else {}
@@ -192,13 +201,14 @@ def deck(job, data, options=METHODS[0]):
         draws = [(d.lower(), f"@n.xdut.{d.lower()}.nsg13_lv_{t}") for d, t in _instances(net, sub)]
     cycles = SETTLE + 2 * PERIODS + 2
     delay = T / 4
-    return render("char_iq.sp.j2", title=f"{job.cell} I/Q divider", corner=kit, section=section,
+    text = render("char_iq.sp.j2", title=f"{job.cell} I/Q divider", corner=kit, section=section,
                   seed=job.seed, nominal=nominal_cells(("sg13g2_inv_1", f"sg13g2_inv_{job.drive}")),
                   driver=f"apc_nom_sg13g2_inv_{job.drive}", netlist=net, freq=job.freq,
                   cycles=cycles, options=options, delay=delay, edge=EDGE, width=T / 2 - EDGE,
                   period=T, pins={"CLK": "clk", "CLKB": "clkb"}, instance=instance,
                   loads=["i", "ib", "q", "qb"], step=T / POINTS, stop=delay + cycles * T,
                   tmax=T / POINTS, data=str(data), draws=draws, params=PARAMS)
+    return patched(text, job.patch) if job.patch else text
 
 
 def _instances(netlist, sub):
@@ -237,7 +247,7 @@ def _run(text):
         data = tmp / "wave.txt"
         (tmp / "deck.sp").write_text(text.replace("@DATA@", str(data)))
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                             capture_output=True, text=True, timeout=900)
+                             capture_output=True, text=True, timeout=TIMEOUT)
         if run.returncode != 0:
             raise NgspiceError(f"ngspice exited {run.returncode}\n{run.stdout[-2000:]}")
         names = data.read_text().split("\n", 1)[0].split()
@@ -246,13 +256,21 @@ def _run(text):
 
 
 def simulate(job):
-    """One run -> Result (a run ngspice cannot finish is a failure, its message in why)."""
+    """One run -> Result (a run ngspice cannot finish is a failure, its message in why).
+    A run that ngspice aborts is tried with the next of METHODS; a time-out is a failed
+    run at once (no other method). A deck that cannot be written (no such subcircuit, a
+    patch that does not apply) raises: that is a broken bench, not a failing circuit."""
     errors = []
     for options in METHODS:
+        text = deck(job, "@DATA@", options)
         try:
-            points, cols = _run(deck(job, "@DATA@", options))
-        except (NgspiceError, OSError, ValueError, subprocess.TimeoutExpired) as e:
-            lines = str(e).splitlines()
+            points, cols = _run(text)
+        except subprocess.TimeoutExpired as e:
+            errors.append(f"{options}: timed out after {e.timeout} s (a failed run; no "
+                          "other method tried)")
+            break
+        except (NgspiceError, OSError, ValueError) as e:
+            lines = str(e).splitlines() or [repr(e)]
             errors.append(next((l for l in lines if "too small" in l), lines[0])[:200])
             continue
         res = analyse(job, cols)
@@ -268,12 +286,14 @@ def simulate(job):
 
 
 def _follows(times, rises, falls):
-    """For each time, the CLK edge ("rise" / "fall") last before it."""
+    """For each time, the CLK edge ("rise" / "fall") last before it ("none" when no CLK
+    edge comes before it: that follows neither, and fails the edge check)."""
     out = []
     for t in times:
         r = rises[rises < t]
         f = falls[falls < t]
-        out.append("rise" if len(r) and (not len(f) or r[-1] > f[-1]) else "fall")
+        out.append("none" if not len(r) and not len(f) else
+                   "rise" if len(r) and (not len(f) or r[-1] > f[-1]) else "fall")
     return out
 
 
@@ -336,7 +356,7 @@ def analyse(job, cols):
         if not res.edges_ok:
             res.why.append(f"edges: I follows CLK {'/'.join(sorted(fi))}, Q follows CLK "
                            f"{'/'.join(sorted(fq))} (want fall, rise)")
-    res.ok = res.divides and res.swing_ok and res.leads
+    res.ok = res.divides and res.swing_ok and res.leads and res.edges_ok
     res.energy = -vdd * _integral(t, cols["i(vvdd)"], t0, t1) / N
     return res
 
@@ -388,10 +408,12 @@ def find_band(cell, corner, executor=None, scale=1, netlist=""):
 
 def sweep(cell, executor=None, netlist="", proof=None):
     """Phase error, swing and energy against f_in at typ and slow: [Result]; the
-    swapped-clock fault at the proof points (`proof`, {corner: f}, default PROOF)."""
+    swapped-clock fault (the test's patch CLOCK_SWAP on a copy of the deck) at the proof
+    points (`proof`, {corner: f}, default PROOF)."""
     from .jobs import run_jobs
     jobs = [Job.of(cell, c, f, netlist=netlist) for c in CORNERS for f in FREQS]
-    jobs += [Job.of(cell, c, f, swap=True, netlist=netlist) for c, f in (proof or PROOF).items()]
+    jobs += [Job.of(cell, c, f, patch=str(CLOCK_SWAP), netlist=netlist)
+             for c, f in (proof or PROOF).items()]
     return run_jobs(simulate, jobs, executor, label="iq sweep")
 
 
@@ -399,7 +421,12 @@ def sweep(cell, executor=None, netlist="", proof=None):
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "iq.md"
 FIGURES = REPORT.with_suffix(".json")
-THESIS = "000_171882d107f46a4b.txt"
+THESIS = "*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*"
+
+
+def fault_name(patch):
+    """The patch file a row's run applied, relative to the repository (None: no fault)."""
+    return str(Path(patch).resolve().relative_to(REPO)) if patch else None
 
 
 def _c(corner):
@@ -422,13 +449,13 @@ def measure(executor=None, netlist=""):
         top = fmax[_c(c)].get("pass")
         proof[c] = f if top is None or top >= f else round(0.8 * top, -7)
     runs = sweep(cell, executor, netlist, proof)
-    rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": r.job.swap, "ok": r.ok,
+    rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "fault": fault_name(r.job.patch), "ok": r.ok,
              "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
              "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
              "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in runs]
     if netlist:                       # the same fault points with the right wiring
         good = run_jobs_plain([Job.of(cell, c, f, netlist=netlist) for c, f in proof.items()], executor)
-        rows += [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "swap": False, "proof": True,
+        rows += [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "fault": None, "proof": True,
                   "ok": r.ok, "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
                   "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
                   "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in good]
@@ -447,9 +474,10 @@ def measure(executor=None, netlist=""):
 def systematic(rows):
     """{corner: |I-to-Q phase error| in degrees} of the nominal cell at the corner's proof
     point (the right-wired run of the fault pair): what the drawing adds, since the
-    schematic's is below 0.01 degree (target iq-systematic)."""
-    return {r["corner"]: abs(r["error_deg"]) for r in rows
-            if r.get("proof") and r["error_deg"] is not None}
+    schematic's is below 0.01 degree (target iq-systematic). A corner whose proof run has
+    no phase error (it does not divide) is None there, never left out."""
+    return {r["corner"]: None if r["error_deg"] is None else abs(r["error_deg"])
+            for r in rows if r.get("proof")}
 
 
 def library_checks(build_dir):
@@ -512,7 +540,7 @@ def _fmax_rows(m):
 def _sweep_rows(m):
     out = []
     for r in m["sweep"]:
-        if r["swap"] or r.get("proof"):
+        if r["fault"] or r.get("proof"):
             continue
         out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['ok'] else 'no'} "
                    f"| {'yes' if r['divides'] else 'no'} | {'yes' if r['leads'] else 'no'} "
@@ -520,18 +548,29 @@ def _sweep_rows(m):
     return out
 
 
+def fault_verdict(r):
+    """A fault row's verdict: 'caught' when the verdict `ok` fails on the edge term while
+    the run divides (the run was simulated and judged), 'NOT caught' when `ok` passes,
+    else 'undecided' with what failed (a run that did not simulate is not a catch)."""
+    if r["ok"]:
+        return "NOT caught"
+    if r["divides"] and not r["edges_ok"]:
+        return "caught"
+    return "undecided: " + "; ".join(r.get("why") or ["no reason recorded"])
+
+
 def _fault_rows(m):
     out = []
-    good = {(r["corner"], r["f_hz"]): r for r in m["sweep"] if not r["swap"]}
+    good = {(r["corner"], r["f_hz"]): r for r in m["sweep"] if not r["fault"]}
     for r in m["sweep"]:
-        if not r["swap"]:
+        if not r["fault"]:
             continue
         g = good.get((r["corner"], r["f_hz"]))
         right = ("-" if g is None else
                  f"{'divides' if g['ok'] else 'fails'}, I follows CLK {'falls' if g['edges_ok'] else 'rises'}")
         out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {right} | {'yes' if r['divides'] else 'no'} "
                    f"| {'yes' if r['leads'] else 'no'} | {'falls' if r['edges_ok'] else 'rises'} "
-                   f"| {'caught' if not r['edges_ok'] else 'NOT caught'} |")
+                   f"| {'yes' if r['ok'] else 'no'} | {fault_verdict(r)} |")
     return out
 
 
@@ -540,7 +579,7 @@ FMAX_HEAD = ["| corner | fmax | first failing point above | what fails there | l
 SWEEP_HEAD = ["| corner | f_in | passes | divides | I leads Q | phase error deg | swing V | "
               "energy per input cycle fJ |", "|---|---|---|---|---|---|---|---|"]
 FAULT_HEAD = ["| corner | f_in | right wiring | swapped: divides | swapped: I leads Q | swapped: I "
-              "follows CLK | verdict |", "|---|---|---|---|---|---|---|"]
+              "follows CLK | swapped: passes (ok) | verdict |", "|---|---|---|---|---|---|---|---|"]
 
 
 def report_text(data):
@@ -552,7 +591,7 @@ def report_text(data):
          "**Magic-extracted** netlist of the drawn cell (`iq.json` `extracted`); the schematic "
          "of the same parameter set is shown beside it for what the wiring costs.", "",
          "## Circuit", "",
-         f"Thesis chapter 4 ({THESIS}, lines 432-446): two identical latches in master-slave "
+         f"The thesis ({THESIS}), chapter 4, 4.2 (lines 432-446): two identical latches in master-slave "
          "with negative feedback, one clocked on CLK, one on CLKB (`topologies/iq_div2.yaml`). "
          "Each latch: two sense devices on one source node with an nMOS switch under them "
          "(gated by the latch's clock), a cross-coupled pair of hold devices with its own nMOS "
@@ -605,8 +644,11 @@ def report_text(data):
           "than half an output period. Phase = 360 x that delay / output period, averaged over "
           "the rising and falling crossings of the window; phase error = phase - 90 deg.",
           "- Edges: I must follow CLK falls and Q CLK rises (the Verilog model).",
+          "- Passes (`ok`, the verdict): divides, swing, I leads Q and the edges.",
           "- fmax: the divider bench's search (0.5 .. 32 GHz doubling, 6 bisections of log f) "
-          "on divides + swing + I leads Q.", ""]
+          "on the verdict.",
+          "- A run that ngspice aborts is repeated with the next integration method; a run "
+          "that exceeds its time limit is a failed run (no other method tried).", ""]
     for label, d in (("extracted", x), ("schematic", m)):
         if not d:
             continue
@@ -620,7 +662,7 @@ def report_text(data):
         L += [f"## Phase error, swing and energy against input frequency ({label}, nominal)", ""]
         L += SWEEP_HEAD + _sweep_rows(d) + [""]
     if x:
-        typ = [r for r in x["sweep"] if r["corner"] == "typ" and r["ok"] and not r["swap"]
+        typ = [r for r in x["sweep"] if r["corner"] == "typ" and r["ok"] and not r["fault"]
                and not r.get("proof")]
         if typ:
             L += ["The nominal extracted cell's phase error is the layout's systematic error "
@@ -640,24 +682,28 @@ def report_text(data):
     L += ["Swapping the clocks does not reverse I and Q in this circuit: which latch feeds "
           "which sets the order, and both latches move by half an input period together. What "
           "changes is the CLK edge each output follows (I after the CLK rises instead of the "
-          "falls), which the bench's edge check and the Verilog model catch "
-          "(`tests/test_iq.py`). Where the cell does not reach the proof frequency, the fault "
-          "runs at 0.8 x its fmax at that corner.", "",
+          "falls), which the verdict's edge term and the Verilog model catch "
+          "(`tests/test_iq.py`): the swapped cell divides with I leading Q and still fails "
+          "`ok`, the one verdict fmax, the Monte Carlo and the targets read. The swapped runs "
+          "are the planted fault `tests/faults/iq_clock_swap.sub` (CLK and CLKB exchanged on "
+          "the cell's card) applied to a copy of the deck; the product's decks never carry "
+          "it. Where the cell does not reach the proof frequency, the fault runs at 0.8 x its "
+          "fmax at that corner.", "",
           "## Against the thesis (another node: comparison only, never a pass mark)", "",
           "| quantity | thesis | here |", "|---|---|---|"]
     ref = x or m
-    rows = [r for r in ref["sweep"] if r["corner"] == "typ" and r["ok"] and not r["swap"]
+    rows = [r for r in ref["sweep"] if r["corner"] == "typ" and r["ok"] and not r["fault"]
             and not r.get("proof")]
     top = max(rows, key=lambda r: r["f_hz"]) if rows else None
-    L += [f"| phase error of the nominal divider | 0.1 deg ({THESIS} line 534) | "
+    L += [f"| phase error of the nominal divider | 0.1 deg (thesis 7.2.1, line 534) | "
           f"{_g(top['error_deg']) if top else '-'} deg at {_fx(top['f_hz']) if top else '-'} typ "
           f"({ref['netlist']}) |",
-          "| Monte Carlo sigma of the phase error | 0.7 deg post-layout (line 548) | "
+          "| Monte Carlo sigma of the phase error | 0.7 deg post-layout (thesis 7.2.3, line 548) | "
           "`reports/montecarlo.md` |",
-          f"| current of the I/Q divider | 350 uA (line 556) | "
+          f"| current of the I/Q divider | 350 uA (thesis 7.3, line 556) | "
           f"{_g(top['energy_fJ'] * 1e-15 * top['f_hz'] / 1.2 * 1e6) if top else '-'} uA at "
           f"{_fx(top['f_hz']) if top else '-'} typ (cell supply) |",
-          f"| layout | 8 x 10.3 um (line 484) | {x['width_um'] if x else '-'} x 5.04 um |", ""]
+          f"| layout | 8 x 10.3 um (thesis 6.2, line 484) | {x['width_um'] if x else '-'} x 5.04 um |", ""]
     return "\n".join(L)
 
 
