@@ -313,3 +313,17 @@ def test_swing_with_no_sample_in_the_window_fails():
     v = np.zeros_like(t)
     assert d._swing("q", t, v, 0.0, 1e-9, 1.2) == []          # held low: passes
     assert d._swing("q", t, v, 2e-9, 3e-9, 1.2) == ["q: no sample in the window"]
+
+
+def test_report_fault_rows_come_from_the_patch():
+    """make's division proofs run the swapped chain from the test's patch file (the only
+    patched benches of the report), and reports/dividers.md holds its rows, failing the
+    count, at typ and slow."""
+    patched = [(b, c) for b, c, _ in d.proof_items() if b.patch]
+    assert sorted(d._c(c) for _, c in patched) == ["slow", "typ"]
+    for b, _ in patched:
+        assert b.patch == str(d.CHAIN_SWAP) and b.name.endswith("(P/MODIN swapped on cell 1)")
+    rows = [l for l in d.REPORT.read_text().splitlines()
+            if l.startswith(f"| {patched[0][0].name} |")]
+    assert [r.split(" | ")[1] for r in rows] == ["typ", "slow"], rows
+    assert all(" | FAIL | " in r for r in rows), rows
