@@ -30,7 +30,7 @@ import re
 import os
 import resource
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from ..build import BUILD
@@ -154,10 +154,13 @@ def workers():
     return len(os.sched_getaffinity(0))   # the cores `nproc` reports
 
 
-def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True, skip=None):
+def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True, skip=None,
+                     progress=None):
     """Extract and characterize every cell record (default: the library) at every
     corner, in parallel; skip: {corner: cell names} left out there (a sample: CI's).
-    Returns {corner: {cell: result}}; also written to build_dir/char/results.json."""
+    progress(result, done, total): called as each (cell, corner) job ends (`make`'s
+    running count). Returns {corner: {cell: result}}; also written to
+    build_dir/char/results.json."""
     from ..extract import extract_all
     # the row cells (the merged library Liberty); the hard macros are characterized the
     # same way into their own Liberty files (cells=macros(), __main__.characterize_macros)
@@ -173,8 +176,13 @@ def characterize_all(build_dir=BUILD, cells=None, corners=None, extract=True, sk
     jobs = sorted(((cell, c, build_dir) for c in corners for cell in cells
                    if cell.name not in skip.get(c, ())),
                   key=lambda j: (-_cost(j[0]), j[0].name, j[1]))
+    done = []
     with ProcessPoolExecutor(workers()) as pool:
-        done = list(pool.map(_job, jobs))
+        for fut in as_completed([pool.submit(_job, j) for j in jobs]):
+            done.append(fut.result())
+            if progress:
+                progress(done[-1], len(done), len(jobs))
+    done.sort(key=lambda r: (r["corner"], r["cell"]))
     results = {c: {} for c in corners}
     for r in done:
         results[r["corner"]][r["cell"]] = r

@@ -81,6 +81,38 @@ def seq_templates(cells):
     return {k: sorted(v.items()) for k, v in out.items()}
 
 
+def cell_templates(r):
+    """The table templates one cell's result adds to its library's header:
+    {"comb": {name: [slews, loads]}} for a combinational cell (liberty_text), the
+    seq_templates kinds for a sequential one; what a merged Liberty's header is written
+    from when the cell's group is kept (assemble)."""
+    if r.get("sequential"):
+        return {k: {n: [list(a), None if b is None else list(b)] for n, (a, b) in v}
+                for k, v in seq_templates([r]).items() if v}
+    comb = {a["template"]: [list(a["slews"]), list(a["loads"])] for a in r.get("arcs", [])}
+    return {"comb": comb} if comb else {}
+
+
+def assemble(corner, kit, groups, templates, lib=None):
+    """A library's Liberty from its cells' groups: groups = {cell: group text, as
+    cell_groups gives it}, templates = {cell: cell_templates(result)}. Equal, byte for
+    byte, to liberty_text of the same cells' results (the header's templates are the
+    union over the cells, later cells in name order winning as there; every group ends
+    in a newline, the last one's added)."""
+    merged = {k: {} for k in ("comb", "delay", "power", "passive", "constraint", "mpw")}
+    for name in sorted(groups):
+        for kind, tpls in templates.get(name, {}).items():
+            for t, (a, b) in tpls.items():
+                merged[kind][t] = (a, b)
+    empty = ENV.get_template("liberty.lib.j2").render(
+        lib=lib or lib_name(corner), corner=corner, kit=kit, cells=[],
+        templates=sorted(merged.pop("comb").items()),
+        seq={k: sorted(v.items()) for k, v in merged.items()})
+    end = empty.rindex("}")
+    body = "".join(g if g.endswith("\n") else g + "\n" for _, g in sorted(groups.items()))
+    return empty[:end] + body + empty[end:]
+
+
 def write_liberty(results, out_dir=LIB_OUT):
     """Write one Liberty per corner; results = {corner: {cell: result}} as
     characterize_all returns them. Returns the paths."""
@@ -226,3 +258,33 @@ def interpolate(index_1, index_2, values, x, y):
     v10, v11 = values[i + 1][j], values[i + 1][j + 1]
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy
             + v10 * fx * (1 - fy) + v11 * fx * fy)
+
+
+_BLOCK = re.compile(r"^  (?:lu_table_template|power_lut_template) \((\w+)\) \{\n(.*?)^  \}\n", re.M | re.S)
+
+
+def templates_of_text(text):
+    """{cell: cell_templates} read back from a Liberty text as liberty_text wrote it: the
+    header's template definitions each cell's group names (what a committed file's
+    groups are kept with when its results are not at hand)."""
+    head, groups = cell_groups(text)
+    defs = {}
+    for name, body in _BLOCK.findall(head):
+        idx = [numbers(v) for v in re.findall(r'index_\d \("([^"]*)"\)', body)]
+        kind, _, rest = name.partition("_")
+        if not rest.startswith("seq_"):
+            kind = "comb"
+        elif kind == "mpw" or kind == "passive":
+            idx = [idx[0], None]
+        defs[(kind, rest)] = [idx[0], idx[1]]
+    out = {}
+    for cell, g in groups.items():
+        used = set(re.findall(r"\((?:delay|power|passive|constraint|mpw)_(\w+)\)", g))
+        mine = {}
+        for (kind, name), value in defs.items():
+            if name in used and f"_{name})" in g:
+                prefix = "delay" if kind == "comb" else kind
+                if f"({prefix}_{name})" in g:
+                    mine.setdefault(kind, {})[name] = value
+        out[cell] = mine
+    return out
