@@ -178,7 +178,8 @@ def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built
     """As test_characterize_seq's place test and its damaged deck, on the macro's extracted
     netlist: P's setup and hold trials at the [0][0] values of the committed typ Liberty
     give the same margin first in their deck (from the operating point) and after each
-    other. With the floating nets left to the trial before (seqdeck.HOLD = None) P's fall
+    other. With the floating nets left to the trial before (the planted bug
+    tests/faults/seq_unheld_gap.py on a copy of every clocked deck) P's fall
     setup trial does not (the feedback gate's series-pMOS nodes f4 and m1 keep what the
     edge before left: at the committed 0.866 ns, margin -0.056 first, -0.42 to -0.44 after
     another)."""
@@ -194,8 +195,11 @@ def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built
     got = place_margins(cell, typ, values, **kw)
     assert all(len(r["after"]) == 3 for r in got.values())
     assert place_problems(got, PLACE_TOL) == []
-    monkeypatch.setattr(seqdeck, "HOLD", None)
+    from faults.seq_unheld_gap import wrap
+    count = {}
+    monkeypatch.setattr(seqdeck, "run_deck", wrap(seqdeck.run_deck, count))
     bad = place_problems(place_margins(cell, typ, values, **kw), PLACE_TOL)
+    assert count.get("decks") and count.get("opened"), count     # the damage applied
     assert {key for key, *_ in bad} >= {"sf_p_00"}, bad
 
 

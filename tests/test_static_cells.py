@@ -51,7 +51,7 @@ LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
 S23 = [(TYP, 1, 1), (TYP, 0, 1), (TYP, 1, 0), (SLOW, 1, 1), (SLOW, 0, 1)]
 LOW = [(1, 1), (0, 1)]
 CHAIN = d.Bench("chain", "apc_static23", 1, 1, 0, periods=4)
-CHAIN_SWAP = d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4)
+CHAIN_SWAP = d.swapped_chain("apc_static23", periods=4)   # the test's patch on a copy of the deck
 MIX = d.Bench("mix", d.MIX_CELLS[0], 1, 1, 0, p2=1, cells=d.MIX_CELLS, periods=2)
 
 

@@ -306,7 +306,7 @@ def proof_items():
     for corner, f in ((TYP, 0.8e9), (SLOW, 0.5e9)):
         items += [(dataclasses.replace(b, periods=4), corner, f) for b in d.cell_benches("apc_div1415")]
     items += [(d.Bench("chain", "apc_static23", 1, 1, 0, periods=4), SLOW, 0.8e9),
-              (d.Bench("chain", "apc_static23", 1, 1, 0, swap=True, periods=4), SLOW, 0.8e9)]
+              (d.swapped_chain("apc_static23", periods=4), SLOW, 0.8e9)]
     return items
 
 
