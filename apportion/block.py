@@ -660,10 +660,10 @@ def verify_block(gds, cdl, run_dir, top=DESIGN):
     # The kit's runners name their logs after the layout file: give it the top's name.
     merged = run_dir / f"{top}.gds"
     shutil.copyfile(gds, merged)
-    drc = verify.run_drc(merged, top, run_dir / "drc", threads=os.cpu_count())
+    drc = verify.run_drc(merged, top, run_dir / "drc", threads=len(os.sched_getaffinity(0)))
     bare = run_dir / "no_fill" / f"{top}.gds"
     without_fill(merged, bare, top)
-    drc_no_fill = verify.run_drc(bare, top, run_dir / "drc_no_fill", threads=os.cpu_count())
+    drc_no_fill = verify.run_drc(bare, top, run_dir / "drc_no_fill", threads=len(os.sched_getaffinity(0)))
     lvs = verify.run_lvs(merged, cdl, top, run_dir / "lvs", mode="deep")
     # Stricter: no parallel combination, so each merged ring is one device on each side
     # and its own A and P are compared (not only their sum per well).

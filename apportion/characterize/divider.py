@@ -1470,19 +1470,20 @@ claimed fmax / fmin, fail at the first failing point the search found).
 """
 
 
-BEFORE_ISSUE8 = REPORT.with_name("dividers_before.json")
+BEFORE = REPORT.with_name("dividers_before.json")
 
 
 def _before():
-    """fmax per cell and corner as drawn before issue 8 (a committed record of an earlier
-    run of this bench, reports/dividers_before.json), shown beside today's figures."""
+    """fmax per cell and corner as drawn before the one layout engine (a committed record
+    of an earlier run of this bench, reports/dividers_before.json), shown beside today's
+    figures; the report is not written without it (a missing record is no '-')."""
     import json
-    return json.loads(BEFORE_ISSUE8.read_text())["cells"] if BEFORE_ISSUE8.exists() else {}
+    return json.loads(BEFORE.read_text())["cells"]
 
 
 def _before_note():
     import json
-    return json.loads(BEFORE_ISSUE8.read_text())["what"] + "." if BEFORE_ISSUE8.exists() else "none recorded."
+    return json.loads(BEFORE.read_text())["what"] + "."
 
 
 def report_text(m):

@@ -82,7 +82,7 @@ Nothing under `build/` is committed; GDS is always rebuilt from source.
 | hard macros: a cell record with `macro: <design>` laid out by ORFS from our row cells (`flow/designs/<design>`: structural Verilog, SDC, placement), one flow for the test block and the macros, the macro's CDL, flat comparison and LEF | `apportion/block.py`, `apportion/macro.py`, `tests/test_macro.py` |
 | the divider bench (fmax, fmin, energy, CLK -> out on extracted netlists; the kit's dfrbp_1 beside them); its one fmax criterion `Run.ok` (exact count, 0.9/0.1 VDD swing per output period, every output equal to the cell's Icarus model at 0.95 T after each CLK rise), read alike by the report's search, the claims test, the Monte Carlo yield and `design/*/size.py` | `apportion/characterize/divider.py`, `reports/dividers.md`, tested by `tests/test_dividers.py` |
 | widths of the TSPC cells chosen by simulation (variants built, extracted and measured on that bench), the 2/3 circuit against the thesis (*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*, 3.1.3) | `design/tspc/size.py`, `design/tspc/sizing.md`, `design/tspc/README.md` |
-| the I/Q divider's bench (divides by 2, I leads Q, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
+| the I/Q divider's bench (divides by 2, I leads Q, edges, phase error, swing, fmax) | `apportion/characterize/iq.py`, `templates/char_iq.sp.j2`, `reports/iq.md`, `tests/test_iq.py` |
 | mismatch from the kit's `<corner>_mismatch` sections, per instance and seed | `apportion/characterize/mismatch.py` |
 | Monte Carlo: I/Q sigma at three sizes, 2/3-cell fmax yield | `apportion/characterize/montecarlo.py`, `reports/montecarlo.md`, `tests/test_montecarlo.py` |
 | runs as a job list on any `concurrent.futures` executor (local pool, Dask) | `apportion/characterize/jobs.py` |
@@ -247,10 +247,11 @@ rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_lib
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
-| divider bench: every claimed fmax and fmin re-simulated at its passing and first failing point under the one criterion (count, swing, model at 0.95 T; `tests/test_dividers.py`) | P and MODIN swapped on the chain's last cell (ratio 4, not 5); a passing 2/3 run with its MODOUT waveform delayed by 0.3 T (count and swing still pass, `Run.ok` fails on the model); the same div2 waveforms judged against its model with Q inverted; a bench folder without its models (ModelError) |
-| I/Q divider on its schematic bench: divides by 2, I leads Q, full swing at 4.8 GHz typ and 3.5 GHz slow; built from source, extracted: the same at the committed proof points (typ and slow); the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins, schematic and extracted (I then follows the CLK rises: the edge check fails) |
-| mirror-symmetric cells: device layers equal their mirror image, net pairs' extracted C within 15 % (`tests/test_symmetry.py`) | one GatPoly finger moved 50 nm; the same circuit placed without `mirror:`; bad `mirror:` pairs refused |
-| Monte Carlo reproducible by seed: `apc_iqdiv2` built from source and extracted (its netlist's SHA-256 equal to the committed one), 20 seeds rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every extracted finger; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one |
+| divider bench: every claimed fmax and fmin re-simulated at its passing and first failing point under the one criterion (count, swing, model at 0.95 T; `tests/test_dividers.py`) | P and MODIN swapped on the chain's last cell (ratio 4, not 5: the planted bug `tests/faults/chain_p_modin_swap.sub` on a copy of the chain's deck); a run that times out (a failed run, no other integration method tried); a passing 2/3 run with its MODOUT waveform delayed by 0.3 T (count and swing still pass, `Run.ok` fails on the model); the same div2 waveforms judged against its model with Q inverted; a bench folder without its models (ModelError) |
+| I/Q divider on its schematic bench: passes the verdict `ok` (divides by 2, I leads Q, full swing, I follows the CLK falls and Q the CLK rises) at 4.8 GHz typ and 3.5 GHz slow; built from source, extracted: the same at the committed proof points (typ and slow); the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (the planted bug `tests/faults/iq_clock_swap.sub` on a copy of the deck), schematic, and extracted at typ and slow: `ok` fails on the edge term |
+| mirror-symmetric cells: device layers equal their mirror image, net pairs' extracted C within 15 % (`tests/test_symmetry.py`) | one GatPoly finger moved 50 nm; the same circuit placed without `mirror:`; bad `mirror:` pairs refused; a pair naming a net the extraction does not hold (fails naming the net) |
+| Monte Carlo reproducible by seed: `apc_iqdiv2` built from source and extracted (its netlist's SHA-256 equal to the committed one), 20 seeds rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every extracted finger; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one; a planted set of results with failing runs (counted as left out of sigma and listed; counts that hide one refused) |
+| no planted fault in the product: `apportion/` scanned for fault switches (`tests/test_no_fault_switch.py`); every planted fault is a file under `tests/faults/` saying in its first line that it is a deliberate test bug | the removed switches themselves (the scan's patterns must catch them) |
 | kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says

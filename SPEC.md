@@ -148,7 +148,7 @@ product.
 | id | what | reference | evidence | status |
 |---|---|---|---|---|
 | fault.mod-swap | mode P and MOD_IN swapped on a 2/3 cell (the chain's ratio changes) | thesis 2.3 | `test:tests/test_dividers.py::test_swapped_p_modin_is_caught` `test:tests/test_views.py::test_p_and_modin_swapped_gives_the_wrong_ratio` `test:tests/test_static_cells.py::test_static23_p_modin_swap_gives_the_wrong_ratio` | built |
-| fault.iq-clock-swap | CLK and CLKB swapped on the I/Q divider, schematic and extracted | thesis 4.2 | `test:tests/test_iq.py::test_swapped_clocks_are_caught` `test:tests/test_iq.py::test_extracted_divides_and_swap_caught` | built |
+| fault.iq-clock-swap | CLK and CLKB swapped on the I/Q divider, schematic and extracted at typ and slow: the one verdict `ok` (divides, swing, I leads Q, edges) fails, the verdict fmax, the Monte Carlo and the figures use | thesis 4.2 | `test:tests/test_iq.py::test_swapped_clocks_are_caught` `test:tests/test_iq.py::test_extracted_divides_and_swap_caught` `test:tests/test_iq.py::test_committed_fault_rows_fail_the_verdict` | built |
 | fault.ring-open | a ring broken open; a gate outside its ring | - | `test:tests/test_damage.py::test_ring_check_catches_a_ring_broken_open` `test:tests/test_damage.py::test_ring_check_catches_a_gate_outside_its_ring` | built |
 | fault.drc | Metal1 spacing cut below M1.b | - | `test:tests/test_damage.py::test_drc_catches_metal1_spacing_below_rule` | built |
 | fault.lvs-cell | the only gate contact removed; a buffer's inner node cut | - | `test:tests/test_damage.py::test_lvs_catches_the_only_gate_contact_removed` `test:tests/test_damage.py::test_lvs_catches_the_buffers_inner_node_cut` | built |
@@ -168,7 +168,11 @@ product.
 | fault.lef | a LEF pin moved, a wrong size, OBS missing | - | `test:tests/test_views.py::test_lef_check_catches_moved_pin` `test:tests/test_views.py::test_lef_check_catches_wrong_size` `test:tests/test_views.py::test_lef_check_catches_missing_obs` | built |
 | fault.mirror | a mirrored cell's finger moved, placed without `mirror:`, its wiring damaged | - | `test:tests/test_symmetry.py::test_geometry_mirrored_and_damage_caught` `test:tests/test_symmetry.py::test_wiring_damage_caught` `test:tests/test_symmetry.py::test_plain_placement_caught` | built |
 | fault.twins | a kit twin's device dropped or resized; a twin figure altered | - | `test:tests/test_twins.py::test_twin_netlist_check_fails_on_damage` `test:tests/test_twins.py::test_twin_check_fails_on_an_altered_value` | built |
-| fault.montecarlo | the committed seeds shifted by one | - | `test:tests/test_montecarlo.py::test_other_seeds_differ` | built |
+| fault.montecarlo | the committed seeds shifted by one; a planted set of results with failing runs (counted, never dropped from the report) | - | `test:tests/test_montecarlo.py::test_other_seeds_differ` `test:tests/test_montecarlo.py::test_sigma_over_passing_runs_failed_ones_counted` | built |
+| fault.timeout | a run that exceeds its time limit is a failed run: no other integration method is tried after a time-out (divider and I/Q benches) | - | `test:tests/test_dividers.py::test_timeout_is_a_failed_run` `test:tests/test_iq.py::test_timeout_is_a_failed_run` | built |
+| fault.no-default-pass | a verdict on nothing measured fails: an output with no sample in its window, a missing net pair of a mirrored cell, a claim without a figure or a reason, a place check that cannot measure a margin | - | `test:tests/test_dividers.py::test_swing_with_no_sample_in_the_window_fails` `test:tests/test_symmetry.py::test_missing_net_fails_naming_it` `test:tests/test_dividers.py::test_a_figure_without_reason_is_a_failing_claim` `test:tests/test_characterize_seq.py::test_place_problems_never_pass_by_default` | built |
+| fault.seq-unheld-gap | the clocked decks' gap not holding the cell's floating nets (a trial then depends on its place in its deck) | - | `test:tests/test_characterize_seq.py::test_place_check_catches_a_net_left_to_the_trial_before` `test:tests/test_characterize_seq.py::test_unheld_gap_damage_opens_only_the_hold_switches` | built |
+| fault.planted-only-in-tests | no fault switch in the product: every planted fault is a file under `tests/faults/` that says it is a deliberate test bug, applied to a copy | - | `test:tests/test_no_fault_switch.py::test_no_fault_switch_in_the_product` `test:tests/test_no_fault_switch.py::test_every_planted_fault_says_so` | built |
 | fault.unmet | a built cell's evidence removed; a measurement file garbled | - | `test:tests/test_targets.py::test_removed_evidence_gives_the_cells_row` `test:tests/test_targets.py::test_garbled_measurement_file_stops_unmet` | built |
 
 ## Runs and tools
@@ -227,8 +231,8 @@ by `python -m apportion unmet` (a test keeps it current).
 | fig.tielo-area | cell.tielo | apc_tielo | area / sg13g2_tielo area | - | <= 2 x | `cells:area_ratio/apc_tielo` |
 | fig.nldm-small-load | proof.extracted-tables | every combinational cell | table vs fresh ngspice, middle slew, between the two smallest loads (worst kind) | typ slow fast | <= 0.1 relative | `interpolation:max_first` |
 | fig.nldm-below-kit-load | proof.extracted-tables | every combinational cell | table vs fresh ngspice, every slew interval x every load interval below the kit's 2nd load | typ slow fast | <= 0.1 relative | `interpolation:max_worst` |
-| fig.iq-fmax-typ | cell.iqdiv2 | apc_iqdiv2 | divides by 2, I leads Q, full swing (extracted) | typ | >= 5 GHz | `iq:extracted/fmax/typ/f` |
-| fig.iq-fmax-slow | cell.iqdiv2 | apc_iqdiv2 | divides by 2, I leads Q, full swing (extracted) | slow | >= 3.5 GHz | `iq:extracted/fmax/slow/f` |
+| fig.iq-fmax-typ | cell.iqdiv2 | apc_iqdiv2 | divides by 2, I leads Q, edges, full swing (extracted) | typ | >= 5 GHz | `iq:extracted/fmax/typ/f` |
+| fig.iq-fmax-slow | cell.iqdiv2 | apc_iqdiv2 | divides by 2, I leads Q, edges, full swing (extracted) | slow | >= 3.5 GHz | `iq:extracted/fmax/slow/f` |
 | fig.iq-systematic | cell.iqdiv2 | apc_iqdiv2 | systematic I-to-Q phase error of the nominal extracted cell (layout adds none) | typ | <= 0.1 deg | `iq:extracted/systematic_deg/typ` |
 | fig.iq-sigma | proof.iq-montecarlo | apc_iqdiv2 | sigma of the I-to-Q phase error at the largest of three sizes, >= 200 seeds (extracted) | typ | <= 0.7 deg | `montecarlo:iq_extracted/largest_size_sigma_deg` |
 | fig.tspc23-yield | proof.yield23 | apc_tspc23 | fraction of Monte Carlo runs dividing at 0.9 x nominal fmax (extracted) | typ | >= 0.99  | `montecarlo:yield/apc_tspc23/yield` |

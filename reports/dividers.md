@@ -85,7 +85,7 @@ claimed fmax / fmin, fail at the first failing point the search found).
 
 MODOUT duty cycle of the 14/15 cells at their fmax (time above VDD/2 over the judged window, the larger of P = 0 and P = 1): apc_div1415 typ 0.058, apc_div1415 slow 0.057.
 
-(fails): the cell does not pass the criterion at that frequency and corner; the figure is what was measured all the same. "before": fmax of the cells as drawn before issue 8 (the two-engine layout and the first TSPC sizing), from reports/dividers.json at commit 5671901, same bench and criterion.
+(fails): the cell does not pass the criterion at that frequency and corner; the figure is what was measured all the same. "before": fmax of the cells as drawn before the one layout engine (the two-engine layout and the first TSPC sizing), from reports/dividers.json at commit 5671901, same bench and criterion.
 
 ### Cells that do not pass at 2 GHz
 
