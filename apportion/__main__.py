@@ -21,9 +21,11 @@ def characterize(build_dir):
     from .views.liberty import write_liberty
     from .characterize.corners import CORNERS
     from .views.liberty import liberty_path
+    from . import runs
+    run = runs.record("make characterize", "typ, slow, fast")     # the tree it starts on
     paths = write_liberty(characterize_all(build_dir))
-    write_sta_report([liberty_path(c.name) for c in CORNERS])
-    return paths + [tables.write_report(build_dir)] + characterize_macros(build_dir)
+    write_sta_report([liberty_path(c.name) for c in CORNERS], run=run)
+    return paths + [tables.write_report(build_dir, run=run)] + characterize_macros(build_dir)
 
 
 def characterize_macros(build_dir):
@@ -34,9 +36,11 @@ def characterize_macros(build_dir):
     from .characterize import characterize_all
     from .characterize.check import write_macro_sta_report
     from .views.liberty import write_macro_liberty
+    from . import runs
+    run = runs.record("python -m apportion characterize --macros", "typ, slow, fast")
     cells = macros()
     paths = write_macro_liberty(characterize_all(build_dir, cells=cells))
-    return paths + [write_macro_sta_report([c.name for c in cells])]
+    return paths + [write_macro_sta_report([c.name for c in cells], run=run)]
 
 
 def main(argv=None):

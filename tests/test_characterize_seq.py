@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from apportion.runs import without_run
 from apportion.cells import load_cell
 from apportion.characterize import sequential_cells
 from apportion.characterize.check import (KINDS, SEQ_NETLIST, STA_REPORT, clocked_interpolation_error,
@@ -300,6 +301,6 @@ def test_committed_sta_report_is_current():
     """reports/sta.md: the setup and hold checks OpenSTA reports on the committed Liberty."""
     from apportion.views.liberty import liberty_path
     text = sta_report_text([liberty_path(c) for c in CORNER_NAMES])
-    assert STA_REPORT.read_text() == text
+    assert without_run(STA_REPORT.read_text()) == without_run(text)
     assert text.count("library setup time") >= 2 * len(CORNER_NAMES)
     assert text.count("library hold time") >= len(CORNER_NAMES)

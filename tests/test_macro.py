@@ -16,6 +16,7 @@ import pytest
 from apportion import block, macro, verify
 from apportion.build import build_cell
 from apportion.cells import CellError, load_cell
+from apportion.runs import without_run
 from apportion.characterize import divider as d
 from apportion.views import LIB_DIR
 
@@ -217,7 +218,7 @@ def test_macro_liberty_in_opensta(tmp_path):
         r = sta_macro([liberty_path(c.name), _macro_lib(c.name)], CELL, netlist)
         assert r["warnings"] == [], r["warnings"]
         assert "library setup time" in r["output"] and "slack" in r["output"]
-    assert MACRO_STA_REPORT.read_text() == macro_sta_text([CELL])
+    assert without_run(MACRO_STA_REPORT.read_text()) == without_run(macro_sta_text([CELL]))
     text = _macro_lib(CORNERS[0].name).read_text()
     at = text.index("statetable (")
     end = text.index("}", at)

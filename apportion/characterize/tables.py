@@ -170,9 +170,10 @@ def figures_json(errors):
                        "cells": cells}, indent=1, sort_keys=True) + "\n"
 
 
-def write_report(build_dir=BUILD, path=REPORT, **kw):
-    """reports/interpolation.md and .json; returns the .md path."""
-    run = runs.record("make characterize", "typ, slow, fast")
+def write_report(build_dir=BUILD, path=REPORT, run=None, **kw):
+    """reports/interpolation.md and .json; returns the .md path. run: the record of the
+    run it is part of (runs.record; default: this call's)."""
+    run = run or runs.record("make characterize", "typ, slow, fast")
     errors = all_errors(build_dir, **kw)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(report_text(errors, run))
