@@ -16,6 +16,7 @@ import pytest
 from apportion import block, macro, verify
 from apportion.build import build_cell
 from apportion.cells import CellError, load_cell
+from apportion.runs import without_run
 from apportion.characterize import divider as d
 from apportion.views import LIB_DIR
 
@@ -178,7 +179,8 @@ def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built
     """As test_characterize_seq's place test and its damaged deck, on the macro's extracted
     netlist: P's setup and hold trials at the [0][0] values of the committed typ Liberty
     give the same margin first in their deck (from the operating point) and after each
-    other. With the floating nets left to the trial before (seqdeck.HOLD = None) P's fall
+    other. With the floating nets left to the trial before (the planted bug
+    tests/faults/seq_unheld_gap.py on a copy of every clocked deck) P's fall
     setup trial does not (the feedback gate's series-pMOS nodes f4 and m1 keep what the
     edge before left: at the committed 0.866 ns, margin -0.056 first, -0.42 to -0.44 after
     another)."""
@@ -194,8 +196,11 @@ def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built
     got = place_margins(cell, typ, values, **kw)
     assert all(len(r["after"]) == 3 for r in got.values())
     assert place_problems(got, PLACE_TOL) == []
-    monkeypatch.setattr(seqdeck, "HOLD", None)
+    from faults.seq_unheld_gap import wrap
+    count = {}
+    monkeypatch.setattr(seqdeck, "run_deck", wrap(seqdeck.run_deck, count))
     bad = place_problems(place_margins(cell, typ, values, **kw), PLACE_TOL)
+    assert count.get("decks") and count.get("opened"), count     # the damage applied
     assert {key for key, *_ in bad} >= {"sf_p_00"}, bad
 
 
@@ -213,7 +218,7 @@ def test_macro_liberty_in_opensta(tmp_path):
         r = sta_macro([liberty_path(c.name), _macro_lib(c.name)], CELL, netlist)
         assert r["warnings"] == [], r["warnings"]
         assert "library setup time" in r["output"] and "slack" in r["output"]
-    assert MACRO_STA_REPORT.read_text() == macro_sta_text([CELL])
+    assert without_run(MACRO_STA_REPORT.read_text()) == without_run(macro_sta_text([CELL]))
     text = _macro_lib(CORNERS[0].name).read_text()
     at = text.index("statetable (")
     end = text.index("}", at)
