@@ -99,7 +99,7 @@ import re
 import subprocess
 import tempfile
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1276,14 +1276,16 @@ def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
     return build_dir
 
 
-def proof_items():
+def proof_items(cells=REPORT_CELLS, chain=True):
     """(bench, corner, frequency) of the division proofs: every mode of every cell at
-    PROOF_FREQ, the chain (all four P0, P1) and the swapped chain at CHAIN_FREQ."""
+    PROOF_FREQ, the chain (all four P0, P1) and the swapped chain at CHAIN_FREQ (`cells`
+    and `chain`: those only, a run of the rows whose inputs changed)."""
     items = []
     for corner in CORNERS:
-        for cell in REPORT_CELLS:
+        for cell in cells:
             items += [(b, corner, PROOF_FREQ) for b in cell_benches(cell)]
-        items += [(b, corner, CHAIN_FREQ) for b in chain_benches() + [swapped_chain()]]
+        if chain:
+            items += [(b, corner, CHAIN_FREQ) for b in chain_benches() + [swapped_chain()]]
     return items
 
 
@@ -1301,16 +1303,21 @@ def _why(run, kind):
     return [w for w in run.why if "rising edges" in w or "CLK rises" in w] + run.dynamic_why
 
 
-def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fmin")):
+def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fmin"),
+            chain=None, reuse=False, progress=None):
     """Every figure of the report (a plain dict); `cells`, proofs=False and `kinds`: the
-    searches of those kinds and the tables of those cells only (cell_figures)."""
-    build_dir = prepare(build_dir)
+    searches of those kinds and the tables of those cells only (cell_figures); proofs
+    (and the thesis runs) of `cells` only; chain (default: proofs): the chain's proofs
+    and grid. reuse: keep the cells already built and extracted in build_dir (prepare).
+    progress(text): a line per finished search (`make`'s running count)."""
+    chain = proofs if chain is None else chain
+    build_dir = prepare(build_dir, reuse=reuse)
     pool = Pool(build_dir)
     try:
         # everything that does not depend on a search result, queued first
-        for it in proof_items() if proofs else ():
+        for it in proof_items(cells, chain) if proofs else ():
             pool.submit(*it)
-        for f in CHAIN_GRID if proofs else ():
+        for f in CHAIN_GRID if chain else ():
             for c in CORNERS:
                 for b in chain_benches():
                     pool.submit(b, c, f)
@@ -1318,14 +1325,25 @@ def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fm
             for c in CORNERS:
                 for b in sweep_benches(cell):
                     pool.submit(b, c, TABLE_FREQ)
-        for cell in ("apc_tspc23", "apc_tspc23_fs") if proofs else ():
+        thesis_cells = [c for c in ("apc_tspc23", "apc_tspc23_fs") if proofs and c in cells]
+        for cell in thesis_cells:
             for b in sweep_benches(cell):
                 pool.submit(b, CORNERS[0], THESIS_FREQ)
         searches = [(cell, corner, kind) for cell in cells for corner in CORNERS
                     for kind in kinds]
-        with ThreadPoolExecutor(len(searches)) as ex:
-            found = list(ex.map(lambda s: (find_fmax if s[2] == "fmax" else find_fmin)(pool, *s[:2]),
-                                searches))
+        found = [None] * len(searches)
+        with ThreadPoolExecutor(max(1, len(searches))) as ex:
+            futs = {ex.submit((find_fmax if s[2] == "fmax" else find_fmin), pool, *s[:2]): k
+                    for k, s in enumerate(searches)}
+            for n, fut in enumerate(as_completed(futs), 1):
+                k = futs[fut]
+                found[k] = fut.result()
+                if progress:
+                    cell, corner, kind = searches[k]
+                    r = found[k]
+                    progress(f"{cell} {corner.split('_')[0]} {kind} "
+                             f"{(_fmax_text if kind == 'fmax' else _fmin_text)(r)}, "
+                             f"{n} of {len(searches)} searches, {len(pool.memo)} runs so far")
         sweep = {f"{c}/{k}/{kind}": r for (c, k, kind), r in zip(searches, found)}
         for (cell, corner, kind), r in zip(searches, found):
             if "fail" in r:        # why the first failing point fails
@@ -1341,10 +1359,10 @@ def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fm
                     if f:
                         table[(cell, corner, f)] = pool.runs([(b, corner, f) for b in sweep_benches(cell)])
         thesis = {c: pool.runs([(b, CORNERS[0], THESIS_FREQ) for b in sweep_benches(c)])
-                  for c in ("apc_tspc23", "apc_tspc23_fs") if proofs}
-        proof_runs = pool.runs(proof_items()) if proofs else []
+                  for c in thesis_cells}
+        proof_runs = pool.runs(proof_items(cells, chain)) if proofs else []
         grid_runs = pool.runs([(b, c, f) for f in CHAIN_GRID for c in CORNERS for b in chain_benches()]
-                              if proofs else [])
+                              if chain else [])
         with ThreadPoolExecutor(workers()) as ex:
             proof = list(zip(proof_runs, ex.map(_verdicts, proof_runs)))
             grid = list(zip(grid_runs, ex.map(_verdicts, grid_runs)))
@@ -1355,7 +1373,7 @@ def measure(build_dir=BUILD, cells=REPORT_CELLS, proofs=True, kinds=("fmax", "fm
         pool.close()
     return {"area": {c: cell_area(c, build_dir) for c in cells}, "sweep": sweep,
             "table": table, "thesis": thesis, "proofs": proof, "chain_grid": grid,
-            "fallbacks": fallbacks}
+            "fallbacks": fallbacks, "runs": len(pool.memo)}
 
 
 def _f(x):
@@ -1487,151 +1505,16 @@ def _before_note():
 
 
 def report_text(m):
-    S = m["sweep"]
+    """reports/dividers.md of a measurement of every cell and the chain: its rows
+    (divider_rows.rows_of) written by divider_rows.report_text, the one writer of the
+    report, whether every row is new or only some (write_divider_report)."""
+    from . import divider_rows
     run = m.get("run") or runs.record("python: divider.measure (a run of this bench outside make)", "typ, slow")
-    L = [TITLE, "", runs.line(run), "", HEAD, "## Results", "",
-         "| cell | area um2 | fmax typ | fmax slow | fmin typ | fmin slow "
-         "| E/cycle 2 GHz typ fJ | E/cycle 2 GHz slow fJ | E/cycle at fmax typ fJ "
-         "| E/cycle at fmax slow fJ | E_CLK 2 GHz typ fJ | CLK->out 2 GHz typ ps "
-         "| CLK->out 2 GHz slow ps | fmax typ / slow before |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    notes = []
-    before = _before()
+    rep, chain = divider_rows.rows_of(m, REPORT_CELLS)
+    rows = figures(m)["cells"]
     for cell in REPORT_CELLS:
-        row = [cell, f"{m['area'][cell]:.4g}"]
-        row += [_fmax_text(S[f"{cell}/{c}/fmax"]) for c in CORNERS]
-        row += [_fmin_text(S[f"{cell}/{c}/fmin"]) for c in CORNERS]
-
-        def first(corner, f):
-            runs = m["table"].get((cell, corner, f))
-            return (runs[0], all(r.ok for r in runs)) if runs else (None, False)
-        e2 = {c: first(c, TABLE_FREQ) for c in CORNERS}
-        ef = {c: first(c, S[f"{cell}/{c}/fmax"]["f"]) for c in CORNERS}
-
-        def mark(run_ok, value):
-            run, ok = run_ok
-            return "-" if run is None else _g(value(run)) + ("" if ok else " (fails)")
-        row += [mark(e2[c], lambda r: r.energy * 1e15) for c in CORNERS]
-        row += [mark(ef[c], lambda r: r.energy * 1e15) for c in CORNERS]
-        row.append(_g(e2[CORNERS[0]][0].clk_energy, 1e15))
-        row += [mark(e2[c], lambda r: r.tcq * 1e12) for c in CORNERS]
-        was = before.get(cell, {})
-        row.append(" / ".join(_f((was.get(_c(c)) or {}).get("fmax")) for c in CORNERS)
-                   if was else "-")
-        L.append("| " + " | ".join(row) + " |")
-        for c in CORNERS:
-            if not e2[c][1]:
-                bad = [f"{r.bench.name}: {'; '.join(r.why)}"
-                       for r in m["table"][(cell, c, TABLE_FREQ)] if not r.ok]
-                notes.append(f"- {cell} at 2 GHz {_c(c)}: " + " | ".join(bad))
-    at_pass = {(cell, c): m["table"].get((cell, c, S[f"{cell}/{c}/fmax"].get("pass")))
-               for cell in REPORT_CELLS for c in CORNERS}
-    duty = [f"{cell} {_c(c)} {modout_duty(runs):.3f}" for (cell, c), runs in at_pass.items()
-            if runs and "modout" in runs[0].duty]
-    if duty:
-        L += ["", "MODOUT duty cycle of the 14/15 cells at their fmax (time above VDD/2 over "
-              "the judged window, the larger of P = 0 and P = 1): " + ", ".join(duty) + "."]
-    L += ["", "(fails): the cell does not pass the criterion at that frequency and corner; the "
-          "figure is what was measured all the same. \"before\": " + _before_note()]
-    if notes:
-        L += ["", "### Cells that do not pass at 2 GHz", ""] + notes
-    L += ["", "### What fails at fmax (the first failing point of the bisection)", "",
-          "| cell | corner | fmax | fails at | what fails there |", "|---|---|---|---|---|"]
-    for cell in REPORT_CELLS:
-        for c in CORNERS:
-            r = S[f"{cell}/{c}/fmax"]
-            if "fail" in r:
-                L.append(f"| {cell} | {_c(c)} | {_fmax_text(r)} | {_f(_r3(r['fail']))} "
-                         f"| {' / '.join(r['why'])} |")
-            if r.get("above"):
-                L.append(f"| {cell} | {_c(c)} | | passes again at | "
-                         f"{', '.join(_f(x) for x in r['above'])} (not counted) |")
-    L += ["", "### What fails at fmin", "",
-          "| cell | corner | fmin | fails at | what fails there |", "|---|---|---|---|---|"]
-    for cell in REPORT_CELLS:
-        for c in CORNERS:
-            r = S[f"{cell}/{c}/fmin"]
-            if "fail" in r:
-                L.append(f"| {cell} | {_c(c)} | {_fmin_text(r)} | {_f(_r3(r['fail']))} "
-                         f"| {' / '.join(r['why'])} |")
-            else:
-                L.append(f"| {cell} | {_c(c)} | {_fmin_text(r)} | - | - |")
-    L += ["", "## Division proofs", "",
-          f"Single cells at {_f(PROOF_FREQ)}, the chain at {_f(CHAIN_FREQ)}, both corners. "
-          "Edges: rising edges of the divided output (chain: cell 1's OUT) in the judged "
-          "window / window input cycles. Model: the Icarus model against the spice samples; "
-          "n/a: the kit's model (a UDP) is not compared.", "",
-          "| circuit | corner | f | ratio | edges | count | swing | dynamic nodes | model |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    for run, (agree, _) in m["proofs"]:
-        b = run.bench
-        swing = [w for w in run.why if "swing" in w or "bands" in w]
-        dyn = ("n/a" if not dynamic_nodes(b, run.build_dir) else
-               "pass" if not run.dynamic_why else "FAIL: " + "; ".join(run.dynamic_why))
-        L.append(f"| {b.name} | {_c(run.corner)} | {_f(run.freq)} | {b.ratio} "
-                 f"| {run.counts.get(b.divided[0], '-')} / {b.window} "
-                 f"| {'pass' if run.count_ok else 'FAIL'} "
-                 f"| {'pass' if not swing else 'FAIL: ' + '; '.join(swing)} | {dyn} "
-                 f"| {_yn(agree)} |")
-    L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5: the "
-          "planted fault `tests/faults/chain_p_modin_swap.sub`, applied to a copy of the "
-          "chain's deck) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, "
-          "and the chain divides by 4.", "",
-          "### The chain over frequency", "",
-          "Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the "
-          "nodes that miss the 0.9/0.1 VDD swing in some run.", "",
-          "| f | corner | count | model | swing |", "|---|---|---|---|---|"]
-    by = {}
-    for run, (agree, _) in m["chain_grid"]:
-        by.setdefault((run.freq, run.corner), []).append((run, agree))
-    for (f, c), rs in by.items():
-        bad = sorted({w.split(":")[0] for r, _ in rs for w in r.why if "swing" in w or "bands" in w})
-        L.append(f"| {_f(f)} | {_c(c)} | {' '.join('pass' if r.count_ok else 'FAIL' for r, _ in rs)} "
-                 f"| {' '.join('agrees' if a else 'DIFFERS' for _, a in rs)} "
-                 f"| {', '.join(bad) or 'pass'} |")
-    L += ["", "## Against the thesis (another node: comparison only, never a pass mark)", "",
-          "The thesis (*Design of Low power Dividers for a Bluetooth Frequency "
-          "Synthesizer*) designs with 60 nm gates (note to "
-          "Fig. 3.4) at 1.2 V (900 uA for 1080 uW, sec. 7.3); SG13G2 is a 130 nm process.", "",
-          "| quantity | thesis | this library |", "|---|---|---|"]
-    th = m["thesis"]
-
-    def at_thesis(cell):
-        runs = th[cell]
-        ok = all(r.ok for r in runs)
-        return (f"{_g(runs[0].energy, 1e15)} fJ (/3 mode, typ; the cell "
-                f"{'passes' if ok else 'does not pass'} at {_f(THESIS_FREQ)})")
-    low = {}
-    for run, _ in m["chain_grid"]:
-        if run.freq < CHAIN_FREQ and not run.count_ok:
-            low[run.corner] = max(low.get(run.corner, 0), run.freq)
-    chain_low = " and ".join(f"{_f(low[c])} {_c(c)}" for c in CORNERS if c in low) or "no grid point"
-    chain_low += f" (the highest grid point below {_f(CHAIN_FREQ)} where a count fails)"
-    ft = {c: _fmax_text(S[f"{c}/{CORNERS[0]}/fmax"]) for c in REPORT_CELLS}
-    fs = {c: _fmax_text(S[f"{c}/{CORNERS[1]}/fmax"]) for c in REPORT_CELLS}
-    nt = {c: _fmin_text(S[f"{c}/{CORNERS[0]}/fmin"]) for c in REPORT_CELLS}
-    ns = {c: _fmin_text(S[f"{c}/{CORNERS[1]}/fmin"]) for c in REPORT_CELLS}
-    L += [f"| input frequency of the first 2/3 cell | 4.804-4.96 GHz (the VCO band, sec. 1.2) "
-          f"| fmax apc_tspc23_fs {ft['apc_tspc23_fs']} typ / {fs['apc_tspc23_fs']} slow; "
-          f"apc_tspc23 {ft['apc_tspc23']} / {fs['apc_tspc23']} |",
-          f"| TSPC flip-flop as a divide-by-2 | 'high-frequency (10 GHz) applications' "
-          f"(sec. 3.1.1; no figure of its own) | apc_tspc_div2 {ft['apc_tspc_div2']} typ / "
-          f"{fs['apc_tspc_div2']} slow; apc_tspc_dff {ft['apc_tspc_dff']} / {fs['apc_tspc_dff']} |",
-          f"| lowest frequency of a TSPC stage | fails 'below 100 MHz' (sec. 2.3) and 'below "
-          f"500 MHz' (sec. 3.1.5 heading) | fmin apc_tspc_dff {nt['apc_tspc_dff']} typ / "
-          f"{ns['apc_tspc_dff']} slow; apc_tspc23 {nt['apc_tspc23']} / {ns['apc_tspc23']}; "
-          f"the two-cell chain miscounts at {chain_low} |",
-          f"| energy per input cycle | the whole programmable divider (224-255): 150 uA x "
-          f"1.2 V / 4.88 GHz = {150e-6 * 1.2 / THESIS_FREQ * 1e15:.3g} fJ (Table 7.1) | one "
-          f"apc_tspc23_fs at {_f(THESIS_FREQ)}: {at_thesis('apc_tspc23_fs')}; one apc_tspc23: "
-          f"{at_thesis('apc_tspc23')} |",
-          f"| layout area | programmable divider 18 x 27.5 um = 495 um2; I/Q divider 8 x 10.3 um "
-          f"= 82.4 um2 (sec. 6.1, 6.2) | two-cell chain 2 x apc_tspc23 = "
-          f"{2 * m['area']['apc_tspc23']:.4g} um2; two apc_tspc_dff = "
-          f"{2 * m['area']['apc_tspc_dff']:.4g} um2 |"]
-    L += ["", "## Runs that needed other integration options", ""]
-    L += [f"- {n}, {_c(c)}, {f:.6g} Hz: {o}" for n, c, f, o in m["fallbacks"]] or ["- none"]
-    return "\n".join(L) + "\n"
+        rows[cell]["report"] = rep[cell]
+    return divider_rows.report_text(rows, chain, runs.line(run))
 
 
 FIGURES = REPORT.with_suffix(".json")
@@ -1707,16 +1590,66 @@ def figures(m, cells=REPORT_CELLS):
     return out
 
 
-def write_divider_report(build_dir=BUILD, path=REPORT):
-    """Measure everything (sweeps, energies, proofs) and write reports/dividers.md and
-    reports/dividers.json; returns the measured figures. About 90 CPU-minutes (ngspice),
-    spread over all usable cores."""
+def write_divider_report(build_dir=BUILD, path=REPORT, full=False, reuse=False, say=None):
+    """Measure the rows whose inputs changed (apportion.inputs.divider, the chain's
+    inputs.chain: every row when `full` or when the committed report has no rows) and
+    write reports/dividers.md and .json from the rows, kept and new
+    (divider_rows.report_text: the same bytes as a run of every row). Nothing changed:
+    nothing is simulated and neither file is written. Returns {cells, chain, ...} as
+    written (the .json's data). A full run is about 90 CPU-minutes (ngspice), spread over
+    all usable cores. reuse: the cells already built and extracted in build_dir are kept
+    (`make`, which has just built them). say(text): the progress lines."""
     import json
+    from .. import inputs
+    from . import divider_rows
+    say = say or (lambda text: inputs.say("dividers", text))
     run = runs.record("make dividers", "typ, slow")     # the tree it starts on
-    m = {**measure(build_dir), "run": run}
-    Path(path).write_text(report_text(m))
-    Path(path).with_suffix(".json").write_text(json.dumps(figures(m), indent=1, sort_keys=True) + "\n")
-    return m
+    build_dir = prepare(build_dir, reuse=reuse)
+    path = Path(path)
+    fig_path = path.with_suffix(".json")
+    old = json.loads(fig_path.read_text()) if fig_path.exists() and not full else {}
+    rows = dict(old.get("cells", {}))
+    hashes = {c: inputs.divider(c, build_dir) for c in REPORT_CELLS}
+    chain_hash = inputs.chain(build_dir)
+    todo = tuple(c for c in REPORT_CELLS if full or c not in rows or "report" not in rows[c]
+                 or rows[c].get("inputs") != hashes[c])
+    do_chain = full or old.get("chain_inputs") != chain_hash or "chain_report" not in old
+    say(f"{len(todo)} of {len(REPORT_CELLS)} cells to simulate"
+        + (f" ({', '.join(todo)})" if todo else "")
+        + (", and the two-cell chain" if do_chain else "; the chain kept"))
+    if not todo and not do_chain:
+        return old
+    m = {**measure(build_dir, cells=todo, chain=do_chain, reuse=True, progress=say), "run": run}
+    fresh = figures(m, cells=todo)
+    rep, chain_rep = divider_rows.rows_of(m, todo)
+    for cell in todo:
+        rows[cell] = {**fresh["cells"][cell], "report": rep[cell], "inputs": hashes[cell]}
+        say(f"{cell} done")
+    out = {"cells": {c: rows[c] for c in REPORT_CELLS}, "run": run}
+    if do_chain:
+        out.update({k: fresh[k] for k in ("chain", "chain_failures", "chain_failures_why")},
+                   chain_report=chain_rep, chain_inputs=chain_hash)
+        say("the two-cell chain done")
+    else:
+        out.update({k: old[k] for k in ("chain", "chain_failures", "chain_failures_why",
+                                        "chain_report", "chain_inputs")})
+    say(f"{m['runs']} runs")
+    path.write_text(divider_rows.report_text(out["cells"], out["chain_report"], runs.line(run)))
+    fig_path.write_text(json.dumps(out, indent=1, sort_keys=True) + "\n")
+    return out
+
+
+def criterion():
+    """The bench's criterion and search constants (what apportion.inputs.divider hashes
+    beside the netlists and decks: a change to one of them changes every row)."""
+    return {"HIGH": HIGH, "LOW": LOW, "RAIL": RAIL, "SAMPLE": SAMPLE, "SETTLE": SETTLE,
+            "CHAIN_SETTLE": CHAIN_SETTLE, "PERIODS": PERIODS, "CHAIN_PERIODS": CHAIN_PERIODS,
+            "EDGE": EDGE, "POINTS": POINTS, "J_SETTLE": J_SETTLE, "J_PERIODS": J_PERIODS,
+            "MIX_SETTLE": MIX_SETTLE, "MIX_PERIODS": MIX_PERIODS, "METHODS": list(METHODS),
+            "FMAX_GRID": list(FMAX_GRID), "FMIN_GRID": list(FMIN_GRID), "STEPS": STEPS,
+            "PROOF_FREQ": PROOF_FREQ, "CHAIN_FREQ": CHAIN_FREQ, "CHAIN_GRID": list(CHAIN_GRID),
+            "TABLE_FREQ": TABLE_FREQ, "ENERGY_FREQ": ENERGY_FREQ, "THESIS_FREQ": THESIS_FREQ,
+            "MODEL_KINDS": sorted(MODEL_KINDS), "before": _before()}
 
 
 def parse_frequency(text):
