@@ -17,7 +17,7 @@ macro.py); its topology is the flat circuit, the functional reference of the mac
 LVS and extraction. Its widths are those of the cells it places: `roles_from:` names,
 per instantiated cell, which of the macro's roles take which of that cell's roles (a list
 where the names are the same), so the flat reference follows the cell records and no
-width is copied by hand; `roles:` holds only what is the macro's own. row_library() is the ready row cells (what the engine draws, the
+width is written twice; `roles:` holds only what is the macro's own. row_library() is the ready row cells (what the engine draws, the
 abutment and gap arrays hold, the test block places); library() holds the macros too.
 """
 import math

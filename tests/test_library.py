@@ -70,8 +70,8 @@ RINGED = 2 * sum(1 for c in CELLS if load_cell(c).ring)     # (cell, orientation
 
 
 def test_committed_report_matches(results):
-    """reports/cells.md and .json regenerated from this session's verification; their gap
-    table is `make`'s every-pair rows (committed in cells.json), which this session
+    """reports/cells.md and .json regenerated from the test session's verification; their gap
+    table is `make`'s every-pair rows (committed in cells.json), which the test session
     re-checks on its sample (below)."""
     full = {**results, "gaps": COMMITTED["gaps"]}
     assert without_run(library.REPORT.read_text()) == without_run(library.report_text(full))

@@ -1,4 +1,4 @@
-"""Issue 9's static cells on the divider bench of apportion.characterize.divider (same
+"""The static cells (SPEC.md cell.sdff, cell.static23, cell.div1415) on the divider bench of apportion.characterize.divider (same
 clock drivers, loads and criteria as the TSPC cells), short windows so that CI stays
 within a few minutes: apc_static23 drawn by the layout engine and Magic-extracted (a draft
 cell built and extracted by the fixture), apc_div1415 the hard macro (Magic-extracted from

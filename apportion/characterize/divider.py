@@ -76,7 +76,7 @@ Runs go to a thread pool (`Pool`) as wide as the cores this process may use
 Report: write_divider_report(build_dir) builds and extracts the four cells under
 build_dir (prepare), measures everything (measure) and writes reports/dividers.md.
 
-Cells not drawn yet (status draft: the static cells of issue 9) are simulated on their
+Cells not drawn yet (status draft: the static 2/3 cell, SPEC.md cell.static23) are simulated on their
 schematic netlists (apportion.netlist.schematic, written by prepare_schematics): each cell
 record names its netlist source through netlist_of (ready: Magic-extracted, draft:
 schematic). Their benches, on the same stimulus, loads and criteria:

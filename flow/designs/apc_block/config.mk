@@ -1,5 +1,5 @@
 # apc_block on the apc_sg13g2 platform (flow/platform/apc_sg13g2).
-# apportion/block.py runs it; by hand:
+# apportion/block.py runs it; to run it alone:
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/designs/apc_block/config.mk \
 #        WORK_HOME=build/flow
 export DESIGN_NAME     = apc_block

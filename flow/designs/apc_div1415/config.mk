@@ -1,5 +1,5 @@
 # apc_div1415, the 14/15 hard macro, on the apc_sg13g2 platform (flow/platform/apc_sg13g2).
-# apportion/macro.py runs it (through apportion/block.py); by hand:
+# apportion/macro.py runs it (through apportion/block.py); to run it alone:
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/designs/apc_div1415/config.mk \
 #        WORK_HOME=build/flow
 export DESIGN_NAME     = apc_div1415
