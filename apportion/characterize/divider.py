@@ -1488,7 +1488,7 @@ claimed fmax / fmin, fail at the first failing point the search found).
 """
 
 
-BEFORE = REPORT.with_name("dividers_before.json")
+BEFORE_RECORD = REPORT.with_name("dividers_before.json")
 
 
 def _before():
@@ -1496,12 +1496,12 @@ def _before():
     of an earlier run of this bench, reports/dividers_before.json), shown beside today's
     figures; the report is not written without it (a missing record is no '-')."""
     import json
-    return json.loads(BEFORE.read_text())["cells"]
+    return json.loads(BEFORE_RECORD.read_text())["cells"]
 
 
 def _before_note():
     import json
-    return json.loads(BEFORE.read_text())["what"] + "."
+    return json.loads(BEFORE_RECORD.read_text())["what"] + "."
 
 
 def report_text(m):
@@ -1642,7 +1642,7 @@ def write_divider_report(build_dir=BUILD, path=REPORT, full=False, reuse=False, 
 def criterion():
     """The bench's criterion and search constants (what apportion.inputs.divider hashes
     beside the netlists and decks: a change to one of them changes every row)."""
-    return {"HIGH": HIGH, "LOW": LOW, "RAIL": RAIL, "SAMPLE": SAMPLE, "SETTLE": SETTLE,
+    return {"HIGH": HIGH, "LOW": LOW, "RAIL": RAIL, "BEFORE": BEFORE, "SAMPLE": SAMPLE, "SETTLE": SETTLE,
             "CHAIN_SETTLE": CHAIN_SETTLE, "PERIODS": PERIODS, "CHAIN_PERIODS": CHAIN_PERIODS,
             "EDGE": EDGE, "POINTS": POINTS, "J_SETTLE": J_SETTLE, "J_PERIODS": J_PERIODS,
             "MIX_SETTLE": MIX_SETTLE, "MIX_PERIODS": MIX_PERIODS, "METHODS": list(METHODS),
