@@ -4,13 +4,15 @@ SHELL := /bin/bash
 VENV  := .venv
 PY    := $(VENV)/bin/python
 NPROC := $(shell nproc)
+# FULL=1: run every row again, ignoring the committed rows' input hashes (apportion/regen.py)
+F     := $(if $(FULL),--full,)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
 .PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
-	$(PY) -m apportion all
+	$(PY) -m apportion all $(F)
 
 help: ## This list
 	@grep -E '^[a-z%-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 12
@@ -35,19 +37,19 @@ views: venv ## LEF, Verilog and merged CDL into libs.ref/apc_sg13g2/ (needs buil
 	$(PY) -m apportion views
 
 wires: venv ## reports/wires.md and .json: wire length and Magic-extracted C per net of every cell (needs build/)
-	$(PY) -m apportion wires
+	$(PY) -m apportion wires $(F)
 
 characterize: venv ## Extract, characterize at three corners (ngspice), write the Liberty files
-	$(PY) -m apportion characterize
+	$(PY) -m apportion characterize $(F)
 
 twins: venv ## The kit's equivalent cells extracted from its GDS and simulated on our bench (doc/twins.json)
-	$(PY) -m apportion twins
+	$(PY) -m apportion twins $(F)
 
 datasheets: venv ## One page per cell (PNG) into libs.ref/apc_sg13g2/doc/
-	$(PY) -m apportion datasheets
+	$(PY) -m apportion datasheets $(F)
 
 dividers: venv ## Divider bench on the extracted cells: reports/dividers.md and .json (needs build/)
-	$(PY) -m apportion dividers
+	$(PY) -m apportion dividers $(F)
 
 montecarlo: venv ## I/Q divider (reports/iq.md), Monte Carlo: I/Q sigma at 3 sizes x 200 seeds, 2/3-cell fmax yield x 100 seeds (reports/montecarlo.md, .json); hours on 2 cores
 	$(PY) -m apportion montecarlo

@@ -10,37 +10,27 @@ from .cells import CellError, all_cells
 from .spec import SpecError
 from .targets import TargetError
 from .views import write_views
-from .views.datasheet import write_datasheets
 
 
-def characterize(build_dir):
-    """Extraction and ngspice characterization of every row cell; the Liberty files;
-    reports/sta.md; reports/interpolation.md (the tables against fresh runs at small loads)."""
-    from .characterize import characterize_all, tables
-    from .characterize.check import write_sta_report
-    from .views.liberty import write_liberty
-    from .characterize.corners import CORNERS
-    from .views.liberty import liberty_path
-    from . import runs
-    run = runs.record("make characterize", "typ, slow, fast")     # the tree it starts on
-    paths = write_liberty(characterize_all(build_dir))
-    write_sta_report([liberty_path(c.name) for c in CORNERS], run=run)
-    return paths + [tables.write_report(build_dir, run=run)] + characterize_macros(build_dir)
+def characterize(build_dir, full=False):
+    """Extraction and ngspice characterization of the row cells and hard macros whose
+    inputs changed (apportion.regen; full: all of them); the Liberty files;
+    reports/sta.md and sta_macros.md; reports/interpolation.md (the tables against fresh
+    runs at small loads)."""
+    from . import regen
+    return regen.characterize(build_dir, full=full)
 
 
-def characterize_macros(build_dir):
+def characterize_macros(build_dir, full=False):
     """The hard macros (built by `make macro` into build_dir/macro/) extracted and
-    characterized at three corners; their own Liberty files (<cell>_<corner>.lib) and
-    reports/sta_macros.md (OpenSTA times each with the library)."""
+    characterized at three corners where their inputs changed; their own Liberty files
+    (<cell>_<corner>.lib) and reports/sta_macros.md (OpenSTA times each with the library)."""
+    from . import regen, runs
     from .cells import macros
-    from .characterize import characterize_all
     from .characterize.check import write_macro_sta_report
-    from .views.liberty import write_macro_liberty
-    from . import runs
     run = runs.record("python -m apportion characterize --macros", "typ, slow, fast")
-    cells = macros()
-    paths = write_macro_liberty(characterize_all(build_dir, cells=cells))
-    return paths + [write_macro_sta_report([c.name for c in cells], run=run)]
+    todo, paths = regen.liberty(build_dir, macro=True, full=full, stage="characterize --macros")
+    return paths + ([write_macro_sta_report([c.name for c in macros()], run=run)] if todo else [])
 
 
 def main(argv=None):
@@ -55,15 +45,19 @@ def main(argv=None):
     ch = sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
     ch.add_argument("--macros", action="store_true",
                     help="only the hard macros (needs `make macro`): their own Liberty files")
-    sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
-                   "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
-    sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
-    sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
-    sub.add_parser("wires", help="reports/wires.md and .json: length and extracted C per net (needs build/)")
+    tw = sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
+                        "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
+    ds = sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
+    dv = sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
+    wi = sub.add_parser("wires", help="reports/wires.md and .json: length and extracted C per net (needs build/)")
     sub.add_parser("unmet", help="reports/unmet.md from targets.yaml and the measurements")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
     sub.add_parser("report", help="write reports/cells.md from build/results.json")
-    sub.add_parser("all", help="build, verify and report the whole library")
+    al = sub.add_parser("all", help="build, verify and report the whole library")
+    for p in (ch, tw, ds, dv, wi, al):
+        p.add_argument("--full", action="store_true",
+                       help="run every row again, ignoring the committed rows' input hashes "
+                            "(after a change to a stage's code, which no hash holds)")
     bench = sub.add_parser("bench", help="time regenerating one cell against the kit's DRC on it")
     bench.add_argument("cell", nargs="?", default="apc_inv_1")
     bench.add_argument("--runs", type=int, default=3)
@@ -92,41 +86,45 @@ def main(argv=None):
             for path in write_views(BUILD):
                 print(path)
         elif args.cmd == "characterize":
-            for path in (characterize_macros if args.macros else characterize)(BUILD):
+            for path in (characterize_macros if args.macros else characterize)(BUILD, full=args.full):
                 print(path)
         elif args.cmd == "dividers":
             from .characterize.divider import write_divider_report
-            write_divider_report(BUILD)
+            write_divider_report(BUILD, full=args.full)
         elif args.cmd == "wires":
-            from .layout_wires import measure, write_report as write_wires
-            print(write_wires(measure(BUILD)))
+            from . import regen
+            print(regen.wires(BUILD, full=args.full) or "reports/wires.md unchanged")
         elif args.cmd == "unmet":
             from .targets import write_unmet
             print(write_unmet().read_text())
         elif args.cmd == "twins":
-            from .characterize.twin import write_table
-            print(write_table(BUILD))
+            from . import regen
+            print(regen.twins(BUILD, full=args.full) or "doc/twins.json unchanged")
         elif args.cmd == "datasheets":
-            for path in write_datasheets(BUILD / "gds"):
+            from . import regen
+            for path in regen.datasheets(BUILD, full=args.full):
                 print(path)
         elif args.cmd in ("verify", "all"):
             if args.cmd == "all":
+                from . import macro, regen
+                from .inputs import say
+                full = args.full
+                say("build", "every cell (GDS, CDL) into build/")
                 library.build_all()
+                say("views", "LEF, Verilog, merged CDL")
                 write_views(BUILD)
-                from . import macro
+                say("macro", "the hard macros: ORFS flow, kit DRC and LVS, their views")
                 if macro.main([]) != 0:      # the hard macros: flow, checks, their views
                     print("a hard macro is NOT clean: see above", file=sys.stderr)
                     return 1
-                from .layout_wires import measure, write_report as write_wires
-                write_wires(measure(BUILD))
-                characterize(BUILD)
-                from .characterize.divider import figures, write_divider_report
-                from .cells import macros
-                measured = write_divider_report(BUILD)
-                macro.write_bench_figures(macros(), figures=figures(measured)["cells"])
-                from .characterize.twin import write_table
-                write_table(BUILD)
-                write_datasheets(BUILD / "gds")
+                regen.wires(BUILD, full=full)
+                characterize(BUILD, full=full)
+                from .characterize.divider import write_divider_report
+                rows = write_divider_report(BUILD, full=full, reuse=True)
+                regen.bench_figures(rows["cells"])
+                regen.twins(BUILD, full=full)
+                regen.datasheets(BUILD, full=full)
+                say("verify", "kit DRC and LVS per cell, rings, layers, pins, XOR, arrays, gap rows")
             results = library.verify_all()
             library.write_report(results)
             print(library.report_text(results))

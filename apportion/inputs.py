@@ -142,9 +142,10 @@ def liberty(cell, corner_name, build_dir=BUILD):
                   + templates(CHAR_DECKS + ("liberty.lib.j2",)))
 
 
-def divider(name, build_dir=BUILD):
+def divider(name, build_dir=BUILD, cell_record=None):
     """The hash of a divider-bench row (module doc): our cells and the kit's flip-flop
-    (sg13g2_dfrbp_1 from the kit's spice, sg13g2_dfrbp_1_pex extracted)."""
+    (sg13g2_dfrbp_1 from the kit's spice, sg13g2_dfrbp_1_pex extracted). cell_record:
+    the cell's record (default: cells/<name>.yaml)."""
     from .characterize import divider as dv
     parts = [("stage", "divider"), ("criterion", json.dumps(dv.criterion(), sort_keys=True))]
     if name == dv.KIT_DFF:
@@ -155,7 +156,7 @@ def divider(name, build_dir=BUILD):
     else:
         from .cells import load_cell
         from .views.verilog import module_text
-        cell = load_cell(name)
+        cell = cell_record or load_cell(name)
         parts += [("record", record(cell)), ("netlist", netlist(name, build_dir)),
                   ("model", module_text(cell))]
     parts += [("kit spice", _file(STDCELL_SPICE))]

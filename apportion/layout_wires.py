@@ -150,6 +150,9 @@ def measure(build_dir=BUILD, cells=None, workers=None):
         return dict(pool.map(cell_wires, cells, [build_dir] * len(cells)))
 
 
+HASH = "inputs"     # a row's field beside its nets: the hash of its inputs (apportion.inputs.wires)
+
+
 def report_text(data, run=None):
     lines = ["# Wires per net", "",
              runs.line(run or runs.record("make wires")), "",
@@ -162,6 +165,7 @@ def report_text(data, run=None):
              "Critical nets (the topology's `critical:`) are marked *.", ""]
     from .cells import load_cell
     for cell, nets in sorted(data.items()):
+        nets = {n: v for n, v in nets.items() if n != HASH}
         critical = set(load_cell(cell).critical)
         lines += [f"## {cell}", "", "| net | length (um) | C (fF) | what makes it up |", "|---|---|---|---|"]
         for net, v in sorted(nets.items(), key=lambda kv: -kv[1]["c_fF"]):

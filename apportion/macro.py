@@ -304,9 +304,17 @@ def write_bench_figures(cells, build_dir=BUILD, figures=None):
     figures = figures or cell_figures([c.name for c in cells], build_dir)
     for cell in cells:
         path = macro_bench_path(cell.name)
-        path.write_text(json.dumps({cell.name: figures[cell.name]}, indent=1, sort_keys=True) + "\n")
+        path.write_text(bench_text(cell.name, figures[cell.name]))
         print(path)
     return 0
+
+
+def bench_text(name, row):
+    """doc/<cell>_bench.json: the macro's row of reports/dividers.json (its hash `inputs`
+    kept, its report lines left out)."""
+    import json
+    return json.dumps({name: {k: v for k, v in row.items() if k != "report"}},
+                      indent=1, sort_keys=True) + "\n"
 
 
 def main(argv=None):

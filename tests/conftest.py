@@ -43,11 +43,22 @@ CHARACTERIZE_SKIP = {c: {"apc_fb1415"} for c in ("typ_1p20V_25C", "slow_1p08V_12
 
 
 @pytest.fixture(scope="session")
-def characterized(built):
+def extracted(built):
+    """The session's fresh build Magic-extracted (every row cell into built/pex): what the
+    characterization simulates and the committed rows' input hashes are computed from
+    (tests/test_inputs.py)."""
+    from apportion.cells import row_library
+    from apportion.extract import extract_all
+    extract_all(built, row_library())
+    return built
+
+
+@pytest.fixture(scope="session")
+def characterized(extracted):
     """The cells of the session's fresh build extracted and characterized at the three
     corners, but CHARACTERIZE_SKIP."""
     from apportion.characterize import characterize_all
-    return characterize_all(built, skip=CHARACTERIZE_SKIP)
+    return characterize_all(extracted, skip=CHARACTERIZE_SKIP, extract=False)
 
 
 @pytest.fixture(scope="session")

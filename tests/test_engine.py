@@ -134,7 +134,7 @@ def wire_differences(committed, measured):
     out = []
     for cell in sorted(set(committed) | set(measured)):
         a, b = committed.get(cell, {}), measured.get(cell, {})
-        for net in sorted(set(a) | set(b)):
+        for net in sorted((set(a) | set(b)) - {"inputs"}):    # a row's hash: test_inputs.py
             if a.get(net) != b.get(net):
                 out.append(f"{cell}/{net}: committed {a.get(net)}, measured {b.get(net)}")
     return out

@@ -266,19 +266,25 @@ def _rounded(value):
     return value
 
 
-def table_text(results):
-    """The table as JSON text, one key a line, lists of numbers on one line."""
-    text = json.dumps({"slew_ns": SLEW_NS, "corners": _rounded(results)}, indent=1,
-                      sort_keys=True)
+def table_text(results, inputs_hash=None):
+    """The table as JSON text, one key a line, lists of numbers on one line; inputs_hash:
+    the hash of what it was measured from (apportion.inputs.twins), kept as `inputs`."""
+    data = {"slew_ns": SLEW_NS, "corners": _rounded(results)}
+    if inputs_hash:
+        data["inputs"] = inputs_hash
+    text = json.dumps(data, indent=1, sort_keys=True)
     text = re.sub(r"\[\s+([-+0-9.e,\s]+?)\s+\]",
                   lambda m: "[" + ", ".join(m.group(1).replace(",", " ").split()) + "]", text)
     return text + "\n"
 
 
-def write_table(build_dir=BUILD, path=TABLE):
+def write_table(build_dir=BUILD, path=TABLE, inputs_hash=None):
     """Measure every twin and write TABLE; returns its path."""
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    text = table_text(measure_all(build_dir))
+    if inputs_hash is None:
+        from ..inputs import twins
+        inputs_hash = twins(build_dir)
+    text = table_text(measure_all(build_dir), inputs_hash)
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text(text)
     os.replace(tmp, path)
