@@ -39,8 +39,9 @@ name and length before its bytes. What goes into each, and why:
                    swing margins, sample point, grids, bisection steps, table frequencies).
                    The chain row (reports/dividers.json `chain`) is apc_tspc23's hash with
                    the chain's patch file (the swapped-chain fault) added.
-  wires(cell)      record and the bytes of the cell's GDS (build_dir/gds/<cell>.gds): the
-                   wires are measured on the built layout and its placement plan.
+  wires(cell)      record and the bytes of the cell's GDS (build_dir/gds/<cell>.gds; the
+                   dates in its BGNLIB/BGNSTR records zeroed, see gds()): the wires are
+                   measured on the built layout and its placement plan.
   datasheet(cell)  the GDS, the cell's Liberty groups at the three corners as committed,
                    doc/twins.json, for a clocked cell its divider row and the kit
                    flip-flop's, for a hard macro its doc/<cell>_bench.json: everything the
@@ -112,8 +113,22 @@ def netlist(name, build_dir=BUILD):
 
 
 def gds(cell, build_dir=BUILD):
+    """The bytes of the cell's GDS with the dates of its BGNLIB and BGNSTR records zeroed:
+    the flow's merged GDS of a hard macro carries the time it was written, which is not
+    an input of anything drawn from it (two builds of the same source differ there
+    alone)."""
+    import struct
     from .build import gds_path
-    return _read(gds_path(cell, build_dir))
+    data = bytearray(_read(gds_path(cell, build_dir)))
+    i = 0
+    while i + 4 <= len(data):
+        n = struct.unpack(">H", data[i:i + 2])[0]
+        if n < 4:
+            break
+        if data[i + 2] in (0x01, 0x05):           # BGNLIB, BGNSTR: 12 int16 of dates
+            data[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return bytes(data)
 
 
 @lru_cache(maxsize=None)

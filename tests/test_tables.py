@@ -101,7 +101,8 @@ def assert_report_holds(committed_md, committed_json, errors):
     committed = json.loads(committed_json)
     for corner, cells in regenerated.items():
         for name, fig in cells.items():
-            assert committed["cells"][corner][name] == fig, (corner, name)
+            row = {k: v for k, v in committed["cells"][corner][name].items() if k != "inputs"}
+            assert row == fig, (corner, name)    # its hash "inputs": tests/test_inputs.py
     every = [v for by in committed["cells"].values() for v in by.values()]
     assert committed["max_first"] == max(v["first"] for v in every)
     assert committed["max_worst"] == max(v["worst"] for v in every)
