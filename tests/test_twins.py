@@ -105,4 +105,5 @@ def test_twin_check_fails_on_an_altered_value(twins_built):
 
 def test_twin_table_text_is_canonical():
     text = twin.TABLE.read_text()
-    assert twin.table_text(json.loads(text)["corners"]) == text
+    data = json.loads(text)
+    assert twin.table_text(data["corners"], data.get("inputs")) == text   # its hash: test_inputs.py

@@ -68,6 +68,46 @@ Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `
 
 Nothing under `build/` is committed; GDS is always rebuilt from source.
 
+## What `make` regenerates
+
+Every committed figure of a cell records a hash of what it was computed from
+(`apportion/inputs.py` says exactly what goes into each, and why): its Liberty groups
+(`libs.ref/apc_sg13g2/lib/inputs.json`, a hash per file and cell, with the table
+templates each group names), its rows of `reports/interpolation.json`, its row of
+`reports/dividers.json` (`inputs`; the two-cell chain's `chain_inputs`), its row of
+`reports/wires.json` (`inputs`), its datasheet (`libs.ref/apc_sg13g2/doc/inputs.json`),
+the kit twins' table (`doc/twins.json` `inputs`), a macro's bench figures
+(`doc/<macro>_bench.json`: its row of `reports/dividers.json`, copied). The hashes are of
+the cell's record, its Magic-extracted netlist (or its GDS, for the wires and the page),
+the deck templates and the models of the corner; the Python code of a stage is in none of
+them. `make`, `make characterize`, `make dividers`, `make wires`, `make twins` and `make
+datasheets` simulate (or measure, or draw) only the rows whose hash differs from the
+committed one, and write the merged files from the rows kept and new
+(`apportion/regen.py`, `apportion/characterize/divider_rows.py`,
+`views/liberty.assemble`), byte for byte as a run of every row writes them (the `Run:`
+line apart: it names the run that wrote the file). With nothing changed nothing is
+simulated and none of these files is written. `FULL=1` (`--full`) runs every row again:
+what a change to a stage's code needs. `tests/test_inputs.py` computes every committed
+row's hash from the tests' fresh build and fails naming the file and the cell of a stale
+row.
+
+`make` prints one line per stage (`build:`, `views:`, `macro:`, `wires:`,
+`characterize:`, `dividers:`, `twins:`, `datasheets:`, `verify:`), how many rows each
+stage runs out of how many, and on the long ones a line per finished job
+(`characterize: apc_tspc_div2 slow done, 2 of 3 (cell, corner) jobs, 95 s`; `dividers:
+apc_tspc_div2 typ fmax 6.8 GHz, 1 of 4 searches, 88 runs so far`, then `apc_tspc_div2
+done` and the runs in all).
+
+The committed rows were stamped, not re-simulated: the hashes were computed on a fresh
+build and recorded on the rows as they were committed (R8 below). What shows that
+those rows are what the current inputs give is CI's sampled re-simulation (the Liberty of
+every cell but apc_fb1415 at three corners, the tables at the small loads, every divider
+claim at its passing and first failing point, the macro's claims at typ, the twins' table
+at one point each, the datasheets redrawn, the wires measured again); not re-simulated
+since: apc_fb1415's Liberty groups beyond those checks, the divider bench's energies,
+CLK -> out delays, proof tables and chain grid (written by the runs named in
+`reports/dividers.md`), the interpolation rows of apc_fb1415, the macro's claims at slow.
+
 ## Where things are
 
 | what | where |
@@ -244,6 +284,7 @@ rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_lib
 | TSPC cells: every stack inner node one shared diffusion; no dynamic node's Metal2 beside another's for more than 1 um (`tests/test_engine.py`) | a finger on an inner node moved to the end; a dynamic node's Metal2 copied onto the track next to another's |
 | multi-finger devices are one device (`tests/test_engine.py`, `tests/cases/apc_case_div2_nf.yaml`) | the CDL with one finger where the layout has two |
 | `reports/wires.json` equals the wires of a fresh build (`tests/test_engine.py`) | one C figure changed by 10 aF |
+| every committed row's input hash (Liberty groups, interpolation rows, divider rows and the chain, wires rows, twins table, datasheets) equals the hash of its inputs in the tests' fresh build, a stale row named with its file and cell; the merged files (each corner's Liberty, `reports/dividers.md`, `interpolation.md` and `.json`, `wires.md`) equal what their rows write; the macro's `doc/<macro>_bench.json` is its row of `reports/dividers.json`; the macro's LEF and CDL are the flow's (`tests/test_inputs.py`) | one row's hash changed in a copy of `reports/dividers.json` and of `lib/inputs.json` (named, with the datasheet reading that row); a copy of apc_tspc_div2's record with one width changed, built and extracted, the rows kept (every file holding a row of it named, nothing else); a results line changed in a copy of a divider row; the bench file without a `modout_duty` |
 | LEF antenna areas against the topology (w x nf x L) and a region flood fill of the GDS (`tests/test_antenna.py`) | a gate area halved, a drain area changed, a gate area removed |
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
