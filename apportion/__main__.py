@@ -13,19 +13,22 @@ from .views import write_views
 from .views.datasheet import write_datasheets
 
 
-def characterize(build_dir):
+def characterize(build_dir, rows_only=False):
     """Extraction and ngspice characterization of every row cell; the Liberty files;
-    reports/sta.md; reports/interpolation.md (the tables against fresh runs at small loads)."""
+    reports/sta.md; reports/interpolation.md (the tables against fresh runs at small loads);
+    then the hard macros (characterize_macros) unless rows_only."""
     from .characterize import characterize_all, tables
     from .characterize.check import write_sta_report
     from .views.liberty import write_liberty
     from .characterize.corners import CORNERS
     from .views.liberty import liberty_path
     from . import runs
-    run = runs.record("make characterize", "typ, slow, fast")     # the tree it starts on
+    run = runs.record("python -m apportion characterize --rows" if rows_only else "make characterize",
+                      "typ, slow, fast")     # the tree it starts on
     paths = write_liberty(characterize_all(build_dir))
     write_sta_report([liberty_path(c.name) for c in CORNERS], run=run)
-    return paths + [tables.write_report(build_dir, run=run)] + characterize_macros(build_dir)
+    paths += [tables.write_report(build_dir, run=run)]
+    return paths if rows_only else paths + characterize_macros(build_dir)
 
 
 def characterize_macros(build_dir):
@@ -55,6 +58,8 @@ def main(argv=None):
     ch = sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
     ch.add_argument("--macros", action="store_true",
                     help="only the hard macros (needs `make macro`): their own Liberty files")
+    ch.add_argument("--rows", action="store_true",
+                    help="only the row cells: the library Liberty, reports/sta.md, reports/interpolation.md")
     sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
                    "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
@@ -92,7 +97,7 @@ def main(argv=None):
             for path in write_views(BUILD):
                 print(path)
         elif args.cmd == "characterize":
-            for path in (characterize_macros if args.macros else characterize)(BUILD):
+            for path in (characterize_macros(BUILD) if args.macros else characterize(BUILD, rows_only=args.rows)):
                 print(path)
         elif args.cmd == "dividers":
             from .characterize.divider import write_divider_report
