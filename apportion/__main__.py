@@ -12,13 +12,13 @@ from .targets import TargetError
 from .views import write_views
 
 
-def characterize(build_dir, full=False):
+def characterize(build_dir, full=False, rows_only=False):
     """Extraction and ngspice characterization of the row cells and hard macros whose
     inputs changed (apportion.regen; full: all of them); the Liberty files;
     reports/sta.md and sta_macros.md; reports/interpolation.md (the tables against fresh
-    runs at small loads)."""
+    runs at small loads); rows_only: the row cells alone, without the hard macros."""
     from . import regen
-    return regen.characterize(build_dir, full=full)
+    return regen.characterize(build_dir, full=full, rows_only=rows_only)
 
 
 def characterize_macros(build_dir, full=False):
@@ -45,6 +45,8 @@ def main(argv=None):
     ch = sub.add_parser("characterize", help="extract, characterize at three corners, write the Liberty")
     ch.add_argument("--macros", action="store_true",
                     help="only the hard macros (needs `make macro`): their own Liberty files")
+    ch.add_argument("--rows", action="store_true",
+                    help="only the row cells: the library Liberty, reports/sta.md, reports/interpolation.md")
     tw = sub.add_parser("twins", help="the kit's equivalent cells extracted and simulated on our bench "
                         "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     ds = sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
@@ -86,7 +88,9 @@ def main(argv=None):
             for path in write_views(BUILD):
                 print(path)
         elif args.cmd == "characterize":
-            for path in (characterize_macros if args.macros else characterize)(BUILD, full=args.full):
+            for path in (characterize_macros(BUILD, full=args.full) if args.macros
+                         else characterize(BUILD, full=args.full, rows_only=args.rows)):
+                print(path)
                 print(path)
         elif args.cmd == "dividers":
             from .characterize.divider import write_divider_report

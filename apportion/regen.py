@@ -111,19 +111,23 @@ def liberty(build_dir=BUILD, macro=False, full=False, stage="characterize"):
     return todo, paths
 
 
-def characterize(build_dir=BUILD, full=False):
+def characterize(build_dir=BUILD, full=False, rows_only=False):
     """`make characterize`: the row cells' Liberty, OpenSTA's report and the interpolation
-    rows of what changed, then the hard macros' (their Liberty, reports/sta_macros.md)."""
+    rows of what changed, then (unless rows_only) the hard macros' (their Liberty,
+    reports/sta_macros.md)."""
     from . import runs
     from .characterize.check import write_macro_sta_report, write_sta_report
     from .characterize.corners import CORNERS
     from .cells import macros
     from .views.liberty import liberty_path
-    run = runs.record("make characterize", "typ, slow, fast")     # the tree it starts on
+    run = runs.record("python -m apportion characterize --rows" if rows_only else "make characterize",
+                      "typ, slow, fast")     # the tree it starts on
     todo, paths = liberty(build_dir, full=full)
     if todo:
         write_sta_report([liberty_path(c.name) for c in CORNERS], run=run)
     paths += interpolation(build_dir, todo, run, full=full)
+    if rows_only:
+        return paths
     mtodo, mpaths = liberty(build_dir, macro=True, full=full, stage="characterize --macros")
     if mtodo:
         mrun = runs.record("python -m apportion characterize --macros", "typ, slow, fast")
