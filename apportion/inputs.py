@@ -43,7 +43,8 @@ name and length before its bytes. What goes into each, and why:
                    dates in its BGNLIB/BGNSTR records zeroed, see gds()): the wires are
                    measured on the built layout and its placement plan.
   datasheet(cell)  the GDS, the cell's Liberty groups at the three corners as committed,
-                   doc/twins.json, for a clocked cell its divider row and the kit
+                   the kit's Liberty at the three corners (the kit cell's area and
+                   figures beside ours), doc/twins.json, for a clocked cell its divider row and the kit
                    flip-flop's, for a hard macro its doc/<cell>_bench.json: everything the
                    page is drawn from.
   twins            the kit's GDS and spice of the stdcells, the characterization decks,
@@ -199,6 +200,7 @@ def datasheet(cell, build_dir=BUILD, lib_dir=LIB_DIR / "lib", doc_dir=LIB_DIR / 
     from .views.liberty import cell_groups, liberty_path, macro_liberty_path
     parts = [("stage", "datasheet"), ("gds", gds(cell, build_dir)),
              ("twins", _read(Path(doc_dir) / "twins.json"))]
+    parts += [(f"kit liberty {c.name}", _kit_liberty(c.name)) for c in CORNERS]
     for c in CORNERS:
         path = (macro_liberty_path(cell.name, c.name, lib_dir) if cell.macro
                 else liberty_path(c.name, lib_dir))
