@@ -31,7 +31,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 
 | command | what it does | time (its run: [R..] below the table) |
 |---|---|---|
-| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | 70.3 minutes wall on 6 cores [R7] (the R1 figure, about 3 minutes on 8 cores, predates the divider bench and the macro) |
+| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | every row simulated (a change to every cell, or `FULL=1`): 70.3 minutes wall on 6 cores [R7], before rows were regenerated per cell; one cell's width changed (apc_tspc_div2): 17.6 minutes wall on 3 cores, of which about 2 minutes simulating (3 Liberty groups, 54 divider runs) and 11.5 minutes the kit DRC/LVS, arrays and gap rows of `verify` [R8]; nothing changed (a fresh clone): see R9 |
 | `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
 | `make list` | cell names, one a line | 1 s [R1] |
 | `make build`, `make build-<cell>` (`python -m apportion build [CELL ...] [--out DIR]`) | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
@@ -61,7 +61,20 @@ written in 1b4f3aa (yield) and cfead25 (I/Q report); commit of the timed tree no
 recorded. R6: `reports/montecarlo.json` of 622eb1f (`make montecarlo --part iq`,
 `--part sigma` on a fresh clone, as that commit says; cores not recorded). R7: `make` on a
 fresh clone of a930431, 6 cores, HOME an empty folder: 70.3 minutes wall, rc 0; after the
-macro step it printed nothing for about 65 minutes (the divider bench).
+macro step it printed nothing for about 65 minutes (the divider bench). R8: a fresh clone of
+the `regen` branch at f7c816d with `cells/apc_tspc_div2.yaml` `nq` w 0.5 -> 0.55 (not
+committed), `HOME=<an empty folder> taskset -c 2,3,4 make` (the venv from PyPI included),
+3 cores, rc 0, 1057 s wall (17.6 minutes). It printed `wires: 1 of 17 cells to measure
+(apc_tspc_div2)`, `characterize: 3 of 60 (cell, corner) groups to simulate: typ
+apc_tspc_div2; slow apc_tspc_div2; fast apc_tspc_div2`, `characterize --macros: 0 of 3`,
+`dividers: 1 of 8 cells to simulate (apc_tspc_div2); the chain kept`, then a line per
+search and `dividers: 54 runs`, `macro bench: 0 of 1 bench files rewritten`, `twins: kit
+twins unchanged`, `datasheets: 1 of 21 pages to draw (apc_tspc_div2)`; the files it
+changed were that cell's rows alone (its Liberty groups at three corners and their hashes,
+its rows of `reports/dividers.*` and `reports/wires.*`, its page and hash, its MACRO in the LEF
+and its subcircuit in the CDL) and the reports' `Run:` lines (`sta.md`, `cells.md`), `reports/unmet.md` (its
+energy figure, 27.8 -> 28 fJ). By the files' times: build, views and the macro's flow 4
+minutes, the simulation 2 minutes, `verify` 11.5 minutes.
 
 Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` (`fig.ci-time`) holds it to 60 minutes and
 `reports/unmet.md` lists it while it is not met.
@@ -98,15 +111,23 @@ stage runs out of how many, and on the long ones a line per finished job
 apc_tspc_div2 typ fmax 6.8 GHz, 1 of 4 searches, 88 runs so far`, then `apc_tspc_div2
 done` and the runs in all).
 
-The committed rows were stamped, not re-simulated: the hashes were computed on a fresh
-build and recorded on the rows as they were committed (R8 below). What shows that
-those rows are what the current inputs give is CI's sampled re-simulation (the Liberty of
-every cell but apc_fb1415 at three corners, the tables at the small loads, every divider
-claim at its passing and first failing point, the macro's claims at typ, the twins' table
-at one point each, the datasheets redrawn, the wires measured again); not re-simulated
-since: apc_fb1415's Liberty groups beyond those checks, the divider bench's energies,
-CLK -> out delays, proof tables and chain grid (written by the runs named in
-`reports/dividers.md`), the interpolation rows of apc_fb1415, the macro's claims at slow.
+The committed rows were stamped, not re-simulated (commit 8cfbdb4, and f7c816d for the
+datasheets): the hashes were computed on a fresh build (two builds gave the same) and
+recorded on the rows as they were committed. What shows that those rows are what the
+current inputs give is CI's sampled re-simulation, run on the stamped tree with
+`taskset -c 5,6 .venv/bin/python -m pytest tests/test_inputs.py tests/test_twins.py
+tests/test_tables.py tests/test_characterize.py tests/test_dividers.py` on c7af5cd: 153
+passed in 32.7 minutes (the Liberty of every cell but apc_fb1415 at three corners against
+fresh runs, the tables at the small loads, every divider claim at its passing and first
+failing point, the macro's claims at typ, the twins' table at one point each), with
+`tests/test_engine.py`, `test_views.py` (the datasheets redrawn), `test_targets.py` on
+f7c816d (83 passed; `test_runs.py`'s interpolation.md check fails there as on main: the
+committed interpolation.md has no `Run:` line yet); and sg13g2_dfrbp_1's divider row run
+again alone (its hash altered in a scratch copy: 40 runs, 3.3 minutes on 2 cores) came out
+byte for byte as committed, its lines of `dividers.md` included. Not re-simulated since
+they were committed: apc_fb1415's Liberty groups beyond those checks, the divider bench's
+energies, CLK -> out delays, proof tables and chain grid (written by the run named in
+`reports/dividers.md`), the macro's claims at slow.
 
 ## Where things are
 
