@@ -147,3 +147,32 @@ def test_committed_sigma_counts_every_seed():
         assert v["left_out"] == len(mc.left_out(v["seeds"])) == v["runs"] - v["dividing"]
         mean, sigma, n_ok, n = mc.sigma_stats(v["seeds"])
         assert (mc._r4(mean), mc._r4(sigma), n_ok, n) == (v["mean_deg"], v["sigma_deg"], v["dividing"], v["runs"])
+
+
+def sigma_falls_with_area(sizes):
+    """Problems of {size: {gate_area_um2, sigma_deg}}: the sigma must fall strictly as the
+    gate area grows (SPEC.md proof.iq-montecarlo); a size without a sigma is a problem."""
+    rows = sorted(sizes.items(), key=lambda kv: kv[1]["gate_area_um2"])
+    problems = [f"size {k}: no sigma" for k, v in rows if v.get("sigma_deg") is None]
+    for (ka, a), (kb, b) in zip(rows, rows[1:]):
+        if None not in (a.get("sigma_deg"), b.get("sigma_deg")) and not b["sigma_deg"] < a["sigma_deg"]:
+            problems.append(f"size {kb} ({b['gate_area_um2']} um2) sigma {b['sigma_deg']} deg is not "
+                            f"below size {ka}'s ({a['gate_area_um2']} um2, {a['sigma_deg']} deg)")
+    return problems
+
+
+def test_committed_sigma_falls_with_area():
+    """The committed sweep: three sizes, sigma falling with area; damaged copies (two
+    sigmas exchanged, in both orders; one equal; one missing) are caught."""
+    sizes = IQ["sizes"]
+    assert len(sizes) == 3 and sigma_falls_with_area(sizes) == []
+    keys = sorted(sizes, key=lambda k: sizes[k]["gate_area_um2"])
+    for i, j in ((0, 1), (1, 2), (0, 2)):
+        bad = json.loads(json.dumps(sizes))
+        bad[keys[i]]["sigma_deg"], bad[keys[j]]["sigma_deg"] = sizes[keys[j]]["sigma_deg"], sizes[keys[i]]["sigma_deg"]
+        assert sigma_falls_with_area(bad), (i, j)
+    bad = json.loads(json.dumps(sizes))
+    bad[keys[2]]["sigma_deg"] = bad[keys[1]]["sigma_deg"]
+    assert sigma_falls_with_area(bad)
+    bad[keys[2]]["sigma_deg"] = None
+    assert sigma_falls_with_area(bad) == [f"size {keys[2]}: no sigma"]

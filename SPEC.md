@@ -131,7 +131,7 @@ Pins as in `topologies/<topology>.yaml`; the function is the topology's `functio
 | proof.chain7-ratios | the routed 7-stage chain, Magic-extracted, divides by 128 and 255 at typ and slow, equal to its Icarus model | thesis 2.1, Table 2.1 | - | not built: waits on design.chain7 |
 | proof.fpd-ratios | the fully programmable divider divides by every ratio 2400..2484, equal to its model; extracted at typ and slow for the band's ends | paper III.E, Table 1 | - | not built: waits on design.fpd |
 | proof.iq-band | the I/Q divider, extracted, divides the Bluetooth LO band (4.8-4.96 GHz input) at typ, I leading Q, full swing, with margin | thesis chapter 4, 7.2.1 | `json:iq:extracted/fmax/typ` | draft: the extracted cell passes 2.71 to 4.45 GHz at typ (reports/iq.json), below the band |
-| proof.iq-montecarlo | Monte Carlo of the extracted I/Q divider with the kit's mismatch: at least 200 runs at each of three sizes, the I-to-Q phase-error sigma falling with area | thesis 7.2.3 | `json:montecarlo:iq_extracted/sizes/1` `json:montecarlo:iq_extracted/sizes/2` `json:montecarlo:iq_extracted/sizes/3` `test:tests/test_montecarlo.py::test_reduced_run_equals_committed` | built |
+| proof.iq-montecarlo | Monte Carlo of the extracted I/Q divider with the kit's mismatch: at least 200 runs at each of three sizes, the I-to-Q phase-error sigma falling with area | thesis 7.2.3 | `json:montecarlo:iq_extracted/sizes/1` `json:montecarlo:iq_extracted/sizes/2` `json:montecarlo:iq_extracted/sizes/3` `test:tests/test_montecarlo.py::test_reduced_run_equals_committed` `test:tests/test_montecarlo.py::test_committed_sigma_falls_with_area` | built |
 | proof.yield23 | fmax yield of every 2/3 cell (Monte Carlo, extracted, 100 seeds at 0.9 x nominal fmax) | - | `json:montecarlo:yield/apc_tspc23` `json:montecarlo:yield/apc_tspc23_fs` `json:montecarlo:yield/apc_static23` `test:tests/test_montecarlo.py::test_yield_point_resimulated` | built |
 | proof.lvs-strict | the LVS setup fails a copy with one device's W or L just past its tolerance and a copy with two ports swapped in the subcircuit line | - | - | not built: CI damages no W or L and swaps no ports in a subcircuit line |
 | proof.liberty-independent | every Liberty entry type (delay, transition, capacitance, power, leakage, setup, hold, pulse width) compared with an independent simulation, tightly enough to catch a factor of 2, a swapped edge or sense, min for max | - | - | not built: no test compares every entry type with an independent simulation |
