@@ -124,10 +124,14 @@ failing point, the macro's claims at typ, the twins' table at one point each), w
 f7c816d (83 passed; `test_runs.py`'s interpolation.md check fails there as on main: the
 committed interpolation.md has no `Run:` line yet); and sg13g2_dfrbp_1's divider row run
 again alone (its hash altered in a scratch copy: 40 runs, 3.3 minutes on 2 cores) came out
-byte for byte as committed, its lines of `dividers.md` included. Not re-simulated since
-they were committed: apc_fb1415's Liberty groups beyond those checks, the divider bench's
-energies, CLK -> out delays, proof tables and chain grid (written by the run named in
-`reports/dividers.md`), the macro's claims at slow.
+byte for byte as committed, its lines of `dividers.md` included. The three library Liberty
+files and `reports/interpolation.json` were moreover regenerated in full, byte-identical,
+by `python -m apportion characterize --rows` on 407c21d (12c7e3b), whose cells and decks
+are the ones hashed here. Not re-simulated since they were committed: the macro's Liberty
+(CI's `tests/test_macro.py` checks one arc against a fresh run; not run for this change),
+the divider bench's energies, CLK -> out delays, proof tables and chain grid of every row
+but sg13g2_dfrbp_1's (written by the run named in `reports/dividers.md`), the macro's
+divider claims at slow.
 
 ## Where things are
 
