@@ -60,12 +60,14 @@ def liberty(build_dir=BUILD, macro=False, full=False, stage="characterize"):
         return {}, []
     extract_all(build_dir, list(cells.values()))
     side = inputs.read_json(inputs.LIB_INPUTS)
-    todo, hashes, kept = {}, {}, {}
+    todo, hashes, kept, dropped = {}, {}, {}, set()
     for corner, us in units.items():
         for path, lib, cs in us:
             groups = cell_groups(path.read_text())[1] if path.exists() else {}
             entry = side.get(path.name, {})
             kept[path.name] = (groups, entry)
+            if set(groups) - {c.name for c in cs}:      # a cell no longer in the library
+                dropped.add(path.name)
             for cell in cs:
                 h = inputs.liberty(cell, corner, build_dir)
                 hashes[(path.name, cell.name)] = h
@@ -75,7 +77,7 @@ def liberty(build_dir=BUILD, macro=False, full=False, stage="characterize"):
     total = sum(len(cs) for us in units.values() for _, _, cs in us)
     say(stage, f"{n} of {total} (cell, corner) groups to simulate"
         + (": " + "; ".join(f"{c.split('_')[0]} {', '.join(v)}" for c, v in todo.items()) if n else ""))
-    if not n:
+    if not n and not dropped:
         return {}, []
     names = sorted({x for v in todo.values() for x in v})
     skip = {c: {x for x in names if x not in todo.get(c, ())} for c in units}
@@ -85,14 +87,14 @@ def liberty(build_dir=BUILD, macro=False, full=False, stage="characterize"):
             f"(cell, corner) jobs, {r.get('wall_s', 0):.0f} s")
     results = characterize_all(build_dir, cells=[cells[x] for x in names],
                                corners=[c for c in units if c in todo], extract=False,
-                               skip=skip, progress=progress)
+                               skip=skip, progress=progress) if names else {}
     paths = []
     for corner, us in units.items():
         for path, lib, cs in us:
             groups, entry = kept[path.name]
             entry = dict(entry)
             fresh = {x: r for x, r in results.get(corner, {}).items() if x in {c.name for c in cs}}
-            if not fresh:
+            if not fresh and path.name not in dropped:
                 continue
             kit = kit_facts(corner)
             for x, r in fresh.items():
