@@ -31,7 +31,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 
 | command | what it does | time (its run: [R..] below the table) |
 |---|---|---|
-| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | every row simulated (a change to every cell, or `FULL=1`): 70.3 minutes wall on 6 cores [R7], before rows were regenerated per cell; one cell's width changed (apc_tspc_div2): 17.6 minutes wall on 3 cores, of which about 2 minutes simulating (3 Liberty groups, 54 divider runs) and 11.5 minutes the kit DRC/LVS, arrays and gap rows of `verify` [R8]; nothing changed (a fresh clone): see R9 |
+| `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | every row simulated (a change to every cell, or `FULL=1`): 70.3 minutes wall on 6 cores [R7], before rows were regenerated per cell; one cell's width changed (apc_tspc_div2): 17.6 minutes wall on 3 cores, of which about 2 minutes simulating (3 Liberty groups, 54 divider runs) and 11.5 minutes the kit DRC/LVS, arrays and gap rows of `verify` [R8]; nothing changed (a fresh clone): 21.3 minutes wall on 2 cores, nothing simulated, about 16 minutes of it `verify` [R9] |
 | `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
 | `make list` | cell names, one a line | 1 s [R1] |
 | `make build`, `make build-<cell>` (`python -m apportion build [CELL ...] [--out DIR]`) | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
@@ -74,7 +74,13 @@ changed were that cell's rows alone (its Liberty groups at three corners and the
 its rows of `reports/dividers.*` and `reports/wires.*`, its page and hash, its MACRO in the LEF
 and its subcircuit in the CDL) and the reports' `Run:` lines (`sta.md`, `cells.md`), `reports/unmet.md` (its
 energy figure, 27.8 -> 28 fJ). By the files' times: build, views and the macro's flow 4
-minutes, the simulation 2 minutes, `verify` 11.5 minutes.
+minutes, the simulation 2 minutes, `verify` 11.5 minutes. R9: the same on a fresh clone
+of f7c816d with nothing changed, `taskset -c 5,6`, 2 cores, rc 0, 1279 s wall (21.3
+minutes): every stage printed 0 rows to run (`wires: 0 of 17`, `characterize: 0 of 60`,
+`characterize --macros: 0 of 3`, `dividers: 0 of 8 cells to simulate; the chain kept`,
+`macro bench: 0 of 1`, `twins: kit twins unchanged`, `datasheets: 0 of 21`) and the one
+file it changed was `reports/cells.md`'s `Run:` line; build, views and the macro's flow
+about 5 minutes, `verify` about 16.
 
 Time of `make test` on two cores (`taskset -c 0,1 make test` on a fresh clone, `CI=true`): see `reports/ci_time.json` (`minutes`); `targets.yaml` (`fig.ci-time`) holds it to 60 minutes and
 `reports/unmet.md` lists it while it is not met.
