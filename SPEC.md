@@ -182,6 +182,7 @@ product.
 | ci.run | `.ci/run` installs what it uses (venv from PyPI, Debian packages), checks every tool it calls, runs `make test` with an empty HOME and prints `reports/unmet.md` | - | `file:.ci/run` `test:tests/test_env.py::test_ci_check_names_a_missing_tool` `test:tests/test_env.py::test_ci_setup_installs_the_debian_package` | built |
 | ci.time | `make test` on a fresh clone within 60 minutes on 2 cores | - | `json:ci:minutes` | built |
 | ci.bench | `make bench`: regeneration time of a cell against the kit's DRC alone, characterization time against a kit-inverter run | - | `json:bench:regeneration_ratio` | built |
+| ci.regen | every committed row of a cell (divider bench, Liberty group, wires, datasheet, a macro's bench figures) records the hash of its inputs; `make` simulates only the rows whose inputs changed and writes the merged files from the rows; a stale row fails CI naming the cell and the file | - | `file:apportion/inputs.py` `file:apportion/regen.py` `test:tests/test_inputs.py::test_committed_rows_are_fresh` `test:tests/test_inputs.py::test_a_changed_width_with_the_rows_kept_is_caught` | built |
 | ci.kit | the kit is found by name under `$PDK_ROOT` (`APC_KIT`, default `ihp-sg13g2`; `$PDK` is not read); a wrong name or a missing kit folder stops every run before anything is written | - | `file:apportion/kit.py` `test:tests/test_env.py::test_unknown_kit_stops_build_and_writes_nothing` `test:tests/test_env.py::test_unknown_kit_stops_the_flow_and_writes_nothing` `test:tests/test_env.py::test_tests_stop_on_unknown_kit` | built |
 
 ## Figures
