@@ -10,6 +10,7 @@ that does not parse, or a built item's figure whose measurement is missing, stop
 an error naming the file: "not measured" stands only for items not yet built or drafts.
 A shortfall waits only here: no test is skipped, xfailed or loosened for it.
 """
+import functools
 import json
 from pathlib import Path
 
@@ -65,17 +66,28 @@ def load_targets(path=TARGETS):
 
 def _read(name, sources):
     """The parsed measurement file `name` (TargetError naming the file when it is missing
-    or does not parse)."""
+    or does not parse), parsed once while the file stays as it is."""
     sources = sources or SOURCES
     if name not in sources:
         raise TargetError(f"unknown measurement source '{name}'")
     f = Path(sources[name])
-    if not f.exists():
-        raise TargetError(f"{f}: measurement file missing")
     try:
-        return json.loads(f.read_text())
+        st = f.stat()
+    except (FileNotFoundError, NotADirectoryError):
+        raise TargetError(f"{f}: measurement file missing")
+    return _parse(str(f), st.st_mtime_ns, st.st_size)
+
+
+@functools.lru_cache(maxsize=32)
+def _parse(path, mtime_ns, size):
+    """json of the file at path. mtime and size are in the key so that a rewritten file is
+    read again (not one rewritten at the same size within one tick of the file clock).
+    An error is not cached: a garbled file raises on every call. The result is shared
+    between callers: read it, never change it."""
+    try:
+        return json.loads(Path(path).read_text())
     except ValueError as e:
-        raise TargetError(f"{f}: measurement file does not parse ({e})")
+        raise TargetError(f"{path}: measurement file does not parse ({e})")
 
 
 def lookup(ref, sources=None):
