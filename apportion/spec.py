@@ -6,7 +6,6 @@ files (`evidence_missing`); a file that a token names and that cannot be read st
 reader with a SpecError naming the file: an unreadable measurement is never a pass.
 The figures (fig.*) are targets.yaml's; SPEC.md shows them in a table written from it.
 """
-import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -105,13 +104,14 @@ def read_spec(path=SPEC):
 
 
 class Evidence:
-    """The committed files evidence tokens are checked against, each read once."""
+    """The committed files evidence tokens are checked against, each read once (the
+    measurement files by targets.lookup, which keeps them)."""
 
     def __init__(self, root=ROOT, sources=None):
         from .targets import SOURCES
         self.root = Path(root)
         self.sources = sources or SOURCES
-        self._text, self._json, self._rows = {}, {}, None
+        self._text, self._rows = {}, None
 
     def text(self, rel):
         p = self.root / rel
@@ -122,19 +122,6 @@ class Evidence:
     def texts(self, folder, suffix):
         d = self.root / folder
         return [p.read_text() for p in sorted(d.glob(f"*{suffix}"))] if d.is_dir() else []
-
-    def json(self, source):
-        if source not in self.sources:
-            raise SpecError(f"unknown measurement source '{source}'")
-        if source not in self._json:
-            f = Path(self.sources[source])
-            if not f.exists():
-                raise SpecError(f"{f}: measurement file missing")
-            try:
-                self._json[source] = json.loads(f.read_text())
-            except ValueError as e:
-                raise SpecError(f"{f}: does not parse ({e})")
-        return self._json[source]
 
     def cell_rows(self):
         """{cell: (DRC, LVS, ring)} of reports/cells.md's verification table."""
@@ -200,12 +187,14 @@ class Evidence:
                 return f"{arg}: no such test"
             return ""
         if kind == "json":
+            from .targets import MISSING, TargetError, lookup
             source, _, path = arg.partition(":")
-            value = self.json(source)
-            for key in path.split("/"):
-                if not isinstance(value, dict) or key not in value:
-                    return f"{source}:{path}: not in {Path(self.sources[source]).name}"
-                value = value[key]
+            try:
+                value = lookup(arg, self.sources)
+            except TargetError as e:        # SPEC.md's reader stops with its own error
+                raise SpecError(str(e)) from e
+            if value is MISSING:
+                return f"{source}:{path}: not in {Path(self.sources[source]).name}"
             return "" if value is not None else f"{source}:{path}: null"
         raise SpecError(f"evidence token {token!r}: unknown kind")
 
