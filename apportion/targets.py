@@ -126,16 +126,15 @@ def held_by(target, sources=None):
     (the divider bench: what fails at the first failing point; the wire report: what makes
     up the net's C; a top-level figure such as the chain's failing grid points: its
     `<key>_why`; a file's own `how`), else the report that explains the measurement."""
+    name = target["measure"].partition(":")[0]
     parent = target["measure"].rsplit("/", 1)[0]
     why = (lookup(parent + "/why", sources) if "/" in parent
            else lookup(target["measure"] + "_why", sources))      # a top-level figure: <key>_why
     if why is MISSING or not why:
-        name = target["measure"].partition(":")[0]
         how = lookup(f"{name}:how", sources)
         why = how if how is not MISSING else None
     if why:
         return str(why).replace("|", "/")
-    name = target["measure"].partition(":")[0]
     return f"see reports/{Path((sources or SOURCES)[name]).stem}.md"
 
 
