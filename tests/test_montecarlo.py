@@ -176,3 +176,13 @@ def test_committed_sigma_falls_with_area():
     assert sigma_falls_with_area(bad)
     bad[keys[2]]["sigma_deg"] = None
     assert sigma_falls_with_area(bad) == [f"size {keys[2]}: no sigma"]
+
+
+def test_report_order_is_stated_not_the_files():
+    """The report's rows follow size and cell name, not the order of the JSON keys: the
+    committed data with every mapping's keys reversed gives the same text."""
+    def reverse(o):
+        if isinstance(o, dict):
+            return {k: reverse(o[k]) for k in reversed(list(o))}
+        return [reverse(x) for x in o] if isinstance(o, list) else o
+    assert mc.report_text(reverse(DATA)) == mc.report_text(DATA)

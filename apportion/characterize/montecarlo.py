@@ -472,12 +472,13 @@ def report_text(data):
           "1..N; every run is one ngspice job (`apportion/characterize/jobs.py`).", ""]
     iqd = data.get("iq_extracted")
     if iqd:
+        sizes = _by_size(iqd["sizes"])
         L += ["## I-to-Q phase-error sigma at three sizes (Magic-extracted)", "",
               f"{iqd['cell']} and its two larger sizes, each drawn by the layout engine "
               "(mirror-symmetric) and extracted by Magic (`apportion.extract`), at typ "
               f"(mos_tt_mismatch, 1.20 V, 25 C), input {iqd['freq_hz'] / 1e9:.3g} GHz, "
               f"{iqd['seeds']} seeds per size, the bench of `reports/iq.md`. Sizes: the "
-              "parameter set with every finger count x " + ", ".join(iqd["sizes"]) + " "
+              "parameter set with every finger count x " + ", ".join(k for k, _ in sizes) + " "
               "(`cells/apc_iqdiv2*.yaml`; x4, every nf 8, does not route in the one-row template: "
               "the router finds no track for IB near the cell's right end, `design/iq/sizing.json` b8): "
               "**W scales by nf; every device keeps L = 0.13 um** (the library draws no other "
@@ -495,7 +496,7 @@ def report_text(data):
               "| size | cell | total gate area um2 | clock drivers | nominal band typ | f / fmax "
               "| passing / runs | left out of sigma | mean deg | sigma deg |",
               "|---|---|---|---|---|---|---|---|---|---|"]
-        for k, v in iqd["sizes"].items():
+        for k, v in sizes:
             b = v.get("band") or {}
             band = (f"{_t((b.get('low_hz') or 0) / 1e9)} - {_t((b.get('fmax_hz') or 0) / 1e9)} GHz"
                     if b.get("fmax_hz") else "-")
@@ -525,7 +526,7 @@ def report_text(data):
               "area), where the drawn fingers draw one each. Here every size keeps L and its "
               "speed, the frequency sits inside every size's band, and the offsets are per "
               "finger.", ""]
-        fails = [(k, s) for k, v in iqd["sizes"].items() for s in left_out(v["seeds"])]
+        fails = [(k, s) for k, v in sizes for s in left_out(v["seeds"])]
         if fails:
             L += ["Runs that fail the verdict (left out of sigma, counted above):", ""]
             L += [f"- size {k}, seed {s['seed']}: "
@@ -546,7 +547,7 @@ def report_text(data):
               "point below the first failing one).", "",
               "| cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |",
               "|---|---|---|---|---|---|---|"]
-        for cell, v in yd.items():
+        for cell, v in sorted(yd.items(), key=lambda kv: kv[0]):
             if "seeds" not in v:
                 L.append(f"| {cell} | - | - | - | - | - | {v.get('error', '')} |")
                 continue
@@ -564,6 +565,12 @@ def report_text(data):
 
 def _t(x):
     return "-" if x is None else f"{x:.3g}"
+
+
+def _by_size(sizes):
+    """[(size, figures)] of iq_extracted's sizes by size, then cell name: the report's
+    order stated here, not taken from the order of the file's keys."""
+    return sorted(sizes.items(), key=lambda kv: (int(kv[0]), kv[1]["cell"]))
 
 
 def write_report(path=REPORT):
