@@ -531,29 +531,22 @@ def _min_area(pl, route, x, hs, r, space):
 def dynamic_side_by_side(cell, pl):
     """{(net, other): um} of Metal2 of one dynamic node on the track next to another's,
     side by side (the router keeps it least; the coupling lowers a held level, fmin)."""
-    dynamic = set(cell.dynamic or ())
-    pitch = template().t["m1_pitch"]
-    segs = [(round((y0 + y1) / 2 / pitch), x0, x1, net) for layer, x0, y0, x1, y1, net in pl.wires
-            if layer == "m2" and net in dynamic]
-    out = {}
-    for k, a0, a1, net in segs:
-        for kk, b0, b1, other in segs:
-            if kk == k + 1 and other != net:
-                run = min(a1, b1) - max(a0, b0)
-                if run > 0:
-                    key = tuple(sorted((net, other)))
-                    out[key] = round(out.get(key, 0.0) + run, 3)
-    return out
+    return _side_by_side(pl, set(cell.dynamic or ()))
 
 
 def paired_side_by_side(cell, pl):
     """{(net, other): um} of Metal2 of a mirrored cell's paired nets (its `mirror:` net
     pairs) on the track next to another paired net's, side by side (the router keeps it
     least: MIRROR_COUPLING_PENALTY)."""
-    paired = {n for pair in cell.mirror_nets for n in pair}
+    return _side_by_side(pl, {n for pair in cell.mirror_nets for n in pair})
+
+
+def _side_by_side(pl, nets):
+    """{(net, other): um} of Metal2 of one of `nets` on the track next to another's (one
+    track up), overlapping in x."""
     pitch = template().t["m1_pitch"]
     segs = [(round((y0 + y1) / 2 / pitch), x0, x1, net) for layer, x0, y0, x1, y1, net in pl.wires
-            if layer == "m2" and net in paired]
+            if layer == "m2" and net in nets]
     out = {}
     for k, a0, a1, net in segs:
         for kk, b0, b1, other in segs:
