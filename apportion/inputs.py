@@ -37,8 +37,8 @@ name and length before its bytes. What goes into each, and why:
                    loads are the kit's inverters), corners typ and slow, and the bench's
                    criterion and search constants (divider.CRITERION: settling, window,
                    swing margins, sample point, grids, bisection steps, table frequencies).
-                   The chain row (reports/dividers.json `chain`) is apc_tspc23's hash with
-                   the chain's patch file (the swapped-chain fault) added.
+                   The chain row (reports/dividers.json `chain`) hashes apc_tspc23's hash
+                   under the stage name "chain".
   wires(cell)      record and the bytes of the cell's GDS (build_dir/gds/<cell>.gds; the
                    dates in its BGNLIB/BGNSTR records zeroed, see gds()): the wires are
                    measured on the built layout and its placement plan.
@@ -180,11 +180,11 @@ def divider(name, build_dir=BUILD, cell_record=None):
     return digest(parts + templates(("char_divider.sp.j2",)))
 
 
-def chain(build_dir=BUILD):
-    """The hash of the chain rows (two apc_tspc23 and the swapped chain's patch)."""
-    from .characterize import divider as dv
-    return digest([("stage", "chain"), ("cell", divider("apc_tspc23", build_dir)),
-                   ("patch", _file(dv.CHAIN_SWAP))])
+def chain(build_dir=BUILD, cell_record=None):
+    """The hash of the chain rows (two apc_tspc23; cell_record: a damaged record in place
+    of the library's)."""
+    return digest([("stage", "chain"),
+                   ("cell", divider("apc_tspc23", build_dir, cell_record=cell_record))])
 
 
 def wires(cell, build_dir=BUILD):

@@ -238,20 +238,21 @@ def datasheets(build_dir=BUILD, full=False):
     return paths
 
 
-def bench_figures(rows):
-    """Each macro's doc/<cell>_bench.json: its row of reports/dividers.json (as
-    macro.write_bench_figures writes it), written when it differs."""
+def bench_figures(rows, cells=None):
+    """Each macro's (or each of `cells`') doc/<cell>_bench.json: its row of
+    reports/dividers.json (bench_text), written when it differs."""
     from .cells import macros
     from .macro import bench_text
     from .views.datasheet import macro_bench_path
     paths = []
-    for cell in macros():
+    cells = macros() if cells is None else cells
+    for cell in cells:
         path = macro_bench_path(cell.name)
         text = bench_text(cell.name, rows[cell.name])
         if not path.exists() or path.read_text() != text:
             path.write_text(text)
             paths.append(path)
-    say("macro bench", f"{len(paths)} of {len(macros())} bench files rewritten")
+    say("macro bench", f"{len(paths)} of {len(cells)} bench files rewritten")
     return paths
 
 
@@ -276,8 +277,8 @@ def stale(build_dir, root=None, cells=None):
     from .template import ROOT
     from .views.liberty import cell_groups, liberty_path, macro_liberty_path
     root = Path(root or ROOT)
-    swap = {c.name: c for c in cells or ()}
-    lib = [swap.get(c.name, c) for c in library()]
+    given = {c.name: c for c in cells or ()}
+    lib = [given.get(c.name, c) for c in library()]
     rows_lib = [c for c in lib if not c.macro]
     problems = []
 
@@ -327,11 +328,9 @@ def stale(build_dir, root=None, cells=None):
     div = json.loads(p.read_text()) if p else {"cells": {}}
     for name in dv.REPORT_CELLS:
         check(rel(dv.FIGURES), name, div["cells"].get(name, {}).get("inputs"),
-              lambda name=name: _divider_hash(name, swap, build_dir))
+              lambda name=name: _divider_hash(name, given, build_dir))
     check(rel(dv.FIGURES), "the two-cell chain", div.get("chain_inputs"),
-          lambda: inputs.digest([("stage", "chain"),
-                                 ("cell", _divider_hash("apc_tspc23", swap, build_dir)),
-                                 ("patch", inputs._file(dv.CHAIN_SWAP))]))
+          lambda: inputs.chain(build_dir, cell_record=given.get("apc_tspc23")))
     p = load(WIRES.with_suffix(".json"))
     wires_rows = json.loads(p.read_text()) if p else {}
     for c in rows_lib:
@@ -358,6 +357,6 @@ def stale(build_dir, root=None, cells=None):
     return problems
 
 
-def _divider_hash(name, swap, build_dir):
+def _divider_hash(name, given, build_dir):
     """inputs.divider, with a damaged record in place of the library's when given."""
-    return inputs.divider(name, build_dir, cell_record=swap.get(name))
+    return inputs.divider(name, build_dir, cell_record=given.get(name))

@@ -38,7 +38,9 @@ def line(run):
         return PREFIX + run["text"]
     tree = f"commit {run['commit']}" + (" with uncommitted changes" if run["dirty"] else "")
     corners = f"; corners {run['corners']}" if run.get("corners") not in (None, "", "-") else ""
-    return f"{PREFIX}`{run['command']}` on {tree}{corners}; {run['cores']} core{'s' if run['cores'] != 1 else ''}."
+    note = f" {run['note']}" if run.get("note") else ""     # e.g. which rows this run made
+    return (f"{PREFIX}`{run['command']}` on {tree}{corners}; {run['cores']} "
+            f"core{'s' if run['cores'] != 1 else ''}.{note}")
 
 
 def without_run(text):

@@ -28,6 +28,7 @@ import numpy as np
 import pytest
 
 from apportion.characterize import divider as d
+from faults import CHAIN_SWAP, PatchError, apply_patch, patching, swapped_chain
 
 FIG = json.loads(d.FIGURES.read_text())
 CORNER = dict(zip(("typ", "slow"), d.CORNERS))
@@ -93,14 +94,15 @@ def _benches(cell, failing):
 def pool(built, macro_1415):
     # the session's fresh build: its row cells, the macro the flow built and checked
     # once (conftest) and what the session already extracted there are reused
-    p = d.Pool(d.prepare(built, reuse=True))
-    for cell, c, kind, f, _, failing in CLAIMS:       # everything, submitted at once
-        for b in _benches(cell, failing) if f is not None else ():
-            p.submit(b, CORNER[c], f)
-    p.submit(d.Bench("chain", "apc_tspc23", 1, 1, 0), CORNER["typ"], d.CHAIN_FREQ)
-    p.submit(d.swapped_chain(), CORNER["typ"], d.CHAIN_FREQ)
-    yield p
-    p.close()
+    with patching(d):          # the chain's fault: the test's patch on a copy of its deck
+        p = d.Pool(d.prepare(built, reuse=True))
+        for cell, c, kind, f, _, failing in CLAIMS:       # everything, submitted at once
+            for b in _benches(cell, failing) if f is not None else ():
+                p.submit(b, CORNER[c], f)
+        p.submit(d.Bench("chain", "apc_tspc23", 1, 1, 0), CORNER["typ"], d.CHAIN_FREQ)
+        p.submit(swapped_chain(), CORNER["typ"], d.CHAIN_FREQ)
+        yield p
+        p.close()
 
 
 def test_every_clocked_cell_is_claimed():
@@ -178,8 +180,8 @@ def test_swapped_p_modin_is_caught(pool):
     """The test's patch on a copy of the chain's deck: cell 1's P and MODIN exchanged; the
     count fails (the chain divides by 4) and the model differs."""
     good = pool.submit(d.Bench("chain", "apc_tspc23", 1, 1, 0), CORNER["typ"], d.CHAIN_FREQ).result()
-    bad = pool.submit(d.swapped_chain(), CORNER["typ"], d.CHAIN_FREQ).result()
-    assert bad.bench.patch and bad.bench.name.endswith("(P/MODIN swapped on cell 1)")
+    bad = pool.submit(swapped_chain(), CORNER["typ"], d.CHAIN_FREQ).result()
+    assert bad.bench.name.endswith("(P/MODIN swapped on cell 1)")
     assert not bad.ok
     assert good.count_ok and good.counts["out1"] == good.bench.window // 5, good.why
     assert not bad.count_ok
@@ -268,15 +270,15 @@ def test_chain_patch_is_a_test_bug_and_must_apply():
     """The patch file says it is a deliberate test bug and exchanges exactly P1 and MODIN1
     on cell 1's card; on a deck without that card, or without the node, it raises (a
     fault run that cannot be made is an error, never a failed run read as caught)."""
-    assert d.CHAIN_SWAP.read_text().startswith("# Deliberate test bug")
+    assert CHAIN_SWAP.read_text().startswith("# Deliberate test bug")
     deck = "* t\nXc0 vss vdd clk p0 mod1 out0 mod0 apc_tspc23\nXc1 vss vdd out0 p1 m1 out1 mod1 apc_tspc23\n"
-    out = d.patched(deck, d.CHAIN_SWAP)
+    out = apply_patch(deck, CHAIN_SWAP)
     assert out.splitlines()[2] == "Xc1 vss vdd out0 m1 p1 out1 mod1 apc_tspc23"
     assert out.splitlines()[:2] == deck.splitlines()[:2]
-    with pytest.raises(d.PatchError, match="Xc1"):
-        d.patched(deck.replace("Xc1", "Xdut"), d.CHAIN_SWAP)
-    with pytest.raises(d.PatchError, match="m1"):
-        d.patched(deck.replace(" m1 ", " x1 "), d.CHAIN_SWAP)
+    with pytest.raises(PatchError, match="Xc1"):
+        apply_patch(deck.replace("Xc1", "Xdut"), CHAIN_SWAP)
+    with pytest.raises(PatchError, match="m1"):
+        apply_patch(deck.replace(" m1 ", " x1 "), CHAIN_SWAP)
 
 
 def test_timeout_is_a_failed_run(monkeypatch, tmp_path):
@@ -315,15 +317,24 @@ def test_swing_with_no_sample_in_the_window_fails():
     assert d._swing("q", t, v, 2e-9, 3e-9, 1.2) == ["q: no sample in the window"]
 
 
-def test_report_fault_rows_come_from_the_patch():
-    """make's division proofs run the swapped chain from the test's patch file (the only
-    patched benches of the report), and reports/dividers.md holds its rows, failing the
-    count, at typ and slow."""
-    patched = [(b, c) for b, c, _ in d.proof_items() if b.patch]
-    assert sorted(d._c(c) for _, c in patched) == ["slow", "typ"]
-    for b, _ in patched:
-        assert b.patch == str(d.CHAIN_SWAP) and b.name.endswith("(P/MODIN swapped on cell 1)")
-    rows = [l for l in d.REPORT.read_text().splitlines()
-            if l.startswith(f"| {patched[0][0].name} |")]
-    assert [r.split(" | ")[1] for r in rows] == ["typ", "slow"], rows
-    assert all(" | FAIL | " in r for r in rows), rows
+def test_make_runs_no_fault():
+    """make's division proofs are the product's benches only (a planted fault is the
+    tests' own, on a copy); reports/dividers.md holds no fault row."""
+    assert all(type(b) is d.Bench for b, _, _ in d.proof_items())
+    assert "swapped on cell 1" not in d.REPORT.read_text()
+
+
+def test_chain_patch_reaches_only_the_fault_bench(pool):
+    """Under patching(divider) the fault bench's deck has cell 1's P and MODIN exchanged,
+    nothing else changed, and the same bench of the product is written unchanged."""
+    good_bench = d.Bench("chain", "apc_tspc23", 1, 1, 0)
+    kw = dict(corner=CORNER["typ"], freq=d.CHAIN_FREQ, build_dir=pool.build_dir, data="@DATA@")
+    with patching(d):
+        good, bad = d.deck(good_bench, **kw), d.deck(swapped_chain(), **kw)
+    plain = getattr(d.deck, "__wrapped__", d.deck)(good_bench, **kw)   # the product's writer
+    assert good == plain
+    diff = [(p, q) for p, q in zip(plain.splitlines(), bad.splitlines()) if p != q]
+    assert len(plain.splitlines()) == len(bad.splitlines()) and len(diff) == 2, diff
+    (title, title_bad), (card, moved) = diff        # the title names the fault; cell 1's card
+    assert title_bad == title.replace(": divider check", " (P/MODIN swapped on cell 1): divider check")
+    assert card.startswith("Xc1 ") and moved == apply_patch(card, CHAIN_SWAP) != card

@@ -1,7 +1,7 @@
 """The I/Q divider apc_iqdiv2 on its bench: on the schematic and on the Magic-extracted
 drawn cell, divides by 2 with I leading Q at typ and slow; the swapped-clock fault (the
 planted bug tests/faults/iq_clock_swap.sub, applied to a copy of the deck) fails the
-verdict `ok` on both, at typ and slow on the extracted cell; the model agreeing with the
+verdict `ok` on both, at typ and slow; the model agreeing with the
 circuit's edges; the report's figures re-simulated; a run that times out is a failed run
 with no other integration method tried."""
 import json
@@ -13,6 +13,7 @@ from apportion.cells import load_cell
 from apportion.characterize import iq
 from apportion.characterize.jobs import run_jobs
 from apportion.views.verilog import module_text
+from faults import CLOCK_SWAP, PatchError, apply_patch, fault_job, simulate_iq
 
 CELL = load_cell(iq.CELL)
 POINTS = {"typ": ("typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"]),
@@ -25,9 +26,11 @@ PROOF_X = DATA["extracted"]["proof_hz"]          # where the extracted cell is p
 
 @pytest.fixture(scope="module")
 def runs():
+    """The schematic at the proof points, right wiring and CLK/CLKB swapped (the test's
+    patch on a copy of the deck), at typ and slow."""
     jobs = {k: iq.Job.of(CELL, c, f) for k, (c, f) in POINTS.items()}
-    jobs["swap"] = iq.Job.of(CELL, "typ_1p20V_25C", iq.PROOF["typ_1p20V_25C"], patch=str(iq.CLOCK_SWAP))
-    return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
+    jobs.update({k + "_swap": fault_job(job) for k, job in list(jobs.items())})
+    return dict(zip(jobs, run_jobs(simulate_iq, list(jobs.values()), progress=False)))
 
 
 @pytest.fixture(scope="module")
@@ -41,8 +44,8 @@ def extracted(tmp_path_factory):
     jobs = {}
     for k, c in corners.items():
         jobs[k] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net)
-        jobs[k + "_swap"] = iq.Job.of(CELL, c, PROOF_X[k], netlist=net, patch=str(iq.CLOCK_SWAP))
-    return dict(zip(jobs, run_jobs(iq.simulate, list(jobs.values()), progress=False)))
+        jobs[k + "_swap"] = fault_job(jobs[k])
+    return dict(zip(jobs, run_jobs(simulate_iq, list(jobs.values()), progress=False)))
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -52,7 +55,6 @@ def test_extracted_divides_and_swap_caught(extracted, corner):
     # the swapped cell divides with I leading Q, and fails the verdict on the edges alone
     assert bad.divides and bad.leads and not bad.edges_ok, bad.why
     assert not bad.ok and any("edges" in w for w in bad.why), bad.why
-    assert iq.fault_verdict(bad.summary() | {"divides": bad.divides}) == "caught"
 
 
 def test_extracted_report_resimulated(extracted):
@@ -71,10 +73,11 @@ def test_divides_by_2_with_i_leading_q(runs, corner):
     assert r.swing >= 0.8 * iq.kit_facts(r.job.corner)["vdd"]
 
 
-def test_swapped_clocks_are_caught(runs):
-    """CLK and CLKB swapped: I follows the CLK rises; the edge check (and the model) says
-    so, while the same check passes the right wiring at the same frequency."""
-    good, bad = runs["typ"], runs["swap"]
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_swapped_clocks_are_caught(runs, corner):
+    """CLK and CLKB swapped on the schematic: I follows the CLK rises; the edge check (and
+    the model) says so, while the same check passes the right wiring at the same point."""
+    good, bad = runs[corner], runs[corner + "_swap"]
     assert good.ok and good.edges_ok
     assert bad.divides and bad.leads and not bad.edges_ok
     assert not bad.ok                      # the one verdict fmax, the Monte Carlo, the targets read
@@ -85,7 +88,7 @@ def test_committed_report_resimulated(runs):
     """iq.json's 4.8 GHz typ row equals a fresh run (phase error, swing, to 6 digits)."""
     data = json.loads(iq.FIGURES.read_text())
     row = next(r for r in data["schematic"]["sweep"] if r["corner"] == "typ"
-               and abs(r["f_hz"] - 4.8e9) < 1 and not r["fault"])
+               and abs(r["f_hz"] - 4.8e9) < 1 and not r.get("proof"))
     fresh = runs["typ"].summary()
     assert (row["error_deg"], row["swing_V"]) == (fresh["phase_error_deg"], fresh["swing_V"])
 
@@ -127,36 +130,38 @@ endmodule
     assert seq[:4] == [(1, 0), (1, 1), (0, 1), (0, 0)]
 
 
-def test_committed_fault_rows_fail_the_verdict():
-    """iq.json's fault rows (written by `make` from the patched copy) fail `ok` at typ and
-    slow on the schematic and the extracted cell, on the edge term alone; the patch they
-    name is the test's file."""
+def test_report_is_written_from_its_figures():
+    """reports/iq.md is report_text of reports/iq.json, byte for byte (its rows in the
+    topology's and the corners' order, never the order of the file's keys); make runs no
+    fault: no row of the figures names one."""
+    assert iq.REPORT.read_text() == iq.report_text(DATA)
     for netlist in ("schematic", "extracted"):
-        rows = [r for r in DATA[netlist]["sweep"] if r["fault"]]
-        assert sorted(r["corner"] for r in rows) == ["slow", "typ"], netlist
-        for r in rows:
-            assert r["fault"] == "tests/faults/iq_clock_swap.sub"
-            assert r["divides"] and r["leads"] and not r["edges_ok"] and not r["ok"], r
-            assert iq.fault_verdict(r) == "caught"
+        assert all(set(r) <= ROW_KEYS for r in DATA[netlist]["sweep"]), netlist
+    shuffled = json.loads(json.dumps(DATA), object_pairs_hook=lambda kv: dict(reversed(kv)))
+    assert iq.report_text(shuffled) == iq.report_text(DATA)
+
+
+ROW_KEYS = {"corner", "f_hz", "ok", "divides", "leads", "edges_ok", "phase_deg", "error_deg",
+            "swing_V", "energy_fJ", "why", "proof"}
 
 
 def test_patch_is_a_test_bug_and_must_apply():
-    """The patch file says it is a deliberate test bug; on a deck without the card it
+    """The patch file says it is a deliberate test bug; the fault job's deck has CLK and
+    CLKB exchanged on the cell's card and nothing else; on a deck without the card it
     names it raises (never a run that fails and reads as caught)."""
-    from apportion.characterize.divider import PatchError, patched
-    assert iq.CLOCK_SWAP.read_text().startswith("# Deliberate test bug")
+    assert CLOCK_SWAP.read_text().startswith("# Deliberate test bug")
     job = iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9)
     text = iq.deck(job, "@DATA@")
-    bad = iq.deck(iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9, patch=str(iq.CLOCK_SWAP)), "@DATA@")
+    bad = apply_patch(text, fault_job(job).patch)
     card = [l for l in text.splitlines() if l.startswith("Xdut ")]
     swapped = [l for l in bad.splitlines() if l.startswith("Xdut ")]
     assert card == ["Xdut clk clkb i ib q qb vdd vss iqdut"] and swapped == ["Xdut clkb clk i ib q qb vdd vss iqdut"]
     assert [l for l in text.splitlines() if not l.startswith("Xdut ")] == \
         [l for l in bad.splitlines() if not l.startswith("Xdut ")]
     with pytest.raises(PatchError, match="Xdut"):
-        patched(text.replace("Xdut ", "Xother "), iq.CLOCK_SWAP)
+        apply_patch(text.replace("Xdut ", "Xother "), CLOCK_SWAP)
     with pytest.raises(PatchError):
-        iq.simulate(iq.Job.of(CELL, "typ_1p20V_25C", 4.8e9, patch=str(iq.CLOCK_SWAP) + ".missing"))
+        simulate_iq(fault_job(job, str(CLOCK_SWAP) + ".missing"))
 
 
 def test_timeout_is_a_failed_run(monkeypatch):

@@ -30,6 +30,7 @@ from pathlib import Path
 import pytest
 
 from apportion.characterize import divider as d
+from faults import patching, swapped_chain
 
 TYP, SLOW = d.CORNERS
 # apc_static23 extracted: fmax 0.669 GHz typ, 0.407 GHz slow (design/static/sizing.json).
@@ -51,7 +52,7 @@ LOW_F = 1e4          # static: the count and full levels hold at 10 kHz
 S23 = [(TYP, 1, 1), (TYP, 0, 1), (TYP, 1, 0), (SLOW, 1, 1), (SLOW, 0, 1)]
 LOW = [(1, 1), (0, 1)]
 CHAIN = d.Bench("chain", "apc_static23", 1, 1, 0, periods=4)
-CHAIN_SWAP = d.swapped_chain("apc_static23", periods=4)   # the test's patch on a copy of the deck
+CHAIN_SWAP = swapped_chain("apc_static23", periods=4)   # the test's patch on a copy of the deck
 MIX = d.Bench("mix", d.MIX_CELLS[0], 1, 1, 0, p2=1, cells=d.MIX_CELLS, periods=2)
 
 
@@ -71,12 +72,13 @@ def _items():
 def pool(built, macro_1415):
     # the session's build: the macro extracted there (conftest), apc_tspc23 and the drawn
     # draft apc_static23 built and extracted, the other drafts' schematics beside them
-    p = d.Pool(d.prepare_schematics(built, extracted=(d.MIX_CELLS[0], "apc_static23"),
-                                    models=("apc_div1415",)))
-    for item in _items()[::-1]:          # the longest runs first
-        p.submit(*item)
-    yield p
-    p.close()
+    with patching(d):           # CHAIN_SWAP's deck gets its patch; the others pass unchanged
+        p = d.Pool(d.prepare_schematics(built, extracted=(d.MIX_CELLS[0], "apc_static23"),
+                                        models=("apc_div1415",)))
+        for item in _items()[::-1]:          # the longest runs first
+            p.submit(*item)
+        yield p
+        p.close()
 
 
 def _run(pool, bench, corner, f):

@@ -8,9 +8,8 @@ What is simulated (ngspice, deck templates/char_divider.sp.j2)
   chain           two apc_tspc23 in a ripple chain: cell 0 takes the input clock, cell 0's
                   OUT clocks cell 1, cell 1's MODOUT is cell 0's MODIN, cell 1's MODIN = 1;
                   divides by 4 + P0 + 2 P1. The fault the check must catch (cell 1's P and
-                  MODIN the wrong way round) is no part of this module: it is a patch file,
-                  tests/faults/chain_p_modin_swap.sub, applied to a copy of the chain's
-                  deck (Bench.patch, `patched`; swapped_chain).
+                  MODIN the wrong way round) is no part of this module: the tests plant it
+                  on a copy of the chain's deck.
   sg13g2_dfrbp_1  the kit's flip-flop as a divide-by-2 (Q_N wired to D, RESET_B high), from
                   the kit's own spice netlist (libs.ref/sg13g2_stdcell/spice: X-cards of
                   sg13_lv_nmos/pmos as the models want; schematic level, no parasitics).
@@ -87,8 +86,7 @@ schematic). Their benches, on the same stimulus, loads and criteria:
           MODIN, b's MODOUT is a's MODIN; divides by 4 (14 + P2) + 2 P1 + P0. Every node
           is sampled once per input cycle (at SAMPLE x T, where the ripple has settled at
           the frequency used).
-  chain   also with two apc_static23 (the P/MODIN swap fault on the static cell: the
-          same patch file, swapped_chain("apc_static23")).
+  chain   also with two apc_static23.
 Their model state is read from the nets the topology names in `state:` (deck nodes
 xdut.<net> of the schematic), sampled like the outputs.
 """
@@ -156,73 +154,6 @@ MIX_NODES = ("a_out", "a_mod", "b_out", "b_mod", "c_out", "c_mod")
 MIX_CELLS = ("apc_tspc23", "apc_static23", "apc_div1415")
 RAILS = {"VDD": "vdd", "VSS": "vss", "VPW": "vss", "VNW": "vdd"}
 REPO = Path(__file__).resolve().parents[2]
-FAULTS = REPO / "tests" / "faults"          # the planted faults: patch files the tests own
-CHAIN_SWAP = FAULTS / "chain_p_modin_swap.sub"
-
-
-# --------------------------------------------------------------------------- planted faults
-
-class PatchError(Exception):
-    """A fault's patch file does not apply to the deck it is meant for (no such line, a
-    node not there): the fault run cannot be made, so it is an error, never a run that
-    fails (which would read as the fault caught). Not an ngspice error: nothing catches it
-    as a failed run."""
-
-
-@functools.lru_cache(maxsize=None)
-def _patch_file(path):
-    """(label, [(instance, node a, node b)]) of a patch file (tests/faults/*.sub).
-
-    The file: '#' comment lines (its first line says it is a deliberate test bug), then
-      label: <text>                   what the bench's name says of the fault
-      exchange: <instance> <a> <b>    on the deck's card of <instance>, nodes a and b
-                                      exchanged (each must occur there once)
-    Anything else is an error."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as e:
-        raise PatchError(f"{path}: {e}") from None
-    if not lines or not lines[0].startswith("# Deliberate test bug"):
-        raise PatchError(f"{path}: the first line must say '# Deliberate test bug: ...'")
-    label, moves = None, []
-    for n, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        key, _, value = line.partition(":")
-        words = value.split()
-        if key == "label" and value.strip():
-            label = value.strip()
-        elif key == "exchange" and len(words) == 3:
-            moves.append(tuple(words))
-        else:
-            raise PatchError(f"{path} line {n}: cannot read {line!r}")
-    if label is None or not moves:
-        raise PatchError(f"{path}: needs a label and at least one exchange")
-    return label, tuple(moves)
-
-
-def patch_label(path):
-    return _patch_file(str(path))[0]
-
-
-def patched(text, path):
-    """A copy of the deck `text` with the patch file `path` applied (a planted fault of a
-    test; see _patch_file). Raises PatchError when a line it names is not in the deck
-    exactly once or a node is not on it exactly once."""
-    _, moves = _patch_file(str(path))
-    lines = text.split("\n")
-    for inst, a, b in moves:
-        at = [k for k, l in enumerate(lines) if l.split()[:1] and l.split()[0].lower() == inst.lower()]
-        if len(at) != 1:
-            raise PatchError(f"{path}: {len(at)} cards of {inst} in the deck, want 1")
-        words = lines[at[0]].split()
-        nodes = words[1:]
-        for x in (a, b):
-            if [w.lower() for w in nodes].count(x.lower()) != 1:
-                raise PatchError(f"{path}: node {x} not once on {lines[at[0]]!r}")
-        other = {a.lower(): b, b.lower(): a}
-        lines[at[0]] = " ".join([words[0]] + [other.get(w.lower(), w) for w in nodes])
-    return "\n".join(lines)
 
 
 def workers():
@@ -237,8 +168,6 @@ class Bench:
     p: int = 0          # c23: P; chain: P0
     modin: int = 1      # c23: MODIN
     p1: int = 0         # chain: P1
-    patch: str = ""     # a planted fault: a patch file (tests/faults/) applied to a copy
-                        # of the deck (`patched`); "" for every bench of the product
     extracted: bool = False   # dfrbp: the Magic-extracted kit cell, not its schematic
     p2: int = 0         # mix: P of the 14/15 cell
     cells: tuple = ()   # mix: the three cells, input side first
@@ -246,7 +175,7 @@ class Bench:
 
     @property
     def ratio(self):
-        """The ratio the circuit must divide by (the intended one, also when patched)."""
+        """The ratio the circuit must divide by."""
         if self.kind == "c23":
             return 3 if self.p and self.modin else 2
         if self.kind == "chain":
@@ -259,10 +188,6 @@ class Bench:
 
     @property
     def name(self):
-        base = self._name()
-        return f"{base} ({patch_label(self.patch)})" if self.patch else base
-
-    def _name(self):
         if self.kind == "c23":
             return f"{self.cell} P={self.p} MODIN={self.modin}"
         if self.kind == "chain":
@@ -332,13 +257,6 @@ def mix_benches(cells=MIX_CELLS):
     """The mixed chain at every (P0, P1, P2)."""
     return [Bench("mix", cells[0], p0, 1, p1, p2=p2, cells=tuple(cells))
             for p2 in (0, 1) for p1 in (0, 1) for p0 in (0, 1)]
-
-
-def swapped_chain(cell="apc_tspc23", **kw):
-    """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped, by the test's
-    patch file CHAIN_SWAP applied to a copy of the chain's deck: cell 1 then has MODIN = 0
-    and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
-    return Bench("chain", cell, 1, 1, 0, patch=str(CHAIN_SWAP), **kw)
 
 
 # --------------------------------------------------------------------------- decks
@@ -440,7 +358,7 @@ def deck(bench, corner, freq, build_dir, data, options=METHODS[0]):
                   data=str(data), probes=bench.probes + [n for n, _ in dynamic_nodes(bench, build_dir)]
                   + [n for _, n in state_nodes(bench, build_dir)],
                   initial=latch_states(bench, vdd, build_dir), options=options)
-    return patched(text, bench.patch) if bench.patch else text
+    return text
 
 
 # --------------------------------------------------------------------------- analysis
@@ -955,7 +873,7 @@ def testbench(run, state, j, model):
     elif b.kind == "j1415":
         wires = {"out": "OUT", "modout": "MODOUT"}
         inst = [f"  {b.cell} dut (.CLK(CLK), .P(1'b{b.p}), .OUT(OUT), .MODOUT(MODOUT));"]
-    elif b.kind == "mix":     # wired as intended (never swapped)
+    elif b.kind == "mix":     # wired as intended
         for c in b.cells[:2]:
             _check_model_text(c, model)
         wires = dict(zip(MIX_NODES, ("AOUT", "AMOD", "BOUT", "BMOD", "COUT", "CMOD")))
@@ -963,7 +881,7 @@ def testbench(run, state, j, model):
         inst = [f"  {a} c0 (.CLK(CLK), .P(1'b{b.p}), .MODIN(BMOD), .OUT(AOUT), .MODOUT(AMOD));",
                 f"  {bb} c1 (.CLK(AOUT), .P(1'b{b.p1}), .MODIN(CMOD), .OUT(BOUT), .MODOUT(BMOD));",
                 f"  {c} c2 (.CLK(BOUT), .P(1'b{b.p2}), .OUT(COUT), .MODOUT(CMOD));"]
-    else:   # chain: the model is wired as intended (never swapped)
+    else:   # chain: the model is wired as intended
         _check_model_text(b.cell, model)
         wires = {"out0": "OUT0", "mod0": "MOD0", "out1": "OUT1", "mod1": "MOD1"}
         inst = [f"  {b.cell} c0 (.CLK(CLK), .P(1'b{b.p}), .MODIN(MOD1), .OUT(OUT0), .MODOUT(MOD0));",
@@ -1278,14 +1196,14 @@ def prepare_schematics(build_dir=BUILD, extracted=(), models=()):
 
 def proof_items(cells=REPORT_CELLS, chain=True):
     """(bench, corner, frequency) of the division proofs: every mode of every cell at
-    PROOF_FREQ, the chain (all four P0, P1) and the swapped chain at CHAIN_FREQ (`cells`
-    and `chain`: those only, a run of the rows whose inputs changed)."""
+    PROOF_FREQ, the chain (all four P0, P1) at CHAIN_FREQ (`cells` and `chain`: those
+    only, a run of the rows whose inputs changed)."""
     items = []
     for corner in CORNERS:
         for cell in cells:
             items += [(b, corner, PROOF_FREQ) for b in cell_benches(cell)]
         if chain:
-            items += [(b, corner, CHAIN_FREQ) for b in chain_benches() + [swapped_chain()]]
+            items += [(b, corner, CHAIN_FREQ) for b in chain_benches()]
     return items
 
 
@@ -1619,6 +1537,10 @@ def write_divider_report(build_dir=BUILD, path=REPORT, full=False, reuse=False, 
         + (", and the two-cell chain" if do_chain else "; the chain kept"))
     if not todo and not do_chain:
         return old
+    if len(todo) < len(REPORT_CELLS) or not do_chain:     # a partial run says which rows it made
+        made = list(todo) + (["the two-cell chain"] if do_chain else [])
+        run["note"] = (f"Simulated by it: {', '.join(made)}; the other rows kept from the "
+                       "committed report (their inputs unchanged).")
     m = {**measure(build_dir, cells=todo, chain=do_chain, reuse=True, progress=say), "run": run}
     fresh = figures(m, cells=todo)
     rep, chain_rep = divider_rows.rows_of(m, todo)

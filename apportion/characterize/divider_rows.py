@@ -189,10 +189,10 @@ def report_text(rows, chain, run_line):
     for corner in CORNERS:
         L += [x for c in REPORT_CELLS for x in R[c]["proofs"][corner]]
         L += chain["proofs"][corner]
-    L += ["", "The swapped chain (P and MODIN exchanged on cell 1, intended ratio 5: the "
-          "planted fault `tests/faults/chain_p_modin_swap.sub`, applied to a copy of the "
-          "chain's deck) must fail the count: cell 1 then has MODIN = 0, never pulses MODOUT, "
-          "and the chain divides by 4.", "",
+    L += ["", "The chain's fault (P and MODIN exchanged on cell 1, intended ratio 5) is not "
+          "run here: tests/test_dividers.py plants it on a copy of the chain's deck, where it "
+          "must fail the count (cell 1 then has MODIN = 0, never pulses MODOUT, and the chain "
+          "divides by 4).", "",
           "### The chain over frequency", "",
           "Count / model / swing per (P0, P1) = (0,0) (1,0) (0,1) (1,1); 'swing' names the "
           "nodes that miss the 0.9/0.1 VDD swing in some run.", "",
@@ -273,7 +273,7 @@ def parse_report(text):
         for line in _section(lines, head, "#"):
             if line.startswith("| ") and not line.startswith("| cell |"):
                 R[cols(line)[0]][kind].append(line)
-    for line in _section(lines, "| circuit | corner | f |", "The swapped chain"):
+    for line in _section(lines, "| circuit | corner | f |", "###"):
         if line.startswith("| "):
             unit = _unit_of_name(cols(line)[0])
             (chain if unit == CHAIN else R[unit])["proofs"][corner[cols(line)[1]]].append(line)

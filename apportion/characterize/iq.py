@@ -31,8 +31,7 @@ A run that ngspice aborts is tried again with the next integration method (METHO
 run that exceeds its time limit is a failed run, and no other method is tried.
 
 The fault the edge term must catch (CLK and CLKB exchanged at the cell's pins) is no part
-of this module: it is a patch file, tests/faults/iq_clock_swap.sub, applied to a copy of
-the deck (Job.patch; divider.patched). The report's fault rows run it.
+of this module: the tests plant it on a copy of the deck (tests/test_iq.py).
 """
 import math
 import os
@@ -46,8 +45,8 @@ import numpy as np
 from ..cells import load_cell
 from .corners import kit_facts
 from .decks import render
-from .divider import (FAULTS, FMAX_GRID, REPO, STEPS, _integral, _swing, bisect_log, ceil3,
-                      crossings, floor3, patched)
+from .divider import (FMAX_GRID, STEPS, _integral, _swing, bisect_log, ceil3, crossings,
+                      floor3)
 from .mismatch import PARAMS, mismatch_section, nominal_cells
 from .ngspice import NgspiceError, parse
 
@@ -62,7 +61,6 @@ DRIVE = 4                   # clock drivers of the size-1 cell: sg13g2_inv_4
 LENGTH = 0.13               # um: every device (the guide); sizes scale W only
 METHODS = ("method=gear", "method=trap", "method=gear rshunt=1e15")
 PINS = ("CLK", "CLKB", "I", "IB", "Q", "QB", "VDD", "VSS")
-CLOCK_SWAP = FAULTS / "iq_clock_swap.sub"    # the planted fault of the report and the tests
 TIMEOUT = 900               # s: a run that takes longer is a failed run
 
 
@@ -110,14 +108,11 @@ def gate_area(cell, roles=None, l=LENGTH):
 @dataclass(frozen=True)
 class Job:
     """One independent ngspice run of the I/Q divider. roles: ((role, w, nf), ...);
-    seed: None = nominal models, else the kit's mismatch section with this seed;
-    patch: a planted fault, a patch file (tests/faults/) applied to a copy of the deck
-    (divider.patched); "" for every run of the product."""
+    seed: None = nominal models, else the kit's mismatch section with this seed."""
     corner: str
     freq: float
     roles: tuple
     seed: int = None
-    patch: str = ""
     cell: str = CELL
     netlist: str = ""       # an extracted netlist (its subcircuit named as the cell); "" = schematic
     drive: int = 4          # the clock drivers: kit sg13g2_inv_<drive>, two per clock phase
@@ -208,7 +203,7 @@ def deck(job, data, options=METHODS[0]):
                   period=T, pins={"CLK": "clk", "CLKB": "clkb"}, instance=instance,
                   loads=["i", "ib", "q", "qb"], step=T / POINTS, stop=delay + cycles * T,
                   tmax=T / POINTS, data=str(data), draws=draws, params=PARAMS)
-    return patched(text, job.patch) if job.patch else text
+    return text
 
 
 def _instances(netlist, sub):
@@ -366,7 +361,7 @@ def analyse(job, cols):
 # --------------------------------------------------------------------------- sweeps
 
 FREQS = (1e9, 2e9, 3e9, 3.5e9, 4e9, 4.8e9, 5e9, 6e9, 7e9)     # phase error and swing against f_in
-PROOF = {"typ_1p20V_25C": 4.8e9, "slow_1p08V_125C": 3.5e9}   # the division proofs and the fault
+PROOF = {"typ_1p20V_25C": 4.8e9, "slow_1p08V_125C": 3.5e9}   # the division proofs (the tests plant their faults there too)
 
 
 def find_band(cell, corner, executor=None, scale=1, netlist=""):
@@ -406,14 +401,10 @@ def find_band(cell, corner, executor=None, scale=1, netlist=""):
     return out
 
 
-def sweep(cell, executor=None, netlist="", proof=None):
-    """Phase error, swing and energy against f_in at typ and slow: [Result]; the
-    swapped-clock fault (the test's patch CLOCK_SWAP on a copy of the deck) at the proof
-    points (`proof`, {corner: f}, default PROOF)."""
+def sweep(cell, executor=None, netlist=""):
+    """Phase error, swing and energy against f_in at typ and slow: [Result]."""
     from .jobs import run_jobs
     jobs = [Job.of(cell, c, f, netlist=netlist) for c in CORNERS for f in FREQS]
-    jobs += [Job.of(cell, c, f, patch=str(CLOCK_SWAP), netlist=netlist)
-             for c, f in (proof or PROOF).items()]
     return run_jobs(simulate, jobs, executor, label="iq sweep")
 
 
@@ -422,11 +413,6 @@ def sweep(cell, executor=None, netlist="", proof=None):
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "iq.md"
 FIGURES = REPORT.with_suffix(".json")
 THESIS = "*Design of Low power Dividers for a Bluetooth Frequency Synthesizer*"
-
-
-def fault_name(patch):
-    """The patch file a row's run applied, relative to the repository (None: no fault)."""
-    return str(Path(patch).resolve().relative_to(REPO)) if patch else None
 
 
 def _c(corner):
@@ -438,24 +424,25 @@ def _fx(x):
 
 
 def measure(executor=None, netlist=""):
-    """fmax at typ and slow, the sweep against f_in and the swapped-clock fault, on the
-    schematic or (netlist) the extracted cell: a plain dict (iq.json "schematic" /
-    "extracted"). The fault runs where the right wiring divides: at PROOF, or below the
-    corner's fmax (0.8 x) where that is lower."""
+    """fmax at typ and slow and the sweep against f_in, on the schematic or (netlist) the
+    extracted cell: a plain dict (iq.json "schematic" / "extracted"). The proof points
+    (`proof_hz`) are where the cell divides: PROOF, or 0.8 x the corner's fmax where that
+    is lower; the extracted cell is run there too (its systematic error; the tests plant
+    their faults there)."""
     cell = load_cell(CELL)
     fmax = {_c(c): find_band(cell, c, executor, netlist=netlist) for c in CORNERS}
     proof = {}
     for c, f in PROOF.items():
         top = fmax[_c(c)].get("pass")
         proof[c] = f if top is None or top >= f else round(0.8 * top, -7)
-    runs = sweep(cell, executor, netlist, proof)
-    rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "fault": fault_name(r.job.patch), "ok": r.ok,
+    runs = sweep(cell, executor, netlist)
+    rows = [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "ok": r.ok,
              "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
              "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
              "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in runs]
-    if netlist:                       # the same fault points with the right wiring
+    if netlist:                       # the proof points
         good = run_jobs_plain([Job.of(cell, c, f, netlist=netlist) for c, f in proof.items()], executor)
-        rows += [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "fault": None, "proof": True,
+        rows += [{"corner": _c(r.job.corner), "f_hz": r.job.freq, "proof": True,
                   "ok": r.ok, "divides": r.divides, "leads": r.leads, "edges_ok": r.edges_ok,
                   "phase_deg": _r6(r.phase), "error_deg": _r6(r.error), "swing_V": _r6(r.swing),
                   "energy_fJ": _r6(r.energy * 1e15), "why": r.why[:2]} for r in good]
@@ -473,7 +460,7 @@ def measure(executor=None, netlist=""):
 
 def systematic(rows):
     """{corner: |I-to-Q phase error| in degrees} of the nominal cell at the corner's proof
-    point (the right-wired run of the fault pair): what the drawing adds, since the
+    point: what the drawing adds, since the
     schematic's is below 0.01 degree (target iq-systematic). A corner whose proof run has
     no phase error (it does not divide) is None there, never left out."""
     return {r["corner"]: None if r["error_deg"] is None else abs(r["error_deg"])
@@ -531,7 +518,8 @@ def write_report(executor=None, path=REPORT, build_dir=None):
 
 def _fmax_rows(m):
     out = []
-    for corner, v in m["fmax"].items():
+    for corner in sorted(m["fmax"], key=[_c(c) for c in CORNERS].index):   # typ, slow
+        v = m["fmax"][corner]
         f = _fx(v["f"]) if v["f"] else f"{v.get('bound')} {_fx(v.get('limit'))}"
         low = v.get("low") or {}
         lf = _fx(low.get("f")) if low.get("f") else f"{low.get('bound', '-')} {_fx(low.get('limit'))}"
@@ -543,7 +531,7 @@ def _fmax_rows(m):
 def _sweep_rows(m):
     out = []
     for r in m["sweep"]:
-        if r["fault"] or r.get("proof"):
+        if r.get("proof"):
             continue
         out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {'yes' if r['ok'] else 'no'} "
                    f"| {'yes' if r['divides'] else 'no'} | {'yes' if r['leads'] else 'no'} "
@@ -551,38 +539,10 @@ def _sweep_rows(m):
     return out
 
 
-def fault_verdict(r):
-    """A fault row's verdict: 'caught' when the verdict `ok` fails on the edge term while
-    the run divides (the run was simulated and judged), 'NOT caught' when `ok` passes,
-    else 'undecided' with what failed (a run that did not simulate is not a catch)."""
-    if r["ok"]:
-        return "NOT caught"
-    if r["divides"] and not r["edges_ok"]:
-        return "caught"
-    return "undecided: " + "; ".join(r.get("why") or ["no reason recorded"])
-
-
-def _fault_rows(m):
-    out = []
-    good = {(r["corner"], r["f_hz"]): r for r in m["sweep"] if not r["fault"]}
-    for r in m["sweep"]:
-        if not r["fault"]:
-            continue
-        g = good.get((r["corner"], r["f_hz"]))
-        right = ("-" if g is None else
-                 f"{'divides' if g['ok'] else 'fails'}, I follows CLK {'falls' if g['edges_ok'] else 'rises'}")
-        out.append(f"| {r['corner']} | {_fx(r['f_hz'])} | {right} | {'yes' if r['divides'] else 'no'} "
-                   f"| {'yes' if r['leads'] else 'no'} | {'falls' if r['edges_ok'] else 'rises'} "
-                   f"| {'yes' if r['ok'] else 'no'} | {fault_verdict(r)} |")
-    return out
-
-
 FMAX_HEAD = ["| corner | fmax | first failing point above | what fails there | lowest passing f | "
              "first failing point below | what fails there |", "|---|---|---|---|---|---|---|"]
 SWEEP_HEAD = ["| corner | f_in | passes | divides | I leads Q | phase error deg | swing V | "
               "energy per input cycle fJ |", "|---|---|---|---|---|---|---|---|"]
-FAULT_HEAD = ["| corner | f_in | right wiring | swapped: divides | swapped: I leads Q | swapped: I "
-              "follows CLK | swapped: passes (ok) | verdict |", "|---|---|---|---|---|---|---|---|"]
 
 
 def report_text(data):
@@ -608,7 +568,10 @@ def report_text(data):
          "toggles after each CLK fall and Q copies it after each CLK rise: I leads Q by a "
          "quarter of the output period.", "",
          "| role | devices | w per finger um | fingers | W um | L um |", "|---|---|---|---|---|---|"]
-    for role, v in m["roles"].items():
+    # rows in the topology's order of roles and mirror pairs, sizes in name order: never
+    # the order of iq.json's keys (written sorted), so the report reads the same from it
+    for role in sorted(m["roles"], key=list(cell.roles).index):
+        v = m["roles"][role]
         devs = [d.name for d in cell.devices if d.role == role]
         L.append(f"| {role} | {', '.join(devs)} | {v['w']} | {v['nf']} | {v['w'] * v['nf']:.3g} "
                  f"| {m['l_um']} |")
@@ -623,7 +586,9 @@ def report_text(data):
               "senses Q/QB, latch B senses I/IB), so the output nets' wiring cannot be an exact "
               "image; Magic-extracted C of the pairs (fF):", "",
               "| pair | C | C image | apart |", "|---|---|---|---|"]
-        for k, (a, b, d) in x["pairs_fF"].items():
+        order = [f"{a}/{b}" for a, b in cell.mirror_nets]
+        for k in sorted(x["pairs_fF"], key=order.index):
+            a, b, d = x["pairs_fF"][k]
             L.append(f"| {k} | {a} | {b} | {100 * d:.1f} % |")
         L += [""]
     if data.get("checks"):
@@ -631,7 +596,8 @@ def report_text(data):
               "not in `reports/cells.md`):", "",
               "| cell | width um | kit DRC | kit LVS | ring | pins | XOR vs kit | mirror check |",
               "|---|---|---|---|---|---|---|---|"]
-        for name, r in data["checks"].items():
+        for name in sorted(data["checks"]):
+            r = data["checks"][name]
             L.append(f"| {name} | {r['width']} | {r['drc_errors']} | {r['lvs']} | {r['ring']} "
                      f"| {r['pins']} | {'equal to ' + ', '.join(r['kit_equal']) if r['kit_equal'] else 'no kit cell equal'} "
                      f"| {r['mirror']} |")
@@ -669,8 +635,7 @@ def report_text(data):
         L += [f"## Phase error, swing and energy against input frequency ({label}, nominal)", ""]
         L += SWEEP_HEAD + _sweep_rows(d) + [""]
     if x:
-        typ = [r for r in x["sweep"] if r["corner"] == "typ" and r["ok"] and not r["fault"]
-               and not r.get("proof")]
+        typ = [r for r in x["sweep"] if r["corner"] == "typ" and r["ok"] and not r.get("proof")]
         if typ:
             L += ["The nominal extracted cell's phase error is the layout's systematic error "
                   "(the schematic's is the simulator's, below 0.01 deg): "
@@ -681,26 +646,20 @@ def report_text(data):
                   "total C: averaged over that symmetry the capacitors leave no error, and "
                   "equalising each pair's total C does not remove it (`design/iq/coupling.py`, "
                   "`design/iq/sizing.md`).", ""]
-    for label, d in (("extracted", x), ("schematic", m)):
-        if not d:
-            continue
-        L += [f"## The fault: CLK and CLKB swapped at the pins ({label})", ""]
-        L += FAULT_HEAD + _fault_rows(d) + [""]
-    L += ["Swapping the clocks does not reverse I and Q in this circuit: which latch feeds "
-          "which sets the order, and both latches move by half an input period together. What "
-          "changes is the CLK edge each output follows (I after the CLK rises instead of the "
-          "falls), which the verdict's edge term and the Verilog model catch "
-          "(`tests/test_iq.py`): the swapped cell divides with I leading Q and still fails "
-          "`ok`, the one verdict fmax, the Monte Carlo and the targets read. The swapped runs "
-          "are the planted fault `tests/faults/iq_clock_swap.sub` (CLK and CLKB exchanged on "
-          "the cell's card) applied to a copy of the deck; the product's decks never carry "
-          "it. Where the cell does not reach the proof frequency, the fault runs at 0.8 x its "
-          "fmax at that corner.", "",
+    L += ["## The fault: CLK and CLKB swapped at the pins", "",
+          "Not run here: `tests/test_iq.py` plants it on a copy of the deck (CLK and CLKB "
+          "exchanged on the cell's card) and runs it on the schematic and the extracted cell "
+          "at typ and slow, at the proof points (`iq.json` `proof_hz`). Swapping the clocks "
+          "does not reverse I and Q in this circuit: which latch feeds which sets the order, "
+          "and both latches move by half an input period together. What changes is the CLK "
+          "edge each output follows (I after the CLK rises instead of the falls), which the "
+          "verdict's edge term and the Verilog model catch: the swapped cell divides with I "
+          "leading Q and still fails `ok`, the one verdict fmax, the Monte Carlo and the "
+          "targets read.", "",
           "## Against the thesis (another node: comparison only, never a pass mark)", "",
           "| quantity | thesis | here |", "|---|---|---|"]
     ref = x or m
-    rows = [r for r in ref["sweep"] if r["corner"] == "typ" and r["ok"] and not r["fault"]
-            and not r.get("proof")]
+    rows = [r for r in ref["sweep"] if r["corner"] == "typ" and r["ok"] and not r.get("proof")]
     top = max(rows, key=lambda r: r["f_hz"]) if rows else None
     L += [f"| phase error of the nominal divider | 0.1 deg (thesis 7.2.1, line 534) | "
           f"{_g(top['error_deg']) if top else '-'} deg at {_fx(top['f_hz']) if top else '-'} typ "

@@ -103,7 +103,7 @@ PRIME = (0.04e-9, 0.08e-9)     # s into the gap: CLK rise and fall starts of the
 HOLD = 0.03e-9          # s into the gap: the held nets' switches open (over SWITCH_RAMP,
                         # open when PRIME rises). The gap without it (the nets keep the
                         # last trial's history) is a damaged copy of the deck that only
-                        # the tests make (tests/faults/seq_unheld_gap.py)
+                        # the tests make
 
 
 def bench(ctx):

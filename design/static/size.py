@@ -39,6 +39,9 @@ from apportion.cells import _check_role, load_cell                 # noqa: E402
 from apportion.characterize import divider as d                    # noqa: E402
 from apportion.netlist import schematic                            # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))     # the tests' planted fault, for the swap proof
+from faults import patching, swapped_chain                          # noqa: E402
+
 OUT = Path(__file__).resolve().parent / "sizing.json"
 BUILD = ROOT / "build" / "static_size"
 TYP, SLOW = d.CORNERS
@@ -299,20 +302,25 @@ def proof_items():
     word at typ and at all-ones at slow, 2 judged output periods (56..63 input cycles
     each) after MIX_SETTLE; the 14/15 in both modes at both corners at its targets, 4
     output periods; the P/MODIN swap on apc_static23 in a two-cell chain at slow (typ is
-    in the tests), 4 output periods."""
+    in the tests; the tests' patch on a copy of the chain's deck), 4 output periods."""
     items = [(dataclasses.replace(b, periods=2), TYP, MIX_F) for b in d.mix_benches()]
     items += [(dataclasses.replace(b, periods=2), SLOW, MIX_F) for b in d.mix_benches()
               if b.p == b.p1 == b.p2 == 1]
     for corner, f in ((TYP, 0.8e9), (SLOW, 0.5e9)):
         items += [(dataclasses.replace(b, periods=4), corner, f) for b in d.cell_benches("apc_div1415")]
     items += [(d.Bench("chain", "apc_static23", 1, 1, 0, periods=4), SLOW, 0.8e9),
-              (d.swapped_chain("apc_static23", periods=4), SLOW, 0.8e9)]
+              (swapped_chain("apc_static23", periods=4), SLOW, 0.8e9)]
     return items
 
 
 def proofs():
     pool = d.Pool(d.prepare_schematics(BUILD / "proofs", extracted=(d.MIX_CELLS[0],)))
     out = []
+    with patching(d):       # the swapped chain's deck gets the tests' patch; others unchanged
+        _proofs(pool, out)
+
+
+def _proofs(pool, out):
     try:
         items = proof_items()
         for it in items:

@@ -1,8 +1,140 @@
-"""Planted faults: deliberate test bugs, each applied by a test (or by `make` for a
-report's fault table) to a copy of a generated deck or netlist, never to the product.
+"""Planted faults: deliberate test bugs, each applied by a test (or a design script's
+proof) to a copy of a generated deck, never to the product. The product (apportion/)
+knows nothing of them: no field, argument or path of it names a fault.
 
 - chain_p_modin_swap.sub: P and MODIN exchanged on cell 1 of the divider chain's deck
-  (apportion.characterize.divider.patched, Bench.patch).
-- iq_clock_swap.sub: CLK and CLKB exchanged at the I/Q divider's pins (iq.Job.patch).
+  (swapped_chain: a FaultBench run under patching(divider)).
+- iq_clock_swap.sub: CLK and CLKB exchanged at the I/Q divider's pins (fault_job; its
+  runs go through simulate_iq).
 - seq_unheld_gap.py: the clocked decks' gap does not hold the cell's floating nets.
+
+How a patch reaches a deck: patching(module) is the module's `deck` function wrapped so
+that a bench or job carrying a `patch` (only FaultBench and FaultJob, made here, do) gets
+its deck text patched on the way to ngspice; every other deck passes through unchanged.
+
+A patch file: '#' comment lines (its first line says it is a deliberate test bug), then
+  label: <text>                   what the bench's name says of the fault
+  exchange: <instance> <a> <b>    on the deck's card of <instance>, nodes a and b
+                                  exchanged (each must occur there once)
+Anything else is an error (PatchError): a fault run that cannot be made is an error,
+never a run that fails and reads as the fault caught.
 """
+import contextlib
+import dataclasses
+import functools
+from pathlib import Path
+
+from apportion.characterize import divider, iq
+
+HERE = Path(__file__).resolve().parent
+CHAIN_SWAP = HERE / "chain_p_modin_swap.sub"
+CLOCK_SWAP = HERE / "iq_clock_swap.sub"
+
+
+class PatchError(Exception):
+    """A patch file does not apply to the deck it is meant for (no such card, a node not
+    there once), or cannot be read."""
+
+
+@functools.lru_cache(maxsize=None)
+def read_patch(path):
+    """(label, ((instance, node a, node b), ...)) of a patch file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as e:
+        raise PatchError(f"{path}: {e}") from None
+    if not lines or not lines[0].startswith("# Deliberate test bug"):
+        raise PatchError(f"{path}: the first line must say '# Deliberate test bug: ...'")
+    label, moves = None, []
+    for n, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, value = line.partition(":")
+        words = value.split()
+        if key == "label" and value.strip():
+            label = value.strip()
+        elif key == "exchange" and len(words) == 3:
+            moves.append(tuple(words))
+        else:
+            raise PatchError(f"{path} line {n}: cannot read {line!r}")
+    if label is None or not moves:
+        raise PatchError(f"{path}: needs a label and at least one exchange")
+    return label, tuple(moves)
+
+
+def apply_patch(text, path):
+    """A copy of the deck `text` with the patch file `path` applied. Raises PatchError
+    when the card it names is not in the deck exactly once or a node is not on it once."""
+    _, moves = read_patch(str(path))
+    lines = text.split("\n")
+    for inst, a, b in moves:
+        at = [k for k, l in enumerate(lines) if l.split()[:1] and l.split()[0].lower() == inst.lower()]
+        if len(at) != 1:
+            raise PatchError(f"{path}: {len(at)} cards of {inst} in the deck, want 1")
+        words = lines[at[0]].split()
+        nodes = words[1:]
+        for x in (a, b):
+            if [w.lower() for w in nodes].count(x.lower()) != 1:
+                raise PatchError(f"{path}: node {x} not once on {lines[at[0]]!r}")
+        other = {a.lower(): b, b.lower(): a}
+        lines[at[0]] = " ".join([words[0]] + [other.get(w.lower(), w) for w in nodes])
+    return "\n".join(lines)
+
+
+@dataclasses.dataclass(frozen=True)
+class FaultBench(divider.Bench):
+    """A divider bench whose deck gets the patch file `patch` (under patching(divider));
+    its name says which fault, so its runs never read as the product's bench."""
+    patch: str = ""
+
+    @property
+    def name(self):
+        return f"{super().name} ({read_patch(self.patch)[0]})"
+
+
+@dataclasses.dataclass(frozen=True)
+class FaultJob(iq.Job):
+    """An I/Q job whose deck gets the patch file `patch` (runs through simulate_iq)."""
+    patch: str = ""
+
+
+def swapped_chain(cell="apc_tspc23", **kw):
+    """The fault: P0 = 1, P1 = 0 (ratio 5) with cell 1's P and MODIN swapped: cell 1 then
+    has MODIN = 0 and never pulses MODOUT, so cell 0 never swallows: ratio 4."""
+    return FaultBench("chain", cell, 1, 1, 0, patch=str(CHAIN_SWAP), **kw)
+
+
+def fault_job(job, patch=CLOCK_SWAP):
+    """The I/Q job `job` with the patch file applied to its deck."""
+    fields = {f.name: getattr(job, f.name) for f in dataclasses.fields(iq.Job)}
+    return FaultJob(**fields, patch=str(patch))
+
+
+def _patching_deck(deck):
+    @functools.wraps(deck)
+    def patched_deck(obj, *args, **kw):
+        text = deck(obj, *args, **kw)
+        patch = getattr(obj, "patch", "")
+        return apply_patch(text, patch) if patch else text
+    patched_deck.planted = True
+    return patched_deck
+
+
+@contextlib.contextmanager
+def patching(module):
+    """Within the block, module.deck (divider or iq) patches the decks of FaultBench and
+    FaultJob objects; others pass through unchanged."""
+    deck = module.deck
+    module.deck = _patching_deck(deck)
+    try:
+        yield
+    finally:
+        module.deck = deck
+
+
+def simulate_iq(job):
+    """iq.simulate(job) with a FaultJob's deck patched: the job function the tests give
+    run_jobs, whose worker processes run one job at a time (so the wrapper, in place for
+    this call only, meets no other job)."""
+    with patching(iq):
+        return iq.simulate(job)

@@ -39,7 +39,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast of the (cell, corner) groups whose inputs changed, Liberty written from the groups (What `make` regenerates, below); `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; figures `fig.nldm-*`) | about 90 s [R1] |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute [R1] |
 | `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out, of the cells (and the two-cell chain) whose inputs changed; `reports/dividers.md` and `.json` written from the rows | every row: about 90 CPU-minutes [R2]; one cell (apc_tspc_div2): 54 runs, under 2 minutes on 3 cores [R8] |
-| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the swapped-clock fault, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min [R5], I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s` [R6]; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds) [R5]; a longer sweep of the same netlists resumes |
+| `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min [R5], I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s` [R6]; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds) [R5]; a longer sweep of the same netlists resumes |
 | `make unmet` | `reports/unmet.md`: every item of `SPEC.md` not built or a draft, every built item whose evidence is missing, every figure of `targets.yaml` the committed measurements do not meet, every listed miss (`misses.yaml`); also rewrites SPEC.md's figures table | 1 s [R1] |
 | `make wires` | wire length and Magic-extracted C per net of every cell whose GDS or record changed: `reports/wires.md` and `.json` (figures `fig.*-wire-*`) | about 30 s [R3] |
 | `make datasheets` | one PNG page per cell whose page inputs changed into `libs.ref/apc_sg13g2/doc/` | 20 s [R1] |
@@ -290,7 +290,8 @@ its flat reference carries (`cells.read_cell`); the flow reads the library LEF
 Magic-extracted merged GDS (a statetable of its registers, CLK -> output arcs, setup/hold,
 pulse widths, its die as area), checked by OpenSTA with the library
 (`reports/sta_macros.md`); its datasheet reads its bench figures from
-`doc/<macro>_bench.json` (`python -m apportion.macro --bench`). Extraction and the
+`doc/<macro>_bench.json` (its row of `reports/dividers.json` with the row's hash, written by
+`make dividers`; `python -m apportion.macro --bench` copies it again). Extraction and the
 divider bench take its merged GDS like any cell's. The engine's stages (arrays, gap
 rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_library()`).
 
@@ -320,10 +321,10 @@ rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_lib
 | OpenROAD `check_antennas` on the routed block, every placed input with its LEF gate area (`tests/test_block.py`) | the LEF without gate areas (nothing to check); gate areas cut to 0.0001 um2 (violations counted) |
 | NLDM tables against fresh ngspice at the middle of the table and between the two smallest loads, every combinational cell and corner (`tests/test_tables.py`) | one table value beside the small-load point doubled (which the middle point does not see) |
 | divider bench: every claimed fmax and fmin re-simulated at its passing and first failing point under the one criterion (count, swing, model at 0.95 T; `tests/test_dividers.py`) | P and MODIN swapped on the chain's last cell (ratio 4, not 5: the planted bug `tests/faults/chain_p_modin_swap.sub` on a copy of the chain's deck); a run that times out (a failed run, no other integration method tried); a passing 2/3 run with its MODOUT waveform delayed by 0.3 T (count and swing still pass, `Run.ok` fails on the model); the same div2 waveforms judged against its model with Q inverted; a bench folder without its models (ModelError) |
-| I/Q divider on its schematic bench: passes the verdict `ok` (divides by 2, I leads Q, full swing, I follows the CLK falls and Q the CLK rises) at 4.8 GHz typ and 3.5 GHz slow; built from source, extracted: the same at the committed proof points (typ and slow); the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (the planted bug `tests/faults/iq_clock_swap.sub` on a copy of the deck), schematic, and extracted at typ and slow: `ok` fails on the edge term |
+| I/Q divider on its schematic bench: passes the verdict `ok` (divides by 2, I leads Q, full swing, I follows the CLK falls and Q the CLK rises) at 4.8 GHz typ and 3.5 GHz slow; built from source, extracted: the same at the committed proof points (typ and slow); the Verilog model's edges (`tests/test_iq.py`) | CLK and CLKB swapped at the pins (the planted bug `tests/faults/iq_clock_swap.sub` on a copy of the deck), schematic and extracted at typ and slow: `ok` fails on the edge term |
 | mirror-symmetric cells: device layers equal their mirror image, net pairs' extracted C within 15 % (`tests/test_symmetry.py`) | one GatPoly finger moved 50 nm; the same circuit placed without `mirror:`; bad `mirror:` pairs refused; a pair naming a net the extraction does not hold (fails naming the net) |
 | Monte Carlo reproducible by seed: `apc_iqdiv2` built from source and extracted (its netlist's SHA-256 equal to the committed one), 20 seeds rerun equal the committed `reports/montecarlo.json` exactly, draws read back from every extracted finger; 4 seeds on a local Dask cluster (2 workers) equal the local pool's; one 2/3 yield point rerun (`tests/test_montecarlo.py`) | the committed seeds shifted by one; a planted set of results with failing runs (counted as left out of sigma and listed; counts that hide one refused) |
-| no planted fault in the product: `apportion/` scanned for fault switches (`tests/test_no_fault_switch.py`); every planted fault is a file under `tests/faults/` saying in its first line that it is a deliberate test bug | the removed switches themselves (the scan's patterns must catch them) |
+| no planted fault in the product: `apportion/` scanned for fault switches, patch fields and paths to the tests' faults (`tests/test_no_fault_switch.py`); every planted fault is a file under `tests/faults/` saying in its first line that it is a deliberate test bug, applied by the tests (and design/static/size.py's proofs) to a copy of a deck; `make` runs none | the removed switches themselves (the scan's patterns must catch them) |
 | kit twins: extracted netlist against the kit's CDL; `doc/twins.json` against a fresh simulation of one point per twin (`tests/test_twins.py`) | a device dropped, a width or a length changed; one delay 2 % off, one tie level 20 mV off |
 
 Device-less cells without rings (fill) have nothing for LVS to compare; the report says

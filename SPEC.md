@@ -148,7 +148,7 @@ product.
 | id | what | reference | evidence | status |
 |---|---|---|---|---|
 | fault.mod-swap | mode P and MOD_IN swapped on a 2/3 cell (the chain's ratio changes) | thesis 2.3 | `test:tests/test_dividers.py::test_swapped_p_modin_is_caught` `test:tests/test_views.py::test_p_and_modin_swapped_gives_the_wrong_ratio` `test:tests/test_static_cells.py::test_static23_p_modin_swap_gives_the_wrong_ratio` | built |
-| fault.iq-clock-swap | CLK and CLKB swapped on the I/Q divider, schematic and extracted at typ and slow: the one verdict `ok` (divides, swing, I leads Q, edges) fails, the verdict fmax, the Monte Carlo and the figures use | thesis 4.2 | `test:tests/test_iq.py::test_swapped_clocks_are_caught` `test:tests/test_iq.py::test_extracted_divides_and_swap_caught` `test:tests/test_iq.py::test_committed_fault_rows_fail_the_verdict` | built |
+| fault.iq-clock-swap | CLK and CLKB swapped on the I/Q divider, schematic and extracted at typ and slow: the one verdict `ok` (divides, swing, I leads Q, edges) fails, the verdict fmax, the Monte Carlo and the figures use | thesis 4.2 | `test:tests/test_iq.py::test_swapped_clocks_are_caught` `test:tests/test_iq.py::test_extracted_divides_and_swap_caught` `test:tests/test_iq.py::test_patch_is_a_test_bug_and_must_apply` | built |
 | fault.ring-open | a ring broken open; a gate outside its ring | - | `test:tests/test_damage.py::test_ring_check_catches_a_ring_broken_open` `test:tests/test_damage.py::test_ring_check_catches_a_gate_outside_its_ring` | built |
 | fault.drc | Metal1 spacing cut below M1.b | - | `test:tests/test_damage.py::test_drc_catches_metal1_spacing_below_rule` | built |
 | fault.lvs-cell | the only gate contact removed; a buffer's inner node cut | - | `test:tests/test_damage.py::test_lvs_catches_the_only_gate_contact_removed` `test:tests/test_damage.py::test_lvs_catches_the_buffers_inner_node_cut` | built |
