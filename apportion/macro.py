@@ -294,17 +294,25 @@ def write_macro_views(result, out_dir=None):
     return paths
 
 
-def write_bench_figures(cells, build_dir=BUILD, figures=None):
-    """The divider bench's figures of each macro (fmax at typ and slow, energy per input
-    cycle and CLK -> out at fmax: `figures`, the divider report's {cell: row}, or
-    divider.cell_figures run now) into its datasheet's doc/<cell>_bench.json."""
+def write_bench_figures(cells):
+    """Each macro's doc/<cell>_bench.json from its row of reports/dividers.json (the divider
+    bench's figures with the hash of their inputs, written by `make dividers`): never a run
+    of its own, so the file always carries its row's hash. A macro without a row there
+    stops here (exit 2), nothing written."""
     import json
-    from .characterize.divider import cell_figures
-    from .views.datasheet import macro_bench_path
-    figures = figures or cell_figures([c.name for c in cells], build_dir)
-    for cell in cells:
-        path = macro_bench_path(cell.name)
-        path.write_text(bench_text(cell.name, figures[cell.name]))
+    from . import regen
+    from .characterize.divider import FIGURES
+    try:
+        rows = json.loads(FIGURES.read_text())["cells"]
+    except (OSError, ValueError, KeyError) as err:
+        print(f"error: {FIGURES}: cannot read the divider bench's rows ({err})", file=sys.stderr)
+        return 2
+    missing = [c.name for c in cells if c.name not in rows]
+    if missing:
+        print(f"error: {', '.join(missing)}: no row in {FIGURES.name}; run `make dividers` first",
+              file=sys.stderr)
+        return 2
+    for path in regen.bench_figures(rows, cells):
         print(path)
     return 0
 
@@ -324,7 +332,8 @@ def main(argv=None):
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--bench", action="store_true",
                     help="instead: each macro's divider-bench figures (fmax typ/slow, energy and "
-                         "CLK -> out there) into libs.ref/apc_sg13g2/doc/<cell>_bench.json")
+                         "CLK -> out there), its row of reports/dividers.json, into "
+                         "libs.ref/apc_sg13g2/doc/<cell>_bench.json")
     args = ap.parse_args(argv)
     from . import kit
     try:

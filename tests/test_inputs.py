@@ -147,6 +147,29 @@ def test_macro_bench_file_is_its_row():
     assert bench_text("apc_div1415", damaged) != macro_bench_path("apc_div1415").read_text()
 
 
+def test_macro_bench_command_copies_the_row(monkeypatch, tmp_path):
+    """`python -m apportion.macro --bench` writes each macro's bench file from its row of
+    reports/dividers.json (never a run of its own, without the row's hash): on the
+    committed files it rewrites nothing; with the row removed from a copy of the figures
+    it stops (exit 2) and writes nothing."""
+    from apportion import macro
+    from apportion.cells import macros
+    from apportion.views.datasheet import macro_bench_path
+    before = {m.name: macro_bench_path(m.name).read_text() for m in macros()}
+    assert macro.main(["--bench"]) == 0
+    assert {m.name: macro_bench_path(m.name).read_text() for m in macros()} == before
+    figures = json.loads(dv.FIGURES.read_text())
+    del figures["cells"]["apc_div1415"]
+    copy = tmp_path / "dividers.json"
+    copy.write_text(json.dumps(figures))
+    monkeypatch.setattr(dv, "FIGURES", copy)
+    out = tmp_path / "doc"
+    monkeypatch.setattr("apportion.views.datasheet.macro_bench_path",
+                        lambda name, out_dir=out: out / f"{name}_bench.json")
+    assert macro.main(["--bench"]) == 2
+    assert not out.exists()
+
+
 def test_interpolation_report_is_its_rows():
     text = tables.REPORT.read_text()
     data = json.loads(tables.REPORT.with_suffix(".json").read_text())

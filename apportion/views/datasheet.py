@@ -386,9 +386,9 @@ def _write_sequential(cell, gds_dir, out_dir, lib_dir):
 
 
 def macro_bench_path(name, out_dir=LIB_DIR / "doc"):
-    """A hard macro's divider-bench figures beside its page (doc/<cell>_bench.json, written
-    by `python -m apportion.macro --bench`): its own view, as doc/twins.json is the
-    row cells'."""
+    """A hard macro's divider-bench figures beside its page (doc/<cell>_bench.json: its row
+    of reports/dividers.json, written by `make dividers` or `python -m apportion.macro
+    --bench`): its own view, as doc/twins.json is the row cells'."""
     return Path(out_dir) / f"{name}_bench.json"
 
 
@@ -401,7 +401,7 @@ def macro_bench_rows(name, figures_path=None):
     from ..characterize.divider import FIGURES, KIT_DFF, KIT_DFF_PEX
     kit = json.loads(Path(FIGURES).read_text())["cells"]
     path = Path(figures_path or macro_bench_path(name))
-    # not measured yet: the page says so (`python -m apportion.macro --bench`, `make all`)
+    # not measured yet: the page says so (`make dividers`, `make all`)
     ours = json.loads(path.read_text()) if path.exists() else {}
     cols = [ours.get(name), kit.get(KIT_DFF_PEX), kit.get(KIT_DFF)]
 
