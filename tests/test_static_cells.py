@@ -5,8 +5,8 @@ cell built and extracted by the fixture), apc_div1415 the hard macro (Magic-extr
 its merged GDS: conftest's macro_1415; its own divide points in tests/test_macro.py),
 apc_sdff ready (its extracted figures are reports/dividers.md's). The full-length figures
 are design/static/size.py's (design/static/README.md, sizing.json). The 2/3 cell's proofs
-run at F23 (typ) and F23_SLOW, below its extracted fmax (its targets, 1.2 / 0.8 GHz, are
-not met: reports/unmet.md).
+run at F23 (typ) and F23_SLOW, below its extracted fmax (its targets, 1.2 / 0.8 GHz: the
+slow one is not met, design/static/README.md).
 
 - apc_static23 divides by 3 when P = MODIN = 1 and by 2 otherwise, MODOUT pulsing once
   per OUT period when MODIN = 1: count, swing and the Icarus model, cycle by cycle, at
@@ -33,7 +33,8 @@ from apportion.characterize import divider as d
 from faults import patching, swapped_chain
 
 TYP, SLOW = d.CORNERS
-# apc_static23 extracted: fmax 0.669 GHz typ, 0.407 GHz slow (design/static/sizing.json).
+# apc_static23 extracted: fmax 1.33 GHz typ, 0.787 GHz slow (design/static/sizing.json,
+# C1S2; 0.669 / 0.407 GHz on the earlier stacked-latch flip-flop, when these were set).
 # The model comparison samples at 0.95 T after the CLK rise; MODOUT changes after the
 # falling edge, so its CLK-fall -> MODOUT delay must stay below 0.45 T: at 0.7 GHz typ and
 # 0.4 GHz slow it does not in the /2 mode (count and swing pass, the samples of MODOUT
@@ -337,3 +338,27 @@ def test_committed_topologies_are_the_generators():
         gen.main(tmp)
         for name in gen.FILES:
             assert (Path(tmp) / name).read_text() == (gen.TOPO / name).read_text(), name
+
+
+def test_net_matching_counts_fingers():
+    """divider.extracted_names (sequential.match_nets) matches a device of nf fingers to
+    its nf extracted devices (apc_static23's clock inverter has two fingers); a netlist
+    one finger short is refused."""
+    import dataclasses
+    from apportion.cells import load_cell
+    from apportion.characterize.sequential import SequentialError, match_nets
+    from apportion.extract import parse_netlist
+    rec = load_cell("apc_sdff")
+    rec = dataclasses.replace(rec, roles={**rec.roles, "nck": {"w": 0.4, "nf": 2}})
+    inner = {n: f"n_{i}" for i, n in enumerate(sorted({n for x in rec.devices for n in (x.d, x.g, x.s)}
+                                                      - set(rec.ports)))}
+    model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+    cards = [f"X{x.name}_{k} {inner.get(x.d, x.d)} {inner.get(x.g, x.g)} {inner.get(x.s, x.s)} "
+             f"{'VSS' if x.type == 'nmos' else 'VDD'} {model[x.type]} w={rec.roles[x.role]['w']}u l=0.13u"
+             for x in rec.devices for k in range(rec.roles[x.role]["nf"])]
+    text = "\n".join([f".subckt {rec.name} {' '.join(rec.ports)}", *cards, ".ends"])
+    names = match_nets(rec, parse_netlist(text))
+    assert all(names[n] == m for n, m in inner.items())
+    short = "\n".join(l for l in text.splitlines() if not l.startswith("XMNCK_1"))
+    with pytest.raises(SequentialError, match="devices in the topology"):
+        match_nets(rec, parse_netlist(short))

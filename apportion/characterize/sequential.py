@@ -379,9 +379,13 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 def match_nets(cell, net):
     """Topology net -> extracted node name, by matching devices one to one (type, finger
-    width, gate net, source/drain nets either way round); ports map to themselves.
+    width, gate net, source/drain nets either way round; a device of nf fingers as nf
+    devices); ports map to themselves.
     Raises SequentialError when no consistent matching exists."""
-    topo = [(d.type, snap(cell.roles[d.role]["w"]), d.d, d.g, d.s) for d in cell.devices]
+    # a device of nf fingers is nf devices of the extracted netlist (one per finger, each
+    # of the finger's width), all on the device's nets
+    topo = [(d.type, snap(cell.roles[d.role]["w"]), d.d, d.g, d.s) for d in cell.devices
+            for _ in range(cell.roles[d.role].get("nf", 1))]
     ext = [(MODELS.get(x.model), snap(x.w), x.d, x.g, x.s) for x in net.devices]
     if len(topo) != len(ext):
         raise SequentialError(f"{cell.name}: {len(topo)} devices in the topology, "

@@ -105,12 +105,17 @@ CANDIDATES["apc_div1415"] = {
 OPTIONS = {"apc_div1415": {"steps": 3, "periods": 4, "grid": (0.5e9, 1e9, 2e9, 4e9)}}
 
 
+def _spec(w):
+    """A role's width: w (um, one finger) or [w, nf] (nf fingers of w each)."""
+    return {"w": w[0], "nf": w[1]} if isinstance(w, (list, tuple)) else {"w": w, "nf": 1}
+
+
 def record(cell, roles, critical=None):
     """The cell's record with other widths (checked as cells/*.yaml are: a width that does
     not fit the template is refused) and, if given, other critical nets."""
     base = load_cell(cell)
     types = {d.role: d.type for d in base.devices}
-    checked = {r: _check_role(cell, r, {"w": w, "nf": 1}, types[r]) for r, w in roles.items()}
+    checked = {r: _check_role(cell, r, _spec(w), types[r]) for r, w in roles.items()}
     if critical is None:
         return dataclasses.replace(base, roles=checked)
     return dataclasses.replace(base, roles=checked, critical=tuple(critical))
@@ -215,6 +220,21 @@ def save(results):
 SDFF_J0 = {**_ff(0.6, 0.79, 0.3, 0.15, 0.15, ck=(0.3, 0.45), di=(0.2, 0.3)), "nq": 0.3, "pq": 0.45}
 SDFF_N0 = {**_ff(0.79, 0.79, 0.3, 0.15, 0.15, ck=(0.4, 0.6), di=(0.3, 0.45)), "nq": 0.3, "pq": 0.45}
 GATES_E = {k: v for k, v in CANDIDATES["apc_static23"]["E"].items() if k not in FF}
+
+# The flip-flop of nMOS pass latches (topologies.py pass_latch, LATCH = "pass"): master
+# pass nMOS nmp, slave pass nMOS nsp, keepers pmk/nmk/nmf and psk/nsk/nsf, the slave's
+# two input inverters nx/px, clock inverter, data inverter and Q/QB inverters.
+LATCH = "pass"
+FF_PASS = ("nck pck ndi pdi nmp pmk nmk nmf nx px nsp psk nsk nsf").split()
+
+
+def _pf(mp, sp, pk, nk=0.15, nf=0.15, ck=(0.79, 1.2), di=(0.5, 0.75), x=(0.5, 0.3), q=(0.6, 0.6)):
+    return {"nck": ck[0], "pck": ck[1], "ndi": di[0], "pdi": di[1], "nmp": mp, "pmk": pk,
+            "nmk": nk, "nmf": nf, "nx": x[0], "px": x[1], "nsp": sp, "psk": pk, "nsk": nk,
+            "nsf": nf, "nq": q[0], "pq": q[1]}
+
+
+SDFF_C1 = _pf(0.79, 0.79, 0.15)
 EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's list)}
     "apc_sdff": {
         "E": (CANDIDATES["apc_sdff"]["E"], None),
@@ -224,6 +244,11 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
         "L0": ({**_ff(0.4, 0.5, 0.3, 0.15, 0.15, ck=(0.2, 0.3), di=(0.15, 0.2)), "nq": 0.3, "pq": 0.45}, ()),
         "J": (SDFF_J0, None),
         "N0": (SDFF_N0, ()),
+        # pass latches (LATCH = "pass"); C1: the X and Q inverters skewed to the nMOS (they
+        # answer the slow rising edge of a latch node), keepers at the minimum
+        "C1": (SDFF_C1, ()),
+        "P11": (_pf(0.79, 0.79, 0.2, x=(0.79, 0.45), q=(0.79, 0.8)), ()),
+        "C2": (_pf(0.79, 0.79, 0.15, di=(0.3, 0.45)), ()),
     },
     # the 2/3 cell: gates as chosen on the schematic (E), flip-flops as apc_sdff's sets
     "apc_static23": {
@@ -237,6 +262,12 @@ EXTRACTED = {      # cell: {name: (roles, critical nets: None = the topology's l
                  "noa": 0.5, "poa": 0.75, "nnr": 0.5, "pnr": 0.75, "nne": 0.4, "pne": 0.4}, None),
         "N0G2": ({**{k: v for k, v in SDFF_N0.items() if k in FF}, **GATES_E, "nna": 0.5, "pna": 0.5,
                   "noa": 0.79, "poa": 1.2, "nnr": 0.79, "pnr": 1.2, "nne": 0.6, "pne": 0.6}, None),
+        # pass-latch flip-flops (apc_sdff's C1), the states read through inverters (q: A1,
+        # A1B, A2), the MODOUT latch a pass latch; one clock inverter of two fingers for
+        # the four latches; gates as N0G2
+        "C1S2": ({**{k: v for k, v in SDFF_C1.items() if k in FF_PASS or k in ("nq", "pq")},
+                  "nck": [0.79, 2], "pck": [1.2, 2], "nna": 0.5, "pna": 0.5, "noa": 0.79, "poa": 1.2,
+                  "nnr": 0.79, "pnr": 1.2, "nne": 0.6, "pne": 0.6, "nout": 0.3, "pout": 0.45}, None),
     },
 }
 
@@ -274,7 +305,7 @@ def extracted(results, cell, names=None):
             d.write_models(bd, [cell])
             pool = d.Pool(bd)
             try:
-                out = {"roles": roles, "critical": list(rec.critical), "drc_errors": drc.errors,
+                out = {"roles": roles, "latch": LATCH, "critical": list(rec.critical), "drc_errors": drc.errors,
                        "lvs_match": lvs.match, "width_um": cell_width(gds, cell)}
                 out["criterion"] = d.FMAX_CRITERION
                 for corner in (TYP, SLOW):
@@ -355,8 +386,11 @@ def choose_extracted(cell, res, energy_limit=None):
     ratio of the best set), which is what the chain above it needs."""
     # like with like: the sets measured under today's fmax criterion (a set measured before
     # the model part joined it is listed, not chosen, until it is measured again)
+    # and the flip-flop of today's topology (sets of the earlier stacked latch, "latch"
+    # absent, are listed, not chosen: their roles no longer exist)
     clean = {n: r for n, r in res.items() if n in EXTRACTED[cell] and r["drc_errors"] == 0
-             and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION}
+             and r["lvs_match"] and r.get("criterion") == d.FMAX_CRITERION
+             and r.get("latch", "stack") == LATCH}
     if not clean:
         raise ValueError(f"{cell}: no clean extracted set measured under the criterion "
                          f"'{d.FMAX_CRITERION}': measure them again (size.py ...-extracted)")
@@ -424,7 +458,7 @@ def check_records(results):
     bad = []
     for cell in sorted(set(CANDIDATES) | {c[:-len("_extracted")] for c in results if c.endswith("_extracted")}):
         rec = load_cell(cell)
-        have = {r: v["w"] for r, v in rec.roles.items()}
+        have = {r: v["w"] if v.get("nf", 1) == 1 else [v["w"], v["nf"]] for r, v in rec.roles.items()}
         ext = results.get(f"{cell}_extracted", {}).get("chosen")
         if ext:
             want, critical = EXTRACTED[cell][ext]
@@ -438,7 +472,7 @@ def check_records(results):
         if cell in MACRO_SOURCES:
             # the flip-flop roles are the placed cell's (the loader), not the sizing's
             placed = load_cell(MACRO_SOURCES[cell]).roles
-            want = {r: w for r, w in want.items() if r not in placed}
+            want = {r: w for r, w in want.items() if r not in placed and r not in FF}
             have = {r: w for r, w in have.items() if r not in placed}
         if have != want:
             bad.append(f"{cell}: cells/{cell}.yaml {have} != {name} {want}")

@@ -6,11 +6,14 @@ the YAML files it writes are committed and are what every stage reads.
 The flip-flop (thesis *Design of Low power Dividers for a Bluetooth Frequency
 Synthesizer*, 3.2.1-3.2.2, lines 363-386): a negative latch (master,
 transparent while CLK = 0) into a positive latch (slave, transparent while CLK = 1).
-Each latch is two cross-coupled inverters (the keeper) set and reset through nMOS only:
-the node pair is pulled down by a data nMOS on each side over one shared clocked nMOS
-foot, and the keeper's two nMOS share a foot clocked by the opposite phase, so the keeper
-holds only in the half cycle in which the latch is opaque. Every clocked device is an
-nMOS (CLK or its local inverse CLKB); no pMOS sees the clock.
+Each latch is two cross-coupled inverters (the keeper) written through two nMOS pass
+transistors (pass_latch; Figure 3.12's "threshold drop due to nMOS pass transistor"), and
+the keeper's two nMOS share a foot clocked by the opposite phase, so the keeper holds only
+in the half cycle in which the latch is opaque. Every clocked device is an nMOS (CLK or
+its local inverse CLKB); no pMOS sees the clock. `latch` (the node pair pulled down by a
+data nMOS on each side over one clocked foot) is the earlier flip-flop's latch, kept for
+apc_static23's MODOUT retiming latch, whose inputs are a slave's nodes (gates only, so it
+loads them with no pass transistor).
 """
 from pathlib import Path
 
@@ -41,11 +44,35 @@ def latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
     dev(out, f"M{p}N{which.upper()}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
 
 
+def pass_latch(out, p, which, d, db, clk_data, clk_keep, node, nodeb):
+    """One latch of nMOS pass transistors (thesis 3.2.1, lines 377-379: "threshold drop
+    due to nMOS pass transistor ... QB can go low easily, then node Q can be pulled up
+    through MP of clocked keeper"): node <- d and nodeb <- db, each through one nMOS
+    (gate clk_data) while clk_data = 1: the low side is pulled to 0, the high side to
+    VDD - Vt, and the keeper pMOS completes it. Held by the keeper (cross-coupled
+    inverters, their nMOS on one foot clocked by clk_keep) while clk_keep = 1.
+    `which` is m (master) or s (slave): the role prefix."""
+    w, k = which.upper(), f"{p}{which.upper()}K"
+    dev(out, f"M{p}N{w}P", "nmos", f"n{which}p", node, clk_data, d)
+    dev(out, f"M{p}N{w}PB", "nmos", f"n{which}p", nodeb, clk_data, db)
+    dev(out, f"M{p}P{w}K", "pmos", f"p{which}k", node, nodeb, "VDD")
+    dev(out, f"M{p}P{w}KB", "pmos", f"p{which}k", nodeb, node, "VDD")
+    dev(out, f"M{p}N{w}K", "nmos", f"n{which}k", node, nodeb, k)
+    dev(out, f"M{p}N{w}KB", "nmos", f"n{which}k", nodeb, node, k)
+    dev(out, f"M{p}N{w}F", "nmos", f"n{which}f", k, clk_keep, "VSS")
+
+
 def flop_core(out, p, d, db, s, sb, clkb="CLKB"):
-    """Master-slave pair: s <- d at the rising CLK edge (sb = !s); clkb = !CLK."""
+    """Master-slave pair: s <- d at the rising CLK edge (sb = !s); clkb = !CLK.
+    Master: pass latch from d/db (d and db are driven by gates: the D pin's driver and
+    the data inverter, or the 2/3 cell's logic gates). Slave: pass latch from X = !MB and
+    XB = !M (two inverters, role x), so that the slave, when it opens, is driven by
+    inverters and never back-drives the master's keeper through its pass nMOS."""
     m, mb = f"{p}M", f"{p}MB"
-    latch(out, p, "m", d, db, clkb, "CLK", m, mb)
-    latch(out, p, "s", m, mb, "CLK", clkb, s, sb)
+    pass_latch(out, p, "m", d, db, clkb, "CLK", m, mb)
+    inv(out, "XM", "x", f"{p}XB", m, p)
+    inv(out, "XMB", "x", f"{p}X", mb, p)
+    pass_latch(out, p, "s", f"{p}X", f"{p}XB", "CLK", clkb, s, sb)
 
 
 def sdff_devices(out, p="", d="D", q="Q", qb="QB", clock=True):
@@ -73,17 +100,22 @@ def dump(path, header, body, devices, tail):
 
 SDFF_HEAD = """
 Static positive-edge D flip-flop with nMOS-only clocking (thesis *Design of Low power
-Dividers for a Bluetooth Frequency Synthesizer*, 3.2.1 latch, Figure 3.11, lines 363-379;
-3.2.2 flip-flop, Figure 3.13, lines 380-386), written by design/static/topologies.py
-(edit there, not here).
+Dividers for a Bluetooth Frequency Synthesizer*, 3.2.1 latch, Figures 3.11-3.12, lines
+363-379; 3.2.2 flip-flop, Figure 3.13, lines 380-386), written by
+design/static/topologies.py (edit there, not here).
 CLKB = !CLK (MPCK/MNCK); DB = !D (MPDI/MNDI).
-Master latch M/MB, transparent while CLK = 0: MB pulled low by D, M by DB, over the foot
-MNMC (gate CLKB); the keeper (cross-coupled MPMK/MNMK pairs) holds M/MB through its foot
-MNMF (gate CLK), i.e. only while the latch is opaque.
-Slave latch S/SB, transparent while CLK = 1: SB pulled low by M, S by MB, over MNSC
-(gate CLK); keeper foot MNSF (gate CLKB).
+Master latch M/MB, transparent while CLK = 0: M <- D and MB <- DB through the pass nMOS
+MNMP/MNMPB (gate CLKB): the low side is pulled to 0, the high side to VDD - Vt and
+completed by the keeper pMOS (line 379: "QB can go low easily, then node Q can be pulled
+up through MP of clocked keeper"); the keeper (cross-coupled MPMK/MNMK pairs) holds M/MB
+through its foot MNMF (gate CLK), i.e. its nMOS only while the latch is opaque.
+X = !MB, XB = !M (MNXMB/MPXMB, MNXM/MPXM): the slave is driven by these inverters, so that
+its pass nMOS never back-drive the master's keeper.
+Slave latch S/SB, transparent while CLK = 1: S <- X, SB <- XB through MNSP/MNSPB (gate
+CLK); keeper foot MNSF (gate CLKB).
 S = D sampled at the rising CLK edge; Q = !SB, QB = !S (output inverters).
 Every node is driven or held by a keeper in both clock phases: no dynamic node.
+The D pin reaches the master's pass nMOS (a diffusion) as well as the data inverter's gate.
 A divide-by-2 is this cell with QB wired to D.
 """
 SDFF_BODY = """
@@ -124,8 +156,8 @@ for a Bluetooth Frequency Synthesizer*, 3.3, Figure 3.14, lines 387-395; chain p
 2.3, lines 246-262), written by design/static/topologies.py (edit there, not here).
 Same pins and the same state machine as apc_tspc23 (topology tspc_23; MODOUT half a CLK
 period later, see below), so the two stack in one ripple chain.
-Three flip-flops of the apc_sdff circuit (master-slave, nMOS-only clocking, keepers)
-share one clock inverter (CLKB). State: qb1 = F1_S, qb2 = F2_S, modout = F3_S.
+Three flip-flops of the apc_sdff circuit (master-slave pass latches, nMOS-only clocking,
+keepers) share one clock inverter (CLKB). State: qb1 = F1_S, qb2 = F2_S, modout = F3_S.
 Prescaler logic: FF1 takes D1 = !(qb1 & (qb2 | MCB)) (OAI21; = !qb1 | (qb1 & !qb2 & MC)):
   it toggles (divide by 2) and, when MC = P & MODIN = 1 in state (qb1, qb2) = (1, 0),
   stays high one more CLK period (the swallow: divide by 3).
@@ -134,8 +166,8 @@ End-of-cycle logic: FF2 takes D2 = qb1 & !qb2 = NOR(!qb1, qb2) (the end-of-cycle
   inverter), so MODOUT is high for exactly one CLK period per OUT period when MODIN = 1.
   MC = P & MODIN (NAND2 MCB, used inverted by the OAI21).
 MODOUT leaves through a negative latch (F3R_, transparent while CLK = 0, the masters'
-  circuit): it changes on the falling CLK edge, half a CLK period after FF3. Why: in a
-  chain this cell is clocked by the OUT of the cell before it, and MODOUT is that cell's
+  pass latch, written from F3_Y = !F3_SB and F3_YB = !F3_S): it changes on the falling
+  CLK edge, half a CLK period after FF3. Why: in a chain this cell is clocked by the OUT of the cell before it, and MODOUT is that cell's
   MODIN. apc_tspc23's end-of-cycle and swallow stages evaluate MODIN throughout its
   CLK-high phase after an edge with A2 = 1 (its /2 OUT-rise edge), the very phase in
   which this cell's clock rises: a MODOUT that changed on that rising edge reached
@@ -144,6 +176,8 @@ MODOUT leaves through a negative latch (F3R_, transparent while CLK = 0, the mas
   this cell's CLK falls, an edge of the TSPC cell with A2 = 0, and still a TSPC input
   period before the edge that reads it.
 OUT = !qb1 and MODOUT = modout_n through output inverters (F1_S, F3_RB into them).
+The gates read the states through inverters next to the flip-flops (A1 = !F1_SB = qb1,
+A1B = !F1_S, A2 = !F2_SB = qb2): a latch node drives no gate across the cell.
 """
 S23_BODY = """
 ports: {CLK: input, P: input, MODIN: input, OUT: output, MODOUT: output, VDD: power, VSS: ground}
@@ -162,22 +196,28 @@ def static23_devices():
     dev(out, "MNAM", "nmos", "nna", "na1", "MODIN", "VSS")
     dev(out, "MPAP", "pmos", "pna", "MCB", "P", "VDD")
     dev(out, "MPAM", "pmos", "pna", "MCB", "MODIN", "VDD")
-    # D1 = !(qb1 & (qb2 | MCB))  (OAI21)
-    dev(out, "MNO1", "nmos", "noa", "D1", "F1_S", "o1")
-    dev(out, "MNO2", "nmos", "noa", "o1", "F2_S", "VSS")
+    # D1 = !(qb1 & (qb2 | MCB))  (OAI21), on the buffered states A1 = qb1, A2 = qb2
+    dev(out, "MNO1", "nmos", "noa", "D1", "A1", "o1")
+    dev(out, "MNO2", "nmos", "noa", "o1", "A2", "VSS")
     dev(out, "MNO3", "nmos", "noa", "o1", "MCB", "VSS")
-    dev(out, "MPO1", "pmos", "poa", "D1", "F1_S", "VDD")
-    dev(out, "MPO2", "pmos", "poa", "D1", "F2_S", "o2")
+    dev(out, "MPO1", "pmos", "poa", "D1", "A1", "VDD")
+    dev(out, "MPO2", "pmos", "poa", "D1", "A2", "o2")
     dev(out, "MPO3", "pmos", "poa", "o2", "MCB", "VDD")
     inv(out, "F1DI", "di", "F1_DB", "D1")
     flop_core(out, "F1_", "D1", "F1_DB", "F1_S", "F1_SB")
+    # the slave's nodes drive only inverters next to them (the gates' wires and their
+    # coupling stay off the latch nodes, whose high side a 0.15 um keeper pMOS holds)
+    inv(out, "Q1", "q", "A1", "F1_SB")
+    inv(out, "OUT", "out", "OUT", "F1_S")
+    inv(out, "Q1B", "q", "A1B", "F1_S")
     # D2 = NOR(!qb1, qb2) = qb1 & !qb2
-    dev(out, "MNR1", "nmos", "nnr", "D2", "F1_SB", "VSS")
-    dev(out, "MNR2", "nmos", "nnr", "D2", "F2_S", "VSS")
-    dev(out, "MPR1", "pmos", "pnr", "r1", "F1_SB", "VDD")
-    dev(out, "MPR2", "pmos", "pnr", "D2", "F2_S", "r1")
+    dev(out, "MNR1", "nmos", "nnr", "D2", "A1B", "VSS")
+    dev(out, "MNR2", "nmos", "nnr", "D2", "A2", "VSS")
+    dev(out, "MPR1", "pmos", "pnr", "r1", "A1B", "VDD")
+    dev(out, "MPR2", "pmos", "pnr", "D2", "A2", "r1")
     inv(out, "F2DI", "di", "F2_DB", "D2")
     flop_core(out, "F2_", "D2", "F2_DB", "F2_S", "F2_SB")
+    inv(out, "Q2", "q", "A2", "F2_SB")
     # D3 = D2 & MODIN: NAND2 gives D3B, FF3's data inverter gives D3
     dev(out, "MNE2", "nmos", "nne", "D3B", "D2", "e1")
     dev(out, "MNEM", "nmos", "nne", "e1", "MODIN", "VSS")
@@ -185,9 +225,11 @@ def static23_devices():
     dev(out, "MPEM", "pmos", "pne", "D3B", "MODIN", "VDD")
     inv(out, "F3DI", "di", "D3", "D3B")
     flop_core(out, "F3_", "D3", "D3B", "F3_S", "F3_SB")
-    # MODOUT retimed to the falling CLK edge by a negative latch (as the masters)
-    latch(out, "F3R_", "m", "F3_S", "F3_SB", "CLKB", "CLK", "F3_R", "F3_RB")
-    inv(out, "OUT", "out", "OUT", "F1_S")
+    # MODOUT retimed to the falling CLK edge by a negative latch (the masters' pass
+    # latch), written from two inverters on FF3's slave nodes (F3_Y = modout)
+    inv(out, "Y", "x", "F3_Y", "F3_SB")
+    inv(out, "YB", "x", "F3_YB", "F3_S")
+    pass_latch(out, "F3R_", "m", "F3_Y", "F3_YB", "CLKB", "CLK", "F3_R", "F3_RB")
     inv(out, "MOD", "out", "MODOUT", "F3_RB")
     return out
 

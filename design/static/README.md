@@ -36,6 +36,7 @@ Cores are recorded for S8 only. typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 1
 | S7 | the hard macro built by `python -m apportion.macro` (ORFS, kit DRC and LVS, flat comparison), extracted, and its fmax bisection by scripts kept under /tmp and not committed (points through `divider.Pool`) | a79109e | typ, slow | not recorded |
 | S8 | `CI=true taskset -c 0,1 pytest tests/test_static_cells.py` (the two cores shared with `apportion verify`); before: the same file alone on two cores (e837224) | 07f1acb | typ, slow | 2 (cores 0, 1) |
 | S9 | the mixed chain and the 14/15 checks on schematics while the retiming latch was found (tests/test_static_cells.py of that commit: 15 passed in 5.2 min on 2 cores), and the decks of the drawn cells compared before and after the bench's extension (command not recorded) | ebdab1d | typ, slow | 2 |
+| S10 | `design/static/size.py sdff-extracted` (candidate C1), `quick` screens (S1, C1S2), `static23-extracted C1S2`, `choose` (the one fmax criterion; kit DRC and LVS of each set); tests/test_static_cells.py's single- and two-cell benches on the final drawings | aea9e75, 3920312, cf49e3a, a8cc9a5 | typ, slow | not recorded |
 
 Bench: `apportion/characterize/divider.py`, unchanged for the drawn cells (their decks are
 byte-identical to before, 30 decks compared [S9]), extended by a netlist source per cell record
@@ -54,25 +55,37 @@ leaves a choice open, the choice and its reason are stated.
 
 ### apc_sdff: static flip-flop with nMOS-only clocking (3.2.1, 3.2.2; lines 363-386)
 
-- Latch (lines 371-378: "only nMOS clocked transistors", "two cross-coupled ... inverter
-  with clock control through gate of nMOS", "Keeper is active only one half cycle"): a
-  node pair (M, MB) held by two cross-coupled inverters; the pair is set through nMOS
-  only, MB pulled down by D and M by DB over one shared clocked nMOS foot; the keeper's two
-  nMOS share a foot clocked by the opposite phase, so the keeper holds only in the half
-  cycle in which the latch is opaque (while transparent, the data nMOS hold the low node
-  and the keeper pMOS the high one). As line 378 describes, the side that is pulled low
-  flips first and the keeper pMOS restores the other side to VDD: full levels without a
-  pMOS on the clock and without a threshold drop at the outputs.
-- Flip-flop (line 385): a negative latch (transparent while CLK = 0, data foot on
-  CLKB, keeper foot on CLK) into a positive latch (data foot on CLK, keeper foot on CLKB).
-  One local clock inverter makes CLKB; one inverter makes DB from D; Q = !SB and QB = !S
-  through output inverters (the latch nodes never see the load). 24 transistors; the CLK
-  pin sees two nMOS feet and the clock inverter.
-- Departure: the thesis's keeper figure is not in the text; the keepers here are
-  clocked only in their nMOS (foot), so that every clocked device is an nMOS. The rising
-  edge overlaps CLK and CLKB for one inverter delay (hold time of about that), the falling
-  edge leaves both latches briefly undriven (a few tens of ps, on node capacitance).
+- Latch (lines 371-379: "only nMOS clocked transistors", "two cross-coupled ... inverter
+  with clock control through gate of nMOS", "Keeper is active only one half cycle",
+  Figure 3.12: "Threshold drop due to nMOS pass transistor is managed ...: If input D is
+  high, QB can go low easily, then node Q can be pulled up through MP of clocked
+  keeper"): a node pair (M, MB) held by two cross-coupled inverters, written through two
+  nMOS **pass transistors** (M <- D, MB <- DB, gate CLKB for the master): the low side is
+  pulled to 0 through one nMOS, the high side to VDD - Vt, and the keeper pMOS completes
+  it to VDD. The keeper's two nMOS share a foot clocked by the opposite phase, so the
+  keeper holds only in the half cycle in which the latch is opaque (while transparent, the
+  pass nMOS hold the low node and the keeper pMOS the high one). Full levels without a
+  pMOS on the clock.
+- Flip-flop (lines 382-384): a negative latch (transparent while CLK = 0, pass gates on
+  CLKB, keeper foot on CLK) into a positive latch (pass gates on CLK, keeper foot on CLKB).
+  One local clock inverter makes CLKB; one inverter makes DB from D (the D pin reaches
+  the master's pass nMOS M <- D and the data inverter's gate); the slave is written from
+  X = !MB and XB = !M, two inverters, so that when it opens its pass nMOS are driven by
+  inverters and do not back-drive the master's keeper (its nMOS are 0.15 um); Q = !SB and
+  QB = !S through output inverters (the latch nodes never see the load). 26 transistors;
+  the CLK pin sees the slave's two pass nMOS, the master's keeper foot and the clock
+  inverter.
+- Departure: the thesis's figures are not in the text; the keepers here are clocked only
+  in their nMOS (foot), so that every clocked device is an nMOS, and the X/XB inverters
+  between the latches are ours (above). The rising edge overlaps CLK and CLKB for one
+  inverter delay, the falling edge leaves both latches briefly undriven (a few tens of
+  ps, on node capacitance).
 - No node is dynamic: every node is driven or held in both phases (`dynamic: {}`).
+- The first drawn flip-flop (until the sizing "pass latches" below) set each latch through
+  a pull-down stack instead (MB pulled down by D and M by DB over one clocked nMOS foot,
+  `topologies.py latch`): there the high side rose only through the keeper pMOS, and that
+  restore set its extracted fmax (measured below). apc_static23's MODOUT retiming latch
+  keeps that circuit (its inputs are FF3's slave nodes, which it loads with gates only).
 
 ### apc_static23: static 2/3 cell with end-of-cycle logic (3.3; lines 387-395, 2.3 lines 246-262)
 
@@ -87,10 +100,15 @@ benches, state reading and model comparison apply to it:
 - End-of-cycle logic (lines 392-394): FF2 (qb2) takes qb1 & !qb2 (a NOR), the end-of-cycle
   state; FF3 reclocks MODIN on the same edge, D3 = qb1 & !qb2 & MODIN (a NAND into FF3's
   data inverter), so MODOUT is high for one input period per output period when MODIN = 1
-  ("always reclocks the mod_in signal and outputs to the previous stage", line 394).
+  ("always reclocks the mod_in signal and outputs to the previous stage", line 395).
+  The gates read the states through inverters next to the flip-flops (A1 = !F1_SB = qb1,
+  A1B = !F1_S, A2 = !F2_SB = qb2): no latch node drives a gate across the cell (measured
+  on the first pass-latch drawing, where they did: F1_S carried 24 fF of wire, 6.9 fF of
+  it coupled to CLK, and dipped from VDD to 0.21 V at the CLK fall, held only by its
+  0.15 um keeper pMOS).
   MC = P & MODIN is a NAND2 (MCB) used inverted by the OAI21.
 - MODOUT is retimed to the falling CLK edge by one negative latch (the master latch's
-  circuit) after FF3: it is high for one input period per output period as in
+  circuit, a pass latch, written from two inverters on FF3's slave nodes) after FF3: it is high for one input period per output period as in
   apc_tspc23, half an input period later. Why, found on the mixed chain: this cell is
   clocked by the OUT of the cell before it and its MODOUT is that cell's MODIN.
   apc_tspc23 (a TSPC cell) evaluates MODIN in its end-of-cycle stage throughout the
@@ -103,8 +121,8 @@ benches, state reading and model comparison apply to it:
   after this cell's CLK falls, on an apc_tspc23 edge with A2 = 0, and still one TSPC
   input period before the edge that reads it. Edge-triggered static cells before it do
   not need this, but do not mind it. The Verilog model says so (`modout_n`, negedge).
-- Three apc_sdff flip-flop cores and the retiming latch share one clock inverter;
-  OUT = !qb1 and MODOUT through their own inverters. 86 transistors.
+- Three apc_sdff flip-flop cores and the retiming latch share one clock inverter (two
+  fingers); OUT = !qb1 and MODOUT through their own inverters. 101 transistors.
 - Departure: Vaucher's cell (the thesis's [2], Figure 3.14) gates the latches themselves;
   here the logic sits in static gates in front of whole flip-flops, so that the cell is
   apc_tspc23's state machine exactly and reuses the proven flip-flop. MODIN reaches FF1
@@ -282,6 +300,58 @@ latch nodes critical shortens them but widens the pitch and lengthens the rest (
 J vs J0: the same speed); the topology carries no critical list now. Meeting 2.0 GHz
 extracted needs a different latch (a pMOS-assisted restore or a smaller cell), not widths.
 
+**Pass latches (the flip-flop as drawn now).** Measured first, on N0 extracted (one-off
+runs of the bench's dff2 deck with the latch nodes written out; CLK rise at 0):
+
+| T | SB falls | S rises (keeper pMOS) | D = QB falls | DB rises | CLKB rises | M falls | MB rises (keeper pMOS) |
+|---|---|---|---|---|---|---|---|
+| 1.0 ns | 71 ps | 272 ps | 368 ps | 440 ps | 561 ps | 655 ps | 850 ps |
+| 0.625 ns (1.6 GHz, fails) | 115 ps | 323 ps | 417 ps | 489 ps | 375 ps | 564 ps | not by the next CLK rise |
+
+The node that is pulled low moves in 70-100 ps; the other side rises only through the
+0.3 um keeper pMOS, about 200 ps later, and that restore sits twice in the divide-by-2
+loop (S rise -> QB -> D -> DB -> master; M fall -> MB rise before the next rise). At 1.6
+GHz the master has pulled M low but MB is still low at the next CLK rise, and the slave
+copies the wrong value. Sizing does not move it (quick screens on the extracted drawing,
+N0 and one change each, pass / fail of the dff2 bench at 1.5, 1.7, 2.0 GHz typ, energy at
+1 GHz): keeper pMOS 0.5 / 0.4 / 0.2 um fail at 1.5 GHz (113.6 / 100.8 / 84.4 fJ: the
+stronger keeper costs the fight's energy, the weaker one the restore's speed); Q/QB
+inverters 0.5/0.75 fail at 1.5 (94.5 fJ); keeper nMOS and foot 0.3 fail at 1.5 (96.8 fJ);
+N0 passes 1.5, fails 1.7 (91.2 fJ).
+
+The thesis's own latch is a pass-transistor latch (Figure 3.12, "threshold drop due to
+nMOS pass transistor"; [10]'s condition Vt < VDD - Vt is that of an nMOS pass latch):
+redrawn so (topologies.py `pass_latch`, circuit above), the high side is pulled to
+VDD - Vt through its pass nMOS at once and the keeper only completes it. Screens
+(`quick`, typ, pass / fail; the widths not named are N0's, pass nMOS 0.5 um):
+
+| set | circuit | width um | passes | fails | E fJ |
+|---|---|---|---|---|---|
+| P1 | pass master and slave, D buffered twice into the master | 18.24 | 1.5 GHz | 1.8 | 65.2 (at 1.5 GHz) |
+| PM1 | pass master, stacked slave | 17.76 | - | 1.5 | 80.3 (1.5) |
+| PS1 | stacked master, pass slave | 19.2 | 1.5 | 1.8 | 73.9 (1.5) |
+| P2 | pass master (D pin into its pass nMOS) and slave | 15.84 | 1.5 | 1.8 | 66.5 (1.5) |
+| P10 | P2, pass 0.79, keepers 0.2, Q 0.79/1.2, clock inv 0.79/1.2, X 0.5/0.75, DI 0.5/0.75 | 15.84 | 2.0 | 2.2 | 77.5 (1.6) |
+| P11 | P10, X 0.79/0.45 and Q 0.79/0.8 (skewed to the nMOS) | 15.84 | 2.2 | 2.4 | 76.1 (1 GHz) |
+| P13 / P14 | P10 with critical [M, MB, S, SB] / [CLKB] | 21.6 / 20.64 | 1.0 | 2.0 | 87.1 / 75.6 |
+| C1 | P11, keepers 0.15, X 0.5/0.3, Q 0.6/0.6 | 15.84 | 2.1 | 2.2 | 71.5 |
+| C2 | C1, DI 0.3/0.45 | 15.84 | 1.0 | 2.0 | 70.4 |
+
+(From P11, one change each, E at 1 GHz / 2.2 GHz: keepers 0.15 75.8 fJ / passes; X
+0.5/0.3 73.8 / fails; Q 0.6/0.6 74.0 / fails; DI 0.3/0.45 75.1 / fails; clock inverter
+0.6/0.9 75.4 / fails; master pass 0.6 74.6 / fails; keeper nMOS 0.3 78.2 / fails.) The X
+and Q inverters answer a latch node's slow edge (its rise towards VDD through the pass
+nMOS and the keeper), so they are skewed to the nMOS (a low switching threshold).
+
+C1 through `size.py sdff-extracted C1` (kit DRC 0, LVS match, 15.84 um, the bench's
+find_fmax on STATIC_GRID, 6 bisections): **fmax 2.08 GHz typ (passes 2.089, fails 2.111),
+1.21 GHz slow (passes 1.215, fails 1.228); 71.47 fJ per input cycle at 1 GHz typ**
+(target below sg13g2_dfrbp_1's 73.1 fJ); E_CLK 25.2 fJ (N0: 13.8; the slave's pass nMOS
+are on the CLK pin now, and the 0.79/1.2 clock inverter's gate); CLK -> Q 190 ps at 1 GHz.
+Chosen by `size.py choose`: C1 meets both targets, the lowest energy that does. Thin
+margins: 4 % on fmax, 2 % on energy; the sets either side (C2: less energy, fails 2.0
+GHz; P11: 2.2 GHz, 76 fJ) are the trade.
+
 apc_static23 (every mode with MODOUT), flip-flops as apc_sdff's N0, gates (NAND MCB
 nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice E up:
 
@@ -292,7 +362,7 @@ nna/pna, OAI21 noa/poa, NOR nnr/pnr, NAND D3B nne/pne) from the schematic choice
 | N0G | 0.3/0.3, 0.5/0.75, 0.5/0.75, 0.4/0.4 | 0.4/0.6 | 62.88 | 0 | match | 0.614 GHz (0.878 count and swing) | 0.373 GHz (0.527) | 215.5 | 54.6 | 520 |
 | **N0G2** | 0.5/0.5, 0.79/1.2, 0.79/1.2, 0.6/0.6 | 0.4/0.6 | **62.88** | **0** | **match** | **0.669 GHz** (0.957 count and swing) | **0.407 GHz** (0.569) | 278.5 | 55.2 | 498 |
 
-The fmax figures follow the bench's one criterion [S6] (count, swing and every output equal to the model at 0.95 T; the figures in brackets [S5] were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen: **N0G2**, the highest
+The fmax figures follow the bench's one criterion [S6] (count, swing and every output equal to the model at 0.95 T; the figures in brackets [S5] were judged on count and swing alone, before the model part joined it; N0 and N0C, already failing 0.5 GHz at slow then and slower at typ, were not measured again; the grid reaches down to 0.125 GHz, size.py STATIC_GRID). Targets 1.2 GHz typ, 0.8 GHz slow: not met by any set. Chosen then (the stacked-latch flip-flop): **N0G2**, the highest
 fmax at slow (the corner furthest from its target). What holds it: drawn as one
 62.88 um row (the engine's placement from the device order, see the root README), its
 nets cross the whole cell (Magic C on N0: CLK 25 fF, CLKB 23 fF, D2 18 fF, F2_S 13 fF,
@@ -303,7 +373,35 @@ for its rows). The cell stays `status: draft` (drawn, DRC 0, LVS match, not ship
 besides its speed, its MODOUT register on the falling CLK edge (modout_n) has no Liberty
 form yet (the sequential characterization reads one rising-edge block).
 
-## Proofs (tests/test_static_cells.py): apc_static23 extracted [S8]
+**On the pass-latch flip-flop** (apc_sdff's C1; topology as described above). Quick
+screens first (`quick`, the three sweep modes; S1 and S2 drawn without the kit checks):
+
+| set | what | width um | typ | slow |
+|---|---|---|---|---|
+| S1 | C1 flip-flops in the old gate structure (latch nodes into the gates, stacked MODOUT latch, one 0.79/1.2 clock inverter) | 58.56 | passes 0.8 GHz, fails 1.2 | fails 0.5 |
+| C1S2 | states through inverters (A1, A1B, A2), MODOUT latch a pass latch from two inverters, clock inverter 2 x 0.79 / 2 x 1.2 | 65.28 | passes 1.2, fails 1.5 | passes 0.65, fails 0.8 |
+
+What failed S1 (ngspice, one-off runs with the nodes written out): at 1 GHz typ OUT divides
+right but MODOUT lags: the stacked retiming latch's high side rose through its keeper
+pMOS 190 ps after the low side fell, and MODOUT fell 1.02 ns after the CLK rise, after the
+0.95 T sample; and F1_S (qb1) carried 24 fF of wire across the cell, 6.9 fF of it coupled
+to CLK, and dipped to 0.21 V at the CLK fall (its 0.15 um keeper pMOS alone holds it then).
+C1S2 reads the states through inverters next to each flip-flop and writes the MODOUT latch
+through its pass nMOS from two inverters. What fails C1S2 first at slow (0.8 GHz, MODOUT in
+the /3 and /2 modes): the end-of-cycle path CLK -> F2 -> A2 -> NOR (D2 rises 426 ps after
+A2 falls) -> NAND D3B (178 ps) -> FF3's data inverter (206 ps): D3 reaches FF3 32 ps after
+the next CLK rise. A variant with D3B = NAND3(A1, !qb2, MODIN) from the states (one gate
+less before FF3) and D2B = NAND2 was tried: its routing search had not finished after 35
+minutes (layout_route `assign`), and was stopped; not measured.
+
+C1S2 through `size.py static23-extracted C1S2` (kit DRC 0, LVS match, 65.28 um, find_fmax on
+STATIC_GRID, 6 bisections, every mode with MODOUT): **fmax 1.33 GHz typ (passes 1.340,
+fails 1.354), 0.787 GHz slow (passes 0.788, fails 0.797)**; energy at 1 GHz typ (P = MODIN
+= 1) 207.8 fJ (N0G2: 278.5), E_CLK 72.3 fJ, CLK -> OUT 274 ps. Targets 1.2 GHz typ (met),
+0.8 GHz slow (missed by 1.6 %). Chosen by `size.py choose` (the only set of today's
+flip-flop). The slow target needs the D3 path above shortened.
+
+## Proofs (tests/test_static_cells.py): apc_static23 extracted
 
 `tests/test_static_cells.py` (in `make test`). Each ngspice run is one bench of the
 divider bench: apc_static23 and apc_tspc23 drawn and Magic-extracted by the test's
@@ -316,7 +414,7 @@ qb2 and modout replayed over its own clock edges in the mixed chain,
 
 | test | bench | corner, input frequency | judged |
 |---|---|---|---|
-| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (extracted fmax 0.669 / 0.407 GHz [S6]; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
+| static23 divides as P and MODIN ask | (P, MODIN) = (1,1), (0,1), (1,0) typ; (1,1), (0,1) slow | typ 0.5 GHz, slow 0.3 GHz (set for the stacked-latch drawing, extracted fmax 0.669 / 0.407 GHz [S6], now 1.33 / 0.787 [S10]; at 0.7 / 0.4 GHz the /2 mode counts and swings but its MODOUT, which changes after the falling edge, is sampled at 0.95 T before it settles) | 8 output periods: count (/3 or /2, MODOUT N/ratio or none), 0.9/0.1 VDD swing, model |
 | static23 holds full levels | (1,1), (0,1) | slow, 10 kHz | 4 output periods: count, every OUT/MODOUT sample within 10 % of a rail, model |
 | P/MODIN swap | two apc_static23 in a chain, P0 = 1, P1 = 0 (ratio 5), and the same with cell 1's P and MODIN swapped | typ, 0.5 GHz | the good chain divides by 5 and agrees with the model; the swapped one divides by 4, fails the count and disagrees |
 | 14/15 divides by 14 and 15 | P = 0, P = 1 (schematic) | typ, 0.5 GHz | 3 output periods: count, swing, model; MODOUT duty = 1/ratio +- 0.02, < 0.5 |
@@ -332,6 +430,18 @@ shared with `apportion verify`): 17 tests, 5 min 54 s wall, 6.0 CPU-minutes (use
 with the ngspice children; before: 4 min 18 s wall, 8.2 CPU-minutes on schematics). The fixture
 draws and extracts apc_static23 (its placement comes from build/place/ once computed:
 about 3 minutes the first time on two cores).
+
+Not run on this branch's final drawing: the tests above that need the `pool` fixture
+(it builds the hard macro apc_div1415 by ORFS over the library's LEF, which must first be
+regenerated for the new apc_sdff). Their single-cell and two-cell parts were run instead
+on the drawings of `size.py` (apc_static23 C1S2 and apc_sdff C1, Magic-extracted, the
+same benches and assertions, a one-off script through `divider.Pool`): the three modes at
+0.5 GHz typ and the two at 0.3 GHz slow pass (count, swing, model); at 10 kHz slow, P =
+MODIN = 1 and P = 0 MODIN = 1 pass with every OUT/MODOUT sample within 10 % of a rail and
+the model agreeing; the two-cell chain (P0 = 1, P1 = 0) divides by 5 at 0.5 GHz typ and
+agrees with the model, the P/MODIN-swapped one divides by 4 and disagrees; apc_sdff
+divides by 2 at 10 kHz slow with full levels on Q and QB. The mixed chain (it needs the
+macro) was not run.
 
 The schematic proofs below (`size.py proofs`) are the earlier, longer runs on schematics.
 
@@ -381,18 +491,23 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 
 ## What remains
 
-- apc_sdff extracted misses both its targets [S5] (1.49 GHz typ against 2.0; 91.3 fJ against
-  below 73.1 fJ): the ratioed nMOS-clocked latch with several fF of wire on every node;
-  a different latch (pMOS-assisted restore) or a much smaller drawing is the way on.
-- apc_static23: 0.669 / 0.407 GHz extracted [S6] (the model criterion; 0.957 / 0.569 [S5] on count
-  and swing alone) against 1.2 / 0.8 GHz; a draft until a
-  faster drawing (shorter clock and gate nets: two rows, or the cell as a hard macro of
-  apc_sdff like the 14/15) and a Liberty form for its falling-edge MODOUT register
-  (the sequential characterization reads rising-edge blocks only).
+- apc_sdff (pass latches, C1) meets both targets extracted [S10]: 2.08 GHz typ (>= 2.0), 71.5 fJ
+  (< 73.1 fJ), thin margins (4 %, 2 %). Its views (LEF, Liberty, datasheet,
+  reports/dividers) must be regenerated for the new drawing (15.84 um, 26 transistors,
+  new roles), and with them **the hard macro apc_div1415** (eight apc_sdff: `python -m
+  apportion.macro` after the LEF; its place.tcl and die were set for 18.24-20.64 um
+  flip-flops, the new one is narrower) and its bench figures; not run here. The D pin now
+  reaches a pass nMOS's diffusion (the master's M <- D) besides the data inverter's gate:
+  its input capacitance (charge-based, apportion/characterize/capacitance.py) includes the
+  latch node while CLK is low.
+- apc_static23 (C1S2) [S10]: 1.33 GHz typ (>= 1.2, met), 0.787 GHz slow (>= 0.8, missed by
+  1.6 %): the end-of-cycle path into FF3 (above). Still a draft (its falling-edge MODOUT
+  register has no Liberty form). Its one-row drawing takes 10-15 minutes of placement and
+  routing per width set (a routing search of a variant did not end in 35 minutes).
 - The model comparison samples at 0.95 T after the CLK rise: a MODOUT that changes after
   the falling edge needs CLK-fall -> MODOUT below 0.45 T (hence the tests' 0.5 / 0.3 GHz).
 - apc_div1415: the ORFS hard macro of apc_sdff and two gate cells (above); its Liberty
-  and datasheet, and its fmax (0.699 / 0.400 GHz extracted [S7] against 0.8 / 0.5).
-- The fmax yield of apc_static23: in `montecarlo --part yield`'s cell list, not run
-  when this file was written (2d9d826 then ran it: nominal 0.670 GHz, 100/100 at
-  0.603 GHz, typ; design/tspc/README.md [T9]).
+  and datasheet, and its fmax (0.699 / 0.400 GHz extracted [S7] against 0.8 / 0.5, with the
+  earlier stacked-latch apc_sdff; to be measured again on the pass-latch one).
+- The fmax yield of apc_static23 (issue 10): in `montecarlo --part yield`'s cell list,
+  not run here.
