@@ -29,6 +29,7 @@ unless it says otherwise.
 | T7 | `design/tspc/size.py apc_tspc_dff` sweep with the fmin screen (round 1 of 3), and apc_tspc_div2 with the same change | 5f96225 | typ, slow | not recorded |
 | T8 | `design/tspc/size.py` sweep (round 1) and `--measure-only` of apc_tspc23, apc_tspc23_fs; kit DRC and LVS of the four cells | dca0a18 | typ, slow | not recorded |
 | T9 | `make dividers`; `python -m apportion montecarlo --part yield` (100 seeds) and `--part report` | 2d9d826 | typ, slow (yield: typ) | not recorded |
+| T10 | the chain at 1.2 GHz: divider bench runs of two extracted apc_tspc23 with every internal node saved, the chain grid of the resized set on a `divider.Pool`, and `design/tspc/size.py --measure-only` of the apc_tspc23 chain set and of apc_tspc23_fs (n5c 0.7, ng 0.6, p2c 0.9); the third-register prototype (design/tspc/proto_third_register.patch) on the same bench (commands other than size.py not recorded) | 60a4461, cb2cd9f | typ, slow | not recorded |
 
 ## The 2/3 cell in the thesis's improved form
 
@@ -219,6 +220,91 @@ before 2210007; today's C per net: `sizing.md`).
   0.9 x nominal; apc_static23's nominal fmax there is 0.670 GHz (100/100 at 0.603 GHz),
   where design/static/sizing.json, measured with count and swing alone, gives 957 MHz
   (the static23-fmax rows of reports/unmet.md read that file).
+
+## The chain at 1.2 GHz (branch tspc): measured; a resize that passes it, not adopted [T10]
+
+Two apc_tspc23 in a ripple chain (`divider.chain_benches`) failed at 1.2 GHz slow in all
+four (P0, P1) and at typ in P0 = 0, P1 = 1. Measured on the extracted netlists (waveforms
+of every internal node of both cells, slow, 1.2 GHz, T = 833 ps; old widths):
+
+- cell 0: CLK -> QB1 falls 143 ps, QB1 -> OUT0 rises 193 ps (OUT0 drives cell 1's CLK
+  pin: its 6.5 fF wire and eight clocked gates): CLK -> OUT0 335 ps;
+- cell 1 from OUT0's crossing: B2 falls 161 ps, QB2 rises 267 ps, MODOUT1 falls 359 ps
+  (rises 373 ps after QB2 falls): MOD1 = cell 0's MODIN settles 694 ps (fall) / 708 ps
+  (rise) after the edge that raised OUT0, 125 ps before the edge that samples it;
+- cell 0's DFF2 samples MODIN on that edge through its NAND stage 1: on MODIN's fall A2
+  must rise through the 0.24 um MP4M and the clock pMOS before CLK rises. It was at
+  0.18 V at the edge, so B2 did not discharge and MOD0 pulsed again (P0 = P1 = 0: spice
+  010101.., model 000100..; P0 = 1: a second swallow, 6 CLK periods where 5 are due).
+- The "Timestep too small" of P0 = 0, P1 = 1 (typ and slow, 1.2 GHz) stops ngspice at
+  t = 95.2083 ns, the deck's stop time itself (T/4 + 114 T, where the input pulse starts
+  its next rise): a bench artefact at that frequency and ratio, not the cell. All four
+  integration options of METHODS stopped there for the old widths; for the chosen set
+  the first (gear) stops there and the second (trap) finishes (the bench's own fallback)
+  for the resized set below.
+
+Sizing only (topology unchanged), screened with the bench's criterion (chain at slow
+1.2 GHz, the three sweep modes at slow 2.22 / typ 3.55 GHz, fmin at slow 1 MHz in the /3
+mode):
+p4m 0.24 -> 0.48 (A2's rise on MODIN's fall), pout 0.8 -> 1.0 (OUT into the next CLK),
+pg/ng 0.6/0.5 -> 0.7/0.55 (MODOUT into the next MODIN), n5a/n5c 0.48 -> 0.6 (B2, the
+single cell's MODOUT path) and nmc/nfrc 0.63 -> 0.79. Each of p4m, pout (1.2) or pg/ng
+(0.8/0.63) alone left the chain failing at 1.2 GHz slow; pout 1.2 with pg/ng 0.8/0.63
+passed the chain but took the single cell to 3.51 / 2.18 GHz; p6b 0.8 -> 1.0 (QB2) passed
+both but put B1 at 0.121 V before CLK falls in the /3 mode at slow 1 MHz (fmin; limit
+0.108 V), as did n5a/n5c 0.6 without the wider swallow pair (0.147 V): the wider nmc/nfrc
+(more leakage to ground from B1 floating low) bring it back within the band.
+That set's chain grid (a `divider.Pool` on its extracted netlist: CHAIN_GRID 0.1,
+0.25, 0.5, 0.7, 0.85, 1.0, 1.2 GHz x four (P0, P1) x typ and slow, plus 1.4 and 1.6 GHz):
+every point up to 1.2 GHz passes at both corners (five runs finished in the second
+integration option, method=trap: 0.7 GHz P0 = 1 P1 = 0 typ and slow, 1.2 GHz P0 = 0 P1 = 1
+typ and slow, 1.4 GHz P0 = 0 P1 = 1 typ); at typ 1.4 and 1.6 GHz pass too; at slow 1.4 and
+1.6 GHz fail (MOD0 pulses in two OUT periods of four, as before) and 1.3 GHz failed in the
+screen. So that set takes the chain to 1.2 GHz slow (less than 8 % to spare) and at least 1.6
+GHz typ. Its single-cell figures (size.py --measure-only): fmax 3.62 GHz typ / 2.22 GHz
+slow (targets 3.5 / 2.2; the committed set 3.66 / 2.25), energy 51.0 fJ at 2 GHz typ, but
+fmin 553 MHz typ and 13.4 MHz slow (target <= 1 MHz slow; the committed set 0.093 / 0.616
+MHz): A2, held high in the MODIN = 0 mode, sits at 1.079 V (typ) / 0.972 V (slow) before
+CLK falls, at the band's edge (n5a's larger gate couples B2's fall into A2; the fmin
+screen of the sweep had run the /3 mode only). **Not adopted**: it would trade the
+chain-counts row for the tspc23-fmin-slow row. cells/apc_tspc23.yaml keeps its widths
+(and sizing.json its figures); the chain set is p4m 0.48, pout 1.0, pg 0.7, ng 0.55,
+n5a 0.6, n5c 0.6, nmc 0.79, nfrc 0.79 over the committed ones. Next step for it: the same
+with n5a 0.48 (n5c 0.6 alone) or p4c/p4o up for A2, screened in every mode (MODIN = 0
+included) at slow 1 MHz.
+
+apc_tspc23_fs (target fig.tspc23fs-fmax-slow, limited by MODOUT in the /3 mode) [T10]: n5c
+0.6 -> 0.7, ng 0.5 -> 0.6, p2c 1.0 -> 0.9 (size.py --measure-only: fmax 4.13 GHz typ / 2.56 GHz slow, was 4.04 / 2.48; fmin typ 0.487 MHz, was 0.079: A2 at 1.047 V before CLK falls in the MODIN = 0 mode; fmin slow in sizing.md).
+n5a/n5c 0.79 passed fmax but put A2 (held high in the /3 mode) at 0.968 V at slow 1 MHz
+(limit 0.972 V) and B1 off its band; n5a/n5c 0.7 with ng 0.6, p2c 0.9 measured 4.13 /
+2.56 GHz and fmin 1.0 MHz slow but 553 MHz typ (A2, held high in the MODIN = 0 mode, at
+1.079 V, the band's edge 1.080 V: n5a's larger gate couples B2's fall into A2), so n5a
+stays 0.6; p2c 0.9 (less leakage into B1 floating low) keeps B1 in its band.
+
+### A third register (measured prototype, not adopted: design/tspc/proto_third_register.patch) [T10]
+
+The one-period MODIN budget is the model's (qb2 <= qb1 | !MODIN samples MODIN on the edge
+after OUT rose), so no width set or topology keeping that model gives more. The swallow
+itself is due only one edge later (the edge that would raise OUT again): reading MODIN
+there gives two periods. Prototype (against commit 0325599): DFF2 takes OUT alone
+(qb2 <= qb1), S = !QB2 through a clock-gated pull-up (S may rise only while CLK = 0, so no
+domino input rises while a stage evaluates), the swallow pair gated by MC = P & MODIN
+(NAND + inverter), and a third TSPC register B3/QB3 on MODIN & S (MODOUT <= S & MODIN on
+the swallow edge, buffered by two inverters); model: `qb1 <= !qb1 | (!qb2 & P & MODIN);
+qb2 <= qb1; modout <= !qb2 & MODIN`, state qb1/QB1, qb2/QB2, modout/QB3 (and the bench's
+qb2 replay taking the cell's own rule). 37 devices; it routes. Measured (slow): the chain
+passes every (P0, P1) at 1.2 and 1.6 GHz (fails at 2.0 GHz: OUT0 into cell 1's CLK no
+longer swings), but the single cell fails at 2.25 GHz slow / 3.66 GHz typ: S rises only
+in the half period CLK = 0 (0.94 V of 1.2 at typ 3.66 GHz) and MODOUT, four stages after
+the edge (B3, QB3, two inverters), is late for the 0.95 T sample; with MODOUT = QB3 itself
+(one stage less) the pin load kept it at 0.85-0.90 V in the /3 mode. Steps before it
+failed for timing reasons worth keeping: S from a static inverter rose while B3 evaluated
+(MODOUT pulsed every cycle); A2 added in B3's stack instead stops that but the four-high
+stack could not discharge B3 before A2 fell in the /2 mode. Also, with MODIN read one edge
+later a MODIN whose window starts on the OUT *fall* (apc_static23's MODOUT, retimed to its
+CLK fall) is read in the same OUT period instead of the next: the mixed chain would need
+re-checking. Adopting it also changes Liberty (STORAGE, statetable) and the tests that
+name MP4M/n4 (test_characterize_seq).
 
 ## Open
 
