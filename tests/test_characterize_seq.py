@@ -304,3 +304,35 @@ def test_committed_sta_report_is_current():
     assert without_run(STA_REPORT.read_text()) == without_run(text)
     assert text.count("library setup time") >= 2 * len(CORNER_NAMES)
     assert text.count("library hold time") >= len(CORNER_NAMES)
+
+
+# --- timing tests start from states the cell returns to ----------------------------------
+
+def _scenarios(m):
+    from apportion.characterize.sequential import constraint_scenario
+    return [(pin, direction, kind, constraint_scenario(m, pin, direction, kind)["state"])
+            for pin in m.inputs for direction in ("rise", "fall") for kind in ("setup", "hold")]
+
+
+@pytest.mark.parametrize("name", NAMES + ["apc_div1415"])
+def test_constraint_scenarios_start_in_reachable_states(name):
+    """Every setup/hold test starts from a state the cell keeps returning to
+    (Machine.reachable); the 2/3 cell's QB1 = QB2 = 0 is left at its first edges."""
+    m = machine(load_cell(name))
+    reach = m.reachable()
+    assert reach and all(m.step(s, d) in reach for s in reach for d in m.vectors())
+    for pin, direction, kind, state in _scenarios(m):
+        assert state in reach, (name, pin, direction, kind, state)
+    if name.startswith("apc_tspc23"):
+        assert {"qb1": 0, "qb2": 0} not in reach and len(reach) == 3
+
+
+def test_unreachable_start_is_caught(monkeypatch):
+    """The damaged copy: with every state allowed (the search before), a 2/3 cell's test
+    starts from QB1 = QB2 = 0, which the check above refuses."""
+    from apportion.characterize import sequential
+    m = machine(load_cell("apc_tspc23"))
+    reach = m.reachable()
+    monkeypatch.setattr(sequential.Machine, "reachable", sequential.Machine.states)
+    starts = [s for *_, s in _scenarios(m)]
+    assert any(s not in reach for s in starts), starts

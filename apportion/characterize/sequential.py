@@ -112,6 +112,19 @@ class Machine:
         """Every state, as dicts, in a fixed order."""
         return [dict(zip(self.regs, bits)) for bits in itertools.product((0, 1), repeat=len(self.regs))]
 
+    def reachable(self):
+        """The states the cell keeps returning to, in the order of states(): the image of
+        step() over every state and data vector, taken again until it stops shrinking. A
+        state outside it (the 2/3 cell's QB1 = QB2 = 0) is left at the first edges after
+        power-up and never entered again, so no timing test may start from it."""
+        now = self.states()
+        while True:
+            image = [self.step(s, d) for s in now for d in self.vectors()]
+            nxt = [s for s in self.states() if s in image]
+            if nxt == now:
+                return now
+            now = nxt
+
     def vectors(self):
         """Every data vector, as dicts, in a fixed order."""
         return [dict(zip(self.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
@@ -344,13 +357,13 @@ def constraint_scenario(m, pin, direction, kind):
 
     Setup: the pin takes its new value before the edge, which must be captured. Hold: it
     keeps its old value through the edge, which must be captured, and changes after it.
-    Chosen: the state and other data under which the most outputs differ between the two
-    captures, then the most output transitions in the capture that must happen, then
+    Chosen, among the states the cell returns to (Machine.reachable): the state and other
+    data under which the most outputs differ between the two captures, then the most output transitions in the capture that must happen, then
     the first in order. Returns {"state", "data" (old values), "new", "expect" (state
     after the edge), "outputs_before", "outputs_after"}."""
     old, new = (0, 1) if direction == "rise" else (1, 0)
     best = None
-    for state in m.states():
+    for state in m.reachable():
         for data in m.vectors():
             if data[pin] != old:
                 continue
