@@ -336,3 +336,33 @@ def test_unreachable_start_is_caught(monkeypatch):
     monkeypatch.setattr(sequential.Machine, "reachable", sequential.Machine.states)
     starts = [s for *_, s in _scenarios(m)]
     assert any(s not in reach for s in starts), starts
+
+
+@pytest.mark.parametrize("name", ["apc_tspc_dff", "apc_sdff", "apc_div1415"])
+def test_pulse_windows_end_clear_of_the_clock_fall(name):
+    """A pulse-width trial's last window (the reference's and a search trial's) ends before
+    its second pulse's clock fall starts or W_END after that ramp, never inside it (where
+    a pass latch's master, opening, kicks the output driving its D pin: the 14/15's OUT
+    by 0.13 V at typ, the slowest CLK slew, which a window ending there read as an output
+    not settled in the reference trial)."""
+    from apportion.characterize import pulse
+    from apportion.characterize.clocked import period, ramp_of
+    kit = kit_facts("typ_1p20V_25C")
+    m = machine(load_cell(name))
+    slews, loads = kit["indices"][1]
+    b = {"machine": m, "vdd": kit["vdd"], "corner": kit}
+    ctx = {"corner": kit, "slews": list(slews), "loads": list(loads)}
+    checked = 0
+    for sc in pulse.slews_of(ctx):
+        rc = ramp_of(sc, kit["thresholds"])
+        T = period(rc, {o: loads[0] * 1e-12 for o in m.outputs}, m.dynamic, m.min_period)
+        for high in (True, False):
+            p = pulse.make_point(b, ctx, high, sc)
+            ref_run, windows = p["reference"]()
+            fall = (windows[1]["t0"] + T / 2, windows[1]["t0"] + T / 2 + rc + pulse.W_END)
+            for delay in (0.05e-9, 0.2e-9, 0.6e-9):      # search trials, reference delays
+                trial, _ = p["make"](p["hi"], {n: {o: delay for o in m.outputs} for n in (0, 1)})
+                for run in (ref_run, trial):
+                    assert not fall[0] < run["stop"] < fall[1], (name, sc, high, run["stop"], fall)
+                    checked += 1
+    assert checked == 36

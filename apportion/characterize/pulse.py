@@ -53,6 +53,11 @@ def make_point(b, ctx, high, sc):
             sources[p] = data_pwl(scen["data"][0][p], [(t_data, scen["data"][1][p])], rd, vdd)
         d1 = max(allowed(d) for d in ref[1].values()) if ref else T / 2
         stop = t1 + c50 + d1 + W_END
+        if t1 + T / 2 < stop < t1 + T / 2 + rc + W_END:
+            # the reference's long window would end inside the clock's fall (slow slews):
+            # end it W_END after that ramp, never on the kick a falling clock gives an
+            # output (a pass latch's D pin, back-driven as its master opens: the 14/15's OUT)
+            stop = t1 + T / 2 + rc + W_END
         before = m.out(scen["state"])
         mid = m.out(scen["states"][0])
         windows = [{"t0": t0, "t50": t0 + c50, "stop": t1, "before": before, "after": mid},
