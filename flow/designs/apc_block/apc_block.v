@@ -1,6 +1,6 @@
 // apc_block: a small structural block of apc_sg13g2 cells that uses every cell
 // (inverters and buffers 1x/2x/4x, the tapless inverter and buffer, tie-high and
-// tie-low, the TSPC divider cells, the static flip-flop, the NOR2 and the 14/15
+// tie-low, the TSPC divider cells, the static flip-flop and 2/3 cell, the NOR2 and the 14/15
 // feedback gate); apc_tap and apc_fill_* are inserted by the flow. (The hard macro
 // apc_div1415 is a design of its own: flow/designs/apc_div1415.)
 // Chains of stages run from the input ports to the output ports; the ties drive
@@ -47,13 +47,15 @@ module apc_block (a, clk, y, hi, lo, div, mod);
   apc_inv_1 u5_2 (.A(c5[1]), .Y(c5[2]));
   apc_buf_1 u5_3 (.A(c5[2]), .Y(y[5]));
 
-  // div = clk / (4 + a[2] + 2 a[3]) / 4: two 2/3 cells in a ripple chain (the
-  // first-stage variant first, cell 1's MODOUT into cell 0's MODIN, cell 1's MODIN
-  // high), then a divide-by-2 and a flip-flop wired as a divide-by-2.
-  wire o0, o1, m1, q2, qb3;
+  // div = clk / (8 + a[2] + 2 a[3] + 4 a[1]) / 4: three 2/3 cells in a ripple chain
+  // (the first-stage variant, the TSPC cell, the static cell; each cell's MODOUT into
+  // the MODIN of the cell before it, the last MODIN high), then a divide-by-2 and a
+  // flip-flop wired as a divide-by-2.
+  wire o0, o1, o2, m1, m2, q2, qb3;
   apc_tspc23_fs u6_0 (.CLK(clk), .P(a[2]), .MODIN(m1), .OUT(o0), .MODOUT(mod));
-  apc_tspc23    u6_1 (.CLK(o0),  .P(a[3]), .MODIN(hi), .OUT(o1), .MODOUT(m1));
-  apc_tspc_div2 u6_2 (.CLK(o1),  .Q(q2));
+  apc_tspc23    u6_1 (.CLK(o0),  .P(a[3]), .MODIN(m2), .OUT(o1), .MODOUT(m1));
+  apc_static23  u6_4 (.CLK(o1),  .P(a[1]), .MODIN(hi), .OUT(o2), .MODOUT(m2));
+  apc_tspc_div2 u6_2 (.CLK(o2),  .Q(q2));
   apc_tspc_dff  u6_3 (.CLK(q2),  .D(qb3), .Q(div), .QB(qb3));
 
   // y[6] = the static flip-flop wired as a divide-by-2 on o1; y[7] = the 14/15 feedback

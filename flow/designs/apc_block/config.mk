@@ -18,13 +18,14 @@ export PRE_FLOORPLAN_TCL   = $(PLATFORM_DIR)/preserve.tcl
 export PRE_PDN_TCL         = $(PLATFORM_DIR)/connect_supplies.tcl
 
 # Die from the origin; core origin at (4.80, 5.04): 10 sites and 12 Metal1 tracks, so
-# placed pins land on the tracks. 10 rows of 5.04 um, 100 sites of 0.48 um.
-export DIE_AREA  = 0 0 57.60 60.48
-export CORE_AREA = 4.80 5.04 52.80 55.44
-# Taps 2 x 18 um apart in the inner rows, so the 2/3 cells (about 32 um) fit between
-# them; the ringed cells tie their own wells, and the kit DRC (LU.a/LU.b) on the routed
-# block checks the tapless cells' distance to a tie.
-export APC_TAP_DISTANCE = 18
+# placed pins land on the tracks. 10 rows of 5.04 um, 160 sites of 0.48 um.
+export DIE_AREA  = 0 0 86.40 60.48
+export CORE_AREA = 4.80 5.04 81.60 55.44
+# Taps 2 x 35 um apart in each row, rows offset by 35 um, so the widest cell
+# (apc_static23, 65.28 um) fits between two taps; the ringed cells tie their own wells,
+# and the kit DRC (LU.a: at most 20 um to a tie) on the routed block checks the tapless
+# cells' distance to a tie (the two rows sharing an NWell have a tie every 35 um).
+export APC_TAP_DISTANCE = 35
 
 export DONT_BUFFER_PORTS = 1
 export PLACE_DENSITY     = 0.50

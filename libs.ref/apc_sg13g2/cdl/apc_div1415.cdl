@@ -32,32 +32,34 @@ MPB Y B pm VNW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ENDS
 
 .SUBCKT apc_sdff CLK D Q QB VDD VSS VPW VNW
-* ring device lifted to the block: RPTAP VSS sub! ptap1 A=8.7435p P=80.1u
-* ring device lifted to the block: RNTAP VDD well ntap1 A=8.9955p P=83.46u
-MNCK CLKB CLK VSS VPW sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-MPCK CLKB CLK VDD VNW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-MNDI DB D VSS VPW sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MPDI DB D VDD VNW sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MNMD MB D MX VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNMDB M DB MX VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNMC MX CLKB VSS VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MPMK M MB VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MPMKB MB M VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* ring device lifted to the block: RPTAP VSS sub! ptap1 A=7.6635p P=70.5u
+* ring device lifted to the block: RNTAP VDD well ntap1 A=7.9155p P=73.86u
+MNCK CLKB CLK VSS VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPCK CLKB CLK VDD VNW sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+MNDI DB D VSS VPW sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPDI DB D VDD VNW sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MNMP M CLKB D VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNMPB MB CLKB DB VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPMK M MB VDD VNW sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MPMKB MB M VDD VNW sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MNMK M MB MK VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNMKB MB M MK VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNMF MK CLK VSS VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MNSD SB M SX VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNSDB S MB SX VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MNSC SX CLK VSS VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
-MPSK S SB VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MPSKB SB S VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MNXM XB M VSS VPW sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPXM XB M VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MNXMB X MB VSS VPW sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MPXMB X MB VDD VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MNSP S CLK X VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MNSPB SB CLK XB VPW sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MPSK S SB VDD VNW sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+MPSKB SB S VDD VNW sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 MNSK S SB SK VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNSKB SB S SK VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 MNSF SK CLKB VSS VPW sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-MNQ Q SB VSS VPW sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MPQ Q SB VDD VNW sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-MNQB QB S VSS VPW sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-MPQB QB S VDD VNW sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
+MNQ Q SB VSS VPW sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MPQ Q SB VDD VNW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+MNQB QB S VSS VPW sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+MPQB QB S VDD VNW sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 .ENDS
 
 .SUBCKT apc_div1415 CLK MODOUT OUT P VDD VSS
@@ -71,17 +73,17 @@ XF7 CLK q6 q7 qb7 VDD VSS VPW_0 VNW_1 apc_sdff
 XF8 CLK q7 q8 qb8 VDD VSS VPW_0 VNW_1 apc_sdff
 XFB q7 q8 q6 P qb1 q5 VDD VSS d1 VPW_0 VNW_2 apc_fb1415
 XMO qb1 q2 VDD VSS MODOUT VPW_0 VNW_2 apc_nor2_1
-Rptap1_0 VSS VPW_0 ptap1 A=8.7435p P=80.1u
-Rptap1_1 VSS VPW_0 ptap1 A=9.4095p P=86.76u
-Rptap1_2 VSS VPW_0 ptap1 A=11.97p P=122.82u
-Rptap1_3 VSS VPW_0 ptap1 A=12.636p P=129.48u
-Rptap1_4 VSS VPW_0 ptap1 A=9.666p P=92.1u
-Rptap1_5 VSS VPW_0 ptap1 A=10.836p P=105.48u
-Rntap1_6 VDD VNW_0 ntap1 A=12.474p P=129.54u
-Rntap1_7 VDD VNW_0 ntap1 A=13.266p P=137.88u
-Rntap1_8 VDD VNW_1 ntap1 A=12.474p P=129.54u
-Rntap1_9 VDD VNW_1 ntap1 A=13.266p P=137.88u
+Rptap1_0 VSS VPW_0 ptap1 A=7.6635p P=70.5u
+Rptap1_1 VSS VPW_0 ptap1 A=8.3295p P=77.16u
+Rptap1_2 VSS VPW_0 ptap1 A=10.53p P=108.42u
+Rptap1_3 VSS VPW_0 ptap1 A=11.196p P=115.08u
+Rptap1_4 VSS VPW_0 ptap1 A=8.586p P=82.5u
+Rptap1_5 VSS VPW_0 ptap1 A=9.756p P=95.88u
+Rntap1_6 VDD VNW_0 ntap1 A=11.034p P=115.14u
+Rntap1_7 VDD VNW_0 ntap1 A=11.826p P=123.48u
+Rntap1_8 VDD VNW_1 ntap1 A=11.034p P=115.14u
+Rntap1_9 VDD VNW_1 ntap1 A=11.826p P=123.48u
 Rntap1_10 VDD VNW_2 ntap1 A=2.0835p P=22.02u
 Rntap1_11 VDD VNW_2 ntap1 A=4.3875p P=43.8u
-* physical cells: 89; in the cell: ptap1 none; ntap1 none
+* physical cells: 113; in the cell: ptap1 none; ntap1 none
 .ENDS

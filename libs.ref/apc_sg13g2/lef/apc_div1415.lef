@@ -13,8 +13,8 @@ MACRO apc_div1415
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal2 ;
-        RECT  10.7 0 10.9 0.72 ;
+      LAYER Metal3 ;
+        RECT  0 23 0.72 23.2 ;
     END
   END CLK
   PIN MODOUT
@@ -30,7 +30,7 @@ MACRO apc_div1415
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT  21.26 0 21.46 0.72 ;
+        RECT  18.38 0 18.58 0.72 ;
     END
   END OUT
   PIN P

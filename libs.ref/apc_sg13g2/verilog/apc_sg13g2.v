@@ -430,6 +430,56 @@ module apc_sdff (Q, QB, CLK, D);
 endmodule
 `endcelldefine
 
+// type: static_23
+`timescale 1ns/10ps
+`celldefine
+//*****************************************************************
+//   technology       : SG13G2
+//   module name      : apc_static23
+//   cell_description : static_23, drive 1
+//*****************************************************************
+
+module apc_static23 (OUT, MODOUT, CLK, P, MODIN);
+
+	output OUT, MODOUT;
+	input CLK, P, MODIN;
+
+	// Function
+
+	reg notifier;
+	wire delayed_CLK, delayed_P, delayed_MODIN;
+	reg qb1, qb2, modout, modout_n;
+	always @(posedge delayed_CLK) begin
+	  qb1 <= !qb1 | (qb1 & !qb2 & delayed_P & delayed_MODIN);
+	  qb2 <= qb1 & !qb2;
+	  modout <= qb1 & !qb2 & delayed_MODIN;
+	end
+	always @(negedge delayed_CLK) modout_n <= modout;
+	always @(notifier) begin
+	  qb1 <= 1'bx;
+	  qb2 <= 1'bx;
+	  modout <= 1'bx;
+	  modout_n <= 1'bx;
+	end
+	not (OUT, qb1);
+	buf (MODOUT, modout_n);
+
+	// Timing
+
+	specify
+		(posedge CLK => (OUT : CLK)) = (0.0,0.0);
+		(negedge CLK => (MODOUT : MODIN)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, negedge P, 0.0, 0.0, notifier,,, delayed_CLK, delayed_P);
+		$setuphold (posedge CLK, posedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$setuphold (posedge CLK, negedge MODIN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_MODIN);
+		$width (posedge CLK, 0.0, 0, notifier);
+		$width (negedge CLK, 0.0, 0, notifier);
+	endspecify
+
+endmodule
+`endcelldefine
+
 // type: tap
 `timescale 1ns/10ps
 `celldefine
