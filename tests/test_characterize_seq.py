@@ -333,7 +333,7 @@ def test_unreachable_start_is_caught(monkeypatch):
     from apportion.characterize import sequential
     m = machine(load_cell("apc_tspc23"))
     reach = m.reachable()
-    monkeypatch.setattr(sequential.Machine, "reachable", sequential.Machine.states)
+    monkeypatch.setattr(sequential.Machine, "reachable", lambda self, clock=None: self.states())
     starts = [s for *_, s in _scenarios(m)]
     assert any(s not in reach for s in starts), starts
 
@@ -366,3 +366,56 @@ def test_pulse_windows_end_clear_of_the_clock_fall(name):
                     assert not fall[0] < run["stop"] < fall[1], (name, sc, high, run["stop"], fall)
                     checked += 1
     assert checked == 36
+
+
+# --- registers of the falling clock edge: the static 2/3 cell --------------------------------
+
+STATIC23 = "apc_static23"
+
+
+def test_falling_register_loads_only_on_the_falling_edge():
+    """apc_static23's modout_n (MODOUT) keeps its value over a rising edge and takes
+    modout's at the falling one; the rising registers keep theirs at the falling edge."""
+    m = machine(load_cell(STATIC23))
+    assert m.falling == ("modout_n",) and m.fall_outputs == ("MODOUT",)
+    assert m.edge("MODOUT") == "fall" and m.edge("OUT") == "rise"
+    changed = 0
+    for s in m.states():
+        for d in m.vectors():
+            up, down = m.step(s, d), m.fall(s, d)
+            assert up["modout_n"] == s["modout_n"]
+            assert down["modout_n"] == s["modout"]
+            assert all(down[r] == s[r] for r in ("qb1", "qb2", "modout"))
+            changed += up["modout"] != s["modout"]
+    assert changed      # the rising edge does load modout
+    # with CLK low (after a falling edge) modout_n = modout; with CLK high it may lag
+    assert all(s["modout_n"] == s["modout"] for s in m.reachable(clock=0))
+    assert any(s["modout_n"] != s["modout"] for s in m.reachable(clock=1))
+    reach = m.reachable()
+    assert all(m.step(s, d) in reach for s in m.reachable(clock=0) for d in m.vectors())
+    assert all(m.fall(s, d) in reach for s in m.reachable(clock=1) for d in m.vectors())
+    # a rising-edge-only cell: fall() changes nothing, the three reachable sets agree
+    f = machine(load_cell("apc_tspc23"))
+    assert f.falling == () and f.reachable() == f.reachable(clock=0) == f.reachable(clock=1)
+    assert all(f.fall(s, d) == s and f.cycle(s, d) == f.step(s, d) for s in f.states() for d in f.vectors())
+
+
+def test_statetable_rows_of_both_edges():
+    """The statetable: R rows load the rising registers (N for modout_n), F rows load
+    modout_n from modout (N for the others), and CLK L and H hold everything."""
+    from apportion.characterize.sequential import needs_statetable, statetable
+    m = machine(load_cell(STATIC23))
+    assert needs_statetable(m)
+    t = statetable(m)
+    assert t["inputs"] == ["CLK", "P", "MODIN"] and t["nodes"] == ["IQB1", "IQB2", "IMODOUT", "IMODOUT_N"]
+    rows = [[part.split() for part in r.split(" : ")] for r in t["rows"]]
+    rise = [r for r in rows if r[0][0] == "R"]
+    fall = [r for r in rows if r[0][0] == "F"]
+    assert len(rise) == 4 * 16 and all(r[2][3] == "N" and "N" not in r[2][:3] for r in rise)
+    assert len(fall) == 16
+    for clk, cur, nxt in fall:
+        assert clk == ["F", "-", "-"] and nxt[:3] == ["N", "N", "N"] and nxt[3] == cur[2]
+    assert [r for r in rows if r[0][0] not in "RF"] == [[[c, "-", "-"], ["-"] * 4, ["N"] * 4] for c in "LH"]
+    assert not any(r[0][0] == "~R" for r in rows)
+    # a rising-edge-only cell keeps its one no-edge row ~R
+    assert statetable(machine(load_cell("apc_tspc23")))["rows"][-1] == "~R - - : - - : N N"

@@ -113,11 +113,15 @@ def bench(ctx):
     m = machine(cell)
     net = read_netlist(cell.name, ctx["build_dir"])
     names = match_nets(cell, net)
-    # every net that some state and data drive to a rail while CLK is low
+    # every net that some state and data drive to a rail while CLK is low (with falling
+    # registers, in the states CLK low allows: each falling register's latch is
+    # transparent then, and holds what it loads)
     forced, rails = set(), {}
     for state in m.states():
         for data in m.vectors():
             for clk in (0, 1):
+                if m.falling and not clk and m.fall(state, data) != state:
+                    continue
                 for n, v in static_values(cell, m, state, data, clk).items():
                     forced.add(n)
                     rails.setdefault(n, set()).add(v)

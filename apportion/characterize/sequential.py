@@ -5,12 +5,20 @@ machine(cell) reads the topology's Verilog `model`: the state registers, the clo
 assignment, `delayed_X` read as pin X) and the outputs, each a Liberty expression over
 the registers from the model's gate primitives (`buf (Q, q)`, `not (QB, q)`; a hard
 macro's `and (MODOUT, q1, nq2)` with `not (nq2, q2)`: q1 & !q2).
+Registers of an `always @(negedge delayed_CLK)` block (the static 2/3 cell's modout_n <=
+modout, its MODOUT retimed to the falling edge) are the machine's `falling` registers:
+a rising edge (step) leaves them as they are, a falling edge (fall) loads them. A clock
+cycle (cycle: a rising edge, then the falling one) takes the cell from one CLK-low state
+to the next; the plans below walk cycles, so that a cell with only rising-edge registers
+(fall changes nothing) is planned exactly as before. Every output is read from registers
+of one edge: an output of falling registers changes after the CLK fall (its arcs are
+falling_edge), and its windows in the decks start there.
 Expressions are kept in Liberty syntax (! & | ^), so apportion.characterize.logic
 evaluates them and the Liberty writer prints them with the registers renamed to the
 ff variables (I<REG>, I<REG>N).
 
 Every stimulus of the sequential decks is planned on this machine:
-  arc_scenario       a start state and the data values before each of K rising edges such
+  arc_scenario       a start state and the data values before each of K clock cycles such
                      that every output rises once and falls once (K as small as possible)
   modes              per constant data vector, the cycle of states the cell settles into
                      (the clock energy is measured over one such cycle)
@@ -45,15 +53,22 @@ STORAGE = {
     "tspc_23": {"qb1": ("QB1", False), "qb2": ("QB2", False)},
     # the static flip-flop: q is the slave latch's node S (held by its keeper while CLK is low)
     "sdff": {"q": ("S", False)},
+    # the static 2/3 cell: three of sdff's flip-flops (their slave nodes F<k>_S, as sdff's
+    # q), and the falling register modout_n on F3_R, the node of the negative latch after
+    # FF3 (sdff's master latch circuit, transparent while CLK is low: F3_R = F3_Y = F3_S
+    # then, so every CLK-low state has modout_n = modout; held by its keeper while CLK is
+    # high). The topology's `state:` line names the same nets (checked in machine()).
+    "static_23": {"qb1": ("F1_S", False), "qb2": ("F2_S", False), "modout": ("F3_S", False),
+                  "modout_n": ("F3_R", False)},
 }
 # Outputs that are stage-3 nodes themselves (held dynamically while CLK is low): they get
 # the small load index (see clocked.py).
-DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": (), "sdff": ()}
+DYNAMIC_OUTPUTS = {"tspc_dff": ("QB",), "tspc_div2": (), "tspc_23": (), "sdff": (), "static_23": ()}
 # Per topology: the shortest clock period of the sequential decks where T_MIN (1 ns,
 # clocked.py) is too short. The static flip-flop divides by 2 up to 0.89 GHz at slow
 # (design/static/README.md): at 1 ns the minimum-pulse-width reference (data changing
 # T/4 before the edge) does not capture at slow.
-MIN_PERIOD = {"sdff": 2e-9}
+MIN_PERIOD = {"sdff": 2e-9, "static_23": 2e-9}    # static_23: sdff's flip-flops
 # Per topology: how far before the edge the setup search may go (its passing end) and the
 # hold search (its failing end), where the flip-flop's own reach (constraint.py: S_POS
 # scaled by the period floor, 0.6 ns; H_NEG, 0.3 ns) is too short. The 14/15's P passes
@@ -75,6 +90,22 @@ SETUP_REACH = {"div_1415": 1.6e-9, "tspc_23": 0.5e-9}
 # a few hundred ps, after the setting switches have opened (S and SB then both near
 # 1 V, the trial starting from no state; search4 of the typ setup, the first try).
 FOLLOWS = {"sdff": {"M": ("D", False, (0,)), "MB": ("D", True, (0,)), "SB": ("S", True, (0, 1))}}
+
+
+def _renamed(follows, names):
+    """FOLLOWS entries with their nets renamed (names: placed net -> this topology's net)."""
+    return {names[n]: (names[src], inv, levels) for n, (src, inv, levels) in follows.items()}
+
+
+# The static 2/3 cell: sdff's FOLLOWS for each of its flip-flops (F<k>_M follows its D<k>,
+# F<k>_MB its complement while CLK is low; F<k>_SB = !F<k>_S), and for the negative latch
+# F3R (sdff's master latch: F3_R follows F3_Y while CLK is low, F3_RB = !F3_R at either
+# level, as a slave's SB; while CLK is high F3_R is the falling register's storage net).
+FOLLOWS["static_23"] = {
+    **{k: v for f, d in (("F1_", "D1"), ("F2_", "D2"), ("F3_", "D3"))
+       for k, v in _renamed(FOLLOWS["sdff"], {"D": d, "M": f + "M", "MB": f + "MB", "S": f + "S",
+                                              "SB": f + "SB"}).items()},
+    "F3_R": ("F3_Y", False, (0,)), "F3_RB": ("F3_R", True, (0, 1))}
 # Per topology made of another's circuits (a hard macro's flat topology): the placed
 # circuit's topology and the device-name prefix of each instance (MF1_NMD is sdff's
 # MNMD in F1). Its storage nets are the topology's `state:` nets, which must be the placed
@@ -90,7 +121,7 @@ class SequentialError(ValueError):
 class Machine:
     cell: str
     clock: str
-    regs: tuple              # register names, in model order
+    regs: tuple              # register names, in model order (both edges)
     next_state: dict         # reg -> Liberty expression over data pins and registers
     outputs: dict            # output pin -> Liberty expression over the registers
     inputs: tuple            # data pins (inputs other than the clock), in port order
@@ -98,11 +129,45 @@ class Machine:
     dynamic: tuple           # outputs that are dynamic nodes
     min_period: float = 0.0  # s: the decks' clock period at least (MIN_PERIOD)
     setup_reach: float = 0.0  # s: the setup search's passing end at least (SETUP_REACH)
+    falling: tuple = ()      # registers loaded on the falling clock edge (negedge block)
 
     def step(self, state, data):
-        """The state after one rising clock edge."""
+        """The state after one rising clock edge (the falling registers kept)."""
         values = {**state, **data}
-        return {r: evaluate(self.next_state[r], values) for r in self.regs}
+        return {r: state[r] if r in self.falling else evaluate(self.next_state[r], values)
+                for r in self.regs}
+
+    def fall(self, state, data):
+        """The state after one falling clock edge: the falling registers loaded, the
+        others kept (the state itself when there are no falling registers)."""
+        if not self.falling:
+            return state
+        values = {**state, **data}
+        return {r: evaluate(self.next_state[r], values) if r in self.falling else state[r]
+                for r in self.regs}
+
+    def cycle(self, state, data):
+        """The state after one clock cycle from CLK low: a rising edge, then the falling
+        one (data unchanged between them). step() when no register is falling."""
+        return self.fall(self.step(state, data), data)
+
+    def edge(self, output):
+        """'fall' for an output of the falling registers (it changes after the CLK
+        fall), else 'rise'."""
+        return "fall" if output in self.fall_outputs else "rise"
+
+    @property
+    def fall_outputs(self):
+        """Outputs read from falling registers, in output order."""
+        return tuple(o for o, e in self.outputs.items()
+                     if set(re.findall(r"[A-Za-z_]\w*", e)) & set(self.falling))
+
+    @property
+    def half_outputs(self):
+        """Outputs that must settle within half a clock period: the dynamic nodes (which
+        swing while CLK is high) and the falling-edge outputs (before the next rising
+        edge); clocked.period gives them 2 x their settling time."""
+        return tuple(o for o in self.outputs if o in self.dynamic or o in self.fall_outputs)
 
     def out(self, state):
         """Output pin values in a state."""
@@ -112,18 +177,33 @@ class Machine:
         """Every state, as dicts, in a fixed order."""
         return [dict(zip(self.regs, bits)) for bits in itertools.product((0, 1), repeat=len(self.regs))]
 
-    def reachable(self):
+    def reachable(self, clock=None):
         """The states the cell keeps returning to, in the order of states(): the image of
         step() over every state and data vector, taken again until it stops shrinking. A
         state outside it (the 2/3 cell's QB1 = QB2 = 0) is left at the first edges after
-        power-up and never entered again, so no timing test may start from it."""
-        now = self.states()
+        power-up and never entered again, so no timing test may start from it.
+        With falling registers the edges alternate: the states with CLK high are step()'s
+        image of those with CLK low, which are fall()'s image of those with CLK high,
+        taken again until neither shrinks. clock=0: the CLK-low states (where every trial
+        starts; the static 2/3 cell's modout_n = modout), 1: the CLK-high ones, None: both
+        (closed under step() from the first and fall() from the second). Without falling
+        registers the three are the same list."""
+        low = self.states()
         while True:
-            image = [self.step(s, d) for s in now for d in self.vectors()]
-            nxt = [s for s in self.states() if s in image]
-            if nxt == now:
-                return now
-            now = nxt
+            high = self._image(self.step, low)
+            nxt = self._image(self.fall, high) if self.falling else high
+            if nxt == low:
+                break
+            low = nxt
+        if clock == 0:
+            return low
+        if clock == 1:
+            return high
+        return [s for s in self.states() if s in low or s in high]
+
+    def _image(self, edge, states):
+        image = [edge(s, d) for s in states for d in self.vectors()]
+        return [s for s in self.states() if s in image]
 
     def vectors(self):
         """Every data vector, as dicts, in a fixed order."""
@@ -156,15 +236,22 @@ def machine(cell):
     model = cell.model
     regs = tuple(n for decl in re.findall(r"^\s*reg\s+([^;]+);", model, re.M)
                  for n in (x.strip() for x in decl.split(",")) if n != "notifier")
-    m = re.search(r"always\s*@\s*\(\s*posedge\s+(\w+)\s*\)\s*(begin\b(.*?)\bend\b|([^;]*;))",
-                  model, re.S)
-    if not m:
+    blocks = re.findall(r"always\s*@\s*\(\s*(posedge|negedge)\s+(\w+)\s*\)\s*"
+                        r"(begin\b(.*?)\bend\b|([^;]*;))", model, re.S)
+    if not any(edge == "posedge" for edge, *_ in blocks):
         raise SequentialError(f"{cell.name}: no `always @(posedge ...)` block in the model")
-    clock = re.sub(r"^delayed_", "", m.group(1))
-    body = m.group(3) if m.group(3) is not None else m.group(4)
-    nxt = {}
-    for reg, expr in re.findall(r"(\w+)\s*<=\s*([^;]+);", body):
-        nxt[reg] = _verilog_to_liberty(expr)
+    clocks = {re.sub(r"^delayed_", "", sig) for _, sig, *_ in blocks}
+    if len(clocks) != 1:
+        raise SequentialError(f"{cell.name}: registers clocked by {sorted(clocks)}: one clock only")
+    clock = clocks.pop()
+    nxt, falling = {}, []
+    for edge, _, _, block, single in blocks:
+        for reg, expr in re.findall(r"(\w+)\s*<=\s*([^;]+);", block or single):
+            if reg in nxt:
+                raise SequentialError(f"{cell.name}: register {reg} assigned in two blocks")
+            nxt[reg] = _verilog_to_liberty(expr)
+            if edge == "negedge":
+                falling.append(reg)
     if set(nxt) != set(regs):
         raise SequentialError(f"{cell.name}: registers {regs} but next-state assignments "
                               f"for {sorted(nxt)}")
@@ -178,11 +265,21 @@ def machine(cell):
     storage = STORAGE[topo] if topo in STORAGE else instance_storage(cell)
     if set(storage) != set(regs):
         raise SequentialError(f"{cell.name}: STORAGE lists {sorted(storage)}, model has {regs}")
+    if falling:
+        # a register of either edge stored where the topology's `state:` line says
+        named = {r: n for r, (n, _) in storage.items()}
+        if cell.state and dict(cell.state) != named:
+            raise SequentialError(f"{cell.name}: STORAGE {named} != the topology's state {dict(cell.state)}")
+        for o, e in outputs.items():
+            read = set(re.findall(r"[A-Za-z_]\w*", e))
+            if read & set(falling) and read - set(falling):
+                raise SequentialError(f"{cell.name}: output {o} reads registers of both clock edges")
     base = INSTANCES[topo][0] if topo in INSTANCES else topo
     return Machine(cell=cell.name, clock=clock, regs=regs, next_state=nxt,
                    outputs={o: outputs[o] for o in ports_out}, inputs=inputs,
                    storage=storage, dynamic=DYNAMIC_OUTPUTS.get(topo, ()),
-                   min_period=MIN_PERIOD.get(base, 0.0), setup_reach=SETUP_REACH.get(topo, 0.0))
+                   min_period=MIN_PERIOD.get(base, 0.0), setup_reach=SETUP_REACH.get(topo, 0.0),
+                   falling=tuple(r for r in regs if r in falling))
 
 
 GATES = {"buf": lambda a: a[0], "not": lambda a: f"!{a[0]}",
@@ -265,26 +362,51 @@ def statetable(m):
     """A Liberty statetable of the machine, for cells whose registers read each other
     (an ff group's next_state may name only pins and its own variables):
     {"inputs": [clock, data pins], "nodes": [ff variables], "rows": ["R L H : L H L : H L L",
-    ...]}, one row per data vector and state, and a last row for no rising edge."""
+    ...]}, one row per data vector and state, and a last row for no rising edge.
+
+    With falling registers: the rising edge's rows (R, each data vector and state: the
+    rising registers' next values, N for the falling ones), the falling edge's (F, each
+    state, and each data vector where a falling register reads a data pin, else `-`: the
+    falling registers' next values, N for the others), and two rows for no edge (CLK L
+    and H, nothing changes). The no-edge rows are levels, not `~R`: `~R` would include
+    the falling edge, which the F rows define. A statetable rather than ff groups: an ff
+    group takes one clocked_on for all of its state, and the falling register's next
+    state (modout_n <= modout) reads another register, which OpenSTA refuses in an ff's
+    next_state (test_opensta_check_fails_on_damage); OpenSTA reads the R/F/L/H rows of
+    one table without a warning (tests/test_characterize_seq.py)."""
     def lv(v):
         return "H" if v else "L"
+
+    def row(clk, data, state, nxt):
+        return (" ".join([clk] + [lv(data[p]) if data else "-" for p in m.inputs]) + " : "
+                + " ".join(lv(state[r]) for r in m.regs) + " : "
+                + " ".join(nxt[r] if isinstance(nxt[r], str) else lv(nxt[r]) for r in m.regs))
     rows = []
     for data in m.vectors():
         for state in m.states():
             nxt = m.step(state, data)
-            rows.append(" ".join(["R"] + [lv(data[p]) for p in m.inputs]) + " : "
-                        + " ".join(lv(state[r]) for r in m.regs) + " : "
-                        + " ".join(lv(nxt[r]) for r in m.regs))
-    rows.append(" ".join(["~R"] + ["-"] * len(m.inputs)) + " : " + " ".join("-" for _ in m.regs)
-                + " : " + " ".join("N" for _ in m.regs))
+            rows.append(row("R", data, state, {r: "N" if r in m.falling else nxt[r] for r in m.regs}))
+    if not m.falling:
+        rows.append(" ".join(["~R"] + ["-"] * len(m.inputs)) + " : " + " ".join("-" for _ in m.regs)
+                    + " : " + " ".join("N" for _ in m.regs))
+    else:
+        reads = {p for r in m.falling for p in re.findall(r"[A-Za-z_]\w*", m.next_state[r])}
+        for data in (m.vectors() if reads & set(m.inputs) else [None]):
+            for state in m.states():
+                nxt = m.fall(state, data or {})
+                rows.append(row("F", data, state, {r: nxt[r] if r in m.falling else "N" for r in m.regs}))
+        for clk in ("L", "H"):
+            rows.append(" ".join([clk] + ["-"] * len(m.inputs)) + " : " + " ".join("-" for _ in m.regs)
+                        + " : " + " ".join("N" for _ in m.regs))
     return {"inputs": [m.clock] + list(m.inputs), "nodes": [ff_var(r) for r in m.regs],
             "rows": rows}
 
 
 def needs_statetable(m):
-    """True when a register's next state reads another register."""
-    return any(set(re.findall(r"[A-Za-z_]\w*", m.next_state[r])) & (set(m.regs) - {r})
-               for r in m.regs)
+    """True when a register's next state reads another register, or the machine has
+    falling registers (ff groups would need a clocked_on of their own; see statetable)."""
+    return bool(m.falling) or any(
+        set(re.findall(r"[A-Za-z_]\w*", m.next_state[r])) & (set(m.regs) - {r}) for r in m.regs)
 
 
 def is_sequential(cell):
@@ -294,11 +416,12 @@ def is_sequential(cell):
 # --- stimulus plans -------------------------------------------------------------------
 
 def _events(m, state, data_seq):
-    """Output events of a sequence of edges: [(edge index, output, 'rise'|'fall')] and
-    the states after each edge."""
+    """Output events of a sequence of clock cycles: [(cycle index, output, 'rise'|'fall')]
+    and the states after each cycle (CLK low again; with falling registers an output of
+    theirs changes at the cycle's falling edge, m.edge)."""
     events, states = [], []
     for k, data in enumerate(data_seq):
-        new = m.step(state, data)
+        new = m.cycle(state, data)
         before, after = m.out(state), m.out(new)
         for o in m.outputs:
             if before[o] != after[o]:
@@ -309,11 +432,13 @@ def _events(m, state, data_seq):
 
 
 def arc_scenario(m, max_edges=4):
-    """The shortest edge sequence in which every output rises once and falls once (fewest
+    """The shortest sequence of clock cycles (a rising edge, and with falling registers
+    the falling edge after it) in which every output rises once and falls once (fewest
     data changes, then a steady-state start: see the key below).
 
-    Returns {"state": start state, "data": [data vector before each edge], "states":
-    [state after each edge], "events": {(output, dir): edge index}} (first event of each)."""
+    Returns {"state": start state, "data": [data vector before each rising edge], "states":
+    [state after each cycle], "events": {(output, dir): cycle index}} (first event of each;
+    at the cycle's rising edge, or at its falling one for m.fall_outputs)."""
     steady = {(tuple(md["data"].items()), tuple(s.items())) for md in modes(m) for s in md["cycle"]}
     for k in range(1, max_edges + 1):
         best = None
@@ -340,13 +465,14 @@ def arc_scenario(m, max_edges=4):
 
 def modes(m):
     """Per constant data vector, the cycle of states the machine settles into from the
-    all-zero state: [{"data": vector, "cycle": [state, ...]}] (cycle[0] first reached)."""
+    all-zero state: [{"data": vector, "cycle": [state, ...]}] (cycle[0] first reached;
+    states with CLK low, one clock cycle apart: Machine.cycle)."""
     out = []
     for data in m.vectors():
         seen, state = [], {r: 0 for r in m.regs}
         while state not in seen:
             seen.append(state)
-            state = m.step(state, data)
+            state = m.cycle(state, data)
         out.append({"data": data, "cycle": seen[seen.index(state):]})
     return out
 
@@ -357,18 +483,20 @@ def constraint_scenario(m, pin, direction, kind):
 
     Setup: the pin takes its new value before the edge, which must be captured. Hold: it
     keeps its old value through the edge, which must be captured, and changes after it.
-    Chosen, among the states the cell returns to (Machine.reachable): the state and other
+    Chosen, among the states the cell returns to with CLK low (Machine.reachable): the state and other
     data under which the most outputs differ between the two captures, then the most output transitions in the capture that must happen, then
-    the first in order. Returns {"state", "data" (old values), "new", "expect" (state
-    after the edge), "outputs_before", "outputs_after"}."""
+    the first in order. A capture is judged after the clock cycle (Machine.cycle): an
+    output of a falling register (the static 2/3 cell's MODOUT) shows it after the CLK
+    fall that follows the edge. Returns {"state", "data" (old values), "new", "expect"
+    (state after the cycle), "outputs_before", "outputs_after"}."""
     old, new = (0, 1) if direction == "rise" else (1, 0)
     best = None
-    for state in m.reachable():
+    for state in m.reachable(clock=0):
         for data in m.vectors():
             if data[pin] != old:
                 continue
-            after_old = m.step(state, data)
-            after_new = m.step(state, {**data, pin: new})
+            after_old = m.cycle(state, data)
+            after_new = m.cycle(state, {**data, pin: new})
             o_old, o_new, o_before = m.out(after_old), m.out(after_new), m.out(state)
             differ = sum(o_old[o] != o_new[o] for o in m.outputs)
             if not differ:
