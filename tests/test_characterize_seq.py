@@ -107,10 +107,12 @@ def test_clk_to_q_matches_fresh_simulation(built, seq, name):
             assert err[kind]["error"] <= TOLERANCE, (corner, kind, err[kind])
 
 
-def _halve(text, cell, kind):
-    """The Liberty text with the first `kind` table of `cell` (its first output's CLK arc)
-    halved."""
+def _halve(text, cell, kind, pin=None):
+    """The Liberty text with the first `kind` table of `cell` (its first output's CLK arc,
+    or `pin`'s) halved."""
     start = text.index(f"  cell ({cell}) {{")
+    if pin:
+        start = text.index(f"    pin ({pin}) {{", start)
     at = text.index(f"{kind} (", start)
     v0 = text.index("values (", at)
     v1 = text.index(");", v0)
@@ -373,6 +375,24 @@ def test_pulse_windows_end_clear_of_the_clock_fall(name):
 STATIC23 = "apc_static23"
 
 
+@pytest.fixture(scope="session")
+def static23(tmp_path_factory):
+    """apc_static23 (a draft: not in the library, so not in `characterized`) built from
+    source, Magic-extracted and characterized at typ in a folder of its own, and its
+    Liberty at typ: {"dir", "result", "lib"}."""
+    from apportion.characterize import characterize_cell
+    from apportion.extract import extract_cell
+    from apportion.library import build_all
+    out = tmp_path_factory.mktemp("static23")
+    cell = load_cell(STATIC23)
+    build_all([cell], out=out)
+    extract_cell(cell, out)
+    result = characterize_cell(cell, TYP, out)
+    lib = out / f"{lib_name(TYP)}.lib"
+    lib.write_text(liberty_text({STATIC23: result}, TYP, kit_facts(TYP)))
+    return {"dir": out, "result": result, "lib": lib}
+
+
 def test_falling_register_loads_only_on_the_falling_edge():
     """apc_static23's modout_n (MODOUT) keeps its value over a rising edge and takes
     modout's at the falling one; the rising registers keep theirs at the falling edge."""
@@ -419,3 +439,99 @@ def test_statetable_rows_of_both_edges():
     assert not any(r[0][0] == "~R" for r in rows)
     # a rising-edge-only cell keeps its one no-edge row ~R
     assert statetable(machine(load_cell("apc_tspc23")))["rows"][-1] == "~R - - : - - : N N"
+
+
+def test_static23_liberty_has_a_falling_edge_arc(static23):
+    """MODOUT's one arc is falling_edge from CLK, OUT's rising_edge; P and MODIN have
+    setup_rising and hold_rising; the state is a statetable with F rows; the MODOUT
+    delays are those of a CLK fall: at the fastest slew and smallest load well under
+    half the shortest clock period of the decks (timed from the rising edge they would
+    exceed it)."""
+    cell = _cell(static23["lib"], STATIC23)
+    assert cell.find("statetable") and not cell.find("ff")
+    assert "F - - : L L H L : N N N H" in cell.one("statetable").attrs["table"]
+    kinds = {o: [t.attrs["timing_type"] for t in cell.one("pin", o).find("timing")] for o in ("OUT", "MODOUT")}
+    assert kinds == {"OUT": ["rising_edge"], "MODOUT": ["falling_edge"]}
+    assert cell.one("pin", "MODOUT").attrs["state_function"] == "IMODOUT_N"
+    for pin in ("P", "MODIN"):
+        kinds = sorted(t.attrs["timing_type"] for t in cell.one("pin", pin).find("timing"))
+        assert kinds == ["hold_rising", "setup_rising"]
+    lib = read_liberty(static23["lib"].read_text())
+    half = min(static23["result"]["clock_periods_ns"]) / 2
+    for kind in ("cell_rise", "cell_fall"):
+        _, _, values = table(lib, STATIC23, "MODOUT", "CLK", kind)
+        assert all(v > 0 for row in values for v in row) and values[0][0] < half / 2, (kind, values)
+
+
+def test_static23_falling_arc_matches_fresh_simulation(static23, tmp_path):
+    """The CLK fall -> MODOUT tables against a fresh simulation between their two smallest
+    slews and loads (clocked_interpolation_error: the transient times MODOUT from the CLK
+    fall), and the check failing on a copy of the Liberty with those delays halved or
+    with the arc labelled rising_edge."""
+    cell, lib = load_cell(STATIC23), static23["lib"]
+    kw = dict(build_dir=static23["dir"], pin="MODOUT", slew_k=0, load_k=0)
+    err = clocked_interpolation_error(lib, cell, TYP, **kw)
+    assert err["timing_type"] == {"table": "falling_edge", "expected": "falling_edge"}
+    for kind in KINDS:
+        assert err[kind]["error"] <= TOLERANCE, (kind, err[kind])
+    text = lib.read_text()
+    halved = tmp_path / "halved.lib"
+    halved.write_text(_halve(text, STATIC23, "cell_rise", pin="MODOUT"))
+    bad = clocked_interpolation_error(halved, cell, TYP, **kw)
+    assert bad["cell_rise"]["error"] > TOLERANCE and bad["cell_fall"]["error"] <= TOLERANCE
+    start = text.index("    pin (MODOUT) {")
+    relabelled = tmp_path / "relabelled.lib"
+    relabelled.write_text(text[:start] + text[start:].replace("timing_type : falling_edge;",
+                                                              "timing_type : rising_edge;", 1))
+    bad = clocked_interpolation_error(relabelled, cell, TYP, **kw)
+    assert bad["timing_type"]["table"] != bad["timing_type"]["expected"]
+
+
+STATIC23_NETLIST = """module apc_s23 (clk, p, modin, out, modout);
+  input clk, p, modin;
+  output out, modout;
+  apc_static23 s1 (.CLK(clk), .P(p), .MODIN(modin), .OUT(out), .MODOUT(modout));
+endmodule
+"""
+
+
+def _sta_static23(lib, netlist):
+    """OpenSTA on apc_static23's Liberty alone: the paths to MODOUT and to OUT (clk 0.5
+    GHz) and the setup check at MODIN; {"output", "warnings", "modout": the MODOUT path's
+    report, "out": OUT's}."""
+    from apportion.characterize.check import sta_run
+    r = sta_run([lib], [f"read_verilog {netlist}", "link_design apc_s23",
+                        "create_clock -name clk -period 2 [get_ports clk]",
+                        "set_input_delay 0.1 -clock clk [get_ports {p modin}]",
+                        "set_output_delay 0 -clock clk [get_ports {out modout}]",
+                        "set_input_transition 0.05 [all_inputs]",
+                        "set_load 0.005 [all_outputs]",
+                        "report_checks -to [get_ports modout] -format full",
+                        "report_checks -to [get_ports out] -format full",
+                        "report_checks -to [get_pins s1/MODIN] -format full"])
+    paths = r["output"].split("Startpoint:")[1:]
+    r["modout"] = next((p for p in paths if "Endpoint: modout " in p), "")
+    r["out"] = next((p for p in paths if "Endpoint: out " in p), "")
+    return r
+
+
+def test_opensta_reads_the_falling_edge_cell(static23, tmp_path):
+    """OpenSTA reads apc_static23's Liberty (its statetable's R, F, L and H rows, the
+    falling_edge arc) without a warning and times MODOUT from the clock's falling edge,
+    OUT from its rising one, MODIN's setup against the rising one; with the falling arc
+    labelled rising_edge (a damaged copy) MODOUT is timed from the rising edge."""
+    netlist = tmp_path / "s23.v"
+    netlist.write_text(STATIC23_NETLIST)
+    r = _sta_static23(static23["lib"], netlist)
+    assert r["warnings"] == [], r["output"]
+    assert "s1 (falling edge-triggered flip-flop clocked by clk)" in r["modout"], r["output"]
+    assert "clock clk (fall edge)" in r["modout"] and "s1/MODOUT (apc_static23)" in r["modout"]
+    assert "s1 (rising edge-triggered flip-flop clocked by clk)" in r["out"], r["output"]
+    assert "library setup time" in r["output"]
+    text = static23["lib"].read_text()
+    start = text.index("    pin (MODOUT) {")
+    bad = tmp_path / "relabelled.lib"
+    bad.write_text(text[:start] + text[start:].replace("timing_type : falling_edge;",
+                                                       "timing_type : rising_edge;", 1))
+    r = _sta_static23(bad, netlist)
+    assert "falling edge-triggered" not in r["modout"] and "clock clk (fall edge)" not in r["modout"]

@@ -6,7 +6,10 @@ A point is a dict: key, lo (must fail), hi (must pass), res (s), optional lo_fai
 hi_passed (the end was seen to fail / pass in an earlier search), make(x, ref) -> (trial,
 windows) and reference() -> (trial, windows); a window is {"t0": clock rise start,
 "t50": its input-threshold crossing, "stop": end of the window, "before"/"after":
-outputs before and after the edge}.
+outputs before and after the edge}, and in the trials of a cell with falling-edge
+outputs (sequential.Machine.fall_outputs) "fall": {"t0", "t50", "stop"} of the CLK fall
+that follows the rise: such an output is timed from that fall and judged up to its own
+stop (a holding one from the window's t0).
 
 Step 0 runs every point's reference trial: the data long stable (the new value from the
 start for setup, the old value throughout for hold; the nominal pulse for a pulse
@@ -45,26 +48,37 @@ def allowed(ref):
     return ref + max((DELAY_MARGIN - 1) * ref, DELAY_FLOOR)
 
 
+def _span(m, w, o):
+    """(t0, t50, stop) of output o in window w: the window's, or for a falling-edge output
+    those of the window's CLK fall."""
+    if "fall" in w and m.edge(o) == "fall":
+        f = w["fall"]
+        return f["t0"], f["t50"], f["stop"]
+    return w["t0"], w["t50"], w["stop"]
+
+
 def window_measures(b, windows, ref):
     """The measures of a trial's windows; ref: {window: {output: delay s}}, or None in
     the reference trial."""
     vdd, th = b["vdd"], b["corner"]["thresholds"]
     out = []
+    m = b["machine"]
     for n, w in enumerate(windows):
-        for o in b["machine"].outputs:
+        for o in m.outputs:
             tag = f"{o}_{n}".lower()
             before, after = w["before"][o], w["after"][o]
-            out.append(m_at(f"e_{tag}", o, w["stop"]))
+            t0, t50, stop = _span(m, w, o)
+            out.append(m_at(f"e_{tag}", o, stop))
             if before != after:
                 d = "rise" if after else "fall"
                 mid = th[f"output_threshold_pct_{d}"] * vdd
-                out.append(m_cross(f"x_{tag}", o, mid, d, w["t0"]))
+                out.append(m_cross(f"x_{tag}", o, mid, d, t0))
                 if ref is not None:
-                    t_chk = w["t50"] + allowed(ref[n][o])
+                    t_chk = t50 + allowed(ref[n][o])
                     back = "fall" if after else "rise"
                     out.append(m_cross(f"r_{tag}", o, mid, back, t_chk))
             else:
-                out.append((m_max if before == 0 else m_min)(f"k_{tag}", o, w["t0"], w["stop"]))
+                out.append((m_max if before == 0 else m_min)(f"k_{tag}", o, w["t0"], stop))
     return out
 
 
@@ -72,10 +86,12 @@ def margin(b, windows, values, ref):
     """(f, delays {window: {output: s}}): f <= 0 passes (see the module doc)."""
     vdd, th = b["vdd"], b["corner"]["thresholds"]
     f, delays = -math.inf, {}
+    m = b["machine"]
     for n, w in enumerate(windows):
         delays[n] = {}
-        for o in b["machine"].outputs:
+        for o in m.outputs:
             tag = f"{o}_{n}".lower()
+            _, t50, stop = _span(m, w, o)
             before, after = w["before"][o], w["after"][o]
             end = values.get(f"e_{tag}")
             if end is None or (end < (1 - SETTLED) * vdd if after else end > SETTLED * vdd):
@@ -86,12 +102,12 @@ def margin(b, windows, values, ref):
                 x = values.get(f"x_{tag}")
                 if x is None:
                     return math.inf, None
-                delays[n][o] = x - w["t50"]
+                delays[n][o] = x - t50
                 if ref is None:
                     continue
                 fo = (delays[n][o] - ref[n][o]) / max((DELAY_MARGIN - 1) * ref[n][o], DELAY_FLOOR) - 1
                 back = values.get(f"r_{tag}")
-                if fo <= 0 and back is not None and back < w["stop"]:
+                if fo <= 0 and back is not None and back < stop:
                     return math.inf, None          # it crossed back inside the window
                 f = max(f, fo)
             else:

@@ -83,8 +83,13 @@ def clocked_interpolation_error(lib_path, cell, corner, build_dir=BUILD, pin=Non
     """As interpolation_error, for the CLK -> `pin` arc of a sequential cell (default: its
     first output): every output is loaded halfway between its own load indices k and
     k+1 (default: the middle interval), the CLK slew halfway between index k and k+1, and
-    the cell's clocked transient (apportion.characterize.clocked) is run now."""
+    the cell's clocked transient (apportion.characterize.clocked) is run now. The arc's
+    timing_type comes back beside the one its output's clock edge gives
+    ("timing_type": {"table", "expected"}: rising_edge, or falling_edge for an output of
+    falling-edge registers, whose delays the transient times from the CLK fall)."""
     from .clocked import simulate_point
+    from .clocked import TIMING_TYPE
+    from .sequential import machine
     ctx = context(cell, corner, build_dir)
     lib = read_liberty(Path(lib_path).read_text())
     outputs = [p for p, k in ctx["record"].ports.items() if k == "output"]
@@ -99,7 +104,11 @@ def clocked_interpolation_error(lib_path, cell, corner, build_dir=BUILD, pin=Non
         lk = (len(i2) - 1) // 2 if load_k is None else load_k
         loads[o] = midpoint(i2, lk)
     sim = simulate_point(ctx, slew, loads)[pin]
-    out = {"slew": slew, "load": loads[pin]}
+    arc = next(t for t in lib.one("cell", cell.name).one("pin", pin).find("timing")
+               if t.attrs.get("related_pin") == clock)
+    out = {"slew": slew, "load": loads[pin],
+           "timing_type": {"table": arc.attrs.get("timing_type"),
+                           "expected": TIMING_TYPE[machine(ctx['record']).edge(pin)]}}
     for kind in KINDS:
         x1, x2, values = table(lib, cell.name, pin, clock, kind)
         expected = interpolate(x1, x2, values, slew, loads[pin])
@@ -149,7 +158,7 @@ def setup_capture(cell, corner, pin, direction, setup_ns, build_dir=BUILD,
     got = run_trials(b, [{**trial, "key": "try"}], "capture")["try"]
     f, _ = margin(b, windows, got, ref)
     sc = p["scenario"]
-    old = m.out(m.step(sc["state"], sc["data"]))
+    old = m.out(m.cycle(sc["state"], sc["data"]))
     return {"margin": f, "end": {o: got.get(f"e_{o}_0".lower()) for o in m.outputs},
             "new": sc["outputs_after"], "old": old, "vdd": b["vdd"]}
 

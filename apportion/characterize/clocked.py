@@ -1,7 +1,9 @@
 """Clocked arcs of the sequential cells (CLK rising edge -> every output: NLDM cell_rise,
-cell_fall, rise_transition, fall_transition over CLK slew x output load), the clock's
-internal energy per edge, and the CLK pin capacitance; all from one deck of clocked
-transients per (cell, corner) (apportion.characterize.seqdeck).
+cell_fall, rise_transition, fall_transition over CLK slew x output load; CLK falling edge
+-> the outputs of registers loaded on the falling edge, sequential.Machine.fall_outputs,
+timing_type falling_edge), the clock's internal energy per edge, and the CLK pin
+capacitance; all from one deck of clocked transients per (cell, corner)
+(apportion.characterize.seqdeck).
 
 Indices. CLK slews: the first SLEW_POINTS entries of the kit inverter's slew index
 (0.0186 .. 0.6408 ns at every corner; at 2.5 ns the 2/3 cell miscounts at fast, and a
@@ -16,7 +18,9 @@ once and falls once; two edges in all our cells) with a 50 % duty clock of perio
     T = max(T_MIN, 2 x (ramp + settle(dynamic loads)), ramp + settle(static loads)),
     settle(C) = SETTLE_FIXED + SETTLE_PER_F x the largest C,
 ramp = the CLK slew / (slew upper - lower threshold): a dynamic output must swing while
-CLK is high, a static one before the next rising edge. T is 1 ns (1 GHz) at the fast
+CLK is high, a static one before the next rising edge, a falling-edge output (counted
+with the dynamic ones, Machine.half_outputs) between the CLK fall and the next rise.
+T is 1 ns (1 GHz) at the fast
 slews and small loads, and up to about 5 ns where a 0.108 pF output needs that long.
 Each run checks that every output is within SETTLED x VDD of (or beyond) the rail the
 cell's model gives, just before the next rising edge (and at the end); a run that fails
@@ -28,14 +32,15 @@ at all three corners, so these periods are well inside their working range. The
 searches (setup, hold, pulse width) use the period of their CLK slew at the smallest
 load: 1 ns at 0.0186 ns, 1.28 ns at 0.174, 1.80 ns at 0.3294, 2.84 ns at 0.6408.
 
-Delays are measured from the CLK input_threshold crossing of the edge to the output's
-output_threshold crossing, transitions between slew_lower/upper thresholds, like the
-combinational arcs.
+Delays are measured from the CLK input_threshold crossing of the edge (the rising one,
+or the falling one for a falling-edge output) to the output's output_threshold crossing,
+transitions between slew_lower/upper thresholds, like the combinational arcs.
 
 Energy. Per half period (rising half: from the start of the CLK rise to the start of
 the fall; falling half: the rest of the period) the cell's internal energy is
     E = VDD x (Q_dd + Q_ss) / 2 - sum over outputs switching in it of C_load x VDD^2 / 2
-(power.py's convention). The clock's internal power per edge is measured per mode
+(power.py's convention; a falling-edge output switches in the falling half). The
+clock's internal power per edge is measured per mode
 (sequential.modes: each constant data vector and the state cycle it settles into; data
 vectors with the same cycle form one mode, its `when` the data condition) at the
 smallest loads and at the CLK slews of POWER_INDEX: rise_power / fall_power = mean E of
@@ -62,6 +67,7 @@ SETTLE_FIXED = 0.35e-9  # s
 SETTLE_PER_F = 28e3     # s/F (28 ns/pF): Q of apc_tspc_dff settles within it at 0.108 pF, slow corner
 SETTLED = 0.10          # x VDD (a floating stage-3 node is coupled by CLK and its neighbours)
 STRETCH, STRETCHES = 1.5, 3
+TIMING_TYPE = {"rise": "rising_edge", "fall": "falling_edge"}     # Liberty, by Machine.edge
 
 
 def indices(ctx, m):
@@ -91,8 +97,17 @@ def tmax_of(T):
     return TMAX_TABLE if T < 2.5e-9 else 2 * TMAX_TABLE
 
 
+def edge_t50(m, o, rise_start, fall_start, ramp, th):
+    """The CLK input-threshold crossing an arc of output o is timed from: of the rising
+    edge starting at rise_start, or for a falling-edge output (m.edge(o) == 'fall') of
+    the falling edge starting at fall_start (linear ramps of `ramp` s)."""
+    if m.edge(o) == "fall":
+        return fall_start + ramp * (1 - th["input_threshold_pct_fall"])
+    return rise_start + ramp * th["input_threshold_pct_rise"]
+
+
 def cycle_run(b, key, scenario, ramp, data_ramp, loads, T, measure_arcs, tmax=None):
-    """A run of len(scenario['data']) rising edges from scenario['state']; returns the run
+    """A run of len(scenario['data']) clock cycles from scenario['state']; returns the run
     and the plan of its edges (times, expected outputs)."""
     m, vdd, th = b["machine"], b["vdd"], b["corner"]["thresholds"]
     tmax = tmax or tmax_of(T)
@@ -120,9 +135,11 @@ def cycle_run(b, key, scenario, ramp, data_ramp, loads, T, measure_arcs, tmax=No
                 hi = th[f"slew_upper_threshold_pct_{d}"] * vdd
                 mid = th[f"output_threshold_pct_{d}"] * vdd
                 first, second = (lo, hi) if d == "rise" else (hi, lo)
-                measures += [m_cross(f"x_{o}_{k}".lower(), o, mid, d, rises[k]),
-                             m_cross(f"a_{o}_{k}".lower(), o, first, d, rises[k]),
-                             m_cross(f"b_{o}_{k}".lower(), o, second, d, rises[k])]
+                # a falling-edge output changes after the CLK fall of its cycle
+                t = edges[k][1] if m.edge(o) == "fall" else rises[k]
+                measures += [m_cross(f"x_{o}_{k}".lower(), o, mid, d, t),
+                             m_cross(f"a_{o}_{k}".lower(), o, first, d, t),
+                             m_cross(f"b_{o}_{k}".lower(), o, second, d, t)]
         for half, (t0, t1) in (("r", (rises[k], edges[k][1])), ("f", (edges[k][1], rises[k] + T))):
             measures += [m_charge(f"qdd_{half}{k}", "vvdd", t0, t1),
                          m_charge(f"qss_{half}{k}", "vvss", t0, t1),
@@ -130,8 +147,8 @@ def cycle_run(b, key, scenario, ramp, data_ramp, loads, T, measure_arcs, tmax=No
         before = after
     run = {"key": key, "sources": sources, "state": scenario["state"], "loads": loads,
            "stop": stop, "tmax": tmax, "measures": measures}
-    plan = {"rises": rises, "ramp": ramp, "T": T, "expect": expect, "K": K,
-            "start": m.out(scenario["state"]), "loads": loads}
+    plan = {"rises": rises, "falls": [f for _, f in edges], "ramp": ramp, "T": T,
+            "expect": expect, "K": K, "start": m.out(scenario["state"]), "loads": loads}
     return run, plan
 
 
@@ -179,11 +196,14 @@ def half_energies(b, plan, res):
     before = plan["start"]
     for k in range(plan["K"]):
         after = plan["expect"][k]
-        switched = sum(plan["loads"][o] for o in m.outputs if before[o] != after[o])
+        # the loads switched in each half: the rising half's outputs, and the falling
+        # half's (the outputs of falling registers; none in a rising-edge-only cell)
+        switched = {h: sum(plan["loads"][o] for o in m.outputs
+                           if before[o] != after[o] and m.edge(o)[0] == h) for h in "rf"}
         e = []
         for half in "rf":
             q = -res[f"qdd_{half}{k}"] + res[f"qss_{half}{k}"]
-            load = switched if half == "r" else 0.0
+            load = switched[half]
             e.append((vdd * q / 2 - load * vdd * vdd / 2) * 1e12)
         out.append(tuple(e))
         clk.append((-res[f"qck_r{k}"], res[f"qck_f{k}"]))
@@ -227,7 +247,7 @@ def characterize(ctx):
     n_loads = len(next(iter(loads.values())))
 
     def builder(key, sc, r, ld, arcs_too):
-        return lambda T: cycle_run(b, key, sc, r, data_ramp, ld, T or period(r, ld, m.dynamic, m.min_period), arcs_too)
+        return lambda T: cycle_run(b, key, sc, r, data_ramp, ld, T or period(r, ld, m.half_outputs, m.min_period), arcs_too)
 
     for i, s in enumerate(slews):
         for j in range(n_loads):
@@ -263,20 +283,20 @@ def characterize(ctx):
                 for (oo, d), k in scen["events"].items():
                     if oo != o:
                         continue
-                    t50 = plan["rises"][k] + plan["ramp"] * th[f"input_threshold_pct_rise"]
+                    t50 = edge_t50(m, o, plan["rises"][k], plan["falls"][k], plan["ramp"], th)
                     name = f"{o}_{k}".lower()
                     for need in (f"x_{name}", f"a_{name}", f"b_{name}"):
                         if need not in r:
                             raise RuntimeError(f"{b['cell']} {key}: {o} {d} at edge {k}: no crossing ({need})")
                     tables[f"cell_{d}"][i][j] = (r[f"x_{name}"] - t50) * 1e9
                     tables[f"{d}_transition"][i][j] = (r[f"b_{name}"] - r[f"a_{name}"]) * 1e9
-        arcs.append({"pin": o, "related_pin": m.clock, "timing_type": "rising_edge",
+        arcs.append({"pin": o, "related_pin": m.clock, "timing_type": TIMING_TYPE[m.edge(o)],
                      "timing_sense": "non_unate", "slews": slews, "loads": loads[o],
                      "template": f"seq_{len(slews)}x{n_loads}_{'dyn' if o in m.dynamic else 'static'}",
                      **tables})
 
     # clock energy per mode, CLK capacitance
-    clock_power, cap_r, cap_f, mode_rise = [], [], [], {}
+    clock_power, cap_r, cap_f, mode_rise, mode_fall = [], [], [], {}, {}
     for gi, g in enumerate(groups):
         rise, fall = [], []
         for i in POWER_INDEX:
@@ -286,7 +306,7 @@ def characterize(ctx):
                 e = e[:len(g["cycle"])]
             rise.append(sum(x[0] for x in e) / len(e))
             fall.append(sum(x[1] for x in e) / len(e))
-        mode_rise[gi] = rise
+        mode_rise[gi], mode_fall[gi] = rise, fall
         clock_power.append({"when": g["when"], "slews": [slews[i] for i in POWER_INDEX], "rise_power": rise,
                             "fall_power": fall, "cycle": len(g["cycle"]),
                             "data": g["data"]})
@@ -302,17 +322,20 @@ def characterize(ctx):
     # energy of switching edges beyond their mode (cells whose arc run is not a mode)
     output_power = []
     if scen_mode is None:
+        # per edge (cycle k, its rising half 0 or falling half 1): the first output that
+        # switches there (a falling-edge output's edge is its cycle's falling half)
         owner = {}
         for (o, d), k in sorted(scen["events"].items(), key=lambda x: (x[1], list(m.outputs).index(x[0][0]))):
-            owner.setdefault(k, (o, d))
+            owner.setdefault((k, int(m.edge(o) == "fall")), (o, d))
         per_out = {}
-        for k, (o, d) in sorted(owner.items()):
+        for (k, h), (o, d) in sorted(owner.items()):
             gi = next(n for n, g in enumerate(groups) if scen["data"][k] in g["data"])
+            base = mode_fall[gi] if h else mode_rise[gi]
             table = [[None] * n_loads for _ in POWER_INDEX]
             for n, i in enumerate(POWER_INDEX):
                 for j in range(n_loads):
                     e, _ = half_energies(b, plans[f"a{i}_{j}"], res[f"a{i}_{j}"])
-                    table[n][j] = e[k][0] - mode_rise[gi][n]
+                    table[n][j] = e[k][h] - base[n]
             per_out.setdefault(o, {})[f"{d}_power"] = table
         for o, t in per_out.items():
             output_power.append({"pin": o, "related_pin": m.clock, "slews": [slews[i] for i in POWER_INDEX],
@@ -333,13 +356,13 @@ def simulate_point(ctx, slew_ns, loads_pf):
     ld = {o: loads_pf[o] * 1e-12 for o in m.outputs}
     r = ramp_of(slew_ns, th)
     build = (lambda T: cycle_run(b, "check", scen, r, ramp_of(ctx["slews"][0], th), ld,
-                                 T or period(r, ld, m.dynamic, m.min_period), True))
+                                 T or period(r, ld, m.half_outputs, m.min_period), True))
     res, plans = run_checked(b, {"check": build}, "check")
     plan, got = plans["check"], res["check"]
     out = {o: {} for o in m.outputs}
     for (o, d), k in scen["events"].items():
         name = f"{o}_{k}".lower()
-        t50 = plan["rises"][k] + plan["ramp"] * th["input_threshold_pct_rise"]
+        t50 = edge_t50(m, o, plan["rises"][k], plan["falls"][k], plan["ramp"], th)
         out[o][f"cell_{d}"] = (got[f"x_{name}"] - t50) * 1e9
         out[o][f"{d}_transition"] = (got[f"b_{name}"] - got[f"a_{name}"]) * 1e9
     return out

@@ -22,6 +22,12 @@ ns); hold from -(H_NEG + ramps/2) (data changed before the edge: must
 fail) to H_AFTER + ramps after the clock has fallen again (must pass: a TSPC stage-2
 node can be discharged by its data for the whole high phase, see the 2/3 cell's P and
 MODIN). Resolution: RES_MIN, or RES_REL of the two ramps when that is larger.
+
+An output of a falling-edge register (the static 2/3 cell's MODOUT, sequential.Machine.
+fall_outputs) shows the captured value after the CLK fall half a period later
+(constraint_scenario judges the capture after the whole clock cycle): it is timed from
+that fall and observed up to OBSERVE x its own arc delay (from the fall) + W_SETTLE
+after it (the window's "fall", bisection), the other outputs as above.
 """
 from .bisection import allowed, check_closed, search, window_measures
 from .clocked import T_MIN, period, ramp_of
@@ -54,8 +60,11 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
     sc_ = constraint_scenario(m, pin, direction, kind)
     rd, rc = ramp_of(sd, th), ramp_of(sc, th)
     loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
-    T = period(rc, loads, m.dynamic, m.min_period)
-    est = max(arc_delay[o] for o in m.outputs)
+    T = period(rc, loads, m.half_outputs, m.min_period)
+    # outputs timed from the rising edge, and from the falling one (m.fall_outputs)
+    late = [o for o in m.outputs if m.edge(o) == "fall"]
+    est = max([arc_delay[o] for o in m.outputs if o not in late] or [0.0])
+    est_f = max([arc_delay[o] for o in late] or [0.0])
     old, new = sc_["data"][pin], sc_["new"]
     in_th = th[f"input_threshold_pct_{direction}"]
 
@@ -75,12 +84,23 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
             else:
                 sources[p] = data_pwl(data_after if p == pin else sc_["data"][p], [], rd, vdd)
         # long enough for every output to switch, whichever value the edge takes
-        delay = max([OBSERVE * est] + [allowed(d) for d in (ref[0] if ref else {}).values()])
+        delay = max([OBSERVE * est] + [allowed(d) for o, d in (ref[0] if ref else {}).items()
+                                       if o not in late])
         stop = t50 + delay + W_SETTLE
         if rel is not None:
             stop = max(stop, t50 + rel + rd * (1 - in_th) + W_AFTER)
         windows = [{"t0": t_e, "t50": t50, "stop": stop, "before": sc_["outputs_before"],
                     "after": sc_["outputs_after"]}]
+        if late:        # the falling-edge outputs: from the CLK fall, T / 2 after the rise
+            f0 = t_e + T / 2
+            f50 = f0 + rc * (1 - th["input_threshold_pct_fall"])
+            delay_f = max([OBSERVE * est_f] + [allowed(d) for o, d in (ref[0] if ref else {}).items()
+                                               if o in late])
+            stop_f = f50 + delay_f + W_SETTLE
+            if rel is not None:
+                stop_f = max(stop_f, t50 + rel + rd * (1 - in_th) + W_AFTER)
+            windows[0]["fall"] = {"t0": f0, "t50": f50, "stop": stop_f}
+            stop = max(stop, stop_f)
         return ({"sources": sources, "state": sc_["state"], "loads": loads, "stop": stop,
                  "tmax": TMAX_CHECK, "measures": window_measures(b, windows, ref),
                  "history": HISTORY[kind]}, windows)

@@ -12,6 +12,11 @@ discharged, a short low pulse leaves it half precharged. Data pins that change (
 flip-flop's D) do so in the middle of the longer neighbouring phase. The bracket is
 [ramp, T/2]; a value at its bottom means the cell works with the narrowest full-swing
 pulse of that slew.
+
+An output of a falling-edge register (sequential.Machine.fall_outputs) is timed from the
+CLK fall of its window's cycle (the narrowed high pulse moves the first fall; the
+narrowed low pulse leaves it less time before the next rise, which closes its latch)
+and observed to the next fall, or to W_END past its allowed delay after the second fall.
 """
 from .bisection import allowed, window_measures
 from .clocked import period, ramp_of
@@ -34,8 +39,10 @@ def make_point(b, ctx, high, sc):
     rc = ramp_of(sc, th)
     rd = ramp_of(ctx["slews"][0], th)
     loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
-    T = period(rc, loads, m.dynamic, m.min_period)
+    T = period(rc, loads, m.half_outputs, m.min_period)
     c50 = rc * th["input_threshold_pct_rise"]
+    f50 = rc * (1 - th["input_threshold_pct_fall"])
+    late = [o for o in m.outputs if m.edge(o) == "fall"]
 
     def make(w, ref):
         t0 = T_START
@@ -51,7 +58,7 @@ def make_point(b, ctx, high, sc):
         sources = {m.clock: clock_pwl(edges, rc, vdd)}
         for p in m.inputs:
             sources[p] = data_pwl(scen["data"][0][p], [(t_data, scen["data"][1][p])], rd, vdd)
-        d1 = max(allowed(d) for d in ref[1].values()) if ref else T / 2
+        d1 = max([allowed(d) for o, d in ref[1].items() if o not in late] or [0.0]) if ref else T / 2
         stop = t1 + c50 + d1 + W_END
         if t1 + T / 2 < stop < t1 + T / 2 + rc + W_END:
             # the reference's long window would end inside the clock's fall (slow slews):
@@ -63,6 +70,14 @@ def make_point(b, ctx, high, sc):
         windows = [{"t0": t0, "t50": t0 + c50, "stop": t1, "before": before, "after": mid},
                    {"t0": t1, "t50": t1 + c50, "stop": stop, "before": mid,
                     "after": m.out(scen["states"][1])}]
+        if late:
+            # the falling-edge outputs: each window from its cycle's CLK fall, the first
+            # to the second fall, the second W_END past its allowed delay
+            f1 = t1 + T / 2
+            d1f = max(allowed(d) for o, d in ref[1].items() if o in late) if ref else T / 2
+            windows[0]["fall"] = {"t0": f0, "t50": f0 + f50, "stop": f1}
+            windows[1]["fall"] = {"t0": f1, "t50": f1 + f50, "stop": f1 + f50 + d1f + W_END}
+            stop = max(stop, windows[1]["fall"]["stop"])
         run = {"sources": sources, "state": scen["state"], "loads": loads, "stop": stop,
                "tmax": TMAX_CHECK, "measures": window_measures(b, windows, ref)}
         return run, windows
