@@ -463,6 +463,16 @@ def test_static23_liberty_has_a_falling_edge_arc(static23):
         assert all(v > 0 for row in values for v in row) and values[0][0] < half / 2, (kind, values)
 
 
+def test_static23_leakage_sets_each_master_with_its_slave(static23):
+    """With CLK high each of apc_static23's masters is set with its slave (FOLLOWS): its
+    leakage per state is that of three flip-flops, not a master driving its set slave
+    through the open slave pass (76.5 uW a state with CLK high before: the operating
+    point settles a free master either way)."""
+    leak = static23["result"]["leakage"]
+    assert all(0 < s["power"] < 5e3 for s in leak["states"]), leak
+    assert {s["when"].split("&")[0] for s in leak["states"]} == {"CLK", "!CLK"}
+
+
 def test_static23_falling_arc_matches_fresh_simulation(static23, tmp_path):
     """The CLK fall -> MODOUT tables against a fresh simulation between their two smallest
     slews and loads (clocked_interpolation_error: the transient times MODOUT from the CLK

@@ -80,10 +80,15 @@ MIN_PERIOD = {"sdff": 2e-9, "static_23": 2e-9}    # static_23: sdff's flip-flops
 # slow its setup lies beyond S_POS (apc_tspc23, fastest slews: margin 0.33 at 0.33 ns,
 # -0.15 at 0.36 ns); its reach is half the 1 GHz period, the longest setup of a p-latch
 # whose data can only act while CLK is low.
-SETUP_REACH = {"div_1415": 1.6e-9, "tspc_23": 0.5e-9}
+# The static 2/3 cell's P and MODIN pass the NAND MCB and the OAI21 before FF1's data
+# inverter and ratioed master (as the 14/15's P its gates): at slow its falling P's setup
+# lies beyond 0.83 ns (the bracket OBSERVE x its CLK -> OUT delay gave: "sf_p_00: never
+# passes"); the 14/15's reach, within the 2 ns period floor.
+SETUP_REACH = {"div_1415": 1.6e-9, "tspc_23": 0.5e-9, "static_23": 1.6e-9}
 # Per topology: nets whose level another net states -> (that net, inverted, the CLK
-# levels at which it holds). A switch-level evaluation cannot settle a ratioed latch (its
-# nMOS stack overpowers a keeper pMOS whose gate is the other, unknown, node): the static
+# levels at which it holds), or a list of such for a net that follows one net at one
+# CLK level and another at the other. A switch-level evaluation cannot settle a ratioed
+# latch (its nMOS stack overpowers a keeper pMOS whose gate is the other, unknown, node): the static
 # flip-flop's master follows D while CLK is low (M = D, MB = !D), and its slave's SB is
 # !S at either level. Setting S alone is not enough: S switched to its level lifts SB
 # above VDD through their coupling, and the 0.15 um keeper nMOS brings SB down only in
@@ -101,11 +106,20 @@ def _renamed(follows, names):
 # F<k>_MB its complement while CLK is low; F<k>_SB = !F<k>_S), and for the negative latch
 # F3R (sdff's master latch: F3_R follows F3_Y while CLK is low, F3_RB = !F3_R at either
 # level, as a slave's SB; while CLK is high F3_R is the falling register's storage net).
+# While CLK is high each master holds what its slave passes on (F<k>_M = F<k>_S): the
+# leakage operating points with CLK high otherwise settle a master either way, and one
+# against its set slave drives it through the open slave pass (apc_static23 typ: 76.5 uW
+# per such flip-flop, cell_leakage_power 52 uW; apc_sdff's FOLLOWS, and with them its
+# Liberty, are left as they are: one such state, 76.5 uW, at typ).
 FOLLOWS["static_23"] = {
     **{k: v for f, d in (("F1_", "D1"), ("F2_", "D2"), ("F3_", "D3"))
        for k, v in _renamed(FOLLOWS["sdff"], {"D": d, "M": f + "M", "MB": f + "MB", "S": f + "S",
                                               "SB": f + "SB"}).items()},
     "F3_R": ("F3_Y", False, (0,)), "F3_RB": ("F3_R", True, (0, 1))}
+for _f in ("F1_", "F2_", "F3_"):
+    FOLLOWS["static_23"][_f + "M"] = [FOLLOWS["static_23"][_f + "M"], (_f + "S", False, (1,))]
+    FOLLOWS["static_23"][_f + "MB"] = [FOLLOWS["static_23"][_f + "MB"], (_f + "S", True, (1,))]
+
 # Per topology made of another's circuits (a hard macro's flat topology): the placed
 # circuit's topology and the device-name prefix of each instance (MF1_NMD is sdff's
 # MNMD in F1). Its storage nets are the topology's `state:` nets, which must be the placed
@@ -638,7 +652,8 @@ def static_values(cell, m, state, data, clock=0):
         return g not in val or val[g] == (1 if t == "nmos" else 0)
 
     nets = sorted({n for _, dd, g, s in devs for n in (dd, g, s)} - {"VDD", "VSS"})
-    follows = {n: (src, inv) for n, (src, inv, levels) in followers(cell).items()
+    follows = {n: (src, inv) for n, spec in followers(cell).items()
+               for src, inv, levels in (spec if isinstance(spec, list) else [spec])
                if clock in levels}
     changed = True
     while changed:
