@@ -257,3 +257,44 @@ def test_unsettled_arc_is_run_again_with_longer_windows(monkeypatch):
     with pytest.raises(NgspiceError, match="not settled"):
         timing.run_arc(ctx, arc, grid)
     assert [s for s, _ in runs] == [1, 2, 4]
+
+
+def test_leakage_state_at_or_below_zero_is_an_error():
+    """A state with VDD taking current in (nets settled above VDD) is no leakage figure:
+    the reader raises, naming the state, on zero and on a negative value, on each side of
+    the limit; a positive one passes as it is."""
+    from apportion.characterize.leakage import LeakageError, _drawn
+    assert _drawn(3.5, "c.typ.leakage", "CLK&P") == 3.5
+    assert _drawn(1e-9, "c.typ.leakage", "CLK&P") == 1e-9
+    for bad in (0.0, -1e-9, -9.3e5):
+        with pytest.raises(LeakageError, match="state !CLK&P"):
+            _drawn(bad, "c.slow.leakage", "!CLK&P")
+
+
+def test_committed_leakage_is_positive():
+    """Every leakage figure in every committed Liberty file (the merged library and each
+    hard macro's, three corners) is above zero: the negative values an operating point
+    above VDD gave (the 14/15 macro's, before char_seq_leakage.sp.j2 used gmin stepping)
+    are caught here; a copy with one state's value negated fails."""
+    lib_dir = Path(__file__).resolve().parents[1] / "libs.ref" / "apc_sg13g2" / "lib"
+    files = sorted(lib_dir.glob("*.lib"))
+    assert len(files) >= 6, files
+    pat = re.compile(r"\b(cell_leakage_power|value)\s*:\s*\"?(-?[0-9.eE+-]+)\"?\s*;")
+
+    def leak_values(text):
+        vals = []
+        for block in re.split(r"\bleakage_power\s*\(\s*\)", text)[1:]:
+            vals += [float(v) for k, v in pat.findall(block.split("}", 1)[0]) if k == "value"]
+        return vals + [float(v) for k, v in pat.findall(text) if k == "cell_leakage_power"]
+    checked = 0
+    for f in files:
+        vals = leak_values(f.read_text())
+        assert vals and all(v > 0 for v in vals), (f.name, [v for v in vals if v <= 0][:5])
+        checked += len(vals)
+    assert checked > 100
+    text = files[0].read_text()
+    i = text.index("leakage_power ()")
+    j = text.index("value", i)
+    k = text.index(":", j) + 1
+    damaged = text[:k] + " -" + text[k:].lstrip(' "').lstrip()
+    assert any(v <= 0 for v in leak_values(damaged))

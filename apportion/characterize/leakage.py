@@ -21,8 +21,20 @@ def characterize(ctx):
     for s in sts:
         # vvdd#branch is negative while VDD delivers current.
         current = -require(results, s["key"], "vvdd#branch", name, log)
-        out.append({"when": s["when"], "power": vdd * current * 1e12})
+        out.append({"when": s["when"], "power": _drawn(vdd * current * 1e12, name, s["when"])})
     return {"states": out, "cell_leakage_power": sum(s["power"] for s in out) / len(out)}
+
+
+class LeakageError(RuntimeError):
+    """A state whose operating point has VDD taking current in: not a leakage figure."""
+
+
+def _drawn(power, name, when):
+    """A state's leakage (pW), which must be drawn from VDD: zero or less is an operating
+    point that cannot be a cell at rest (nets above VDD), an error, never a figure."""
+    if not power > 0:
+        raise LeakageError(f"{name}: state {when}: VDD draws {power:.4g} pW (not above 0)")
+    return power
 
 
 # --- sequential cells -------------------------------------------------------------------
@@ -68,7 +80,7 @@ def characterize_sequential(ctx, b):
     groups = {}
     for s in states:
         current = -require(results, s["key"], "vvdd#branch", name, log)
-        groups.setdefault(whens[s["key"]], []).append(vdd * current * 1e12)
+        groups.setdefault(whens[s["key"]], []).append(_drawn(vdd * current * 1e12, name, whens[s["key"]]))
     out = [{"when": w, "power": sum(v) / len(v)} for w, v in groups.items()]
     allp = [p for v in groups.values() for p in v]
     return {"states": out, "cell_leakage_power": sum(allp) / len(allp)}

@@ -94,31 +94,36 @@ SETUP_REACH = {"div_1415": 1.6e-9, "tspc_23": 0.5e-9, "static_23": 1.6e-9}
 # above VDD through their coupling, and the 0.15 um keeper nMOS brings SB down only in
 # a few hundred ps, after the setting switches have opened (S and SB then both near
 # 1 V, the trial starting from no state; search4 of the typ setup, the first try).
-FOLLOWS = {"sdff": {"M": ("D", False, (0,)), "MB": ("D", True, (0,)), "SB": ("S", True, (0, 1))}}
+# While CLK is high the static flip-flop's master holds what its slave passes on (M = S,
+# MB = !S): the leakage operating points with CLK high otherwise settle a master either
+# way, and one set against its slave drives it through the open slave pass (76.5 uW per
+# such flip-flop at typ, the one state of apc_sdff and of each of the 14/15's eight).
+FOLLOWS = {"sdff": {"M": [("D", False, (0,)), ("S", False, (1,))],
+                    "MB": [("D", True, (0,)), ("S", True, (1,))],
+                    "SB": ("S", True, (0, 1))}}
+
+
+def _specs(spec):
+    """A FOLLOWS entry as a list of (source net, inverted, CLK levels)."""
+    return spec if isinstance(spec, list) else [spec]
 
 
 def _renamed(follows, names):
     """FOLLOWS entries with their nets renamed (names: placed net -> this topology's net)."""
-    return {names[n]: (names[src], inv, levels) for n, (src, inv, levels) in follows.items()}
+    return {names[n]: [(names[src], inv, levels) for src, inv, levels in _specs(spec)]
+            for n, spec in follows.items()}
 
 
 # The static 2/3 cell: sdff's FOLLOWS for each of its flip-flops (F<k>_M follows its D<k>,
 # F<k>_MB its complement while CLK is low; F<k>_SB = !F<k>_S), and for the negative latch
 # F3R (sdff's master latch: F3_R follows F3_Y while CLK is low, F3_RB = !F3_R at either
 # level, as a slave's SB; while CLK is high F3_R is the falling register's storage net).
-# While CLK is high each master holds what its slave passes on (F<k>_M = F<k>_S): the
-# leakage operating points with CLK high otherwise settle a master either way, and one
-# against its set slave drives it through the open slave pass (apc_static23 typ: 76.5 uW
-# per such flip-flop, cell_leakage_power 52 uW; apc_sdff's FOLLOWS, and with them its
-# Liberty, are left as they are: one such state, 76.5 uW, at typ).
+# While CLK is high each master holds what its slave passes on (sdff's, above).
 FOLLOWS["static_23"] = {
     **{k: v for f, d in (("F1_", "D1"), ("F2_", "D2"), ("F3_", "D3"))
        for k, v in _renamed(FOLLOWS["sdff"], {"D": d, "M": f + "M", "MB": f + "MB", "S": f + "S",
                                               "SB": f + "SB"}).items()},
     "F3_R": ("F3_Y", False, (0,)), "F3_RB": ("F3_R", True, (0, 1))}
-for _f in ("F1_", "F2_", "F3_"):
-    FOLLOWS["static_23"][_f + "M"] = [FOLLOWS["static_23"][_f + "M"], (_f + "S", False, (1,))]
-    FOLLOWS["static_23"][_f + "MB"] = [FOLLOWS["static_23"][_f + "MB"], (_f + "S", True, (1,))]
 
 # Per topology made of another's circuits (a hard macro's flat topology): the placed
 # circuit's topology and the device-name prefix of each instance (MF1_NMD is sdff's
@@ -366,9 +371,7 @@ def followers(cell):
     base, prefixes = INSTANCES[cell.topology]
     out = {}
     for prefix in prefixes:
-        names = instance_nets(cell, prefix)
-        for net, (src, inv, levels) in FOLLOWS.get(base, {}).items():
-            out[names[net]] = (names[src], inv, levels)
+        out.update(_renamed(FOLLOWS.get(base, {}), instance_nets(cell, prefix)))
     return out
 
 
@@ -653,7 +656,7 @@ def static_values(cell, m, state, data, clock=0):
 
     nets = sorted({n for _, dd, g, s in devs for n in (dd, g, s)} - {"VDD", "VSS"})
     follows = {n: (src, inv) for n, spec in followers(cell).items()
-               for src, inv, levels in (spec if isinstance(spec, list) else [spec])
+               for src, inv, levels in _specs(spec)
                if clock in levels}
     changed = True
     while changed:
