@@ -125,6 +125,9 @@ def patching(module):
     """Within the block, module.deck (divider or iq) patches the decks of FaultBench and
     FaultJob objects; others pass through unchanged."""
     deck = module.deck
+    if getattr(deck, "planted", False):      # inside another such block: patch once only
+        yield                                # (a patch applied twice undoes itself)
+        return
     module.deck = _patching_deck(deck)
     try:
         yield
