@@ -91,10 +91,11 @@ def main(argv=None):
             for path in (characterize_macros(BUILD, full=args.full) if args.macros
                          else characterize(BUILD, full=args.full, rows_only=args.rows)):
                 print(path)
-                print(path)
         elif args.cmd == "dividers":
+            from . import regen
             from .characterize.divider import write_divider_report
-            write_divider_report(BUILD, full=args.full)
+            rows = write_divider_report(BUILD, full=args.full)
+            regen.bench_figures(rows["cells"])      # each macro's doc/<cell>_bench.json: its row
         elif args.cmd == "wires":
             from . import regen
             print(regen.wires(BUILD, full=args.full) or "reports/wires.md unchanged")

@@ -1514,14 +1514,14 @@ def write_divider_report(build_dir=BUILD, path=REPORT, full=False, reuse=False, 
     write reports/dividers.md and .json from the rows, kept and new
     (divider_rows.report_text: the same bytes as a run of every row). Nothing changed:
     nothing is simulated and neither file is written. Returns {cells, chain, ...} as
-    written (the .json's data). A full run is about 90 CPU-minutes (ngspice), spread over
+    written (the .json's data). A full run is about 290 CPU-minutes (ngspice; README R10), spread over
     all usable cores. reuse: the cells already built and extracted in build_dir are kept
     (`make`, which has just built them). say(text): the progress lines."""
     import json
     from .. import inputs
     from . import divider_rows
     say = say or (lambda text: inputs.say("dividers", text))
-    run = runs.record("make dividers", "typ, slow")     # the tree it starts on
+    run = runs.record("make dividers" + (" FULL=1" if full else ""), "typ, slow")   # the tree it starts on
     build_dir = prepare(build_dir, reuse=reuse)
     path = Path(path)
     fig_path = path.with_suffix(".json")

@@ -38,7 +38,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s [R1] |
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast of the (cell, corner) groups whose inputs changed, Liberty written from the groups (What `make` regenerates, below); `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; figures `fig.nldm-*`) | about 90 s [R1] |
 | `make twins` | the kit's sg13g2_inv/buf_1/2/4, tiehi, tielo extracted by Magic from the kit's GDS and simulated on our bench at typ/slow/fast into `libs.ref/apc_sg13g2/doc/twins.json` (what the datasheets show beside ours) | about 1 minute [R1] |
-| `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out, of the cells (and the two-cell chain) whose inputs changed; `reports/dividers.md` and `.json` written from the rows | every row: about 90 CPU-minutes [R2]; one cell (apc_tspc_div2): 54 runs, under 2 minutes on 3 cores [R8] |
+| `make dividers` | the divider bench on the extracted clocked cells and the kit's sg13g2_dfrbp_1 (schematic and extracted): fmax, fmin, energy, CLK -> out, of the cells (and the two-cell chain) whose inputs changed; `reports/dividers.md` and `.json` written from the rows | every row: 714 runs, 58.3 minutes wall on 5 cores, the five ngspice processes busy nearly throughout (about 290 CPU-minutes) [R10]; one cell (apc_tspc_div2): 54 runs, under 2 minutes on 3 cores [R8] |
 | `make montecarlo` | the I/Q divider (draft `apc_iqdiv2`, drawn mirror-symmetric) on its bench, schematic and Magic-extracted: fmax typ/slow, phase error and swing against input frequency, the library checks of its drawn sizes (`reports/iq.md`, `.json`); Monte Carlo with the kit's mismatch sections: I-to-Q phase-error sigma at three drawn, extracted sizes (`apc_iqdiv2`, `_x2`, `_x3`: every nf x 1, 2, 3, L kept) x 200 seeds at a frequency inside every size's band, with the Pelgrom fit, and the fmax yield (0.9 x nominal fmax) and fmax histogram of every 2/3 cell, extracted, 100 seeds each (`reports/montecarlo.md`, `.json`, two PNGs); `--dask N` runs it on a local Dask cluster | on 2 cores shared with other jobs: I/Q report (schematic and extracted) about 8 min [R5], I/Q sigma bands and 600 extracted runs: see `reports/montecarlo.json` `iq_extracted` `wall_s` [R6]; 2/3 yield about 20 s per seed and cell (about 75 min for 2 x 100 seeds) [R5]; a longer sweep of the same netlists resumes |
 | `make unmet` | `reports/unmet.md`: every item of `SPEC.md` not built or a draft, every built item whose evidence is missing, every figure of `targets.yaml` the committed measurements do not meet, every listed miss (`misses.yaml`); also rewrites SPEC.md's figures table | 1 s [R1] |
 | `make wires` | wire length and Magic-extracted C per net of every cell whose GDS or record changed: `reports/wires.md` and `.json` (figures `fig.*-wire-*`) | about 30 s [R3] |
@@ -53,7 +53,9 @@ Runs of these times. R1: each time first written with its row (`make list`, `bui
 e6019af; `unmet`: a9b9af0; `bench`: daf8149), on 8 cores (the column's former heading); the runs themselves
 are not recorded (no output, commit or cores used kept), and the library has grown since
 (static cells, the I/Q sizes, the hard macro): old orders of size, not measurements of
-today's tree. R2: written in a9b9af0, run not recorded.
+today's tree. R2: written in a9b9af0, run not recorded. R10: `taskset -c 3-7 make dividers FULL=1`
+on a clone of b539a21 (5 cores, nothing else on them), rc 0: 8 cells and the chain, 714
+runs, 3496 s wall; every figure as committed.
 R3: written in cfb9b84, whose message names `make build`, `views`, `wires`, `verify` on 2
 cores; the time itself is not recorded. R4: `make macro` on 2 cores, written in 7f658ef
 (run not otherwise recorded). R5: `make montecarlo` on 2 cores shared with other jobs,
