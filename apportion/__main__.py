@@ -51,6 +51,8 @@ def main(argv=None):
                         "(libs.ref/apc_sg13g2/doc/twins.json; needs `characterize` first)")
     ds = sub.add_parser("datasheets", help="one page per cell into libs.ref/apc_sg13g2/doc/")
     dv = sub.add_parser("dividers", help="the divider bench: reports/dividers.md and .json")
+    dv.add_argument("--build-dir", help="build, extract and simulate in this folder (default build/):"
+                    " a run beside another stage's in build/")
     wi = sub.add_parser("wires", help="reports/wires.md and .json: length and extracted C per net (needs build/)")
     sub.add_parser("unmet", help="reports/unmet.md from targets.yaml and the measurements")
     sub.add_parser("verify", help="DRC, LVS, ring, layer and kit-likeness checks of build/")
@@ -94,7 +96,8 @@ def main(argv=None):
         elif args.cmd == "dividers":
             from . import regen
             from .characterize.divider import write_divider_report
-            rows = write_divider_report(BUILD, full=args.full)
+            rows = write_divider_report(Path(args.build_dir) if args.build_dir else BUILD,
+                                        full=args.full)
             regen.bench_figures(rows["cells"])      # each macro's doc/<cell>_bench.json: its row
         elif args.cmd == "wires":
             from . import regen

@@ -272,29 +272,37 @@ def test_leakage_state_at_or_below_zero_is_an_error():
 
 
 def test_committed_leakage_is_positive():
-    """Every leakage figure in every committed Liberty file (the merged library and each
-    hard macro's, three corners) is above zero: the negative values an operating point
-    above VDD gave (the 14/15 macro's, before char_seq_leakage.sp.j2 used gmin stepping)
-    are caught here; a copy with one state's value negated fails."""
+    """Every leakage figure of every cell with devices in every committed Liberty file (the
+    merged library and each hard macro's, three corners) is above zero, and a cell without
+    devices (fill, tap) leaks exactly 0: the negative values an operating point above VDD
+    gave (the 14/15 macro's, before char_seq_leakage.sp.j2 used gmin stepping) are caught
+    here; a copy with one state's value negated fails."""
     lib_dir = Path(__file__).resolve().parents[1] / "libs.ref" / "apc_sg13g2" / "lib"
     files = sorted(lib_dir.glob("*.lib"))
     assert len(files) >= 6, files
     pat = re.compile(r"\b(cell_leakage_power|value)\s*:\s*\"?(-?[0-9.eE+-]+)\"?\s*;")
 
-    def leak_values(text):
-        vals = []
-        for block in re.split(r"\bleakage_power\s*\(\s*\)", text)[1:]:
-            vals += [float(v) for k, v in pat.findall(block.split("}", 1)[0]) if k == "value"]
-        return vals + [float(v) for k, v in pat.findall(text) if k == "cell_leakage_power"]
+    def bad_values(text):
+        """[(cell, value)] of the leakage figures that break the rule."""
+        bad, cells = [], 0
+        for group in re.split(r"\n  cell \(", text)[1:]:
+            name = group.split(")", 1)[0].strip().strip('"')
+            vals = [float(v) for k, v in pat.findall(group) if k == "cell_leakage_power"]
+            for block in re.split(r"\bleakage_power\s*\(\s*\)", group)[1:]:
+                vals += [float(v) for k, v in pat.findall(block.split("}", 1)[0]) if k == "value"]
+            assert vals, name                  # every cell states its leakage
+            ok = (lambda v: v > 0) if load_cell(name).devices or load_cell(name).macro else (lambda v: v == 0)
+            bad += [(name, v) for v in vals if not ok(v)]
+            cells += 1
+        return bad, cells
     checked = 0
     for f in files:
-        vals = leak_values(f.read_text())
-        assert vals and all(v > 0 for v in vals), (f.name, [v for v in vals if v <= 0][:5])
-        checked += len(vals)
-    assert checked > 100
+        bad, cells = bad_values(f.read_text())
+        assert not bad, (f.name, bad[:5])
+        checked += cells
+    assert checked >= 3 * 22, checked
     text = files[0].read_text()
     i = text.index("leakage_power ()")
-    j = text.index("value", i)
-    k = text.index(":", j) + 1
+    k = text.index(":", text.index("value", i)) + 1
     damaged = text[:k] + " -" + text[k:].lstrip(' "').lstrip()
-    assert any(v <= 0 for v in leak_values(damaged))
+    assert bad_values(damaged)[0]

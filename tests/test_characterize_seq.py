@@ -82,7 +82,9 @@ def test_sequential_groups_and_tables(seq, name):
                 assert len(i1) >= 5 and len(i2) >= 5
                 assert all(v > 0 for row in values for v in row)
             timing = cell.one("pin", out).find("timing")
-            assert [t.attrs["timing_type"] for t in timing] == ["rising_edge"]
+            # an output of a falling-edge register (apc_static23's MODOUT) is timed from the fall
+            edge = "falling_edge" if m.edge(out) == "fall" else "rising_edge"
+            assert [t.attrs["timing_type"] for t in timing] == [edge]
         for pin in m.inputs:
             p = cell.one("pin", pin)
             assert float(p.attrs["capacitance"]) > 0
@@ -322,7 +324,10 @@ def test_constraint_scenarios_start_in_reachable_states(name):
     (Machine.reachable); the 2/3 cell's QB1 = QB2 = 0 is left at its first edges."""
     m = machine(load_cell(name))
     reach = m.reachable()
-    assert reach and all(m.step(s, d) in reach for s in reach for d in m.vectors())
+    # closed under the edges: a rising edge from a CLK-low state, a falling one from a
+    # CLK-high state (for a rising-edge-only cell the three sets are one)
+    assert reach and all(m.step(s, d) in reach for s in m.reachable(clock=0) for d in m.vectors())
+    assert all(m.fall(s, d) in reach for s in m.reachable(clock=1) for d in m.vectors())
     for pin, direction, kind, state in _scenarios(m):
         assert state in reach, (name, pin, direction, kind, state)
     if name.startswith("apc_tspc23"):
@@ -376,21 +381,10 @@ STATIC23 = "apc_static23"
 
 
 @pytest.fixture(scope="session")
-def static23(tmp_path_factory):
-    """apc_static23 (a draft: not in the library, so not in `characterized`) built from
-    source, Magic-extracted and characterized at typ in a folder of its own, and its
-    Liberty at typ: {"dir", "result", "lib"}."""
-    from apportion.characterize import characterize_cell
-    from apportion.extract import extract_cell
-    from apportion.library import build_all
-    out = tmp_path_factory.mktemp("static23")
-    cell = load_cell(STATIC23)
-    build_all([cell], out=out)
-    extract_cell(cell, out)
-    result = characterize_cell(cell, TYP, out)
-    lib = out / f"{lib_name(TYP)}.lib"
-    lib.write_text(liberty_text({STATIC23: result}, TYP, kit_facts(TYP)))
-    return {"dir": out, "result": result, "lib": lib}
+def static23(extracted, seq):
+    """apc_static23 as the session characterized it (a ready cell: built from source,
+    Magic-extracted, characterized with the library): {"dir", "result", "lib"} at typ."""
+    return {"dir": extracted, "result": seq["results"][TYP][STATIC23], "lib": seq["libs"][TYP]}
 
 
 def test_falling_register_loads_only_on_the_falling_edge():

@@ -1,12 +1,12 @@
 """The static cells (SPEC.md cell.sdff, cell.static23, cell.div1415) on the divider bench of apportion.characterize.divider (same
 clock drivers, loads and criteria as the TSPC cells), short windows so that CI stays
-within a few minutes: apc_static23 drawn by the layout engine and Magic-extracted (a draft
-cell built and extracted by the fixture), apc_div1415 the hard macro (Magic-extracted from
-its merged GDS: conftest's macro_1415; its own divide points in tests/test_macro.py),
-apc_sdff ready (its extracted figures are reports/dividers.md's). The full-length figures
-are design/static/size.py's (design/static/README.md, sizing.json). The 2/3 cell's proofs
-run at F23 (typ) and F23_SLOW, below its extracted fmax (its targets, 1.2 / 0.8 GHz: the
-slow one is not met, design/static/README.md).
+within a few minutes: apc_static23 and apc_sdff ready, drawn by the layout engine and
+Magic-extracted (their extracted fmax and fmin are reports/dividers.md's, re-simulated by
+tests/test_dividers.py), apc_div1415 the hard macro (Magic-extracted from its merged GDS:
+conftest's macro_1415; its own divide points in tests/test_macro.py). The full-length
+figures of the sizing are design/static/size.py's (design/static/README.md,
+sizing.json). The 2/3 cell's proofs run at F23 (typ) and F23_SLOW, below its extracted
+fmax.
 
 - apc_static23 divides by 3 when P = MODIN = 1 and by 2 otherwise, MODOUT pulsing once
   per OUT period when MODIN = 1: count, swing and the Icarus model, cycle by cycle, at
@@ -71,8 +71,8 @@ def _items():
 
 @pytest.fixture(scope="module")
 def pool(built, macro_1415):
-    # the session's build: the macro extracted there (conftest), apc_tspc23 and the drawn
-    # draft apc_static23 built and extracted, the other drafts' schematics beside them
+    # the session's build: the macro extracted there (conftest), apc_tspc23 and
+    # apc_static23 built and extracted, the drafts' schematics beside them
     with patching(d):           # CHAIN_SWAP's deck gets its patch; the others pass unchanged
         p = d.Pool(d.prepare_schematics(built, extracted=(d.MIX_CELLS[0], "apc_static23"),
                                         models=("apc_div1415",)))
@@ -87,8 +87,8 @@ def _run(pool, bench, corner, f):
 
 
 def test_static_cells_netlists(pool):
-    """apc_sdff ready, apc_static23 drawn and the macro apc_div1415: Magic-extracted."""
-    assert "apc_sdff" not in d.draft_cells() and "apc_static23" in d.draft_cells()
+    """apc_sdff and apc_static23 ready and the macro apc_div1415: Magic-extracted."""
+    assert "apc_sdff" not in d.draft_cells() and "apc_static23" not in d.draft_cells()
     assert "apc_div1415" not in d.draft_cells()
     for cell in ("apc_sdff", "apc_static23", "apc_tspc23", "apc_div1415"):
         assert d.netlist_of(cell, pool.build_dir).parent.name == "pex"

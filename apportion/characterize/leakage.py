@@ -21,7 +21,9 @@ def characterize(ctx):
     for s in sts:
         # vvdd#branch is negative while VDD delivers current.
         current = -require(results, s["key"], "vvdd#branch", name, log)
-        out.append({"when": s["when"], "power": _drawn(vdd * current * 1e12, name, s["when"])})
+        power = vdd * current * 1e12
+        # a cell without devices (fill) draws nothing: 0 is its figure, not an error
+        out.append({"when": s["when"], "power": _drawn(power, name, s["when"]) if cell.devices else power})
     return {"states": out, "cell_leakage_power": sum(s["power"] for s in out) / len(out)}
 
 

@@ -360,11 +360,18 @@ found by bisection: a value passes when every output ends at the value the model
 and a switching output's CLK -> output delay grows by at most 10 % (5 ps at least) over
 the data-long-stable delay, or a holding one stays within 20 % of VDD of its rail.
 The static flip-flop apc_sdff goes through the same stages: its state is its slave node S
-(SB = !S and, while CLK is low, the transparent master M = D, MB = !D are set with it:
-a switch-level evaluation cannot settle a ratioed latch, `sequential.FOLLOWS`); its
-decks run at a 2 ns period at least (`sequential.MIN_PERIOD`: it divides by 2 up to
-0.89 GHz at slow: 0.887 GHz, `design/static/size.py sdff-extracted`, 5eaddb0,
-design/static/README.md [S5]), and its setup bracket reaches 1.5 x its CLK -> Q delay.
+(SB = !S and, while CLK is low, the transparent master M = D, MB = !D are set with it;
+while CLK is high the master holds what the slave passes on, M = S, MB = !S: a
+switch-level evaluation cannot settle a ratioed latch, `sequential.FOLLOWS`); its decks
+run at a 2 ns period at least (`sequential.MIN_PERIOD`), and its setup bracket reaches
+1.5 x its CLK -> Q delay. The static 2/3 cell apc_static23 (three such flip-flops and a
+negative latch) has a register loaded on the falling CLK edge (`always @(negedge CLK)
+modout_n <= modout`, MODOUT retimed half a period): its Liberty is a statetable with R
+rows, F rows and rows for no edge at either CLK level, CLK -> OUT `rising_edge` and
+CLK -> MODOUT `falling_edge` arcs, setup and hold of P and MODIN against the rising edge
+judged on MODOUT after the fall that follows. Leakage per state is VDD x the current drawn
+from VDD at the DC operating point (ngspice's gmin stepping); a state drawing nothing or
+less is an error, never a figure.
 
 ### OpenSTA
 

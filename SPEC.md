@@ -74,8 +74,8 @@ Pins as in `topologies/<topology>.yaml`; the function is the topology's `functio
 | cell.tspc-dff | `apc_tspc_dff`: TSPC D flip-flop, CLK, D -> Q, QB | thesis 3.1.1-3.1.2 | `views:apc_tspc_dff` `json:dividers:cells/apc_tspc_dff/typ/fmax` | built |
 | cell.tspc23 | `apc_tspc23`: TSPC 2/3 cell in the improved form, CLK, P, MODIN -> OUT, MODOUT | thesis 3.1.3 (Improved Design), 2.3 | `views:apc_tspc23` `json:dividers:cells/apc_tspc23/typ/fmax` | built |
 | cell.tspc23-fs | `apc_tspc23_fs`: the first-stage variant of the TSPC 2/3 cell (sized for the VCO input) | thesis 3.1.3 | `views:apc_tspc23_fs` `json:dividers:cells/apc_tspc23_fs/typ/fmax` | built |
-| cell.sdff | `apc_sdff`: static D flip-flop on nMOS-clocked latches, CLK, D -> Q, QB | thesis 3.2.1-3.2.2 | `views:apc_sdff` `json:dividers:cells/apc_sdff/typ/fmax` | built |
-| cell.static23 | `apc_static23`: static 2/3 cell with MOD_OUT, CLK, P, MODIN -> OUT, MODOUT | thesis 3.2-3.3 | `json:static:apc_static23_extracted` | draft: not in the library views; its extracted fmax is below fig.static23-fmax-typ and -slow |
+| cell.sdff | `apc_sdff`: static D flip-flop on nMOS pass-transistor latches, CLK, D -> Q, QB | thesis 3.2.1-3.2.2 | `views:apc_sdff` `json:dividers:cells/apc_sdff/typ/fmax` | built |
+| cell.static23 | `apc_static23`: static 2/3 cell with MOD_OUT (retimed to the falling CLK edge), CLK, P, MODIN -> OUT, MODOUT | thesis 3.2-3.3 | `views:apc_static23` `json:dividers:cells/apc_static23/typ/fmax` `test:tests/test_characterize_seq.py::test_static23_falling_arc_matches_fresh_simulation` | built |
 | cell.div1415 | `apc_div1415`: 14/15 Johnson counter (hard macro), CLK, P -> OUT, MODOUT; MOD_OUT below 50 % duty | thesis 3.4 | `macro:apc_div1415` `file:libs.ref/apc_sg13g2/doc/apc_div1415_bench.json` `test:tests/test_macro.py::test_macro_drc_and_lvs` | built |
 | cell.iqdiv2 | `apc_iqdiv2`: I/Q 1:2 divider (sense, hold, switch, pull-up), CLK, CLKB -> I, IB, Q, QB, drawn mirror-symmetric | thesis chapter 4, 6.2 | `json:iq:extracted/fmax` | draft: extracted fmax below fig.iq-fmax-typ and -slow, systematic error above fig.iq-systematic |
 | cell.iqdiv2-x2 | `apc_iqdiv2_x2`: the I/Q divider at twice the size | thesis 7.2.3 | `json:montecarlo:iq_extracted/sizes/2` | draft: as cell.iqdiv2 |
@@ -125,7 +125,7 @@ Pins as in `topologies/<topology>.yaml`; the function is the topology's `functio
 | proof.tspc-fmax-fmin | fmax and fmin of every TSPC cell at typ and slow, extracted | thesis 3.1.5 | `json:dividers:cells/apc_tspc_div2/slow/fmin` `json:dividers:cells/apc_tspc_dff/slow/fmin` `json:dividers:cells/apc_tspc23/slow/fmin` `json:dividers:cells/apc_tspc23_fs/slow/fmin` | built |
 | proof.kit-compare | area, delay and power of every row cell against the kit's cell of the same function and drive, on the same bench | - | `json:cells:area_ratio` `file:libs.ref/apc_sg13g2/doc/twins.json` `test:tests/test_twins.py::test_twin_table_matches_fresh_simulation` | built |
 | proof.div1415 | the 14/15 macro, extracted, divides by 14 and 15 as P asks, equal to its model, MOD_OUT below 50 % duty | thesis 3.4 | `test:tests/test_macro.py::test_extracted_macro_divides` `json:dividers:cells/apc_div1415/typ/modout_duty` | built |
-| proof.static23 | the static 2/3 cell, extracted, divides by 2 and 3 as P and MODIN ask, full levels at 10 kHz slow, equal to its model | thesis 3.2-3.3 | `test:tests/test_static_cells.py::test_static23_divides_as_p_and_modin_ask` | draft: proven on the draft cell, which is not in the library |
+| proof.static23 | the static 2/3 cell, extracted, divides by 2 and 3 as P and MODIN ask, full levels at 10 kHz slow, equal to its model | thesis 3.2-3.3 | `test:tests/test_static_cells.py::test_static23_divides_as_p_and_modin_ask` `test:tests/test_static_cells.py::test_static23_holds_full_levels_at_10khz_slow` `json:dividers:cells/apc_static23/slow/fmin` | built |
 | proof.mmd-ratios | the routed multi-modulus divider, Magic-extracted, divides by 224 (all control bits low), 255 (all high), 240 and 248 at typ and slow, counted in ngspice over at least 4 output periods after settling and equal to its Icarus model | thesis 2.1, 7.1.1 | - | not built: waits on design.mmd |
 | proof.mmd-fmax | the routed multi-modulus divider's own fmax at typ and slow for words 0 and 31, beside stage 1's as a single cell | - | - | not built: waits on design.mmd |
 | proof.chain7-ratios | the routed 7-stage chain, Magic-extracted, divides by 128 and 255 at typ and slow, equal to its Icarus model | thesis 2.1, Table 2.1 | - | not built: waits on design.chain7 |

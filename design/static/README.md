@@ -491,23 +491,24 @@ The schematic proofs below (`size.py proofs`) are the earlier, longer runs on sc
 
 ## What remains
 
-- apc_sdff (pass latches, C1) meets both targets extracted [S10]: 2.08 GHz typ (>= 2.0), 71.5 fJ
-  (< 73.1 fJ), thin margins (4 %, 2 %). Its views (LEF, Liberty, datasheet,
-  reports/dividers) must be regenerated for the new drawing (15.84 um, 26 transistors,
-  new roles), and with them **the hard macro apc_div1415** (eight apc_sdff: `python -m
-  apportion.macro` after the LEF; its place.tcl and die were set for 18.24-20.64 um
-  flip-flops, the new one is narrower) and its bench figures; not run here. The D pin now
-  reaches a pass nMOS's diffusion (the master's M <- D) besides the data inverter's gate:
-  its input capacitance (charge-based, apportion/characterize/capacitance.py) includes the
-  latch node while CLK is low.
-- apc_static23 (C1S2) [S10]: 1.33 GHz typ (>= 1.2, met), 0.787 GHz slow (>= 0.8, missed by
-  1.6 %): the end-of-cycle path into FF3 (above). Still a draft (its falling-edge MODOUT
-  register has no Liberty form). Its one-row drawing takes 10-15 minutes of placement and
-  routing per width set (a routing search of a variant did not end in 35 minutes).
+Landed on the library (the divider bench of `make dividers`, reports/dividers.md, on the
+extracted cells; the Liberty of `python -m apportion characterize`; the run names are in
+those reports' `Run:` lines):
+- apc_sdff (pass latches, C1) and apc_static23 (C1S2) are ready cells with every view; the
+  hard macro apc_div1415 is rebuilt on the new apc_sdff (224 transistors, kit DRC 0, LVS
+  match) and characterized at three corners. apc_static23's MODOUT register (the negative
+  latch F3R) is a falling-edge register of the sequential characterization: a statetable
+  with R and F rows, CLK -> MODOUT `falling_edge` arcs.
+- The macro's characterization had stopped at "mpwh_2: the reference trial gives the wrong
+  outputs": its OUT, which drives F5's pass nMOS (the D pin of a pass latch reaches a
+  diffusion), is kicked 0.13 V as F5's master opens at the CLK fall, and the reference
+  trial's window ended inside that fall at the slowest CLK slew. The pulse-width windows
+  now end clear of the clock's fall (apportion/characterize/pulse.py; test).
+- apc_static23's fmax at slow (0.787 GHz against 0.8) is a row of reports/unmet.md: the
+  end-of-cycle path into FF3 (above).
 - The model comparison samples at 0.95 T after the CLK rise: a MODOUT that changes after
   the falling edge needs CLK-fall -> MODOUT below 0.45 T (hence the tests' 0.5 / 0.3 GHz).
-- apc_div1415: the ORFS hard macro of apc_sdff and two gate cells (above); its Liberty
-  and datasheet, and its fmax (0.699 / 0.400 GHz extracted [S7] against 0.8 / 0.5, with the
-  earlier stacked-latch apc_sdff; to be measured again on the pass-latch one).
-- The fmax yield of apc_static23 (issue 10): in `montecarlo --part yield`'s cell list,
-  not run here.
+- The stacked-latch apc_sdff's fmin (11.8 kHz typ) was the divider bench's time step, not
+  the cell: at 11.5 kHz it lost a toggle with the bench's largest step T/100 and divided
+  right with 10 ns (misses.yaml miss.bench-step-low-f); the pass-latch apc_sdff passes the
+  bench down to 1 kHz at typ and slow.
