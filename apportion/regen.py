@@ -109,7 +109,11 @@ def liberty(build_dir=BUILD, macro=False, full=False, stage="characterize"):
                                      {x: e["templates"] for x, e in entry.items()}, lib=lib))
             side[path.name] = entry
             paths.append(path)
-    inputs.write_json(inputs.LIB_INPUTS, side)
+    # the file as it is now, with this run's files' entries: the row cells' and the macros'
+    # runs may overlap (each would otherwise put back the other's entries as it read them)
+    now = inputs.read_json(inputs.LIB_INPUTS)
+    now.update({p.name: side[p.name] for p in paths})
+    inputs.write_json(inputs.LIB_INPUTS, now)
     return todo, paths
 
 

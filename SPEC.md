@@ -215,8 +215,8 @@ by `python -m apportion unmet` (a test keeps it current).
 | fig.dff-wire-qb | cell.tspc-dff | apc_tspc_dff | wiring C of QB | - | <= 1.5 fF | `wires:apc_tspc_dff/QB/c_fF` |
 | fig.dff-wire-b | cell.tspc-dff | apc_tspc_dff | wiring C of B | - | <= 1 fF | `wires:apc_tspc_dff/B/c_fF` |
 | fig.regen-time | ci.bench | apc_inv_1 | regeneration (layout + DRC + LVS) / kit DRC time (make bench) | - | <= 2 x | `bench:regeneration_ratio` |
-| fig.static23-fmax-typ | cell.static23 | apc_static23 | fmax in both modes with MOD_OUT (extracted) | typ | >= 1.2 GHz | `static:apc_static23_extracted/figures/typ/fmax/f` |
-| fig.static23-fmax-slow | cell.static23 | apc_static23 | fmax in both modes with MOD_OUT (extracted) | slow | >= 800 MHz | `static:apc_static23_extracted/figures/slow/fmax/f` |
+| fig.static23-fmax-typ | cell.static23 | apc_static23 | fmax in both modes with MOD_OUT (extracted) | typ | >= 1.2 GHz | `dividers:cells/apc_static23/typ/fmax/f` |
+| fig.static23-fmax-slow | cell.static23 | apc_static23 | fmax in both modes with MOD_OUT (extracted) | slow | >= 800 MHz | `dividers:cells/apc_static23/slow/fmax/f` |
 | fig.sdff-fmax-typ | cell.sdff | apc_sdff | fmax as divide-by-2 | typ | >= 2 GHz | `dividers:cells/apc_sdff/typ/fmax/f` |
 | fig.sdff-energy | cell.sdff | apc_sdff | energy per input cycle at 1 GHz below dfrbp_1's (same bench) | typ | <= 1 x cells/sg13g2_dfrbp_1_pex/typ/energy_1ghz_fJ | `dividers:cells/apc_sdff/typ/energy_1ghz_fJ` |
 | fig.div1415-fmax-typ | cell.div1415 | apc_div1415 | fmax dividing by 14 and 15 | typ | >= 800 MHz | `dividers:cells/apc_div1415/typ/fmax/f` |

@@ -41,8 +41,8 @@ Every ready cell with the 2/3 ports (P, MODIN, OUT, MODOUT), built and extracted
 
 | cell | nominal fmax | yield point | runs | dividing there | yield | fmax spread (grid points, runs) |
 |---|---|---|---|---|---|---|
-| apc_static23 | 0.6698 GHz | 0.6029 GHz | 100 | 100 | 100 % | 0.603 GHz: 46, 0.67 GHz: 54 |
+| apc_static23 | 1.34 GHz | 1.206 GHz | 100 | 100 | 100 % | 1.21 GHz: 60, 1.34 GHz: 40 |
 | apc_tspc23 | 3.668 GHz | 3.301 GHz | 100 | 100 | 100 % | 3.3 GHz: 47, 3.67 GHz: 53 |
-| apc_tspc23_fs | 4.044 GHz | 3.639 GHz | 100 | 100 | 100 % | 3.64 GHz: 39, 4.04 GHz: 61 |
+| apc_tspc23_fs | 4.132 GHz | 3.719 GHz | 100 | 100 | 100 % | 3.72 GHz: 41, 4.13 GHz: 59 |
 
 ![fmax histograms](montecarlo_fmax.png)
