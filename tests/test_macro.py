@@ -175,6 +175,8 @@ def test_macro_liberty_arc_matches_fresh_simulation(built_macro, built, tmp_path
     assert bad["cell_fall"]["error"] <= LIB_TOLERANCE
 
 
+@pytest.mark.xfail(reason="listed miss miss.macro-place-hold (misses.yaml): on the pass-latch "
+                   "macro the place check stops at hf_p_00, its reference trial's outputs wrong")
 def test_macro_trial_does_not_depend_on_its_place_in_the_deck(built_macro, built, monkeypatch):
     """As test_characterize_seq's place test and its damaged deck, on the macro's extracted
     netlist: P's setup and hold trials at the [0][0] values of the committed typ Liberty

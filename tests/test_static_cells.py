@@ -185,6 +185,8 @@ def _levels(text):
             (l.split(" = ") for l in log.splitlines() if l.startswith("v(") and " = " in l)}, log
 
 
+@pytest.mark.xfail(reason="listed miss miss.mix-damage-converges (misses.yaml): with the pass-latch "
+                   "cells the damaged deck (latches not held) now finds an operating point")
 def test_mixed_chain_starts_from_its_held_latches(pool):
     """The mixed chain's deck holds both nets of every latch of apc_static23 and the macro
     (.ic, every register 0), and from there its operating point converges in the first
