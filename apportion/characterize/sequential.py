@@ -42,7 +42,7 @@ import re
 from dataclasses import dataclass
 
 from ..template import snap
-from .logic import evaluate
+from .logic import evaluate, inputs_of
 
 # Per topology: register -> (net holding it while CLK is low, True if the net holds the
 # register's complement). The TSPC stage-3 outputs: QB = !q in the flip-flop and the
@@ -179,7 +179,7 @@ class Machine:
     def fall_outputs(self):
         """Outputs read from falling registers, in output order."""
         return tuple(o for o, e in self.outputs.items()
-                     if set(re.findall(r"[A-Za-z_]\w*", e)) & set(self.falling))
+                     if set(inputs_of(e)) & set(self.falling))
 
     @property
     def half_outputs(self):
@@ -290,7 +290,7 @@ def machine(cell):
         if cell.state and dict(cell.state) != named:
             raise SequentialError(f"{cell.name}: STORAGE {named} != the topology's state {dict(cell.state)}")
         for o, e in outputs.items():
-            read = set(re.findall(r"[A-Za-z_]\w*", e))
+            read = set(inputs_of(e))
             if read & set(falling) and read - set(falling):
                 raise SequentialError(f"{cell.name}: output {o} reads registers of both clock edges")
     base = INSTANCES[topo][0] if topo in INSTANCES else topo
@@ -407,7 +407,7 @@ def statetable(m):
         rows.append(" ".join(["~R"] + ["-"] * len(m.inputs)) + " : " + " ".join("-" for _ in m.regs)
                     + " : " + " ".join("N" for _ in m.regs))
     else:
-        reads = {p for r in m.falling for p in re.findall(r"[A-Za-z_]\w*", m.next_state[r])}
+        reads = {p for r in m.falling for p in inputs_of(m.next_state[r])}
         for data in (m.vectors() if reads & set(m.inputs) else [None]):
             for state in m.states():
                 nxt = m.fall(state, data or {})
@@ -423,7 +423,7 @@ def needs_statetable(m):
     """True when a register's next state reads another register, or the machine has
     falling registers (ff groups would need a clocked_on of their own; see statetable)."""
     return bool(m.falling) or any(
-        set(re.findall(r"[A-Za-z_]\w*", m.next_state[r])) & (set(m.regs) - {r}) for r in m.regs)
+        set(inputs_of(m.next_state[r])) & (set(m.regs) - {r}) for r in m.regs)
 
 
 def is_sequential(cell):
