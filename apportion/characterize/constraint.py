@@ -62,7 +62,7 @@ def make_point(b, ctx, arc_delay, pin, direction, kind, sd, sc):
     loads = {o: ctx["loads"][0] * 1e-12 for o in m.outputs}
     T = period(rc, loads, m.half_outputs, m.min_period)
     # outputs timed from the rising edge, and from the falling one (m.fall_outputs)
-    late = [o for o in m.outputs if m.edge(o) == "fall"]
+    late = m.fall_outputs
     est = max([arc_delay[o] for o in m.outputs if o not in late] or [0.0])
     est_f = max([arc_delay[o] for o in late] or [0.0])
     old, new = sc_["data"][pin], sc_["new"]

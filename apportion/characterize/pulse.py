@@ -42,7 +42,7 @@ def make_point(b, ctx, high, sc):
     T = period(rc, loads, m.half_outputs, m.min_period)
     c50 = rc * th["input_threshold_pct_rise"]
     f50 = rc * (1 - th["input_threshold_pct_fall"])
-    late = [o for o in m.outputs if m.edge(o) == "fall"]
+    late = m.fall_outputs
 
     def make(w, ref):
         t0 = T_START
