@@ -49,7 +49,7 @@ import klayout.db as kdb
 
 from . import kit, verify
 from .antenna import check_block_antennas
-from .build import BUILD
+from .build import BUILD, gds_path
 from .cells import load_cell
 from .layout import plan, ring_rects
 from .library import workers
@@ -143,6 +143,7 @@ def run_flow(work=WORK, gds_dir=BUILD / "gds", typ_lib=None, clean=True, cores=N
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
            f"DESIGN_CONFIG={config}", f"WORK_HOME={work}",
            f"NUM_CORES={cores or workers()}", f"APC_GDS_DIR={gds_dir}",
+           f"APC_MACRO_DIR={gds_dir.parent / 'macro'}",
            f"TYP_LIB_FILES={typ_lib.resolve()}"]
     cmd += list(extra)
     log = work / f"{design}_flow.log"
@@ -237,8 +238,23 @@ class Wells:
 
 @functools.lru_cache(maxsize=None)
 def _width_nm(master):
-    """The cell's width as its layout plan draws it (the same figure the GDS carries)."""
-    return _nm(plan(load_cell(master)).width)
+    """The cell's width as its layout plan draws it (the same figure the GDS carries); a
+    hard macro's, the SIZE of its abstract LEF (libs.ref/apc_sg13g2/lef/<cell>.lef)."""
+    cell = load_cell(master)
+    if cell.macro:
+        return _nm(macro_size(master)[0])
+    return _nm(plan(cell).width)
+
+
+def macro_size(master, lef_dir=LIB_DIR / "lef"):
+    """(width, height) in um of a hard macro, from its abstract LEF."""
+    lef = Path(lef_dir) / f"{master}.lef"
+    if not lef.exists():
+        raise BlockError(f"{master}: no abstract LEF {lef}: run `python -m apportion.macro {master}`")
+    m = re.search(rf"MACRO {master}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    if not m:
+        raise BlockError(f"{lef}: no SIZE for {master}")
+    return float(m.group(1)), float(m.group(2))
 
 
 def _area_perimeter(poly):
@@ -265,18 +281,26 @@ def wells_and_rings(def_info):
     a cell with any neighbour has its ntap1 at the top, one device per merged ntap ring.
     So a master's ring device stays in its circuit when none of its placed instances
     shares that terminal cluster with another cell; otherwise every instance's ring of
-    that kind is a top-level device (merged or alone)."""
+    that kind is a top-level device (merged or alone).
+
+    A hard macro (apc_div1415 in apc_mmd) keeps its wells and rings inside its outline,
+    its margin apart from every neighbour's: it adds no NWell band and no ring here. Its
+    p-substrate is the block's, so its bulk VPW is the one substrate region its outline
+    meets (more than one is an error: the macro's CDL has one substrate net)."""
     tpl = template()
     nw0, nw1, over = tpl.nwell
     nwell = kdb.Region()
     ring_boxes = {"ptap1": [], "ntap1": []}         # (component, kdb.Region of its ring)
     well_boxes = []                                 # (component, kdb.Region of its NWell)
-    placed = []
+    placed, macros = [], []
     for comp in def_info.components:
         if not comp.master.startswith("apc_"):
             raise BlockError(f"{comp.name}: {comp.master} is not a cell of ours")
         cell = load_cell(comp.master)
         w = _width_nm(comp.master)
+        if cell.macro:
+            macros.append(comp)
+            continue
         placed.append((comp, cell, w))
         well_boxes.append((comp, kdb.Region(placed_box(comp, w, (-over, nw0, w / DBU + over, nw1)))))
         nwell += well_boxes[-1][1]
@@ -329,6 +353,15 @@ def wells_and_rings(def_info):
         bulk[comp.name] = {
             "VPW": f"VPW_{_index_of(pwells, n_pt, f'{comp.name} NMOS zone')}",
             "VNW": f"VNW_{_index_of(nwells, p_pt, f'{comp.name} PMOS zone')}"}
+    for comp in macros:
+        if comp.orient != "N":
+            raise BlockError(f"{comp.name}: macro orientation {comp.orient} (only N is read)")
+        w, h = (_nm(v) for v in macro_size(comp.master))
+        outline = kdb.Region(kdb.Box(comp.x, comp.y, comp.x + w, comp.y + h))
+        hits = [i for i, p in enumerate(pwells) if not (outline & kdb.Region(p)).is_empty()]
+        if len(hits) != 1:
+            raise BlockError(f"{comp.name}: its outline meets {len(hits)} substrate regions, not one")
+        bulk[comp.name] = {"VPW": f"VPW_{hits[0]}"}
     return Wells(nwells, pwells, rings, bulk, local)
 
 
@@ -433,6 +466,25 @@ def library_subckts(path=LIB_CDL):
     return subckts
 
 
+def macro_subckts(master, cdl_dir=LIB_DIR / "cdl"):
+    """A hard macro's subcircuits for a block that places it, from the macro's CDL (the
+    LVS netlist of its GDS, libs.ref/apc_sg13g2/cdl/<cell>.cdl): (ports, lines, children)
+    of its top subcircuit, with its p-substrate nets VPW_<i> joined into a port VPW (the
+    macro's substrate is the block's: see wells_and_rings), and its child subcircuits
+    {name: (pins, lines)} as written there."""
+    path = Path(cdl_dir) / f"{master}.cdl"
+    if not path.exists():
+        raise BlockError(f"{master}: no macro CDL {path}: run `python -m apportion.macro {master}`")
+    subs = library_subckts(path)
+    if master not in subs:
+        raise BlockError(f"{path}: no subcircuit {master}")
+    pins, lines = subs.pop(master)
+    lines = [re.sub(r"\bVPW_\d+\b", "VPW", line) for line in lines]
+    if not any(" VPW " in f" {line} " for line in lines):
+        raise BlockError(f"{path}: {master} names no substrate net VPW_<i>")
+    return list(pins) + ["VPW"], lines, subs
+
+
 def block_subckt(cell, pins, devices, keep_rings=()):
     """A library subcircuit for the block: the ring devices (ptap1/ntap1) of the models
     in keep_rings kept (the deck extracts them in the cell), the others lifted out to the
@@ -481,14 +533,21 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL, top=DESIGN):
     wrong = sorted({c.master for c in physical if load_cell(c.master).devices})
     if wrong:
         raise BlockError(f"DEF components with devices missing from the netlist: {wrong}")
-    unknown = sorted(m for m in {c.master for c in info.components} - set(lib)
+    macros = {m: macro_subckts(m) for m in sorted({c.master for c in info.components})
+              if load_cell(m).macro}
+    unknown = sorted(m for m in {c.master for c in info.components} - set(lib) - set(macros)
                      if load_cell(m).devices or load_cell(m).ring)
     if unknown:
         raise BlockError(f"cells placed but not in {lib_cdl}: {unknown}")
 
-    subckts = {}
+    subckts, children = {}, {}
+    for master, (pins, lines, subs) in macros.items():
+        subckts[master] = (pins, lines, [])
+        for name, body in subs.items():
+            if children.setdefault(name, body) != body:
+                raise BlockError(f"{name}: two macros hold different subcircuits of that name")
     for master in sorted({c.master for c in info.components}):
-        if master not in lib:
+        if master not in lib or master in macros:
             continue
         keep = [m for m in TAP_MODELS if master in wells.local[m]]
         subckts[master] = block_subckt(master, *lib[master], keep_rings=keep)
@@ -505,6 +564,13 @@ def block_cdl(verilog, def_file, lib_cdl=LIB_CDL, top=DESIGN):
            "* (libs.ref/apc_sg13g2/cdl/apc_sg13g2.cdl), MOS bulks and ring wells as ports",
            "* VPW/VNW; rings that merge across abutting cells are lifted to the top, one tap",
            "* device per merged ring, A/P from the placed ring rectangles.", ""]
+    clash = sorted(set(children) & set(used))
+    if clash:
+        raise BlockError(f"{clash}: placed in the block and inside a macro (one subcircuit each)")
+    for name, (pins, lines) in sorted(children.items()):
+        out.append(f".SUBCKT {name} {' '.join(pins)}")
+        out += lines
+        out += [".ENDS", ""]
     for cell in used:
         sub_ports, kept, lifted = subckts[cell]
         out.append(f".SUBCKT {cell} {' '.join(sub_ports)}")
@@ -571,7 +637,7 @@ def check_merged_gds(gds, def_file, gds_dir=BUILD / "gds", top=DESIGN):
             problems.append(f"{m}: empty cell in the GDS")
             continue
         ref = kdb.Layout()
-        ref.read(str(Path(gds_dir) / f"{m}.gds"))
+        ref.read(str(master_gds(m, gds_dir)))
         rcell = ref.cell(m)
         layers = {(ref.get_info(i).layer, ref.get_info(i).datatype) for i in ref.layer_indexes()}
         for li in layout.layer_indexes():
@@ -582,11 +648,20 @@ def check_merged_gds(gds, def_file, gds_dir=BUILD / "gds", top=DESIGN):
             a = _region(layout, cell, ln, dt)
             b = _region(ref, rcell, ln, dt)
             if not (a ^ b).is_empty():
-                problems.append(f"{m}: layer {ln}/{dt} differs from {gds_dir}/{m}.gds")
+                problems.append(f"{m}: layer {ln}/{dt} differs from {master_gds(m, gds_dir)}")
             ta, tb = _texts(layout, cell, ln, dt), _texts(ref, rcell, ln, dt)
             if ta != tb:
-                problems.append(f"{m}: labels on {ln}/{dt} differ from {gds_dir}/{m}.gds")
+                problems.append(f"{m}: labels on {ln}/{dt} differ from {master_gds(m, gds_dir)}")
     return problems
+
+
+def master_gds(master, gds_dir=BUILD / "gds"):
+    """The built GDS a placed master must equal: gds_dir/<cell>.gds for a row cell, the
+    macro's merged GDS beside it (gds_dir/../macro/<cell>/<cell>.gds, build.gds_path)."""
+    cell = load_cell(master)
+    if cell.macro:
+        return gds_path(cell, Path(gds_dir).parent)
+    return Path(gds_dir) / f"{master}.gds"
 
 
 def _region(layout, cell, ln, dt):
@@ -598,13 +673,16 @@ def _texts(layout, cell, ln, dt):
     li = layout.find_layer(ln, dt)
     if li is None:
         return []
-    out = []
+    out = set()
     it = cell.begin_shapes_rec(li)
     while not it.at_end():
         if it.shape().is_text():
             t = it.shape().text.transformed(it.trans())
-            out.append((t.string, t.x, t.y))
+            out.add((t.string, t.x, t.y))
         it.next()
+    # A set: a cell both placed in the block and held in a macro's GDS (apc_tap, the fill
+    # cells) is read twice by the merge, which adds the second copy's shapes to the first;
+    # the same label twice at one place is one label (shapes compare merged).
     return sorted(out)
 
 

@@ -24,10 +24,12 @@ export SC_LEF   ?= $(APC_ROOT)/libs.ref/apc_sg13g2/lef/apc_sg13g2.lef
 export TYP_LIB_FILES  ?= $(APC_LIB_DIR)/apc_sg13g2_typ_1p20V_25C.lib
 export SLOW_LIB_FILES ?= $(APC_LIB_DIR)/apc_sg13g2_slow_1p08V_125C.lib
 export FAST_LIB_FILES ?= $(APC_LIB_DIR)/apc_sg13g2_fast_1p32V_m40C.lib
-export LIB_FILES      ?= $(TYP_LIB_FILES)
+# A design's hard macros (ADDITIONAL_LIBS, ADDITIONAL_GDS: apc_mmd places apc_div1415)
+# are read with the library's own views.
+export LIB_FILES      ?= $(TYP_LIB_FILES) $(ADDITIONAL_LIBS)
 
 # Every cell's GDS, built from source (nothing under build/ is committed).
-export GDS_FILES ?= $(sort $(wildcard $(APC_GDS_DIR)/apc_*.gds))
+export GDS_FILES ?= $(sort $(wildcard $(APC_GDS_DIR)/apc_*.gds)) $(ADDITIONAL_GDS)
 
 # Physical-only cells: never a resizer's or synthesis' choice.
 export DONT_USE_CELLS += apc_tap apc_fill_1 apc_fill_2
@@ -61,6 +63,9 @@ export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 # from a tap in its own row (measured on apc_block: 9.6 um pitch, 4.8 um in the end
 # rows): well under the 20 um of LU.a/LU.b.
 export APC_TAP_DISTANCE ?= 5
+# Rows are cut this far around a hard macro (um, x and y); a macro of ours carries its
+# own margin, so a design may set 0.
+export APC_MACRO_HALO ?= 2
 
 export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3
@@ -94,3 +99,7 @@ export IR_DROP_LAYER ?= Metal1
 #-----------------------------------------------------
 export APC_PDN_PITCH ?= 19.2
 export APC_PDN_OFFSET ?= 2.4
+# In a block with a hard macro (pdn.tcl): horizontal Metal5 straps, pitch and offset from
+# the core's bottom edge (two rows; a 7-row macro's Metal4 pins cross three of them).
+export APC_PDN_M5_PITCH ?= 10.08
+export APC_PDN_M5_OFFSET ?= 2.52
