@@ -9,7 +9,7 @@ F     := $(if $(FULL),--full,)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro test bench clean
+.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro mmd test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all $(F)
@@ -65,6 +65,9 @@ block: venv build ## Place and route flow/designs/apc_block with ORFS, merge GDS
 
 macro: venv build ## The hard macros (apc_div1415): ORFS flow, kit DRC and LVS, flat comparison, LEF and CDL into libs.ref
 	$(PY) -m apportion.macro
+
+mmd: venv build ## The multi-modulus divider apc_mmd (needs make macro): Icarus ratios, ORFS flow, DRC, LVS, wires, views, reports/mmd.md
+	$(PY) -m apportion.mmd
 
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
 	$(PY) -m pytest tests --durations=25

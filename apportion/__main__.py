@@ -36,7 +36,8 @@ def characterize_macros(build_dir, full=False):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="apportion", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    sub.add_parser("list", help="cell names, one a line (with the status of cells not ready)")
+    sub.add_parser("list", help="cell names, one a line (with the status of cells not ready), "
+                   "then the routed designs")
     b = sub.add_parser("build", help="GDS and CDL of cells into build/")
     b.add_argument("cells", nargs="*")
     b.add_argument("--out", type=Path, default=BUILD,
@@ -78,9 +79,11 @@ def main(argv=None):
     try:
         kit.check()        # the kit named (APC_KIT) and installed, before anything is written
         if args.cmd == "list":
-            # one line a cell: its name, and its status when it is not ready
+            # one line a cell: its name, and its status when it is not ready; then the
+            # routed designs built of them (flow/designs/, each with its own make target)
             print("\n".join(c.name + ("" if c.status == "ready" else f"\t{c.status}")
                             for c in all_cells()))
+            print("apc_mmd\tdesign: flow/designs/apc_mmd (make mmd)")
         elif args.cmd == "build":
             from .cells import load_cell
             cells = [load_cell(n) for n in args.cells] or None
@@ -124,6 +127,11 @@ def main(argv=None):
                 say("macro", "the hard macros: ORFS flow, kit DRC and LVS, their views")
                 if macro.main([]) != 0:      # the hard macros: flow, checks, their views
                     print("a hard macro is NOT clean: see above", file=sys.stderr)
+                    return 1
+                from . import mmd
+                say("mmd", "the multi-modulus divider: Icarus ratios, flow, DRC, LVS, views")
+                if mmd.main([]) != 0:
+                    print("the multi-modulus divider is NOT clean: see above", file=sys.stderr)
                     return 1
                 regen.wires(BUILD, full=full)
                 characterize(BUILD, full=full)

@@ -28,6 +28,7 @@ SOURCES = {"dividers": ROOT / "reports" / "dividers.json",
            "bench": ROOT / "reports" / "bench.json",
            "interpolation": ROOT / "reports" / "interpolation.json",
            "iq": ROOT / "reports" / "iq.json",
+           "mmd": ROOT / "reports" / "mmd.json",
            "montecarlo": ROOT / "reports" / "montecarlo.json",
            "static": ROOT / "design" / "static" / "sizing.json"}
 OPS = {">=": lambda a, b: a >= b, "<=": lambda a, b: a <= b}

@@ -45,11 +45,13 @@ def test_every_cell_record_is_a_spec_item_of_its_status():
 
 def test_the_list_names_every_part_not_built():
     rows = {r["id"]: r["status"] for r in targets.unmet_rows()}
-    for iid in ("design.mmd", "proof.mmd-ratios", "design.chain7", "cell.etspc23", "cell.div3",
+    for iid in ("proof.mmd-ratios", "proof.mmd-fmax", "design.chain7", "cell.etspc23", "cell.div3",
                 "cell.psc3233", "design.fpd", "cell.iqdiv2"):
         assert rows.get(iid) in ("not built", "draft"), iid
-    # a part built has no such row (apc_static23 since it is a ready cell); its unmet figure does
+    # a part built has no such row (apc_static23 since it is a ready cell, apc_mmd since its
+    # flow, views and tests exist); the static cell's unmet figure does
     assert "cell.static23" not in rows and rows.get("fig.static23-fmax-slow") == "not met"
+    assert "design.mmd" not in rows
 
 
 def _sources(tmp_path, fmax, base=30.0, energy=12.0):

@@ -15,9 +15,16 @@ its deck text patched on the way to ngspice; every other deck passes through unc
 A patch file: '#' comment lines (its first line says it is a deliberate test bug), then
   label: <text>                   what the bench's name says of the fault
   exchange: <instance> <a> <b>    on the deck's card of <instance>, nodes a and b
-                                  exchanged (each must occur there once)
+                                  exchanged (each must occur there once); on a Verilog
+                                  netlist (apply_verilog_patch), the nets of pins a and b
+                                  of the instance exchanged
+  open: <instance> <pin>          Verilog only: the pin moved to a net of its own
 Anything else is an error (PatchError): a fault run that cannot be made is an error,
 never a run that fails and reads as the fault caught.
+
+- mmd_p_modin_swap.sub: P and MODIN exchanged on stage 2 of the multi-modulus divider's
+  netlist (apply_verilog_patch on a copy of flow/designs/apc_mmd/apc_mmd.v).
+- mmd_open_clk.sub: stage 2's CLK cut from stage 1's OUT in a copy of the routed netlist.
 """
 import contextlib
 import dataclasses
@@ -29,6 +36,8 @@ from apportion.characterize import divider, iq
 HERE = Path(__file__).resolve().parent
 CHAIN_SWAP = HERE / "chain_p_modin_swap.sub"
 CLOCK_SWAP = HERE / "iq_clock_swap.sub"
+MMD_SWAP = HERE / "mmd_p_modin_swap.sub"
+MMD_OPEN_CLK = HERE / "mmd_open_clk.sub"
 
 
 class PatchError(Exception):
@@ -55,6 +64,8 @@ def read_patch(path):
             label = value.strip()
         elif key == "exchange" and len(words) == 3:
             moves.append(tuple(words))
+        elif key == "open" and len(words) == 2:
+            moves.append((words[0], words[1], None))
         else:
             raise PatchError(f"{path} line {n}: cannot read {line!r}")
     if label is None or not moves:
@@ -68,6 +79,8 @@ def apply_patch(text, path):
     _, moves = read_patch(str(path))
     lines = text.split("\n")
     for inst, a, b in moves:
+        if b is None:
+            raise PatchError(f"{path}: 'open' applies to a Verilog netlist, not to a deck")
         at = [k for k, l in enumerate(lines) if l.split()[:1] and l.split()[0].lower() == inst.lower()]
         if len(at) != 1:
             raise PatchError(f"{path}: {len(at)} cards of {inst} in the deck, want 1")
@@ -79,6 +92,34 @@ def apply_patch(text, path):
         other = {a.lower(): b, b.lower(): a}
         lines[at[0]] = " ".join([words[0]] + [other.get(w.lower(), w) for w in nodes])
     return "\n".join(lines)
+
+
+def apply_verilog_patch(text, path):
+    """A copy of the structural Verilog `text` with the patch file `path` applied: on the
+    instance statement named (once in the text), the nets of two pins exchanged, or one
+    pin moved to a net of its own (<instance>_<pin>_open, declared as a wire). Raises
+    PatchError when the instance or a pin is not there once."""
+    import re
+    _, moves = read_patch(str(path))
+    for inst, a, b in moves:
+        stmts = list(re.finditer(rf"\b(apc_\w+)\s+\\?{re.escape(inst)}\s*\((.*?)\)\s*;", text, re.S))
+        if len(stmts) != 1:
+            raise PatchError(f"{path}: {len(stmts)} instances {inst} in the netlist, want 1")
+        m = stmts[0]
+        conns = m.group(2)
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", conns))
+        for pin in (a, b) if b else (a,):
+            if len(re.findall(rf"\.{pin}\s*\(", conns)) != 1:
+                raise PatchError(f"{path}: pin {pin} not once on instance {inst}")
+        new_net = {a: pins[b], b: pins[a]} if b else {a: f"{inst}_{a}_open"}
+        conns = re.sub(r"\.(\w+)(\s*)\(\s*([^()]*?)\s*\)",
+                       lambda c: f".{c.group(1)}{c.group(2)}({new_net.get(c.group(1), c.group(3))})",
+                       conns)
+        stmt = m.group(0).replace(m.group(2), conns, 1)
+        if not b:
+            stmt = f"wire {inst}_{a}_open;\n  " + stmt
+        text = text[:m.start()] + stmt + text[m.end():]
+    return text
 
 
 @dataclasses.dataclass(frozen=True)

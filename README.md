@@ -33,7 +33,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 |---|---|---|
 | `make` | builds every cell (GDS, CDL), writes LEF, Verilog, merged CDL, extracts and characterizes at three corners (Liberty), draws the datasheets, runs the kit DRC and LVS per cell, our ring/layer/pin/XOR checks, DRC on the abutment array and the tapless rows; rewrites `reports/cells.md` and the files under `libs.ref/apc_sg13g2/` | every row simulated (a change to every cell, or `FULL=1`): 70.3 minutes wall on 6 cores [R7], before rows were regenerated per cell; one cell's width changed (apc_tspc_div2): 17.6 minutes wall on 3 cores, of which about 2 minutes simulating (3 Liberty groups, 54 divider runs) and 11.5 minutes the kit DRC/LVS, arrays and gap rows of `verify` [R8]; nothing changed (a fresh clone): 21.3 minutes wall on 2 cores, nothing simulated, about 16 minutes of it `verify` [R9] |
 | `make test` | rebuilds every cell from source in a scratch folder and checks all of the above (committed views and reports equal the regenerated ones), one arc per cell re-simulated against its table (a CLK -> Q arc for flops), setup by simulation, OpenSTA, every claimed fmax and fmin re-simulated at its two points, the routed block (ORFS, DRC, LVS, antennas), damaged copies and bad parameter sets; `.ci/run` then prints `reports/unmet.md`. Where a whole proof is `make`'s, CI re-checks a sample: the Liberty of every cell but apc_fb1415 at all three corners (`tests/conftest.py` CHARACTERIZE_SKIP; apc_fb1415's tables against fresh simulations at every corner; the rows of `reports/interpolation.md` of every cell but apc_fb1415), the gap rows with each ringed cell in each orientation once on either side of a gap (32 pairs in rows of 8; `make` checks every ordered pair, 1024, whose figures `reports/cells.json` holds), the hard macro's fmax claims at typ (`tests/test_dividers.py` MACRO_CORNERS), one Monte Carlo yield seed of the 2/3 cell with the fewest transistors, 20 I/Q seeds | see `reports/ci_time.json` (2 cores; its `how` names the run) |
-| `make list` | cell names, one a line | 1 s [R1] |
+| `make list` | cell names, one a line, then the routed designs (`apc_mmd`) | 1 s [R1] |
 | `make build`, `make build-<cell>` (`python -m apportion build [CELL ...] [--out DIR]`) | GDS into `build/gds/`, CDL into `build/cdl/`, the generated Magic Tcl into `build/tcl/` | 1 s a cell [R1] |
 | `make views` | LEF, Verilog and merged CDL into `libs.ref/apc_sg13g2/` | 2 s [R1] |
 | `make characterize` | Magic extraction with parasitic C (`build/pex/`), ngspice NLDM tables at typ/slow/fast of the (cell, corner) groups whose inputs changed, Liberty written from the groups (What `make` regenerates, below); `reports/interpolation.md` and `.json` (the tables against fresh runs at small loads; figures `fig.nldm-*`) | about 90 s [R1] |
@@ -45,6 +45,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make datasheets` | one PNG page per cell whose page inputs changed into `libs.ref/apc_sg13g2/doc/` | 20 s [R1] |
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute [R1] |
 | `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores [R4] |
+| `make mmd` | the multi-modulus divider `apc_mmd` (needs `make macro`): its netlist's ratio for all 32 control words in Icarus, the ORFS flow on `flow/designs/apc_mmd` with the 14/15 macro placed as a block, kit DRC (with and without fill) and deep LVS, the routed netlist against the source, routed length and Magic-extracted C per net; writes `libs.ref/apc_sg13g2/{lef,cdl,verilog}/apc_mmd.*` and `reports/mmd.md`, `.json` | about 4 minutes on 8 cores [R11] |
 | `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (figure `fig.regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes [R1] |
 | `make help` | the targets | |
 
@@ -55,7 +56,10 @@ are not recorded (no output, commit or cores used kept), and the library has gro
 (static cells, the I/Q sizes, the hard macro): old orders of size, not measurements of
 today's tree. R2: written in a9b9af0, run not recorded. R10: `taskset -c 3-7 make dividers FULL=1`
 on a clone of b539a21 (5 cores, nothing else on them), rc 0: 8 cells and the chain, 714
-runs, 3496 s wall; every figure as committed.
+runs, 3496 s wall; every figure as committed. R11: `python -m apportion.mmd` on 950d02d with
+this design's files uncommitted, 8 cores, rc 0: 3 min 55 s wall (flow 92 s); its build
+alone (`mmd.build`) under `taskset -c 0,1`: 208 s wall (flow 83 s), the same figures, CDL
+and LEF byte for byte.
 R3: written in cfb9b84, whose message names `make build`, `views`, `wires`, `verify` on 2
 cores; the time itself is not recorded. R4: `make macro` on 2 cores, written in 7f658ef
 (run not otherwise recorded). R5: `make montecarlo` on 2 cores shared with other jobs,
@@ -296,6 +300,20 @@ pulse widths, its die as area), checked by OpenSTA with the library
 `make dividers`; `python -m apportion.macro --bench` copies it again). Extraction and the
 divider bench take its merged GDS like any cell's. The engine's stages (arrays, gap
 rows, merged LEF, wires, Liberty, datasheets) take the row cells (`cells.row_library()`).
+
+The **multi-modulus divider** `apc_mmd` (`flow/designs/apc_mmd/`, `apportion/mmd.py`,
+`reports/mmd.md`) is a routed design of the library, not a cell record: four 2/3 cells
+(`apc_tspc23_fs`, `apc_tspc23`, two `apc_static23`) and `apc_div1415` placed as a block
+(its abstract LEF and Liberty from `libs.ref`, its merged GDS from `build/macro/`). The
+ratio is N = 224 + 16 P[4] + 8 P[3] + 4 P[2] + 2 P[1] + P[0]: P[0] drives stage 1, the
+fastest, whose swallowed cycle is one input period; P[k] drives stage k+1, whose swallowed
+cycle is 2^k input periods; P[4] is the 14/15 mode, 16 input periods. The Icarus table of
+`reports/mmd.md` checks that order for every word. OUT is stage 1's MODOUT through
+`apc_buf_2`: every MODOUT of the chain has a period of N input cycles, and stage 1's is
+retimed by CLK itself. The block CDL takes the macro's subcircuit from its own CDL, its
+substrate net joined to the block's (`block.macro_subckts`); the platform adds Metal5
+straps over the core when a design places a macro, joined to the macro's Metal4 VDD/VSS
+pins, and those straps are the design's own power pins (`flow/platform/apc_sg13g2/pdn.tcl`).
 
 ## Checks and what proves them
 
