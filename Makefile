@@ -9,7 +9,7 @@ F     := $(if $(FULL),--full,)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro mmd test bench clean
+.PHONY: all help venv list build views wires characterize twins dividers montecarlo unmet datasheets verify report block macro mmd mmd-proofs test bench clean
 
 all: venv ## Build every cell, verify it (DRC, LVS, rings, arrays) and rewrite reports/cells.md
 	$(PY) -m apportion all $(F)
@@ -68,6 +68,9 @@ macro: venv build ## The hard macros (apc_div1415): ORFS flow, kit DRC and LVS, 
 
 mmd: venv build ## The multi-modulus divider apc_mmd (needs make macro): Icarus ratios, ORFS flow, DRC, LVS, wires, views, reports/mmd.md
 	$(PY) -m apportion.mmd
+
+mmd-proofs: venv ## The extracted multi-modulus divider (needs make mmd): ngspice ratio proofs 224, 240, 248, 255 at typ and slow against Icarus; hours
+	$(PY) -m apportion.mmd_proof
 
 test: venv ## The tests: rebuild from source, kit DRC/LVS, own checks, damaged copies
 	$(PY) -m pytest tests --durations=25

@@ -25,7 +25,8 @@ Stages (each a function of its own, `build` runs them in order):
 - views: the abstract LEF (OpenROAD write_abstract_lef, pins on the boundary), the CDL
   (the block's LVS netlist) and the structural Verilog into libs.ref/apc_sg13g2/, and the
   area beside the sum of its cells' areas.
-- reports/mmd.md: all of the above, naming the run that made it.
+- reports/mmd.md: all of the above, naming the run that made it; its last section the
+  division proofs of the extracted design (apportion/mmd_proof.py, their own run).
 """
 import json
 import re
@@ -407,9 +408,30 @@ def report_text(fig, run):
     return "\n".join(lines) + "\n"
 
 
+PROOFS_HEADING = "## Division proofs after extraction"
+
+
+def proofs_section(path=REPORT.with_name("mmd_proofs.json")):
+    """The report's proofs section, from reports/mmd_proofs.json (apportion.mmd_proof),
+    or a line saying they have not been run."""
+    from .mmd_proof import proofs_text
+    path = Path(path)
+    if not path.exists():
+        return f"{PROOFS_HEADING}\n\nNot run: `python -m apportion.mmd_proof` (make mmd-proofs).\n"
+    return proofs_text(json.loads(path.read_text()))
+
+
+def write_proofs_section(text, path=REPORT):
+    """reports/mmd.md with its proofs section replaced by `text`."""
+    path = Path(path)
+    head = path.read_text().split(PROOFS_HEADING)[0].rstrip("\n")
+    path.write_text(head + "\n\n" + text)
+    return path
+
+
 def write_report(fig, run, path=REPORT):
     path = Path(path)
-    path.write_text(report_text(fig, run))
+    path.write_text(report_text(fig, run) + "\n" + proofs_section())
     path.with_suffix(".json").write_text(json.dumps(fig, indent=1, sort_keys=True) + "\n")
     return path
 

@@ -174,7 +174,8 @@ def test_committed_views_and_figures_are_the_fresh_ones(mmd_built):
     fig = mmd.figures(r, mmd.model_table())
     committed = json.loads(mmd.FIGURES.read_text())
     assert json.loads(json.dumps(fig)) == committed
-    assert without_run(mmd.report_text(fig, {"text": "-"})) == without_run(mmd.REPORT.read_text())
+    assert without_run(mmd.report_text(fig, {"text": "-"}) + "\n" + mmd.proofs_section()) == \
+        without_run(mmd.REPORT.read_text())
 
 
 # --------------------------------------------------------------------------- sums and the macro's CDL
