@@ -133,6 +133,9 @@ def main(argv=None):
                 if mmd.main([]) != 0:
                     print("the multi-modulus divider is NOT clean: see above", file=sys.stderr)
                     return 1
+                from . import mmd_proof
+                say("mmd proofs", "the extracted divider's ratio proofs whose inputs changed")
+                mmd_proof.main([])          # a failing proof is a figure (fig.mmd-ratios)
                 regen.wires(BUILD, full=full)
                 characterize(BUILD, full=full)
                 from .characterize.divider import write_divider_report

@@ -271,6 +271,9 @@ class ProofResult:
 def analyse(job, cols, model=None):
     """The verdict of one proof run from its waveforms {name: array} (module doc)."""
     vdd = kit_facts(CORNERS[job.corner])["vdd"]
+    missing = [c for c in ("time", "v(clk)", "v(out)") if c not in cols]
+    if missing:
+        raise ProofError(f"{job.name}: no {', '.join(missing)} in the waveforms")
     t, clk, out = cols["time"], cols["v(clk)"], cols["v(out)"]
     res = ProofResult(asdict(job), sim_ns=float(t[-1]) * 1e9)
     marks, when = edges(t, clk, out, vdd)
@@ -343,12 +346,14 @@ def run_proof(job, text=None, keep=None):
 
 def job_inputs(job):
     """The hash of what a proof is computed from: the extracted netlist, the deck
-    template, the design's netlist and the library's models (the Icarus side), the job."""
+    template, the design's netlist and the library's models (the Icarus side), the job.
+    This module's code is not in it (as for every committed row: miss.code-not-hashed):
+    after a change to it, `--full`."""
     import hashlib
     from .template import ROOT
     h = hashlib.sha256()
     for path in (Path(job.netlist or netlist_path(job.build_dir)), ROOT / "templates" / "char_divider.sp.j2",
-                 mmd.NETLIST, mmd.MODELS, Path(__file__)):
+                 mmd.NETLIST, mmd.MODELS):
         h.update(path.read_bytes())
     h.update(json.dumps({k: v for k, v in asdict(job).items() if k not in ("netlist", "build_dir")},
                         sort_keys=True).encode())
@@ -378,21 +383,94 @@ def prepare(build_dir=BUILD):
     return extract_design(labelled, build_dir)
 
 
+# --------------------------------------------------------------------------- fmax
+
+# The divider bench's search (divider.find_fmax): the grid all at once, then bisections of
+# log f between the last point of the passing run from the first and the first failing
+# one, the figure rounded down to 3 digits. The grid is the design's own, around where the
+# 100-cycle runs put the chain's limit (FREQ's comment), not the bench's 0.5..32 GHz
+# doubling: a run of this design costs 14 to 26 CPU-minutes whatever its frequency. Four
+# bisections of the widest interval (3/2.5 GHz) leave 1.2 %; the bench's six of a
+# doubling, 1.1 %. Each run is judged by the proofs' criterion over FMAX_PERIODS periods.
+FMAX_GRID = {"typ": (2.5e9, 3.0e9, 3.5e9, 4.0e9), "slow": (1.6e9, 2.0e9, 2.5e9, 3.0e9)}
+FMAX_STEPS = 4
+FMAX_PERIODS = 2
+FMAX_WORDS = (0, 31)
+
+
+def find_fmax(searches, build_dir=BUILD, executor=None, progress=None):
+    """{(word, corner): {"f", "pass", "fail", "grid", "above"} or {"f": None, "bound"}}
+    for the (word, corner) pairs of `searches`: every grid point of every search as one
+    job list, then FMAX_STEPS rounds of one bisection job per open search."""
+    from .characterize.jobs import run_jobs
+    say = progress or (lambda *_: None)
+
+    def jobs(points):
+        return [ProofJob(w, c, f, periods=FMAX_PERIODS, build_dir=str(build_dir))
+                for (w, c), f in points]
+
+    grid_points = [((w, c), f) for w, c in searches for f in FMAX_GRID[c]]
+    results = run_jobs(_run_kept_fmax, jobs(grid_points), executor, label="mmd fmax grid",
+                       progress=True)
+    runs_of = {}
+    for (key, f), r in zip(grid_points, results):
+        runs_of.setdefault(key, []).append((f, r))
+    out, open_ = {}, {}
+    for key in searches:
+        points = FMAX_GRID[key[1]]
+        res = [r.ok for _, r in runs_of[key]]
+        grid = {f"{f:.4g}": ok for f, ok in zip(points, res)}
+        if not res[0]:
+            out[key] = {"f": None, "bound": "<", "limit": points[0], "grid": grid, "above": []}
+            continue
+        i = res.index(False) - 1 if False in res else len(res) - 1
+        above = [points[k] for k in range(i + 2, len(res)) if res[k]]
+        if i == len(res) - 1:
+            out[key] = {"f": None, "bound": ">", "limit": points[-1], "grid": grid, "above": []}
+            continue
+        open_[key] = {"lo": points[i], "hi": points[i + 1], "grid": grid, "above": above,
+                      "runs": []}
+    for step in range(FMAX_STEPS):
+        if not open_:
+            break
+        mids = [(key, (s["lo"] * s["hi"]) ** 0.5) for key, s in open_.items()]
+        say(f"mmd fmax: bisection {step + 1} of {FMAX_STEPS}: "
+            + ", ".join(f"N={mmd.ratio(w)} {c} {f / 1e9:.4g} GHz" for (w, c), f in mids))
+        for (key, f), r in zip(mids, run_jobs(_run_kept_fmax, jobs(mids), executor,
+                                              label="mmd fmax", progress=False)):
+            s = open_[key]
+            s["runs"].append({"f": f, "ok": r.ok})
+            s["lo" if r.ok else "hi"] = f
+    for key, s in open_.items():
+        out[key] = {"f": divider.floor3(s["lo"]), "pass": s["lo"], "fail": s["hi"],
+                    "grid": s["grid"], "above": s["above"], "bisections": s["runs"]}
+    return out
+
+
+def _run_kept_fmax(job):
+    return run_proof(job, keep=Path(job.build_dir) / "mmd_fmax")
+
+
+def fmax_figures(found):
+    """reports/mmd_proofs.json "fmax": {corner: {"w<word>": result}}."""
+    out = {}
+    for (w, c), r in sorted(found.items()):
+        out.setdefault(c, {})[f"w{w}"] = r
+    return out
+
+
 # --------------------------------------------------------------------------- report
 
 PROOFS = mmd.REPORT.with_name("mmd_proofs.json")
 
 
-def write_proofs(results, run, path=PROOFS):
-    data = {"run": runs.line(run), "settle": SETTLE, "options": OPTIONS,
-            "proofs": [asdict(r) for r in results]}
-    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-    return path
-
-
 def proofs_text(data):
-    """The proofs' section of reports/mmd.md."""
-    lines = [mmd.PROOFS_HEADING, "", data["run"].replace("Run: ", "Made by "), "",
+    """The proofs' section of reports/mmd.md (and its fmax part, when searched)."""
+    lines = [mmd.PROOFS_HEADING, ""]
+    if "proofs" not in data:
+        lines += ["Ratio proofs not run: `python -m apportion.mmd_proof --part proofs`.", ""]
+        return "\n".join(lines + fmax_text(data)) + "\n"
+    lines += [data["run"].replace("Run: ", "Made by "), "",
              "The merged GDS extracted by Magic (devices and parasitic C); the divider bench's "
              f"clock, load and step; latches of the static cells and the macro at register 0 "
              f"(.ic), `{data['options']}`. Settling: {data['settle']} input cycles; from the first "
@@ -410,49 +488,133 @@ def proofs_text(data):
                      f"{'yes' if r['model_equal'] else 'no'} | {'full' if r['swing_ok'] else 'no'} | "
                      f"{r['sim_ns']:.0f} | {r['cpu_s']:.0f} | "
                      f"{'divides' if r['ok'] else 'FAILS: ' + '; '.join(r['why'])[:200]} |")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + [""] + fmax_text(data)) + "\n"
+
+
+def fmax_text(data):
+    """The fmax part of the proofs' section."""
+    if "fmax" not in data:
+        return ["### fmax", "", "Not searched: `python -m apportion.mmd_proof --part fmax`."]
+    lines = ["### fmax", "", data["fmax_run"].replace("Run: ", "Made by "), "",
+             f"The divider bench's search on the extracted design: the grid "
+             f"(typ {', '.join(f'{f / 1e9:g}' for f in data['fmax_grid']['typ'])} GHz, slow "
+             f"{', '.join(f'{f / 1e9:g}' for f in data['fmax_grid']['slow'])} GHz) all at once, then "
+             f"{data['fmax_steps']} bisections of log f; each run judged as the proofs are, over "
+             f"{data['fmax_periods']} output periods. Stage 1 alone (apc_tspc23_fs on the divider "
+             "bench, reports/dividers.md) beside it.", "",
+             "| N | word | corner | fmax (GHz) | passes / fails at (GHz) | grid | stage 1 alone (GHz) |",
+             "|---|---|---|---|---|---|---|"]
+    alone = stage1_fmax()
+    for corner, words in sorted(data["fmax"].items(), key=lambda kv: kv[0] != "typ"):
+        for key, r in sorted(((k, v) for k, v in words.items() if k != "band"),
+                             key=lambda kv: int(kv[0][1:])):
+            w = int(key[1:])
+            f = f"{r['f'] / 1e9:.3g}" if r.get("f") else f"{r['bound']} {r['limit'] / 1e9:g}"
+            around = (f"{r['pass'] / 1e9:.4g} / {r['fail'] / 1e9:.4g}" if r.get("f") else "-")
+            grid = ", ".join(f"{float(k) / 1e9:g}: {'pass' if v else 'fail'}" for k, v in r["grid"].items())
+            lines.append(f"| {224 + w} | {w} | {corner} | {f} | {around} | {grid} | "
+                         f"{alone.get(corner, '-')} |")
+    band = data["fmax"].get("typ", {}).get("band")
+    lines += ["", f"The Bluetooth band's ends (N = 240, 248) at typ: fmax "
+              f"{band / 1e9:.3g} GHz against the 4.96 GHz the band needs (fig.mmd-band-fmax)."
+              if band else "The band's ends (N = 240, 248) at typ: no fmax inside the grid."]
+    return lines
+
+
+def stage1_fmax():
+    """{corner: GHz text} of apc_tspc23_fs's fmax in reports/dividers.json."""
+    try:
+        cells = json.loads(divider.FIGURES.read_text())["cells"]["apc_tspc23_fs"]
+    except (OSError, ValueError, KeyError):
+        return {}
+    return {c: f"{cells[c]['fmax']['f'] / 1e9:.3g}" for c in ("typ", "slow")
+            if cells.get(c, {}).get("fmax", {}).get("f")}
+
+
+def fmax_inputs(build_dir=BUILD):
+    """The hash of what the fmax searches are computed from: the proofs' inputs of a
+    grid job, the searches, the grids, the steps and the periods."""
+    import hashlib
+    job = ProofJob(0, "typ", 1.0, periods=FMAX_PERIODS, build_dir=str(build_dir))
+    what = json.dumps({"searches": FMAX_SEARCHES, "grid": FMAX_GRID, "steps": FMAX_STEPS},
+                      sort_keys=True)
+    return hashlib.sha256((job_inputs(job) + what).encode()).hexdigest()[:16]
+
+
+# (word, corner): words 0 and 31 at typ and slow (proof.mmd-fmax), and the band's ends
+# 16 and 24 at typ (fig.mmd-band-fmax)
+FMAX_SEARCHES = ((0, "typ"), (31, "typ"), (16, "typ"), (24, "typ"), (0, "slow"), (31, "slow"))
 
 
 def main(argv=None):
-    """python -m apportion.mmd_proof: the extracted divider's ratio proofs (needs make mmd)."""
+    """python -m apportion.mmd_proof: the extracted divider's ratio proofs and fmax
+    searches (needs make mmd); each part only when its inputs changed."""
     import argparse
     import sys
+    from contextlib import nullcontext
     from . import kit
-    from .characterize.jobs import run_jobs
+    from .characterize.jobs import dask_executor, run_jobs
     ap = argparse.ArgumentParser(prog="python -m apportion.mmd_proof", description=main.__doc__)
-    ap.add_argument("--full", action="store_true", help="run every proof again, whatever the "
-                    "committed results' input hashes say")
+    ap.add_argument("--full", action="store_true", help="run every proof and search again, "
+                    "whatever the committed results' input hashes say")
+    ap.add_argument("--part", choices=("proofs", "fmax", "all"), default="all")
+    ap.add_argument("--dask", type=int, default=0, help="run the jobs on a local Dask cluster "
+                    "of N workers (default: the local process pool)")
     args = ap.parse_args(argv)
     try:
         kit.check()
     except kit.KitError as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
-    run = runs.record("python -m apportion.mmd_proof", "typ, slow")
+    run = runs.record(f"python -m apportion.mmd_proof --part {args.part}", "typ, slow")
     prepare()
-    jobs = proof_jobs()
-    old = {}
-    if PROOFS.exists() and not args.full:
-        old = {r.get("inputs"): r for r in json.loads(PROOFS.read_text())["proofs"]}
-    hashes = [job_inputs(j) for j in jobs]
-    todo = [j for j, h in zip(jobs, hashes) if h not in old]
-    print(f"mmd proofs: {len(todo)} of {len(jobs)} to simulate", flush=True)
-    fresh = iter(run_jobs(_run_kept, todo, label="mmd proofs", progress=True) if todo else [])
-    results = []
-    for j, h in zip(jobs, hashes):
-        if h in old:
-            results.append(ProofResult(**{k: v for k, v in old[h].items() if k != "inputs"}))
-        else:
-            r = next(fresh)
-            r.inputs = h
-            results.append(r)
-    for r in results:
-        print(f"{ProofJob(**{k: v for k, v in r.job.items() if k != 'wall_s'}).name}: "
-              f"{'divides' if r.ok else 'FAILS ' + '; '.join(r.why)} "
-              f"(periods {r.periods}; {r.sim_ns:.0f} ns simulated, {r.cpu_s:.0f} s CPU)")
-    write_proofs(results, run)
-    mmd.write_proofs_section(proofs_text(json.loads(PROOFS.read_text())))
-    return 0 if all(r.ok for r in results) else 1
+    prev = json.loads(PROOFS.read_text()) if PROOFS.exists() else {}
+    updates = {}
+    with (dask_executor(args.dask) if args.dask else nullcontext()) as ex:
+        if args.part in ("proofs", "all"):
+            jobs = proof_jobs()
+            old = {} if args.full else {r.get("inputs"): r for r in prev.get("proofs", [])}
+            hashes = [job_inputs(j) for j in jobs]
+            todo = [j for j, h in zip(jobs, hashes) if h not in old]
+            print(f"mmd proofs: {len(todo)} of {len(jobs)} to simulate", flush=True)
+            fresh = iter(run_jobs(_run_kept, todo, ex, label="mmd proofs", progress=True)
+                         if todo else [])
+            results = []
+            for h in hashes:
+                if h in old:
+                    results.append(ProofResult(**old[h]))
+                else:
+                    results.append(next(fresh))
+                    results[-1].inputs = h
+            for r in results:
+                print(f"{ProofJob(**{k: v for k, v in r.job.items() if k != 'wall_s'}).name}: "
+                      f"{'divides' if r.ok else 'FAILS ' + '; '.join(r.why)} "
+                      f"(periods {r.periods}; {r.sim_ns:.0f} ns simulated, {r.cpu_s:.0f} s CPU)")
+            if todo:
+                updates.update({"run": runs.line(run), "settle": SETTLE, "options": OPTIONS,
+                             "proofs": [asdict(r) for r in results],
+                             "failed": sum(1 for r in results if not r.ok)})
+        if args.part in ("fmax", "all"):
+            h = fmax_inputs()
+            if args.full or prev.get("fmax_inputs") != h:
+                print(f"mmd fmax: {len(FMAX_SEARCHES)} searches", flush=True)
+                found = find_fmax(FMAX_SEARCHES, executor=ex, progress=print)
+                fmax = fmax_figures(found)
+                band = [fmax["typ"][f"w{w}"]["f"] for w in (16, 24)]
+                fmax["typ"]["band"] = min(band) if None not in band else None
+                updates.update({"fmax": fmax, "fmax_inputs": h, "fmax_run": runs.line(run),
+                             "fmax_grid": {c: list(g) for c, g in FMAX_GRID.items()},
+                             "fmax_steps": FMAX_STEPS, "fmax_periods": FMAX_PERIODS})
+                for (w, c), r in sorted(found.items()):
+                    print(f"fmax N={mmd.ratio(w)} {c}: {r.get('f') or r.get('bound')}")
+            else:
+                print("mmd fmax: inputs unchanged")
+    # read again: a run of the other part may have written it meanwhile
+    data = json.loads(PROOFS.read_text()) if PROOFS.exists() else {}
+    data.update(updates)
+    PROOFS.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    mmd.write_proofs_section(proofs_text(data))
+    return 0 if data.get("failed", 1) == 0 else 1
 
 
 if __name__ == "__main__":

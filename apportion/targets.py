@@ -29,6 +29,7 @@ SOURCES = {"dividers": ROOT / "reports" / "dividers.json",
            "interpolation": ROOT / "reports" / "interpolation.json",
            "iq": ROOT / "reports" / "iq.json",
            "mmd": ROOT / "reports" / "mmd.json",
+           "mmd_proofs": ROOT / "reports" / "mmd_proofs.json",
            "montecarlo": ROOT / "reports" / "montecarlo.json",
            "static": ROOT / "design" / "static" / "sizing.json"}
 OPS = {">=": lambda a, b: a >= b, "<=": lambda a, b: a <= b}

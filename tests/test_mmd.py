@@ -10,6 +10,7 @@ ones and on removed or garbled input."""
 import json
 import re
 
+import numpy as np
 import pytest
 
 from apportion import block, mmd, verify
@@ -204,3 +205,118 @@ def test_macro_subcircuit_for_a_block(tmp_path):
         block.macro_subckts("apc_div1415", cdl_dir=tmp_path)
     with pytest.raises(block.BlockError, match="no macro CDL"):
         block.macro_subckts("apc_div1415", cdl_dir=tmp_path / "none")
+
+
+# --------------------------------------------------------------------------- proofs after extraction
+
+from apportion import mmd_proof                                         # noqa: E402
+from apportion.characterize.jobs import run_jobs                        # noqa: E402
+from faults import MMD_PEX_SWAP, apply_gates_patch, run_patched_proof   # noqa: E402
+
+SAMPLE = mmd_proof.ProofJob(0, "typ", mmd_proof.FREQ["typ"], periods=2)
+
+
+@pytest.fixture(scope="module")
+def extracted_mmd(mmd_built, built):
+    """The routed design of mmd_built extracted by Magic into the session's build folder."""
+    return mmd_proof.prepare(built)
+
+
+def test_extracted_netlist_holds_the_cells_transistors(extracted_mmd):
+    text = extracted_mmd.read_text()
+    assert mmd_proof.netlist_problems(text) == []
+    one_less = re.sub(r"^X\d+ .*\n", "", text, count=1, flags=re.M)
+    assert any("transistors" in p for p in mmd_proof.netlist_problems(one_less))
+    renamed = re.sub(r"^(\.subckt \S+ .*)\bP4\b", r"\1P9", text, count=1, flags=re.M | re.I)
+    assert any("ports" in p for p in mmd_proof.netlist_problems(renamed))
+
+
+@pytest.fixture(scope="module")
+def sample_runs(extracted_mmd, built):
+    """CI's fixed sample, the same on every run: word 0 (N = 224) at typ over 2 output
+    periods, and the same run on a copy with stage 2's P and MODIN swapped; two jobs on
+    the job runner side by side."""
+    job = mmd_proof.ProofJob(**{**SAMPLE.__dict__, "build_dir": str(built)})
+    return run_jobs(run_patched_proof, [(job, None), (job, MMD_PEX_SWAP)], label="mmd sample")
+
+
+def test_extracted_divides_by_224_at_typ(sample_runs):
+    good, _ = sample_runs
+    assert good.ok, good.why
+    assert good.periods == [224, 224] and good.model_equal and good.swing_ok
+    committed = next(r for r in json.loads(mmd_proof.PROOFS.read_text())["proofs"]
+                     if r["job"]["word"] == 0 and r["job"]["corner"] == "typ")
+    assert committed["periods"][:2] == good.periods
+    assert committed["first_counted_cycle"] == good.first_counted_cycle
+
+
+def test_extracted_p_modin_swap_is_caught(sample_runs):
+    _, bad = sample_runs
+    assert not bad.ok
+    assert bad.periods != [224, 224] and bad.why, bad
+
+
+def test_gates_patch_must_apply(extracted_mmd, tmp_path):
+    bad = tmp_path / "none.sub"
+    bad.write_text("# Deliberate test bug: a node no gate is on\nlabel: nothing\ngates: P1 nonet\n")
+    with pytest.raises(PatchError, match="gates on"):
+        apply_gates_patch(extracted_mmd.read_text(), bad)
+
+
+def _wave(marks, job, vdd=1.2, points=16):
+    """Ideal waveforms: CLK rising at (k + 1/4) T, OUT switching 0.3 T after the CLK rise
+    of each mark's input cycle (the mark's count of CLK rises before it)."""
+    T = 1.0 / job.freq
+    t = np.arange(job.cycles * points) * T / points
+    phase = (t / T) % 1.0
+    clk = np.where((phase >= 0.25) & (phase < 0.75), vdd, 0.0)
+    out = np.zeros_like(t)
+    level = 0.0
+    edges = sorted(marks)
+    k = 0
+    for i, x in enumerate(t):
+        while k < len(edges) and x >= (edges[k][0] - 1 + 0.25 + 0.3) * T:
+            level = vdd if edges[k][1] == "r" else 0.0
+            k += 1
+        out[i] = level
+    return {"time": t, "v(clk)": clk, "v(out)": out}
+
+
+
+@pytest.fixture(scope="module")
+def model_marks():
+    return mmd_proof.model_edges(0, SAMPLE.cycles)
+
+
+def test_count_passes_an_ideal_run(model_marks):
+    res = mmd_proof.analyse(SAMPLE, _wave(model_marks, SAMPLE), model_marks)
+    assert res.ok, res.why
+    assert res.periods == [224, 224]
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_a_period_one_cycle_off_fails_the_count(model_marks, shift):
+    """One counted OUT pulse moved one input cycle early or late: two periods 223/225."""
+    start = next(k for k, (c, kind) in enumerate(model_marks) if kind == "r" and c >= SAMPLE.settle)
+    damaged = list(model_marks)
+    for k in (start + 2, start + 3):            # the second counted pulse: its rise and fall
+        c, kind = damaged[k]
+        damaged[k] = (c + shift, kind)
+    res = mmd_proof.analyse(SAMPLE, _wave(damaged, SAMPLE), model_marks)
+    assert not res.ok
+    assert sorted(res.periods) == [224 - 1, 224 + 1] and not res.model_equal, res
+
+
+def test_no_output_or_no_waveform_fails(model_marks):
+    cols = _wave([], SAMPLE)
+    res = mmd_proof.analyse(SAMPLE, cols, model_marks)
+    assert not res.ok and res.periods == [] and "0 of 2" in res.why[0]
+    del cols["v(out)"]
+    with pytest.raises(mmd_proof.ProofError, match="no v\\(out\\)"):
+        mmd_proof.analyse(SAMPLE, cols, model_marks)
+
+
+def test_a_run_that_cannot_start_is_a_failed_proof(tmp_path):
+    job = mmd_proof.ProofJob(0, "typ", 1e9, periods=2, netlist=str(tmp_path / "missing.spice"))
+    res = mmd_proof.run_proof(job)
+    assert not res.ok and res.why and res.why[0].startswith("simulation failed"), res.why

@@ -19,12 +19,17 @@ A patch file: '#' comment lines (its first line says it is a deliberate test bug
                                   netlist (apply_verilog_patch), the nets of pins a and b
                                   of the instance exchanged
   open: <instance> <pin>          Verilog only: the pin moved to a net of its own
+  gates: <a> <b>                  an extracted (flat) netlist only (apply_gates_patch):
+                                  on every MOS card, a gate on node a put on b and one on
+                                  b put on a (at least one of each)
 Anything else is an error (PatchError): a fault run that cannot be made is an error,
 never a run that fails and reads as the fault caught.
 
 - mmd_p_modin_swap.sub: P and MODIN exchanged on stage 2 of the multi-modulus divider's
   netlist (apply_verilog_patch on a copy of flow/designs/apc_mmd/apc_mmd.v).
 - mmd_open_clk.sub: stage 2's CLK cut from stage 1's OUT in a copy of the routed netlist.
+- mmd_pex_p_modin_swap.sub: P and MODIN exchanged on stage 2 of the extracted divider's
+  flat netlist (apply_gates_patch; run_patched_proof runs the proof on it).
 """
 import contextlib
 import dataclasses
@@ -38,6 +43,7 @@ CHAIN_SWAP = HERE / "chain_p_modin_swap.sub"
 CLOCK_SWAP = HERE / "iq_clock_swap.sub"
 MMD_SWAP = HERE / "mmd_p_modin_swap.sub"
 MMD_OPEN_CLK = HERE / "mmd_open_clk.sub"
+MMD_PEX_SWAP = HERE / "mmd_pex_p_modin_swap.sub"
 
 
 class PatchError(Exception):
@@ -66,6 +72,8 @@ def read_patch(path):
             moves.append(tuple(words))
         elif key == "open" and len(words) == 2:
             moves.append((words[0], words[1], None))
+        elif key == "gates" and len(words) == 2:
+            moves.append(("*gates*", words[0], words[1]))
         else:
             raise PatchError(f"{path} line {n}: cannot read {line!r}")
     if label is None or not moves:
@@ -92,6 +100,39 @@ def apply_patch(text, path):
         other = {a.lower(): b, b.lower(): a}
         lines[at[0]] = " ".join([words[0]] + [other.get(w.lower(), w) for w in nodes])
     return "\n".join(lines)
+
+
+def apply_gates_patch(text, path):
+    """A copy of the flat extracted netlist `text` (X-cards d g s b model ...) with the
+    patch file's `gates:` exchanges applied to the gate node of every MOS card. Raises
+    PatchError when a node is the gate of no card, or the file holds other moves."""
+    _, moves = read_patch(str(path))
+    lines = text.split("\n")
+    for inst, a, b in moves:
+        if inst != "*gates*":
+            raise PatchError(f"{path}: only 'gates:' applies to an extracted netlist")
+        hits = {a: 0, b: 0}
+        for k, line in enumerate(lines):
+            tok = line.split()
+            if len(tok) > 5 and tok[0][0] in "Xx" and tok[5].startswith("sg13_lv_") and tok[2] in hits:
+                hits[tok[2]] += 1
+                tok[2] = b if tok[2] == a else a
+                lines[k] = " ".join(tok)
+        if not all(hits.values()):
+            raise PatchError(f"{path}: gates on {a}: {hits[a]}, on {b}: {hits[b]}; want both")
+    return "\n".join(lines)
+
+
+def run_patched_proof(job_and_patch):
+    """apportion.mmd_proof.run_proof on a copy of the job's extracted netlist with the
+    patch applied (a job function for run_jobs: one (job, patch path) tuple)."""
+    from pathlib import Path as _Path
+    from apportion import mmd_proof
+    job, patch = job_and_patch
+    if patch is None:
+        return mmd_proof.run_proof(job)
+    text = _Path(job.netlist or mmd_proof.netlist_path(job.build_dir)).read_text()
+    return mmd_proof.run_proof(job, text=apply_gates_patch(text, patch))
 
 
 def apply_verilog_patch(text, path):

@@ -46,6 +46,7 @@ The kit's DRC and LVS runners run under `$PYTHON_EXE` (the machine's EDA Python,
 | `make block` | places and routes `flow/designs/apc_block` with ORFS on our platform, merges GDS, kit DRC and LVS | about 1 minute [R1] |
 | `make macro` | the hard macros (`apc_div1415`): ORFS flow on `flow/designs/<cell>`, merged GDS into `build/macro/<cell>/`, kit DRC (with and without fill) and deep LVS, the macro's transistors against its flat topology, OpenROAD's abstract LEF; writes `libs.ref/apc_sg13g2/{lef,cdl}/<cell>.{lef,cdl}` | about 90 s on 2 cores [R4] |
 | `make mmd` | the multi-modulus divider `apc_mmd` (needs `make macro`): its netlist's ratio for all 32 control words in Icarus, the ORFS flow on `flow/designs/apc_mmd` with the 14/15 macro placed as a block, kit DRC (with and without fill) and deep LVS, the routed netlist against the source, routed length and Magic-extracted C per net; writes `libs.ref/apc_sg13g2/{lef,cdl,verilog}/apc_mmd.*` and `reports/mmd.md`, `.json` | about 4 minutes on 8 cores [R11] |
+| `make mmd-proofs` | the multi-modulus divider extracted by Magic from its merged GDS (`build/pex/apc_mmd.spice`, its transistors equal to its cells'), simulated in ngspice on the divider bench's deck for N = 224, 240, 248, 255 at typ (2.5 GHz) and slow (1.6 GHz): output periods counted after 32 settling cycles, OUT edges equal to the Icarus model's; one job per proof on the job runner, the proofs whose inputs changed (`reports/mmd_proofs.json` `inputs`); `reports/mmd.md`'s last section | see `reports/mmd.md` (simulated and CPU time per proof) |
 | `make bench` | times regenerating `apc_inv_1` (layout + DRC + LVS) against the kit's DRC alone, in CPU seconds of the runners (wall time under a varying load is not repeatable), round robin, into `reports/bench.json` (figure `fig.regen-time`); then the characterization per cell per corner against one ngspice run of the kit's inverter; both as ratios; then a Monte Carlo run of the I/Q divider against a plain transient of the same netlist, and an 8-seed sweep on the local process pool against a local Dask cluster of two workers | about 4 minutes [R1] |
 | `make help` | the targets | |
 
