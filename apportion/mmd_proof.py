@@ -389,11 +389,12 @@ def prepare(build_dir=BUILD):
 # log f between the last point of the passing run from the first and the first failing
 # one, the figure rounded down to 3 digits. The grid is the design's own, around where the
 # 100-cycle runs put the chain's limit (FREQ's comment), not the bench's 0.5..32 GHz
-# doubling: a run of this design costs 14 to 26 CPU-minutes whatever its frequency. Four
-# bisections of the widest interval (3/2.5 GHz) leave 1.2 %; the bench's six of a
+# doubling: a run of this design costs 14 to 26 CPU-minutes whatever its frequency, and
+# the bisections run one after another. Three bisections of the widest interval (3/2.5
+# GHz) leave 2.3 % between the passing and the failing frequency; the bench's six of a
 # doubling, 1.1 %. Each run is judged by the proofs' criterion over FMAX_PERIODS periods.
 FMAX_GRID = {"typ": (2.5e9, 3.0e9, 3.5e9, 4.0e9), "slow": (1.6e9, 2.0e9, 2.5e9, 3.0e9)}
-FMAX_STEPS = 4
+FMAX_STEPS = 3
 FMAX_PERIODS = 2
 FMAX_WORDS = (0, 31)
 
