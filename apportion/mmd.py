@@ -88,11 +88,10 @@ def model_regs(models=MODELS):
     return out
 
 
-def testbench(net, regs, periods):
+def testbench(net, regs, cycles):
     """An Icarus testbench of the netlist `net` (block.Netlist): P from +WORD, CLK rising
-    at k ns (k = 1, 2, ...), every state reg of every instance 0 at t = 0, the count of
-    CLK rises printed at each rise of OUT ("@ <count>"), enough cycles for `periods`
-    output periods at the largest ratio."""
+    at k ns (k = 1, 2, ..., `cycles`), every state reg of every instance 0 at t = 0, the
+    count of CLK rises printed at each edge of OUT ("@ <count> r" or "f")."""
     ports = {p for p, _ in net.ports}
     for want in ("CLK", "OUT", *(f"P[{i}]" for i in range(5))):
         if want not in ports:
@@ -102,7 +101,6 @@ def testbench(net, regs, periods):
         if master not in regs:
             raise MmdError(f"{net.name}: {inst} ({master}) has no model in {MODELS.name}")
         init += [f"    dut.{inst}.{r} = 1'b0;" for r in regs[master]]
-    cycles = (periods + 1) * ratio(max(WORDS))
     return "\n".join([
         "`timescale 1ns/1ps",
         "module tb;",
@@ -120,27 +118,31 @@ def testbench(net, regs, periods):
         "    $display(\"end %0d\", count);",
         "    $finish;",
         "  end",
-        "  always @(posedge OUT) $display(\"@ %0d\", count);",
+        "  always @(posedge OUT) $display(\"@ %0d r\", count);",
+        "  always @(negedge OUT) $display(\"@ %0d f\", count);",
         "endmodule", ""])
 
 
-def output_periods(text):
-    """The output periods (in input cycles) of a testbench's printout; the printout must
-    end with its `end` line."""
-    lines = text.split("\n")
-    if not any(l.startswith("end ") for l in lines):
+def output_edges(text):
+    """[(input cycle, "r"|"f")] of OUT in a testbench's printout; the printout must end
+    with its `end` line."""
+    if not re.search(r"^end \d+$", text, re.M):
         raise MmdError("the model run did not reach its end:\n" + text[-500:])
-    rises = [int(l.split()[1]) for l in lines if l.startswith("@ ")]
+    return [(int(c), k) for c, k in re.findall(r"^@ (\d+) ([rf])$", text, re.M)]
+
+
+def output_periods(text):
+    """The output periods (in input cycles) between the rising OUT edges of a printout."""
+    rises = [c for c, k in output_edges(text) if k == "r"]
     return [b - a for a, b in zip(rises, rises[1:])]
 
 
-def model_table(netlist=NETLIST, models=MODELS, words=WORDS, periods=COUNT, settle=SETTLE):
-    """{word: [the counted output periods]}: the netlist's Icarus run per control word
-    (SETTLE periods left out, then up to `periods` kept: fewer when the output stops,
-    which table_problems reports)."""
+def icarus(netlist, models, cycles, words):
+    """{word: printout} of the netlist's testbench (`testbench`) in Icarus, compiled once
+    and run once per control word."""
     net = block.read_verilog(netlist, DESIGN)
-    tb_text = testbench(net, model_regs(models), settle + periods)
-    table = {}
+    tb_text = testbench(net, model_regs(models), cycles)
+    out = {}
     with tempfile.TemporaryDirectory(prefix="apc-mmd-model.") as tmp:
         tb = Path(tmp) / "tb.v"
         tb.write_text(tb_text)
@@ -153,8 +155,17 @@ def model_table(netlist=NETLIST, models=MODELS, words=WORDS, periods=COUNT, sett
                                  capture_output=True, text=True, timeout=300)
             if run.returncode:
                 raise MmdError(f"vvp, word {word}: {run.stdout[-500:]}{run.stderr[-500:]}")
-            table[word] = output_periods(run.stdout)[settle:settle + periods]
-    return table
+            out[word] = run.stdout
+    return out
+
+
+def model_table(netlist=NETLIST, models=MODELS, words=WORDS, periods=COUNT, settle=SETTLE):
+    """{word: [the counted output periods]}: the netlist's Icarus run per control word
+    (SETTLE periods left out, then up to `periods` kept: fewer when the output stops,
+    which table_problems reports)."""
+    cycles = (settle + periods + 1) * ratio(max(WORDS))
+    return {word: output_periods(text)[settle:settle + periods]
+            for word, text in icarus(netlist, models, cycles, words).items()}
 
 
 def table_problems(table, periods=COUNT):

@@ -54,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import block, mmd, runs
+from . import mmd, runs
 from .build import BUILD
 from .cells import load_cell
 from .characterize import divider
@@ -224,25 +224,7 @@ def counted(marks, settle, periods):
 def model_edges(word, cycles, netlist=mmd.NETLIST, models=mmd.MODELS):
     """[(input cycle, "r"|"f")] of OUT in the Icarus run of the netlist (mmd.testbench,
     every state reg 0) for `cycles` input cycles."""
-    net = block.read_verilog(netlist, mmd.DESIGN)
-    periods = max(1, cycles // mmd.ratio(max(mmd.WORDS)))
-    tb_text = mmd.testbench(net, mmd.model_regs(models), periods)
-    tb_text = re.sub(r"repeat \(\d+\)", f"repeat ({cycles})", tb_text)
-    tb_text = tb_text.replace('always @(posedge OUT) $display("@ %0d", count);',
-                              'always @(posedge OUT) $display("@ %0d r", count);\n'
-                              '  always @(negedge OUT) $display("@ %0d f", count);')
-    with tempfile.TemporaryDirectory(prefix="apc-mmd-edges.") as tmp:
-        tb = Path(tmp) / "tb.v"
-        tb.write_text(tb_text)
-        comp = subprocess.run(["iverilog", "-g2012", "-o", f"{tmp}/sim", str(tb), str(netlist),
-                               str(models)], capture_output=True, text=True, timeout=300)
-        if comp.returncode:
-            raise ProofError(f"iverilog: {comp.stdout}{comp.stderr}")
-        run = subprocess.run(["vvp", "-n", f"{tmp}/sim", f"+WORD={word}"],
-                             capture_output=True, text=True, timeout=300)
-    if run.returncode or "end " not in run.stdout:
-        raise ProofError(f"vvp, word {word}: {run.stdout[-500:]}{run.stderr[-500:]}")
-    return [(int(c), k) for c, k in re.findall(r"^@ (\d+) ([rf])$", run.stdout, re.M)]
+    return mmd.output_edges(mmd.icarus(netlist, models, cycles, [word])[word])
 
 
 def aligned(window):
@@ -399,23 +381,26 @@ FMAX_PERIODS = 2
 FMAX_WORDS = (0, 31)
 
 
-def find_fmax(searches, build_dir=BUILD, executor=None, progress=None):
+def find_fmax(searches, build_dir=BUILD, executor=None, progress=None, runner=None):
     """{(word, corner): {"f", "pass", "fail", "grid", "above"} or {"f": None, "bound"}}
     for the (word, corner) pairs of `searches`: every grid point of every search as one
-    job list, then FMAX_STEPS rounds of one bisection job per open search."""
+    job list, then FMAX_STEPS rounds of one bisection job per open search. runner: the
+    job function (default: run_proof, waveforms kept in build_dir/mmd_fmax/)."""
     from .characterize.jobs import run_jobs
     say = progress or (lambda *_: None)
+    runner = runner or _run_kept_fmax
 
     def jobs(points):
         return [ProofJob(w, c, f, periods=FMAX_PERIODS, build_dir=str(build_dir))
                 for (w, c), f in points]
 
     grid_points = [((w, c), f) for w, c in searches for f in FMAX_GRID[c]]
-    results = run_jobs(_run_kept_fmax, jobs(grid_points), executor, label="mmd fmax grid",
+    results = run_jobs(runner, jobs(grid_points), executor, label="mmd fmax grid",
                        progress=True)
-    runs_of = {}
+    runs_of, cost = {}, {}
     for (key, f), r in zip(grid_points, results):
         runs_of.setdefault(key, []).append((f, r))
+        cost.setdefault(key, []).append((r.sim_ns, r.cpu_s))
     out, open_ = {}, {}
     for key in searches:
         points = FMAX_GRID[key[1]]
@@ -437,19 +422,30 @@ def find_fmax(searches, build_dir=BUILD, executor=None, progress=None):
         mids = [(key, (s["lo"] * s["hi"]) ** 0.5) for key, s in open_.items()]
         say(f"mmd fmax: bisection {step + 1} of {FMAX_STEPS}: "
             + ", ".join(f"N={mmd.ratio(w)} {c} {f / 1e9:.4g} GHz" for (w, c), f in mids))
-        for (key, f), r in zip(mids, run_jobs(_run_kept_fmax, jobs(mids), executor,
+        for (key, f), r in zip(mids, run_jobs(runner, jobs(mids), executor,
                                               label="mmd fmax", progress=False)):
             s = open_[key]
             s["runs"].append({"f": f, "ok": r.ok})
+            cost[key].append((r.sim_ns, r.cpu_s))
             s["lo" if r.ok else "hi"] = f
     for key, s in open_.items():
         out[key] = {"f": divider.floor3(s["lo"]), "pass": s["lo"], "fail": s["hi"],
                     "grid": s["grid"], "above": s["above"], "bisections": s["runs"]}
+    for key, c in cost.items():          # every run of the search: simulated and CPU time
+        out[key].update(runs=len(c), sim_ns=round(sum(x for x, _ in c), 1),
+                        cpu_s=round(sum(y for _, y in c), 1))
     return out
 
 
 def _run_kept_fmax(job):
     return run_proof(job, keep=Path(job.build_dir) / "mmd_fmax")
+
+
+def band_fmax(typ):
+    """The band's figure: the lower fmax of its ends (words 16 and 24), None when either
+    has no fmax inside the grid."""
+    ends = [typ[f"w{w}"]["f"] for w in BAND_WORDS]
+    return None if None in ends else min(ends)
 
 
 def fmax_figures(found):
@@ -503,8 +499,9 @@ def fmax_text(data):
              f"{data['fmax_steps']} bisections of log f; each run judged as the proofs are, over "
              f"{data['fmax_periods']} output periods. Stage 1 alone (apc_tspc23_fs on the divider "
              "bench, reports/dividers.md) beside it.", "",
-             "| N | word | corner | fmax (GHz) | passes / fails at (GHz) | grid | stage 1 alone (GHz) |",
-             "|---|---|---|---|---|---|---|"]
+             "| N | word | corner | fmax (GHz) | passes / fails at (GHz) | grid | stage 1 alone (GHz) | "
+             "runs: simulated (ns), ngspice CPU (s) |",
+             "|---|---|---|---|---|---|---|---|"]
     alone = stage1_fmax()
     for corner, words in sorted(data["fmax"].items(), key=lambda kv: kv[0] != "typ"):
         for key, r in sorted(((k, v) for k, v in words.items() if k != "band"),
@@ -514,11 +511,17 @@ def fmax_text(data):
             around = (f"{r['pass'] / 1e9:.4g} / {r['fail'] / 1e9:.4g}" if r.get("f") else "-")
             grid = ", ".join(f"{float(k) / 1e9:g}: {'pass' if v else 'fail'}" for k, v in r["grid"].items())
             lines.append(f"| {224 + w} | {w} | {corner} | {f} | {around} | {grid} | "
-                         f"{alone.get(corner, '-')} |")
-    band = data["fmax"].get("typ", {}).get("band")
-    lines += ["", f"The Bluetooth band's ends (N = 240, 248) at typ: fmax "
-              f"{band / 1e9:.3g} GHz against the 4.96 GHz the band needs (fig.mmd-band-fmax)."
-              if band else "The band's ends (N = 240, 248) at typ: no fmax inside the grid."]
+                         f"{alone.get(corner, '-')} | {r.get('runs', '-')}: {r.get('sim_ns', 0):.0f}, "
+                         f"{r.get('cpu_s', 0):.0f} |")
+    typ = data["fmax"].get("typ", {})
+    if "band" in typ:
+        lines += ["", f"The Bluetooth band's ends (N = 240, 248) at typ: fmax "
+                  f"{typ['band'] / 1e9:.3g} GHz against the 4.96 GHz the band needs "
+                  "(fig.mmd-band-fmax)." if typ["band"] else
+                  "The band's ends (N = 240, 248) at typ: no fmax inside the grid."]
+    else:
+        lines += ["", "The band's ends (N = 240, 248) are not searched (fig.mmd-band-fmax, "
+                  "SPEC.md proof.mmd-band)."]
     return lines
 
 
@@ -542,9 +545,10 @@ def fmax_inputs(build_dir=BUILD):
     return hashlib.sha256((job_inputs(job) + what).encode()).hexdigest()[:16]
 
 
-# (word, corner): words 0 and 31 at typ and slow (proof.mmd-fmax), and the band's ends
-# 16 and 24 at typ (fig.mmd-band-fmax)
-FMAX_SEARCHES = ((0, "typ"), (31, "typ"), (16, "typ"), (24, "typ"), (0, "slow"), (31, "slow"))
+# (word, corner): words 0 and 31 at typ and slow (proof.mmd-fmax). The band's ends (16
+# and 24 at typ, fig.mmd-band-fmax) are not searched yet (SPEC.md proof.mmd-band).
+FMAX_SEARCHES = ((0, "typ"), (31, "typ"), (0, "slow"), (31, "slow"))
+BAND_WORDS = (16, 24)
 
 
 def main(argv=None):
@@ -601,8 +605,8 @@ def main(argv=None):
                 print(f"mmd fmax: {len(FMAX_SEARCHES)} searches", flush=True)
                 found = find_fmax(FMAX_SEARCHES, executor=ex, progress=print)
                 fmax = fmax_figures(found)
-                band = [fmax["typ"][f"w{w}"]["f"] for w in (16, 24)]
-                fmax["typ"]["band"] = min(band) if None not in band else None
+                if all(f"w{w}" in fmax["typ"] for w in BAND_WORDS):
+                    fmax["typ"]["band"] = band_fmax(fmax["typ"])
                 updates.update({"fmax": fmax, "fmax_inputs": h, "fmax_run": runs.line(run),
                              "fmax_grid": {c: list(g) for c, g in FMAX_GRID.items()},
                              "fmax_steps": FMAX_STEPS, "fmax_periods": FMAX_PERIODS})

@@ -6,7 +6,11 @@ every row site covered, the routed netlist equal to the source, the transistors 
 extracts equal to its cells'; the routed netlist with stage 2's CLK cut from stage 1's OUT
 failing LVS; the committed views and figures equal to the fresh run's; and each of the
 report's checks failing on planted input just past its limit, on one bad item among good
-ones and on removed or garbled input."""
+ones and on removed or garbled input. After extraction (apportion/mmd_proof.py): the
+netlist holding its cells' transistors; CI's fixed sample, N = 224 at typ over 2 periods,
+dividing and equal to the Icarus model (and to the committed full proof), and the same
+run with stage 2's P and MODIN swapped on the extracted netlist caught; the count on
+ideal and damaged waveforms; the fmax search on a stand-in runner."""
 import json
 import re
 
@@ -95,8 +99,8 @@ def test_garbled_model_inputs_stop_the_check(tmp_path):
     with pytest.raises(mmd.MmdError, match="no port OUT"):
         mmd.model_table(netlist, words=(0,))
     with pytest.raises(mmd.MmdError, match="did not reach its end"):
-        mmd.output_periods("@ 1\n@ 225\n")
-    assert mmd.output_periods("@ 1\n@ 225\n@ 449\nend 500\n") == [224, 224]
+        mmd.output_periods("@ 1 r\n@ 225 r\n")
+    assert mmd.output_periods("@ 1 r\n@ 2 f\n@ 225 r\n@ 449 r\nend 500\n") == [224, 224]
 
 
 # --------------------------------------------------------------------------- DEF reading
@@ -320,3 +324,40 @@ def test_a_run_that_cannot_start_is_a_failed_proof(tmp_path):
     job = mmd_proof.ProofJob(0, "typ", 1e9, periods=2, netlist=str(tmp_path / "missing.spice"))
     res = mmd_proof.run_proof(job)
     assert not res.ok and res.why and res.why[0].startswith("simulation failed"), res.why
+
+
+# --------------------------------------------------------------------------- the fmax search
+
+def _fake_runner(limits):
+    """A job function passing below the given fmax per (word, corner): no simulation."""
+    def run(job):
+        return mmd_proof.ProofResult({}, ok=job.freq <= limits[(job.word, job.corner)])
+    return run
+
+
+@pytest.mark.parametrize("limit", [3.2e9, 3.7e9])
+def test_fmax_search_brackets_the_limit(limit):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as ex:
+        found = mmd_proof.find_fmax([(0, "typ")], executor=ex,
+                                    runner=_fake_runner({(0, "typ"): limit}))
+    r = found[(0, "typ")]
+    assert r["pass"] <= limit < r["fail"] and r["f"] <= r["pass"]
+    assert r["fail"] / r["pass"] < 1.03                  # three bisections of a grid step
+    assert len(r["bisections"]) == mmd_proof.FMAX_STEPS
+
+
+def test_fmax_search_outside_its_grid():
+    from concurrent.futures import ThreadPoolExecutor
+    limits = {(0, "typ"): 1e9, (31, "typ"): 9e9}
+    with ThreadPoolExecutor(2) as ex:
+        found = mmd_proof.find_fmax([(0, "typ"), (31, "typ")], executor=ex,
+                                    runner=_fake_runner(limits))
+    assert found[(0, "typ")]["f"] is None and found[(0, "typ")]["bound"] == "<"
+    assert found[(31, "typ")]["f"] is None and found[(31, "typ")]["bound"] == ">"
+
+
+@pytest.mark.parametrize("w16,w24", [(3.1e9, 3.4e9), (3.4e9, 3.1e9)])
+def test_band_is_the_lower_end_in_either_order(w16, w24):
+    assert mmd_proof.band_fmax({"w16": {"f": w16}, "w24": {"f": w24}}) == 3.1e9
+    assert mmd_proof.band_fmax({"w16": {"f": w16}, "w24": {"f": None}}) is None

@@ -10,12 +10,4 @@ set apc_places {
   F5 27.84 5.04 R0   F6 27.84 10.08 MX  F7 27.84 15.12 R0  F8 27.84 20.16 MX
   FB 27.84 25.20 R0  MO 6.72 25.20 R0
 }
-set apc_block [ord::get_db_block]
-set apc_dbu [$apc_block getDbUnitsPerMicron]
-foreach {name x y orient} $apc_places {
-  set inst [$apc_block findInst $name]
-  if { $inst == "NULL" } { utl::error FLW 901 "place.tcl: no instance $name" }
-  $inst setOrient $orient
-  $inst setLocation [expr {round($x * $apc_dbu)}] [expr {round($y * $apc_dbu)}]
-  $inst setPlacementStatus FIRM
-}
+source $::env(PLATFORM_DIR)/place_cells.tcl

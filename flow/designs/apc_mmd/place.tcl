@@ -13,12 +13,4 @@ set apc_places {
   BO 2.88 5.04 R0   S1 6.72 5.04 MY   S2 26.40 5.04 MY
   S3 2.88 10.08 MX  S4 2.88 15.12 MY
 }
-set apc_block [ord::get_db_block]
-set apc_dbu [$apc_block getDbUnitsPerMicron]
-foreach {name x y orient} $apc_places {
-  set inst [$apc_block findInst $name]
-  if { $inst == "NULL" } { utl::error FLW 901 "place.tcl: no instance $name" }
-  $inst setOrient $orient
-  $inst setLocation [expr {round($x * $apc_dbu)}] [expr {round($y * $apc_dbu)}]
-  $inst setPlacementStatus FIRM
-}
+source $::env(PLATFORM_DIR)/place_cells.tcl

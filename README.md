@@ -315,6 +315,12 @@ retimed by CLK itself. The block CDL takes the macro's subcircuit from its own C
 substrate net joined to the block's (`block.macro_subckts`); the platform adds Metal5
 straps over the core when a design places a macro, joined to the macro's Metal4 VDD/VSS
 pins, and those straps are the design's own power pins (`flow/platform/apc_sg13g2/pdn.tcl`).
+Its proofs after extraction (`apportion/mmd_proof.py`, `make mmd-proofs`, the last section
+of `reports/mmd.md` and `reports/mmd_proofs.json`): Magic's flat netlist of the merged GDS
+on the divider bench's deck, the ratios 224, 240, 248, 255 at typ and slow counted and
+compared edge for edge with the Icarus model, and the divider bench's fmax search on a
+grid of the design's own; each run one job of the job runner, its simulated and CPU time
+in the report.
 
 ## Checks and what proves them
 

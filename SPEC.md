@@ -126,8 +126,8 @@ Pins as in `topologies/<topology>.yaml`; the function is the topology's `functio
 | proof.kit-compare | area, delay and power of every row cell against the kit's cell of the same function and drive, on the same bench | - | `json:cells:area_ratio` `file:libs.ref/apc_sg13g2/doc/twins.json` `test:tests/test_twins.py::test_twin_table_matches_fresh_simulation` | built |
 | proof.div1415 | the 14/15 macro, extracted, divides by 14 and 15 as P asks, equal to its model, MOD_OUT below 50 % duty | thesis 3.4 | `test:tests/test_macro.py::test_extracted_macro_divides` `json:dividers:cells/apc_div1415/typ/modout_duty` | built |
 | proof.static23 | the static 2/3 cell, extracted, divides by 2 and 3 as P and MODIN ask, full levels at 10 kHz slow, equal to its model | thesis 3.2-3.3 | `test:tests/test_static_cells.py::test_static23_divides_as_p_and_modin_ask` `test:tests/test_static_cells.py::test_static23_holds_full_levels_at_10khz_slow` `json:dividers:cells/apc_static23/slow/fmin` | built |
-| proof.mmd-ratios | the routed multi-modulus divider, Magic-extracted, divides by 224 (all control bits low), 255 (all high), 240 and 248 at typ and slow, counted in ngspice over at least 4 output periods after settling and equal to its Icarus model | thesis 2.1, 7.1.1 | - | not built: the routed design exists (design.mmd) and its netlist divides 224..255 in Icarus, but no Magic extraction of it has been simulated in ngspice |
-| proof.mmd-fmax | the routed multi-modulus divider's own fmax at typ and slow for words 0 and 31, beside stage 1's as a single cell | - | - | not built: no ngspice run of the extracted design yet |
+| proof.mmd-ratios | the routed multi-modulus divider, Magic-extracted, divides by 224 (all control bits low), 255 (all high), 240 and 248 at typ and slow, counted in ngspice over at least 4 output periods after settling and equal to its Icarus model | thesis 2.1, 7.1.1 | `json:mmd_proofs:failed` `test:tests/test_mmd.py::test_extracted_divides_by_224_at_typ` `test:tests/test_mmd.py::test_extracted_netlist_holds_the_cells_transistors` `test:tests/test_mmd.py::test_a_period_one_cycle_off_fails_the_count` | built |
+| proof.mmd-fmax | the routed multi-modulus divider's own fmax at typ and slow for words 0 and 31, beside stage 1's as a single cell | - | `json:mmd_proofs:fmax_inputs` `test:tests/test_mmd.py::test_fmax_search_brackets_the_limit` | built |
 | proof.chain7-ratios | the routed 7-stage chain, Magic-extracted, divides by 128 and 255 at typ and slow, equal to its Icarus model | thesis 2.1, Table 2.1 | - | not built: waits on design.chain7 |
 | proof.fpd-ratios | the fully programmable divider divides by every ratio 2400..2484, equal to its model; extracted at typ and slow for the band's ends | paper III.E, Table 1 | - | not built: waits on design.fpd |
 | proof.iq-band | the I/Q divider, extracted, divides the Bluetooth LO band (4.8-4.96 GHz input) at typ, I leading Q, full swing, with margin | thesis chapter 4, 7.2.1 | `json:iq:extracted/fmax/typ` | draft: the extracted cell passes 2.71 to 4.45 GHz at typ (reports/iq.json), below the band |
@@ -157,7 +157,7 @@ product.
 | fault.layers | nBuLay in a cell; a pin off its track; the kit's cell copied under our name | - | `test:tests/test_damage.py::test_layer_check_catches_nbulay` `test:tests/test_damage.py::test_pin_check_catches_a_pin_off_its_track` `test:tests/test_damage.py::test_xor_catches_a_kit_cell_under_our_name` | built |
 | fault.gap-empty | gaps between ringed cells left empty | - | `test:tests/test_library.py::test_empty_gaps_fail_the_kit_drc` | built |
 | fault.block | the block: a fill cell removed, no fill, an instance's A and Y swapped, a routed wire removed, a merged ring's A off by 1 %, two rings' A swapped, a ring in the wrong circuit | - | `test:tests/test_block.py::test_a_missing_fill_cell_is_caught` `test:tests/test_block.py::test_block_needs_its_fill` `test:tests/test_block.py::test_swapped_connection_is_caught` `test:tests/test_block.py::test_removed_wire_is_caught` `test:tests/test_block.py::test_ring_area_is_compared` `test:tests/test_block.py::test_swapped_ring_areas_are_caught` `test:tests/test_block.py::test_ring_in_the_wrong_circuit_is_caught` | built |
-| fault.mmd | the multi-modulus divider: P and MOD_IN swapped on stage 2 of its netlist (the Icarus ratio table); stage 2's CLK cut from stage 1's OUT in the routed netlist (the kit's LVS) | thesis 2.3 | `test:tests/test_mmd.py::test_p_modin_swap_on_stage_2_gives_wrong_ratios` `test:tests/test_mmd.py::test_open_clk_in_the_routed_netlist_fails_lvs` | built |
+| fault.mmd | the multi-modulus divider: P and MOD_IN swapped on stage 2 of its netlist (the Icarus ratio table) and of its extracted netlist (the ngspice proof); stage 2's CLK cut from stage 1's OUT in the routed netlist (the kit's LVS); an output period one input cycle short or long (the proofs' count) | thesis 2.3 | `test:tests/test_mmd.py::test_p_modin_swap_on_stage_2_gives_wrong_ratios` `test:tests/test_mmd.py::test_open_clk_in_the_routed_netlist_fails_lvs` `test:tests/test_mmd.py::test_extracted_p_modin_swap_is_caught` `test:tests/test_mmd.py::test_a_period_one_cycle_off_fails_the_count` | built |
 | fault.macro | the macro: a net moved in the routed netlist; the 14/15 model's P term inverted | - | `test:tests/test_macro.py::test_swapped_net_is_caught` `test:tests/test_macro.py::test_wrong_14_15_model_is_caught` | built |
 | fault.rules | a rule value typed wrong; a rule changed under a recorded edge | - | `test:tests/test_rules.py::test_a_kit_value_typed_wrong_is_caught` `test:tests/test_rules.py::test_a_changed_rule_value_is_caught` | built |
 | fault.params | bad parameter sets and an unroutable circuit (`tests/cases/apc_bad_*.yaml`) | - | `test:tests/test_params.py::test_bad_set_is_refused_and_writes_nothing` `test:tests/test_params.py::test_every_case_file_is_tested` | built |
