@@ -595,6 +595,9 @@ def main(argv=None):
                 print(f"{ProofJob(**{k: v for k, v in r.job.items() if k != 'wall_s'}).name}: "
                       f"{'divides' if r.ok else 'FAILS ' + '; '.join(r.why)} "
                       f"(periods {r.periods}; {r.sim_ns:.0f} ns simulated, {r.cpu_s:.0f} s CPU)")
+            for r in results:     # the committed rows name no folder of this machine
+                r.job.pop("build_dir", None)
+                r.job.pop("netlist", None)
             if todo:
                 updates.update({"run": runs.line(run), "settle": SETTLE, "options": OPTIONS,
                              "proofs": [asdict(r) for r in results],

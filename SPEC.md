@@ -128,6 +128,7 @@ Pins as in `topologies/<topology>.yaml`; the function is the topology's `functio
 | proof.static23 | the static 2/3 cell, extracted, divides by 2 and 3 as P and MODIN ask, full levels at 10 kHz slow, equal to its model | thesis 3.2-3.3 | `test:tests/test_static_cells.py::test_static23_divides_as_p_and_modin_ask` `test:tests/test_static_cells.py::test_static23_holds_full_levels_at_10khz_slow` `json:dividers:cells/apc_static23/slow/fmin` | built |
 | proof.mmd-ratios | the routed multi-modulus divider, Magic-extracted, divides by 224 (all control bits low), 255 (all high), 240 and 248 at typ and slow, counted in ngspice over at least 4 output periods after settling and equal to its Icarus model | thesis 2.1, 7.1.1 | `json:mmd_proofs:failed` `test:tests/test_mmd.py::test_extracted_divides_by_224_at_typ` `test:tests/test_mmd.py::test_extracted_netlist_holds_the_cells_transistors` `test:tests/test_mmd.py::test_a_period_one_cycle_off_fails_the_count` | built |
 | proof.mmd-fmax | the routed multi-modulus divider's own fmax at typ and slow for words 0 and 31, beside stage 1's as a single cell | - | `json:mmd_proofs:fmax_inputs` `test:tests/test_mmd.py::test_fmax_search_brackets_the_limit` | built |
+| proof.mmd-band | the routed multi-modulus divider, extracted, divides the Bluetooth band's VCO at typ: fmax for words 16..24 (N = 240..248) | thesis 2.1 | - | not built: the fmax search covers words 0 and 31 (proof.mmd-fmax); the band's words are not searched yet |
 | proof.chain7-ratios | the routed 7-stage chain, Magic-extracted, divides by 128 and 255 at typ and slow, equal to its Icarus model | thesis 2.1, Table 2.1 | - | not built: waits on design.chain7 |
 | proof.fpd-ratios | the fully programmable divider divides by every ratio 2400..2484, equal to its model; extracted at typ and slow for the band's ends | paper III.E, Table 1 | - | not built: waits on design.fpd |
 | proof.iq-band | the I/Q divider, extracted, divides the Bluetooth LO band (4.8-4.96 GHz input) at typ, I leading Q, full swing, with margin | thesis chapter 4, 7.2.1 | `json:iq:extracted/fmax/typ` | draft: the extracted cell passes 2.71 to 4.45 GHz at typ (reports/iq.json), below the band |
@@ -240,4 +241,6 @@ by `python -m apportion unmet` (a test keeps it current).
 | fig.tspc23-yield | proof.yield23 | apc_tspc23 | fraction of Monte Carlo runs dividing at 0.9 x nominal fmax (extracted) | typ | >= 0.99  | `montecarlo:yield/apc_tspc23/yield` |
 | fig.tspc23fs-yield | proof.yield23 | apc_tspc23_fs | fraction of Monte Carlo runs dividing at 0.9 x nominal fmax (extracted) | typ | >= 0.99  | `montecarlo:yield/apc_tspc23_fs/yield` |
 | fig.static23-yield | proof.yield23 | apc_static23 | fraction of Monte Carlo runs dividing at 0.9 x nominal fmax (extracted) | typ | >= 0.99  | `montecarlo:yield/apc_static23/yield` |
+| fig.mmd-ratios | proof.mmd-ratios | apc_mmd | ratio proofs failing: N = 224, 240, 248, 255 at typ and slow, extracted, counted and equal to Icarus | typ and slow | <= 0 failing proofs | `mmd_proofs:failed` |
+| fig.mmd-band-fmax | proof.mmd-band | apc_mmd | fmax for words 16..24 (N = 240..248), the lowest, extracted routed design | typ | >= 4.96 GHz | `mmd_proofs:fmax/typ/band` |
 <!-- figures: end -->

@@ -77,3 +77,24 @@ Length: the net's routed segments in the DEF (vias left out). C: every capacitor
 | o3 |  | 31.80 | Metal2 8.28, Metal3 23.52 | 30.26 |
 | o4 |  | 50.04 | Metal3 25.68, Metal4 24.36 | 73.26 |
 | o5 |  | 0.00 | - | - (not routed) |
+
+## Division proofs after extraction
+
+Made by `python -m apportion.mmd_proof` on commit 0be2658; corners typ, slow; 8 cores.
+
+The merged GDS extracted by Magic (devices and parasitic C); the divider bench's clock, load and step; latches of the static cells and the macro at register 0 (.ic), `method=gear rshunt=1e15`. Settling: 32 input cycles; from the first rising OUT edge after them the periods counted between rising OUT edges, and every OUT edge from there compared with the Icarus model's (same word, same cycles, all state regs 0 at the start), kind and input cycle.
+
+| N | word | corner | f (GHz) | counted periods | Icarus | edges equal | swing | simulated (ns) | ngspice CPU (s) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 224 | 0 | typ | 2.5 | 224, 224, 224, 224 | 224, 224, 224, 224 | yes | full | 462 | 1496 | divides |
+| 240 | 16 | typ | 2.5 | 240, 240, 240, 240 | 240, 240, 240, 240 | yes | full | 494 | 1629 | divides |
+| 248 | 24 | typ | 2.5 | 248, 248, 248, 248 | 248, 248, 248, 248 | yes | full | 510 | 1672 | divides |
+| 255 | 31 | typ | 2.5 | 255, 255, 255, 255 | 255, 255, 255, 255 | yes | full | 524 | 1724 | divides |
+| 224 | 0 | slow | 1.6 | 224, 224, 224, 224 | 224, 224, 224, 224 | yes | full | 721 | 1527 | divides |
+| 240 | 16 | slow | 1.6 | 240, 240, 240, 240 | 240, 240, 240, 240 | yes | full | 771 | 1624 | divides |
+| 248 | 24 | slow | 1.6 | 248, 248, 248, 248 | 248, 248, 248, 248 | yes | full | 796 | 1687 | divides |
+| 255 | 31 | slow | 1.6 | 255, 255, 255, 255 | 255, 255, 255, 255 | yes | full | 818 | 1731 | divides |
+
+### fmax
+
+Not searched: `python -m apportion.mmd_proof --part fmax`.
