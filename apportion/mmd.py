@@ -263,6 +263,7 @@ class MmdResult:
     height: float
     cells_area: float          # um2: the sum of the placed logic cells' areas
     lef_problems: list
+    labelled: Path = None      # the merged GDS with its nets labelled (what Magic extracted)
 
     @property
     def ok(self):
@@ -319,7 +320,8 @@ def build(build_dir=BUILD, work=None):
     die = block.read_def(results / "6_final.def").die
     return MmdResult(res, routed, wires, caps, devices, cell_devices, lef,
                      (die[2] - die[0]) / block.DBU, (die[3] - die[1]) / block.DBU, area,
-                     boundary_pins(lef.read_text(), DESIGN))
+                     boundary_pins(lef.read_text(), DESIGN),
+                     work / "check" / DESIGN / "pex" / f"{DESIGN}.gds")
 
 
 VERILOG_HEAD = """\

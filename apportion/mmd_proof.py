@@ -353,13 +353,15 @@ def proof_jobs(build_dir=BUILD):
             for corner in CORNERS for word in WORDS.values()]
 
 
-def prepare(build_dir=BUILD):
-    """The extracted netlist and the cells' own extractions the latch names come from."""
+def prepare(build_dir=BUILD, labelled=None):
+    """The extracted netlist and the cells' own extractions the latch names come from.
+    labelled: the merged GDS with its nets labelled that mmd.build wrote (MmdResult.labelled;
+    default, where `make mmd` puts it: build_dir/flow/check/apc_mmd/pex/)."""
     from .extract import extract_cell
     build_dir = Path(build_dir)
     for cell in ("apc_static23", "apc_div1415"):
         extract_cell(load_cell(cell), build_dir)
-    labelled = build_dir / "flow" / "check" / mmd.DESIGN / "pex" / f"{mmd.DESIGN}.gds"
+    labelled = Path(labelled or build_dir / "flow" / "check" / mmd.DESIGN / "pex" / f"{mmd.DESIGN}.gds")
     if not labelled.exists():
         raise ProofError(f"{labelled} missing: run `make mmd` first")
     return extract_design(labelled, build_dir)

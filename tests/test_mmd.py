@@ -223,7 +223,7 @@ SAMPLE = mmd_proof.ProofJob(0, "typ", mmd_proof.FREQ["typ"], periods=2)
 @pytest.fixture(scope="module")
 def extracted_mmd(mmd_built, built):
     """The routed design of mmd_built extracted by Magic into the session's build folder."""
-    return mmd_proof.prepare(built)
+    return mmd_proof.prepare(built, labelled=mmd_built[0].labelled)
 
 
 def test_extracted_netlist_holds_the_cells_transistors(extracted_mmd):
