@@ -45,13 +45,15 @@ def test_every_cell_record_is_a_spec_item_of_its_status():
 
 def test_the_list_names_every_part_not_built():
     rows = {r["id"]: r["status"] for r in targets.unmet_rows()}
-    for iid in ("proof.mmd-ratios", "proof.mmd-fmax", "design.chain7", "cell.etspc23", "cell.div3",
+    for iid in ("proof.mmd-band", "design.chain7", "cell.etspc23", "cell.div3",
                 "cell.psc3233", "design.fpd", "cell.iqdiv2"):
         assert rows.get(iid) in ("not built", "draft"), iid
-    # a part built has no such row (apc_static23 since it is a ready cell, apc_mmd since its
-    # flow, views and tests exist); the static cell's unmet figure does
+    # a part built has no such row (apc_static23 since it is a ready cell, apc_mmd and its
+    # ratio proofs since their flow, views, runs and tests exist); the static cell's unmet
+    # figure does, and the band's figure while its search is not built
     assert "cell.static23" not in rows and rows.get("fig.static23-fmax-slow") == "not met"
-    assert "design.mmd" not in rows
+    assert "design.mmd" not in rows and "proof.mmd-ratios" not in rows
+    assert rows.get("fig.mmd-band-fmax") == "not measured (not built)"
 
 
 def _sources(tmp_path, fmax, base=30.0, energy=12.0):
