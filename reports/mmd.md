@@ -97,4 +97,15 @@ The merged GDS extracted by Magic (devices and parasitic C); the divider bench's
 
 ### fmax
 
-Not searched: `python -m apportion.mmd_proof --part fmax`.
+Made by `python -m apportion.mmd_proof --part fmax` on commit 56595a7; corners typ, slow; 8 cores.
+
+The divider bench's search on the extracted design: the grid (typ 2.5, 3, 3.5, 4 GHz, slow 1.6, 2, 2.5, 3 GHz) all at once, then 3 bisections of log f; each run judged as the proofs are, over 2 output periods. Stage 1 alone (apc_tspc23_fs on the divider bench, reports/dividers.md) beside it.
+
+| N | word | corner | fmax (GHz) | passes / fails at (GHz) | grid | stage 1 alone (GHz) | runs: simulated (ns), ngspice CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 224 | 0 | typ | 3.5 | 3.5 / 3.559 | 2.5: pass, 3: pass, 3.5: pass, 4: fail | 4.13 | 7: 1479, 6006 |
+| 255 | 31 | typ | 3.43 | 3.433 / 3.5 | 2.5: pass, 3: pass, 3.5: fail, 4: fail | 4.13 | 7: 1731, 6859 |
+| 224 | 0 | slow | 2.17 | 2.175 / 2.236 | 1.6: pass, 2: pass, 2.5: fail, 3: fail | 2.56 | 7: 2287, 5802 |
+| 255 | 31 | slow | 2.11 | 2.115 / 2.175 | 1.6: pass, 2: pass, 2.5: fail, 3: fail | 2.56 | 7: 2588, 6486 |
+
+The band's ends (N = 240, 248) are not searched (fig.mmd-band-fmax, SPEC.md proof.mmd-band).
