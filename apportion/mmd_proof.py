@@ -511,7 +511,8 @@ def fmax_text(data):
             w = int(key[1:])
             f = f"{r['f'] / 1e9:.3g}" if r.get("f") else f"{r['bound']} {r['limit'] / 1e9:g}"
             around = (f"{r['pass'] / 1e9:.4g} / {r['fail'] / 1e9:.4g}" if r.get("f") else "-")
-            grid = ", ".join(f"{float(k) / 1e9:g}: {'pass' if v else 'fail'}" for k, v in r["grid"].items())
+            grid = ", ".join(f"{float(k) / 1e9:g}: {'pass' if v else 'fail'}"
+                             for k, v in sorted(r["grid"].items(), key=lambda kv: float(kv[0])))
             lines.append(f"| {224 + w} | {w} | {corner} | {f} | {around} | {grid} | "
                          f"{alone.get(corner, '-')} | {r.get('runs', '-')}: {r.get('sim_ns', 0):.0f}, "
                          f"{r.get('cpu_s', 0):.0f} |")
