@@ -381,7 +381,7 @@ def report_text(fig, run):
              f"Every state reg 0 at t = 0; the first {SETTLE} output periods left out, the next "
              f"{COUNT} counted in input cycles (CLK rises between rises of OUT).", "",
              "| word | P[4:0] | N wanted | counted periods | |", "|---|---|---|---|---|"]
-    for w, r in fig["ratios"].items():
+    for w, r in sorted(fig["ratios"].items(), key=lambda kv: int(kv[0])):   # JSON sorts as text
         ok = len(r["periods"]) == COUNT and all(p == r["want"] for p in r["periods"])
         lines.append(f"| {w} | {int(w):05b} | {r['want']} | {', '.join(map(str, r['periods']))} "
                      f"| {'ok' if ok else 'WRONG'} |")
